@@ -1,0 +1,57 @@
+# koulock build and benches
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CORNER ?= tt
+PYTHON ?= python3
+TOOLS := ngspice xschem signoff
+
+.PHONY: all setup netlist lock loop-full test plots clean
+
+all: netlist
+
+# Python packages from PyPI; ngspice, xschem and signoff come with the machine
+setup: build/setup.done
+
+build/setup.done: requirements.txt
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(@D) && touch $@
+
+netlist: $(NETLISTS)
+
+# xschem needs its user folder, and memory undo when several start at once
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o $(@D) --tcl 'set top_is_subckt 1; set undo_type memory' $<
+	@test -s $@
+
+# One bench at one corner, outside signoff: make bench-osc CORNER=ss_hot
+bench-%: setup netlist
+	$(PYTHON) -m benches $* --corner $(CORNER)
+
+# The closed loop at tt, through signoff
+lock: setup netlist
+	signoff sim signoff/koulock.toml loop --corner tt
+
+# Measurement tests, then every configuration in signoff/, then the open items
+test: setup netlist
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# Whole acquisition on transistors at tt, hours of CPU
+loop-full: setup netlist
+	$(PYTHON) -m benches loop_full --corner tt | tee build/loop-full.txt
+
+plots: setup netlist
+	$(PYTHON) -m benches.plot_tuning
+	$(PYTHON) -m benches.plot_lock
+
+clean:
+	rm -rf build

@@ -1,0 +1,476 @@
+"""Closed-loop bench at channel 2 (1 GHz) in the specification's two-run form.
+
+The settling run keeps every block on transistors except the ring and the
+prescaler, which become a behavioural oscillator fitted to the transistor ring at
+this corner. It starts with vctl 3 % off frequency, the line near lock and the
+indicator forced wide, and runs through acquisition, handover and narrow settling.
+The transistor run then takes ten reference cycles on transistors alone, started
+in lock from the settling run's end state, with a 200 ps reference phase offset
+whose correction it checks.
+"""
+
+import pathlib
+import sys
+
+import numpy as np
+
+from benches import measure
+from benches.sim import ROOT, Bench, SimulationError
+
+REFERENCE_HZ = 31.25e6
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
+CHANNEL_N = 32
+PRESCALE = 4
+TARGET_HZ = CHANNEL_N * REFERENCE_HZ
+COMBINED_PERIOD = REFERENCE_PERIOD / 8
+
+CELLS = ["delay_cell", "replica_bias", "ring_to_cmos", "output_buffer", "tspc_prescaler", "divider8",
+         "monitor_divider", "ref_buffer", "ref_retimer", "pfd", "pump_reference", "pump_narrow", "pump_wide",
+         "loop_filter", "dll_stage", "dll_detector", "dll_pump", "edge_combiner", "lock_indicator", "beta_bias"]
+LEVELS = ["ring_oscillator", "delay_line"]
+TOP = ROOT / "spice" / "koulock.spice"
+
+# Slow state carried from the settling run into the transistor run
+STATE_NODES = {
+    "vctl": "xchip.vctl",
+    "filter_c1": "xchip.xfilter.zero",
+    "line_control": "xchip.xline.control",
+    "indicator_cap": "xchip.xindicator.cap",
+}
+
+SETTLING_TIME = 3.0e-6
+START_OFFSET = 0.03
+PHASE_OFFSET = 200e-12
+TRANSISTOR_CYCLES = 11
+MEASURED_CYCLES = 10
+LOOP_BANDWIDTH_PRODUCT = 0.44
+WINDOW_LOW = 0.45
+# The ring's period moves by percents with a coarse step: the fit and the transistor run share this one.
+RING_STEP = 5e-12
+
+
+def log(text):
+    print(f"loop: {text}", file=sys.stderr, flush=True)
+
+
+def pump_code(kvco_per_v):
+    """Code that sets Icp R Kvco/f to 0.44 V with Icp = code x 2 uA and R = 5 kOhm."""
+    code = int(round(LOOP_BANDWIDTH_PRODUCT / (abs(kvco_per_v) * 2e-6 * 5e3)))
+    return min(127, max(20, code))
+
+
+def logic_sources(vdd, band, code, force_until, pumps_off=False, preset=0):
+    """The sequencer's outputs as the bench holds them: the logic is not in this run."""
+    lines = ["* logic outputs"]
+    bits = {f"band{i}": (band >> i) & 1 for i in range(3)}
+    psel = PRESCALE - 2
+    bits.update({f"psel{i}": (psel >> i) & 1 for i in range(2)})
+    bits.update({f"code{i}": (code >> i) & 1 for i in range(7)})
+    bits.update({"align": 1, "dll_hold": 0, "pumps_off": int(pumps_off),
+                 "preset0": preset & 1, "preset1": (preset >> 1) & 1})
+    for name, value in bits.items():
+        lines.append(f"vlogic_{name} {name} 0 {vdd * value:g}")
+    if force_until > 0:
+        lines.append(f"vlogic_force_wide force_wide 0 pwl(0 {vdd:g} {force_until:g} {vdd:g} "
+                     f"{force_until + 100e-12:g} 0)")
+    else:
+        lines.append("vlogic_force_wide force_wide 0 0")
+    return "\n".join(lines)
+
+
+def chip_instance():
+    ports = ("ref_in band0 band1 band2 psel0 psel1 code0 code1 code2 code3 code4 code5 code6 "
+             "align dll_hold force_wide pumps_off preset0 preset1 clk_out ref_clk mon_clk wide vdd 0")
+    return f"xchip {ports} koulock"
+
+
+def reference_source(vdd, delay):
+    """31.25 MHz reference with 100 ps edges through a 200 Ohm source."""
+    half = REFERENCE_PERIOD / 2
+    return (f"vref ref_source 0 pulse(0 {vdd:g} {delay:g} 100p 100p {half - 100e-12:g} {REFERENCE_PERIOD:g})\n"
+            "rref ref_source ref_in 200")
+
+
+def loads():
+    return "cclk_out clk_out 0 100f\ncmon mon_clk 0 5f\ncref_clk ref_clk 0 5f"
+
+
+# Oscillator fit
+
+def ring_frequency(bench, band, code, vctl, tag):
+    """The transistor ring's frequency in the whole top, vctl held on the filter, pumps off, no reference."""
+    vdd = bench.corner.vdd
+    stop = 16e-9
+    state = {"vctl": vctl, "filter_c1": vctl}
+    body = f"""
+vdd vdd 0 {vdd:g}
+vref ref_in 0 0
+{logic_sources(vdd, band, code, force_until=0, pumps_off=True)}
+{chip_instance()}
+{loads()}
+.include {TOP}
+{state_ic(state)}
+.ic v(xchip.ring_p)={vdd:g} v(xchip.ring_n)={vctl:.4g}
+.control
+set wr_singlescale
+set wr_vecnames
+tran {RING_STEP:g} {stop:g}
+wrdata ring.txt v(xchip.ring_clk)
+.endc
+"""
+    run = bench.run(tag, body)
+    wave = run.wave("ring.txt")
+    return measure.frequency(wave["time"], wave["v(xchip.ring_clk)"], vdd / 2, skip=4), run.cpu_s
+
+
+def oscillator_fit(bench):
+    """Band for 1 GHz from the osc bench's search, then f(vctl) of the ring in the whole top at this corner.
+
+    The curve is taken with the transistor run's own time step and load, so the behavioural
+    oscillator and the transistor ring agree at the lock point.
+    """
+    from benches import osc
+    band, _ = osc.find_band(bench, TARGET_HZ)
+    rough_code = 44
+    centre = 0.5 * (WINDOW_LOW + bench.corner.vdd - 0.65)
+    first, cpu = ring_frequency(bench, band, rough_code, centre, "ring_centre")
+    points = [(centre, first)]
+    # Walk the curve once to find the lock voltage, then fit around it.
+    second, more = ring_frequency(bench, band, rough_code, centre + 0.1, "ring_centre_up")
+    cpu += more
+    slope = (second - first) / 0.1
+    if slope >= 0:
+        raise SimulationError(f"band {band}: the ring does not slow as vctl rises ({first:.4g}, {second:.4g} Hz)")
+    lock = centre + (TARGET_HZ - first) / slope
+    offsets = [-0.5, -0.3, -0.15, -0.05, 0.05, 0.15, 0.3, 0.5]
+    voltages = sorted({round(min(bench.corner.vdd - 0.3, max(0.05, lock + x)), 4) for x in offsets})
+    for index, voltage in enumerate(voltages):
+        frequency, more = ring_frequency(bench, band, rough_code, voltage, f"ring_{index}")
+        cpu += more
+        points.append((voltage, frequency))
+    points.append((centre + 0.1, second))
+    points = sorted(dict((round(v, 4), f) for v, f in points).items())
+    vctl = np.array([p[0] for p in points])
+    freq = np.array([p[1] for p in points])
+    log("ring curve: " + ", ".join(f"{v:.3f} V {f / 1e6:.1f} MHz" for v, f in points) + f", {cpu:.0f} CPU s")
+    if np.any(np.diff(freq) >= 0):
+        raise SimulationError(f"ring curve of band {band} is not falling with vctl")
+    if not freq[-1] < TARGET_HZ < freq[0]:
+        raise SimulationError(f"band {band} does not reach {TARGET_HZ / 1e6:g} MHz")
+    return band, vctl, freq, cpu
+
+
+def lock_voltage(vctl, freq, target):
+    return float(np.interp(target, freq[::-1], vctl[::-1]))
+
+
+def gain_per_volt(vctl, freq, at):
+    """|Kvco|/f at vctl = at, from the two fitted points around it."""
+    slope = np.gradient(freq, vctl)
+    return float(abs(np.interp(at, vctl, slope)) / np.interp(at, vctl, freq))
+
+
+def oscillator_model(vctl, freq, vdd):
+    """Behavioural ring and prescaler: a controlled oscillator at f/P with real-edge output."""
+    control = " ".join(f"{v:.5g}" for v in vctl)
+    frequency = " ".join(f"{f / PRESCALE:.8g}" for f in freq)
+    return f"""
+.subckt oscillator_model vctl prescaled
+aoscillator vctl prescaled_digital oscillator_table
+.model oscillator_table d_osc(cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5
++ init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+aoutput [prescaled_digital] [prescaled] oscillator_output
+.model oscillator_output dac_bridge(out_low=0 out_high={vdd:g} t_rise=60p t_fall=60p)
+.ends oscillator_model
+"""
+
+
+def settling_top(folder):
+    """koulock's top with the ring, converters and prescaler replaced by oscillator_model."""
+    replaced = {"xring", "xconverter", "xoutput", "xprescaler"}
+    out, skip = [], False
+    for line in TOP.read_text().splitlines():
+        first = line.split()[0].lower() if line.split() else ""
+        if first == "+" and skip:
+            continue
+        skip = first in replaced
+        if skip:
+            continue
+        if first == ".ends":
+            out.append("xoscillator vctl prescaled oscillator_model")
+            out.append("rclk_out clk_out vss 1meg")
+        out.append(line)
+    found = sum(1 for line in TOP.read_text().splitlines() if line.split() and line.split()[0].lower() in replaced)
+    if found != len(replaced):
+        raise SimulationError(f"top level has {found} of the {len(replaced)} oscillator instances")
+    path = folder / "koulock_settling.spice"
+    path.write_text("* koulock top for the settling run, oscillator behavioural\n" + "\n".join(out) + "\n")
+    return path
+
+
+# Delay line near lock
+
+def line_lock(bench):
+    """Line control at lock, from the delay line alone locking from minimum delay."""
+    vdd = bench.corner.vdd
+    stop = 2.0e-6
+    body = f"""
+vdd vdd 0 {vdd:g}
+{reference_source(vdd, 2e-9)}
+xref_buffer ref_in ref_clk vdd 0 ref_buffer
+vhold dll_hold 0 pwl(0 {vdd:g} 50n {vdd:g} 50.1n 0)
+ibias vdd bias_line 20u
+xline ref_clk dll_hold bias_line ref_clk tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
++ tap14 tap15 tap16 vdd 0 delay_line
+xcombiner ref_clk tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ combined vdd 0 edge_combiner
+cload combined 0 10f
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p {stop:g} 0 100p
+wrdata line.txt v(ref_clk) v(tap16) v({STATE_NODES['line_control'].removeprefix('xchip.')})
+.endc
+"""
+    run = bench.run("line_lock", body)
+    wave = run.wave("line.txt")
+    control = wave[f"v({STATE_NODES['line_control'].removeprefix('xchip.')})"]
+    t = wave["time"]
+    late = t > stop - 200e-9
+    if np.ptp(control[late]) > 0.01:
+        raise SimulationError(f"line control still moves by {np.ptp(control[late]):.3g} V at the end of the lock run")
+    log(f"line control at lock {np.mean(control[late]):.4f} V, {run.cpu_s:.0f} CPU s")
+    return float(np.mean(control[late])), run.cpu_s
+
+
+# Settling run
+
+SETTLING_SIGNALS = ["xchip.vctl", "wide", "xchip.up_wide", "xchip.dn_wide", "xchip.up_narrow", "xchip.dn_narrow",
+                    "xchip.ref_retimed", "xchip.divided", "xchip.prescaled", "xchip.combined", "ref_clk",
+                    "xchip.xindicator.cap"]
+
+
+def state_ic(state):
+    return ".ic " + " ".join(f"v({STATE_NODES[name]})={value:.6g}" for name, value in state.items())
+
+
+def settling_run(bench, band, code, vctl, freq, line_control):
+    vdd = bench.corner.vdd
+    folder = bench.folder / "settling"
+    folder.mkdir(parents=True, exist_ok=True)
+    top = settling_top(folder)
+    start_vctl = lock_voltage(vctl, freq, TARGET_HZ * (1 - START_OFFSET))
+    state = {"vctl": start_vctl, "filter_c1": start_vctl, "line_control": line_control}
+    signals = " ".join(f"v({name})" for name in SETTLING_SIGNALS)
+    body = f"""
+vdd vdd 0 {vdd:g}
+{reference_source(vdd, 2e-9)}
+{logic_sources(vdd, band, code, force_until=5e-9)}
+{chip_instance()}
+{loads()}
+.include {top}
+{oscillator_model(vctl, freq, vdd)}
+{state_ic(state)}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p {SETTLING_TIME:g} 0 100p
+wrdata settling.txt {signals}
+.endc
+"""
+    run = bench.run("settling", body)
+    log(f"settling run: band {band}, code {code}, start vctl {start_vctl:.4f} V, {run.cpu_s:.0f} CPU s")
+    return run, run.wave("settling.txt")
+
+
+def settling_figures(wave, vdd):
+    """Handover, frequency and phase error at the end of the settling run."""
+    t = wave["time"]
+    half = vdd / 2
+    stop = t[-1]
+    wide = wave["v(wide)"]
+    falls = measure.crossings(t, wide, half, "fall")
+    rises = measure.crossings(t, wide, half, "rise")
+    if falls.size == 0:
+        raise SimulationError("wide never fell in the settling run")
+    handover = falls[-1]
+    stays_narrow = wide[-1] < half and (rises.size == 0 or rises[-1] < handover)
+    late = stop - 250e-9
+    prescaled = measure.crossings(t, wave["v(xchip.prescaled)"], half, "rise")
+    prescaled = prescaled[prescaled > late]
+    if prescaled.size < 20:
+        raise SimulationError(f"only {prescaled.size} prescaler edges in the last 250 ns")
+    frequency = PRESCALE * (prescaled.size - 1) / (prescaled[-1] - prescaled[0])
+    reference = measure.crossings(t, wave["v(xchip.ref_retimed)"], half, "rise")
+    divided = measure.crossings(t, wave["v(xchip.divided)"], half, "rise")
+    reference = reference[reference > stop - 8.5 * REFERENCE_PERIOD]
+    if reference.size < 6 or divided.size < 6:
+        raise SimulationError("too few narrow PFD edges at the end of the settling run")
+    error = measure.phase_error(reference, divided)
+    window = stop - 200e-9
+    duty = measure.pulse_duty(t, wave["v(xchip.up_wide)"], wave["v(xchip.dn_wide)"], half, window, stop)
+    return {
+        "handover_us": handover * 1e6,
+        "stays_narrow": stays_narrow,
+        "narrow_time_us": (stop - handover) * 1e6,
+        "frequency_error_ppm": (frequency / TARGET_HZ - 1) * 1e6,
+        "phase_error_ps": error * 1e12,
+        "wide_duty_pct": duty * 100,
+    }
+
+
+def settled(figures):
+    """Lock as measured: narrow for the last 0.5 us, 0.1 % in frequency, phase steady within 100 ps."""
+    error = figures["phase_error_ps"]
+    return (figures["stays_narrow"] and figures["narrow_time_us"] >= 0.5
+            and abs(figures["frequency_error_ppm"]) <= 1000
+            and np.ptp(error) <= 100 and abs(np.mean(error)) <= 1000)
+
+
+# Ten reference cycles on transistors
+
+TRANSISTOR_SIGNALS = ["xchip.vctl", "wide", "clk_out", "xchip.ring_clk", "mon_clk", "ref_clk", "xchip.ref_retimed", "xchip.divided",
+                      "xchip.up_narrow", "xchip.dn_narrow", "xchip.prescaled"]
+
+
+def transistor_body(bench, band, code, state, reference_delay, stop, pumps_off, name):
+    vdd = bench.corner.vdd
+    signals = " ".join(f"v({signal})" for signal in TRANSISTOR_SIGNALS)
+    # A small differential kick starts the ring in a known phase.
+    kick = f"v(xchip.ring_p)={vdd:g} v(xchip.ring_n)={state['vctl']:.4g}"
+    return f"""
+vdd vdd 0 {vdd:g}
+{reference_source(vdd, reference_delay)}
+{logic_sources(vdd, band, code, force_until=0, pumps_off=pumps_off)}
+{chip_instance()}
+{loads()}
+.include {TOP}
+{state_ic(state)}
+.ic {kick}
+.control
+set wr_singlescale
+set wr_vecnames
+tran {RING_STEP:g} {stop:g}
+wrdata {name}.txt {signals} i(vdd)
+.endc
+"""
+
+
+def alignment(bench, band, code, state):
+    """Reference delay that puts the retimed reference edge on divider8's free-running output edge."""
+    vdd = bench.corner.vdd
+    first = 2e-9
+    stop = first + REFERENCE_PERIOD + 12e-9
+    run = bench.run("align", transistor_body(bench, band, code, state, first, stop, True, "align"))
+    wave = run.wave("align.txt")
+    t = wave["time"]
+    retimed = measure.crossings(t, wave["v(xchip.ref_retimed)"], vdd / 2, "rise")
+    divided = measure.crossings(t, wave["v(xchip.divided)"], vdd / 2, "rise")
+    retimed = retimed[retimed > first + REFERENCE_PERIOD - 1e-9]
+    if retimed.size == 0 or divided.size == 0:
+        raise SimulationError("alignment run shows no retimed reference or divider8 edge")
+    shift = np.mod(divided[0] - retimed[0], REFERENCE_PERIOD)
+    log(f"alignment: divider8 edge {divided[0] * 1e9:.3f} ns, retimed edge {retimed[0] * 1e9:.3f} ns, "
+        f"reference moved by {shift * 1e9:.3f} ns, {run.cpu_s:.0f} CPU s")
+    return first + shift, run.cpu_s
+
+
+def transistor_run(bench, band, code, state):
+    delay, align_cpu = alignment(bench, band, code, state)
+    # The reference arrives late by the phase offset, so the feedback leads and dn must act.
+    delay += PHASE_OFFSET
+    stop = delay + TRANSISTOR_CYCLES * REFERENCE_PERIOD + 2e-9
+    run = bench.run("transistor", transistor_body(bench, band, code, state, delay, stop, False, "transistor"))
+    log(f"transistor run: {run.cpu_s:.0f} CPU s")
+    return run, run.wave("transistor.txt"), align_cpu
+
+
+def transistor_figures(wave, vdd):
+    """Division, phase error and power over the last ten reference cycles of the transistor run."""
+    t = wave["time"]
+    half = vdd / 2
+    divided = measure.crossings(t, wave["v(xchip.divided)"], half, "rise")
+    if divided.size < MEASURED_CYCLES + 1:
+        raise SimulationError(f"only {divided.size} divider8 edges in the transistor run")
+    divided = divided[-MEASURED_CYCLES - 1:]
+    start, stop = divided[0], divided[-1]
+    ring = measure.crossings(t, wave["v(xchip.ring_clk)"], half, "rise")
+    monitor = measure.crossings(t, wave["v(mon_clk)"], half, "rise")
+    counts = np.histogram(ring, bins=divided)[0]
+    monitor_counts = np.histogram(monitor, bins=divided)[0]
+    output = measure.crossings(t, wave["v(clk_out)"], half, "rise")
+    output = output[(output >= start) & (output <= stop)]
+    if output.size < 3:
+        raise SimulationError("clk_out does not toggle in the transistor run")
+    frequency = (output.size - 1) / (output[-1] - output[0])
+    retimed = measure.crossings(t, wave["v(xchip.ref_retimed)"], half, "rise")
+    retimed = retimed[(retimed > start - REFERENCE_PERIOD / 2) & (retimed < stop + REFERENCE_PERIOD / 2)]
+    error = measure.phase_error(retimed, divided)
+    window = (t >= start) & (t <= stop)
+    power = -np.trapezoid(wave["i(vdd)"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd
+    return {
+        "counts": counts,
+        "monitor_counts": monitor_counts,
+        "frequency_error_ppm": (frequency / TARGET_HZ - 1) * 1e6,
+        "phase_error_ps": error * 1e12,
+        "power_mw": power * 1e3,
+    }
+
+
+def corrected(error_ps):
+    """The feedback starts leading (negative error) and the loop moves it back towards zero."""
+    first, last = error_ps[0], error_ps[-1]
+    return first < 0 and last > first and abs(last) < abs(first)
+
+
+def main(corner_name):
+    bench = Bench("loop", CELLS, LEVELS, corner_name, jobs=1)
+    vdd = bench.corner.vdd
+    band, vctl, freq, fit_cpu = oscillator_fit(bench)
+    lock = lock_voltage(vctl, freq, TARGET_HZ)
+    gain = gain_per_volt(vctl, freq, lock)
+    code = pump_code(gain)
+    log(f"band {band}, lock at {lock:.4f} V, |Kvco|/f {gain:.3f} /V, pump code {code}")
+
+    line_control, line_cpu = line_lock(bench)
+    settling, wave = settling_run(bench, band, code, vctl, freq, line_control)
+    settle = settling_figures(wave, vdd)
+    settle_ok = settled(settle)
+    log(f"settling run: handover at {settle['handover_us']:.3f} us, frequency error "
+        f"{settle['frequency_error_ppm']:.0f} ppm, phase error {np.mean(settle['phase_error_ps']):.1f} ps "
+        f"(spread {np.ptp(settle['phase_error_ps']):.1f} ps), wide duty {settle['wide_duty_pct']:.1f} %, "
+        f"{'settled' if settle_ok else 'NOT settled'}")
+
+    # End state of the settling run
+    t = wave["time"]
+    late = t > t[-1] - REFERENCE_PERIOD
+    state = {"vctl": float(np.mean(wave["v(xchip.vctl)"][late])), "line_control": line_control,
+             "indicator_cap": float(wave["v(xchip.xindicator.cap)"][-1])}
+    state["filter_c1"] = state["vctl"]
+    transistor, twave, align_cpu = transistor_run(bench, band, code, state)
+    cycles = transistor_figures(twave, vdd)
+    count_ok = bool(np.all(cycles["counts"] == CHANNEL_N) and np.all(cycles["monitor_counts"] == CHANNEL_N // 16))
+    correction_ok = corrected(cycles["phase_error_ps"])
+    log(f"transistor run: ring cycles per divider8 cycle {cycles['counts']}, monitor cycles "
+        f"{cycles['monitor_counts']}, phase error {np.round(cycles['phase_error_ps'], 1)} ps, output frequency "
+        f"error {cycles['frequency_error_ppm']:.0f} ppm, power {cycles['power_mw']:.2f} mW")
+
+    return {
+        "locked": int(settle_ok and count_ok and correction_ok),
+        "settled": int(settle_ok),
+        "count_right": int(count_ok),
+        "correction_right": int(correction_ok),
+        "static_phase_ps": abs(float(np.mean(settle["phase_error_ps"]))),
+        "power_mw": cycles["power_mw"],
+        "wide_duty_pct": settle["wide_duty_pct"],
+        "handover_us": settle["handover_us"],
+        "frequency_error_ppm": settle["frequency_error_ppm"],
+        "transistor_frequency_error_ppm": cycles["frequency_error_ppm"],
+        "band": band,
+        "pump_code": code,
+        "kvco_per_v": gain,
+        "fit_cpu_s": fit_cpu,
+        "line_cpu_s": line_cpu,
+        "settling_cpu_s": settling.cpu_s,
+        "transistor_cpu_s": transistor.cpu_s + align_cpu,
+    }

@@ -1,0 +1,370 @@
+"""Charge pump bench: pump currents, filter switch, PFD reset and the reference spur in narrow lock."""
+
+import resource
+import sys
+
+import numpy as np
+
+from benches import measure
+from benches.sim import ROOT, Bench, SimulationError
+
+CELLS = ["pfd", "pump_reference", "pump_narrow", "pump_wide", "loop_filter"]
+REFERENCE_HZ = 31.25e6
+WIDE_HZ = 250e6
+CODE = 44
+WINDOW_LOW = 0.45
+WINDOW_HEADROOM = 0.65
+WINDOW_POINTS = 5
+EDGE_S = 60e-12
+SOURCE_OHM = 300
+
+# spur at the channel with the highest Kvco
+CHANNEL_HZ = 1e9
+GAIN_TARGET_V = 0.44
+UNIT_A = 2e-6
+NOMINAL_R_OHM = 5e3
+
+# Narrow lock runs
+SETTLE_CYCLES = 4
+TRIAL_CYCLES = 4
+MEASURE_CYCLES = 8
+TRIAL_OFFSET_S = 40e-12
+RESET_CYCLES = 8
+
+
+# ---------------------------------------------------------------- measurements
+
+def window(vdd):
+    """The vctl window over which the pumps hold their current."""
+    high = vdd - WINDOW_HEADROOM
+    if high <= WINDOW_LOW:
+        raise measure.MeasurementError(f"empty vctl window at vdd = {vdd}")
+    return np.linspace(WINDOW_LOW, high, WINDOW_POINTS)
+
+
+def _currents(up, dn):
+    up = np.asarray(up, dtype=float)
+    dn = np.asarray(dn, dtype=float)
+    if up.ndim != 1 or up.shape != dn.shape or up.size < 3 or up.size % 2 == 0:
+        raise measure.MeasurementError(f"need two equal odd-length current sweeps, got {up.shape} and {dn.shape}")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(dn))):
+        raise measure.MeasurementError("current sweep holds a non-finite value")
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise measure.MeasurementError("a pump current is zero or of the wrong sign")
+    return up, dn
+
+
+def mismatch_pct(up, dn):
+    """Worst |Iup - Idn| over their mean across the sweep, in %."""
+    up, dn = _currents(up, dn)
+    return float(np.max(np.abs(up - dn) / (0.5 * (up + dn))) * 100)
+
+
+def flatness_pct(up, dn):
+    """Worst deviation of Iup and Idn from their own value at the sweep's middle point, in %."""
+    up, dn = _currents(up, dn)
+    middle = up.size // 2
+    return float(max(np.max(np.abs(up / up[middle] - 1)), np.max(np.abs(dn / dn[middle] - 1))) * 100)
+
+
+def pulse_widths(t, v, level):
+    """Widths of the whole high pulses of v, from each rising crossing to the next falling one."""
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    widths = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size:
+            widths.append(after[0] - rise)
+    if not widths:
+        raise measure.MeasurementError("no whole high pulse")
+    return np.array(widths)
+
+
+def cycle_samples(t, v, period, start, count):
+    """v at start + k period for k = 0 .. count - 1."""
+    t, v = measure._check(t, v)
+    times = start + period * np.arange(count)
+    if count < 2 or times[0] < t[0] or times[-1] > t[-1]:
+        raise measure.MeasurementError(f"{count} samples from {start} every {period} leave the record")
+    return np.interp(times, t, v)
+
+
+def drift_per_cycle(samples):
+    """Straight-line slope of once-a-cycle samples, in the samples' unit per cycle."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 3 or not np.all(np.isfinite(samples)):
+        raise measure.MeasurementError("need three or more finite samples")
+    return float(np.polyfit(np.arange(samples.size), samples, 1)[0])
+
+
+def detrended(t, v, drift, period):
+    """v less a straight drift of drift a period, so a residual drift adds nothing at the reference."""
+    t, v = measure._check(t, v)
+    if period <= 0 or not np.isfinite(drift):
+        raise measure.MeasurementError("period must be positive and drift finite")
+    return v - drift * (t - t[0]) / period
+
+
+def null_offset(offset_a, drift_a, offset_b, drift_b):
+    """Offset at which a drift that is linear in the offset crosses zero."""
+    if offset_a == offset_b:
+        raise measure.MeasurementError("two trial offsets must differ")
+    slope = (drift_b - drift_a) / (offset_b - offset_a)
+    if slope == 0 or not np.isfinite(slope):
+        raise measure.MeasurementError("drift does not move with the offset")
+    return float(offset_a - drift_a / slope)
+
+
+# ---------------------------------------------------------------- decks
+
+def code_levels(code):
+    if not 0 <= code <= 127:
+        raise SimulationError(f"pump code {code} out of range")
+    return " ".join("hi" if code >> bit & 1 else "0" for bit in range(7))
+
+
+def clock(name, node, frequency_hz, delay_s):
+    """Pulse source through a real source impedance, rising at delay_s."""
+    period = 1 / frequency_hz
+    high = period / 2 - EDGE_S
+    return (f"V{name} {name}_source 0 PULSE(0 {{vdd}} {delay_s:.6g} {EDGE_S:g} {EDGE_S:g} {high:.6g} {period:.6g})\n"
+            f"R{name} {name}_source {node} {SOURCE_OHM}")
+
+
+def dc_body(vdd):
+    levels = window(vdd)
+    middle = levels[WINDOW_POINTS // 2]
+    code = code_levels(CODE)
+    lines = ["Vsupply vdd 0 {vdd}", "Vhigh hi 0 {vdd}", "Xreference bias vdd 0 pump_reference",
+             f"Vforce force 0 {middle:.6g}"]
+
+    # one pump for each direction and mode
+    for pump, wide in (("narrow", "0"), ("wide", "hi")):
+        for direction, up, dn in (("up", "hi", "0"), ("dn", "0", "hi")):
+            node = f"{pump}_{direction}"
+            lines.append(f"X{node} {up} {dn} {wide} 0 {code} bias {node} vdd 0 pump_{pump}")
+            lines.append(f"V{node} {node} force 0")
+
+    # both pumps on one node with pumps_off high
+    case = 0
+    for wide in ("0", "hi"):
+        for up, dn in (("hi", "0"), ("0", "hi"), ("hi", "hi")):
+            node = f"off{case}"
+            lines.append(f"X{node}_narrow {up} {dn} {wide} hi {code} bias {node} vdd 0 pump_narrow")
+            lines.append(f"X{node}_wide {up} {dn} {wide} hi {code} bias {node} vdd 0 pump_wide")
+            lines.append(f"V{node} {node} force 0")
+            case += 1
+
+    # filter R, then R with the Rs path across it; the zero node is held through its hierarchical name
+    for name, wide in (("filter_narrow", "0"), ("filter_wide", "hi")):
+        lines.append(f"X{name} {name}_vctl {wide} 0 0 vdd 0 loop_filter")
+        lines.append(f"V{name} {name}_vctl 0 {middle:.6g}")
+        lines.append(f"V{name}_zero x{name}.zero 0 {middle - 0.1:.6g}")
+
+    probes = ["i(vnarrow_up)", "i(vnarrow_dn)", "i(vwide_up)", "i(vwide_dn)"]
+    probes += [f"i(voff{k})" for k in range(case)]
+    probes += ["i(vfilter_narrow)", "i(vfilter_wide)"]
+    step = (levels[-1] - levels[0]) / (WINDOW_POINTS - 1)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"dc Vforce {levels[0]:.6g} {levels[-1] + step / 2:.6g} {step:.6g}",
+              "wrdata dc.txt " + " ".join(probes), ".endc"]
+    return "\n".join(lines)
+
+
+def lock_body(vctl, offset_s, cycles, channel_code):
+    """Narrow lock: the narrow PFD and both pumps, the filter held near vctl by .ic, fb late by offset_s."""
+    code = code_levels(channel_code)
+    period = 1 / REFERENCE_HZ
+    start = period / 4
+    stop = start + period * (SETTLE_CYCLES + cycles) + period / 2
+    # the narrow pump's pulses are the fastest signal, so the step follows them and not the reference
+    step = 1 / WIDE_HZ / 50
+    lines = ["Vsupply vdd 0 {vdd}", "Vhigh hi 0 {vdd}", "Xreference bias vdd 0 pump_reference",
+             clock("ref", "ref", REFERENCE_HZ, start),
+             clock("fb", "fb", REFERENCE_HZ, start + offset_s),
+             "Xnarrow_pfd ref fb up dn vdd 0 pfd",
+             f"Xnarrow_pump up dn 0 0 {code} bias vctl vdd 0 pump_narrow",
+             f"Xwide_pump 0 0 0 0 {code} bias vctl vdd 0 pump_wide",
+             "Xfilter vctl 0 0 0 vdd 0 loop_filter",
+             f".ic v(vctl)={vctl:.6g} v(xfilter.zero)={vctl:.6g}",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran {step / 4:.6g} {stop:.6g} 0 {step:.6g}",
+             "wrdata lock.txt v(vctl) v(ref) v(fb) v(up) v(dn)", ".endc"]
+    return "\n".join(lines)
+
+
+def reset_body():
+    """The wide PFD at 250 MHz with equal inputs, loaded by the wide pump."""
+    code = code_levels(CODE)
+    period = 1 / WIDE_HZ
+    step = period / 200
+    lines = ["Vsupply vdd 0 {vdd}", "Xreference bias vdd 0 pump_reference",
+             clock("combined", "combined", WIDE_HZ, period / 4),
+             clock("prescaled", "prescaled", WIDE_HZ, period / 4),
+             "Xwide_pfd combined prescaled up dn vdd 0 pfd",
+             f"Xwide_pump up dn vdd 0 {code} bias vctl vdd 0 pump_wide",
+             "Xfilter vctl vdd 0 0 vdd 0 loop_filter",
+             f".ic v(vctl)={{vdd/2}} v(xfilter.zero)={{vdd/2}}",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran {step:.6g} {period * (RESET_CYCLES + 0.5):.6g} 0 {step:.6g}",
+             "wrdata reset.txt v(up) v(dn)", ".endc"]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- runs
+
+def _column(wave, name):
+    if name not in wave:
+        raise SimulationError(f"waveform has no {name}; it has {sorted(wave)}")
+    return wave[name]
+
+
+def pump_figures(bench):
+    run = bench.run("dc", dc_body(bench.corner.vdd))
+    wave = run.wave("dc.txt")
+    levels = window(bench.corner.vdd)
+    sweep = _column(wave, "v-sweep")
+    if sweep.size != WINDOW_POINTS or not np.allclose(sweep, levels, atol=1e-6):
+        raise SimulationError(f"dc sweep ran at {sweep}, not at {levels}")
+    middle = WINDOW_POINTS // 2
+
+    # sinking on up is a negative source current, sourcing on dn a positive one
+    narrow_up = -_column(wave, "i(vnarrow_up)")
+    narrow_dn = _column(wave, "i(vnarrow_dn)")
+    wide_up = -_column(wave, "i(vwide_up)")
+    wide_dn = _column(wave, "i(vwide_dn)")
+    filter_narrow = -_column(wave, "i(vfilter_narrow)")
+    filter_wide = -_column(wave, "i(vfilter_wide)")
+
+    r_ohm = 0.1 / filter_narrow[middle]
+    parallel_ohm = 0.1 / filter_wide[middle]
+    if not 0 < parallel_ohm < r_ohm:
+        raise SimulationError(f"filter R {r_ohm:.4g} and R with Rs {parallel_ohm:.4g} Ohm make no Rs path")
+    icp1 = 0.5 * (narrow_up[middle] + narrow_dn[middle])
+    icp2 = 0.5 * (wide_up[middle] + wide_dn[middle])
+    leak = max(float(np.max(np.abs(_column(wave, f"i(voff{k})")))) for k in range(6))
+    figures = {
+        "icp_r_v": icp1 * r_ohm,
+        "mismatch_pct": mismatch_pct(narrow_up, narrow_dn),
+        "current_flatness_pct": flatness_pct(narrow_up, narrow_dn),
+        "wide_ratio": icp2 / icp1,
+        "off_leak_na": leak * 1e9,
+        "rs_switch_ohm": 1 / (1 / parallel_ohm - 1 / r_ohm),
+        "icp1_ua": icp1 * 1e6,
+        "filter_r_ohm": r_ohm,
+    }
+    return figures, run.cpu_s
+
+
+def lock_point(curve, target_hz):
+    """vctl where the measured f(vctl) meets target_hz, and |df/dvctl| there, from the nearest three points."""
+    curve = sorted(curve)
+    vctl = np.array([point[0] for point in curve], dtype=float)
+    freq = np.array([point[1] for point in curve], dtype=float)
+    if vctl.size < 3 or not np.all(np.isfinite(freq)) or np.any(freq <= 0) or np.any(np.diff(vctl) <= 0):
+        raise measure.MeasurementError(f"need three or more rising vctl points with positive f, got {curve}")
+    if not freq.min() <= target_hz <= freq.max():
+        raise measure.MeasurementError(f"{target_hz / 1e6:g} MHz lies outside {freq.min() / 1e6:.1f} to "
+                                       f"{freq.max() / 1e6:.1f} MHz")
+    if not (np.all(np.diff(freq) < 0) or np.all(np.diff(freq) > 0)):
+        raise measure.MeasurementError("f(vctl) is not monotonic")
+    order = np.argsort(freq)
+    lock = float(np.interp(target_hz, freq[order], vctl[order]))
+    nearest = np.sort(np.argsort(np.abs(vctl - lock))[:3])
+    slope = np.polyder(np.polyfit(vctl[nearest], freq[nearest], 2))
+    return lock, float(abs(np.polyval(slope, lock)))
+
+
+def oscillator_gain(corner_name):
+    """Lock vctl and Kvco in Hz/V of the ring at the 1 GHz channel, from the oscillator bench's band search."""
+    from benches import osc
+
+    ring = Bench("pump", cells=osc.CELLS, levels=osc.LEVELS, corner_name=corner_name, jobs=2)
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    band, curve = osc.find_band(ring, CHANNEL_HZ)
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lock, kvco = lock_point(curve, CHANNEL_HZ)
+    cpu = end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime
+    return lock, kvco, band, cpu
+
+
+def lock_run(bench, tag, vctl, offset_s, cycles, channel_code):
+    run = bench.run(tag, lock_body(vctl, offset_s, cycles, channel_code))
+    wave = run.wave("lock.txt")
+    t = _column(wave, "time")
+    period = 1 / REFERENCE_HZ
+
+    # sample just before each reference edge, once the bias has settled
+    first = period / 4 + SETTLE_CYCLES * period - period / 8
+    samples = cycle_samples(t, _column(wave, "v(vctl)"), period, first, cycles + 1)
+    return run, wave, drift_per_cycle(samples)
+
+
+def channel_code(kvco_hz_per_v):
+    """Pump code that brings Icp R Kvco/f to its target at the channel, as the logic chooses it."""
+    per_volt = kvco_hz_per_v / CHANNEL_HZ
+    if not per_volt > 0:
+        raise measure.MeasurementError(f"Kvco/f of {per_volt} /V gives no code")
+    return int(min(127, max(1, round(GAIN_TARGET_V / (UNIT_A * NOMINAL_R_OHM * per_volt)))))
+
+
+def spur_figures(bench, vctl, kvco, code):
+    period = 1 / REFERENCE_HZ
+    trial_a = lock_run(bench, "lock_trial_a", vctl, 0.0, TRIAL_CYCLES, code)
+    trial_b = lock_run(bench, "lock_trial_b", vctl, TRIAL_OFFSET_S, TRIAL_CYCLES, code)
+    offset = null_offset(0.0, trial_a[2], TRIAL_OFFSET_S, trial_b[2])
+    if abs(offset) > period / 20:
+        raise SimulationError(f"drift nulls only at an fb offset of {offset * 1e12:.0f} ps")
+    run, wave, drift = lock_run(bench, "lock", vctl, offset, MEASURE_CYCLES, code)
+    t = _column(wave, "time")
+    vctl_wave = _column(wave, "v(vctl)")
+
+    # whole reference cycles at the end of the record
+    end = t[-1] - period / 2 - period / 8
+    keep = (t >= end - MEASURE_CYCLES * period) & (t <= end)
+    flat = detrended(t[keep], vctl_wave[keep], drift, period)
+    amplitude = measure.tone_amplitude(t[keep], flat, REFERENCE_HZ, periods=MEASURE_CYCLES)
+    cpu = trial_a[0].cpu_s + trial_b[0].cpu_s + run.cpu_s
+    figures = {
+        "spur_dbc": measure.spur_dbc(amplitude, kvco, REFERENCE_HZ),
+        "ripple_uv": amplitude * 1e6,
+        "kvco_per_v": kvco / CHANNEL_HZ,
+        "lock_vctl_v": vctl,
+        "channel_code": code,
+        "null_offset_ps": offset * 1e12,
+        "residual_drift_uv": drift * 1e6,
+    }
+    return figures, cpu
+
+
+def reset_figures(bench):
+    run = bench.run("reset", reset_body())
+    wave = run.wave("reset.txt")
+    t = _column(wave, "time")
+
+    # skip the first two cycles
+    late = t >= 2 / WIDE_HZ
+    level = bench.corner.vdd / 2
+    widths = np.concatenate([pulse_widths(t[late], _column(wave, name)[late], level) for name in ("v(up)", "v(dn)")])
+    if widths.size < 2 * (RESET_CYCLES - 3):
+        raise SimulationError(f"only {widths.size} reset pulses in {RESET_CYCLES} cycles")
+    return {"pfd_reset_ps": float(np.max(widths)) * 1e12}, run.cpu_s
+
+
+def main(corner_name="tt"):
+    bench = Bench("pump", cells=CELLS, corner_name=corner_name)
+    try:
+        figures, dc_cpu = pump_figures(bench)
+        reset, reset_cpu = reset_figures(bench)
+        vctl, kvco, band, ring_cpu = oscillator_gain(corner_name)
+        spur, lock_cpu = spur_figures(bench, vctl, kvco, channel_code(kvco))
+    except measure.MeasurementError as err:
+        raise SimulationError(f"pump: {err}") from err
+    figures.update(reset)
+    figures.update(spur)
+    figures["band"] = band
+    print(f"pump: cpu {dc_cpu:.1f} s dc, {reset_cpu:.1f} s reset, {ring_cpu:.1f} s ring, {lock_cpu:.1f} s lock",
+          file=sys.stderr)
+    return figures
+

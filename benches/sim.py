@@ -1,0 +1,227 @@
+"""Deck assembly and ngspice runs for the koulock benches.
+
+Under signoff the header, the cell netlist and the run folder come from its
+SIGNOFF_* variables. Outside it (make bench-NAME) the same decks run on a header
+written here for the chosen corner and on the netlists in build/netlist.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "koulock.limits.toml"
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    seed: int | None = None
+
+
+def corners_of_limits() -> dict[str, Corner]:
+    data = tomllib.loads(LIMITS.read_text())
+    out = {}
+    for entry in data["corner"]:
+        out[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                    entry.get("res", "typ"), entry.get("cap", "typ"))
+    return out
+
+
+def under_signoff() -> bool:
+    return "SIGNOFF_HEADER" in os.environ
+
+
+def current_corner(name: str | None = None) -> Corner:
+    if under_signoff():
+        env = os.environ
+        seed = env.get("SIGNOFF_SEED") or None
+        return Corner(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], float(env["SIGNOFF_VDD"]),
+                      float(env["SIGNOFF_TEMP"]), env.get("SIGNOFF_RES", "typ"), env.get("SIGNOFF_CAP", "typ"),
+                      int(seed) if seed else None)
+    corners = corners_of_limits()
+    if name not in corners:
+        raise SimulationError(f"unknown corner {name!r}; the limits file has {sorted(corners)}")
+    return corners[name]
+
+
+def _rescap(corner: Corner) -> tuple:
+    res = corner.res if corner.res in ("high", "low") else None
+    cap = corner.cap if corner.cap in ("high", "low") else None
+    if (res is None) != (cap is None):
+        raise SimulationError(f"corner {corner.name}: resistor and capacitor corners go together in the kit")
+    return res, cap
+
+
+def dev_header(corner: Corner, folder: pathlib.Path) -> pathlib.Path:
+    """Model set-up for a run outside signoff, in the kit's continuous form."""
+    models = KIT_MODELS
+    res, cap = _rescap(corner)
+    rescap = f"res_{res}__cap_{cap}" if res else "res_typical__cap_typical"
+    lines = [f"* {corner.name}",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {models}/continuous/parameters_fet_{corner.process}.spice",
+             f".include {models}/continuous/parameters_res_{res or 'nom'}.spice",
+             f".include {models}/continuous/parameters_cap_{cap or 'nom'}.spice"]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {models}/continuous/models_{part}.spice")
+    lines += [f".include {models}/corners/{corner.process}.spice",
+              f".include {models}/corners/{corner.process}/specialized_cells.spice",
+              f".include {models}/rescap/{rescap}.spice",
+              f".include {models}/rescap/{rescap}__lin.spice",
+              f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@dataclass
+class Run:
+    tag: str
+    folder: pathlib.Path
+    log: str
+    figures: dict
+    cpu_s: float
+    wall_s: float
+
+    def wave(self, name: str = "wave.txt") -> dict:
+        return read_wrdata(self.folder / name)
+
+
+@dataclass
+class Bench:
+    """One bench's runs at one corner: cells, levels above them, and a run folder."""
+    name: str
+    cells: list
+    levels: list = field(default_factory=list)
+    corner_name: str | None = "tt"
+    jobs: int = 1
+
+    def __post_init__(self):
+        self.corner = current_corner(self.corner_name)
+        if under_signoff():
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+            self.netlists = [pathlib.Path(os.environ["SIGNOFF_NETLIST"])]
+        else:
+            self.folder = ROOT / "build" / "bench" / self.name / self.corner.name
+            self.header = dev_header(self.corner, self.folder)
+            self.netlists = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in self.cells]
+        for path in self.netlists:
+            if not path.is_file():
+                raise SimulationError(f"missing netlist {path}; run make netlist")
+        self.level_files = [ROOT / "spice" / f"{level}.spice" for level in self.levels]
+        for path in self.level_files:
+            if not path.is_file():
+                raise SimulationError(f"missing level {path}")
+
+    def deck_text(self, title: str, body: str) -> str:
+        lines = [f"* {title}", f".include {self.header}"]
+        lines += [f".include {path}" for path in self.netlists]
+        lines += [f".include {path}" for path in self.level_files]
+        lines += [body.strip(), ".end", ""]
+        return "\n".join(lines)
+
+    def run(self, tag: str, body: str, title: str | None = None, timeout_s: float = 3600) -> Run:
+        folder = self.folder / tag
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        deck = folder / "deck.sp"
+        deck.write_text(self.deck_text(title or f"koulock {self.name} {tag}", body))
+        start = time.monotonic()
+        returncode, cpu_s = _run_counted(["ngspice", "-b", "deck.sp"], folder, timeout_s)
+        if returncode is None:
+            raise SimulationError(f"{self.name}/{tag}: ngspice ran past {timeout_s} s")
+        log = (folder / "ngspice.log").read_text(errors="replace")
+        problems = [line for line in log.splitlines()
+                    if re.search(r"\berror\b|singular matrix|timestep too small|no such vector", line,
+                                 re.IGNORECASE) and "warning" not in line.lower()]
+        if returncode != 0 or problems:
+            tail = "\n".join((problems or log.splitlines())[-15:])
+            raise SimulationError(f"{self.name}/{tag}: ngspice failed (exit {returncode}) in {folder}\n{tail}")
+        figures = {}
+        for line in log.splitlines():
+            match = FIGURE_LINE.match(line)
+            if match:
+                figures[match.group(1).lower()] = float(match.group(2))
+        return Run(tag, folder, log, figures, cpu_s, time.monotonic() - start)
+
+    def run_many(self, jobs: list) -> list:
+        """Runs (tag, body) pairs, self.jobs at a time, one ngspice thread each."""
+        if self.jobs <= 1:
+            return [self.run(tag, body) for tag, body in jobs]
+        with ThreadPoolExecutor(self.jobs) as pool:
+            return list(pool.map(lambda job: self.run(*job), jobs))
+
+
+def _run_counted(argv, folder, timeout_s):
+    """Runs argv in folder with its output in ngspice.log; returns its exit code and its own CPU time.
+
+    The CPU time comes from wait4 on this child alone, so runs side by side don't mix.
+    """
+    with open(folder / "ngspice.log", "wb") as log:
+        proc = subprocess.Popen(argv, cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        deadline = time.monotonic() + timeout_s
+        while True:
+            pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
+            if pid == proc.pid:
+                proc.returncode = os.waitstatus_to_exitcode(status)
+                return proc.returncode, usage.ru_utime + usage.ru_stime
+            if time.monotonic() > deadline:
+                proc.kill()
+                os.wait4(proc.pid, 0)
+                proc.returncode = -9
+                return None, 0.0
+            time.sleep(0.2)
+
+
+def read_wrdata(path: pathlib.Path) -> dict:
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing waveform {path}")
+    with path.open() as handle:
+        names = handle.readline().split()
+        if not names:
+            raise SimulationError(f"empty waveform {path}")
+        data = np.loadtxt(handle, ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 2:
+        raise SimulationError(f"garbled waveform {path}: {len(names)} names, shape {data.shape}")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def print_figures(figures: dict) -> None:
+    """The bench's stdout holds figures alone, as 'name = number'."""
+    for name, value in figures.items():
+        if value is None or not np.isfinite(value):
+            raise SimulationError(f"figure {name} has no value")
+        print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,24 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
+V {}
+S {}
+E {}
+L 4 -100 -20 100 -20 {}
+L 4 100 -20 100 80 {}
+L 4 100 80 -100 80 {}
+L 4 -100 80 -100 -20 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vctl dir=inout}
+B 5 -102.5 -2.5 -97.5 2.5 {name=wide dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=preset0 dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=preset1 dir=in}
+B 5 97.5 17.5 102.5 22.5 {name=vdd dir=inout}
+B 5 97.5 37.5 102.5 42.5 {name=vss dir=inout}
+T {vctl} 95 -6 0 1 0.15 0.15 {}
+T {wide} -95 -6 0 0 0.15 0.15 {}
+T {preset0} -95 14 0 0 0.15 0.15 {}
+T {preset1} -95 34 0 0 0.15 0.15 {}
+T {vdd} 95 14 0 1 0.15 0.15 {}
+T {vss} 95 34 0 1 0.15 0.15 {}
+T {@symname} -40 62 0 0 0.2 0.2 {}
+T {@name} -100 -40 0 0 0.2 0.2 {}

@@ -1,0 +1,101 @@
+import numpy as np
+import pytest
+
+from benches import dll
+from benches.measure import MeasurementError
+
+PERIOD = 32e-9
+
+
+def reference(count, start=2e-9):
+    return start + PERIOD * np.arange(count)
+
+
+def test_tracking_error_signs_a_late_line_positive():
+    ref = reference(10)
+    line = ref[1:] + 150e-12
+    times, errors = dll.tracking_error(ref, line, 0)
+    assert np.allclose(errors, 150e-12, atol=1e-15)
+    assert np.allclose(times, line)
+
+
+def test_tracking_error_signs_an_early_line_negative():
+    ref = reference(10)
+    line = ref[1:] - 3e-9
+    _, errors = dll.tracking_error(ref, line, 0)
+    assert np.allclose(errors, -3e-9, atol=1e-15)
+
+
+def test_tracking_error_skips_edges_before_release():
+    ref = reference(10)
+    line = ref[1:] + 50e-12
+    times, _ = dll.tracking_error(ref, line, 100e-9)
+    assert times[0] == pytest.approx(ref[4] + 50e-12)
+    assert times.size == 6
+
+
+def test_tracking_error_fails_without_line_edges():
+    with pytest.raises(MeasurementError):
+        dll.tracking_error(reference(10), [], 0)
+    with pytest.raises(MeasurementError):
+        dll.tracking_error(reference(10), reference(10)[:3], 1e-6)
+
+
+def test_lock_cycles_counts_from_release_to_first_edge_that_stays_inside():
+    times = 50e-9 + PERIOD * np.arange(1, 21)
+    errors = np.full(20, 20e-12)
+    errors[:7] = [-12e-9, -8e-9, -4e-9, -1e-9, 300e-12, -150e-12, 99e-12]
+    errors[6] = 120e-12
+    cycles, first = dll.lock_cycles(times, errors, 50e-9, 100e-12, PERIOD, 6)
+    assert first == 7
+    assert cycles == 8
+
+
+def test_lock_cycles_finds_the_last_excursion_in_either_order():
+    times = 50e-9 + PERIOD * np.arange(1, 21)
+    early = np.full(20, 10e-12)
+    early[[3, 9]] = [-500e-12, 150e-12]
+    late = np.full(20, 10e-12)
+    late[[3, 9]] = [150e-12, -500e-12]
+    assert dll.lock_cycles(times, early, 50e-9, 100e-12, PERIOD, 6)[0] == 11
+    assert dll.lock_cycles(times, late, 50e-9, 100e-12, PERIOD, 6)[0] == 11
+
+
+def test_lock_cycles_fails_when_the_run_ends_outside():
+    times = 50e-9 + PERIOD * np.arange(1, 21)
+    errors = np.full(20, 10e-12)
+    errors[-3] = 200e-12
+    with pytest.raises(MeasurementError):
+        dll.lock_cycles(times, errors, 50e-9, 100e-12, PERIOD, 6)
+    with pytest.raises(MeasurementError):
+        dll.lock_cycles([], [], 50e-9, 100e-12, PERIOD, 6)
+
+
+def test_last_periods_takes_the_33_edges_that_end_on_the_last_reference_edge():
+    ref = reference(12)
+    edges = np.concatenate([r + 4e-9 * np.arange(8) for r in ref[:-1]] + [[ref[-1]]])
+    window = dll.last_periods(edges, ref, 4, PERIOD)
+    assert window.size == 33
+    assert window[0] == pytest.approx(ref[-5])
+    assert window[-1] == pytest.approx(ref[-1])
+
+
+def test_last_periods_fails_on_a_missing_edge():
+    ref = reference(12)
+    edges = np.concatenate([r + 4e-9 * np.arange(8) for r in ref[:-1]] + [[ref[-1]]])
+    with pytest.raises(MeasurementError):
+        dll.last_periods(np.delete(edges, -10), ref, 4, PERIOD)
+    with pytest.raises(MeasurementError):
+        dll.last_periods([], ref, 4, PERIOD)
+
+
+def test_stage_delay_is_the_line_delay_over_eight():
+    assert dll.stage_delay([2e-9, 34e-9], [34e-9, 66e-9], 8) == pytest.approx(4e-9)
+    assert dll.stage_delay([2e-9], [22e-9], 8) == pytest.approx(2.5e-9)
+
+
+def test_stage_delay_fails_on_a_swapped_or_missing_edge():
+    with pytest.raises(MeasurementError):
+        dll.stage_delay([30e-9], [2e-9], 8)
+    with pytest.raises(MeasurementError):
+        dll.stage_delay([2e-9], [], 8)

@@ -59,6 +59,9 @@ def line_deck(stop, forced_control=None):
               "* narrow and wide PFD inputs",
               "Cretimed retimed 0 10f",
               "Cwide clock 0 10f",
+              "* The default truncation tolerance moved tap16 by up to 100 ps from cycle to cycle at ff_cold,",
+              "* as much as the lock tolerance, so the local error is held seven times tighter.",
+              ".options trtol=1",
               ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 20p {stop:g} 0 {MAXIMUM_STEP}",
               "wrdata wave.txt v(reference) v(tap16) v(clock) v(xline.control)",
@@ -80,7 +83,7 @@ def tracking_error(reference_edges, line_edges, start):
 
 
 def lock_cycles(times, errors, release, tolerance, period, settled):
-    """Reference cycles from release until the error stays inside tolerance for the rest of the run.
+    """Reference cycles from release until the error stays inside tolerance, and the index of that edge.
 
     At least settled edges inside tolerance must close the run, or the loop is not shown to hold.
     """
@@ -147,12 +150,14 @@ def main(corner_name):
         figures = {"edge_error_ps": measure.edge_spacing_error(combined, SPACING) * 1e12,
                    "lock_cycles": cycles,
                    "static_error_ps": float(np.mean(settled)) * 1e12}
+        cpu = lock.cpu_s
         for name, control in (("stage_min_ns", 0), ("stage_max_ns", "{vdd}")):
             run = bench.run(name.split("_")[1], line_deck(RANGE_STOP, control))
+            cpu += run.cpu_s
             wave = run.wave()
             delay = stage_delay(edges_of(wave, "v(reference)", level), edges_of(wave, "v(tap16)", level), 8)
             figures[name] = delay * 1e9
     except MeasurementError as err:
         raise SimulationError(f"dll: {err}") from err
-    print(f"dll {bench.corner.name}: lock run {lock.cpu_s:.0f} s CPU, {lock.folder}", file=sys.stderr)
+    print(f"dll {bench.corner.name}: {cpu:.0f} s CPU, lock run {lock.cpu_s:.0f} s in {lock.folder}", file=sys.stderr)
     return figures

@@ -46,7 +46,7 @@ MEASURED_CYCLES = 10
 LOOP_BANDWIDTH_PRODUCT = 0.44
 WINDOW_LOW = 0.45
 # The ring's period moves by percents with a coarse step: the fit and the transistor run share this one.
-RING_STEP = 5e-12
+RING_STEP = 10e-12
 
 
 def log(text):
@@ -97,30 +97,42 @@ def loads():
 
 # Oscillator fit
 
-def ring_frequency(bench, band, code, vctl, tag):
-    """The transistor ring's frequency in the whole top, vctl held on the filter, pumps off, no reference."""
+def ring_frequency(bench, band, vctl, tag):
+    """The transistor ring's frequency with the loads it has in the top, at the transistor run's step."""
     vdd = bench.corner.vdd
-    stop = 16e-9
-    state = {"vctl": vctl, "filter_c1": vctl}
+    stop = 12e-9
+    psel = PRESCALE - 2
+    bits = [(band >> 0) & 1, (band >> 1) & 1, (band >> 2) & 1, psel & 1, (psel >> 1) & 1]
     body = f"""
 vdd vdd 0 {vdd:g}
-vref ref_in 0 0
-{logic_sources(vdd, band, code, force_until=0, pumps_off=True)}
-{chip_instance()}
-{loads()}
-.include {TOP}
-{state_ic(state)}
-.ic v(xchip.ring_p)={vdd:g} v(xchip.ring_n)={vctl:.4g}
+vctl vctl_source 0 {vctl:g}
+rctl vctl_source vctl 5k
+cctl vctl 0 2.4p
+vbits band0 0 {bits[0] * vdd:g}
+vbits1 band1 0 {bits[1] * vdd:g}
+vbits2 band2 0 {bits[2] * vdd:g}
+vpsel0 psel0 0 {bits[3] * vdd:g}
+vpsel1 psel1 0 {bits[4] * vdd:g}
+ibias_converter bias_converter 0 20u
+ibias_output bias_output 0 20u
+xring vctl band0 band1 band2 ring_p ring_n vdd 0 ring_oscillator
+xconverter ring_p ring_n bias_converter ring_clk vdd 0 ring_to_cmos
+xoutput ring_p ring_n bias_output clk_out vdd 0 output_buffer
+xprescaler ring_clk psel0 psel1 prescaled vdd 0 tspc_prescaler
+cclk_out clk_out 0 100f
+* divider8, monitor_divider and the wide PFD's input
+cprescaled prescaled 0 12f
+.ic v(ring_p)={vdd:g} v(ring_n)={vctl:.4g}
 .control
 set wr_singlescale
 set wr_vecnames
 tran {RING_STEP:g} {stop:g}
-wrdata ring.txt v(xchip.ring_clk)
+wrdata ring.txt v(ring_clk)
 .endc
 """
     run = bench.run(tag, body)
     wave = run.wave("ring.txt")
-    return measure.frequency(wave["time"], wave["v(xchip.ring_clk)"], vdd / 2, skip=4), run.cpu_s
+    return measure.frequency(wave["time"], wave["v(ring_clk)"], vdd / 2, skip=3), run.cpu_s
 
 
 def oscillator_fit(bench):
@@ -130,26 +142,15 @@ def oscillator_fit(bench):
     oscillator and the transistor ring agree at the lock point.
     """
     from benches import osc
-    band, _ = osc.find_band(bench, TARGET_HZ)
-    rough_code = 44
-    centre = 0.5 * (WINDOW_LOW + bench.corner.vdd - 0.65)
-    first, cpu = ring_frequency(bench, band, rough_code, centre, "ring_centre")
-    points = [(centre, first)]
-    # Walk the curve once to find the lock voltage, then fit around it.
-    second, more = ring_frequency(bench, band, rough_code, centre + 0.1, "ring_centre_up")
-    cpu += more
-    slope = (second - first) / 0.1
-    if slope >= 0:
-        raise SimulationError(f"band {band}: the ring does not slow as vctl rises ({first:.4g}, {second:.4g} Hz)")
-    lock = centre + (TARGET_HZ - first) / slope
-    offsets = [-0.5, -0.3, -0.15, -0.05, 0.05, 0.15, 0.3, 0.5]
+    band, rough = osc.find_band(bench, TARGET_HZ)
+    rough = sorted(rough)
+    lock = float(np.interp(TARGET_HZ, [f for _, f in rough][::-1], [v for v, _ in rough][::-1]))
+    offsets = [-0.4, -0.15, -0.04, 0.04, 0.15, 0.4]
     voltages = sorted({round(min(bench.corner.vdd - 0.3, max(0.05, lock + x)), 4) for x in offsets})
-    for index, voltage in enumerate(voltages):
-        frequency, more = ring_frequency(bench, band, rough_code, voltage, f"ring_{index}")
-        cpu += more
-        points.append((voltage, frequency))
-    points.append((centre + 0.1, second))
-    points = sorted(dict((round(v, 4), f) for v, f in points).items())
+    jobs = [(f"ring_{index}", voltage) for index, voltage in enumerate(voltages)]
+    results = [ring_frequency(bench, band, voltage, tag) for tag, voltage in jobs]
+    cpu = sum(r[1] for r in results)
+    points = sorted(zip(voltages, [r[0] for r in results]))
     vctl = np.array([p[0] for p in points])
     freq = np.array([p[1] for p in points])
     log("ring curve: " + ", ".join(f"{v:.3f} V {f / 1e6:.1f} MHz" for v, f in points) + f", {cpu:.0f} CPU s")
@@ -213,13 +214,13 @@ def settling_top(folder):
 def line_lock(bench):
     """Line control at lock, from the delay line alone locking from minimum delay."""
     vdd = bench.corner.vdd
-    stop = 2.0e-6
+    stop = 1.2e-6
     body = f"""
 vdd vdd 0 {vdd:g}
 {reference_source(vdd, 2e-9)}
 xref_buffer ref_in ref_clk vdd 0 ref_buffer
 vhold dll_hold 0 pwl(0 {vdd:g} 50n {vdd:g} 50.1n 0)
-ibias vdd bias_line 20u
+ibias bias_line 0 20u
 xline ref_clk dll_hold bias_line ref_clk tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
 + tap14 tap15 tap16 vdd 0 delay_line
 xcombiner ref_clk tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15

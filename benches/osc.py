@@ -21,8 +21,8 @@ CURVE_POINTS = 5
 
 # 8 ps keeps about 50 steps a cycle up to 2.5 GHz
 STEP_S = 8e-12
-SETTLE_S = 5e-9
-STOP_S = 20e-9
+SETTLE_S = 4e-9
+STOP_S = 16e-9
 SOURCE_OHM = 1000
 
 DIVISION_TOLERANCE = 0.005
@@ -141,7 +141,7 @@ def body(vdd, band, vctl, ratio=4):
               "cclk_out clk_out 0 100f",
               "xprescaler clk psel0 psel1 prescaled vdd 0 tspc_prescaler",
               "cprescaled prescaled 0 5f",
-              "* start-up kick, 5 fC",
+              "* start-up kick",
               "ikick 0 ring_p pulse(0 100u 0 10p 10p 30p 1)",
               ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {STEP_S:g} {STOP_S:g} 0 {STEP_S:g}",
@@ -294,9 +294,10 @@ def main(corner_name):
     if lowest is None:
         raise SimulationError(f"bands {failing} fail at the low window end as well")
 
+    fastest_ring = result[(7, 0.0, 4)]
     log(f"{bench.corner.name}: {len(sweep.results)} runs, {sweep.cpu_s:.0f} s CPU, "
         f"nearest 1 GHz at band {nearest[0]}, vctl {nearest[1]} V")
-    return {
+    figures = {
         "fmin_mhz": min(bottom) / 1e6,
         "fmax_mhz": max(top) / 1e6,
         "overlap_pct": smallest_overlap_pct(top, bottom),
@@ -306,7 +307,6 @@ def main(corner_name):
         "prescaler_divides": int(divides),
         "ground_oscillates": int(lowest == 0.0),
         "ground_lowest_vctl_v": lowest,
-        "ring_fastest_mhz": result[(7, 0.0, 4)]["ring_hz"] / 1e6,
         "ring_current_ma": result[nearest]["current_a"] * 1e3,
         "converter_duty_min_pct": min(duties) * 100,
         "converter_duty_max_pct": max(duties) * 100,
@@ -315,3 +315,8 @@ def main(corner_name):
         "output_duty_max_pct": max(output_duties) * 100,
         "cpu_s": sweep.cpu_s,
     }
+    if fastest_ring is not None:
+        figures["ring_fastest_mhz"] = fastest_ring["ring_hz"] / 1e6
+    else:
+        log("band 7 does not oscillate at vctl 0 V, so the ring's fastest frequency is not reported")
+    return figures

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from benches import measure
-from benches.sim import ROOT, Bench, SimulationError
+from benches.sim import Bench, SimulationError
 
 CELLS = ["pfd", "pump_reference", "pump_narrow", "pump_wide", "loop_filter"]
 REFERENCE_HZ = 31.25e6
@@ -25,14 +25,15 @@ UNIT_A = 2e-6
 NOMINAL_R_OHM = 5e3
 
 # Narrow lock runs
-SETTLE_CYCLES = 4
+SETTLE_CYCLES = 5
 TRIAL_CYCLES = 4
 MEASURE_CYCLES = 8
 TRIAL_OFFSET_S = 40e-12
 RESET_CYCLES = 8
+DRIFT_TOLERANCE_V = 10e-6
 
 
-# ---------------------------------------------------------------- measurements
+# Measurements
 
 def window(vdd):
     """The vctl window over which the pumps hold their current."""
@@ -116,7 +117,7 @@ def null_offset(offset_a, drift_a, offset_b, drift_b):
     return float(offset_a - drift_a / slope)
 
 
-# ---------------------------------------------------------------- decks
+# Decks
 
 def code_levels(code):
     if not 0 <= code <= 127:
@@ -172,9 +173,9 @@ def dc_body(vdd):
     return "\n".join(lines)
 
 
-def lock_body(vctl, offset_s, cycles, channel_code):
+def lock_body(vctl, offset_s, cycles, code):
     """Narrow lock: the narrow PFD and both pumps, the filter held near vctl by .ic, fb late by offset_s."""
-    code = code_levels(channel_code)
+    levels = code_levels(code)
     period = 1 / REFERENCE_HZ
     start = period / 4
     stop = start + period * (SETTLE_CYCLES + cycles) + period / 2
@@ -184,8 +185,8 @@ def lock_body(vctl, offset_s, cycles, channel_code):
              clock("ref", "ref", REFERENCE_HZ, start),
              clock("fb", "fb", REFERENCE_HZ, start + offset_s),
              "Xnarrow_pfd ref fb up dn vdd 0 pfd",
-             f"Xnarrow_pump up dn 0 0 {code} bias vctl vdd 0 pump_narrow",
-             f"Xwide_pump 0 0 0 0 {code} bias vctl vdd 0 pump_wide",
+             f"Xnarrow_pump up dn 0 0 {levels} bias vctl vdd 0 pump_narrow",
+             f"Xwide_pump 0 0 0 0 {levels} bias vctl vdd 0 pump_wide",
              "Xfilter vctl 0 0 0 vdd 0 loop_filter",
              f".ic v(vctl)={vctl:.6g} v(xfilter.zero)={vctl:.6g}",
              ".control", "set wr_singlescale", "set wr_vecnames",
@@ -212,7 +213,7 @@ def reset_body():
     return "\n".join(lines)
 
 
-# ---------------------------------------------------------------- runs
+# Runs
 
 def _column(wave, name):
     if name not in wave:
@@ -276,21 +277,47 @@ def lock_point(curve, target_hz):
     return lock, float(abs(np.polyval(slope, lock)))
 
 
+def ring_curve(sweep, target_hz):
+    """Band for target_hz and its f(vctl) across the window.
+
+    A binary search at mid-window, as the logic's band search does, finds the lowest band that reaches
+    target_hz there, so the lock lies in the window's upper half or, failing that, one band down.
+    """
+    levels = [round(float(v), 4) for v in window(sweep.vdd)]
+    middle = levels[WINDOW_POINTS // 2]
+    bottom, top = 0, 7
+    while bottom < top:
+        band = (bottom + top) // 2
+        if sweep.measure([(band, middle, 4)])[0]["ring_hz"] < target_hz:
+            bottom = band + 1
+        else:
+            top = band
+    for band in (bottom, bottom - 1):
+        if band < 0:
+            continue
+        results = sweep.measure([(band, v, 4) for v in levels])
+        freq = [r["ring_hz"] for r in results]
+        if min(freq) <= target_hz <= max(freq):
+            return band, list(zip(levels, freq))
+    raise SimulationError(f"no band holds {target_hz / 1e6:g} MHz in the window near band {bottom}")
+
+
 def oscillator_gain(corner_name):
-    """Lock vctl and Kvco in Hz/V of the ring at the 1 GHz channel, from the oscillator bench's band search."""
+    """Lock vctl and Kvco in Hz/V of the ring at the 1 GHz channel."""
     from benches import osc
 
-    ring = Bench("pump", cells=osc.CELLS, levels=osc.LEVELS, corner_name=corner_name, jobs=2)
+    ring = Bench("pump", cells=osc.CELLS, levels=osc.LEVELS, corner_name=corner_name)
+    sweep = osc.Sweep(ring)
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    band, curve = osc.find_band(ring, CHANNEL_HZ)
+    band, curve = ring_curve(sweep, CHANNEL_HZ)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     lock, kvco = lock_point(curve, CHANNEL_HZ)
     cpu = end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime
     return lock, kvco, band, cpu
 
 
-def lock_run(bench, tag, vctl, offset_s, cycles, channel_code):
-    run = bench.run(tag, lock_body(vctl, offset_s, cycles, channel_code))
+def lock_run(bench, tag, vctl, offset_s, cycles, code):
+    run = bench.run(tag, lock_body(vctl, offset_s, cycles, code))
     wave = run.wave("lock.txt")
     t = _column(wave, "time")
     period = 1 / REFERENCE_HZ
@@ -298,7 +325,9 @@ def lock_run(bench, tag, vctl, offset_s, cycles, channel_code):
     # sample just before each reference edge, once the bias has settled
     first = period / 4 + SETTLE_CYCLES * period - period / 8
     samples = cycle_samples(t, _column(wave, "v(vctl)"), period, first, cycles + 1)
-    return run, wave, drift_per_cycle(samples)
+
+    # the first cycle after the start still carries the initial kick
+    return run, wave, drift_per_cycle(samples[1:])
 
 
 def channel_code(kvco_hz_per_v):
@@ -317,6 +346,16 @@ def spur_figures(bench, vctl, kvco, code):
     if abs(offset) > period / 20:
         raise SimulationError(f"drift nulls only at an fb offset of {offset * 1e12:.0f} ps")
     run, wave, drift = lock_run(bench, "lock", vctl, offset, MEASURE_CYCLES, code)
+    cpu = trial_a[0].cpu_s + trial_b[0].cpu_s + run.cpu_s
+
+    # the drift is not linear in the offset, so one secant step follows when the null missed
+    if abs(drift) > DRIFT_TOLERANCE_V:
+        nearest = min((trial_a, 0.0), (trial_b, TRIAL_OFFSET_S), key=lambda trial: abs(trial[1] - offset))
+        offset = null_offset(nearest[1], nearest[0][2], offset, drift)
+        if abs(offset) > period / 20:
+            raise SimulationError(f"drift nulls only at an fb offset of {offset * 1e12:.0f} ps")
+        run, wave, drift = lock_run(bench, "lock_refined", vctl, offset, MEASURE_CYCLES, code)
+        cpu += run.cpu_s
     t = _column(wave, "time")
     vctl_wave = _column(wave, "v(vctl)")
 
@@ -325,7 +364,6 @@ def spur_figures(bench, vctl, kvco, code):
     keep = (t >= end - MEASURE_CYCLES * period) & (t <= end)
     flat = detrended(t[keep], vctl_wave[keep], drift, period)
     amplitude = measure.tone_amplitude(t[keep], flat, REFERENCE_HZ, periods=MEASURE_CYCLES)
-    cpu = trial_a[0].cpu_s + trial_b[0].cpu_s + run.cpu_s
     figures = {
         "spur_dbc": measure.spur_dbc(amplitude, kvco, REFERENCE_HZ),
         "ripple_uv": amplitude * 1e6,

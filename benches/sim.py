@@ -145,7 +145,8 @@ class Bench:
                 raise SimulationError(f"missing level {path}")
 
     def deck_text(self, title: str, body: str) -> str:
-        lines = [f"* {title}", f".include {self.header}"]
+        # KLU halves the run time of the whole top. It breaks .noise, which no bench here uses.
+        lines = [f"* {title}", ".options klu", f".include {self.header}"]
         lines += [f".include {path}" for path in self.netlists]
         lines += [f".include {path}" for path in self.level_files]
         lines += [body.strip(), ".end", ""]

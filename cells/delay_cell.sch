@@ -35,7 +35,7 @@ C {lab_pin.sym} 860 -30 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 860 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {3 mA headroom at vctl 0} 800 45 0 0 0.2 0.2 {}
+T {wide, full current at vctl 0} 800 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 0 0 0 {name=MDP L=1 W=4 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 30 0 1 {name=l13 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1140 0 0 0 {name=l14 sig_type=std_logic lab=outp}

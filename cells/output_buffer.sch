@@ -30,12 +30,12 @@ C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 860 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {tail reference} 800 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 0 0 0 {name=MT L=0.5 W=4 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 0 0 0 {name=MT L=0.5 W=8 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 -30 0 1 {name=l13 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1140 0 0 0 {name=l14 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1180 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1180 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {4x reference, 160 uA} 1120 45 0 0 0.2 0.2 {}
+T {8x reference, for 2.9 GHz} 1120 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 0 0 0 {name=MINP L=0.15 W=4 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 1 {name=l17 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1460 0 0 0 {name=l18 sig_type=std_logic lab=inp}
@@ -48,42 +48,42 @@ C {lab_pin.sym} 1780 0 0 0 {name=l22 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1820 30 0 1 {name=l23 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1820 0 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {fast pair} 1760 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 0 0 0 {name=MLP L=0.15 W=1 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 0 0 0 {name=MLP L=0.15 W=2 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2140 30 0 1 {name=l25 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 2100 0 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2140 -30 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2140 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {triode load, 0.7 V drop} 2080 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2440 0 0 0 {name=MLN L=0.15 W=1 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {triode load} 2080 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2440 0 0 0 {name=MLN L=0.15 W=2 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2460 30 0 1 {name=l29 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 2420 0 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2460 -30 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2460 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {triode load, 0.7 V drop} 2400 45 0 0 0.2 0.2 {}
+T {triode load} 2400 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 240 0 0 {name=MEPP L=0.35 W=3 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=l33 sig_type=std_logic lab=ep}
 C {lab_pin.sym} 180 240 0 0 {name=l34 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 220 210 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 240 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {lvt, trip near 1.3 V} 160 285 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 240 0 0 {name=MEPN L=0.15 W=0.42 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {lvt pull-up, high trip point} 160 285 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 240 0 0 {name=MEPN L=0.2 W=0.42 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 210 0 1 {name=l37 sig_type=std_logic lab=ep}
 C {lab_pin.sym} 500 240 0 0 {name=l38 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 540 270 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 240 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {weak, trip near 1.3 V} 480 285 0 0 0.2 0.2 {}
+T {weak, high trip point} 480 285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 240 0 0 {name=MENP L=0.35 W=3 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 270 0 1 {name=l41 sig_type=std_logic lab=en}
 C {lab_pin.sym} 820 240 0 0 {name=l42 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 860 210 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 240 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {lvt, trip near 1.3 V} 800 285 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 240 0 0 {name=MENN L=0.15 W=0.42 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {lvt pull-up, high trip point} 800 285 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 240 0 0 {name=MENN L=0.2 W=0.42 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 210 0 1 {name=l45 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1140 240 0 0 {name=l46 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1180 270 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1180 240 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {weak, trip near 1.3 V} 1120 285 0 0 0.2 0.2 {}
+T {weak, high trip point} 1120 285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 240 0 0 {name=MKEEPPP L=0.15 W=0.84 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 1 {name=l49 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1460 240 0 0 {name=l50 sig_type=std_logic lab=ep}

@@ -20,6 +20,7 @@ C {lab_pin.sym} 580 -30 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 0 0 0 {name=l6 sig_type=std_logic lab=in}
 C {lab_pin.sym} 580 30 0 1 {name=l7 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 580 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
+T {unit logic size} 520 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 0 0 0 {name=MN2 L=0.15 W=4 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 -30 0 1 {name=l9 sig_type=std_logic lab=out}
 C {lab_pin.sym} 900 0 0 0 {name=l10 sig_type=std_logic lab=middle}
@@ -31,6 +32,7 @@ C {lab_pin.sym} 1300 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 0 0 0 {name=l14 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 1300 30 0 1 {name=l15 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1300 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
+T {unit logic size} 1240 45 0 0 0.2 0.2 {}
 C {capa.sym} 1640 0 0 0 {name=Cw1 m=1 value=1f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1640 -30 0 1 {name=l17 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 1640 30 0 1 {name=l18 sig_type=std_logic lab=vss}

@@ -32,7 +32,7 @@ mult=1}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 sig_type=std_logic lab=vbpb}
 C {lab_pin.sym} 520 30 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 0 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {about 20 kOhm, 50 uA slice} 480 45 0 0 0.2 0.2 {}
+T {about 22 kOhm, 20 uA a slice} 480 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=CBIAS model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 -30 0 1 {name=l8 sig_type=std_logic lab=vbpb}
 C {lab_pin.sym} 840 30 0 1 {name=l9 sig_type=std_logic lab=vdd}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 1500 990 0 1 {name=l130 sig_type=std_logic lab=atail}
 C {lab_pin.sym} 1460 960 0 0 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1500 930 0 1 {name=l132 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1500 960 0 1 {name=l133 sig_type=std_logic lab=vdd}
-T {about 30 uA tail} 1440 1005 0 0 0.2 0.2 {}
+T {about 8 uA tail} 1440 1005 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 960 0 0 {name=MA1 L=0.5 W=2 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 990 0 1 {name=l134 sig_type=std_logic lab=amirror}
 C {lab_pin.sym} 1780 960 0 0 {name=l135 sig_type=std_logic lab=rep}

@@ -173,3 +173,35 @@ def test_channel_code_scales_inversely_with_gain():
     assert pump.channel_code(0.1e9) == 127
     with pytest.raises(MeasurementError):
         pump.channel_code(0.0)
+
+
+class FakeSweep:
+    """Ring whose frequency rises by 100 MHz a band and falls by 400 MHz/V."""
+
+    vdd = 1.8
+
+    def __init__(self, base_hz=0.6e9):
+        self.base_hz = base_hz
+        self.points = []
+
+    def measure(self, points):
+        self.points += points
+        return [{"ring_hz": self.base_hz + 100e6 * band - 400e6 * (vctl - 0.8)} for band, vctl, _ in points]
+
+
+def test_ring_curve_finds_the_band_that_holds_the_target():
+    sweep = FakeSweep()
+    band, curve = pump.ring_curve(sweep, 1e9)
+    # band 4 reaches 1.0 GHz at 0.8 V exactly, band 3 would need 0.55 V
+    assert band == 4
+    assert [v for v, _ in curve] == pytest.approx([0.45, 0.625, 0.8, 0.975, 1.15])
+    lock, kvco = pump.lock_point(curve, 1e9)
+    assert lock == pytest.approx(0.8, abs=1e-6)
+    assert kvco == pytest.approx(400e6, rel=1e-6)
+
+
+def test_ring_curve_fails_when_no_band_reaches():
+    with pytest.raises(SimulationError):
+        pump.ring_curve(FakeSweep(base_hz=0.1e9), 1e9)
+    with pytest.raises(SimulationError):
+        pump.ring_curve(FakeSweep(base_hz=1.6e9), 1e9)

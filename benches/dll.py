@@ -144,7 +144,10 @@ def main(corner_name):
         wave = lock.wave()
         reference = edges_of(wave, "v(reference)", level)
         times, errors = tracking_error(reference, edges_of(wave, "v(tap16)", level), HOLD)
-        cycles, first_inside = lock_cycles(times, errors, HOLD, TOLERANCE, PERIOD, SETTLED_EDGES)
+        # Lock is judged against the error the loop settles to: under mismatch the static error alone
+        # can reach 100 ps while the line holds still.
+        final = float(np.median(errors[-SETTLED_EDGES:]))
+        cycles, first_inside = lock_cycles(times, errors - final, HOLD, TOLERANCE, PERIOD, SETTLED_EDGES)
         settled = errors[max(first_inside, errors.size - SETTLED_EDGES):]
         combined = last_periods(edges_of(wave, "v(clock)", level), reference, SPACING_PERIODS, PERIOD)
         figures = {"edge_error_ps": measure.edge_spacing_error(combined, SPACING) * 1e12,

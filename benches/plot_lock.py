@@ -1,5 +1,6 @@
 """Lock transient of the settling run at tt: vctl, wide and the narrow phase error."""
 
+import pathlib
 import sys
 
 import matplotlib
@@ -13,7 +14,10 @@ from benches.sim import ROOT, read_wrdata
 
 
 def main():
+    # The settling run of `make bench-loop`, or a folder given on the command line
     source = ROOT / "build" / "bench" / "loop" / "tt" / "settling" / "settling.txt"
+    if len(sys.argv) > 1:
+        source = pathlib.Path(sys.argv[1])
     wave = read_wrdata(source)
     t = wave["time"] * 1e6
     vdd = float(np.max(wave["v(wide)"]))

@@ -33,3 +33,75 @@ This document follows the blocks as they are built. Every figure names the run t
 | vdd, vss | supply | 1.8 V +-5 % |
 
 The logic that drives the inputs is not built yet. In the loop bench the inputs are held by sources at the values that the sequencer would store for channel 2.
+
+## Oscillator
+
+The ring is three differential delay_cell stages with nfet_01v8_lvt pairs and pfet_01v8_lvt symmetric loads (W 4 um, L 1 um). vctl biases the tuned load devices, so the frequency falls as vctl rises. replica_bias holds the replica stage's low level at vctl with a pfet-input amplifier, which works down to vctl = 0 V. The bands are binary-weighted slices of 1, 2 and 4 pfet_01v8_lvt devices beside the loads, plus one slice that is always on. Each slice's gate is switched between a 20 uA reference bias (vbpb) and vdd, never in series with the signal (see doc/notes/ring-triode-band-slices.md).
+
+ring_to_cmos is an lvt nfet pair with triode loads (320 uA tail), inverters with a high trip point and a cross-coupled pair. output_buffer has its own converter and an inverter chain into 100 fF.
+
+| Figure (osc bench, schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lowest frequency, MHz | 357.2 | 307.9 | 462.8 |
+| highest frequency, MHz | 1774.7 | 1301.5 | 2420.1 |
+| smallest band overlap, % | 29.7 | 29.7 | 30.1 |
+| |Kvco|/f over every band, 1/V | 0.317 to 2.01 | 0.391 to 2.39 | 0.274 to 1.69 |
+| channels with a band inside the window | 3 | 3 | 3 |
+| ring current near 1 GHz, mA | 0.550 | 0.633 | 0.343 |
+| prescaler divides at the ring's top frequency | yes | yes | no (2.99 GHz) |
+| every band divides at vctl = 0 V | yes | yes | from 0.2 V |
+
+These come from `python3 -m benches osc --corner NAME` runs on the final netlists. Each band spans about 3.3 to 1 over the window while adjacent bands lie about 7 % apart, so the gain range is wider than the plan's 0.5 to 1.5 per volt (doc/notes/ring-band-span-hides-swapped-bits.md). The tuning curves at tt are in doc/plots/tuning_tt.png.
+
+## Dividers
+
+tspc_prescaler is two TSPC flops whose first input stage picks P = 2, 3 or 4. No start state locks up. At P = 3 the output is high one cycle in three. divider8 is a 4-bit Johnson counter with one term that clears the unused cycle, and an output flop with its own clock pair. Two flops sample ref on the falling clock edge. When align, wide, this sample and not the previous one are all high, the counter loads 0111, so out rises on the 8th rising edge after the sample. ref_retimer is the same output flop with the same data inverter, clock pair and a dummy copy of divider8's shared clock inverter, so both clock pins carry the same load. monitor_divider is a 2-bit Johnson counter.
+
+| Figure (dividers bench, schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| prescaler divides by 2, 3, 4 at 2.0, 1.6, 2.5 GHz | yes | yes | yes |
+| monitor count error with divider8 reloading | 0.2 | 0.8 | 0.2 |
+| realignment error, ns | 0.018 | 0.017 | 0.014 |
+| ref_retimer clock to output, ps | 208 | 275 | 163 |
+| clock-to-output difference of the two flop copies, ps | 0.7 | 1.1 | 1.2 |
+
+These come from `python3 -m benches dividers` runs with a 16-cycle gate. The bench now counts over 8 reference cycles to save CPU time.
+
+## Delay line and combined clock
+
+Each dll_stage has two current-starved inverters. Each inverter steers a fixed current either onto its output or into a dump fet, so the starving fets stay saturated and share no charge with the output, and two static inverters restore each tap. dll_detector pairs each tap16 edge with the next reference edge. dll_pump steers 30 uA up and down currents between the 5 pF control capacitor and a park node held at the control voltage. edge_combiner ANDs tap 2k with tap 2k+1 and ORs the eight pulses in a tree of two-input gates with both stack orders in parallel. doc/notes/dll-design.md has the details.
+
+| Figure (dll bench, schematic, no mismatch) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| worst edge-spacing error, ps | 62.6 | 79.1 | 72.9 |
+| reference cycles to lock from minimum delay | 16 | 19 | 13 |
+| tap16 static error, ps | 47.7 | 60.4 | 33.7 |
+| stage delay range, ns | 1.77 to 7.64 | 2.06 to 7.50 | 1.42 to 7.71 |
+
+## Phase detectors, pumps and filter
+
+pfd is a tri-state detector with a reset delay of 242 ps at tt. pump_reference forces 2/9 vdd across Rb, two copies of the filter's R, so the unit current is a fixed fraction of vdd over R and Icp R follows vdd. Both pumps are binary slices of that unit, steered between vctl and a mid-supply dummy node. pump_wide cuts its bias while disabled. loop_filter holds C1 as 32 MIM capacitors of 30 um by 30 um and C2 as two of 24.3 um, both returned to vdd, with an lvt transmission gate for Rs and a res_high_po preset divider that draws no current at code 00.
+
+| Figure (pump bench, schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| reference spur, dBc | -69.9 | -65.3 | -45.4 |
+| Icp R at code 44, V | 0.433 | 0.411 | 0.456 |
+| up and down mismatch, % | 2.14 | 2.36 | 2.67 |
+| pump_wide over pump_narrow | 7.96 | 7.97 | 7.93 |
+| PFD reset pulse, ps | 242 | 314 | 186 |
+| Rs path with its gate, Ohm | 744 | 893 | 622 |
+| |Kvco|/f at 1 GHz, 1/V | 0.93 | 0.52 | 1.12 |
+| pump code chosen for 1 GHz | 47 | 85 | 39 |
+
+The PFD's reset pulse leaves the planned 200 to 300 ps at ss_hot and ff_cold, because a plain gate delay spans about 1.7 to 1 over the corners. It stays above the pumps' turn-on time at every corner.
+
+## Lock indicator and bias
+
+beta_bias is a beta multiplier with K = 4 and a res_high_po of W 1 um and L 9.2 um, with a start-up that kicks its pfet gate. Each of its four outputs copies the diode device 1 to 1. lock_indicator charges a 0.45 pF MIM capacitor with 20 uA while up or dn is high. The discharge flows all the time, Ic/5 while wide and 2 Ic/5 while narrow, switched by the indicator's own output, which gives the 20 % and 40 % balance points (doc/notes/indicator-balance-moved-with-capacitor-voltage.md). A Schmitt trigger with low thresholds senses the capacitor.
+
+| Figure (indicator bench, schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| highest duty that hands over, % | 20 | 20 | 20 |
+| lowest duty that returns to wide, % | 45 | 45 | 45 |
+| dwell at 6 % duty, ns | 169 | 161 | 159 |
+| beta_bias output, uA | 19.9 | 21.1 | 20.0 |

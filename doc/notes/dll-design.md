@@ -40,7 +40,7 @@ benches/dll.py drives ref_buffer from a pulse source through 300 Ohm with 100 ps
 | Figure | Meaning |
 |---|---|
 | edge_error_ps | Worst deviation of the combined clock's rising-edge spacing from 4 ns over the last 4 reference periods |
-| lock_cycles | Reference cycles from release until the tap16 error stays under 100 ps to the end of the run (at least 6 edges) |
+| lock_cycles | Reference cycles from release until the tap16 error stays within 100 ps of the value it settles to (the median of the last 6 edges) to the end of the run |
 | static_error_ps | Mean of tap16 less the nearest reference edge over the last 6 edges, positive when tap16 is late |
 | stage_min_ns, stage_max_ns | Line delay over 8 with control forced to vss and to vdd |
 

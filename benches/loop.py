@@ -135,21 +135,41 @@ wrdata ring.txt v(ring_clk)
     return measure.frequency(wave["time"], wave["v(ring_clk)"], vdd / 2, skip=3), run.cpu_s
 
 
+def band_search(bench):
+    """Binary search over the band code with vctl at the window centre, as the sequencer does it.
+
+    Keeps the band whose centre frequency lies nearest the target of the two that the search ends between.
+    """
+    centre = 0.5 * (WINDOW_LOW + bench.corner.vdd - 0.65)
+    low, high, seen, cpu = 0, 7, {}, 0.0
+    while low <= high:
+        band = (low + high) // 2
+        seen[band], more = ring_frequency(bench, band, centre, f"search_band{band}")
+        cpu += more
+        if seen[band] < TARGET_HZ:
+            low = band + 1
+        else:
+            high = band - 1
+    best = min(seen, key=lambda b: abs(np.log(seen[b] / TARGET_HZ)))
+    log("band search at the window centre: " + ", ".join(f"band {b} {f / 1e6:.1f} MHz" for b, f in sorted(seen.items())))
+    return best, seen[best], cpu
+
+
 def oscillator_fit(bench):
-    """Band for 1 GHz from the osc bench's search, then f(vctl) of the ring in the whole top at this corner.
+    """Band for 1 GHz from a binary search at the window centre, then f(vctl) of the ring with its loads.
 
     The curve is taken with the transistor run's own time step and load, so the behavioural
     oscillator and the transistor ring agree at the lock point.
     """
-    from benches import osc
-    band, rough = osc.find_band(bench, TARGET_HZ)
-    rough = sorted(rough)
-    lock = float(np.interp(TARGET_HZ, [f for _, f in rough][::-1], [v for v, _ in rough][::-1]))
+    band, centre_hz, cpu = band_search(bench)
+    # A first guess of the lock voltage from the plan's 1 per volt, refined by the fit below
+    centre = 0.5 * (WINDOW_LOW + bench.corner.vdd - 0.65)
+    lock = centre + (centre_hz - TARGET_HZ) / TARGET_HZ
     offsets = [-0.4, -0.15, -0.04, 0.04, 0.15, 0.4]
     voltages = sorted({round(min(bench.corner.vdd - 0.3, max(0.05, lock + x)), 4) for x in offsets})
     jobs = [(f"ring_{index}", voltage) for index, voltage in enumerate(voltages)]
     results = [ring_frequency(bench, band, voltage, tag) for tag, voltage in jobs]
-    cpu = sum(r[1] for r in results)
+    cpu += sum(r[1] for r in results)
     points = sorted(zip(voltages, [r[0] for r in results]))
     vctl = np.array([p[0] for p in points])
     freq = np.array([p[1] for p in points])

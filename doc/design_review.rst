@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of koulock was reviewed before any circuit was drawn. Each finding below was shown with a concrete failing case worked by hand, and the plan was changed to remove it. The last column names the bench figure or run that now guards the case, or says that the part it needs is not built yet (those parts are also listed in ``signoff/pending``).
+The plan of koulock was reviewed before any circuit was drawn. Each finding below came with a concrete failing case, worked by reading and arithmetic, and the plan was changed to remove it. The last column names the bench figure or run that now guards the case, or says that the part it needs is not built yet (those parts are also listed in ``signoff/pending``).
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - The wide loop nulled the prescaler edge on the combined edge while the narrow loop nulled divider8's output on the buffered reference. In narrow lock the wide PFD then saw both delays every 4 ns, a duty of 18 to 45 % against a 20 % threshold, and the loops fought.
      - serious
      - The narrow PFD's reference is the combined clock's reference-aligned edge retimed by ref_retimer, a copy of divider8's output flop, so both loops null where the combined edge meets the prescaler edge.
-     - ``loop.wide_duty_pct`` in narrow lock at the end of the settling run (row ``wide_duty_narrow_lock``), and ``dividers.flop_copy_mismatch_ps``. Wide low through the phase step comes with the step run, not built yet.
+     - ``loop.wide_duty_pct`` in narrow lock at the end of the settling run (row ``wide_duty_narrow_lock``), and ``dividers.flop_copy_mismatch_ps`` (row ``divider_flop_copies``). Wide low through the phase step comes with the step run, not built yet.
    * - R3
      - With vctl on the whole symmetric load, Kvco/f is about 2 per volt, four times the plan's, and the pump code needed falls below the lowest code.
      - serious
@@ -34,7 +34,7 @@ First review
      - The pump mirrored beta_bias, so Icp R went as 1/(mu R) and reached 1.34 times nominal at ss_hot.
      - serious
      - pump_reference makes k vdd / Rb with Rb matched to R, so Icp R is a fixed fraction of vdd.
-     - ``pump.icp_r_v`` at every corner (row ``pump_icp_r``).
+     - ``pump.icp_r_v`` at every corner (rows ``pump_icp_r_low`` and ``pump_icp_r_high``).
    * - R5
      - A closed transistor loop costs about 17 CPU-minutes per simulated microsecond, so one corner of acquisition and steps needs 35 to 75 minutes.
      - serious
@@ -44,12 +44,12 @@ First review
      - The ring swings only from vdd to about vctl, so a TSPC prescaler clocked from it does not divide.
      - serious
      - ring_to_cmos drives the prescaler. The osc bench loads the ring with ring_to_cmos, the prescaler and output_buffer.
-     - ``osc.prescaler_divides`` at the ring's highest frequency (row ``osc_prescaler_top``) and ``dividers.prescaler_fmax_ok``.
+     - ``osc.prescaler_divides`` at the ring's highest frequency (row ``osc_prescaler_top``) and ``dividers.prescaler_fmax_ok`` (row ``divider_prescaler_speed``).
    * - R7
      - A capacitor charged and discharged by fixed currents balances at one duty, so the indicator had one threshold and any duty above 20 % in narrow lock returned it to wide.
      - serious
      - The discharge current is switched by the indicator's own output, giving 20 % for handover and 40 % for return.
-     - ``indicator.handover_duty_pct``, ``indicator.return_duty_pct`` and ``indicator.dwell_ns`` from a duty sweep in both states (rows ``indicator_handover``, ``indicator_return``, ``indicator_dwell``).
+     - ``indicator.handover_duty_pct``, ``indicator.return_duty_pct`` and ``indicator.dwell_ns`` from a duty sweep in both states (rows ``indicator_handover_low`` and ``_high``, ``indicator_return_low`` and ``_high``, ``indicator_dwell_low`` and ``_high``).
    * - R8
      - The logic's locked needs a full 256-cycle monitor window, 8.2 us after counting starts, longer than any transistor run.
      - minor
@@ -87,4 +87,4 @@ Second review
      - divider8 reloaded while align was high, and the logic dropped align at handover. After a slip of one prescaler cycle in narrow lock, wide returns but divider8 is not realigned, and the loops fight.
      - serious
      - divider8 reloads while align AND wide are high, gated in divider8 itself, and the logic keeps align high after acquisition.
-     - ``dividers.realign_error_ns`` with align and wide high. The logic case that slips one prescaler cycle in narrow lock is not built yet.
+     - ``dividers.realign_error_ns`` with align and wide high (rows ``divider_realign_early`` and ``divider_realign_late``). The logic case that slips one prescaler cycle in narrow lock is not built yet.

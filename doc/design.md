@@ -105,3 +105,41 @@ beta_bias is a beta multiplier with K = 4 and a res_high_po of W 1 um and L 9.2 
 | lowest duty that returns to wide, % | 45 | 45 | 45 |
 | dwell at 6 % duty, ns | 169 | 161 | 159 |
 | beta_bias output, uA | 19.9 | 21.1 | 20.0 |
+
+## Closed loop
+
+The loop bench (`python3 -m benches loop`, bench loop in signoff) works at channel 2, 1 GHz, in the specification's two-run form, because the whole acquisition on transistors costs far more than 30 minutes a corner.
+
+1. Band and oscillator fit. A binary search over the band code with vctl at the window centre picks the band, as the sequencer will. Six runs of the transistor ring with its own loads (ring_to_cmos, output_buffer, tspc_prescaler) then give f(vctl) around the lock point, at the same 10 ps step as the transistor run. The pump code is the one that sets Icp R |Kvco|/f to 0.44 V at the fitted gain.
+2. Line lock. The delay line locks from minimum delay on its own, and its control voltage is carried into the settling run, so the line starts near lock.
+3. Settling run. Every block is on transistors except the ring, converters and prescaler, which become a controlled oscillator (XSPICE d_osc) at f/P with 60 ps edges, fitted to step 1. divider8 and monitor_divider stay on transistors, clocked by that oscillator. The run starts with vctl and the filter's C1 node at the voltage that puts the ring 3 % below 1 GHz, the line control from step 2, and force_wide high for 5 ns. It shows acquisition, handover and narrow settling.
+4. Transistor run. Every block is on transistors. The run starts from the settling run's end state (vctl and C1 at the last reference period's mean, the line control and the indicator's capacitor), and a short run with the pumps off first finds the reference delay that puts the retimed reference edge on divider8's free-running output edge. The reference then comes 200 ps later than that, so the feedback leads and the loop must correct it. The run lasts eleven reference cycles, the first of which fills the delay line.
+
+The logic is not built yet, so sources hold its outputs at the values that the sequencer would set for channel 2: the band and pump code from steps 1, P = 4, align high, dll_hold and pumps_off low, and the preset off.
+
+The bench calls the loop locked when all of these hold:
+
+| Check | Run | Condition |
+|---|---|---|
+| handover | settling | wide falls and stays low for at least the last 0.5 us |
+| frequency | settling | prescaler frequency times P within 0.1 % of 1 GHz over the last 250 ns |
+| phase | settling | narrow PFD phase error over the last eight reference cycles steady within 100 ps and under 1 ns |
+| count | transistor | 32 ring cycles and 2 monitor cycles in every divider8 cycle of the last ten reference cycles |
+| correction | transistor | the feedback starts leading and its phase error moves towards zero |
+
+static_phase_ps is the mean narrow phase error over the last eight cycles of the settling run, wide_duty_pct the wide PFD's duty over its last 200 ns, and power_mw the mean supply power over the last ten cycles of the transistor run.
+
+## Loop values from the blocks
+
+The plan assumed |Kvco|/f of 1 per volt at the lock point and Icp R of 0.44 V at code 44. The blocks as built give the values below at channel 2, and the bandwidth follows from fc = Icp R |Kvco|/f fref / (2 pi) with the code that the loop bench chooses. These are estimates from block figures, not the loop model, which is not built yet.
+
+| Value at 1 GHz | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|
+| band | 2 | 6 | 1 | pump bench's band search, schematic |
+| |Kvco|/f at the lock point, 1/V | 0.93 | 0.52 | 1.12 | pump bench, schematic |
+| lock vctl, V | 0.81 | 0.86 | 0.98 | pump bench, schematic |
+| pump code | 47 | 85 | 39 | pump bench, schematic |
+| Icp R at code 44, V | 0.433 | 0.411 | 0.456 | pump bench, schematic |
+| narrow fc, MHz | 2.14 | 2.05 | 2.25 | computed from the rows above |
+
+The loop bench at tt found the same band, a lock voltage of 0.810 V, |Kvco|/f of 0.941 per volt and code 47 from its own fit (`python3 -m benches loop --corner tt`, schematic).

@@ -9,8 +9,8 @@ in lock from the settling run's end state, with a 200 ps reference phase offset
 whose correction it checks.
 """
 
-import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -38,7 +38,7 @@ STATE_NODES = {
     "indicator_cap": "xchip.xindicator.cap",
 }
 
-SETTLING_TIME = 1.2e-6
+SETTLING_TIME = 1.0e-6
 START_OFFSET = 0.03
 PHASE_OFFSET = 200e-12
 TRANSISTOR_CYCLES = 11
@@ -46,7 +46,7 @@ MEASURED_CYCLES = 10
 LOOP_BANDWIDTH_PRODUCT = 0.44
 WINDOW_LOW = 0.45
 # The ring's period moves by percents with a coarse step: the fit and the transistor run share this one.
-RING_STEP = 10e-12
+RING_STEP = 20e-12
 
 
 def log(text):
@@ -234,7 +234,7 @@ def settling_top(folder):
 def line_lock(bench):
     """Line control at lock, from the delay line alone locking from minimum delay."""
     vdd = bench.corner.vdd
-    stop = 1.2e-6
+    stop = 0.9e-6
     body = f"""
 vdd vdd 0 {vdd:g}
 {reference_source(vdd, 2e-9)}
@@ -396,14 +396,13 @@ def alignment(bench, band, code, state):
     return first + shift, run.cpu_s
 
 
-def transistor_run(bench, band, code, state):
-    delay, align_cpu = alignment(bench, band, code, state)
+def transistor_run(bench, band, code, state, delay):
     # The reference arrives late by the phase offset, so the feedback leads and dn must act.
     delay += PHASE_OFFSET
     stop = delay + TRANSISTOR_CYCLES * REFERENCE_PERIOD + 2e-9
     run = bench.run("transistor", transistor_body(bench, band, code, state, delay, stop, False, "transistor"))
     log(f"transistor run: {run.cpu_s:.0f} CPU s")
-    return run, run.wave("transistor.txt"), align_cpu
+    return run, run.wave("transistor.txt")
 
 
 def transistor_figures(wave, vdd):
@@ -447,14 +446,25 @@ def corrected(error_ps):
 def main(corner_name):
     bench = Bench("loop", CELLS, LEVELS, corner_name, jobs=1)
     vdd = bench.corner.vdd
-    band, vctl, freq, fit_cpu = oscillator_fit(bench)
+    # The line lock and the oscillator fit are independent, so they run side by side.
+    with ThreadPoolExecutor(2) as pool:
+        line_job = pool.submit(line_lock, bench)
+        fit_job = pool.submit(oscillator_fit, bench)
+        line_control, line_cpu = line_job.result()
+        band, vctl, freq, fit_cpu = fit_job.result()
     lock = lock_voltage(vctl, freq, TARGET_HZ)
     gain = gain_per_volt(vctl, freq, lock)
     code = pump_code(gain)
     log(f"band {band}, lock at {lock:.4f} V, |Kvco|/f {gain:.3f} /V, pump code {code}")
 
-    line_control, line_cpu = line_lock(bench)
-    settling, wave = settling_run(bench, band, code, vctl, freq, line_control)
+    # The alignment run has the pumps off, so the fitted lock voltage serves it as well as the
+    # settling run's end state would, and it runs beside the settling run.
+    guess = {"vctl": lock, "filter_c1": lock, "line_control": line_control, "indicator_cap": 0.0}
+    with ThreadPoolExecutor(2) as pool:
+        align_job = pool.submit(alignment, bench, band, code, guess)
+        settling_job = pool.submit(settling_run, bench, band, code, vctl, freq, line_control)
+        delay, align_cpu = align_job.result()
+        settling, wave = settling_job.result()
     settle = settling_figures(wave, vdd)
     settle_ok = settled(settle)
     log(f"settling run: handover at {settle['handover_us']:.3f} us, frequency error "
@@ -468,7 +478,7 @@ def main(corner_name):
     state = {"vctl": float(np.mean(wave["v(xchip.vctl)"][late])), "line_control": line_control,
              "indicator_cap": float(wave["v(xchip.xindicator.cap)"][-1])}
     state["filter_c1"] = state["vctl"]
-    transistor, twave, align_cpu = transistor_run(bench, band, code, state)
+    transistor, twave = transistor_run(bench, band, code, state, delay)
     cycles = transistor_figures(twave, vdd)
     count_ok = bool(np.all(cycles["counts"] == CHANNEL_N) and np.all(cycles["monitor_counts"] == CHANNEL_N // 16))
     correction_ok = corrected(cycles["phase_error_ps"])

@@ -38,7 +38,7 @@ STATE_NODES = {
     "indicator_cap": "xchip.xindicator.cap",
 }
 
-SETTLING_TIME = 1.0e-6
+SETTLING_TIME = 0.8e-6
 START_OFFSET = 0.03
 PHASE_OFFSET = 200e-12
 TRANSISTOR_CYCLES = 11

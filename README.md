@@ -24,7 +24,44 @@ Every analog block is a first-cut transistor schematic in xschem. The logic, the
 
 ## Results
 
-RESULTS_TABLE
+Figures below come from one `signoff run signoff/koulock.toml` of the committed tree (the CI command, 2026-12-20), simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). No figure comes from an extracted layout, and none from the model, which is not built yet. "Worst" is the worst value over the corners that the row names, with the corner where it occurs.
+
+### Rows of the specification
+
+| Row | Limit | Worst | Corner | Bench | Status |
+|---|---|---|---|---|---|
+| osc_low_end | fmin at most 500 MHz | 462.8 MHz | ff_cold | osc | met |
+| osc_high_end | fmax at least 1000 MHz | 1301.5 MHz | ss_hot | osc | met |
+| osc_band_overlap | at least 5 % | 29.7 % | tt | osc | met |
+| reference_spur | at most -35 dBc | -49.7 dBc | tt | pump | met |
+| edge_spacing | at most 200 ps, 16 mismatch samples | 159.5 ps | ss_hot | dll | met |
+LOOP_ROWS
+| relock_time, narrow_bandwidth_low and _high, narrow_phase_margin, jitter, jitter_stretch, monitor_count, monitor_offset_flag, monitor_lock_flag | see the limits file | | | model | pending: the model is not built yet |
+| model_phase_step, model_frequency_step | at most 20 % | | | loop | pending: the step run is not built yet |
+| logic_bench, logic_bench_cases, logic_reset | see the limits file | | | logic | pending: the logic is not built yet |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | see the limits file | | | flow | pending: the logic's flow is not built yet |
+
+### The project's own rows
+
+| Row | Limit | Worst | Corner | Bench | Status |
+|---|---|---|---|---|---|
+| osc_channels | at least 3 channels inside the window | 3 | every corner | osc | met |
+| osc_gain_low | |Kvco|/f at least 0.35 /V | 0.274 /V | ff_cold | osc | pending: unmet at tt and ff_cold |
+| osc_gain_high | |Kvco|/f at most 2.2 /V | 2.39 /V | ss_hot | osc | pending: unmet at ss_hot |
+| osc_prescaler_top | prescaler divides at the ring's top | 0 | ff_cold | osc | pending: unmet at ff_cold |
+| osc_divides_at_ground | every band divides at vctl = 0 V | 0 | ff_cold | osc | pending: unmet at ff_cold |
+| pump_icp_r_low, pump_icp_r_high | 0.40 to 0.48 V | 0.411 and 0.456 V | ss_hot, ff_cold | pump | met |
+| pump_mismatch | at most 5 % | 2.67 % | ff_cold | pump | met |
+| pump_flatness | at most 10 % | 3.12 % | ff_cold | pump | met |
+| pump_wide_ratio_low, pump_wide_ratio_high | 7.6 to 8.4 | 7.93 and 7.97 | ff_cold, ss_hot | pump | met |
+| divider_monitor_count | at most 1 | 0.4 | every corner | dividers | met |
+| divider_prescaler_speed | divides at 1.6, 2.0, 2.5 GHz | 1 | every corner | dividers | met |
+| divider_realign_early, divider_realign_late | -0.1 to 0.1 ns | 0.018 ns | tt | dividers | met |
+| divider_flop_copies | at most 100 ps | 1.2 ps | ff_cold | dividers | met |
+| indicator_handover_low, indicator_handover_high | 15 to 20 % | 20 % | every corner | indicator | met |
+| indicator_return_low, indicator_return_high | 40 to 45 % | 45 % | every corner | indicator | met |
+| indicator_dwell_low, indicator_dwell_high | 100 to 300 ns | 159.1 and 168.9 ns | ff_cold, tt | indicator | met |
+WIDE_ROW
 
 ## Setting up and running
 

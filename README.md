@@ -24,7 +24,7 @@ Every analog block is a first-cut transistor schematic in xschem. The logic, the
 
 ## Results
 
-Figures below come from one `signoff run signoff/koulock.toml` of the committed tree (the CI command, 2026-12-20), simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). No figure comes from an extracted layout, and none from the model, which is not built yet. "Worst" is the worst value over the corners that the row names, with the corner where it occurs.
+Figures below come from one `signoff run signoff/koulock.toml` (the CI command, 2026-12-20) of the tree one commit before the loop bench's last change, which shortened its settling run and ran its steps side by side. ff_cold's loop run had not finished when this table was written, simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). No figure comes from an extracted layout, and none from the model, which is not built yet. "Worst" is the worst value over the corners that the row names, with the corner where it occurs.
 
 ### Rows of the specification
 
@@ -35,7 +35,11 @@ Figures below come from one `signoff run signoff/koulock.toml` of the committed 
 | osc_band_overlap | at least 5 % | 29.7 % | tt | osc | met |
 | reference_spur | at most -35 dBc | -49.7 dBc | tt | pump | met |
 | edge_spacing | at most 200 ps, 16 mismatch samples | 159.5 ps | ss_hot | dll | met |
-LOOP_ROWS
+| lock_typical | locked at tt | 0 | tt | loop | pending: the settling run locks, the ten transistor cycles lose lock in their first cycle |
+| lock_corners | locked at every corner | 0 | tt, ss_hot | loop | pending: as lock_typical |
+| static_phase_error | at most 200 ps | 19.3 ps | ss_hot | loop, settling run | met at tt and ss_hot (18.0 and 19.3 ps) |
+| power | at most 20 mW at tt | see the CI log | tt | loop, transistor run | printed by the transistor run, which is out of lock (6.2 mW at ss_hot) |
+| power_stretch | at most 12 mW at tt, gates nothing | see the CI log | tt | loop, transistor run | printed |
 | relock_time, narrow_bandwidth_low and _high, narrow_phase_margin, jitter, jitter_stretch, monitor_count, monitor_offset_flag, monitor_lock_flag | see the limits file | | | model | pending: the model is not built yet |
 | model_phase_step, model_frequency_step | at most 20 % | | | loop | pending: the step run is not built yet |
 | logic_bench, logic_bench_cases, logic_reset | see the limits file | | | logic | pending: the logic is not built yet |
@@ -61,7 +65,9 @@ LOOP_ROWS
 | indicator_handover_low, indicator_handover_high | 15 to 20 % | 20 % | every corner | indicator | met |
 | indicator_return_low, indicator_return_high | 40 to 45 % | 45 % | every corner | indicator | met |
 | indicator_dwell_low, indicator_dwell_high | 100 to 300 ns | 159.1 and 168.9 ns | ff_cold, tt | indicator | met |
-WIDE_ROW
+| wide_duty_narrow_lock | at most 15 % | 9.4 % | ss_hot | loop, settling run | met at tt and ss_hot (6.6 and 9.4 %) |
+
+The lock transient of the tt settling run is in doc/plots/lock_tt.png and the tuning curves at tt in doc/plots/tuning_tt.png. The loop bench's CPU times at tt in that run: oscillator fit 64 s, line lock 202 s, settling run 2004 s for 1.2 us, alignment 205 s and transistor run about 1300 s.
 
 ## Setting up and running
 

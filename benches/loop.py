@@ -478,30 +478,38 @@ def main(corner_name):
     state = {"vctl": float(np.mean(wave["v(xchip.vctl)"][late])), "line_control": line_control,
              "indicator_cap": float(wave["v(xchip.xindicator.cap)"][-1])}
     state["filter_c1"] = state["vctl"]
-    transistor, twave = transistor_run(bench, band, code, state, delay)
-    cycles = transistor_figures(twave, vdd)
-    count_ok = bool(np.all(cycles["counts"] == CHANNEL_N) and np.all(cycles["monitor_counts"] == CHANNEL_N // 16))
-    correction_ok = corrected(cycles["phase_error_ps"])
-    log(f"transistor run: ring cycles per divider8 cycle {cycles['counts']}, monitor cycles "
-        f"{cycles['monitor_counts']}, phase error {np.round(cycles['phase_error_ps'], 1)} ps, output frequency "
-        f"error {cycles['frequency_error_ppm']:.0f} ppm, power {cycles['power_mw']:.2f} mW")
-
-    return {
-        "locked": int(settle_ok and count_ok and correction_ok),
+    figures = {
         "settled": int(settle_ok),
-        "count_right": int(count_ok),
-        "correction_right": int(correction_ok),
         "static_phase_ps": abs(float(np.mean(settle["phase_error_ps"]))),
-        "power_mw": cycles["power_mw"],
         "wide_duty_pct": settle["wide_duty_pct"],
         "handover_us": settle["handover_us"],
         "frequency_error_ppm": settle["frequency_error_ppm"],
-        "transistor_frequency_error_ppm": cycles["frequency_error_ppm"],
         "band": band,
         "pump_code": code,
         "kvco_per_v": gain,
         "fit_cpu_s": fit_cpu,
         "line_cpu_s": line_cpu,
         "settling_cpu_s": settling.cpu_s,
-        "transistor_cpu_s": transistor.cpu_s + align_cpu,
     }
+    transistor, twave = transistor_run(bench, band, code, state, delay)
+    figures["transistor_cpu_s"] = transistor.cpu_s + align_cpu
+    try:
+        cycles = transistor_figures(twave, vdd)
+    except (SimulationError, measure.MeasurementError) as err:
+        # The settling run's figures stand on their own. The loop is not locked, and power has no value.
+        log(f"transistor run: no divider8 cycles to judge ({err})")
+        figures.update({"locked": 0, "count_right": 0, "correction_right": 0})
+        return figures
+    count_ok = bool(np.all(cycles["counts"] == CHANNEL_N) and np.all(cycles["monitor_counts"] == CHANNEL_N // 16))
+    correction_ok = corrected(cycles["phase_error_ps"])
+    log(f"transistor run: ring cycles per divider8 cycle {cycles['counts']}, monitor cycles "
+        f"{cycles['monitor_counts']}, phase error {np.round(cycles['phase_error_ps'], 1)} ps, output frequency "
+        f"error {cycles['frequency_error_ppm']:.0f} ppm, power {cycles['power_mw']:.2f} mW")
+    figures.update({
+        "locked": int(settle_ok and count_ok and correction_ok),
+        "count_right": int(count_ok),
+        "correction_right": int(correction_ok),
+        "power_mw": cycles["power_mw"],
+        "transistor_frequency_error_ppm": cycles["frequency_error_ppm"],
+    })
+    return figures

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from benches import loop, measure
+from benches import measure
 from benches.sim import ROOT, read_wrdata
 
 

@@ -35,11 +35,11 @@ Figures below come from one `signoff run signoff/koulock.toml` (the CI command, 
 | osc_band_overlap | at least 5 % | 29.7 % | tt | osc | met |
 | reference_spur | at most -35 dBc | -49.7 dBc | tt | pump | met |
 | edge_spacing | at most 200 ps, 16 mismatch samples | 159.5 ps | ss_hot | dll | met |
-| lock_typical | locked at tt | 0 | tt | loop | pending: the settling run locks, the ten transistor cycles lose lock in their first cycle |
+| lock_typical | locked at tt | 0 | tt | loop | pending: the settling run locks, the ten transistor cycles lose lock in their first cycle (doc/notes/loop-transistor-run-start.md) |
 | lock_corners | locked at every corner | 0 | tt, ss_hot | loop | pending: as lock_typical |
 | static_phase_error | at most 200 ps | 19.3 ps | ss_hot | loop, settling run | met at tt and ss_hot (18.0 and 19.3 ps) |
-| power | at most 20 mW at tt | see the CI log | tt | loop, transistor run | printed by the transistor run, which is out of lock (6.2 mW at ss_hot) |
-| power_stretch | at most 12 mW at tt, gates nothing | see the CI log | tt | loop, transistor run | printed |
+| power | at most 20 mW at tt | 6.93 mW | tt | loop, transistor run | met, but taken while the transistor run is out of lock |
+| power_stretch | at most 12 mW at tt, gates nothing | 6.93 mW | tt | loop, transistor run | met, out of lock as above |
 | relock_time, narrow_bandwidth_low and _high, narrow_phase_margin, jitter, jitter_stretch, monitor_count, monitor_offset_flag, monitor_lock_flag | see the limits file | | | model | pending: the model is not built yet |
 | model_phase_step, model_frequency_step | at most 20 % | | | loop | pending: the step run is not built yet |
 | logic_bench, logic_bench_cases, logic_reset | see the limits file | | | logic | pending: the logic is not built yet |

@@ -152,7 +152,7 @@ class Bench:
         lines += [body.strip(), ".end", ""]
         return "\n".join(lines)
 
-    def run(self, tag: str, body: str, title: str | None = None, timeout_s: float = 3600) -> Run:
+    def run(self, tag: str, body: str, title: str | None = None, timeout_s: float = 5400) -> Run:
         folder = self.folder / tag
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)

@@ -491,6 +491,13 @@ def main(corner_name):
         "line_cpu_s": line_cpu,
         "settling_cpu_s": settling.cpu_s,
     }
+    # The transistor run loses lock in its first cycle at every corner (doc/notes/loop-transistor-run-start.md)
+    # and costs 20 to 25 CPU-minutes, so until its start is fixed it runs at tt alone to keep CI inside its
+    # time. Elsewhere the loop is not shown locked.
+    if bench.corner.name != "tt":
+        log(f"transistor run: not made at {bench.corner.name}, so the loop is not shown locked there")
+        figures.update({"locked": 0, "count_right": 0, "correction_right": 0, "transistor_cpu_s": align_cpu})
+        return figures
     transistor, twave = transistor_run(bench, band, code, state, delay)
     figures["transistor_cpu_s"] = transistor.cpu_s + align_cpu
     try:

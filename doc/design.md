@@ -113,7 +113,7 @@ The loop bench (`python3 -m benches loop`, bench loop in signoff) works at chann
 1. Band and oscillator fit. A binary search over the band code with vctl at the window centre picks the band, as the sequencer will. Six runs of the transistor ring with its own loads (ring_to_cmos, output_buffer, tspc_prescaler) then give f(vctl) around the lock point, at the same 20 ps step limit as the transistor run (20 ps moves the ring frequency by 0.08 % against 10 ps at tt, band 2, 0.81 V). The pump code is the one that sets Icp R |Kvco|/f to 0.44 V at the fitted gain.
 2. Line lock. The delay line locks from minimum delay on its own for 0.9 us, beside step 1, and its control voltage is carried into the settling run, so the line starts near lock.
 3. Settling run. Every block is on transistors except the ring, converters and prescaler, which become a controlled oscillator (XSPICE d_osc) at f/P with 60 ps edges, fitted to step 1. divider8 and monitor_divider stay on transistors, clocked by that oscillator. The run starts with vctl and the filter's C1 node at the voltage that puts the ring 3 % below 1 GHz, the line control from step 2, and force_wide high for 5 ns. It shows acquisition, handover and narrow settling.
-4. Transistor run. Every block is on transistors. The run starts from the settling run's end state (vctl and C1 at the last reference period's mean, the line control and the indicator's capacitor), and a short run with the pumps off, made beside the settling run at the fitted lock voltage, finds the reference delay that puts the retimed reference edge on divider8's free-running output edge. The reference then comes 200 ps later than that, so the feedback leads and the loop must correct it. The run lasts eleven reference cycles, the first of which fills the delay line.
+4. Transistor run. Every block is on transistors. The run starts from the settling run's end state (vctl and C1 at the last reference period's mean, the line control and the indicator's capacitor), and a short run with the pumps off, made beside the settling run at the fitted lock voltage, finds the reference delay that puts the retimed reference edge on divider8's free-running output edge. The reference then comes 200 ps later than that, so the feedback leads and the loop must correct it. The run lasts eleven reference cycles, the first of which fills the delay line. It loses lock in that first cycle (doc/notes/loop-transistor-run-start.md), so until its start is fixed the bench makes it at tt alone, and ss_hot and ff_cold are not shown locked.
 
 The logic is not built yet, so sources hold its outputs at the values that the sequencer would set for channel 2: the band and pump code from steps 1, P = 4, align high, dll_hold and pumps_off low, and the preset off.
 

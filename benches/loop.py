@@ -426,15 +426,22 @@ def transistor_figures(wave, vdd):
     retimed = measure.crossings(t, wave["v(xchip.ref_retimed)"], half, "rise")
     retimed = retimed[(retimed > start - REFERENCE_PERIOD / 2) & (retimed < stop + REFERENCE_PERIOD / 2)]
     error = measure.phase_error(retimed, divided)
-    window = (t >= start) & (t <= stop)
-    power = -np.trapezoid(wave["i(vdd)"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd
     return {
         "counts": counts,
         "monitor_counts": monitor_counts,
         "frequency_error_ppm": (frequency / TARGET_HZ - 1) * 1e6,
         "phase_error_ps": error * 1e12,
-        "power_mw": power * 1e3,
+        "power_mw": supply_power(wave, vdd, start, stop),
     }
+
+
+def supply_power(wave, vdd, start, stop):
+    """Mean power drawn from vdd between start and stop, in mW."""
+    t = wave["time"]
+    window = (t >= start) & (t <= stop)
+    if np.count_nonzero(window) < 2:
+        raise SimulationError("no samples in the power window")
+    return float(-np.trapezoid(wave["i(vdd)"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd * 1e3)
 
 
 def corrected(error_ps):
@@ -503,9 +510,11 @@ def main(corner_name):
     try:
         cycles = transistor_figures(twave, vdd)
     except (SimulationError, measure.MeasurementError) as err:
-        # The settling run's figures stand on their own. The loop is not locked, and power has no value.
+        # The loop is not locked. Power still comes from the last ten reference periods of the run.
         log(f"transistor run: no divider8 cycles to judge ({err})")
-        figures.update({"locked": 0, "count_right": 0, "correction_right": 0})
+        t = twave["time"]
+        figures.update({"locked": 0, "count_right": 0, "correction_right": 0,
+                        "power_mw": supply_power(twave, vdd, t[-1] - MEASURED_CYCLES * REFERENCE_PERIOD, t[-1])})
         return figures
     count_ok = bool(np.all(cycles["counts"] == CHANNEL_N) and np.all(cycles["monitor_counts"] == CHANNEL_N // 16))
     correction_ok = corrected(cycles["phase_error_ps"])

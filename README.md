@@ -24,7 +24,7 @@ Every analog block is a first-cut transistor schematic in xschem. The logic, the
 
 ## Results
 
-Figures below come from one `signoff run signoff/koulock.toml` (the CI command, 2026-12-20) of the tree one commit before the loop bench's last change, which shortened its settling run and ran its steps side by side. ff_cold's loop run had not finished when this table was written, simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). No figure comes from an extracted layout, and none from the model, which is not built yet. "Worst" is the worst value over the corners that the row names, with the corner where it occurs.
+Figures below come from one `signoff run signoff/koulock.toml` (the CI command, 2026-12-20) of an earlier commit, before the loop bench's last changes (a 0.8 us settling run instead of 1.2 us, a 20 ps step instead of 10 ps, independent steps side by side, and the transistor run at tt alone). In that run the pump bench lacked the ring cells it simulates, so its figures here come from `signoff sim signoff/koulock.toml pump` on the same netlists, and ff_cold's loop run stopped at the bench's one-hour limit for its settling run, so ff_cold has no loop figures yet, simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). No figure comes from an extracted layout, and none from the model, which is not built yet. "Worst" is the worst value over the corners that the row names, with the corner where it occurs.
 
 ### Rows of the specification
 

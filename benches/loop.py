@@ -5,8 +5,8 @@ prescaler, which become a behavioural oscillator fitted to the transistor ring a
 this corner. It starts with vctl 3 % off frequency, the line near lock and the
 indicator forced wide, and runs through acquisition, handover and narrow settling.
 The transistor run then takes ten reference cycles on transistors alone, started
-in lock from the settling run's end state, with a 200 ps reference phase offset
-whose correction it checks.
+from the settling run's end state, with a 200 ps reference phase offset whose
+correction it checks. Until its start is fixed it runs at tt alone.
 """
 
 import sys

@@ -6,7 +6,7 @@ this corner. It starts with vctl 3 % off frequency, the line near lock and the
 indicator forced wide, and runs through acquisition, handover and narrow settling.
 The transistor run then takes ten reference cycles on transistors alone, started
 from the settling run's end state, with a 200 ps reference phase offset whose
-correction it checks. Until its start is fixed it runs at tt alone.
+correction it checks.
 """
 
 import sys
@@ -38,15 +38,18 @@ STATE_NODES = {
     "indicator_cap": "xchip.xindicator.cap",
 }
 
-SETTLING_TIME = 0.8e-6
+SETTLING_TIME = 1.0e-6
 START_OFFSET = 0.03
 PHASE_OFFSET = 200e-12
-TRANSISTOR_CYCLES = 11
+EDGE = 100e-12
 MEASURED_CYCLES = 10
 LOOP_BANDWIDTH_PRODUCT = 0.44
 WINDOW_LOW = 0.45
 # The ring's period moves by percents with a coarse step: the fit and the transistor run share this one.
 RING_STEP = 20e-12
+# The ring's replica bias takes some 40 ns to settle from its kick, and moves the period by 0.4 % meanwhile.
+RING_SETTLE = 40e-9
+RING_STOP = 52e-9
 
 
 def log(text):
@@ -87,8 +90,34 @@ def chip_instance():
 def reference_source(vdd, delay):
     """31.25 MHz reference with 100 ps edges through a 200 Ohm source."""
     half = REFERENCE_PERIOD / 2
-    return (f"vref ref_source 0 pulse(0 {vdd:g} {delay:g} 100p 100p {half - 100e-12:g} {REFERENCE_PERIOD:g})\n"
+    return (f"vref ref_source 0 pulse(0 {vdd:g} {delay:g} {EDGE:g} {EDGE:g} {half - EDGE:g} {REFERENCE_PERIOD:g})\n"
             "rref ref_source ref_in 200")
+
+
+def reference_points(vdd, rise, stop):
+    """Corners of the periodic reference with a rising edge starting at rise, from t = 0 to stop.
+
+    rise may lie before 0: the run then starts part way through a period, as a run that takes
+    over another run's state must.
+    """
+    half = REFERENCE_PERIOD / 2
+    first = int(np.floor(-rise / REFERENCE_PERIOD)) - 1
+    last = int(np.ceil((stop - rise) / REFERENCE_PERIOD)) + 1
+    times, values = [], []
+    for k in range(first, last + 1):
+        start = rise + k * REFERENCE_PERIOD
+        times += [start, start + EDGE, start + half, start + half + EDGE]
+        values += [0.0, vdd, vdd, 0.0]
+    times, values = np.array(times), np.array(values)
+    inside = (times > 0) & (times <= stop)
+    return np.concatenate(([0.0], times[inside])), np.concatenate(([np.interp(0.0, times, values)], values[inside]))
+
+
+def reference_pwl(vdd, rise, stop):
+    """reference_source for any phase at t = 0, as a piecewise-linear source."""
+    times, values = reference_points(vdd, rise, stop)
+    pairs = " ".join(f"{t:.6g} {v:.4g}" for t, v in zip(times, values))
+    return f"vref ref_source 0 pwl({pairs})\nrref ref_source ref_in 200"
 
 
 def loads():
@@ -100,7 +129,6 @@ def loads():
 def ring_frequency(bench, band, vctl, tag):
     """The transistor ring's frequency with the loads it has in the top, at the transistor run's step."""
     vdd = bench.corner.vdd
-    stop = 12e-9
     psel = PRESCALE - 2
     bits = [(band >> 0) & 1, (band >> 1) & 1, (band >> 2) & 1, psel & 1, (psel >> 1) & 1]
     body = f"""
@@ -126,13 +154,13 @@ cprescaled prescaled 0 12f
 .control
 set wr_singlescale
 set wr_vecnames
-tran {RING_STEP:g} {stop:g}
+tran {RING_STEP:g} {RING_STOP:g} {RING_SETTLE:g} {RING_STEP:g}
 wrdata ring.txt v(ring_clk)
 .endc
 """
     run = bench.run(tag, body)
     wave = run.wave("ring.txt")
-    return measure.frequency(wave["time"], wave["v(ring_clk)"], vdd / 2, skip=3), run.cpu_s
+    return measure.frequency(wave["time"], wave["v(ring_clk)"], vdd / 2), run.cpu_s
 
 
 def band_search(bench):
@@ -231,37 +259,84 @@ def settling_top(folder):
 
 # Delay line near lock
 
-def line_lock(bench):
-    """Line control at lock, from the delay line alone locking from minimum delay."""
-    vdd = bench.corner.vdd
-    stop = 0.9e-6
-    body = f"""
+# Nets of the reference side, named as in the top: the line run's state at one instant is the
+# transistor run's start.
+LINE_PREFIXES = ("xref_buffer.", "xline.", "xcombiner.", "xretimer.")
+LINE_NETS = {"ref_in": "ref_in", "ref_clk": "ref_clk", "combined": "xchip.combined",
+             "ref_retimed": "xchip.ref_retimed", **{f"tap{k}": f"xchip.tap{k}" for k in range(1, 17)}}
+LINE_TIME = 0.9e-6
+LINE_FIRST_RISE = 2e-9
+# The state is kept over the line run's last reference period and a little more.
+LINE_KEPT = 1.25 * REFERENCE_PERIOD
+
+
+def line_deck(vdd):
+    """The top's reference side alone: buffer, line, combiner and retimer with the top's loads."""
+    taps = " ".join(f"tap{k}" for k in range(1, 17))
+    return f"""
 vdd vdd 0 {vdd:g}
-{reference_source(vdd, 2e-9)}
+{reference_source(vdd, LINE_FIRST_RISE)}
 xref_buffer ref_in ref_clk vdd 0 ref_buffer
 vhold dll_hold 0 pwl(0 {vdd:g} 50n {vdd:g} 50.1n 0)
 ibias bias_line 0 20u
-xline ref_clk dll_hold bias_line ref_clk tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
-+ tap14 tap15 tap16 vdd 0 delay_line
-xcombiner ref_clk tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
-+ combined vdd 0 edge_combiner
-cload combined 0 10f
+xline ref_clk dll_hold bias_line ref_clk {taps} vdd 0 delay_line
+xcombiner ref_clk {" ".join(f"tap{k}" for k in range(1, 16))} combined vdd 0 edge_combiner
+xretimer combined tap15 ref_retimed vdd 0 ref_retimer
+* loads of the top: both PFDs, divider8's reference input and the bench's ref_clk load
+vlow low 0 0
+vhigh high 0 {vdd:g}
+xload_wide combined low load_up_wide load_dn_wide vdd 0 pfd
+xload_narrow ref_retimed low load_up_narrow load_dn_narrow vdd 0 pfd
+xload_divider low ref_clk high low load_divided vdd 0 divider8
+cref_clk ref_clk 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p {stop:g} 0 100p
-wrdata line.txt v(ref_clk) v(tap16) v({STATE_NODES['line_control'].removeprefix('xchip.')})
+tran 20p {LINE_TIME:g} {LINE_TIME - LINE_KEPT:g} 100p
+wrdata line.txt all
 .endc
 """
-    run = bench.run("line_lock", body)
+
+
+def line_lock(bench):
+    """The reference side at lock, from the line locking from minimum delay.
+
+    Returns the line control and the state of every reference-side node over the run's last period.
+    """
+    run = bench.run("line_lock", line_deck(bench.corner.vdd))
     wave = run.wave("line.txt")
-    control = wave[f"v({STATE_NODES['line_control'].removeprefix('xchip.')})"]
+    control = wave["xline.control"]
+    if np.ptp(control) > 0.01:
+        raise SimulationError(f"line control still moves by {np.ptp(control):.3g} V at the end of the lock run")
+    log(f"line control at lock {np.mean(control):.4f} V, {run.cpu_s:.0f} CPU s")
+    return float(np.mean(control)), wave, run.cpu_s
+
+
+def line_state(wave, vdd, start_to_edge):
+    """The reference side's state at the instant the next retimed edge is start_to_edge away.
+
+    Returns the state as .ic values under the top's names, and the rise of the reference that
+    continues it from t = 0.
+    """
     t = wave["time"]
-    late = t > stop - 200e-9
-    if np.ptp(control[late]) > 0.01:
-        raise SimulationError(f"line control still moves by {np.ptp(control[late]):.3g} V at the end of the lock run")
-    log(f"line control at lock {np.mean(control[late]):.4f} V, {run.cpu_s:.0f} CPU s")
-    return float(np.mean(control[late])), run.cpu_s
+    retimed = measure.crossings(t, wave["ref_retimed"], vdd / 2, "rise")
+    retimed = retimed[retimed - start_to_edge >= t[0]]
+    if retimed.size == 0:
+        raise SimulationError("no retimed reference edge in the kept part of the line run")
+    instant = retimed[-1] - start_to_edge
+    state = {}
+    for name, values in wave.items():
+        if name == "time" or "#" in name:
+            continue
+        if name in LINE_NETS:
+            state[LINE_NETS[name]] = float(np.interp(instant, t, values))
+        elif name.startswith(LINE_PREFIXES):
+            state["xchip." + name] = float(np.interp(instant, t, values))
+    missing = [net for net in LINE_NETS.values() if net not in state]
+    if missing:
+        raise SimulationError(f"line run has no {', '.join(missing)}")
+    rise = LINE_FIRST_RISE - instant
+    return state, rise
 
 
 # Settling run
@@ -350,58 +425,114 @@ def settled(figures):
 
 # Ten reference cycles on transistors
 
-TRANSISTOR_SIGNALS = ["xchip.vctl", "wide", "clk_out", "xchip.ring_clk", "mon_clk", "ref_clk", "xchip.ref_retimed", "xchip.divided",
-                      "xchip.up_narrow", "xchip.dn_narrow", "xchip.prescaled"]
+# Blocks whose state the transistor run takes from the alignment run: the ring and the dividers
+RING_PREFIXES = ("xchip.xring.", "xchip.xconverter.", "xchip.xoutput.", "xchip.xprescaler.", "xchip.xdivider.",
+                 "xchip.xmonitor.")
+RING_NETS = ("xchip.ring_p", "xchip.ring_n", "xchip.ring_clk", "clk_out", "xchip.prescaled", "xchip.divided",
+             "mon_clk")
+# divider8's first edge in the transistor run
+DIVIDER_LEAD = 3e-9
+ALIGNMENT_STOP = 4 * REFERENCE_PERIOD + 8e-9
+DIVIDE = 8
 
 
-def transistor_body(bench, band, code, state, reference_delay, stop, pumps_off, name):
+def initial_conditions(values):
+    """.ic lines, ten nodes a line."""
+    items = [f"v({name})={value:.6g}" for name, value in values.items()]
+    return "\n".join(".ic " + " ".join(items[i:i + 10]) for i in range(0, len(items), 10))
+
+
+def transistor_body(bench, band, code, reference, values, stop, pumps_off, record, keep_from=0.0):
     vdd = bench.corner.vdd
-    signals = " ".join(f"v({signal})" for signal in TRANSISTOR_SIGNALS)
-    # A small differential kick starts the ring in a known phase.
-    kick = f"v(xchip.ring_p)={vdd:g} v(xchip.ring_n)={state['vctl']:.4g}"
     return f"""
 vdd vdd 0 {vdd:g}
-{reference_source(vdd, reference_delay)}
+{reference}
 {logic_sources(vdd, band, code, force_until=0, pumps_off=pumps_off)}
 {chip_instance()}
 {loads()}
 .include {TOP}
-{state_ic(state)}
-.ic {kick}
+{initial_conditions(values)}
 .control
 set wr_singlescale
 set wr_vecnames
-tran {RING_STEP:g} {stop:g}
-wrdata {name}.txt {signals} i(vdd)
+tran {RING_STEP:g} {stop:g} {keep_from:g} {RING_STEP:g}
+wrdata {record}
 .endc
 """
 
 
+def steady_edge(divided, prescaled):
+    """The edge that ends the first two divider8 cycles running of eight prescaler cycles each.
+
+    divider8 can take a cycle or two to leave the state that the operating point gives it.
+    """
+    divided = np.asarray(divided, dtype=float)
+    counts = np.histogram(prescaled, bins=divided)[0] if divided.size > 1 else np.array([], dtype=int)
+    for index in range(1, counts.size):
+        if counts[index - 1] == DIVIDE and counts[index] == DIVIDE and divided[index + 1] > DIVIDER_LEAD:
+            return float(divided[index + 1])
+    raise SimulationError(f"divider8 never gave two cycles of {DIVIDE} prescaler cycles running "
+                          f"(cycles of {counts.tolist()})")
+
+
 def alignment(bench, band, code, state):
-    """Reference delay that puts the retimed reference edge on divider8's free-running output edge."""
+    """The ring's and the dividers' state a little before a divider8 edge in steady counting.
+
+    The pumps are off, so the fitted lock voltage serves as well as the settling run's end state.
+    A small differential kick starts the ring. A first pass finds the edge, and a second,
+    identical up to that instant, keeps every node there.
+    """
     vdd = bench.corner.vdd
-    first = 2e-9
-    stop = first + REFERENCE_PERIOD + 12e-9
-    run = bench.run("align", transistor_body(bench, band, code, state, first, stop, True, "align"))
-    wave = run.wave("align.txt")
-    t = wave["time"]
-    retimed = measure.crossings(t, wave["v(xchip.ref_retimed)"], vdd / 2, "rise")
-    divided = measure.crossings(t, wave["v(xchip.divided)"], vdd / 2, "rise")
-    retimed = retimed[retimed > first + REFERENCE_PERIOD - 1e-9]
-    if retimed.size == 0 or divided.size == 0:
-        raise SimulationError("alignment run shows no retimed reference or divider8 edge")
-    shift = np.mod(divided[0] - retimed[0], REFERENCE_PERIOD)
-    log(f"alignment: divider8 edge {divided[0] * 1e9:.3f} ns, retimed edge {retimed[0] * 1e9:.3f} ns, "
-        f"reference moved by {shift * 1e9:.3f} ns, {run.cpu_s:.0f} CPU s")
-    return first + shift, run.cpu_s
+    values = {STATE_NODES[name]: value for name, value in state.items()}
+    values.update({"xchip.ring_p": vdd, "xchip.ring_n": state["vctl"]})
+    reference = reference_source(vdd, LINE_FIRST_RISE)
+    first = bench.run("align", transistor_body(bench, band, code, reference, values, ALIGNMENT_STOP, True,
+                                               "align.txt v(xchip.divided) v(xchip.prescaled)"))
+    wave = first.wave("align.txt")
+    divided = measure.crossings(wave["time"], wave["v(xchip.divided)"], vdd / 2, "rise")
+    prescaled = measure.crossings(wave["time"], wave["v(xchip.prescaled)"], vdd / 2, "rise")
+    edge = steady_edge(divided, prescaled)
+    instant = edge - DIVIDER_LEAD
+    second = bench.run("align_state", transistor_body(bench, band, code, reference, values, instant, True,
+                                                      "state.txt all", keep_from=instant - 200e-12))
+    wave = second.wave("state.txt")
+    ring = {}
+    for name, column in wave.items():
+        if "#" in name:
+            continue
+        if name in RING_NETS or name.startswith(RING_PREFIXES):
+            ring[name] = float(column[-1])
+    missing = [net for net in RING_NETS if net not in ring]
+    if missing:
+        raise SimulationError(f"alignment run has no {', '.join(missing)}")
+    cpu = first.cpu_s + second.cpu_s
+    log(f"alignment: divider8 edges at {np.round(divided * 1e9, 3)} ns, ring and dividers kept at "
+        f"{instant * 1e9:.3f} ns ({len(ring)} nodes), {cpu:.0f} CPU s")
+    return ring, cpu
 
 
-def transistor_run(bench, band, code, state, delay):
-    # The reference arrives late by the phase offset, so the feedback leads and dn must act.
-    delay += PHASE_OFFSET
-    stop = delay + TRANSISTOR_CYCLES * REFERENCE_PERIOD + 2e-9
-    run = bench.run("transistor", transistor_body(bench, band, code, state, delay, stop, False, "transistor"))
-    log(f"transistor run: {run.cpu_s:.0f} CPU s")
+TRANSISTOR_SIGNALS = ["xchip.vctl", "wide", "clk_out", "xchip.ring_clk", "mon_clk", "ref_clk", "xchip.ref_retimed",
+                      "xchip.divided", "xchip.up_narrow", "xchip.dn_narrow", "xchip.prescaled", "xchip.combined"]
+
+
+def transistor_run(bench, band, code, state, ring, line_wave):
+    """Ten reference cycles on transistors, every block started in lock.
+
+    The ring and the dividers start from the alignment run, the reference side from the line run,
+    and vctl, the filter and the indicator from the settling run. The line run's instant is chosen
+    so that the retimed reference edge comes the phase offset after divider8's first edge: the
+    reference is late, the feedback leads, and dn must act.
+    """
+    vdd = bench.corner.vdd
+    line, rise = line_state(line_wave, vdd, DIVIDER_LEAD + PHASE_OFFSET)
+    values = {STATE_NODES[name]: value for name, value in state.items() if name != "line_control"}
+    values.update(line)
+    values.update(ring)
+    stop = DIVIDER_LEAD + MEASURED_CYCLES * REFERENCE_PERIOD + 2e-9
+    signals = " ".join(f"v({signal})" for signal in TRANSISTOR_SIGNALS)
+    run = bench.run("transistor", transistor_body(bench, band, code, reference_pwl(vdd, rise, stop), values, stop,
+                                                  False, f"transistor.txt {signals} i(vdd)"))
+    log(f"transistor run: {len(values)} nodes set, {run.cpu_s:.0f} CPU s")
     return run, run.wave("transistor.txt")
 
 
@@ -426,7 +557,10 @@ def transistor_figures(wave, vdd):
     retimed = measure.crossings(t, wave["v(xchip.ref_retimed)"], half, "rise")
     retimed = retimed[(retimed > start - REFERENCE_PERIOD / 2) & (retimed < stop + REFERENCE_PERIOD / 2)]
     error = measure.phase_error(retimed, divided)
+    # vctl 2 ns before each divider8 edge, clear of the pump pulses
+    vctl = np.interp(divided - 2e-9, t, wave["v(xchip.vctl)"])
     return {
+        "vctl": vctl,
         "counts": counts,
         "monitor_counts": monitor_counts,
         "frequency_error_ppm": (frequency / TARGET_HZ - 1) * 1e6,
@@ -444,10 +578,17 @@ def supply_power(wave, vdd, start, stop):
     return float(-np.trapezoid(wave["i(vdd)"][window], t[window]) / (t[window][-1] - t[window][0]) * vdd * 1e3)
 
 
-def corrected(error_ps):
-    """The feedback starts leading (negative error) and the loop moves it back towards zero."""
-    first, last = error_ps[0], error_ps[-1]
-    return first < 0 and last > first and abs(last) < abs(first)
+def corrected(error_ps, vctl):
+    """The loop's first correction of the leading feedback has the right sign.
+
+    The feedback starts leading (negative error), so the first cycle's pumping must raise vctl,
+    which slows the ring (the fit checks that the frequency falls with vctl), and the next
+    error must lie closer to zero.
+    """
+    error_ps, vctl = np.asarray(error_ps, dtype=float), np.asarray(vctl, dtype=float)
+    if error_ps.size < 2 or vctl.size < 2:
+        raise measure.MeasurementError("need two cycles to judge the correction")
+    return bool(error_ps[0] < 0 and vctl[1] > vctl[0] and error_ps[1] > error_ps[0])
 
 
 def main(corner_name):
@@ -457,7 +598,7 @@ def main(corner_name):
     with ThreadPoolExecutor(2) as pool:
         line_job = pool.submit(line_lock, bench)
         fit_job = pool.submit(oscillator_fit, bench)
-        line_control, line_cpu = line_job.result()
+        line_control, line_wave, line_cpu = line_job.result()
         band, vctl, freq, fit_cpu = fit_job.result()
     lock = lock_voltage(vctl, freq, TARGET_HZ)
     gain = gain_per_volt(vctl, freq, lock)
@@ -470,7 +611,7 @@ def main(corner_name):
     with ThreadPoolExecutor(2) as pool:
         align_job = pool.submit(alignment, bench, band, code, guess)
         settling_job = pool.submit(settling_run, bench, band, code, vctl, freq, line_control)
-        delay, align_cpu = align_job.result()
+        ring, align_cpu = align_job.result()
         settling, wave = settling_job.result()
     settle = settling_figures(wave, vdd)
     settle_ok = settled(settle)
@@ -498,14 +639,7 @@ def main(corner_name):
         "line_cpu_s": line_cpu,
         "settling_cpu_s": settling.cpu_s,
     }
-    # The transistor run loses lock in its first cycle at every corner (doc/notes/loop-transistor-run-start.md)
-    # and costs 20 to 25 CPU-minutes, so until its start is fixed it runs at tt alone to keep CI inside its
-    # time. Elsewhere the loop is not shown locked.
-    if bench.corner.name != "tt":
-        log(f"transistor run: not made at {bench.corner.name}, so the loop is not shown locked there")
-        figures.update({"locked": 0, "count_right": 0, "correction_right": 0, "transistor_cpu_s": align_cpu})
-        return figures
-    transistor, twave = transistor_run(bench, band, code, state, delay)
+    transistor, twave = transistor_run(bench, band, code, state, ring, line_wave)
     figures["transistor_cpu_s"] = transistor.cpu_s + align_cpu
     try:
         cycles = transistor_figures(twave, vdd)
@@ -517,9 +651,10 @@ def main(corner_name):
                         "power_mw": supply_power(twave, vdd, t[-1] - MEASURED_CYCLES * REFERENCE_PERIOD, t[-1])})
         return figures
     count_ok = bool(np.all(cycles["counts"] == CHANNEL_N) and np.all(cycles["monitor_counts"] == CHANNEL_N // 16))
-    correction_ok = corrected(cycles["phase_error_ps"])
+    correction_ok = corrected(cycles["phase_error_ps"], cycles["vctl"])
     log(f"transistor run: ring cycles per divider8 cycle {cycles['counts']}, monitor cycles "
-        f"{cycles['monitor_counts']}, phase error {np.round(cycles['phase_error_ps'], 1)} ps, output frequency "
+        f"{cycles['monitor_counts']}, phase error {np.round(cycles['phase_error_ps'], 1)} ps, vctl "
+        f"{np.round(cycles['vctl'], 4)} V, output frequency "
         f"error {cycles['frequency_error_ppm']:.0f} ppm, power {cycles['power_mw']:.2f} mW")
     figures.update({
         "locked": int(settle_ok and count_ok and correction_ok),

@@ -14,7 +14,7 @@ def main(corner_name):
     band, vctl, freq, _ = loop.oscillator_fit(bench)
     lock = loop.lock_voltage(vctl, freq, loop.TARGET_HZ)
     code = loop.pump_code(loop.gain_per_volt(vctl, freq, lock))
-    line_control, _ = loop.line_lock(bench)
+    line_control, _, _ = loop.line_lock(bench)
     start_vctl = loop.lock_voltage(vctl, freq, loop.TARGET_HZ * (1 - loop.START_OFFSET))
     state = {"vctl": start_vctl, "filter_c1": start_vctl, "line_control": line_control}
     signals = " ".join(f"v({name})" for name in loop.SETTLING_SIGNALS)

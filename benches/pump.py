@@ -28,9 +28,8 @@ NOMINAL_R_OHM = 5e3
 SETTLE_CYCLES = 5
 TRIAL_CYCLES = 4
 MEASURE_CYCLES = 8
-TRIAL_OFFSET_S = 40e-12
+TRIAL_OFFSETS_S = (-40e-12, -20e-12, 0.0, 20e-12, 40e-12, 60e-12)
 RESET_CYCLES = 8
-DRIFT_TOLERANCE_V = 10e-6
 
 
 # Measurements
@@ -82,6 +81,15 @@ def pulse_widths(t, v, level):
     return np.array(widths)
 
 
+def most_pulses_per_cycle(t, v, level, edges):
+    """Most rising crossings of v between consecutive input edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise measure.MeasurementError("need two or more input edges")
+    rises = measure.crossings(t, v, level, "rise")
+    return int(np.max(np.histogram(rises, bins=edges)[0]))
+
+
 def cycle_samples(t, v, period, start, count):
     """v at start + k period for k = 0 .. count - 1."""
     t, v = measure._check(t, v)
@@ -107,14 +115,24 @@ def detrended(t, v, drift, period):
     return v - drift * (t - t[0]) / period
 
 
-def null_offset(offset_a, drift_a, offset_b, drift_b):
-    """Offset at which a drift that is linear in the offset crosses zero."""
-    if offset_a == offset_b:
-        raise measure.MeasurementError("two trial offsets must differ")
-    slope = (drift_b - drift_a) / (offset_b - offset_a)
-    if slope == 0 or not np.isfinite(slope):
-        raise measure.MeasurementError("drift does not move with the offset")
-    return float(offset_a - drift_a / slope)
+def fitted_null_offset(offsets, drifts):
+    """Offset where the straight line fitted to drift against offset crosses zero.
+
+    The drift of a few cycles carries some 10 uV a cycle of numerical noise, a few ps of offset,
+    so the line is fitted through several trial offsets rather than drawn through two.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    drifts = np.asarray(drifts, dtype=float)
+    if offsets.size != drifts.size or offsets.size < 3 or np.unique(offsets).size < 3:
+        raise measure.MeasurementError("need three or more distinct trial offsets, each with its drift")
+    if not np.all(np.isfinite(drifts)):
+        raise measure.MeasurementError("trial drifts must be finite")
+    slope, intercept = np.polyfit(offsets, drifts, 1)
+    change = abs(slope) * np.ptp(offsets)
+    scatter = np.std(drifts - (slope * offsets + intercept))
+    if not np.isfinite(slope) or change <= 1e-3 * np.max(np.abs(drifts)) or scatter > change / 4:
+        raise measure.MeasurementError("drift does not follow the offset along a line")
+    return float(-intercept / slope)
 
 
 # Decks
@@ -340,22 +358,13 @@ def channel_code(kvco_hz_per_v):
 
 def spur_figures(bench, vctl, kvco, code):
     period = 1 / REFERENCE_HZ
-    trial_a = lock_run(bench, "lock_trial_a", vctl, 0.0, TRIAL_CYCLES, code)
-    trial_b = lock_run(bench, "lock_trial_b", vctl, TRIAL_OFFSET_S, TRIAL_CYCLES, code)
-    offset = null_offset(0.0, trial_a[2], TRIAL_OFFSET_S, trial_b[2])
+    trials = [lock_run(bench, f"lock_trial_{index}", vctl, offset, TRIAL_CYCLES, code)
+              for index, offset in enumerate(TRIAL_OFFSETS_S)]
+    offset = fitted_null_offset(TRIAL_OFFSETS_S, [trial[2] for trial in trials])
     if abs(offset) > period / 20:
         raise SimulationError(f"drift nulls only at an fb offset of {offset * 1e12:.0f} ps")
     run, wave, drift = lock_run(bench, "lock", vctl, offset, MEASURE_CYCLES, code)
-    cpu = trial_a[0].cpu_s + trial_b[0].cpu_s + run.cpu_s
-
-    # the drift is not linear in the offset, so one secant step follows when the null missed
-    if abs(drift) > DRIFT_TOLERANCE_V:
-        nearest = min((trial_a, 0.0), (trial_b, TRIAL_OFFSET_S), key=lambda trial: abs(trial[1] - offset))
-        offset = null_offset(nearest[1], nearest[0][2], offset, drift)
-        if abs(offset) > period / 20:
-            raise SimulationError(f"drift nulls only at an fb offset of {offset * 1e12:.0f} ps")
-        run, wave, drift = lock_run(bench, "lock_refined", vctl, offset, MEASURE_CYCLES, code)
-        cpu += run.cpu_s
+    cpu = sum(trial[0].cpu_s for trial in trials) + run.cpu_s
     t = _column(wave, "time")
     vctl_wave = _column(wave, "v(vctl)")
 
@@ -387,7 +396,11 @@ def reset_figures(bench):
     widths = np.concatenate([pulse_widths(t[late], _column(wave, name)[late], level) for name in ("v(up)", "v(dn)")])
     if widths.size < 2 * (RESET_CYCLES - 3):
         raise SimulationError(f"only {widths.size} reset pulses in {RESET_CYCLES} cycles")
-    return {"pfd_reset_ps": float(np.max(widths)) * 1e12}, run.cpu_s
+    # A PFD whose flops are not cleared within the reset pulse fires again while both inputs stay high.
+    period = 1 / WIDE_HZ
+    edges = period / 4 + period * np.arange(2, RESET_CYCLES + 1)
+    pulses = max(most_pulses_per_cycle(t, _column(wave, name), level, edges) for name in ("v(up)", "v(dn)"))
+    return {"pfd_reset_ps": float(np.max(widths)) * 1e12, "pfd_pulses_per_cycle": pulses}, run.cpu_s
 
 
 def main(corner_name="tt"):

@@ -442,3 +442,15 @@ C {devices/capa.sym} 1600 1540 0 0 {name=Cw_rstb m=1 value=3f}
 C {devices/lab_pin.sym} 1600 1510 0 0 {name=l273 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 1600 1570 0 0 {name=l274 sig_type=std_logic lab=vss}
 T {about 30 um of wire} 1540 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=UMR L=0.15 W=1.3 nf=1 ad="'1.3*0.29'" as="'1.3*0.29'" pd="'2*(1.3+0.29)'" ps="'2*(1.3+0.29)'" nrd="'0.29/1.3'" nrs="'0.29/1.3'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1670 0 0 {name=l275 sig_type=std_logic lab=u_m3}
+C {devices/lab_pin.sym} -20 1700 0 0 {name=l276 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 20 1730 0 0 {name=l277 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1700 0 0 {name=l278 sig_type=std_logic lab=vss}
+T {clears master within the reset pulse} -60 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1700 0 0 {name=DMR L=0.15 W=1.3 nf=1 ad="'1.3*0.29'" as="'1.3*0.29'" pd="'2*(1.3+0.29)'" ps="'2*(1.3+0.29)'" nrd="'0.29/1.3'" nrs="'0.29/1.3'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1670 0 0 {name=l279 sig_type=std_logic lab=d_m3}
+C {devices/lab_pin.sym} 380 1700 0 0 {name=l280 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 420 1730 0 0 {name=l281 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 1700 0 0 {name=l282 sig_type=std_logic lab=vss}
+T {clears master within the reset pulse} 340 1750 0 0 0.2 0.2 {}

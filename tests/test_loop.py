@@ -97,6 +97,7 @@ def transistor_wave(ring_per_divided=32):
         "v(xchip.ref_retimed)": clock(t, reference, delay=1.3e-9),
         "v(xchip.divided)": clock(t, reference * ring_per_divided / 32, delay=1.1e-9),
         "i(vdd)": np.full_like(t, -5e-3),
+        "v(xchip.vctl)": 0.8 + 1e-3 * t / loop.REFERENCE_PERIOD,
     }
 
 
@@ -107,6 +108,8 @@ def test_transistor_figures_count_and_power():
     assert figures["power_mw"] == pytest.approx(9.0, rel=1e-3)
     assert figures["frequency_error_ppm"] == pytest.approx(100, abs=10)
     assert np.allclose(figures["phase_error_ps"], -200, atol=2)
+    # vctl rises 1 mV a reference period
+    assert np.allclose(np.diff(figures["vctl"]), 1e-3, rtol=1e-3)
 
 
 def test_a_divider_that_drops_a_cycle_is_seen():
@@ -121,10 +124,14 @@ def test_a_divider_that_drops_a_cycle_is_seen():
 
 
 def test_correction_sign():
-    assert loop.corrected(np.array([-210.0, -180.0, -120.0]))
-    assert not loop.corrected(np.array([-210.0, -250.0, -300.0]))
-    assert not loop.corrected(np.array([150.0, 100.0, 50.0]))
-    assert not loop.corrected(np.array([-100.0, 50.0, 150.0]))
+    rising = np.array([0.8090, 0.8102, 0.8095])
+    assert loop.corrected([-200.0, -120.0, 40.0], rising)
+    # error moving away from zero, vctl falling, or feedback that starts lagging
+    assert not loop.corrected([-200.0, -250.0, -300.0], rising)
+    assert not loop.corrected([-200.0, -120.0, 40.0], np.array([0.8102, 0.8090, 0.8080]))
+    assert not loop.corrected([150.0, 100.0, 50.0], rising)
+    with pytest.raises(MeasurementError):
+        loop.corrected([-200.0], rising)
 
 
 def test_settling_top_swaps_the_oscillator(tmp_path):
@@ -145,3 +152,69 @@ def test_read_wrdata_rejects_garbled_files(tmp_path):
         read_wrdata(bad)
     with pytest.raises(SimulationError):
         read_wrdata(tmp_path / "missing.txt")
+
+
+def test_reference_starts_part_way_through_a_period():
+    period = loop.REFERENCE_PERIOD
+    # Rise 10 ns before the start: high at t = 0, falling at 6 ns, rising again at 22 ns
+    times, values = loop.reference_points(VDD, -10e-9, 40e-9)
+    assert times[0] == 0 and values[0] == pytest.approx(VDD)
+    t = np.linspace(0, 40e-9, 40001)
+    wave = np.interp(t, times, values)
+    falls = t[1:][(wave[:-1] >= VDD / 2) & (wave[1:] < VDD / 2)]
+    rises = t[1:][(wave[:-1] < VDD / 2) & (wave[1:] >= VDD / 2)]
+    assert falls[0] == pytest.approx(period / 2 - 10e-9 + loop.EDGE / 2, abs=2e-12)
+    assert rises[0] == pytest.approx(period - 10e-9 + loop.EDGE / 2, abs=2e-12)
+    # Rise 20 ns before the start: low at t = 0, rising at 12 ns
+    times, values = loop.reference_points(VDD, -20e-9, 40e-9)
+    assert values[0] == pytest.approx(0.0)
+    wave = np.interp(t, times, values)
+    rises = t[1:][(wave[:-1] < VDD / 2) & (wave[1:] >= VDD / 2)]
+    assert rises[0] == pytest.approx(12e-9 + loop.EDGE / 2, abs=2e-12)
+    assert np.all(np.diff(times) > 0)
+
+
+def line_wave(first_retimed=5e-9):
+    t = np.arange(0, 60e-9, STEP)
+    reference = 1 / loop.REFERENCE_PERIOD
+    wave = {"time": t, "ref_retimed": clock(t, reference, delay=first_retimed),
+            "xline.control": np.full_like(t, 0.4), "xline.xstage0.slow1": t * 1e7,
+            "vdd#branch": np.zeros_like(t), "xload_wide.up": np.ones_like(t)}
+    for name in ("ref_in", "ref_clk", "combined", *(f"tap{k}" for k in range(1, 17))):
+        wave[name] = np.full_like(t, 0.9)
+    return wave
+
+
+def test_line_state_is_taken_before_the_last_retimed_edge():
+    # Retimed edges at 5 and 37 ns: 3.2 ns before the one at 37 ns is 33.8 ns.
+    state, rise = loop.line_state(line_wave(), VDD, 3.2e-9)
+    instant = 37e-9 + 25e-12 - 3.2e-9
+    assert state["xchip.xline.xstage0.slow1"] == pytest.approx(instant * 1e7, abs=2e-3)
+    assert rise == pytest.approx(loop.LINE_FIRST_RISE - instant, abs=2e-12)
+    assert state["xchip.xline.control"] == pytest.approx(0.4)
+    assert state["ref_clk"] == pytest.approx(0.9) and state["xchip.tap16"] == pytest.approx(0.9)
+    assert "xchip.xload_wide.up" not in state and not any("#" in name for name in state)
+
+
+def test_line_state_needs_every_reference_net():
+    wave = line_wave()
+    del wave["tap7"]
+    with pytest.raises(SimulationError):
+        loop.line_state(wave, VDD, 3.2e-9)
+    wave = line_wave()
+    wave["ref_retimed"] = np.zeros_like(wave["time"])
+    with pytest.raises(SimulationError):
+        loop.line_state(wave, VDD, 3.2e-9)
+
+
+def test_steady_edge_skips_the_start_up_cycles():
+    prescaled = np.arange(1, 200) * 4e-9
+    # A short start-up cycle of five, then cycles of eight
+    divided = np.array([10.5e-9, 30.5e-9, 62.5e-9, 94.5e-9, 126.5e-9])
+    assert loop.steady_edge(divided, prescaled) == pytest.approx(94.5e-9)
+    divided = np.array([6.5e-9, 38.5e-9, 70.5e-9, 102.5e-9])
+    assert loop.steady_edge(divided, prescaled) == pytest.approx(70.5e-9)
+    with pytest.raises(SimulationError):
+        loop.steady_edge(np.array([10.5e-9, 30.5e-9, 62.5e-9]), prescaled)
+    with pytest.raises(SimulationError):
+        loop.steady_edge(np.array([]), prescaled)

@@ -99,16 +99,28 @@ def test_cycle_samples_stay_inside_the_record():
         pump.drift_per_cycle([0.8, np.nan, 0.8])
 
 
-def test_null_offset_crosses_zero():
+def test_fitted_null_offset_crosses_zero():
     # drift falls by 2 uV a cycle for each ps of offset, zero at 15 ps
-    assert pump.null_offset(0.0, 30e-6, 40e-12, -50e-6) == pytest.approx(15e-12)
-    assert pump.null_offset(40e-12, -50e-6, 0.0, 30e-6) == pytest.approx(15e-12)
-    assert pump.null_offset(0.0, -30e-6, 40e-12, 50e-6) == pytest.approx(15e-12)
-    assert pump.null_offset(0.0, 30e-6, 40e-12, 110e-6) == pytest.approx(-15e-12)
+    offsets = np.array([-40e-12, 0.0, 40e-12, 80e-12])
+    drifts = 30e-6 - 2e6 * offsets
+    assert pump.fitted_null_offset(offsets, drifts) == pytest.approx(15e-12)
+    assert pump.fitted_null_offset(offsets[::-1], drifts[::-1]) == pytest.approx(15e-12)
+    assert pump.fitted_null_offset(offsets, -drifts) == pytest.approx(15e-12)
+    assert pump.fitted_null_offset(offsets, 110e-6 - 2e6 * offsets) == pytest.approx(55e-12)
+    # noise of 10 uV a cycle moves the null by a few ps, not tens
+    noisy = drifts + np.array([10e-6, -10e-6, 10e-6, -10e-6])
+    assert pump.fitted_null_offset(offsets, noisy) == pytest.approx(15e-12, abs=5e-12)
     with pytest.raises(MeasurementError):
-        pump.null_offset(0.0, 30e-6, 40e-12, 30e-6)
+        pump.fitted_null_offset(offsets, np.full(4, 30e-6))
+    # scatter as large as the change across the trials
     with pytest.raises(MeasurementError):
-        pump.null_offset(10e-12, 30e-6, 10e-12, 50e-6)
+        pump.fitted_null_offset(offsets, drifts + np.array([250e-6, -250e-6, 250e-6, -250e-6]))
+    with pytest.raises(MeasurementError):
+        pump.fitted_null_offset(offsets[:2], drifts[:2])
+    with pytest.raises(MeasurementError):
+        pump.fitted_null_offset([0.0, 0.0, 40e-12], [30e-6, 31e-6, -50e-6])
+    with pytest.raises(MeasurementError):
+        pump.fitted_null_offset(offsets, drifts[:3])
 
 
 def test_code_levels_are_least_bit_first():
@@ -205,3 +217,29 @@ def test_ring_curve_fails_when_no_band_reaches():
         pump.ring_curve(FakeSweep(base_hz=0.1e9), 1e9)
     with pytest.raises(SimulationError):
         pump.ring_curve(FakeSweep(base_hz=1.6e9), 1e9)
+
+
+def burst(starts, width=150e-12, step=5e-12, stop=20e-9):
+    """Pulses of one width starting at each time in starts."""
+    t = np.arange(0, stop, step)
+    v = np.zeros_like(t)
+    for start in starts:
+        v[(t >= start) & (t < start + width)] = 1.8
+    return t, v
+
+
+def test_pulses_per_cycle_counts_a_retriggering_pfd():
+    edges = np.array([1e-9, 5e-9, 9e-9, 13e-9])
+    t, v = burst([1.2e-9, 5.2e-9, 9.2e-9])
+    assert pump.most_pulses_per_cycle(t, v, 0.9, edges) == 1
+    # three pulses while both inputs stay high in the second cycle
+    t, v = burst([1.2e-9, 5.2e-9, 5.7e-9, 6.2e-9, 9.2e-9])
+    assert pump.most_pulses_per_cycle(t, v, 0.9, edges) == 3
+
+
+def test_pulses_per_cycle_needs_two_edges():
+    t, v = burst([1.2e-9])
+    with pytest.raises(MeasurementError):
+        pump.most_pulses_per_cycle(t, v, 0.9, [1e-9])
+    with pytest.raises(MeasurementError):
+        pump.most_pulses_per_cycle(t, v[:-3], 0.9, [1e-9, 5e-9])

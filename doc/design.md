@@ -80,20 +80,23 @@ Each dll_stage has two current-starved inverters. Each inverter steers a fixed c
 
 ## Phase detectors, pumps and filter
 
-pfd is a tri-state detector with a reset delay of 242 ps at tt. pump_reference forces 2/9 vdd across Rb, two copies of the filter's R, so the unit current is a fixed fraction of vdd over R and Icp R follows vdd. Both pumps are binary slices of that unit, steered between vctl and a mid-supply dummy node. pump_wide cuts its bias while disabled. loop_filter holds C1 as 32 MIM capacitors of 30 um by 30 um and C2 as two of 24.3 um, both returned to vdd, with an lvt transmission gate for Rs and a res_high_po preset divider that draws no current at code 00.
+pfd is a tri-state detector with a reset delay of 270 ps at tt. An nfet on each flop's master feedback node, gated by the reset, clears the master inside the reset pulse, so the PFD can't fire again while both inputs stay high (doc/notes/pfd-fired-again-at-ff-cold.md). pump_reference forces 2/9 vdd across Rb, two copies of the filter's R, so the unit current is a fixed fraction of vdd over R and Icp R follows vdd. Both pumps are binary slices of that unit, steered between vctl and a mid-supply dummy node. pump_wide cuts its bias while disabled. loop_filter holds C1 as 32 MIM capacitors of 30 um by 30 um and C2 as two of 24.3 um, both returned to vdd, with an lvt transmission gate for Rs and a res_high_po preset divider that draws no current at code 00.
 
 | Figure (pump bench, schematic) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| reference spur, dBc | -69.9 | -65.3 | -45.4 |
+| reference spur, dBc | -53.7 | -55.7 | -53.5 |
 | Icp R at code 44, V | 0.433 | 0.411 | 0.456 |
 | up and down mismatch, % | 2.14 | 2.36 | 2.67 |
 | pump_wide over pump_narrow | 7.96 | 7.97 | 7.93 |
-| PFD reset pulse, ps | 242 | 314 | 186 |
+| PFD reset pulse, ps | 270 | 346 | 206 |
+| most PFD pulses per cycle, equal 250 MHz inputs | 1 | 1 | 1 |
 | Rs path with its gate, Ohm | 744 | 893 | 622 |
 | |Kvco|/f at 1 GHz, 1/V | 0.93 | 0.52 | 1.12 |
 | pump code chosen for 1 GHz | 47 | 85 | 39 |
 
-The PFD's reset pulse leaves the planned 200 to 300 ps at ss_hot and ff_cold, because a plain gate delay spans about 1.7 to 1 over the corners. It stays above the pumps' turn-on time at every corner.
+These come from `python3 -m benches pump --corner NAME` runs on the schematic netlists with the PFD's master clear in place.
+
+The PFD's reset pulse leaves the planned 200 to 300 ps at ss_hot, because a plain gate delay spans about 1.7 to 1 over the corners. It stays above the pumps' turn-on time at every corner. The spur is taken at the fb offset where the narrow pump's net charge per cycle is zero, found from a line fitted through six trial offsets (doc/notes/pump-null-search.md).
 
 ## Lock indicator and bias
 
@@ -110,10 +113,10 @@ beta_bias is a beta multiplier with K = 4 and a res_high_po of W 1 um and L 9.2 
 
 The loop bench (`python3 -m benches loop`, bench loop in signoff) works at channel 2, 1 GHz, in the specification's two-run form, because the whole acquisition on transistors costs far more than 30 minutes a corner.
 
-1. Band and oscillator fit. A binary search over the band code with vctl at the window centre picks the band, as the sequencer will. Six runs of the transistor ring with its own loads (ring_to_cmos, output_buffer, tspc_prescaler) then give f(vctl) around the lock point, at the same 20 ps step limit as the transistor run (20 ps moves the ring frequency by 0.08 % against 10 ps at tt, band 2, 0.81 V). The pump code is the one that sets Icp R |Kvco|/f to 0.44 V at the fitted gain.
-2. Line lock. The delay line locks from minimum delay on its own for 0.9 us, beside step 1, and its control voltage is carried into the settling run, so the line starts near lock.
-3. Settling run. Every block is on transistors except the ring, converters and prescaler, which become a controlled oscillator (XSPICE d_osc) at f/P with 60 ps edges, fitted to step 1. divider8 and monitor_divider stay on transistors, clocked by that oscillator. The run starts with vctl and the filter's C1 node at the voltage that puts the ring 3 % below 1 GHz, the line control from step 2, and force_wide high for 5 ns. It shows acquisition, handover and narrow settling.
-4. Transistor run. Every block is on transistors. The run starts from the settling run's end state (vctl and C1 at the last reference period's mean, the line control and the indicator's capacitor), and a short run with the pumps off, made beside the settling run at the fitted lock voltage, finds the reference delay that puts the retimed reference edge on divider8's free-running output edge. The reference then comes 200 ps later than that, so the feedback leads and the loop must correct it. The run lasts eleven reference cycles, the first of which fills the delay line. It loses lock in that first cycle (doc/notes/loop-transistor-run-start.md), so until its start is fixed the bench makes it at tt alone, and ss_hot and ff_cold are not shown locked.
+1. Band and oscillator fit. A binary search over the band code with vctl at the window centre picks the band, as the sequencer will. Six runs of the transistor ring with its own loads (ring_to_cmos, output_buffer, tspc_prescaler) then give f(vctl) around the lock point, at the same 20 ps step limit as the transistor run (20 ps moves the ring frequency by 0.08 % against 10 ps at tt, band 2, 0.81 V). Each run measures from 40 to 52 ns after the ring's kick, once its replica bias has settled (doc/notes/loop-transistor-run-start.md). The pump code is the one that sets Icp R |Kvco|/f to 0.44 V at the fitted gain.
+2. Line run. The reference side of the top (ref_buffer, delay_line, edge_combiner, ref_retimer, with both PFDs and divider8 as loads) locks from minimum delay on its own for 0.9 us, beside step 1. Its control voltage is carried into the settling run, so the line starts near lock, and every node over its last period is kept for step 4.
+3. Settling run. Every block is on transistors except the ring, converters and prescaler, which become a controlled oscillator (XSPICE d_osc) at f/P with 60 ps edges, fitted to step 1. divider8 and monitor_divider stay on transistors, clocked by that oscillator. The run starts with vctl and the filter's C1 node at the voltage that puts the ring 3 % below 1 GHz, the line control from step 2, and force_wide high for 5 ns. It lasts 1.0 us and shows acquisition, handover and narrow settling (doc/notes/loop-settling-run-too-short.md).
+4. Transistor run. Every block is on transistors, and each starts running (doc/notes/loop-transistor-run-start.md). The ring, converters, prescaler and dividers take every node from an alignment run (the whole top with the pumps off, made beside the settling run at the fitted lock voltage), 3 ns before a divider8 edge in steady counting. The reference side takes every node from the line run at the instant that puts the retimed reference edge 200 ps after that divider8 edge, so the feedback leads and the loop must correct it. vctl, C1 and the indicator's capacitor take the settling run's end state. The run lasts ten reference cycles and 5 ns.
 
 The logic is not built yet, so sources hold its outputs at the values that the sequencer would set for channel 2: the band and pump code from steps 1, P = 4, align high, dll_hold and pumps_off low, and the preset off.
 
@@ -125,7 +128,7 @@ The bench calls the loop locked when all of these hold:
 | frequency | settling | prescaler frequency times P within 0.1 % of 1 GHz over the last 250 ns |
 | phase | settling | narrow PFD phase error over the last eight reference cycles steady within 100 ps and under 1 ns |
 | count | transistor | 32 ring cycles and 2 monitor cycles in every divider8 cycle of the last ten reference cycles |
-| correction | transistor | the feedback starts leading and its phase error moves towards zero |
+| correction | transistor | the feedback starts leading, vctl rises over the first cycle (the ring slows), and the second phase error lies closer to zero |
 
 static_phase_ps is the mean narrow phase error over the last eight cycles of the settling run, wide_duty_pct the wide PFD's duty over its last 200 ns, and power_mw the mean supply power over the last ten cycles of the transistor run.
 

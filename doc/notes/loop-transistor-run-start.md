@@ -1,7 +1,19 @@
-# Ten transistor cycles lose lock in their first cycle
+# Ten transistor cycles lost lock in their first cycle
 
-In the first signoff run of the loop bench, the settling runs at tt and ss_hot locked (tt: handover at 0.21 us, frequency error -34 ppm, narrow phase error 18.0 ps steady within 10.9 ps), but the transistor runs that start from their end state did not stay in lock. At ss_hot the ring ran at 1.35 GHz after 360 ns, and divider8 cycles held 20 to 44 ring cycles.
+In the first signoff run of the loop bench, the settling runs at tt and ss_hot locked (tt: handover at 0.21 us, frequency error -34 ppm, narrow phase error 18.0 ps steady within 10.9 ps), but the transistor runs that started from their end state did not stay in lock. At ss_hot the ring ran at 1.35 GHz after 360 ns, and divider8 cycles held 20 to 44 ring cycles.
 
-The cause is the start of the transistor run, not the loop. The run starts with the delay line's taps at their operating point, so for the first reference period the line has no history. ref_retimed has no edge until tap 15 carries a reference edge, while divider8 runs freely from t = 0 and gives its first edge at 10.9 ns. The narrow PFD then holds dn for 32 ns, which drives 140 uA through R and lifts vctl from 0.76 V to about 1.27 V. At the same time the wide PFD sees the combined clock without most of its edges, its pulses charge the indicator's capacitor by about 40 mV a nanosecond, and wide returns at about 50 ns. The wide loop then runs from a disturbed state for the rest of the run.
+The cause was the start of the transistor run, not the loop. The run started with the delay line's taps at their operating point, so for the first reference period the line had no history. ref_retimed had no edge until tap 15 carried a reference edge, while divider8 ran freely from t = 0 and gave its first edge at 10.9 ns. The narrow PFD then held dn for 32 ns, which drove 140 uA through R and lifted vctl from 0.76 V to about 1.27 V. At the same time the wide PFD saw the combined clock without most of its edges, its pulses charged the indicator's capacitor by about 40 mV a nanosecond, and wide returned at about 50 ns.
 
-The fix is to start the run with the line filled: either the taps' and stages' nodes take their locked levels from the reference's known history through .ic, or the run holds both pumps off and the indicator at its state until the first retimed edge has passed. Neither is in this run yet, so lock_typical and lock_corners stay on the pending list.
+## Fix
+
+The transistor run now starts with every block in a running state, taken from three runs:
+
+| Blocks | State from |
+|---|---|
+| ref_buffer, delay_line, edge_combiner, ref_retimer | the line run: the reference side alone with the top's loads, locked for 0.9 us, every node kept over its last period |
+| ring, converters, prescaler, divider8, monitor_divider | the alignment run: the whole top with the pumps off, every node kept 3 ns before a divider8 edge |
+| vctl, the filter's C1 node, the indicator's capacitor | the settling run's end |
+
+The instant taken from the line run is the one at which the next retimed reference edge comes 3.2 ns later, so the run starts with the retimed edge 200 ps after divider8's first edge, and the reference source continues the line run's reference from that instant. All other nodes (PFDs, pumps, bias, the indicator's comparator) start from the operating point with those nodes held.
+
+Two more faults showed once the line was filled. divider8 can leave the operating point in a state that gives one short cycle (five prescaler cycles at tt), so the alignment run now keeps the state before an edge that ends two cycles of eight. The ring curve of the oscillator fit was taken 3 to 12 ns after the ring's kick, while its replica bias was still settling, and read 0.37 % fast against the same ring in the top after 90 ns, so the fit now measures from 40 to 52 ns.

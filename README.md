@@ -24,7 +24,7 @@ Every analog block is a first-cut transistor schematic in xschem. The logic, the
 
 ## Results
 
-Figures below come from one `signoff run signoff/koulock.toml` (the CI command, 2026-12-20) of an earlier commit, before the loop bench's last changes (a 0.8 us settling run instead of 1.2 us, a 20 ps step instead of 10 ps, independent steps side by side, and the transistor run at tt alone). In that run the pump bench lacked the ring cells it simulates, so its figures here come from `signoff sim signoff/koulock.toml pump` on the same netlists, and ff_cold's loop run stopped at the bench's one-hour limit for its settling run, so ff_cold has no loop figures yet, simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). No figure comes from an extracted layout, and none from the model, which is not built yet. "Worst" is the worst value over the corners that the row names, with the corner where it occurs.
+Figures below come from one `.ci/run` on a clean clone (`signoff run signoff/koulock.toml`, 2026-12-20), simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). No figure comes from an extracted layout, and none from the model, which is not built yet. "Worst" is the worst value over the corners that the row names, with the corner where it occurs.
 
 ### Rows of the specification
 
@@ -33,13 +33,13 @@ Figures below come from one `signoff run signoff/koulock.toml` (the CI command, 
 | osc_low_end | fmin at most 500 MHz | 462.8 MHz | ff_cold | osc | met |
 | osc_high_end | fmax at least 1000 MHz | 1301.5 MHz | ss_hot | osc | met |
 | osc_band_overlap | at least 5 % | 29.7 % | tt | osc | met |
-| reference_spur | at most -35 dBc | -49.7 dBc | tt | pump | met |
+| reference_spur | at most -35 dBc | -53.5 dBc | ff_cold | pump | met |
 | edge_spacing | at most 200 ps, 16 mismatch samples | 159.5 ps | ss_hot | dll | met |
-| lock_typical | locked at tt | 0 | tt | loop | pending: the settling run locks, the ten transistor cycles lose lock in their first cycle (doc/notes/loop-transistor-run-start.md) |
-| lock_corners | locked at every corner | 0 | tt, ss_hot | loop | pending: as lock_typical |
-| static_phase_error | at most 200 ps | 19.3 ps | ss_hot | loop, settling run | met at tt and ss_hot (18.0 and 19.3 ps) |
-| power | at most 20 mW at tt | 6.93 mW | tt | loop, transistor run | met, but taken while the transistor run is out of lock |
-| power_stretch | at most 12 mW at tt, gates nothing | 6.93 mW | tt | loop, transistor run | met, out of lock as above |
+| lock_typical | locked at tt | 1 | tt | loop, settling and transistor runs | met |
+| lock_corners | locked at every corner | 1 | every corner | loop, settling and transistor runs | met |
+| static_phase_error | at most 200 ps | 137.0 ps | ff_cold | loop, settling run | met |
+| power | at most 20 mW at tt | 5.24 mW | tt | loop, transistor run | met |
+| power_stretch | at most 12 mW at tt, gates nothing | 5.24 mW | tt | loop, transistor run | met |
 | relock_time, narrow_bandwidth_low and _high, narrow_phase_margin, jitter, jitter_stretch, monitor_count, monitor_offset_flag, monitor_lock_flag | see the limits file | | | model | pending: the model is not built yet |
 | model_phase_step, model_frequency_step | at most 20 % | | | loop | pending: the step run is not built yet |
 | logic_bench, logic_bench_cases, logic_reset | see the limits file | | | logic | pending: the logic is not built yet |
@@ -57,6 +57,7 @@ Figures below come from one `signoff run signoff/koulock.toml` (the CI command, 
 | pump_icp_r_low, pump_icp_r_high | 0.40 to 0.48 V | 0.411 and 0.456 V | ss_hot, ff_cold | pump | met |
 | pump_mismatch | at most 5 % | 2.67 % | ff_cold | pump | met |
 | pump_flatness | at most 10 % | 3.12 % | ff_cold | pump | met |
+| pump_pfd_one_pulse | one PFD pulse per input cycle | 1 | every corner | pump | met |
 | pump_wide_ratio_low, pump_wide_ratio_high | 7.6 to 8.4 | 7.93 and 7.97 | ff_cold, ss_hot | pump | met |
 | divider_monitor_count | at most 1 | 0.4 | every corner | dividers | met |
 | divider_prescaler_speed | divides at 1.6, 2.0, 2.5 GHz | 1 | every corner | dividers | met |
@@ -65,9 +66,23 @@ Figures below come from one `signoff run signoff/koulock.toml` (the CI command, 
 | indicator_handover_low, indicator_handover_high | 15 to 20 % | 20 % | every corner | indicator | met |
 | indicator_return_low, indicator_return_high | 40 to 45 % | 45 % | every corner | indicator | met |
 | indicator_dwell_low, indicator_dwell_high | 100 to 300 ns | 159.1 and 168.9 ns | ff_cold, tt | indicator | met |
-| wide_duty_narrow_lock | at most 15 % | 9.4 % | ss_hot | loop, settling run | met at tt and ss_hot (6.6 and 9.4 %) |
+| wide_duty_narrow_lock | at most 15 % | 10.7 % | ss_hot | loop, settling run | met |
 
-The lock transient of the tt settling run is in doc/plots/lock_tt.png and the tuning curves at tt in doc/plots/tuning_tt.png. The loop bench's CPU times at tt in that run: oscillator fit 64 s, line lock 202 s, settling run 2004 s for 1.2 us, alignment 205 s and transistor run about 1300 s.
+### The closed loop at channel 2
+
+| Figure (loop bench, schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, pump code | 2, 47 | 5, 71 | 0, 25 |
+| handover, us (settling run) | 0.217 | 0.293 | 0.208 |
+| frequency error over the last 250 ns, ppm (settling run) | -75 | -217 | -44 |
+| narrow phase error, mean and spread over the last 8 cycles, ps (settling run) | 16.5, 24.8 | -51.2, 64.2 | 137.0, 15.1 |
+| wide PFD duty in narrow lock, % (settling run) | 7.1 | 10.7 | 7.7 |
+| ring cycles per divider8 cycle over ten cycles (transistor run) | 32 | 32 | 32 |
+| phase error in the first and second cycle, ps (transistor run) | -184, -49 | -171, -41 | -186, -8 |
+| power, mW (transistor run) | 5.24 | 5.15 | 5.71 |
+| CPU time of the settling run, and of the transistor run with its alignment run, s | 1391, 1149 | 1292, 1047 | 1500, 1359 |
+
+The lock transient of the tt settling run is in doc/plots/lock_tt.png and the tuning curves at tt in doc/plots/tuning_tt.png. In the transistor runs the phase error first moves from the 200 ps offset towards zero and then drifts to between +139 and +220 ps before it turns, because the transistor ring in the top runs about 0.1 % slower than the fitted oscillator at the settling run's end state. In that run the whole spec check took 4598 s and `.ci/run` about 80 minutes, most of it queued behind the 48 DLL mismatch samples, which run first.
 
 ## Setting up and running
 

@@ -145,4 +145,4 @@ The plan assumed |Kvco|/f of 1 per volt at the lock point and Icp R of 0.44 V at
 | Icp R at code 44, V | 0.433 | 0.411 | 0.456 | pump bench, schematic |
 | narrow fc, MHz | 2.14 | 2.05 | 2.25 | computed from the rows above |
 
-The loop bench at tt found the same band, a lock voltage of 0.810 V, |Kvco|/f of 0.941 per volt and code 47 from its own fit (`python3 -m benches loop --corner tt`, schematic).
+The loop bench at tt found the same band, a lock voltage of 0.806 V, |Kvco|/f of 0.933 per volt and code 47 from its own fit (`python3 -m benches loop --corner tt`, schematic). Its own band search at the window centre picks band 5 at ss_hot and band 0 at ff_cold, with codes 71 and 25, because it keeps the band whose centre lies nearest 1 GHz. The loop's figures at each corner, from the CI run, are in the README's results.

@@ -17,3 +17,5 @@ The transistor run now starts with every block in a running state, taken from th
 The instant taken from the line run is the one at which the next retimed reference edge comes 3.2 ns later, so the run starts with the retimed edge 200 ps after divider8's first edge, and the reference source continues the line run's reference from that instant. All other nodes (PFDs, pumps, bias, the indicator's comparator) start from the operating point with those nodes held.
 
 Two more faults showed once the line was filled. divider8 can leave the operating point in a state that gives one short cycle (five prescaler cycles at tt), so the alignment run now keeps the state before an edge that ends two cycles of eight. The ring curve of the oscillator fit was taken 3 to 12 ns after the ring's kick, while its replica bias was still settling, and read 0.37 % fast against the same ring in the top after 90 ns, so the fit now measures from 40 to 52 ns.
+
+In the CI run on the fixed bench, the transistor runs held 32 ring cycles and 2 monitor cycles in every divider8 cycle at every corner, and the first cycle's pumping raised vctl and moved the phase error from -184, -171 and -186 ps to -49, -41 and -8 ps at tt, ss_hot and ff_cold. The transistor ring in the top still runs about 0.1 % slower than the fitted oscillator at the same vctl, so the phase error then drifts to between +139 and +220 ps before the loop turns it.

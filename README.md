@@ -82,7 +82,7 @@ Figures below come from one `.ci/run` on a clean clone (`signoff run signoff/kou
 | power, mW (transistor run) | 5.24 | 5.15 | 5.71 |
 | CPU time of the settling run, and of the transistor run with its alignment run, s | 1391, 1149 | 1292, 1047 | 1500, 1359 |
 
-The lock transient of the tt settling run is in doc/plots/lock_tt.png and the tuning curves at tt in doc/plots/tuning_tt.png. In the transistor runs the phase error first moves from the 200 ps offset towards zero and then drifts to between +139 and +220 ps before it turns, because the transistor ring in the top runs about 0.1 % slower than the fitted oscillator at the settling run's end state. In that run the whole spec check took 4598 s and `.ci/run` about 80 minutes, most of it queued behind the 48 DLL mismatch samples, which run first.
+The lock transient of the tt settling run is in doc/plots/lock_tt.png and the tuning curves at tt in doc/plots/tuning_tt.png. In the transistor runs the phase error first moves from the 200 ps offset towards zero and then drifts to between +139 and +220 ps before it turns, because the transistor ring in the top runs about 0.1 % slower than the fitted oscillator at the settling run's end state. In that run the whole spec check took 4598 s and `.ci/run` about 80 minutes (87 minutes in a second run of the same benches), most of it queued behind the 48 DLL mismatch samples, which run first.
 
 ## Setting up and running
 

@@ -5,9 +5,10 @@ import importlib
 import sys
 
 from benches.measure import MeasurementError
+from benches import sim
 from benches.sim import SimulationError, print_figures
 
-BENCHES = ["osc", "dll", "pump", "dividers", "indicator", "loop", "loop_full"]
+BENCHES = ["osc", "dll", "pump", "dividers", "indicator", "loop", "loop_full", "model", "step"]
 
 
 def main() -> int:
@@ -18,6 +19,7 @@ def main() -> int:
     try:
         module = importlib.import_module(f"benches.{args.bench}")
         figures = module.main(args.corner)
+        figures["cpu_s"] = sim.CPU_SECONDS[0]
         print_figures(figures)
     except (SimulationError, MeasurementError) as err:
         print(f"{args.bench}: {err}", file=sys.stderr)

@@ -20,6 +20,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "koulock.limits.toml"
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
+DECKS = ROOT / "benches" / "decks"
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
@@ -33,6 +34,34 @@ set ngbehavior=hsa
 
 class SimulationError(RuntimeError):
     pass
+
+
+# CPU seconds of every ngspice run of this process, printed by the runner as cpu_s
+CPU_SECONDS = [0.0]
+
+
+def deck(name: str, **params) -> str:
+    """Deck body benches/decks/NAME.sp with a .param line for each keyword.
+
+    Every .param that the file declares as a default (a line '.param NAME=...') must be given,
+    so a bench never runs on a default it did not choose.
+    """
+    path = DECKS / f"{name}.sp"
+    if not path.is_file():
+        raise SimulationError(f"missing deck {path}")
+    text = path.read_text()
+    declared = set(re.findall(r"^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=", text, re.MULTILINE | re.IGNORECASE))
+    missing = sorted(declared - set(params))
+    if missing:
+        raise SimulationError(f"deck {name} needs {', '.join(missing)}")
+    lines = [f"* deck {name}"]
+    for key, value in params.items():
+        lines.append(f".param {key}={value:.10g}" if isinstance(value, (int, float)) else f".param {key}={value}")
+    # The file's own defaults come after the bench's values, which ngspice keeps as the first definition.
+    body = re.sub(r"^(\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=.*)$",
+                  lambda m: "* default given by the bench: " + m.group(1) if m.group(2) in params else m.group(1),
+                  text, flags=re.MULTILINE | re.IGNORECASE)
+    return "\n".join(lines) + "\n" + body
 
 
 @dataclass
@@ -144,22 +173,23 @@ class Bench:
             if not path.is_file():
                 raise SimulationError(f"missing level {path}")
 
-    def deck_text(self, title: str, body: str) -> str:
-        # KLU halves the run time of the whole top. It breaks .noise, which no bench here uses.
-        lines = [f"* {title}", ".options klu", f".include {self.header}"]
+    def deck_text(self, title: str, body: str, klu: bool = True) -> str:
+        # KLU halves the run time of the whole top. It breaks .noise, so noise runs pass klu=False.
+        lines = [f"* {title}"] + ([".options klu"] if klu else []) + [f".include {self.header}"]
         lines += [f".include {path}" for path in self.netlists]
         lines += [f".include {path}" for path in self.level_files]
         lines += [body.strip(), ".end", ""]
         return "\n".join(lines)
 
-    def run(self, tag: str, body: str, title: str | None = None, timeout_s: float = 5400) -> Run:
+    def run(self, tag: str, body: str, title: str | None = None, timeout_s: float = 5400, klu: bool = True) -> Run:
         folder = self.folder / tag
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
         deck = folder / "deck.sp"
-        deck.write_text(self.deck_text(title or f"koulock {self.name} {tag}", body))
+        deck.write_text(self.deck_text(title or f"koulock {self.name} {tag}", body, klu))
         start = time.monotonic()
         returncode, cpu_s = _run_counted(["ngspice", "-b", "deck.sp"], folder, timeout_s)
+        CPU_SECONDS[0] += cpu_s
         if returncode is None:
             raise SimulationError(f"{self.name}/{tag}: ngspice ran past {timeout_s} s")
         log = (folder / "ngspice.log").read_text(errors="replace")

@@ -16,6 +16,8 @@ WINDOW = 2e-6
 PRESET = 20e-9
 SETTLE = 400e-9
 DUTIES = [5, 10, 15, 20, 25, 30, 35, 40, 45, 50]
+# Each threshold is then found to 1 % between the last two coarse duties
+FINE_STEP = 1
 DWELL_DUTY = 6
 # The pulse edges already force about 40 points a cycle. On the schematic at tt, dwell_ns
 # read 168.93 with a 200 ps limit and 168.89 with 400 ps, and the other figures matched.
@@ -207,24 +209,43 @@ def return_window(bench, duty):
     return None if rise is None else rise - SETTLE
 
 
-def handover_sweep(bench):
-    """Descending from 50 %: the first duty whose window falls is the highest."""
+def fine_duties(coarse, hit, descending):
+    """Duties in 1 % steps strictly between the coarse hit and the coarse duty swept before it."""
+    coarse = sorted(coarse, reverse=descending)
+    if hit not in coarse:
+        raise MeasurementError(f"{hit} % is not a coarse duty")
+    index = coarse.index(hit)
+    if index == 0:
+        return []
+    before = coarse[index - 1]
+    step = -FINE_STEP if descending else FINE_STEP
+    return list(range(before + step, hit, step))
+
+
+def sweep(window, descending):
+    """Coarse duties until the first event, then 1 % steps back towards the last duty without one."""
     results = {}
-    for duty in sorted(DUTIES, reverse=True):
-        results[duty] = handover_window(bench, duty)
+    for duty in sorted(DUTIES, reverse=descending):
+        results[duty] = window(duty)
+        if results[duty] is not None:
+            break
+    else:
+        return results
+    for duty in fine_duties(DUTIES, duty, descending):
+        results[duty] = window(duty)
         if results[duty] is not None:
             break
     return results
+
+
+def handover_sweep(bench):
+    """Descending from 50 %: the first duty whose window falls is the highest."""
+    return sweep(lambda duty: handover_window(bench, duty), descending=True)
 
 
 def return_sweep(bench):
     """Ascending from 5 %: the first duty whose window rises is the lowest."""
-    results = {}
-    for duty in sorted(DUTIES):
-        results[duty] = return_window(bench, duty)
-        if results[duty] is not None:
-            break
-    return results
+    return sweep(lambda duty: return_window(bench, duty), descending=False)
 
 
 def dwell_run(bench, tag, up_duty, dn_duty):

@@ -106,3 +106,30 @@ def test_window_mean_fails_outside_the_record_or_on_garbled_input():
         indicator.window_mean(t, t[:50], 0, 0.5e-6)
     with pytest.raises(MeasurementError):
         indicator.sink_currents({"time": t}, "", 0, 1e-6)
+
+
+def test_fine_duties_lie_between_the_last_two_coarse_duties():
+    coarse = [5, 10, 15, 20, 25, 30]
+    assert indicator.fine_duties(coarse, 20, descending=True) == [24, 23, 22, 21]
+    assert indicator.fine_duties(coarse, 20, descending=False) == [16, 17, 18, 19]
+    assert indicator.fine_duties(coarse, 30, descending=True) == []
+    with pytest.raises(MeasurementError):
+        indicator.fine_duties(coarse, 22, descending=True)
+
+
+def test_sweep_finds_a_threshold_between_coarse_steps(monkeypatch):
+    monkeypatch.setattr(indicator, "DUTIES", [5, 10, 15, 20, 25, 30])
+    # handover falls at 22 % and below
+    results = indicator.sweep(lambda duty: 1e-7 if duty <= 22 else None, descending=True)
+    assert indicator.highest_duty_with_event(results) == 22
+    # return rises at 43 % and above
+    monkeypatch.setattr(indicator, "DUTIES", [5, 10, 15, 20, 25, 30, 35, 40, 45, 50])
+    results = indicator.sweep(lambda duty: 1e-7 if duty >= 43 else None, descending=False)
+    assert indicator.lowest_duty_with_event(results) == 43
+
+
+def test_sweep_without_any_event_fails_to_judge(monkeypatch):
+    monkeypatch.setattr(indicator, "DUTIES", [10, 20])
+    results = indicator.sweep(lambda duty: None, descending=True)
+    with pytest.raises(MeasurementError):
+        indicator.highest_duty_with_event(results)

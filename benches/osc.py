@@ -1,11 +1,17 @@
-"""Oscillator bench: every band of the transistor ring at the window ends, with its converters and prescaler."""
+"""Oscillator bench: every band of the transistor ring at the window ends, with its converters and prescaler.
+
+The band and pump code for 1 GHz come from the shared calibration. At that lock point a small vctl
+step through the loop filter's R and C2 gives the time constant of the ring's control path.
+"""
 
 import csv
 import sys
 
 import numpy as np
+from scipy.optimize import minimize_scalar
+from scipy.signal import lfilter
 
-from benches import measure
+from benches import calibration, measure
 from benches.measure import MeasurementError
 from benches.sim import Bench, SimulationError
 
@@ -15,15 +21,23 @@ BANDS = range(8)
 CHANNELS_HZ = (500e6, 750e6, 1000e6)
 TARGET_HZ = 1e9
 
-WINDOW_LOW = 0.45
-WINDOW_HEADROOM = 0.65
+WINDOW_LOW = calibration.WINDOW_LOW
 CURVE_POINTS = 5
 
 # 8 ps keeps about 50 steps a cycle up to 2.5 GHz
 STEP_S = 8e-12
 SETTLE_S = 4e-9
 STOP_S = 16e-9
-SOURCE_OHM = 1000
+
+# control step at the lock point, through the loop filter's R and C2
+CONTROL_STEP_V = 0.02
+CONTROL_STEP_AT_S = 60e-9
+# The replica bias settles from the kick within 40 ns, so the fit starts there.
+CONTROL_FIT_FROM_S = 40e-9
+CONTROL_RECORD_FROM_S = 38e-9
+CONTROL_STOP_S = 260e-9
+CONTROL_TIME_STEP_S = 20e-12
+TIME_CONSTANT_RANGE_S = (0.5e-9, 2e-6)
 
 DIVISION_TOLERANCE = 0.005
 SWING_MARGIN = 0.1
@@ -36,12 +50,7 @@ def log(text):
 
 # Measurements
 
-def window(vdd):
-    """Both ends of the vctl window at this supply."""
-    high = vdd - WINDOW_HEADROOM
-    if high <= WINDOW_LOW:
-        raise MeasurementError(f"empty vctl window at vdd = {vdd}")
-    return WINDOW_LOW, high
+window = calibration.window
 
 
 def gain_per_volt(vctl, freq):
@@ -96,58 +105,117 @@ def full_swing(v, vdd, margin=SWING_MARGIN):
     return bool(v.min() <= margin * vdd and v.max() >= (1 - margin) * vdd)
 
 
-def band_for(target_hz, ends):
-    """Band whose window holds target_hz with the lock voltage nearest the window centre.
+def band_step_min_pct(centre_hz):
+    """Smallest 100 (f of band k+1 / f of band k - 1) over consecutive band codes at one vctl.
 
-    ends maps band to (low vctl, f there, high vctl, f there). The lock voltage is interpolated on log f.
+    Negative when a higher code runs slower, which the binary search can't survive.
     """
-    best, best_distance = None, None
-    for band, (low, f_low, high, f_high) in ends.items():
-        if not f_high <= target_hz <= f_low:
-            continue
-        lock = low + (high - low) * np.log(f_low / target_hz) / np.log(f_low / f_high)
-        distance = abs(lock - 0.5 * (low + high))
-        if best_distance is None or distance < best_distance:
-            best, best_distance = band, distance
-    if best is None:
-        raise MeasurementError(f"no band reaches {target_hz / 1e6:g} MHz")
-    return best
+    freq = np.asarray(centre_hz, dtype=float)
+    if freq.ndim != 1 or freq.size < 2:
+        raise MeasurementError(f"need at least two bands, got {freq.shape}")
+    if not np.all(np.isfinite(freq)) or np.any(freq <= 0):
+        raise MeasurementError("a band frequency is missing or not positive")
+    return float(np.min(100 * (freq[1:] / freq[:-1] - 1)))
+
+
+def windowed_frequency(edges, cycles):
+    """Mean frequency over every run of cycles consecutive periods, with each window's start and stop.
+
+    A window of one prescaler cycle hides the prescaler's load pattern, which moves single periods by 1 %.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if cycles < 1 or edges.ndim != 1 or edges.size < cycles + 2:
+        raise MeasurementError(f"need more than {cycles + 1} edges, got {edges.size}")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edges must be finite and rising")
+    start, stop = edges[:-cycles], edges[cycles:]
+    return start, stop, cycles / (stop - start)
+
+
+def lag(u, time_constant, dt):
+    """First-order lag of u on a uniform grid, starting at rest."""
+    decay = np.exp(-dt / time_constant)
+    middle = np.concatenate(([u[0]], 0.5 * (u[1:] + u[:-1])))
+    return lfilter([1 - decay], [1, -decay], middle)
+
+
+def fit_control_response(t, vctl, edges, step_time, fit_from, cycles=4):
+    """Single pole plus an immediate part from the ring's edges after a vctl step.
+
+    The model is f = f0 + a u + b lag(u, tau), with u the measured vctl less its value before the step,
+    compared with the measured frequency as a mean over each window of cycles periods.
+    Returns the time constant, the immediate share a / (a + b), |a + b| / f0 per volt and the rms residual in Hz.
+    """
+    t = np.asarray(t, dtype=float)
+    vctl = np.asarray(vctl, dtype=float)
+    if t.ndim != 1 or t.shape != vctl.shape or t.size < 10:
+        raise MeasurementError(f"time and vctl must be equal records, got {t.shape} and {vctl.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(vctl))) or np.any(np.diff(t) <= 0):
+        raise MeasurementError("vctl record is not finite or its time does not rise")
+    if not t[0] <= fit_from < step_time < t[-1]:
+        raise MeasurementError(f"step at {step_time:g} s and fit from {fit_from:g} s lie outside the record")
+    start, stop, freq = windowed_frequency(edges, cycles)
+    inside = (start >= fit_from) & (stop <= t[-1])
+    start, stop, freq = start[inside], stop[inside], freq[inside]
+    before = stop <= step_time
+    after = start >= step_time
+    if before.sum() < 3 or after.sum() < 10:
+        raise MeasurementError(f"{before.sum()} windows before the step and {after.sum()} after it are too few")
+
+    dt = float(np.median(np.diff(t)))
+    grid = np.arange(fit_from, t[-1], dt)
+    level = np.interp(grid, t, vctl)
+    u = level - np.mean(level[grid <= step_time])
+    settled = u[grid >= grid[-1] - 0.1 * (grid[-1] - step_time)]
+    if abs(np.mean(settled)) < 1e-3:
+        raise MeasurementError(f"vctl moved by {np.mean(settled) * 1e3:.3g} mV, no step to fit")
+
+    def window_means(x):
+        integral = np.concatenate(([0.0], np.cumsum(0.5 * (x[1:] + x[:-1]) * dt)))
+        return (np.interp(stop, grid, integral) - np.interp(start, grid, integral)) / (stop - start)
+
+    immediate = window_means(u)
+
+    def solve(log_tau):
+        basis = np.column_stack([np.ones_like(freq), immediate, window_means(lag(u, np.exp(log_tau), dt))])
+        coefficients, *_ = np.linalg.lstsq(basis, freq, rcond=None)
+        return coefficients, float(np.sqrt(np.mean((basis @ coefficients - freq) ** 2)))
+
+    low, high = np.log(TIME_CONSTANT_RANGE_S[0]), np.log(TIME_CONSTANT_RANGE_S[1])
+    trial = np.linspace(low, high, 49)
+    residuals = [solve(x)[1] for x in trial]
+    best = int(np.argmin(residuals))
+    bracket = (trial[max(best - 1, 0)], trial[min(best + 1, trial.size - 1)])
+    refined = minimize_scalar(lambda x: solve(x)[1], bounds=bracket, method="bounded",
+                              options={"xatol": 1e-4})
+    log_tau = float(refined.x) if refined.fun <= residuals[best] else float(trial[best])
+    (f0, a, b), residual = solve(log_tau)
+    total = a + b
+    if not (np.isfinite(total) and f0 > 0) or abs(total) * abs(np.mean(settled)) < 10 * residual:
+        raise MeasurementError(f"the frequency step ({total * np.mean(settled):.4g} Hz) is lost in the fit's "
+                               f"residual ({residual:.4g} Hz)")
+    time_constant = float(np.exp(log_tau))
+    if time_constant > (t[-1] - step_time) / 3 or log_tau >= high - 1e-3:
+        raise MeasurementError(f"time constant {time_constant:.3g} s is too long for the record after the step")
+    fast_share = float(a / total)
+    # Near the range's floor the lag and the immediate part look alike, and their shares run apart.
+    if not -1 <= fast_share <= 3:
+        raise MeasurementError(f"immediate share {fast_share:.3g} is out of reason, the fit is ill-conditioned")
+    return time_constant, fast_share, float(abs(total) / f0), residual
 
 
 # Decks
 
 def body(vdd, band, vctl, ratio=4):
-    bits = [(band >> k) & 1 for k in range(3)]
-    psel = ratio - 2
-    lines = ["* supplies, ring apart for its current",
-             "vring ring_vdd 0 {vdd}", "vsupply vdd 0 {vdd}",
-             "* control and selects through a source resistance",
-             f"vcontrol control_source 0 {vctl:.4f}", f"rcontrol control_source vctl {SOURCE_OHM}"]
-    for k, bit in enumerate(bits):
-        lines += [f"vband{k} band{k}_source 0 {vdd * bit:g}", f"rband{k} band{k}_source band{k} {SOURCE_OHM}"]
-    for k in range(2):
-        lines += [f"vpsel{k} psel{k}_source 0 {vdd * ((psel >> k) & 1):g}", f"rpsel{k} psel{k}_source psel{k} {SOURCE_OHM}"]
-    fet = ("sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 "
-           "sa=0 sb=0 sd=0 mult=1")
-    lines += ["* 20 uA sinks for the converters' ibias, a kit mirror",
-              "ireference vdd bias_reference 20u",
-              f"xreference bias_reference bias_reference 0 0 {fet}",
-              f"xsink_converter ibias_converter bias_reference 0 0 {fet}",
-              f"xsink_output ibias_output bias_reference 0 0 {fet}",
-              "* ring, converters, prescaler and loads",
-              "xring vctl band0 band1 band2 ring_p ring_n ring_vdd 0 ring_oscillator",
-              "xconverter ring_p ring_n ibias_converter clk vdd 0 ring_to_cmos",
-              "xoutput ring_p ring_n ibias_output clk_out vdd 0 output_buffer",
-              "cclk_out clk_out 0 100f",
-              "xprescaler clk psel0 psel1 prescaled vdd 0 tspc_prescaler",
-              "cprescaled prescaled 0 5f",
-              "* start-up kick",
-              "ikick 0 ring_p pulse(0 100u 0 10p 10p 30p 1)",
-              ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {STEP_S:g} {STOP_S:g} 0 {STEP_S:g}",
-              "wrdata wave.txt v(ring_p) v(ring_n) v(clk) v(prescaled) v(clk_out) i(vring)",
-              ".endc"]
-    return "\n".join(lines)
+    """The ring with its loads from the shared deck, recorded for the sweep's checks."""
+    return calibration.ring_body(vdd, band, vctl, psel=ratio - 2) + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+tran {STEP_S:g} {STOP_S:g} 0 {STEP_S:g}
+wrdata wave.txt v(ring_p) v(ring_n) v(ring_clk) v(prescaled) v(clk_out) i(vring)
+.endc
+"""
 
 
 def tag(band, vctl, ratio=4):
@@ -163,7 +231,7 @@ def point(run, vdd, ratio=4):
         raise SimulationError(f"{run.tag}: record ends before the settling time")
     t = t[late]
     ring = wave["v(ring_p)"][late] - wave["v(ring_n)"][late]
-    clk = wave["v(clk)"][late]
+    clk = wave["v(ring_clk)"][late]
     result = {"ring_hz": measure.frequency(t, ring, 0.0),
               "current_a": -float(np.mean(wave["i(vring)"][late]))}
     try:
@@ -206,24 +274,6 @@ class Sweep:
             self.cpu_s += run.cpu_s
         return [self.results[p] for p in points]
 
-    def ends(self, bands=BANDS):
-        low, high = (round(v, 4) for v in window(self.vdd))
-        self.measure([(b, v, 4) for b in bands for v in (low, high)])
-        return {b: (low, self.results[(b, low, 4)]["ring_hz"], high, self.results[(b, high, 4)]["ring_hz"])
-                for b in bands}
-
-
-def find_band(bench, target_hz):
-    """Band for target_hz and its measured f(vctl) as (vctl, Hz) pairs across the window."""
-    sweep = Sweep(bench)
-    try:
-        band = band_for(target_hz, sweep.ends())
-    except MeasurementError as err:
-        raise SimulationError(str(err)) from err
-    low, high = window(sweep.vdd)
-    points = [(band, round(v, 4), 4) for v in np.linspace(low, high, CURVE_POINTS)]
-    return band, [(p[1], r["ring_hz"]) for p, r in zip(points, sweep.measure(points))]
-
 
 def tuning_curves(corner_name="tt"):
     """Five points a band across the window, written as tuning.csv in the bench folder."""
@@ -239,6 +289,40 @@ def tuning_curves(corner_name="tt"):
         for b, v, _ in points:
             writer.writerow([b, f"{v:.4f}", f"{sweep.results[(b, v, 4)]['ring_hz'] / 1e6:.3f}"])
     return path
+
+
+# Control path
+
+def control_run(bench, band, vctl, psel=2):
+    """A 20 mV vctl step at the lock point: the ring's response, its current and the run's CPU time."""
+    vdd = bench.corner.vdd
+    ratio = psel + 2
+    body = calibration.ring_body(vdd, band, vctl, psel, control_step=CONTROL_STEP_V,
+                                 step_time=CONTROL_STEP_AT_S) + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+tran {CONTROL_TIME_STEP_S:g} {CONTROL_STOP_S:g} {CONTROL_RECORD_FROM_S:g} {CONTROL_TIME_STEP_S:g}
+wrdata control.txt v(ring_clk) v(vctl) i(vring)
+.endc
+"""
+    run = bench.run(f"control_band{band}_v{int(round(vctl * 1000)):04d}_p{ratio}", body)
+    wave = run.wave("control.txt")
+    t = wave["time"]
+    edges = measure.crossings(t, wave["v(ring_clk)"], vdd / 2, "rise")
+    time_constant, fast_share, gain, residual = fit_control_response(
+        t, wave["v(vctl)"], edges, CONTROL_STEP_AT_S, CONTROL_FIT_FROM_S, cycles=ratio)
+    before = t <= CONTROL_STEP_AT_S
+    return {"time_constant_s": time_constant, "fast_share": fast_share, "gain_per_v": gain,
+            "residual_hz": residual, "current_a": -float(np.mean(wave["i(vring)"][before])),
+            "ring_hz": float(np.mean(windowed_frequency(edges[edges <= CONTROL_STEP_AT_S], ratio)[2])),
+            "cpu_s": run.cpu_s}
+
+
+def control_response(bench, band, vctl, psel=2):
+    """Time constant and immediate share of the ring frequency's response to a small vctl step."""
+    result = control_run(bench, band, vctl, psel)
+    return result["time_constant_s"], result["fast_share"], result["cpu_s"]
 
 
 # Bench
@@ -274,8 +358,8 @@ def main(corner_name):
     output_duties = [r["out_duty"] for r in window_points]
     swing = all(r["clk_full"] for r in window_points)
 
-    # operating point nearest 1 GHz
-    nearest = min(points, key=lambda p: abs(result[p]["ring_hz"] - TARGET_HZ))
+    # smallest step between band codes at the window centre
+    centre = [result[(b, levels[1], 4)]["ring_hz"] for b in BANDS]
 
     # top band at vctl 0: the ring's highest frequency, divided by 2, 3 and 4
     fastest = sweep.measure([(7, 0.0, ratio) for ratio in (2, 3, 4)], strict=False)
@@ -294,9 +378,21 @@ def main(corner_name):
     if lowest is None:
         raise SimulationError(f"bands {failing} fail at the low window end as well")
 
+    # channel 2 as the logic calibrates it, and its control path at the lock point
+    try:
+        choice = calibration.calibrate(bench, TARGET_HZ)
+        control = control_run(bench, choice.band, choice.lock_vctl)
+    except MeasurementError as err:
+        raise SimulationError(f"channel 2: {err}") from err
+    log(f"channel 2: band {choice.band}, predicted lock {choice.lock_vctl:.4f} V, secant |Kvco|/f "
+        f"{choice.gain_per_v:.3f} /V, code {choice.code}, {choice.cpu_s:.0f} s CPU")
+    log(f"control step at the lock point: {control['ring_hz'] / 1e6:.2f} MHz before it, time constant "
+        f"{control['time_constant_s'] * 1e9:.2f} ns, immediate share {control['fast_share']:.3f}, "
+        f"|Kvco|/f {control['gain_per_v']:.3f} /V, residual {control['residual_hz'] / 1e3:.1f} kHz, "
+        f"{control['cpu_s']:.0f} s CPU")
+
     fastest_ring = result[(7, 0.0, 4)]
-    log(f"{bench.corner.name}: {len(sweep.results)} runs, {sweep.cpu_s:.0f} s CPU, "
-        f"nearest 1 GHz at band {nearest[0]}, vctl {nearest[1]} V")
+    log(f"{bench.corner.name}: {len(sweep.results)} sweep runs, {sweep.cpu_s:.0f} s CPU")
     figures = {
         "fmin_mhz": min(bottom) / 1e6,
         "fmax_mhz": max(top) / 1e6,
@@ -307,13 +403,23 @@ def main(corner_name):
         "prescaler_divides": int(divides),
         "ground_oscillates": int(lowest == 0.0),
         "ground_lowest_vctl_v": lowest,
-        "ring_current_ma": result[nearest]["current_a"] * 1e3,
+        "ring_current_ma": control["current_a"] * 1e3,
         "converter_duty_min_pct": min(duties) * 100,
         "converter_duty_max_pct": max(duties) * 100,
         "converter_full_swing": int(swing),
         "output_duty_min_pct": min(output_duties) * 100,
         "output_duty_max_pct": max(output_duties) * 100,
-        "cpu_s": sweep.cpu_s,
+        "band_step_min_pct": band_step_min_pct(centre),
+        "channel2_band": choice.band,
+        "channel2_lock_vctl_v": choice.lock_vctl,
+        "channel2_gain_per_v": choice.gain_per_v,
+        "channel2_pump_code": choice.code,
+        "control_time_constant_ns": control["time_constant_s"] * 1e9,
+        "control_fast_share": control["fast_share"],
+        "control_gain_per_v": control["gain_per_v"],
+        "calibration_cpu_s": choice.cpu_s,
+        "control_cpu_s": control["cpu_s"],
+        "sweep_cpu_s": sweep.cpu_s,
     }
     if fastest_ring is not None:
         figures["ring_fastest_mhz"] = fastest_ring["ring_hz"] / 1e6

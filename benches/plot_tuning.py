@@ -8,7 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from benches import osc
+from benches import osc, sim
 from benches.sim import ROOT, SimulationError
 
 PLOT = ROOT / "doc" / "plots" / "tuning_tt.png"
@@ -46,7 +46,7 @@ def main():
     figure.tight_layout()
     PLOT.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(PLOT)
-    print(f"wrote {PLOT}", file=sys.stderr)
+    print(f"wrote {PLOT} from {sim.CPU_SECONDS[0]:.0f} CPU-s of runs", file=sys.stderr)
     return 0
 
 

@@ -75,17 +75,130 @@ def test_full_swing_needs_both_rails():
         osc.full_swing([], 1.8)
 
 
-def test_band_for_prefers_the_lock_nearest_the_centre():
-    ends = {0: (0.45, 1100e6, 1.15, 600e6), 1: (0.45, 1500e6, 1.15, 950e6), 2: (0.45, 900e6, 1.15, 400e6)}
-    # 1 GHz sits near band 0's centre and near band 1's top end
-    assert osc.band_for(1e9, ends) == 0
-    assert osc.band_for(500e6, ends) == 2
-    with pytest.raises(MeasurementError):
-        osc.band_for(2e9, ends)
-
-
 def test_window_follows_the_supply():
     assert osc.window(1.8) == pytest.approx((0.45, 1.15))
     assert osc.window(1.71) == pytest.approx((0.45, 1.06))
     with pytest.raises(MeasurementError):
         osc.window(1.0)
+
+
+def test_band_step_takes_the_smallest_step_in_either_order():
+    # steps of 12, 7.14 and 16.7 %
+    assert osc.band_step_min_pct([100e6, 112e6, 120e6, 140e6]) == pytest.approx(100 * (120 / 112 - 1))
+    # the smallest step first, then last
+    assert osc.band_step_min_pct([100e6, 103e6, 120e6, 140e6]) == pytest.approx(3.0)
+    assert osc.band_step_min_pct([100e6, 120e6, 140e6, 142.8e6]) == pytest.approx(2.0)
+
+
+def test_band_step_is_negative_for_a_band_out_of_order():
+    assert osc.band_step_min_pct([100e6, 90e6, 120e6]) == pytest.approx(-10.0)
+
+
+def test_band_step_rejects_missing_bands():
+    with pytest.raises(MeasurementError):
+        osc.band_step_min_pct([100e6])
+    with pytest.raises(MeasurementError):
+        osc.band_step_min_pct([100e6, np.nan])
+    with pytest.raises(MeasurementError):
+        osc.band_step_min_pct([100e6, 0.0])
+
+
+def test_windowed_frequency_hides_a_four_cycle_pattern():
+    pattern = np.array([1.0, -1.0, 1.5, -1.5]) * 1e-12
+    edges = np.arange(41) * 1e-9 + np.concatenate(([0.0], np.cumsum(np.resize(pattern, 40))))
+    start, stop, freq = osc.windowed_frequency(edges, 4)
+    assert freq == pytest.approx(np.full(37, 1e9), rel=1e-9)
+    assert start[0] == 0.0 and stop[0] == pytest.approx(4e-9)
+    with pytest.raises(MeasurementError):
+        osc.windowed_frequency(edges[:5], 4)
+    with pytest.raises(MeasurementError):
+        osc.windowed_frequency(edges[::-1], 4)
+    with pytest.raises(MeasurementError):
+        osc.windowed_frequency(np.where(np.arange(41) == 7, np.nan, edges), 4)
+
+
+def test_lag_of_a_step_reaches_63_percent_after_one_time_constant():
+    dt = 10e-12
+    u = np.ones(3001)
+    y = osc.lag(u, 10e-9, dt)
+    assert y[1000] == pytest.approx(1 - np.exp(-1), rel=2e-3)
+    assert y[3000] == pytest.approx(1 - np.exp(-3), rel=2e-3)
+
+
+STEP_AT = 60e-9
+FIT_FROM = 40e-9
+STOP = 260e-9
+DT = 20e-12
+
+
+def step_record(time_constant, fast_share, step_v=0.02, gain=0.9, f0=1e9, rc=12e-9):
+    """vctl stepped through an RC and the ring's rising edges under the lag model.
+
+    Single periods carry the prescaler's four-cycle pattern, which the fit must average away.
+    """
+    t = np.arange(FIT_FROM, STOP, DT)
+    vctl = 0.8 + step_v * np.where(t >= STEP_AT, 1 - np.exp(-(t - STEP_AT) / rc), 0.0)
+    u = vctl - 0.8
+    f = f0 * (1 - gain * (fast_share * u + (1 - fast_share) * osc.lag(u, time_constant, DT)))
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * DT)))
+    edges = np.interp(np.arange(1, int(phase[-1])), phase, t)
+    edges = edges + np.resize([1e-12, 0.0, 1.5e-12, -0.5e-12], edges.size)
+    return t, vctl, edges
+
+
+def test_control_fit_finds_a_slow_pole():
+    t, vctl, edges = step_record(30e-9, 0.6)
+    time_constant, share, gain, residual = osc.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
+    assert time_constant == pytest.approx(30e-9, rel=0.05)
+    assert share == pytest.approx(0.6, abs=0.02)
+    assert gain == pytest.approx(0.9, rel=0.02)
+
+
+def test_control_fit_finds_a_fast_doublet():
+    # the immediate part overshoots and a 4 ns pole takes 15 % back
+    t, vctl, edges = step_record(4e-9, 1.15)
+    time_constant, share, gain, _ = osc.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
+    assert time_constant == pytest.approx(4e-9, rel=0.1)
+    assert share == pytest.approx(1.15, abs=0.02)
+
+
+def test_control_fit_is_the_same_for_a_step_down():
+    t, vctl, edges = step_record(30e-9, 0.6, step_v=-0.02)
+    time_constant, share, gain, _ = osc.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
+    assert time_constant == pytest.approx(30e-9, rel=0.05)
+    assert share == pytest.approx(0.6, abs=0.02)
+    assert gain == pytest.approx(0.9, rel=0.02)
+
+
+def test_control_fit_tells_the_pole_from_the_source_rc():
+    # a pole at the RC's own 12 ns and one at 24 ns read apart
+    slow = osc.fit_control_response(*step_record(24e-9, 0.5), STEP_AT, FIT_FROM)[0]
+    fast = osc.fit_control_response(*step_record(12e-9, 0.5), STEP_AT, FIT_FROM)[0]
+    assert slow == pytest.approx(24e-9, rel=0.05)
+    assert fast == pytest.approx(12e-9, rel=0.05)
+
+
+def test_control_fit_rejects_garbled_records():
+    t, vctl, edges = step_record(30e-9, 0.6)
+    with pytest.raises(MeasurementError):
+        osc.fit_control_response(t, vctl[:-1], edges, STEP_AT, FIT_FROM)
+    with pytest.raises(MeasurementError):
+        osc.fit_control_response(t, np.where(t > 100e-9, np.nan, vctl), edges, STEP_AT, FIT_FROM)
+    with pytest.raises(MeasurementError):
+        osc.fit_control_response(t, vctl, edges[::-1], STEP_AT, FIT_FROM)
+    with pytest.raises(MeasurementError):
+        osc.fit_control_response(t, vctl, edges[edges < 62e-9], STEP_AT, FIT_FROM)
+    with pytest.raises(MeasurementError):
+        osc.fit_control_response(t, vctl, edges, 300e-9, FIT_FROM)
+
+
+def test_control_fit_needs_a_step():
+    t, vctl, edges = step_record(30e-9, 0.6, step_v=0.0)
+    with pytest.raises(MeasurementError):
+        osc.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
+
+
+def test_control_fit_refuses_a_pole_longer_than_the_record():
+    t, vctl, edges = step_record(1e-6, 0.3)
+    with pytest.raises(MeasurementError):
+        osc.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)

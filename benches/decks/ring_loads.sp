@@ -1,0 +1,52 @@
+* Ring oscillator with the loads it has in the top
+* ring_to_cmos, output_buffer into 100 fF and tspc_prescaler with its load.
+* vctl comes through the loop filter's R and C2, so a step on it is shaped as in the loop.
+
+.param supply=1.8
+.param control=0.8
+.param control_step=0
+.param step_time=1
+.param band_bit0=0
+.param band_bit1=0
+.param band_bit2=0
+.param psel_bit0=0
+.param psel_bit1=1
+
+* supplies, ring apart for its current
+vring ring_vdd 0 {supply}
+vsupply vdd 0 {supply}
+
+* control source, stepped at step_time
+vcontrol control_source 0 dc {control} pulse({control} {control+control_step} {step_time} 100p 100p 1 2)
+* loop filter R: res_high_po as in loop_filter, 5 kOhm
+xfilter_r control_source vctl 0 sky130_fd_pr__res_high_po W=1.41 L=20.5 mult=1
+* loop filter C2: two cap_mim_m3_1 as in loop_filter, 2.4 pF to vdd
+xfilter_c2a vctl vdd sky130_fd_pr__cap_mim_m3_1 W=24.3 L=24.3 MF=1
+xfilter_c2b vctl vdd sky130_fd_pr__cap_mim_m3_1 W=24.3 L=24.3 MF=1
+
+* band and prescaler selects, the logic's outputs
+vband0 band0 0 {supply*band_bit0}
+vband1 band1 0 {supply*band_bit1}
+vband2 band2 0 {supply*band_bit2}
+vpsel0 psel0 0 {supply*psel_bit0}
+vpsel1 psel1 0 {supply*psel_bit1}
+
+* 20 uA sinks for the converters' ibias, a kit mirror
+ireference vdd bias_reference 20u
+xreference bias_reference bias_reference 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
+xsink_converter ibias_converter bias_reference 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
++ ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
+xsink_output ibias_output bias_reference 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
++ ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
+
+* ring, converters and prescaler
+xring vctl band0 band1 band2 ring_p ring_n ring_vdd 0 ring_oscillator
+xconverter ring_p ring_n ibias_converter ring_clk vdd 0 ring_to_cmos
+xoutput ring_p ring_n ibias_output clk_out vdd 0 output_buffer
+xprescaler ring_clk psel0 psel1 prescaled vdd 0 tspc_prescaler
+
+* output load of the specification
+cclk_out clk_out 0 100f
+* divider8, monitor_divider and the wide PFD's input
+cprescaled prescaled 0 12f

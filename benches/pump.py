@@ -1,12 +1,12 @@
-"""Charge pump bench: pump currents, filter switch, PFD reset and the reference spur in narrow lock."""
+"""Charge pump bench: pump currents, filter switch, PFD reset, enable transients, the wide pump's dummy node,
+and the reference spur and drift null in narrow lock at the loop's own band and code."""
 
-import resource
 import sys
 
 import numpy as np
 
-from benches import measure
-from benches.sim import Bench, SimulationError
+from benches import calibration, measure
+from benches.sim import Bench, SimulationError, deck
 
 CELLS = ["pfd", "pump_reference", "pump_narrow", "pump_wide", "loop_filter"]
 REFERENCE_HZ = 31.25e6
@@ -18,11 +18,28 @@ WINDOW_POINTS = 5
 EDGE_S = 60e-12
 SOURCE_OHM = 300
 
-# spur at the channel with the highest Kvco
+# spur and null at channel 2, the channel with the highest Kvco
 CHANNEL_HZ = 1e9
-GAIN_TARGET_V = 0.44
-UNIT_A = 2e-6
-NOMINAL_R_OHM = 5e3
+# local gain from the ring either side of the lock voltage
+GAIN_STEP_V = 0.05
+
+# Enable runs: pumps_off falls, wide rises, wide falls, each held for ENABLE_GAP_S
+ENABLE_START_S = 20e-9
+ENABLE_GAP_S = 300e-9
+ENABLE_DELAY_S = 20e-9
+ENABLE_EDGE_S = 100e-12
+ENABLE_STEP_S = 0.1e-9
+# final current and bias from the last 20 ns before the next event
+SETTLED_S = 20e-9
+# bias line recovered within 1 mV, about 1 % of the sink current
+BIAS_BAND_V = 1e-3
+
+# Dummy runs: one-sided wide PFD pulses of 1 ns each 4 ns cycle for a microsecond, at the code's top
+DUMMY_CODE = 127
+DUMMY_LAG_S = 1e-9
+DUMMY_CYCLES = 250
+DUMMY_START_S = 20e-9
+DUMMY_STEP_S = 20e-12
 
 # Narrow lock runs
 SETTLE_CYCLES = 5
@@ -135,6 +152,82 @@ def fitted_null_offset(offsets, drifts):
     return float(-intercept / slope)
 
 
+def _window_mean(t, v, start, stop):
+    keep = (t >= start) & (t < stop)
+    if np.count_nonzero(keep) < 2:
+        raise measure.MeasurementError(f"fewer than two samples between {start} and {stop}")
+    return float(np.mean(v[keep]))
+
+
+def enable_error_pct(t, current, enable_time, end_time, delay=ENABLE_DELAY_S, settled=SETTLED_S):
+    """Deviation of the current delay after enable from its final value, in % of the final value.
+
+    The final value is the mean over the last settled seconds before end_time. It must agree within 1 %
+    with the mean over a stretch four times as long before that, or the current has not come to rest
+    and there is no figure.
+    """
+    t, current = measure._check(t, current)
+    if not t[0] <= enable_time < enable_time + delay < end_time - 5 * settled and end_time <= t[-1]:
+        raise measure.MeasurementError(f"enable at {enable_time} and end at {end_time} leave no room in the record")
+    final = _window_mean(t, current, end_time - settled, end_time)
+    earlier = _window_mean(t, current, end_time - 5 * settled, end_time - 4 * settled)
+    if final == 0:
+        raise measure.MeasurementError("final current is zero")
+    if abs(earlier / final - 1) > 0.01:
+        raise measure.MeasurementError(f"current moved from {earlier:.4g} to {final:.4g} A at the end: not settled")
+    return float(abs(np.interp(enable_time + delay, t, current) / final - 1) * 100)
+
+
+def worst_enable_error(errors):
+    """Largest of the named enable errors, with its name."""
+    if not errors:
+        raise measure.MeasurementError("no enable errors")
+    values = {name: float(value) for name, value in errors.items()}
+    if not all(np.isfinite(value) and value >= 0 for value in values.values()):
+        raise measure.MeasurementError(f"enable errors must be finite and not negative, got {values}")
+    name = max(values, key=values.get)
+    return values[name], name
+
+
+def kick(t, v, event_time, end_time, band=BIAS_BAND_V, settled=SETTLED_S):
+    """Largest deviation of v from its value before event_time, and the time it takes to stay within band.
+
+    The value before is the mean over settled seconds before the event. v must be back within band
+    by the end of the window, or it has not recovered and there is no figure.
+    """
+    t, v = measure._check(t, v)
+    if not t[0] <= event_time - settled and event_time + 2 * settled < end_time <= t[-1]:
+        raise measure.MeasurementError(f"event at {event_time} and end at {end_time} leave no room in the record")
+    before = _window_mean(t, v, event_time - settled, event_time)
+    inside = (t >= event_time) & (t <= end_time)
+    deviation = v[inside] - before
+    late = _window_mean(t, v, end_time - settled, end_time) - before
+    if abs(late) > band:
+        raise measure.MeasurementError(f"still {late * 1e3:.2f} mV off at the end: not recovered")
+    outside = np.nonzero(np.abs(deviation) > band)[0]
+    recovery = float(t[inside][outside[-1]] - event_time) if outside.size else 0.0
+    return float(np.max(np.abs(deviation))), recovery
+
+
+def excursion(t, v, start):
+    """Largest distance of v from its mean before start, over the record after start."""
+    t, v = measure._check(t, v)
+    before = t < start
+    if np.count_nonzero(before) < 2 or np.count_nonzero(~before) < 2:
+        raise measure.MeasurementError(f"need samples both before and after {start}")
+    rest = np.mean(v[before])
+    return float(np.max(np.abs(v[~before] - rest)))
+
+
+def local_gain(f_below, f_above, step):
+    """|df/dvctl| in Hz/V from the ring frequency step volts below and above the lock voltage."""
+    if not (f_below > 0 and f_above > 0 and step > 0):
+        raise measure.MeasurementError(f"need positive frequencies and step, got {f_below}, {f_above}, {step}")
+    if not f_below > f_above:
+        raise measure.MeasurementError("the ring's frequency must fall as vctl rises")
+    return float((f_below - f_above) / (2 * step))
+
+
 # Decks
 
 def code_levels(code):
@@ -231,6 +324,39 @@ def reset_body():
     return "\n".join(lines)
 
 
+def code_bits(code):
+    """code_bit0 .. code_bit6 for a deck, least bit first."""
+    code_levels(code)
+    return {f"code_bit{bit}": code >> bit & 1 for bit in range(7)}
+
+
+def enable_times():
+    """pumps_off falls, wide rises, wide falls, end of record."""
+    return tuple(ENABLE_START_S + ENABLE_GAP_S * k for k in range(4))
+
+
+ENABLE_PROBES = ["i(vsource_narrow)", "i(vsink_narrow)", "i(vsource_wide)", "i(vsink_wide)",
+                 "v(source_bias)", "v(sink_bias)"]
+
+
+def enable_body(vdd, vctl, code):
+    pumps_on, wide_on, wide_off, stop = enable_times()
+    body = deck("pump_enable", supply=vdd, control=vctl, pumps_on_time=pumps_on, wide_on_time=wide_on,
+                wide_off_time=wide_off, edge=ENABLE_EDGE_S, **code_bits(code))
+    return body + "\n".join([".control", "set wr_singlescale", "set wr_vecnames",
+                             f"tran {ENABLE_STEP_S / 2:.6g} {stop:.6g} 0 {ENABLE_STEP_S:.6g}",
+                             "wrdata enable.txt " + " ".join(ENABLE_PROBES), ".endc"])
+
+
+def dummy_body(vdd, vctl, code, lag_s):
+    stop = DUMMY_START_S + DUMMY_CYCLES / WIDE_HZ + abs(lag_s)
+    body = deck("pump_dummy", supply=vdd, control=vctl, period=1 / WIDE_HZ, start=DUMMY_START_S, lag=lag_s,
+                edge=EDGE_S, **code_bits(code))
+    return body + "\n".join([".control", "set wr_singlescale", "set wr_vecnames",
+                             f"tran {DUMMY_STEP_S / 2:.6g} {stop:.6g} 0 {DUMMY_STEP_S:.6g}",
+                             "wrdata dummy.txt v(xwide.vx) v(up) v(dn)", ".endc"])
+
+
 # Runs
 
 def _column(wave, name):
@@ -276,62 +402,50 @@ def pump_figures(bench):
     return figures, run.cpu_s
 
 
-def lock_point(curve, target_hz):
-    """vctl where the measured f(vctl) meets target_hz, and |df/dvctl| there, from the nearest three points."""
-    curve = sorted(curve)
-    vctl = np.array([point[0] for point in curve], dtype=float)
-    freq = np.array([point[1] for point in curve], dtype=float)
-    if vctl.size < 3 or not np.all(np.isfinite(freq)) or np.any(freq <= 0) or np.any(np.diff(vctl) <= 0):
-        raise measure.MeasurementError(f"need three or more rising vctl points with positive f, got {curve}")
-    if not freq.min() <= target_hz <= freq.max():
-        raise measure.MeasurementError(f"{target_hz / 1e6:g} MHz lies outside {freq.min() / 1e6:.1f} to "
-                                       f"{freq.max() / 1e6:.1f} MHz")
-    if not (np.all(np.diff(freq) < 0) or np.all(np.diff(freq) > 0)):
-        raise measure.MeasurementError("f(vctl) is not monotonic")
-    order = np.argsort(freq)
-    lock = float(np.interp(target_hz, freq[order], vctl[order]))
-    nearest = np.sort(np.argsort(np.abs(vctl - lock))[:3])
-    slope = np.polyder(np.polyfit(vctl[nearest], freq[nearest], 2))
-    return lock, float(abs(np.polyval(slope, lock)))
-
-
-def ring_curve(sweep, target_hz):
-    """Band for target_hz and its f(vctl) across the window.
-
-    A binary search at mid-window, as the logic's band search does, finds the lowest band that reaches
-    target_hz there, so the lock lies in the window's upper half or, failing that, one band down.
-    """
-    levels = [round(float(v), 4) for v in window(sweep.vdd)]
-    middle = levels[WINDOW_POINTS // 2]
-    bottom, top = 0, 7
-    while bottom < top:
-        band = (bottom + top) // 2
-        if sweep.measure([(band, middle, 4)])[0]["ring_hz"] < target_hz:
-            bottom = band + 1
-        else:
-            top = band
-    for band in (bottom, bottom - 1):
-        if band < 0:
-            continue
-        results = sweep.measure([(band, v, 4) for v in levels])
-        freq = [r["ring_hz"] for r in results]
-        if min(freq) <= target_hz <= max(freq):
-            return band, list(zip(levels, freq))
-    raise SimulationError(f"no band holds {target_hz / 1e6:g} MHz in the window near band {bottom}")
-
-
-def oscillator_gain(corner_name):
-    """Lock vctl and Kvco in Hz/V of the ring at the 1 GHz channel."""
+def loop_choice(corner_name):
+    """The loop's band and code at channel 2 from the shared calibration, and |Kvco| at the lock voltage."""
     from benches import osc
 
     ring = Bench("pump", cells=osc.CELLS, levels=osc.LEVELS, corner_name=corner_name)
-    sweep = osc.Sweep(ring)
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    band, curve = ring_curve(sweep, CHANNEL_HZ)
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    lock, kvco = lock_point(curve, CHANNEL_HZ)
-    cpu = end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime
-    return lock, kvco, band, cpu
+    choice = calibration.calibrate(ring, CHANNEL_HZ)
+    below, below_cpu = calibration.ring_frequency(ring, choice.band, choice.lock_vctl - GAIN_STEP_V, "gain_below")
+    above, above_cpu = calibration.ring_frequency(ring, choice.band, choice.lock_vctl + GAIN_STEP_V, "gain_above")
+    kvco = local_gain(below, above, GAIN_STEP_V)
+    return choice, kvco, choice.cpu_s + below_cpu + above_cpu
+
+
+def enable_figures(bench, vctl, code):
+    run = bench.run("enable", enable_body(bench.corner.vdd, vctl, code))
+    wave = run.wave("enable.txt")
+    t = _column(wave, "time")
+    pumps_on, wide_on, wide_off, stop = enable_times()
+    narrow, wide = {}, {}
+    for half in ("source", "sink"):
+        current = _column(wave, f"i(v{half}_narrow)")
+        narrow[f"{half} after pumps_off falls"] = enable_error_pct(t, current, pumps_on, wide_on)
+        narrow[f"{half} after wide falls"] = enable_error_pct(t, current, wide_off, stop)
+        wide[f"{half} after wide rises"] = enable_error_pct(t, _column(wave, f"i(v{half}_wide)"), wide_on, wide_off)
+    narrow_error, narrow_case = worst_enable_error(narrow)
+    wide_error, wide_case = worst_enable_error(wide)
+    kicks = [kick(t, _column(wave, f"v({half}_bias)"), wide_on, wide_off) for half in ("source", "sink")]
+    print(f"pump: worst enable of pump_narrow {narrow_case}, of pump_wide {wide_case}", file=sys.stderr)
+    figures = {
+        "narrow_enable_error_pct": narrow_error,
+        "wide_enable_error_pct": wide_error,
+        "bias_kick_mv": max(size for size, _ in kicks) * 1e3,
+        "bias_recovery_ns": max(time for _, time in kicks) * 1e9,
+    }
+    return figures, run.cpu_s
+
+
+def dummy_figures(bench, vctl):
+    worst, cpu = 0.0, 0.0
+    for name, lag in (("late", DUMMY_LAG_S), ("early", -DUMMY_LAG_S)):
+        run = bench.run(f"dummy_{name}", dummy_body(bench.corner.vdd, vctl, DUMMY_CODE, lag))
+        wave = run.wave("dummy.txt")
+        worst = max(worst, excursion(_column(wave, "time"), _column(wave, "v(xwide.vx)"), DUMMY_START_S))
+        cpu += run.cpu_s
+    return {"dummy_excursion_mv": worst * 1e3, "dummy_code": DUMMY_CODE}, cpu
 
 
 def lock_run(bench, tag, vctl, offset_s, cycles, code):
@@ -346,14 +460,6 @@ def lock_run(bench, tag, vctl, offset_s, cycles, code):
 
     # the first cycle after the start still carries the initial kick
     return run, wave, drift_per_cycle(samples[1:])
-
-
-def channel_code(kvco_hz_per_v):
-    """Pump code that brings Icp R Kvco/f to its target at the channel, as the logic chooses it."""
-    per_volt = kvco_hz_per_v / CHANNEL_HZ
-    if not per_volt > 0:
-        raise measure.MeasurementError(f"Kvco/f of {per_volt} /V gives no code")
-    return int(min(127, max(1, round(GAIN_TARGET_V / (UNIT_A * NOMINAL_R_OHM * per_volt)))))
 
 
 def spur_figures(bench, vctl, kvco, code):
@@ -379,7 +485,7 @@ def spur_figures(bench, vctl, kvco, code):
         "kvco_per_v": kvco / CHANNEL_HZ,
         "lock_vctl_v": vctl,
         "channel_code": code,
-        "null_offset_ps": offset * 1e12,
+        "null_ps": offset * 1e12,
         "residual_drift_uv": drift * 1e6,
     }
     return figures, cpu
@@ -408,14 +514,18 @@ def main(corner_name="tt"):
     try:
         figures, dc_cpu = pump_figures(bench)
         reset, reset_cpu = reset_figures(bench)
-        vctl, kvco, band, ring_cpu = oscillator_gain(corner_name)
-        spur, lock_cpu = spur_figures(bench, vctl, kvco, channel_code(kvco))
+        choice, kvco, ring_cpu = loop_choice(corner_name)
+        enable, enable_cpu = enable_figures(bench, choice.lock_vctl, choice.code)
+        dummy, dummy_cpu = dummy_figures(bench, choice.lock_vctl)
+        spur, lock_cpu = spur_figures(bench, choice.lock_vctl, kvco, choice.code)
     except measure.MeasurementError as err:
         raise SimulationError(f"pump: {err}") from err
     figures.update(reset)
+    figures.update(enable)
+    figures.update(dummy)
     figures.update(spur)
-    figures["band"] = band
-    print(f"pump: cpu {dc_cpu:.1f} s dc, {reset_cpu:.1f} s reset, {ring_cpu:.1f} s ring, {lock_cpu:.1f} s lock",
-          file=sys.stderr)
+    figures["band"] = choice.band
+    figures["secant_gain_per_v"] = choice.gain_per_v
+    print(f"pump: cpu {dc_cpu:.1f} s dc, {reset_cpu:.1f} s reset, {ring_cpu:.1f} s ring, {enable_cpu:.1f} s enable, "
+          f"{dummy_cpu:.1f} s dummy, {lock_cpu:.1f} s lock", file=sys.stderr)
     return figures
-

@@ -146,77 +146,131 @@ def test_detrending_leaves_the_ripple_alone():
         pump.detrended(t, ripple, np.nan, period)
 
 
-def test_lock_point_of_a_falling_line():
-    # f falls by 800 MHz/V through 1 GHz at 0.7 V
-    curve = [(v, 1.56e9 - 0.8e9 * v) for v in (0.45, 0.625, 0.8, 0.975, 1.15)]
-    lock, kvco = pump.lock_point(curve, 1e9)
-    assert lock == pytest.approx(0.7, abs=1e-6)
-    assert kvco == pytest.approx(0.8e9, rel=1e-6)
-    # the same curve given high to low
-    lock, kvco = pump.lock_point(curve[::-1], 1e9)
-    assert lock == pytest.approx(0.7, abs=1e-6)
-    assert kvco == pytest.approx(0.8e9, rel=1e-6)
+def step_response(final=100e-6, size=-90e-6, tau=100e-9, enable=20e-9, stop=1.5e-6, points=15001):
+    """A current that jumps to final + size at enable and relaxes to final with time constant tau."""
+    t = np.linspace(0, stop, points)
+    current = np.where(t < enable, 0.0, final + size * np.exp(-(t - enable) / tau))
+    return t, current
 
 
-def test_lock_point_follows_the_local_slope():
-    # f = 1.3 GHz - a (v - 0.45)^2 style bend, steeper at high vctl
-    curve = [(v, 1.3e9 - 1e9 * (v - 0.45) ** 2) for v in (0.45, 0.625, 0.8, 0.975, 1.15)]
-    lock, kvco = pump.lock_point(curve, 1.3e9 - 1e9 * 0.5 ** 2)
-    assert lock == pytest.approx(0.95, abs=0.01)
-    assert kvco == pytest.approx(2 * 1e9 * 0.5, rel=0.02)
+def test_enable_error_of_a_known_recovery():
+    # 90 % short at enable, exp(-20/100) of that left after 20 ns
+    t, current = step_response()
+    expected = 90 * np.exp(-0.2)
+    assert pump.enable_error_pct(t, current, 20e-9, 1.5e-6) == pytest.approx(expected, rel=1e-3)
+    # an overshoot reads the same as an undershoot, and a sinking current the same as a sourcing one
+    t, current = step_response(size=90e-6)
+    assert pump.enable_error_pct(t, current, 20e-9, 1.5e-6) == pytest.approx(expected, rel=1e-3)
+    assert pump.enable_error_pct(t, -current, 20e-9, 1.5e-6) == pytest.approx(expected, rel=1e-3)
+    # a fast pump: 5 ns time constant leaves 1.6 % after 20 ns
+    t, current = step_response(size=-100e-6, tau=5e-9)
+    assert pump.enable_error_pct(t, current, 20e-9, 1.5e-6) == pytest.approx(100 * np.exp(-4), rel=1e-3)
 
 
-def test_lock_point_needs_a_reachable_target():
-    curve = [(0.45, 1.2e9), (0.8, 1.0e9), (1.15, 0.8e9)]
+def test_enable_error_needs_a_settled_current():
+    # 2 us time constant is still moving at the end of the record
+    t, current = step_response(tau=2e-6)
     with pytest.raises(MeasurementError):
-        pump.lock_point(curve, 1.3e9)
+        pump.enable_error_pct(t, current, 20e-9, 1.5e-6)
+    t, current = step_response()
     with pytest.raises(MeasurementError):
-        pump.lock_point(curve[:2], 1.1e9)
+        pump.enable_error_pct(t, np.zeros_like(t), 20e-9, 1.5e-6)
     with pytest.raises(MeasurementError):
-        pump.lock_point([(0.45, 1.2e9), (0.8, 0.9e9), (1.15, 1.1e9)], 1.0e9)
+        pump.enable_error_pct(t, current, 20e-9, 1.6e-6)
     with pytest.raises(MeasurementError):
-        pump.lock_point([(0.45, 1.2e9), (0.8, -1.0), (1.15, 0.8e9)], 1.0e9)
-
-
-def test_channel_code_scales_inversely_with_gain():
-    assert pump.channel_code(1e9) == 44
-    assert pump.channel_code(2e9) == 22
-    assert pump.channel_code(0.5e9) == 88
-    assert pump.channel_code(0.1e9) == 127
+        pump.enable_error_pct(t, current[:-1], 20e-9, 1.5e-6)
+    garbled = current.copy()
+    garbled[300] = np.nan
     with pytest.raises(MeasurementError):
-        pump.channel_code(0.0)
+        pump.enable_error_pct(t, garbled, 20e-9, 1.5e-6)
 
 
-class FakeSweep:
-    """Ring whose frequency rises by 100 MHz a band and falls by 400 MHz/V."""
-
-    vdd = 1.8
-
-    def __init__(self, base_hz=0.6e9):
-        self.base_hz = base_hz
-        self.points = []
-
-    def measure(self, points):
-        self.points += points
-        return [{"ring_hz": self.base_hz + 100e6 * band - 400e6 * (vctl - 0.8)} for band, vctl, _ in points]
+def test_worst_enable_error_in_either_order():
+    assert pump.worst_enable_error({"source": 3.0, "sink": 7.5}) == (7.5, "sink")
+    assert pump.worst_enable_error({"sink": 7.5, "source": 3.0}) == (7.5, "sink")
+    assert pump.worst_enable_error({"sink": 3.0, "source": 7.5}) == (7.5, "source")
+    with pytest.raises(MeasurementError):
+        pump.worst_enable_error({})
+    with pytest.raises(MeasurementError):
+        pump.worst_enable_error({"source": np.nan, "sink": 1.0})
 
 
-def test_ring_curve_finds_the_band_that_holds_the_target():
-    sweep = FakeSweep()
-    band, curve = pump.ring_curve(sweep, 1e9)
-    # band 4 reaches 1.0 GHz at 0.8 V exactly, band 3 would need 0.55 V
-    assert band == 4
-    assert [v for v, _ in curve] == pytest.approx([0.45, 0.625, 0.8, 0.975, 1.15])
-    lock, kvco = pump.lock_point(curve, 1e9)
-    assert lock == pytest.approx(0.8, abs=1e-6)
-    assert kvco == pytest.approx(400e6, rel=1e-6)
+def bias_line(size=15e-3, tau=50e-9, event=100e-9, stop=600e-9, points=6001, rest=0.684):
+    t = np.linspace(0, stop, points)
+    v = rest + np.where(t < event, 0.0, size * np.exp(-(t - event) / tau))
+    return t, v
 
 
-def test_ring_curve_fails_when_no_band_reaches():
+def test_kick_size_and_recovery_of_a_known_line():
+    # 15 mV decaying with 50 ns stays within 1 mV after 50 ln(15) ns
+    t, v = bias_line()
+    size, recovery = pump.kick(t, v, 100e-9, 600e-9)
+    assert size == pytest.approx(15e-3, rel=1e-3)
+    assert recovery == pytest.approx(50e-9 * np.log(15), abs=0.2e-9)
+    # a downward kick reads the same
+    t, v = bias_line(size=-15e-3)
+    size, recovery = pump.kick(t, v, 100e-9, 600e-9)
+    assert size == pytest.approx(15e-3, rel=1e-3)
+    assert recovery == pytest.approx(50e-9 * np.log(15), abs=0.2e-9)
+    # a kick inside the band needs no recovery
+    t, v = bias_line(size=0.5e-3)
+    assert pump.kick(t, v, 100e-9, 600e-9) == pytest.approx((0.5e-3, 0.0), abs=1e-6)
+
+
+def test_kick_must_recover_and_have_a_record():
+    t, v = bias_line(tau=500e-9)
+    with pytest.raises(MeasurementError):
+        pump.kick(t, v, 100e-9, 600e-9)
+    t, v = bias_line()
+    with pytest.raises(MeasurementError):
+        pump.kick(t, v, 10e-9, 600e-9)
+    with pytest.raises(MeasurementError):
+        pump.kick(t, v, 100e-9, 700e-9)
+    with pytest.raises(MeasurementError):
+        pump.kick(t, v[::2], 100e-9, 600e-9)
+
+
+def test_excursion_takes_the_larger_side():
+    t = np.linspace(0, 1e-6, 1001)
+    v = 0.83 + np.where(t < 20e-9, 0.0, 0.18 * np.sin(2 * np.pi * t / 100e-9))
+    v[500] = 0.83 - 0.25
+    assert pump.excursion(t, v, 20e-9) == pytest.approx(0.25, abs=1e-6)
+    assert pump.excursion(t, 2 * 0.83 - v, 20e-9) == pytest.approx(0.25, abs=1e-6)
+    with pytest.raises(MeasurementError):
+        pump.excursion(t, v, 0.0)
+    with pytest.raises(MeasurementError):
+        pump.excursion(t, v[:-1], 20e-9)
+    with pytest.raises(MeasurementError):
+        pump.excursion(t, np.full_like(t, np.nan), 20e-9)
+
+
+def test_local_gain_of_a_known_ring():
+    # 1.05 GHz at 0.75 V and 0.95 GHz at 0.85 V: 1 GHz per volt
+    assert pump.local_gain(1.05e9, 0.95e9, 0.05) == pytest.approx(1e9)
+    assert pump.local_gain(1.01e9, 0.99e9, 0.05) == pytest.approx(0.2e9)
+    # the two frequencies swapped mean a ring that speeds up with vctl
+    with pytest.raises(MeasurementError):
+        pump.local_gain(0.95e9, 1.05e9, 0.05)
+    with pytest.raises(MeasurementError):
+        pump.local_gain(1.05e9, 0.0, 0.05)
+    with pytest.raises(MeasurementError):
+        pump.local_gain(1.05e9, 0.95e9, 0.0)
+
+
+def test_code_bits_for_a_deck():
+    assert pump.code_bits(49) == {"code_bit0": 1, "code_bit1": 0, "code_bit2": 0, "code_bit3": 0,
+                                  "code_bit4": 1, "code_bit5": 1, "code_bit6": 0}
+    assert sum(bit << k for k, bit in enumerate(pump.code_bits(127).values())) == 127
     with pytest.raises(SimulationError):
-        pump.ring_curve(FakeSweep(base_hz=0.1e9), 1e9)
-    with pytest.raises(SimulationError):
-        pump.ring_curve(FakeSweep(base_hz=1.6e9), 1e9)
+        pump.code_bits(-1)
+
+
+def test_decks_carry_every_parameter():
+    body = pump.enable_body(1.8, 0.81, 49)
+    assert ".param code_bit4=1" in body and ".param control=0.81" in body
+    assert "tran" in body and "wrdata enable.txt" in body
+    body = pump.dummy_body(1.8, 0.81, 127, -1e-9)
+    assert ".param lag=-1e-09" in body and ".param code_bit6=1" in body
 
 
 def burst(starts, width=150e-12, step=5e-12, stop=20e-9):

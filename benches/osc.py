@@ -195,6 +195,10 @@ def fit_control_response(t, vctl, edges, step_time, fit_from, cycles=4):
         raise MeasurementError(f"the frequency step ({total * np.mean(settled):.4g} Hz) is lost in the fit's "
                                f"residual ({residual:.4g} Hz)")
     time_constant = float(np.exp(log_tau))
+    # A best fit on the range's floor resolves no lag: the whole step is immediate, and a share of
+    # one makes the doublet (1 + s share tau) / (1 + s tau) exactly one.
+    if log_tau <= low + 1e-3:
+        return TIME_CONSTANT_RANGE_S[0], 1.0, float(abs(total) / f0), residual
     if time_constant > (t[-1] - step_time) / 3 or log_tau >= high - 1e-3:
         raise MeasurementError(f"time constant {time_constant:.3g} s is too long for the record after the step")
     fast_share = float(a / total)

@@ -202,3 +202,12 @@ def test_control_fit_refuses_a_pole_longer_than_the_record():
     t, vctl, edges = step_record(1e-6, 0.3)
     with pytest.raises(MeasurementError):
         osc.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
+
+
+def test_control_fit_reads_an_immediate_response_as_no_lag():
+    # a 0.1 ns pole lies below what four-cycle windows resolve, so the step is all immediate
+    t, vctl, edges = step_record(0.1e-9, 0.0)
+    time_constant, share, gain, _ = osc.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
+    assert share == 1.0
+    assert time_constant == osc.TIME_CONSTANT_RANGE_S[0]
+    assert gain == pytest.approx(0.9, rel=0.02)

@@ -1,0 +1,345 @@
+"""Model bench: block fits at this corner, then the linear loop on every channel."""
+
+import importlib
+import math
+import sys
+from dataclasses import replace
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from benches import calibration, measure, osc
+from benches.measure import MeasurementError
+from benches.sim import Bench, SimulationError, deck, print_figures
+from model import linear
+
+REFERENCE_HZ = 31.25e6
+CHANNELS = (16, 24, 32)
+JITTER_CHANNEL = 2
+
+CELLS = ["delay_cell", "replica_bias", "ring_to_cmos", "output_buffer", "tspc_prescaler", "divider8",
+         "monitor_divider", "ref_buffer", "ref_retimer", "pfd", "pump_reference", "pump_narrow", "pump_wide",
+         "loop_filter", "dll_stage", "dll_detector", "dll_pump", "edge_combiner", "lock_indicator", "beta_bias"]
+LEVELS = ["ring_oscillator"]
+
+# Lock point from ring runs either side of the predicted lock voltage
+SLOPE_HALF_SPAN_V = 0.03
+SLOPE_MOVES = 3
+
+# Filter impedance fit
+FIT_LOWEST_HZ = 1e4
+FIT_HIGHEST_HZ = 1e8
+FIT_RESIDUAL = 0.05
+
+# PFD reset run
+PFD_CYCLES = 3
+PFD_EDGE_S = 60e-12
+PFD_STEP_S = 20e-12
+
+
+def log(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+# Measurements
+
+def lock_point(v_low, f_low, v_high, f_high, target_hz):
+    """Lock voltage and |df/dvctl| in Hz/V from two ring runs that straddle target_hz."""
+    values = (v_low, f_low, v_high, f_high, target_hz)
+    if not all(isinstance(x, (int, float, np.floating)) and math.isfinite(x) for x in values):
+        raise MeasurementError(f"lock point needs finite numbers, got {values}")
+    if not v_high > v_low:
+        raise MeasurementError(f"vctl points must rise, got {v_low} and {v_high}")
+    if not f_low > f_high > 0:
+        raise MeasurementError(f"frequency must fall with vctl, got {f_low:.6g} and {f_high:.6g} Hz")
+    if not f_high <= target_hz <= f_low:
+        raise MeasurementError(f"{target_hz / 1e6:g} MHz lies outside {f_high / 1e6:.2f} to {f_low / 1e6:.2f} MHz")
+    slope = (f_low - f_high) / (v_high - v_low)
+    return v_low + (f_low - target_hz) / slope, slope
+
+
+def filter_admittance(f, r_ohm, c1_f, c2_f):
+    """Y = s C2 + s C1 / (1 + s R C1) of loop_filter at vctl."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    return s * c2_f + s * c1_f / (1 + s * r_ohm * c1_f)
+
+
+def fit_filter(f, z):
+    """R, C1 and C2 fitted to the impedance z at frequencies f, and the worst relative misfit.
+
+    The start comes from the asymptotes: C1 + C2 at the lowest frequency, 1/R and C2 at the highest.
+    """
+    f = np.asarray(f, dtype=float)
+    z = np.asarray(z, dtype=complex)
+    if f.ndim != 1 or f.shape != z.shape or f.size < 10:
+        raise MeasurementError(f"need ten or more impedance points, got {f.shape} and {z.shape}")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(z))) or np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasurementError("impedance sweep must be finite with rising positive frequencies")
+    y = 1 / z
+    omega = 2 * np.pi * f
+    total = y[0].imag / omega[0]
+    r_start = 1 / y[-1].real if y[-1].real > 0 else 0.0
+    c2_start = y[-1].imag / omega[-1]
+    if not (total > 0 and r_start > 0 and 0 < c2_start < total):
+        raise MeasurementError("impedance does not look like R and C1 shunted by C2")
+    start = np.log([r_start, total - c2_start, c2_start])
+
+    def misfit(log_values):
+        r, c1, c2 = np.exp(log_values)
+        relative = filter_admittance(f, r, c1, c2) / y - 1
+        return np.concatenate([relative.real, relative.imag])
+
+    result = least_squares(misfit, start, x_scale=1.0)
+    r, c1, c2 = (float(v) for v in np.exp(result.x))
+    worst = float(np.max(np.abs(filter_admittance(f, r, c1, c2) / y - 1)))
+    if not result.success or worst > FIT_RESIDUAL:
+        raise MeasurementError(f"R, C1, C2 fit misses the impedance by {worst * 100:.1f} %")
+    return r, c1, c2, worst
+
+
+def parallel_partner(r_ohm, parallel_ohm):
+    """Rs such that R || Rs is parallel_ohm."""
+    if not 0 < parallel_ohm < r_ohm:
+        raise MeasurementError(f"R {r_ohm:.4g} and R || Rs {parallel_ohm:.4g} Ohm leave no Rs path")
+    return 1 / (1 / parallel_ohm - 1 / r_ohm)
+
+
+def pump_current(up_a, dn_a):
+    """Icp, the mean of the sinking and sourcing halves."""
+    if not all(isinstance(x, (int, float, np.floating)) and math.isfinite(x) for x in (up_a, dn_a)):
+        raise MeasurementError(f"pump currents must be finite numbers, got {up_a} and {dn_a}")
+    if not (up_a > 0 and dn_a > 0):
+        raise MeasurementError(f"a pump half is off or reversed: up {up_a:.4g} A, dn {dn_a:.4g} A")
+    return 0.5 * (up_a + dn_a)
+
+
+def reset_width(t, up, dn, level):
+    """Median width of the overlapping up and dn pulses of a PFD with equal inputs."""
+    widths = []
+    for v in (up, dn):
+        rises = measure.crossings(t, v, level, "rise")
+        falls = measure.crossings(t, v, level, "fall")
+        for rise in rises:
+            after = falls[falls > rise]
+            if after.size:
+                widths.append(after[0] - rise)
+    if len(widths) < 2:
+        raise MeasurementError("no whole reset pulse on up and dn")
+    return float(np.median(widths))
+
+
+def worst(values, side):
+    """Index and value of the lowest (side 'low') or highest (side 'high') of per-channel values."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"need finite per-channel values, got {values}")
+    if side not in ("low", "high"):
+        raise MeasurementError(f"unknown side {side!r}")
+    index = int(np.argmin(values) if side == "low" else np.argmax(values))
+    return index, float(values[index])
+
+
+# Runs
+
+def code_bits(code):
+    if not 0 <= code <= 127:
+        raise SimulationError(f"pump code {code} out of range")
+    return {f"code_bit{k}": (code >> k) & 1 for k in range(7)}
+
+
+def ring_at(bench, channel, band, vctl, psel):
+    tag = f"channel{channel}_band{band}_v{int(round(vctl * 1000)):04d}"
+    hz, _ = calibration.ring_frequency(bench, band, round(vctl, 4), tag, psel)
+    return hz
+
+
+def lock_slope(bench, channel, choice, target_hz, psel):
+    """Lock voltage and |Kvco| from ring runs either side of the predicted lock, moved until they straddle it."""
+    low = choice.lock_vctl - SLOPE_HALF_SPAN_V
+    high = choice.lock_vctl + SLOPE_HALF_SPAN_V
+    f_low = ring_at(bench, channel, choice.band, low, psel)
+    f_high = ring_at(bench, channel, choice.band, high, psel)
+    for _ in range(SLOPE_MOVES):
+        if f_high <= target_hz <= f_low:
+            break
+        step = 2 * SLOPE_HALF_SPAN_V
+        if target_hz > f_low:
+            low, high, f_high = low - step, low, f_low
+            f_low = ring_at(bench, channel, choice.band, low, psel)
+        else:
+            low, high, f_low = high, high + step, f_high
+            f_high = ring_at(bench, channel, choice.band, high, psel)
+    return lock_point(low, f_low, high, f_high, target_hz)
+
+
+def pump_currents(bench, channel, code, vctl):
+    """Icp of pump_narrow and of pump_wide at this code, both halves, vctl at the lock voltage."""
+    body = deck("model_pump", supply=bench.corner.vdd, control=round(vctl, 4), **code_bits(code))
+    # sinking on up is a negative probe current, sourcing on dn a positive one
+    body += """
+.control
+op
+let narrow_up_a = -i(vnarrow_up)
+let narrow_dn_a = i(vnarrow_dn)
+let wide_up_a = -i(vwide_up)
+let wide_dn_a = i(vwide_dn)
+print narrow_up_a narrow_dn_a wide_up_a wide_dn_a
+.endc
+"""
+    run = bench.run(f"channel{channel}_pump", body)
+    missing = [name for name in ("narrow_up_a", "narrow_dn_a", "wide_up_a", "wide_dn_a") if name not in run.figures]
+    if missing:
+        raise SimulationError(f"{run.folder}: pump run printed no {', '.join(missing)}")
+    figures = run.figures
+    return (pump_current(figures["narrow_up_a"], figures["narrow_dn_a"]),
+            pump_current(figures["wide_up_a"], figures["wide_dn_a"]))
+
+
+def filter_values(bench, channel, vctl):
+    """R, Rs, C1 and C2 of loop_filter from its impedance at vctl, narrow and wide."""
+    body = deck("model_filter", supply=bench.corner.vdd, control=round(vctl, 4))
+    body += f"""
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 10 {FIT_LOWEST_HZ:g} {FIT_HIGHEST_HZ:g}
+let narrow_real = real(v(narrow_vctl))
+let narrow_imag = imag(v(narrow_vctl))
+let wide_real = real(v(wide_vctl))
+let wide_imag = imag(v(wide_vctl))
+wrdata filter.txt narrow_real narrow_imag wide_real wide_imag
+.endc
+"""
+    run = bench.run(f"channel{channel}_filter", body)
+    wave = run.wave("filter.txt")
+    f = wave["frequency"]
+    r, c1, c2, narrow_misfit = fit_filter(f, wave["narrow_real"] + 1j * wave["narrow_imag"])
+    parallel, wide_c1, wide_c2, wide_misfit = fit_filter(f, wave["wide_real"] + 1j * wave["wide_imag"])
+    return {"r_ohm": r, "rs_ohm": parallel_partner(r, parallel), "c1_f": c1, "c2_f": c2,
+            "wide_c1_f": wide_c1, "wide_c2_f": wide_c2, "misfit": max(narrow_misfit, wide_misfit)}
+
+
+def reset_pulse(bench, vctl):
+    """Reset pulse width of the narrow PFD with equal inputs, loaded by pump_narrow."""
+    period = 1 / REFERENCE_HZ
+    body = deck("model_pfd", supply=bench.corner.vdd, control=round(vctl, 4), period=period, edge=PFD_EDGE_S)
+    body += f"""
+.control
+set wr_singlescale
+set wr_vecnames
+tran {PFD_STEP_S / 2:g} {period * (PFD_CYCLES + 0.5):g} 0 {PFD_STEP_S:g}
+wrdata pfd.txt v(up) v(dn)
+.endc
+"""
+    run = bench.run("pfd", body)
+    wave = run.wave("pfd.txt")
+    t = wave["time"]
+
+    # the first cycle carries the start-up
+    late = t >= period
+    return reset_width(t[late], wave["v(up)"][late], wave["v(dn)"][late], bench.corner.vdd / 2)
+
+
+def control_path(bench, band, vctl, psel):
+    """Time constant of the ring's control path and the share of a vctl step that acts at once."""
+    tau, share, _ = osc.control_response(bench, band, round(vctl, 4), psel)
+    for name, value in (("time constant", tau), ("immediate share", share)):
+        if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value)):
+            raise SimulationError(f"control_response gave a {name} of {value!r}")
+    return float(tau), float(share)
+
+
+def jitter(bench, params, choice, lock_vctl):
+    """The noise budget's figures at 1 GHz, jitter_ps among them, or None while it is not built."""
+    try:
+        noise = importlib.import_module("benches.noise")
+    except ModuleNotFoundError as err:
+        if err.name != "benches.noise":
+            raise
+        log("benches.noise is not built yet, so jitter_ps is not printed")
+        return None
+    if not hasattr(noise, "jitter_at_1ghz"):
+        log("benches.noise has no jitter_at_1ghz yet, so jitter_ps is not printed")
+        return None
+    try:
+        figures = noise.jitter_at_1ghz(bench, params, choice=choice, lock_vctl=lock_vctl)
+    except ValueError as err:
+        raise SimulationError(f"noise budget: {err}") from err
+    if not isinstance(figures, dict) or "jitter_ps" not in figures:
+        raise SimulationError(f"noise budget gave {figures!r}, not its figures with jitter_ps")
+    return figures
+
+
+# Bench
+
+def fit_channel(bench, channel, reset_s):
+    """Band, code, lock point, pump currents, filter and control pole of one channel."""
+    n = CHANNELS[channel]
+    psel = n // 8 - 2
+    target = n * REFERENCE_HZ
+    choice = calibration.calibrate(bench, target, psel=psel)
+    vctl, kvco = lock_slope(bench, channel, choice, target, psel)
+    icp, icp_wide = pump_currents(bench, channel, choice.code, vctl)
+    passives = filter_values(bench, channel, vctl)
+    tau, share = control_path(bench, choice.band, vctl, psel)
+    narrow = linear.Params(icp_a=icp, r_ohm=passives["r_ohm"], c1_f=passives["c1_f"], c2_f=passives["c2_f"],
+                           kvco_hz_per_v=kvco, divide=n, compare_hz=REFERENCE_HZ, tau_s=tau,
+                           fast_share=share, reset_s=reset_s)
+    # Rs's transmission gate loads vctl in wide mode, so the wide loop takes its capacitors from the wide fit.
+    wide = replace(linear.wide_params(narrow, passives["rs_ohm"], icp_wide),
+                   c1_f=passives["wide_c1_f"], c2_f=passives["wide_c2_f"])
+    log(f"channel {channel}: band {choice.band}, code {choice.code}, lock {vctl:.3f} V, "
+        f"|Kvco|/f {kvco / target:.3f} /V (secant {choice.gain_per_v:.3f}), Icp {icp * 1e6:.1f} uA, "
+        f"wide {icp_wide * 1e6:.0f} uA, R {passives['r_ohm']:.0f}, Rs {passives['rs_ohm']:.0f} Ohm, "
+        f"C1 {passives['c1_f'] * 1e12:.2f}, C2 {passives['c2_f'] * 1e12:.3f} pF, tau {tau * 1e9:.2f} ns, "
+        f"immediate share {share:.2f}")
+    return choice, vctl, narrow, wide, passives
+
+
+def main(corner_name="tt"):
+    bench = Bench("model", cells=CELLS, levels=LEVELS, corner_name=corner_name)
+    try:
+        reset_s = reset_pulse(bench, calibration.window_centre(bench.corner.vdd))
+        fits = [fit_channel(bench, channel, reset_s) for channel in range(len(CHANNELS))]
+        loops = []
+        for choice, vctl, narrow, wide, passives in fits:
+            loops.append({"narrow_bw_mhz": linear.unity_gain_frequency(narrow) / 1e6,
+                          "narrow_pm_deg": linear.phase_margin(narrow),
+                          "wide_bw_mhz": linear.unity_gain_frequency(wide) / 1e6,
+                          "wide_pm_deg": linear.phase_margin(wide)})
+        choice, vctl, narrow, _, _ = fits[JITTER_CHANNEL]
+        noise_figures = jitter(bench, narrow, choice, vctl)
+        for name, side, word in (("narrow_bw_mhz", "low", "lowest"), ("narrow_bw_mhz", "high", "highest"),
+                                 ("narrow_pm_deg", "low", "lowest")):
+            channel, value = worst([loop[name] for loop in loops], side)
+            log(f"{word} {name} {value:.3f} at channel {channel}")
+    except (MeasurementError, linear.ModelError) as err:
+        raise SimulationError(f"model: {err}") from err
+
+    # each channel's loop figures under one name, so every one is judged
+    for loop in loops:
+        print_figures(loop)
+    figures = {}
+    for channel, (choice, vctl, narrow, wide, passives) in enumerate(fits):
+        prefix = f"channel{channel}"
+        figures.update({
+            f"{prefix}_band": choice.band,
+            f"{prefix}_code": choice.code,
+            f"{prefix}_lock_vctl_v": vctl,
+            f"{prefix}_kvco_per_v": narrow.kvco_hz_per_v / narrow.output_hz,
+            f"{prefix}_secant_gain_per_v": choice.gain_per_v,
+            f"{prefix}_icp_ua": narrow.icp_a * 1e6,
+            f"{prefix}_icp_wide_ua": wide.icp_a * 1e6,
+            f"{prefix}_tau_ns": narrow.tau_s * 1e9,
+            f"{prefix}_fast_share": narrow.fast_share,
+            f"{prefix}_filter_r_ohm": narrow.r_ohm,
+            f"{prefix}_filter_rs_ohm": passives["rs_ohm"],
+            f"{prefix}_filter_c1_pf": narrow.c1_f * 1e12,
+            f"{prefix}_filter_c2_pf": narrow.c2_f * 1e12,
+            f"{prefix}_filter_wide_c2_pf": wide.c2_f * 1e12,
+            f"{prefix}_filter_misfit_pct": passives["misfit"] * 100,
+        })
+    figures["pfd_reset_ps"] = reset_s * 1e12
+    if noise_figures is not None:
+        figures.update(noise_figures)
+    return figures

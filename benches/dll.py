@@ -1,4 +1,12 @@
-"""Delay-locked loop bench: lock from minimum delay, edge spacing of the combined clock, delay range."""
+"""Delay-locked loop bench: lock from minimum delay, edge spacing of the combined clock, delay range.
+
+The reference side is the top's (benches/reference.py). The nominal run at each corner
+releases the line from minimum delay, measures its lock and the edge spacing, and takes the
+delay range with the control forced to each rail. A mismatch sample (signoff sets
+SIGNOFF_SEED) measures the edge spacing alone, from a start near its own lock: two short
+runs with the control forced find the control at which the line spans one period, and a
+free run from that control settles and measures.
+"""
 
 import math
 import os
@@ -6,13 +14,12 @@ import sys
 
 import numpy as np
 
-from benches import measure
+from benches import measure, reference
 from benches.measure import MeasurementError
 from benches.sim import Bench, SimulationError
 
-PERIOD = 32e-9
+PERIOD = reference.REFERENCE_PERIOD
 SPACING = PERIOD / 8
-EDGE = 100e-12
 FIRST_EDGE = 2e-9
 HOLD = 50e-9
 LOCK_WINDOW = 26
@@ -21,51 +28,37 @@ SETTLED_EDGES = 6
 SPACING_PERIODS = 4
 RANGE_STOP = 70e-9
 MAXIMUM_STEP = "80p"
-TAPS = 17
+CELLS = ["ref_buffer", "dll_stage", "dll_detector", "dll_pump", "edge_combiner", "ref_retimer", "pfd", "divider8"]
+
+# The line is settled when its control moves by less than this over the measured periods. It is
+# about 35 ps of line delay at tt, and twice the control's jitter in the nominal run at ff_cold.
+CONTROL_SETTLED = 0.5e-3
+
+# Start of a mismatch sample
+ESTIMATE_CONTROLS = (0.38, 0.42)
+ESTIMATE_STOP = 1.5 * PERIOD
+# From the operating point the line's bias takes some five periods to settle once the reference
+# runs, and the line slows by about 0.9 ns at tt meanwhile. The loop follows it, and its control
+# creeps by tenths of a millivolt a period until about the sixteenth (sample 1 at ss_hot).
+SETTLE_PERIODS = 16
+
+WAVE_SIGNALS = "v(ref_clk) v(tap16) v(combined) v(xline.control)"
+
+# The default truncation tolerance moved tap16 by up to 100 ps from cycle to cycle at ff_cold,
+# as much as the lock tolerance, so the local error is held seven times tighter.
+TIGHT_TRUNCATION = ".options trtol=1"
 
 
-def kit_fet(name, kind, drain, gate, source, bulk, width, length):
-    return (f"X{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind} W={width} L={length} nf=1 "
-            f"ad={width * 0.29:g} as={width * 0.29:g} pd={2 * (width + 0.29):g} ps={2 * (width + 0.29):g} "
-            f"nrd={0.29 / width:g} nrs={0.29 / width:g} sa=0 sb=0 sd=0 mult=1")
-
-
-def line_deck(stop, forced_control=None):
-    """Reference through ref_buffer into the line, combiner with its loads, and the 20 uA bias sink."""
-    taps = " ".join(["reference"] + [f"tap{k}" for k in range(1, TAPS)])
-    combined = " ".join(["reference"] + [f"tap{k}" for k in range(1, TAPS - 1)])
-    count = int(stop / PERIOD) + 1
-    lines = ["Vsupply vdd 0 {vdd}",
-             f"Vreference reference_source 0 pulse(0 {{vdd}} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} "
-             f"{PERIOD / 2 - EDGE:g} {PERIOD:g} {count})",
-             "Rreference reference_source reference_in 300",
-             "Xbuffer reference_in reference vdd 0 ref_buffer",
-             "* logic clock and divider8 sampling input",
-             "Clogic reference 0 10f",
-             "Cdivider reference 0 3f"]
-    if forced_control is None:
-        lines.append(f"Vhold hold_source 0 pwl(0 {{vdd}} {HOLD:g} {{vdd}} {HOLD + EDGE:g} 0)")
-    else:
-        lines.append("Vhold hold_source 0 0")
-    lines += ["Rhold hold_source hold 300",
-              "* 20 uA sink in place of beta_bias",
-              "Ireference vdd bias_reference 20u",
-              kit_fet("bias_diode", "nfet_01v8", "bias_reference", "bias_reference", "0", "0", 4, 2),
-              kit_fet("bias_sink", "nfet_01v8", "ibias", "bias_reference", "0", "0", 4, 2),
-              f"Xline reference hold ibias {taps} vdd 0 delay_line"]
-    if forced_control is not None:
-        lines.append(f"Vforce xline.control 0 {forced_control}")
-    lines += [f"Xcombiner {combined} clock vdd 0 edge_combiner",
-              "Xretimer clock tap15 retimed vdd 0 ref_retimer",
-              "* narrow and wide PFD inputs",
-              "Cretimed retimed 0 10f",
-              "Cwide clock 0 10f",
-              "* The default truncation tolerance moved tap16 by up to 100 ps from cycle to cycle at ff_cold,",
-              "* as much as the lock tolerance, so the local error is held seven times tighter.",
-              ".options trtol=1",
-              ".control", "set wr_singlescale", "set wr_vecnames",
+def line_run_body(vdd, hold_release, stop, first_edge, extra=(), truncation=TIGHT_TRUNCATION):
+    """Reference side driven by the 31.25 MHz reference, with the bench's lines and the .control block."""
+    count = int((stop - first_edge) / PERIOD) + 2
+    lines = [reference.reference_side(vdd, hold_release, reference.reference_pulse(vdd, first_edge, count))]
+    lines += list(extra)
+    if truncation:
+        lines.append(truncation)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 20p {stop:g} 0 {MAXIMUM_STEP}",
-              "wrdata wave.txt v(reference) v(tap16) v(clock) v(xline.control)",
+              f"wrdata wave.txt {WAVE_SIGNALS}",
               ".endc"]
     return "\n".join(lines)
 
@@ -119,6 +112,33 @@ def last_periods(edges, reference_edges, periods, period):
     return window
 
 
+def control_drift(times, control, instants):
+    """Largest less smallest control over the given instants, which lie one period apart.
+
+    Sampled at one phase of the reference, the control of a settled line repeats, so this is
+    the control's movement over those periods and leaves out its ripple within a period.
+    """
+    times = np.asarray(times, dtype=float)
+    control = np.asarray(control, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if times.size < 2 or times.size != control.size:
+        raise MeasurementError("no control waveform")
+    if not np.all(np.isfinite(control)):
+        raise MeasurementError("control waveform holds a non-finite sample")
+    if instants.size < 2:
+        raise MeasurementError(f"{instants.size} sampling instants, need 2")
+    if instants[0] < times[0] or instants[-1] > times[-1]:
+        raise MeasurementError(f"sampling instants {instants[0]:g} to {instants[-1]:g} s lie outside the record")
+    samples = np.interp(instants, times, control)
+    return float(samples.max() - samples.min())
+
+
+def check_settled(drift, limit):
+    if not drift < limit:
+        raise MeasurementError(f"line control still moves by {drift * 1e3:.3f} mV over the measured periods, "
+                               f"more than {limit * 1e3:.3f} mV")
+
+
 def stage_delay(reference_edges, line_edges, stages):
     """Mean stage delay from the first reference edge to the first line edge."""
     if len(reference_edges) == 0 or len(line_edges) == 0:
@@ -129,41 +149,148 @@ def stage_delay(reference_edges, line_edges, stages):
     return delay / stages
 
 
+def line_delays(reference_edges, line_edges):
+    """Delay of each reference edge to tap16, pairing the k-th edges of a line that starts empty."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    line_edges = np.asarray(line_edges, dtype=float)
+    count = min(reference_edges.size, line_edges.size)
+    if count == 0:
+        raise MeasurementError("no edge at one end of the line")
+    delays = line_edges[:count] - reference_edges[:count]
+    if np.any(delays <= 0) or np.any(delays >= 2 * PERIOD):
+        raise MeasurementError(f"line delays {delays * 1e9} ns lie outside 0 to two periods")
+    return delays
+
+
+def delay_slope(first, second):
+    """Line delay per volt of control between two (control, delay) points.
+
+    The delay must rise with control, or the line is out of its range there.
+    """
+    (control_a, delay_a), (control_b, delay_b) = first, second
+    if control_a == control_b:
+        raise MeasurementError(f"both estimates at {control_a:g} V")
+    slope = (delay_b - delay_a) / (control_b - control_a)
+    if not slope > 0:
+        raise MeasurementError(f"line delay does not rise with control between {control_a:g} and {control_b:g} V")
+    return slope
+
+
+def control_for(control, delay, slope, target):
+    """Control at which the line delay reaches target, from one point and the slope."""
+    if not slope > 0:
+        raise MeasurementError(f"slope {slope:g} s/V is not positive")
+    return control + (target - delay) / slope
+
+
 def edges_of(wave, name, level):
     if name not in wave:
         raise SimulationError(f"waveform has no {name}")
     return measure.crossings(wave["time"], wave[name], level, "rise")
 
 
-def main(corner_name):
-    bench = Bench("dll", cells=["ref_buffer", "dll_stage", "dll_detector", "dll_pump", "edge_combiner",
-                                "ref_retimer"], levels=["delay_line"], corner_name=corner_name)
-    level = bench.corner.vdd / 2
+def spacing_figures(wave, level, periods):
+    """Edge error of the combined clock over the last periods, and the control's drift over them."""
+    reference_edges = edges_of(wave, "v(ref_clk)", level)
+    combined = last_periods(edges_of(wave, "v(combined)", level), reference_edges, periods, PERIOD)
+    # One period apart, half a spacing before each reference edge of the window
+    instants = combined[::8] - SPACING / 2
+    drift = control_drift(wave["time"], wave["v(xline.control)"], instants)
+    check_settled(drift, CONTROL_SETTLED)
+    return measure.edge_spacing_error(combined, SPACING), drift, combined
+
+
+def nominal(bench, level):
+    """Lock from minimum delay, edge spacing at its end, and the delay range."""
+    vdd = bench.corner.vdd
     stop = HOLD + LOCK_WINDOW * PERIOD
+    lock = bench.run("lock", line_run_body(vdd, HOLD, stop, FIRST_EDGE))
+    wave = lock.wave()
+    reference_edges = edges_of(wave, "v(ref_clk)", level)
+    times, errors = tracking_error(reference_edges, edges_of(wave, "v(tap16)", level), HOLD)
+    # Lock is judged against the error the loop settles to: under mismatch the static error alone
+    # can reach 100 ps while the line holds still.
+    final = float(np.median(errors[-SETTLED_EDGES:]))
+    cycles, first_inside = lock_cycles(times, errors - final, HOLD, TOLERANCE, PERIOD, SETTLED_EDGES)
+    settled = errors[max(first_inside, errors.size - SETTLED_EDGES):]
+    edge_error, drift, _ = spacing_figures(wave, level, SPACING_PERIODS)
+    figures = {"edge_error_ps": edge_error * 1e12,
+               "lock_cycles": cycles,
+               "static_error_ps": float(np.mean(settled)) * 1e12,
+               "control_drift_mv": drift * 1e3,
+               "lock_control_v": float(np.mean(wave["v(xline.control)"][wave["time"] > stop - PERIOD]))}
+    runs = [lock]
+    for name, control in (("stage_min_ns", 0), ("stage_max_ns", vdd)):
+        run = bench.run(name.split("_")[1], line_run_body(vdd, 0, RANGE_STOP, FIRST_EDGE,
+                                                          [f"vforce xline.control 0 {control:g}"]))
+        runs.append(run)
+        wave = run.wave()
+        delay = stage_delay(edges_of(wave, "v(ref_clk)", level), edges_of(wave, "v(tap16)", level), 8)
+        figures[name] = delay * 1e9
+    return figures, runs
+
+
+def forced_delay(bench, tag, control, level):
+    """Delay of the first reference edge to tap16 with the control forced, from the operating point."""
+    vdd = bench.corner.vdd
+    # An estimate only: the default truncation tolerance serves at about 60 % of the CPU time.
+    run = bench.run(tag, line_run_body(vdd, 0, ESTIMATE_STOP, 0, [f"vforce xline.control 0 {control:.6g}"],
+                                       truncation=None))
+    wave = run.wave()
+    return line_delays(edges_of(wave, "v(ref_clk)", level), edges_of(wave, "v(tap16)", level))[0], run
+
+
+def sample(bench, level):
+    """Edge spacing of one mismatch sample, from a start near its own lock.
+
+    Two runs with the control forced give the line's delay at two controls from the operating
+    point, and so the control at which it spans one period. The free run starts there with the
+    detector ready, settles and measures. Every run of a sample has the same transistors in the
+    same order, so a seeded header gives all of them the same mismatch.
+    """
+    vdd = bench.corner.vdd
+    points, runs = [], []
+    for index, control in enumerate(ESTIMATE_CONTROLS):
+        delay, run = forced_delay(bench, f"estimate_{index}", control, level)
+        points.append((control, delay))
+        runs.append(run)
+    start = control_for(*points[-1], delay_slope(*points), PERIOD)
+    if not 0 < start < vdd:
+        raise MeasurementError(f"start control {start:.3f} V lies outside the supply")
+    # The detector starts as if tap16 had just come, so it pairs the reference edge at t = 0 with
+    # that, and every later tap16 edge with the next reference edge whichever comes first.
+    detector = "xline.xdetector"
+    start_state = (f".ic v(xline.control)={start:.6g} v({detector}.armed)={vdd:g} "
+                   f"v({detector}.reference_seen)=0 v({detector}.feedback_seen)={vdd:g}")
+    periods = SETTLE_PERIODS + SPACING_PERIODS
+    settle = bench.run("settle", line_run_body(vdd, 0, periods * PERIOD + SPACING / 4, 0, [start_state]))
+    runs.append(settle)
+    wave = settle.wave()
+    edge_error, drift, combined = spacing_figures(wave, level, SPACING_PERIODS)
+    if combined[0] < SETTLE_PERIODS * PERIOD - SPACING:
+        raise MeasurementError(f"measured periods start at {combined[0]:g} s, inside the settling periods")
+    reference_edges = edges_of(wave, "v(ref_clk)", level)
+    line_edges = edges_of(wave, "v(tap16)", level)
+    _, errors = tracking_error(reference_edges, line_edges, combined[0])
+    figures = {"edge_error_ps": edge_error * 1e12,
+               "static_error_ps": float(np.mean(errors)) * 1e12,
+               "control_drift_mv": drift * 1e3,
+               "start_control_v": start,
+               "start_error_ps": float(line_delays(reference_edges, line_edges)[0] - PERIOD) * 1e12,
+               "lock_control_v": float(np.mean(wave["v(xline.control)"][wave["time"] > combined[0]]))}
+    return figures, runs
+
+
+def main(corner_name):
+    bench = Bench("dll", cells=CELLS, levels=["delay_line"], corner_name=corner_name)
+    level = bench.corner.vdd / 2
+    seeded = bool(os.environ.get("SIGNOFF_SEED"))
     try:
-        lock = bench.run("lock", line_deck(stop))
-        wave = lock.wave()
-        reference = edges_of(wave, "v(reference)", level)
-        times, errors = tracking_error(reference, edges_of(wave, "v(tap16)", level), HOLD)
-        # Lock is judged against the error the loop settles to: under mismatch the static error alone
-        # can reach 100 ps while the line holds still.
-        final = float(np.median(errors[-SETTLED_EDGES:]))
-        cycles, first_inside = lock_cycles(times, errors - final, HOLD, TOLERANCE, PERIOD, SETTLED_EDGES)
-        settled = errors[max(first_inside, errors.size - SETTLED_EDGES):]
-        combined = last_periods(edges_of(wave, "v(clock)", level), reference, SPACING_PERIODS, PERIOD)
-        figures = {"edge_error_ps": measure.edge_spacing_error(combined, SPACING) * 1e12,
-                   "lock_cycles": cycles,
-                   "static_error_ps": float(np.mean(settled)) * 1e12}
-        cpu = lock.cpu_s
-        # The delay range is a nominal figure: mismatch samples, which signoff seeds, skip its two runs.
-        ranges = () if os.environ.get("SIGNOFF_SEED") else (("stage_min_ns", 0), ("stage_max_ns", "{vdd}"))
-        for name, control in ranges:
-            run = bench.run(name.split("_")[1], line_deck(RANGE_STOP, control))
-            cpu += run.cpu_s
-            wave = run.wave()
-            delay = stage_delay(edges_of(wave, "v(reference)", level), edges_of(wave, "v(tap16)", level), 8)
-            figures[name] = delay * 1e9
+        figures, runs = sample(bench, level) if seeded else nominal(bench, level)
     except MeasurementError as err:
         raise SimulationError(f"dll: {err}") from err
-    print(f"dll {bench.corner.name}: {cpu:.0f} s CPU, lock run {lock.cpu_s:.0f} s in {lock.folder}", file=sys.stderr)
+    cpu = sum(run.cpu_s for run in runs)
+    kind = f"sample {os.environ['SIGNOFF_SEED']}" if seeded else "nominal"
+    parts = ", ".join(f"{run.tag} {run.cpu_s:.0f} s" for run in runs)
+    print(f"dll {bench.corner.name} {kind}: {cpu:.0f} s CPU ({parts}) in {bench.folder}", file=sys.stderr)
     return figures

@@ -99,3 +99,85 @@ def test_stage_delay_fails_on_a_swapped_or_missing_edge():
         dll.stage_delay([30e-9], [2e-9], 8)
     with pytest.raises(MeasurementError):
         dll.stage_delay([2e-9], [], 8)
+
+
+def test_control_drift_is_the_span_of_the_control_at_one_phase():
+    times = np.linspace(0, 200e-9, 2001)
+    # 0.2 mV of ripple within each period on a ramp of 0.1 mV a period
+    control = 0.4 + 0.1e-3 * times / PERIOD + 0.2e-3 * np.sin(2 * np.pi * times / PERIOD)
+    instants = 10e-9 + PERIOD * np.arange(5)
+    assert dll.control_drift(times, control, instants) == pytest.approx(0.4e-3, rel=1e-3)
+
+
+def test_control_drift_takes_a_fall_as_a_rise():
+    times = np.linspace(0, 200e-9, 2001)
+    instants = 10e-9 + PERIOD * np.arange(5)
+    rising = 0.4 + 2e-3 * times / 200e-9
+    falling = 0.4 - 2e-3 * times / 200e-9
+    assert dll.control_drift(times, rising, instants) == pytest.approx(1.28e-3, rel=1e-3)
+    assert dll.control_drift(times, falling, instants) == pytest.approx(1.28e-3, rel=1e-3)
+
+
+def test_control_drift_fails_on_missing_or_garbled_input():
+    times = np.linspace(0, 200e-9, 2001)
+    control = np.full(times.size, 0.4)
+    with pytest.raises(MeasurementError):
+        dll.control_drift(times, control, [10e-9])
+    with pytest.raises(MeasurementError):
+        dll.control_drift(times, control, [10e-9, 250e-9])
+    with pytest.raises(MeasurementError):
+        dll.control_drift(times, control[:-1], [10e-9, 42e-9])
+    control[5] = np.nan
+    with pytest.raises(MeasurementError):
+        dll.control_drift(times, control, [10e-9, 42e-9])
+
+
+def test_check_settled_fails_a_moving_control():
+    dll.check_settled(0.1e-3, 0.3e-3)
+    with pytest.raises(MeasurementError):
+        dll.check_settled(0.5e-3, 0.3e-3)
+    with pytest.raises(MeasurementError):
+        dll.check_settled(float("nan"), 0.3e-3)
+
+
+def test_delay_slope_and_control_for_meet_the_target_on_a_straight_line():
+    # 70 ns of delay a volt through 32 ns at 0.42 V
+    def delay(control):
+        return 32e-9 + 70e-9 * (control - 0.42)
+    for first, second in ((0.40, 0.45), (0.45, 0.40)):
+        slope = dll.delay_slope((first, delay(first)), (second, delay(second)))
+        assert slope == pytest.approx(70e-9)
+        assert dll.control_for(second, delay(second), slope, 32e-9) == pytest.approx(0.42, abs=1e-9)
+
+
+def test_control_for_moves_a_late_line_down_and_an_early_line_up():
+    assert dll.control_for(0.40, 32.7e-9, 70e-9, 32e-9) == pytest.approx(0.39)
+    assert dll.control_for(0.40, 31.3e-9, 70e-9, 32e-9) == pytest.approx(0.41)
+
+
+def test_delay_slope_fails_where_the_delay_does_not_rise():
+    with pytest.raises(MeasurementError):
+        dll.delay_slope((0.4, 33e-9), (0.5, 31e-9))
+    with pytest.raises(MeasurementError):
+        dll.delay_slope((0.4, 33e-9), (0.4, 33e-9))
+    with pytest.raises(MeasurementError):
+        dll.control_for(0.4, 33e-9, 0.0, 32e-9)
+
+
+def test_line_delays_pair_the_kth_edges():
+    ref = reference(5, start=0.2e-9)
+    line = ref[:4] + np.array([31.5e-9, 32.2e-9, 32.6e-9, 32.7e-9])
+    delays = dll.line_delays(ref, line)
+    assert delays.size == 4
+    assert delays[0] == pytest.approx(31.5e-9)
+    assert delays[-1] == pytest.approx(32.7e-9)
+
+
+def test_line_delays_fail_on_missing_or_garbled_edges():
+    ref = reference(5, start=0.2e-9)
+    with pytest.raises(MeasurementError):
+        dll.line_delays(ref, [])
+    with pytest.raises(MeasurementError):
+        dll.line_delays(ref, ref[:3] - 1e-9)
+    with pytest.raises(MeasurementError):
+        dll.line_delays(ref[:1], ref[:1] + 70e-9)

@@ -35,34 +35,69 @@ Pulse k is tap 2k AND tap 2k+1. It starts when tap 2k rises and ends when tap 2k
 
 ## Bench
 
-benches/dll.py drives ref_buffer from a pulse source through 300 Ohm with 100 ps edges and loads the reference net with 13 fF for the logic clock and divider8. ibias comes from a kit nfet mirror of an ideal 20 uA source, which only the bench uses. The combiner drives ref_retimer's clock (data from tap15) and a 10 fF wide PFD input, and the retimer output carries 10 fF. dll_hold is high for 50 ns and the run goes on for 26 reference periods after release, with at most 80 ps a step and a truncation tolerance of 1 (trtol), because the default let tap16 move by 100 ps from cycle to cycle. Two 70 ns runs with control forced to vss and to vdd give the delay range.
+benches/dll.py drives the top's reference side, which benches/reference.py builds from benches/decks/reference_side.sp for this bench and the loop bench alike. ref_buffer takes a 31.25 MHz pulse source with 100 ps edges through 200 Ohm. The line's 20 uA bias comes from a kit nfet mirror (16/2 um, as beta_bias's output) of an ideal source, which only the benches use. The combiner drives ref_retimer (data from tap15), and the nets carry the top's loads: both PFDs (the wide one on the combined clock, the narrow one on the retimed reference, each with its other input low), divider8's reference input and 5 fF on ref_clk. Every run allows at most 80 ps a step, and the runs that measure hold the truncation tolerance (trtol) at 1, because the default let tap16 move by 100 ps from cycle to cycle.
 
-| Figure | Meaning |
-|---|---|
-| edge_error_ps | Worst deviation of the combined clock's rising-edge spacing from 4 ns over the last 4 reference periods |
-| lock_cycles | Reference cycles from release until the tap16 error stays within 100 ps of the value it settles to (the median of the last 6 edges) to the end of the run |
-| static_error_ps | Mean of tap16 less the nearest reference edge over the last 6 edges, positive when tap16 is late |
-| stage_min_ns, stage_max_ns | Line delay over 8 with control forced to vss and to vdd |
+### Nominal run
+
+Without SIGNOFF_SEED the bench makes three runs. In the lock run dll_hold is high for 50 ns, and the run goes on for 26 reference periods after release. Two 70 ns runs with control forced to vss and to vdd give the delay range.
+
+### Mismatch sample
+
+With SIGNOFF_SEED set, as signoff sets it for each sample, the bench measures the edge spacing alone, from a start near the sample's own lock. Two runs with the control forced to 0.38 and 0.42 V time the first reference edge through the line from its operating point (default truncation tolerance, one period each). The control at which that delay is one period, found on the straight line through the two, starts a free run. Its detector starts as if tap16 had just come, so that it pairs every later tap16 edge with the next reference edge from the first period on. The line's bias takes about five periods to settle from its operating point, and the loop creeps after it for several more (doc/notes/dll-line-start-settling.md). The free run therefore settles for 16 periods and measures over the next 4. Every run of a sample has the same transistors in the same order, so the seeded header gives them all the same mismatch.
+
+In both kinds of run the edge spacing is measured over 4 reference periods, and the run fails unless the control has moved by less than 0.5 mV over them, sampled at one phase of the reference. Half a millivolt is about 35 ps of line delay at tt.
+
+| Figure | Run | Meaning |
+|---|---|---|
+| edge_error_ps | both | Worst deviation of the combined clock's rising-edge spacing from 4 ns over the last 4 reference periods |
+| control_drift_mv | both | Largest less smallest control over those periods, half a spacing before each reference-aligned edge |
+| static_error_ps | both | Mean of tap16 less the nearest reference edge, positive when tap16 is late: over the last 6 edges in the nominal run, over the measured periods in a sample |
+| lock_control_v | both | Mean control at the end of the run |
+| lock_cycles | nominal | Reference cycles from release until the tap16 error stays within 100 ps of the value it settles to (the median of the last 6 edges) to the end of the run |
+| stage_min_ns, stage_max_ns | nominal | Line delay over 8 with control forced to vss and to vdd |
+| start_control_v | sample | Control at the start of the free run |
+| start_error_ps | sample | First tap16 edge of the free run less one period from the first reference edge |
 
 ## Results
 
-All figures are from the schematic, made by `python3 -m benches dll --corner NAME` without mismatch. The lock run is build/bench/dll/NAME/lock, and the range runs are min and max beside it.
+All figures are from the schematic. The nominal figures come from `python3 -m benches dll --corner NAME` without mismatch. Its lock run is build/bench/dll/NAME/lock, and the range runs are min and max beside it.
 
-| Figure | tt | ss_hot | ff_cold |
+| Figure (nominal run) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| edge_error_ps | 62.6 | 79.1 | 72.9 |
-| lock_cycles | 16 | 19 | 13 |
-| static_error_ps | 47.7 | 60.4 | 33.7 |
-| stage_min_ns | 1.77 | 2.06 | 1.42 |
-| stage_max_ns | 7.64 | 7.50 | 7.71 |
-| CPU time of the bench | 426 s | 378 s | 454 s |
+| edge_error_ps | 74.2 | 89.0 | 75.6 |
+| lock_cycles | 15 | 18 | 16 |
+| static_error_ps | 42.6 | 64.8 | 24.5 |
+| control_drift_mv | 0.08 | 0.07 | 0.29 |
+| lock_control_v | 0.395 | 0.396 | 0.440 |
+| stage_min_ns | 1.76 | 2.06 | 1.42 |
+| stage_max_ns | 7.60 | 7.42 | 7.68 |
+| CPU time of the bench, of which the lock run | 469 s, 420 s | 432 s, 388 s | 444 s, 377 s |
 
-In lock the spacings repeat from one period to the next within about 10 ps at tt and ss_hot and within about 50 ps at ff_cold. Two errors are systematic at every corner. The spacing from the reference-aligned edge to the next is about 60 ps long, because stage 0 is about 60 ps slower than the others. The spacing that closes the period is 55 to 80 ps short at tt and ss_hot, which is mostly the static error (tap16 late by 48 ps at tt).
+The same lock run at ss_hot took 257 CPU-s in an earlier run under a lighter load. With the top's loads in place of the bench's former capacitors, a 200 Ohm source in place of 300 Ohm and a 16/2 um bias mirror in place of 4/2 um, the edge error rose from 62.6, 79.1 and 72.9 ps. In lock the spacings repeat from one period to the next within about 10 ps at tt and ss_hot and within about 50 ps at ff_cold, where tap16 moves by 10 to 50 ps from cycle to cycle. Two errors are systematic at every corner. The spacing from the reference-aligned edge to the next is 65 to 80 ps long, because stage 0 is slower than the others. The spacing that closes the period is short by about the static error.
+
+The mismatch samples below were run outside signoff through the bench's sample path on signoff's header for each sample number (the kit's mismatch switch on and `.option seed=N`), because signoff's dll bench does not list pfd and divider8 yet. Each is three runs: two estimates and the free run of 16 settling and 4 measured periods.
+
+| Corner, sample | edge_error_ps | static_error_ps | control_drift_mv | lock_control_v | CPU time |
+|---|---|---|---|---|---|
+| tt, 1 | 126.7 | 83.1 | 0.17 | 0.389 | 271 s |
+| tt, 2 | 99.8 | 58.4 | 0.17 | 0.392 | 300 s |
+| tt, 14 | 149.5 | 44.9 | 0.22 | 0.396 | 319 s |
+| ss_hot, 1 | 157.3 | 123.0 | 0.04 | 0.391 | 272 s |
+| ss_hot, 2 | 139.4 | 95.3 | 0.10 | 0.393 | 221 s |
+| ss_hot, 3 | 119.6 | 93.8 | 0.07 | 0.396 | 235 s |
+| ss_hot, 4 | 144.0 | 79.3 | 0.16 | 0.395 | 222 s |
+| ff_cold, 1 | 102.9 | 67.0 | 0.28 | 0.434 | 347 s |
+| ff_cold, 2 | 96.3 | 43.0 | 0.34 | 0.436 | 342 s |
+| ff_cold, 3 | 70.7 | 40.4 | 0.21 | 0.439 | 368 s |
+
+The CPU times were taken with six to eleven other ngspice runs on the machine's eight cores. Under that load an estimate run took from 9 to 37 CPU-s, so the times compare only roughly. Sample 14 at tt gave 150.8 ps in the former bench, from a lock from minimum delay over 26 periods. Sample 1 at ss_hot gave 155.0 ps after 14 settling periods and 156.2 ps after 26. At ff_cold the line wanders: in sample 1 tap16 moved between 25 and 75 ps late from period to period while the control moved by 0.4 mV, and the worst spacing of a period between 65 and 103 ps, so 14 settling periods gave 85.5 ps and 16 gave 102.9 ps.
+
+The truncation tolerance matters at the 20 ps level. The nominal run at ff_cold with ngspice's default tolerance and at most 40 ps a step, 31 % less CPU time, gave an edge error of 53.9 ps against 75.6 ps, mostly in the stage 0 spacing. Which setting lies nearer a converged answer is not known.
 
 ## Open items
 
-- The bench takes 6.3 to 7.6 CPU-minutes a corner, against about 3 for the mismatch runs of signoff. The lock run alone is 5.4 to 6.5 minutes.
-- The static error is 34 to 60 ps. A detector and pump run with coincident inputs shows a balance point 56 ps from coincidence at tt, so it sits in the pump and is only partly explained.
-- Stage 0 is about 60 ps slower than the other stages. The cause is not found yet. A 1 pF capacitor on ibias did not change it.
-- The mismatch runs of signoff have not been made.
+- A mismatch sample took 220 to 370 CPU-s under this session's load, not the 100 CPU-s planned, because a line started from rest needs some 16 periods to settle (doc/notes/dll-line-start-settling.md). It simulates 640 ns at the tight truncation tolerance and two estimates of 48 ns, against 882 ns for a lock from minimum delay, so it saves about a quarter.
+- The static error is 25 to 65 ps. A detector and pump run with coincident inputs shows a balance point 56 ps from coincidence at tt, so it sits in the pump and is only partly explained.
+- Stage 0 is slower than the other stages. The cause is not found yet. A 1 pF capacitor on ibias did not change it.
+- pbias recovers from the edges into stage 0 over about 50 ns, and the line slows by 0.9 ns at tt while it does.
 - delay_line lists in and tap0 as two ports of one net. A SPICE level can't join them without a device, so the parent must tie both to ref_buffer's output.

@@ -6,13 +6,13 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 PYTHON ?= python3
-TOOLS := ngspice xschem signoff
+TOOLS := ngspice xschem signoff iverilog
 
-.PHONY: all setup netlist lock loop-full test plots clean
+.PHONY: all setup netlist model lock loop-full test plots clean
 
-all: netlist
+all: netlist model
 
-# Python packages from PyPI; ngspice, xschem and signoff come with the machine
+# Python packages from PyPI. ngspice, xschem and signoff come with the machine, Icarus from .ci/run
 setup: build/setup.done
 
 build/setup.done: requirements.txt
@@ -27,6 +27,10 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o $(@D) --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	@test -s $@
+
+# Real-number model alone at channel 2, from its committed test parameters
+model:
+	$(MAKE) -C model run
 
 # One bench at one corner, outside signoff: make bench-osc CORNER=ss_hot
 bench-%: setup netlist
@@ -52,6 +56,8 @@ loop-full: setup netlist
 plots: setup netlist
 	$(PYTHON) -m benches.plot_tuning
 	$(PYTHON) -m benches.plot_lock
+	$(PYTHON) -m benches.plot_noise
+	$(PYTHON) -m benches.plot_step
 
 clean:
 	rm -rf build

@@ -14,8 +14,8 @@ from benches.sim import ROOT, read_wrdata
 
 
 def main():
-    # The settling run of `make bench-loop`, or a folder given on the command line
-    source = ROOT / "build" / "bench" / "loop" / "tt" / "settling" / "settling.txt"
+    # The settling record of `make bench-loop` with its continuations, or a file given on the command line
+    source = ROOT / "build" / "bench" / "loop" / "tt" / "settling" / "record.txt"
     if len(sys.argv) > 1:
         source = pathlib.Path(sys.argv[1])
     wave = read_wrdata(source)
@@ -34,7 +34,7 @@ def main():
     bottom.set_ylabel("narrow phase\nerror (ns)")
     bottom.set_xlabel("time (us)")
     bottom.set_ylim(-4, 4)
-    top.set_title("Settling run at tt, channel 2 (schematic, behavioural ring and prescaler)", fontsize=9)
+    top.set_title("Settling run at tt, channel 2, started narrow and forced wide\n(schematic, behavioural ring and prescaler)", fontsize=9)
     figure.tight_layout()
     out = ROOT / "doc" / "plots" / "lock_tt.png"
     figure.savefig(out)

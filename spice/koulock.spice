@@ -22,8 +22,10 @@ xpfd_narrow ref_retimed divided up_narrow dn_narrow vdd vss pfd
 xindicator up_wide dn_wide force_wide bias_indicator wide vdd vss lock_indicator
 
 * pumps and filter
-xpump_narrow up_narrow dn_narrow wide pumps_off code0 code1 code2 code3 code4 code5 code6 pump_bias vctl
-+ vdd vss pump_narrow
+xpump_narrow up_narrow dn_narrow wide pumps_off code0 code1 code2 code3 code4 code5 code6 pump_bias
++ narrow_output vdd vss pump_narrow
+* The loop bench integrates the narrow pump's charge through this source.
+vnarrow_current narrow_output vctl 0
 xpump_wide up_wide dn_wide wide pumps_off code0 code1 code2 code3 code4 code5 code6 pump_bias vctl
 + vdd vss pump_wide
 xfilter vctl wide preset0 preset1 vdd vss loop_filter

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from benches import loop
+from benches import loop, settling
 from benches.measure import MeasurementError
+from benches.settling import REFERENCE_PERIOD
 from benches.sim import SimulationError, read_wrdata
 
 VDD = 1.8
@@ -16,55 +17,216 @@ def clock(t, frequency, delay=0.0, duty=0.5, edge=50e-12):
     return VDD * np.where(t < delay, 0.0, level)
 
 
-def settling_wave(offset=50e-12, frequency_error=0.0, handover=1.0e-6, wide_duty=0.08, stop=2.0e-6):
-    t = np.arange(0, stop, STEP)
-    wide = np.where(t < handover, VDD, 0.0)
-    reference = 1 / loop.REFERENCE_PERIOD
-    up = clock(t, 8 * reference, delay=0.3e-9, duty=wide_duty)
+def edges_clock(t, edges, width=1e-9, edge=50e-12):
+    """A clock with rising edges at the given times, each high for width."""
+    v = np.zeros_like(t)
+    for start in edges:
+        v = np.maximum(v, np.clip(np.minimum((t - start) / edge + 0.5, (start + width - t) / edge + 0.5), 0, 1))
+    return VDD * v
+
+
+# Rest judge
+
+def rest_wave(offset_ps=50.0, drift_ps=0.0, cycles=12, wide_until=0.0):
+    t = np.arange(0, (cycles + 0.5) * REFERENCE_PERIOD, STEP)
+    reference = 1e-9 + REFERENCE_PERIOD * np.arange(cycles + 1)
+    feedback = reference + (offset_ps + drift_ps * np.arange(cycles + 1)) * 1e-12
     return {
         "time": t,
-        "v(wide)": wide,
-        "v(xchip.prescaled)": clock(t, loop.TARGET_HZ / loop.PRESCALE * (1 + frequency_error)),
-        "v(xchip.ref_retimed)": clock(t, reference, delay=1e-9),
-        "v(xchip.divided)": clock(t, reference, delay=1e-9 + offset),
+        "v(wide)": np.where(t < wide_until, VDD, 0.0),
+        "v(xchip.ref_retimed)": edges_clock(t, reference),
+        "v(xchip.divided)": edges_clock(t, feedback),
+    }
+
+
+def test_drift_per_cycle_known_answer_and_sign():
+    assert settling.drift_per_cycle([10.0, 12.0, 14.0, 16.0]) == pytest.approx(2.0)
+    assert settling.drift_per_cycle([16.0, 14.0, 12.0, 10.0]) == pytest.approx(-2.0)
+    with pytest.raises(MeasurementError):
+        settling.drift_per_cycle([1.0, 2.0])
+    with pytest.raises(MeasurementError):
+        settling.drift_per_cycle([1.0, np.nan, 2.0])
+
+
+def test_rest_of_a_steady_loop():
+    judged = settling.rest(rest_wave(offset_ps=50.0), VDD)
+    assert judged.at_rest and judged.narrow
+    assert judged.errors_ps.size == settling.REST_CYCLES
+    assert judged.mean_ps == pytest.approx(50.0, abs=1.0)
+    assert judged.drift_ps == pytest.approx(0.0, abs=0.2)
+
+
+def test_rest_sees_drift_of_either_sign():
+    judged = settling.rest(rest_wave(offset_ps=-20.0, drift_ps=5.0), VDD)
+    assert judged.drift_ps == pytest.approx(5.0, abs=0.2)
+    assert not judged.at_rest
+    judged = settling.rest(rest_wave(offset_ps=20.0, drift_ps=-5.0), VDD)
+    assert judged.drift_ps == pytest.approx(-5.0, abs=0.2)
+    assert not judged.at_rest
+    # 2 ps a cycle is under the limit
+    judged = settling.rest(rest_wave(offset_ps=0.0, drift_ps=2.0), VDD)
+    assert judged.at_rest
+    # the mean is taken over the last eight cycles: 2 ps a cycle from 0 at cycle 0, cycles 5 to 12 judged
+    assert judged.mean_ps == pytest.approx(2.0 * np.mean(np.arange(5, 13)), abs=1.0)
+
+
+def test_rest_needs_the_loop_narrow():
+    judged = settling.rest(rest_wave(wide_until=9 * REFERENCE_PERIOD), VDD)
+    assert not judged.narrow and not judged.at_rest
+    judged = settling.rest(rest_wave(wide_until=2 * REFERENCE_PERIOD), VDD)
+    assert judged.narrow and judged.at_rest
+
+
+def test_rest_fails_on_short_or_garbled_records():
+    with pytest.raises(MeasurementError):
+        settling.rest(rest_wave(cycles=6), VDD)
+    wave = rest_wave()
+    wave["v(xchip.divided)"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasurementError):
+        settling.rest(wave, VDD)
+    wave = rest_wave()
+    del wave["v(wide)"]
+    with pytest.raises(KeyError):
+        settling.rest(wave, VDD)
+    wave = rest_wave()
+    wave["v(xchip.divided)"] = wave["v(xchip.divided)"][:-3]
+    with pytest.raises(MeasurementError):
+        settling.rest(wave, VDD)
+
+
+# Oscillator table and phase
+
+def test_vctl_for_reads_the_falling_table():
+    vctl, freq = (0.6, 0.8, 1.0), (1.2e9, 1.0e9, 0.9e9)
+    assert settling.vctl_for(vctl, freq, 1.0e9) == pytest.approx(0.8)
+    assert settling.vctl_for(vctl, freq, 1.1e9) == pytest.approx(0.7)
+    assert settling.vctl_for(vctl, freq, 0.95e9) == pytest.approx(0.9)
+    with pytest.raises(MeasurementError):
+        settling.vctl_for(vctl, freq, 1.3e9)
+    with pytest.raises(MeasurementError):
+        settling.vctl_for(vctl, (0.9e9, 1.0e9, 1.2e9), 1.0e9)
+    with pytest.raises(MeasurementError):
+        settling.vctl_for((0.6,), (1.0e9,), 1.0e9)
+
+
+def test_fit_slope_and_lock():
+    fit = settling.Fit(2, 3, 47, 0.9, (0.6, 0.8, 1.0), (1.2e9, 1.0e9, 0.8e9), 30e-9, 0.5)
+    assert fit.divide == 32 and fit.prescale == 4
+    assert fit.target_hz == pytest.approx(1e9)
+    assert fit.lock_vctl == pytest.approx(0.8)
+    assert fit.slope(0.8) == pytest.approx(-1e9)
+
+
+def test_oscillator_phase_places_the_next_edge():
+    # rises every 4 ns, state at 9 ns: next crossing at 12 ns, its digital edge 30 ps before
+    phase = settling.oscillator_phase([0.0, 4e-9, 8e-9], 9e-9)
+    following = 12e-9 - settling.OUTPUT_CROSSING_DELAY - 9e-9
+    assert phase == pytest.approx(180.0 - 360.0 * following / 4e-9 + 360.0)
+    # d_osc's first rise from init_phase: ((180 - phase) mod 360) / 360 of a period
+    assert np.mod(180.0 - phase, 360.0) / 360.0 * 4e-9 == pytest.approx(following)
+    # state just after a rise: the next edge lies almost a period away
+    late = settling.oscillator_phase([0.0, 4e-9, 8e-9], 8.1e-9)
+    assert np.mod(180.0 - late, 360.0) / 360.0 * 4e-9 == pytest.approx(3.9e-9 - settling.OUTPUT_CROSSING_DELAY)
+    with pytest.raises(MeasurementError):
+        settling.oscillator_phase([4e-9, 0.0], 9e-9)
+    with pytest.raises(MeasurementError):
+        settling.oscillator_phase([4e-9], 9e-9)
+
+
+def test_joined_records_shift_time():
+    first = {"time": np.array([0.0, 1.0, 2.0]), "v(a)": np.array([0.0, 1.0, 2.0])}
+    second = {"time": np.array([0.0, 1.0]), "v(a)": np.array([2.0, 3.0])}
+    record = settling.joined([first, second], [0.0, 2.0])
+    assert record["time"].tolist() == [0.0, 1.0, 2.0, 3.0]
+    assert record["v(a)"].tolist() == [0.0, 1.0, 2.0, 3.0]
+    # the second run starts before the first one's last sample, which is dropped
+    record = settling.joined([first, second], [0.0, 1.5])
+    assert record["time"].tolist() == [0.0, 1.0, 1.5, 2.5]
+    assert record["v(a)"].tolist() == [0.0, 1.0, 2.0, 3.0]
+    with pytest.raises(SimulationError):
+        settling.joined([first, second], [2.0, 0.0])
+    with pytest.raises(SimulationError):
+        settling.joined([first, {"time": np.array([0.0, 1.0])}], [0.0, 2.0])
+    with pytest.raises(SimulationError):
+        settling.joined([], [])
+
+
+def test_end_state_needs_its_file(tmp_path):
+    wave = rest_wave()
+    wave["v(xchip.prescaled)"] = clock(wave["time"], 250e6)
+    with pytest.raises(SimulationError):
+        settling.end_state(tmp_path, wave, VDD, 1e-9, 0.0)
+    (tmp_path / "end.txt").write_text(" time xchip.vctl xchip.xfilter.zero\n0 0.8 0.8\n1e-9 0.8 0.8\n")
+    with pytest.raises(SimulationError):
+        settling.end_state(tmp_path, wave, VDD, 1e-9, 0.0)
+
+
+def test_end_state_takes_the_last_row(tmp_path):
+    t = np.arange(0, 100e-9, STEP)
+    wave = {"time": t, "v(xchip.prescaled)": clock(t, 250e6, delay=1e-9)}
+    names = [settling.VCTL, settling.FILTER_C1, settling.LINE_CONTROL, settling.INDICATOR_CAP,
+             settling.OSCILLATOR_LAG, "vsupply_chip#branch"]
+    rows = "\n".join(f"{time:g} " + " ".join(f"{value:g}" for value in values)
+                     for time, values in ((98e-9, [0.7] * 6), (99e-9, [0.81, 0.82, 0.5, 0.1, 0.8, -1e-3])))
+    (tmp_path / "end.txt").write_text(" time " + " ".join(names) + "\n" + rows + "\n")
+    state = settling.end_state(tmp_path, wave, VDD, 2e-9, 1e-6)
+    assert state.nodes[settling.VCTL] == pytest.approx(0.81)
+    assert state.nodes[settling.INDICATOR_CAP] == pytest.approx(0.1)
+    assert not any("#" in name for name in state.nodes)
+    assert state.reference_rise == pytest.approx(2e-9 - 99e-9)
+    assert state.elapsed == pytest.approx(1e-6 + 99e-9)
+
+
+def test_settling_top_swaps_the_oscillator(tmp_path):
+    text = settling.settling_top(tmp_path).read_text()
+    assert "xoscillator vctl prescaled oscillator_model" in text
+    for name in ("xring ", "xconverter ", "xoutput ", "xprescaler "):
+        assert name not in text
+    assert "xdivider prescaled" in text
+    assert "vnarrow_current narrow_output vctl 0" in text
+
+
+def test_reference_starts_part_way_through_a_period():
+    period = REFERENCE_PERIOD
+    # Rise 10 ns before the start: high at t = 0, falling at 6 ns, rising again at 22 ns
+    times, values = settling.reference_points(VDD, -10e-9, 40e-9)
+    assert times[0] == 0 and values[0] == pytest.approx(VDD)
+    t = np.linspace(0, 40e-9, 40001)
+    wave = np.interp(t, times, values)
+    falls = t[1:][(wave[:-1] >= VDD / 2) & (wave[1:] < VDD / 2)]
+    rises = t[1:][(wave[:-1] < VDD / 2) & (wave[1:] >= VDD / 2)]
+    assert falls[0] == pytest.approx(period / 2 - 10e-9 + settling.EDGE / 2, abs=2e-12)
+    assert rises[0] == pytest.approx(period - 10e-9 + settling.EDGE / 2, abs=2e-12)
+    # Rise 20 ns before the start: low at t = 0, rising at 12 ns
+    times, values = settling.reference_points(VDD, -20e-9, 40e-9)
+    assert values[0] == pytest.approx(0.0)
+    wave = np.interp(t, times, values)
+    rises = t[1:][(wave[:-1] < VDD / 2) & (wave[1:] >= VDD / 2)]
+    assert rises[0] == pytest.approx(12e-9 + settling.EDGE / 2, abs=2e-12)
+    assert np.all(np.diff(times) > 0)
+
+
+# Settling figures
+
+def settling_wave(frequency_error=0.0, handover=1.0e-6, wide_duty=0.08, stop=2.0e-6):
+    t = np.arange(0, stop, STEP)
+    up = clock(t, 8 / REFERENCE_PERIOD, delay=0.3e-9, duty=wide_duty)
+    return {
+        "time": t,
+        "v(wide)": np.where(t < handover, VDD, 0.0),
+        "v(xchip.prescaled)": clock(t, 1e9 / 4 * (1 + frequency_error)),
         "v(xchip.up_wide)": up,
         "v(xchip.dn_wide)": np.zeros_like(t),
     }
 
 
-def test_pump_code_follows_the_gain():
-    assert loop.pump_code(1.0) == 44
-    assert loop.pump_code(0.5) == 88
-    assert loop.pump_code(2.0) == 22
-    assert loop.pump_code(-1.0) == 44
-    assert loop.pump_code(0.1) == 127
-    assert loop.pump_code(5.0) == 20
-
-
 def test_settling_figures_of_a_known_lock():
-    figures = loop.settling_figures(settling_wave(offset=50e-12, frequency_error=2e-4), VDD)
+    figures = loop.settling_figures(settling_wave(frequency_error=2e-4), VDD)
     assert figures["handover_us"] == pytest.approx(1.0, abs=0.001)
-    assert figures["stays_narrow"]
     assert figures["frequency_error_ppm"] == pytest.approx(200, abs=20)
-    assert np.mean(figures["phase_error_ps"]) == pytest.approx(50, abs=2)
     assert figures["wide_duty_pct"] == pytest.approx(8, abs=0.5)
-    assert loop.settled(figures)
-
-
-def test_phase_error_sign_and_frequency_sign():
-    figures = loop.settling_figures(settling_wave(offset=-120e-12, frequency_error=-3e-3), VDD)
-    assert np.mean(figures["phase_error_ps"]) == pytest.approx(-120, abs=2)
+    figures = loop.settling_figures(settling_wave(frequency_error=-3e-3), VDD)
     assert figures["frequency_error_ppm"] == pytest.approx(-3000, abs=30)
-    assert not loop.settled(figures)
-
-
-def test_a_loop_that_returns_to_wide_is_not_settled():
-    wave = settling_wave()
-    wave["v(wide)"] = np.where((wave["time"] > 0.5e-6) & (wave["time"] < 1.8e-6), 0.0, VDD)
-    wave["v(wide)"][-10:] = 0.0
-    figures = loop.settling_figures(wave, VDD)
-    assert not figures["stays_narrow"] or figures["narrow_time_us"] < 0.5
-    assert not loop.settled(figures)
 
 
 def test_settling_without_handover_fails():
@@ -72,74 +234,122 @@ def test_settling_without_handover_fails():
     wave["v(wide)"] = np.full_like(wave["time"], VDD)
     with pytest.raises(SimulationError):
         loop.settling_figures(wave, VDD)
-
-
-def test_garbled_settling_wave_fails():
-    wave = settling_wave()
-    wave["v(xchip.divided)"] = wave["v(xchip.divided)"][:-5]
-    with pytest.raises(MeasurementError):
-        loop.settling_figures(wave, VDD)
     wave = settling_wave()
     del wave["v(xchip.prescaled)"]
     with pytest.raises(KeyError):
         loop.settling_figures(wave, VDD)
 
 
-def transistor_wave(ring_per_divided=32):
-    t = np.arange(0, 11.2 * loop.REFERENCE_PERIOD, 5e-12)
-    reference = 1 / loop.REFERENCE_PERIOD
+# Transistor run
+
+def transistor_wave(ring_per_divided=32, offset=200e-12, current=None):
+    t = np.arange(0, 11.2 * REFERENCE_PERIOD, 5e-12)
+    reference = 1 / REFERENCE_PERIOD
     ring = reference * ring_per_divided
-    return {
+    wave = {
         "time": t,
         "v(xchip.ring_clk)": clock(t, ring, delay=0.95e-9),
         "v(clk_out)": clock(t, ring * (1 + 1e-4), delay=1.2e-9),
         "v(mon_clk)": clock(t, ring / 16, delay=1.15e-9),
-        "v(xchip.ref_retimed)": clock(t, reference, delay=1.3e-9),
+        "v(xchip.ref_retimed)": clock(t, reference, delay=1.1e-9 + offset),
         "v(xchip.divided)": clock(t, reference * ring_per_divided / 32, delay=1.1e-9),
-        "i(vdd)": np.full_like(t, -5e-3),
-        "v(xchip.vctl)": 0.8 + 1e-3 * t / loop.REFERENCE_PERIOD,
+        "i(vsupply_chip)": np.full_like(t, -5e-3),
+        "v(xchip.vctl)": 0.8 + 1e-3 * t / REFERENCE_PERIOD,
     }
+    return wave
 
 
-def test_transistor_figures_count_and_power():
-    figures = loop.transistor_figures(transistor_wave(), VDD)
+def test_cycle_figures_count_and_error():
+    figures = loop.cycle_figures(transistor_wave(), VDD, 32)
     assert np.all(figures["counts"] == 32)
     assert np.all(figures["monitor_counts"] == 2)
-    assert figures["power_mw"] == pytest.approx(9.0, rel=1e-3)
     assert figures["frequency_error_ppm"] == pytest.approx(100, abs=10)
+    # reference late: the feedback leads, a negative error
     assert np.allclose(figures["phase_error_ps"], -200, atol=2)
-    # vctl rises 1 mV a reference period
-    assert np.allclose(np.diff(figures["vctl"]), 1e-3, rtol=1e-3)
+    figures = loop.cycle_figures(transistor_wave(offset=-150e-12), VDD, 32)
+    assert np.allclose(figures["phase_error_ps"], 150, atol=2)
 
 
 def test_a_divider_that_drops_a_cycle_is_seen():
     wave = transistor_wave()
     wave["v(xchip.divided)"] = clock(wave["time"], 1e9 / 31, delay=1.1e-9)
-    figures = loop.transistor_figures(wave, VDD)
+    figures = loop.cycle_figures(wave, VDD, 32)
     assert np.all(figures["counts"] == 31)
     wave = transistor_wave()
-    del wave["i(vdd)"]
-    with pytest.raises(KeyError):
-        loop.transistor_figures(wave, VDD)
-
-
-def test_correction_sign():
-    rising = np.array([0.8090, 0.8102, 0.8095])
-    assert loop.corrected([-200.0, -120.0, 40.0], rising)
-    # error moving away from zero, vctl falling, or feedback that starts lagging
-    assert not loop.corrected([-200.0, -250.0, -300.0], rising)
-    assert not loop.corrected([-200.0, -120.0, 40.0], np.array([0.8102, 0.8090, 0.8080]))
-    assert not loop.corrected([150.0, 100.0, 50.0], rising)
+    wave["v(xchip.divided)"] = wave["v(xchip.divided)"][: wave["time"].size // 2]
     with pytest.raises(MeasurementError):
-        loop.corrected([-200.0], rising)
+        loop.cycle_figures(wave, VDD, 32)
 
 
-def test_settling_top_swaps_the_oscillator(tmp_path):
-    text = loop.settling_top(tmp_path).read_text()
-    assert "xoscillator vctl prescaled oscillator_model" in text
-    for name in ("xring ", "xconverter ", "xoutput ", "xprescaler "):
-        assert name not in text
-    assert "xdivider prescaled" in text
+def test_supply_power():
+    wave = transistor_wave()
+    assert loop.supply_power(wave, VDD, 10e-9, 300e-9) == pytest.approx(9.0, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        loop.supply_power(wave, VDD, 1.0, 2.0)
+    del wave["i(vsupply_chip)"]
+    with pytest.raises(KeyError):
+        loop.supply_power(wave, VDD, 10e-9, 300e-9)
+
+
+def correction_wave(dn_width, up_width, current, start=10e-9):
+    """PFD pulses at start and the pump's current through its source while dn alone is high."""
+    t = np.arange(0, 30e-9, 1e-12)
+    dn = edges_clock(t, [start], width=dn_width, edge=10e-12)
+    up = edges_clock(t, [start + dn_width - up_width], width=up_width, edge=10e-12)
+    alone = (t >= start) & (t < start + dn_width - up_width)
+    return {"time": t, "v(xchip.dn_narrow)": dn, "v(xchip.up_narrow)": up,
+            "i(v.xchip.vnarrow_current)": np.where(alone, current, 0.0)}
+
+
+def test_first_correction_charge_known_answer():
+    # code 47 gives 94 uA: 200 ps of dn alone is 18.8 fC
+    wave = correction_wave(300e-12, 100e-12, 94e-6)
+    charge, asked, width = loop.first_correction(wave, VDD, 10e-9, 47)
+    assert width == pytest.approx(200, abs=1)
+    assert asked == pytest.approx(18.8, rel=0.01)
+    assert charge == pytest.approx(18.8, rel=0.01)
+    # half the current reads half the charge, the same asked
+    charge, asked, _ = loop.first_correction(correction_wave(300e-12, 100e-12, 47e-6), VDD, 10e-9, 47)
+    assert charge == pytest.approx(9.4, rel=0.01) and asked == pytest.approx(18.8, rel=0.01)
+    with pytest.raises(MeasurementError):
+        loop.first_correction(wave, VDD, 29.5e-9, 47)
+    del wave["i(v.xchip.vnarrow_current)"]
+    with pytest.raises(KeyError):
+        loop.first_correction(wave, VDD, 10e-9, 47)
+
+
+def test_correction_judge():
+    errors = [-200.0, -80.0, -30.0]
+    assert loop.corrected(errors, 2.0)
+    # a dead pump: the error moves by the walk alone
+    assert not loop.corrected([-200.0, -198.0, -196.0], 2.0)
+    # a walk as large as the correction
+    assert not loop.corrected(errors, 70.0)
+    # a walk away from zero makes the pump's own part larger
+    assert loop.corrected(errors, -70.0)
+    # a correction under the floor
+    assert not loop.corrected([-200.0, -190.0], 0.0)
+    # feedback that starts lagging, or a correction of the wrong sign
+    assert not loop.corrected([150.0, 30.0], 0.0)
+    assert not loop.corrected([-200.0, -320.0], 0.0)
+    with pytest.raises(MeasurementError):
+        loop.corrected([-200.0], 2.0)
+    with pytest.raises(MeasurementError):
+        loop.corrected(errors, float("nan"))
+
+
+def test_charge_ratio():
+    assert loop.charge_ratio(18.0, 18.0) == pytest.approx(1.0)
+    # a pump at half current, and one at twice its current
+    assert loop.charge_ratio(9.4, 18.8) == pytest.approx(0.5)
+    assert loop.charge_ratio(37.6, 18.8) == pytest.approx(2.0)
+    # a dead pump
+    assert loop.charge_ratio(0.1, 18.8) < 0.01
+    # no pulse asks for nothing, which can't be judged
+    with pytest.raises(MeasurementError):
+        loop.charge_ratio(18.0, 0.0)
+    with pytest.raises(MeasurementError):
+        loop.charge_ratio(float("nan"), 18.8)
 
 
 def test_read_wrdata_rejects_garbled_files(tmp_path):
@@ -154,30 +364,11 @@ def test_read_wrdata_rejects_garbled_files(tmp_path):
         read_wrdata(tmp_path / "missing.txt")
 
 
-def test_reference_starts_part_way_through_a_period():
-    period = loop.REFERENCE_PERIOD
-    # Rise 10 ns before the start: high at t = 0, falling at 6 ns, rising again at 22 ns
-    times, values = loop.reference_points(VDD, -10e-9, 40e-9)
-    assert times[0] == 0 and values[0] == pytest.approx(VDD)
-    t = np.linspace(0, 40e-9, 40001)
-    wave = np.interp(t, times, values)
-    falls = t[1:][(wave[:-1] >= VDD / 2) & (wave[1:] < VDD / 2)]
-    rises = t[1:][(wave[:-1] < VDD / 2) & (wave[1:] >= VDD / 2)]
-    assert falls[0] == pytest.approx(period / 2 - 10e-9 + loop.EDGE / 2, abs=2e-12)
-    assert rises[0] == pytest.approx(period - 10e-9 + loop.EDGE / 2, abs=2e-12)
-    # Rise 20 ns before the start: low at t = 0, rising at 12 ns
-    times, values = loop.reference_points(VDD, -20e-9, 40e-9)
-    assert values[0] == pytest.approx(0.0)
-    wave = np.interp(t, times, values)
-    rises = t[1:][(wave[:-1] < VDD / 2) & (wave[1:] >= VDD / 2)]
-    assert rises[0] == pytest.approx(12e-9 + loop.EDGE / 2, abs=2e-12)
-    assert np.all(np.diff(times) > 0)
-
+# Line and alignment state
 
 def line_wave(first_retimed=5e-9):
     t = np.arange(0, 60e-9, STEP)
-    reference = 1 / loop.REFERENCE_PERIOD
-    wave = {"time": t, "ref_retimed": clock(t, reference, delay=first_retimed),
+    wave = {"time": t, "ref_retimed": clock(t, 1 / REFERENCE_PERIOD, delay=first_retimed),
             "xline.control": np.full_like(t, 0.4), "xline.xstage0.slow1": t * 1e7,
             "vdd#branch": np.zeros_like(t), "xload_wide.up": np.ones_like(t)}
     for name in ("ref_in", "ref_clk", "combined", *(f"tap{k}" for k in range(1, 17))):
@@ -218,3 +409,32 @@ def test_steady_edge_skips_the_start_up_cycles():
         loop.steady_edge(np.array([10.5e-9, 30.5e-9, 62.5e-9]), prescaled)
     with pytest.raises(SimulationError):
         loop.steady_edge(np.array([]), prescaled)
+
+
+def test_continuation_leaves_source_driven_nodes():
+    assert settling.continued("xchip.vctl") and settling.continued("xchip.xline.control")
+    assert settling.continued(settling.OSCILLATOR_LAG)
+    assert settling.continued("wide") and settling.continued("ref_clk")
+    for node in ("vdd", "band0", "code6", "force_wide", "reference_source", "xchip.xoscillator.control",
+                 "xchip.xoscillator.control_copy"):
+        assert not settling.continued(node)
+
+
+def test_joined_record_reads_back(tmp_path):
+    record = {"time": np.array([0.0, 1e-9, 2e-9]), "v(xchip.vctl)": np.array([0.8, 0.81, 0.82])}
+    settling.write_record(tmp_path / "record.txt", record)
+    back = read_wrdata(tmp_path / "record.txt")
+    assert back["time"].tolist() == pytest.approx(record["time"].tolist())
+    assert back["v(xchip.vctl)"].tolist() == pytest.approx([0.8, 0.81, 0.82])
+
+
+def test_oscillator_body_carries_the_table_and_the_lag():
+    fit = settling.Fit(2, 3, 47, 0.9, (0.6, 0.8, 1.0), (1.2e9, 1.0e9, 0.8e9), 12e-9, 1.1)
+    text = settling.oscillator_body(fit, VDD, phase_deg=90.0)
+    assert ".param oscillator_time_constant=1.2e-08" in text
+    assert ".param oscillator_fast_share=1.1" in text
+    # P = 4: the table runs at the prescaler's frequency
+    assert "freq_array=[3e+08 2.5e+08 2e+08]" in text
+    assert "cntl_array=[0.6 0.8 1]" in text and "init_phase=90" in text
+    # brace expressions enter a B source as bare text, so each stands in parentheses
+    assert "v=({oscillator_fast_share})*v(vctl)+({1-oscillator_fast_share})*v(lag)" in text

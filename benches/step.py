@@ -1,0 +1,594 @@
+"""Step bench: the narrow loop at channel 0 on a reference phase step and a frequency step, run
+against the real-number model of model/*.sv fitted from the same blocks.
+
+The run is the settling form (benches/settling.py): every block on transistors except the ring,
+its converters and the prescaler. It starts from the fitted lock state, is forced wide so that
+divider8 aligns, hands over and comes to rest. In the same run the reference then takes a 0.5 ns
+phase step and, 16 reference cycles later, a 0.2 % frequency step, and runs 16 cycles more.
+The model gets the same band, code, oscillator table and control lag, the pump currents, filter,
+PFD reset and the pumps' net charge at zero phase error from short transistor runs, and the
+reference side's delays from the line run. It takes the same steps after a run-in of its own to rest.
+"""
+
+import csv
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from benches import loop, measure, model, settling, sim
+from benches.measure import MeasurementError
+from benches.settling import REFERENCE_PERIOD
+from benches.sim import ROOT, Bench, SimulationError, deck
+
+CHANNEL = 0
+PHASE_STEP = 0.5e-9
+FREQUENCY_STEP = 0.002
+BASELINE_CYCLES = 8
+STEP_CYCLES = 16
+
+# run: forced wide from the fitted lock state, at rest before the phase step
+FORCE_AT = 5e-9
+FIRST_RISE = 2e-9
+# The phase step comes with reference cycle 36 of the run, some 0.9 us after the handover. The
+# narrow loop settles its static phase error with the filter zero's 0.3 us, and at cycle 24 it still
+# drifted by 5 ps a cycle at tt.
+REST_CYCLES = 36
+# The last cycle's retimed edge and a lagging divider8 edge must fit in the record.
+STEP_MARGIN = 3e-9
+
+# pump charge run
+CHARGE_EDGE = 60e-12
+CHARGE_STEP = 10e-12
+CHARGE_SETTLE_CYCLES = 2
+CHARGE_CYCLES = 3
+
+# model
+MODEL_FOLDER = ROOT / "model"
+MODEL_TOP = "koulock_stimulus"
+MODEL_RUN_IN_CYCLES = 64
+MODEL_TIMEOUT_S = 600
+MODEL_RECORD = "model_record.txt"
+PARAMETER_FILE = "koulock_parameters.svh"
+
+# Block values that the step bench does not fit: the indicator bench and the plan at tt. They act
+# only if wide rises, and the line's bounds and gain only if the line leaves lock.
+INDICATOR = {"INDICATOR_HANDOVER_DUTY": 0.20, "INDICATOR_RETURN_DUTY": 0.45, "INDICATOR_DWELL": 169e-9,
+             "INDICATOR_DWELL_DUTY": 0.06, "INDICATOR_THRESHOLD_LOW": 0.7, "INDICATOR_THRESHOLD_HIGH": 1.1}
+LINE = {"LINE_MINIMUM_DELAY": 14.2e-9, "LINE_MAXIMUM_DELAY": 61.1e-9, "LINE_GAIN": 0.3}
+PUMP_ENABLE_TIME_CONSTANT = 8e-9
+PRESET_RESISTANCE = 10e3
+# every band but the fitted one scales by the plan's band step
+BAND_RATIO = 1.12
+RING_STEP = 10e-12
+RING_TABLE_POINTS = 8
+
+
+def log(text):
+    print(f"step: {text}", file=sys.stderr, flush=True)
+
+
+# Reference with its steps
+
+def reference_rise(k, first_rise, period=REFERENCE_PERIOD, phase_step=PHASE_STEP, frequency_step=FREQUENCY_STEP,
+                   frequency_cycle=STEP_CYCLES):
+    """Rising edge of reference cycle k. Cycle 0 is the first one late by phase_step, and from cycle
+    frequency_cycle on the period is period / (1 + frequency_step). koulock_stimulus.sv holds the same rule."""
+    k = np.asarray(k)
+    before = first_rise + k * period
+    after_phase = before + phase_step
+    stepped = first_rise + frequency_cycle * period + phase_step
+    after_frequency = stepped + (k - frequency_cycle) * period / (1 + frequency_step)
+    return np.where(k < 0, before, np.where(k < frequency_cycle, after_phase, after_frequency))
+
+
+def stepped_reference_points(vdd, first_rise, stop, edge=settling.EDGE):
+    """Corners of the stepped reference from t = 0 to stop: 100 ps edges, high for half of each cycle."""
+    if not stop > 0:
+        raise MeasurementError(f"reference record must be positive, got {stop}")
+    first = int(np.floor(-first_rise / REFERENCE_PERIOD)) - 2
+    last = first
+    while reference_rise(last, first_rise) <= stop:
+        last += 1
+    times, values = [], []
+    for k in range(first, last + 1):
+        rise = float(reference_rise(k, first_rise))
+        fall = 0.5 * (rise + float(reference_rise(k + 1, first_rise)))
+        times += [rise, rise + edge, fall, fall + edge]
+        values += [0.0, vdd, vdd, 0.0]
+    times, values = np.array(times), np.array(values)
+    inside = (times > 0) & (times <= stop)
+    return np.concatenate(([0.0], times[inside])), np.concatenate(([np.interp(0.0, times, values)], values[inside]))
+
+
+def stepped_reference_pwl(vdd, first_rise, stop):
+    """The stepped reference through its 200 Ohm source into ref_in."""
+    times, values = stepped_reference_points(vdd, first_rise, stop)
+    pairs = " ".join(f"{t:.9g} {v:.4g}" for t, v in zip(times, values))
+    return f"vreference reference_source 0 pwl({pairs})\nrreference reference_source ref_in {settling.SOURCE_OHMS}"
+
+
+# Measurements
+
+def cycle_errors(retimed, feedback, rises, period=REFERENCE_PERIOD):
+    """Narrow phase error of each reference cycle: the nearest divider8 edge less the retimed edge.
+
+    The retimed edge of a cycle is the first one within half a period after the cycle's rise.
+    """
+    retimed = np.asarray(retimed, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    rises = np.asarray(rises, dtype=float)
+    for name, edges in (("retimed", retimed), ("feedback", feedback), ("reference", rises)):
+        if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+            raise MeasurementError(f"{name} edges are missing or not finite")
+        if np.any(np.diff(edges) <= 0):
+            raise MeasurementError(f"{name} edges are not in order")
+    edges = []
+    for rise in rises:
+        inside = retimed[(retimed >= rise) & (retimed < rise + period / 2)]
+        if inside.size == 0:
+            raise MeasurementError(f"no retimed edge after the reference rise at {rise * 1e9:.3f} ns")
+        edges.append(inside[0])
+    return measure.phase_error(np.array(edges), feedback)
+
+
+def deviation(errors, baseline=BASELINE_CYCLES):
+    """A trace less its own mean over its first baseline cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size <= baseline or not np.all(np.isfinite(errors)):
+        raise MeasurementError(f"need more than {baseline} finite phase errors, got {errors.size}")
+    return errors - np.mean(errors[:baseline])
+
+
+def step_error_pct(model_deviation, run_deviation):
+    """RMS of the model's deviation less the run's, as a share of the RMS of the run's deviation, in %."""
+    model_deviation = np.asarray(model_deviation, dtype=float)
+    run_deviation = np.asarray(run_deviation, dtype=float)
+    if model_deviation.ndim != 1 or model_deviation.shape != run_deviation.shape or model_deviation.size < 2:
+        raise MeasurementError(f"need two equal traces, got {model_deviation.shape} and {run_deviation.shape}")
+    if not (np.all(np.isfinite(model_deviation)) and np.all(np.isfinite(run_deviation))):
+        raise MeasurementError("a trace holds a non-finite value")
+    scale = np.sqrt(np.mean(run_deviation ** 2))
+    if not scale > 0:
+        raise MeasurementError("the run's trace does not move")
+    return float(100 * np.sqrt(np.mean((model_deviation - run_deviation) ** 2)) / scale)
+
+
+def static_difference(model_errors, run_errors, baseline=BASELINE_CYCLES):
+    """Mean phase error of the model less that of the run over the baseline cycles."""
+    model_errors = np.asarray(model_errors, dtype=float)
+    run_errors = np.asarray(run_errors, dtype=float)
+    for trace in (model_errors, run_errors):
+        if trace.ndim != 1 or trace.size < baseline or not np.all(np.isfinite(trace[:baseline])):
+            raise MeasurementError(f"need {baseline} finite baseline cycles in each trace")
+    return float(np.mean(model_errors[:baseline]) - np.mean(run_errors[:baseline]))
+
+
+def step_figures(model_errors, run_errors, baseline=BASELINE_CYCLES, cycles=STEP_CYCLES):
+    """Phase and frequency step errors in % and the static difference, from per-cycle phase errors.
+
+    Each trace runs over baseline cycles before the phase step, cycles after it, and cycles after
+    the frequency step.
+    """
+    model_errors = np.asarray(model_errors, dtype=float)
+    run_errors = np.asarray(run_errors, dtype=float)
+    need = baseline + 2 * cycles
+    if model_errors.shape != (need,) or run_errors.shape != (need,):
+        raise MeasurementError(f"need {need} cycles in each trace, got {model_errors.shape} and {run_errors.shape}")
+    model_deviation = deviation(model_errors, baseline)
+    run_deviation = deviation(run_errors, baseline)
+    phase = slice(baseline, baseline + cycles)
+    frequency = slice(baseline + cycles, need)
+    return {
+        "phase_step_error_pct": step_error_pct(model_deviation[phase], run_deviation[phase]),
+        "frequency_step_error_pct": step_error_pct(model_deviation[frequency], run_deviation[frequency]),
+        "static_phase_difference_ps": static_difference(model_errors, run_errors, baseline) * 1e12,
+    }
+
+
+def rose(times, levels, start, threshold):
+    """1 if levels lie above threshold anywhere from start on, else 0."""
+    times = np.asarray(times, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if times.ndim != 1 or times.shape != levels.shape or times.size == 0:
+        raise MeasurementError("wide record is missing")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(levels))):
+        raise MeasurementError("wide record holds a non-finite value")
+    if times[-1] < start:
+        raise MeasurementError("wide record ends before the steps")
+    # the level that holds at start counts as well
+    held = levels[times <= start]
+    watched = levels[times >= start]
+    if held.size:
+        watched = np.concatenate((held[-1:], watched))
+    return int(bool(np.any(watched > threshold)))
+
+
+def rose_in_events(events, start):
+    """1 if a record of (time, level) changes holds wide high anywhere from start on, else 0."""
+    events = np.asarray(events, dtype=float)
+    if events.ndim != 2 or events.shape[1] != 2 or events.shape[0] == 0:
+        raise MeasurementError("wide record is missing")
+    if not np.all(np.isfinite(events)) or np.any(np.diff(events[:, 0]) < 0):
+        raise MeasurementError("wide record is not finite or not in order")
+    if not np.all((events[:, 1] == 0) | (events[:, 1] == 1)):
+        raise MeasurementError("wide record holds a level other than 0 or 1")
+    held = events[events[:, 0] <= start, 1]
+    later = events[events[:, 0] > start, 1]
+    return int(bool((held.size and held[-1] == 1) or np.any(later == 1)))
+
+
+def either_rose(run_rose, model_rose):
+    """The wide_rose figure: 1 if wide rose in the run or in the model."""
+    for value in (run_rose, model_rose):
+        if value not in (0, 1):
+            raise MeasurementError(f"wide rose must read 0 or 1, got {value!r}")
+    return int(run_rose or model_rose)
+
+
+# Model
+
+def read_model_record(path):
+    """Edges and samples of koulock_stimulus's record: retimed and divider8 rises, wide and vctl."""
+    if not path.is_file():
+        raise MeasurementError(f"missing model record {path}")
+    record = {"reference": [], "feedback": [], "wide": [], "vctl": [], "start": [], "end": []}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] not in record:
+            raise MeasurementError(f"{path}:{number}: unknown record {fields[0]!r}")
+        width = {"wide": 3, "vctl": 3}.get(fields[0], 2)
+        if len(fields) != width:
+            raise MeasurementError(f"{path}:{number}: garbled line {line!r}")
+        try:
+            values = [float(x) for x in fields[1:]]
+        except ValueError as err:
+            raise MeasurementError(f"{path}:{number}: garbled line {line!r}") from err
+        if not all(np.isfinite(values)):
+            raise MeasurementError(f"{path}:{number}: non-finite value")
+        record[fields[0]].append(values if width == 3 else values[0])
+    if len(record["start"]) != 1 or len(record["end"]) != 1:
+        raise MeasurementError(f"{path}: the model run did not finish its record")
+    if not record["reference"] or not record["feedback"] or not record["vctl"]:
+        raise MeasurementError(f"{path}: no narrow PFD edges or vctl samples")
+    out = {name: np.array(values, dtype=float) for name, values in record.items()}
+    out["wide"] = out["wide"].reshape(-1, 2)
+    out["vctl"] = out["vctl"].reshape(-1, 2)
+    return out
+
+
+def parameter_text(values):
+    """koulock_parameters.svh: one localparam a value, integers for the integer parameters."""
+    lines = ["// Written by benches/step.py for one model run."]
+    for name, value in values.items():
+        if isinstance(value, (bool, np.bool_)) or not np.isfinite(value):
+            raise MeasurementError(f"model parameter {name} = {value!r} is not a number")
+        if isinstance(value, (int, np.integer)):
+            lines.append(f"localparam integer {name} = {int(value)};")
+        else:
+            lines.append(f"localparam real {name} = {float(value):.12g};")
+    return "\n".join(lines) + "\n"
+
+
+def run_counted(argv, folder, log_name, timeout_s):
+    """Runs argv in folder with its output in log_name; returns its exit code and its own CPU time."""
+    with open(folder / log_name, "wb") as output:
+        try:
+            process = subprocess.Popen(argv, cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                       stdin=subprocess.DEVNULL)
+        except FileNotFoundError as err:
+            raise SimulationError(f"missing tool {argv[0]}") from err
+        deadline = time.monotonic() + timeout_s
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid == process.pid:
+                return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise SimulationError(f"{argv[0]} ran past {timeout_s} s in {folder}")
+            time.sleep(0.1)
+
+
+def simulate(folder):
+    """Compiles model/*.sv with Icarus against the parameter file in folder, runs it there and reads its record."""
+    if not (folder / PARAMETER_FILE).is_file():
+        raise SimulationError(f"missing {folder / PARAMETER_FILE}")
+    sources = sorted(str(path) for path in MODEL_FOLDER.glob("*.sv"))
+    if not sources:
+        raise SimulationError(f"no model sources in {MODEL_FOLDER}")
+    for stale in (folder / MODEL_RECORD, folder / "model.vvp"):
+        stale.unlink(missing_ok=True)
+    code, compile_cpu = run_counted(["iverilog", "-g2012", "-I", str(folder), "-s", MODEL_TOP, "-o", "model.vvp"]
+                                    + sources, folder, "iverilog.log", MODEL_TIMEOUT_S)
+    if code != 0:
+        raise SimulationError(f"iverilog failed in {folder}:\n{(folder / 'iverilog.log').read_text()[-2000:]}")
+    code, run_cpu = run_counted(["vvp", "-n", "model.vvp"], folder, "vvp.log", MODEL_TIMEOUT_S)
+    text = (folder / "vvp.log").read_text(errors="replace")
+    if code != 0 or "fatal" in text.lower() or "error" in text.lower():
+        raise SimulationError(f"model run failed in {folder}:\n{text[-2000:]}")
+    return read_model_record(folder / MODEL_RECORD), compile_cpu + run_cpu
+
+
+def run_model(folder, values):
+    """The model with these parameters, in folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / PARAMETER_FILE).write_text(parameter_text(values))
+    return simulate(folder)
+
+
+def ring_table(fit):
+    """The oscillator table as model parameters, padded to the model's eight points."""
+    vctl, frequency = list(fit.vctl), list(fit.frequency)
+    if not 2 <= len(vctl) <= RING_TABLE_POINTS:
+        raise SimulationError(f"oscillator table of {len(vctl)} points does not fit the model's {RING_TABLE_POINTS}")
+    values = {"RING_FIT_BAND": int(fit.band), "RING_POINTS": len(vctl)}
+    for k in range(RING_TABLE_POINTS):
+        values[f"RING_VCTL_{k}"] = float(vctl[k]) if k < len(vctl) else 0.0
+        values[f"RING_FREQUENCY_{k}"] = float(frequency[k]) if k < len(vctl) else 0.0
+    return values
+
+
+def model_parameters(fit, vdd, blocks, line, stop):
+    """Every parameter of koulock_stimulus and koulock_model for this corner's fits."""
+    values = {"RING_STEP": RING_STEP, "RING_CONTROL_TIME_CONSTANT": fit.time_constant_s,
+              "RING_CONTROL_FAST_SHARE": fit.fast_share, "RING_CONVERTER_DELAY": settling.OUTPUT_CROSSING_DELAY,
+              "RING_BAND_RATIO": BAND_RATIO}
+    values.update(ring_table(fit))
+    values.update({
+        "OUTPUT_BUFFER_DELAY": 0.0,
+        # the behavioural oscillator is the prescaler's output
+        "PRESCALER_CLOCK_TO_OUTPUT": 0.0,
+        "DIVIDER_CLOCK_TO_OUTPUT": line["retimer_clock_to_output"],
+        "MONITOR_CLOCK_TO_OUTPUT": line["retimer_clock_to_output"],
+        "REFERENCE_BUFFER_DELAY": line["buffer_delay"],
+        "LINE_START_DELAY": REFERENCE_PERIOD,
+        **LINE,
+        "COMBINER_DELAY": line["combiner_delay"],
+        **{f"EDGE_ERROR_{k}": line["edge_errors"][k] for k in range(8)},
+        "RETIMER_CLOCK_TO_OUTPUT": line["retimer_clock_to_output"],
+        "PFD_CLOCK_TO_OUTPUT": 100e-12,
+        "PFD_RESET_WIDTH": blocks["reset_width"],
+        "NARROW_UP_UNIT_CURRENT": blocks["narrow_up"] / fit.code,
+        "NARROW_DOWN_UNIT_CURRENT": blocks["narrow_dn"] / fit.code,
+        "WIDE_UP_UNIT_CURRENT": blocks["wide_up"] / fit.code,
+        "WIDE_DOWN_UNIT_CURRENT": blocks["wide_dn"] / fit.code,
+        "NARROW_OFFSET_CURRENT": blocks["offset_current"],
+        "PUMP_ENABLE_TIME_CONSTANT": PUMP_ENABLE_TIME_CONSTANT,
+        "FILTER_R": blocks["r_ohm"],
+        "FILTER_RS": blocks["rs_ohm"],
+        "FILTER_C1": blocks["c1_f"],
+        "FILTER_C2": blocks["c2_f"],
+        "PRESET_RESISTANCE": PRESET_RESISTANCE,
+        "VDD": vdd,
+        "START_VCTL": fit.lock_vctl,
+        **INDICATOR,
+        # stimulus
+        "BAND": int(fit.band),
+        "PSEL": int(fit.prescale - 2),
+        "CODE": int(fit.code),
+        "FORCE_WIDE_TIME": 5e-9,
+        "REFERENCE_PERIOD": REFERENCE_PERIOD,
+        "REFERENCE_EDGE": settling.EDGE,
+        "FIRST_RISE": 2e-9,
+        "RUN_IN_CYCLES": MODEL_RUN_IN_CYCLES,
+        "PHASE_STEP_CYCLE": 0,
+        "PHASE_STEP": PHASE_STEP,
+        "FREQUENCY_STEP_CYCLE": STEP_CYCLES,
+        "FREQUENCY_STEP": FREQUENCY_STEP,
+        "RECORD_STEP": 1e-9,
+        "STOP": stop,
+    })
+    return values
+
+
+def model_trace(record, first_rise):
+    """Per-cycle phase errors of the model over the baseline and both steps, and whether wide rose."""
+    cycles = np.arange(-BASELINE_CYCLES, 2 * STEP_CYCLES)
+    rises = reference_rise(cycles, first_rise)
+    errors = cycle_errors(record["reference"], record["feedback"], rises)
+    wide_rose = rose_in_events(record["wide"], float(rises[BASELINE_CYCLES]) - REFERENCE_PERIOD)
+    narrow = not rose_in_events(record["wide"], float(rises[0]) - REFERENCE_PERIOD)
+    return rises, errors, wide_rose, narrow
+
+
+# Block fits
+
+def pump_halves(bench, code, vctl):
+    """Both halves of pump_narrow and pump_wide at the code, vctl held at the lock voltage."""
+    body = deck("model_pump", supply=bench.corner.vdd, control=round(vctl, 4), **model.code_bits(code))
+    body += "\n.control\nop\n" \
+            "let narrow_up_a = -i(vnarrow_up)\nlet narrow_dn_a = i(vnarrow_dn)\n" \
+            "let wide_up_a = -i(vwide_up)\nlet wide_dn_a = i(vwide_dn)\n" \
+            "print narrow_up_a narrow_dn_a wide_up_a wide_dn_a\n.endc\n"
+    run = bench.run("pump", body)
+    names = ("narrow_up_a", "narrow_dn_a", "wide_up_a", "wide_dn_a")
+    missing = [name for name in names if name not in run.figures]
+    if missing:
+        raise SimulationError(f"{run.folder}: pump run printed no {', '.join(missing)}")
+    currents = {name[:-2]: run.figures[name] for name in names}
+    for name, value in currents.items():
+        if not value > 0:
+            raise SimulationError(f"pump half {name} is off or reversed: {value:.4g} A")
+    return currents, run.cpu_s
+
+
+def pump_charge(bench, code, vctl, narrow_offset=0.0, wide_offset=0.0, tag="pump_charge"):
+    """PFD reset width and the pumps' mean current into vctl, each PFD's feedback late by its offset.
+
+    The mean is the net charge of a reference cycle over the period. With no offsets it is the
+    switching charge of both pumps and their leakage, which the loop cancels with a static phase error.
+    """
+    body = deck("step_pump_charge", supply=bench.corner.vdd, control=round(vctl, 4), period=REFERENCE_PERIOD,
+                edge=CHARGE_EDGE, narrow_offset=narrow_offset, wide_offset=wide_offset, **model.code_bits(code))
+    stop = (CHARGE_SETTLE_CYCLES + CHARGE_CYCLES + 0.25) * REFERENCE_PERIOD
+    body += f"""
+.control
+set wr_singlescale
+set wr_vecnames
+tran {CHARGE_STEP / 2:g} {stop:g} 0 {CHARGE_STEP:g}
+wrdata charge.txt v(up_narrow) v(dn_narrow) i(vprobe)
+.endc
+"""
+    run = bench.run(tag, body)
+    wave = run.wave("charge.txt")
+    t = wave["time"]
+    start = (CHARGE_SETTLE_CYCLES + 0.25) * REFERENCE_PERIOD - REFERENCE_PERIOD / 2
+    window = (t >= start) & (t <= start + CHARGE_CYCLES * REFERENCE_PERIOD)
+    if np.count_nonzero(window) < 2:
+        raise SimulationError("pump charge run keeps no samples in its window")
+    current = float(np.trapezoid(wave["i(vprobe)"][window], t[window]) / (t[window][-1] - t[window][0]))
+    late = t >= start
+    reset = model.reset_width(t[late], wave["v(up_narrow)"][late], wave["v(dn_narrow)"][late],
+                              bench.corner.vdd / 2)
+    return {"offset_current": current, "reset_width": reset}, run.cpu_s
+
+
+def line_parameters(wave, vdd):
+    """Delays of ref_buffer, edge_combiner and ref_retimer, and the combined clock's edge errors,
+    over the line run's last reference period."""
+    t = wave["time"]
+    half = vdd / 2
+    for name in ("ref_in", "ref_clk", "combined", "ref_retimed"):
+        if name not in wave:
+            raise SimulationError(f"line run has no {name}")
+    reference = measure.crossings(t, wave["ref_in"], half, "rise")
+    buffered = measure.crossings(t, wave["ref_clk"], half, "rise")
+    combined = measure.crossings(t, wave["combined"], half, "rise")
+    retimed = measure.crossings(t, wave["ref_retimed"], half, "rise")
+    if reference.size == 0:
+        raise SimulationError("no reference edge in the kept part of the line run")
+    start = reference[0]
+    buffered = buffered[buffered > start]
+    if buffered.size == 0:
+        raise SimulationError("no ref_clk edge after the reference edge in the line run")
+    combined = combined[combined > buffered[0]][:8]
+    retimed = retimed[retimed > combined[0]] if combined.size else retimed[:0]
+    if combined.size < 8 or retimed.size == 0:
+        raise SimulationError(f"line run keeps {combined.size} combined and {retimed.size} retimed edges, "
+                              "need a whole period")
+    spacing = REFERENCE_PERIOD / 8
+    return {
+        "buffer_delay": float(buffered[0] - start),
+        "combiner_delay": float(combined[0] - buffered[0]),
+        "retimer_clock_to_output": float(retimed[0] - combined[0]),
+        "edge_errors": [float(combined[k] - combined[0] - k * spacing) for k in range(8)],
+    }
+
+
+# Run
+
+def run_trace(record, first_rise, vdd):
+    """Per-cycle phase errors of the run over the baseline and both steps, and whether wide rose."""
+    t = record["time"]
+    half = vdd / 2
+    cycles = np.arange(-BASELINE_CYCLES, 2 * STEP_CYCLES)
+    rises = reference_rise(cycles, first_rise)
+    retimed = measure.crossings(t, record["v(xchip.ref_retimed)"], half, "rise")
+    divided = measure.crossings(t, record["v(xchip.divided)"], half, "rise")
+    errors = cycle_errors(retimed, divided, rises)
+    baseline = t <= rises[BASELINE_CYCLES]
+    narrow = bool(np.all(record["v(wide)"][baseline & (t >= rises[0] - REFERENCE_PERIOD)] < half))
+    wide_rose = rose(t, record["v(wide)"], float(rises[BASELINE_CYCLES]) - REFERENCE_PERIOD, half)
+    return rises, errors, wide_rose, narrow
+
+
+def write_traces(path, run_rises, run_errors, model_errors):
+    """Both traces a cycle, for the plot."""
+    cycles = np.arange(-BASELINE_CYCLES, 2 * STEP_CYCLES)
+    run_deviation = deviation(run_errors)
+    model_deviation = deviation(model_errors)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "time_s", "run_error_ps", "model_error_ps", "run_deviation_ps",
+                         "model_deviation_ps"])
+        for row in zip(cycles, run_rises, run_errors, model_errors, run_deviation, model_deviation):
+            writer.writerow([int(row[0]), f"{row[1]:.6e}"] + [f"{value * 1e12:.3f}" for value in row[2:]])
+
+
+def main(corner_name):
+    bench = Bench("step", loop.CELLS, loop.LEVELS, corner_name, jobs=1)
+    vdd = bench.corner.vdd
+
+    # line run and oscillator fit side by side
+    with ThreadPoolExecutor(2) as pool:
+        line_job = pool.submit(loop.line_lock, bench)
+        fit_job = pool.submit(settling.fit, bench, CHANNEL)
+        line_control, line_wave, line_cpu = line_job.result()
+        fit = fit_job.result()
+    line = line_parameters(line_wave, vdd)
+    log(f"band {fit.band}, code {fit.code}, lock at {fit.lock_vctl:.4f} V, control lag "
+        f"{fit.time_constant_s * 1e9:.2f} ns ({fit.fast_share:.2f} at once), reference path "
+        f"{line['buffer_delay'] * 1e12:.0f} + {line['combiner_delay'] * 1e12:.0f} + "
+        f"{line['retimer_clock_to_output'] * 1e12:.0f} ps, edge errors "
+        + " ".join(f"{e * 1e12:.0f}" for e in line["edge_errors"]) + " ps")
+
+    # block runs beside the run from the fitted lock state
+    start = settling.lock_start(fit.lock_vctl, line_control, indicator_cap=0.0, reference_rise=FIRST_RISE)
+    first_rise = FIRST_RISE + REST_CYCLES * REFERENCE_PERIOD
+    stop = float(reference_rise(2 * STEP_CYCLES - 1, first_rise) + STEP_MARGIN)
+    body = settling.settling_body(bench, fit, start, stepped_reference_pwl(vdd, first_rise, stop), stop,
+                                  settling.SIGNALS, FORCE_AT, "step.txt")
+    with ThreadPoolExecutor(2) as pool:
+        step_job = pool.submit(bench.run, "steps", body)
+        currents, _ = pump_halves(bench, fit.code, fit.lock_vctl)
+        passives = model.filter_values(bench, CHANNEL, fit.lock_vctl)
+        charge, _ = pump_charge(bench, fit.code, fit.lock_vctl)
+        step_run = step_job.result()
+    blocks = {**currents, **passives, **charge}
+    log(f"pump halves narrow {currents['narrow_up'] * 1e6:.2f} and {currents['narrow_dn'] * 1e6:.2f} uA, wide "
+        f"{currents['wide_up'] * 1e6:.1f} and {currents['wide_dn'] * 1e6:.1f} uA, net {charge['offset_current'] * 1e9:.1f} "
+        f"nA at zero phase error, R {passives['r_ohm']:.0f}, Rs {passives['rs_ohm']:.0f} Ohm, C1 "
+        f"{passives['c1_f'] * 1e12:.2f}, C2 {passives['c2_f'] * 1e12:.3f} pF, PFD reset {charge['reset_width'] * 1e12:.0f} ps")
+
+    record = step_run.wave("step.txt")
+    run_rises, run_errors, run_wide, run_narrow = run_trace(record, first_rise, vdd)
+    run_drift = settling.drift_per_cycle(run_errors[:BASELINE_CYCLES] * 1e12)
+    log(f"run: phase step at {first_rise * 1e6:.3f} us, baseline drift {run_drift:.2f} ps a cycle, "
+        f"{'narrow' if run_narrow else 'not narrow'}, {step_run.cpu_s:.0f} CPU s")
+
+    # model
+    model_first_rise = FIRST_RISE
+    model_stop = float(reference_rise(2 * STEP_CYCLES - 1, model_first_rise) + STEP_MARGIN)
+    values = model_parameters(fit, vdd, blocks, line, model_stop)
+    model_record, model_cpu = run_model(bench.folder / "model", values)
+    model_rises, model_errors, model_wide, model_narrow = model_trace(model_record, model_first_rise)
+    model_drift = settling.drift_per_cycle(model_errors[:BASELINE_CYCLES] * 1e12)
+    log("run deviation, ps: " + " ".join(f"{x:.0f}" for x in deviation(run_errors) * 1e12))
+    log("model deviation, ps: " + " ".join(f"{x:.0f}" for x in deviation(model_errors) * 1e12))
+    write_traces(bench.folder / "traces.csv", run_rises - first_rise, run_errors, model_errors)
+    for name, narrow, drift in (("run", run_narrow, run_drift), ("model", model_narrow, model_drift)):
+        if not narrow or abs(drift) > settling.REST_DRIFT_PS:
+            raise SimulationError(f"the {name} is not at rest before the phase step: drift {drift:.2f} ps a "
+                                  f"cycle, {'narrow' if narrow else 'not narrow'}")
+
+    figures = step_figures(model_errors, run_errors)
+    figures["wide_rose"] = either_rose(run_wide, model_wide)
+    figures.update({
+        "run_static_phase_ps": float(np.mean(run_errors[:BASELINE_CYCLES])) * 1e12,
+        "model_static_phase_ps": float(np.mean(model_errors[:BASELINE_CYCLES])) * 1e12,
+        "run_baseline_drift_ps": run_drift,
+        "model_baseline_drift_ps": model_drift,
+        "run_wide_rose": run_wide,
+        "model_wide_rose": model_wide,
+        "band": fit.band,
+        "pump_code": fit.code,
+        "lock_vctl_v": fit.lock_vctl,
+        "control_time_constant_ns": fit.time_constant_s * 1e9,
+        "control_fast_share": fit.fast_share,
+        "icp_narrow_ua": 0.5 * (currents["narrow_up"] + currents["narrow_dn"]) * 1e6,
+        "pump_offset_na": charge["offset_current"] * 1e9,
+        "pfd_reset_ps": charge["reset_width"] * 1e12,
+        "fit_cpu_s": fit.cpu_s,
+        "line_cpu_s": line_cpu,
+        "step_run_cpu_s": step_run.cpu_s,
+        "model_cpu_s": model_cpu,
+    })
+    # the block runs: every ngspice run of this bench less the runs counted above
+    figures["block_cpu_s"] = sim.CPU_SECONDS[0] - fit.cpu_s - line_cpu - step_run.cpu_s
+    return figures

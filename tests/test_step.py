@@ -1,0 +1,239 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from benches import step
+from benches.measure import MeasurementError
+from benches.sim import ROOT, SimulationError
+
+PERIOD = step.REFERENCE_PERIOD
+NEED = step.BASELINE_CYCLES + 2 * step.STEP_CYCLES
+
+
+def second_order(natural_hz, damping=0.7, size=step.STEP_CYCLES, amplitude=-500e-12):
+    """Phase error of a type-2 loop after a phase step, sampled once a reference cycle."""
+    t = np.arange(size) * PERIOD
+    omega = 2 * np.pi * natural_hz
+    damped = omega * np.sqrt(1 - damping ** 2)
+    return amplitude * np.exp(-damping * omega * t) * (np.cos(damped * t)
+                                                       - damping / np.sqrt(1 - damping ** 2) * np.sin(damped * t))
+
+
+def trace(natural_hz, static=0.0):
+    """Baseline, a phase step and a smaller second step, as the bench's trace."""
+    return np.concatenate([np.zeros(step.BASELINE_CYCLES), second_order(natural_hz),
+                           second_order(natural_hz, amplitude=150e-12)]) + static
+
+
+# Reference
+
+def test_reference_rises_carry_both_steps():
+    first = 2e-9
+    assert step.reference_rise(-1, first) == pytest.approx(first - PERIOD)
+    assert step.reference_rise(0, first) == pytest.approx(first + 0.5e-9)
+    assert step.reference_rise(16, first) == pytest.approx(first + 16 * PERIOD + 0.5e-9)
+    assert step.reference_rise(17, first) - step.reference_rise(16, first) == pytest.approx(PERIOD / 1.002)
+    assert step.reference_rise(15, first) - step.reference_rise(14, first) == pytest.approx(PERIOD)
+
+
+def test_stepped_reference_crosses_half_supply_mid_edge():
+    from benches import measure
+    first, stop = 20e-9, 40 * PERIOD
+    times, values = step.stepped_reference_points(1.8, first, stop)
+    assert times[0] == 0 and np.all(np.diff(times) > 0) and times[-1] <= stop
+    rises = measure.crossings(times, values, 0.9, "rise")
+    expected = step.reference_rise(np.arange(-1, 40), first) + step.settling.EDGE / 2
+    expected = expected[(expected > 0) & (expected < stop)]
+    assert rises == pytest.approx(expected, abs=1e-15)
+
+
+# Per-cycle phase error
+
+def test_cycle_errors_pair_each_rise_with_its_retimed_edge():
+    rises = 2e-9 + PERIOD * np.arange(6)
+    retimed = rises + 0.45e-9
+    errors = np.array([10e-12, -20e-12, 0.0, 40e-12, -5e-12, 1e-12])
+    feedback = retimed + errors
+    assert step.cycle_errors(retimed, feedback, rises) == pytest.approx(errors, abs=1e-18)
+
+
+def test_cycle_errors_fail_on_a_missing_or_garbled_edge():
+    rises = 2e-9 + PERIOD * np.arange(4)
+    retimed = rises + 0.45e-9
+    with pytest.raises(MeasurementError):
+        step.cycle_errors(retimed[:-1], retimed, rises)
+    with pytest.raises(MeasurementError):
+        step.cycle_errors(np.array([]), retimed, rises)
+    garbled = retimed.copy()
+    garbled[2] = np.nan
+    with pytest.raises(MeasurementError):
+        step.cycle_errors(garbled, retimed, rises)
+    with pytest.raises(MeasurementError):
+        step.cycle_errors(retimed[::-1], retimed, rises)
+
+
+# Step figures
+
+def test_equal_responses_offset_by_40_ps_read_zero():
+    run = trace(1.0e6)
+    figures = step.step_figures(run + 40e-12, run)
+    assert figures["phase_step_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["frequency_step_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["static_phase_difference_ps"] == pytest.approx(40.0)
+
+
+def test_a_response_at_half_the_bandwidth_reads_over_20_pct():
+    figures = step.step_figures(trace(0.5e6), trace(1.0e6))
+    assert figures["phase_step_error_pct"] > 20
+    assert figures["frequency_step_error_pct"] > 20
+
+
+def test_swapped_traces_keep_the_static_magnitude():
+    model, run = trace(1.0e6, static=30e-12), trace(1.0e6, static=-10e-12)
+    forward = step.step_figures(model, run)["static_phase_difference_ps"]
+    backward = step.step_figures(run, model)["static_phase_difference_ps"]
+    assert forward == pytest.approx(40.0)
+    assert backward == pytest.approx(-40.0)
+
+
+def test_the_error_is_a_share_of_the_run_trace():
+    run = trace(1.0e6)
+    assert step.step_figures(run / 2, run)["phase_step_error_pct"] == pytest.approx(50.0)
+    assert step.step_figures(run, run / 2)["phase_step_error_pct"] == pytest.approx(100.0)
+
+
+def test_a_missing_or_garbled_trace_fails():
+    run = trace(1.0e6)
+    with pytest.raises(MeasurementError):
+        step.step_figures(run[:-1], run)
+    with pytest.raises(MeasurementError):
+        step.step_figures(run, np.array([]))
+    garbled = run.copy()
+    garbled[12] = np.nan
+    with pytest.raises(MeasurementError):
+        step.step_figures(run, garbled)
+    with pytest.raises(MeasurementError):
+        step.step_figures(run, np.zeros(NEED))
+
+
+# wide
+
+def test_rose_reads_a_sampled_wide():
+    t = np.linspace(0, 100e-9, 101)
+    low = np.zeros_like(t)
+    assert step.rose(t, low, 50e-9, 0.9) == 0
+    assert step.rose(t, np.where(t > 70e-9, 1.8, 0.0), 50e-9, 0.9) == 1
+    assert step.rose(t, np.where(t < 30e-9, 1.8, 0.0), 50e-9, 0.9) == 0
+    with pytest.raises(MeasurementError):
+        step.rose(t, low, 200e-9, 0.9)
+    with pytest.raises(MeasurementError):
+        step.rose(t, low[:-1], 50e-9, 0.9)
+
+
+def test_rose_in_events_holds_the_last_level():
+    handover = np.array([[0.0, 1], [200e-9, 0]])
+    assert step.rose_in_events(handover, 300e-9) == 0
+    assert step.rose_in_events(handover, 100e-9) == 1
+    assert step.rose_in_events(np.array([[0.0, 1], [200e-9, 0], [400e-9, 1]]), 300e-9) == 1
+    with pytest.raises(MeasurementError):
+        step.rose_in_events(np.zeros((0, 2)), 0.0)
+    with pytest.raises(MeasurementError):
+        step.rose_in_events(np.array([[0.0, 0.5]]), 0.0)
+
+
+def test_wide_rose_in_either_trace_counts_in_both_orders():
+    assert step.either_rose(0, 0) == 0
+    assert step.either_rose(1, 0) == 1
+    assert step.either_rose(0, 1) == 1
+    with pytest.raises(MeasurementError):
+        step.either_rose(0, 2)
+
+
+# Model record and parameters
+
+RECORD = """start -2.000000e-06
+wide -2.000000e-06 1
+reference 1.000000e-09
+feedback 1.010000e-09
+vctl 1.000000e-09 0.800000
+wide 1.000000e-08 0
+end 2.000000e-08
+"""
+
+
+def test_model_record_reads_back(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text(RECORD)
+    record = step.read_model_record(path)
+    assert record["reference"] == pytest.approx([1e-9])
+    assert record["feedback"] == pytest.approx([1.01e-9])
+    assert record["wide"].tolist() == [[-2e-6, 1.0], [1e-8, 0.0]]
+    assert record["vctl"].tolist() == [[1e-9, 0.8]]
+
+
+@pytest.mark.parametrize("text", [
+    RECORD.replace("end 2.000000e-08\n", ""),
+    RECORD.replace("feedback 1.010000e-09", "feedback 1.01e-09 3"),
+    RECORD.replace("vctl 1.000000e-09 0.800000", "vctl 1.000000e-09 nan"),
+    RECORD.replace("reference 1.000000e-09", "reference one"),
+    RECORD + "phase 1e-9\n",
+    "",
+])
+def test_a_garbled_or_short_model_record_fails(tmp_path, text):
+    path = tmp_path / "record.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        step.read_model_record(path)
+
+
+def test_missing_model_record_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        step.read_model_record(tmp_path / "none.txt")
+
+
+def test_parameter_text_keeps_integers_and_refuses_nan():
+    text = step.parameter_text({"CODE": 47, "FILTER_R": 5e3})
+    assert "localparam integer CODE = 47;" in text
+    assert "localparam real FILTER_R = 5000;" in text
+    with pytest.raises(MeasurementError):
+        step.parameter_text({"FILTER_R": float("nan")})
+
+
+# Line run
+
+def square(t, rise, width, vdd=1.8, edge=20e-12):
+    return vdd * np.clip(np.minimum((t - rise) / edge, (rise + width + edge - t) / edge), 0, 1)
+
+
+def test_line_parameters_read_delays_and_edge_errors():
+    t = np.arange(0, 45e-9, 2e-12)
+    errors = [0.0, 10e-12, -20e-12, 0.0, 35e-12, 0.0, -5e-12, 0.0]
+    combined = sum(square(t, 5.25e-9 + k * PERIOD / 8 + errors[k], 2e-9) for k in range(8))
+    wave = {"time": t, "ref_in": square(t, 5.0e-9, 16e-9), "ref_clk": square(t, 5.1e-9, 16e-9),
+            "combined": combined, "ref_retimed": square(t, 5.45e-9, 16e-9)}
+    line = step.line_parameters(wave, 1.8)
+    assert line["buffer_delay"] == pytest.approx(100e-12, abs=1e-13)
+    assert line["combiner_delay"] == pytest.approx(150e-12, abs=1e-13)
+    assert line["retimer_clock_to_output"] == pytest.approx(200e-12, abs=1e-13)
+    assert line["edge_errors"] == pytest.approx(errors, abs=1e-13)
+    wave.pop("ref_retimed")
+    with pytest.raises(SimulationError):
+        step.line_parameters(wave, 1.8)
+
+
+# The model alone
+
+def test_model_locks_at_channel_2_from_3_pct_off(tmp_path):
+    shutil.copy(ROOT / "tests" / "cases" / "model_channel2.svh", tmp_path / step.PARAMETER_FILE)
+    record, cpu_s = step.simulate(tmp_path)
+    wide = record["wide"]
+    assert wide[-1, 1] == 0 and wide[-1, 0] < 1e-6
+    late = record["reference"][-9:-1]
+    errors = step.cycle_errors(record["reference"], record["feedback"], late - 0.4e-9)
+    assert np.ptp(errors) < 3e-12
+    assert abs(np.mean(errors)) < 50e-12
+    feedback = record["feedback"][-9:]
+    assert np.mean(np.diff(feedback)) == pytest.approx(PERIOD, rel=1e-4)
+    # the case's ring gives 1 GHz at 0.806 V
+    assert record["vctl"][-1, 1] == pytest.approx(0.806, abs=0.01)

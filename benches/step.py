@@ -571,6 +571,7 @@ def main(corner_name):
     figures["wide_rose"] = either_rose(run_wide, model_wide)
     figures.update({
         "run_static_phase_ps": float(np.mean(run_errors[:BASELINE_CYCLES])) * 1e12,
+        "run_static_phase_magnitude_ps": abs(float(np.mean(run_errors[:BASELINE_CYCLES]))) * 1e12,
         "model_static_phase_ps": float(np.mean(model_errors[:BASELINE_CYCLES])) * 1e12,
         "run_baseline_drift_ps": run_drift,
         "model_baseline_drift_ps": model_drift,

@@ -88,3 +88,89 @@ Second review
      - serious
      - divider8 reloads while align AND wide are high, gated in divider8 itself, and the logic keeps align high after acquisition.
      - ``dividers.realign_error_ns`` with align and wide high (rows ``divider_realign_early`` and ``divider_realign_late``). The logic case that slips one prescaler cycle in narrow lock is not built yet.
+
+Review of the first loop
+------------------------
+
+The landed loop, every leaf cell on first-cut transistors and locked at the three corners in the two-run form, was read again as a design review: schematics through their netlists, benches, notes and the CI run's figures. Two short decks confirmed T1 and cleared the pump's compliance at high codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - A disabled pump pulled its pfet mirror gate to vdd, and only the small copy branch pulled it back. After enable the source half of pump_wide stayed off for about 0.6 us while the sink half was on within 1 ns, so the wide PFD's reset overlap sank charge unopposed and pulled vctl towards the latch region of S1 after every acquisition. pump_narrow did the same after pumps_off fell.
+     - serious
+     - A disabled pump keeps its mirrors biased and conducting and steers both halves into its dummy node, where they cancel (doc/notes/pump-enable-transient.md).
+     - ``pump.narrow_enable_error_pct`` and ``pump.wide_enable_error_pct``, 20 ns after enable at the loop's code (rows ``pump_narrow_enable`` and ``pump_wide_enable``), and the loop bench's settling run, which starts with pump_wide disabled and wide low and is then forced wide.
+   * - T2
+     - static_phase_ps came from a settling run that still moved: at ss_hot -217 ppm is 6.9 ps a reference cycle, so its -51 ps mean was a snapshot, and the bench accepted a 100 ps spread as settled.
+     - serious
+     - The loop bench judges lock at rest (narrow phase drift under 3 ps a reference cycle over the last eight cycles) and static_phase_ps is the mean over those cycles. The pump bench prints its null at the loop's own band and code.
+     - ``loop.locked`` and ``loop.static_phase_ps`` at every corner (rows ``lock_corners`` and ``static_phase_error``), ``pump.null_ps``, and doc/notes/loop-static-phase-error.md for the ff_cold error.
+   * - T3
+     - The ten-cycle transistor run could not fail: the transistor ring ran 0.1 % slower than the fitted oscillator, so the walk alone brought the second phase error closer to zero, and any rise of vctl passed, so a dead pump passed.
+     - serious
+     - The run starts where the top's own ring runs at 1 GHz, demands a correction larger than the walk, and judges the pump by the charge of its first correction through a zero-volt source at the pump output. The same ten cycles with pumps_off high run beside it.
+     - ``loop.correction_right`` and ``loop.pumps_off_corrected`` (row ``loop_pumps_off_not_corrected``), doc/notes/loop-transistor-run-could-not-fail.md.
+   * - T4
+     - Each ring band spans 3.3 to 1 over the vctl window, so |Kvco|/f runs from 0.27 to 2.39 per volt, the top band reaches 2.99 GHz at ff_cold where the prescaler fails, and two swapped band bits still leave 11.8 % overlap.
+     - serious
+     - Bands set mostly by the band slices, each spanning about 1.5 to 1, sized from the extracted ring.
+     - Not built yet: the drawn ring. Rows ``osc_gain_low``, ``osc_gain_high``, ``osc_prescaler_top`` and ``osc_divides_at_ground`` stay pending with their figures. ``osc.band_step_min_pct`` is printed for the swapped-bits fault to come.
+   * - T5
+     - CI took 99 minutes, with the loop queued behind 48 delay-line samples of 380 CPU-s each.
+     - serious
+     - The locked rows stand longest run first. Each delay-line sample starts near lock and runs about ten reference periods, while the lock from minimum delay stays in the nominal run.
+     - The CI time of a clean-clone run, recorded with each bench's CPU time in the README.
+   * - T6
+     - The osc, pump and loop benches picked bands by three rules and clamped the pump code two ways, so the spur at ss_hot was measured on another band and code than the loop ran.
+     - minor
+     - One band choice (the logic's, nearest the window's centre) and one pump-code function fed the secant gain between the low and high taps, in benches/calibration.py, serve every bench.
+     - tests/test_calibration.py, and the same band and code printed by the osc, pump and loop benches.
+   * - T7
+     - The indicator's duty sweep stepped 5 %, so a balance point anywhere from 20 to 25 % read 20.
+     - minor
+     - The sweep steps 1 % between the last two coarse duties around each threshold.
+     - ``indicator.handover_duty_pct`` and ``indicator.return_duty_pct`` (20 and 42 % at every corner, indicator bench on the schematic).
+   * - T8
+     - pump_wide's dummy node had the narrow pump's divider and capacitor for eight times the current, and ran from 0.86 to 1.67 V within 240 ns of one-sided pulses at code 127.
+     - minor
+     - A class AB follower holds the dummy node (doc/notes/pump-wide-dummy-node.md).
+     - ``pump.dummy_excursion_mv`` over 250 one-sided pulses at code 127 (row ``pump_dummy_excursion``).
+   * - T9
+     - vctl moves the tuned loads at once but the tail current follows through the replica amplifier, and no model carried that path.
+     - serious
+     - The osc bench measures the ring's response to a 20 mV vctl step at the lock point. It is a fast doublet of 4 to 13 ns with an immediate share slightly above one, so it adds a few degrees of lead at the wide loop's crossover rather than lag (doc/notes/osc-control-path-response.md). The settling run's oscillator and the model carry it.
+     - ``osc.control_time_constant_ns`` and ``osc.control_fast_share`` at every corner, and the wide loop's phase margin from the model bench.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - Id
+     - Failing case
+     - Fix and run
+   * - V1
+     - Moving static_phase_error to a bench not yet built would fail CI at once.
+     - The row stays on the loop bench, judged at rest (T2).
+   * - V2
+     - The step bench on transistors alone takes over an hour a corner.
+     - The step bench runs in the settling run's form, and the delay line's samples run about ten periods (T5).
+   * - V3
+     - The logic from reset spends 6 us in start-up and 43 us a channel in calibration, so it can't start a settling run.
+     - A warm input skips start-up and calibration. Not built yet: the logic.
+   * - V4
+     - A step error from raw phase errors counts a static difference as a failed step.
+     - Each trace is a deviation from its own rest mean, and the static difference is a figure of its own (``step.static_phase_difference_ps``).
+   * - V5
+     - A vctl step read 30 ns after the pulse is a fifth of the pulse's, so a correct pump fails.
+     - The pump is judged by the charge of its first correction (T3).

@@ -126,7 +126,7 @@ The landed loop, every leaf cell on first-cut transistors and locked at the thre
    * - T5
      - CI took 99 minutes, with the loop queued behind 48 delay-line samples of 380 CPU-s each.
      - serious
-     - The locked rows stand longest run first. Each delay-line sample starts near lock and runs about ten reference periods, while the lock from minimum delay stays in the nominal run.
+     - The locked rows stand longest run first. Each delay-line sample finds the control where the line spans one period from two forced one-period runs and runs 20 periods from there (16 to settle, 4 measured), while the lock from minimum delay stays in the nominal run. A line started from rest needs those 16 periods while its bias recovers (doc/notes/dll-line-start-settling.md), so a sample takes 220 to 370 CPU-s, not the planned 100.
      - The CI time of a clean-clone run, recorded with each bench's CPU time in the README.
    * - T6
      - The osc, pump and loop benches picked bands by three rules and clamped the pump code two ways, so the spur at ss_hot was measured on another band and code than the loop ran.

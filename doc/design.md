@@ -2,7 +2,7 @@
 
 koulock multiplies a 31.25 MHz reference by N = 16, 24 or 32 to give 500, 750 or 1000 MHz on SKY130 at 1.8 V. Two loops share one ring oscillator and one filter. A wide loop of about 20 MHz compares the prescaler output with a 250 MHz clock that a delay-locked loop builds from the reference, so acquisition after a channel change takes about a microsecond. Once the wide loop is close, the lock indicator hands the oscillator to a narrow loop of about 2 MHz at the reference, which sets the jitter. Both loops compare edges that passed through copies of the same flop, so they null at the same oscillator phase and the handover does not disturb the phase.
 
-This document follows the blocks as they are built. Every figure names the run that made it and says whether it comes from the model, the schematic or an extracted layout. At this stage every figure is from the schematic (xschem netlists with junction areas and estimated wire loads), and there is no model and no layout yet.
+This document follows the blocks as they are built. Every figure names the run that made it and says whether it comes from the model, the schematic or an extracted layout. At this stage the circuit figures come from the schematic (xschem netlists with junction areas and estimated wire loads), the bandwidth, margin and jitter from the loop model fitted to schematic runs, and there is no layout yet.
 
 ## Hierarchy
 
@@ -32,7 +32,7 @@ This document follows the blocks as they are built. Every figure names the run t
 | wide | out | lock indicator, high in acquisition |
 | vdd, vss | supply | 1.8 V +-5 % |
 
-The logic that drives the inputs is not built yet. In the loop bench the inputs are held by sources at the values that the sequencer would store for channel 2.
+The logic that drives the inputs is not built yet. In the loop and step benches the inputs are held by sources at the values that the sequencer would store for the channel.
 
 ## Oscillator
 
@@ -42,16 +42,26 @@ ring_to_cmos is an lvt nfet pair with triode loads (320 uA tail), inverters with
 
 | Figure (osc bench, schematic) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lowest frequency, MHz | 357.2 | 307.9 | 462.8 |
-| highest frequency, MHz | 1774.7 | 1301.5 | 2420.1 |
-| smallest band overlap, % | 29.7 | 29.7 | 30.1 |
-| |Kvco|/f over every band, 1/V | 0.317 to 2.01 | 0.391 to 2.39 | 0.274 to 1.69 |
+| lowest frequency, MHz | 358.7 | 309.3 | 463.4 |
+| highest frequency, MHz | 1787.6 | 1311.7 | 2434.6 |
+| smallest band overlap, % | 30.1 | 30.2 | 30.5 |
+| smallest step between consecutive bands at the window's centre, % | 5.39 | 5.12 | 5.34 |
+| |Kvco|/f over every band, 1/V | 0.323 to 2.00 | 0.402 to 2.38 | 0.279 to 1.70 |
 | channels with a band inside the window | 3 | 3 | 3 |
-| ring current near 1 GHz, mA | 0.550 | 0.633 | 0.343 |
-| prescaler divides at the ring's top frequency | yes | yes | no (2.99 GHz) |
+| channel 2 band and pump code (calibration) | 2, 49 | 6, 85 | 0, 25 |
+| channel 2 predicted lock voltage, V | 0.813 | 0.867 | 0.803 |
+| channel 2 secant |Kvco|/f between the low and high taps, 1/V | 0.900 | 0.515 | 1.784 |
+| ring current at the channel 2 lock point, mA | 0.535 | 0.593 | 0.592 |
+| control path time constant, ns | 4.23 | 13.19 | 5.45 |
+| control path immediate share | 1.17 | 1.06 | 1.04 |
+| prescaler divides at the ring's top frequency | yes | yes | no (3.00 GHz) |
 | every band divides at vctl = 0 V | yes | yes | from 0.2 V |
 
-These come from `python3 -m benches osc --corner NAME` runs on the final netlists. Each band spans about 3.3 to 1 over the window while adjacent bands lie about 7 % apart, so the gain range is wider than the plan's 0.5 to 1.5 per volt (doc/notes/ring-band-span-hides-swapped-bits.md). The tuning curves at tt are in doc/plots/tuning_tt.png.
+These come from `python3 -m benches osc --corner NAME` runs on the final netlists. Each band spans about 3.3 to 1 over the window while adjacent bands lie 5 to 7 % apart, so the gain range is wider than the plan's 0.5 to 1.5 per volt (doc/notes/ring-band-span-hides-swapped-bits.md). The tuning curves at tt are in doc/plots/tuning_tt.png.
+
+Every bench that needs a band and a pump code takes them from benches/calibration.py, which does what the sequencer will do. A binary search over the band code runs with vctl at the middle tap (0.50 vdd). The two bands either side of the target are then measured at the low and high taps (0.42 and 0.58 vdd), and the one whose straight-line lock voltage lies nearest the window's centre is kept. The pump code sets Icp R |Kvco|/f to 0.44 V with the secant gain between the two taps.
+
+vctl moves the tuned loads at once, while the tail current follows through the replica amplifier. The osc bench steps vctl by 20 mV through the filter's own R and C2 at the channel 2 lock point and fits the ring frequency with an immediate part and a first-order lag. The response is a fast doublet, (1 + s a tau) / (1 + s tau) with a slightly above one, so it adds a few degrees of lead at the wide loop's crossover rather than lag (doc/notes/osc-control-path-response.md). The settling run's behavioural oscillator and the model both carry it.
 
 ## Dividers
 
@@ -73,76 +83,167 @@ Each dll_stage has two current-starved inverters. Each inverter steers a fixed c
 
 | Figure (dll bench, schematic, no mismatch) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| worst edge-spacing error, ps | 62.6 | 79.1 | 72.9 |
-| reference cycles to lock from minimum delay | 16 | 19 | 13 |
-| tap16 static error, ps | 47.7 | 60.4 | 33.7 |
-| stage delay range, ns | 1.77 to 7.64 | 2.06 to 7.50 | 1.42 to 7.71 |
+| worst edge-spacing error, ps | 74.2 | 89.0 | 75.6 |
+| reference cycles to lock from minimum delay | 15 | 18 | 16 |
+| tap16 static error, ps | 42.6 | 64.8 | 24.5 |
+| stage delay range, ns | 1.76 to 7.60 | 2.06 to 7.42 | 1.42 to 7.68 |
+
+These come from `python3 -m benches dll --corner NAME` on the schematic, with the reference side built from the one deck that the loop bench uses too (benches/decks/reference_side.sp, with both PFDs, divider8's reference input and the ref_clk load). The nominal run locks from minimum delay. A mismatch sample can't read the nominal run's result, so it finds its own start: two one-period runs with the control forced to 0.38 and 0.42 V give the control where the line spans one period, and a free run from there settles 16 periods and measures 4. A line started from rest slows by about 0.9 ns over five periods while its bias recovers, so a sample needs those 16 periods (doc/notes/dll-line-start-settling.md). Both runs fail unless the control moves less than 0.5 mV over the measured periods.
 
 ## Phase detectors, pumps and filter
 
-pfd is a tri-state detector with a reset delay of 270 ps at tt. An nfet on each flop's master feedback node, gated by the reset, clears the master inside the reset pulse, so the PFD can't fire again while both inputs stay high (doc/notes/pfd-fired-again-at-ff-cold.md). pump_reference forces 2/9 vdd across Rb, two copies of the filter's R, so the unit current is a fixed fraction of vdd over R and Icp R follows vdd. Both pumps are binary slices of that unit, steered between vctl and a mid-supply dummy node. pump_wide cuts its bias while disabled. loop_filter holds C1 as 32 MIM capacitors of 30 um by 30 um and C2 as two of 24.3 um, both returned to vdd, with an lvt transmission gate for Rs and a res_high_po preset divider that draws no current at code 00.
+pfd is a tri-state detector with a reset delay of 270 ps at tt. An nfet on each flop's master feedback node, gated by the reset, clears the master inside the reset pulse, so the PFD can't fire again while both inputs stay high (doc/notes/pfd-fired-again-at-ff-cold.md). pump_reference forces 2/9 vdd across Rb, two copies of the filter's R, so the unit current is a fixed fraction of vdd over R and Icp R follows vdd. Both pumps are binary slices of that unit, steered between vctl and a mid-supply dummy node. A disabled pump keeps its mirrors biased and conducting and steers both halves into its dummy node, where they cancel, so both halves are on within a few percent 20 ns after enable (doc/notes/pump-enable-transient.md). This costs about 1.7 mW at tt, because pump_wide's current flows on in narrow lock. pump_wide's dummy node is held by a class AB follower sized for its current at code 127 (doc/notes/pump-wide-dummy-node.md). loop_filter holds C1 as 32 MIM capacitors of 30 um by 30 um and C2 as two of 24.3 um, both returned to vdd, with an lvt transmission gate for Rs and a res_high_po preset divider that draws no current at code 00.
 
 | Figure (pump bench, schematic) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| reference spur, dBc | -53.7 | -55.7 | -53.5 |
+| band and code (calibration) | 2, 49 | 6, 85 | 0, 25 |
+| reference spur, dBc | -54.9 | -51.5 | -64.1 |
+| pump null at that band and code, ps | 14.6 | -64.3 | 107.0 |
 | Icp R at code 44, V | 0.433 | 0.411 | 0.456 |
-| up and down mismatch, % | 2.14 | 2.36 | 2.67 |
+| up and down mismatch, % | 2.14 | 2.40 | 2.67 |
+| current flatness over the window, % | 2.48 | 1.99 | 3.12 |
 | pump_wide over pump_narrow | 7.96 | 7.97 | 7.93 |
-| PFD reset pulse, ps | 270 | 346 | 206 |
+| pump_narrow's worse half 20 ns after enable, % off | 2.11 | 1.20 | 2.54 |
+| pump_wide's worse half 20 ns after enable, % off | 0.47 | 0.91 | 1.06 |
+| bias line kick when pump_wide enables, mV | 0.92 | 2.51 | 0.46 |
+| pump_wide dummy node excursion at code 127, mV | 181 | 165 | 188 |
+| PFD reset pulse, ps | 270 | 347 | 206 |
 | most PFD pulses per cycle, equal 250 MHz inputs | 1 | 1 | 1 |
-| Rs path with its gate, Ohm | 744 | 893 | 622 |
-| |Kvco|/f at 1 GHz, 1/V | 0.93 | 0.52 | 1.12 |
-| pump code chosen for 1 GHz | 47 | 85 | 39 |
 
-These come from `python3 -m benches pump --corner NAME` runs on the schematic netlists with the PFD's master clear in place.
+These come from `python3 -m benches pump --corner NAME` runs on the schematic netlists. Before the enable change, pump_wide's source half was still fully off 20 ns after wide rose at tt, and pump_narrow's after pumps_off fell.
 
 The PFD's reset pulse leaves the planned 200 to 300 ps at ss_hot, because a plain gate delay spans about 1.7 to 1 over the corners. It stays above the pumps' turn-on time at every corner. The spur is taken at the fb offset where the narrow pump's net charge per cycle is zero, found from a line fitted through six trial offsets (doc/notes/pump-null-search.md).
 
 ## Lock indicator and bias
 
-beta_bias is a beta multiplier with K = 4 and a res_high_po of W 1 um and L 9.2 um, with a start-up that kicks its pfet gate. Each of its four outputs copies the diode device 1 to 1. lock_indicator charges a 0.45 pF MIM capacitor with 20 uA while up or dn is high. The discharge flows all the time, Ic/5 while wide and 2 Ic/5 while narrow, switched by the indicator's own output, which gives the 20 % and 40 % balance points (doc/notes/indicator-balance-moved-with-capacitor-voltage.md). A Schmitt trigger with low thresholds senses the capacitor.
+beta_bias is a beta multiplier with K = 4 and a res_high_po of W 1 um and L 9.2 um, with a start-up that kicks its pfet gate. Each of its four outputs copies the diode device 1 to 1. lock_indicator charges a 0.45 pF MIM capacitor with 20 uA while up or dn is high. The discharge flows all the time, Ic/5 while wide and 2 Ic/5 while narrow, switched by the indicator's own output, which gives the 20 % and 40 % balance points (doc/notes/indicator-balance-moved-with-capacitor-voltage.md). A Schmitt trigger with low thresholds senses the capacitor. The indicator bench sweeps the duty in 5 % steps and then in 1 % steps between the last two, from `python3 -m benches indicator --corner NAME`.
 
 | Figure (indicator bench, schematic) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | highest duty that hands over, % | 20 | 20 | 20 |
-| lowest duty that returns to wide, % | 45 | 45 | 45 |
+| lowest duty that returns to wide, % | 42 | 42 | 42 |
 | dwell at 6 % duty, ns | 169 | 161 | 159 |
 | beta_bias output, uA | 19.9 | 21.1 | 20.0 |
 
 ## Closed loop
 
-The loop bench (`python3 -m benches loop`, bench loop in signoff) works at channel 2, 1 GHz, in the specification's two-run form, because the whole acquisition on transistors costs far more than 30 minutes a corner.
+The loop bench (`python3 -m benches loop`, bench loop in signoff) works at channel 2, 1 GHz, in the specification's two-run form, because the whole acquisition on transistors costs far more than 30 minutes a corner. The settling-run form lives in benches/settling.py and serves the step bench too.
 
-1. Band and oscillator fit. A binary search over the band code with vctl at the window centre picks the band, as the sequencer will. Six runs of the transistor ring with its own loads (ring_to_cmos, output_buffer, tspc_prescaler) then give f(vctl) around the lock point, at the same 20 ps step limit as the transistor run (20 ps moves the ring frequency by 0.08 % against 10 ps at tt, band 2, 0.81 V). Each run measures from 40 to 52 ns after the ring's kick, once its replica bias has settled (doc/notes/loop-transistor-run-start.md). The pump code is the one that sets Icp R |Kvco|/f to 0.44 V at the fitted gain.
-2. Line run. The reference side of the top (ref_buffer, delay_line, edge_combiner, ref_retimer, with both PFDs and divider8 as loads) locks from minimum delay on its own for 0.9 us, beside step 1. Its control voltage is carried into the settling run, so the line starts near lock, and every node over its last period is kept for step 4.
-3. Settling run. Every block is on transistors except the ring, converters and prescaler, which become a controlled oscillator (XSPICE d_osc) at f/P with 60 ps edges, fitted to step 1. divider8 and monitor_divider stay on transistors, clocked by that oscillator. The run starts with vctl and the filter's C1 node at the voltage that puts the ring 3 % below 1 GHz, the line control from step 2, and force_wide high for 5 ns. It lasts 1.0 us and shows acquisition, handover and narrow settling (doc/notes/loop-settling-run-too-short.md).
-4. Transistor run. Every block is on transistors, and each starts running (doc/notes/loop-transistor-run-start.md). The ring, converters, prescaler and dividers take every node from an alignment run (the whole top with the pumps off, made beside the settling run at the fitted lock voltage), 3 ns before a divider8 edge in steady counting. The reference side takes every node from the line run at the instant that puts the retimed reference edge 200 ps after that divider8 edge, so the feedback leads and the loop must correct it. vctl, C1 and the indicator's capacitor take the settling run's end state. The run lasts ten reference cycles and 5 ns.
-
-The logic is not built yet, so sources hold its outputs at the values that the sequencer would set for channel 2: the band and pump code from steps 1, P = 4, align high, dll_hold and pumps_off low, and the preset off.
+1. Fit. The band and pump code come from the shared calibration. Four more runs of the transistor ring with its loads give f(vctl) around the lock point, and the osc bench's control step gives the control path's time constant and immediate share.
+2. Line run. The reference side of the top (benches/decks/reference_side.sp) locks from minimum delay on its own for 0.9 us, beside step 1. Its control voltage is carried into the settling run, and every node over its last period is kept for step 4.
+3. Settling run. Every block is on transistors except the ring, converters and prescaler, which become a controlled oscillator (XSPICE d_osc) at f/P with 60 ps edges, fitted in step 1. Its control input carries the measured doublet. The run starts with vctl and C1 at the voltage that puts the ring 3 % below 1 GHz, pump_wide disabled and the indicator narrow, and force_wide rises at 1 ns, so it shows both pumps' enable, acquisition, handover and narrow settling. After 1.0 us the narrow loop must be at rest: narrow over the last eight reference cycles and its phase error drifting less than 3 ps a cycle. A run not at rest goes on from its end state in chunks of 12 periods, up to 24 more.
+4. Alignment. Three runs of the whole top with the pumps off, at the start vctl, find a divider8 edge in steady counting and keep the ring's and the dividers' nodes 3 ns before it. The ring frequency of the top itself at that vctl is measured there, so the transistor run starts where the top's own ring runs at 1 GHz.
+5. Transistor runs. Every block is on transistors and starts running. The reference side takes every node from the line run at the instant that puts the retimed reference edge 200 ps after divider8's edge, so the feedback leads and the loop must correct it. Ten reference cycles follow, and the same ten cycles with pumps_off high run beside them. The pumps_off run gives the ring's own walk a cycle.
 
 The bench calls the loop locked when all of these hold:
 
 | Check | Run | Condition |
 |---|---|---|
-| handover | settling | wide falls and stays low for at least the last 0.5 us |
-| frequency | settling | prescaler frequency times P within 0.1 % of 1 GHz over the last 250 ns |
-| phase | settling | narrow PFD phase error over the last eight reference cycles steady within 100 ps and under 1 ns |
-| count | transistor | 32 ring cycles and 2 monitor cycles in every divider8 cycle of the last ten reference cycles |
-| correction | transistor | the feedback starts leading, vctl rises over the first cycle (the ring slows), and the second phase error lies closer to zero |
+| at rest | settling | narrow over the last eight reference cycles, phase error drifting less than 3 ps a cycle |
+| count | transistor | 32 ring cycles and 2 monitor cycles in every divider8 cycle |
+| correction | transistor | the feedback starts leading, and the first cycle's change of phase error less the walk exceeds both the walk and 20 ps |
 
-static_phase_ps is the mean narrow phase error over the last eight cycles of the settling run, wide_duty_pct the wide PFD's duty over its last 200 ns, and power_mw the mean supply power over the last ten cycles of the transistor run.
+static_phase_ps is the magnitude of the mean narrow phase error over the last eight cycles at rest, wide_duty_pct the wide PFD's duty over the last 200 ns of the settling run, and power_mw the mean supply power over the ten transistor cycles. The first correction's charge is integrated through a zero-volt source at pump_narrow's output (vnarrow_current in spice/koulock.spice) and printed as charge_ratio, its share of Icp times the dn-less-up width. Its own rows hold it within 25 % of one. pumps_off_corrected must read 0, which shows that the correction judge can fail.
 
-## Loop values from the blocks
+| Figure (loop bench, schematic, channel 2) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, code | 2, 49 | 6, 85 | 0, 25 |
+| control lag, immediate share | 4.1 ns, 1.17 | 13.0 ns, 1.06 | 5.1 ns, 1.04 |
+| handover, us | 0.227 | 0.248 | 0.196 |
+| static phase error at rest, ps | 5.4 | -68.2 | 127.9 |
+| drift over the last eight cycles, ps a cycle | 1.80 | 1.35 | 0.62 |
+| wide PFD duty in narrow lock, % | 7.5 | 11.6 | 7.4 |
+| first error, and correction less walk, ps | -176.3, 84.9 | -171.7, 51.5 | -189.4, 165.1 |
+| walk in the pumps_off run, ps a cycle | -0.79 | -1.54 | -8.15 |
+| first correction's charge over the charge asked | 1.35 | 0.72 | 2.55 |
+| power, mW | 6.93 | 7.19 | 7.07 |
 
-The plan assumed |Kvco|/f of 1 per volt at the lock point and Icp R of 0.44 V at code 44. The blocks as built give the values below at channel 2, and the bandwidth follows from fc = Icp R |Kvco|/f fref / (2 pi) with the code that the loop bench chooses. These are estimates from block figures, not the loop model, which is not built yet.
+These come from `python3 -m benches loop --corner NAME` runs on the schematic (at ss_hot the transistor figures from the same functions run on the settling run's state, see doc/notes/loop-first-correction-charge.md). The figures of the CI run at every corner are in the README. The static phase error follows the pump's null at the same band and code (doc/notes/loop-static-phase-error.md). The first correction's charge misses its 25 % at every corner: the sink half does not cancel the source half over the overlap of up and dn, and at ss_hot the slow switches of code 85 deliver too little. The fix is a dummy node that follows vctl in pump_narrow (doc/notes/loop-first-correction-charge.md). The lock transient of the tt settling run is in doc/plots/lock_tt.png.
 
-| Value at 1 GHz | tt | ss_hot | ff_cold | Source |
-|---|---|---|---|---|
-| band | 2 | 6 | 1 | pump bench's band search, schematic |
-| |Kvco|/f at the lock point, 1/V | 0.93 | 0.52 | 1.12 | pump bench, schematic |
-| lock vctl, V | 0.81 | 0.86 | 0.98 | pump bench, schematic |
-| pump code | 47 | 85 | 39 | pump bench, schematic |
-| Icp R at code 44, V | 0.433 | 0.411 | 0.456 | pump bench, schematic |
-| narrow fc, MHz | 2.14 | 2.05 | 2.25 | computed from the rows above |
+## Loop model
 
-The loop bench at tt found the same band, a lock voltage of 0.806 V, |Kvco|/f of 0.933 per volt and code 47 from its own fit (`python3 -m benches loop --corner tt`, schematic). Its own band search at the window centre picks band 5 at ss_hot and band 0 at ff_cold, with codes 71 and 25, because it keeps the band whose centre lies nearest 1 GHz. The loop's figures at each corner, from the CI run, are in the README's results.
+The model bench (`python3 -m benches model`, bench model in signoff) fits every block the linear loop needs at its own corner, through the bench's header and netlists, and computes the narrow and wide loops on every channel. model/linear.py holds the equations.
+
+The open-loop gain of each loop is
+
+    G(s) = Icp / (2 pi) * Z(s) * Kvco / (s N) * exp(-s Td) * (1 + s a tau) / (1 + s tau)
+
+with Z(s) the impedance of R in series with C1, in parallel with C2, Td the pump's sampling delay of half a comparison period, and tau and a the ring's control doublet. fc is where |G| = 1, found numerically, and the phase margin is the angle of -G at fc. The narrow loop compares at 31.25 MHz (Td = 16 ns) with R, C1 and C2 and pump_narrow's current. The wide loop compares at 250 MHz (Td = 2 ns) with R in parallel with Rs, pump_wide's current, the filter's capacitors as measured with Rs's gate on, and N/8 at its PFD.
+
+| Fit at each corner | Run |
+|---|---|
+| band and code for each channel | calibration, ring with its loads |
+| |Kvco| at the lock point | two ring runs either side of the lock voltage, moved until they straddle the target |
+| Icp of both pumps at the code | DC run of pump_narrow and pump_wide with pump_reference, vctl held at the lock voltage, each half through its own probe |
+| R, Rs, C1, C2 | AC impedance of loop_filter at vctl from 10 kHz to 100 MHz, narrow and wide, fitted by least squares (worst misfit 1.6 %) |
+| PFD reset pulse | narrow PFD with equal 31.25 MHz inputs, loaded by pump_narrow |
+| control doublet | the osc bench's control step at the channel's lock point |
+
+| Corner, channel | band | code | lock V | |Kvco|/f, local (secant), 1/V | Icp, uA | Icp wide, uA | R, Ohm | Rs, Ohm | C1, pF | C2 (wide), pF | tau, ns | a |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 0 | 0 | 24 | 0.970 | 1.911 (1.865) | 47.4 | 378 | 4999 | 770 | 58.23 | 2.462 (2.740) | 5.93 | 1.15 |
+| tt 1 | 0 | 24 | 0.756 | 1.779 (1.869) | 47.3 | 377 | 4999 | 740 | 58.23 | 2.459 (2.709) | 18.80 | 1.01 |
+| tt 2 | 2 | 49 | 0.807 | 0.933 (0.900) | 96.4 | 767 | 4999 | 744 | 58.23 | 2.460 (2.729) | 4.23 | 1.16 |
+| ss_hot 0 | 0 | 23 | 0.824 | 1.896 (1.884) | 36.1 | 288 | 5969 | 897 | 65.34 | 2.770 (3.052) | no lag | |
+| ss_hot 1 | 2 | 44 | 0.780 | 1.038 (1.003) | 68.8 | 548 | 5972 | 898 | 65.34 | 2.769 (3.051) | 16.68 | 1.01 |
+| ss_hot 2 | 6 | 85 | 0.855 | 0.531 (0.515) | 132.2 | 1051 | 5968 | 897 | 65.34 | 2.770 (3.053) | 13.00 | 1.06 |
+| ff_cold 0 | 0 | 25 | 1.190 | 1.468 (1.781) | 62.2 | 493 | 4182 | 662 | 51.50 | 2.178 (2.457) | 3.86 | 1.20 |
+| ff_cold 1 | 0 | 25 | 0.958 | 1.774 (1.775) | 62.3 | 493 | 4182 | 628 | 51.50 | 2.176 (2.471) | 3.79 | 1.17 |
+| ff_cold 2 | 0 | 25 | 0.801 | 1.742 (1.784) | 62.0 | 492 | 4182 | 620 | 51.50 | 2.174 (2.448) | 5.11 | 1.04 |
+
+| Loop (model bench, fits on the schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| narrow fc, channels 0, 1, 2, MHz | 2.20, 2.05, 2.18 | 1.96, 2.04, 2.00 | 1.94, 2.30, 2.25 |
+| narrow phase margin, channels 0, 1, 2, deg | 54.8, 54.7, 54.7 | 55.5, 55.6, 56.2 | 52.4, 52.3, 52.0 |
+| wide fc, channels 0, 1, 2, MHz | 19.3, 16.8, 18.3 | 16.1, 16.9, 17.0 | 16.8, 19.3, 18.4 |
+| wide phase margin, channels 0, 1, 2, deg | 56.1, 53.9, 56.4 | 51.4, 54.2, 55.2 | 55.9, 54.6, 52.1 |
+| PFD reset pulse, ps | 269 | 346 | 206 |
+
+The fit table and the loop figures come from `signoff sim signoff/koulock.toml model --corner NAME` runs. At ss_hot, channel 0, the control step's best fit lay on the fit's 0.5 ns floor, so no lag was resolved there and the model takes that channel's control path as immediate. At ff_cold the local gain at channel 0's lock lies 18 % below the secant gain that sets its code, so that channel has the lowest bandwidth. The planted fault that doubles pump_narrow's output mirror doubled the fitted Icp and took the narrow bandwidth to 3.9 to 4.2 MHz in a model bench run at tt on a patched copy.
+
+### Real-number model
+
+model/ also holds a real-number SystemVerilog module for each block, wired in koulock_model.sv as spice/koulock.spice wires the transistors, with a stimulus module that holds the logic's outputs until the logic is built. It runs in Icarus, a few microseconds of loop time in a few seconds. The ring is a phase accumulator advanced every 10 ps on the same f(vctl) table and control doublet as the settling run's oscillator, and the loop filter is solved in closed form between events, since the pump current is constant over each interval. doc/notes/step-model.md lists the modules and where each parameter comes from. `make model` runs it alone at channel 2 from the parameters in tests/cases/model_channel2.svh.
+
+## Noise budget
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from simulated sensitivities and device noise, never from a transient run. The model bench computes it at 1 GHz, channel 2 (model/noise.py, benches/noise.py).
+
+| Source | Method |
+|---|---|
+| ring | 24 charge kicks of 0.5 fC on ring_p in one transient give the impulse sensitivity function. The node's noise current comes from .noise at 16 points of the cycle with the last stage held at the ring's own voltages, weighted by the ISF, and gives the free-running phase noise |
+| pump_narrow, pump_reference | .noise at the code and lock voltage, scaled by the share of time the pump is on in lock |
+| dividers, retimer, converter, PFD | each inverting stage on the edge's path forced to its threshold, output noise over its slew from a running transient |
+| replica_bias, beta_bias | through the ring's measured sensitivity to its bias voltages and load bias |
+| loop filter | .noise of the filter at vctl |
+
+Each source goes through its own transfer to the output phase in the closed narrow loop of model/linear.py: reference-side sources low-pass with N G / (1 + G), the ring high-pass with 1 / (1 + G), and vctl sources through Kvco/s and 1 / (1 + G). The output phase noise is integrated from 100 kHz to 15 MHz.
+
+| Jitter estimate by source, ps rms (model bench, schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ring | 12.57 | 12.82 | 10.75 |
+| beta_bias through the ring's loads | 3.37 | 1.51 | 2.58 |
+| replica_bias | 2.70 | 3.92 | 1.08 |
+| pump_narrow | 1.72 | 1.97 | 1.52 |
+| loop filter | 1.30 | 0.96 | 1.97 |
+| pump_reference | 0.95 | 1.32 | 0.66 |
+| pfd | 0.56 | 0.42 | 0.59 |
+| ring_to_cmos | 0.44 | 0.62 | 0.40 |
+| ref_retimer, divider8, tspc_prescaler | 0.25, 0.24, 0.20 | 0.37, 0.36, 0.33 | 0.18, 0.18, 0.16 |
+| total | 13.52 | 13.77 | 11.43 |
+| free-running ring at 1 MHz, dBc/Hz | -85.4 | -85.6 | -86.7 |
+
+The ring sets the jitter, at about 12.6 ps where the plan allowed it 5 ps (doc/notes/noise-ring-phase-noise.md), and beta_bias reaches the ring through its loads, a path the plan did not carry (doc/notes/noise-beta-bias-loads-the-ring.md). The total meets the specification's 15 ps at every corner and misses the 11 ps stretch goal. Not counted: ref_buffer, the delay line and edge_combiner on the reference edge's path, output_buffer, pump_wide in narrow lock, and the converter's keeper pair, which regenerates. Each of the six ring nodes is counted with ring_p's ISF and noise. The phase noise by source at tt is in doc/plots/phase_noise_tt.png.
+
+## Step response against the model
+
+The step bench (`python3 -m benches step`, bench step in signoff) runs channel 0 (N = 16, P = 2) in the settling run's form for about 2.2 us in one run. The loop comes to rest, the reference takes a 0.5 ns phase step at reference cycle 36, and 16 cycles later a 0.2 % frequency step, and the run goes on 16 cycles more. The real-number model takes the same steps from the same fits. Each trace is the narrow phase error of each cycle less its own mean over the eight cycles before the phase step, so a difference in static phase error is a figure of its own and not a failed step. Each step's error is the RMS of the model's deviation less the run's over the 16 cycles after the step, as a share of the RMS of the run's deviation.
+
+| Figure (step bench at tt, schematic run against the model) | Limit | tt |
+|---|---|---|
+| phase step error, % | at most 20 | 10.5 |
+| frequency step error, % | at most 20 | 23.9 |
+| static phase error of the run, of the model, ps | | -171.3, -143.8 |
+| wide rose during either step | 0 | 0 |
+
+At channel 0 (code 24) pump_narrow's switching alone puts -204 nA into vctl with no phase error, and the loop cancels it with about -170 ps of static error, close to the specification's 200 ps (doc/notes/step-static-phase-channel-0.md). The model carries that charge as an offset current. After the frequency step the run's error peaks at 166 ps and the model's at 136 ps. The run's leftover drift of 1.8 ps a cycle before the steps, which the model lacks, is the first suspect for the frequency step's miss. The responses at tt are in doc/plots/step_tt.png, and the figures of the CI run at every corner are in the README.

@@ -257,19 +257,25 @@ wrdata end.txt all
 
 # Reference
 
-def reference_points(vdd, rise, stop):
-    """Corners of the periodic reference with a rising edge starting at rise, from t = 0 to stop.
+def reference_points(vdd, rise, stop, rise_of=None, edge=EDGE):
+    """Corners of the reference with a rising edge starting at rise, from t = 0 to stop.
 
-    rise may lie before 0: the run then starts part way through a period, as a run that takes
-    over another run's state must.
+    rise_of(k) gives the rising edge of cycle k, periodic from rise when it is None, and each cycle is
+    high until halfway to the next rise. rise may lie before 0: the run then starts part way through
+    a period, as a run that takes over another run's state must.
     """
-    half = REFERENCE_PERIOD / 2
-    first = int(np.floor(-rise / REFERENCE_PERIOD)) - 1
-    last = int(np.ceil((stop - rise) / REFERENCE_PERIOD)) + 1
+    if rise_of is None:
+        def rise_of(k):
+            return rise + k * REFERENCE_PERIOD
+    first = int(np.floor(-rise / REFERENCE_PERIOD)) - 2
+    last = first
+    while float(rise_of(last)) <= stop:
+        last += 1
     times, values = [], []
     for k in range(first, last + 1):
-        start = rise + k * REFERENCE_PERIOD
-        times += [start, start + EDGE, start + half, start + half + EDGE]
+        start = float(rise_of(k))
+        fall = 0.5 * (start + float(rise_of(k + 1)))
+        times += [start, start + edge, fall, fall + edge]
         values += [0.0, vdd, vdd, 0.0]
     times, values = np.array(times), np.array(values)
     inside = (times > 0) & (times <= stop)

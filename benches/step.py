@@ -89,19 +89,7 @@ def stepped_reference_points(vdd, first_rise, stop, edge=settling.EDGE):
     """Corners of the stepped reference from t = 0 to stop: 100 ps edges, high for half of each cycle."""
     if not stop > 0:
         raise MeasurementError(f"reference record must be positive, got {stop}")
-    first = int(np.floor(-first_rise / REFERENCE_PERIOD)) - 2
-    last = first
-    while reference_rise(last, first_rise) <= stop:
-        last += 1
-    times, values = [], []
-    for k in range(first, last + 1):
-        rise = float(reference_rise(k, first_rise))
-        fall = 0.5 * (rise + float(reference_rise(k + 1, first_rise)))
-        times += [rise, rise + edge, fall, fall + edge]
-        values += [0.0, vdd, vdd, 0.0]
-    times, values = np.array(times), np.array(values)
-    inside = (times > 0) & (times <= stop)
-    return np.concatenate(([0.0], times[inside])), np.concatenate(([np.interp(0.0, times, values)], values[inside]))
+    return settling.reference_points(vdd, first_rise, stop, lambda k: reference_rise(k, first_rise), edge)
 
 
 def stepped_reference_pwl(vdd, first_rise, stop):

@@ -20,28 +20,32 @@ ring_oscillator ◄──────────── vctl ◄─────�
 beta_bias biases the delay line, indicator and converters. pump_reference sets the pump unit current.
 ```
 
-Every analog block is a first-cut transistor schematic in xschem. The logic, the loop model and the layout are not built yet. The design is described in [doc/design.md](doc/design.md), and the review of the plan in [doc/design_review.rst](doc/design_review.rst).
+Every analog block is a first-cut transistor schematic in xschem. The loop model (block fits, linear loop, noise budget and a real-number SystemVerilog model of every block) is built. The logic, its flow and the layout are not built yet. The design is described in [doc/design.md](doc/design.md), and the review of the plan and of the first loop in [doc/design_review.rst](doc/design_review.rst).
 
 ## Results
 
-Figures below come from one `.ci/run` on a clean clone (`signoff run signoff/koulock.toml`, 2026-12-20), simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). No figure comes from an extracted layout, and none from the model, which is not built yet. "Worst" is the worst value over the corners that the row names, with the corner where it occurs.
+Figures below come from one `.ci/run` on a clean clone (`signoff run signoff/koulock.toml`, 2026-12-21), simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). The model rows come from the loop model fitted at each corner to schematic runs. No figure comes from an extracted layout. "Worst" is the worst value over the corners that the row names, with the corner where it occurs. In that run every failed item but three stood on the pending list. The three (model_phase_step met at every corner, and the new rows static_phase_channel0 and step_static_difference_high, unmet at ff_cold) are now listed correctly in signoff/pending, so the same run ends in SIGNOFF OPEN.
 
 ### Rows of the specification
 
-| Row | Limit | Worst | Corner | Bench | Status |
+| Row | Limit | Worst | Corner | Bench, source | Status |
 |---|---|---|---|---|---|
-| osc_low_end | fmin at most 500 MHz | 462.8 MHz | ff_cold | osc | met |
-| osc_high_end | fmax at least 1000 MHz | 1301.5 MHz | ss_hot | osc | met |
-| osc_band_overlap | at least 5 % | 29.7 % | tt | osc | met |
-| reference_spur | at most -35 dBc | -53.5 dBc | ff_cold | pump | met |
-| edge_spacing | at most 200 ps, 16 mismatch samples | 159.5 ps | ss_hot | dll | met |
-| lock_typical | locked at tt | 1 | tt | loop, settling and transistor runs | met |
-| lock_corners | locked at every corner | 1 | every corner | loop, settling and transistor runs | met |
-| static_phase_error | at most 200 ps | 137.0 ps | ff_cold | loop, settling run | met |
-| power | at most 20 mW at tt | 5.24 mW | tt | loop, transistor run | met |
-| power_stretch | at most 12 mW at tt, gates nothing | 5.24 mW | tt | loop, transistor run | met |
-| relock_time, narrow_bandwidth_low and _high, narrow_phase_margin, jitter, jitter_stretch, monitor_count, monitor_offset_flag, monitor_lock_flag | see the limits file | | | model | pending: the model is not built yet |
-| model_phase_step, model_frequency_step | at most 20 % | | | loop | pending: the step run is not built yet |
+| lock_typical, lock_corners | locked | 1 | every corner | loop, schematic | met |
+| static_phase_error | at most 200 ps, at rest | 127.9 ps | ff_cold | loop, settling run | met |
+| power | at most 20 mW at tt | 6.93 mW | tt | loop, transistor run | met |
+| power_stretch | at most 12 mW at tt, gates nothing | 6.93 mW | tt | loop, transistor run | met |
+| model_phase_step | at most 20 % | 16.0 % | ss_hot | step, run against model | met |
+| model_frequency_step | at most 20 % | 24.1 % | tt | step, run against model | pending: unmet at tt and ff_cold (22.8 %) |
+| narrow_bandwidth_low, _high | 1.5 to 3.1 MHz, every channel | 1.94 and 2.30 MHz | ff_cold | model | met |
+| narrow_phase_margin | at least 45 deg, every channel | 52.0 deg | ff_cold | model | met |
+| jitter | at most 15 ps, estimate | 13.8 ps | ss_hot | model noise budget | met |
+| jitter_stretch | at most 11 ps, gates nothing | 13.8 ps | ss_hot | model noise budget | missed at every corner |
+| osc_low_end | fmin at most 500 MHz | 463.4 MHz | ff_cold | osc | met |
+| osc_high_end | fmax at least 1000 MHz | 1311.7 MHz | ss_hot | osc | met |
+| osc_band_overlap | at least 5 % | 30.1 % | tt | osc | met |
+| reference_spur | at most -35 dBc | -51.5 dBc | ss_hot | pump | met |
+| edge_spacing | at most 200 ps, 16 mismatch samples | 171.3 ps | ss_hot | dll | met |
+| relock_time, monitor_count, monitor_offset_flag, monitor_lock_flag | see the limits file | | | model | pending: need the logic |
 | logic_bench, logic_bench_cases, logic_reset | see the limits file | | | logic | pending: the logic is not built yet |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | see the limits file | | | flow | pending: the logic's flow is not built yet |
 
@@ -50,8 +54,8 @@ Figures below come from one `.ci/run` on a clean clone (`signoff run signoff/kou
 | Row | Limit | Worst | Corner | Bench | Status |
 |---|---|---|---|---|---|
 | osc_channels | at least 3 channels inside the window | 3 | every corner | osc | met |
-| osc_gain_low | |Kvco|/f at least 0.35 /V | 0.274 /V | ff_cold | osc | pending: unmet at tt and ff_cold |
-| osc_gain_high | |Kvco|/f at most 2.2 /V | 2.39 /V | ss_hot | osc | pending: unmet at ss_hot |
+| osc_gain_low | |Kvco|/f at least 0.35 /V | 0.279 /V | ff_cold | osc | pending: unmet at tt and ff_cold |
+| osc_gain_high | |Kvco|/f at most 2.2 /V | 2.38 /V | ss_hot | osc | pending: unmet at ss_hot |
 | osc_prescaler_top | prescaler divides at the ring's top | 0 | ff_cold | osc | pending: unmet at ff_cold |
 | osc_divides_at_ground | every band divides at vctl = 0 V | 0 | ff_cold | osc | pending: unmet at ff_cold |
 | pump_icp_r_low, pump_icp_r_high | 0.40 to 0.48 V | 0.411 and 0.456 V | ss_hot, ff_cold | pump | met |
@@ -59,41 +63,72 @@ Figures below come from one `.ci/run` on a clean clone (`signoff run signoff/kou
 | pump_flatness | at most 10 % | 3.12 % | ff_cold | pump | met |
 | pump_pfd_one_pulse | one PFD pulse per input cycle | 1 | every corner | pump | met |
 | pump_wide_ratio_low, pump_wide_ratio_high | 7.6 to 8.4 | 7.93 and 7.97 | ff_cold, ss_hot | pump | met |
+| pump_narrow_enable | both halves within 10 % 20 ns after enable | 2.54 % | ff_cold | pump | met |
+| pump_wide_enable | both halves within 10 % 20 ns after enable | 1.06 % | ff_cold | pump | met |
+| pump_dummy_excursion | at most 250 mV at code 127 | 188 mV | ff_cold | pump | met |
 | divider_monitor_count | at most 1 | 0.4 | every corner | dividers | met |
 | divider_prescaler_speed | divides at 1.6, 2.0, 2.5 GHz | 1 | every corner | dividers | met |
 | divider_realign_early, divider_realign_late | -0.1 to 0.1 ns | 0.018 ns | tt | dividers | met |
 | divider_flop_copies | at most 100 ps | 1.2 ps | ff_cold | dividers | met |
-| indicator_handover_low, indicator_handover_high | 15 to 20 % | 20 % | every corner | indicator | met |
-| indicator_return_low, indicator_return_high | 40 to 45 % | 45 % | every corner | indicator | met |
+| indicator_handover_low, indicator_handover_high | 15 to 20 %, 1 % steps | 20 % | every corner | indicator | met |
+| indicator_return_low, indicator_return_high | 40 to 45 %, 1 % steps | 42 % | every corner | indicator | met |
 | indicator_dwell_low, indicator_dwell_high | 100 to 300 ns | 159.1 and 168.9 ns | ff_cold, tt | indicator | met |
-| wide_duty_narrow_lock | at most 15 % | 10.7 % | ss_hot | loop, settling run | met |
+| wide_duty_narrow_lock | at most 15 % | 11.6 % | ss_hot | loop, settling run | met |
+| loop_pumps_off_not_corrected | pumps-off run reads not corrected | 0 | every corner | loop, transistor run | met |
+| loop_first_charge_low, loop_first_charge_high | first correction's charge 0.75 to 1.25 of Icp times dn less up | 0.72 and 2.54 | ss_hot, ff_cold | loop, transistor run | pending: unmet at every corner |
+| step_static_difference_low, _high | model less run static phase error, -100 to 100 ps | 191 ps | ff_cold | step | pending: unmet at ff_cold |
+| step_wide_stays_low | wide stays low through both steps | 0 | every corner | step | met |
+| static_phase_channel0 | at most 200 ps at channel 0 | 529 ps | ff_cold | step, settling-form run | pending: unmet at ff_cold |
 
-### The closed loop at channel 2
+### The closed loop at channel 2, and the steps at channel 0
 
-| Figure (loop bench, schematic) | tt | ss_hot | ff_cold |
+| Figure (schematic) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, pump code | 2, 47 | 5, 71 | 0, 25 |
-| handover, us (settling run) | 0.217 | 0.293 | 0.208 |
-| frequency error over the last 250 ns, ppm (settling run) | -75 | -217 | -44 |
-| narrow phase error, mean and spread over the last 8 cycles, ps (settling run) | 16.5, 24.8 | -51.2, 64.2 | 137.0, 15.1 |
-| wide PFD duty in narrow lock, % (settling run) | 7.1 | 10.7 | 7.7 |
-| ring cycles per divider8 cycle over ten cycles (transistor run) | 32 | 32 | 32 |
-| phase error in the first and second cycle, ps (transistor run) | -184, -49 | -171, -41 | -186, -8 |
-| power, mW (transistor run) | 5.24 | 5.15 | 5.71 |
-| CPU time of the settling run, and of the transistor run with its alignment run, s | 1391, 1149 | 1292, 1047 | 1500, 1359 |
+| band, pump code (calibration) | 2, 49 | 6, 85 | 0, 25 |
+| handover, us (loop, settling run) | 0.227 | 0.248 | 0.196 |
+| static phase error at rest, ps (loop, settling run) | 5.4 | -68.2 | 127.9 |
+| drift over the last eight cycles, ps a cycle (loop, settling run) | 1.80 | 1.35 | 0.62 |
+| wide PFD duty in narrow lock, % (loop, settling run) | 7.5 | 11.6 | 7.4 |
+| first error, and correction less walk, ps (loop, transistor run) | -176.3, 84.9 | -171.7, 51.5 | -190.1, 165.1 |
+| walk with pumps_off, ps a cycle (loop, transistor run) | -0.79 | -1.54 | -8.43 |
+| first correction's charge over the charge asked (loop, transistor run) | 1.35 | 0.72 | 2.54 |
+| power, mW (loop, transistor run) | 6.93 | 7.19 | 7.07 |
+| phase step error, frequency step error, % (step, channel 0) | 10.5, 24.1 | 16.0, 11.0 | 7.1, 22.8 |
+| static phase error of the run at channel 0, ps (step) | -171.6 | -1.0 | -529.1 |
+| narrow fc on channels 0, 1, 2, MHz (model) | 2.20, 2.05, 2.18 | 1.96, 2.03, 2.00 | 1.94, 2.30, 2.25 |
+| narrow phase margin on channels 0, 1, 2, deg (model) | 54.8, 54.7, 54.7 | 55.9, 55.6, 56.2 | 52.4, 52.3, 52.0 |
+| wide fc on channels 0, 1, 2, MHz (model) | 19.3, 16.8, 18.3 | 16.1, 16.9, 17.0 | 16.8, 19.3, 18.4 |
+| jitter estimate at 1 GHz, ps rms (model noise budget) | 13.5 | 13.8 | 11.4 |
 
-The lock transient of the tt settling run is in doc/plots/lock_tt.png and the tuning curves at tt in doc/plots/tuning_tt.png. In the transistor runs the phase error first moves from the 200 ps offset towards zero and then drifts to between +139 and +220 ps before it turns, because the transistor ring in the top runs about 0.1 % slower than the fitted oscillator at the settling run's end state. In that run the whole spec check took 4598 s and `.ci/run` about 80 minutes (87 minutes in a second run of the same benches), most of it queued behind the 48 DLL mismatch samples, which run first.
+The lock transient of the tt settling run is in doc/plots/lock_tt.png, the tuning curves at tt in doc/plots/tuning_tt.png, the phase noise by source at tt in doc/plots/phase_noise_tt.png, and the step responses at tt, run against model, in doc/plots/step_tt.png. The plots come from `make plots` runs on the same netlists, not from the CI run.
+
+The planted fault pump_mirror_fingers (pump_narrow's output mirror with twice its fingers) is caught: the model bench then reads a narrow bandwidth of 3.64 to 4.34 MHz on every channel at every corner, against 3.1.
+
+### CPU time and CI time
+
+| Bench | Runs in CI | CPU time a run, s | CPU time in all, s |
+|---|---|---|---|
+| loop | 3 corners | 2832 to 3444 | 9319 |
+| step | 3 corners | 2310 to 2829 | 7616 |
+| model | 3 corners, and 3 more for the fault | 388 to 485 | 1397, and 1205 for the fault |
+| osc | 3 corners | 252 to 312 | 831 |
+| pump | 3 corners | 406 to 434 | 1266 |
+| dll | 16 mismatch samples at each of 3 corners | 192 to 451, mean 324 | 15530 |
+| indicator | 3 corners | 231 to 241 | 712 |
+| dividers | 3 corners | 164 to 190 | 525 |
+
+The spec check took 4696 s and the fault 427 s, and the whole `.ci/run` about 87 minutes on 8 cores, over the project's aim of 75 minutes and under CI's limit of 120. The loop's chain finished after about 40 minutes. The 48 delay-line samples, about 260 CPU-minutes, run last and set the end: each starts near lock but needs 16 periods to settle (doc/notes/dll-line-start-settling.md), and a shorter sample is the next step.
 
 ## Setting up and running
 
-The project needs these tools on the machine: ngspice 45, xschem with the SKY130 kit under $PDK_ROOT, GNU make, Python 3.11, and signoff, the project's sign-off tool. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that are all listed in [signoff/pending](signoff/pending). The Python packages come from PyPI through `make setup`, which both commands below call.
+The project needs these tools on the machine: ngspice 45, xschem with the SKY130 kit under $PDK_ROOT, GNU make, Python 3.11, Icarus Verilog (and Verilator, which the logic will use), and signoff, the project's sign-off tool. .ci/run installs Icarus and Verilator from Debian where they are missing. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that are all listed in [signoff/pending](signoff/pending). The Python packages come from PyPI through `make setup`, which both commands below call.
 
 | Command | What it does |
 |---|---|
-| `make lock` | the main job: netlists every cell and runs the closed loop at tt through `signoff sim` |
+| `make lock` | the main job: netlists every cell and runs the closed loop at tt through `signoff sim`, about 50 minutes |
 | `make test` | the tests: pytest on the measurement code, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-Other targets: `make bench-NAME CORNER=ss_hot` runs one bench outside signoff, `make loop-full` runs the whole acquisition on transistors at tt (hours of CPU), and `make plots` draws the tuning curves and the lock transient into doc/plots. CI runs `.ci/run`, which calls `make setup`, `make netlist` and `make test`.
+Other targets: `make bench-NAME CORNER=ss_hot` runs one bench outside signoff, `make model` runs the real-number model alone at channel 2, `make loop-full` runs the whole acquisition on transistors at tt (hours of CPU, not run yet), and `make plots` draws the tuning curves, the lock transient, the phase noise by source and the step responses into doc/plots. CI runs `.ci/run`, which calls `make setup`, `make netlist`, `make model` and `make test`.
 
 ## Layout of the tree
 
@@ -101,7 +136,9 @@ Other targets: `make bench-NAME CORNER=ss_hot` runs one bench outside signoff, `
 |---|---|
 | cells | leaf cells, one xschem schematic and symbol each |
 | spice | the levels above the leaf cells: ring_oscillator, delay_line and the koulock top |
-| benches | the bench script (`python3 -m benches NAME`), its measurement code and the bench-side behavioural oscillator |
-| tests | pytest tests of the measurement code |
+| benches | the bench script (`python3 -m benches NAME`), its measurement code, the shared calibration and settling-run form, and the bench-side behavioural oscillator |
+| benches/decks | the benches' ngspice deck bodies, with .param for what varies |
+| model | the linear loop and noise budget (Python), and a real-number SystemVerilog module for every block |
+| tests | pytest tests of the measurement code and the model, test cases in tests/cases, the planted faults in tests/faults |
 | signoff | the configuration, the locked limits and the pending list |
 | doc | design document, design review, notes on design failures, plots |

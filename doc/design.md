@@ -88,7 +88,7 @@ Each dll_stage has two current-starved inverters. Each inverter steers a fixed c
 | tap16 static error, ps | 42.6 | 64.8 | 24.5 |
 | stage delay range, ns | 1.76 to 7.60 | 2.06 to 7.42 | 1.42 to 7.68 |
 
-These come from `python3 -m benches dll --corner NAME` on the schematic, with the reference side built from the one deck that the loop bench uses too (benches/decks/reference_side.sp, with both PFDs, divider8's reference input and the ref_clk load). The nominal run locks from minimum delay. A mismatch sample can't read the nominal run's result, so it finds its own start: two one-period runs with the control forced to 0.38 and 0.42 V give the control where the line spans one period, and a free run from there settles 16 periods and measures 4. A line started from rest slows by about 0.9 ns over five periods while its bias recovers, so a sample needs those 16 periods (doc/notes/dll-line-start-settling.md). Both runs fail unless the control moves less than 0.5 mV over the measured periods.
+These come from `python3 -m benches dll --corner NAME` on the schematic, with the reference side built from the one deck that the loop bench uses too (benches/decks/reference_side.sp, with both PFDs, divider8's reference input and the ref_clk load). The nominal run locks from minimum delay. A mismatch sample can't read the nominal run's result, so it finds its own start: two one-period runs with the control forced to 0.38 and 0.42 V give the control where the line spans one period, and a free run from there settles 16 periods and measures 4. A line started from rest slows by about 0.9 ns over five periods while its bias recovers, so a sample needs those 16 periods (doc/notes/dll-line-start-settling.md). Both runs fail unless the control moves less than 0.5 mV over the measured periods. In the CI run of the README's results the worst of 16 samples was 149.5 ps at tt, 171.3 ps at ss_hot and 143.0 ps at ff_cold, at a mean of 324 CPU-s a sample.
 
 ## Phase detectors, pumps and filter
 
@@ -194,12 +194,12 @@ with Z(s) the impedance of R in series with C1, in parallel with C2, Td the pump
 | Loop (model bench, fits on the schematic) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | narrow fc, channels 0, 1, 2, MHz | 2.20, 2.05, 2.18 | 1.96, 2.04, 2.00 | 1.94, 2.30, 2.25 |
-| narrow phase margin, channels 0, 1, 2, deg | 54.8, 54.7, 54.7 | 55.5, 55.6, 56.2 | 52.4, 52.3, 52.0 |
+| narrow phase margin, channels 0, 1, 2, deg | 54.8, 54.7, 54.7 | 55.9, 55.6, 56.2 | 52.4, 52.3, 52.0 |
 | wide fc, channels 0, 1, 2, MHz | 19.3, 16.8, 18.3 | 16.1, 16.9, 17.0 | 16.8, 19.3, 18.4 |
-| wide phase margin, channels 0, 1, 2, deg | 56.1, 53.9, 56.4 | 51.4, 54.2, 55.2 | 55.9, 54.6, 52.1 |
+| wide phase margin, channels 0, 1, 2, deg | 56.1, 53.9, 56.4 | 54.5, 54.2, 55.2 | 55.9, 54.5, 52.1 |
 | PFD reset pulse, ps | 269 | 346 | 206 |
 
-The fit table and the loop figures come from `signoff sim signoff/koulock.toml model --corner NAME` runs. At ss_hot, channel 0, the control step's best fit lay on the fit's 0.5 ns floor, so no lag was resolved there and the model takes that channel's control path as immediate. At ff_cold the local gain at channel 0's lock lies 18 % below the secant gain that sets its code, so that channel has the lowest bandwidth. The planted fault that doubles pump_narrow's output mirror doubled the fitted Icp and took the narrow bandwidth to 3.9 to 4.2 MHz in a model bench run at tt on a patched copy.
+The fit table and the loop figures come from the model bench in the CI run of the README's results. At ss_hot, channel 0, the control step's best fit lies on the fit's 0.5 ns floor, so no lag is resolved there and the model takes that channel's control path as immediate. At ff_cold the local gain at channel 0's lock lies 18 % below the secant gain that sets its code, so that channel has the lowest bandwidth. The planted fault that doubles pump_narrow's output mirror doubled the fitted Icp and took the narrow bandwidth to 3.9 to 4.2 MHz in a model bench run at tt on a patched copy.
 
 ### Real-number model
 
@@ -239,11 +239,14 @@ The ring sets the jitter, at about 12.6 ps where the plan allowed it 5 ps (doc/n
 
 The step bench (`python3 -m benches step`, bench step in signoff) runs channel 0 (N = 16, P = 2) in the settling run's form for about 2.2 us in one run. The loop comes to rest, the reference takes a 0.5 ns phase step at reference cycle 36, and 16 cycles later a 0.2 % frequency step, and the run goes on 16 cycles more. The real-number model takes the same steps from the same fits. Each trace is the narrow phase error of each cycle less its own mean over the eight cycles before the phase step, so a difference in static phase error is a figure of its own and not a failed step. Each step's error is the RMS of the model's deviation less the run's over the 16 cycles after the step, as a share of the RMS of the run's deviation.
 
-| Figure (step bench at tt, schematic run against the model) | Limit | tt |
-|---|---|---|
-| phase step error, % | at most 20 | 10.5 |
-| frequency step error, % | at most 20 | 23.9 |
-| static phase error of the run, of the model, ps | | -171.3, -143.8 |
-| wide rose during either step | 0 | 0 |
+| Figure (step bench in the CI run, schematic run against the model) | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| band, pump code at channel 0 | | 0, 24 | 0, 23 | 0, 25 |
+| phase step error, % | at most 20 | 10.5 | 16.0 | 7.1 |
+| frequency step error, % | at most 20 | 24.1 | 11.0 | 22.8 |
+| static phase error of the run, ps | at most 200 | -171.6 | -1.0 | -529.1 |
+| model less run, static, ps | -100 to 100 | 27.8 | 8.4 | 191.0 |
+| wide rose during either step | 0 | 0 | 0 | 0 |
+| CPU time, s | | 2477 | 2310 | 2829 |
 
-At channel 0 (code 24) pump_narrow's switching alone puts -204 nA into vctl with no phase error, and the loop cancels it with about -170 ps of static error, close to the specification's 200 ps (doc/notes/step-static-phase-channel-0.md). The model carries that charge as an offset current. After the frequency step the run's error peaks at 166 ps and the model's at 136 ps. The run's leftover drift of 1.8 ps a cycle before the steps, which the model lacks, is the first suspect for the frequency step's miss. The responses at tt are in doc/plots/step_tt.png, and the figures of the CI run at every corner are in the README.
+At channel 0 pump_narrow's switching alone puts -204 nA (tt) and -637 nA (ff_cold) into vctl with no phase error, and the loop cancels it with a static error of -172 and -529 ps, the second over the specification's 200 ps (doc/notes/step-static-phase-channel-0.md). At ff_cold channel 0 locks in band 0 at 1.19 V, near the top of the vctl window, where the pump's dummy node lies far from vctl. A dummy node that follows vctl, and the narrowed ring bands that move the lock point towards the window's centre, are the next steps. The model carries that charge as an offset current. After the frequency step the run's error peaks at 166 ps and the model's at 136 ps. The run's leftover drift of 1.8 ps a cycle before the steps, which the model lacks, is the first suspect for the frequency step's miss. The responses at tt are in doc/plots/step_tt.png, and the figures of the CI run at every corner are in the README.

@@ -8,4 +8,17 @@ At a fixed charge a cycle the static error scales with 1 / Icp, so the low codes
 
 The model carries the charge as an offset current of the narrow pump while it is enabled, and reads -144 ps, 27.6 ps from the run (static_phase_difference_ps).
 
-Not done: the static error at channel 0 at the other corners, and which switch of pump_narrow injects the charge. The fix belongs in pump_narrow (matched switch timing or charge-cancelling dummies), and the loop bench's static_phase_ps should be taken at every channel.
+## At every corner
+
+The step bench in CI now prints the run's static error at channel 0, held to 200 ps by the row static_phase_channel0.
+
+| Figure (step bench in CI, schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, code, lock voltage | 0, 24, 0.97 V | 0, 23, 0.82 V | 0, 25, 1.19 V |
+| net charge current at zero phase error, nA | -204 | | -637 |
+| static phase error of the run, ps | -171.6 | -1.0 | -529.1 |
+| the model less the run, ps | 27.8 | 8.4 | 191.0 |
+
+At ff_cold channel 0 locks at 1.19 V, 0.05 V under the top of the vctl window, because even band 0 runs fast there. The pump's dummy node sits near mid-supply, about 0.25 V from vctl, and the switching charge triples. The model's fixed offset current, taken at zero phase error, gives -338 ps where the run rests at -529 ps, because the charge grows with the pulse widths.
+
+The fix belongs in pump_narrow: a dummy node that follows vctl, with matched switch timing. The narrowed ring bands of the drawn ring move channel 0's lock point towards the window's centre at ff_cold as well. Which switch of pump_narrow injects the charge has not been measured.

@@ -117,7 +117,7 @@ The landed loop, every leaf cell on first-cut transistors and locked at the thre
      - The ten-cycle transistor run could not fail: the transistor ring ran 0.1 % slower than the fitted oscillator, so the walk alone brought the second phase error closer to zero, and any rise of vctl passed, so a dead pump passed.
      - serious
      - The run starts where the top's own ring runs at 1 GHz, demands a correction larger than the walk, and judges the pump by the charge of its first correction through a zero-volt source at the pump output. The same ten cycles with pumps_off high run beside it.
-     - ``loop.correction_right`` and ``loop.pumps_off_corrected`` (row ``loop_pumps_off_not_corrected``), doc/notes/loop-transistor-run-could-not-fail.md.
+     - ``loop.correction_right`` within ``loop.locked``, ``loop.pumps_off_corrected`` (row ``loop_pumps_off_not_corrected``, 0 at every corner) and ``loop.charge_ratio`` (rows ``loop_first_charge_low`` and ``_high``, unmet at every corner and pending: 1.35, 0.72 and 2.54 at tt, ss_hot and ff_cold, doc/notes/loop-first-correction-charge.md).
    * - T4
      - Each ring band spans 3.3 to 1 over the vctl window, so |Kvco|/f runs from 0.27 to 2.39 per volt, the top band reaches 2.99 GHz at ff_cold where the prescaler fails, and two swapped band bits still leave 11.8 % overlap.
      - serious
@@ -127,7 +127,7 @@ The landed loop, every leaf cell on first-cut transistors and locked at the thre
      - CI took 99 minutes, with the loop queued behind 48 delay-line samples of 380 CPU-s each.
      - serious
      - The locked rows stand longest run first. Each delay-line sample finds the control where the line spans one period from two forced one-period runs and runs 20 periods from there (16 to settle, 4 measured), while the lock from minimum delay stays in the nominal run. A line started from rest needs those 16 periods while its bias recovers (doc/notes/dll-line-start-settling.md), so a sample takes 220 to 370 CPU-s, not the planned 100.
-     - The CI time of a clean-clone run, recorded with each bench's CPU time in the README.
+     - The CI time of a clean-clone run, recorded with each bench's CPU time in the README: about 87 minutes, still over the aim of 75 (pending row ``ci_time``).
    * - T6
      - The osc, pump and loop benches picked bands by three rules and clamped the pump code two ways, so the spur at ss_hot was measured on another band and code than the loop ran.
      - minor

@@ -172,8 +172,8 @@ def lock_slope(bench, channel, choice, target_hz, psel):
     return lock_point(low, f_low, high, f_high, target_hz)
 
 
-def pump_currents(bench, channel, code, vctl):
-    """Icp of pump_narrow and of pump_wide at this code, both halves, vctl at the lock voltage."""
+def pump_halves(bench, code, vctl, tag):
+    """Both halves of pump_narrow and pump_wide at this code, vctl at the lock voltage, in A."""
     body = deck("model_pump", supply=bench.corner.vdd, control=round(vctl, 4), **code_bits(code))
     # sinking on up is a negative probe current, sourcing on dn a positive one
     body += """
@@ -186,13 +186,19 @@ let wide_dn_a = i(vwide_dn)
 print narrow_up_a narrow_dn_a wide_up_a wide_dn_a
 .endc
 """
-    run = bench.run(f"channel{channel}_pump", body)
-    missing = [name for name in ("narrow_up_a", "narrow_dn_a", "wide_up_a", "wide_dn_a") if name not in run.figures]
+    run = bench.run(tag, body)
+    names = ("narrow_up_a", "narrow_dn_a", "wide_up_a", "wide_dn_a")
+    missing = [name for name in names if name not in run.figures]
     if missing:
         raise SimulationError(f"{run.folder}: pump run printed no {', '.join(missing)}")
-    figures = run.figures
-    return (pump_current(figures["narrow_up_a"], figures["narrow_dn_a"]),
-            pump_current(figures["wide_up_a"], figures["wide_dn_a"]))
+    return {name[:-2]: run.figures[name] for name in names}, run.cpu_s
+
+
+def pump_currents(bench, channel, code, vctl):
+    """Icp of pump_narrow and of pump_wide at this code, the mean of both halves."""
+    halves, _ = pump_halves(bench, code, vctl, f"channel{channel}_pump")
+    return (pump_current(halves["narrow_up"], halves["narrow_dn"]),
+            pump_current(halves["wide_up"], halves["wide_dn"]))
 
 
 def filter_values(bench, channel, vctl):

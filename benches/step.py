@@ -388,22 +388,12 @@ def model_trace(record, first_rise):
 # Block fits
 
 def pump_halves(bench, code, vctl):
-    """Both halves of pump_narrow and pump_wide at the code, vctl held at the lock voltage."""
-    body = deck("model_pump", supply=bench.corner.vdd, control=round(vctl, 4), **model.code_bits(code))
-    body += "\n.control\nop\n" \
-            "let narrow_up_a = -i(vnarrow_up)\nlet narrow_dn_a = i(vnarrow_dn)\n" \
-            "let wide_up_a = -i(vwide_up)\nlet wide_dn_a = i(vwide_dn)\n" \
-            "print narrow_up_a narrow_dn_a wide_up_a wide_dn_a\n.endc\n"
-    run = bench.run("pump", body)
-    names = ("narrow_up_a", "narrow_dn_a", "wide_up_a", "wide_dn_a")
-    missing = [name for name in names if name not in run.figures]
-    if missing:
-        raise SimulationError(f"{run.folder}: pump run printed no {', '.join(missing)}")
-    currents = {name[:-2]: run.figures[name] for name in names}
+    """Both halves of pump_narrow and pump_wide at the code, each of them on."""
+    currents, cpu = model.pump_halves(bench, code, vctl, "pump")
     for name, value in currents.items():
         if not value > 0:
             raise SimulationError(f"pump half {name} is off or reversed: {value:.4g} A")
-    return currents, run.cpu_s
+    return currents, cpu
 
 
 def pump_charge(bench, code, vctl, narrow_offset=0.0, wide_offset=0.0, tag="pump_charge"):

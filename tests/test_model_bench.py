@@ -193,6 +193,7 @@ class Run:
     def __init__(self, figures):
         self.figures = figures
         self.folder = "run"
+        self.cpu_s = 1.0
 
 
 class PumpBench:

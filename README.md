@@ -100,7 +100,7 @@ Figures below come from one `.ci/run` on a clean clone (`signoff run signoff/kou
 | wide fc on channels 0, 1, 2, MHz (model) | 19.3, 16.8, 18.3 | 16.1, 16.9, 17.0 | 16.8, 19.3, 18.4 |
 | jitter estimate at 1 GHz, ps rms (model noise budget) | 13.5 | 13.8 | 11.4 |
 
-The lock transient of the tt settling run is in doc/plots/lock_tt.png, the tuning curves at tt in doc/plots/tuning_tt.png, the phase noise by source at tt in doc/plots/phase_noise_tt.png, and the step responses at tt, run against model, in doc/plots/step_tt.png. The plots come from `make plots` runs on the same netlists, not from the CI run.
+The lock transient of the tt settling run is in doc/plots/lock_tt.png, the tuning curves at tt in doc/plots/tuning_tt.png, the phase noise by source at tt in doc/plots/phase_noise_tt.png, and the step responses at tt, run against model, in doc/plots/step_tt.png. The plots come from bench runs at tt on the same schematic netlists, not from the CI run: benches.plot_tuning (tuning curves), the loop bench's settling run (lock transient), benches.plot_noise (model noise budget, estimate) and the step bench's run against the model.
 
 The planted fault pump_mirror_fingers (pump_narrow's output mirror with twice its fingers) is caught: the model bench then reads a narrow bandwidth of 3.64 to 4.34 MHz on every channel at every corner, against 3.1.
 

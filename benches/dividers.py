@@ -7,7 +7,7 @@ import numpy as np
 
 from benches import measure
 from benches.measure import MeasurementError
-from benches.sim import Bench, SimulationError
+from benches.sim import Bench, SimulationError, deck
 
 CELLS = ["tspc_prescaler", "divider8", "monitor_divider", "ref_retimer"]
 
@@ -83,84 +83,12 @@ def aligned_delay(anchor_edges, clock_edges, output_edges):
     return measure.phase_error(aligned, output_edges)
 
 
-# Deck pieces
-
-def fet(name, kind, drain, gate, source, width):
-    model = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8"
-    bulk = "vss" if kind == "n" else "vdd"
-    return (f"X{name} {drain} {gate} {source} {bulk} {model} L=0.15 W={width:g} nf=1 ad='W*0.29' as='W*0.29' "
-            f"pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1")
-
-
-def inverter(name, a, y, wn, wp):
-    return [fet(f"{name}p", "p", y, a, "vdd", wp), fet(f"{name}n", "n", y, a, "vss", wn)]
-
-
-def driven(name, net, pulse, wn=1.0, wp=2.0):
-    """A pulse source behind a kit inverter pair."""
-    return [f"V{name} {name}_source 0 PULSE({pulse})",
-            *inverter(f"{name}_first", f"{name}_source", f"{name}_mid", wn / 2, wp / 2),
-            *inverter(f"{name}_second", f"{name}_mid", net, wn, wp)]
-
-
-def clock_pulse(period, delay=0.0, start_high=False):
-    high = period / 2
-    low, peak = ("{vdd}", 0) if start_high else (0, "{vdd}")
-    return f"{low} {peak} {delay:.6g} {EDGE:g} {EDGE:g} {high - EDGE:.6g} {period:.6g}"
-
-
-def level(name, net, high):
-    """A static control input behind 300 Ohm."""
-    return [f"V{name} {name}_source 0 {'{vdd}' if high else 0}", f"R{name} {name}_source {net} 300"]
-
-
-SUPPLY = ("Vdd vdd 0 {vdd}", "Vss vss 0 0")
-
-# A copy of one PFD input: a kit inverter and its wire
-PFD_INPUT = [*inverter("pfd_wide", "pre", "pfd_wide_n", 0.65, 1.3), "Cpfd_wide pre 0 2f", "Cpfd_wide_n pfd_wide_n 0 2f"]
-
+# Decks
 
 def control(step, stop, signals):
-    return [".control", "set wr_singlescale", "set wr_vecnames", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-            f"wrdata wave.txt {' '.join(f'v({name})' for name in signals)}", ".endc"]
-
-
-def prescaler_chain(frequency, psel, align, wide, reference=False):
-    """Prescaler on a driven clock, loaded by divider8, monitor_divider and one PFD input."""
-    lines = [*SUPPLY, *driven("clk", "clk", clock_pulse(1 / frequency, delay=0.1e-9), wn=2.0, wp=4.0)]
-    lines += level("psel0", "psel0", psel & 1) + level("psel1", "psel1", psel & 2)
-    lines += level("align", "align", align) + level("wide", "wide", wide)
-    if reference:
-        lines += driven("ref", "ref", clock_pulse(REFERENCE_PERIOD, delay=COUNT_START))
-    else:
-        lines += level("ref", "ref", False)
-    lines += ["Xprescaler clk psel0 psel1 pre vdd vss tspc_prescaler",
-              "Xdivider pre ref align wide div_out vdd vss divider8",
-              "Xmonitor pre mon_clk vdd vss monitor_divider",
-              *PFD_INPUT,
-              *inverter("pfd_narrow", "div_out", "pfd_narrow_n", 0.65, 1.3),
-              "Cpfd_narrow pfd_narrow_n 0 2f",
-              *inverter("logic", "mon_clk", "logic_n", 0.42, 0.84), "Clogic logic_n 0 2f"]
-    return lines
-
-
-def pair_deck(skipped, align, wide, stop):
-    """divider8 and ref_retimer on equal 250 MHz clocks, the reference on a clock edge."""
-    start = 1e-9 + skipped * CLOCK_PERIOD
-    lines = list(SUPPLY)
-    lines += driven("clk", "clk", clock_pulse(CLOCK_PERIOD, delay=start))
-    lines += driven("combined", "combined", clock_pulse(CLOCK_PERIOD, delay=start))
-    lines += driven("ref", "ref", clock_pulse(REFERENCE_PERIOD, delay=1e-9 + 16e-9))
-    # Tap 15 falls 2 ns before each reference rise and rises 2 ns before each fall
-    lines += driven("tap", "tap15", clock_pulse(REFERENCE_PERIOD, delay=1e-9 + 14e-9, start_high=True))
-    lines += level("align", "align", align) + level("wide", "wide", wide)
-    lines += ["Xdivider clk ref align wide div_out vdd vss divider8",
-              "Xretimer combined tap15 ret_out vdd vss ref_retimer",
-              *inverter("pfd_narrow", "div_out", "pfd_narrow_n", 0.65, 1.3), "Cpfd_narrow pfd_narrow_n 0 2f",
-              *inverter("pfd_reference", "ret_out", "pfd_reference_n", 0.65, 1.3),
-              "Cpfd_reference pfd_reference_n 0 2f"]
-    lines += control(CLOCK_PERIOD / STEPS_PER_CYCLE, stop, ["clk", "combined", "ref", "div_out", "ret_out"])
-    return "\n".join(lines)
+    return "\n".join([".control", "set wr_singlescale", "set wr_vecnames",
+                      f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                      f"wrdata wave.txt {' '.join(f'v({name})' for name in signals)}", ".endc"])
 
 
 # Runs
@@ -179,27 +107,36 @@ def prescaler_frequency(corner):
     return frequency
 
 
-def prescaler_job(frequency, ratio):
+def prescaler_job(vdd, frequency, ratio):
     period = 1 / frequency
-    body = prescaler_chain(frequency, ratio - 2, align=False, wide=False)
-    body += control(period / STEPS_PER_CYCLE, 32 * period, ["clk", "pre"])
-    return f"prescaler_p{ratio}", "\n".join(body)
+    psel = ratio - 2
+    body = deck("dividers_prescaler", supply=vdd, period=period, edge=EDGE,
+                psel_bit0=psel & 1, psel_bit1=psel >> 1)
+    return f"prescaler_p{ratio}", body + control(period / STEPS_PER_CYCLE, 32 * period, ["clk", "pre"])
 
 
-def count_job(frequency):
-    # The gate opens on the first reference edge, at about 8 ns
+def count_job(vdd, frequency):
+    # The gate opens on the first reference edge, just after COUNT_START
     period = 1 / frequency
-    body = prescaler_chain(frequency, 2, align=True, wide=True, reference=True)
-    body += control(period / STEPS_PER_CYCLE, COUNT_START + GATE + 3e-9, ["ref", "mon_clk"])
-    return f"count_{frequency / 1e6:.0f}", "\n".join(body)
+    body = deck("dividers_count", supply=vdd, period=period, reference_period=REFERENCE_PERIOD,
+                count_start=COUNT_START, edge=EDGE)
+    return (f"count_{frequency / 1e6:.0f}",
+            body + control(period / STEPS_PER_CYCLE, COUNT_START + GATE + 3e-9, ["ref", "mon_clk"]))
 
 
-def free_job():
-    return "divider8_free", pair_deck(0, align=False, wide=False, stop=1e-9 + 64 * CLOCK_PERIOD + 4e-9)
+def pair_body(vdd, skipped, align, stop):
+    """divider8 and ref_retimer, the clocks starting skipped cycles late, align and wide both at align."""
+    body = deck("dividers_pair", supply=vdd, clock_period=CLOCK_PERIOD, reference_period=REFERENCE_PERIOD,
+                clock_start=1e-9 + skipped * CLOCK_PERIOD, edge=EDGE, align=int(align), wide=int(align))
+    return body + control(CLOCK_PERIOD / STEPS_PER_CYCLE, stop, ["clk", "combined", "ref", "div_out", "ret_out"])
 
 
-def realign_job(skipped):
-    return f"realign_skip{skipped}", pair_deck(skipped, align=True, wide=True, stop=REALIGN_STOP)
+def free_job(vdd):
+    return "divider8_free", pair_body(vdd, 0, align=False, stop=1e-9 + 64 * CLOCK_PERIOD + 4e-9)
+
+
+def realign_job(vdd, skipped):
+    return f"realign_skip{skipped}", pair_body(vdd, skipped, align=True, stop=REALIGN_STOP)
 
 
 def prescaler_divides(run, frequency, ratio, threshold):
@@ -243,9 +180,10 @@ def main(corner_name="tt"):
     threshold = bench.corner.vdd / 2
     fmax = prescaler_frequency(bench.corner)
 
-    jobs = [count_job(frequency) for frequency in reversed(COUNT_INPUTS)]
-    jobs += [prescaler_job(fmax, ratio) for ratio in (2, 3, 4)]
-    jobs += [free_job()] + [realign_job(skipped) for skipped in SKIPPED_CYCLES]
+    vdd = bench.corner.vdd
+    jobs = [count_job(vdd, frequency) for frequency in reversed(COUNT_INPUTS)]
+    jobs += [prescaler_job(vdd, fmax, ratio) for ratio in (2, 3, 4)]
+    jobs += [free_job(vdd)] + [realign_job(vdd, skipped) for skipped in SKIPPED_CYCLES]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     runs = dict(zip([tag for tag, _ in jobs], bench.run_many(jobs)))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -8,7 +8,7 @@ import numpy as np
 
 from benches import measure
 from benches.measure import MeasurementError
-from benches.sim import Bench, SimulationError
+from benches.sim import Bench, SimulationError, deck
 
 PERIOD = 4e-9
 EDGE = 50e-12
@@ -21,87 +21,31 @@ FINE_STEP = 1
 DWELL_DUTY = 6
 # The pulse edges already force about 40 points a cycle. On the schematic at tt, dwell_ns
 # read 168.93 with a 200 ps limit and 168.89 with 400 ps, and the other figures matched.
+# The same deck with its source times written to 16 digits, as .param values reach ngspice,
+# read 168.76, since ngspice parses the two forms to slightly different times. So dwell_ns
+# is good to about 0.15 ns.
 MAXIMUM_STEP = "400p"
 BIAS_LOADS = ["line", "indicator", "converter", "output"]
 
 
-def kit_fet(name, kind, drain, gate, source, bulk, width, length):
-    return (f"X{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind} W={width} L={length} nf=1 "
-            f"ad={width * 0.29:g} as={width * 0.29:g} pd={2 * (width + 0.29):g} ps={2 * (width + 0.29):g} "
-            f"nrd={0.29 / width:g} nrs={0.29 / width:g} sa=0 sb=0 sd=0 mult=1")
+def control(tran, vectors):
+    return "\n".join([".control", "set wr_singlescale", "set wr_vecnames", f"tran {tran}",
+                      f"wrdata wave.txt {' '.join(vectors)}", ".endc"])
 
 
-def inverter(name, output, input_node):
-    return "\n".join([kit_fet(f"{name}p", "pfet_01v8", output, input_node, "vdd", "vdd", 2, 0.15),
-                      kit_fet(f"{name}n", "nfet_01v8", output, input_node, "0", "0", 1, 0.15)])
+def indicator_deck(vdd, pulsed, duty, duty_start, stop):
+    """Bias and indicator, duty % pulses on pulsed (up or dn) from duty_start, force_wide high for PRESET."""
+    body = deck(f"indicator_{pulsed}_pulses", supply=vdd, period=PERIOD, edge=EDGE, duty=duty,
+                duty_start=duty_start, pulses=round((stop - duty_start) / PERIOD), preset=PRESET)
+    return body + control(f"20p {stop:.6e} 0 {MAXIMUM_STEP}",
+                          ["v(wide)", "v(force_wide)", "v(up)", "v(dn)", "i(vline)", "i(vindicator)",
+                           "i(vconverter)", "i(voutput)"])
 
 
-def driver(name, source_node, output):
-    """300 Ohm source and a kit inverter pair, about 50 ps edges."""
-    return "\n".join([f"R{name} {source_node} {name}_in 300",
-                      inverter(f"{name}a", f"{name}_mid", f"{name}_in"),
-                      inverter(f"{name}b", output, f"{name}_mid")])
-
-
-def pulse_train(name, plus, minus, duty_pct, start, stop):
-    """Pulses of duty_pct at 250 MHz from start until stop, 50 ps edges."""
-    count = int(round((stop - start) / PERIOD))
-    width = duty_pct / 100 * PERIOD - EDGE
-    return (f"V{name} {plus} {minus} pulse(0 {{vdd}} {start:.6e} {EDGE:g} {EDGE:g} {width:.6e} "
-            f"{PERIOD:g} {count})")
-
-
-def indicator_deck(up_duty, dn_duty, duty_start, stop):
-    """Bias, indicator, drivers and loads, with force_wide high for the first PRESET.
-
-    A pulsed input comes through a kit inverter pair. An input held low and force_wide
-    come through 300 Ohm alone, which saves eight devices in every run.
-    """
-    lines = ["Vsupply vdd 0 {vdd}",
-             "Xbias line_bias indicator_bias converter_bias output_bias vdd 0 beta_bias"]
-    for load in BIAS_LOADS:
-        if load == "indicator":
-            lines.append("Vindicator indicator_bias indicator_in 0")
-            continue
-        lines.append(f"V{load} {load}_bias {load}_load 0")
-        lines.append(kit_fet(f"{load}_load", "pfet_01v8", f"{load}_load", f"{load}_load", "vdd", "vdd", 10, 1))
-    for signal, duty in (("up", up_duty), ("dn", dn_duty)):
-        if duty > 0:
-            lines.append(pulse_train(f"{signal}_source", f"{signal}_source", "0", duty, duty_start, stop))
-            lines.append(driver(f"{signal}_driver", f"{signal}_source", signal))
-        else:
-            lines.append(f"V{signal}_source {signal}_source 0 0")
-            lines.append(f"R{signal}_source {signal}_source {signal} 300")
-    lines.append(f"Vforce_source force_source 0 pwl(0 {{vdd}} {PRESET:.6e} {{vdd}} {PRESET + 2 * EDGE:.6e} 0)")
-    lines.append("Rforce_source force_source force_wide 300")
-    lines.append("Xindicator up dn force_wide indicator_in wide vdd 0 lock_indicator")
-    lines.append("* next stage's input")
-    lines.append(inverter("wide_load", "wide_b", "wide"))
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 20p {stop:.6e} 0 {MAXIMUM_STEP}",
-              "wrdata wave.txt v(wide) v(force_wide) v(up) v(dn) i(vline) i(vindicator) i(vconverter) i(voutput)",
-              ".endc"]
-    return "\n".join(lines)
-
-
-def startup_deck():
+def startup_deck(vdd):
     """Two copies of beta_bias: one powered up from 0 V, one with every node starting at vdd."""
-    lines = ["Vsupply vdd 0 {vdd}", "Vramp ramp 0 pwl(0 0 200n {vdd})"]
-    preset = []
-    for copy, supply in (("zero", "ramp"), ("high", "vdd")):
-        lines.append(f"X{copy} {copy}_line {copy}_indicator {copy}_converter {copy}_output {supply} 0 beta_bias")
-        for load in BIAS_LOADS:
-            lines.append(f"V{copy}_{load} {copy}_{load} {copy}_{load}_load 0")
-            lines.append(kit_fet(f"{copy}_{load}_load", "pfet_01v8", f"{copy}_{load}_load",
-                                 f"{copy}_{load}_load", supply, supply, 10, 1))
-            if copy == "high":
-                preset += [f"v({copy}_{load})={{vdd}}", f"v({copy}_{load}_load)={{vdd}}"]
-    preset += [f"v(xhigh.{node})={{vdd}}" for node in ("vbn", "vbp", "vr", "start")]
-    lines.append(".ic " + " ".join(preset))
-    vectors = " ".join(f"i(v{copy}_{load})" for copy in ("zero", "high") for load in BIAS_LOADS)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "tran 1n 2u 0 10n uic",
-              f"wrdata wave.txt {vectors}", ".endc"]
-    return "\n".join(lines)
+    vectors = [f"i(v{copy}_{load})" for copy in ("zero", "high") for load in BIAS_LOADS]
+    return deck("indicator_startup", supply=vdd) + control("1n 2u 0 10n uic", vectors)
 
 
 # measurements
@@ -183,7 +127,7 @@ def log(text):
 def handover_window(bench, duty):
     """Starting wide, time from force_wide falling to wide falling at duty, or None within WINDOW."""
     stop = PRESET + WINDOW + 5e-9
-    run = bench.run(f"handover_{duty:02d}", indicator_deck(duty, 0, PRESET, stop))
+    run = bench.run(f"handover_{duty:02d}", indicator_deck(bench.corner.vdd, "up", duty, PRESET, stop))
     wave = run.wave()
     level = bench.corner.vdd / 2
     t = wave["time"]
@@ -198,7 +142,7 @@ def handover_window(bench, duty):
 def return_window(bench, duty):
     """Starting narrow, time from the duty step to wide rising, or None within WINDOW."""
     stop = SETTLE + WINDOW + 5e-9
-    run = bench.run(f"return_{duty:02d}", indicator_deck(duty, 0, SETTLE, stop))
+    run = bench.run(f"return_{duty:02d}", indicator_deck(bench.corner.vdd, "up", duty, SETTLE, stop))
     wave = run.wave()
     level = bench.corner.vdd / 2
     t = wave["time"]
@@ -248,9 +192,11 @@ def return_sweep(bench):
     return sweep(lambda duty: return_window(bench, duty), descending=False)
 
 
-def dwell_run(bench, tag, up_duty, dn_duty):
+def dwell_run(bench, pulsed):
+    """Dwell and bias currents with DWELL_DUTY pulses on pulsed (up or dn)."""
     stop = 1e-6
-    run = bench.run(tag, indicator_deck(up_duty, dn_duty, PRESET, stop))
+    tag = f"dwell_{pulsed}"
+    run = bench.run(tag, indicator_deck(bench.corner.vdd, pulsed, DWELL_DUTY, PRESET, stop))
     wave = run.wave()
     level = bench.corner.vdd / 2
     dwell = dwell_time(wave["time"], wave["v(force_wide)"], wave["v(wide)"], level)
@@ -267,10 +213,10 @@ def main(corner_name):
             handover = pool.submit(handover_sweep, bench)
             returning = pool.submit(return_sweep, bench)
             handover, returning = handover.result(), returning.result()
-            dwell_up = pool.submit(dwell_run, bench, "dwell_up", DWELL_DUTY, 0)
-            dwell_dn = pool.submit(dwell_run, bench, "dwell_dn", 0, DWELL_DUTY)
+            dwell_up = pool.submit(dwell_run, bench, "up")
+            dwell_dn = pool.submit(dwell_run, bench, "dn")
             (dwell, currents), (dwell_dn, _) = dwell_up.result(), dwell_dn.result()
-        start = bench.run("startup", startup_deck()).wave()
+        start = bench.run("startup", startup_deck(bench.corner.vdd)).wave()
         startup_zero = np.mean(sink_currents(start, "zero_", 1.8e-6, 2e-6))
         startup_high = np.mean(sink_currents(start, "high_", 1.8e-6, 2e-6))
         figures = {

@@ -3,6 +3,7 @@ import pytest
 
 from benches import dividers
 from benches.measure import MeasurementError
+from benches.sim import deck
 
 NS = 1e-9
 
@@ -96,7 +97,8 @@ def test_aligned_delay_counts_from_the_clock_edge_at_the_anchor():
 
 
 def test_tap_copy_starts_high_and_the_reference_low():
-    reference = dividers.clock_pulse(32 * NS, delay=17 * NS)
-    tap = dividers.clock_pulse(32 * NS, delay=15 * NS, start_high=True)
-    assert reference.split()[:3] == ["0", "{vdd}", "1.7e-08"]
-    assert tap.split()[:3] == ["{vdd}", "0", "1.5e-08"]
+    text = deck("dividers_pair", supply=1.8, clock_period=4 * NS, reference_period=32 * NS, clock_start=NS,
+                edge=60e-12, align=1, wide=1)
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith(("vref ", "vtap "))}
+    assert sources["vref"].split("pulse(")[1].split()[:3] == ["0", "{supply}", "17n"]
+    assert sources["vtap"].split("pulse(")[1].split()[:3] == ["{supply}", "0", "15n"]

@@ -25,6 +25,14 @@ The null itself comes from the narrow pump's switching charge. The first correct
 
 The copies' mismatch (the retimer's flop against divider8's, 1.2 ps at ff_cold in the dividers bench) shifts the output's phase against the reference, but not this figure, which is taken at the PFD's inputs after both flops. The pumps_off transistor run at ff_cold held vctl within 0.1 mV over ten cycles, so leakage from vctl adds nothing measurable.
 
-## Outlook
+## After the dummy follower
 
-The figure stays under the specification's 200 ps at every corner. A pump whose dummy node follows vctl would remove most of the switching charge and with it most of the static error at ff_cold.
+pump_narrow's dummy node now follows vctl and its dn switch turns off later (doc/notes/pump-narrow-dummy-follower.md). The same loop bench (`signoff sim signoff/koulock.toml loop --corner NAME`, schematic) and pump bench then gave:
+
+| Figure at channel 2 (schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| mean error at rest, loop bench settling run, ps | -31.1 | -15.7 | -23.4 |
+| drift over the last eight cycles, ps a cycle | 2.40 | 1.78 | 0.91 |
+| pump null at the loop's band and code, pump bench, ps | -7.1 | 4.0 | -21.9 |
+
+The error at ff_cold fell from 128 to 23 ps and follows the pump's null there. At tt the loop rests 24 ps from the null and still drifts by 2.4 ps a cycle towards it, so part of the figure is the settling run's leftover creep. Where the rest of the gap at tt comes from has not been traced.

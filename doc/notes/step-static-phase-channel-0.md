@@ -21,4 +21,15 @@ The step bench in CI now prints the run's static error at channel 0, held to 200
 
 At ff_cold channel 0 locks at 1.19 V, 0.05 V under the top of the vctl window, because even band 0 runs fast there. The pump's dummy node sits near mid-supply, about 0.25 V from vctl, and the switching charge triples. The model's fixed offset current, taken at zero phase error, gives -338 ps where the run rests at -529 ps, because the charge grows with the pulse widths.
 
-The fix belongs in pump_narrow: a dummy node that follows vctl, with matched switch timing. The narrowed ring bands of the drawn ring move channel 0's lock point towards the window's centre at ff_cold as well. Which switch of pump_narrow injects the charge has not been measured.
+The narrowed ring bands of the drawn ring move channel 0's lock point towards the window's centre at ff_cold as well.
+
+## After the dummy follower
+
+The charge came from pump_narrow's dummy node, which sat 75 mV below vctl at tt (0.895 V against 0.97 V), and from the source half's current pulse coming out about 35 ps shorter than the sink half's. pump_narrow now holds its dummy node at vctl with a follower and turns its dn switch off later (doc/notes/pump-narrow-dummy-follower.md). A deck outside the project that drives pump_narrow alone from the narrow PFD with equal inputs, vctl held by a source (schematic netlist, third reference cycle), gives:
+
+| Net current at zero phase error, nA | tt (24, 0.97 V) | ss_hot (23, 0.82 V) | ff_cold (25, 1.19 V) |
+|---|---|---|---|
+| divider dummy node | -202 | 13.9 | -644 |
+| follower and later dn turn-off | 17.8 | 3.4 | 48.4 |
+
+The divider row agrees with the step bench's charge run (-204 nA at tt, -637 nA at ff_cold). A mean of 17.8 nA is 0.57 fC a cycle, about 12 ps of static error with tt's 47.4 uA. At ff_cold 48.4 nA is 1.55 fC a cycle, about 25 ps with the 62 uA of code 25 there. The step bench itself has not been run since the change, so the table above of its CI run still shows the old pump.

@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import measure, reference, settling
+from benches import measure, model, reference, settling
 from benches.measure import MeasurementError
 from benches.settling import REFERENCE_PERIOD
 from benches.sim import Bench, SimulationError
@@ -24,7 +24,6 @@ CELLS = ["delay_cell", "replica_bias", "ring_to_cmos", "output_buffer", "tspc_pr
          "loop_filter", "dll_stage", "dll_detector", "dll_pump", "edge_combiner", "lock_indicator", "beta_bias"]
 LEVELS = ["ring_oscillator", "delay_line"]
 CHANNEL = 2
-PUMP_UNIT_A = 2e-6
 
 # settling run
 SETTLING_TIME = 1.0e-6
@@ -306,12 +305,15 @@ def supply_power(wave, vdd, start, stop):
     return float(-np.trapezoid(current, t[window]) / (t[window][-1] - t[window][0]) * vdd * 1e3)
 
 
-def first_correction(wave, vdd, first_edge, code):
+def first_correction(wave, vdd, first_edge, icp):
     """Charge of the narrow pump's first correction and the charge its PFD pulses ask for, in fC.
 
     The charge is integrated through the zero-volt source at the pump's output over the window
-    around divider8's first edge, positive into vctl. The pulses ask for Icp times dn's width less up's.
+    around divider8's first edge, positive into vctl. The pulses ask for Icp (in A, the pump's own
+    current at the corner) times dn's width less up's.
     """
+    if not (np.isfinite(icp) and icp > 0):
+        raise MeasurementError(f"Icp must be a positive current, not {icp}")
     t = wave["time"]
     start, stop = first_edge - CHARGE_BEFORE, first_edge + CHARGE_AFTER
     if not t[0] <= start < stop <= t[-1]:
@@ -321,7 +323,7 @@ def first_correction(wave, vdd, first_edge, code):
     half = vdd / 2
     width = (measure.time_above(t, wave["v(xchip.dn_narrow)"], half, start, stop)
              - measure.time_above(t, wave["v(xchip.up_narrow)"], half, start, stop))
-    return charge * 1e15, code * PUMP_UNIT_A * width * 1e15, width * 1e12
+    return charge * 1e15, icp * width * 1e15, width * 1e12
 
 
 def corrected(error_ps, walk_ps):
@@ -368,13 +370,15 @@ def main(corner_name):
         with ThreadPoolExecutor(2) as pool:
             pumped = pool.submit(transistor_run, bench, fit, aligned, line_wave, False)
             idle = pool.submit(transistor_run, bench, fit, aligned, line_wave, True)
-            return aligned, pumped.result(), idle.result()
+            # Icp of pump_narrow at the code and the start's vctl, for the charge that the pulses ask
+            icp, _ = model.pump_currents(bench, CHANNEL, fit.code, aligned["vctl"])
+            return aligned, icp, pumped.result(), idle.result()
 
     with ThreadPoolExecutor(2) as pool:
         settling_job = pool.submit(settling_chain, bench, fit, line_control)
         transistor_job = pool.submit(transistor_chain)
         record, judged, settling_cpu, extra = settling_job.result()
-        aligned, (pumped_run, pumped_wave), (idle_run, idle_wave) = transistor_job.result()
+        aligned, icp, (pumped_run, pumped_wave), (idle_run, idle_wave) = transistor_job.result()
 
     settle = settling_figures(record, vdd)
     log(f"settling run: handover at {settle['handover_us']:.3f} us, frequency error "
@@ -406,8 +410,8 @@ def main(corner_name):
     cycles = cycle_figures(pumped_wave, vdd, divide)
     idle_cycles = cycle_figures(idle_wave, vdd, divide)
     walk = settling.drift_per_cycle(idle_cycles["phase_error_ps"])
-    charge, asked, width = first_correction(pumped_wave, vdd, cycles["divided"][0], fit.code)
-    idle_charge, idle_asked, idle_width = first_correction(idle_wave, vdd, idle_cycles["divided"][0], fit.code)
+    charge, asked, width = first_correction(pumped_wave, vdd, cycles["divided"][0], icp)
+    idle_charge, idle_asked, idle_width = first_correction(idle_wave, vdd, idle_cycles["divided"][0], icp)
     correction_ok = corrected(cycles["phase_error_ps"], walk)
     idle_ok = corrected(idle_cycles["phase_error_ps"], walk)
     count_ok = bool(np.all(cycles["counts"] == divide) and np.all(cycles["monitor_counts"] == divide // 16))
@@ -428,6 +432,7 @@ def main(corner_name):
         "walk_ps": walk,
         "first_charge_fc": charge,
         "first_charge_asked_fc": asked,
+        "icp_narrow_ua": icp * 1e6,
         "charge_ratio": charge_ratio(charge, asked),
         "pumps_off_corrected": int(idle_ok),
         "pumps_off_charge_fc": idle_charge,

@@ -302,20 +302,29 @@ def correction_wave(dn_width, up_width, current, start=10e-9):
 
 
 def test_first_correction_charge_known_answer():
-    # code 47 gives 94 uA: 200 ps of dn alone is 18.8 fC
+    # 94 uA: 200 ps of dn alone is 18.8 fC
     wave = correction_wave(300e-12, 100e-12, 94e-6)
-    charge, asked, width = loop.first_correction(wave, VDD, 10e-9, 47)
+    charge, asked, width = loop.first_correction(wave, VDD, 10e-9, 94e-6)
     assert width == pytest.approx(200, abs=1)
     assert asked == pytest.approx(18.8, rel=0.01)
     assert charge == pytest.approx(18.8, rel=0.01)
     # half the current reads half the charge, the same asked
-    charge, asked, _ = loop.first_correction(correction_wave(300e-12, 100e-12, 47e-6), VDD, 10e-9, 47)
+    charge, asked, _ = loop.first_correction(correction_wave(300e-12, 100e-12, 47e-6), VDD, 10e-9, 94e-6)
     assert charge == pytest.approx(9.4, rel=0.01) and asked == pytest.approx(18.8, rel=0.01)
+    # the asked charge follows the measured Icp
+    _, asked, _ = loop.first_correction(wave, VDD, 10e-9, 47e-6)
+    assert asked == pytest.approx(9.4, rel=0.01)
+    # up longer than dn asks for a negative charge
+    _, asked, width = loop.first_correction(correction_wave(100e-12, 300e-12, 94e-6), VDD, 10e-9, 94e-6)
+    assert width == pytest.approx(-200, abs=1) and asked == pytest.approx(-18.8, rel=0.01)
+    for icp in (0.0, -94e-6, float("nan")):
+        with pytest.raises(MeasurementError):
+            loop.first_correction(wave, VDD, 10e-9, icp)
     with pytest.raises(MeasurementError):
-        loop.first_correction(wave, VDD, 29.5e-9, 47)
+        loop.first_correction(wave, VDD, 29.5e-9, 94e-6)
     del wave["i(v.xchip.vnarrow_current)"]
     with pytest.raises(KeyError):
-        loop.first_correction(wave, VDD, 10e-9, 47)
+        loop.first_correction(wave, VDD, 10e-9, 94e-6)
 
 
 def test_correction_judge():

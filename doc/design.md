@@ -92,25 +92,25 @@ These come from `python3 -m benches dll --corner NAME` on the schematic, with th
 
 ## Phase detectors, pumps and filter
 
-pfd is a tri-state detector with a reset delay of 270 ps at tt. An nfet on each flop's master feedback node, gated by the reset, clears the master inside the reset pulse, so the PFD can't fire again while both inputs stay high (doc/notes/pfd-fired-again-at-ff-cold.md). pump_reference forces 2/9 vdd across Rb, two copies of the filter's R, so the unit current is a fixed fraction of vdd over R and Icp R follows vdd. Both pumps are binary slices of that unit, steered between vctl and a mid-supply dummy node. A disabled pump keeps its mirrors biased and conducting and steers both halves into its dummy node, where they cancel, so both halves are on within a few percent 20 ns after enable (doc/notes/pump-enable-transient.md). This costs about 1.7 mW at tt, because pump_wide's current flows on in narrow lock. pump_wide's dummy node is held by a class AB follower sized for its current at code 127 (doc/notes/pump-wide-dummy-node.md). loop_filter holds C1 as 32 MIM capacitors of 30 um by 30 um and C2 as two of 24.3 um, both returned to vdd, with an lvt transmission gate for Rs and a res_high_po preset divider that draws no current at code 00.
+pfd is a tri-state detector with a reset delay of 270 ps at tt. An nfet on each flop's master feedback node, gated by the reset, clears the master inside the reset pulse, so the PFD can't fire again while both inputs stay high (doc/notes/pfd-fired-again-at-ff-cold.md). pump_reference forces 2/9 vdd across Rb, two copies of the filter's R, so the unit current is a fixed fraction of vdd over R and Icp R follows vdd. Both pumps are binary slices of that unit, steered between vctl and a dummy node. pump_narrow's dummy node follows vctl through a unity-gain follower (a 20 uA lvt pair), so the switches' source and sink nodes sit at the same voltage whichever way the current flows and share no charge with vctl at turn-on. The pull-ups of the NAND that drives its dn switch are half width, so the source half's current ends as late after dn as the sink half's after up (doc/notes/pump-narrow-dummy-follower.md). pump_wide's dummy node sits near mid-supply. A disabled pump keeps its mirrors biased and conducting and steers both halves into its dummy node, where they cancel, so both halves are on within a few percent 20 ns after enable (doc/notes/pump-enable-transient.md). This costs about 1.7 mW at tt, because pump_wide's current flows on in narrow lock. pump_wide's dummy node is held by a class AB follower sized for its current at code 127 (doc/notes/pump-wide-dummy-node.md). loop_filter holds C1 as 32 MIM capacitors of 30 um by 30 um and C2 as two of 24.3 um, both returned to vdd, with an lvt transmission gate for Rs and a res_high_po preset divider that draws no current at code 00.
 
 | Figure (pump bench, schematic) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band and code (calibration) | 2, 49 | 6, 85 | 0, 25 |
-| reference spur, dBc | -54.9 | -51.5 | -64.1 |
-| pump null at that band and code, ps | 14.6 | -64.3 | 107.0 |
+| reference spur, dBc | -60.3 | -59.7 | -45.2 |
+| pump null at that band and code, ps | -7.1 | 4.0 | -21.9 |
 | Icp R at code 44, V | 0.433 | 0.411 | 0.456 |
-| up and down mismatch, % | 2.14 | 2.40 | 2.67 |
-| current flatness over the window, % | 2.48 | 1.99 | 3.12 |
+| up and down mismatch, % | 2.13 | 2.54 | 2.67 |
+| current flatness over the window, % | 2.48 | 2.02 | 3.12 |
 | pump_wide over pump_narrow | 7.96 | 7.97 | 7.93 |
-| pump_narrow's worse half 20 ns after enable, % off | 2.11 | 1.20 | 2.54 |
-| pump_wide's worse half 20 ns after enable, % off | 0.47 | 0.91 | 1.06 |
-| bias line kick when pump_wide enables, mV | 0.92 | 2.51 | 0.46 |
+| pump_narrow's worse half 20 ns after enable, % off | 0.91 | 1.36 | 4.01 |
+| pump_wide's worse half 20 ns after enable, % off | 0.44 | 1.12 | 1.16 |
+| bias line kick when pump_wide enables, mV | 1.63 | 3.16 | 0.67 |
 | pump_wide dummy node excursion at code 127, mV | 181 | 165 | 188 |
 | PFD reset pulse, ps | 270 | 347 | 206 |
 | most PFD pulses per cycle, equal 250 MHz inputs | 1 | 1 | 1 |
 
-These come from `python3 -m benches pump --corner NAME` runs on the schematic netlists. Before the enable change, pump_wide's source half was still fully off 20 ns after wide rose at tt, and pump_narrow's after pumps_off fell.
+These come from `signoff sim signoff/koulock.toml pump --corner NAME` runs on the schematic netlists with the dummy follower (617 to 738 CPU-s). The follower moved the null at ff_cold from 107.0 to -21.9 ps. The spur at ff_cold rose from -64.1 to -45.2 dBc, because the bench's fitted null leaves a drift of 30 uV a cycle there (doc/notes/pump-narrow-dummy-follower.md). The follower's tail adds gate area to the bias line, whose kick when pump_wide enables grew from 0.92 to 1.63 mV at tt. Before the enable change, pump_wide's source half was still fully off 20 ns after wide rose at tt, and pump_narrow's after pumps_off fell.
 
 The PFD's reset pulse leaves the planned 200 to 300 ps at ss_hot, because a plain gate delay spans about 1.7 to 1 over the corners. It stays above the pumps' turn-on time at every corner. The spur is taken at the fb offset where the narrow pump's net charge per cycle is zero, found from a line fitted through six trial offsets (doc/notes/pump-null-search.md).
 
@@ -150,15 +150,15 @@ static_phase_ps is the magnitude of the mean narrow phase error over the last ei
 | band, code | 2, 49 | 6, 85 | 0, 25 |
 | control lag, immediate share | 4.1 ns, 1.17 | 13.0 ns, 1.06 | 5.1 ns, 1.04 |
 | handover, us | 0.227 | 0.248 | 0.196 |
-| static phase error at rest, ps | 5.4 | -68.2 | 127.9 |
-| drift over the last eight cycles, ps a cycle | 1.80 | 1.35 | 0.62 |
-| wide PFD duty in narrow lock, % | 7.5 | 11.6 | 7.4 |
-| first error, and correction less walk, ps | -176.3, 84.9 | -171.7, 51.5 | -189.4, 165.1 |
-| walk in the pumps_off run, ps a cycle | -0.79 | -1.54 | -8.15 |
-| first correction's charge over the charge asked | 1.35 | 0.72 | 2.55 |
-| power, mW | 6.93 | 7.19 | 7.07 |
+| static phase error at rest, ps | -31.1 | -15.7 | -23.4 |
+| drift over the last eight cycles, ps a cycle | 2.40 | 1.78 | 0.91 |
+| wide PFD duty in narrow lock, % | 8.4 | 10.2 | 6.3 |
+| first error, and correction less walk, ps | -176.4, 69.7 | -171.8, 86.3 | -189.7, 72.2 |
+| walk in the pumps_off run, ps a cycle | -0.79 | -1.56 | -8.41 |
+| first correction's charge over code x 2 uA x (dn less up) | 0.997 | 0.945 | 1.174 |
+| power, mW | 6.89 | 7.16 | 7.02 |
 
-These come from `python3 -m benches loop --corner NAME` runs on the schematic (at ss_hot the transistor figures from the same functions run on the settling run's state, see doc/notes/loop-first-correction-charge.md). The figures of the CI run at every corner are in the README. The static phase error follows the pump's null at the same band and code (doc/notes/loop-static-phase-error.md). The first correction's charge misses its 25 % at every corner: the sink half does not cancel the source half over the overlap of up and dn, and at ss_hot the slow switches of code 85 deliver too little. The fix is a dummy node that follows vctl in pump_narrow (doc/notes/loop-first-correction-charge.md). The lock transient of the tt settling run is in doc/plots/lock_tt.png.
+These come from `signoff sim signoff/koulock.toml loop --corner NAME` runs on the schematic with pump_narrow's dummy follower (3821, 3537 and 4453 CPU-s), whose charge was then judged against code x 2 uA. The bench now asks for the pump's own Icp, from an operating point of pump_narrow at the code and the start vctl, since pump_reference's unit moves with the corner (1.97, 1.56 and 2.48 uA). The figures of the CI run at every corner are in the README. Before the follower the static error was 5.4, -68.2 and 127.9 ps and the charge ratio 1.35, 0.72 and 2.55 (doc/notes/loop-first-correction-charge.md). The lock transient of the tt settling run is in doc/plots/lock_tt.png.
 
 ## Loop model
 

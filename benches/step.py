@@ -33,10 +33,11 @@ STEP_CYCLES = 16
 # run: forced wide from the fitted lock state, at rest before the phase step
 FORCE_AT = 5e-9
 FIRST_RISE = 2e-9
-# The phase step comes with reference cycle 36 of the run, some 0.9 us after the handover. The
-# narrow loop settles its static phase error with the filter zero's 0.3 us, and at cycle 24 it still
-# drifted by 5 ps a cycle at tt.
-REST_CYCLES = 36
+# The phase step comes with reference cycle 52 of the run, some 1.4 us after the handover. After the
+# handover the narrow loop overshoots its static phase error and creeps back with the filter zero's
+# time constant: at tt it still drifted by 5 ps a cycle at cycle 24 and by 1.8 ps at cycle 36, and that
+# creep, which the model at rest lacks, read as a frequency step error of 24 %.
+REST_CYCLES = 52
 # The last cycle's retimed edge and a lagging divider8 edge must fit in the record.
 STEP_MARGIN = 3e-9
 

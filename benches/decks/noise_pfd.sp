@@ -21,6 +21,9 @@ xreference pump_bias vdd 0 pump_reference
 vfix_pfd_q fix_pfd_q 0 0.9
 epfd_q xpfd_q.u_s1 fix_pfd_q xpfd_q.u_q half 100
 xpfd_q high low up_q dn_q vdd 0 pfd
+* Reset held low. The flops hold no state at an operating point, and a half-on reset closes a loop
+* through u_q, so the open stage could settle off its threshold (0.843 V against 0.945 V at ff_cold).
+vhold_q xpfd_q.rst 0 0
 xload_q up_q dn_q low low low low low low low low low pump_bias control vdd 0 pump_narrow
 
 * first output buffer: u_q into u_qb

@@ -35,8 +35,9 @@ FORCE_AT = 5e-9
 FIRST_RISE = 2e-9
 # The phase step comes with reference cycle 52 of the run, some 1.4 us after the handover. After the
 # handover the narrow loop overshoots its static phase error and creeps back with the filter zero's
-# time constant: at tt it still drifted by 5 ps a cycle at cycle 24 and by 1.8 ps at cycle 36, and that
-# creep, which the model at rest lacks, read as a frequency step error of 24 %.
+# time constant. With pump_narrow's divider dummy node it still drifted by 1.8 ps a cycle at cycle 36
+# at tt, a creep that the model at rest lacks. With the follower it rests within 0.1 ps a cycle by
+# cycle 52 at every corner.
 REST_CYCLES = 52
 # The last cycle's retimed edge and a lagging divider8 edge must fit in the record.
 STEP_MARGIN = 3e-9
@@ -46,6 +47,9 @@ CHARGE_EDGE = 60e-12
 CHARGE_STEP = 10e-12
 CHARGE_SETTLE_CYCLES = 2
 CHARGE_CYCLES = 3
+# The narrow pump's halves as the loop sees them: the net charge with the feedback this much late and
+# early, against none. A pulse's current outlasts the PFD's pulse, so these differ from the DC halves.
+CHARGE_OFFSET = 200e-12
 
 # model
 MODEL_FOLDER = ROOT / "model"
@@ -428,6 +432,22 @@ wrdata charge.txt v(up_narrow) v(dn_narrow) i(vprobe)
     return {"offset_current": current, "reset_width": reset}, run.cpu_s
 
 
+def effective_halves(zero, late, early, offset, period=REFERENCE_PERIOD):
+    """Up and dn currents of the narrow pump from its mean currents with the feedback on time, late and early.
+
+    A late feedback lengthens up, which sinks from vctl, so the mean current falls by the up half
+    times offset / period. An early feedback lengthens dn, which sources into vctl.
+    """
+    values = np.array([zero, late, early, offset, period], dtype=float)
+    if not np.all(np.isfinite(values)) or not offset > 0 or not period > 0:
+        raise MeasurementError(f"pump charge figures must be finite with a positive offset: {values}")
+    up = (zero - late) * period / offset
+    dn = (early - zero) * period / offset
+    if not (up > 0 and dn > 0):
+        raise MeasurementError(f"the narrow pump's halves read {up:.4g} and {dn:.4g} A: a half is off or reversed")
+    return {"narrow_up": float(up), "narrow_dn": float(dn)}
+
+
 def line_parameters(wave, vdd):
     """Delays of ref_buffer, edge_combiner and ref_retimer, and the combined clock's edge errors,
     over the line run's last reference period."""
@@ -518,8 +538,14 @@ def main(corner_name):
         currents, _ = pump_halves(bench, fit.code, fit.lock_vctl)
         passives = model.filter_values(bench, CHANNEL, fit.lock_vctl)
         charge, _ = pump_charge(bench, fit.code, fit.lock_vctl)
+        late, _ = pump_charge(bench, fit.code, fit.lock_vctl, narrow_offset=CHARGE_OFFSET, tag="pump_charge_late")
+        early, _ = pump_charge(bench, fit.code, fit.lock_vctl, narrow_offset=-CHARGE_OFFSET, tag="pump_charge_early")
         step_run = step_job.result()
-    blocks = {**currents, **passives, **charge}
+    effective = effective_halves(charge["offset_current"], late["offset_current"], early["offset_current"],
+                                 CHARGE_OFFSET)
+    log(f"narrow pump halves as the loop sees them {effective['narrow_up'] * 1e6:.2f} and "
+        f"{effective['narrow_dn'] * 1e6:.2f} uA")
+    blocks = {**currents, **passives, **charge, **effective}
     log(f"pump halves narrow {currents['narrow_up'] * 1e6:.2f} and {currents['narrow_dn'] * 1e6:.2f} uA, wide "
         f"{currents['wide_up'] * 1e6:.1f} and {currents['wide_dn'] * 1e6:.1f} uA, net {charge['offset_current'] * 1e9:.1f} "
         f"nA at zero phase error, R {passives['r_ohm']:.0f}, Rs {passives['rs_ohm']:.0f} Ohm, C1 "
@@ -562,6 +588,8 @@ def main(corner_name):
         "control_time_constant_ns": fit.time_constant_s * 1e9,
         "control_fast_share": fit.fast_share,
         "icp_narrow_ua": 0.5 * (currents["narrow_up"] + currents["narrow_dn"]) * 1e6,
+        "narrow_effective_up_ua": effective["narrow_up"] * 1e6,
+        "narrow_effective_dn_ua": effective["narrow_dn"] * 1e6,
         "pump_offset_na": charge["offset_current"] * 1e9,
         "pfd_reset_ps": charge["reset_width"] * 1e12,
         "fit_cpu_s": fit.cpu_s,

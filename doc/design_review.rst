@@ -117,7 +117,7 @@ The landed loop, every leaf cell on first-cut transistors and locked at the thre
      - The ten-cycle transistor run could not fail: the transistor ring ran 0.1 % slower than the fitted oscillator, so the walk alone brought the second phase error closer to zero, and any rise of vctl passed, so a dead pump passed.
      - serious
      - The run starts where the top's own ring runs at 1 GHz, demands a correction larger than the walk, and judges the pump by the charge of its first correction through a zero-volt source at the pump output. The same ten cycles with pumps_off high run beside it.
-     - ``loop.correction_right`` within ``loop.locked``, ``loop.pumps_off_corrected`` (row ``loop_pumps_off_not_corrected``, 0 at every corner) and ``loop.charge_ratio`` (rows ``loop_first_charge_low`` and ``_high``, unmet at every corner and pending: 1.35, 0.72 and 2.54 at tt, ss_hot and ff_cold, doc/notes/loop-first-correction-charge.md).
+     - ``loop.correction_right`` within ``loop.locked``, ``loop.pumps_off_corrected`` (row ``loop_pumps_off_not_corrected``, 0 at every corner) and ``loop.charge_ratio`` (rows ``loop_first_charge_low`` and ``_high``). With pump_narrow's divider dummy node the charge missed at every corner (1.35, 0.72 and 2.54 at tt, ss_hot and ff_cold). With its dummy node following vctl and the charge asked at the pump's own Icp, loop bench runs on the schematic read 1.01, 1.22 and 0.95 (doc/notes/loop-first-correction-charge.md).
    * - T4
      - Each ring band spans 3.3 to 1 over the vctl window, so |Kvco|/f runs from 0.27 to 2.39 per volt, the top band reaches 2.99 GHz at ff_cold where the prescaler fails, and two swapped band bits still leave 11.8 % overlap.
      - serious

@@ -237,7 +237,7 @@ The ring sets the jitter, at about 12.6 ps where the plan allowed it 5 ps (doc/n
 
 ## Step response against the model
 
-The step bench (`python3 -m benches step`, bench step in signoff) runs channel 0 (N = 16, P = 2) in the settling run's form for about 2.2 us in one run. The loop comes to rest, the reference takes a 0.5 ns phase step at reference cycle 36, and 16 cycles later a 0.2 % frequency step, and the run goes on 16 cycles more. The real-number model takes the same steps from the same fits. Each trace is the narrow phase error of each cycle less its own mean over the eight cycles before the phase step, so a difference in static phase error is a figure of its own and not a failed step. Each step's error is the RMS of the model's deviation less the run's over the 16 cycles after the step, as a share of the RMS of the run's deviation.
+The step bench (`python3 -m benches step`, bench step in signoff) runs channel 0 (N = 16, P = 2) in the settling run's form for about 2.7 us in one run. The loop comes to rest, the reference takes a 0.5 ns phase step at reference cycle 52, and 16 cycles later a 0.2 % frequency step, and the run goes on 16 cycles more. The real-number model takes the same steps from the same fits. Its narrow pump carries the halves as the loop sees them, from the net charge of a reference cycle with the feedback 200 ps late and 200 ps early, because a pulse's current outlasts the PFD's pulse and the pump delivers 10 to 19 % more charge per unit of phase error than its DC current. Each trace is the narrow phase error of each cycle less its own mean over the eight cycles before the phase step, so a difference in static phase error is a figure of its own and not a failed step. Each step's error is the RMS of the model's deviation less the run's over the 16 cycles after the step, as a share of the RMS of the run's deviation.
 
 | Figure (step bench in the CI run, schematic run against the model) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -249,4 +249,4 @@ The step bench (`python3 -m benches step`, bench step in signoff) runs channel 0
 | wide rose during either step | 0 | 0 | 0 | 0 |
 | CPU time, s | | 2477 | 2310 | 2829 |
 
-At channel 0 pump_narrow's switching alone puts -204 nA (tt) and -637 nA (ff_cold) into vctl with no phase error, and the loop cancels it with a static error of -172 and -529 ps, the second over the specification's 200 ps (doc/notes/step-static-phase-channel-0.md). At ff_cold channel 0 locks in band 0 at 1.19 V, near the top of the vctl window, where the pump's dummy node lies far from vctl. A dummy node that follows vctl, and the narrowed ring bands that move the lock point towards the window's centre, are the next steps. The model carries that charge as an offset current. After the frequency step the run's error peaks at 166 ps and the model's at 136 ps. The run's leftover drift of 1.8 ps a cycle before the steps, which the model lacks, is the first suspect for the frequency step's miss. The responses at tt are in doc/plots/step_tt.png, and the figures of the CI run at every corner are in the README.
+With the divider dummy node, pump_narrow's switching put -204 nA (tt) and -637 nA (ff_cold) into vctl at channel 0 with no phase error, and the loop cancelled it with a static error of -172 and -529 ps. The follower took those currents to 18 and 48 nA (doc/notes/step-static-phase-channel-0.md). The three attempts on the frequency step are in doc/notes/step-model.md. The responses at tt are in doc/plots/step_tt.png.

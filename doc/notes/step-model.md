@@ -30,7 +30,8 @@ Every parameter is a real-valued module parameter, set through koulock_model fro
 |---|---|
 | band, pump code | calibration at the corner (benches/calibration.py), as the settling run |
 | f(vctl) table, control lag and its immediate share | the settling run's fit: the same table and lag as the behavioural oscillator |
-| pump unit currents, both halves of both pumps | pump_narrow and pump_wide at the code, vctl at the fitted lock voltage (operating point) |
+| pump_wide's unit currents, both halves | pump_wide at the code, vctl at the fitted lock voltage (operating point) |
+| pump_narrow's unit currents, both halves | the net charge of the pump charge run below with the narrow feedback 200 ps late and 200 ps early, against on time: the halves as the loop sees them |
 | R, Rs, C1, C2 | loop_filter's impedance from 10 kHz to 300 MHz, fitted |
 | PFD reset width, narrow offset current | both PFDs with equal inputs (the narrow one at the reference rate, the wide one at 250 MHz) driving pump_narrow enabled and pump_wide disabled at the code, their output held at the lock voltage through a probe. The offset is the probe's mean current over three reference cycles |
 | ref_buffer, combiner and retimer delays, combined edge errors | the line run's last period |
@@ -40,7 +41,7 @@ The model alone has a test (tests/test_step.py) that starts it 3 % below 1 GHz a
 
 ## Step bench
 
-`python3 -m benches step` runs channel 0 (N = 16, P = 2) in the settling run's form, in one run of about 2.2 us. It starts from the fitted lock state with the line near lock and is forced wide at 5 ns, so that divider8 aligns. The loop hands over and comes to rest, and with reference cycle 36 (at 1.15 us) the reference takes a 0.5 ns phase step. 16 reference cycles later it takes a 0.2 % frequency step, and the run goes on for 16 cycles more. The run is not split into a run to rest and a continuation, because a continuation restarted the behavioural oscillator with a phase jump of some 130 ps. The narrow loop settles its static phase error over the filter zero's 0.3 us: with the phase step at cycle 24 the run still drifted by 5 ps a cycle before it, and the comparison read 28 % and 45 %. The model takes the same steps after a run-in of 64 reference cycles of its own. Both must be narrow over the eight cycles before the phase step, with the phase error drifting less than 3 ps a cycle, or the bench fails.
+`python3 -m benches step` runs channel 0 (N = 16, P = 2) in the settling run's form, in one run of about 2.7 us. It starts from the fitted lock state with the line near lock and is forced wide at 5 ns, so that divider8 aligns. The loop hands over and comes to rest, and with reference cycle 52 (at 1.67 us) the reference takes a 0.5 ns phase step. 16 reference cycles later it takes a 0.2 % frequency step, and the run goes on for 16 cycles more. The run is not split into a run to rest and a continuation, because a continuation restarted the behavioural oscillator with a phase jump of some 130 ps. The narrow loop settles its static phase error over the filter zero's 0.3 us: with the phase step at cycle 24 the run still drifted by 5 ps a cycle before it, and the comparison read 28 % and 45 %. The model takes the same steps after a run-in of 64 reference cycles of its own. Both must be narrow over the eight cycles before the phase step, with the phase error drifting less than 3 ps a cycle, or the bench fails.
 
 Each trace is the narrow phase error of each reference cycle (the divider8 edge less the retimed reference edge), less its own mean over the eight cycles before the phase step. The figures are:
 
@@ -51,7 +52,7 @@ Each trace is the narrow phase error of each reference cycle (the divider8 edge 
 | static_phase_difference_ps | the model's mean phase error less the run's over the eight cycles before the phase step |
 | wide_rose | 1 if wide rose in the run or in the model from a cycle before the phase step to the end |
 
-## Results
+## First run at tt, with the divider dummy node
 
 One run at tt (`python3 -m benches step --corner tt`, schematic, behavioural ring and prescaler, against the model). Band 0, pump code 24, lock at 0.970 V, control lag 6.0 ns with an immediate share of 1.15, Icp 47.4 uA, PFD reset 269 ps, narrow pump offset -204 nA.
 
@@ -72,4 +73,19 @@ One run at tt (`python3 -m benches step --corner tt`, schematic, behavioural rin
 | model (Icarus, compile and run) | 6.4 |
 | all | 2312 |
 
-After the frequency step the run rises to 166 ps and decays to 59 ps, the model to 136 and 35 ps (doc/plots/step_tt.png). Part of the gap is the run's own drift, which goes on at 1.8 ps a cycle before the phase step and which the model does not have. The run would need to start its steps later, or from a state nearer its own rest, to tell the two apart. ss_hot and ff_cold were not run.
+After the frequency step the run rises to 166 ps and decays to 59 ps, the model to 136 and 35 ps. Part of the gap is the run's own drift, which goes on at 1.8 ps a cycle before the phase step and which the model does not have. The run would need to start its steps later, or from a state nearer its own rest, to tell the two apart. ss_hot and ff_cold were not run.
+
+## Attempts on the frequency step
+
+frequency_step_error_pct first missed its 20 % at tt and ff_cold. Three changes followed, each run at the corners named.
+
+| Attempt | Change | phase step, % (tt, ss_hot, ff_cold) | frequency step, % (tt, ss_hot, ff_cold) |
+|---|---|---|---|
+| 1 | pump_narrow with its divider dummy node, phase step at cycle 36, the model's narrow pump at its DC halves | 10.5, 16.0, 7.1 | 24.1, 11.0, 22.8 |
+| 2 | pump_narrow's dummy node follows vctl | 9.2, not run, 5.8 | 13.7, not run, 10.0 |
+| 2, later step | the same with the phase step at cycle 52 | 9.9, 12.8, 6.9 | 19.0, 19.5, 13.6 |
+| 3 | the model's narrow pump at the halves as the loop sees them, phase step at cycle 52 | 4.0, 4.4, 2.9 | 5.3, 4.2, 4.6 |
+
+Attempt 1 is the CI run of the earlier landing. Attempt 2 comes from `signoff sim signoff/koulock.toml step --corner NAME` with the follower (tt 3698 and ff_cold 4000 CPU-s for the step run at cycle 52, under load). Attempt 3 reran the model alone against the records of the cycle-52 runs, with the narrow halves from the bench's own pump charge function at 200 ps late and early (a script outside the project that calls the bench's functions on each run's netlist). The same model against the cycle-36 run at tt read 2.5 and 1.7 %. The bench in CI now makes those charge runs itself, and its figures are in the README.
+
+With the divider dummy node the run came to rest from the handover more slowly than the model, because its static error of -172 ps at tt set a larger overshoot that crept back over the filter zero's time constant (1.8 ps a cycle at cycle 36). The follower took the static error to 8 ps at tt and the creep with it. What remained was the pump's gain. The model took each half's current from an operating point, but a pulse's current outlasts the PFD's pulse, so the pump delivers more charge per unit of phase error than its DC current: 53.8 and 52.3 uA against 47.9 and 47.0 uA at tt, 40.9 and 43.2 against 36.0 and 36.2 at ss_hot, 69.7 and 65.0 against 62.2 (the mean) at ff_cold. The run's loop was that much faster than the model's, most visibly at ss_hot, where its error after the frequency step peaked at 145 ps against the model's 165 ps. The linear loop of the model bench still takes the DC halves (pending row model_pump_gain).

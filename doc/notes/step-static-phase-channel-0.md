@@ -32,4 +32,12 @@ The charge came from pump_narrow's dummy node, which sat 75 mV below vctl at tt 
 | divider dummy node | -202 | 13.9 | -644 |
 | follower and later dn turn-off | 17.8 | 3.4 | 48.4 |
 
-The divider row agrees with the step bench's charge run (-204 nA at tt, -637 nA at ff_cold). A mean of 17.8 nA is 0.57 fC a cycle, about 12 ps of static error with tt's 47.4 uA. At ff_cold 48.4 nA is 1.55 fC a cycle, about 25 ps with the 62 uA of code 25 there. The step bench itself has not been run since the change, so the table above of its CI run still shows the old pump.
+The divider row agrees with the step bench's charge run (-204 nA at tt, -637 nA at ff_cold). A mean of 17.8 nA is 0.57 fC a cycle, about 12 ps of static error with tt's 47.4 uA. At ff_cold 48.4 nA is 1.55 fC a cycle, about 25 ps with the 62 uA of code 25 there. The table of the CI run above shows the old pump. The step bench with the follower (`signoff sim signoff/koulock.toml step --corner NAME`, schematic, phase step at cycle 52) gave:
+
+| Figure (step bench, schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| net charge current at zero phase error, nA | 18.1 | 4.5 | 48.3 |
+| static phase error of the run, ps | 7.7 | 2.5 | 18.6 |
+| the model less the run, ps, DC pump halves | -0.5 | 3.1 | 0.1 |
+
+The CI run's figures are in the README.

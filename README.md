@@ -24,18 +24,18 @@ Every analog block is a first-cut transistor schematic in xschem. The loop model
 
 ## Results
 
-Figures below come from one `.ci/run` on a clean clone (`signoff run signoff/koulock.toml`, 2026-12-21), simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). The model rows come from the loop model fitted at each corner to schematic runs. No figure comes from an extracted layout. "Worst" is the worst value over the corners that the row names, with the corner where it occurs. In that run every failed item but three stood on the pending list. The three (model_phase_step met at every corner, and the new rows static_phase_channel0 and step_static_difference_high, unmet at ff_cold) are now listed correctly in signoff/pending, so the same run ends in SIGNOFF OPEN.
+Figures below come from the clean-clone `.ci/run` of this tree on 2026-12-21 (`signoff run signoff/koulock.toml`), simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C), for the loop, model, osc and pump benches. That run had not finished the step, dll, indicator and dividers benches and the fault when this page was written, so their figures come from elsewhere, each named in its row: the step bench's runs of the same circuits with the model's narrow halves taken as its charge runs take them (doc/notes/step-model.md, attempt 3), `signoff sim` runs of the indicator and dividers benches on this tree, and for the delay line, whose cells and bench are unchanged, the CI run of the previous landing (4888 s). The model rows come from the loop model fitted at each corner to schematic runs. No figure comes from an extracted layout. "Worst" is the worst value over the corners that the row names, with the corner where it occurs.
 
 ### Rows of the specification
 
 | Row | Limit | Worst | Corner | Bench, source | Status |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners | locked | 1 | every corner | loop, schematic | met |
-| static_phase_error | at most 200 ps, at rest | 127.9 ps | ff_cold | loop, settling run | met |
-| power | at most 20 mW at tt | 6.93 mW | tt | loop, transistor run | met |
-| power_stretch | at most 12 mW at tt, gates nothing | 6.93 mW | tt | loop, transistor run | met |
-| model_phase_step | at most 20 % | 16.0 % | ss_hot | step, run against model | met |
-| model_frequency_step | at most 20 % | 24.1 % | tt | step, run against model | pending: unmet at tt and ff_cold (22.8 %) |
+| static_phase_error | at most 200 ps, at rest | 31.1 ps | tt | loop, settling run | met |
+| power | at most 20 mW at tt | 6.89 mW | tt | loop, transistor run | met |
+| power_stretch | at most 12 mW at tt, gates nothing | 6.89 mW | tt | loop, transistor run | met |
+| model_phase_step | at most 20 % | 4.4 % | ss_hot | step, run against model, attempt 3 | met |
+| model_frequency_step | at most 20 % | 5.3 % | tt | step, run against model, attempt 3 | met after three recorded attempts |
 | narrow_bandwidth_low, _high | 1.5 to 3.1 MHz, every channel | 1.94 and 2.30 MHz | ff_cold | model | met |
 | narrow_phase_margin | at least 45 deg, every channel | 52.0 deg | ff_cold | model | met |
 | jitter | at most 15 ps, estimate | 13.8 ps | ss_hot | model noise budget | met |
@@ -43,8 +43,8 @@ Figures below come from one `.ci/run` on a clean clone (`signoff run signoff/kou
 | osc_low_end | fmin at most 500 MHz | 463.4 MHz | ff_cold | osc | met |
 | osc_high_end | fmax at least 1000 MHz | 1311.7 MHz | ss_hot | osc | met |
 | osc_band_overlap | at least 5 % | 30.1 % | tt | osc | met |
-| reference_spur | at most -35 dBc | -51.5 dBc | ss_hot | pump | met |
-| edge_spacing | at most 200 ps, 16 mismatch samples | 171.3 ps | ss_hot | dll | met |
+| reference_spur | at most -35 dBc | -45.2 dBc | ff_cold | pump | met |
+| edge_spacing | at most 200 ps, 16 mismatch samples | 171.3 ps | ss_hot | dll, previous landing's CI run | met |
 | relock_time, monitor_count, monitor_offset_flag, monitor_lock_flag | see the limits file | | | model | pending: need the logic |
 | logic_bench, logic_bench_cases, logic_reset | see the limits file | | | logic | pending: the logic is not built yet |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | see the limits file | | | flow | pending: the logic's flow is not built yet |
@@ -63,8 +63,8 @@ Figures below come from one `.ci/run` on a clean clone (`signoff run signoff/kou
 | pump_flatness | at most 10 % | 3.12 % | ff_cold | pump | met |
 | pump_pfd_one_pulse | one PFD pulse per input cycle | 1 | every corner | pump | met |
 | pump_wide_ratio_low, pump_wide_ratio_high | 7.6 to 8.4 | 7.93 and 7.97 | ff_cold, ss_hot | pump | met |
-| pump_narrow_enable | both halves within 10 % 20 ns after enable | 2.54 % | ff_cold | pump | met |
-| pump_wide_enable | both halves within 10 % 20 ns after enable | 1.06 % | ff_cold | pump | met |
+| pump_narrow_enable | both halves within 10 % 20 ns after enable | 4.01 % | ff_cold | pump | met |
+| pump_wide_enable | both halves within 10 % 20 ns after enable | 1.16 % | ff_cold | pump | met |
 | pump_dummy_excursion | at most 250 mV at code 127 | 188 mV | ff_cold | pump | met |
 | divider_monitor_count | at most 1 | 0.4 | every corner | dividers | met |
 | divider_prescaler_speed | divides at 1.6, 2.0, 2.5 GHz | 1 | every corner | dividers | met |
@@ -73,51 +73,52 @@ Figures below come from one `.ci/run` on a clean clone (`signoff run signoff/kou
 | indicator_handover_low, indicator_handover_high | 15 to 20 %, 1 % steps | 20 % | every corner | indicator | met |
 | indicator_return_low, indicator_return_high | 40 to 45 %, 1 % steps | 42 % | every corner | indicator | met |
 | indicator_dwell_low, indicator_dwell_high | 100 to 300 ns | 159.1 and 168.9 ns | ff_cold, tt | indicator | met |
-| wide_duty_narrow_lock | at most 15 % | 11.6 % | ss_hot | loop, settling run | met |
+| wide_duty_narrow_lock | at most 15 % | 10.2 % | ss_hot | loop, settling run | met |
 | loop_pumps_off_not_corrected | pumps-off run reads not corrected | 0 | every corner | loop, transistor run | met |
-| loop_first_charge_low, loop_first_charge_high | first correction's charge 0.75 to 1.25 of Icp times dn less up | 0.72 and 2.54 | ss_hot, ff_cold | loop, transistor run | pending: unmet at every corner |
-| step_static_difference_low, _high | model less run static phase error, -100 to 100 ps | 191 ps | ff_cold | step | pending: unmet at ff_cold |
+| loop_first_charge_low, loop_first_charge_high | first correction's charge 0.75 to 1.25 of Icp times dn less up | 0.946 and 1.216 | ff_cold, ss_hot | loop, transistor run | met |
+| step_static_difference_low, _high | model less run static phase error, -100 to 100 ps | 20.5 ps | ss_hot | step, attempt 3 | met |
 | step_wide_stays_low | wide stays low through both steps | 0 | every corner | step | met |
-| static_phase_channel0 | at most 200 ps at channel 0 | 529 ps | ff_cold | step, settling-form run | pending: unmet at ff_cold |
+| static_phase_channel0 | at most 200 ps at channel 0 | 18.6 ps | ff_cold | step, settling-form run | met |
 
 ### The closed loop at channel 2, and the steps at channel 0
 
 | Figure (schematic) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band, pump code (calibration) | 2, 49 | 6, 85 | 0, 25 |
-| handover, us (loop, settling run) | 0.227 | 0.248 | 0.196 |
-| static phase error at rest, ps (loop, settling run) | 5.4 | -68.2 | 127.9 |
-| drift over the last eight cycles, ps a cycle (loop, settling run) | 1.80 | 1.35 | 0.62 |
-| wide PFD duty in narrow lock, % (loop, settling run) | 7.5 | 11.6 | 7.4 |
-| first error, and correction less walk, ps (loop, transistor run) | -176.3, 84.9 | -171.7, 51.5 | -190.1, 165.1 |
-| walk with pumps_off, ps a cycle (loop, transistor run) | -0.79 | -1.54 | -8.43 |
-| first correction's charge over the charge asked (loop, transistor run) | 1.35 | 0.72 | 2.54 |
-| power, mW (loop, transistor run) | 6.93 | 7.19 | 7.07 |
-| phase step error, frequency step error, % (step, channel 0) | 10.5, 24.1 | 16.0, 11.0 | 7.1, 22.8 |
-| static phase error of the run at channel 0, ps (step) | -171.6 | -1.0 | -529.1 |
+| handover, us (loop, settling run) | 0.226 | 0.248 | 0.197 |
+| static phase error at rest, ps (loop, settling run) | -31.1 | -15.7 | -23.4 |
+| drift over the last eight cycles, ps a cycle (loop, settling run) | 2.40 | 1.78 | 0.91 |
+| wide PFD duty in narrow lock, % (loop, settling run) | 8.4 | 10.2 | 6.3 |
+| first error, and correction less walk, ps (loop, transistor run) | -176.4, 69.7 | -171.8, 86.3 | -189.7, 72.2 |
+| walk with pumps_off, ps a cycle (loop, transistor run) | -0.79 | -1.56 | -8.41 |
+| Icp of pump_narrow at the loop's code, uA (loop) | 96.4 | 132.1 | 62.0 |
+| first correction's charge over Icp times dn less up (loop, transistor run) | 1.014 | 1.216 | 0.946 |
+| power, mW (loop, transistor run) | 6.89 | 7.16 | 7.02 |
+| phase step error, frequency step error, % (step, channel 0, attempt 3) | 4.0, 5.3 | 4.4, 4.2 | 2.9, 4.6 |
+| static phase error of the run at channel 0, ps (step) | 7.7 | 2.5 | 18.6 |
 | narrow fc on channels 0, 1, 2, MHz (model) | 2.20, 2.05, 2.18 | 1.96, 2.03, 2.00 | 1.94, 2.30, 2.25 |
 | narrow phase margin on channels 0, 1, 2, deg (model) | 54.8, 54.7, 54.7 | 55.9, 55.6, 56.2 | 52.4, 52.3, 52.0 |
 | wide fc on channels 0, 1, 2, MHz (model) | 19.3, 16.8, 18.3 | 16.1, 16.9, 17.0 | 16.8, 19.3, 18.4 |
 | jitter estimate at 1 GHz, ps rms (model noise budget) | 13.5 | 13.8 | 11.4 |
 
-The lock transient of the tt settling run is in doc/plots/lock_tt.png, the tuning curves at tt in doc/plots/tuning_tt.png, the phase noise by source at tt in doc/plots/phase_noise_tt.png, and the step responses at tt, run against model, in doc/plots/step_tt.png. The plots come from bench runs at tt on the same schematic netlists, not from the CI run: benches.plot_tuning (tuning curves), the loop bench's settling run (lock transient), benches.plot_noise (model noise budget, estimate) and the step bench's run against the model.
+The lock transient of the tt settling run is in doc/plots/lock_tt.png, the tuning curves at tt in doc/plots/tuning_tt.png, the phase noise by source at tt in doc/plots/phase_noise_tt.png, and the step responses at tt, run against model, in doc/plots/step_tt.png. The plots come from runs at tt on the schematic netlists: benches.plot_tuning (tuning curves) and benches.plot_noise (model noise budget, estimate) from bench runs before the dummy follower, the lock transient from the settling run of this tree's clean-clone CI run, and the step responses from the step bench's run with the follower against the model with the charge-run halves (attempt 3 in doc/notes/step-model.md).
 
-The planted fault pump_mirror_fingers (pump_narrow's output mirror with twice its fingers) is caught: the model bench then reads a narrow bandwidth of 3.64 to 4.34 MHz on every channel at every corner, against 3.1.
+The planted fault pump_mirror_fingers (pump_narrow's output mirror with twice its fingers) was caught in the previous landing's CI run: the model bench then read a narrow bandwidth of 3.64 to 4.34 MHz on every channel at every corner, against 3.1. The patch still applies to the cell with the dummy follower.
 
 ### CPU time and CI time
 
 | Bench | Runs in CI | CPU time a run, s | CPU time in all, s |
 |---|---|---|---|
-| loop | 3 corners | 2832 to 3444 | 9319 |
-| step | 3 corners | 2310 to 2829 | 7616 |
-| model | 3 corners, and 3 more for the fault | 388 to 485 | 1397, and 1205 for the fault |
-| osc | 3 corners | 252 to 312 | 831 |
-| pump | 3 corners | 406 to 434 | 1266 |
-| dll | 16 mismatch samples at each of 3 corners | 192 to 451, mean 324 | 15530 |
-| indicator | 3 corners | 231 to 241 | 712 |
-| dividers | 3 corners | 164 to 190 | 525 |
+| loop | 3 corners | 3666 to 4617 | 12236 |
+| step | 3 corners | about 4300 to 4800 in runs under load outside CI | not measured in CI yet |
+| model | 3 corners, and 3 more for the fault | 690 to 792 | 2213, the fault not measured yet |
+| osc | 3 corners | 438 to 523 | 1415 |
+| pump | 3 corners | 662 to 794 | 2130 |
+| dll | 16 mismatch samples at each of 3 corners | 192 to 451, mean 324 (previous landing) | 15530 (previous landing) |
+| indicator | 3 corners | 231 to 241 (previous landing) | 712 (previous landing) |
+| dividers | 3 corners | 164 to 190 (previous landing) | 525 (previous landing) |
 
-The spec check took 4696 s and the fault 427 s, and the whole `.ci/run` about 87 minutes on 8 cores, over the project's aim of 75 minutes and under CI's limit of 120. The loop's chain finished after about 40 minutes. The 48 delay-line samples, about 260 CPU-minutes, run last and set the end: each starts near lock but needs 16 periods to settle (doc/notes/dll-line-start-settling.md), and a shorter sample is the next step.
+The previous landing's CI took 4888 s on 8 cores. This tree's benches take more: the loop bench's runs with the dummy follower took 3666 to 4617 CPU-s in CI against 2832 to 3444, and the step bench now runs 16 cycles longer and makes two more charge runs. The clean-clone run of this tree had taken 75 minutes when it was still running the delay-line samples, so the whole `.ci/run` takes over the project's aim of 75 minutes (pending row ci_time) and is expected under CI's limit of 120. The 48 delay-line samples, about 260 CPU-minutes, set the end: each starts near lock but needs 16 periods to settle (doc/notes/dll-line-start-settling.md).
 
 ## Setting up and running
 

@@ -239,14 +239,17 @@ The ring sets the jitter, at about 12.6 ps where the plan allowed it 5 ps (doc/n
 
 The step bench (`python3 -m benches step`, bench step in signoff) runs channel 0 (N = 16, P = 2) in the settling run's form for about 2.7 us in one run. The loop comes to rest, the reference takes a 0.5 ns phase step at reference cycle 52, and 16 cycles later a 0.2 % frequency step, and the run goes on 16 cycles more. The real-number model takes the same steps from the same fits. Its narrow pump carries the halves as the loop sees them, from the net charge of a reference cycle with the feedback 200 ps late and 200 ps early, because a pulse's current outlasts the PFD's pulse and the pump delivers 10 to 19 % more charge per unit of phase error than its DC current. Each trace is the narrow phase error of each cycle less its own mean over the eight cycles before the phase step, so a difference in static phase error is a figure of its own and not a failed step. Each step's error is the RMS of the model's deviation less the run's over the 16 cycles after the step, as a share of the RMS of the run's deviation.
 
-| Figure (step bench in the CI run, schematic run against the model) | Limit | tt | ss_hot | ff_cold |
+| Figure (step bench with the follower, schematic run against the model, attempt 3) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | band, pump code at channel 0 | | 0, 24 | 0, 23 | 0, 25 |
-| phase step error, % | at most 20 | 10.5 | 16.0 | 7.1 |
-| frequency step error, % | at most 20 | 24.1 | 11.0 | 22.8 |
-| static phase error of the run, ps | at most 200 | -171.6 | -1.0 | -529.1 |
-| model less run, static, ps | -100 to 100 | 27.8 | 8.4 | 191.0 |
+| narrow halves as the loop sees them, up and dn, uA | | 53.8, 52.3 | 40.9, 43.2 | 69.7, 65.0 |
+| phase step error, % | at most 20 | 4.0 | 4.4 | 2.9 |
+| frequency step error, % | at most 20 | 5.3 | 4.2 | 4.6 |
+| static phase error of the run, ps | at most 200 | 7.7 | 2.5 | 18.6 |
+| model less run, static, ps | -100 to 100 | -4.5 | 20.5 | -10.3 |
 | wide rose during either step | 0 | 0 | 0 | 0 |
-| CPU time, s | | 2477 | 2310 | 2829 |
+| CPU time of the step bench, s, under load outside CI | | 4339 | 3982 | 4815 |
+
+The runs are `signoff sim signoff/koulock.toml step --corner NAME` with the phase step at cycle 52 and the model at the DC halves. The figures of attempt 3 come from the model rerun against those runs' records with the halves from the bench's own charge runs, which the bench now makes itself (doc/notes/step-model.md).
 
 With the divider dummy node, pump_narrow's switching put -204 nA (tt) and -637 nA (ff_cold) into vctl at channel 0 with no phase error, and the loop cancelled it with a static error of -172 and -529 ps. The follower took those currents to 18 and 48 nA (doc/notes/step-static-phase-channel-0.md). The three attempts on the frequency step are in doc/notes/step-model.md. The responses at tt are in doc/plots/step_tt.png.

@@ -24,7 +24,7 @@ Every analog block is a first-cut transistor schematic in xschem. The loop model
 
 ## Results
 
-Figures below come from the clean-clone `.ci/run` of this tree on 2026-12-21 (`signoff run signoff/koulock.toml`), simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C), for the loop, model, osc and pump benches. That run had not finished the step, dll, indicator and dividers benches and the fault when this page was written, so their figures come from elsewhere, each named in its row: the step bench's runs of the same circuits with the model's narrow halves taken as its charge runs take them (doc/notes/step-model.md, attempt 3), `signoff sim` runs of the indicator and dividers benches on this tree, and for the delay line, whose cells and bench are unchanged, the CI run of the previous landing (4888 s). The model rows come from the loop model fitted at each corner to schematic runs. No figure comes from an extracted layout. "Worst" is the worst value over the corners that the row names, with the corner where it occurs.
+Figures below come from the clean-clone `.ci/run` of this tree on 2026-12-21 (`signoff run signoff/koulock.toml`), simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C), for the loop, model, osc and pump benches. That run had not finished the step bench at ff_cold, the dll, indicator and dividers benches and the fault when this page was written (its step figures at tt and ss_hot agree to the last digit with those below), so their figures come from elsewhere, each named in its row: the step bench's runs of the same circuits with the model's narrow halves taken as its charge runs take them (doc/notes/step-model.md, attempt 3), `signoff sim` runs of the indicator and dividers benches on this tree, and for the delay line, whose cells and bench are unchanged, the CI run of the previous landing (4888 s). The model rows come from the loop model fitted at each corner to schematic runs. No figure comes from an extracted layout. "Worst" is the worst value over the corners that the row names, with the corner where it occurs.
 
 ### Rows of the specification
 
@@ -110,7 +110,7 @@ The planted fault pump_mirror_fingers (pump_narrow's output mirror with twice it
 | Bench | Runs in CI | CPU time a run, s | CPU time in all, s |
 |---|---|---|---|
 | loop | 3 corners | 3666 to 4617 | 12236 |
-| step | 3 corners | about 4300 to 4800 in runs under load outside CI | not measured in CI yet |
+| step | 3 corners | 4453 at tt and 4068 at ss_hot, ff_cold 4815 in a run outside CI | about 13300 |
 | model | 3 corners, and 3 more for the fault | 690 to 792 | 2213, the fault not measured yet |
 | osc | 3 corners | 438 to 523 | 1415 |
 | pump | 3 corners | 662 to 794 | 2130 |

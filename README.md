@@ -72,7 +72,7 @@ Figures below come from the clean-clone `.ci/run` of this tree on 2026-12-21 (`s
 | divider_flop_copies | at most 100 ps | 1.2 ps | ff_cold | dividers | met |
 | indicator_handover_low, indicator_handover_high | 15 to 20 %, 1 % steps | 20 % | every corner | indicator | met |
 | indicator_return_low, indicator_return_high | 40 to 45 %, 1 % steps | 42 % | every corner | indicator | met |
-| indicator_dwell_low, indicator_dwell_high | 100 to 300 ns | 159.1 and 168.9 ns | ff_cold, tt | indicator | met |
+| indicator_dwell_low, indicator_dwell_high | 100 to 300 ns | 159.1 and 168.8 ns | ff_cold, tt | indicator, `signoff sim` runs of this tree | met |
 | wide_duty_narrow_lock | at most 15 % | 10.2 % | ss_hot | loop, settling run | met |
 | loop_pumps_off_not_corrected | pumps-off run reads not corrected | 0 | every corner | loop, transistor run | met |
 | loop_first_charge_low, loop_first_charge_high | first correction's charge 0.75 to 1.25 of Icp times dn less up | 0.946 and 1.216 | ff_cold, ss_hot | loop, transistor run | met |

@@ -5,7 +5,9 @@ releases the line from minimum delay, measures its lock and the edge spacing, an
 delay range with the control forced to each rail. A mismatch sample (signoff sets
 SIGNOFF_SEED) measures the edge spacing alone, from a start near its own lock: two short
 runs with the control forced find the control at which the line spans one period, and a
-free run from that control settles and measures.
+free run from that control settles and measures. In a sample the top's load cells, which sit
+still in this bench, are capacitors that draw the charge an edge that the cells draw in a run
+of their own at the sample's corner and seed.
 """
 
 import math
@@ -49,10 +51,13 @@ WAVE_SIGNALS = "v(ref_clk) v(tap16) v(combined) v(xline.control)"
 TIGHT_TRUNCATION = ".options trtol=1"
 
 
-def line_run_body(vdd, hold_release, stop, first_edge, extra=(), truncation=TIGHT_TRUNCATION):
-    """Reference side driven by the 31.25 MHz reference, with the bench's lines and the .control block."""
+def line_run_body(vdd, hold_release, stop, first_edge, extra=(), truncation=TIGHT_TRUNCATION, loads=None):
+    """Reference side driven by the 31.25 MHz reference, with the bench's lines and the .control block.
+
+    loads holds the load capacitances, or is None for the load cells.
+    """
     count = int((stop - first_edge) / PERIOD) + 2
-    lines = [reference.reference_side(vdd, hold_release, reference.reference_pulse(vdd, first_edge, count))]
+    lines = [reference.reference_side(vdd, hold_release, reference.reference_pulse(vdd, first_edge, count), loads)]
     lines += list(extra)
     if truncation:
         lines.append(truncation)
@@ -230,12 +235,19 @@ def nominal(bench, level):
     return figures, runs
 
 
-def forced_delay(bench, tag, control, level):
+def load_capacitances(bench):
+    """Capacitance that stands for each load cell, from a run of the cells alone."""
+    vdd = bench.corner.vdd
+    run = bench.run("loads", reference.load_charge_body(vdd, reference.LOAD_STOP))
+    return reference.load_capacitances(run.wave(reference.LOAD_RECORD), vdd, reference.LOAD_START), run
+
+
+def forced_delay(bench, tag, control, level, loads=None):
     """Delay of the first reference edge to tap16 with the control forced, from the operating point."""
     vdd = bench.corner.vdd
     # An estimate only: the default truncation tolerance serves at about 60 % of the CPU time.
     run = bench.run(tag, line_run_body(vdd, 0, ESTIMATE_STOP, 0, [f"vforce xline.control 0 {control:.6g}"],
-                                       truncation=None))
+                                       truncation=None, loads=loads))
     wave = run.wave()
     return line_delays(edges_of(wave, "v(ref_clk)", level), edges_of(wave, "v(tap16)", level))[0], run
 
@@ -249,9 +261,10 @@ def sample(bench, level):
     same order, so a seeded header gives all of them the same mismatch.
     """
     vdd = bench.corner.vdd
-    points, runs = [], []
+    loads, loads_run = load_capacitances(bench)
+    points, runs = [], [loads_run]
     for index, control in enumerate(ESTIMATE_CONTROLS):
-        delay, run = forced_delay(bench, f"estimate_{index}", control, level)
+        delay, run = forced_delay(bench, f"estimate_{index}", control, level, loads)
         points.append((control, delay))
         runs.append(run)
     start = control_for(*points[-1], delay_slope(*points), PERIOD)
@@ -263,7 +276,8 @@ def sample(bench, level):
     start_state = (f".ic v(xline.control)={start:.6g} v({detector}.armed)={vdd:g} "
                    f"v({detector}.reference_seen)=0 v({detector}.feedback_seen)={vdd:g}")
     periods = SETTLE_PERIODS + SPACING_PERIODS
-    settle = bench.run("settle", line_run_body(vdd, 0, periods * PERIOD + SPACING / 4, 0, [start_state]))
+    settle = bench.run("settle", line_run_body(vdd, 0, periods * PERIOD + SPACING / 4, 0, [start_state],
+                                               loads=loads))
     runs.append(settle)
     wave = settle.wave()
     edge_error, drift, combined = spacing_figures(wave, level, SPACING_PERIODS)
@@ -277,7 +291,8 @@ def sample(bench, level):
                "control_drift_mv": drift * 1e3,
                "start_control_v": start,
                "start_error_ps": float(line_delays(reference_edges, line_edges)[0] - PERIOD) * 1e12,
-               "lock_control_v": float(np.mean(wave["v(xline.control)"][wave["time"] > combined[0]]))}
+               "lock_control_v": float(np.mean(wave["v(xline.control)"][wave["time"] > combined[0]])),
+               **{f"load_{name}_ff": loads[net] * 1e15 for net, name in reference.LOAD_NETS.items()}}
     return figures, runs
 
 

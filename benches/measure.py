@@ -129,3 +129,28 @@ def spur_dbc(ripple_amplitude_v, kvco_hz_per_v, reference_hz):
     if beta == 0:
         raise MeasurementError("zero ripple or gain gives no spur figure")
     return float(20 * np.log10(beta / 2))
+
+
+def switched_capacitance(t, current, v, swing, start, before, after):
+    """Charge that a load draws an edge, over the swing, from the current into it and its voltage.
+
+    Each edge at mid-swing after start is integrated from before ahead of it to after past it. A
+    rising edge must draw charge and a falling one return it, and the result is the mean of the
+    two kinds, each averaged over its edges.
+    """
+    t, current = _check(t, current)
+    _, v = _check(t, v)
+    if not swing > 0:
+        raise MeasurementError(f"swing {swing!r} V is not positive")
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)])
+    per_kind = []
+    for edge, sign in (("rise", 1.0), ("fall", -1.0)):
+        edges = crossings(t, v, swing / 2, edge)
+        edges = edges[(edges > start) & (edges - before >= t[0]) & (edges + after <= t[-1])]
+        if edges.size == 0:
+            raise MeasurementError(f"no {edge} edge after {start:g} s with its window inside the record")
+        drawn = sign * (np.interp(edges + after, t, charge) - np.interp(edges - before, t, charge))
+        if np.any(drawn <= 0):
+            raise MeasurementError(f"a {edge} edge draws no charge ({drawn.min():.3g} C)")
+        per_kind.append(float(np.mean(drawn)))
+    return float(np.mean(per_kind)) / swing

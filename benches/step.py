@@ -33,12 +33,12 @@ STEP_CYCLES = 16
 # run: forced wide from the fitted lock state, at rest before the phase step
 FORCE_AT = 5e-9
 FIRST_RISE = 2e-9
-# The phase step comes with reference cycle 52 of the run, some 1.4 us after the handover. After the
+# The phase step comes with reference cycle 36 of the run, some 0.9 us after the handover. After the
 # handover the narrow loop overshoots its static phase error and creeps back with the filter zero's
 # time constant. With pump_narrow's divider dummy node it still drifted by 1.8 ps a cycle at cycle 36
-# at tt, a creep that the model at rest lacks. With the follower it rests within 0.1 ps a cycle by
-# cycle 52 at every corner.
-REST_CYCLES = 52
+# at tt, a creep that the model at rest lacks. With the follower it drifts by 0.57 ps a cycle there at
+# ss_hot and 0.39 at ff_cold.
+REST_CYCLES = 36
 # The last cycle's retimed edge and a lagging divider8 edge must fit in the record.
 STEP_MARGIN = 3e-9
 

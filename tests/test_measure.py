@@ -97,3 +97,42 @@ def test_missing_and_garbled_inputs_fail():
         measure.spur_dbc(0.0, 1e9, 31.25e6)
     with pytest.raises(MeasurementError):
         measure.time_above(np.linspace(0, 1, 10), np.zeros(10), 0.5, 0.5, 2.0)
+
+
+def ramp_load(rise_farads, fall_farads, swing=1.8):
+    """A 100 ps ramp up at 2 ns and down at 6 ns, and the current of a load with a charge for each edge."""
+    t = np.linspace(0, 10e-9, 20001)
+    v = swing * (np.clip((t - 2e-9) / 100e-12, 0, 1) - np.clip((t - 6e-9) / 100e-12, 0, 1))
+    slope = np.gradient(v, t)
+    current = np.where(slope > 0, rise_farads, fall_farads) * slope
+    return t, current, v
+
+
+def test_switched_capacitance_of_a_capacitor():
+    t, current, v = ramp_load(6e-15, 6e-15)
+    assert measure.switched_capacitance(t, current, v, 1.8, 0, 0.5e-9, 1.2e-9) == pytest.approx(6e-15, rel=1e-3)
+    t, current, v = ramp_load(12e-15, 12e-15)
+    assert measure.switched_capacitance(t, current, v, 1.8, 0, 0.5e-9, 1.2e-9) == pytest.approx(12e-15, rel=1e-3)
+
+
+def test_switched_capacitance_averages_rise_and_fall_in_either_order():
+    t, current, v = ramp_load(4e-15, 8e-15)
+    assert measure.switched_capacitance(t, current, v, 1.8, 0, 0.5e-9, 1.2e-9) == pytest.approx(6e-15, rel=1e-3)
+    t, current, v = ramp_load(8e-15, 4e-15)
+    assert measure.switched_capacitance(t, current, v, 1.8, 0, 0.5e-9, 1.2e-9) == pytest.approx(6e-15, rel=1e-3)
+
+
+def test_switched_capacitance_fails_on_garbled_input():
+    t, current, v = ramp_load(6e-15, 6e-15)
+    with pytest.raises(measure.MeasurementError):
+        measure.switched_capacitance(t, -current, v, 1.8, 0, 0.5e-9, 1.2e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.switched_capacitance(t, current, v, 1.8, 5e-9, 0.5e-9, 1.2e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.switched_capacitance(t, current, v, 0, 0, 0.5e-9, 1.2e-9)
+    broken = current.copy()
+    broken[100] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.switched_capacitance(t, broken, v, 1.8, 0, 0.5e-9, 1.2e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.switched_capacitance(t, current[:-1], v, 1.8, 0, 0.5e-9, 1.2e-9)

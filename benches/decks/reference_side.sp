@@ -1,6 +1,6 @@
-* Reference side of the koulock top: ref_buffer, delay_line, edge_combiner and ref_retimer
-* with the top's loads. Nets and instance names are the top's. The bench adds the reference
-* source that drives ref_in, and the .control block.
+* Reference side of the koulock top: ref_buffer, delay_line, edge_combiner and ref_retimer.
+* Nets and instance names are the top's. The bench adds the loads of the top (reference_loads.sp,
+* or capacitors of the same charge), the reference source that drives ref_in, and the .control block.
 .param supply=1.8
 .param hold_release=50n
 
@@ -26,10 +26,5 @@ xcombiner ref_clk tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
 + combined vdd 0 edge_combiner
 xretimer combined tap15 ref_retimed vdd 0 ref_retimer
 
-* loads of the top: both PFDs, divider8's reference input and the ref_clk pin
-vlow low 0 0
-vhigh high 0 {supply}
-xload_wide combined low load_up_wide load_dn_wide vdd 0 pfd
-xload_narrow ref_retimed low load_up_narrow load_dn_narrow vdd 0 pfd
-xload_divider low ref_clk high low load_divided vdd 0 divider8
+* pin load
 cref_clk ref_clk 0 5f

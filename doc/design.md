@@ -88,7 +88,9 @@ Each dll_stage has two current-starved inverters. Each inverter steers a fixed c
 | tap16 static error, ps | 42.6 | 64.8 | 24.5 |
 | stage delay range, ns | 1.76 to 7.60 | 2.06 to 7.42 | 1.42 to 7.68 |
 
-These come from `python3 -m benches dll --corner NAME` on the schematic, with the reference side built from the one deck that the loop bench uses too (benches/decks/reference_side.sp, with both PFDs, divider8's reference input and the ref_clk load). The nominal run locks from minimum delay. A mismatch sample can't read the nominal run's result, so it finds its own start: two one-period runs with the control forced to 0.38 and 0.42 V give the control where the line spans one period, and a free run from there settles 16 periods and measures 4. A line started from rest slows by about 0.9 ns over five periods while its bias recovers, so a sample needs those 16 periods (doc/notes/dll-line-start-settling.md). Both runs fail unless the control moves less than 0.5 mV over the measured periods. In the CI run of the README's results the worst of 16 samples was 149.5 ps at tt, 171.3 ps at ss_hot and 143.0 ps at ff_cold, at a mean of 324 CPU-s a sample.
+These come from `python3 -m benches dll --corner NAME` on the schematic, with the reference side built from the one deck that the loop bench uses too (benches/decks/reference_side.sp, loaded by both PFDs, divider8's reference input and the ref_clk pin). The nominal run locks from minimum delay. A mismatch sample can't read the nominal run's result, so it finds its own start: two one-period runs with the control forced to 0.38 and 0.42 V give the control where the line spans one period, and a free run from there settles 16 periods and measures 4. A line started from rest slows by about 0.9 ns over five periods while its bias recovers, so a sample needs those 16 periods (doc/notes/dll-line-start-settling.md). Both runs fail unless the control moves less than 0.5 mV over the measured periods.
+
+In this bench the PFDs' feedback and divider8's clock are held low, so those three cells only load their nets, yet they held 40 % of the reference side's devices and half of a sample's CPU time. A sample therefore first runs the cells alone, each net driven with its edges in lock, and replaces each cell by a capacitor that draws the same charge an edge: about 6.0 fF on combined and on ref_retimed and 0.7 to 0.87 fF on ref_clk. The nominal run keeps the cells. On the same seeds the samples read 0.4 ps lower to 17 ps higher with the capacitors than with the cells (six samples, two a corner), within the bench's own repeatability: sample 1 at tt read 121.8 and 135.6 ps with the capacitors from starts 0.5 mV apart (doc/notes/ci-time-over-limit.md). In the CI run of the README's results the worst of 16 samples was 149.5 ps at tt, 171.3 ps at ss_hot and 143.0 ps at ff_cold, at a mean of 324 CPU-s a sample.
 
 ## Phase detectors, pumps and filter
 
@@ -237,7 +239,7 @@ The ring sets the jitter, at about 12.6 ps where the plan allowed it 5 ps (doc/n
 
 ## Step response against the model
 
-The step bench (`python3 -m benches step`, bench step in signoff) runs channel 0 (N = 16, P = 2) in the settling run's form for about 2.7 us in one run. The loop comes to rest, the reference takes a 0.5 ns phase step at reference cycle 52, and 16 cycles later a 0.2 % frequency step, and the run goes on 16 cycles more. The real-number model takes the same steps from the same fits. Its narrow pump carries the halves as the loop sees them, from the net charge of a reference cycle with the feedback 200 ps late and 200 ps early, because a pulse's current outlasts the PFD's pulse and the pump delivers 10 to 19 % more charge per unit of phase error than its DC current. Each trace is the narrow phase error of each cycle less its own mean over the eight cycles before the phase step, so a difference in static phase error is a figure of its own and not a failed step. Each step's error is the RMS of the model's deviation less the run's over the 16 cycles after the step, as a share of the RMS of the run's deviation.
+The step bench (`python3 -m benches step`, bench step in signoff) runs channel 0 (N = 16, P = 2) in the settling run's form for about 2.2 us in one run. The loop comes to rest, the reference takes a 0.5 ns phase step at reference cycle 36, and 16 cycles later a 0.2 % frequency step, and the run goes on 16 cycles more. The real-number model takes the same steps from the same fits. Its narrow pump carries the halves as the loop sees them, from the net charge of a reference cycle with the feedback 200 ps late and 200 ps early, because a pulse's current outlasts the PFD's pulse and the pump delivers 10 to 19 % more charge per unit of phase error than its DC current. Each trace is the narrow phase error of each cycle less its own mean over the eight cycles before the phase step, so a difference in static phase error is a figure of its own and not a failed step. Each step's error is the RMS of the model's deviation less the run's over the 16 cycles after the step, as a share of the RMS of the run's deviation.
 
 | Figure (step bench with the follower, schematic run against the model, attempt 3) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|

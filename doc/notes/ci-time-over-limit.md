@@ -1,0 +1,40 @@
+# CI: the run passed its limit of 120 minutes
+
+The clean-clone `.ci/run` of the tree with pump_narrow's follower was stopped by CI at 7200 s, in `signoff run`, with the delay line's mismatch samples, the step bench at ff_cold and the planted fault still to finish. Nothing failed. The benches had simply grown past what eight cores do in two hours.
+
+## Where the time went
+
+CPU-s from the logs of that run and of a rehearsal of the same tree (schematic, 8 benches side by side):
+
+| Bench | Runs | CPU-s a run | CPU-s in all |
+|---|---|---|---|
+| dll | 48 mismatch samples | 366 to 626 | about 21600 |
+| step | 3 corners | 4068 to 4815 | about 13300 |
+| loop | 3 corners | 3666 to 4617 | 12236 |
+| model | 3 corners and 3 for the fault | 690 to 792 | about 4400 |
+| pump, osc, indicator, dividers | 3 corners each | 164 to 794 | about 4800 |
+
+That is about 56000 CPU-s, or 117 minutes on eight cores kept busy, before netlisting, the model build and pytest. The step bench alone takes over an hour on one core, so it also sets the shortest possible run.
+
+## Cause
+
+Two things grew. The step bench's phase step had moved from reference cycle 36 to 52, which added 0.5 us to a 2.7 us run of the whole top. The dll samples were already half of the total, and half of each sample went into cells that do nothing there. The reference side's deck carries the top's loads (both PFDs and divider8's reference input), and in this bench each PFD's feedback and divider8's clock sit low, so those cells never switch. They are 40 % of the deck's devices, and ngspice evaluates every device at every time point. A 128 ns piece of sample 1's settle run at tt took 76 s of analysis with the cells and 39 s without them.
+
+## Fix
+
+A sample now first runs the load cells alone (benches/decks/reference_loads.sp), each net driven with its edges in lock, and takes for each cell the capacitance that draws the same charge an edge, averaged over rising and falling edges after the PFDs' first two reference edges. Its estimate and settle runs then carry those capacitors in place of the cells. The nominal run and the loop and step benches keep the cells. The capacitances are about 6.0 fF on combined and on ref_retimed and 0.70 to 0.87 fF on ref_clk (a divider8 reference input is a single small gate).
+
+| Sample (seed) | Edge error with the cells, ps (CI run of the earlier tree) | With the capacitors, ps (`signoff sim`, 2 samples a corner) |
+|---|---|---|
+| tt 1 | 126.7 | 135.6 |
+| tt 2 | 99.8 | 102.8 |
+| ss_hot 1 | 157.3 | 156.9 |
+| ss_hot 2 | 139.4 | 142.0 |
+| ff_cold 1 | 102.9 | 119.9 |
+| ff_cold 2 | 96.3 | 107.5 |
+
+The differences lie within what the bench repeats to. A sample is judged settled when its control moves by less than 0.5 mV over the four measured periods, some 35 ps of line delay, and the worst spacing moves with it. The settle run of tt sample 1 with the capacitors, started from the earlier run's control (0.4025 V) instead of its own estimate (0.4020 V), read 121.8 ps (a copy of the sample's deck run outside the bench). The samples with the capacitors took 207 to 250 CPU-s each, eight runs side by side, against 366 to 626.
+
+The loads run records 2.1 reference periods at a 50 ps step limit (about 8 CPU-s). A 20 ps limit moved the three capacitances by less than 1 %.
+
+The step bench's phase step goes back to cycle 36. With pump_narrow's follower the run rests within 0.1 ps a cycle by then, and the model's narrow halves as the loop sees them hold the step rows at every corner there too (doc/notes/step-model.md).

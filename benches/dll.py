@@ -43,6 +43,9 @@ ESTIMATE_STOP = 1.5 * PERIOD
 # runs, and the line slows by about 0.9 ns at tt meanwhile. The loop follows it, and its control
 # creeps by tenths of a millivolt a period until about the sixteenth (sample 1 at ss_hot).
 SETTLE_PERIODS = 16
+# At ff_cold the control of some samples still wanders by 0.5 to 0.9 mV over four periods after the
+# sixteenth. Such a sample runs once more from its start, settling this many periods.
+LONGER_SETTLE_PERIODS = 32
 
 WAVE_SIGNALS = "v(ref_clk) v(tap16) v(combined) v(xline.control)"
 
@@ -138,9 +141,13 @@ def control_drift(times, control, instants):
     return float(samples.max() - samples.min())
 
 
+class NotSettled(MeasurementError):
+    pass
+
+
 def check_settled(drift, limit):
     if not drift < limit:
-        raise MeasurementError(f"line control still moves by {drift * 1e3:.3f} mV over the measured periods, "
+        raise NotSettled(f"line control still moves by {drift * 1e3:.3f} mV over the measured periods, "
                                f"more than {limit * 1e3:.3f} mV")
 
 
@@ -275,13 +282,21 @@ def sample(bench, level):
     detector = "xline.xdetector"
     start_state = (f".ic v(xline.control)={start:.6g} v({detector}.armed)={vdd:g} "
                    f"v({detector}.reference_seen)=0 v({detector}.feedback_seen)={vdd:g}")
-    periods = SETTLE_PERIODS + SPACING_PERIODS
-    settle = bench.run("settle", line_run_body(vdd, 0, periods * PERIOD + SPACING / 4, 0, [start_state],
-                                               loads=loads))
-    runs.append(settle)
-    wave = settle.wave()
-    edge_error, drift, combined = spacing_figures(wave, level, SPACING_PERIODS)
-    if combined[0] < SETTLE_PERIODS * PERIOD - SPACING:
+    for settle_periods, tag in ((SETTLE_PERIODS, "settle"), (LONGER_SETTLE_PERIODS, "settle_longer")):
+        periods = settle_periods + SPACING_PERIODS
+        settle = bench.run(tag, line_run_body(vdd, 0, periods * PERIOD + SPACING / 4, 0, [start_state],
+                                              loads=loads))
+        runs.append(settle)
+        wave = settle.wave()
+        try:
+            edge_error, drift, combined = spacing_figures(wave, level, SPACING_PERIODS)
+            break
+        except NotSettled as err:
+            if settle_periods == LONGER_SETTLE_PERIODS:
+                raise
+            print(f"dll {bench.corner.name}: {err} after {settle_periods} periods, settling "
+                  f"{LONGER_SETTLE_PERIODS}", file=sys.stderr)
+    if combined[0] < settle_periods * PERIOD - SPACING:
         raise MeasurementError(f"measured periods start at {combined[0]:g} s, inside the settling periods")
     reference_edges = edges_of(wave, "v(ref_clk)", level)
     line_edges = edges_of(wave, "v(tap16)", level)
@@ -292,6 +307,7 @@ def sample(bench, level):
                "start_control_v": start,
                "start_error_ps": float(line_delays(reference_edges, line_edges)[0] - PERIOD) * 1e12,
                "lock_control_v": float(np.mean(wave["v(xline.control)"][wave["time"] > combined[0]])),
+               "settle_periods": settle_periods,
                **{f"load_{name}_ff": loads[net] * 1e15 for net, name in reference.LOAD_NETS.items()}}
     return figures, runs
 

@@ -1,6 +1,7 @@
 """Model bench: block fits at this corner, then the linear loop on every channel."""
 
 import importlib
+from concurrent.futures import ThreadPoolExecutor
 import math
 import sys
 from dataclasses import replace
@@ -306,7 +307,10 @@ def main(corner_name="tt"):
     bench = Bench("model", cells=CELLS, levels=LEVELS, corner_name=corner_name)
     try:
         reset_s = reset_pulse(bench, calibration.window_centre(bench.corner.vdd))
-        fits = [fit_channel(bench, channel, reset_s) for channel in range(len(CHANNELS))]
+        # The channels share no run, so they are fitted side by side. In a fault's reruns, which come
+        # last in signoff's queue, this halves the bench's time on otherwise idle cores.
+        with ThreadPoolExecutor(len(CHANNELS)) as pool:
+            fits = list(pool.map(lambda channel: fit_channel(bench, channel, reset_s), range(len(CHANNELS))))
         loops = []
         for choice, vctl, narrow, wide, passives in fits:
             loops.append({"narrow_bw_mhz": linear.unity_gain_frequency(narrow) / 1e6,

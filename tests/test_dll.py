@@ -134,6 +134,8 @@ def test_control_drift_fails_on_missing_or_garbled_input():
 
 def test_check_settled_fails_a_moving_control():
     dll.check_settled(0.1e-3, 0.3e-3)
+    with pytest.raises(dll.NotSettled):
+        dll.check_settled(0.4e-3, 0.3e-3)
     with pytest.raises(MeasurementError):
         dll.check_settled(0.5e-3, 0.3e-3)
     with pytest.raises(MeasurementError):

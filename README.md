@@ -24,18 +24,18 @@ Every analog block is a first-cut transistor schematic in xschem. The loop model
 
 ## Results
 
-Figures below come from the clean-clone `.ci/run` of this tree on 2026-12-21 (`signoff run signoff/koulock.toml`), simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C), for the loop, model, osc and pump benches. That run had not finished the step bench at ff_cold, the dll, indicator and dividers benches and the fault when this page was written (its step figures at tt and ss_hot agree to the last digit with those below), so their figures come from elsewhere, each named in its row: the step bench's runs of the same circuits with the model's narrow halves taken as its charge runs take them (doc/notes/step-model.md, attempt 3), `signoff sim` runs of the indicator and dividers benches on this tree, and for the delay line, whose cells and bench are unchanged, the CI run of the previous landing (4888 s). The model rows come from the loop model fitted at each corner to schematic runs. No figure comes from an extracted layout. "Worst" is the worst value over the corners that the row names, with the corner where it occurs.
+Figures below come from the clean-clone `.ci/run` rehearsal of this tree's predecessor (commit ba2b3d2) on 2026-12-21 (`signoff run signoff/koulock.toml`, 105 minutes on 8 cores), simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). This tree differs from it in two ways. In that run the delay line's sample 5 at ff_cold did not settle in its 16 periods and failed, so a sample that has not settled now runs once more for 32 periods (with the retry that sample read 65.3 ps in a `signoff sim` run of ff_cold samples 1 to 5, whose first four repeated the rehearsal to the last digit). The model bench now fits its three channels side by side, with the same figures to the last digit at tt (`signoff sim`). The model rows come from the loop model fitted at each corner to schematic runs. No figure comes from an extracted layout. "Worst" is the worst value over the corners that the row names, with the corner where it occurs.
 
 ### Rows of the specification
 
 | Row | Limit | Worst | Corner | Bench, source | Status |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners | locked | 1 | every corner | loop, schematic | met |
-| static_phase_error | at most 200 ps, at rest | 31.1 ps | tt | loop, settling run | met |
+| static_phase_error | at most 200 ps, at rest | 27.5 ps | tt | loop, settling run | met |
 | power | at most 20 mW at tt | 6.89 mW | tt | loop, transistor run | met |
 | power_stretch | at most 12 mW at tt, gates nothing | 6.89 mW | tt | loop, transistor run | met |
-| model_phase_step | at most 20 % | 4.4 % | ss_hot | step, run against model, attempt 3 | met |
-| model_frequency_step | at most 20 % | 5.3 % | tt | step, run against model, attempt 3 | met after three recorded attempts |
+| model_phase_step | at most 20 % | 2.9 % | ss_hot | step, run against model | met |
+| model_frequency_step | at most 20 % | 2.9 % | ff_cold | step, run against model | met after three recorded attempts |
 | narrow_bandwidth_low, _high | 1.5 to 3.1 MHz, every channel | 1.94 and 2.30 MHz | ff_cold | model | met |
 | narrow_phase_margin | at least 45 deg, every channel | 52.0 deg | ff_cold | model | met |
 | jitter | at most 15 ps, estimate | 13.8 ps | ss_hot | model noise budget | met |
@@ -44,7 +44,7 @@ Figures below come from the clean-clone `.ci/run` of this tree on 2026-12-21 (`s
 | osc_high_end | fmax at least 1000 MHz | 1311.7 MHz | ss_hot | osc | met |
 | osc_band_overlap | at least 5 % | 30.1 % | tt | osc | met |
 | reference_spur | at most -35 dBc | -45.2 dBc | ff_cold | pump | met |
-| edge_spacing | at most 200 ps, 16 mismatch samples | 171.3 ps | ss_hot | dll, previous landing's CI run | met |
+| edge_spacing | at most 200 ps, 16 mismatch samples | 169.7 ps | ss_hot | dll, the rehearsal (ff_cold sample 5 as above) | met |
 | relock_time, monitor_count, monitor_offset_flag, monitor_lock_flag | see the limits file | | | model | pending: need the logic |
 | logic_bench, logic_bench_cases, logic_reset | see the limits file | | | logic | pending: the logic is not built yet |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | see the limits file | | | flow | pending: the logic's flow is not built yet |
@@ -72,53 +72,53 @@ Figures below come from the clean-clone `.ci/run` of this tree on 2026-12-21 (`s
 | divider_flop_copies | at most 100 ps | 1.2 ps | ff_cold | dividers | met |
 | indicator_handover_low, indicator_handover_high | 15 to 20 %, 1 % steps | 20 % | every corner | indicator | met |
 | indicator_return_low, indicator_return_high | 40 to 45 %, 1 % steps | 42 % | every corner | indicator | met |
-| indicator_dwell_low, indicator_dwell_high | 100 to 300 ns | 159.1 and 168.8 ns | ff_cold, tt | indicator, `signoff sim` runs of this tree | met |
+| indicator_dwell_low, indicator_dwell_high | 100 to 300 ns | 159.1 and 168.8 ns | ff_cold, tt | indicator | met |
 | wide_duty_narrow_lock | at most 15 % | 10.2 % | ss_hot | loop, settling run | met |
 | loop_pumps_off_not_corrected | pumps-off run reads not corrected | 0 | every corner | loop, transistor run | met |
-| loop_first_charge_low, loop_first_charge_high | first correction's charge 0.75 to 1.25 of Icp times dn less up | 0.946 and 1.216 | ff_cold, ss_hot | loop, transistor run | met |
-| step_static_difference_low, _high | model less run static phase error, -100 to 100 ps | 20.5 ps | ss_hot | step, attempt 3 | met |
+| loop_first_charge_low, loop_first_charge_high | first correction's charge 0.75 to 1.25 of Icp times dn less up | 0.948 and 1.162 | ff_cold, ss_hot | loop, transistor run | met |
+| step_static_difference_low, _high | model less run static phase error, -100 to 100 ps | 26.3 ps | ss_hot | step | met |
 | step_wide_stays_low | wide stays low through both steps | 0 | every corner | step | met |
-| static_phase_channel0 | at most 200 ps at channel 0 | 18.6 ps | ff_cold | step, settling-form run | met |
+| static_phase_channel0 | at most 200 ps at channel 0 | 16.5 ps | ff_cold | step, settling-form run | met |
 
 ### The closed loop at channel 2, and the steps at channel 0
 
 | Figure (schematic) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band, pump code (calibration) | 2, 49 | 6, 85 | 0, 25 |
-| handover, us (loop, settling run) | 0.226 | 0.248 | 0.197 |
-| static phase error at rest, ps (loop, settling run) | -31.1 | -15.7 | -23.4 |
-| drift over the last eight cycles, ps a cycle (loop, settling run) | 2.40 | 1.78 | 0.91 |
-| wide PFD duty in narrow lock, % (loop, settling run) | 8.4 | 10.2 | 6.3 |
-| first error, and correction less walk, ps (loop, transistor run) | -176.4, 69.7 | -171.8, 86.3 | -189.7, 72.2 |
-| walk with pumps_off, ps a cycle (loop, transistor run) | -0.79 | -1.56 | -8.41 |
+| handover, us (loop, settling run) | 0.226 | 0.249 | 0.197 |
+| static phase error at rest, ps (loop, settling run) | -27.5 | -10.9 | -23.6 |
+| drift over the last eight cycles, ps a cycle (loop, settling run) | 2.26 | 1.67 | 0.86 |
+| wide PFD duty in narrow lock, % (loop, settling run) | 8.1 | 10.2 | 6.3 |
+| first error, and correction less walk, ps (loop, transistor run) | -176.4, 71.0 | -170.9, 84.6 | -185.9, 69.8 |
+| walk with pumps_off, ps a cycle (loop, transistor run) | -0.78 | -1.56 | -8.36 |
 | Icp of pump_narrow at the loop's code, uA (loop) | 96.4 | 132.1 | 62.0 |
-| first correction's charge over Icp times dn less up (loop, transistor run) | 1.014 | 1.216 | 0.946 |
+| first correction's charge over Icp times dn less up (loop, transistor run) | 1.003 | 1.162 | 0.948 |
 | power, mW (loop, transistor run) | 6.89 | 7.16 | 7.02 |
-| phase step error, frequency step error, % (step, channel 0, attempt 3) | 4.0, 5.3 | 4.4, 4.2 | 2.9, 4.6 |
-| static phase error of the run at channel 0, ps (step) | 7.7 | 2.5 | 18.6 |
+| phase step error, frequency step error, % (step, channel 0) | 2.5, 1.6 | 2.9, 1.5 | 1.9, 2.9 |
+| static phase error of the run at channel 0, ps (step) | 3.7 | -3.3 | 16.5 |
 | narrow fc on channels 0, 1, 2, MHz (model) | 2.20, 2.05, 2.18 | 1.96, 2.03, 2.00 | 1.94, 2.30, 2.25 |
 | narrow phase margin on channels 0, 1, 2, deg (model) | 54.8, 54.7, 54.7 | 55.9, 55.6, 56.2 | 52.4, 52.3, 52.0 |
 | wide fc on channels 0, 1, 2, MHz (model) | 19.3, 16.8, 18.3 | 16.1, 16.9, 17.0 | 16.8, 19.3, 18.4 |
 | jitter estimate at 1 GHz, ps rms (model noise budget) | 13.5 | 13.8 | 11.4 |
 
-The lock transient of the tt settling run is in doc/plots/lock_tt.png, the tuning curves at tt in doc/plots/tuning_tt.png, the phase noise by source at tt in doc/plots/phase_noise_tt.png, and the step responses at tt, run against model, in doc/plots/step_tt.png. The plots come from runs at tt on the schematic netlists: benches.plot_tuning (tuning curves) and benches.plot_noise (model noise budget, estimate) from bench runs before the dummy follower, the lock transient from the settling run of this tree's clean-clone CI run, and the step responses from the step bench's run with the follower against the model with the charge-run halves (attempt 3 in doc/notes/step-model.md).
+The lock transient of the tt settling run is in doc/plots/lock_tt.png, the tuning curves at tt in doc/plots/tuning_tt.png, the phase noise by source at tt in doc/plots/phase_noise_tt.png, and the step responses at tt, run against model, in doc/plots/step_tt.png. The plots come from runs at tt on the schematic netlists: benches.plot_tuning (tuning curves) and benches.plot_noise (model noise budget, estimate) from bench runs before the dummy follower, the lock transient from the settling run of the clean-clone run of commit 969a59f, and the step responses from the step bench's run at cycle 52 with the follower against the model with the charge-run halves (attempt 3 in doc/notes/step-model.md). They were not redrawn from the rehearsal.
 
-The planted fault pump_mirror_fingers (pump_narrow's output mirror with twice its fingers) was caught in the previous landing's CI run: the model bench then read a narrow bandwidth of 3.64 to 4.34 MHz on every channel at every corner, against 3.1. The patch still applies to the cell with the dummy follower.
+The planted fault pump_mirror_fingers (pump_narrow's output mirror with twice its fingers) was caught in the rehearsal: the model bench read a narrow bandwidth of 3.64 to 4.34 MHz on every channel at every corner, against 3.1.
 
 ### CPU time and CI time
 
 | Bench | Runs in CI | CPU time a run, s | CPU time in all, s |
 |---|---|---|---|
-| loop | 3 corners | 3666 to 4617 | 12236 |
-| step | 3 corners | 4453 at tt and 4068 at ss_hot, ff_cold 4815 in a run outside CI | about 13300 |
-| model | 3 corners, and 3 more for the fault | 690 to 792 | 2213, the fault not measured yet |
-| osc | 3 corners | 438 to 523 | 1415 |
-| pump | 3 corners | 662 to 794 | 2130 |
-| dll | 16 mismatch samples at each of 3 corners | 192 to 451, mean 324 (previous landing) | 15530 (previous landing) |
-| indicator | 3 corners | 231 to 241 (previous landing) | 712 (previous landing) |
-| dividers | 3 corners | 164 to 190 (previous landing) | 525 (previous landing) |
+| loop | 3 corners | 3691 to 4427 | 12056 |
+| step | 3 corners | 3353 to 4052 | 11032 |
+| model | 3 corners, and 3 more for the fault | 685 to 788, the fault's 542 to 684 | 2260, the fault 1847 |
+| osc | 3 corners | 389 to 423 | 1229 |
+| pump | 3 corners | 567 to 636 | 1792 |
+| dll | 16 mismatch samples at each of 3 corners | 149 to 348 | 11614 for the 47 that finished |
+| indicator | 3 corners | 429 to 464 | 1344 |
+| dividers | 3 corners | 346 to 385 | 1093 |
 
-The previous landing's CI took 4888 s on 8 cores. This tree's benches take more: the loop bench's runs with the dummy follower took 3666 to 4617 CPU-s in CI against 2832 to 3444, and the step bench now runs 16 cycles longer and makes two more charge runs. The clean-clone run of this tree had taken 75 minutes when it was still running the delay-line samples, so the whole `.ci/run` takes over the project's aim of 75 minutes (pending row ci_time) and is expected under CI's limit of 120. The 48 delay-line samples, about 260 CPU-minutes, set the end: each starts near lock but needs 16 periods to settle (doc/notes/dll-line-start-settling.md).
+All figures are from the rehearsal of ba2b3d2, with up to eight benches side by side. It took 105 minutes: 90 for the rows, 12 for the fault's three model runs, which come last, and 3 for the set-up and pytest. That is over the project's aim of 75 minutes (pending row ci_time) and under CI's limit of 120. The step bench's run of about 2.2 us of the whole top sets the shortest possible run, and the loop, step and dll benches take 79 % of the CPU time. How the last landing's tree passed 120 minutes, and what was cut, is in doc/notes/ci-time-over-limit.md.
 
 ## Setting up and running
 

@@ -90,7 +90,7 @@ Each dll_stage has two current-starved inverters. Each inverter steers a fixed c
 
 These come from `python3 -m benches dll --corner NAME` on the schematic, with the reference side built from the one deck that the loop bench uses too (benches/decks/reference_side.sp, loaded by both PFDs, divider8's reference input and the ref_clk pin). The nominal run locks from minimum delay. A mismatch sample can't read the nominal run's result, so it finds its own start: two one-period runs with the control forced to 0.38 and 0.42 V give the control where the line spans one period, and a free run from there settles 16 periods and measures 4. A line started from rest slows by about 0.9 ns over five periods while its bias recovers, so a sample needs those 16 periods (doc/notes/dll-line-start-settling.md). Both runs fail unless the control moves less than 0.5 mV over the measured periods.
 
-In this bench the PFDs' feedback and divider8's clock are held low, so those three cells only load their nets, yet they held 40 % of the reference side's devices and half of a sample's CPU time. A sample therefore first runs the cells alone, each net driven with its edges in lock, and replaces each cell by a capacitor that draws the same charge an edge: about 6.0 fF on combined and on ref_retimed and 0.7 to 0.87 fF on ref_clk. The nominal run keeps the cells. On the same seeds the samples read 0.4 ps lower to 17 ps higher with the capacitors than with the cells (six samples, two a corner), within the bench's own repeatability: sample 1 at tt read 121.8 and 135.6 ps with the capacitors from starts 0.5 mV apart (doc/notes/ci-time-over-limit.md). In the CI run of the README's results the worst of 16 samples was 149.5 ps at tt, 171.3 ps at ss_hot and 143.0 ps at ff_cold, at a mean of 324 CPU-s a sample.
+In this bench the PFDs' feedback and divider8's clock are held low, so those three cells only load their nets, yet they held 40 % of the reference side's devices and half of a sample's CPU time. A sample therefore first runs the cells alone, each net driven with its edges in lock, and replaces each cell by a capacitor that draws the same charge an edge: about 6.0 fF on combined and on ref_retimed and 0.7 to 0.87 fF on ref_clk. The nominal run and the loop and step benches keep the cells. On the same seeds the capacitors moved the samples' edge error by -0.4 to +17 ps (six samples, two a corner), within the bench's own repeatability: sample 1 at tt read 121.8 and 135.6 ps with the capacitors from starts 0.5 mV apart (doc/notes/ci-time-over-limit.md). A sample whose control still moves by 0.5 mV or more over its four measured periods runs once more from its start and settles 32 periods, because at ff_cold the control of some samples wanders by 0.5 to 0.9 mV over four periods after the sixteenth. In the clean-clone rehearsal of this tree the worst of 16 samples was 150.8 ps at tt and 169.7 ps at ss_hot. At ff_cold 15 samples gave at most 134.3 ps and sample 5 did not settle in 16 periods. With the retry it settled to 0.43 mV and read 65.3 ps (`signoff sim` of ff_cold samples 1 to 5, whose first four repeated the rehearsal to the last digit).
 
 ## Phase detectors, pumps and filter
 
@@ -241,17 +241,18 @@ The ring sets the jitter, at about 12.6 ps where the plan allowed it 5 ps (doc/n
 
 The step bench (`python3 -m benches step`, bench step in signoff) runs channel 0 (N = 16, P = 2) in the settling run's form for about 2.2 us in one run. The loop comes to rest, the reference takes a 0.5 ns phase step at reference cycle 36, and 16 cycles later a 0.2 % frequency step, and the run goes on 16 cycles more. The real-number model takes the same steps from the same fits. Its narrow pump carries the halves as the loop sees them, from the net charge of a reference cycle with the feedback 200 ps late and 200 ps early, because a pulse's current outlasts the PFD's pulse and the pump delivers 10 to 19 % more charge per unit of phase error than its DC current. Each trace is the narrow phase error of each cycle less its own mean over the eight cycles before the phase step, so a difference in static phase error is a figure of its own and not a failed step. Each step's error is the RMS of the model's deviation less the run's over the 16 cycles after the step, as a share of the RMS of the run's deviation.
 
-| Figure (step bench with the follower, schematic run against the model, attempt 3) | Limit | tt | ss_hot | ff_cold |
+| Figure (step bench, schematic run against the model) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | band, pump code at channel 0 | | 0, 24 | 0, 23 | 0, 25 |
 | narrow halves as the loop sees them, up and dn, uA | | 53.8, 52.3 | 40.9, 43.2 | 69.7, 65.0 |
-| phase step error, % | at most 20 | 4.0 | 4.4 | 2.9 |
-| frequency step error, % | at most 20 | 5.3 | 4.2 | 4.6 |
-| static phase error of the run, ps | at most 200 | 7.7 | 2.5 | 18.6 |
-| model less run, static, ps | -100 to 100 | -4.5 | 20.5 | -10.3 |
+| phase step error, % | at most 20 | 2.5 | 2.9 | 1.9 |
+| frequency step error, % | at most 20 | 1.6 | 1.5 | 2.9 |
+| static phase error of the run, ps | magnitude at most 200 | 3.7 | -3.3 | 16.5 |
+| model less run, static, ps | -100 to 100 | -0.5 | 26.3 | -8.2 |
+| drift of the run before the phase step, ps a cycle | magnitude at most 3 | 0.91 | 0.96 | 0.43 |
 | wide rose during either step | 0 | 0 | 0 | 0 |
-| CPU time of the step bench, s, under load outside CI | | 4339 | 3982 | 4815 |
+| CPU time of the step bench, s | | 3627 | 3353 | 4052 |
 
-The runs are `signoff sim signoff/koulock.toml step --corner NAME` with the phase step at cycle 52 and the model at the DC halves. The figures of attempt 3 come from the model rerun against those runs' records with the halves from the bench's own charge runs, which the bench now makes itself (doc/notes/step-model.md).
+The figures come from the clean-clone rehearsal of ba2b3d2 (phase step at cycle 36, the model's narrow pump at the charge-run halves). The three attempts on the frequency step, made with the phase step at cycle 36 and 52, are in doc/notes/step-model.md.
 
-With the divider dummy node, pump_narrow's switching put -204 nA (tt) and -637 nA (ff_cold) into vctl at channel 0 with no phase error, and the loop cancelled it with a static error of -172 and -529 ps. The follower took those currents to 18 and 48 nA (doc/notes/step-static-phase-channel-0.md). The three attempts on the frequency step are in doc/notes/step-model.md. The responses at tt are in doc/plots/step_tt.png.
+With the divider dummy node, pump_narrow's switching put -204 nA (tt) and -637 nA (ff_cold) into vctl at channel 0 with no phase error, and the loop cancelled it with a static error of -172 and -529 ps. The follower took those currents to 18 and 48 nA (doc/notes/step-static-phase-channel-0.md). The responses at tt, from attempt 3's run at cycle 52, are in doc/plots/step_tt.png.

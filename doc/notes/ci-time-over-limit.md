@@ -37,4 +37,16 @@ The differences lie within what the bench repeats to. A sample is judged settled
 
 The loads run records 2.1 reference periods at a 50 ps step limit (about 8 CPU-s). A 20 ps limit moved the three capacitances by less than 1 %.
 
-The step bench's phase step goes back to cycle 36. With pump_narrow's follower the run rests within 0.1 ps a cycle by then, and the model's narrow halves as the loop sees them hold the step rows at every corner there too (doc/notes/step-model.md).
+The step bench's phase step goes back to cycle 36. With pump_narrow's follower the run drifts by 0.57 ps a cycle at ss_hot and 0.39 at ff_cold there, and the step rows hold with the model's narrow halves as the loop sees them (doc/notes/step-model.md).
+
+## The rehearsal, and what followed it
+
+A clean-clone `.ci/run` of the tree with both changes (shared/ beside it, HOME empty, CI=true, nothing else on the machine until its last twelve minutes) took 105 minutes: 90 for the rows, 12 for the planted fault's three model runs, and 3 for the set-up and pytest. Every row but one ended as before or on the pending list, and the fault was caught. The delay line's samples took 149 to 348 CPU-s each. Sample 5 at ff_cold failed: its control still moved by 0.746 mV over the four measured periods. In that run the control of every ff_cold sample wandered by 0.1 to 0.9 mV over four periods well after it had settled, and sample 5's did so above the judge's 0.5 mV. The same deck run for 36 periods settled to 0.428 mV over its last four and read 65.3 ps. A sample that has not settled after 16 periods now runs once more from its start for 32, and the judge is unchanged. Through the bench, in a `signoff sim` run of ff_cold samples 1 to 5, sample 5 read the same 65.3 ps at 644 CPU-s, and samples 1 to 4 repeated the rehearsal to the last digit.
+
+The three channel fits of the model bench share no run, so they now run side by side. The bench's figures at tt were the same to the last digit. This matters in the fault's reruns, which come last in signoff's queue and ran three model benches of about 600 CPU-s each on otherwise idle cores.
+
+One more change was tried and not kept. With ref_retimer too replaced by the charge on its inputs (12 fF on combined, 2.3 fF on tap15), a settle run took 185 CPU-s against 224 beside it. The 48 samples moved by -18 to +49 ps against the rehearsal, ss_hot's worst rose from 169.7 to 182.6 ps, and ref_retimer switches in this bench, so its load depends on its clock's state. ff_cold sample 1 read 84.7, 102.9, 119.9 and 133.7 ps over four variants of the deck, so at ff_cold the bench repeats to no better than some 25 ps.
+
+Nor was a shorter settle. With 12 periods before the four measured, and the retry at 32, five of the 43 samples that a `signoff sim` run had reached (ss_hot 13, ff_cold 1, 5, 7 and 11) needed the retry, which took back what the shorter runs saved. The 16 samples at tt read -3 to +10 ps against the runs of 16 periods.
+
+The run still takes longer than the project's aim of 75 minutes (pending row ci_time).

@@ -9,6 +9,7 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -38,6 +39,8 @@ class SimulationError(RuntimeError):
 
 # CPU seconds of every ngspice run of this process, printed by the runner as cpu_s
 CPU_SECONDS = [0.0]
+# Benches run ngspice from several threads, and += on the total is not atomic.
+CPU_LOCK = threading.Lock()
 
 
 def deck(name: str, **params) -> str:
@@ -189,7 +192,8 @@ class Bench:
         deck.write_text(self.deck_text(title or f"koulock {self.name} {tag}", body, klu))
         start = time.monotonic()
         returncode, cpu_s = _run_counted(["ngspice", "-b", "deck.sp"], folder, timeout_s)
-        CPU_SECONDS[0] += cpu_s
+        with CPU_LOCK:
+            CPU_SECONDS[0] += cpu_s
         if returncode is None:
             raise SimulationError(f"{self.name}/{tag}: ngspice ran past {timeout_s} s")
         log = (folder / "ngspice.log").read_text(errors="replace")

@@ -90,7 +90,7 @@ Each dll_stage has two current-starved inverters. Each inverter steers a fixed c
 
 These come from `python3 -m benches dll --corner NAME` on the schematic, with the reference side built from the one deck that the loop bench uses too (benches/decks/reference_side.sp, loaded by both PFDs, divider8's reference input and the ref_clk pin). The nominal run locks from minimum delay. A mismatch sample can't read the nominal run's result, so it finds its own start: two one-period runs with the control forced to 0.38 and 0.42 V give the control where the line spans one period, and a free run from there settles 16 periods and measures 4. A line started from rest slows by about 0.9 ns over five periods while its bias recovers, so a sample needs those 16 periods (doc/notes/dll-line-start-settling.md). Both runs fail unless the control moves less than 0.5 mV over the measured periods.
 
-In this bench the PFDs' feedback and divider8's clock are held low, so those three cells only load their nets, yet they held 40 % of the reference side's devices and half of a sample's CPU time. A sample therefore first runs the cells alone, each net driven with its edges in lock, and replaces each cell by a capacitor that draws the same charge an edge: about 6.0 fF on combined and on ref_retimed and 0.7 to 0.87 fF on ref_clk. The nominal run and the loop and step benches keep the cells. On the same seeds the capacitors moved the samples' edge error by -0.4 to +17 ps (six samples, two a corner), within the bench's own repeatability: sample 1 at tt read 121.8 and 135.6 ps with the capacitors from starts 0.5 mV apart (doc/notes/ci-time-over-limit.md). A sample whose control still moves by 0.5 mV or more over its four measured periods runs once more from its start and settles 32 periods, because at ff_cold the control of some samples wanders by 0.5 to 0.9 mV over four periods after the sixteenth. In the clean-clone rehearsal of this tree the worst of 16 samples was 150.8 ps at tt and 169.7 ps at ss_hot. At ff_cold 15 samples gave at most 134.3 ps and sample 5 did not settle in 16 periods. With the retry it settled to 0.43 mV and read 65.3 ps (`signoff sim` of ff_cold samples 1 to 5, whose first four repeated the rehearsal to the last digit).
+In this bench the PFDs' feedback and divider8's clock are held low, so those three cells only load their nets, yet they held 40 % of the reference side's devices and half of a sample's CPU time. A sample therefore first runs the cells alone, each net driven with its edges in lock, and replaces each cell by a capacitor that draws the same charge an edge: about 6.0 fF on combined and on ref_retimed and 0.7 to 0.87 fF on ref_clk. The nominal run and the loop and step benches keep the cells. On the same seeds the capacitors moved the samples' edge error by -0.4 to +17 ps (six samples, two a corner), within the bench's own repeatability: sample 1 at tt read 121.8 and 135.6 ps with the capacitors from starts 0.5 mV apart (doc/notes/ci-time-over-limit.md). A sample whose control still moves by 0.5 mV or more over its four measured periods runs once more from its start and settles 32 periods, because at ff_cold the control of some samples wanders by 0.5 to 0.9 mV over four periods after the sixteenth. In the clean-clone rehearsal of this tree (commit ba2b3d2, schematic) the worst of 16 samples was 150.8 ps at tt and 169.7 ps at ss_hot. At ff_cold 15 samples gave at most 134.3 ps and sample 5 did not settle in 16 periods. With the retry it settled to 0.43 mV and read 65.3 ps (`signoff sim` of ff_cold samples 1 to 5, whose first four repeated the rehearsal to the last digit).
 
 ## Phase detectors, pumps and filter
 

@@ -24,7 +24,7 @@ Two things grew. The step bench's phase step had moved from reference cycle 36 t
 
 A sample now first runs the load cells alone (benches/decks/reference_loads.sp), each net driven with its edges in lock, and takes for each cell the capacitance that draws the same charge an edge, averaged over rising and falling edges after the PFDs' first two reference edges. Its estimate and settle runs then carry those capacitors in place of the cells. The nominal run and the loop and step benches keep the cells. The capacitances are about 6.0 fF on combined and on ref_retimed and 0.70 to 0.87 fF on ref_clk (a divider8 reference input is a single small gate).
 
-| Sample (seed) | Edge error with the cells, ps (CI run of the earlier tree) | With the capacitors, ps (`signoff sim`, 2 samples a corner) |
+| Sample (seed) | Edge error with the cells, ps (schematic, clean-clone run of 969a59f) | With the capacitors, ps (schematic, `signoff sim`, 2 samples a corner) |
 |---|---|---|
 | tt 1 | 126.7 | 135.6 |
 | tt 2 | 99.8 | 102.8 |
@@ -41,7 +41,7 @@ The step bench's phase step goes back to cycle 36. With pump_narrow's follower t
 
 ## The rehearsal, and what followed it
 
-A clean-clone `.ci/run` of the tree with both changes (shared/ beside it, HOME empty, CI=true, nothing else on the machine until its last twelve minutes) took 105 minutes: 90 for the rows, 12 for the planted fault's three model runs, and 3 for the set-up and pytest. Every row but one ended as before or on the pending list, and the fault was caught. The delay line's samples took 149 to 348 CPU-s each. Sample 5 at ff_cold failed: its control still moved by 0.746 mV over the four measured periods. In that run the control of every ff_cold sample wandered by 0.1 to 0.9 mV over four periods well after it had settled, and sample 5's did so above the judge's 0.5 mV. The same deck run for 36 periods settled to 0.428 mV over its last four and read 65.3 ps. A sample that has not settled after 16 periods now runs once more from its start for 32, and the judge is unchanged. Through the bench, in a `signoff sim` run of ff_cold samples 1 to 5, sample 5 read the same 65.3 ps at 644 CPU-s, and samples 1 to 4 repeated the rehearsal to the last digit.
+A clean-clone `.ci/run` of the tree with both changes (commit ba2b3d2, schematic netlists, shared/ beside it, HOME empty, CI=true, nothing else on the machine until its last twelve minutes) took 105 minutes: 90 for the rows, 12 for the planted fault's three model runs, and 3 for the set-up and pytest. Every row but one ended as before or on the pending list, and the fault was caught. The delay line's samples took 149 to 348 CPU-s each. Sample 5 at ff_cold failed: its control still moved by 0.746 mV over the four measured periods. In that run the control of every ff_cold sample wandered by 0.1 to 0.9 mV over four periods well after it had settled, and sample 5's did so above the judge's 0.5 mV. The same deck run for 36 periods settled to 0.428 mV over its last four and read 65.3 ps. A sample that has not settled after 16 periods now runs once more from its start for 32, and the judge is unchanged. Through the bench, in a `signoff sim` run of ff_cold samples 1 to 5, sample 5 read the same 65.3 ps at 644 CPU-s, and samples 1 to 4 repeated the rehearsal to the last digit.
 
 The three channel fits of the model bench share no run, so they now run side by side. The bench's figures at tt were the same to the last digit. This matters in the fault's reruns, which come last in signoff's queue and ran three model benches of about 600 CPU-s each on otherwise idle cores.
 

@@ -67,6 +67,8 @@ RING_PREFIXES = ("xchip.xring.", "xchip.xconverter.", "xchip.xoutput.", "xchip.x
                  "xchip.xmonitor.")
 RING_NETS = ("xchip.ring_p", "xchip.ring_n", "xchip.ring_clk", "clk_out", "xchip.prescaled", "xchip.divided",
              "mon_clk")
+# nodes a wrdata line
+STATE_CHUNK = 40
 
 TRANSISTOR_SIGNALS = ["v(xchip.vctl)", "v(wide)", "v(clk_out)", "v(xchip.ring_clk)", "v(mon_clk)",
                       "v(xchip.ref_retimed)", "v(xchip.divided)", "v(xchip.up_narrow)", "v(xchip.dn_narrow)",
@@ -204,14 +206,30 @@ def ring_counting(wave, vdd):
     return (ring.size - 1) / (ring[-1] - ring[0]), steady_edge(divided, prescaled)
 
 
+def ring_state_names(header):
+    """The ring's and dividers' nodes among a wrdata header's names."""
+    names = [name for name in header if "#" not in name and name != "time"
+             and (name in RING_NETS or name.startswith(RING_PREFIXES))]
+    missing = [net for net in RING_NETS if net not in names]
+    if missing:
+        raise SimulationError(f"alignment run has no {', '.join(missing)}")
+    return names
+
+
+def state_writes(names, chunk=STATE_CHUNK):
+    """wrdata lines that write names over the whole run, a file for each chunk of them."""
+    return "\n".join(f"wrdata state{index}.txt {' '.join(names[start:start + chunk])}"
+                      for index, start in enumerate(range(0, len(names), chunk)))
+
+
 def alignment(bench, fit, line_control):
     """vctl where the top's own ring runs at the target, and the ring's and dividers' state there.
 
     A first run at the table's lock voltage measures the top's ring with the pumps off, and vctl is
-    moved by the table's slope to the target. A second run at that vctl measures the ring again and
-    finds a divider8 edge in steady counting. A third, identical up to a little before that edge,
-    keeps every node of the ring and dividers there. divider8's count from the operating point
-    depends on vctl, so the edge is found at the start vctl itself.
+    moved by the table's slope to the target. It also lists the nodes of the ring and dividers. A
+    second run at that vctl measures the ring again, finds a divider8 edge in steady counting and
+    writes those nodes throughout, so the state a little before that edge comes from the same run.
+    divider8's count from the operating point depends on vctl, so the edge is found at the start vctl itself.
     """
     vdd = bench.corner.vdd
     guess = fit.lock_vctl
@@ -219,36 +237,34 @@ def alignment(bench, fit, line_control):
               settling.INDICATOR_CAP: 0.0, "xchip.ring_p": vdd, "xchip.ring_n": guess}
     source = settling.reference_pwl(vdd, LINE_FIRST_RISE, ALIGNMENT_STOP)
     record = "align.txt v(xchip.divided) v(xchip.prescaled) v(xchip.ring_clk)"
-    first = bench.run("align", transistor_body(bench, fit, source, values, ALIGNMENT_STOP, True, record))
+    # every node's name, from the last 40 ps of the run
+    names_text = (f"{record}\nlet cut-tstart = {ALIGNMENT_STOP - 40e-12:g}\nlet cut-tstop = {ALIGNMENT_STOP:g}\n"
+                  "cutout\nwrdata names.txt all")
+    first = bench.run("align", transistor_body(bench, fit, source, values, ALIGNMENT_STOP, True, names_text))
     guess_hz, _ = ring_counting(first.wave("align.txt"), vdd)
+    names = ring_state_names(first.wave("names.txt"))
     vctl = guess + (fit.target_hz - guess_hz) / fit.slope(guess)
 
     values.update({settling.VCTL: vctl, settling.FILTER_C1: vctl, "xchip.ring_n": vctl})
-    second = bench.run("align_start", transistor_body(bench, fit, source, values, ALIGNMENT_STOP, True, record))
+    second = bench.run("align_start", transistor_body(bench, fit, source, values, ALIGNMENT_STOP, True,
+                                                      f"{record}\n{state_writes(names)}"))
     hz, edge = ring_counting(second.wave("align.txt"), vdd)
     instant = edge - DIVIDER_LEAD
     log(f"alignment: top's ring at {guess_hz / 1e6:.3f} MHz at {guess:.4f} V "
         f"({(guess_hz / fit.target_hz - 1) * 1e6:.0f} ppm), at {hz / 1e6:.3f} MHz at {vctl:.4f} V "
         f"({(hz / fit.target_hz - 1) * 1e6:.0f} ppm), state kept at {instant * 1e9:.3f} ns")
 
-    third = bench.run("align_state", transistor_body(bench, fit, source, values, edge + 2e-9, True, "state.txt all",
-                                                     keep_from=instant - 200e-12))
-    wave = third.wave("state.txt")
     state = {}
-    for name, column in wave.items():
-        if "#" in name or name == "time":
-            continue
-        if name in RING_NETS or name.startswith(RING_PREFIXES):
-            state[name] = float(np.interp(instant, wave["time"], column))
-    missing = [net for net in RING_NETS if net not in state]
+    for index in range((len(names) + STATE_CHUNK - 1) // STATE_CHUNK):
+        wave = second.wave(f"state{index}.txt")
+        for name, column in wave.items():
+            if name != "time":
+                state[name] = float(np.interp(instant, wave["time"], column))
+    missing = [name for name in names if name not in state]
     if missing:
-        raise SimulationError(f"alignment run has no {', '.join(missing)}")
-    edges = measure.crossings(wave["time"], wave["xchip.divided"], vdd / 2, "rise")
-    edges = edges[edges > instant]
-    if edges.size == 0 or abs(edges[0] - edge) > 0.1e-9:
-        raise SimulationError(f"the state run's divider8 edge does not repeat the one at {edge * 1e9:.3f} ns")
-    cpu = first.cpu_s + second.cpu_s + third.cpu_s
-    return {"vctl": vctl, "ring_hz": hz, "state": state, "lead": float(edges[0] - instant), "cpu_s": cpu}
+        raise SimulationError(f"alignment run wrote no {', '.join(missing[:5])}")
+    cpu = first.cpu_s + second.cpu_s
+    return {"vctl": vctl, "ring_hz": hz, "state": state, "lead": float(edge - instant), "cpu_s": cpu}
 
 
 # Transistor runs

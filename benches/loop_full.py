@@ -36,7 +36,7 @@ def main(corner_name):
     vdd = bench.corner.vdd
     fit = settling.fit(bench, loop.CHANNEL)
     line_control, _, _ = loop.line_lock(bench)
-    run = bench.run("full", full_body(vdd, fit, line_control), timeout_s=6 * 3600)
+    run = bench.run("full", full_body(vdd, fit, line_control))
     wave = run.wave("settling.txt")
     figures = loop.settling_figures(wave, vdd)
     judged = settling.rest(wave, vdd)

@@ -184,18 +184,16 @@ class Bench:
         lines += [body.strip(), ".end", ""]
         return "\n".join(lines)
 
-    def run(self, tag: str, body: str, title: str | None = None, timeout_s: float = 5400, klu: bool = True) -> Run:
+    def run(self, tag: str, body: str, title: str | None = None, klu: bool = True) -> Run:
         folder = self.folder / tag
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
         deck = folder / "deck.sp"
         deck.write_text(self.deck_text(title or f"koulock {self.name} {tag}", body, klu))
         start = time.monotonic()
-        returncode, cpu_s = _run_counted(["ngspice", "-b", "deck.sp"], folder, timeout_s)
+        returncode, cpu_s = _run_counted(["ngspice", "-b", "deck.sp"], folder)
         with CPU_LOCK:
             CPU_SECONDS[0] += cpu_s
-        if returncode is None:
-            raise SimulationError(f"{self.name}/{tag}: ngspice ran past {timeout_s} s")
         log = (folder / "ngspice.log").read_text(errors="replace")
         problems = [line for line in log.splitlines()
                     if re.search(r"\berror\b|singular matrix|timestep too small|no such vector", line,
@@ -218,25 +216,17 @@ class Bench:
             return list(pool.map(lambda job: self.run(*job), jobs))
 
 
-def _run_counted(argv, folder, timeout_s):
+def _run_counted(argv, folder):
     """Runs argv in folder with its output in ngspice.log; returns its exit code and its own CPU time.
 
-    The CPU time comes from wait4 on this child alone, so runs side by side don't mix.
+    The CPU time comes from wait4 on this child alone, so runs side by side don't mix. A run has no
+    clock of its own: signoff's bench minutes end a run that hangs.
     """
     with open(folder / "ngspice.log", "wb") as log:
         proc = subprocess.Popen(argv, cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        deadline = time.monotonic() + timeout_s
-        while True:
-            pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
-            if pid == proc.pid:
-                proc.returncode = os.waitstatus_to_exitcode(status)
-                return proc.returncode, usage.ru_utime + usage.ru_stime
-            if time.monotonic() > deadline:
-                proc.kill()
-                os.wait4(proc.pid, 0)
-                proc.returncode = -9
-                return None, 0.0
-            time.sleep(0.2)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        return proc.returncode, usage.ru_utime + usage.ru_stime
 
 
 def read_wrdata(path: pathlib.Path) -> dict:

@@ -14,7 +14,6 @@ import csv
 import os
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -55,7 +54,6 @@ CHARGE_OFFSET = 200e-12
 MODEL_FOLDER = ROOT / "model"
 MODEL_TOP = "koulock_stimulus"
 MODEL_RUN_IN_CYCLES = 64
-MODEL_TIMEOUT_S = 600
 MODEL_RECORD = "model_record.txt"
 PARAMETER_FILE = "koulock_parameters.svh"
 
@@ -268,7 +266,7 @@ def parameter_text(values):
     return "\n".join(lines) + "\n"
 
 
-def run_counted(argv, folder, log_name, timeout_s):
+def run_counted(argv, folder, log_name):
     """Runs argv in folder with its output in log_name; returns its exit code and its own CPU time."""
     with open(folder / log_name, "wb") as output:
         try:
@@ -276,16 +274,8 @@ def run_counted(argv, folder, log_name, timeout_s):
                                        stdin=subprocess.DEVNULL)
         except FileNotFoundError as err:
             raise SimulationError(f"missing tool {argv[0]}") from err
-        deadline = time.monotonic() + timeout_s
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid == process.pid:
-                return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
-            if time.monotonic() > deadline:
-                process.kill()
-                os.wait4(process.pid, 0)
-                raise SimulationError(f"{argv[0]} ran past {timeout_s} s in {folder}")
-            time.sleep(0.1)
+        _, status, usage = os.wait4(process.pid, 0)
+        return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
 
 
 def simulate(folder):
@@ -298,10 +288,10 @@ def simulate(folder):
     for stale in (folder / MODEL_RECORD, folder / "model.vvp"):
         stale.unlink(missing_ok=True)
     code, compile_cpu = run_counted(["iverilog", "-g2012", "-I", str(folder), "-s", MODEL_TOP, "-o", "model.vvp"]
-                                    + sources, folder, "iverilog.log", MODEL_TIMEOUT_S)
+                                    + sources, folder, "iverilog.log")
     if code != 0:
         raise SimulationError(f"iverilog failed in {folder}:\n{(folder / 'iverilog.log').read_text()[-2000:]}")
-    code, run_cpu = run_counted(["vvp", "-n", "model.vvp"], folder, "vvp.log", MODEL_TIMEOUT_S)
+    code, run_cpu = run_counted(["vvp", "-n", "model.vvp"], folder, "vvp.log")
     text = (folder / "vvp.log").read_text(errors="replace")
     if code != 0 or "fatal" in text.lower() or "error" in text.lower():
         raise SimulationError(f"model run failed in {folder}:\n{text[-2000:]}")

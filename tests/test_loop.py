@@ -447,3 +447,21 @@ def test_oscillator_body_carries_the_table_and_the_lag():
     assert "cntl_array=[0.6 0.8 1]" in text and "init_phase=90" in text
     # brace expressions enter a B source as bare text, so each stands in parentheses
     assert "v=({oscillator_fast_share})*v(vctl)+({1-oscillator_fast_share})*v(lag)" in text
+
+
+def test_ring_state_names_keeps_the_ring_and_dividers_alone():
+    header = ["time", *loop.RING_NETS, "xchip.xring.x0.tail", "xchip.xdivider.count1_slave",
+              "xchip.xline.control", "xchip.vctl", "v.xchip.xring.vsense#branch", "xchip.xprescaler.a"]
+    names = loop.ring_state_names(header)
+    assert set(names) == {*loop.RING_NETS, "xchip.xring.x0.tail", "xchip.xdivider.count1_slave",
+                          "xchip.xprescaler.a"}
+    with pytest.raises(SimulationError):
+        loop.ring_state_names([name for name in header if name != "xchip.divided"])
+
+
+def test_state_writes_split_the_names_and_keep_them_all():
+    names = [f"xchip.xring.n{k}" for k in range(85)]
+    lines = loop.state_writes(names, chunk=40).splitlines()
+    assert [line.split()[1] for line in lines] == ["state0.txt", "state1.txt", "state2.txt"]
+    assert [len(line.split()) - 2 for line in lines] == [40, 40, 5]
+    assert sum((line.split()[2:] for line in lines), []) == names

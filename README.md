@@ -24,7 +24,7 @@ Every analog block is a first-cut transistor schematic in xschem. The loop model
 
 ## Results
 
-Figures below come from the clean-clone `.ci/run` rehearsal of this tree's predecessor (commit ba2b3d2) on 2026-12-21 (`signoff run signoff/koulock.toml`, 105 minutes on 8 cores), simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). This tree differs from it in two ways. In that run the delay line's sample 5 at ff_cold did not settle in its 16 periods and failed, so a sample that has not settled now runs once more for 32 periods (with the retry that sample read 65.3 ps in a `signoff sim` run of ff_cold samples 1 to 5, whose first four repeated the rehearsal to the last digit). The model bench now fits its three channels side by side, with the same figures to the last digit at tt (`signoff sim`). The model rows come from the loop model fitted at each corner to schematic runs. No figure comes from an extracted layout. "Worst" is the worst value over the corners that the row names, with the corner where it occurs.
+Figures below come from the clean-clone `.ci/run` rehearsal of commit 9f89437 (this tree less its documents) on 2026-12-22 (`signoff run signoff/koulock.toml`, SIGNOFF OPEN, 88 minutes on 8 cores), simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). Every row's figure repeated the rehearsal of ba2b3d2 on 2026-12-21 to the last digit, except the delay line's ff_cold sample 5, which now settles with its retry (65.3 ps). The model rows come from the loop model fitted at each corner to schematic runs. No figure comes from an extracted layout. "Worst" is the worst value over the corners that the row names, with the corner where it occurs.
 
 ### Rows of the specification
 
@@ -107,18 +107,18 @@ The planted fault pump_mirror_fingers (pump_narrow's output mirror with twice it
 
 ### CPU time and CI time
 
-| Bench | Runs in CI | CPU time a run, s | CPU time in all, s |
-|---|---|---|---|
-| loop | 3 corners | 3691 to 4427 | 12056 |
-| step | 3 corners | 3353 to 4052 | 11032 |
-| model | 3 corners, and 3 more for the fault | 685 to 788, the fault's 542 to 684 | 2260, the fault 1847 |
-| osc | 3 corners | 389 to 423 | 1229 |
-| pump | 3 corners | 567 to 636 | 1792 |
-| dll | 16 mismatch samples at each of 3 corners | 149 to 348 | 11614 for the 47 that finished |
-| indicator | 3 corners | 429 to 464 | 1344 |
-| dividers | 3 corners | 346 to 385 | 1093 |
+| Bench | Runs in CI | CPU time a run, s | CPU time in all, s | Longest wall clock, minutes |
+|---|---|---|---|---|
+| loop | 3 corners | 3403 to 4121 | 11148 | 50 |
+| step | 3 corners | 3165 to 3682 | 10275 | 73 |
+| model | 3 corners, and 3 more for the fault | 697 to 714 | 2108, the fault's three side by side in 406 s of wall clock | 13 |
+| osc | 3 corners | 374 to 561 | 1353 | 11 |
+| pump | 3 corners | 584 to 660 | 1883 | 17 |
+| dll | 16 mismatch samples at each of 3 corners | 148 to 538 | 9316 | 10 |
+| indicator | 3 corners | 326 to 356 | 1029 | 3 |
+| dividers | 3 corners | 264 to 289 | 833 | 3 |
 
-All figures are from the rehearsal of ba2b3d2, with up to eight benches side by side. It took 105 minutes: 90 for the rows, 12 for the fault's three model runs, which come last, and 3 for the set-up and pytest. That is over the project's aim of 75 minutes (pending row ci_time) and under CI's limit of 120. The step bench's run of about 2.2 us of the whole top sets the shortest possible run, and the loop, step and dll benches take 79 % of the CPU time. How the last landing's tree passed 120 minutes, and what was cut, is in doc/notes/ci-time-over-limit.md.
+All figures are from the rehearsal of 9f89437, with up to eight benches side by side. `.ci/run` took 5258 s (88 minutes): 81 for the rows, 7 for the fault's three model runs, which come last, and under a minute for the set-up and pytest. That is over the project's aim of 75 minutes (pending row ci_time) and under CI's limit of 120. The step bench's run of about 2.2 us of the whole top sets the shortest possible run, and the loop, step and dll benches take 81 % of the CPU time. The time-out of each bench is about three times its longest wall clock (doc/notes/ci-bench-time-outs.md). How earlier trees passed 120 minutes, what was cut and what was tried is in doc/notes/ci-time-over-limit.md.
 
 ## Setting up and running
 

@@ -90,7 +90,7 @@ Each dll_stage has two current-starved inverters. Each inverter steers a fixed c
 
 These come from `python3 -m benches dll --corner NAME` on the schematic, with the reference side built from the one deck that the loop bench uses too (benches/decks/reference_side.sp, loaded by both PFDs, divider8's reference input and the ref_clk pin). The nominal run locks from minimum delay. A mismatch sample can't read the nominal run's result, so it finds its own start: two one-period runs with the control forced to 0.38 and 0.42 V give the control where the line spans one period, and a free run from there settles 16 periods and measures 4. A line started from rest slows by about 0.9 ns over five periods while its bias recovers, so a sample needs those 16 periods (doc/notes/dll-line-start-settling.md). Both runs fail unless the control moves less than 0.5 mV over the measured periods.
 
-In this bench the PFDs' feedback and divider8's clock are held low, so those three cells only load their nets, yet they held 40 % of the reference side's devices and half of a sample's CPU time. A sample therefore first runs the cells alone, each net driven with its edges in lock, and replaces each cell by a capacitor that draws the same charge an edge: about 6.0 fF on combined and on ref_retimed and 0.7 to 0.87 fF on ref_clk. The nominal run and the loop and step benches keep the cells. On the same seeds the capacitors moved the samples' edge error by -0.4 to +17 ps (six samples, two a corner), within the bench's own repeatability: sample 1 at tt read 121.8 and 135.6 ps with the capacitors from starts 0.5 mV apart (doc/notes/ci-time-over-limit.md). A sample whose control still moves by 0.5 mV or more over its four measured periods runs once more from its start and settles 32 periods, because at ff_cold the control of some samples wanders by 0.5 to 0.9 mV over four periods after the sixteenth. In the clean-clone rehearsal of this tree (commit ba2b3d2, schematic) the worst of 16 samples was 150.8 ps at tt and 169.7 ps at ss_hot. At ff_cold 15 samples gave at most 134.3 ps and sample 5 did not settle in 16 periods. With the retry it settled to 0.43 mV and read 65.3 ps (`signoff sim` of ff_cold samples 1 to 5, whose first four repeated the rehearsal to the last digit).
+In this bench the PFDs' feedback and divider8's clock are held low, so those three cells only load their nets, yet they held 40 % of the reference side's devices and half of a sample's CPU time. A sample therefore first runs the cells alone, each net driven with its edges in lock, and replaces each cell by a capacitor that draws the same charge an edge: about 6.0 fF on combined and on ref_retimed and 0.7 to 0.87 fF on ref_clk. The nominal run and the loop and step benches keep the cells. On the same seeds the capacitors moved the samples' edge error by -0.4 to +17 ps (six samples, two a corner), within the bench's own repeatability: sample 1 at tt read 121.8 and 135.6 ps with the capacitors from starts 0.5 mV apart (doc/notes/ci-time-over-limit.md). A sample whose control still moves by 0.5 mV or more over its four measured periods runs once more from its start and settles 32 periods, because at ff_cold the control of some samples wanders by 0.5 to 0.9 mV over four periods after the sixteenth. In the clean-clone rehearsal of commit 9f89437 (schematic) the worst of 16 samples was 150.8 ps at tt, 169.7 ps at ss_hot and 134.3 ps at ff_cold. ff_cold sample 5 alone needed the retry, settled to 0.43 mV over its last four periods and read 65.3 ps. The samples took 148 to 538 CPU-s each, the one with the retry the most.
 
 ## Phase detectors, pumps and filter
 
@@ -134,7 +134,7 @@ The loop bench (`python3 -m benches loop`, bench loop in signoff) works at chann
 1. Fit. The band and pump code come from the shared calibration. Four more runs of the transistor ring with its loads give f(vctl) around the lock point, and the osc bench's control step gives the control path's time constant and immediate share.
 2. Line run. The reference side of the top (benches/decks/reference_side.sp) locks from minimum delay on its own for 0.9 us, beside step 1. Its control voltage is carried into the settling run, and every node over its last period is kept for step 4.
 3. Settling run. Every block is on transistors except the ring, converters and prescaler, which become a controlled oscillator (XSPICE d_osc) at f/P with 60 ps edges, fitted in step 1. Its control input carries the measured doublet. The run starts with vctl and C1 at the voltage that puts the ring 3 % below 1 GHz, pump_wide disabled and the indicator narrow, and force_wide rises at 1 ns, so it shows both pumps' enable, acquisition, handover and narrow settling. After 1.0 us the narrow loop must be at rest: narrow over the last eight reference cycles and its phase error drifting less than 3 ps a cycle. A run not at rest goes on from its end state in chunks of 12 periods, up to 24 more.
-4. Alignment. Three runs of the whole top with the pumps off, at the start vctl, find a divider8 edge in steady counting and keep the ring's and the dividers' nodes 3 ns before it. The ring frequency of the top itself at that vctl is measured there, so the transistor run starts where the top's own ring runs at 1 GHz.
+4. Alignment. Two runs of the whole top with the pumps off. The first, at the oscillator table's lock voltage, measures the top's ring and moves vctl to the target. The second, at that start vctl, finds a divider8 edge in steady counting and writes the ring's and the dividers' nodes throughout, and their state 3 ns before the edge is kept. The ring frequency of the top itself at that vctl is measured there, so the transistor run starts where the top's own ring runs at 1 GHz.
 5. Transistor runs. Every block is on transistors and starts running. The reference side takes every node from the line run at the instant that puts the retimed reference edge 200 ps after divider8's edge, so the feedback leads and the loop must correct it. Ten reference cycles follow, and the same ten cycles with pumps_off high run beside them. The pumps_off run gives the ring's own walk a cycle.
 
 The bench calls the loop locked when all of these hold:
@@ -253,6 +253,6 @@ The step bench (`python3 -m benches step`, bench step in signoff) runs channel 0
 | wide rose during either step | 0 | 0 | 0 | 0 |
 | CPU time of the step bench, s | | 3627 | 3353 | 4052 |
 
-The figures come from the clean-clone rehearsal of ba2b3d2 (phase step at cycle 36, the model's narrow pump at the charge-run halves). The three attempts on the frequency step, made with the phase step at cycle 36 and 52, are in doc/notes/step-model.md.
+The figures come from the clean-clone rehearsal of ba2b3d2 (phase step at cycle 36, the model's narrow pump at the charge-run halves), and the rehearsal of 9f89437 repeated them to the last digit. The three attempts on the frequency step, made with the phase step at cycle 36 and 52, are in doc/notes/step-model.md.
 
 With the divider dummy node, pump_narrow's switching put -204 nA (tt) and -637 nA (ff_cold) into vctl at channel 0 with no phase error, and the loop cancelled it with a static error of -172 and -529 ps. The follower took those currents to 18 and 48 nA (doc/notes/step-static-phase-channel-0.md). The responses at tt, from attempt 3's run at cycle 52, are in doc/plots/step_tt.png.

@@ -26,3 +26,5 @@ The step bench too came within 13 minutes of its time-out, and a slower machine 
 Each time-out is now about three times the bench's longest wall clock in that rehearsal, and at most CI's own 120 minutes: pump 45, osc 30, model 45, loop and step 120. dividers, indicator and dll keep theirs.
 
 The benches' own clock limits are gone as well: every ngspice run had one of 5400 s and each Icarus run of the step bench one of 600 s. A run's result must not depend on how loaded the machine is, so the one watchdog is signoff's, which ends a bench that hangs and fails its rows.
+
+In the clean-clone rehearsal of 9f89437 with these time-outs every bench finished: the pump bench took 17 minutes at tt, step 73 at ff_cold and loop 50 at ff_cold, and `.ci/run` ended in SIGNOFF OPEN after 88 minutes.

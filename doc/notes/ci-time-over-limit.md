@@ -49,4 +49,26 @@ One more change was tried and not kept. With ref_retimer too replaced by the cha
 
 Nor was a shorter settle. With 12 periods before the four measured, and the retry at 32, five of the 43 samples that a `signoff sim` run had reached (ss_hot 13, ff_cold 1, 5, 7 and 11) needed the retry, which took back what the shorter runs saved. The 16 samples at tt read -3 to +10 ps against the runs of 16 periods.
 
+## The next landing, and the step bench as the floor
+
+The landing of 627921d (the changes above) failed after 6041 s, and a clean-clone rehearsal of the same commit showed why: the pump bench ran past its time-out of 15 minutes at tt and ss_hot among the eight benches (doc/notes/ci-bench-time-outs.md). That rehearsal took 90.5 minutes, with the two pump runs ended early and the fault's three model runs, side by side now, in 353 s.
+
+Its wall clock shows where the floor lies. The step bench took 66 to 77 minutes, 8 to 12 of them for its oscillator fit and line run and the rest for its run of 2.2 us, which took 2558 to 2956 CPU-s but ran for 59 to 66 minutes, because the machine carried some twelve runs on eight cores for the first hour. With the machine that loaded, CI can't end much under 80 minutes while that run keeps its length, whatever the other benches take.
+
+What sets the run's length is the rest before the phase step. The run hands over in cycle 7 or 8, and the narrow loop then creeps back with its filter zero. The drift over the eight cycles before a step at each cycle, read from the same rehearsal's step records (phase error of each cycle, least-squares slope):
+
+| Phase step at cycle | 26 | 28 | 30 | 32 | 34 | 36 |
+|---|---|---|---|---|---|---|
+| tt, ps a cycle | 3.39 | 2.41 | 1.61 | 1.20 | 1.02 | 0.91 |
+| ss_hot, ps a cycle | 2.36 | 1.79 | 1.36 | 0.84 | 0.87 | 0.96 |
+| ff_cold, ps a cycle | 5.28 | 3.15 | 1.84 | 1.11 | 0.59 | 0.43 |
+
+Rest (under 3 ps a cycle) comes at cycle 28 to 30, and a step at cycle 32 would save about 6 % of the run. It was not made: the step rows would need their three corners run again to show that they hold. A much shorter run needs a start that is already at rest, with divider8 aligned without the wide phase, which the bench can't do while only wide and align together reload divider8.
+
+Two more things were tried. ngspice 45 takes its options when an analysis starts: a small deck stopped halfway with `stop when`, given `option trtol=1` and resumed, took the same 11308 time points as without the change, so the delay line's samples can't settle coarsely and measure finely in one run. The loop bench's third alignment run, which only repeated the second to keep the ring's nodes, is gone: the second run writes those 160 nodes throughout, and the state it gives matched the third run's to the last digit (tt, `signoff sim`). That saves about 270 CPU-s a corner.
+
+## The rehearsal of 9f89437
+
+With the time-outs raised and the loop's third alignment run gone, a clean-clone `.ci/run` of commit 9f89437 ended in SIGNOFF OPEN with exit 0 after 5258 s (88 minutes): 4834 s for the rows and 406 s for the fault, which was caught. Every row's figure repeated the rehearsal of ba2b3d2 to the last digit, and ff_cold sample 5 settled with its retry. The benches took 37945 CPU-s, against about 42400 in the rehearsal of ba2b3d2. The step bench took 64 to 73 minutes of wall clock, its run alone 57 to 61 minutes for 2467 to 2778 CPU-s, the loop bench 42 to 50 minutes, the pump bench at most 17.
+
 The run still takes longer than the project's aim of 75 minutes (pending row ci_time).

@@ -63,7 +63,7 @@ What sets the run's length is the rest before the phase step. The run hands over
 | ss_hot, ps a cycle | 2.36 | 1.79 | 1.36 | 0.84 | 0.87 | 0.96 |
 | ff_cold, ps a cycle | 5.28 | 3.15 | 1.84 | 1.11 | 0.59 | 0.43 |
 
-Rest (under 3 ps a cycle) comes at cycle 28 to 30, and a step at cycle 32 would save about 6 % of the run. It was not made: the step rows would need their three corners run again to show that they hold. A much shorter run needs a start that is already at rest, with divider8 aligned without the wide phase, which the bench can't do while only wide and align together reload divider8.
+Rest (under 3 ps a cycle) comes at cycle 28 to 30, and a step at cycle 32 would save about 6 % of the run. A tree that differs from this one in REST_CYCLES = 32 alone ran the step bench at the three corners side by side, alone on the machine (`signoff sim`, schematic). Every step row held: phase step 1.92, 2.80 and 1.25 %, frequency step 4.94, 3.77 and 5.11 %, static difference 3.5, 29.5 and -5.3 ps, baseline drift 1.20, 0.84 and 1.11 ps a cycle, wide never rose (tt, ss_hot, ff_cold), with step runs of 2329, 2086 and 2466 CPU-s. It is not in this tree, because it has not been through a CI rehearsal. A much shorter run needs a start that is already at rest, with divider8 aligned without the wide phase, which the bench can't do while only wide and align together reload divider8.
 
 Two more things were tried. ngspice 45 takes its options when an analysis starts: a small deck stopped halfway with `stop when`, given `option trtol=1` and resumed, took the same 11308 time points as without the change, so the delay line's samples can't settle coarsely and measure finely in one run. The loop bench's third alignment run, which only repeated the second to keep the ring's nodes, is gone: the second run writes those 160 nodes throughout, and the state it gives matched the third run's to the last digit (tt, `signoff sim`). That saves about 270 CPU-s a corner.
 

@@ -191,7 +191,7 @@ class Bench:
         deck = folder / "deck.sp"
         deck.write_text(self.deck_text(title or f"koulock {self.name} {tag}", body, klu))
         start = time.monotonic()
-        returncode, cpu_s = _run_counted(["ngspice", "-b", "deck.sp"], folder)
+        returncode, cpu_s = run_counted(["ngspice", "-b", "deck.sp"], folder)
         with CPU_LOCK:
             CPU_SECONDS[0] += cpu_s
         log = (folder / "ngspice.log").read_text(errors="replace")
@@ -216,17 +216,20 @@ class Bench:
             return list(pool.map(lambda job: self.run(*job), jobs))
 
 
-def _run_counted(argv, folder):
-    """Runs argv in folder with its output in ngspice.log; returns its exit code and its own CPU time.
+def run_counted(argv, folder, log_name="ngspice.log"):
+    """Runs argv in folder with its output in log_name; returns its exit code and its own CPU time.
 
     The CPU time comes from wait4 on this child alone, so runs side by side don't mix. A run has no
     clock of its own: signoff's bench minutes end a run that hangs.
     """
-    with open(folder / "ngspice.log", "wb") as log:
-        proc = subprocess.Popen(argv, cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(proc.pid, 0)
-        proc.returncode = os.waitstatus_to_exitcode(status)
-        return proc.returncode, usage.ru_utime + usage.ru_stime
+    with open(folder / log_name, "wb") as log:
+        try:
+            process = subprocess.Popen(argv, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                       stdin=subprocess.DEVNULL)
+        except FileNotFoundError as err:
+            raise SimulationError(f"missing tool {argv[0]}") from err
+        _, status, usage = os.wait4(process.pid, 0)
+        return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
 
 
 def read_wrdata(path: pathlib.Path) -> dict:

@@ -11,8 +11,6 @@ reference side's delays from the line run. It takes the same steps after a run-i
 """
 
 import csv
-import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -21,7 +19,7 @@ import numpy as np
 from benches import loop, measure, model, settling, sim
 from benches.measure import MeasurementError
 from benches.settling import REFERENCE_PERIOD
-from benches.sim import ROOT, Bench, SimulationError, deck
+from benches.sim import ROOT, Bench, SimulationError, deck, run_counted
 
 CHANNEL = 0
 PHASE_STEP = 0.5e-9
@@ -264,18 +262,6 @@ def parameter_text(values):
         else:
             lines.append(f"localparam real {name} = {float(value):.12g};")
     return "\n".join(lines) + "\n"
-
-
-def run_counted(argv, folder, log_name):
-    """Runs argv in folder with its output in log_name; returns its exit code and its own CPU time."""
-    with open(folder / log_name, "wb") as output:
-        try:
-            process = subprocess.Popen(argv, cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                       stdin=subprocess.DEVNULL)
-        except FileNotFoundError as err:
-            raise SimulationError(f"missing tool {argv[0]}") from err
-        _, status, usage = os.wait4(process.pid, 0)
-        return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
 
 
 def simulate(folder):

@@ -55,7 +55,7 @@ The landing of 627921d (the changes above) failed after 6041 s, and a clean-clon
 
 Its wall clock shows where the floor lies. The step bench took 66 to 77 minutes, 8 to 12 of them for its oscillator fit and line run and the rest for its run of 2.2 us, which took 2558 to 2956 CPU-s but ran for 59 to 66 minutes, because the machine carried some twelve runs on eight cores for the first hour. With the machine that loaded, CI can't end much under 80 minutes while that run keeps its length, whatever the other benches take.
 
-What sets the run's length is the rest before the phase step. The run hands over in cycle 7 or 8, and the narrow loop then creeps back with its filter zero. The drift over the eight cycles before a step at each cycle, read from the same rehearsal's step records (phase error of each cycle, least-squares slope):
+What sets the run's length is the rest before the phase step. The run hands over in cycle 7 or 8, and the narrow loop then creeps back with its filter zero. The drift over the eight cycles before a step at each cycle, read from the same rehearsal's step records on the schematic (phase error of each cycle, least-squares slope):
 
 | Phase step at cycle | 26 | 28 | 30 | 32 | 34 | 36 |
 |---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ What sets the run's length is the rest before the phase step. The run hands over
 
 Rest (under 3 ps a cycle) comes at cycle 28 to 30, and a step at cycle 32 would save about 6 % of the run. A tree that differs from this one in REST_CYCLES = 32 alone ran the step bench at the three corners side by side, alone on the machine (`signoff sim`, schematic). Every step row held: phase step 1.92, 2.80 and 1.25 %, frequency step 4.94, 3.77 and 5.11 %, static difference 3.5, 29.5 and -5.3 ps, baseline drift 1.20, 0.84 and 1.11 ps a cycle, wide never rose (tt, ss_hot, ff_cold), with step runs of 2329, 2086 and 2466 CPU-s. It is not in this tree, because it has not been through a CI rehearsal. A much shorter run needs a start that is already at rest, with divider8 aligned without the wide phase, which the bench can't do while only wide and align together reload divider8.
 
-Two more things were tried. ngspice 45 takes its options when an analysis starts: a small deck stopped halfway with `stop when`, given `option trtol=1` and resumed, took the same 11308 time points as without the change, so the delay line's samples can't settle coarsely and measure finely in one run. The loop bench's third alignment run, which only repeated the second to keep the ring's nodes, is gone: the second run writes those 160 nodes throughout, and the state it gives matched the third run's to the last digit (tt, `signoff sim`). That saves about 270 CPU-s a corner.
+Two more things were tried. ngspice 45 takes its options when an analysis starts: a small deck stopped halfway with `stop when`, given `option trtol=1` and resumed, took the same 11308 time points as without the change, so the delay line's samples can't settle coarsely and measure finely in one run. The loop bench's third alignment run, which only repeated the second to keep the ring's nodes, is gone: the second run writes those 160 nodes throughout, and the state it gives matched the third run's to the last digit (tt, `signoff sim`, schematic). That saves about 270 CPU-s a corner.
 
 ## The rehearsal of 9f89437
 

@@ -4,7 +4,7 @@ The loop bench's transistor run started vctl at the settling run's end state, wh
 
 ## Start at the top's own 1 GHz
 
-The run now starts where the top's own ring runs at 1 GHz. A first alignment run of the whole top on transistors, with the pumps off, measures the ring's frequency from 60 ns after its kick (the replica bias has settled by then) at the oscillator table's lock voltage. vctl is moved by the table's slope to the target. A second alignment run at that vctl measures the ring again, finds a divider8 edge in steady counting and writes every node of the ring, converters, prescaler and dividers throughout, and the state is taken 3 ns before the edge. The first run lists those nodes. A third run, identical up to the edge, used to keep them there. It cost about 270 CPU-s at tt, and the state from the second run's record matched its 160 nodes to the last digit (tt, `signoff sim`). The edge has to be found at the start vctl itself: at ss_hot a 4.2 mV move of vctl changed how divider8 counted out of its operating point, and the edge found at the table's voltage was gone. The reference side takes its state from the line run as before (doc/notes/loop-transistor-run-start.md), so the retimed reference edge comes 200 ps after divider8's first edge.
+The run now starts where the top's own ring runs at 1 GHz. A first alignment run of the whole top on transistors, with the pumps off, measures the ring's frequency from 60 ns after its kick (the replica bias has settled by then) at the oscillator table's lock voltage. vctl is moved by the table's slope to the target. A second alignment run at that vctl measures the ring again, finds a divider8 edge in steady counting and writes every node of the ring, converters, prescaler and dividers throughout, and the state is taken 3 ns before the edge. The first run lists those nodes. A third run, identical up to the edge, used to keep them there. It cost about 270 CPU-s at tt, and the state from the second run's record matched its 160 nodes to the last digit (tt, `signoff sim`, schematic). The edge has to be found at the start vctl itself: at ss_hot a 4.2 mV move of vctl changed how divider8 counted out of its operating point, and the edge found at the table's voltage was gone. The reference side takes its state from the line run as before (doc/notes/loop-transistor-run-start.md), so the retimed reference edge comes 200 ps after divider8's first edge.
 
 At tt the top's ring ran at 997.86 MHz at the table's 0.8072 V, 2137 ppm slower than the ring_loads deck with its ideal bias sources. At 0.8048 V it ran at 1000.05 MHz (51 ppm), and the run starts there.
 

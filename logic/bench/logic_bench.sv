@@ -130,6 +130,9 @@ module logic_bench;
     .clk_out(clk_out), .ref_clk(ref_clk), .mon_clk(mon_clk), .wide(wide)
   );
 
+  // The filter publishes vctl at the ring's step, which is all the ring samples, to save run time.
+  defparam model.filter.PUBLISH_STEP = RING_STEP;
+
   koulock_logic control_logic (
     .ref_clk(ref_clk), .rst_n(rst_n), .warm(warm), .mon_clk(mon_to_logic), .wide(wide_to_logic),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
@@ -152,6 +155,8 @@ module logic_bench;
 
   // bench state
   string  case_name;
+  string  first_miss;
+  integer misses;
   logic   finished;
   integer cycles;
   integer waited;
@@ -208,10 +213,20 @@ module logic_bench;
       end
   end
 
+  // A missed check that lets the case go on: the first one gives the verdict's reason.
+  task automatic miss(input string reason);
+    if (!finished) begin
+      $display("note %0s: miss: %0s", case_name, reason);
+      misses = misses + 1;
+      if (misses == 1) first_miss = reason;
+    end
+  endtask
+
   task automatic fail(input string reason);
     if (!finished) begin
       finished = 1'b1;
-      $display("case %0s fail: %0s", case_name, reason);
+      if (misses > 0) $display("note %0s: miss: %0s", case_name, reason);
+      $display("case %0s fail: %0s", case_name, misses > 0 ? first_miss : reason);
       $finish;
     end
   endtask
@@ -310,7 +325,7 @@ module logic_bench;
     measure_frequency(MEASURE_CYCLES, frequency);
     note($sformatf("ring at %.4f MHz for %.1f MHz", frequency / 1e6, target / 1e6));
     if (frequency / target - 1.0 > FREQUENCY_TOLERANCE || 1.0 - frequency / target > FREQUENCY_TOLERANCE)
-      fail($sformatf("ring at %.4f MHz, not within 0.1 %% of %.1f MHz", frequency / 1e6, target / 1e6));
+      miss($sformatf("ring at %.4f MHz, not within 0.1 %% of %.1f MHz", frequency / 1e6, target / 1e6));
   endtask
 
   // Expected calibration, from the ring model's own frequency at the taps
@@ -383,19 +398,19 @@ module logic_bench;
     if (best < 0) begin
       note($sformatf("channel %0d: no band inside the window, cal_fail %0d, band %0d, pump_code %0d",
                      channel, cal_fail[channel], stored_band, stored_code));
-      if (cal_fail[channel] !== 1'b1) fail($sformatf("cal_fail[%0d] clear with no band inside the window", channel));
+      if (cal_fail[channel] !== 1'b1) miss($sformatf("cal_fail[%0d] clear with no band inside the window", channel));
       if (stored_band != 0 || stored_code != CODE_MINIMUM)
-        fail($sformatf("channel %0d failed calibration but stores band %0d, pump_code %0d",
+        miss($sformatf("channel %0d failed calibration but stores band %0d, pump_code %0d",
                        channel, stored_band, stored_code));
     end else begin
       code = expected_code(stored_band);
       note($sformatf("channel %0d: band %0d (expected %0d or %0d), pump_code %0d (expected %0d)",
                      channel, stored_band, best, alternate, stored_code, code));
-      if (cal_fail[channel] !== 1'b0) fail($sformatf("cal_fail[%0d] set", channel));
+      if (cal_fail[channel] !== 1'b0) miss($sformatf("cal_fail[%0d] set", channel));
       if (stored_band != best && stored_band != alternate)
-        fail($sformatf("channel %0d stores band %0d, expected %0d", channel, stored_band, best));
+        miss($sformatf("channel %0d stores band %0d, expected %0d", channel, stored_band, best));
       if (stored_code > code + CODE_TOLERANCE || stored_code + CODE_TOLERANCE < code)
-        fail($sformatf("channel %0d stores pump_code %0d, expected %0d", channel, stored_code, code));
+        miss($sformatf("channel %0d stores pump_code %0d, expected %0d", channel, stored_code, code));
     end
   endtask
 
@@ -497,7 +512,7 @@ module logic_bench;
     integer acquisition;
     cold_start_to_acquisition(hold_wide);
     acquisition = cycles;
-    if (cal_fail !== 3'b000) fail($sformatf("cal_fail %b", cal_fail));
+    if (cal_fail !== 3'b000) miss($sformatf("cal_fail %b", cal_fail));
     for (integer channel = 0; channel < 3; channel = channel + 1) check_calibration(channel);
     check_running(0);
     wait_locked(acquisition, LOCK_BOUND);
@@ -564,7 +579,7 @@ module logic_bench;
     logic [2:0] running_band;
     cold_start_to_acquisition(1'b0);
     acquisition = cycles;
-    if (cal_fail !== 3'b001) fail($sformatf("cal_fail %b, expected 001", cal_fail));
+    if (cal_fail !== 3'b001) miss($sformatf("cal_fail %b, expected 001", cal_fail));
     for (integer channel = 0; channel < 3; channel = channel + 1) check_calibration(channel);
     check_running(1);
     wait_locked(acquisition, LOCK_BOUND);
@@ -651,6 +666,8 @@ module logic_bench;
     end
     if (count == 0) fail($sformatf("no count within %0d cycles of mon_clk returning", MONITOR_BOUND));
     note($sformatf("first count %0d after mon_clk returns", count));
+    // A gate cut short by the stop may count less, never more than a whole gate.
+    if (count > 513) miss($sformatf("first count %0d after mon_clk returns, above a whole gate", count));
     write_register(STATUS, 8'h00);
     // The first gate may have opened while mon_clk was stopped: later counts are judged.
     idle(300);
@@ -765,6 +782,7 @@ module logic_bench;
   initial begin
     integer percent;
     finished = 1'b0;
+    misses = 0;
     cycles = 0;
     writes = 0;
     force_wide_pulses = 0;
@@ -799,6 +817,7 @@ module logic_bench;
     else if (case_name == "acquisition_stall_never") case_acquisition_stall(1'b1);
     else if ($sscanf(case_name, "band_step_sweep_%d", percent) == 1) case_band_step_sweep(percent);
     else fail("unknown case");
+    if (misses > 0) fail(first_miss);
     if (!finished) begin
       finished = 1'b1;
       $display("case %0s pass", case_name);

@@ -1,0 +1,177 @@
+"""Logic bench: koulock_logic closed around the real-number model (logic/bench/logic_bench.sv), one
+Icarus run a case, and the logic's reset test (logic/bench/reset_test.sv).
+
+Each parameter set of tests/cases is compiled once with the model, the logic and the bench. Each case
+runs in a folder of its own and prints one verdict line, `case NAME pass` or `case NAME fail: reason`.
+A case that crashes or prints no verdict counts as failed.
+"""
+
+import re
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from benches import sim
+from benches.sim import ROOT, SimulationError, run_counted
+
+MODEL_FOLDER = ROOT / "model"
+LOGIC_FOLDER = ROOT / "logic"
+BENCH_SOURCE = LOGIC_FOLDER / "bench" / "logic_bench.sv"
+RESET_SOURCE = LOGIC_FOLDER / "bench" / "reset_test.sv"
+CASES_FOLDER = ROOT / "tests" / "cases"
+BENCH_TOP = "logic_bench"
+PARAMETER_FILE = "koulock_parameters.svh"
+# two cores at most
+WORKERS = 2
+
+# (case, parameter set), the longest first
+CASES = [
+    ("cold_start", "logic_tt"),
+    ("wide_held_high", "logic_tt"),
+    ("out_of_band", "logic_out_of_band"),
+    ("band_step_sweep_100", "logic_tt"),
+    ("band_step_sweep_103", "logic_tt"),
+    ("band_step_sweep_106", "logic_tt"),
+    ("band_step_sweep_109", "logic_tt"),
+    ("band_step_sweep_112", "logic_tt"),
+    ("channel_changes", "logic_tt"),
+    ("stopped_mon_clk", "logic_tt"),
+    ("prescaler_slip", "logic_tt"),
+    ("acquisition_stall", "logic_tt"),
+    ("acquisition_stall_never", "logic_tt"),
+    ("warm_start", "logic_tt"),
+    ("channel_three", "logic_tt"),
+    ("reset_in_acquisition", "logic_tt"),
+]
+
+VERDICT = re.compile(r"^case (\S+) (pass|fail)(?::\s*(.*))?$")
+RESET_FIGURE = re.compile(r"^\s*(reset_unknowns|reset_wrong)\s*=\s*(\d+)\s*$")
+
+
+def log(text):
+    print(f"logic: {text}", file=sys.stderr, flush=True)
+
+
+def verdict(text, name):
+    """(passed, reason) of case name from a run's output. No verdict line, two verdicts or another
+    case's verdict is a failure."""
+    found = []
+    for line in text.splitlines():
+        match = VERDICT.match(line.strip())
+        if match:
+            found.append(match.groups())
+    if not found:
+        return False, "no verdict"
+    if len(found) > 1:
+        return False, f"{len(found)} verdicts"
+    case, result, reason = found[0]
+    if case != name:
+        return False, f"verdict of case {case}"
+    if result == "pass":
+        return True, ""
+    return False, reason or "no reason given"
+
+
+def failures(results):
+    """Cases failed, crashed or without a verdict, from (name, passed, reason) rows."""
+    return sum(1 for _, passed, _ in results if not passed)
+
+
+def reset_figures(text):
+    """reset_unknowns and reset_wrong from the reset test's output. A missing or garbled line raises."""
+    figures = {}
+    for line in text.splitlines():
+        if line.strip().startswith(("reset_unknowns", "reset_wrong")):
+            match = RESET_FIGURE.match(line)
+            if not match:
+                raise SimulationError(f"garbled reset test line: {line.strip()!r}")
+            if match.group(1) in figures:
+                raise SimulationError(f"reset test prints {match.group(1)} twice")
+            figures[match.group(1)] = int(match.group(2))
+    for name in ("reset_unknowns", "reset_wrong"):
+        if name not in figures:
+            raise SimulationError(f"reset test printed no {name} line")
+    return figures
+
+
+def logic_sources():
+    sources = sorted(str(path) for path in LOGIC_FOLDER.glob("*.sv"))
+    if not (LOGIC_FOLDER / "koulock_logic.sv").is_file():
+        raise SimulationError(f"missing {LOGIC_FOLDER / 'koulock_logic.sv'}")
+    return sources
+
+
+def compile_set(folder, parameter_set):
+    """logic_bench against one parameter set, in folder; returns the compile's CPU seconds."""
+    parameters = CASES_FOLDER / f"{parameter_set}.svh"
+    if not parameters.is_file():
+        raise SimulationError(f"missing parameter set {parameters}")
+    models = sorted(str(path) for path in MODEL_FOLDER.glob("*.sv"))
+    if not models:
+        raise SimulationError(f"no model sources in {MODEL_FOLDER}")
+    if not BENCH_SOURCE.is_file():
+        raise SimulationError(f"missing {BENCH_SOURCE}")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(parameters, folder / PARAMETER_FILE)
+    (folder / "logic.vvp").unlink(missing_ok=True)
+    code, cpu_s = run_counted(["iverilog", "-g2012", "-I", str(folder), "-s", BENCH_TOP, "-o", "logic.vvp"]
+                              + models + logic_sources() + [str(BENCH_SOURCE)], folder, "iverilog.log")
+    if code != 0 or not (folder / "logic.vvp").is_file():
+        raise SimulationError(f"iverilog failed in {folder}:\n{(folder / 'iverilog.log').read_text()[-2000:]}")
+    return cpu_s
+
+
+def run_case(folder, name, parameter_set):
+    """One case in its own folder: (name, passed, reason, cpu_s)."""
+    case_folder = folder / "cases" / name
+    case_folder.mkdir(parents=True, exist_ok=True)
+    code, cpu_s = run_counted(["vvp", "-n", str(folder / parameter_set / "logic.vvp"), f"+case={name}"],
+                              case_folder, "vvp.log")
+    with sim.CPU_LOCK:
+        sim.CPU_SECONDS[0] += cpu_s
+    text = (case_folder / "vvp.log").read_text(errors="replace")
+    passed, reason = verdict(text, name)
+    if code != 0:
+        passed, reason = False, f"vvp exit {code}" + (f", {reason}" if reason else "")
+    word = "pass" if passed else f"fail: {reason}"
+    log(f"case {name} {word} ({cpu_s:.1f} CPU-s)")
+    return name, passed, reason, cpu_s
+
+
+def reset_test(folder):
+    """The logic's reset test built and run here: its two figures."""
+    if not RESET_SOURCE.is_file():
+        raise SimulationError(f"missing {RESET_SOURCE}")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "reset_test.vvp").unlink(missing_ok=True)
+    code, compile_cpu = run_counted(["iverilog", "-g2012", "-o", "reset_test.vvp"] + logic_sources()
+                                    + [str(RESET_SOURCE)], folder, "iverilog.log")
+    if code != 0:
+        raise SimulationError(f"iverilog failed in {folder}:\n{(folder / 'iverilog.log').read_text()[-2000:]}")
+    code, run_cpu = run_counted(["vvp", "-n", "reset_test.vvp"], folder, "vvp.log")
+    with sim.CPU_LOCK:
+        sim.CPU_SECONDS[0] += compile_cpu + run_cpu
+    text = (folder / "vvp.log").read_text(errors="replace")
+    if code != 0:
+        raise SimulationError(f"reset test failed (exit {code}) in {folder}:\n{text[-2000:]}")
+    return reset_figures(text)
+
+
+def main(corner_name):
+    # The logic bench simulates no transistor corner: corner_name is not used.
+    folder = ROOT / "build" / "bench" / "logic"
+    sets = sorted({parameter_set for _, parameter_set in CASES})
+    for parameter_set in sets:
+        cpu_s = compile_set(folder / parameter_set, parameter_set)
+        with sim.CPU_LOCK:
+            sim.CPU_SECONDS[0] += cpu_s
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(lambda case: run_case(folder, *case), CASES))
+    rows = [(name, passed, reason) for name, passed, reason, _ in results]
+    missed = [name for name, passed, _ in rows if not passed]
+    log(f"{len(rows) - len(missed)} of {len(rows)} cases pass, {sum(r[3] for r in results):.0f} CPU-s"
+        + (f", missed: {' '.join(missed)}" if missed else ""))
+    reset = reset_test(folder / "reset")
+    log(f"reset test: reset_unknowns {reset['reset_unknowns']}, reset_wrong {reset['reset_wrong']}")
+    return {"failures": failures(rows), "cases": len(rows), "reset_unknowns": reset["reset_unknowns"],
+            "reset_wrong": reset["reset_wrong"]}

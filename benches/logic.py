@@ -18,6 +18,7 @@ MODEL_FOLDER = ROOT / "model"
 LOGIC_FOLDER = ROOT / "logic"
 BENCH_SOURCE = LOGIC_FOLDER / "bench" / "logic_bench.sv"
 RESET_SOURCE = LOGIC_FOLDER / "bench" / "reset_test.sv"
+RESET_TOP = "reset_test"
 CASES_FOLDER = ROOT / "tests" / "cases"
 BENCH_TOP = "logic_bench"
 PARAMETER_FILE = "koulock_parameters.svh"
@@ -144,7 +145,7 @@ def reset_test(folder):
         raise SimulationError(f"missing {RESET_SOURCE}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "reset_test.vvp").unlink(missing_ok=True)
-    code, compile_cpu = run_counted(["iverilog", "-g2012", "-o", "reset_test.vvp"] + logic_sources()
+    code, compile_cpu = run_counted(["iverilog", "-g2012", "-s", RESET_TOP, "-o", "reset_test.vvp"] + logic_sources()
                                     + [str(RESET_SOURCE)], folder, "iverilog.log")
     if code != 0:
         raise SimulationError(f"iverilog failed in {folder}:\n{(folder / 'iverilog.log').read_text()[-2000:]}")

@@ -52,8 +52,8 @@ module logic_bench;
   localparam integer SLIP_WIDE_BOUND = 128;
   localparam integer CASE_BOUND = 20000;
   localparam integer MEASURE_CYCLES = 64;
-  localparam integer SETTLE_WINDOW = 4;
-  localparam integer SETTLED_WINDOWS = 16;
+  localparam integer SETTLE_WINDOW = 1;
+  localparam integer SETTLED_WINDOWS = 64;
 
   // prescaler top frequencies of the stall cases
   localparam real STALL_TOP = 1.4e9;
@@ -130,8 +130,9 @@ module logic_bench;
     .clk_out(clk_out), .ref_clk(ref_clk), .mon_clk(mon_clk), .wide(wide)
   );
 
-  // The filter publishes vctl at the ring's step, which is all the ring samples, to save run time.
-  defparam model.filter.PUBLISH_STEP = RING_STEP;
+  // The filter publishes vctl every 100 ps instead of 10 ps, which halves the run time. It still
+  // solves the network exactly at every pump event, and its fastest time constant is 1.5 ns.
+  defparam model.filter.PUBLISH_STEP = 100e-12;
 
   koulock_logic control_logic (
     .ref_clk(ref_clk), .rst_n(rst_n), .warm(warm), .mon_clk(mon_to_logic), .wide(wide_to_logic),
@@ -225,8 +226,11 @@ module logic_bench;
   task automatic fail(input string reason);
     if (!finished) begin
       finished = 1'b1;
-      if (misses > 0) $display("note %0s: miss: %0s", case_name, reason);
-      $display("case %0s fail: %0s", case_name, misses > 0 ? first_miss : reason);
+      if (misses == 0) $display("case %0s fail: %0s", case_name, reason);
+      else begin
+        $display("note %0s: miss: %0s", case_name, reason);
+        $display("case %0s fail: %0s", case_name, first_miss);
+      end
       $finish;
     end
   endtask
@@ -475,11 +479,11 @@ module logic_bench;
     start_channel(8'h08 | 8'(channel));
   endtask
 
-  task automatic wait_locked(input integer from_cycle, input integer bound);
+  task automatic wait_locked(input integer from_cycle, input integer bound, input string since = "acquisition started");
     integer remaining;
     remaining = bound - (cycles - from_cycle);
     `WAIT_UNTIL(locked === 1'b1, remaining, "locked")
-    note($sformatf("locked %.2f us after acquisition started", microseconds(cycles - from_cycle)));
+    note($sformatf("locked %.2f us after %0s", microseconds(cycles - from_cycle), since));
   endtask
 
   // Cold start up to the first acquisition, with pumps off and align low until then.
@@ -533,8 +537,9 @@ module logic_bench;
     integer order [0:2];
     integer channel;
     integer window_count;
-    integer out_of_tolerance;
+    integer settled_at;
     integer locked_at;
+    logic fell;
     real frequency;
     real ratio;
     order[0] = 1;
@@ -549,25 +554,33 @@ module logic_bench;
     check_frequency(0);
     for (integer step = 0; step < 3; step = step + 1) begin
       channel = order[step];
-      start_channel(8'(channel));
+      force_wide_rise_cycle = -1;
+      write_register(CONTROL, 8'(channel));
       acquisition = write_cycle;
-      `WAIT_UNTIL(locked === 1'b0, LOCKED_FALL_BOUND, "locked falling after a channel write")
-      // 0.1 % settling over windows of SETTLE_WINDOW cycles
+      // 0.1 % settling over windows of SETTLE_WINDOW cycles from the write on
       window_count = 0;
-      out_of_tolerance = 0;
+      settled_at = acquisition;
       locked_at = -1;
-      while (!(locked_at >= 0 && window_count - out_of_tolerance >= SETTLED_WINDOWS)) begin
+      fell = 1'b0;
+      while (!(locked_at >= 0 && window_count >= SETTLED_WINDOWS)) begin
         if (cycles - acquisition > RELOCK_BOUND)
           fail($sformatf("channel %0d not locked and within 0.1 %% within %0d cycles", channel, RELOCK_BOUND));
         measure_frequency(SETTLE_WINDOW, frequency);
         window_count = window_count + 1;
         ratio = frequency / channel_frequency(channel);
-        if (ratio - 1.0 > FREQUENCY_TOLERANCE || 1.0 - ratio > FREQUENCY_TOLERANCE) out_of_tolerance = window_count;
-        if (locked_at < 0 && locked === 1'b1) locked_at = cycles;
+        if (ratio - 1.0 > FREQUENCY_TOLERANCE || 1.0 - ratio > FREQUENCY_TOLERANCE) begin
+          settled_at = cycles;
+          window_count = 0;
+        end
+        if (locked !== 1'b1) fell = 1'b1;
+        if (locked_at < 0 && fell && locked === 1'b1) locked_at = cycles;
         if (locked_at >= 0 && locked !== 1'b1) fail($sformatf("locked fell again on channel %0d", channel));
+        if (!fell && cycles - acquisition > LOCKED_FALL_BOUND) fail("locked not falling after a channel write");
       end
-      note($sformatf("channel %0d within 0.1 %% after %.2f us, locked after %.2f us", channel,
-                     microseconds(out_of_tolerance * (SETTLE_WINDOW + 1)), microseconds(locked_at - acquisition)));
+      if (force_wide_rise_cycle < acquisition || force_wide_rise_cycle > acquisition + FORCE_WIDE_BOUND)
+        fail($sformatf("force_wide not within %0d cycles of the control write", FORCE_WIDE_BOUND));
+      note($sformatf("channel %0d within 0.1 %% %0d cycles (%.2f us) after the write, locked after %.2f us", channel,
+                     settled_at - acquisition, microseconds(settled_at - acquisition), microseconds(locked_at - acquisition)));
       check_running(channel);
       check_frequency(channel);
     end
@@ -712,7 +725,7 @@ module logic_bench;
     note($sformatf("wide rises %0d cycles after the slip", cycles - acquisition));
     `WAIT_UNTIL(wide === 1'b0, RELOCK_BOUND, "wide falling after the slip")
     note($sformatf("wide falls %.2f us after the slip", microseconds(cycles - acquisition)));
-    wait_locked(acquisition, RELOCK_BOUND);
+    wait_locked(acquisition, RELOCK_BOUND, "the slip");
     if (lock_lost !== 1'b1) fail("lock_lost not set after the slip");
     read_register(STATUS, status);
     if (status[STATUS_LOCK_LOST] !== 1'b1) fail("status does not read lock_lost");
@@ -817,7 +830,10 @@ module logic_bench;
     else if (case_name == "acquisition_stall_never") case_acquisition_stall(1'b1);
     else if ($sscanf(case_name, "band_step_sweep_%d", percent) == 1) case_band_step_sweep(percent);
     else fail("unknown case");
-    if (misses > 0) fail(first_miss);
+    if (!finished && misses > 0) begin
+      finished = 1'b1;
+      $display("case %0s fail: %0s", case_name, first_miss);
+    end
     if (!finished) begin
       finished = 1'b1;
       $display("case %0s pass", case_name);

@@ -1,0 +1,69 @@
+import pytest
+
+from benches import logic
+from benches.sim import SimulationError
+
+
+# Verdicts
+
+def test_known_case_list():
+    names = [name for name, _ in logic.CASES]
+    assert len(names) == len(set(names))
+    for name in ("cold_start", "warm_start", "channel_changes", "out_of_band", "wide_held_high", "channel_three",
+                 "reset_in_acquisition", "stopped_mon_clk", "prescaler_slip", "acquisition_stall",
+                 "acquisition_stall_never"):
+        assert name in names
+    assert sum(name.startswith("band_step_sweep_") for name in names) >= 5
+    assert dict(logic.CASES)["out_of_band"] == "logic_out_of_band"
+    for _, parameter_set in logic.CASES:
+        assert (logic.CASES_FOLDER / f"{parameter_set}.svh").is_file()
+
+
+def test_pass_and_fail_lines():
+    text = "note cold_start: channel 0: band 0\ncase cold_start pass\nlogic_bench.sv:1: $finish called\n"
+    assert logic.verdict(text, "cold_start") == (True, "")
+    passed, reason = logic.verdict("case out_of_band fail: cal_fail 000, expected 001\n", "out_of_band")
+    assert not passed and reason == "cal_fail 000, expected 001"
+
+
+def test_missing_verdict_is_a_failure():
+    assert logic.verdict("note warm_start: locked\n", "warm_start") == (False, "no verdict")
+    assert not logic.verdict("", "warm_start")[0]
+
+
+def test_wrong_or_doubled_verdict_is_a_failure():
+    assert not logic.verdict("case warm_start pass\n", "cold_start")[0]
+    assert not logic.verdict("case warm_start pass\ncase warm_start pass\n", "warm_start")[0]
+    assert not logic.verdict("case warm_start passed\n", "warm_start")[0]
+
+
+def test_failures_count_every_miss():
+    rows = [("a", True, ""), ("b", False, "no verdict"), ("c", False, "vvp exit 1"), ("d", True, "")]
+    assert logic.failures(rows) == 2
+    assert logic.failures(list(reversed(rows))) == 2
+    assert logic.failures([]) == 0
+
+
+# Reset test
+
+def test_reset_figures_known_answer():
+    text = "check start warm 0: ok\nreset_unknowns = 0\nreset_wrong = 3\n"
+    assert logic.reset_figures(text) == {"reset_unknowns": 0, "reset_wrong": 3}
+    assert logic.reset_figures("reset_wrong = 0\nreset_unknowns = 12\n") == {"reset_unknowns": 12,
+                                                                             "reset_wrong": 0}
+
+
+def test_garbled_reset_line_raises():
+    with pytest.raises(SimulationError):
+        logic.reset_figures("reset_unknowns = many\nreset_wrong = 0\n")
+    with pytest.raises(SimulationError):
+        logic.reset_figures("reset_unknowns = -1\nreset_wrong = 0\n")
+
+
+def test_missing_reset_line_raises():
+    with pytest.raises(SimulationError):
+        logic.reset_figures("reset_wrong = 0\n")
+    with pytest.raises(SimulationError):
+        logic.reset_figures("")
+    with pytest.raises(SimulationError):
+        logic.reset_figures("reset_unknowns = 0\nreset_unknowns = 0\nreset_wrong = 0\n")

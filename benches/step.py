@@ -169,7 +169,11 @@ def step_figures(model_errors, run_errors, baseline=BASELINE_CYCLES, cycles=STEP
         raise MeasurementError(f"need {need} cycles in each trace, got {model_errors.shape} and {run_errors.shape}")
     model_deviation = deviation(model_errors, baseline)
     run_deviation = deviation(run_errors, baseline)
-    phase = slice(baseline, baseline + cycles)
+    # The phase step's own cycle is left out. Its divider8 edge comes before the late reference edge,
+    # so the run and the model both read the step exactly there, which only dilutes the error. The
+    # frequency step's own cycle stays in, because its reference edge is not moved yet and it reads
+    # the phase step's tail, which is the loop's.
+    phase = slice(baseline + 1, baseline + cycles)
     frequency = slice(baseline + cycles, need)
     return {
         "phase_step_error_pct": step_error_pct(model_deviation[phase], run_deviation[phase]),

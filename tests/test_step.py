@@ -1,11 +1,14 @@
 import shutil
+from dataclasses import replace
 
 import numpy as np
 import pytest
+from scipy.linalg import expm
 
 from benches import step
 from benches.measure import MeasurementError
 from benches.sim import ROOT, SimulationError
+from model import linear
 
 PERIOD = step.REFERENCE_PERIOD
 NEED = step.BASELINE_CYCLES + 2 * step.STEP_CYCLES
@@ -115,6 +118,115 @@ def test_a_missing_or_garbled_trace_fails():
         step.step_figures(run, garbled)
     with pytest.raises(MeasurementError):
         step.step_figures(run, np.zeros(NEED))
+
+
+def test_the_phase_window_starts_after_the_step_and_the_frequency_window_on_it():
+    run = trace(1.0e6)
+    for cycle, phase_moves, frequency_moves in ((0, False, False), (1, True, False), (15, True, False),
+                                                (16, False, True), (31, False, True)):
+        model = run.copy()
+        model[step.BASELINE_CYCLES + cycle] += 50e-12
+        figures = step.step_figures(model, run)
+        assert (figures["phase_step_error_pct"] > 1) == phase_moves, cycle
+        assert (figures["frequency_step_error_pct"] > 1) == frequency_moves, cycle
+
+
+# The narrow loop once a reference cycle
+
+# Narrow loop at channel 0: schematic fits of the step bench at tt (signoff sim signoff/koulock.toml step
+# --corner tt). Icp is the mean of the pump halves as the loop sees them (53.83 and 52.32 uA), Kvco the
+# oscillator table's slope at the lock voltage of 0.9705 V.
+TT_CHANNEL0 = linear.Params(icp_a=53.07e-6, r_ohm=4999.0, c1_f=58.23e-12, c2_f=2.462e-12,
+                            kvco_hz_per_v=966.8e6, divide=16, compare_hz=1 / PERIOD,
+                            tau_s=5.89e-9, fast_share=1.15)
+
+
+def loop_matrices(p):
+    """vctl, C1's voltage, the ring's lagged control and the feedback edge's delay in s, driven by
+    the pump current into vctl."""
+    a, tau = p.fast_share, p.tau_s
+    # feedback delay gained a second per volt of control
+    gain = p.kvco_hz_per_v / (p.divide * p.compare_hz)
+    rc1, rc2 = p.r_ohm * p.c1_f, p.r_ohm * p.c2_f
+    states = np.array([[-1 / rc2, 1 / rc2, 0, 0],
+                       [1 / rc1, -1 / rc1, 0, 0],
+                       [1 / tau, 0, -1 / tau, 0],
+                       [gain * a, 0, gain * (1 - a), 0]])
+    pump = np.array([1 / p.c2_f, 0, 0, 0])
+    return states, pump
+
+
+def narrow_trace(p, frequency_step=step.FREQUENCY_STEP):
+    """Feedback edge less reference edge of each cycle over the bench's baseline and both steps.
+
+    The pump puts Icp times the cycle's error in s onto vctl at the reference edge, which linear.py
+    stands in for with exp(-s Td). The samples keep the unstepped period.
+    """
+    cycles = np.arange(-step.BASELINE_CYCLES, 2 * step.STEP_CYCLES)
+    reference = step.reference_rise(cycles, 0.0, frequency_step=frequency_step) - cycles * PERIOD
+    states, pump = loop_matrices(p)
+    period = expm(states * PERIOD)
+    state, errors = np.zeros(4), []
+    for delay in reference:
+        error = state[3] - delay
+        errors.append(error)
+        state = period @ (state - pump * p.icp_a * error)
+    return np.array(errors)
+
+
+def with_pump_current(scale):
+    return replace(TT_CHANNEL0, icp_a=scale * TT_CHANNEL0.icp_a)
+
+
+def phase_error_pct_with_the_steps_own_cycle(model, run):
+    model_deviation, run_deviation = step.deviation(model), step.deviation(run)
+    window = slice(step.BASELINE_CYCLES, step.BASELINE_CYCLES + step.STEP_CYCLES)
+    return step.step_error_pct(model_deviation[window], run_deviation[window])
+
+
+def test_loop_matrices_carry_the_linear_models_filter_and_oscillator():
+    states, pump = loop_matrices(TT_CHANNEL0)
+    for f in (1e5, 2e6, 3e7):
+        s = 2j * np.pi * f
+        delay = np.linalg.solve(s * np.eye(4) - states, pump)[3]
+        expected = (linear.filter_impedance(np.array([f]), TT_CHANNEL0)
+                    * linear.oscillator_gain(np.array([f]), TT_CHANNEL0))[0] / (TT_CHANNEL0.divide * 2 * np.pi
+                                                                                * TT_CHANNEL0.compare_hz)
+        assert delay == pytest.approx(expected, rel=1e-9)
+
+
+def test_the_sampled_loop_reads_the_step_at_once_and_settles():
+    errors = narrow_trace(TT_CHANNEL0)
+    baseline = step.BASELINE_CYCLES
+    assert errors[:baseline] == pytest.approx(np.zeros(baseline), abs=1e-18)
+    assert errors[baseline] == pytest.approx(-step.PHASE_STEP, rel=1e-12)
+    assert abs(errors[baseline + 1]) < step.PHASE_STEP
+    assert abs(errors[-1]) < np.max(np.abs(errors[baseline + step.STEP_CYCLES:])) / 3
+    # the frequency step first moves the edge after its own cycle, by the shorter period
+    moved = errors - narrow_trace(TT_CHANNEL0, frequency_step=0.0)
+    first = baseline + step.STEP_CYCLES + 1
+    assert moved[:first] == pytest.approx(np.zeros(first), abs=1e-18)
+    assert moved[first] == pytest.approx(PERIOD - PERIOD / (1 + step.FREQUENCY_STEP), rel=1e-9)
+
+
+def test_the_nominal_loop_against_itself_reads_zero():
+    nominal = narrow_trace(TT_CHANNEL0)
+    figures = step.step_figures(nominal, nominal.copy())
+    assert figures["phase_step_error_pct"] == 0
+    assert figures["frequency_step_error_pct"] == 0
+    assert figures["static_phase_difference_ps"] == 0
+
+
+@pytest.mark.parametrize("scale", [0.8, 1.25])
+@pytest.mark.parametrize("nominal_is_run", [True, False])
+def test_a_loop_with_another_pump_current_fails_both_steps(scale, nominal_is_run):
+    nominal, other = narrow_trace(TT_CHANNEL0), narrow_trace(with_pump_current(scale))
+    model, run = (other, nominal) if nominal_is_run else (nominal, other)
+    figures = step.step_figures(model, run)
+    assert figures["phase_step_error_pct"] > 20
+    assert figures["frequency_step_error_pct"] > 20
+    # Counting the step's own cycle, where both read the step exactly, dilutes the same error under 20 %.
+    assert phase_error_pct_with_the_steps_own_cycle(model, run) < 20
 
 
 # wide

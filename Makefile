@@ -8,7 +8,7 @@ CORNER ?= tt
 PYTHON ?= python3
 TOOLS := ngspice xschem signoff iverilog
 
-.PHONY: all setup netlist model lock loop-full test plots clean
+.PHONY: all setup netlist model parameters lock loop-full test plots clean
 
 all: netlist model
 
@@ -31,6 +31,10 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 # Real-number model alone at channel 2, from its committed test parameters
 model:
 	$(MAKE) -C model run
+
+# The model's parameter sets in tests/cases from block runs at tt, ss_hot and ff_cold, side by side
+parameters: setup netlist
+	$(PYTHON) -m benches.parameters
 
 # One bench at one corner, outside signoff: make bench-osc CORNER=ss_hot
 bench-%: setup netlist

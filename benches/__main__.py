@@ -8,7 +8,8 @@ from benches.measure import MeasurementError
 from benches import sim
 from benches.sim import SimulationError, print_figures
 
-BENCHES = ["osc", "dll", "pump", "dividers", "indicator", "loop", "loop_full", "model", "step", "logic"]
+BENCHES = ["osc", "dll", "pump", "dividers", "indicator", "loop", "loop_full", "model", "step", "logic",
+           "parameters"]
 
 
 def main() -> int:

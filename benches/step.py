@@ -65,7 +65,6 @@ PRESET_RESISTANCE = 10e3
 # every band but the fitted one scales by the plan's band step
 BAND_RATIO = 1.12
 RING_STEP = 10e-12
-RING_TABLE_POINTS = 8
 
 
 def log(text):
@@ -253,15 +252,9 @@ def read_model_record(path):
 
 def parameter_text(values):
     """koulock_parameters.svh: one localparam a value, integers for the integer parameters."""
-    lines = ["// Written by benches/step.py for one model run."]
-    for name, value in values.items():
-        if isinstance(value, (bool, np.bool_)) or not np.isfinite(value):
-            raise MeasurementError(f"model parameter {name} = {value!r} is not a number")
-        if isinstance(value, (int, np.integer)):
-            lines.append(f"localparam integer {name} = {int(value)};")
-        else:
-            lines.append(f"localparam real {name} = {float(value):.12g};")
-    return "\n".join(lines) + "\n"
+    # benches.parameters imports this module
+    from benches import parameters
+    return parameters.set_text(values, ["Written by benches/step.py for one model run."])
 
 
 def simulate(folder):
@@ -292,22 +285,20 @@ def run_model(folder, values):
 
 
 def ring_table(fit):
-    """The oscillator table as model parameters, padded to the model's eight points."""
-    vctl, frequency = list(fit.vctl), list(fit.frequency)
-    if not 2 <= len(vctl) <= RING_TABLE_POINTS:
-        raise SimulationError(f"oscillator table of {len(vctl)} points does not fit the model's {RING_TABLE_POINTS}")
-    values = {"RING_FIT_BAND": int(fit.band), "RING_POINTS": len(vctl)}
-    for k in range(RING_TABLE_POINTS):
-        values[f"RING_VCTL_{k}"] = float(vctl[k]) if k < len(vctl) else 0.0
-        values[f"RING_FREQUENCY_{k}"] = float(frequency[k]) if k < len(vctl) else 0.0
-    return values
+    """The oscillator table as model parameters: the fitted band at the fit's points, and every other
+    band the fitted one times BAND_RATIO per band code. The run never leaves the fitted band."""
+    from benches import parameters
+    rows = [[f * BAND_RATIO ** (band - fit.band) for f in fit.frequency] for band in range(parameters.BANDS)]
+    try:
+        return parameters.table_values(fit.vctl, rows)
+    except MeasurementError as err:
+        raise SimulationError(f"oscillator table: {err}") from err
 
 
 def model_parameters(fit, vdd, blocks, line, stop):
     """Every parameter of koulock_stimulus and koulock_model for this corner's fits."""
     values = {"RING_STEP": RING_STEP, "RING_CONTROL_TIME_CONSTANT": fit.time_constant_s,
-              "RING_CONTROL_FAST_SHARE": fit.fast_share, "RING_CONVERTER_DELAY": settling.OUTPUT_CROSSING_DELAY,
-              "RING_BAND_RATIO": BAND_RATIO}
+              "RING_CONTROL_FAST_SHARE": fit.fast_share, "RING_CONVERTER_DELAY": settling.OUTPUT_CROSSING_DELAY}
     values.update(ring_table(fit))
     values.update({
         "OUTPUT_BUFFER_DELAY": 0.0,

@@ -1,31 +1,85 @@
-// Typed in from tests/cases/model_channel2.svh, with the ring's fit moved to band 0 and its
-// frequencies scaled by 1.12^-6, so that band 6 is that file's band 2 and every channel has a band
-// inside the window at a band ratio of 1.12: 500 MHz near 0.82 V in band 0, 750 MHz near 0.87 V in
-// band 2, 1000 MHz near 0.81 V in band 6. The fitted band is the lowest because Icarus 13 gives an
-// infinite frequency below it (a negative integer power in ring_model.sv). Ring step 20 ps.
+// Typed in from tests/cases/model_channel2.svh, with the ring's line scaled by 1.12^-6 in band 0,
+// so that band 6 is that file's band 2 and every channel has a band inside the window at a band
+// ratio of 1.12: 500 MHz near 0.82 V in band 0, 750 MHz near 0.87 V in band 2, 1000 MHz near
+// 0.81 V in band 6. Each band is a straight line tabulated at 0 V and 1.8 V, band b being band 0
+// times 1.12^b. Ring step 20 ps.
 localparam real RING_STEP = 20e-12;
 localparam real RING_CONTROL_TIME_CONSTANT = 1e-9;
 localparam real RING_CONTROL_FAST_SHARE = 0.5;
 localparam real RING_CONVERTER_DELAY = 150e-12;
-localparam integer RING_FIT_BAND = 0;
-localparam real RING_BAND_RATIO = 1.12;
 localparam integer RING_POINTS = 2;
-localparam real RING_VCTL_0 = 0.45;
-localparam real RING_FREQUENCY_0 = 0.674908e9;
-localparam real RING_VCTL_1 = 1.15;
-localparam real RING_FREQUENCY_1 = 0.344027e9;
+localparam real RING_VCTL_0 = 0.0;
+localparam real RING_VCTL_1 = 1.8;
 localparam real RING_VCTL_2 = 0.0;
-localparam real RING_FREQUENCY_2 = 0.0;
 localparam real RING_VCTL_3 = 0.0;
-localparam real RING_FREQUENCY_3 = 0.0;
 localparam real RING_VCTL_4 = 0.0;
-localparam real RING_FREQUENCY_4 = 0.0;
 localparam real RING_VCTL_5 = 0.0;
-localparam real RING_FREQUENCY_5 = 0.0;
 localparam real RING_VCTL_6 = 0.0;
-localparam real RING_FREQUENCY_6 = 0.0;
 localparam real RING_VCTL_7 = 0.0;
-localparam real RING_FREQUENCY_7 = 0.0;
+localparam real RING_FREQUENCY_0_0 = 0.887617e9;
+localparam real RING_FREQUENCY_0_1 = 0.036780e9;
+localparam real RING_FREQUENCY_0_2 = 0.0;
+localparam real RING_FREQUENCY_0_3 = 0.0;
+localparam real RING_FREQUENCY_0_4 = 0.0;
+localparam real RING_FREQUENCY_0_5 = 0.0;
+localparam real RING_FREQUENCY_0_6 = 0.0;
+localparam real RING_FREQUENCY_0_7 = 0.0;
+localparam real RING_FREQUENCY_1_0 = 0.994131e9;
+localparam real RING_FREQUENCY_1_1 = 0.041194e9;
+localparam real RING_FREQUENCY_1_2 = 0.0;
+localparam real RING_FREQUENCY_1_3 = 0.0;
+localparam real RING_FREQUENCY_1_4 = 0.0;
+localparam real RING_FREQUENCY_1_5 = 0.0;
+localparam real RING_FREQUENCY_1_6 = 0.0;
+localparam real RING_FREQUENCY_1_7 = 0.0;
+localparam real RING_FREQUENCY_2_0 = 1.113427e9;
+localparam real RING_FREQUENCY_2_1 = 0.046137e9;
+localparam real RING_FREQUENCY_2_2 = 0.0;
+localparam real RING_FREQUENCY_2_3 = 0.0;
+localparam real RING_FREQUENCY_2_4 = 0.0;
+localparam real RING_FREQUENCY_2_5 = 0.0;
+localparam real RING_FREQUENCY_2_6 = 0.0;
+localparam real RING_FREQUENCY_2_7 = 0.0;
+localparam real RING_FREQUENCY_3_0 = 1.247038e9;
+localparam real RING_FREQUENCY_3_1 = 0.051674e9;
+localparam real RING_FREQUENCY_3_2 = 0.0;
+localparam real RING_FREQUENCY_3_3 = 0.0;
+localparam real RING_FREQUENCY_3_4 = 0.0;
+localparam real RING_FREQUENCY_3_5 = 0.0;
+localparam real RING_FREQUENCY_3_6 = 0.0;
+localparam real RING_FREQUENCY_3_7 = 0.0;
+localparam real RING_FREQUENCY_4_0 = 1.396683e9;
+localparam real RING_FREQUENCY_4_1 = 0.057875e9;
+localparam real RING_FREQUENCY_4_2 = 0.0;
+localparam real RING_FREQUENCY_4_3 = 0.0;
+localparam real RING_FREQUENCY_4_4 = 0.0;
+localparam real RING_FREQUENCY_4_5 = 0.0;
+localparam real RING_FREQUENCY_4_6 = 0.0;
+localparam real RING_FREQUENCY_4_7 = 0.0;
+localparam real RING_FREQUENCY_5_0 = 1.564285e9;
+localparam real RING_FREQUENCY_5_1 = 0.064820e9;
+localparam real RING_FREQUENCY_5_2 = 0.0;
+localparam real RING_FREQUENCY_5_3 = 0.0;
+localparam real RING_FREQUENCY_5_4 = 0.0;
+localparam real RING_FREQUENCY_5_5 = 0.0;
+localparam real RING_FREQUENCY_5_6 = 0.0;
+localparam real RING_FREQUENCY_5_7 = 0.0;
+localparam real RING_FREQUENCY_6_0 = 1.751999e9;
+localparam real RING_FREQUENCY_6_1 = 0.072598e9;
+localparam real RING_FREQUENCY_6_2 = 0.0;
+localparam real RING_FREQUENCY_6_3 = 0.0;
+localparam real RING_FREQUENCY_6_4 = 0.0;
+localparam real RING_FREQUENCY_6_5 = 0.0;
+localparam real RING_FREQUENCY_6_6 = 0.0;
+localparam real RING_FREQUENCY_6_7 = 0.0;
+localparam real RING_FREQUENCY_7_0 = 1.962239e9;
+localparam real RING_FREQUENCY_7_1 = 0.081310e9;
+localparam real RING_FREQUENCY_7_2 = 0.0;
+localparam real RING_FREQUENCY_7_3 = 0.0;
+localparam real RING_FREQUENCY_7_4 = 0.0;
+localparam real RING_FREQUENCY_7_5 = 0.0;
+localparam real RING_FREQUENCY_7_6 = 0.0;
+localparam real RING_FREQUENCY_7_7 = 0.0;
 localparam real OUTPUT_BUFFER_DELAY = 150e-12;
 localparam real PRESCALER_CLOCK_TO_OUTPUT = 80e-12;
 localparam real DIVIDER_CLOCK_TO_OUTPUT = 208e-12;

@@ -1,0 +1,441 @@
+"""Parameter sets of the real-number model, measured from the blocks at one corner.
+
+corner_values(bench) gives every value of a set from the bench's own ngspice runs of the schematic,
+and write_set(path, values, header) writes it as the koulock_parameters.svh that model/*.sv include.
+
+Runs of a set, side by side on the bench's jobs:
+- the ring with its loads in every band at each point of TABLE_POINTS (calibration.ring_frequency),
+  from which the logic's own band choice and pump code give each channel's band, code and lock
+- the control step at channel 2's band and lock (osc.control_response)
+- the pumps at channel 2's code and lock: the DC halves (step.pump_halves) and the narrow pump's
+  net charge on time, 200 ps late and 200 ps early (step.pump_charge, step.effective_halves)
+- the loop filter's impedance at channel 2's lock (model.filter_values)
+- the narrow PFD's reset pulse at the window centre (model.reset_pulse)
+The delays of the dividers, the reference side and the converter, and the line and indicator
+values, have no short run and keep the plan's values (PLAN below).
+
+python3 -m benches parameters --corner NAME writes build/parameters/logic_NAME.svh.
+python3 -m benches.parameters writes the committed sets of tests/cases (make parameters).
+"""
+
+import argparse
+import math
+import pathlib
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from benches import calibration, model, osc, settling, sim, step
+from benches.measure import MeasurementError
+from benches.sim import ROOT, Bench, SimulationError
+
+GENERATOR = "benches/parameters.py"
+BANDS = 8
+MOST_POINTS = 8
+CHANNELS = (16, 24, 32)
+REFERENCE_HZ = 31.25e6
+# channel whose code and lock set the pumps, filter and control path
+SET_CHANNEL = 2
+
+# Table points below the window, in V. The taps and the window's ends join them at each corner.
+# 0.05 V is where the logic bench's stall cases start the ring.
+LOW_POINTS = (0.05, 0.25)
+
+# The logic bench's ring step.
+RING_STEP = 20e-12
+
+# Values with no short run: the plan's, and the indicator bench's figures at tt from the design document.
+PLAN = {
+    "RING_CONVERTER_DELAY": 150e-12,
+    "OUTPUT_BUFFER_DELAY": 150e-12,
+    "PRESCALER_CLOCK_TO_OUTPUT": 80e-12,
+    "DIVIDER_CLOCK_TO_OUTPUT": 208e-12,
+    "MONITOR_CLOCK_TO_OUTPUT": 100e-12,
+    "REFERENCE_BUFFER_DELAY": 100e-12,
+    "LINE_START_DELAY": 32e-9,
+    "LINE_MINIMUM_DELAY": 28e-9,
+    "LINE_MAXIMUM_DELAY": 122e-9,
+    "LINE_GAIN": 0.3,
+    "COMBINER_DELAY": 150e-12,
+    **{f"EDGE_ERROR_{k}": 0.0 for k in range(8)},
+    "RETIMER_CLOCK_TO_OUTPUT": 208e-12,
+    "PFD_CLOCK_TO_OUTPUT": 100e-12,
+    "PUMP_ENABLE_TIME_CONSTANT": 8e-9,
+    "PRESET_RESISTANCE": 10e3,
+    "INDICATOR_HANDOVER_DUTY": 0.20,
+    "INDICATOR_RETURN_DUTY": 0.42,
+    "INDICATOR_DWELL": 169e-9,
+    "INDICATOR_DWELL_DUTY": 0.06,
+    "INDICATOR_THRESHOLD_LOW": 0.7,
+    "INDICATOR_THRESHOLD_HIGH": 1.1,
+}
+
+# Every name of a set, in the order it is written. The ring table's names come after RING_POINTS.
+ORDER = ["RING_STEP", "RING_CONTROL_TIME_CONSTANT", "RING_CONTROL_FAST_SHARE", "RING_CONVERTER_DELAY",
+         "RING_POINTS", *[f"RING_VCTL_{k}" for k in range(MOST_POINTS)],
+         *[f"RING_FREQUENCY_{b}_{k}" for b in range(BANDS) for k in range(MOST_POINTS)],
+         "OUTPUT_BUFFER_DELAY", "PRESCALER_CLOCK_TO_OUTPUT", "DIVIDER_CLOCK_TO_OUTPUT", "MONITOR_CLOCK_TO_OUTPUT",
+         "REFERENCE_BUFFER_DELAY", "LINE_START_DELAY", "LINE_MINIMUM_DELAY", "LINE_MAXIMUM_DELAY", "LINE_GAIN",
+         "COMBINER_DELAY", *[f"EDGE_ERROR_{k}" for k in range(8)], "RETIMER_CLOCK_TO_OUTPUT",
+         "PFD_CLOCK_TO_OUTPUT", "PFD_RESET_WIDTH", "NARROW_UP_UNIT_CURRENT", "NARROW_DOWN_UNIT_CURRENT",
+         "NARROW_OFFSET_CURRENT", "WIDE_UP_UNIT_CURRENT", "WIDE_DOWN_UNIT_CURRENT", "PUMP_ENABLE_TIME_CONSTANT",
+         "FILTER_R", "FILTER_RS", "FILTER_C1", "FILTER_C2", "PRESET_RESISTANCE", "VDD", "START_VCTL",
+         "INDICATOR_HANDOVER_DUTY", "INDICATOR_RETURN_DUTY", "INDICATOR_DWELL", "INDICATOR_DWELL_DUTY",
+         "INDICATOR_THRESHOLD_LOW", "INDICATOR_THRESHOLD_HIGH"]
+INTEGERS = {"RING_POINTS"}
+
+# Out-of-band set: every ring frequency scaled so that band 0's secant at the window's high end
+# lies this far above 500 MHz.
+OUT_OF_BAND_MARGIN = 1.05
+
+CELLS = model.CELLS
+LEVELS = ["ring_oscillator"]
+JOBS = 2
+
+
+def log(text):
+    print(f"parameters: {text}", file=sys.stderr, flush=True)
+
+
+# Set text
+
+def number(name, value):
+    """A value as the .svh writes it; bools, non-numbers and non-finite values fail."""
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise MeasurementError(f"parameter {name} = {value!r} is not a number")
+    if not math.isfinite(value):
+        raise MeasurementError(f"parameter {name} = {value!r} is not finite")
+    if isinstance(value, (int, np.integer)):
+        return f"localparam integer {name} = {int(value)};"
+    return f"localparam real {name} = {float(value):.12g};"
+
+
+def set_text(values, header):
+    """koulock_parameters.svh: the header as comment lines, then one localparam a value.
+
+    Names of ORDER come first in that order, any others after them in the order given. A name of
+    INTEGERS must hold an integer.
+    """
+    lines = header.splitlines() if isinstance(header, str) else list(header)
+    if not lines or not lines[0].strip():
+        raise MeasurementError("a parameter set needs a header that names its generator and runs")
+    names = [name for name in ORDER if name in values] + [name for name in values if name not in ORDER]
+    # the first line whole, the rest cut at 100 characters
+    out = [f"// {lines[0].strip()}"] + [f"// {line}".rstrip() for text in lines[1:] for line in wrapped(text)]
+    for name in names:
+        value = values[name]
+        if name in INTEGERS and not isinstance(value, (int, np.integer)):
+            raise MeasurementError(f"parameter {name} = {value!r} must be an integer")
+        out.append(number(name, value))
+    return "\n".join(out) + "\n"
+
+
+def write_set(path, values, header):
+    """Writes set_text(values, header) to path, its folder made if need be."""
+    text = set_text(values, header)
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+# Ring table
+
+def table_values(vctl, rows):
+    """The ring table as set values: RING_POINTS, RING_VCTL_k and RING_FREQUENCY_b_k, padded with 0.
+
+    vctl holds 2 to 8 rising voltages and rows one row of frequencies a band, 8 rows, each as long as vctl.
+    """
+    vctl = [float(v) for v in vctl]
+    if not 2 <= len(vctl) <= MOST_POINTS:
+        raise MeasurementError(f"a ring table holds 2 to {MOST_POINTS} points, got {len(vctl)}")
+    if not all(math.isfinite(v) for v in vctl) or any(b <= a for a, b in zip(vctl, vctl[1:])):
+        raise MeasurementError(f"table voltages must be finite and rise: {vctl}")
+    if len(rows) != BANDS:
+        raise MeasurementError(f"a ring table holds {BANDS} bands, got {len(rows)}")
+    values = {"RING_POINTS": len(vctl)}
+    for k in range(MOST_POINTS):
+        values[f"RING_VCTL_{k}"] = vctl[k] if k < len(vctl) else 0.0
+    for b, row in enumerate(rows):
+        row = [float(f) for f in row]
+        if len(row) != len(vctl):
+            raise MeasurementError(f"band {b} holds {len(row)} points, the table {len(vctl)}")
+        if not all(math.isfinite(f) and f > 0 for f in row):
+            raise MeasurementError(f"band {b} holds a frequency that is not positive and finite: {row}")
+        for k in range(MOST_POINTS):
+            values[f"RING_FREQUENCY_{b}_{k}"] = row[k] if k < len(row) else 0.0
+    return values
+
+
+def table_rows(measured, vctl):
+    """Rows by band code of the frequencies measured at each table voltage.
+
+    measured maps (band, vctl) to Hz. A point that is missing fails.
+    """
+    rows = []
+    for band in range(BANDS):
+        row = []
+        for v in vctl:
+            if (band, v) not in measured:
+                raise MeasurementError(f"no ring run of band {band} at {v:.4f} V")
+            row.append(float(measured[(band, v)]))
+        rows.append(row)
+    return rows
+
+
+def table_of(values):
+    """(vctl, rows) of the ring table held in a set's values."""
+    try:
+        points = int(values["RING_POINTS"])
+        vctl = [float(values[f"RING_VCTL_{k}"]) for k in range(points)]
+        rows = [[float(values[f"RING_FREQUENCY_{b}_{k}"]) for k in range(points)] for b in range(BANDS)]
+    except KeyError as err:
+        raise MeasurementError(f"a set without its ring table entry {err}") from err
+    return vctl, rows
+
+
+def ring_at(vctl, row, v):
+    """The ring model's frequency: linear between points, held at the ends."""
+    return float(np.interp(v, vctl, row))
+
+
+def table_points(vdd):
+    """The table's voltages at this supply: LOW_POINTS, the window's low end, the three taps, its high end."""
+    low, high = calibration.window(vdd)
+    points = [*LOW_POINTS, low, *calibration.tap_voltages(vdd), high]
+    if any(b <= a for a, b in zip(points, points[1:])):
+        raise MeasurementError(f"table voltages do not rise at vdd = {vdd}: {points}")
+    return points
+
+
+def band_ends(values, vdd):
+    """Each band's frequency at the window's low and high ends, from a set's table."""
+    vctl, rows = table_of(values)
+    low, high = calibration.window(vdd)
+    return [(ring_at(vctl, row, low), ring_at(vctl, row, high)) for row in rows]
+
+
+# Out-of-band set
+
+def secant_lowest(values, band, vdd):
+    """The lowest frequency the logic's band choice accepts in a band: its secant through the taps at the window's high end."""
+    vctl, rows = table_of(values)
+    tap_low, _, tap_high = calibration.tap_voltages(vdd)
+    f_low, f_high = ring_at(vctl, rows[band], tap_low), ring_at(vctl, rows[band], tap_high)
+    _, high = calibration.window(vdd)
+    return f_low + (f_high - f_low) * (high - tap_low) / (tap_high - tap_low)
+
+
+def out_of_band(values, vdd, margin=OUT_OF_BAND_MARGIN, outside_hz=CHANNELS[0] * REFERENCE_HZ):
+    """A set whose ring table is scaled so that outside_hz lies above the window in every band.
+
+    The scale puts band 0's secant at the window's high end margin above outside_hz. Returns the set
+    and the scale. Every other channel must still have a band inside the window.
+    """
+    scale = margin * outside_hz / secant_lowest(values, 0, vdd)
+    if not scale > 0:
+        raise MeasurementError(f"out-of-band scale {scale} is not positive")
+    derived = dict(values)
+    vctl, rows = table_of(values)
+    derived.update(table_values(vctl, [[f * scale for f in row] for row in rows]))
+    for band in range(BANDS):
+        if not secant_lowest(derived, band, vdd) > outside_hz:
+            raise MeasurementError(f"band {band} still reaches {outside_hz / 1e6:g} MHz inside the window")
+    vctl, rows = table_of(derived)
+    for divide in CHANNELS[1:]:
+        target = divide * REFERENCE_HZ
+        calibration.choose_band(lambda b, v: ring_at(vctl, rows[b], v), target, vdd)
+    return derived, scale
+
+
+# Runs
+
+def choice_of(vctl, rows, target_hz, vdd):
+    """The logic's band choice and pump code on the table, and the table's own lock voltage in that band."""
+    choice = calibration.choose_band(lambda b, v: ring_at(vctl, rows[b], v), target_hz, vdd)
+    lock = settling.vctl_for(vctl, rows[choice.band], target_hz)
+    return choice, lock
+
+
+def corner_values(bench):
+    """Every value of a parameter set at the bench's corner, from the bench's own runs."""
+    vdd = bench.corner.vdd
+    points = table_points(vdd)
+    jobs = max(1, bench.jobs)
+
+    def ring(band, v):
+        tag = f"table_band{band}_v{int(round(v * 10000)):05d}"
+        return calibration.ring_frequency(bench, band, v, tag)
+
+    with ThreadPoolExecutor(jobs) as pool:
+        futures = {(b, v): pool.submit(ring, b, v) for b in range(BANDS) for v in points}
+        measured = {key: future.result()[0] for key, future in futures.items()}
+    rows = table_rows(measured, points)
+    for b, row in enumerate(rows):
+        if any(f2 >= f1 for f1, f2 in zip(row, row[1:])):
+            raise SimulationError(f"band {b} does not fall with vctl: "
+                                  + ", ".join(f"{v:.3f} V {f / 1e6:.1f} MHz" for v, f in zip(points, row)))
+
+    divide = CHANNELS[SET_CHANNEL]
+    psel = divide // 8 - 2
+    try:
+        choice, lock = choice_of(points, rows, divide * REFERENCE_HZ, vdd)
+    except MeasurementError as err:
+        raise SimulationError(f"channel {SET_CHANNEL} on the table: {err}") from err
+    code = choice.code
+    with ThreadPoolExecutor(jobs) as pool:
+        control = pool.submit(osc.control_response, bench, choice.band, round(lock, 4), psel)
+        halves = pool.submit(step.pump_halves, bench, code, lock)
+        charges = {name: pool.submit(step.pump_charge, bench, code, lock, narrow_offset=offset,
+                                     tag=f"pump_charge_{name}")
+                   for name, offset in (("zero", 0.0), ("late", step.CHARGE_OFFSET),
+                                        ("early", -step.CHARGE_OFFSET))}
+        passives = pool.submit(model.filter_values, bench, SET_CHANNEL, lock)
+        reset = pool.submit(model.reset_pulse, bench, calibration.window_centre(vdd))
+        time_constant, fast_share, _ = control.result()
+        currents, _ = halves.result()
+        charge = {name: job.result()[0] for name, job in charges.items()}
+        passives = passives.result()
+        reset_width = reset.result()
+    effective = step.effective_halves(charge["zero"]["offset_current"], charge["late"]["offset_current"],
+                                      charge["early"]["offset_current"], step.CHARGE_OFFSET)
+
+    values = {"RING_STEP": RING_STEP, "RING_CONTROL_TIME_CONSTANT": float(time_constant),
+              "RING_CONTROL_FAST_SHARE": float(fast_share)}
+    values.update(table_values(points, rows))
+    values.update(PLAN)
+    values.update({
+        "PFD_RESET_WIDTH": float(reset_width),
+        "NARROW_UP_UNIT_CURRENT": effective["narrow_up"] / code,
+        "NARROW_DOWN_UNIT_CURRENT": effective["narrow_dn"] / code,
+        "NARROW_OFFSET_CURRENT": float(charge["zero"]["offset_current"]),
+        "WIDE_UP_UNIT_CURRENT": currents["wide_up"] / code,
+        "WIDE_DOWN_UNIT_CURRENT": currents["wide_dn"] / code,
+        "FILTER_R": passives["r_ohm"],
+        "FILTER_RS": passives["rs_ohm"],
+        "FILTER_C1": passives["c1_f"],
+        "FILTER_C2": passives["c2_f"],
+        "VDD": float(vdd),
+        "START_VCTL": float(lock),
+    })
+    log(f"{bench.corner.name}: channel {SET_CHANNEL} band {choice.band}, code {code}, lock {lock:.4f} V, control "
+        f"lag {time_constant * 1e9:.2f} ns with {fast_share:.3f} at once, narrow unit "
+        f"{values['NARROW_UP_UNIT_CURRENT'] * 1e6:.3f} and {values['NARROW_DOWN_UNIT_CURRENT'] * 1e6:.3f} uA, wide "
+        f"{values['WIDE_UP_UNIT_CURRENT'] * 1e6:.2f} and {values['WIDE_DOWN_UNIT_CURRENT'] * 1e6:.2f} uA, offset "
+        f"{values['NARROW_OFFSET_CURRENT'] * 1e9:.1f} nA, R {passives['r_ohm']:.0f}, Rs {passives['rs_ohm']:.0f} "
+        f"Ohm, C1 {passives['c1_f'] * 1e12:.2f}, C2 {passives['c2_f'] * 1e12:.3f} pF, reset "
+        f"{reset_width * 1e12:.0f} ps")
+    return values
+
+
+def corner_header(corner_name, values):
+    """Header paragraphs of a set: the generator, the corner and the runs, then the set's channels."""
+    vdd = values["VDD"]
+    vctl, rows = table_of(values)
+    lines = [f"Written by {GENERATOR} at corner {corner_name} from block runs of the schematic: "
+             "calibration.ring_frequency, osc.control_response, step.pump_halves, step.pump_charge, "
+             "model.filter_values, model.reset_pulse.",
+             f"Ring table: every band at {', '.join(f'{v:.4g}' for v in vctl)} V, held at both ends. Pumps, "
+             f"filter and control path at channel {SET_CHANNEL}'s code and lock, the narrow pump's halves from "
+             "its net charge with the feedback 200 ps late and early. Converter, divider and reference-side "
+             "delays, line and indicator values are the plan's, with no short run to measure them.",
+             "Channels on this table, as the logic calibrates them:"]
+    for channel, divide in enumerate(CHANNELS):
+        target = divide * REFERENCE_HZ
+        try:
+            choice, lock = choice_of(vctl, rows, target, vdd)
+            lines.append(f"  channel {channel}, {target / 1e6:g} MHz: band {choice.band}, code {choice.code}, "
+                         f"lock {lock:.3f} V")
+        except MeasurementError:
+            lines.append(f"  channel {channel}, {target / 1e6:g} MHz: no band inside the window")
+    return lines
+
+
+def wrapped(text, width=100):
+    """A comment line cut at spaces into lines of width or less."""
+    indent = text[:len(text) - len(text.lstrip())]
+    out, line = [], ""
+    for word in text.split():
+        if line and len(line) + 1 + len(word) > width:
+            out.append(line)
+            line = indent + word
+        else:
+            line = f"{line} {word}" if line else indent + word
+    return out + [line] if line else out
+
+
+def figures_of(values, corner_cpu_s):
+    """Headline figures of a set."""
+    ends = band_ends(values, values["VDD"])
+    return {
+        "band0_low_end_mhz": ends[0][0] / 1e6,
+        "band0_high_end_mhz": ends[0][1] / 1e6,
+        "band7_low_end_mhz": ends[7][0] / 1e6,
+        "band7_high_end_mhz": ends[7][1] / 1e6,
+        "control_time_constant_ns": values["RING_CONTROL_TIME_CONSTANT"] * 1e9,
+        "control_fast_share": values["RING_CONTROL_FAST_SHARE"],
+        "narrow_up_unit_ua": values["NARROW_UP_UNIT_CURRENT"] * 1e6,
+        "narrow_down_unit_ua": values["NARROW_DOWN_UNIT_CURRENT"] * 1e6,
+        "wide_up_unit_ua": values["WIDE_UP_UNIT_CURRENT"] * 1e6,
+        "wide_down_unit_ua": values["WIDE_DOWN_UNIT_CURRENT"] * 1e6,
+        "narrow_offset_na": values["NARROW_OFFSET_CURRENT"] * 1e9,
+        "filter_r_ohm": values["FILTER_R"],
+        "filter_rs_ohm": values["FILTER_RS"],
+        "filter_c1_pf": values["FILTER_C1"] * 1e12,
+        "filter_c2_pf": values["FILTER_C2"] * 1e12,
+        "pfd_reset_ps": values["PFD_RESET_WIDTH"] * 1e12,
+        "corner_values_cpu_s": corner_cpu_s,
+    }
+
+
+def measure_corner(corner_name, jobs=JOBS):
+    """A corner's set and the CPU seconds of its runs."""
+    bench = Bench("parameters", CELLS, LEVELS, corner_name, jobs=jobs)
+    before = sim.CPU_SECONDS[0]
+    values = corner_values(bench)
+    return values, sim.CPU_SECONDS[0] - before
+
+
+def main(corner_name):
+    values, cpu_s = measure_corner(corner_name)
+    path = write_set(ROOT / "build" / "parameters" / f"logic_{corner_name}.svh", values,
+                     corner_header(corner_name, values))
+    log(f"wrote {path.relative_to(ROOT)}, {cpu_s:.0f} CPU s")
+    return figures_of(values, cpu_s)
+
+
+# The committed sets
+
+COMMITTED_CORNERS = ("tt", "ss_hot", "ff_cold")
+OUT_OF_BAND_CORNER = "tt"
+
+
+def write_committed(folder):
+    """The three corners' sets side by side, one job each, and the out-of-band set from tt's."""
+    with ThreadPoolExecutor(len(COMMITTED_CORNERS)) as pool:
+        results = dict(zip(COMMITTED_CORNERS, pool.map(lambda name: measure_corner(name, jobs=1),
+                                                        COMMITTED_CORNERS)))
+    for name, (values, cpu_s) in results.items():
+        write_set(folder / f"logic_{name}.svh", values, corner_header(name, values))
+        log(f"{name}: {cpu_s:.0f} CPU s")
+    values, _ = results[OUT_OF_BAND_CORNER]
+    derived, scale = out_of_band(values, values["VDD"])
+    header = [f"Derived by {GENERATOR} from logic_{OUT_OF_BAND_CORNER}.svh: every ring frequency times "
+              f"{scale:.6f}, which puts band 0's secant through the taps at the window's high end "
+              f"{OUT_OF_BAND_MARGIN:g} times 500 MHz. Channel 0 then lies outside every band inside the window, "
+              "while 750 and 1000 MHz keep a band inside it.",
+              *corner_header(OUT_OF_BAND_CORNER, derived)[1:]]
+    write_set(folder / "logic_out_of_band.svh", derived, header)
+    return results
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(prog="python3 -m benches.parameters")
+    parser.add_argument("--folder", default=str(ROOT / "tests" / "cases"))
+    args = parser.parse_args()
+    try:
+        write_committed(pathlib.Path(args.folder))
+    except (SimulationError, MeasurementError) as err:
+        print(f"parameters: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,147 @@
+import math
+import re
+import subprocess
+
+import pytest
+
+from benches import calibration, parameters
+from benches.measure import MeasurementError
+from benches.sim import ROOT
+
+VCTL = [0.05, 0.45, 0.9, 1.15]
+
+
+def rows_of(top=1.2e9, step=1.054):
+    """A ring that falls by half over the table and steps 5.4 % a band."""
+    return [[top * step ** b * (1 - 0.5 * (v - VCTL[0]) / (VCTL[-1] - VCTL[0])) for v in VCTL]
+            for b in range(parameters.BANDS)]
+
+
+# Set text
+
+def test_set_text_known_answer():
+    text = parameters.set_text({"FILTER_R": 5e3, "RING_POINTS": 2, "RING_STEP": 2e-11}, ["Written by test.", "more"])
+    assert text == ("// Written by test.\n// more\nlocalparam real RING_STEP = 2e-11;\n"
+                    "localparam integer RING_POINTS = 2;\nlocalparam real FILTER_R = 5000;\n")
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "5k", True, None])
+def test_set_text_refuses_garbled_values(value):
+    with pytest.raises(MeasurementError):
+        parameters.set_text({"FILTER_R": value}, ["header"])
+
+
+def test_set_text_needs_a_header_and_integer_points():
+    with pytest.raises(MeasurementError):
+        parameters.set_text({"FILTER_R": 5e3}, [])
+    with pytest.raises(MeasurementError):
+        parameters.set_text({"RING_POINTS": 2.0}, ["header"])
+
+
+def test_write_set_writes_the_text(tmp_path):
+    path = parameters.write_set(tmp_path / "sets" / "logic_tt.svh", {"VDD": 1.8}, "Written by test.")
+    assert path.read_text() == "// Written by test.\nlocalparam real VDD = 1.8;\n"
+
+
+# Ring table
+
+def test_table_rows_in_band_order_and_padded():
+    measured = {(b, v): 1e9 + 1e8 * b - 1e8 * v for b in range(8) for v in VCTL}
+    rows = parameters.table_rows(measured, VCTL)
+    assert rows[3] == pytest.approx([1.3e9 - 0.05e8, 1.3e9 - 0.45e8, 1.3e9 - 0.9e8, 1.3e9 - 1.15e8])
+    values = parameters.table_values(VCTL, rows)
+    assert values["RING_POINTS"] == 4
+    assert values["RING_VCTL_2"] == 0.9 and values["RING_VCTL_7"] == 0.0
+    assert values["RING_FREQUENCY_7_0"] == pytest.approx(1.7e9 - 0.05e8)
+    assert values["RING_FREQUENCY_0_3"] == pytest.approx(1e9 - 1.15e8)
+    assert values["RING_FREQUENCY_5_4"] == 0.0
+    # the table reads back as it went in
+    assert parameters.table_of(values) == (VCTL, rows)
+
+
+def test_table_refuses_a_missing_point_or_bad_rows():
+    measured = {(b, v): 1e9 for b in range(8) for v in VCTL}
+    del measured[(6, 0.9)]
+    with pytest.raises(MeasurementError):
+        parameters.table_rows(measured, VCTL)
+    with pytest.raises(MeasurementError):
+        parameters.table_values(VCTL[::-1], rows_of())
+    with pytest.raises(MeasurementError):
+        parameters.table_values(VCTL, rows_of()[:7])
+    bad = rows_of()
+    bad[2][1] = float("nan")
+    with pytest.raises(MeasurementError):
+        parameters.table_values(VCTL, bad)
+
+
+def test_table_points_hold_the_taps_and_window():
+    points = parameters.table_points(1.8)
+    assert points[0] == 0.05 and points[2] == 0.45
+    assert points[3:6] == pytest.approx([0.756, 0.9, 1.044])
+    assert points[-1] == pytest.approx(1.15)
+
+
+# Out-of-band set
+
+def test_out_of_band_puts_500_mhz_outside_every_band():
+    values = parameters.table_values(VCTL, rows_of(top=0.9e9))
+    derived, scale = parameters.out_of_band(values, 1.8)
+    assert scale > 1
+    vctl, rows = parameters.table_of(derived)
+    assert rows[4][2] == pytest.approx(scale * parameters.table_of(values)[1][4][2])
+    for band in range(8):
+        assert parameters.secant_lowest(derived, band, 1.8) > 500e6
+    # the logic's own band choice refuses 500 MHz and keeps 750 and 1000 MHz
+    measure_at = lambda b, v: parameters.ring_at(vctl, rows[b], v)
+    with pytest.raises(MeasurementError):
+        calibration.choose_band(measure_at, 500e6, 1.8)
+    for target in (750e6, 1000e6):
+        calibration.choose_band(measure_at, target, 1.8)
+
+
+def test_out_of_band_fails_when_a_channel_is_lost():
+    # bands too narrow to reach 1000 MHz once 500 MHz is pushed out
+    values = parameters.table_values(VCTL, rows_of(top=0.6e9, step=1.01))
+    with pytest.raises(MeasurementError):
+        parameters.out_of_band(values, 1.8)
+
+
+# The ring model on a table
+
+RING_TOP = """`timescale 1ps/1fs
+module ring_top;
+  real vctl;
+  logic [2:0] band;
+  logic ring_clk;
+  real frequency;
+  ring_model ring (.vctl(vctl), .band(band), .ring_clk(ring_clk), .frequency(frequency));
+  initial begin
+    band = 3'd0;
+    vctl = 0.5;
+    #1;
+    $display("%.6e", ring.band_frequency(0, 0.0));
+    $display("%.6e", ring.band_frequency(0, 0.25));
+    $display("%.6e", ring.band_frequency(7, 1.0));
+    $display("%.6e", ring.band_frequency(2, 1.8));
+    ring.scale = 2.0;
+    $display("%.6e", ring.band_frequency(0, 0.25));
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_ring_model_interpolates_and_holds_its_ends(tmp_path):
+    vctl = [0.05, 0.45, 1.15]
+    rows = [[2e9 * 1.054 ** b, 1.6e9 * 1.054 ** b, 0.5e9 * 1.054 ** b] for b in range(8)]
+    values = {"RING_STEP": 20e-12, "RING_CONTROL_TIME_CONSTANT": 4e-9, "RING_CONTROL_FAST_SHARE": 1.16,
+              "RING_CONVERTER_DELAY": 150e-12, "START_VCTL": 0.5, **parameters.table_values(vctl, rows)}
+    parameters.write_set(tmp_path / "koulock_parameters.svh", values, ["ring table test"])
+    (tmp_path / "ring_top.sv").write_text(RING_TOP)
+    subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-s", "ring_top", "-o", "ring.vvp", "ring_top.sv",
+                    str(ROOT / "model" / "ring_model.sv")], cwd=tmp_path, check=True)
+    out = subprocess.run(["vvp", "-n", "ring.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True).stdout
+    read = [float(line) for line in out.splitlines() if re.fullmatch(r"\d\.\d+e[+-]\d+", line.strip())]
+    assert read == pytest.approx([2e9, 1.8e9, 0.5e9 * 1.054 ** 7 + (1.6e9 - 0.5e9) * 1.054 ** 7 * 0.15 / 0.7,
+                                  0.5e9 * 1.054 ** 2, 3.6e9], rel=1e-6)
+    assert all(math.isfinite(x) for x in read)

@@ -19,14 +19,16 @@ python3 -m benches.parameters writes the committed sets of tests/cases (make par
 """
 
 import argparse
+import copy
 import math
 import pathlib
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import calibration, model, osc, settling, sim, step
+from benches import calibration, model, osc, settling, step
 from benches.measure import MeasurementError
 from benches.sim import ROOT, Bench, SimulationError
 
@@ -259,7 +261,12 @@ def choice_of(vctl, rows, target_hz, vdd):
 
 
 def corner_values(bench):
-    """Every value of a parameter set at the bench's corner, from the bench's own runs."""
+    """Every value of a parameter set at the bench's corner, from the bench's own runs.
+
+    The runs go in a folder of their own inside the bench's, apart from the bench's other runs of the same blocks.
+    """
+    bench = copy.copy(bench)
+    bench.folder = bench.folder / "parameters"
     vdd = bench.corner.vdd
     points = table_points(vdd)
     jobs = max(1, bench.jobs)
@@ -336,10 +343,11 @@ def corner_header(corner_name, values):
     lines = [f"Written by {GENERATOR} at corner {corner_name} from block runs of the schematic: "
              "calibration.ring_frequency, osc.control_response, step.pump_halves, step.pump_charge, "
              "model.filter_values, model.reset_pulse.",
-             f"Ring table: every band at {', '.join(f'{v:.4g}' for v in vctl)} V, held at both ends. Pumps, "
-             f"filter and control path at channel {SET_CHANNEL}'s code and lock, the narrow pump's halves from "
-             "its net charge with the feedback 200 ps late and early. Converter, divider and reference-side "
-             "delays, line and indicator values are the plan's, with no short run to measure them.",
+             f"Ring table: every band at {', '.join(f'{v:.4g}' for v in vctl)} V, held at both ends.",
+             f"Pumps, filter and control path at channel {SET_CHANNEL}'s code and lock, the narrow pump's halves "
+             "from its net charge with the feedback 200 ps late and early.",
+             "Converter, divider and reference-side delays, line and indicator values are the plan's, with no "
+             "short run to measure them.",
              "Channels on this table, as the logic calibrates them:"]
     for channel, divide in enumerate(CHANNELS):
         target = divide * REFERENCE_HZ
@@ -389,12 +397,27 @@ def figures_of(values, corner_cpu_s):
     }
 
 
+class CountedBench(Bench):
+    """A bench that keeps the CPU seconds of its own runs, apart from benches beside it. Its copies
+    share the count."""
+
+    def __post_init__(self):
+        super().__post_init__()
+        self.counted = [0.0]
+        self.lock = threading.Lock()
+
+    def run(self, *args, **kwargs):
+        result = super().run(*args, **kwargs)
+        with self.lock:
+            self.counted[0] += result.cpu_s
+        return result
+
+
 def measure_corner(corner_name, jobs=JOBS):
     """A corner's set and the CPU seconds of its runs."""
-    bench = Bench("parameters", CELLS, LEVELS, corner_name, jobs=jobs)
-    before = sim.CPU_SECONDS[0]
+    bench = CountedBench("parameters", CELLS, LEVELS, corner_name, jobs=jobs)
     values = corner_values(bench)
-    return values, sim.CPU_SECONDS[0] - before
+    return values, bench.counted[0]
 
 
 def main(corner_name):
@@ -425,7 +448,9 @@ def write_committed(folder):
               f"{scale:.6f}, which puts band 0's secant through the taps at the window's high end "
               f"{OUT_OF_BAND_MARGIN:g} times 500 MHz. Channel 0 then lies outside every band inside the window, "
               "while 750 and 1000 MHz keep a band inside it.",
-              *corner_header(OUT_OF_BAND_CORNER, derived)[1:]]
+              f"Every other value is logic_{OUT_OF_BAND_CORNER}.svh's, whose pumps, filter and control path were "
+              f"measured at its own channel {SET_CHANNEL} code and lock.",
+              *[line for k, line in enumerate(corner_header(OUT_OF_BAND_CORNER, derived)) if k not in (0, 2)]]
     write_set(folder / "logic_out_of_band.svh", derived, header)
     return results
 

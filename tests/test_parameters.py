@@ -145,3 +145,16 @@ def test_ring_model_interpolates_and_holds_its_ends(tmp_path):
     assert read == pytest.approx([2e9, 1.8e9, 0.5e9 * 1.054 ** 7 + (1.6e9 - 0.5e9) * 1.054 ** 7 * 0.15 / 0.7,
                                   0.5e9 * 1.054 ** 2, 3.6e9], rel=1e-6)
     assert all(math.isfinite(x) for x in read)
+
+
+# The step bench's table
+
+def test_step_table_scales_the_fitted_band_both_ways():
+    from benches import settling, step
+    fit = settling.Fit(0, 3, 24, 0.9, (0.756, 0.9, 1.044), (750e6, 570e6, 430e6), 5.9e-9, 1.15)
+    values = step.ring_table(fit)
+    assert values["RING_POINTS"] == 3 and values["RING_VCTL_1"] == 0.9
+    assert values["RING_FREQUENCY_3_1"] == pytest.approx(570e6)
+    assert values["RING_FREQUENCY_4_0"] == pytest.approx(750e6 * 1.12)
+    assert values["RING_FREQUENCY_0_2"] == pytest.approx(430e6 / 1.12 ** 3)
+    assert values["RING_FREQUENCY_7_3"] == 0.0

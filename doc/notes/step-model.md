@@ -6,7 +6,7 @@ The model in model/*.sv is one SystemVerilog module for each block of the top, w
 
 | Module | Block | What it does |
 |---|---|---|
-| ring_model | ring_oscillator, ring_to_cmos | Phase accumulator advanced every 10 ps. Each edge is placed where the phase crosses a half cycle, so the edge error stays far below 1 ps a reference cycle. The frequency is the fitted f(vctl) table of one band, linear between points and along the end segments, with other bands scaled by a band ratio. The control voltage is a share of vctl at once plus the rest through a first-order lag (the replica bias) |
+| ring_model | ring_oscillator, ring_to_cmos | Phase accumulator advanced every 10 ps. Each edge is placed where the phase crosses a half cycle, so the edge error stays far below 1 ps a reference cycle. The frequency comes from a table of every band by vctl, linear between points and held at the end points outside them, times a scale for bench sweeps (doc/notes/model-ring-table.md). The control voltage is a share of vctl at once plus the rest through a first-order lag (the replica bias) |
 | prescaler_model | tspc_prescaler | Divide by psel + 2 |
 | divider8_model | divider8 | Divide by 8 with the reload: on the falling clock edge it samples the reference, and when align and wide are high and the sample sees the reference rise, the output rises on the 8th rising edge after the sample |
 | monitor_divider_model | monitor_divider | Free-running divide by 4 |
@@ -24,7 +24,7 @@ The pump current is constant between events, so the filter has an exact solution
 
 ## Parameters at the step bench
 
-Every parameter is a real-valued module parameter, set through koulock_model from koulock_parameters.svh, which the bench writes into its run folder for each run.
+Every parameter is a localparam of koulock_parameters.svh, which koulock_model and ring_model include and which the bench writes into its run folder for each run. The step bench fills the table's fitted band at the fit's points, and every other band as the fitted one times the plan's 1.12 per band code, since the run never leaves its band.
 
 | Parameter | Source |
 |---|---|

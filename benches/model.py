@@ -1,4 +1,18 @@
-"""Model bench: block fits at this corner, then the linear loop on every channel."""
+"""Model bench: block fits at this corner, then the linear loop on every channel, then the logic
+closed around the real-number model.
+
+Every figure here comes from the model, fitted to this corner's runs of the schematic. The loop
+figures (narrow_bw_mhz, narrow_pm_deg, wide_bw_mhz and wide_pm_deg on each channel) come from the
+linear loop on each channel's fits, and jitter_ps from the noise budget. The relock and monitor
+figures come from koulock_logic closed around the real-number model (benches/relock.py) on this
+corner's parameter set (benches/parameters.py), started warm with each channel's band and pump code
+from the calibration of its fit:
+- relock_us, the worst of the six channel changes, and relock_us_A_B of each change from A to B
+- monitor_count, each count read in lock on every channel
+- monitor_lock_flag, on every channel: the monitor's flag in lock
+- monitor_offset_flag, on every channel, with the ring 1 % high and 1 % low
+Figures printed once a channel, a count or a side share one name, so that every one is judged.
+"""
 
 import importlib
 from concurrent.futures import ThreadPoolExecutor
@@ -9,7 +23,7 @@ from dataclasses import replace
 import numpy as np
 from scipy.optimize import least_squares
 
-from benches import calibration, measure, osc
+from benches import calibration, measure, osc, relock
 from benches.measure import MeasurementError
 from benches.sim import Bench, SimulationError, deck, print_figures
 from model import linear
@@ -17,6 +31,8 @@ from model import linear
 REFERENCE_HZ = 31.25e6
 CHANNELS = (16, 24, 32)
 JITTER_CHANNEL = 2
+# runs of the parameter set side by side, beside the channel fits
+PARAMETER_JOBS = 2
 
 CELLS = ["delay_cell", "replica_bias", "ring_to_cmos", "output_buffer", "tspc_prescaler", "divider8",
          "monitor_divider", "ref_buffer", "ref_retimer", "pfd", "pump_reference", "pump_narrow", "pump_wide",
@@ -303,12 +319,41 @@ def fit_channel(bench, channel, reset_s):
     return choice, vctl, narrow, wide, passives
 
 
+def parameter_set(corner_name):
+    """This corner's parameter set of the real-number model, from runs of its own.
+
+    Its runs go to a folder of their own, since some of them share a tag with the fits'.
+    """
+    # benches.parameters imports this module
+    from benches import parameters
+    set_bench = Bench("model", cells=CELLS, levels=LEVELS, corner_name=corner_name, jobs=PARAMETER_JOBS)
+    set_bench.folder = set_bench.folder / "parameter_set"
+    return parameters.corner_values(set_bench)
+
+
+def logic_runs(bench, values, fits):
+    """The logic around the model on this corner's set, each channel on its fit's band and code."""
+    from benches import parameters
+    codes = [(choice.band, choice.code) for choice, *_ in fits]
+    header = parameters.corner_header(bench.corner.name, values) + [
+        "The model bench's runs of the logic take each channel's band and code from the calibration of its "
+        "fit: " + ", ".join(f"channel {c} band {band} code {code}" for c, (band, code) in enumerate(codes)) + "."]
+    folder = bench.folder / "logic"
+    parameters.write_set(folder / relock.PARAMETER_FILE, values, header)
+    log(f"parameter set written to {folder / relock.PARAMETER_FILE}")
+    return relock.run(folder, codes)
+
+
 def main(corner_name="tt"):
     bench = Bench("model", cells=CELLS, levels=LEVELS, corner_name=corner_name)
     try:
         reset_s = reset_pulse(bench, calibration.window_centre(bench.corner.vdd))
-        # The channels share no run, so they are fitted side by side. In a fault's reruns, which come
-        # last in signoff's queue, this halves the bench's time on otherwise idle cores.
+        # The channels share no run, so they are fitted side by side, and the parameter set beside
+        # them. In a fault's reruns, which come last in signoff's queue, this cuts the bench's time on
+        # otherwise idle cores.
+        set_pool = ThreadPoolExecutor(1)
+        values = set_pool.submit(parameter_set, corner_name)
+        set_pool.shutdown(wait=False)
         with ThreadPoolExecutor(len(CHANNELS)) as pool:
             fits = list(pool.map(lambda channel: fit_channel(bench, channel, reset_s), range(len(CHANNELS))))
         loops = []
@@ -317,19 +362,37 @@ def main(corner_name="tt"):
                           "narrow_pm_deg": linear.phase_margin(narrow),
                           "wide_bw_mhz": linear.unity_gain_frequency(wide) / 1e6,
                           "wide_pm_deg": linear.phase_margin(wide)})
+        # The noise budget counts its CPU time from the bench's total, so the set ends first.
+        values = values.result()
         choice, vctl, narrow, _, _ = fits[JITTER_CHANNEL]
         noise_figures = jitter(bench, narrow, choice, vctl)
         for name, side, word in (("narrow_bw_mhz", "low", "lowest"), ("narrow_bw_mhz", "high", "highest"),
                                  ("narrow_pm_deg", "low", "lowest")):
             channel, value = worst([loop[name] for loop in loops], side)
             log(f"{word} {name} {value:.3f} at channel {channel}")
+        relocks, monitors, logic_cpu = logic_runs(bench, values, fits)
+        for change in relocks:
+            locked = "never locked" if change.locked_seconds is None else \
+                f"locked after {change.locked_seconds * 1e6:.2f} us"
+            log(f"channel {change.start} to {change.to}: within 0.1 % after {change.seconds * 1e6:.2f} us, {locked}")
+        for monitor in monitors:
+            log(f"channel {monitor.channel}: counts in lock {monitor.counts}, flag {monitor.lock_flag}; ring at "
+                + ", ".join(f"{monitor.offset_ratios[side]:.5f} counts {monitor.offset_counts[side]}, flag "
+                            f"{monitor.offset_flags[side]}" for side in relock.SIDES))
     except (MeasurementError, linear.ModelError) as err:
         raise SimulationError(f"model: {err}") from err
 
     # each channel's loop figures under one name, so every one is judged
     for loop in loops:
         print_figures(loop)
-    figures = {}
+    # and each monitor figure of each channel and side
+    for monitor in monitors:
+        for count in monitor.counts:
+            print_figures({"monitor_count": count})
+        print_figures({"monitor_lock_flag": monitor.lock_flag})
+        for side in relock.SIDES:
+            print_figures({"monitor_offset_flag": monitor.offset_flags[side]})
+    figures = relock.relock_figures(relocks)
     for channel, (choice, vctl, narrow, wide, passives) in enumerate(fits):
         prefix = f"channel{channel}"
         figures.update({
@@ -348,8 +411,11 @@ def main(corner_name="tt"):
             f"{prefix}_filter_c2_pf": narrow.c2_f * 1e12,
             f"{prefix}_filter_wide_c2_pf": wide.c2_f * 1e12,
             f"{prefix}_filter_misfit_pct": passives["misfit"] * 100,
+            f"{prefix}_monitor_offset_count_high": monitors[channel].offset_counts["high"],
+            f"{prefix}_monitor_offset_count_low": monitors[channel].offset_counts["low"],
         })
     figures["pfd_reset_ps"] = reset_s * 1e12
+    figures["logic_cpu_s"] = logic_cpu
     if noise_figures is not None:
         figures.update(noise_figures)
     return figures

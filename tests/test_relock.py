@@ -175,7 +175,7 @@ def test_monitor_missing_or_foreign_records_fail():
         relock.monitor_of(relock.read_records(monitor_text(low=None)), 1)
     with pytest.raises(MeasurementError):
         relock.monitor_of(relock.read_records(monitor_text()), 2)
-    text = monitor_text() .replace("end 2729", "count 2 512 0 1\nend 2729")
+    text = monitor_text().replace("end 2729", "count 2 512 0 1\nend 2729")
     with pytest.raises(MeasurementError):
         relock.monitor_of(relock.read_records(text), 1)
 

@@ -26,16 +26,16 @@ module relock_bench;
   // counts of reference cycles
   localparam integer RESET_CYCLES = 4;
   localparam integer WARM_IDLE_CYCLES = 8;
+  localparam integer LOCKED_FALL_BOUND = 8;
   localparam integer LOCK_BOUND = 1250;
   // A change's record of 9.6 us leaves the 128 cycles within 0.1 % that benches/relock.py needs
   // after a relock of up to 5.5 us.
   localparam integer CHANGE_CYCLES = 300;
   // A gate and its handshake take about 265 cycles, so reads 300 apart see different counts.
   localparam integer COUNT_SPACING = 300;
-  // counts read in lock before each side's offset
-  localparam integer COUNTS_IN_LOCK = 2;
-  // The last count read two spacings after the offset comes from a gate that opened after it.
-  localparam integer OFFSET_CYCLES = 2 * COUNT_SPACING;
+  localparam integer COUNTS_IN_LOCK = 4;
+  // The first count after the offset comes within a spacing of it.
+  localparam integer OFFSET_CYCLES = COUNT_SPACING;
   localparam integer CASE_BOUND = 20000;
 
   logic       ref_in;
@@ -200,7 +200,14 @@ module relock_bench;
     if (recording) $fdisplay(records, "control %0d %0d", write_cycle, channel);
   endtask
 
+  // locked falls within LOCKED_FALL_BOUND cycles of a control write, then rises again
   task automatic wait_locked(input integer channel);
+    waited = 0;
+    while (locked !== 1'b0 && waited < LOCKED_FALL_BOUND) begin
+      idle(1);
+      waited = waited + 1;
+    end
+    if (locked !== 1'b0) stop($sformatf("locked not falling within %0d cycles of the control write", LOCKED_FALL_BOUND));
     waited = 0;
     while (locked !== 1'b1 && waited < LOCK_BOUND) begin
       idle(1);
@@ -243,17 +250,18 @@ module relock_bench;
     real target;
     target = 8.0 * (channel + 2) * 31.25e6;
     warm_start;
-    // A fresh lock before each side clears out_of_window, so each side's flag is its own.
+    select_channel(channel);
+    wait_locked(channel);
+    for (integer k = 0; k < COUNTS_IN_LOCK; k = k + 1) begin
+      if (k > 0) idle(COUNT_SPACING);
+      read_monitor(count, out_of_window, is_locked);
+      $fdisplay(records, "count %0d %0d %0d %0d", channel, count, out_of_window, is_locked);
+    end
+    // Each side starts from a fresh lock, which clears out_of_window. locked rises on a count in
+    // its window, before the next gate opens, so the first count after the offset is a whole gate.
     for (integer side = 0; side < 2; side = side + 1) begin
       select_channel(channel);
       wait_locked(channel);
-      for (integer k = 0; k < COUNTS_IN_LOCK; k = k + 1) begin
-        if (k > 0) idle(COUNT_SPACING);
-        read_monitor(count, out_of_window, is_locked);
-        $fdisplay(records, "count %0d %0d %0d %0d", channel, count, out_of_window, is_locked);
-      end
-      @(posedge ref_clk);
-      #1;
       open_loop = 1'b1;
       model.ring.scale = side == 0 ? 1.01 : 0.99;
       phase = model.ring.phase;

@@ -320,15 +320,13 @@ def fit_channel(bench, channel, reset_s):
 
 
 def parameter_set(corner_name):
-    """This corner's parameter set of the real-number model, from runs of its own.
-
-    Its runs go to a folder of their own, since some of them share a tag with the fits'.
-    """
+    """This corner's parameter set of the real-number model, from runs of its own, and their CPU seconds."""
     # benches.parameters imports this module
     from benches import parameters
-    set_bench = Bench("model", cells=CELLS, levels=LEVELS, corner_name=corner_name, jobs=PARAMETER_JOBS)
-    set_bench.folder = set_bench.folder / "parameter_set"
-    return parameters.corner_values(set_bench)
+    set_bench = parameters.CountedBench("model", cells=CELLS, levels=LEVELS, corner_name=corner_name,
+                                        jobs=PARAMETER_JOBS)
+    values = parameters.corner_values(set_bench)
+    return values, set_bench.counted[0]
 
 
 def logic_runs(bench, values, fits):
@@ -363,7 +361,8 @@ def main(corner_name="tt"):
                           "wide_bw_mhz": linear.unity_gain_frequency(wide) / 1e6,
                           "wide_pm_deg": linear.phase_margin(wide)})
         # The noise budget counts its CPU time from the bench's total, so the set ends first.
-        values = values.result()
+        values, set_cpu = values.result()
+        log(f"parameter set from {set_cpu:.0f} CPU-s of runs")
         choice, vctl, narrow, _, _ = fits[JITTER_CHANNEL]
         noise_figures = jitter(bench, narrow, choice, vctl)
         for name, side, word in (("narrow_bw_mhz", "low", "lowest"), ("narrow_bw_mhz", "high", "highest"),
@@ -415,6 +414,7 @@ def main(corner_name="tt"):
             f"{prefix}_monitor_offset_count_low": monitors[channel].offset_counts["low"],
         })
     figures["pfd_reset_ps"] = reset_s * 1e12
+    figures["parameter_set_cpu_s"] = set_cpu
     figures["logic_cpu_s"] = logic_cpu
     if noise_figures is not None:
         figures.update(noise_figures)

@@ -22,14 +22,17 @@ RESET_TOP = "reset_test"
 CASES_FOLDER = ROOT / "tests" / "cases"
 BENCH_TOP = "logic_bench"
 PARAMETER_FILE = "koulock_parameters.svh"
-# two cores at most
-WORKERS = 2
+# three cores at most
+WORKERS = 3
 
 # (case, parameter set), the longest first
 CASES = [
     ("cold_start", "logic_tt"),
     ("wide_held_high", "logic_tt"),
+    ("warm_reset_codes", "logic_tt"),
     ("out_of_band", "logic_out_of_band"),
+    ("warm_reset_failed", "logic_out_of_band"),
+    ("control_in_calibration", "logic_tt"),
     ("band_step_sweep_100", "logic_tt"),
     ("band_step_sweep_103", "logic_tt"),
     ("band_step_sweep_106", "logic_tt"),
@@ -40,6 +43,8 @@ CASES = [
     ("prescaler_slip", "logic_tt"),
     ("acquisition_stall", "logic_tt"),
     ("acquisition_stall_never", "logic_tt"),
+    ("latch_recovery", "logic_tt"),
+    ("wide_in_lock", "logic_tt"),
     ("warm_start", "logic_tt"),
     ("channel_three", "logic_tt"),
     ("reset_in_acquisition", "logic_tt"),

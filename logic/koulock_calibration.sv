@@ -1,10 +1,12 @@
 `timescale 1ns/1ps
 
 // Calibration of one channel. A binary search over the bands at the middle tap
-// finds the two bands either side of the target, each existing neighbour is
-// counted at the low and high taps, and the band whose predicted lock position
-// lies nearest the window centre is kept if it lies inside the window. The pump
-// code comes from the chosen band's two counts through a sequential divider.
+// finds the slowest band that reaches the target there. From it the search
+// walks down a band at a time, counting each band at the low and high taps,
+// until a band's predicted lock position lies at or below the window centre or
+// band 0 is counted. Positions rise with the band, so the nearest band to the
+// centre is one of the last two, and it is kept if it lies inside the window.
+// The pump code comes from the kept band's two counts through a divider.
 module koulock_calibration #(
     parameter int SEARCH_CYCLES      = 64,
     parameter int GAIN_CYCLES        = 512,
@@ -52,6 +54,7 @@ module koulock_calibration #(
         SETTLE,
         COUNT_START,
         COUNT_WAIT,
+        COMPARE,
         CHOOSE,
         DIVIDE_START,
         DIVIDE_WAIT,
@@ -63,15 +66,16 @@ module koulock_calibration #(
     logic        searching;
     logic [3:0]  search_low;
     logic [3:0]  search_high;
-    logic [2:0]  gain_step;
+    logic [2:0]  walk_band;
+    logic        second_tap;
     logic        first_count;
     logic [15:0] settle_timer;
-    logic [15:0] low_below;
-    logic [15:0] high_below;
-    logic [15:0] low_above;
-    logic [15:0] high_above;
-    logic [15:0] chosen_low_count;
-    logic [15:0] chosen_high_count;
+    logic [15:0] walk_low;
+    logic [15:0] walk_high;
+    logic        best_valid;
+    logic [2:0]  best_band;
+    logic [15:0] best_low;
+    logic [15:0] best_high;
 
     // Search and gain targets: 4 N and 32 N with N = 16, 24, 32
     logic [15:0] search_target;
@@ -79,71 +83,50 @@ module koulock_calibration #(
     assign search_target = 16'd64 + 16'(channel_held) * 16'd32;
     assign gain_target   = 16'd512 + 16'(channel_held) * 16'd256;
 
-    // Neighbours: above = slowest band with count >= target, below = the band under it
-    logic       below_exists;
-    logic       above_exists;
-    logic [2:0] below_band;
-    logic [2:0] above_band;
     logic [2:0] search_middle;
-    assign below_exists  = search_low != 4'd0;
-    assign above_exists  = search_low <= 4'd7;
-    assign below_band    = 3'(search_low - 4'd1);
-    assign above_band    = search_low[2:0];
     assign search_middle = 3'((search_low + search_high) >> 1);
 
-    // Gain steps: below and above at the low tap, then above and below at the high tap
-    logic       step_exists;
-    logic [2:0] step_band;
+    // A band's first count stays at the tap already set, the second goes to the other.
     logic [1:0] step_preset;
     always_comb begin
-        case (gain_step)
-            3'd0:    begin step_exists = below_exists; step_band = below_band; step_preset = PRESET_LOW;  end
-            3'd1:    begin step_exists = above_exists; step_band = above_band; step_preset = PRESET_LOW;  end
-            3'd2:    begin step_exists = above_exists; step_band = above_band; step_preset = PRESET_HIGH; end
-            default: begin step_exists = below_exists; step_band = below_band; step_preset = PRESET_HIGH; end
-        endcase
+        if (!second_tap) step_preset = (preset == PRESET_HIGH) ? PRESET_HIGH : PRESET_LOW;
+        else             step_preset = (preset == PRESET_LOW) ? PRESET_HIGH : PRESET_LOW;
     end
 
     // Predicted lock position, scaled by 256 (c_low - c_high):
     // offset = 256 (c_low - T) - 39 (c_low - c_high), distance compared by cross-multiplication
-    logic signed [27:0] below_difference;
-    logic signed [27:0] above_difference;
-    logic signed [27:0] below_position;
-    logic signed [27:0] above_position;
-    logic signed [27:0] below_offset;
-    logic signed [27:0] above_offset;
-    logic        [27:0] below_distance;
-    logic        [27:0] above_distance;
-    logic        [55:0] below_cross;
-    logic        [55:0] above_cross;
-    logic               below_valid;
-    logic               above_valid;
-    logic               choose_below;
-    logic               chosen_valid;
-    logic signed [27:0] chosen_difference;
-    logic signed [27:0] chosen_position;
-    logic               chosen_in_window;
+    logic signed [27:0] walk_difference;
+    logic signed [27:0] best_difference;
+    logic signed [27:0] walk_position;
+    logic signed [27:0] best_position;
+    logic signed [27:0] walk_offset;
+    logic signed [27:0] best_offset;
+    logic        [27:0] walk_distance;
+    logic        [27:0] best_distance;
+    logic        [55:0] walk_cross;
+    logic        [55:0] best_cross;
+    logic               walk_valid;
+    logic               walk_nearer;
+    logic               walk_at_centre;
+    logic               best_in_window;
 
-    assign below_difference = 28'(low_below) - 28'(high_below);
-    assign above_difference = 28'(low_above) - 28'(high_above);
-    assign below_position   = (28'(low_below) - 28'(gain_target)) <<< 8;
-    assign above_position   = (28'(low_above) - 28'(gain_target)) <<< 8;
-    assign below_offset     = below_position - below_difference * 28'(CENTRE);
-    assign above_offset     = above_position - above_difference * 28'(CENTRE);
-    assign below_distance   = below_offset < 0 ? 28'(-below_offset) : 28'(below_offset);
-    assign above_distance   = above_offset < 0 ? 28'(-above_offset) : 28'(above_offset);
-    assign below_cross      = 56'(below_distance) * 56'(above_difference);
-    assign above_cross      = 56'(above_distance) * 56'(below_difference);
-    assign below_valid      = below_exists && below_difference > 0;
-    assign above_valid      = above_exists && above_difference > 0;
-
-    // A tie keeps the lower band
-    assign choose_below      = below_valid && (!above_valid || below_cross <= above_cross);
-    assign chosen_valid      = below_valid || above_valid;
-    assign chosen_difference = choose_below ? below_difference : above_difference;
-    assign chosen_position   = choose_below ? below_position : above_position;
-    assign chosen_in_window  = chosen_position >= -(chosen_difference * 28'(WINDOW_LOW))
-                            && chosen_position <= chosen_difference * 28'(WINDOW_HIGH);
+    assign walk_difference = 28'(walk_low) - 28'(walk_high);
+    assign best_difference = 28'(best_low) - 28'(best_high);
+    assign walk_position   = (28'(walk_low) - 28'(gain_target)) <<< 8;
+    assign best_position   = (28'(best_low) - 28'(gain_target)) <<< 8;
+    assign walk_offset     = walk_position - walk_difference * 28'(CENTRE);
+    assign best_offset     = best_position - best_difference * 28'(CENTRE);
+    assign walk_distance   = walk_offset < 0 ? 28'(-walk_offset) : 28'(walk_offset);
+    assign best_distance   = best_offset < 0 ? 28'(-best_offset) : 28'(best_offset);
+    assign walk_cross      = 56'(walk_distance) * 56'(best_difference);
+    assign best_cross      = 56'(best_distance) * 56'(walk_difference);
+    // A band with c_low <= c_high is no candidate.
+    assign walk_valid      = walk_difference > 0;
+    // The walk goes down, so a tie keeps the lower band.
+    assign walk_nearer     = walk_valid && (!best_valid || walk_cross <= best_cross);
+    assign walk_at_centre  = walk_valid && walk_offset <= 0;
+    assign best_in_window  = best_position >= -(best_difference * 28'(WINDOW_LOW))
+                          && best_position <= best_difference * 28'(WINDOW_HIGH);
 
     // Pump code divider
     logic [16:0] pump_sum;
@@ -154,8 +137,8 @@ module koulock_calibration #(
     logic        divider_done;
     logic [6:0]  divider_quotient;
 
-    assign pump_sum         = 17'(chosen_low_count) + 17'(chosen_high_count);
-    assign pump_difference  = chosen_low_count - chosen_high_count;
+    assign pump_sum         = 17'(best_low) + 17'(best_high);
+    assign pump_difference  = best_low - best_high;
     assign pump_numerator   = 29'(pump_sum) * 29'(PUMP_SUM_FACTOR)
                             + 29'(pump_difference) * 29'(PUMP_DIFFERENCE_FACTOR);
     assign pump_denominator = 24'(pump_difference) * 24'(PUMP_DIVISOR_FACTOR);
@@ -184,15 +167,16 @@ module koulock_calibration #(
             searching           <= 1'b0;
             search_low          <= '0;
             search_high         <= '0;
-            gain_step           <= '0;
+            walk_band           <= '0;
+            second_tap          <= 1'b0;
             first_count         <= 1'b0;
             settle_timer        <= '0;
-            low_below           <= '0;
-            high_below          <= '0;
-            low_above           <= '0;
-            high_above          <= '0;
-            chosen_low_count      <= '0;
-            chosen_high_count     <= '0;
+            walk_low            <= '0;
+            walk_high           <= '0;
+            best_valid          <= 1'b0;
+            best_band           <= '0;
+            best_low            <= '0;
+            best_high           <= '0;
             monitor_gate_cycles <= '0;
             band                <= '0;
             preset              <= '0;
@@ -209,12 +193,13 @@ module koulock_calibration #(
                         searching    <= 1'b1;
                         search_low   <= 4'd0;
                         search_high  <= 4'd8;
-                        gain_step    <= 3'd0;
+                        second_tap   <= 1'b0;
                         first_count  <= 1'b1;
-                        low_below    <= '0;
-                        high_below   <= '0;
-                        low_above    <= '0;
-                        high_above   <= '0;
+                        walk_low     <= '0;
+                        walk_high    <= '0;
+                        best_valid   <= 1'b0;
+                        best_low     <= '0;
+                        best_high    <= '0;
                         state        <= PLAN;
                     end
                 end
@@ -233,19 +218,17 @@ module koulock_calibration #(
                             first_count <= 1'b0;
                             state       <= SETTLE;
                         end else begin
+                            // The walk starts at the slowest band that reaches the target, or at band 7.
                             searching <= 1'b0;
+                            walk_band <= search_low[3] ? 3'd7 : search_low[2:0];
                         end
-                    end else if (gain_step == 3'd4) begin
-                        state <= CHOOSE;
-                    end else if (!step_exists) begin
-                        gain_step <= gain_step + 3'd1;
                     end else begin
-                        band                <= step_band;
+                        band                <= walk_band;
                         preset              <= step_preset;
                         monitor_gate_cycles <= 16'(GAIN_CYCLES);
                         if (preset != step_preset)
                             settle_timer <= 16'(TAP_SETTLE_CYCLES);
-                        else if (band != step_band)
+                        else if (band != walk_band)
                             settle_timer <= 16'(BAND_SETTLE_CYCLES);
                         else
                             settle_timer <= '0;
@@ -265,25 +248,35 @@ module koulock_calibration #(
                         if (searching) begin
                             if (monitor_count < search_target) search_low  <= {1'b0, search_middle} + 4'd1;
                             else                               search_high <= {1'b0, search_middle};
+                            state <= PLAN;
                         end else begin
-                            case (gain_step)
-                                3'd0:    low_below  <= monitor_count;
-                                3'd1:    low_above  <= monitor_count;
-                                3'd2:    high_above <= monitor_count;
-                                default: high_below <= monitor_count;
-                            endcase
-                            gain_step <= gain_step + 3'd1;
+                            if (preset == PRESET_LOW) walk_low  <= monitor_count;
+                            else                      walk_high <= monitor_count;
+                            second_tap <= !second_tap;
+                            if (second_tap) state <= COMPARE;
+                            else            state <= PLAN;
                         end
-                        state <= PLAN;
+                    end
+                end
+                COMPARE: begin
+                    if (walk_nearer) begin
+                        best_valid <= 1'b1;
+                        best_band  <= walk_band;
+                        best_low   <= walk_low;
+                        best_high  <= walk_high;
+                    end
+                    if (walk_at_centre || walk_band == 3'd0) begin
+                        state <= CHOOSE;
+                    end else begin
+                        walk_band <= walk_band - 3'd1;
+                        state     <= PLAN;
                     end
                 end
                 CHOOSE: begin
-                    if (chosen_valid && chosen_in_window) begin
-                        result_band     <= choose_below ? below_band : above_band;
-                        chosen_low_count  <= choose_below ? low_below : low_above;
-                        chosen_high_count <= choose_below ? high_below : high_above;
-                        failed          <= 1'b0;
-                        state           <= DIVIDE_START;
+                    if (best_valid && best_in_window) begin
+                        result_band <= best_band;
+                        failed      <= 1'b0;
+                        state       <= DIVIDE_START;
                     end else begin
                         failed <= 1'b1;
                         state  <= FINISH;

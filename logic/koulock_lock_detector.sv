@@ -1,7 +1,10 @@
 `timescale 1ns/1ps
 
 // Lock detector: locked needs the synchronised wide low for LOCK_CYCLES
-// consecutive cycles and the last monitor count within 512 +- window.
+// consecutive cycles and the last monitor count within 512 +- window, while the
+// channel runs. Lock is lost when wide rises or a count leaves the window in
+// lock. Leaving the run for a command or a recalibration clears locked without
+// a loss.
 module koulock_lock_detector #(
     parameter int LOCK_CYCLES = 64
 ) (
@@ -14,6 +17,7 @@ module koulock_lock_detector #(
     input  logic [7:0]  window,
     output logic        locked,
     output logic        out_of_window,
+    output logic        window_miss,
     output logic        lock_lost_set
 );
 
@@ -29,7 +33,8 @@ module koulock_lock_detector #(
                     && ({1'b0, result_count} <= CENTRE + 17'(window));
 
     assign locked_next   = enable && !wide_sync && wide_low_cycles == LOCK_FULL && count_ok;
-    assign lock_lost_set = locked && !locked_next;
+    assign window_miss   = enable && result_valid && !in_window;
+    assign lock_lost_set = enable && locked && (wide_sync || window_miss);
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin

@@ -2,8 +2,9 @@
 
 // koulock control logic. The reset is released synchronously here, once for
 // each clock domain, and every flop below resets asynchronously on it. The
-// monitor serves the calibration during calibration and the lock detector
-// while a channel runs.
+// stored codes and cal_fail have a reset of their own, which only a cold reset
+// (warm low) asserts, so a warm reset keeps them. The monitor serves the
+// calibration during calibration and the lock detector while a channel runs.
 module koulock_logic #(
     parameter int BIAS_CYCLES            = 64,
     parameter int LINE_CYCLES            = 128,
@@ -16,6 +17,7 @@ module koulock_logic #(
     parameter int ACQUIRE_TIMEOUT_CYCLES = 128,
     parameter int PRESET_CYCLES          = 128,
     parameter int TRIES                  = 3,
+    parameter int LOSS_CYCLES            = 128,
     parameter int MONITOR_TIMEOUT_CYCLES = 16
 ) (
     input  logic       ref_clk,
@@ -41,6 +43,8 @@ module koulock_logic #(
 );
 
     logic reset_n;
+    logic codes_reset_n;
+    logic cold_rst_n;
     logic mon_reset_n;
     logic wide_sync;
 
@@ -50,6 +54,17 @@ module koulock_logic #(
         .reset_n  (rst_n),
         .data_in  (1'b1),
         .data_out (reset_n)
+    );
+
+    // warm is a strap, steady while rst_n is low. Past the OR, while rst_n is
+    // high, it can't reach the reset.
+    assign cold_rst_n = rst_n || warm;
+
+    koulock_synchroniser codes_reset (
+        .clock    (ref_clk),
+        .reset_n  (cold_rst_n),
+        .data_in  (1'b1),
+        .data_out (codes_reset_n)
     );
 
     koulock_synchroniser monitor_reset (
@@ -100,6 +115,7 @@ module koulock_logic #(
     logic            monitor_timeout;
     logic [15:0]     monitor_count;
     logic            out_of_window;
+    logic            window_miss;
     logic            lock_lost_set;
 
     koulock_sequencer #(
@@ -107,7 +123,8 @@ module koulock_logic #(
         .LINE_CYCLES            (LINE_CYCLES),
         .ACQUIRE_TIMEOUT_CYCLES (ACQUIRE_TIMEOUT_CYCLES),
         .PRESET_CYCLES          (PRESET_CYCLES),
-        .TRIES                  (TRIES)
+        .TRIES                  (TRIES),
+        .LOSS_CYCLES            (LOSS_CYCLES)
     ) sequencer (
         .clock               (ref_clk),
         .reset_n             (reset_n),
@@ -131,6 +148,8 @@ module koulock_logic #(
         .calibration_preset  (calibration_preset),
         .running             (running),
         .monitor_abort       (monitor_abort),
+        .locked              (locked),
+        .window_miss         (window_miss),
         .band                (band),
         .psel                (psel),
         .pump_code           (pump_code),
@@ -196,12 +215,14 @@ module koulock_logic #(
         .window        (window),
         .locked        (locked),
         .out_of_window (out_of_window),
+        .window_miss   (window_miss),
         .lock_lost_set (lock_lost_set)
     );
 
     koulock_registers registers (
         .clock                 (ref_clk),
         .reset_n               (reset_n),
+        .codes_reset_n         (codes_reset_n),
         .reg_addr              (reg_addr),
         .reg_wdata             (reg_wdata),
         .reg_we                (reg_we),

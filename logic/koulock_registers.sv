@@ -2,11 +2,15 @@
 
 // Register file on the reference clock. A control write becomes a command for
 // the sequencer when the channel exists and has calibrated (or is to be
-// recalibrated), otherwise it sets channel_error and changes nothing else.
-// Band and pump codes take port writes only under override or in the warm idle.
+// recalibrated), otherwise it sets channel_error and changes nothing else. A
+// control write during start-up or calibration is held, the last one winning,
+// and judged and carried out when the sequencer takes commands again. Band and
+// pump codes take port writes only under override or in the warm idle, and
+// with cal_fail they reset on a cold reset only.
 module koulock_registers (
     input  logic             clock,
     input  logic             reset_n,
+    input  logic             codes_reset_n,
     // register port
     input  logic [3:0]       reg_addr,
     input  logic [7:0]       reg_wdata,
@@ -58,26 +62,32 @@ module koulock_registers (
     logic       channel_error;
 
     logic       control_write;
+    logic       held;
+    logic [3:0] held_control;
+    logic [3:0] issued_control;
+    logic       issue;
     logic       channel_valid;
     logic       codes_writable;
     logic [7:0] read_value;
 
-    assign command_channel     = reg_wdata[1:0];
-    assign command_recalibrate = reg_wdata[2];
-    assign control_write       = reg_we && reg_addr == ADDRESS_CONTROL && command_enable;
+    // A write in this cycle wins over a held one.
+    assign control_write       = reg_we && reg_addr == ADDRESS_CONTROL;
+    assign issued_control      = control_write ? reg_wdata[3:0] : held_control;
+    assign issue               = (control_write || held) && command_enable;
+    assign command_channel     = issued_control[1:0];
+    assign command_recalibrate = issued_control[2];
     assign channel_valid       = command_channel != 2'd3
                               && (command_recalibrate || !cal_fail[command_channel]);
-    assign command             = control_write && channel_valid;
+    assign command             = issue && channel_valid;
     assign codes_writable      = override || warm_idle;
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             control_channel <= '0;
             override        <= 1'b0;
+            held            <= 1'b0;
+            held_control    <= '0;
             window          <= WINDOW_RESET;
-            band_codes      <= '0;
-            pump_codes      <= {3{PUMP_CODE_RESET}};
-            cal_fail        <= '0;
             lock_lost       <= 1'b0;
             monitor_timeout <= 1'b0;
             channel_error   <= 1'b0;
@@ -90,15 +100,31 @@ module koulock_registers (
             end
             if (lock_lost_set)                   lock_lost       <= 1'b1;
             if (monitor_timeout_set)             monitor_timeout <= 1'b1;
-            if (control_write && !channel_valid) channel_error   <= 1'b1;
+            if (issue && !channel_valid)         channel_error   <= 1'b1;
 
             if (command) begin
                 control_channel <= command_channel;
-                override        <= reg_wdata[3];
+                override        <= issued_control[3];
+            end
+
+            if (control_write && !command_enable) begin
+                held         <= 1'b1;
+                held_control <= reg_wdata[3:0];
+            end else if (issue) begin
+                held <= 1'b0;
             end
 
             if (reg_we && reg_addr == ADDRESS_WINDOW) window <= reg_wdata;
+        end
+    end
 
+    // Stored codes and cal_fail, kept through a warm reset
+    always_ff @(posedge clock or negedge codes_reset_n) begin
+        if (!codes_reset_n) begin
+            band_codes <= '0;
+            pump_codes <= {3{PUMP_CODE_RESET}};
+            cal_fail   <= '0;
+        end else begin
             if (reg_we && codes_writable) begin
                 case (reg_addr)
                     4'd5:    band_codes[0] <= reg_wdata[2:0];

@@ -4,13 +4,17 @@
 // line for the bias, releases it, calibrates the three channels and acquires
 // the first channel that calibrated. A warm start idles until a control write.
 // Acquisition presets the indicator, waits for wide to fall and retries from
-// the middle tap after a time-out. Every wait is bounded by a cycle count.
+// the middle tap after a time-out. A channel that acquired is watched while it
+// runs: wide high for LOSS_CYCLES, or a count out of the window after lock,
+// starts acquisition again from the middle tap. Every wait is bounded by a
+// cycle count.
 module koulock_sequencer #(
     parameter int BIAS_CYCLES            = 64,
     parameter int LINE_CYCLES            = 128,
     parameter int ACQUIRE_TIMEOUT_CYCLES = 128,
     parameter int PRESET_CYCLES          = 128,
-    parameter int TRIES                  = 3
+    parameter int TRIES                  = 3,
+    parameter int LOSS_CYCLES            = 128
 ) (
     input  logic            clock,
     input  logic            reset_n,
@@ -34,9 +38,11 @@ module koulock_sequencer #(
     input  logic            calibration_failed,
     input  logic [2:0]      calibration_band,
     input  logic [1:0]      calibration_preset,
-    // monitor
+    // monitor and lock
     output logic            running,
     output logic            monitor_abort,
+    input  logic            locked,
+    input  logic            window_miss,
     // analog controls
     output logic [2:0]      band,
     output logic [1:0]      psel,
@@ -68,6 +74,9 @@ module koulock_sequencer #(
     } state_t;
 
     state_t      state, state_next;
+    logic        watched, watched_next;
+    logic        lock_seen, lock_seen_next;
+    logic        loss;
     logic [15:0] timer, timer_next;
     logic [1:0]  channel, channel_next;
     logic [1:0]  calibration_channel_next;
@@ -96,7 +105,8 @@ module koulock_sequencer #(
                          || (state == ACQUIRE_WAIT) || (state == ACQUIRE_PRESET);
     assign busy           = !((state == IDLE) || (state == RUN) || (state == START));
     assign running        = (state == RUN);
-    assign monitor_abort  = command;
+    // A count in progress belongs to the run being left.
+    assign monitor_abort  = command || loss;
 
     // cal_fail with the result of the calibration just finishing
     always_comb begin
@@ -108,6 +118,9 @@ module koulock_sequencer #(
 
     always_comb begin
         state_next               = state;
+        watched_next             = watched;
+        lock_seen_next           = lock_seen;
+        loss                     = 1'b0;
         timer_next               = timer;
         channel_next             = channel;
         calibration_channel_next = calibration_channel;
@@ -195,9 +208,12 @@ module koulock_sequencer #(
                 // Only a fall after wide was seen high counts, not a stale low from before the preset.
                 if (wide_sync) wide_seen_next = 1'b1;
                 if (wide_seen && !wide_sync) begin
-                    state_next = RUN;
+                    watched_next = 1'b1;
+                    timer_next   = 16'(LOSS_CYCLES - 1);
+                    state_next   = RUN;
                 end else if (timer == '0) begin
                     if (tries >= TRIES_LAST) begin
+                        // Left running unwatched: the host decides what follows.
                         acquire_fail_next[channel] = 1'b1;
                         state_next                 = RUN;
                     end else begin
@@ -214,7 +230,22 @@ module koulock_sequencer #(
                 if (timer == '0) start_try  = 1'b1;
                 else             timer_next = timer - 16'd1;
             end
-            RUN: ;
+            RUN: begin
+                // timer counts the cycles of wide high
+                if (locked) lock_seen_next = 1'b1;
+                if (!wide_sync)       timer_next = 16'(LOSS_CYCLES - 1);
+                else if (timer != '0) timer_next = timer - 16'd1;
+                if (watched && ((lock_seen && window_miss) || (wide_sync && timer == '0))) begin
+                    // loss of lock: acquisition again from the middle tap
+                    loss                       = 1'b1;
+                    acquire_fail_next[channel] = 1'b0;
+                    tries_next                 = '0;
+                    pumps_off_next             = 1'b1;
+                    preset_next                = PRESET_MIDDLE;
+                    timer_next                 = 16'(PRESET_CYCLES - 1);
+                    state_next                 = ACQUIRE_PRESET;
+                end
+            end
             IDLE: begin
                 pumps_off_next = 1'b1;
                 preset_next    = PRESET_OFF;
@@ -245,6 +276,8 @@ module koulock_sequencer #(
             pumps_off_next = 1'b0;
             force_wide_next = 1'b1;
             wide_seen_next = 1'b0;
+            watched_next   = 1'b0;
+            lock_seen_next = 1'b0;
             timer_next     = 16'(ACQUIRE_TIMEOUT_CYCLES - 1);
             tries_next     = new_acquisition ? 4'd1 : tries + 4'd1;
             if (new_acquisition) acquire_fail_next[try_channel] = 1'b0;
@@ -255,6 +288,8 @@ module koulock_sequencer #(
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             state               <= START;
+            watched             <= 1'b0;
+            lock_seen           <= 1'b0;
             timer               <= '0;
             channel             <= '0;
             calibration_channel <= '0;
@@ -273,6 +308,8 @@ module koulock_sequencer #(
             preset              <= PRESET_OFF;
         end else begin
             state               <= state_next;
+            watched             <= watched_next;
+            lock_seen           <= lock_seen_next;
             timer               <= timer_next;
             channel             <= channel_next;
             calibration_channel <= calibration_channel_next;

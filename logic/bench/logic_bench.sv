@@ -41,7 +41,8 @@ module logic_bench;
 
   // bounds in reference cycles
   localparam integer RESET_CYCLES = 4;
-  localparam integer CALIBRATION_BOUND = 4500;
+  // A channel's calibration: four search counts and at most eight bands of two gain counts
+  localparam integer CALIBRATION_BOUND = 10500;
   localparam integer START_BOUND = 200 + 3 * CALIBRATION_BOUND;
   localparam integer LOCK_BOUND = 625;
   localparam integer RELOCK_BOUND = 1250;
@@ -50,7 +51,10 @@ module logic_bench;
   localparam integer MONITOR_BOUND = 700;
   localparam integer STALL_BOUND = 2000;
   localparam integer SLIP_WIDE_BOUND = 128;
-  localparam integer CASE_BOUND = 20000;
+  localparam integer CASE_BOUND = 2 * START_BOUND;
+  // wide held high in lock, under the logic's 128-cycle loss bound
+  localparam integer WIDE_PULSE_CYCLES = 32;
+  localparam integer RECOVERY_BOUND = 3000;
   localparam integer MEASURE_CYCLES = 64;
   localparam integer SETTLE_WINDOW = 1;
   localparam integer SETTLED_WINDOWS = 64;
@@ -141,6 +145,13 @@ module logic_bench;
     .force_wide(force_wide), .pumps_off(pumps_off), .preset(preset), .reg_rdata(reg_rdata),
     .locked(locked), .lock_lost(lock_lost), .cal_fail(cal_fail)
   );
+
+  // rst_n falls 1 ps in, a reset edge that no process can miss at time zero
+  initial begin
+    rst_n = 1'bx;
+    #1;
+    rst_n = 1'b0;
+  end
 
   // reference
   initial begin
@@ -442,11 +453,13 @@ module logic_bench;
 
   // Sequence steps
 
+  // warm settles 1 ns before rst_n falls, as a strap does.
   task automatic start(input logic warm_start);
     @(negedge ref_clk);
     after_reset = 1'b0;
-    rst_n = 1'b0;
     warm = warm_start;
+    #1000;
+    rst_n = 1'b0;
     idle(RESET_CYCLES);
     @(negedge ref_clk);
     rst_n = 1'b1;
@@ -534,7 +547,8 @@ module logic_bench;
 
   task automatic case_channel_changes;
     integer acquisition;
-    integer order [0:2];
+    integer order [0:5];
+    logic [7:0] status;
     integer channel;
     integer window_count;
     integer settled_at;
@@ -542,9 +556,13 @@ module logic_bench;
     logic fell;
     real frequency;
     real ratio;
+    // all six transitions between the three channels
     order[0] = 1;
     order[1] = 2;
     order[2] = 0;
+    order[3] = 2;
+    order[4] = 1;
+    order[5] = 0;
     start(1'b1);
     idle(8);
     for (integer c = 0; c < 3; c = c + 1) write_warm_codes(c);
@@ -552,7 +570,7 @@ module logic_bench;
     acquisition = write_cycle;
     wait_locked(acquisition, LOCK_BOUND);
     check_frequency(0);
-    for (integer step = 0; step < 3; step = step + 1) begin
+    for (integer step = 0; step < 6; step = step + 1) begin
       channel = order[step];
       force_wide_rise_cycle = -1;
       write_register(CONTROL, 8'(channel));
@@ -583,6 +601,10 @@ module logic_bench;
                      settled_at - acquisition, microseconds(settled_at - acquisition), microseconds(locked_at - acquisition)));
       check_running(channel);
       check_frequency(channel);
+      // A channel write is no loss of lock.
+      read_register(STATUS, status);
+      if (status[STATUS_LOCK_LOST] !== 1'b0 || lock_lost !== 1'b0)
+        miss($sformatf("lock_lost reads %b after the change to channel %0d", status[STATUS_LOCK_LOST], channel));
     end
   endtask
 
@@ -792,6 +814,174 @@ module logic_bench;
     check_frequency(2);
   endtask
 
+  // wide high in lock, shorter than the logic's loss bound: lock_lost set, no new acquisition
+  task automatic case_wide_in_lock;
+    integer acquisition;
+    logic [7:0] status;
+    warm_start(0);
+    acquisition = write_cycle;
+    wait_locked(acquisition, LOCK_BOUND);
+    idle(32);
+    read_register(STATUS, status);
+    if (status[STATUS_LOCK_LOST] !== 1'b0) fail("lock_lost set before wide rose");
+    force_wide_pulses = 0;
+    wide_held = 1'b1;
+    idle(WIDE_PULSE_CYCLES);
+    read_register(STATUS, status);
+    note($sformatf("lock_lost %b, locked %b with wide high for %0d cycles in lock", status[STATUS_LOCK_LOST],
+                   status[STATUS_LOCKED], WIDE_PULSE_CYCLES));
+    if (status[STATUS_LOCK_LOST] !== 1'b1 || lock_lost !== 1'b1) miss("lock_lost clear with wide high in lock");
+    if (status[STATUS_LOCKED] !== 1'b0) miss("locked reads 1 with wide high");
+    wide_held = 1'b0;
+    acquisition = cycles;
+    wait_locked(acquisition, RELOCK_BOUND, "wide fell");
+    if (force_wide_pulses != 0) miss($sformatf("%0d new tries after wide high for %0d cycles", force_wide_pulses,
+                                               WIDE_PULSE_CYCLES));
+    read_register(STATUS, status);
+    if (status[STATUS_LOCK_LOST] !== 1'b1) miss("lock_lost not held until written");
+    write_register(STATUS, 8'h00);
+    read_register(STATUS, status);
+    if (status[STATUS_LOCK_LOST] !== 1'b0 || lock_lost !== 1'b0) miss("lock_lost not cleared by a status write");
+    check_running(0);
+    check_frequency(0);
+  endtask
+
+  // A warm reset keeps the codes that a cold start stored: a channel write without new codes locks.
+  task automatic case_warm_reset_codes;
+    integer acquisition;
+    logic [7:0] bands [0:2];
+    logic [7:0] codes [0:2];
+    logic [7:0] data;
+    cold_start_to_acquisition(1'b0);
+    acquisition = cycles;
+    wait_locked(acquisition, LOCK_BOUND);
+    for (integer c = 0; c < 3; c = c + 1) begin
+      read_register(BAND_CODE + c, bands[c]);
+      read_register(PUMP_CODE + c, codes[c]);
+    end
+    note($sformatf("stored bands %0d %0d %0d, pump codes %0d %0d %0d", bands[0], bands[1], bands[2], codes[0],
+                   codes[1], codes[2]));
+    start(1'b1);
+    idle(8);
+    if (cal_fail !== 3'b000) miss($sformatf("cal_fail %b after a warm reset", cal_fail));
+    if (pumps_off !== 1'b1 || force_wide !== 1'b0) fail("warm idle with pumps on or wide forced");
+    for (integer c = 0; c < 3; c = c + 1) begin
+      read_register(BAND_CODE + c, data);
+      if (data !== bands[c]) miss($sformatf("channel %0d band %0d after a warm reset, %0d before", c, data, bands[c]));
+      read_register(PUMP_CODE + c, data);
+      if (data !== codes[c])
+        miss($sformatf("channel %0d pump_code %0d after a warm reset, %0d before", c, data, codes[c]));
+    end
+    start_channel(8'h02);
+    acquisition = write_cycle;
+    check_running(2);
+    if (band !== bands[2][2:0] || pump_code !== codes[2][6:0])
+      miss($sformatf("channel 2 runs band %0d, pump_code %0d after a warm reset, %0d and %0d before", band,
+                     pump_code, bands[2], codes[2]));
+    wait_locked(acquisition, LOCK_BOUND);
+    check_frequency(2);
+  endtask
+
+  // A channel that failed calibration stays failed through a warm reset.
+  task automatic case_warm_reset_failed;
+    integer acquisition;
+    logic [7:0] status;
+    logic [7:0] band_before;
+    logic [7:0] code_before;
+    cold_start_to_acquisition(1'b0);
+    acquisition = cycles;
+    if (cal_fail !== 3'b001) miss($sformatf("cal_fail %b, expected 001", cal_fail));
+    wait_locked(acquisition, LOCK_BOUND);
+    read_register(BAND_CODE + 1, band_before);
+    read_register(PUMP_CODE + 1, code_before);
+    start(1'b1);
+    idle(8);
+    note($sformatf("cal_fail %b after a warm reset", cal_fail));
+    if (cal_fail !== 3'b001) miss($sformatf("cal_fail %b after a warm reset, 001 before", cal_fail));
+    force_wide_pulses = 0;
+    write_register(CONTROL, 8'h00);
+    read_register(STATUS, status);
+    if (status[STATUS_CHANNEL_ERROR] !== 1'b1) miss("a write of channel 0 after a warm reset does not set channel_error");
+    idle(64);
+    if (force_wide_pulses != 0 || psel_zero_seen) miss("channel 0 selected after a warm reset");
+    write_register(STATUS, 8'h00);
+    start_channel(8'h01);
+    acquisition = write_cycle;
+    check_running(1);
+    if (band !== band_before[2:0] || pump_code !== code_before[6:0])
+      miss($sformatf("channel 1 runs band %0d, pump_code %0d after a warm reset, %0d and %0d before", band,
+                     pump_code, band_before, code_before));
+    wait_locked(acquisition, LOCK_BOUND);
+    check_frequency(1);
+  endtask
+
+  // A control write during calibration is held and carried out when calibration ends.
+  task automatic case_control_in_calibration;
+    integer acquisition;
+    logic [7:0] status;
+    logic [7:0] control;
+    start(1'b1);
+    idle(8);
+    for (integer c = 0; c < 3; c = c + 1) write_warm_codes(c);
+    start_channel(8'h08);
+    acquisition = write_cycle;
+    wait_locked(acquisition, LOCK_BOUND);
+    write_register(CONTROL, 8'h06);
+    idle(16);
+    read_register(STATUS, status);
+    if (status[STATUS_BUSY] !== 1'b1) fail("not busy 16 cycles after a recalibration of channel 2");
+    force_wide_pulses = 0;
+    write_register(CONTROL, 8'h01);
+    read_register(STATUS, status);
+    if (status[STATUS_BUSY] !== 1'b1) fail("busy fell at a control write during calibration");
+    `WAIT_UNTIL(force_wide === 1'b1, CALIBRATION_BOUND, "acquisition after the recalibration")
+    acquisition = cycles;
+    note($sformatf("acquisition of channel %0d after the recalibration", psel));
+    check_calibration(2);
+    check_running(1);
+    read_register(STATUS, status);
+    if (status[STATUS_CHANNEL_ERROR] !== 1'b0) miss("channel_error set by a control write during calibration");
+    read_register(CONTROL, control);
+    if (control[1:0] !== 2'd1) miss($sformatf("control reads channel %0d, written 1", control[1:0]));
+    wait_locked(acquisition, LOCK_BOUND);
+    if (force_wide_pulses != 1) miss($sformatf("%0d tries after the recalibration, expected 1", force_wide_pulses));
+    check_frequency(1);
+  endtask
+
+  // vctl pulled to ground in lock: the loop latches above the prescaler's top, and the logic
+  // acquires again from the middle tap by itself.
+  task automatic case_latch_recovery;
+    integer acquisition;
+    integer writes_before;
+    logic [7:0] data;
+    warm_start(2);
+    acquisition = write_cycle;
+    wait_locked(acquisition, LOCK_BOUND);
+    idle(32);
+    writes_before = writes;
+    force_wide_pulses = 0;
+    preset_middle_cycles = 0;
+    model.filter.voltage = STALL_START_VCTL;
+    model.filter.zero = STALL_START_VCTL;
+    model.ring.lag = STALL_START_VCTL;
+    rails_clamped = 1'b1;
+    prescaler_top = STALL_TOP;
+    acquisition = cycles;
+    `WAIT_UNTIL(locked === 1'b0, SLIP_WIDE_BOUND, "locked falling with vctl at ground")
+    `WAIT_UNTIL(force_wide === 1'b1, RECOVERY_BOUND, "a new acquisition with vctl at ground")
+    note($sformatf("new acquisition %.2f us after vctl was pulled, vctl %.3f V", microseconds(cycles - acquisition),
+                   model.vctl));
+    wait_locked(acquisition, RECOVERY_BOUND, "vctl was pulled to ground");
+    note($sformatf("locked after %0d tries, %0d cycles at the middle tap", force_wide_pulses, preset_middle_cycles));
+    if (preset_middle_cycles == 0) miss("locked again without a preset to the middle tap");
+    if (lock_lost !== 1'b1) miss("lock_lost clear after the latch");
+    if (writes != writes_before) fail("a register write after the latch");
+    read_register(FAULT, data);
+    if (data[2:0] !== 3'b000) miss($sformatf("acquire_fail %b", data[2:0]));
+    check_running(2);
+    check_frequency(2);
+  endtask
+
   initial begin
     integer percent;
     finished = 1'b0;
@@ -806,7 +996,6 @@ module logic_bench;
     prescaler_top = 0.0;
     rails_clamped = 1'b0;
     after_reset = 1'b0;
-    rst_n = 1'b0;
     warm = 1'b0;
     reg_addr = 4'd0;
     reg_wdata = 8'd0;
@@ -828,6 +1017,11 @@ module logic_bench;
     else if (case_name == "prescaler_slip") case_prescaler_slip;
     else if (case_name == "acquisition_stall") case_acquisition_stall(1'b0);
     else if (case_name == "acquisition_stall_never") case_acquisition_stall(1'b1);
+    else if (case_name == "wide_in_lock") case_wide_in_lock;
+    else if (case_name == "warm_reset_codes") case_warm_reset_codes;
+    else if (case_name == "warm_reset_failed") case_warm_reset_failed;
+    else if (case_name == "control_in_calibration") case_control_in_calibration;
+    else if (case_name == "latch_recovery") case_latch_recovery;
     else if ($sscanf(case_name, "band_step_sweep_%d", percent) == 1) case_band_step_sweep(percent);
     else fail("unknown case");
     if (!finished && misses > 0) begin

@@ -3,7 +3,9 @@
 // Reset test of koulock_logic: reset asserted in every phase of the sequence,
 // cold and warm, with mon_clk running and stopped. After each reset every output
 // is checked for unknown values and for its reset value, at once and a few
-// cycles later while reset is held.
+// cycles later while reset is held. A warm reset keeps cal_fail and the stored
+// codes, which are read back through the register port after each release.
+// warm is set before rst_n falls and held until the next release, as a strap.
 module reset_test;
 
     localparam int REF_HALF_PERIOD  = 16;
@@ -14,8 +16,8 @@ module reset_test;
     logic       ref_clk = 1'b0;
     logic       mon_clk = 1'b0;
     logic       mon_running = 1'b1;
-    // Unknown at time zero so that the drive low at start is a reset edge
-    logic       rst_n;
+    // Unknown until 1 ns, so that its fall is a reset edge no process misses
+    logic       rst_n = 1'bx;
     logic       warm = 1'b0;
     logic       wide = 1'b1;
     logic [3:0] reg_addr = 4'd0;
@@ -73,6 +75,10 @@ module reset_test;
     int     reset_unknowns = 0;
     int     reset_wrong = 0;
     int     checks = 0;
+    // cal_fail and codes that the last reset keeps: the reset values after a cold one
+    logic [2:0]      kept_cal_fail = 3'd0;
+    logic [2:0][2:0] kept_band_codes = '0;
+    logic [2:0][6:0] kept_pump_codes = {3{7'd20}};
     int     cycles = 0;
     logic   random_registers = 1'b0;
     logic   random_control = 1'b1;
@@ -150,7 +156,7 @@ module reset_test;
         end
     endtask
 
-    task automatic check_outputs(input string label);
+    task automatic check_outputs(input string label, input logic [2:0] expected_cal_fail);
         int unknown;
         int wrong;
         unknown = 0;
@@ -166,29 +172,66 @@ module reset_test;
         check_field("reg_rdata",  reg_rdata,      8, 8'd0,  unknown, wrong);
         check_field("locked",     8'(locked),     1, 8'd0,  unknown, wrong);
         check_field("lock_lost",  8'(lock_lost),  1, 8'd0,  unknown, wrong);
-        check_field("cal_fail",   8'(cal_fail),   3, 8'd0,  unknown, wrong);
+        check_field("cal_fail",   8'(cal_fail),   3, 8'(expected_cal_fail), unknown, wrong);
         checks         = checks + 1;
         reset_unknowns = reset_unknowns + unknown;
         reset_wrong    = reset_wrong + wrong;
         $display("check %0d %s: unknown %0d wrong %0d", checks, label, unknown, wrong);
     endtask
 
-    task automatic run_scenario(input int index, input logic mon_on);
+    task automatic read_register(input logic [3:0] address, output logic [7:0] data);
+        @(negedge ref_clk);
+        reg_we   = 1'b0;
+        reg_addr = address;
+        #1;
+        data = reg_rdata;
+    endtask
+
+    // Codes and cal_fail after a release, before any write can change them
+    task automatic check_kept(input string label);
+        int         unknown;
+        int         wrong;
+        logic [7:0] data;
+        unknown = 0;
+        wrong   = 0;
+        for (int channel = 0; channel < 3; channel++) begin
+            read_register(4'(5 + channel), data);
+            check_field($sformatf("band_code %0d", channel), data, 8, 8'(kept_band_codes[channel]), unknown, wrong);
+            read_register(4'(8 + channel), data);
+            check_field($sformatf("pump_code %0d", channel), data, 8, 8'(kept_pump_codes[channel]), unknown, wrong);
+        end
+        check_field("cal_fail", 8'(cal_fail), 3, 8'(kept_cal_fail), unknown, wrong);
+        checks         = checks + 1;
+        reset_unknowns = reset_unknowns + unknown;
+        reset_wrong    = reset_wrong + wrong;
+        $display("check %0d %s kept: cal_fail %b bands %0d %0d %0d pump codes %0d %0d %0d: unknown %0d wrong %0d",
+                 checks, label, kept_cal_fail, kept_band_codes[0], kept_band_codes[1], kept_band_codes[2],
+                 kept_pump_codes[0], kept_pump_codes[1], kept_pump_codes[2], unknown, wrong);
+    endtask
+
+    task automatic run_scenario(input int index, input logic mon_on, input logic next_warm);
         string label;
         int    offset;
         label = $sformatf("mon_clk %s scenario %0d warm %0d mode %0d",
                           mon_on ? "running" : "stopped", index,
                           scenario_warm[index], scenario_mode[index]);
 
-        // Release
-        warm             = scenario_warm[index] != 0;
+        // Release, with warm as it was through the reset
+        if (warm !== (scenario_warm[index] != 0)) begin
+            $display("reset_test: warm %b through the reset before scenario %0d", warm, index);
+            reset_wrong = reset_wrong + 1;
+        end
         wide             = 1'b1;
         random_wide      = scenario_mode[index] == 0;
         random_control   = scenario_mode[index] == 0;
         wide_falls       = scenario_mode[index] == 2;
-        random_registers = 1'b1;
+        random_registers = 1'b0;
+        reg_we           = 1'b0;
         repeat (3) @(negedge ref_clk);
         rst_n = 1'b1;
+        repeat (3) @(negedge ref_clk);
+        check_kept(label);
+        random_registers = 1'b1;
         repeat (4) @(negedge ref_clk);
 
         // Warm acquisition of a random channel
@@ -207,25 +250,34 @@ module reset_test;
         $display("scenario %0s: sequencer state %0d busy %0b locked %0b before reset",
                  label, dut.sequencer.state, dut.busy, locked);
 
-        // Reset at a random point in the cycle, checked at once and while held
+        // Reset at a random point in the cycle, off the rising edge, checked at once and
+        // while held. warm is set for the next scenario before rst_n falls.
+        warm   = next_warm;
         offset = {$random(seed)} % (2 * REF_HALF_PERIOD - 2) + 1;
+        if (offset == REF_HALF_PERIOD) offset = offset + 1;
         #(offset);
+        kept_cal_fail   = next_warm ? cal_fail : 3'd0;
+        kept_band_codes = next_warm ? dut.registers.band_codes : '0;
+        kept_pump_codes = next_warm ? dut.registers.pump_codes : {3{7'd20}};
         rst_n = 1'b0;
         #1;
-        check_outputs({label, " at once"});
+        check_outputs({label, next_warm ? " warm reset at once" : " cold reset at once"}, kept_cal_fail);
         repeat (3) @(posedge ref_clk);
         #1;
-        check_outputs({label, " held"});
+        check_outputs({label, next_warm ? " warm reset held" : " cold reset held"}, kept_cal_fail);
     endtask
 
     initial begin
-        // Power-up with reset low
+        // Power-up: a cold reset, as the first reset must be
+        #1;
         rst_n = 1'b0;
         #1;
-        check_outputs("power-up");
+        check_outputs("power-up", 3'd0);
         for (int run = 0; run < 2; run++) begin
             mon_running = run == 0;
-            for (int index = 0; index < SCENARIOS; index++) run_scenario(index, run == 0);
+            // Each reset is warm when the scenario after it starts warm.
+            for (int index = 0; index < SCENARIOS; index++)
+                run_scenario(index, run == 0, index + 1 < SCENARIOS ? scenario_warm[index + 1] != 0 : 1'b0);
         end
         $display("checks = %0d", checks);
         $display("reset_unknowns = %0d", reset_unknowns);

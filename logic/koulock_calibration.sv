@@ -94,17 +94,18 @@ module koulock_calibration #(
     end
 
     // Predicted lock position, scaled by 256 (c_low - c_high):
-    // offset = 256 (c_low - T) - 39 (c_low - c_high), distance compared by cross-multiplication
+    // offset = 256 (c_low - T) - 39 (c_low - c_high), distance compared by cross-multiplication.
+    // With 16-bit counts a distance fits in 25 bits and a valid difference in 16.
     logic signed [27:0] walk_difference;
     logic signed [27:0] best_difference;
     logic signed [27:0] walk_position;
     logic signed [27:0] best_position;
     logic signed [27:0] walk_offset;
     logic signed [27:0] best_offset;
-    logic        [27:0] walk_distance;
-    logic        [27:0] best_distance;
-    logic        [55:0] walk_cross;
-    logic        [55:0] best_cross;
+    logic        [24:0] walk_distance;
+    logic        [24:0] best_distance;
+    logic        [40:0] walk_cross;
+    logic        [40:0] best_cross;
     logic               walk_valid;
     logic               walk_nearer;
     logic               walk_at_centre;
@@ -116,10 +117,10 @@ module koulock_calibration #(
     assign best_position   = (28'(best_low) - 28'(gain_target)) <<< 8;
     assign walk_offset     = walk_position - walk_difference * 28'(CENTRE);
     assign best_offset     = best_position - best_difference * 28'(CENTRE);
-    assign walk_distance   = walk_offset < 0 ? 28'(-walk_offset) : 28'(walk_offset);
-    assign best_distance   = best_offset < 0 ? 28'(-best_offset) : 28'(best_offset);
-    assign walk_cross      = 56'(walk_distance) * 56'(best_difference);
-    assign best_cross      = 56'(best_distance) * 56'(walk_difference);
+    assign walk_distance   = walk_offset < 0 ? 25'(-walk_offset) : 25'(walk_offset);
+    assign best_distance   = best_offset < 0 ? 25'(-best_offset) : 25'(best_offset);
+    assign walk_cross      = 41'(walk_distance) * 41'(best_difference[15:0]);
+    assign best_cross      = 41'(best_distance) * 41'(walk_difference[15:0]);
     // A band with c_low <= c_high is no candidate.
     assign walk_valid      = walk_difference > 0;
     // The walk goes down, so a tie keeps the lower band.

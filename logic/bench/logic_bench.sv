@@ -849,15 +849,20 @@ module logic_bench;
   // A warm reset keeps the codes that a cold start stored: a channel write without new codes locks.
   task automatic case_warm_reset_codes;
     integer acquisition;
-    logic [7:0] bands [0:2];
-    logic [7:0] codes [0:2];
+    logic [2:0][7:0] bands;
+    logic [2:0][7:0] codes;
     logic [7:0] data;
+    // Two loops that each declare their variable crash Icarus 13 in this task.
+    integer c;
     cold_start_to_acquisition(1'b0);
     acquisition = cycles;
     wait_locked(acquisition, LOCK_BOUND);
-    for (integer c = 0; c < 3; c = c + 1) begin
-      read_register(BAND_CODE + c, bands[c]);
-      read_register(PUMP_CODE + c, codes[c]);
+    // Icarus passes no output argument into an element of an array: each read goes through data.
+    for (c = 0; c < 3; c = c + 1) begin
+      read_register(BAND_CODE + c, data);
+      bands[c] = data;
+      read_register(PUMP_CODE + c, data);
+      codes[c] = data;
     end
     note($sformatf("stored bands %0d %0d %0d, pump codes %0d %0d %0d", bands[0], bands[1], bands[2], codes[0],
                    codes[1], codes[2]));
@@ -865,7 +870,7 @@ module logic_bench;
     idle(8);
     if (cal_fail !== 3'b000) miss($sformatf("cal_fail %b after a warm reset", cal_fail));
     if (pumps_off !== 1'b1 || force_wide !== 1'b0) fail("warm idle with pumps on or wide forced");
-    for (integer c = 0; c < 3; c = c + 1) begin
+    for (c = 0; c < 3; c = c + 1) begin
       read_register(BAND_CODE + c, data);
       if (data !== bands[c]) miss($sformatf("channel %0d band %0d after a warm reset, %0d before", c, data, bands[c]));
       read_register(PUMP_CODE + c, data);

@@ -1,34 +1,78 @@
 # koulock logic
 
 Control logic of the koulock clock synthesizer: start-up, band and pump calibration, acquisition,
-lock detection and the register port. Synthesisable SystemVerilog on ref_clk (32 ns), with the
-monitor counter on mon_clk.
+lock detection, recovery from a loss of lock and the register port. Synthesisable SystemVerilog on
+ref_clk (32 ns), with the monitor counter on mon_clk.
 
 ## Operation
 
-A cold start (warm low at reset release) holds the delay line for the bias, releases it for the
-line to lock, calibrates channels 0, 1 and 2 and acquires the first channel that calibrated. A warm
-start idles with the pumps off until a control write, and takes band_code and pump_code writes
-until then. Acquisition applies the channel's stored codes, raises align, presets the indicator
-with force_wide and waits for wide to fall. After a time-out it presets vctl to the middle tap and
-retries. While a channel runs, the monitor counts mon_clk over back-to-back gates and locked needs
-wide low for 64 cycles and the last count within 512 +- window.
+A cold start (warm low through reset) holds the delay line for the bias, releases it for the line
+to lock, calibrates channels 0, 1 and 2 and acquires the first channel that calibrated. A warm
+start (warm high through reset) keeps the stored band codes, pump codes and cal_fail bits, idles
+with the pumps off until a control write, and takes band_code and pump_code writes until then.
 
-Every wait has a time-out in ref_clk cycles, so a stopped mon_clk or a stuck wide never hangs the
+Calibration of a channel first finds, by binary search at the middle tap, the slowest band that
+reaches the target there. It then walks down a band at a time, counting each band at the low and
+high taps, until a band's predicted lock position lies at or below the window centre (39/256 of the
+tap span above the low tap) or band 0 is counted. Positions rise with the band, so the band nearest
+the centre is one of the last two counted. It is kept if its position lies inside the window, and
+its two counts give the pump code. A channel with no band inside the window sets its cal_fail bit
+and stores nothing.
+
+Acquisition applies the channel's stored codes, raises align, presets the indicator with force_wide
+and waits for wide to rise and fall. After a time-out it presets vctl to the middle tap and retries.
+While a channel runs, the monitor counts mon_clk over back-to-back gates, and locked needs wide low
+for 64 cycles and the last count within 512 +- window.
+
+A channel that acquired is watched while it runs. Lock is lost when wide rises or a count leaves the
+window in lock, which sets lock_lost. Wide high for 128 cycles, or a count out of the window after
+lock, starts acquisition again from the middle tap, so a loop latched with vctl at ground recovers
+by itself. A channel write or a recalibration leaves the run without a loss and does not set
+lock_lost. After three failed tries the channel is left running unwatched with its acquire_fail bit
+set, and the host decides what follows.
+
+Every wait has a bound in ref_clk cycles, so a stopped mon_clk or a stuck wide never hangs the
 sequencer. A monitor count that times out reads zero and sets monitor_timeout.
+
+## State sequence
+
+| State | Outputs | Next |
+|---|---|---|
+| START | reset values, one cycle | IDLE with warm high, BIAS with warm low |
+| BIAS | dll_hold high, pumps off, 64 cycles | LINE |
+| LINE | dll_hold low, 128 cycles | CALIBRATION_START of channel 0 |
+| CALIBRATION_START | pumps off, align low, psel 2 (P = 4), one cycle | CALIBRATION_WAIT |
+| CALIBRATION_WAIT | band and preset from the calibration | next channel of a cold start, then ACQUIRE_ENTER, or IDLE if no channel calibrated |
+| ACQUIRE_ENTER | one cycle for the stored codes | ACQUIRE_WAIT |
+| ACQUIRE_WAIT | stored codes, align high, pumps on, force_wide for the first cycle, up to 128 cycles | RUN when wide falls after it rose, ACQUIRE_PRESET after a time-out, RUN unwatched after the third try |
+| ACQUIRE_PRESET | pumps off, preset at the middle tap, 128 cycles | ACQUIRE_WAIT, next try |
+| RUN | monitor gates back to back, lock detector | ACQUIRE_PRESET on a loss of lock when watched |
+| IDLE | pumps off, preset off | a command |
+
+A command from a control write goes to ACQUIRE_WAIT with the written channel, or to
+CALIBRATION_START with recalibrate set. Commands are taken in IDLE, RUN and the three acquisition
+states. A control write during START, BIAS, LINE or calibration is held and carried out when the
+sequencer takes commands again.
+
+| Sequence at logic_tt | Time | Run |
+|---|---|---|
+| Reset release to the first acquisition, cold start | 357.89 us | logic bench, cold_start (model) |
+| Acquisition to locked, channel 0 | 8.74 us | logic bench, cold_start (model) |
+| Loss of lock with vctl at ground to locked again, channel 2 | 17.02 us | logic bench, latch_recovery (model) |
 
 ## Files
 
 | File | Contents |
 |---|---|
-| koulock_logic.sv | Top: reset release for each clock domain, wide synchroniser, the blocks below |
-| koulock_sequencer.sv | Start-up, calibration order, acquisition and retries, analog control outputs |
-| koulock_calibration.sv | Band search, tap counts, band choice and pump code of one channel |
+| koulock_logic.sv | Top: reset release for each clock domain, the codes' cold reset, wide synchroniser, the blocks below |
+| koulock_sequencer.sv | Start-up, calibration order, acquisition, retries and recovery, analog control outputs |
+| koulock_calibration.sv | Band search and walk, tap counts, band choice and pump code of one channel |
 | koulock_divider.sv | Restoring divider for the pump code |
-| koulock_monitor.sv | Gated mon_clk counter with its gate synchroniser and req/ack handshake |
-| koulock_lock_detector.sv | locked, out_of_window and the lock_lost set pulse |
-| koulock_registers.sv | Register file, control command decode, stored codes, status flags |
+| koulock_monitor.sv | Gated mon_clk counter with its Gray-coded gate phase and req/ack handshake |
+| koulock_lock_detector.sv | locked, out_of_window, window_miss and the lock_lost set pulse |
+| koulock_registers.sv | Register file, control command decode and hold, stored codes, status flags |
 | koulock_synchroniser.sv | Two-flop synchroniser, also used for reset release |
+| bench/logic_bench.sv | Self-checking bench around the real-number model, one case a run |
 | bench/reset_test.sv | Icarus reset test |
 | Makefile | Lint, reset test, synthesis check |
 
@@ -38,7 +82,7 @@ sequencer. A monitor count that times out reads zero and sets monitor_timeout.
 |---|---|---|---|---|
 | ref_clk | in | 1 | | Reference clock, 32 ns |
 | rst_n | in | 1 | | Asynchronous reset, low active, released synchronously inside |
-| warm | in | 1 | | Sampled at reset release: 0 cold start, 1 logic-only restart |
+| warm | in | 1 | | Strap, steady while rst_n is low: 0 cold start, 1 logic-only restart. Low at the first reset after power-up |
 | mon_clk | in | 1 | | monitor_divider output, asynchronous |
 | wide | in | 1 | | Lock indicator output, asynchronous |
 | reg_addr | in | 4 | | Register address |
@@ -55,20 +99,22 @@ sequencer. A monitor count that times out reads zero and sets monitor_timeout.
 | reg_rdata | out | 8 | 0 | Read data of reg_addr, combinational, zero in reset |
 | locked | out | 1 | 0 | Lock status |
 | lock_lost | out | 1 | 0 | Sticky loss of lock |
-| cal_fail | out | 3 | 0 | Calibration failure, one bit a channel |
+| cal_fail | out | 3 | 0 after a cold reset, kept by a warm reset | Calibration failure, one bit a channel |
 
 ## Registers
 
 | Register | Address | Bits | Access | Reset |
 |---|---|---|---|---|
 | control | 0 | channel (1:0), recalibrate (2), override (3) | read/write, a write is a command | 0 |
-| status | 1 | locked (0), lock_lost (1), cal_fail (4:2), monitor_timeout (5), channel_error (6), busy (7) | read, a write clears bits 1, 5 and 6 | 0 |
+| status | 1 | locked (0), lock_lost (1), cal_fail (4:2), monitor_timeout (5), channel_error (6), busy (7) | read, a write clears bits 1, 5 and 6 | 0, cal_fail kept by a warm reset |
 | window | 2 | monitor window half-width in counts | read/write | 3 |
 | count_low | 3 | last monitor count (7:0) | read | 0 |
 | count_high | 4 | last monitor count (15:8) | read | 0 |
-| band_code 0..2 | 5..7 | stored band | read, write under override or in the warm idle | 0 |
-| pump_code 0..2 | 8..10 | stored pump code | read, write under override or in the warm idle | 20 |
-| fault | 11 | acquire_fail (2:0), out_of_window (3) | read | 0 |
+| band_code 0..2 | 5..7 | stored band (2:0) | read, write under override or in the warm idle | 0 after a cold reset, kept by a warm reset |
+| pump_code 0..2 | 8..10 | stored pump code (6:0) | read, write under override or in the warm idle | 20 after a cold reset, kept by a warm reset |
+| fault | 11 | acquire_fail (2:0), one bit a channel, out_of_window (3) | read | 0 |
+
+Addresses 12 to 15 read zero and ignore writes.
 
 ## Details
 
@@ -76,12 +122,60 @@ sequencer. A monitor count that times out reads zero and sets monitor_timeout.
 |---|---|
 | Control write of channel 3, or of a channel with cal_fail and recalibrate clear | channel_error set, control register and running channel unchanged |
 | Control write with recalibrate set | Calibration of that channel, then acquisition if it passed, otherwise idle |
-| Control write during start-up or calibration | Ignored |
+| Control write during start-up or calibration | Held, the last one winning, and judged and carried out when calibration ends. busy reads 1 meanwhile |
 | Acquisition success | wide seen high after force_wide, then low |
-| Neighbour band with c_low <= c_high | Not a candidate for the band choice |
-| Monitor in lock | Gates start when the channel enters lock waiting, back to back |
-| lock_lost | Set whenever locked falls, a channel or recalibrate command included |
-| acquire_fail bit | Cleared when that channel's next acquisition starts |
+| Band with c_low <= c_high | Not a candidate for the band choice, the walk goes on below it |
+| Two bands equally near the window centre | The lower band |
+| Monitor in lock | Gates start when the channel enters RUN, back to back. A count in progress is dropped when the run is left |
+| lock_lost | Set in RUN while locked, when wide rises or a count leaves the window. Not set by a command |
+| Loss of lock in a watched run | Wide high for 128 cycles, or a count out of the window after lock: acquisition again from the middle tap, tries from one |
+| Three failed tries | acquire_fail set, channel left running unwatched with align high and the pumps on |
+| acquire_fail bit | Cleared when that channel's next acquisition starts, a recovery included |
+| Warm reset | band_code, pump_code and cal_fail kept, every other register and output at its reset value |
+| Pump code above 127 | Saturates at 127. That is a band whose \|Kvco\|/f is under 0.346 /V at 1.8 V, and the narrow loop's Icp R Kvco/f then falls short of its target in proportion |
+
+A held control write rather than channel_error: a host that selects its channel soon after reset
+writes during the cold start's calibration, which takes some 360 us, and expects the channel it
+wrote, as from any peripheral that is busy. A flag would make it poll busy and write again. busy
+stays readable for a host that would rather wait. The hold is checked when carried out, so a channel
+that failed the calibration in progress still sets channel_error.
+
+The cold reset of the stored codes and cal_fail is asserted by rst_n low with warm low and released
+through its own synchroniser on ref_clk, as the logic's reset is. warm is read only while rst_n is
+low, so it must be a strap that settles before rst_n falls. With warm high at the first reset after
+power-up the codes and cal_fail are never reset and hold whatever the flops came up with.
+
+## Bench
+
+`python3 -m benches logic` from the project's root compiles logic_bench.sv with the model and each
+parameter set of tests/cases once, runs each case in its own Icarus run (three at a time), and runs
+the reset test. Each case prints `case NAME pass` or `case NAME fail: reason`, and the bench prints
+logic.failures, logic.cases, logic.reset_unknowns and logic.reset_wrong.
+
+| Case | Set | Shows |
+|---|---|---|
+| cold_start | logic_tt | Start-up, calibration of every channel against the model's own band frequencies, lock on channel 0 |
+| wide_held_high | logic_tt | The same with wide held high through calibration |
+| warm_reset_codes | logic_tt | Cold start, warm reset, codes and cal_fail read unchanged, a channel write without new codes locks on the stored band |
+| out_of_band | logic_out_of_band | Channel 0 out of every band: cal_fail 001, channel 1 acquired, a write of channel 0 sets channel_error |
+| warm_reset_failed | logic_out_of_band | cal_fail 001 kept by a warm reset, channel 0 still refused, channel 1 locks on its stored codes |
+| control_in_calibration | logic_tt | A write of channel 1 during a recalibration of channel 2 is carried out when it ends |
+| band_step_sweep_100 to _112 | logic_tt | Every band's frequency scaled by 1.00 to 1.12, recalibration of channel 2 and lock |
+| channel_changes | logic_tt | All six channel changes relock within 0.1 %, lock_lost reads 0 after each |
+| stopped_mon_clk | logic_tt | mon_clk stopped in lock: time-out, count 0, then counts of a whole gate at most once it returns |
+| prescaler_slip | logic_tt | One prescaler cycle dropped in lock: wide rises, lock_lost set, the loop relocks without the logic |
+| acquisition_stall | logic_tt | vctl near ground at the start: lock after a retry from the middle tap |
+| acquisition_stall_never | logic_tt | A prescaler that can't reach 1 GHz: acquire_fail after three tries |
+| latch_recovery | logic_tt | vctl pulled to ground in lock: the logic acquires again from the middle tap and locks |
+| wide_in_lock | logic_tt | wide high for 32 cycles in lock: lock_lost set, locked falls, no new acquisition, relock |
+| warm_start | logic_tt | Warm start with written codes, lock on channel 2 |
+| channel_three | logic_tt | A write of channel 3 sets channel_error and leaves the run alone |
+| reset_in_acquisition | logic_tt | Reset half way through a cycle in acquisition, outputs at their reset values, lock after release |
+
+The reset test releases and resets the logic in eleven phases of the sequence, cold and warm, with
+mon_clk running and stopped. It checks every output for unknowns and reset values at once and while
+reset is held, and reads the stored codes and cal_fail back after each release: the reset values
+after a cold reset, the values before it after a warm one. It prints reset_unknowns and reset_wrong.
 
 ## Targets
 

@@ -11,10 +11,12 @@ def test_known_case_list():
     assert len(names) == len(set(names))
     for name in ("cold_start", "warm_start", "channel_changes", "out_of_band", "wide_held_high", "channel_three",
                  "reset_in_acquisition", "stopped_mon_clk", "prescaler_slip", "acquisition_stall",
-                 "acquisition_stall_never"):
+                 "acquisition_stall_never", "wide_in_lock", "warm_reset_codes", "warm_reset_failed",
+                 "control_in_calibration", "latch_recovery"):
         assert name in names
     assert sum(name.startswith("band_step_sweep_") for name in names) >= 5
     assert dict(logic.CASES)["out_of_band"] == "logic_out_of_band"
+    assert dict(logic.CASES)["warm_reset_failed"] == "logic_out_of_band"
     for _, parameter_set in logic.CASES:
         assert (logic.CASES_FOLDER / f"{parameter_set}.svh").is_file()
 
@@ -67,3 +69,12 @@ def test_missing_reset_line_raises():
         logic.reset_figures("")
     with pytest.raises(SimulationError):
         logic.reset_figures("reset_unknowns = 0\nreset_unknowns = 0\nreset_wrong = 0\n")
+
+
+def test_every_case_is_dispatched_by_the_bench():
+    text = logic.BENCH_SOURCE.read_text()
+    for name, _ in logic.CASES:
+        if name.startswith("band_step_sweep_"):
+            continue
+        assert f'case_name == "{name}"' in text, name
+    assert "band_step_sweep_%d" in text

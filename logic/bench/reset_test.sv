@@ -152,7 +152,7 @@ module reset_test;
             $display("  %s unknown: %b", name, masked);
         end else if (masked !== expected) begin
             wrong = wrong + 1;
-            $display("  %s wrong: %0d, reset value %0d", name, masked, expected);
+            $display("  %s wrong: %0d, expected %0d", name, masked, expected);
         end
     endtask
 

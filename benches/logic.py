@@ -2,8 +2,9 @@
 Icarus run a case, and the logic's reset test (logic/bench/reset_test.sv).
 
 Each parameter set of tests/cases is compiled once with the model, the logic and the bench. Each case
-runs in a folder of its own and prints one verdict line, `case NAME pass` or `case NAME fail: reason`.
-A case that crashes or prints no verdict counts as failed.
+runs on one set in a folder of its own and prints one verdict line, `case NAME pass` or
+`case NAME fail: reason`. A case may run on several sets. A case that crashes or prints no verdict
+counts as failed.
 """
 
 import re
@@ -27,6 +28,8 @@ WORKERS = 3
 
 # (case, parameter set), the longest first
 CASES = [
+    ("cold_start", "logic_ss_hot"),
+    ("cold_start", "logic_ff_cold"),
     ("cold_start", "logic_tt"),
     ("wide_held_high", "logic_tt"),
     ("warm_reset_codes", "logic_tt"),
@@ -39,11 +42,19 @@ CASES = [
     ("band_step_sweep_109", "logic_tt"),
     ("band_step_sweep_112", "logic_tt"),
     ("channel_changes", "logic_tt"),
+    ("channel_changes", "logic_ss_hot"),
+    ("channel_changes", "logic_ff_cold"),
     ("stopped_mon_clk", "logic_tt"),
     ("prescaler_slip", "logic_tt"),
+    ("prescaler_slip", "logic_ss_hot"),
+    ("prescaler_slip", "logic_ff_cold"),
     ("acquisition_stall", "logic_tt"),
+    ("acquisition_stall", "logic_ss_hot"),
+    ("acquisition_stall", "logic_ff_cold"),
     ("acquisition_stall_never", "logic_tt"),
     ("latch_recovery", "logic_tt"),
+    ("latch_recovery", "logic_ss_hot"),
+    ("latch_recovery", "logic_ff_cold"),
     ("wide_in_lock", "logic_tt"),
     ("warm_start", "logic_tt"),
     ("channel_three", "logic_tt"),
@@ -76,6 +87,11 @@ def verdict(text, name):
     if result == "pass":
         return True, ""
     return False, reason or "no reason given"
+
+
+def label(name, parameter_set):
+    """A case's name in the bench's output: the case and its parameter set."""
+    return f"{name} on {parameter_set}"
 
 
 def failures(results):
@@ -128,8 +144,8 @@ def compile_set(folder, parameter_set):
 
 
 def run_case(folder, name, parameter_set):
-    """One case in its own folder: (name, passed, reason, cpu_s)."""
-    case_folder = folder / "cases" / name
+    """One case on one set in its own folder: (label, passed, reason, cpu_s)."""
+    case_folder = folder / "cases" / parameter_set / name
     case_folder.mkdir(parents=True, exist_ok=True)
     code, cpu_s = run_counted(["vvp", "-n", str(folder / parameter_set / "logic.vvp"), f"+case={name}"],
                               case_folder, "vvp.log")
@@ -140,8 +156,8 @@ def run_case(folder, name, parameter_set):
     if code != 0:
         passed, reason = False, f"vvp exit {code}" + (f", {reason}" if reason else "")
     word = "pass" if passed else f"fail: {reason}"
-    log(f"case {name} {word} ({cpu_s:.1f} CPU-s)")
-    return name, passed, reason, cpu_s
+    log(f"case {label(name, parameter_set)} {word} ({cpu_s:.1f} CPU-s)")
+    return label(name, parameter_set), passed, reason, cpu_s
 
 
 def reset_test(folder):
@@ -176,7 +192,7 @@ def main(corner_name):
     rows = [(name, passed, reason) for name, passed, reason, _ in results]
     missed = [name for name, passed, _ in rows if not passed]
     log(f"{len(rows) - len(missed)} of {len(rows)} cases pass, {sum(r[3] for r in results):.0f} CPU-s"
-        + (f", missed: {' '.join(missed)}" if missed else ""))
+        + (f", missed: {', '.join(missed)}" if missed else ""))
     reset = reset_test(folder / "reset")
     log(f"reset test: reset_unknowns {reset['reset_unknowns']}, reset_wrong {reset['reset_wrong']}")
     return {"failures": failures(rows), "cases": len(rows), "reset_unknowns": reset["reset_unknowns"],

@@ -8,15 +8,18 @@ from benches.sim import SimulationError
 
 def test_known_case_list():
     names = [name for name, _ in logic.CASES]
-    assert len(names) == len(set(names))
+    assert len(logic.CASES) == len(set(logic.CASES))
     for name in ("cold_start", "warm_start", "channel_changes", "out_of_band", "wide_held_high", "channel_three",
                  "reset_in_acquisition", "stopped_mon_clk", "prescaler_slip", "acquisition_stall",
                  "acquisition_stall_never", "wide_in_lock", "warm_reset_codes", "warm_reset_failed",
                  "control_in_calibration", "latch_recovery"):
         assert name in names
     assert sum(name.startswith("band_step_sweep_") for name in names) >= 5
-    assert dict(logic.CASES)["out_of_band"] == "logic_out_of_band"
-    assert dict(logic.CASES)["warm_reset_failed"] == "logic_out_of_band"
+    assert ("out_of_band", "logic_out_of_band") in logic.CASES
+    assert ("warm_reset_failed", "logic_out_of_band") in logic.CASES
+    # cold start and calibration of every channel on each corner's set
+    for parameter_set in ("logic_tt", "logic_ss_hot", "logic_ff_cold"):
+        assert ("cold_start", parameter_set) in logic.CASES
     for _, parameter_set in logic.CASES:
         assert (logic.CASES_FOLDER / f"{parameter_set}.svh").is_file()
 
@@ -78,3 +81,8 @@ def test_every_case_is_dispatched_by_the_bench():
             continue
         assert f'case_name == "{name}"' in text, name
     assert "band_step_sweep_%d" in text
+
+
+def test_label_names_case_and_set():
+    assert logic.label("cold_start", "logic_ss_hot") == "cold_start on logic_ss_hot"
+    assert logic.label("cold_start", "logic_tt") != logic.label("cold_start", "logic_ff_cold")

@@ -772,7 +772,8 @@ module logic_bench;
     note($sformatf("ring scaled by %.2f", scale));
     write_register(CONTROL, 8'h06);
     waited = 0;
-    `WAIT_UNTIL(force_wide === 1'b1, CALIBRATION_BOUND, "acquisition after the recalibration")
+    `WAIT_UNTIL(force_wide === 1'b1 || cal_fail[2] === 1'b1, CALIBRATION_BOUND, "acquisition after the recalibration")
+    if (force_wide !== 1'b1) fail("channel 2 failed its recalibration");
     acquisition = cycles;
     check_calibration(2);
     check_running(2);

@@ -8,4 +8,4 @@ The set condition watched locked falling, whatever made it fall.
 
 ## Fix
 
-lock_lost is set only while the channel runs and is locked, when wide rises or a monitor count leaves the window (koulock_lock_detector.sv). Leaving RUN for a command clears locked without setting it. channel_changes now reads lock_lost 0 after all six changes, and the wide_in_lock case, with wide held high for 32 cycles in lock, reads it 1 (logic bench on logic_tt, model).
+lock_lost is set only while the channel runs and is locked, when wide rises or a monitor count leaves the window (koulock_lock_detector.sv). Leaving RUN for a command clears locked without setting it. channel_changes now reads lock_lost 0 after all six changes, and the wide_in_lock case, with wide held high for 32 cycles in lock, reads it 1 (logic bench on the hand-written and the fitted logic_tt, model).

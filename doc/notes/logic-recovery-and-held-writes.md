@@ -1,6 +1,6 @@
 # Logic: no recovery from a latch in lock, and control writes dropped in calibration
 
-Two gaps of the first cut, each with its case in the logic bench (logic_tt, model):
+Two gaps of the first cut, each with its case in the logic bench (the first cut's hand-written logic_tt, model):
 
 | Gap | Case on the first cut's logic |
 |---|---|
@@ -13,6 +13,6 @@ RUN was a state with no exit but a command, and the register block took a contro
 
 ## Fix
 
-A channel that acquired is watched in RUN. Wide high for 128 cycles, or a monitor count out of the window after lock, presets vctl to the middle tap and starts acquisition again with its three tries, as the acquisition's own retries do (koulock_sequencer.sv). A channel left running after three failed tries is not watched, so a channel that can't lock does not retry for ever. latch_recovery locks again 17.02 us after vctl was pulled, after one try from the middle tap.
+A channel that acquired is watched in RUN. Wide high for 128 cycles, or a monitor count out of the window after lock, presets vctl to the middle tap and starts acquisition again with its three tries, as the acquisition's own retries do (koulock_sequencer.sv). A channel left running after three failed tries is not watched, so a channel that can't lock does not retry for ever. latch_recovery locks again 17.02 us after vctl was pulled on the hand-written set and 16.99 us on the set fitted at tt, after one try from the middle tap.
 
 A control write during start-up or calibration is held, the last one winning, and judged and carried out when the sequencer takes commands again (koulock_registers.sv). control_in_calibration runs channel 1 after the recalibration of channel 2, with channel_error clear.

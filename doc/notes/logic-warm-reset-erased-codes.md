@@ -8,4 +8,4 @@ The stored codes shared the logic's one reset.
 
 ## Fix
 
-The stored codes and cal_fail have a reset of their own, asserted by rst_n low with warm low and released through its own two-flop synchroniser on ref_clk (koulock_logic.sv, koulock_registers.sv). warm is a strap that must settle before rst_n falls and be low at the first reset after power-up. The warm_reset_codes case (cold start, warm reset, channel 2 written without new codes, lock on the stored band 6) and warm_reset_failed (cal_fail 001 kept, channel 0 still refused) pass, and the reset test reads the codes and cal_fail back after every release, cold and warm (logic bench on logic_tt and logic_out_of_band, model).
+The stored codes and cal_fail have a reset of their own, asserted by rst_n low with warm low and released through its own two-flop synchroniser on ref_clk (koulock_logic.sv, koulock_registers.sv). warm is a strap that must settle before rst_n falls and be low at the first reset after power-up. The warm_reset_codes case (cold start, warm reset, channel 2 written without new codes, lock on its stored band) and warm_reset_failed (cal_fail 001 kept, channel 0 still refused) pass, and the reset test reads the codes and cal_fail back after every release, cold and warm (logic bench on logic_tt and logic_out_of_band, model).

@@ -54,11 +54,14 @@ CALIBRATION_START with recalibrate set. Commands are taken in IDLE, RUN and the 
 states. A control write during START, BIAS, LINE or calibration is held and carried out when the
 sequencer takes commands again.
 
-| Sequence at logic_tt | Time | Run |
-|---|---|---|
-| Reset release to the first acquisition, cold start | 357.89 us | logic bench, cold_start (model) |
-| Acquisition to locked, channel 0 | 8.74 us | logic bench, cold_start (model) |
-| Loss of lock with vctl at ground to locked again, channel 2 | 17.02 us | logic bench, latch_recovery (model) |
+| Sequence | logic_ss_hot | logic_tt | logic_ff_cold | Run |
+|---|---|---|---|---|
+| Reset release to the first acquisition, cold start | 320.13 us | 284.90 us | 212.00 us | logic bench, cold_start (model) |
+| Acquisition to locked, channel 0 | 8.80 us | 8.70 us | 8.77 us | logic bench, cold_start (model) |
+| Loss of lock with vctl at ground to locked again, channel 2 | | 16.99 us | | logic bench, latch_recovery (model) |
+
+The sets are those of tests/cases, fitted to the schematic's block runs at each corner. Locking
+takes a whole monitor gate of 256 cycles (8.19 us) after wide falls.
 
 ## Files
 
@@ -148,29 +151,38 @@ power-up the codes and cal_fail are never reset and hold whatever the flops came
 ## Bench
 
 `python3 -m benches logic` from the project's root compiles logic_bench.sv with the model and each
-parameter set of tests/cases once, runs each case in its own Icarus run (three at a time), and runs
-the reset test. Each case prints `case NAME pass` or `case NAME fail: reason`, and the bench prints
-logic.failures, logic.cases, logic.reset_unknowns and logic.reset_wrong.
+parameter set of tests/cases once, runs each case on its set in its own Icarus run (three at a
+time), and runs the reset test. Each case prints `case NAME pass` or `case NAME fail: reason`, the
+runner names it with its set, and the bench prints logic.failures, logic.cases,
+logic.reset_unknowns and logic.reset_wrong. In signoff it is the bench "logic", with no corners.
 
 | Case | Set | Shows |
 |---|---|---|
-| cold_start | logic_tt | Start-up, calibration of every channel against the model's own band frequencies, lock on channel 0 |
+| cold_start | logic_ss_hot, logic_tt, logic_ff_cold | Start-up, calibration of every channel against the model's own band frequencies, lock on channel 0 |
 | wide_held_high | logic_tt | The same with wide held high through calibration |
 | warm_reset_codes | logic_tt | Cold start, warm reset, codes and cal_fail read unchanged, a channel write without new codes locks on the stored band |
 | out_of_band | logic_out_of_band | Channel 0 out of every band: cal_fail 001, channel 1 acquired, a write of channel 0 sets channel_error |
 | warm_reset_failed | logic_out_of_band | cal_fail 001 kept by a warm reset, channel 0 still refused, channel 1 locks on its stored codes |
 | control_in_calibration | logic_tt | A write of channel 1 during a recalibration of channel 2 is carried out when it ends |
 | band_step_sweep_100 to _112 | logic_tt | Every band's frequency scaled by 1.00 to 1.12, recalibration of channel 2 and lock |
-| channel_changes | logic_tt | All six channel changes relock within 0.1 %, lock_lost reads 0 after each |
+| channel_changes | logic_ss_hot, logic_tt, logic_ff_cold | All six channel changes relock within 0.1 %, lock_lost reads 0 after each |
 | stopped_mon_clk | logic_tt | mon_clk stopped in lock: time-out, count 0, then counts of a whole gate at most once it returns |
-| prescaler_slip | logic_tt | One prescaler cycle dropped in lock: wide rises, lock_lost set, the loop relocks without the logic |
-| acquisition_stall | logic_tt | vctl near ground at the start: lock after a retry from the middle tap |
+| prescaler_slip | logic_ss_hot, logic_tt, logic_ff_cold | One prescaler cycle dropped in lock: wide rises, lock_lost set, the loop relocks without the logic |
+| acquisition_stall | logic_ss_hot, logic_tt, logic_ff_cold | vctl near ground at the start: lock after a retry from the middle tap |
 | acquisition_stall_never | logic_tt | A prescaler that can't reach 1 GHz: acquire_fail after three tries |
-| latch_recovery | logic_tt | vctl pulled to ground in lock: the logic acquires again from the middle tap and locks |
+| latch_recovery | logic_ss_hot, logic_tt, logic_ff_cold | vctl pulled to ground in lock: the logic acquires again from the middle tap and locks |
 | wide_in_lock | logic_tt | wide high for 32 cycles in lock: lock_lost set, locked falls, no new acquisition, relock |
 | warm_start | logic_tt | Warm start with written codes, lock on channel 2 |
 | channel_three | logic_tt | A write of channel 3 sets channel_error and leaves the run alone |
 | reset_in_acquisition | logic_tt | Reset half way through a cycle in acquisition, outputs at their reset values, lock after release |
+
+In the run of `signoff sim signoff/koulock.toml logic` on this tree, 29 of the 31 cases passed
+(1579 CPU-s, 8.9 minutes on three cores), and the reset test read 0 unknown and 0 wrong over 67
+checks. prescaler_slip failed on logic_tt and logic_ss_hot: wide did not rise within 128 cycles of
+the slip. On those sets the narrow loop corrects the slip's phase step within about 30 cycles
+(vctl back from 0.9725 V to 0.9745 V at logic_tt) while the indicator stays narrow, and wide stays
+low for 3000 cycles after it. The case's expectation comes from the hand-written set it was
+written on, where wide rose 5 cycles after the slip. It passes on logic_ff_cold.
 
 The reset test releases and resets the logic in eleven phases of the sequence, cold and warm, with
 mon_clk running and stopped. It checks every output for unknowns and reset values at once and while

@@ -61,6 +61,11 @@ CASES = [
     ("reset_in_acquisition", "logic_tt"),
 ]
 
+# Cases whose verdict judges the band and pump code that calibration stores
+CALIBRATION_CASES = ("cold_start", "wide_held_high", "warm_reset_codes", "out_of_band", "warm_reset_failed",
+                     "control_in_calibration")
+CALIBRATION_PREFIX = "band_step_sweep_"
+
 VERDICT = re.compile(r"^case (\S+) (pass|fail)(?::\s*(.*))?$")
 RESET_FIGURE = re.compile(r"^\s*(reset_unknowns|reset_wrong)\s*=\s*(\d+)\s*$")
 
@@ -97,6 +102,19 @@ def label(name, parameter_set):
 def failures(results):
     """Cases failed, crashed or without a verdict, from (name, passed, reason) rows."""
     return sum(1 for _, passed, _ in results if not passed)
+
+
+def calibration_failures(results):
+    """Failures among the calibration cases, from (label, passed, reason) rows. A label that is not
+    'case on set' raises."""
+    count = 0
+    for name, passed, _ in results:
+        case, separator, parameter_set = name.partition(" on ")
+        if not separator or not case or not parameter_set:
+            raise SimulationError(f"case label {name!r} is not 'case on set'")
+        if (case in CALIBRATION_CASES or case.startswith(CALIBRATION_PREFIX)) and not passed:
+            count += 1
+    return count
 
 
 def reset_figures(text):
@@ -195,5 +213,6 @@ def main(corner_name):
         + (f", missed: {', '.join(missed)}" if missed else ""))
     reset = reset_test(folder / "reset")
     log(f"reset test: reset_unknowns {reset['reset_unknowns']}, reset_wrong {reset['reset_wrong']}")
-    return {"failures": failures(rows), "cases": len(rows), "reset_unknowns": reset["reset_unknowns"],
+    return {"failures": failures(rows), "cases": len(rows), "calibration_failures": calibration_failures(rows),
+            "reset_unknowns": reset["reset_unknowns"],
             "reset_wrong": reset["reset_wrong"]}

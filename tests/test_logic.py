@@ -86,3 +86,22 @@ def test_every_case_is_dispatched_by_the_bench():
 def test_label_names_case_and_set():
     assert logic.label("cold_start", "logic_ss_hot") == "cold_start on logic_ss_hot"
     assert logic.label("cold_start", "logic_tt") != logic.label("cold_start", "logic_ff_cold")
+
+
+def test_calibration_failures_count_only_calibration_cases():
+    rows = [("cold_start on logic_tt", False, "band"), ("prescaler_slip on logic_tt", False, "wide"),
+            ("band_step_sweep_106 on logic_tt", False, "band"), ("warm_start on logic_tt", True, ""),
+            ("out_of_band on logic_out_of_band", True, "")]
+    assert logic.calibration_failures(rows) == 2
+    assert logic.calibration_failures(list(reversed(rows))) == 2
+    assert logic.calibration_failures([("cold_start on logic_ff_cold", True, "")]) == 0
+    names = {name for name, _ in logic.CASES}
+    assert set(logic.CALIBRATION_CASES) <= names
+    assert any(name.startswith(logic.CALIBRATION_PREFIX) for name in names)
+
+
+def test_garbled_case_label_raises():
+    with pytest.raises(SimulationError):
+        logic.calibration_failures([("cold_start", False, "band")])
+    with pytest.raises(SimulationError):
+        logic.calibration_failures([(" on logic_tt", False, "band")])

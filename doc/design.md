@@ -205,7 +205,9 @@ The fit table and the loop figures come from the model bench in the CI run of th
 
 ### Real-number model
 
-model/ also holds a real-number SystemVerilog module for each block, wired in koulock_model.sv as spice/koulock.spice wires the transistors, with a stimulus module that holds the logic's outputs until the logic is built. It runs in Icarus, a few microseconds of loop time in a few seconds. The ring is a phase accumulator advanced every 10 ps on the same f(vctl) table and control doublet as the settling run's oscillator, and the loop filter is solved in closed form between events, since the pump current is constant over each interval. doc/notes/step-model.md lists the modules and where each parameter comes from. `make model` runs it alone at channel 2 from the parameters in tests/cases/model_channel2.svh.
+model/ also holds a real-number SystemVerilog module for each block, wired in koulock_model.sv as spice/koulock.spice wires the transistors. It runs in Icarus, a few microseconds of loop time in a few seconds. The ring is a phase accumulator advanced every 10 or 20 ps on a table of every band at up to eight vctl points, linear between the points and held at the end points, with the same control doublet as the settling run's oscillator. A `scale` variable multiplies every band, for the logic bench's sweeps. The loop filter is solved in closed form between events, since the pump current is constant over each interval. doc/notes/step-model.md lists the modules and where each parameter comes from.
+
+Icarus takes no array parameters, so koulock_model and ring_model include koulock_parameters.svh themselves, and a bench picks its set by the folder it compiles in. The sets the logic bench uses are written by `make parameters` (benches/parameters.py) from block runs of the schematic at each corner: the ring with its loads in all eight bands at 0.05 and 0.25 V, the window's ends and the three taps, and the pumps, filter, control path and PFD reset at channel 2's code and lock. The narrow pump's halves are taken as the loop sees them, from its net charge over a reference cycle with the feedback 200 ps late and early. The converter, divider and reference-side delays and the line and indicator values are the plan's, since no short run measures them. The model bench builds the same set at its own corner in CI (below). The out-of-band set is the tt set with every ring frequency times 1.662, which puts 500 MHz outside every band inside the window. doc/notes/model-ring-table.md has the sets' figures. `make model` runs the model alone at channel 2 from tests/cases/model_channel2.svh.
 
 ## Noise budget
 
@@ -239,7 +241,7 @@ The ring sets the jitter, at about 12.6 ps where the plan allowed it 5 ps (doc/n
 
 ## Step response against the model
 
-The step bench (`python3 -m benches step`, bench step in signoff) runs channel 0 (N = 16, P = 2) in the settling run's form for about 2.2 us in one run. The loop comes to rest, the reference takes a 0.5 ns phase step at reference cycle 36, and 16 cycles later a 0.2 % frequency step, and the run goes on 16 cycles more. The real-number model takes the same steps from the same fits. Its narrow pump carries the halves as the loop sees them, from the net charge of a reference cycle with the feedback 200 ps late and 200 ps early, because a pulse's current outlasts the PFD's pulse and the pump delivers 10 to 19 % more charge per unit of phase error than its DC current. Each trace is the narrow phase error of each cycle less its own mean over the eight cycles before the phase step, so a difference in static phase error is a figure of its own and not a failed step. Each step's error is the RMS of the model's deviation less the run's over the 16 cycles after the step, as a share of the RMS of the run's deviation.
+The step bench (`python3 -m benches step`, bench step in signoff) runs channel 0 (N = 16, P = 2) in the settling run's form for about 2.2 us in one run. The loop comes to rest, the reference takes a 0.5 ns phase step at reference cycle 36, and 16 cycles later a 0.2 % frequency step, and the run goes on 16 cycles more. The real-number model takes the same steps from the same fits. Its narrow pump carries the halves as the loop sees them, from the net charge of a reference cycle with the feedback 200 ps late and 200 ps early, because a pulse's current outlasts the PFD's pulse and the pump delivers 10 to 19 % more charge per unit of phase error than its DC current. Each trace is the narrow phase error of each cycle less its own mean over the eight cycles before the phase step, so a difference in static phase error is a figure of its own and not a failed step. Each step's error is the RMS of the model's deviation less the run's, as a share of the RMS of the run's deviation, over the 15 cycles after the phase step's own cycle and over the 16 cycles from the frequency step on. In the phase step's own cycle the run and the model both read the 0.5 ns input exactly, so that cycle would dilute the error by about the square root of two (doc/notes/step-phase-window.md).
 
 | Figure (step bench, schematic run against the model) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|

@@ -47,7 +47,7 @@ Each trace is the narrow phase error of each reference cycle (the divider8 edge 
 
 | Figure | Meaning |
 |---|---|
-| phase_step_error_pct | RMS of the model's deviation less the run's over the 16 cycles after the phase step, as a share of the RMS of the run's deviation |
+| phase_step_error_pct | RMS of the model's deviation less the run's over the 15 cycles after the phase step's own cycle, as a share of the RMS of the run's deviation (the 16 cycles from the step itself before doc/notes/step-phase-window.md) |
 | frequency_step_error_pct | the same over the 16 cycles after the frequency step |
 | static_phase_difference_ps | the model's mean phase error less the run's over the eight cycles before the phase step |
 | wide_rose | 1 if wide rose in the run or in the model from a cycle before the phase step to the end |

@@ -19,7 +19,7 @@ First review
      - In band search the pumps are off, wide stays high and divider8 was reloaded every reference cycle while the monitor counted its divide-by-4 tap. The count then reads 64 for every band from 250 to 625 MHz on channel 0, and Kvco reads zero.
      - serious
      - mon_clk comes from monitor_divider, a free-running divide by 4 of the prescaler that is never reloaded. divider8 reloads only while align and wide are both high.
-     - ``dividers.count_error`` at 400, 750 and 1100 MHz with align and wide forced high (row ``divider_monitor_count``). The logic case with wide high through calibration is not built yet.
+     - ``dividers.count_error`` at 400, 750 and 1100 MHz with align and wide forced high (row ``divider_monitor_count``), and the logic bench's case ``wide_held_high``, which calibrates every channel with wide held high (row ``logic_calibration``).
    * - R2
      - The wide loop nulled the prescaler edge on the combined edge while the narrow loop nulled divider8's output on the buffered reference. In narrow lock the wide PFD then saw both delays every 4 ns, a duty of 18 to 45 % against a 20 % threshold, and the loops fought.
      - serious
@@ -54,7 +54,7 @@ First review
      - The logic's locked needs a full 256-cycle monitor window, 8.2 us after counting starts, longer than any transistor run.
      - minor
      - The loop bench judges lock from the measured phase and frequency error.
-     - ``loop.locked``. The logic's own locked output comes with the logic, not built yet.
+     - ``loop.locked``. The logic's own locked output is checked in the logic bench around the model (cases ``cold_start``, ``channel_changes``).
    * - R9
      - The spur was taken from the peak vctl ripple (-28 to -34 dBc) where the fundamental gives about -68 dBc, and the power table was wrong.
      - minor
@@ -77,17 +77,17 @@ Second review
      - During a channel change the wide pump can pull vctl towards 0 V. If the ring there outruns the prescaler, missing prescaler edges look like a slow oscillator, up stays on and the loop latches at ground.
      - serious
      - The ring and prescaler are designed to oscillate and divide down to vctl = 0 V in every band. The sequencer's acquisition time-out, which presets vctl and retries, comes with the logic.
-     - ``osc.ground_oscillates`` and ``osc.prescaler_divides`` at every corner (rows ``osc_divides_at_ground`` and ``osc_prescaler_top``). The time-out is not built yet.
+     - ``osc.ground_oscillates`` and ``osc.prescaler_divides`` at every corner (rows ``osc_divides_at_ground`` and ``osc_prescaler_top``). The logic bench's cases ``acquisition_stall`` (retry from the middle tap), ``acquisition_stall_never`` (acquire_fail after three tries) and ``latch_recovery`` (vctl pulled to ground in lock) on the fitted sets.
    * - S2
      - A binary search that keeps the last band below the target can store a band whose lock voltage lies outside the vctl window, although the next band would lock near the middle.
      - serious
      - After the search the logic compares the two bands on either side of the target and stores the one whose predicted lock voltage is nearest the window's centre.
-     - ``osc.channels_in_window`` (row ``osc_channels``) shows that every channel has a band inside the window. The band choice itself comes with the logic, not built yet, with targets swept across a whole band step.
+     - ``osc.channels_in_window`` (row ``osc_channels``) shows that every channel has a band inside the window. The band choice is judged by the logic bench's cases ``cold_start`` at every corner's set and ``band_step_sweep_100`` to ``_112``, which sweep the target across a whole band step (row ``logic_calibration``, fault ``band_search``).
    * - S3
      - divider8 reloaded while align was high, and the logic dropped align at handover. After a slip of one prescaler cycle in narrow lock, wide returns but divider8 is not realigned, and the loops fight.
      - serious
      - divider8 reloads while align AND wide are high, gated in divider8 itself, and the logic keeps align high after acquisition.
-     - ``dividers.realign_error_ns`` with align and wide high (rows ``divider_realign_early`` and ``divider_realign_late``). The logic case that slips one prescaler cycle in narrow lock is not built yet.
+     - ``dividers.realign_error_ns`` with align and wide high (rows ``divider_realign_early`` and ``divider_realign_late``), and the logic bench's case ``prescaler_slip``, which drops one prescaler cycle in narrow lock. It passes on the ff_cold set and is a listed miss on tt and ss_hot, where wide does not rise after the slip (``signoff/pending``).
 
 Review of the first loop
 ------------------------
@@ -167,10 +167,60 @@ Review of the revised plan
      - The step bench runs in the settling run's form, and the delay line's samples run about ten periods (T5).
    * - V3
      - The logic from reset spends 6 us in start-up and 43 us a channel in calibration, so it can't start a settling run.
-     - A warm input skips start-up and calibration. Not built yet: the logic.
+     - A warm input skips start-up and calibration and keeps the stored codes (logic bench cases ``warm_start`` and ``warm_reset_codes``).
    * - V4
      - A step error from raw phase errors counts a static difference as a failed step.
      - Each trace is a deviation from its own rest mean, and the static difference is a figure of its own (``step.static_phase_difference_ps``).
    * - V5
      - A vctl step read 30 ns after the pulse is a fifth of the pulse's, so a correct pump fails.
      - The pump is judged by the charge of its first correction (T3).
+
+Review of the logic's first cut
+-------------------------------
+
+The first cut of the logic, its bench around the real-number model and the step bench's judge were read as a design review. Each finding came with a failing case, and each repair with a bench case that fails without it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - lock_lost was set by every channel write and recalibration, because locked fell as soon as the sequencer left RUN. A write of channel 1 after lock on channel 0 set the sticky bit with no loss of lock.
+     - serious
+     - lock_lost is set only in RUN while locked, when wide rises or a count leaves the window.
+     - Logic bench ``channel_changes`` reads lock_lost 0 after each of the six changes (1 after the first change on the first cut), ``wide_in_lock`` reads it set.
+   * - L2
+     - Every reset cleared the stored codes and cal_fail, so after a warm reset a channel write acquired on band 0 at code 20 and a channel that failed calibration became selectable.
+     - serious
+     - The codes and cal_fail have a reset of their own that only a cold reset (rst_n low with warm low) asserts.
+     - Logic bench ``warm_reset_codes`` and ``warm_reset_failed`` (cal_fail read 000 after the warm reset on the first cut), and the reset test's read-back after each cold and warm release.
+   * - L3
+     - The step bench's phase window started at the step, where run and model both read the 0.5 ns input exactly. A model with 0.8 or 1.25 times the run's pump current read 19.4 and 18.4 % and met the 20 % row.
+     - serious
+     - The phase window starts at the first cycle after the step.
+     - tests/test_step.py: the same two loops read 35.4 and 33.5 % against the nominal, the nominal 0 %. ``step.phase_step_error_pct`` at tt read 4.36 % with the new window, 2.48 % with the old (doc/notes/step-phase-window.md).
+   * - L4
+     - The parameter sets were not the fits: a straight-line ring with a band ratio of 1.12 and a 1 ns control lag, where the schematic's bands step 3.8 to 7.8 % and the control path is a lead doublet of about 4 ns. Below the fitted band the ring model's power gave an infinite frequency under Icarus.
+     - serious
+     - A ring table of every band at seven vctl points, held at its ends. ``make parameters`` writes one set a corner from that corner's block runs, and the model bench builds its own in CI.
+     - tests/test_parameters.py, and the logic bench's cases on the tt, ss_hot and ff_cold sets (doc/notes/model-ring-table.md).
+   * - L5
+     - A control write during calibration was dropped without a flag. The acquisition failure bit lay in a register the map lacked. After a loss of lock in RUN nothing recovered a loop latched with vctl at ground. The pump code saturates at 127 below 0.346 /V with no stated bandwidth.
+     - serious
+     - The write is held and carried out when calibration ends. Register 11 is in the map. A loss of lock in a watched run acquires again from the middle tap. Code 127 at the lowest gain inside the window gives 1.88 MHz (doc/design.md, Control logic).
+     - Logic bench ``control_in_calibration`` (channel 2 ran where channel 1 was written on the first cut) and ``latch_recovery`` (no new acquisition within 3000 cycles on the first cut).
+   * - L6
+     - The band search at the middle tap kept the nearer of the two bands around the target there, while the window centre lies at 39/256 of the tap span, so a lower band could lie nearer the centre.
+     - serious
+     - After the search the calibration walks down a band at a time until a band's predicted lock lies at or below the centre.
+     - Logic bench ``cold_start``, ``wide_held_high`` and ``band_step_sweep_106`` and ``_109``, which stored the band above on the first cut (row ``logic_calibration``, fault ``band_search``).
+   * - L7
+     - The monitor merged two gates when mon_clk returned mid-gate and read 616.
+     - minor
+     - The gate crosses to mon_clk as a two-bit Gray-coded phase, so each gate starts a new count.
+     - Logic bench ``stopped_mon_clk`` reads 512 as its first count after mon_clk returns.

@@ -20,11 +20,25 @@ ring_oscillator ◄──────────── vctl ◄─────�
 beta_bias biases the delay line, indicator and converters. pump_reference sets the pump unit current.
 ```
 
-Every analog block is a first-cut transistor schematic in xschem. The loop model (block fits, linear loop, noise budget and a real-number SystemVerilog model of every block) is built. The logic, its flow and the layout are not built yet. The design is described in [doc/design.md](doc/design.md), and the review of the plan and of the first loop in [doc/design_review.rst](doc/design_review.rst).
+Every analog block is a first-cut transistor schematic in xschem. The loop model (block fits, linear loop, noise budget and a real-number SystemVerilog model of every block, with parameter sets fitted at each corner) is built. The control logic (logic/, SystemVerilog) calibrates, acquires, watches lock and counts the output, and is judged around the model by its own bench and a reset test. Its flow, its co-simulation in the transistor loop and the layout are not built yet. The design is described in [doc/design.md](doc/design.md), and the reviews of the plan, of the first loop and of the logic's first cut in [doc/design_review.rst](doc/design_review.rst).
+
+## Control logic
+
+The logic runs on ref_clk. After a cold start (warm low through reset) it holds the delay line while the bias settles, releases it, calibrates the three channels (band by a search and a walk to the band whose predicted lock lies nearest the window centre, pump code from the band's two tap counts), and acquires the first channel that calibrated. A control write then selects a channel, which acquires on its stored codes. A warm start (warm high) keeps the stored codes and idles until a control write. While a channel runs the monitor counts mon_clk over 256 reference cycles, 512 in lock, and a loss of lock starts acquisition again from the middle tap. The ports and the state sequence are in doc/design.md (Control logic), and the details, cases and reset test in logic/README.md.
+
+| Register | Address | Bits | Access |
+|---|---|---|---|
+| control | 0 | channel (1:0), recalibrate (2), override (3) | read/write, a write is a command |
+| status | 1 | locked (0), lock_lost (1), cal_fail (4:2), monitor_timeout (5), channel_error (6), busy (7) | read, a write clears bits 1, 5 and 6 |
+| window | 2 | monitor window half-width in counts, 3 after reset | read/write |
+| count_low, count_high | 3, 4 | last monitor count | read |
+| band_code 0 to 2 | 5 to 7 | stored band | read, write under override or in the warm idle |
+| pump_code 0 to 2 | 8 to 10 | stored pump code | read, write under override or in the warm idle |
+| fault | 11 | acquire_fail (2:0), out_of_window (3) | read |
 
 ## Results
 
-Figures below come from the clean-clone `.ci/run` rehearsal of commit 9f89437 (this tree less its documents) on 2026-12-22 (`signoff run signoff/koulock.toml`, SIGNOFF OPEN, 88 minutes on 8 cores), simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). Every row's figure repeated the rehearsal of ba2b3d2 on 2026-12-21 to the last digit, except the delay line's ff_cold sample 5, which now settles with its retry (65.3 ps). The model rows come from the loop model fitted at each corner to schematic runs. No figure comes from an extracted layout. "Worst" is the worst value over the corners that the row names, with the corner where it occurs.
+Figures below come from the clean-clone `.ci/run` rehearsal of commit 99bda09 (this tree less its documents, the bench time-outs and the reason texts of signoff/pending) on 2026-12-22 (`signoff run signoff/koulock.toml`, SIGNOFF OPEN, 54.5 minutes on 8 cores), simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). The model rows come from the loop model and the real-number model fitted at each corner to schematic runs, and the logic rows from the logic around the real-number model. No figure comes from an extracted layout. "Worst" is the worst value over the corners that the row names, with the corner where it occurs. Every figure of the loop, osc, pump, dll, indicator and dividers benches in the tables below repeated the rehearsal of 9f89437 on another machine to the digits shown, except the loop's ss_hot settling run, which read a static phase error of -11.2 ps and a drift of 1.31 ps a cycle where that rehearsal read -10.9 and 1.67 with the same loop code. The step bench's phase step errors are higher than before because its window now starts at the cycle after the step (doc/notes/step-phase-window.md).
 
 ### Rows of the specification
 
@@ -34,7 +48,7 @@ Figures below come from the clean-clone `.ci/run` rehearsal of commit 9f89437 (t
 | static_phase_error | at most 200 ps, at rest | 27.5 ps | tt | loop, settling run | met |
 | power | at most 20 mW at tt | 6.89 mW | tt | loop, transistor run | met |
 | power_stretch | at most 12 mW at tt, gates nothing | 6.89 mW | tt | loop, transistor run | met |
-| model_phase_step | at most 20 % | 2.9 % | ss_hot | step, run against model | met |
+| model_phase_step | at most 20 %, from the cycle after the step | 4.6 % | ss_hot | step, run against model | met |
 | model_frequency_step | at most 20 % | 2.9 % | ff_cold | step, run against model | met after three recorded attempts |
 | narrow_bandwidth_low, _high | 1.5 to 3.1 MHz, every channel | 1.94 and 2.30 MHz | ff_cold | model | met |
 | narrow_phase_margin | at least 45 deg, every channel | 52.0 deg | ff_cold | model | met |
@@ -45,8 +59,13 @@ Figures below come from the clean-clone `.ci/run` rehearsal of commit 9f89437 (t
 | osc_band_overlap | at least 5 % | 30.1 % | tt | osc | met |
 | reference_spur | at most -35 dBc | -45.2 dBc | ff_cold | pump | met |
 | edge_spacing | at most 200 ps, 16 mismatch samples | 169.7 ps | ss_hot | dll, the rehearsal (ff_cold sample 5 as above) | met |
-| relock_time, monitor_count, monitor_offset_flag, monitor_lock_flag | see the limits file | | | model | pending: need the logic |
-| logic_bench, logic_bench_cases, logic_reset | see the limits file | | | logic | pending: the logic is not built yet |
+| relock_time | at most 3 us to 0.1 %, each of six changes | 0.192 us | ff_cold | model, logic around the real-number model | met |
+| monitor_count | 511 to 513 in lock, every channel | 512 | every corner | model, logic around the real-number model | met |
+| monitor_offset_flag | a 1 % offset flagged, every channel | 1 | every corner | model, logic around the real-number model | met |
+| monitor_lock_flag | no flag in lock, every channel | 0 | every corner | model, logic around the real-number model | met |
+| logic_bench | no case fails | 2 | no corner | logic, around the model | pending: prescaler_slip on the tt and ss_hot sets |
+| logic_bench_cases | at least 6 cases | 31 | no corner | logic | met |
+| logic_reset | no output unknown after reset | 0 | no corner | logic, Icarus reset test | met |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | see the limits file | | | flow | pending: the logic's flow is not built yet |
 
 ### The project's own rows
@@ -79,6 +98,7 @@ Figures below come from the clean-clone `.ci/run` rehearsal of commit 9f89437 (t
 | step_static_difference_low, _high | model less run static phase error, -100 to 100 ps | 26.3 ps | ss_hot | step | met |
 | step_wide_stays_low | wide stays low through both steps | 0 | every corner | step | met |
 | static_phase_channel0 | at most 200 ps at channel 0 | 16.5 ps | ff_cold | step, settling-form run | met |
+| logic_calibration | no calibration case fails | 0 | no corner | logic, around the model | met |
 
 ### The closed loop at channel 2, and the steps at channel 0
 
@@ -86,50 +106,55 @@ Figures below come from the clean-clone `.ci/run` rehearsal of commit 9f89437 (t
 |---|---|---|---|
 | band, pump code (calibration) | 2, 49 | 6, 85 | 0, 25 |
 | handover, us (loop, settling run) | 0.226 | 0.249 | 0.197 |
-| static phase error at rest, ps (loop, settling run) | -27.5 | -10.9 | -23.6 |
-| drift over the last eight cycles, ps a cycle (loop, settling run) | 2.26 | 1.67 | 0.86 |
+| static phase error at rest, ps (loop, settling run) | -27.5 | -11.2 | -23.6 |
+| drift over the last eight cycles, ps a cycle (loop, settling run) | 2.26 | 1.31 | 0.86 |
 | wide PFD duty in narrow lock, % (loop, settling run) | 8.1 | 10.2 | 6.3 |
 | first error, and correction less walk, ps (loop, transistor run) | -176.4, 71.0 | -170.9, 84.6 | -185.9, 69.8 |
 | walk with pumps_off, ps a cycle (loop, transistor run) | -0.78 | -1.56 | -8.36 |
 | Icp of pump_narrow at the loop's code, uA (loop) | 96.4 | 132.1 | 62.0 |
 | first correction's charge over Icp times dn less up (loop, transistor run) | 1.003 | 1.162 | 0.948 |
 | power, mW (loop, transistor run) | 6.89 | 7.16 | 7.02 |
-| phase step error, frequency step error, % (step, channel 0) | 2.5, 1.6 | 2.9, 1.5 | 1.9, 2.9 |
+| phase step error, frequency step error, % (step, channel 0) | 4.4, 1.6 | 4.6, 1.5 | 3.2, 2.9 |
 | static phase error of the run at channel 0, ps (step) | 3.7 | -3.3 | 16.5 |
 | narrow fc on channels 0, 1, 2, MHz (model) | 2.20, 2.05, 2.18 | 1.96, 2.03, 2.00 | 1.94, 2.30, 2.25 |
 | narrow phase margin on channels 0, 1, 2, deg (model) | 54.8, 54.7, 54.7 | 55.9, 55.6, 56.2 | 52.4, 52.3, 52.0 |
 | wide fc on channels 0, 1, 2, MHz (model) | 19.3, 16.8, 18.3 | 16.1, 16.9, 17.0 | 16.8, 19.3, 18.4 |
 | jitter estimate at 1 GHz, ps rms (model noise budget) | 13.5 | 13.8 | 11.4 |
+| relock to 0.1 %, changes 0 to 1, 1 to 2, 2 to 0, us (model) | 0.160, 0.128, 0.128 | 0.064, 0.128, 0.128 | 0.128, 0.096, 0.192 |
+| relock to 0.1 %, changes 0 to 2, 2 to 1, 1 to 0, us (model) | 0.096, 0.064, 0.160 | 0.128, 0.064, 0.160 | 0.160, 0.096, 0.160 |
+| monitor count in lock, and at 1 % high and low, every channel (model) | 512, 517, 507 | 512, 517, 507 | 512, 517, 507 |
+| bands and pump codes of channels 0, 1, 2 stored by the logic on the fitted set (logic, cold_start) | 0/24, 0/24, 2/49 | 0/24, 2/46, 5/78 | 0/24, 0/24, 0/23 |
 
 The lock transient of the tt settling run is in doc/plots/lock_tt.png, the tuning curves at tt in doc/plots/tuning_tt.png, the phase noise by source at tt in doc/plots/phase_noise_tt.png, and the step responses at tt, run against model, in doc/plots/step_tt.png. The plots come from runs at tt on the schematic netlists: benches.plot_tuning (tuning curves) and benches.plot_noise (model noise budget, estimate) from bench runs before the dummy follower, the lock transient from the settling run of the clean-clone run of commit 969a59f, and the step responses from the step bench's run at cycle 52 with the follower against the model with the charge-run halves (attempt 3 in doc/notes/step-model.md). They were not redrawn from the rehearsal.
 
-The planted fault pump_mirror_fingers (pump_narrow's output mirror with twice its fingers) was caught in the rehearsal: the model bench read a narrow bandwidth of 3.64 to 4.34 MHz on every channel at every corner, against 3.1.
+Both planted faults were caught in the rehearsal. pump_mirror_fingers (pump_narrow's output mirror with twice its fingers): the model bench read a narrow bandwidth of 3.64 to 4.34 MHz on every channel at every corner, against 3.1. band_search (the band choice's distance comparison inverted in logic/koulock_calibration.sv): 11 calibration cases failed, cold start at every corner among them (row logic_calibration). logic_bench itself fails without the fault, so the fault names the calibration cases' row.
 
 ### CPU time and CI time
 
 | Bench | Runs in CI | CPU time a run, s | CPU time in all, s | Longest wall clock, minutes |
 |---|---|---|---|---|
-| loop | 3 corners | 3403 to 4121 | 11148 | 50 |
-| step | 3 corners | 3165 to 3682 | 10275 | 73 |
-| model | 3 corners, and 3 more for the fault | 697 to 714 | 2108, the fault's three side by side in 406 s of wall clock | 13 |
-| osc | 3 corners | 374 to 561 | 1353 | 11 |
-| pump | 3 corners | 584 to 660 | 1883 | 17 |
-| dll | 16 mismatch samples at each of 3 corners | 148 to 538 | 9316 | 10 |
-| indicator | 3 corners | 326 to 356 | 1029 | 3 |
-| dividers | 3 corners | 264 to 289 | 833 | 3 |
+| loop | 3 corners | 1563 to 1994 (1691 at tt) | 5248 | 27 |
+| step | 3 corners | 1357 to 1642 | 4487 | 38 |
+| model | 3 corners, and 3 more for the fault | 779 to 954 (fault's 891 to 985) | 2548, and 2800 for the fault's three | 15 |
+| logic | once, and once more for the fault | 1608 (fault's 1635) | 3243 | 17 |
+| osc | 3 corners | 194 to 232 | 622 | 4 |
+| pump | 3 corners | 268 to 304 | 843 | 5 |
+| dll | 16 mismatch samples at each of 3 corners | 73 to 220 | 4173 | 4 |
+| indicator | 3 corners | 191 to 209 | 597 | 3 |
+| dividers | 3 corners | 130 to 144 | 409 | 2 |
 
-All figures are from the rehearsal of 9f89437, with up to eight benches side by side. `.ci/run` took 5258 s (88 minutes): 81 for the rows, 7 for the fault's three model runs, which come last, and under a minute for the set-up and pytest. That is over the project's aim of 75 minutes (pending row ci_time) and under CI's limit of 120. The step bench's run of about 2.2 us of the whole top sets the shortest possible run, and the loop, step and dll benches take 81 % of the CPU time. The time-out of each bench is about three times its longest wall clock (doc/notes/ci-bench-time-outs.md). How earlier trees passed 120 minutes, what was cut and what was tried is in doc/notes/ci-time-over-limit.md.
+All figures are from the rehearsal of 99bda09, with up to eight benches side by side, on a machine where the loop bench took 1691 CPU-s at tt (the machine's yardstick). `.ci/run` took 3269 s (54.5 minutes): 43 for the rows, 11 for the faults' four runs, which come last, and under a minute for the set-up and pytest. On the machine of the rehearsal of 9f89437 the loop bench took 3403 to 4121 CPU-s a corner and `.ci/run` 88 minutes for the tree before the logic, so this tree could take some 105 minutes there. The model bench's parameter set (about 400 to 500 CPU-s a corner) and its logic runs (130 CPU-s) added some 465 CPU-s a run, and the logic bench and its fault some 3200 CPU-s in all. That is under the project's limit of 75 minutes here and over the specification's aim of 30 (pending row ci_time). The time-out of each bench is about three times its longest wall clock on record, scaled to the slower machine where only a faster one has run it (doc/notes/ci-bench-time-outs.md). How earlier trees passed 120 minutes, what was cut and what was tried is in doc/notes/ci-time-over-limit.md.
 
 ## Setting up and running
 
-The project needs these tools on the machine: ngspice 45, xschem with the SKY130 kit under $PDK_ROOT, GNU make, Python 3.11, Icarus Verilog (and Verilator, which the logic will use), and signoff, the project's sign-off tool. .ci/run installs Icarus and Verilator from Debian where they are missing. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that are all listed in [signoff/pending](signoff/pending). The Python packages come from PyPI through `make setup`, which both commands below call.
+The project needs these tools on the machine: ngspice 45, xschem with the SKY130 kit under $PDK_ROOT, GNU make, Python 3.11, Icarus Verilog, Verilator (the logic's lint), Yosys (its synthesis check), and signoff, the project's sign-off tool. .ci/run installs Icarus and Verilator from Debian where they are missing. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that are all listed in [signoff/pending](signoff/pending). The Python packages come from PyPI through `make setup`, which both commands below call.
 
 | Command | What it does |
 |---|---|
 | `make lock` | the main job: netlists every cell and runs the closed loop at tt through `signoff sim`, about 50 minutes |
 | `make test` | the tests: pytest on the measurement code, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-Other targets: `make bench-NAME CORNER=ss_hot` runs one bench outside signoff, `make model` runs the real-number model alone at channel 2, `make loop-full` runs the whole acquisition on transistors at tt (hours of CPU, not run yet), and `make plots` draws the tuning curves, the lock transient, the phase noise by source and the step responses into doc/plots. CI runs `.ci/run`, which calls `make setup`, `make netlist`, `make model` and `make test`.
+Other targets: `make bench-NAME CORNER=ss_hot` runs one bench outside signoff, `make model` runs the real-number model alone at channel 2, `make parameters` writes the model's parameter sets in tests/cases from block runs at tt, ss_hot and ff_cold (about 7 minutes on three cores), `make -C logic lint reset synth` lints, reset-tests and synthesises the logic, `make loop-full` runs the whole acquisition on transistors at tt (hours of CPU, not run yet), and `make plots` draws the tuning curves, the lock transient, the phase noise by source and the step responses into doc/plots. CI runs `.ci/run`, which calls `make setup`, `make netlist`, `make model` and `make test`.
 
 ## Layout of the tree
 
@@ -137,9 +162,10 @@ Other targets: `make bench-NAME CORNER=ss_hot` runs one bench outside signoff, `
 |---|---|
 | cells | leaf cells, one xschem schematic and symbol each |
 | spice | the levels above the leaf cells: ring_oscillator, delay_line and the koulock top |
-| benches | the bench script (`python3 -m benches NAME`), its measurement code, the shared calibration and settling-run form, and the bench-side behavioural oscillator |
+| benches | the bench script (`python3 -m benches NAME`), its measurement code, the shared calibration and settling-run form, the bench-side behavioural oscillator, the parameter-set generator, and in benches/model_logic the model bench's relock and monitor testbench |
 | benches/decks | the benches' ngspice deck bodies, with .param for what varies |
 | model | the linear loop and noise budget (Python), and a real-number SystemVerilog module for every block |
-| tests | pytest tests of the measurement code and the model, test cases in tests/cases, the planted faults in tests/faults |
+| logic | the control logic, its bench around the model and its reset test (logic/bench), its README |
+| tests | pytest tests of the measurement code and the model, test cases and the generated parameter sets in tests/cases, the planted faults in tests/faults |
 | signoff | the configuration, the locked limits and the pending list |
 | doc | design document, design review, notes on design failures, plots |

@@ -32,7 +32,7 @@ This document follows the blocks as they are built. Every figure names the run t
 | wide | out | lock indicator, high in acquisition |
 | vdd, vss | supply | 1.8 V +-5 % |
 
-The logic that drives the inputs is not built yet. In the loop and step benches the inputs are held by sources at the values that the sequencer would store for the channel.
+The control logic (below) drives these inputs. In the loop and step benches they are held by sources at the values that the sequencer stores for the channel, from benches/calibration.py.
 
 ## Oscillator
 
@@ -209,6 +209,25 @@ model/ also holds a real-number SystemVerilog module for each block, wired in ko
 
 Icarus takes no array parameters, so koulock_model and ring_model include koulock_parameters.svh themselves, and a bench picks its set by the folder it compiles in. The sets the logic bench uses are written by `make parameters` (benches/parameters.py) from block runs of the schematic at each corner: the ring with its loads in all eight bands at 0.05 and 0.25 V, the window's ends and the three taps, and the pumps, filter, control path and PFD reset at channel 2's code and lock. The narrow pump's halves are taken as the loop sees them, from its net charge over a reference cycle with the feedback 200 ps late and early. The converter, divider and reference-side delays and the line and indicator values are the plan's, since no short run measures them. The model bench builds the same set at its own corner in CI (below). The out-of-band set is the tt set with every ring frequency times 1.662, which puts 500 MHz outside every band inside the window. doc/notes/model-ring-table.md has the sets' figures. `make model` runs the model alone at channel 2 from tests/cases/model_channel2.svh.
 
+### Relock and the frequency monitor
+
+The model bench also runs the logic around the real-number model at its own corner (benches/relock.py, benches/model_logic/relock_bench.sv). It builds the corner's parameter set with the same runs as `make parameters`, starts the logic warm with each channel's band and code from the bench's calibration written through the register port, and makes the six channel changes, 300 reference cycles each. A change's relock time runs from the control write to the start of the first reference cycle after which the ring's mean frequency over each reference cycle stays within 0.1 % of N times the reference to the end of its record, and a change that has not stayed there for its last 128 cycles fails the bench. The monitor is read four times in lock on each channel. Then, with the loop held open (the model's pumps off) from a fresh lock, the ring is moved exactly 1 % high and low, and the flag is the logic's out_of_window bit or locked falling.
+
+| Figure (model bench, model on the corner's set) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| relock to 0.1 %, change 0 to 1, us | 0.160 | 0.064 | 0.128 |
+| change 1 to 2, us | 0.128 | 0.128 | 0.096 |
+| change 2 to 0, us | 0.128 | 0.128 | 0.192 |
+| change 0 to 2, us | 0.096 | 0.128 | 0.160 |
+| change 2 to 1, us | 0.064 | 0.064 | 0.096 |
+| change 1 to 0, us | 0.160 | 0.160 | 0.160 |
+| locked after each change, us | 8.70 to 8.77 | 8.74 to 8.80 | 8.70 to 8.77 |
+| monitor count in lock, every channel | 512 | 512 | 512 |
+| count with the ring 1 % high and low | 517, 507 | 517, 507 | 517, 507 |
+| CPU time of the set's runs and of the logic runs, s | 418, 128 | 394, 128 | 498, 136 |
+
+These come from the clean-clone rehearsal of 99bda09. The wide loop brings the frequency within 0.1 % in two to six reference cycles, far inside the specification's 3 us. locked takes a whole monitor gate of 8.19 us after wide falls, so it rises some 8.7 us after each change. The lock times come from the model bench's log, the rest from its printed figures.
+
 ## Noise budget
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from simulated sensitivities and device noise, never from a transient run. The model bench computes it at 1 GHz, channel 2 (model/noise.py, benches/noise.py).
@@ -247,14 +266,80 @@ The step bench (`python3 -m benches step`, bench step in signoff) runs channel 0
 |---|---|---|---|---|
 | band, pump code at channel 0 | | 0, 24 | 0, 23 | 0, 25 |
 | narrow halves as the loop sees them, up and dn, uA | | 53.8, 52.3 | 40.9, 43.2 | 69.7, 65.0 |
-| phase step error, % | at most 20 | 2.5 | 2.9 | 1.9 |
+| phase step error, % | at most 20 | 4.4 | 4.6 | 3.2 |
 | frequency step error, % | at most 20 | 1.6 | 1.5 | 2.9 |
 | static phase error of the run, ps | magnitude at most 200 | 3.7 | -3.3 | 16.5 |
 | model less run, static, ps | -100 to 100 | -0.5 | 26.3 | -8.2 |
 | drift of the run before the phase step, ps a cycle | magnitude at most 3 | 0.91 | 0.96 | 0.43 |
 | wide rose during either step | 0 | 0 | 0 | 0 |
-| CPU time of the step bench, s | | 3627 | 3353 | 4052 |
+| CPU time of the step bench, s | | 1488 | 1357 | 1642 |
 
-The figures come from the clean-clone rehearsal of ba2b3d2 (phase step at cycle 36, the model's narrow pump at the charge-run halves), and the rehearsal of 9f89437 repeated them to the last digit. The three attempts on the frequency step, made with the phase step at cycle 36 and 52, are in doc/notes/step-model.md.
+The figures come from the clean-clone rehearsal of 99bda09, on a machine about 2.4 times faster than the earlier rehearsals', so the CPU times are lower. Every figure repeated the rehearsal of 9f89437 except the phase step error, whose window now starts at the cycle after the step: 2.5, 2.9 and 1.9 % from the step's own cycle (doc/notes/step-phase-window.md). The three attempts on the frequency step, made with the phase step at cycle 36 and 52, are in doc/notes/step-model.md.
 
 With the divider dummy node, pump_narrow's switching put -204 nA (tt) and -637 nA (ff_cold) into vctl at channel 0 with no phase error, and the loop cancelled it with a static error of -172 and -529 ps. The follower took those currents to 18 and 48 nA (doc/notes/step-static-phase-channel-0.md). The responses at tt, from attempt 3's run at cycle 52, are in doc/plots/step_tt.png.
+
+## Control logic
+
+The logic (logic/*.sv, synthesisable SystemVerilog on ref_clk) brings koulock up and keeps it locked. A cold start holds the delay line at minimum delay while the bias settles, releases it, calibrates the three channels and acquires the first channel that calibrated. Calibration finds a channel's band by a binary search at the middle tap, then walks down a band at a time, counting each band at the low and high taps, until a band's predicted lock lies at or below the window centre. Of the last two bands counted, the one whose predicted lock lies nearest the centre is stored with a pump code of 12.672 times the mean of its two tap counts over their difference, clamped to 20 to 127, which holds Icp R |Kvco|/f at 0.44 V at any supply. Acquisition applies the stored codes, raises align, presets the indicator with force_wide and waits for wide to rise and fall. A time-out presets vctl to the middle tap and retries, three tries in all. While a channel runs the frequency monitor counts mon_clk over 256 reference cycles, back to back, and locked needs wide low for 64 cycles and a count within 512 +- the window register. A loss of lock (wide high for 128 cycles, or a count out of the window after lock) sets lock_lost and starts acquisition again from the middle tap, so a loop latched with vctl at ground recovers by itself (review S1).
+
+A warm start (warm high through reset) keeps the stored codes and cal_fail, idles with the pumps off, takes band_code and pump_code writes, and acquires on a control write. The loop and step benches and the model bench's relock run start this way. warm must be low at the first reset after power-up. logic/README.md has the details, the bench cases and the reset test.
+
+| State | Outputs | Next |
+|---|---|---|
+| START | reset values, one cycle | IDLE with warm high, BIAS with warm low |
+| BIAS | dll_hold high, pumps off, 64 cycles | LINE |
+| LINE | dll_hold low, 128 cycles | CALIBRATION_START of channel 0 |
+| CALIBRATION_START | pumps off, align low, psel 2 (P = 4), one cycle | CALIBRATION_WAIT |
+| CALIBRATION_WAIT | band and preset from the calibration | next channel of a cold start, then ACQUIRE_ENTER, or IDLE if no channel calibrated |
+| ACQUIRE_ENTER | one cycle for the stored codes | ACQUIRE_WAIT |
+| ACQUIRE_WAIT | stored codes, align high, pumps on, force_wide for the first cycle, up to 128 cycles | RUN when wide falls after it rose, ACQUIRE_PRESET after a time-out, RUN unwatched after the third try |
+| ACQUIRE_PRESET | pumps off, preset at the middle tap, 128 cycles | ACQUIRE_WAIT, next try |
+| RUN | monitor gates back to back, lock detector | ACQUIRE_PRESET on a loss of lock when watched |
+| IDLE | pumps off, preset off | a command |
+
+### Ports
+
+| Port | Dir | Width | Reset value | Meaning |
+|---|---|---|---|---|
+| ref_clk | in | 1 | | Reference clock, 32 ns |
+| rst_n | in | 1 | | Asynchronous reset, low active, released synchronously inside |
+| warm | in | 1 | | Strap, steady while rst_n is low: 0 cold start, 1 logic-only restart. Low at the first reset after power-up |
+| mon_clk | in | 1 | | monitor_divider output, asynchronous |
+| wide | in | 1 | | Lock indicator output, asynchronous |
+| reg_addr | in | 4 | | Register address |
+| reg_wdata | in | 8 | | Write data |
+| reg_we | in | 1 | | Write strobe, one ref_clk cycle |
+| band | out | 3 | 0 | Ring band |
+| psel | out | 2 | 2 | P - 2 |
+| pump_code | out | 7 | 20 | Pump current code |
+| align | out | 1 | 0 | divider8 reload enable |
+| dll_hold | out | 1 | 0 | Delay line held at minimum delay |
+| force_wide | out | 1 | 0 | Indicator preset, one cycle a try |
+| pumps_off | out | 1 | 1 | Both pumps off |
+| preset | out | 2 | 0 | vctl preset: off, low, middle, high tap |
+| reg_rdata | out | 8 | 0 | Read data of reg_addr, combinational, zero in reset |
+| locked | out | 1 | 0 | Lock status |
+| lock_lost | out | 1 | 0 | Sticky loss of lock |
+| cal_fail | out | 3 | 0 after a cold reset, kept by a warm reset | Calibration failure, one bit a channel |
+
+### Registers
+
+| Register | Address | Bits | Access | Reset |
+|---|---|---|---|---|
+| control | 0 | channel (1:0), recalibrate (2), override (3) | read/write, a write is a command | 0 |
+| status | 1 | locked (0), lock_lost (1), cal_fail (4:2), monitor_timeout (5), channel_error (6), busy (7) | read, a write clears bits 1, 5 and 6 | 0, cal_fail kept by a warm reset |
+| window | 2 | monitor window half-width in counts | read/write | 3 |
+| count_low | 3 | last monitor count (7:0) | read | 0 |
+| count_high | 4 | last monitor count (15:8) | read | 0 |
+| band_code 0..2 | 5..7 | stored band (2:0) | read, write under override or in the warm idle | 0 after a cold reset, kept by a warm reset |
+| pump_code 0..2 | 8..10 | stored pump code (6:0) | read, write under override or in the warm idle | 20 after a cold reset, kept by a warm reset |
+| fault | 11 | acquire_fail (2:0), one bit a channel, out_of_window (3) | read | 0 |
+
+Addresses 12 to 15 read zero and ignore writes.
+
+A control write during start-up or calibration is held, the last one winning, and carried out when calibration ends, because a host that selects its channel soon after reset expects the channel it wrote. A pump code above 127 saturates. That is a band whose |Kvco|/f lies under 0.346 /V, and the narrow bandwidth then falls in proportion. At the lowest gains the osc bench found inside the window (0.279 /V at ff_cold, 0.323 /V at tt, osc_gain_low in signoff/pending), code 127 gives a narrow fc of 1.88 MHz at ff_cold and 1.98 MHz at tt with a phase margin of 52 and 55 deg. Those two figures come from model/linear.py with the fits of the README's rehearsal at channel 2 and the gain scaled to the band's end, computed outside the model bench.
+
+### Logic bench
+
+The logic bench (`python3 -m benches logic`, bench logic in signoff, no corners) closes the logic around the real-number model with the parameter sets fitted at tt, ss_hot and ff_cold, one Icarus run a case. Each case checks its own outcome and prints pass or fail. Cases that calibrate a channel compare the stored band and code with the bench's own choice from the set's ring table. The bench prints logic.failures, logic.cases, logic.calibration_failures (the failures among the calibration cases, row logic_calibration) and the reset test's logic.reset_unknowns.
+

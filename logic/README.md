@@ -154,7 +154,10 @@ power-up the codes and cal_fail are never reset and hold whatever the flops came
 parameter set of tests/cases once, runs each case on its set in its own Icarus run (three at a
 time), and runs the reset test. Each case prints `case NAME pass` or `case NAME fail: reason`, the
 runner names it with its set, and the bench prints logic.failures, logic.cases,
-logic.reset_unknowns and logic.reset_wrong. In signoff it is the bench "logic", with no corners.
+logic.calibration_failures (the failures among the cases that calibrate a channel: cold_start,
+wide_held_high, warm_reset_codes, out_of_band, warm_reset_failed, control_in_calibration and the band
+step sweeps), logic.reset_unknowns and logic.reset_wrong. In signoff it is the bench "logic", with no
+corners, and the band_search fault fails its row logic_calibration.
 
 | Case | Set | Shows |
 |---|---|---|
@@ -177,7 +180,8 @@ logic.reset_unknowns and logic.reset_wrong. In signoff it is the bench "logic", 
 | reset_in_acquisition | logic_tt | Reset half way through a cycle in acquisition, outputs at their reset values, lock after release |
 
 In the run of `signoff sim signoff/koulock.toml logic` on this tree, 29 of the 31 cases passed
-(1579 CPU-s, 8.9 minutes on three cores), and the reset test read 0 unknown and 0 wrong over 67
+(1579 CPU-s, 8.9 minutes on three cores, and the same 29 in the clean-clone CI rehearsal of 99bda09,
+1608 CPU-s), and the reset test read 0 unknown and 0 wrong over 67
 checks. prescaler_slip failed on logic_tt and logic_ss_hot: wide did not rise within 128 cycles of
 the slip. On those sets the narrow loop corrects the slip's phase step within about 30 cycles
 (vctl back from 0.9725 V to 0.9745 V at logic_tt) while the indicator stays narrow, and wide stays

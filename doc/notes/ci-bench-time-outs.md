@@ -28,3 +28,7 @@ Each time-out is now about three times the bench's longest wall clock in that re
 The benches' own clock limits are gone as well: every ngspice run had one of 5400 s and each Icarus run of the step bench one of 600 s. A run's result must not depend on how loaded the machine is, so the one watchdog is signoff's, which ends a bench that hangs and fails its rows.
 
 In the clean-clone rehearsal of 9f89437 with these time-outs every bench finished: the pump bench took 17 minutes at tt, step 73 at ff_cold and loop 50 at ff_cold, and `.ci/run` ended in SIGNOFF OPEN after 88 minutes.
+
+## The model bench with its logic runs, and the logic bench
+
+The model bench now builds its parameter set and runs the logic around the real-number model, and the logic bench is new. In the clean-clone rehearsal of 99bda09, on a machine where the loop bench took 1691 CPU-s at tt, the model bench's longest wall clock was 15 minutes (ff_cold) and the logic bench's 17. Only this faster machine has run them. On the machine of the 9f89437 rehearsal, where the loop bench took 3403 to 4121 CPU-s a corner, they would take some 2.4 times as long, about 36 and 41 minutes. Three times those figures would pass CI's own limit, so both take the limit's scale from the slower machine instead: model 90 minutes (was 45) and logic 90 (was 30, set from its 8.9 minutes alone on the machine).

@@ -64,21 +64,21 @@ module koulock_registers (
     logic       control_write;
     logic       held;
     logic [3:0] held_control;
-    logic [3:0] issued_control;
-    logic       issue;
+    logic [3:0] dispatched_control;
+    logic       dispatch;
     logic       channel_valid;
     logic       codes_writable;
     logic [7:0] read_value;
 
     // A write in this cycle wins over a held one.
     assign control_write       = reg_we && reg_addr == ADDRESS_CONTROL;
-    assign issued_control      = control_write ? reg_wdata[3:0] : held_control;
-    assign issue               = (control_write || held) && command_enable;
-    assign command_channel     = issued_control[1:0];
-    assign command_recalibrate = issued_control[2];
+    assign dispatched_control  = control_write ? reg_wdata[3:0] : held_control;
+    assign dispatch            = (control_write || held) && command_enable;
+    assign command_channel     = dispatched_control[1:0];
+    assign command_recalibrate = dispatched_control[2];
     assign channel_valid       = command_channel != 2'd3
                               && (command_recalibrate || !cal_fail[command_channel]);
-    assign command             = issue && channel_valid;
+    assign command             = dispatch && channel_valid;
     assign codes_writable      = override || warm_idle;
 
     always_ff @(posedge clock or negedge reset_n) begin
@@ -100,17 +100,17 @@ module koulock_registers (
             end
             if (lock_lost_set)                   lock_lost       <= 1'b1;
             if (monitor_timeout_set)             monitor_timeout <= 1'b1;
-            if (issue && !channel_valid)         channel_error   <= 1'b1;
+            if (dispatch && !channel_valid)      channel_error   <= 1'b1;
 
             if (command) begin
                 control_channel <= command_channel;
-                override        <= issued_control[3];
+                override        <= dispatched_control[3];
             end
 
             if (control_write && !command_enable) begin
                 held         <= 1'b1;
                 held_control <= reg_wdata[3:0];
-            end else if (issue) begin
+            end else if (dispatch) begin
                 held <= 1'b0;
             end
 

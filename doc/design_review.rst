@@ -24,12 +24,12 @@ First review
      - The wide loop nulled the prescaler edge on the combined edge while the narrow loop nulled divider8's output on the buffered reference. In narrow lock the wide PFD then saw both delays every 4 ns, a duty of 18 to 45 % against a 20 % threshold, and the loops fought.
      - serious
      - The narrow PFD's reference is the combined clock's reference-aligned edge retimed by ref_retimer, a copy of divider8's output flop, so both loops null where the combined edge meets the prescaler edge.
-     - ``loop.wide_duty_pct`` in narrow lock at the end of the settling run (row ``wide_duty_narrow_lock``), and ``dividers.flop_copy_mismatch_ps`` (row ``divider_flop_copies``). Wide low through the phase step comes with the step run, not built yet.
+     - ``loop.wide_duty_pct`` in narrow lock at the end of the settling run (row ``wide_duty_narrow_lock``), and ``dividers.flop_copy_mismatch_ps`` (row ``divider_flop_copies``). ``step.wide_rose`` through the phase and frequency steps (row ``step_wide_stays_low``).
    * - R3
      - With vctl on the whole symmetric load, Kvco/f is about 2 per volt, four times the plan's, and the pump code needed falls below the lowest code.
      - serious
      - pfet_01v8_lvt loads with only part of each load tuned by vctl, aiming at 0.5 to 1.5 per volt.
-     - ``osc.kvco_min_per_v`` and ``osc.kvco_max_per_v`` at every corner (rows ``osc_gain_low`` and ``osc_gain_high``, the range the pump code covers). The bandwidth rows of the model are not built yet.
+     - ``osc.kvco_min_per_v`` and ``osc.kvco_max_per_v`` at every corner (rows ``osc_gain_low`` and ``osc_gain_high``, the range the pump code covers). The model's narrow bandwidth and phase margin on every channel (rows ``narrow_bandwidth_low``, ``_high`` and ``narrow_phase_margin``).
    * - R4
      - The pump mirrored beta_bias, so Icp R went as 1/(mu R) and reached 1.34 times nominal at ss_hot.
      - serious

@@ -38,7 +38,7 @@ The logic runs on ref_clk. After a cold start (warm low through reset) it holds 
 
 ## Results
 
-Figures below come from the clean-clone `.ci/run` rehearsal of commit 99bda09 (this tree less its documents, the bench time-outs and the reason texts of signoff/pending) on 2026-12-22 (`signoff run signoff/koulock.toml`, SIGNOFF OPEN, 54.5 minutes on 8 cores), simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). The model rows come from the loop model and the real-number model fitted at each corner to schematic runs, and the logic rows from the logic around the real-number model. No figure comes from an extracted layout. "Worst" is the worst value over the corners that the row names, with the corner where it occurs. Every figure of the loop, osc, pump, dll, indicator and dividers benches in the tables below repeated the rehearsal of 9f89437 on another machine to the digits shown, except the loop's ss_hot settling run, which read a static phase error of -11.2 ps and a drift of 1.31 ps a cycle where that rehearsal read -10.9 and 1.67 with the same loop code. The step bench's phase step errors are higher than before because its window now starts at the cycle after the step (doc/notes/step-phase-window.md).
+Figures below come from the clean-clone `.ci/run` rehearsal of commit 99bda09 (this tree less its documents, the bench time-outs and the reason texts of signoff/pending) on 2026-12-22 (`signoff run signoff/koulock.toml`, SIGNOFF OPEN, 54.5 minutes on 8 cores), simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). The model rows come from the loop model and the real-number model fitted at each corner to schematic runs, and the logic rows from the logic around the real-number model. No figure comes from an extracted layout. "Worst" is the worst value over the corners that the row names, with the corner where it occurs. Every figure of the loop, osc, pump, dll, indicator and dividers benches in the tables below repeated the rehearsal of 9f89437 on another machine to the digits shown, except the loop's ss_hot settling run, which read a static phase error of -11.2 ps and a drift of 1.31 ps a cycle where that rehearsal read -10.9 and 1.67 with the same loop code. The step bench's phase step errors are higher than before because its window now starts at the cycle after the step (doc/notes/step-phase-window.md). A second clean-clone rehearsal, of b262b04 (the same code with one signal of koulock_registers.sv renamed, the model and logic benches' time-outs raised), repeated every row's figure in 3146 s (52.4 minutes), with the loop bench at 1778 CPU-s at tt.
 
 ### Rows of the specification
 

@@ -1,9 +1,11 @@
-"""Band choice and pump code as the sequencer makes them, shared by every bench.
+"""Band choice and pump code for every transistor bench, standing for the logic's calibration.
 
 A binary search over the band code with vctl at the loop filter's middle tap finds the two bands
 either side of the target. Each is measured at the low and high taps, and the band whose
 predicted lock voltage lies nearest the window's centre is kept. The secant gain between the
-two taps sets the pump code. ring_frequency is the one deck builder for the ring with its loads.
+two taps sets the pump code. The logic (logic/koulock_calibration.sv) walks on below the middle tap's
+bands and needs no vdd, so on some tables it keeps a lower band (signoff/pending, calibration_supply).
+ring_frequency is the one deck builder for the ring with its loads.
 """
 
 from dataclasses import dataclass, field
@@ -119,7 +121,9 @@ def search_bands(measure_at, target_hz, vdd):
 
 
 def choose_band(measure_at, target_hz, vdd):
-    """The logic's band choice: search at the middle tap, then the predicted lock nearest the window centre.
+    """The benches' band choice: search at the middle tap, then the nearer of the two bands to the window centre.
+
+    It stands for the logic's, which walks on below the middle tap's bands (signoff/pending, calibration_supply).
 
     measure_at(band, vctl) returns the ring frequency in Hz. The frequency rises with band code and
     falls with vctl.

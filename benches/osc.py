@@ -382,7 +382,7 @@ def main(corner_name):
     if lowest is None:
         raise SimulationError(f"bands {failing} fail at the low window end as well")
 
-    # channel 2 as the logic calibrates it, and its control path at the lock point
+    # channel 2 as the benches calibrate it, and its control path at the lock point
     try:
         choice = calibration.calibrate(bench, TARGET_HZ)
         control = control_run(bench, choice.band, choice.lock_vctl)

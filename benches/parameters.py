@@ -5,7 +5,7 @@ and write_set(path, values, header) writes it as the koulock_parameters.svh that
 
 Runs of a set, side by side on the bench's jobs:
 - the ring with its loads in every band at each point of TABLE_POINTS (calibration.ring_frequency),
-  from which the logic's own band choice and pump code give each channel's band, code and lock
+  from which benches/calibration.py's band choice and pump code give each channel's band, code and lock
 - the control step at channel 2's band and lock (osc.control_response)
 - the pumps at channel 2's code and lock: the DC halves (step.pump_halves) and the narrow pump's
   net charge on time, 200 ps late and 200 ps early (step.pump_charge, step.effective_halves)
@@ -221,7 +221,7 @@ def band_ends(values, vdd):
 # Out-of-band set
 
 def secant_lowest(values, band, vdd):
-    """The lowest frequency the logic's band choice accepts in a band: its secant through the taps at the window's high end."""
+    """The lowest frequency the band choice accepts in a band: its secant through the taps at the window's high end."""
     vctl, rows = table_of(values)
     tap_low, _, tap_high = calibration.tap_voltages(vdd)
     f_low, f_high = ring_at(vctl, rows[band], tap_low), ring_at(vctl, rows[band], tap_high)
@@ -254,7 +254,7 @@ def out_of_band(values, vdd, margin=OUT_OF_BAND_MARGIN, outside_hz=CHANNELS[0] *
 # Runs
 
 def choice_of(vctl, rows, target_hz, vdd):
-    """The logic's band choice and pump code on the table, and the table's own lock voltage in that band."""
+    """benches/calibration.py's band choice and pump code on the table, and the table's own lock voltage in that band."""
     choice = calibration.choose_band(lambda b, v: ring_at(vctl, rows[b], v), target_hz, vdd)
     lock = settling.vctl_for(vctl, rows[choice.band], target_hz)
     return choice, lock
@@ -348,7 +348,7 @@ def corner_header(corner_name, values):
              "from its net charge with the feedback 200 ps late and early.",
              "Converter, divider and reference-side delays, line and indicator values are the plan's, with no "
              "short run to measure them.",
-             "Channels on this table, as the logic calibrates them:"]
+             "Channels on this table, as benches/calibration.py chooses them:"]
     for channel, divide in enumerate(CHANNELS):
         target = divide * REFERENCE_HZ
         try:

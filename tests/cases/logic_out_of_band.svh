@@ -4,7 +4,7 @@
 // Ring table: every band at 0.05, 0.25, 0.45, 0.756, 0.9, 1.044, 1.15 V, held at both ends.
 // Converter, divider and reference-side delays, line and indicator values are the plan's, with no
 // short run to measure them.
-// Channels on this table, as the logic calibrates them:
+// Channels on this table, as benches/calibration.py chooses them:
 //   channel 0, 500 MHz: no band inside the window
 //   channel 1, 750 MHz: band 0, code 24, lock 1.025 V
 //   channel 2, 1000 MHz: band 0, code 24, lock 0.876 V

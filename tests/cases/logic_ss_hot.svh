@@ -4,7 +4,7 @@
 // charge with the feedback 200 ps late and early.
 // Converter, divider and reference-side delays, line and indicator values are the plan's, with no
 // short run to measure them.
-// Channels on this table, as the logic calibrates them:
+// Channels on this table, as benches/calibration.py chooses them:
 //   channel 0, 500 MHz: band 0, code 23, lock 0.825 V
 //   channel 1, 750 MHz: band 2, code 44, lock 0.781 V
 //   channel 2, 1000 MHz: band 6, code 85, lock 0.853 V

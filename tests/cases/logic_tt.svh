@@ -4,7 +4,7 @@
 // charge with the feedback 200 ps late and early.
 // Converter, divider and reference-side delays, line and indicator values are the plan's, with no
 // short run to measure them.
-// Channels on this table, as the logic calibrates them:
+// Channels on this table, as benches/calibration.py chooses them:
 //   channel 0, 500 MHz: band 0, code 24, lock 0.975 V
 //   channel 1, 750 MHz: band 0, code 24, lock 0.757 V
 //   channel 2, 1000 MHz: band 2, code 49, lock 0.808 V

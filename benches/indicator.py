@@ -26,6 +26,11 @@ DWELL_DUTY = 6
 # is good to about 0.15 ns.
 MAXIMUM_STEP = "400p"
 BIAS_LOADS = ["line", "indicator", "converter", "output"]
+# The thresholds run for the model: the dwell at DWELL_DUTY, then a duty well above the return duty,
+# which charges the capacitor slowly enough that wide switches where the capacitor crosses the trip point.
+RETURN_TEST_DUTY = 50
+THRESHOLD_HIGH_START = 420e-9
+THRESHOLD_STOP = 1e-6
 
 
 def control(tran, vectors):
@@ -40,6 +45,16 @@ def indicator_deck(vdd, pulsed, duty, duty_start, stop):
     return body + control(f"20p {stop:.6e} 0 {MAXIMUM_STEP}",
                           ["v(wide)", "v(force_wide)", "v(up)", "v(dn)", "i(vline)", "i(vindicator)",
                            "i(vconverter)", "i(voutput)"])
+
+
+def thresholds_deck(vdd):
+    """Preset wide, DWELL_DUTY on dn until THRESHOLD_HIGH_START, then RETURN_TEST_DUTY on up to THRESHOLD_STOP."""
+    body = deck("indicator_thresholds", supply=vdd, period=PERIOD, edge=EDGE, low_duty=DWELL_DUTY,
+                low_pulses=round((THRESHOLD_HIGH_START - PRESET) / PERIOD), high_duty=RETURN_TEST_DUTY,
+                high_start=THRESHOLD_HIGH_START, high_pulses=round((THRESHOLD_STOP - THRESHOLD_HIGH_START) / PERIOD),
+                preset=PRESET)
+    return body + control(f"20p {THRESHOLD_STOP:.6e} 0 {MAXIMUM_STEP}",
+                          ["v(wide)", "v(force_wide)", "v(xindicator.cap)"])
 
 
 def startup_deck(vdd):
@@ -84,6 +99,26 @@ def dwell_time(t, force, wide, level):
     if fall is None:
         raise MeasurementError("wide never falls after force_wide")
     return fall - release
+
+
+def trip_points(t, force, wide, cap, level, high_start):
+    """Dwell and the capacitor's voltage where wide falls after force_wide and where it rises after high_start.
+
+    Returns (dwell, low, high). wide must fall before high_start and rise after it, and low must lie below high.
+    """
+    dwell = dwell_time(t, force, wide, level)
+    release = float(measure.crossings(t, force, level, "fall")[0])
+    fall = release + dwell
+    if fall >= high_start:
+        raise MeasurementError(f"wide falls at {fall * 1e9:.1f} ns, after the high duty starts at {high_start * 1e9:.1f}")
+    rise = event_time(t, wide, level, "rise", high_start, t[-1])
+    if rise is None:
+        raise MeasurementError("wide never rises at the high duty")
+    low = float(np.interp(fall, t, cap))
+    high = float(np.interp(rise, t, cap))
+    if not 0 < low < high:
+        raise MeasurementError(f"trip points {low:.3f} V falling and {high:.3f} V rising are not in order")
+    return dwell, low, high
 
 
 def window_mean(t, v, start, stop):
@@ -203,6 +238,19 @@ def dwell_run(bench, pulsed):
     currents = sink_currents(wave, "", stop - 200e-9, stop)
     log(f"{tag}: dwell {dwell * 1e9:.1f} ns, bias {', '.join(f'{value:.2f}' for value in currents)} uA")
     return dwell, currents
+
+
+def model_values(bench, tag="indicator_thresholds"):
+    """The lock indicator's values for the model's parameter sets: dwell and trip points at the bench's corner."""
+    run = bench.run(tag, thresholds_deck(bench.corner.vdd))
+    wave = run.wave()
+    for name in ("time", "v(wide)", "v(force_wide)", "v(xindicator.cap)"):
+        if name not in wave:
+            raise MeasurementError(f"{tag}: waveform lacks {name}")
+    dwell, low, high = trip_points(wave["time"], wave["v(force_wide)"], wave["v(wide)"], wave["v(xindicator.cap)"],
+                                   bench.corner.vdd / 2, THRESHOLD_HIGH_START)
+    log(f"{tag}: dwell {dwell * 1e9:.1f} ns, trip points {low:.3f} V falling and {high:.3f} V rising")
+    return {"INDICATOR_DWELL": dwell, "INDICATOR_THRESHOLD_LOW": low, "INDICATOR_THRESHOLD_HIGH": high}
 
 
 def main(corner_name):

@@ -11,8 +11,10 @@ Runs of a set, side by side on the bench's jobs:
   net charge on time, 200 ps late and 200 ps early (step.pump_charge, step.effective_halves)
 - the loop filter's impedance at channel 2's lock (model.filter_values)
 - the narrow PFD's reset pulse at the window centre (model.reset_pulse)
-The delays of the dividers, the reference side and the converter, and the line and indicator
-values, have no short run and keep the plan's values (PLAN below).
+- the lock indicator's dwell and trip points (indicator.model_values)
+The delays of the dividers, the reference side and the converter, the line's values and the
+indicator's duty shares have no short run and keep the plan's values (PLAN below). The shares are
+the indicator bench's figures at every corner (20 and 42 %).
 
 python3 -m benches parameters --corner NAME writes build/parameters/logic_NAME.svh.
 python3 -m benches.parameters writes the committed sets of tests/cases (make parameters).
@@ -28,7 +30,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import calibration, model, osc, settling, step
+from benches import calibration, indicator, model, osc, settling, step
 from benches.measure import MeasurementError
 from benches.sim import ROOT, Bench, SimulationError
 
@@ -47,7 +49,7 @@ LOW_POINTS = (0.05, 0.25)
 # The logic bench's ring step.
 RING_STEP = 20e-12
 
-# Values with no short run: the plan's, and the indicator bench's figures at tt from the design document.
+# Values with no short run: the plan's, and the indicator bench's duty shares, the same at every corner.
 PLAN = {
     "RING_CONVERTER_DELAY": 150e-12,
     "OUTPUT_BUFFER_DELAY": 150e-12,
@@ -67,10 +69,7 @@ PLAN = {
     "PRESET_RESISTANCE": 10e3,
     "INDICATOR_HANDOVER_DUTY": 0.20,
     "INDICATOR_RETURN_DUTY": 0.42,
-    "INDICATOR_DWELL": 169e-9,
-    "INDICATOR_DWELL_DUTY": 0.06,
-    "INDICATOR_THRESHOLD_LOW": 0.7,
-    "INDICATOR_THRESHOLD_HIGH": 1.1,
+    "INDICATOR_DWELL_DUTY": indicator.DWELL_DUTY / 100,
 }
 
 # Every name of a set, in the order it is written. The ring table's names come after RING_POINTS.
@@ -300,11 +299,13 @@ def corner_values(bench):
                                         ("early", -step.CHARGE_OFFSET))}
         passives = pool.submit(model.filter_values, bench, SET_CHANNEL, lock)
         reset = pool.submit(model.reset_pulse, bench, calibration.window_centre(vdd))
+        trips = pool.submit(indicator.model_values, bench)
         time_constant, fast_share, _ = control.result()
         currents, _ = halves.result()
         charge = {name: job.result()[0] for name, job in charges.items()}
         passives = passives.result()
         reset_width = reset.result()
+        trips = trips.result()
     effective = step.effective_halves(charge["zero"]["offset_current"], charge["late"]["offset_current"],
                                       charge["early"]["offset_current"], step.CHARGE_OFFSET)
 
@@ -312,6 +313,7 @@ def corner_values(bench):
               "RING_CONTROL_FAST_SHARE": float(fast_share)}
     values.update(table_values(points, rows))
     values.update(PLAN)
+    values.update(trips)
     values.update({
         "PFD_RESET_WIDTH": float(reset_width),
         "NARROW_UP_UNIT_CURRENT": effective["narrow_up"] / code,
@@ -332,7 +334,8 @@ def corner_values(bench):
         f"{values['WIDE_UP_UNIT_CURRENT'] * 1e6:.2f} and {values['WIDE_DOWN_UNIT_CURRENT'] * 1e6:.2f} uA, offset "
         f"{values['NARROW_OFFSET_CURRENT'] * 1e9:.1f} nA, R {passives['r_ohm']:.0f}, Rs {passives['rs_ohm']:.0f} "
         f"Ohm, C1 {passives['c1_f'] * 1e12:.2f}, C2 {passives['c2_f'] * 1e12:.3f} pF, reset "
-        f"{reset_width * 1e12:.0f} ps")
+        f"{reset_width * 1e12:.0f} ps, indicator dwell {trips['INDICATOR_DWELL'] * 1e9:.1f} ns, trip points "
+        f"{trips['INDICATOR_THRESHOLD_LOW']:.3f} and {trips['INDICATOR_THRESHOLD_HIGH']:.3f} V")
     return values
 
 
@@ -342,11 +345,12 @@ def corner_header(corner_name, values):
     vctl, rows = table_of(values)
     lines = [f"Written by {GENERATOR} at corner {corner_name} from block runs of the schematic: "
              "calibration.ring_frequency, osc.control_response, step.pump_halves, step.pump_charge, "
-             "model.filter_values, model.reset_pulse.",
+             "model.filter_values, model.reset_pulse, indicator.model_values.",
              f"Ring table: every band at {', '.join(f'{v:.4g}' for v in vctl)} V, held at both ends.",
              f"Pumps, filter and control path at channel {SET_CHANNEL}'s code and lock, the narrow pump's halves "
              "from its net charge with the feedback 200 ps late and early.",
-             "Converter, divider and reference-side delays, line and indicator values are the plan's, with no "
+             "Lock indicator: dwell and trip points from its own run, duty shares the indicator bench's.",
+             "Converter, divider and reference-side delays and the line's values are the plan's, with no "
              "short run to measure them.",
              "Channels on this table, as benches/calibration.py chooses them:"]
     for channel, divide in enumerate(CHANNELS):

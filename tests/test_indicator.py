@@ -133,3 +133,31 @@ def test_sweep_without_any_event_fails_to_judge(monkeypatch):
     results = indicator.sweep(lambda duty: None, descending=True)
     with pytest.raises(MeasurementError):
         indicator.highest_duty_with_event(results)
+
+
+def trip_record():
+    """force_wide falls at 20 ns, wide falls at 190 ns and rises at 700 ns, the capacitor a ramp of 1 mV a ns."""
+    stop = 1e-6
+    t, force = step([0, 20e-9], [1.8, 0.0], stop)
+    _, wide = step([0, 190e-9, 700e-9], [1.8, 0.0, 1.8], stop)
+    cap = t * 1e6
+    return t, force, wide, cap
+
+
+def test_trip_points_read_the_capacitor_at_each_edge_of_wide():
+    t, force, wide, cap = trip_record()
+    dwell, low, high = indicator.trip_points(t, force, wide, cap, 0.9, 420e-9)
+    assert dwell == pytest.approx(170e-9, abs=0.2e-9)
+    assert low == pytest.approx(0.190, abs=0.001)
+    assert high == pytest.approx(0.700, abs=0.001)
+
+
+def test_trip_points_fail_out_of_order_or_without_a_rise():
+    t, force, wide, cap = trip_record()
+    with pytest.raises(MeasurementError):
+        indicator.trip_points(t, force, wide, 1.0 - cap, 0.9, 420e-9)
+    _, flat = step([0, 190e-9], [1.8, 0.0], 1e-6)
+    with pytest.raises(MeasurementError):
+        indicator.trip_points(t, force, flat, cap, 0.9, 420e-9)
+    with pytest.raises(MeasurementError):
+        indicator.trip_points(t, force, wide, cap, 0.9, 100e-9)

@@ -1,9 +1,10 @@
-// Written by benches/parameters.py at corner ff_cold from block runs of the schematic: calibration.ring_frequency, osc.control_response, step.pump_halves, step.pump_charge, model.filter_values, model.reset_pulse.
+// Written by benches/parameters.py at corner ff_cold from block runs of the schematic: calibration.ring_frequency, osc.control_response, step.pump_halves, step.pump_charge, model.filter_values, model.reset_pulse, indicator.model_values.
 // Ring table: every band at 0.05, 0.25, 0.45, 0.7938, 0.945, 1.096, 1.24 V, held at both ends.
 // Pumps, filter and control path at channel 2's code and lock, the narrow pump's halves from its net
 // charge with the feedback 200 ps late and early.
-// Converter, divider and reference-side delays, line and indicator values are the plan's, with no
-// short run to measure them.
+// Lock indicator: dwell and trip points from its own run, duty shares the indicator bench's.
+// Converter, divider and reference-side delays and the line's values are the plan's, with no short run
+// to measure them.
 // Channels on this table, as benches/calibration.py chooses them:
 //   channel 0, 500 MHz: band 0, code 25, lock 1.195 V
 //   channel 1, 750 MHz: band 0, code 25, lock 0.959 V
@@ -121,7 +122,7 @@ localparam real VDD = 1.89;
 localparam real START_VCTL = 0.801508260666;
 localparam real INDICATOR_HANDOVER_DUTY = 0.2;
 localparam real INDICATOR_RETURN_DUTY = 0.42;
-localparam real INDICATOR_DWELL = 1.69e-07;
+localparam real INDICATOR_DWELL = 1.54332080746e-07;
 localparam real INDICATOR_DWELL_DUTY = 0.06;
-localparam real INDICATOR_THRESHOLD_LOW = 0.7;
-localparam real INDICATOR_THRESHOLD_HIGH = 1.1;
+localparam real INDICATOR_THRESHOLD_LOW = 0.517015791422;
+localparam real INDICATOR_THRESHOLD_HIGH = 0.898837751988;

@@ -2,8 +2,9 @@
 // Every other value is logic_tt.svh's, whose pumps, filter and control path were measured at its own
 // channel 2 code and lock.
 // Ring table: every band at 0.05, 0.25, 0.45, 0.756, 0.9, 1.044, 1.15 V, held at both ends.
-// Converter, divider and reference-side delays, line and indicator values are the plan's, with no
-// short run to measure them.
+// Lock indicator: dwell and trip points from its own run, duty shares the indicator bench's.
+// Converter, divider and reference-side delays and the line's values are the plan's, with no short run
+// to measure them.
 // Channels on this table, as benches/calibration.py chooses them:
 //   channel 0, 500 MHz: no band inside the window
 //   channel 1, 750 MHz: band 0, code 24, lock 1.025 V
@@ -121,7 +122,7 @@ localparam real VDD = 1.8;
 localparam real START_VCTL = 0.80839157855;
 localparam real INDICATOR_HANDOVER_DUTY = 0.2;
 localparam real INDICATOR_RETURN_DUTY = 0.42;
-localparam real INDICATOR_DWELL = 1.69e-07;
+localparam real INDICATOR_DWELL = 1.65764033653e-07;
 localparam real INDICATOR_DWELL_DUTY = 0.06;
-localparam real INDICATOR_THRESHOLD_LOW = 0.7;
-localparam real INDICATOR_THRESHOLD_HIGH = 1.1;
+localparam real INDICATOR_THRESHOLD_LOW = 0.518399817676;
+localparam real INDICATOR_THRESHOLD_HIGH = 0.86404278575;

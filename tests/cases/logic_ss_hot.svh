@@ -1,9 +1,10 @@
-// Written by benches/parameters.py at corner ss_hot from block runs of the schematic: calibration.ring_frequency, osc.control_response, step.pump_halves, step.pump_charge, model.filter_values, model.reset_pulse.
+// Written by benches/parameters.py at corner ss_hot from block runs of the schematic: calibration.ring_frequency, osc.control_response, step.pump_halves, step.pump_charge, model.filter_values, model.reset_pulse, indicator.model_values.
 // Ring table: every band at 0.05, 0.25, 0.45, 0.7182, 0.855, 0.9918, 1.06 V, held at both ends.
 // Pumps, filter and control path at channel 2's code and lock, the narrow pump's halves from its net
 // charge with the feedback 200 ps late and early.
-// Converter, divider and reference-side delays, line and indicator values are the plan's, with no
-// short run to measure them.
+// Lock indicator: dwell and trip points from its own run, duty shares the indicator bench's.
+// Converter, divider and reference-side delays and the line's values are the plan's, with no short run
+// to measure them.
 // Channels on this table, as benches/calibration.py chooses them:
 //   channel 0, 500 MHz: band 0, code 23, lock 0.825 V
 //   channel 1, 750 MHz: band 2, code 44, lock 0.781 V
@@ -121,7 +122,7 @@ localparam real VDD = 1.71;
 localparam real START_VCTL = 0.853171538299;
 localparam real INDICATOR_HANDOVER_DUTY = 0.2;
 localparam real INDICATOR_RETURN_DUTY = 0.42;
-localparam real INDICATOR_DWELL = 1.69e-07;
+localparam real INDICATOR_DWELL = 1.5735952789e-07;
 localparam real INDICATOR_DWELL_DUTY = 0.06;
-localparam real INDICATOR_THRESHOLD_LOW = 0.7;
-localparam real INDICATOR_THRESHOLD_HIGH = 1.1;
+localparam real INDICATOR_THRESHOLD_LOW = 0.539448075159;
+localparam real INDICATOR_THRESHOLD_HIGH = 0.822569340338;

@@ -87,7 +87,7 @@ Second review
      - divider8 reloaded while align was high, and the logic dropped align at handover. After a slip of one prescaler cycle in narrow lock, wide returns but divider8 is not realigned, and the loops fight.
      - serious
      - divider8 reloads while align AND wide are high, gated in divider8 itself, and the logic keeps align high after acquisition.
-     - ``dividers.realign_error_ns`` with align and wide high (rows ``divider_realign_early`` and ``divider_realign_late``), and the logic bench's case ``prescaler_slip``, which drops one prescaler cycle in narrow lock. It passes on the ff_cold set and is a listed miss on tt and ss_hot, where the narrow loop pulls the slip back within about three cycles and wide does not rise (doc/notes/logic-prescaler-slip-absorbed.md, ``signoff/pending``).
+     - ``dividers.realign_error_ns`` with align and wide high (rows ``divider_realign_early`` and ``divider_realign_late``), and the logic bench's case ``prescaler_slip``, which drops one prescaler cycle in narrow lock. It passes on every set, with wide rising 4 reference cycles after the slip, since the sets take the indicator's trip points from the schematic. With the plan's thresholds in the sets it failed on tt and ss_hot (doc/notes/logic-prescaler-slip-indicator-thresholds.md).
 
 Review of the first loop
 ------------------------

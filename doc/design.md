@@ -207,7 +207,7 @@ The fit table and the loop figures come from the model bench in the CI run of th
 
 model/ also holds a real-number SystemVerilog module for each block, wired in koulock_model.sv as spice/koulock.spice wires the transistors. It runs in Icarus, a few microseconds of loop time in a few seconds. The ring is a phase accumulator advanced every 10 or 20 ps on a table of every band at up to eight vctl points, linear between the points and held at the end points, with the same control doublet as the settling run's oscillator. A `scale` variable multiplies every band, for the logic bench's sweeps. The loop filter is solved in closed form between events, since the pump current is constant over each interval. doc/notes/step-model.md lists the modules and where each parameter comes from.
 
-Icarus takes no array parameters, so koulock_model and ring_model include koulock_parameters.svh themselves, and a bench picks its set by the folder it compiles in. The sets the logic bench uses are written by `make parameters` (benches/parameters.py) from block runs of the schematic at each corner: the ring with its loads in all eight bands at 0.05 and 0.25 V, the window's ends and the three taps, and the pumps, filter, control path and PFD reset at channel 2's code and lock. The narrow pump's halves are taken as the loop sees them, from its net charge over a reference cycle with the feedback 200 ps late and early. The converter, divider and reference-side delays and the line and indicator values are the plan's, since no short run measures them. The model bench builds the same set at its own corner in CI (below). The out-of-band set is the tt set with every ring frequency times 1.662, which puts 500 MHz outside every band inside the window. doc/notes/model-ring-table.md has the sets' figures. `make model` runs the model alone at channel 2 from tests/cases/model_channel2.svh.
+Icarus takes no array parameters, so koulock_model and ring_model include koulock_parameters.svh themselves, and a bench picks its set by the folder it compiles in. The sets the logic bench uses are written by `make parameters` (benches/parameters.py) from block runs of the schematic at each corner: the ring with its loads in all eight bands at 0.05 and 0.25 V, the window's ends and the three taps, and the pumps, filter, control path and PFD reset at channel 2's code and lock. The narrow pump's halves are taken as the loop sees them, from its net charge over a reference cycle with the feedback 200 ps late and early. The lock indicator's dwell and trip points come from a run of the schematic that presets it, hands it over at 6 % duty and returns it at 50 % (benches/indicator.py, model_values), and its duty shares are the indicator bench's 20 and 42 %. The converter, divider and reference-side delays and the line's values are the plan's, since no short run measures them. The model bench builds the same set at its own corner in CI (below). The out-of-band set is the tt set with every ring frequency times 1.662, which puts 500 MHz outside every band inside the window. doc/notes/model-ring-table.md has the sets' figures. `make model` runs the model alone at channel 2 from tests/cases/model_channel2.svh.
 
 ### Relock and the frequency monitor
 

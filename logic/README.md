@@ -179,14 +179,13 @@ corners, and the band_search fault fails its row logic_calibration.
 | channel_three | logic_tt | A write of channel 3 sets channel_error and leaves the run alone |
 | reset_in_acquisition | logic_tt | Reset half way through a cycle in acquisition, outputs at their reset values, lock after release |
 
-In the run of `signoff sim signoff/koulock.toml logic` on this tree, 29 of the 31 cases passed
-(1579 CPU-s, 8.9 minutes on three cores, and the same 29 in the clean-clone CI rehearsal of 99bda09,
-1608 CPU-s), and the reset test read 0 unknown and 0 wrong over 67
-checks. prescaler_slip failed on logic_tt and logic_ss_hot: wide did not rise within 128 cycles of
-the slip. On those sets the narrow loop corrects the slip's phase step within about 30 cycles
-(vctl back from 0.9725 V to 0.9745 V at logic_tt) while the indicator stays narrow, and wide stays
-low for 3000 cycles after it. The case's expectation comes from the hand-written set it was
-written on, where wide rose 5 cycles after the slip. It passes on logic_ff_cold.
+In the run of `signoff sim signoff/koulock.toml logic` on this tree, all 31 cases passed (1461
+CPU-s, 8.6 minutes on three cores), and the reset test read 0 unknown and 0 wrong over 67 checks.
+In prescaler_slip wide rises 4 reference cycles after the slip on every set and falls 0.32 to 0.38 us
+after it. On the sets with the plan's indicator thresholds (0.7 and 1.1 V) the case failed on
+logic_tt and logic_ss_hot, where the model's indicator peaked at 0.90 and 1.01 V. The schematic's
+indicator trips at 0.86 V rising at tt, and the sets now take its trip points from a run of the
+schematic (doc/notes/logic-prescaler-slip-indicator-thresholds.md).
 
 The reset test releases and resets the logic in eleven phases of the sequence, cold and warm, with
 mon_clk running and stopped. It checks every output for unknowns and reset values at once and while

@@ -2,9 +2,11 @@
 against the real-number model of model/*.sv fitted from the same blocks.
 
 The run is the settling form (benches/settling.py): every block on transistors except the ring,
-its converters and the prescaler. It starts from the fitted lock state, is forced wide so that
-divider8 aligns, hands over and comes to rest. In the same run the reference then takes a 0.5 ns
-phase step and, 16 reference cycles later, a 0.2 % frequency step, and runs 16 cycles more.
+its converters and the prescaler. It starts at rest: vctl and the filter's zero node at the fitted
+lock voltage, the reference side from the line run, divider8 and monitor_divider from an alignment
+run, and the narrow PFD's edges at the static phase error that the pump charge runs predict. After
+eight baseline cycles the reference takes a 0.5 ns phase step and, 16 reference cycles later, a
+0.2 % frequency step, and runs 16 cycles more.
 The model gets the same band, code, oscillator table and control lag, the pump currents, filter,
 PFD reset and the pumps' net charge at zero phase error from short transistor runs, and the
 reference side's delays from the line run. It takes the same steps after a run-in of its own to rest.
@@ -27,17 +29,26 @@ FREQUENCY_STEP = 0.002
 BASELINE_CYCLES = 8
 STEP_CYCLES = 16
 
-# run: forced wide from the fitted lock state, at rest before the phase step
-FORCE_AT = 5e-9
+# model's reference
 FIRST_RISE = 2e-9
-# The phase step comes with reference cycle 36 of the run, some 0.9 us after the handover. After the
-# handover the narrow loop overshoots its static phase error and creeps back with the filter zero's
-# time constant. With pump_narrow's divider dummy node it still drifted by 1.8 ps a cycle at cycle 36
-# at tt, a creep that the model at rest lacks. With the follower it drifts by 0.57 ps a cycle there at
-# ss_hot and 0.39 at ff_cold.
-REST_CYCLES = 36
 # The last cycle's retimed edge and a lagging divider8 edge must fit in the record.
 STEP_MARGIN = 3e-9
+
+# run started at rest
+# alignment run: pumps off at the lock voltage, long enough for two steady divider8 cycles and an edge
+ALIGNMENT_STOP = 4 * REFERENCE_PERIOD + 8e-9
+# the names run lists the nodes from a few time steps
+NAMES_STOP = 60e-12
+DIVIDER_PREFIXES = ("xchip.xdivider.", "xchip.xmonitor.")
+DIVIDER_NETS = ("xchip.prescaled", "xchip.divided", "mon_clk")
+# The narrow PFD after its reset with both inputs low, as fractions of vdd: masters loaded with one,
+# slaves cleared, reset released. From its operating point it starts with up and dn both high.
+PFD_IDLE = {"u_clkb": 1, "u_m1": 1, "u_m2": 0, "u_m3": 1, "uma_x": 0, "u_s1": 1, "u_s3": 1, "u_q": 0, "u_qb": 1,
+            "d_clkb": 1, "d_m1": 1, "d_m2": 0, "d_m3": 1, "dma_x": 0, "d_s1": 1, "d_s3": 1, "d_q": 0, "d_qb": 1,
+            "r0": 1, "rst": 0, "rstb": 1}
+NARROW_PFD = "xchip.xpfd_narrow."
+# the first run stops this long after divider8's first edge
+FIRST_EDGE_MARGIN = 1.5e-9
 
 # pump charge run
 CHARGE_EDGE = 60e-12
@@ -451,6 +462,174 @@ def line_parameters(wave, vdd):
     }
 
 
+# Start at rest
+
+def rest_phase(offset_current, up, dn, period=REFERENCE_PERIOD):
+    """Narrow phase error at which the narrow pump's net charge a cycle is zero, in s.
+
+    offset_current is the pumps' mean current into vctl at zero phase error, up and dn the narrow
+    pump's halves as the loop sees them. A late feedback (positive error) lengthens up, which sinks
+    from vctl, so a positive offset rests at offset times period over up, a negative one over dn.
+    """
+    values = np.array([offset_current, up, dn, period], dtype=float)
+    if not np.all(np.isfinite(values)) or not (up > 0 and dn > 0 and period > 0):
+        raise MeasurementError(f"rest phase needs a finite offset and positive halves and period: {values}")
+    return float(offset_current * period / (up if offset_current >= 0 else dn))
+
+
+def divider_names(header):
+    """divider8's and monitor_divider's nodes and nets among a wrdata header's names."""
+    names = [name for name in header if "#" not in name and name != "time"
+             and (name in DIVIDER_NETS or name.startswith(DIVIDER_PREFIXES))]
+    missing = [net for net in DIVIDER_NETS if net not in names]
+    if missing:
+        raise SimulationError(f"names run has no {', '.join(missing)}")
+    if not any(name.startswith(DIVIDER_PREFIXES[0]) for name in names):
+        raise SimulationError("names run has no node inside divider8")
+    return names
+
+
+def alignment_body(bench, fit, nodes, stop, control):
+    """Settling form with the pumps off and force_wide low, a periodic reference, control's writes."""
+    vdd = bench.corner.vdd
+    top = settling.settling_top(bench.folder / "settling_top")
+    return f"""
+{settling.top_body(vdd, fit.band, fit.code, fit.prescale, pumps_off=True)}
+* reference
+{settling.reference_pwl(vdd, loop.LINE_FIRST_RISE, stop)}
+.include {top}
+{settling.oscillator_body(fit, vdd)}
+{settling.initial_conditions(nodes)}
+.control
+set wr_singlescale
+set wr_vecnames
+tran {settling.STEP:g} {stop:g} 0 {settling.MAX_STEP:g}
+{control}
+.endc
+"""
+
+
+def divider_state(bench, fit, line_control):
+    """divider8's and monitor_divider's state a little before a divider8 edge in steady counting.
+
+    Two settling-form runs with the pumps off at the fitted lock voltage, as the loop bench's
+    alignment. The first lists the nodes. The second writes them throughout and finds an edge that
+    ends two divider8 cycles of eight prescaler cycles, and the state loop.DIVIDER_LEAD before it
+    is kept with the oscillator's phase there.
+    """
+    vdd = bench.corner.vdd
+    nodes = settling.lock_start(fit.lock_vctl, line_control).nodes
+    first = bench.run("align_names", alignment_body(bench, fit, nodes, NAMES_STOP, "wrdata names.txt all"))
+    names = divider_names(first.wave("names.txt"))
+    record = "wrdata align.txt v(xchip.divided) v(xchip.prescaled)"
+    second = bench.run("align", alignment_body(bench, fit, nodes, ALIGNMENT_STOP,
+                                               f"{record}\n{loop.state_writes(names)}"))
+    wave = second.wave("align.txt")
+    t = wave["time"]
+    divided = measure.crossings(t, wave["v(xchip.divided)"], vdd / 2, "rise")
+    prescaled = measure.crossings(t, wave["v(xchip.prescaled)"], vdd / 2, "rise")
+    edge = loop.steady_edge(divided, prescaled)
+    instant = edge - loop.DIVIDER_LEAD
+    phase = settling.oscillator_phase(prescaled[prescaled <= instant][-3:], instant)
+    state = {}
+    for index in range((len(names) + loop.STATE_CHUNK - 1) // loop.STATE_CHUNK):
+        chunk = second.wave(f"state{index}.txt")
+        for name, column in chunk.items():
+            if name != "time":
+                state[name[2:-1] if name.startswith("v(") else name] = float(np.interp(instant, chunk["time"], column))
+    missing = [name for name in names if (name[2:-1] if name.startswith("v(") else name) not in state]
+    if missing:
+        raise SimulationError(f"alignment run wrote no {', '.join(missing[:5])}")
+    log(f"alignment: divider8 edge at {edge * 1e9:.3f} ns, {len(state)} nodes kept at {instant * 1e9:.3f} ns, "
+        f"oscillator phase {phase:.1f} deg, {first.cpu_s + second.cpu_s:.0f} CPU s")
+    return {"state": state, "phase_deg": phase, "lead": float(edge - instant),
+            "cpu_s": first.cpu_s + second.cpu_s}
+
+
+def baseline_rise(retimed_edge, rise, period=REFERENCE_PERIOD):
+    """The reference rise of the cycle whose retimed edge comes at retimed_edge, for a reference
+    with a rise at rise: the last rise at or before the edge."""
+    if not (np.isfinite(retimed_edge) and np.isfinite(rise)):
+        raise MeasurementError("edge and rise must be finite")
+    return float(rise + np.floor((retimed_edge - rise) / period) * period)
+
+
+def pfd_idle(vdd):
+    """.ic values of the narrow PFD at rest between its pulses."""
+    nodes = {NARROW_PFD + name: level * vdd for name, level in PFD_IDLE.items()}
+    nodes.update({"xchip.up_narrow": 0.0, "xchip.dn_narrow": 0.0})
+    return nodes
+
+
+def rest_start(fit, aligned, line_wave, vdd, phase):
+    """StartState at rest and the phase step's reference rise.
+
+    vctl, the filter's zero node and the oscillator's control lag sit at the fitted lock voltage and
+    the indicator's capacitor is empty, so wide is low: the narrow pump enabled and the wide one off.
+    divider8 and monitor_divider come from the alignment run with the oscillator's phase there, and
+    the reference side from the line run at the instant that puts the retimed edge phase before
+    divider8's first edge. The narrow PFD starts idle. That edge's cycle is the first baseline cycle.
+    """
+    retimed_edge = aligned["lead"] - phase
+    line, rise = loop.line_state(line_wave, vdd, retimed_edge)
+    nodes = settling.lock_start(fit.lock_vctl, line[settling.LINE_CONTROL]).nodes
+    nodes.update(line)
+    nodes.update(aligned["state"])
+    for net in ("xchip.ref_retimed", "xchip.divided"):
+        if not nodes[net] < vdd / 2:
+            raise SimulationError(f"{net} starts high at {nodes[net]:.3f} V, where the idle PFD needs it low")
+    nodes.update(pfd_idle(vdd))
+    first = baseline_rise(retimed_edge, rise)
+    return settling.StartState(nodes, aligned["phase_deg"], reference_rise=first), first + BASELINE_CYCLES * REFERENCE_PERIOD
+
+
+def first_edges(wave, vdd):
+    """The first retimed and divider8 rising edges of a record."""
+    t = wave["time"]
+    edges = []
+    for name in ("v(xchip.ref_retimed)", "v(xchip.divided)"):
+        rising = measure.crossings(t, wave[name], vdd / 2, "rise")
+        if rising.size == 0:
+            raise MeasurementError(f"no rising edge of {name} in the first run")
+        edges.append(float(rising[0]))
+    return edges[0], edges[1]
+
+
+def shifted_phase(phase_deg, delay, period):
+    """d_osc init_phase that delays every oscillator edge by delay."""
+    values = np.array([phase_deg, delay, period], dtype=float)
+    if not np.all(np.isfinite(values)) or not period > 0:
+        raise MeasurementError(f"phase shift needs finite values and a positive period: {values}")
+    if not abs(delay) < period / 4:
+        raise MeasurementError(f"a shift of {delay * 1e12:.0f} ps is a quarter of the oscillator's period or more")
+    return float(np.mod(phase_deg - 360.0 * delay / period, 360.0))
+
+
+def placed_start(bench, fit, start, first_rise, lead, phase):
+    """The start with divider8's first edge phase after the retimed edge, from a first run of a few ns.
+
+    The line run keeps its record at up to 100 ps steps, so the retimed edge lands some tens of ps off
+    the line run's own reading. The first run from the start reads both first edges, and the
+    oscillator's phase moves divider8's edges by the difference.
+    """
+    vdd = bench.corner.vdd
+    stop = lead + FIRST_EDGE_MARGIN
+    body = settling.settling_body(bench, fit, start, stepped_reference_pwl(vdd, first_rise, stop), stop,
+                                  settling.SIGNALS, None, "first.txt")
+    run = bench.run("first_edges", body)
+    wave = run.wave("first.txt")
+    for name in ("v(xchip.up_narrow)", "v(xchip.dn_narrow)"):
+        if not wave[name][0] < vdd / 2:
+            raise SimulationError(f"{name} starts high: the narrow PFD did not start idle")
+    retimed, divided = first_edges(wave, vdd)
+    delay = retimed + phase - divided
+    placed = settling.StartState(dict(start.nodes), shifted_phase(start.phase_deg, delay, fit.prescale / fit.target_hz),
+                                 start.reference_rise, start.elapsed)
+    log(f"first run: retimed edge at {retimed * 1e9:.4f} ns, divider8 at {divided * 1e9:.4f} ns, divider8 moved "
+        f"by {delay * 1e12:.1f} ps, {run.cpu_s:.0f} CPU s")
+    return placed, delay, run.cpu_s
+
+
 # Run
 
 def run_trace(record, first_rise, vdd):
@@ -498,20 +677,15 @@ def main(corner_name):
         f"{line['retimer_clock_to_output'] * 1e12:.0f} ps, edge errors "
         + " ".join(f"{e * 1e12:.0f}" for e in line["edge_errors"]) + " ps")
 
-    # block runs beside the run from the fitted lock state
-    start = settling.lock_start(fit.lock_vctl, line_control, indicator_cap=0.0, reference_rise=FIRST_RISE)
-    first_rise = FIRST_RISE + REST_CYCLES * REFERENCE_PERIOD
-    stop = float(reference_rise(2 * STEP_CYCLES - 1, first_rise) + STEP_MARGIN)
-    body = settling.settling_body(bench, fit, start, stepped_reference_pwl(vdd, first_rise, stop), stop,
-                                  settling.SIGNALS, FORCE_AT, "step.txt")
+    # block runs beside the alignment run
     with ThreadPoolExecutor(2) as pool:
-        step_job = pool.submit(bench.run, "steps", body)
+        align_job = pool.submit(divider_state, bench, fit, line_control)
         currents, _ = pump_halves(bench, fit.code, fit.lock_vctl)
         passives = model.filter_values(bench, CHANNEL, fit.lock_vctl)
         charge, _ = pump_charge(bench, fit.code, fit.lock_vctl)
         late, _ = pump_charge(bench, fit.code, fit.lock_vctl, narrow_offset=CHARGE_OFFSET, tag="pump_charge_late")
         early, _ = pump_charge(bench, fit.code, fit.lock_vctl, narrow_offset=-CHARGE_OFFSET, tag="pump_charge_early")
-        step_run = step_job.result()
+        aligned = align_job.result()
     effective = effective_halves(charge["offset_current"], late["offset_current"], early["offset_current"],
                                  CHARGE_OFFSET)
     log(f"narrow pump halves as the loop sees them {effective['narrow_up'] * 1e6:.2f} and "
@@ -522,6 +696,23 @@ def main(corner_name):
         f"nA at zero phase error, R {passives['r_ohm']:.0f}, Rs {passives['rs_ohm']:.0f} Ohm, C1 "
         f"{passives['c1_f'] * 1e12:.2f}, C2 {passives['c2_f'] * 1e12:.3f} pF, PFD reset {charge['reset_width'] * 1e12:.0f} ps")
 
+    # the run from rest, the model beside it
+    phase = rest_phase(charge["offset_current"], effective["narrow_up"], effective["narrow_dn"])
+    start, first_rise = rest_start(fit, aligned, line_wave, vdd, phase)
+    start, delay, first_cpu = placed_start(bench, fit, start, first_rise, aligned["lead"], phase)
+    stop = float(reference_rise(2 * STEP_CYCLES - 1, first_rise) + STEP_MARGIN)
+    log(f"run from rest: phase error {phase * 1e12:.1f} ps at the start, phase step at {first_rise * 1e9:.1f} ns, "
+        f"{stop * 1e6:.3f} us in all")
+    body = settling.settling_body(bench, fit, start, stepped_reference_pwl(vdd, first_rise, stop), stop,
+                                  settling.SIGNALS, None, "step.txt")
+    model_first_rise = FIRST_RISE
+    model_stop = float(reference_rise(2 * STEP_CYCLES - 1, model_first_rise) + STEP_MARGIN)
+    values = model_parameters(fit, vdd, blocks, line, model_stop)
+    with ThreadPoolExecutor(1) as pool:
+        step_job = pool.submit(bench.run, "steps", body)
+        model_record, model_cpu = run_model(bench.folder / "model", values)
+        step_run = step_job.result()
+
     record = step_run.wave("step.txt")
     run_rises, run_errors, run_wide, run_narrow = run_trace(record, first_rise, vdd)
     run_drift = settling.drift_per_cycle(run_errors[:BASELINE_CYCLES] * 1e12)
@@ -529,10 +720,6 @@ def main(corner_name):
         f"{'narrow' if run_narrow else 'not narrow'}, {step_run.cpu_s:.0f} CPU s")
 
     # model
-    model_first_rise = FIRST_RISE
-    model_stop = float(reference_rise(2 * STEP_CYCLES - 1, model_first_rise) + STEP_MARGIN)
-    values = model_parameters(fit, vdd, blocks, line, model_stop)
-    model_record, model_cpu = run_model(bench.folder / "model", values)
     model_rises, model_errors, model_wide, model_narrow = model_trace(model_record, model_first_rise)
     model_drift = settling.drift_per_cycle(model_errors[:BASELINE_CYCLES] * 1e12)
     log("run deviation, ps: " + " ".join(f"{x:.0f}" for x in deviation(run_errors) * 1e12))
@@ -565,9 +752,14 @@ def main(corner_name):
         "pfd_reset_ps": charge["reset_width"] * 1e12,
         "fit_cpu_s": fit.cpu_s,
         "line_cpu_s": line_cpu,
+        "rest_phase_ps": phase * 1e12,
+        "alignment_cpu_s": aligned["cpu_s"],
+        "first_run_cpu_s": first_cpu,
+        "divider_moved_ps": delay * 1e12,
         "step_run_cpu_s": step_run.cpu_s,
+        "step_run_us": stop * 1e6,
         "model_cpu_s": model_cpu,
     })
     # the block runs: every ngspice run of this bench less the runs counted above
-    figures["block_cpu_s"] = sim.CPU_SECONDS[0] - fit.cpu_s - line_cpu - step_run.cpu_s
+    figures["block_cpu_s"] = sim.CPU_SECONDS[0] - fit.cpu_s - line_cpu - aligned["cpu_s"] - first_cpu - step_run.cpu_s
     return figures

@@ -369,3 +369,49 @@ def test_effective_halves_known_answer():
 def test_effective_halves_refuse_garbled_or_dead_input(values):
     with pytest.raises(MeasurementError):
         step.effective_halves(*values)
+
+
+# Start at rest
+
+def test_rest_phase_known_answer_on_each_half():
+    # 18 nA into vctl rests with the feedback late by 18 nA x 32 ns / 54 uA of up
+    assert step.rest_phase(18e-9, 54e-6, 52e-6, 32e-9) == pytest.approx(10.667e-12, rel=1e-4)
+    # a negative offset rests early, on dn
+    assert step.rest_phase(-18e-9, 54e-6, 27e-6, 32e-9) == pytest.approx(-21.333e-12, rel=1e-4)
+    # the halves in the other order pick the other half
+    assert step.rest_phase(18e-9, 27e-6, 54e-6, 32e-9) == pytest.approx(21.333e-12, rel=1e-4)
+    assert step.rest_phase(0.0, 54e-6, 52e-6, 32e-9) == 0.0
+
+
+@pytest.mark.parametrize("values", [(float("nan"), 54e-6, 52e-6), (18e-9, 0.0, 52e-6), (18e-9, 54e-6, -52e-6),
+                                    (18e-9, float("inf"), 52e-6)])
+def test_rest_phase_refuses_garbled_or_dead_input(values):
+    with pytest.raises(MeasurementError):
+        step.rest_phase(*values)
+
+
+def test_divider_names_keep_the_dividers_alone():
+    header = {"time": [], "xchip.xdivider.count0": [], "xchip.xdivider.xflop.q": [], "xchip.xmonitor.q1": [],
+              "xchip.prescaled": [], "xchip.divided": [], "mon_clk": [], "xchip.vctl": [], "xchip.xpfd_narrow.u_q": [],
+              "xchip.xdivider.xm1#dbody": []}
+    assert step.divider_names(header) == ["xchip.xdivider.count0", "xchip.xdivider.xflop.q", "xchip.xmonitor.q1",
+                                          "xchip.prescaled", "xchip.divided", "mon_clk"]
+
+
+@pytest.mark.parametrize("drop", ["xchip.divided", "mon_clk", "xchip.xdivider.count0"])
+def test_divider_names_fail_on_a_missing_net(drop):
+    header = ["time", "xchip.xdivider.count0", "xchip.xmonitor.q1", "xchip.prescaled", "xchip.divided", "mon_clk"]
+    with pytest.raises(SimulationError):
+        step.divider_names([name for name in header if name != drop])
+
+
+def test_baseline_rise_is_the_last_rise_before_the_edge():
+    rise = -700.25e-9
+    # an edge 1.5 ns after a rise belongs to that rise, whichever rise of the reference is given
+    edge = rise + 22 * PERIOD + 1.5e-9
+    assert step.baseline_rise(edge, rise) == pytest.approx(rise + 22 * PERIOD, abs=1e-15)
+    assert step.baseline_rise(edge, rise + 40 * PERIOD) == pytest.approx(rise + 22 * PERIOD, abs=1e-15)
+    # an edge just before a rise belongs to the cycle before
+    assert step.baseline_rise(rise + 5 * PERIOD - 1e-12, rise) == pytest.approx(rise + 4 * PERIOD, abs=1e-15)
+    with pytest.raises(MeasurementError):
+        step.baseline_rise(float("nan"), rise)

@@ -224,3 +224,23 @@ The first cut of the logic, its bench around the real-number model and the step 
      - minor
      - The gate crosses to mon_clk as a two-bit Gray-coded phase, so each gate starts a new count.
      - Logic bench ``stopped_mon_clk`` reads 512 as its first count after mon_clk returns.
+
+Review of CI time
+-----------------
+
+The clean-clone CI rehearsals were read for the chain that sets CI's time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The step bench's run started 3 % off lock, was forced wide so that divider8 aligned, and came to rest over 36 reference cycles (1.15 us) before the phase step, 2.15 us in all. It took 1100 to 1320 CPU-s of a bench of 1357 to 1642 CPU-s in the last rehearsals and set CI's floor, so a slower machine could take CI past its 120 minutes. Its baseline still crept by 0.91 ps a cycle at tt.
+     - serious
+     - The run starts at rest: vctl, the filter's zero node and the oscillator's control lag at the fitted lock voltage, wide low, the reference side from the line run, divider8 and monitor_divider from a settling-form alignment run with the pumps off, the narrow PFD idle, and divider8's first edge the rest phase error after the first retimed edge, placed by a first run of 4.5 ns. Eight baseline cycles, then the two steps, 1.25 us in all (doc/notes/step-run-start-at-rest.md).
+     - ``step.run_baseline_drift_ps`` (the bench fails over 3 ps a cycle), ``step.step_run_us`` and ``step.step_run_cpu_s``, and every row of the step bench. ``signoff sim signoff/koulock.toml step`` on the schematic of a0094ad, on one machine: drift -0.27, 0.27 and -0.34 ps a cycle and step runs of 1.25 us in 654, 615 and 813 CPU-s at tt, ss_hot and ff_cold, against 0.91 ps a cycle and 956 CPU-s for the 2.15 us run at tt before the change, and benches of 993, 980 and 1304 CPU-s against 1176. Every step row held at every corner.

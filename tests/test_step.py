@@ -415,3 +415,39 @@ def test_baseline_rise_is_the_last_rise_before_the_edge():
     assert step.baseline_rise(rise + 5 * PERIOD - 1e-12, rise) == pytest.approx(rise + 4 * PERIOD, abs=1e-15)
     with pytest.raises(MeasurementError):
         step.baseline_rise(float("nan"), rise)
+
+
+def test_pfd_idle_holds_both_outputs_low_and_the_reset_released():
+    nodes = step.pfd_idle(1.8)
+    assert nodes["xchip.up_narrow"] == 0 and nodes["xchip.dn_narrow"] == 0
+    assert nodes["xchip.xpfd_narrow.u_q"] == 0 and nodes["xchip.xpfd_narrow.d_q"] == 0
+    assert nodes["xchip.xpfd_narrow.rst"] == 0 and nodes["xchip.xpfd_narrow.rstb"] == pytest.approx(1.8)
+    assert all(name.startswith(("xchip.xpfd_narrow.", "xchip.up_narrow", "xchip.dn_narrow")) for name in nodes)
+
+
+def test_first_edges_read_each_net_in_its_own_order():
+    t = np.arange(0, 6e-9, 5e-12)
+    wave = {"time": t, "v(xchip.ref_retimed)": square(t, 2.95e-9, 2e-9), "v(xchip.divided)": square(t, 3.0e-9, 2e-9)}
+    retimed, divided = step.first_edges(wave, 1.8)
+    assert retimed == pytest.approx(2.96e-9, abs=1e-13) and divided == pytest.approx(3.01e-9, abs=1e-13)
+    swapped = {"time": t, "v(xchip.ref_retimed)": wave["v(xchip.divided)"], "v(xchip.divided)": wave["v(xchip.ref_retimed)"]}
+    assert step.first_edges(swapped, 1.8) == pytest.approx((divided, retimed), abs=1e-13)
+    wave["v(xchip.divided)"] = np.zeros_like(t)
+    with pytest.raises(MeasurementError):
+        step.first_edges(wave, 1.8)
+    with pytest.raises(KeyError):
+        step.first_edges({"time": t}, 1.8)
+
+
+def test_shifted_phase_delays_the_edges():
+    # a delay of a tenth of the period takes 36 degrees off the start phase
+    assert step.shifted_phase(100.0, 0.4e-9, 4e-9) == pytest.approx(64.0)
+    assert step.shifted_phase(100.0, -0.4e-9, 4e-9) == pytest.approx(136.0)
+    assert step.shifted_phase(10.0, 0.2e-9, 4e-9) == pytest.approx(352.0)
+    assert step.shifted_phase(350.0, -0.2e-9, 4e-9) == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("values", [(100.0, float("nan"), 4e-9), (100.0, 1e-9, 4e-9), (100.0, 10e-12, 0.0)])
+def test_shifted_phase_refuses_garbled_or_large_shifts(values):
+    with pytest.raises(MeasurementError):
+        step.shifted_phase(*values)

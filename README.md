@@ -145,6 +145,8 @@ Both planted faults were caught in the rehearsal. pump_mirror_fingers (pump_narr
 
 All figures are from the rehearsal of 99bda09, with up to eight benches side by side, on a machine where the loop bench took 1691 CPU-s at tt (the machine's yardstick). `.ci/run` took 3269 s (54.5 minutes): 43 for the rows, 11 for the faults' four runs, which come last, and under a minute for the set-up and pytest. On the machine of the rehearsal of 9f89437 the loop bench took 3403 to 4121 CPU-s a corner and `.ci/run` 88 minutes for the tree before the logic, so this tree could take some 105 minutes there. The model bench's parameter set (about 400 to 500 CPU-s a corner) and its logic runs (130 CPU-s) added some 465 CPU-s a run, and the logic bench and its fault some 3200 CPU-s in all. That is under the project's limit of 75 minutes here and over the specification's aim of 30 (pending row ci_time). The time-out of each bench is about three times its longest wall clock on record, scaled to the slower machine where only a faster one has run it (doc/notes/ci-bench-time-outs.md). How earlier trees passed 120 minutes, what was cut and what was tried is in doc/notes/ci-time-over-limit.md.
 
+The step row above is the rehearsal's, of a run that started 3 % off lock and came to rest over 36 reference cycles, 2.15 us in all. The step run now starts at rest and lasts 1.25 us (doc/notes/step-run-start-at-rest.md). `signoff sim signoff/koulock.toml step` on the schematic of a0094ad, with other benches beside it on one machine, took 993, 980 and 1304 CPU-s at tt, ss_hot and ff_cold, with step runs of 654, 615 and 813 CPU-s, where the same command before the change took 1176 CPU-s at tt, 956 of them for the step run. Its rows read 7.6, 7.9 and 5.5 % on the phase step and 5.8, 5.6 and 5.8 % on the frequency step, with the run drifting -0.27, 0.27 and -0.34 ps a cycle before the step. This tree has not had a clean-clone rehearsal.
+
 ## Setting up and running
 
 The project needs these tools on the machine: ngspice 45, xschem with the SKY130 kit under $PDK_ROOT, GNU make, Python 3.11, Icarus Verilog, Verilator (the logic's lint), Yosys (its synthesis check), and signoff, the project's sign-off tool. .ci/run installs Icarus and Verilator from Debian where they are missing. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that are all listed in [signoff/pending](signoff/pending). The Python packages come from PyPI through `make setup`, which both commands below call.

@@ -260,21 +260,25 @@ The ring sets the jitter, at about 12.6 ps where the plan allowed it 5 ps (doc/n
 
 ## Step response against the model
 
-The step bench (`python3 -m benches step`, bench step in signoff) runs channel 0 (N = 16, P = 2) in the settling run's form for about 2.2 us in one run. The loop comes to rest, the reference takes a 0.5 ns phase step at reference cycle 36, and 16 cycles later a 0.2 % frequency step, and the run goes on 16 cycles more. The real-number model takes the same steps from the same fits. Its narrow pump carries the halves as the loop sees them, from the net charge of a reference cycle with the feedback 200 ps late and 200 ps early, because a pulse's current outlasts the PFD's pulse and the pump delivers 10 to 19 % more charge per unit of phase error than its DC current. Each trace is the narrow phase error of each cycle less its own mean over the eight cycles before the phase step, so a difference in static phase error is a figure of its own and not a failed step. Each step's error is the RMS of the model's deviation less the run's, as a share of the RMS of the run's deviation, over the 15 cycles after the phase step's own cycle and over the 16 cycles from the frequency step on. In the phase step's own cycle the run and the model both read the 0.5 ns input exactly, so that cycle would dilute the error by about the square root of two (doc/notes/step-phase-window.md).
+The step bench (`python3 -m benches step`, bench step in signoff) runs channel 0 (N = 16, P = 2) in the settling run's form for 1.25 us in one run, started at rest. vctl, the filter's zero node and the oscillator's control lag start at the fitted lock voltage, where the run's oscillator gives the channel's 500 MHz, and the indicator's capacitor starts empty, so wide is low, pump_narrow enabled and pump_wide disabled. divider8 and monitor_divider take the state that an alignment run (the same form with the pumps off at that voltage, 136 ns) has 3 ns before a divider8 edge that ends two cycles of eight prescaler cycles, with the oscillator's phase there. The reference side takes the line run's state at the instant that puts the first retimed edge the rest phase error before that divider8 edge, and the narrow PFD starts idle. The rest phase error is the one at which the narrow pump's net charge a cycle is zero, from the pump charge runs: 10.8, 3.5 and 22.2 ps at tt, ss_hot and ff_cold. A first run of 4.5 ns reads both first edges and moves the oscillator's phase so that divider8's edges keep that error, by 17 to 27 ps, because the line run keeps its record at steps of up to 100 ps (doc/notes/step-run-start-at-rest.md). After eight baseline cycles the reference takes a 0.5 ns phase step, 16 cycles later a 0.2 % frequency step, and the run goes on 16 cycles more.
+
+The real-number model takes the same steps from the same fits, after a run-in of 64 cycles of its own that costs it seconds. Its narrow pump carries the halves as the loop sees them, from the net charge of a reference cycle with the feedback 200 ps late and 200 ps early, because a pulse's current outlasts the PFD's pulse and the pump delivers 10 to 19 % more charge per unit of phase error than its DC current. Each trace is the narrow phase error of each cycle less its own mean over the eight baseline cycles, so a difference in static phase error is a figure of its own and not a failed step. Each step's error is the RMS of the model's deviation less the run's, as a share of the RMS of the run's deviation, over the 15 cycles after the phase step's own cycle and over the 16 cycles from the frequency step on. In the phase step's own cycle the run and the model both read the 0.5 ns input exactly, so that cycle would dilute the error by about the square root of two (doc/notes/step-phase-window.md). The bench fails if the run or the model drifts by 3 ps a cycle or more over the baseline, or is not narrow there.
 
 | Figure (step bench, schematic run against the model) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | band, pump code at channel 0 | | 0, 24 | 0, 23 | 0, 25 |
 | narrow halves as the loop sees them, up and dn, uA | | 53.8, 52.3 | 40.9, 43.2 | 69.7, 65.0 |
-| phase step error, % | at most 20 | 4.4 | 4.6 | 3.2 |
-| frequency step error, % | at most 20 | 1.6 | 1.5 | 2.9 |
-| static phase error of the run, ps | magnitude at most 200 | 3.7 | -3.3 | 16.5 |
-| model less run, static, ps | -100 to 100 | -0.5 | 26.3 | -8.2 |
-| drift of the run before the phase step, ps a cycle | magnitude at most 3 | 0.91 | 0.96 | 0.43 |
+| phase step error, % | at most 20 | 7.6 | 7.9 | 5.5 |
+| frequency step error, % | at most 20 | 5.8 | 5.6 | 5.8 |
+| static phase error of the run, ps | magnitude at most 200 | 8.3 | 3.9 | 19.4 |
+| model less run, static, ps | -100 to 100 | -5.1 | 19.1 | -11.1 |
+| drift of the run over the baseline, ps a cycle | magnitude at most 3 | -0.27 | 0.27 | -0.34 |
 | wide rose during either step | 0 | 0 | 0 | 0 |
-| CPU time of the step bench, s | | 1488 | 1357 | 1642 |
+| step run, simulated, us | | 1.253 | 1.253 | 1.253 |
+| CPU time of the step run, s | | 654 | 615 | 813 |
+| CPU time of the step bench, s | | 993 | 980 | 1304 |
 
-The figures come from the clean-clone rehearsal of 99bda09, on a machine about 2.4 times faster than the earlier rehearsals', so the CPU times are lower. Every figure repeated the rehearsal of 9f89437 except the phase step error, whose window now starts at the cycle after the step: 2.5, 2.9 and 1.9 % from the step's own cycle (doc/notes/step-phase-window.md). The three attempts on the frequency step, made with the phase step at cycle 36 and 52, are in doc/notes/step-model.md.
+The figures come from `signoff sim signoff/koulock.toml step --corner NAME` on the schematic of commit a0094ad, with other benches beside them on one machine. The same command on the parent commit, whose run started 3 % off lock, was forced wide and came to rest over 36 reference cycles before the phase step, took 1176 CPU-s at tt on that machine, 956 of them for a run of 2.149 us, and read 4.4 and 1.6 % with a drift of 0.91 ps a cycle over a baseline still climbing towards rest. After the phase step the two tt runs' phase errors agree within 3.4 ps, and the step errors read higher now because the baseline means differ by 4.6 ps. The clean-clone rehearsal of 99bda09 had the old run at 1357 to 1642 CPU-s a bench on another machine. The three attempts on the frequency step, made with the phase step at cycle 36 and 52, are in doc/notes/step-model.md.
 
 With the divider dummy node, pump_narrow's switching put -204 nA (tt) and -637 nA (ff_cold) into vctl at channel 0 with no phase error, and the loop cancelled it with a static error of -172 and -529 ps. The follower took those currents to 18 and 48 nA (doc/notes/step-static-phase-channel-0.md). The responses at tt, from attempt 3's run at cycle 52, are in doc/plots/step_tt.png.
 

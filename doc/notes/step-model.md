@@ -41,7 +41,7 @@ The model alone has a test (tests/test_step.py) that starts it 3 % below 1 GHz a
 
 ## Step bench
 
-`python3 -m benches step` runs channel 0 (N = 16, P = 2) in the settling run's form, in one run of about 2.2 us. It starts from the fitted lock state with the line near lock and is forced wide at 5 ns, so that divider8 aligns. The loop hands over and comes to rest, and with reference cycle 36 (at 1.15 us) the reference takes a 0.5 ns phase step. 16 reference cycles later it takes a 0.2 % frequency step, and the run goes on for 16 cycles more. The run is not split into a run to rest and a continuation, because a continuation restarted the behavioural oscillator with a phase jump of some 130 ps. The narrow loop settles its static phase error over the filter zero's 0.3 us: with the phase step at cycle 24 the run still drifted by 5 ps a cycle before it, and the comparison read 28 % and 45 %. The model takes the same steps after a run-in of 64 reference cycles of its own. Both must be narrow over the eight cycles before the phase step, with the phase error drifting less than 3 ps a cycle, or the bench fails.
+`python3 -m benches step` runs channel 0 (N = 16, P = 2) in the settling run's form, in one run of 1.25 us started at rest: vctl and the filter's zero node at the fitted lock voltage, wide low, divider8 from an alignment run, the reference side from the line run, the narrow PFD idle and its edges the rest phase error apart (doc/notes/step-run-start-at-rest.md). After eight baseline cycles the reference takes a 0.5 ns phase step, 16 reference cycles later a 0.2 % frequency step, and the run goes on for 16 cycles more. Before commit a0094ad the run started from the fitted lock state 3 % off, was forced wide at 5 ns so that divider8 aligned, handed over and came to rest over 36 cycles, 2.2 us in all, and the runs below were made that way. The model takes the same steps after a run-in of 64 reference cycles of its own. Both must be narrow over the eight cycles before the phase step, with the phase error drifting less than 3 ps a cycle, or the bench fails.
 
 Each trace is the narrow phase error of each reference cycle (the divider8 edge less the retimed reference edge), less its own mean over the eight cycles before the phase step. The figures are:
 

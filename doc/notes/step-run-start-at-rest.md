@@ -49,4 +49,4 @@ From its operating point the narrow PFD started with up and dn both at 1.8 V and
 
 The "tt before" column is the same command on the parent commit e2901b9, the others are commit a0094ad. At tt the run's length fell by 42 %, the step run's CPU time by 32 % and the bench's by 16 %. The start adds a names run (6 CPU-s at tt, run again alone), an alignment run of 136 ns and a first run of 4.5 ns, 96 CPU-s at tt in all. The fit, line and block runs, some 240 CPU-s, do not shrink, and the run from rest costs 522 CPU-s a microsecond at tt where the old run, half of it in acquisition and settling, averaged 445. The machine ran other benches beside these, so a run's CPU time moved by up to 20 % between runs of the same deck: the line run took 70 and 86 CPU-s at tt in the two benches. ff_cold's figures are the highest, and the clean-clone rehearsals had it the most costly corner too.
 
-The step rows read higher than before at tt, although the loop's response is the same. After the phase step the two tt runs' phase errors agree within -0.9 to 3.4 ps, 0.9 ps on average, but their baseline means differ by 4.6 ps. The old run's baseline was still climbing towards its rest, and its mean lay some 4 ps below the level that the new run rests at, which the deviations carry through both windows. After the phase step the new run's deviation lies 0.9 to 9.0 ps under the model's at tt (5.2 on average), up to 16.0 at ss_hot and 9.0 at ff_cold, where the old run at tt lay between 7.5 under and 2.6 over (1.4 under on average).
+The step rows read higher than before at tt, although the loop's response is the same. After the phase step the two tt runs' phase errors agree within -0.9 to 3.4 ps, 0.9 ps on average, but their baseline means differ by 4.6 ps. The old run's baseline was still climbing towards its rest, and its mean lay some 4.8 ps below the level that the new run rests at, which the deviations carry through both windows. The same start at tt with a periodic reference and no steps, run for 1.3 us (41 cycles, 702 CPU-s, the bench's functions on its tt fits), read 10.3 ps in its first cycle and 6.3 to 10.1 ps in the other 40, a mean of 8.5 ps and a drift of -0.013 ps a cycle over all 41: the start is at rest within the cycle-to-cycle scatter of about 2 ps, and the rest phase error from the charge runs lies 2.3 ps above the run's. After the phase step the new run's deviation lies 0.9 to 9.0 ps under the model's at tt (5.2 on average), up to 16.0 at ss_hot and 9.0 at ff_cold, where the old run at tt lay between 7.5 under and 2.6 over (1.4 under on average).

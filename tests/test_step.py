@@ -369,3 +369,85 @@ def test_effective_halves_known_answer():
 def test_effective_halves_refuse_garbled_or_dead_input(values):
     with pytest.raises(MeasurementError):
         step.effective_halves(*values)
+
+
+# Start at rest
+
+def test_rest_phase_known_answer_on_each_half():
+    # 18 nA into vctl rests with the feedback late by 18 nA x 32 ns / 54 uA of up
+    assert step.rest_phase(18e-9, 54e-6, 52e-6, 32e-9) == pytest.approx(10.667e-12, rel=1e-4)
+    # a negative offset rests early, on dn
+    assert step.rest_phase(-18e-9, 54e-6, 27e-6, 32e-9) == pytest.approx(-21.333e-12, rel=1e-4)
+    # the halves in the other order pick the other half
+    assert step.rest_phase(18e-9, 27e-6, 54e-6, 32e-9) == pytest.approx(21.333e-12, rel=1e-4)
+    assert step.rest_phase(0.0, 54e-6, 52e-6, 32e-9) == 0.0
+
+
+@pytest.mark.parametrize("values", [(float("nan"), 54e-6, 52e-6), (18e-9, 0.0, 52e-6), (18e-9, 54e-6, -52e-6),
+                                    (18e-9, float("inf"), 52e-6)])
+def test_rest_phase_refuses_garbled_or_dead_input(values):
+    with pytest.raises(MeasurementError):
+        step.rest_phase(*values)
+
+
+def test_divider_names_keep_the_dividers_alone():
+    header = {"time": [], "xchip.xdivider.count0": [], "xchip.xdivider.xflop.q": [], "xchip.xmonitor.q1": [],
+              "xchip.prescaled": [], "xchip.divided": [], "mon_clk": [], "xchip.vctl": [], "xchip.xpfd_narrow.u_q": [],
+              "xchip.xdivider.xm1#dbody": []}
+    assert step.divider_names(header) == ["xchip.xdivider.count0", "xchip.xdivider.xflop.q", "xchip.xmonitor.q1",
+                                          "xchip.prescaled", "xchip.divided", "mon_clk"]
+
+
+@pytest.mark.parametrize("drop", ["xchip.divided", "mon_clk", "xchip.xdivider.count0"])
+def test_divider_names_fail_on_a_missing_net(drop):
+    header = ["time", "xchip.xdivider.count0", "xchip.xmonitor.q1", "xchip.prescaled", "xchip.divided", "mon_clk"]
+    with pytest.raises(SimulationError):
+        step.divider_names([name for name in header if name != drop])
+
+
+def test_baseline_rise_is_the_last_rise_before_the_edge():
+    rise = -700.25e-9
+    # an edge 1.5 ns after a rise belongs to that rise, whichever rise of the reference is given
+    edge = rise + 22 * PERIOD + 1.5e-9
+    assert step.baseline_rise(edge, rise) == pytest.approx(rise + 22 * PERIOD, abs=1e-15)
+    assert step.baseline_rise(edge, rise + 40 * PERIOD) == pytest.approx(rise + 22 * PERIOD, abs=1e-15)
+    # an edge just before a rise belongs to the cycle before
+    assert step.baseline_rise(rise + 5 * PERIOD - 1e-12, rise) == pytest.approx(rise + 4 * PERIOD, abs=1e-15)
+    with pytest.raises(MeasurementError):
+        step.baseline_rise(float("nan"), rise)
+
+
+def test_pfd_idle_holds_both_outputs_low_and_the_reset_released():
+    nodes = step.pfd_idle(1.8)
+    assert nodes["xchip.up_narrow"] == 0 and nodes["xchip.dn_narrow"] == 0
+    assert nodes["xchip.xpfd_narrow.u_q"] == 0 and nodes["xchip.xpfd_narrow.d_q"] == 0
+    assert nodes["xchip.xpfd_narrow.rst"] == 0 and nodes["xchip.xpfd_narrow.rstb"] == pytest.approx(1.8)
+    assert all(name.startswith(("xchip.xpfd_narrow.", "xchip.up_narrow", "xchip.dn_narrow")) for name in nodes)
+
+
+def test_first_edges_read_each_net_in_its_own_order():
+    t = np.arange(0, 6e-9, 5e-12)
+    wave = {"time": t, "v(xchip.ref_retimed)": square(t, 2.95e-9, 2e-9), "v(xchip.divided)": square(t, 3.0e-9, 2e-9)}
+    retimed, divided = step.first_edges(wave, 1.8)
+    assert retimed == pytest.approx(2.96e-9, abs=1e-13) and divided == pytest.approx(3.01e-9, abs=1e-13)
+    swapped = {"time": t, "v(xchip.ref_retimed)": wave["v(xchip.divided)"], "v(xchip.divided)": wave["v(xchip.ref_retimed)"]}
+    assert step.first_edges(swapped, 1.8) == pytest.approx((divided, retimed), abs=1e-13)
+    wave["v(xchip.divided)"] = np.zeros_like(t)
+    with pytest.raises(MeasurementError):
+        step.first_edges(wave, 1.8)
+    with pytest.raises(KeyError):
+        step.first_edges({"time": t}, 1.8)
+
+
+def test_shifted_phase_delays_the_edges():
+    # a delay of a tenth of the period takes 36 degrees off the start phase
+    assert step.shifted_phase(100.0, 0.4e-9, 4e-9) == pytest.approx(64.0)
+    assert step.shifted_phase(100.0, -0.4e-9, 4e-9) == pytest.approx(136.0)
+    assert step.shifted_phase(10.0, 0.2e-9, 4e-9) == pytest.approx(352.0)
+    assert step.shifted_phase(350.0, -0.2e-9, 4e-9) == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("values", [(100.0, float("nan"), 4e-9), (100.0, 1e-9, 4e-9), (100.0, 10e-12, 0.0)])
+def test_shifted_phase_refuses_garbled_or_large_shifts(values):
+    with pytest.raises(MeasurementError):
+        step.shifted_phase(*values)

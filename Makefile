@@ -6,11 +6,12 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 PYTHON ?= python3
-TOOLS := ngspice xschem signoff iverilog
+TOOLS := ngspice xschem signoff iverilog verilator
+LOGIC_SOURCES := $(sort $(wildcard logic/*.sv)) logic/cosim/koulock_cosim.sv
 
-.PHONY: all setup netlist model parameters lock loop-full test plots clean
+.PHONY: all setup netlist cosim model parameters lock loop-full test plots clean
 
-all: netlist model
+all: netlist model cosim
 
 # Python packages from PyPI. ngspice, xschem and signoff come with the machine, Icarus from .ci/run
 setup: build/setup.done
@@ -28,6 +29,19 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o $(@D) --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	@test -s $@
 
+# The control logic for d_cosim, which the loop bench's settling run co-simulates. vlnggen builds
+# in the folder it runs in, and names the library after a .v source, so '.so' for SystemVerilog.
+# It ends with status 0 when Verilator fails, so the library's presence is the test.
+cosim: build/cosim/koulock_cosim.so
+
+build/cosim/koulock_cosim.so: $(LOGIC_SOURCES)
+	@command -v verilator >/dev/null || { echo "missing tool: verilator" >&2; exit 1; }
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module koulock_cosim --x-initial-edge \
+	    $(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) > vlnggen.log 2>&1
+	@test -s build/cosim/.so || { tail -20 build/cosim/vlnggen.log >&2; exit 1; }
+	mv build/cosim/.so $@
+
 # Real-number model alone at channel 2, from its committed test parameters
 model:
 	$(MAKE) -C model run
@@ -37,15 +51,15 @@ parameters: setup netlist
 	$(PYTHON) -m benches.parameters
 
 # One bench at one corner, outside signoff: make bench-osc CORNER=ss_hot
-bench-%: setup netlist
+bench-%: setup netlist cosim
 	$(PYTHON) -m benches $* --corner $(CORNER)
 
 # The closed loop at tt, through signoff
-lock: setup netlist
+lock: setup netlist cosim
 	signoff sim signoff/koulock.toml loop --corner tt
 
 # Measurement tests, then every configuration in signoff/, then the open items
-test: setup netlist
+test: setup netlist cosim
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \

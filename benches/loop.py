@@ -1,8 +1,11 @@
 """Closed-loop bench at channel 2 (1 GHz) in the specification's two-run form.
 
 The settling run (benches/settling.py) keeps every block on transistors except the ring, its
-converters and the prescaler. It starts narrow with pump_wide disabled and vctl 3 % off frequency,
-is forced wide, and runs through acquisition, handover and narrow settling until the loop is at rest.
+converters and the prescaler, and co-simulates the control logic (benches/settling_logic.py). It
+starts with vctl 3 % off frequency and the logic in reset. The logic is released warm, takes the
+channel's stored codes and a control write through its register port, and acquires: it enables the
+pumps and forces wide itself. The run goes through acquisition, handover and narrow settling until
+the loop is at rest.
 The transistor run takes ten reference cycles on transistors alone, started where the top's own
 ring runs at 1 GHz with a 200 ps reference phase offset. Its first correction must have the right sign
 and exceed the ring's own walk, and its charge is printed against the charge its PFD pulses ask for.
@@ -14,7 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import measure, model, reference, settling
+from benches import measure, model, reference, settling, settling_logic
 from benches.measure import MeasurementError
 from benches.settling import REFERENCE_PERIOD
 from benches.sim import Bench, SimulationError
@@ -28,8 +31,9 @@ CHANNEL = 2
 # settling run
 SETTLING_TIME = 1.0e-6
 START_OFFSET = 0.03
-# pump_wide is enabled by force_wide soon after the start, before the narrow PFD's first long pulse
-FORCE_AT = 1e-9
+# The logic raises force_wide after the sixth reference edge from its release (benches/settling_logic.py),
+# and the loop then has the microsecond it had when a source forced wide at 1 ns.
+FORCE_PERIODS = 5
 EXTRA_PERIODS = 24
 CHUNK_PERIODS = 12
 FREQUENCY_WINDOW = 250e-9
@@ -152,13 +156,45 @@ def settling_figures(wave, vdd):
 
 
 def settling_chain(bench, fit, line_control):
-    """The settling run from 3 % below the target with the line near lock, narrow, then forced wide."""
+    """The settling run from 3 % below the target with the line near lock and the logic in reset.
+
+    Returns the joined record, the rest judge, the runs' CPU time, the extra periods and the logic's
+    figures from the first run.
+    """
+    vdd = bench.corner.vdd
     start_vctl = fit.vctl_for(fit.target_hz * (1 - START_OFFSET))
     start = settling.lock_start(start_vctl, line_control, indicator_cap=0.0)
-    record, judged, runs, extra = settling.run_to_rest(bench, fit, "settling", start, SETTLING_TIME,
-                                                       pumps_wide_enabled_at=FORCE_AT, extra_periods=EXTRA_PERIODS,
-                                                       chunk_periods=CHUNK_PERIODS)
-    return record, judged, sum(run.cpu_s for run in runs), extra
+    pins = settling_logic.pins_body(bench.corner, CHANNEL, fit.band, fit.code, start.reference_rise)
+    stop = SETTLING_TIME + FORCE_PERIODS * REFERENCE_PERIOD
+    record, judged, runs, extra = settling.run_to_rest(bench, fit, "settling", start, stop,
+                                                       extra_periods=EXTRA_PERIODS, chunk_periods=CHUNK_PERIODS,
+                                                       first_pins=pins, first_signals=settling_logic.SIGNALS)
+    wave = {**runs[0].wave("settling.txt"), **runs[0].wave("logic.txt")}
+    release = settling_logic.release_time(start.reference_rise)
+    logic = logic_run_figures(wave, vdd, fit, release)
+    return record, judged, sum(run.cpu_s for run in runs), extra, logic
+
+
+def logic_run_figures(wave, vdd, fit, release):
+    """The logic's figures in the co-simulated run, and its outputs at the run's end held as a continuation holds them.
+
+    The time steps across the crossings of ref_clk, mon_clk and wide bound the lag that the adc
+    bridges give each edge.
+    """
+    figures = settling_logic.logic_figures(wave, vdd, release)
+    end = float(wave["time"][-1])
+    code = settling_logic.code_at(wave, vdd, [f"v(code{k})" for k in range(7)], end)
+    controls = {name: settling_logic.code_at(wave, vdd, [f"v({name})"], end)
+                for name in ("pumps_off", "align", "force_wide", "preset0", "preset1", "dll_hold")}
+    expected = {"pumps_off": 0, "align": 1, "force_wide": 0, "preset0": 0, "preset1": 0, "dll_hold": 0}
+    if code != fit.code or controls != expected:
+        raise SimulationError(f"the logic ends its run with pump code {code} and {controls}, where a continuation "
+                              f"holds pump code {fit.code} and {expected}")
+    for name in ("ref_clk", "mon_clk", "wide"):
+        steps = settling_logic.crossing_steps(wave["time"], wave[f"v({name})"], vdd / 2)
+        figures[f"{name}_step_max_ps"] = float(np.max(steps)) * 1e12
+        figures[f"{name}_step_median_ps"] = float(np.median(steps)) * 1e12
+    return figures
 
 
 # Alignment run
@@ -393,7 +429,7 @@ def main(corner_name):
     with ThreadPoolExecutor(2) as pool:
         settling_job = pool.submit(settling_chain, bench, fit, line_control)
         transistor_job = pool.submit(transistor_chain)
-        record, judged, settling_cpu, extra = settling_job.result()
+        record, judged, settling_cpu, extra, logic = settling_job.result()
         aligned, icp, (pumped_run, pumped_wave), (idle_run, idle_wave) = transistor_job.result()
 
     settle = settling_figures(record, vdd)
@@ -401,6 +437,10 @@ def main(corner_name):
         f"{settle['frequency_error_ppm']:.0f} ppm, phase error over the last {settling.REST_CYCLES} cycles "
         f"{np.round(judged.errors_ps, 1)} ps, drift {judged.drift_ps:.2f} ps a cycle, wide duty "
         f"{settle['wide_duty_pct']:.1f} %, {'at rest' if judged.at_rest else 'NOT at rest'}")
+    log(f"logic: force_wide rose {logic['force_periods']:.2f} reference periods after rst_n's release, on "
+        f"reference edge {logic['force_edges']}; locked {'rose on edge ' + str(logic['locked_edges']) if logic['locked'] else 'did not rise'}; "
+        f"wide low for the last {logic['wide_low_edges']} of {logic['run_edges']} edges; time step across ref_clk's "
+        f"crossings {logic['ref_clk_step_median_ps']:.1f} ps median, {logic['ref_clk_step_max_ps']:.1f} ps at most")
     figures = {
         "settled": int(judged.at_rest),
         "static_phase_ps": abs(judged.mean_ps),
@@ -418,10 +458,20 @@ def main(corner_name):
         "fit_cpu_s": fit.cpu_s,
         "line_cpu_s": line_cpu,
         "settling_cpu_s": settling_cpu,
+        "logic_force_edges": logic["force_edges"],
+        "logic_force_periods": logic["force_periods"],
+        "logic_locked": logic["locked"],
+        "logic_wide_low_edges": logic["wide_low_edges"],
+        "logic_run_edges": logic["run_edges"],
+        **{f"logic_{name}_step_{kind}_ps": logic[f"{name}_step_{kind}_ps"]
+           for name in ("ref_clk", "mon_clk", "wide") for kind in ("max", "median")},
         "alignment_cpu_s": aligned["cpu_s"],
         "transistor_cpu_s": pumped_run.cpu_s,
         "pumps_off_cpu_s": idle_run.cpu_s,
     }
+
+    if logic["locked"]:
+        figures["logic_locked_edges"] = logic["locked_edges"]
 
     cycles = cycle_figures(pumped_wave, vdd, divide)
     idle_cycles = cycle_figures(idle_wave, vdd, divide)

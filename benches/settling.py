@@ -224,19 +224,26 @@ def lock_start(vctl, line_control, indicator_cap=0.0, reference_rise=2e-9):
 
 
 def settling_body(bench, fit, start_state, reference_text, stop, signals, pumps_wide_enabled_at=None,
-                  record="settling.txt"):
+                  record="settling.txt", pins=None, logic_signals=()):
     """The whole settling deck body with its .control block.
 
     reference_text drives ref_in. force_wide rises at pumps_wide_enabled_at for 5 ns, or never when
     it is None. The run writes signals to record and every node over its last nanosecond to end.txt,
-    from which a continuation starts.
+    from which a continuation starts. pins, when given, replaces the top's pins and held logic outputs
+    (benches/settling_logic.py gives the logic co-simulated), and logic_signals go to logic.txt.
     """
     vdd = bench.corner.vdd
     folder = bench.folder / "settling_top"
     top = settling_top(folder)
     saved = " ".join(f"v({name})" for name in signals)
+    if pins is None:
+        pins = top_body(vdd, fit.band, fit.code, fit.prescale, force_start=pumps_wide_enabled_at)
+    elif pumps_wide_enabled_at is not None:
+        raise SimulationError("force_wide comes from the pins given, not from a time")
+    logic_record = (f"wrdata logic.txt {' '.join(f'v({name})' for name in logic_signals)}"
+                    if logic_signals else "")
     return f"""
-{top_body(vdd, fit.band, fit.code, fit.prescale, force_start=pumps_wide_enabled_at)}
+{pins}
 * reference
 {reference_text.strip()}
 .include {top}
@@ -247,6 +254,7 @@ set wr_singlescale
 set wr_vecnames
 tran {STEP:g} {stop:g} 0 {MAX_STEP:g}
 wrdata {record} {saved}
+{logic_record}
 let cut-tstart = {stop - 1e-9:g}
 let cut-tstop = {stop + 1e-9:g}
 cutout
@@ -413,18 +421,22 @@ def write_record(path, record):
 
 
 def run_to_rest(bench, fit, tag, start_state, stop, pumps_wide_enabled_at=None, extra_periods=24,
-                chunk_periods=12, signals=SIGNALS):
+                chunk_periods=12, signals=SIGNALS, first_pins=None, first_signals=()):
     """A settling run from start_state over stop, continued by chunks until at rest or extra_periods.
 
     The reference is periodic with a rise at start_state.reference_rise. Returns the joined record,
-    the judge at its end, the runs and the extra periods taken.
+    the judge at its end, the runs and the extra periods taken. first_pins and first_signals go to
+    the first run's settling_body as pins and logic_signals. A continuation holds the logic's
+    outputs by sources at the fitted band and code, with force_wide low.
     """
     vdd = bench.corner.vdd
     state, runs, records, offsets = start_state, [], [], []
     length, extra = stop, 0
     while True:
+        first = not runs
         body = settling_body(bench, fit, state, reference_pwl(vdd, state.reference_rise, length), length, signals,
-                             pumps_wide_enabled_at if not runs else None)
+                             pumps_wide_enabled_at if first else None, pins=first_pins if first else None,
+                             logic_signals=first_signals if first else ())
         run = bench.run(tag if not runs else f"{tag}_continued{len(runs)}", body)
         wave = run.wave("settling.txt")
         runs.append(run)

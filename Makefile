@@ -71,9 +71,10 @@ test: setup netlist cosim
 loop-full: setup netlist
 	$(PYTHON) -m benches loop_full --corner tt | tee build/loop-full.txt
 
-plots: setup netlist
+plots: setup netlist cosim
 	$(PYTHON) -m benches.plot_tuning
 	$(PYTHON) -m benches.plot_lock
+	$(PYTHON) -m benches.plot_logic
 	$(PYTHON) -m benches.plot_noise
 	$(PYTHON) -m benches.plot_step
 

@@ -31,9 +31,8 @@ CHANNEL = 2
 # settling run
 SETTLING_TIME = 1.0e-6
 START_OFFSET = 0.03
-# The logic raises force_wide after the sixth reference edge from its release (benches/settling_logic.py),
-# and the loop then has the microsecond it had when a source forced wide at 1 ns.
-FORCE_PERIODS = 5
+# The logic raises force_wide after the sixth reference edge from its release, at 162.5 ns
+# (benches/settling_logic.py), and the loop comes to rest within the 0.84 us left at every corner.
 EXTRA_PERIODS = 24
 CHUNK_PERIODS = 12
 FREQUENCY_WINDOW = 250e-9
@@ -165,8 +164,7 @@ def settling_chain(bench, fit, line_control):
     start_vctl = fit.vctl_for(fit.target_hz * (1 - START_OFFSET))
     start = settling.lock_start(start_vctl, line_control, indicator_cap=0.0)
     pins = settling_logic.pins_body(bench.corner, CHANNEL, fit.band, fit.code, start.reference_rise)
-    stop = SETTLING_TIME + FORCE_PERIODS * REFERENCE_PERIOD
-    record, judged, runs, extra = settling.run_to_rest(bench, fit, "settling", start, stop,
+    record, judged, runs, extra = settling.run_to_rest(bench, fit, "settling", start, SETTLING_TIME,
                                                        extra_periods=EXTRA_PERIODS, chunk_periods=CHUNK_PERIODS,
                                                        first_pins=pins, first_signals=settling_logic.SIGNALS)
     wave = {**runs[0].wave("settling.txt"), **runs[0].wave("logic.txt")}

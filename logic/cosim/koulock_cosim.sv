@@ -52,10 +52,13 @@ module koulock_cosim (
         .force_wide (force_wide),
         .pumps_off  (pumps_off),
         .preset     (preset),
-        .reg_rdata  (),
         .locked     (locked),
+        // no node on the top
+        /* verilator lint_off PINCONNECTEMPTY */
+        .reg_rdata  (),
         .lock_lost  (),
         .cal_fail   ()
+        /* verilator lint_on PINCONNECTEMPTY */
     );
 
 endmodule

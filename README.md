@@ -20,7 +20,7 @@ ring_oscillator ◄──────────── vctl ◄─────�
 beta_bias biases the delay line, indicator and converters. pump_reference sets the pump unit current.
 ```
 
-Every analog block is a first-cut transistor schematic in xschem. The loop model (block fits, linear loop, noise budget and a real-number SystemVerilog model of every block, with parameter sets fitted at each corner) is built. The control logic (logic/, SystemVerilog) calibrates, acquires, watches lock and counts the output, and is judged around the model by its own bench and a reset test. Its flow, its co-simulation in the transistor loop and the layout are not built yet. The design is described in [doc/design.md](doc/design.md), and the reviews of the plan, of the first loop and of the logic's first cut in [doc/design_review.rst](doc/design_review.rst).
+Every analog block is a first-cut transistor schematic in xschem. The loop model (block fits, linear loop, noise budget and a real-number SystemVerilog model of every block, with parameter sets fitted at each corner) is built. The control logic (logic/, SystemVerilog) calibrates, acquires, watches lock and counts the output, and is judged around the model by its own bench and a reset test. The loop bench's settling run co-simulates it with the transistor loop through d_cosim and Verilator, so the logic releases itself from reset, takes its channel's codes through the register port and acquires. Its flow and the layout are not built yet. The design is described in [doc/design.md](doc/design.md), and the reviews of the plan, of the first loop and of the logic's first cut in [doc/design_review.rst](doc/design_review.rst).
 
 ## Control logic
 
@@ -147,14 +147,14 @@ All figures are from the rehearsal of 99bda09, with up to eight benches side by 
 
 ## Setting up and running
 
-The project needs these tools on the machine: ngspice 45, xschem with the SKY130 kit under $PDK_ROOT, GNU make, Python 3.11, Icarus Verilog, Verilator (the logic's lint), Yosys (its synthesis check), and signoff, the project's sign-off tool. .ci/run installs Icarus and Verilator from Debian where they are missing. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that are all listed in [signoff/pending](signoff/pending). The Python packages come from PyPI through `make setup`, which both commands below call.
+The project needs these tools on the machine: ngspice 45, xschem with the SKY130 kit under $PDK_ROOT, GNU make, Python 3.11, Icarus Verilog, Verilator (the logic's lint, and its co-simulation in the loop bench, built by `make cosim` through ngspice's vlnggen), Yosys (its synthesis check), and signoff, the project's sign-off tool. .ci/run installs Icarus and Verilator from Debian where they are missing. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that are all listed in [signoff/pending](signoff/pending). The Python packages come from PyPI through `make setup`, which both commands below call.
 
 | Command | What it does |
 |---|---|
 | `make lock` | the main job: netlists every cell and runs the closed loop at tt through `signoff sim`, about 50 minutes |
 | `make test` | the tests: pytest on the measurement code, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-Other targets: `make bench-NAME CORNER=ss_hot` runs one bench outside signoff, `make model` runs the real-number model alone at channel 2, `make parameters` writes the model's parameter sets in tests/cases from block runs at tt, ss_hot and ff_cold (about 7 minutes on three cores), `make -C logic lint reset synth` lints, reset-tests and synthesises the logic, `make loop-full` runs the whole acquisition on transistors at tt (hours of CPU, not run yet), and `make plots` draws the tuning curves, the lock transient, the phase noise by source and the step responses into doc/plots. CI runs `.ci/run`, which calls `make setup`, `make netlist`, `make model` and `make test`.
+Other targets: `make bench-NAME CORNER=ss_hot` runs one bench outside signoff, `make model` runs the real-number model alone at channel 2, `make parameters` writes the model's parameter sets in tests/cases from block runs at tt, ss_hot and ff_cold (about 7 minutes on three cores), `make -C logic lint reset synth` lints, reset-tests and synthesises the logic, `make cosim` builds the logic's library for the loop bench's settling run (`make`, `make test` and the bench targets call it), `make loop-full` runs the whole acquisition on transistors at tt (hours of CPU, not run yet), and `make plots` draws the tuning curves, the lock transient, the co-simulated logic's start, the phase noise by source and the step responses into doc/plots. CI runs `.ci/run`, which calls `make setup`, `make netlist`, `make model` and `make test`.
 
 ## Layout of the tree
 
@@ -165,7 +165,7 @@ Other targets: `make bench-NAME CORNER=ss_hot` runs one bench outside signoff, `
 | benches | the bench script (`python3 -m benches NAME`), its measurement code, the shared calibration and settling-run form, the bench-side behavioural oscillator, the parameter-set generator, and in benches/model_logic the model bench's relock and monitor testbench |
 | benches/decks | the benches' ngspice deck bodies, with .param for what varies |
 | model | the linear loop and noise budget (Python), and a real-number SystemVerilog module for every block |
-| logic | the control logic, its bench around the model and its reset test (logic/bench), its README |
+| logic | the control logic, its bench around the model and its reset test (logic/bench), its wrapper for co-simulation in ngspice (logic/cosim), its README |
 | tests | pytest tests of the measurement code and the model, test cases and the generated parameter sets in tests/cases, the planted faults in tests/faults |
 | signoff | the configuration, the locked limits and the pending list |
 | doc | design document, design review, notes on design failures, plots |

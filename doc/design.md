@@ -133,9 +133,37 @@ The loop bench (`python3 -m benches loop`, bench loop in signoff) works at chann
 
 1. Fit. The band and pump code come from the shared calibration. Four more runs of the transistor ring with its loads give f(vctl) around the lock point, and the osc bench's control step gives the control path's time constant and immediate share.
 2. Line run. The reference side of the top (benches/decks/reference_side.sp) locks from minimum delay on its own for 0.9 us, beside step 1. Its control voltage is carried into the settling run, and every node over its last period is kept for step 4.
-3. Settling run. Every block is on transistors except the ring, converters and prescaler, which become a controlled oscillator (XSPICE d_osc) at f/P with 60 ps edges, fitted in step 1. Its control input carries the measured doublet. The run starts with vctl and C1 at the voltage that puts the ring 3 % below 1 GHz, pump_wide disabled and the indicator narrow, and force_wide rises at 1 ns, so it shows both pumps' enable, acquisition, handover and narrow settling. After 1.0 us the narrow loop must be at rest: narrow over the last eight reference cycles and its phase error drifting less than 3 ps a cycle. A run not at rest goes on from its end state in chunks of 12 periods, up to 24 more.
+3. Settling run. Every block is on transistors except the ring, converters and prescaler, which become a controlled oscillator (XSPICE d_osc) at f/P with 60 ps edges, fitted in step 1. Its control input carries the measured doublet. The control logic runs in it, co-simulated (below). The run starts with vctl and C1 at the voltage that puts the ring 3 % below 1 GHz, the indicator narrow and the logic in reset with the pumps off. The logic is released warm, takes the channel's codes and a control write through its register port, and raises align, enables the pumps and pulses force_wide after the sixth reference edge, at 162.5 ns. So the run shows both pumps' enable, acquisition, handover and narrow settling. It lasts 1.0 us and five reference periods, which leaves the loop the microsecond after force_wide that it had when a source raised force_wide at 1 ns. At its end the narrow loop must be at rest: narrow over the last eight reference cycles and its phase error drifting less than 3 ps a cycle. A run not at rest goes on from its end state in chunks of 12 periods, up to 24 more. A continuation can't carry the logic's state, so it holds the logic's outputs by sources (benches/decks/loop_top.sp) at the band, code, align high, pumps on and force_wide low that the logic drives in its state RUN, and the bench checks those outputs at the end of the co-simulated run.
 4. Alignment. Two runs of the whole top with the pumps off. The first, at the oscillator table's lock voltage, measures the top's ring and moves vctl to the target. The second, at that start vctl, finds a divider8 edge in steady counting and writes the ring's and the dividers' nodes throughout, and their state 3 ns before the edge is kept. The ring frequency of the top itself at that vctl is measured there, so the transistor run starts where the top's own ring runs at 1 GHz.
 5. Transistor runs. Every block is on transistors and starts running. The reference side takes every node from the line run at the instant that puts the retimed reference edge 200 ps after divider8's edge, so the feedback leads and the loop must correct it. Ten reference cycles follow, and the same ten cycles with pumps_off high run beside them. The pumps_off run gives the ring's own walk a cycle.
+
+### Control logic in the settling run
+
+The settling run co-simulates koulock_logic (logic/*.sv) in ngspice through XSPICE d_cosim. `make cosim` builds it with ngspice's vlnggen script and Verilator into build/cosim/koulock_cosim.so, from the wrapper logic/cosim/koulock_cosim.sv, which gathers the logic's pins into one input vector and one output vector because vlnggen orders a top module's ports by its own rule. The deck is benches/decks/loop_logic.sp, and benches/settling_logic.py adds the library, the output timing of the corner and the port sources. Verilator runs with --x-initial-edge, so the logic's asynchronous reset acts at time zero as it does in an event simulator. Without it the outputs read zero (pumps on, psel 0, pump code 0) until the first ref_clk edge.
+
+| Net | Direction | Bridge | Threshold or levels | Delay |
+|---|---|---|---|---|
+| ref_clk, mon_clk, wide | top to logic | adc_bridge | vdd/2, a CMOS input's switching point (0.9, 0.855 and 0.945 V at tt, ss_hot and ff_cold) | 1 ps, and the bridge sees a crossing at the first time point past it |
+| rst_n, warm, reg_we, reg_addr, reg_wdata | deck's sources to logic | adc_bridge | vdd/2 | as above |
+| band, psel, pump_code, align, dll_hold, force_wide, pumps_off, preset, locked | logic to top | d_cosim output delay, then dac_bridge | 0 and vdd | the flop's clock to output at half swing, with its ramp |
+
+The outputs stand for a sky130_fd_sc_hd dfrtp_1 driving about 10 fF. From the kit's Liberty tables at 23 ps input slew, its clock to output at half swing is 0.37 ns at tt (tt_025C_1v80), 0.78 ns at ss_hot (ss_100C_1v60, the slowest library near 1.71 V and 125 C) and 0.24 ns at ff_cold (ff_n40C_1v95), and its 20 to 80 % transition is 85, 190 and 67 ps. The dac bridge ramps over the whole swing, so its ramp is the transition over 0.6 (0.14, 0.32 and 0.11 ns) and d_cosim's delay is the clock to output less half the ramp. The flow is not built, so no clock tree delay is added. locked has no pin on the top. Its bridge drives an unloaded node that the run records.
+
+rst_n rises at 1.0 ns with warm high, a nanosecond before the reference's first rise. The port's sources change at the reference's falling edges, half a period before the edge that takes each write and half a period after it.
+
+| Reference edge after rst_n rises | Port | Logic |
+|---|---|---|
+| 1, 2 | | reset synchroniser |
+| 3 | | START sees warm high and enters the warm idle, where the stored codes take port writes |
+| 4 | band_code of the channel (address 7) = fitted band | stored |
+| 5 | pump_code of the channel (address 10) = fitted code | stored |
+| 6 | control (address 0) = 2, channel 2 | a command: stored codes out, align high, pumps on, force_wide for one cycle, ACQUIRE_WAIT |
+
+force_wide therefore rises after the sixth edge, 5.05 reference periods after rst_n. Five is not reachable with this logic: the synchroniser takes two edges, START one, and the three writes one edge each, since the port takes one address a cycle and the codes take writes only from the warm idle on. Verilator starts the codes' reset synchroniser at zero, so the run begins as after a cold reset (cal_fail 0, codes 0 and 20) and then writes the channel's codes.
+
+locked can't rise in this run. The lock detector needs wide low for 64 cycles and a monitor count within the window, and the monitor's first gate in RUN takes 256 reference cycles (8.2 us), while the run is 36 reference cycles long. The bench prints logic_locked and, when it rose, logic_locked_edges.
+
+@@RESULTS@@
 
 The bench calls the loop locked when all of these hold:
 

@@ -133,7 +133,7 @@ The loop bench (`python3 -m benches loop`, bench loop in signoff) works at chann
 
 1. Fit. The band and pump code come from the shared calibration. Four more runs of the transistor ring with its loads give f(vctl) around the lock point, and the osc bench's control step gives the control path's time constant and immediate share.
 2. Line run. The reference side of the top (benches/decks/reference_side.sp) locks from minimum delay on its own for 0.9 us, beside step 1. Its control voltage is carried into the settling run, and every node over its last period is kept for step 4.
-3. Settling run. Every block is on transistors except the ring, converters and prescaler, which become a controlled oscillator (XSPICE d_osc) at f/P with 60 ps edges, fitted in step 1. Its control input carries the measured doublet. The control logic runs in it, co-simulated (below). The run starts with vctl and C1 at the voltage that puts the ring 3 % below 1 GHz, the indicator narrow and the logic in reset with the pumps off. The logic is released warm, takes the channel's codes and a control write through its register port, and raises align, enables the pumps and pulses force_wide after the sixth reference edge, at 162.5 ns. So the run shows both pumps' enable, acquisition, handover and narrow settling. It lasts 1.0 us and five reference periods, which leaves the loop the microsecond after force_wide that it had when a source raised force_wide at 1 ns. At its end the narrow loop must be at rest: narrow over the last eight reference cycles and its phase error drifting less than 3 ps a cycle. A run not at rest goes on from its end state in chunks of 12 periods, up to 24 more. A continuation can't carry the logic's state, so it holds the logic's outputs by sources (benches/decks/loop_top.sp) at the band, code, align high, pumps on and force_wide low that the logic drives in its state RUN, and the bench checks those outputs at the end of the co-simulated run.
+3. Settling run. Every block is on transistors except the ring, converters and prescaler, which become a controlled oscillator (XSPICE d_osc) at f/P with 60 ps edges, fitted in step 1. Its control input carries the measured doublet. The control logic runs in it, co-simulated (below). The run starts with vctl and C1 at the voltage that puts the ring 3 % below 1 GHz, the indicator narrow and the logic in reset with the pumps off. The logic is released warm, takes the channel's codes and a control write through its register port, and raises align, enables the pumps and pulses force_wide after the sixth reference edge, at 162.5 ns. So the run shows both pumps' enable, acquisition, handover and narrow settling. It lasts 1.0 us, 0.84 us after force_wide. At its end the narrow loop must be at rest: narrow over the last eight reference cycles and its phase error drifting less than 3 ps a cycle. A run not at rest goes on from its end state in chunks of 12 periods, up to 24 more. A continuation can't carry the logic's state, so it holds the logic's outputs by sources (benches/decks/loop_top.sp) at the band, code, align high, pumps on and force_wide low that the logic drives in its state RUN, and the bench checks those outputs at the end of the co-simulated run.
 4. Alignment. Two runs of the whole top with the pumps off. The first, at the oscillator table's lock voltage, measures the top's ring and moves vctl to the target. The second, at that start vctl, finds a divider8 edge in steady counting and writes the ring's and the dividers' nodes throughout, and their state 3 ns before the edge is kept. The ring frequency of the top itself at that vctl is measured there, so the transistor run starts where the top's own ring runs at 1 GHz.
 5. Transistor runs. Every block is on transistors and starts running. The reference side takes every node from the line run at the instant that puts the retimed reference edge 200 ps after divider8's edge, so the feedback leads and the loop must correct it. Ten reference cycles follow, and the same ten cycles with pumps_off high run beside them. The pumps_off run gives the ring's own walk a cycle.
 
@@ -161,9 +161,31 @@ rst_n rises at 1.0 ns with warm high, a nanosecond before the reference's first 
 
 force_wide therefore rises after the sixth edge, 5.05 reference periods after rst_n. Five is not reachable with this logic: the synchroniser takes two edges, START one, and the three writes one edge each, since the port takes one address a cycle and the codes take writes only from the warm idle on. Verilator starts the codes' reset synchroniser at zero, so the run begins as after a cold reset (cal_fail 0, codes 0 and 20) and then writes the channel's codes.
 
-locked can't rise in this run. The lock detector needs wide low for 64 cycles and a monitor count within the window, and the monitor's first gate in RUN takes 256 reference cycles (8.2 us), while the run is 36 reference cycles long. The bench prints logic_locked and, when it rose, logic_locked_edges.
+locked can't rise in this run. wide falls at 0.375 us at tt, between reference edges 12 and 13 after rst_n rises, and the logic enters RUN when its synchroniser passes the fall on. The lock detector then needs wide low for 64 edges and a monitor count within the window, and the monitor's first count in RUN ends no sooner than 256 edges later (8.2 us), while the run ends at edge 32. The bench prints logic_locked, and logic_locked_edges when it rose.
 
-@@RESULTS@@
+An adc bridge turns each crossing into an edge at the first time point past it, so every edge that the logic sees lags its crossing by less than the time step across it. The logic takes its port and wide through flops on ref_clk, so that lag moves only the timing of its outputs.
+
+| Figure (loop bench, schematic, channel 2, logic co-simulated) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| reference edges from rst_n to force_wide, and periods | 6, 5.05 | 6, 5.06 | 6, 5.04 |
+| handover, us | 0.375 | 0.393 | 0.348 |
+| static phase error at rest, ps | -5.5 | 1.5 | -14.9 |
+| drift over the last eight cycles, ps a cycle | -1.03 | -1.20 | -0.80 |
+| wide PFD duty in narrow lock, % | 7.8 | 9.9 | 6.0 |
+| first error, and correction less walk (transistor run), ps | -176.4, 71.0 | -170.9, 84.6 | -185.9, 69.8 |
+| first correction's charge over Icp x (dn less up) | 1.003 | 1.162 | 0.948 |
+| power, mW | 6.89 | 7.16 | 7.02 |
+| locked from the logic | 0 | 0 | 0 |
+| wide low at the end, of 32 edges after rst_n | 20 | 19 | 21 |
+| time step across ref_clk's crossings, median and largest, ps | 12.9, 17.5 | 20.2, 25.6 | 11.6, 13.9 |
+| across mon_clk's, ps | 21.1, 27.3 | 28.8, 36.4 | 16.2, 19.9 |
+| across wide's, ps | 26.5, 33.1 | 43.6, 61.9 | 19.0, 21.0 |
+| settling run, CPU-s | 648 | 593 | 661 |
+| loop bench, CPU-s | 1843 | 1680 | 1994 |
+
+These come from `signoff sim signoff/koulock.toml loop --corner NAME` runs, the three corners side by side on four cores. Every row of the loop bench was met at each corner. The transistor runs don't involve the logic. The CPU times ran up with the shared cores. The same tt settling deck, run again on a core of its own beside the run with the logic's outputs held by sources on another, took 461.8 CPU-s against that run's 482.6. The run lasts 1.0 us as before, 0.84 us after force_wide (doc/notes/loop-settling-logic-start.md). The start of the tt run is in doc/plots/logic_settling_tt.png, drawn by benches/plot_logic.py from the run's settling.txt and logic.txt.
+
+The library builds with the Verilator on this machine (5.046) and with Debian's 5.032, which .ci/run installs where Verilator is missing. The 5.032 library was built by hand with vlnggen and run in a deck of the logic alone with ideal sources, where its output edges fell at the same instants as the 5.046 library's.
 
 The bench calls the loop locked when all of these hold:
 
@@ -188,7 +210,7 @@ static_phase_ps is the magnitude of the mean narrow phase error over the last ei
 | first correction's charge over code x 2 uA x (dn less up) | 0.997 | 0.945 | 1.174 |
 | power, mW | 6.89 | 7.16 | 7.02 |
 
-These come from `signoff sim signoff/koulock.toml loop --corner NAME` runs on the schematic with pump_narrow's dummy follower (3821, 3537 and 4453 CPU-s), whose charge was then judged against code x 2 uA. The bench now asks for the pump's own Icp, from an operating point of pump_narrow at the code and the start vctl, since pump_reference's unit moves with the corner (1.97, 1.56 and 2.48 uA). The figures of the CI run at every corner are in the README. Before the follower the static error was 5.4, -68.2 and 127.9 ps and the charge ratio 1.35, 0.72 and 2.55 (doc/notes/loop-first-correction-charge.md). The lock transient of the tt settling run is in doc/plots/lock_tt.png.
+These come from `signoff sim signoff/koulock.toml loop --corner NAME` runs of the settling run with the logic's outputs held by sources, on the schematic with pump_narrow's dummy follower (3821, 3537 and 4453 CPU-s), whose charge was then judged against code x 2 uA. The bench now asks for the pump's own Icp, from an operating point of pump_narrow at the code and the start vctl, since pump_reference's unit moves with the corner (1.97, 1.56 and 2.48 uA). The figures of the CI run at every corner are in the README. Before the follower the static error was 5.4, -68.2 and 127.9 ps and the charge ratio 1.35, 0.72 and 2.55 (doc/notes/loop-first-correction-charge.md). The lock transient of the tt settling run is in doc/plots/lock_tt.png.
 
 ## Loop model
 

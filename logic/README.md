@@ -203,3 +203,4 @@ Build outputs go to ../build/logic.
 | make -C logic reset | Icarus reset test, prints reset_unknowns and reset_wrong and fails unless both are 0 |
 | make -C logic synth | Yosys read_slang and generic synth, prints the cell statistics |
 | make -C logic clean | Removes ../build/logic |
+| make cosim (top level) | cosim/koulock_cosim.sv, a wrapper with one input and one output vector, built by ngspice's vlnggen and Verilator into ../build/cosim/koulock_cosim.so for d_cosim in the loop bench's settling run |

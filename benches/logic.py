@@ -57,6 +57,7 @@ CASES = [
     ("latch_recovery", "logic_ff_cold"),
     ("wide_in_lock", "logic_tt"),
     ("warm_start", "logic_tt"),
+    ("warm_start_quick", "logic_tt"),
     ("channel_three", "logic_tt"),
     ("reset_in_acquisition", "logic_tt"),
 ]

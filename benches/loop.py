@@ -31,8 +31,8 @@ CHANNEL = 2
 # settling run
 SETTLING_TIME = 1.0e-6
 START_OFFSET = 0.03
-# The logic raises force_wide after the sixth reference edge from its release, at 162.5 ns
-# (benches/settling_logic.py), and the loop comes to rest within the 0.84 us left at every corner.
+# The logic raises force_wide after the fifth reference edge from its release, at 130.5 ns
+# (benches/settling_logic.py), and the loop comes to rest within the 0.87 us left at every corner.
 EXTRA_PERIODS = 24
 CHUNK_PERIODS = 12
 FREQUENCY_WINDOW = 250e-9

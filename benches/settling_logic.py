@@ -7,9 +7,9 @@ sources write the channel's stored band and pump code and then the control regis
 reference edge. The logic then raises align, enables the pumps and pulses force_wide itself.
 
 Reference edges from the release of rst_n to the control write:
-  two for the reset synchroniser, one for the sequencer's start state, which sees warm and enters
-  the warm idle in which the stored codes take port writes, then the band, the pump code and the
-  control write, one edge each. force_wide rises after the sixth edge.
+  two for the reset synchroniser, then the band, the pump code and the control write, one edge
+  each. The stored codes take port writes from the sequencer's start state of a warm start on, and
+  the start state has passed to the warm idle by the control write. force_wide rises after the fifth edge.
 """
 
 import numpy as np
@@ -26,7 +26,7 @@ RELEASE_LEAD = 1e-9
 # port sources' edges
 PORT_EDGE = 100e-12
 # edge, counted from the release, on which the first port write is taken
-FIRST_WRITE_EDGE = 4
+FIRST_WRITE_EDGE = 3
 
 # register port
 ADDRESS_CONTROL = 0
@@ -174,7 +174,7 @@ def logic_figures(wave, vdd, release):
     """Reference edges and periods from the release of rst_n to force_wide's rise, and locked.
 
     Counts the rising edges of ref_clk after the release up to each event, so force_wide that rises
-    after the sixth edge reads 6.
+    after the fifth edge reads 5.
     """
     t = wave["time"]
     half = vdd / 2

@@ -19,7 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import loop, measure, model, settling, sim
+from benches import indicator, loop, measure, model, settling, sim
 from benches.measure import MeasurementError
 from benches.settling import REFERENCE_PERIOD
 from benches.sim import ROOT, Bench, SimulationError, deck, run_counted
@@ -67,10 +67,11 @@ MODEL_RUN_IN_CYCLES = 64
 MODEL_RECORD = "model_record.txt"
 PARAMETER_FILE = "koulock_parameters.svh"
 
-# Block values that the step bench does not fit: the indicator bench and the plan at tt. They act
-# only if wide rises, and the line's bounds and gain only if the line leaves lock.
-INDICATOR = {"INDICATOR_HANDOVER_DUTY": 0.20, "INDICATOR_RETURN_DUTY": 0.45, "INDICATOR_DWELL": 169e-9,
-             "INDICATOR_DWELL_DUTY": 0.06, "INDICATOR_THRESHOLD_LOW": 0.7, "INDICATOR_THRESHOLD_HIGH": 1.1}
+# Block values that the step bench does not fit: the indicator bench's duty shares, the same at every
+# corner, and the plan's line. The indicator's dwell and trip points come from its own run
+# (indicator.model_values). The line's bounds and gain act only if the line leaves lock.
+INDICATOR_SHARES = {"INDICATOR_HANDOVER_DUTY": 0.20, "INDICATOR_RETURN_DUTY": 0.42,
+                    "INDICATOR_DWELL_DUTY": indicator.DWELL_DUTY / 100}
 LINE = {"LINE_MINIMUM_DELAY": 14.2e-9, "LINE_MAXIMUM_DELAY": 61.1e-9, "LINE_GAIN": 0.3}
 PUMP_ENABLE_TIME_CONSTANT = 8e-9
 PRESET_RESISTANCE = 10e3
@@ -343,7 +344,10 @@ def model_parameters(fit, vdd, blocks, line, stop):
         "PRESET_RESISTANCE": PRESET_RESISTANCE,
         "VDD": vdd,
         "START_VCTL": fit.lock_vctl,
-        **INDICATOR,
+        **INDICATOR_SHARES,
+        "INDICATOR_DWELL": blocks["INDICATOR_DWELL"],
+        "INDICATOR_THRESHOLD_LOW": blocks["INDICATOR_THRESHOLD_LOW"],
+        "INDICATOR_THRESHOLD_HIGH": blocks["INDICATOR_THRESHOLD_HIGH"],
         # stimulus
         "BAND": int(fit.band),
         "PSEL": int(fit.prescale - 2),
@@ -686,12 +690,13 @@ def main(corner_name):
         charge, _ = pump_charge(bench, fit.code, fit.lock_vctl)
         late, _ = pump_charge(bench, fit.code, fit.lock_vctl, narrow_offset=CHARGE_OFFSET, tag="pump_charge_late")
         early, _ = pump_charge(bench, fit.code, fit.lock_vctl, narrow_offset=-CHARGE_OFFSET, tag="pump_charge_early")
+        trips = indicator.model_values(bench)
         aligned = align_job.result()
     effective = effective_halves(charge["offset_current"], late["offset_current"], early["offset_current"],
                                  CHARGE_OFFSET)
     log(f"narrow pump halves as the loop sees them {effective['narrow_up'] * 1e6:.2f} and "
         f"{effective['narrow_dn'] * 1e6:.2f} uA")
-    blocks = {**currents, **passives, **charge, **effective}
+    blocks = {**currents, **passives, **charge, **effective, **trips}
     log(f"pump halves narrow {currents['narrow_up'] * 1e6:.2f} and {currents['narrow_dn'] * 1e6:.2f} uA, wide "
         f"{currents['wide_up'] * 1e6:.1f} and {currents['wide_dn'] * 1e6:.1f} uA, net {charge['offset_current'] * 1e9:.1f} "
         f"nA at zero phase error, R {passives['r_ohm']:.0f}, Rs {passives['rs_ohm']:.0f} Ohm, C1 "

@@ -86,7 +86,7 @@ module koulock_logic #(
     logic [1:0]      command_channel;
     logic            command_recalibrate;
     logic            command_enable;
-    logic            warm_idle;
+    logic            codes_open;
     logic            busy;
     logic [2:0]      acquire_fail;
     logic [2:0][2:0] band_codes;
@@ -137,7 +137,7 @@ module koulock_logic #(
         .pump_codes          (pump_codes),
         .cal_fail            (cal_fail),
         .command_enable      (command_enable),
-        .warm_idle           (warm_idle),
+        .codes_open          (codes_open),
         .busy                (busy),
         .acquire_fail        (acquire_fail),
         .calibration_start   (calibration_start),
@@ -228,7 +228,7 @@ module koulock_logic #(
         .reg_we                (reg_we),
         .reg_rdata             (reg_rdata),
         .command_enable        (command_enable),
-        .warm_idle             (warm_idle),
+        .codes_open            (codes_open),
         .busy                  (busy),
         .acquire_fail          (acquire_fail),
         .command               (command),

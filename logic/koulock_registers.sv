@@ -18,7 +18,7 @@ module koulock_registers (
     output logic [7:0]       reg_rdata,
     // sequencer
     input  logic             command_enable,
-    input  logic             warm_idle,
+    input  logic             codes_open,
     input  logic             busy,
     input  logic [2:0]       acquire_fail,
     output logic             command,
@@ -79,7 +79,7 @@ module koulock_registers (
     assign channel_valid       = command_channel != 2'd3
                               && (command_recalibrate || !cal_fail[command_channel]);
     assign command             = dispatch && channel_valid;
-    assign codes_writable      = override || warm_idle;
+    assign codes_writable      = override || codes_open;
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin

@@ -28,7 +28,7 @@ module koulock_sequencer #(
     input  logic [2:0][6:0] pump_codes,
     input  logic [2:0]      cal_fail,
     output logic            command_enable,
-    output logic            warm_idle,
+    output logic            codes_open,
     output logic            busy,
     output logic [2:0]      acquire_fail,
     // calibration
@@ -83,6 +83,7 @@ module koulock_sequencer #(
     logic        chain, chain_next;
     logic [3:0]  tries, tries_next;
     logic        wide_seen, wide_seen_next;
+    logic        warm_idle;
     logic        warm_idle_next;
     logic [2:0]  acquire_fail_next;
     logic [2:0]  band_next;
@@ -101,6 +102,11 @@ module koulock_sequencer #(
     logic        any_channel;
     logic [1:0]  first_channel;
 
+    // The stored codes take port writes from the start state of a warm start
+    // on, so a warm start's codes and control go in on consecutive edges. The
+    // sequencer sits in START through a reset, which keeps the codes only
+    // while reset_n blocks their writes.
+    assign codes_open     = warm_idle || (state == START && warm && reset_n);
     assign command_enable = (state == IDLE) || (state == RUN) || (state == ACQUIRE_ENTER)
                          || (state == ACQUIRE_WAIT) || (state == ACQUIRE_PRESET);
     assign busy           = !((state == IDLE) || (state == RUN) || (state == START));

@@ -12,7 +12,7 @@ def test_known_case_list():
     for name in ("cold_start", "warm_start", "channel_changes", "out_of_band", "wide_held_high", "channel_three",
                  "reset_in_acquisition", "stopped_mon_clk", "prescaler_slip", "acquisition_stall",
                  "acquisition_stall_never", "wide_in_lock", "warm_reset_codes", "warm_reset_failed",
-                 "control_in_calibration", "latch_recovery"):
+                 "control_in_calibration", "latch_recovery", "warm_start_quick"):
         assert name in names
     assert sum(name.startswith("band_step_sweep_") for name in names) >= 5
     assert ("out_of_band", "logic_out_of_band") in logic.CASES

@@ -77,7 +77,7 @@ def test_port_sources_on_their_edges():
     assert pwl_at(lines["rst_n"], release + 0.2e-9) == VDD
     assert "pwl" not in lines["warm"] and lines["warm"].split()[-1] == "1.8"
     # edge k after the release lies at RISE + (k - 1) periods
-    expected = {3: None, 4: (7, 2), 5: (10, 49), 6: (0, 2), 7: None}
+    expected = {2: None, 3: (7, 2), 4: (10, 49), 5: (0, 2), 6: None}
     for edge, write in expected.items():
         at = RISE + (edge - 1) * REFERENCE_PERIOD
         enabled = pwl_at(lines["reg_we"], at) > VDD / 2
@@ -88,14 +88,14 @@ def test_port_sources_on_their_edges():
         assert port_value(lines, "reg_addr", 4, at) == write[0]
         assert port_value(lines, "reg_wdata", 8, at) == write[1]
     # data steady from half a period before each edge to half a period after it
-    at = RISE + 4 * REFERENCE_PERIOD
+    at = RISE + 3 * REFERENCE_PERIOD
     assert port_value(lines, "reg_wdata", 8, at - 0.45 * REFERENCE_PERIOD) == 49
     assert port_value(lines, "reg_wdata", 8, at + 0.45 * REFERENCE_PERIOD) == 49
 
 
 def test_port_sources_follow_the_order_given():
     lines = sources(settling_logic.port_sources(VDD, RISE, [(10, 49), (7, 2)]))
-    first = RISE + 3 * REFERENCE_PERIOD
+    first = RISE + 2 * REFERENCE_PERIOD
     assert port_value(lines, "reg_addr", 4, first) == 10
     assert port_value(lines, "reg_addr", 4, first + REFERENCE_PERIOD) == 7
 

@@ -47,6 +47,8 @@ module logic_bench;
   localparam integer LOCK_BOUND = 625;
   localparam integer RELOCK_BOUND = 1250;
   localparam integer FORCE_WIDE_BOUND = 2;
+  // reference edges from rst_n's release to force_wide in a warm start
+  localparam integer QUICK_START_EDGES = 5;
   localparam integer LOCKED_FALL_BOUND = 8;
   localparam integer MONITOR_BOUND = 700;
   localparam integer STALL_BOUND = 2000;
@@ -244,6 +246,27 @@ module logic_bench;
     reg_addr = address;
     reg_wdata = data;
     reg_we = 1'b1;
+    @(posedge ref_clk);
+    #1;
+    write_cycle = cycles;
+    @(negedge ref_clk);
+    reg_we = 1'b0;
+  endtask
+
+  // Three writes on consecutive edges, from the next falling edge.
+  task automatic write_burst(input logic [3:0] first_address, input logic [7:0] first_data,
+                             input logic [3:0] second_address, input logic [7:0] second_data,
+                             input logic [3:0] third_address, input logic [7:0] third_data);
+    @(negedge ref_clk);
+    reg_addr = first_address;
+    reg_wdata = first_data;
+    reg_we = 1'b1;
+    @(negedge ref_clk);
+    reg_addr = second_address;
+    reg_wdata = second_data;
+    @(negedge ref_clk);
+    reg_addr = third_address;
+    reg_wdata = third_data;
     @(posedge ref_clk);
     #1;
     write_cycle = cycles;
@@ -507,6 +530,34 @@ module logic_bench;
     integer acquisition;
     warm_start(2);
     acquisition = write_cycle;
+    check_running(2);
+    wait_locked(acquisition, LOCK_BOUND);
+    check_frequency(2);
+  endtask
+
+  // Warm start with the band and pump code written on the first edge the logic takes a write, and
+  // the control write on the next but one: force_wide within QUICK_START_EDGES edges of the release.
+  task automatic case_warm_start_quick;
+    integer released;
+    integer best;
+    integer alternate;
+    integer acquisition;
+    expected_band(2, best, alternate);
+    if (best < 0) fail("no band of channel 2 inside the window");
+    force_wide_rise_cycle = -1;
+    start(1'b1);
+    released = cycles;
+    // edges 1 and 2: the reset synchroniser, then one write an edge
+    repeat (2) @(posedge ref_clk);
+    write_burst(BAND_CODE + 2, 8'(best), PUMP_CODE + 2, 8'(expected_code(best)), CONTROL, 8'h02);
+    acquisition = write_cycle;
+    idle(FORCE_WIDE_BOUND + 1);
+    note($sformatf("force_wide %0d edges after the release", force_wide_rise_cycle - released));
+    if (force_wide_rise_cycle < 0 || force_wide_rise_cycle - released > QUICK_START_EDGES)
+      fail($sformatf("force_wide not within %0d edges of the release", QUICK_START_EDGES));
+    if (band !== 3'(best) || pump_code !== 7'(expected_code(best)))
+      fail($sformatf("runs band %0d and pump_code %0d, written %0d and %0d", band, pump_code, best,
+                     expected_code(best)));
     check_running(2);
     wait_locked(acquisition, LOCK_BOUND);
     check_frequency(2);
@@ -981,6 +1032,7 @@ module logic_bench;
     if (case_name == "cold_start") case_cold_start(1'b0);
     else if (case_name == "wide_held_high") case_cold_start(1'b1);
     else if (case_name == "warm_start") case_warm_start;
+    else if (case_name == "warm_start_quick") case_warm_start_quick;
     else if (case_name == "channel_changes") case_channel_changes;
     else if (case_name == "out_of_band") case_out_of_band;
     else if (case_name == "channel_three") case_channel_three;

@@ -32,8 +32,8 @@ The logic runs on ref_clk. After a cold start (warm low through reset) it holds 
 | status | 1 | locked (0), lock_lost (1), cal_fail (4:2), monitor_timeout (5), channel_error (6), busy (7) | read, a write clears bits 1, 5 and 6 |
 | window | 2 | monitor window half-width in counts, 3 after reset | read/write |
 | count_low, count_high | 3, 4 | last monitor count | read |
-| band_code 0 to 2 | 5 to 7 | stored band | read, write under override or in the warm idle |
-| pump_code 0 to 2 | 8 to 10 | stored pump code | read, write under override or in the warm idle |
+| band_code 0 to 2 | 5 to 7 | stored band | read, write under override or in a warm start until its first command |
+| pump_code 0 to 2 | 8 to 10 | stored pump code | read, write under override or in a warm start until its first command |
 | fault | 11 | acquire_fail (2:0), out_of_window (3) | read |
 
 ## Results

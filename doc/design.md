@@ -133,7 +133,7 @@ The loop bench (`python3 -m benches loop`, bench loop in signoff) works at chann
 
 1. Fit. The band and pump code come from the shared calibration. Four more runs of the transistor ring with its loads give f(vctl) around the lock point, and the osc bench's control step gives the control path's time constant and immediate share.
 2. Line run. The reference side of the top (benches/decks/reference_side.sp) locks from minimum delay on its own for 0.9 us, beside step 1. Its control voltage is carried into the settling run, and every node over its last period is kept for step 4.
-3. Settling run. Every block is on transistors except the ring, converters and prescaler, which become a controlled oscillator (XSPICE d_osc) at f/P with 60 ps edges, fitted in step 1. Its control input carries the measured doublet. The control logic runs in it, co-simulated (below). The run starts with vctl and C1 at the voltage that puts the ring 3 % below 1 GHz, the indicator narrow and the logic in reset with the pumps off. The logic is released warm, takes the channel's codes and a control write through its register port, and raises align, enables the pumps and pulses force_wide after the sixth reference edge, at 162.5 ns. So the run shows both pumps' enable, acquisition, handover and narrow settling. It lasts 1.0 us, 0.84 us after force_wide. At its end the narrow loop must be at rest: narrow over the last eight reference cycles and its phase error drifting less than 3 ps a cycle. A run not at rest goes on from its end state in chunks of 12 periods, up to 24 more. A continuation can't carry the logic's state, so it holds the logic's outputs by sources (benches/decks/loop_top.sp) at the band, code, align high, pumps on and force_wide low that the logic drives in its state RUN, and the bench checks those outputs at the end of the co-simulated run.
+3. Settling run. Every block is on transistors except the ring, converters and prescaler, which become a controlled oscillator (XSPICE d_osc) at f/P with 60 ps edges, fitted in step 1. Its control input carries the measured doublet. The control logic runs in it, co-simulated (below). The run starts with vctl and C1 at the voltage that puts the ring 3 % below 1 GHz, the indicator narrow and the logic in reset with the pumps off. The logic is released warm, takes the channel's codes and a control write through its register port, and raises align, enables the pumps and pulses force_wide after the fifth reference edge, at 130.5 ns. So the run shows both pumps' enable, acquisition, handover and narrow settling. It lasts 1.0 us, 0.87 us after force_wide. At its end the narrow loop must be at rest: narrow over the last eight reference cycles and its phase error drifting less than 3 ps a cycle. A run not at rest goes on from its end state in chunks of 12 periods, up to 24 more. A continuation can't carry the logic's state, so it holds the logic's outputs by sources (benches/decks/loop_top.sp) at the band, code, align high, pumps on and force_wide low that the logic drives in its state RUN, and the bench checks those outputs at the end of the co-simulated run.
 4. Alignment. Two runs of the whole top with the pumps off. The first, at the oscillator table's lock voltage, measures the top's ring and moves vctl to the target. The second, at that start vctl, finds a divider8 edge in steady counting and writes the ring's and the dividers' nodes throughout, and their state 3 ns before the edge is kept. The ring frequency of the top itself at that vctl is measured there, so the transistor run starts where the top's own ring runs at 1 GHz.
 5. Transistor runs. Every block is on transistors and starts running. The reference side takes every node from the line run at the instant that puts the retimed reference edge 200 ps after divider8's edge, so the feedback leads and the loop must correct it. Ten reference cycles follow, and the same ten cycles with pumps_off high run beside them. The pumps_off run gives the ring's own walk a cycle.
 
@@ -154,12 +154,11 @@ rst_n rises at 1.0 ns with warm high, a nanosecond before the reference's first 
 | Reference edge after rst_n rises | Port | Logic |
 |---|---|---|
 | 1, 2 | | reset synchroniser |
-| 3 | | START sees warm high and enters the warm idle, where the stored codes take port writes |
-| 4 | band_code of the channel (address 7) = fitted band | stored |
-| 5 | pump_code of the channel (address 10) = fitted code | stored |
-| 6 | control (address 0) = 2, channel 2 | a command: stored codes out, align high, pumps on, force_wide for one cycle, ACQUIRE_WAIT |
+| 3 | band_code of the channel (address 7) = fitted band | stored, while START sees warm high and enters the warm idle |
+| 4 | pump_code of the channel (address 10) = fitted code | stored |
+| 5 | control (address 0) = 2, channel 2 | a command: stored codes out, align high, pumps on, force_wide for one cycle, ACQUIRE_WAIT |
 
-force_wide therefore rises after the sixth edge, 5.05 reference periods after rst_n. Five is not reachable with this logic: the synchroniser takes two edges, START one, and the three writes one edge each, since the port takes one address a cycle and the codes take writes only from the warm idle on. Verilator starts the codes' reset synchroniser at zero, so the run begins as after a cold reset (cal_fail 0, codes 0 and 20) and then writes the channel's codes.
+force_wide therefore rises after the fifth edge, 4.05 reference periods after rst_n. The stored codes take port writes in START when warm is high and the synchronised reset has let go, so the band can go in on the same edge that takes the sequencer to the warm idle (doc/notes/loop-settling-logic-start.md). Verilator starts the codes' reset synchroniser at zero, so the run begins as after a cold reset (cal_fail 0, codes 0 and 20) and then writes the channel's codes.
 
 locked can't rise in this run. wide falls at 0.375 us at tt, between reference edges 12 and 13 after rst_n rises, and the logic enters RUN when its synchroniser passes the fall on. The lock detector then needs wide low for 64 edges and a monitor count within the window, and the monitor's first count in RUN ends no sooner than 256 edges later (8.2 us), while the run ends at edge 32. The bench prints logic_locked, and logic_locked_edges when it rose.
 
@@ -385,8 +384,8 @@ A warm start (warm high through reset) keeps the stored codes and cal_fail, idle
 | window | 2 | monitor window half-width in counts | read/write | 3 |
 | count_low | 3 | last monitor count (7:0) | read | 0 |
 | count_high | 4 | last monitor count (15:8) | read | 0 |
-| band_code 0..2 | 5..7 | stored band (2:0) | read, write under override or in the warm idle | 0 after a cold reset, kept by a warm reset |
-| pump_code 0..2 | 8..10 | stored pump code (6:0) | read, write under override or in the warm idle | 20 after a cold reset, kept by a warm reset |
+| band_code 0..2 | 5..7 | stored band (2:0) | read, write under override or in a warm start until its first command | 0 after a cold reset, kept by a warm reset |
+| pump_code 0..2 | 8..10 | stored pump code (6:0) | read, write under override or in a warm start until its first command | 20 after a cold reset, kept by a warm reset |
 | fault | 11 | acquire_fail (2:0), one bit a channel, out_of_window (3) | read | 0 |
 
 Addresses 12 to 15 read zero and ignore writes.

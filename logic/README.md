@@ -113,8 +113,8 @@ takes a whole monitor gate of 256 cycles (8.19 us) after wide falls.
 | window | 2 | monitor window half-width in counts | read/write | 3 |
 | count_low | 3 | last monitor count (7:0) | read | 0 |
 | count_high | 4 | last monitor count (15:8) | read | 0 |
-| band_code 0..2 | 5..7 | stored band (2:0) | read, write under override or in the warm idle | 0 after a cold reset, kept by a warm reset |
-| pump_code 0..2 | 8..10 | stored pump code (6:0) | read, write under override or in the warm idle | 20 after a cold reset, kept by a warm reset |
+| band_code 0..2 | 5..7 | stored band (2:0) | read, write under override or in a warm start until its first command | 0 after a cold reset, kept by a warm reset |
+| pump_code 0..2 | 8..10 | stored pump code (6:0) | read, write under override or in a warm start until its first command | 20 after a cold reset, kept by a warm reset |
 | fault | 11 | acquire_fail (2:0), one bit a channel, out_of_window (3) | read | 0 |
 
 Addresses 12 to 15 read zero and ignore writes.
@@ -176,6 +176,7 @@ corners, and the band_search fault fails its row logic_calibration.
 | latch_recovery | logic_ss_hot, logic_tt, logic_ff_cold | vctl pulled to ground in lock: the logic acquires again from the middle tap and locks |
 | wide_in_lock | logic_tt | wide high for 32 cycles in lock: lock_lost set, locked falls, no new acquisition, relock |
 | warm_start | logic_tt | Warm start with written codes, lock on channel 2 |
+| warm_start_quick | logic_tt | Warm start with the codes and control written on consecutive edges from the first the logic takes: force_wide within 5 edges of rst_n's release, on the written band and code |
 | channel_three | logic_tt | A write of channel 3 sets channel_error and leaves the run alone |
 | reset_in_acquisition | logic_tt | Reset half way through a cycle in acquisition, outputs at their reset values, lock after release |
 

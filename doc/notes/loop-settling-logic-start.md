@@ -25,3 +25,14 @@ The run ends at 1.0 us again, 0.84 us after force_wide. The first co-simulated r
 | ff_cold | -0.80 | -14.9 | 0.80 us or sooner |
 
 The run with sources needed more of its microsecond: its tt record cut at 0.84 us after force_wide drifts 4.02 ps a cycle, and it comes to rest only from 0.95 us (drift 2.26 ps a cycle at 1.0 us). Why the co-simulated run settles sooner was not analysed. The two differ in the 161.5 ns before force_wide, where the logic holds the pumps off while the reference side and the oscillator run on, and so in the phase at which acquisition starts. A co-simulated run that is not at rest at 1.0 us goes on by the bench's continuations of 12 periods, which cost more than the periods saved.
+
+## The sixth edge, and codes written in a held reset
+
+force_wide rose after the sixth edge, 5.05 periods after rst_n, where a warm start should take at most five. The stored codes took port writes only in the warm idle, which START enters on the third edge, so the band went in on the fourth. The sequencer now opens the codes to the port in START as well when warm is high (codes_open in logic/koulock_sequencer.sv), so the band goes in on the third edge, the pump code on the fourth and the control write on the fifth. The logic bench's case warm_start_quick writes the three on those edges and checks force_wide within five edges of the release and the written band and code on the top's pins. Against the logic before the change it read band 0 where 2 was written, since the band write was refused.
+
+The first cut of that change opened the codes in START alone, and the reset test (logic/bench/reset_test.sv) read one wrong value: the sequencer sits in START while rst_n is held low, and a warm reset leaves the codes' own reset released, so a random port write in the held reset changed pump_code 0 from 127 to 95. codes_open now also needs the synchronised reset released, and the reset test reads 0 unknown and 0 wrong again.
+
+| Run (logic co-simulated, schematic, `signoff sim signoff/koulock.toml loop --corner tt`) | Reference edges to force_wide | Periods from rst_n |
+|---|---|---|
+| codes open from the warm idle | 6 | 5.05 |
+| codes open from START | 5 | 4.05 |

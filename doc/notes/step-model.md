@@ -35,7 +35,8 @@ Every parameter is a localparam of koulock_parameters.svh, which koulock_model a
 | R, Rs, C1, C2 | loop_filter's impedance from 10 kHz to 300 MHz, fitted |
 | PFD reset width, narrow offset current | both PFDs with equal inputs (the narrow one at the reference rate, the wide one at 250 MHz) driving pump_narrow enabled and pump_wide disabled at the code, their output held at the lock voltage through a probe. The offset is the probe's mean current over three reference cycles |
 | ref_buffer, combiner and retimer delays, combined edge errors | the line run's last period |
-| indicator thresholds and dwell, line bounds and gain, pump enable time constant | the indicator bench and the plan at tt, not fitted by the step bench. They act only if wide rises or the line leaves lock |
+| indicator dwell and trip points | a run of the schematic at the bench's corner (indicator.model_values), as in the logic's parameter sets |
+| indicator duty shares, line bounds and gain, pump enable time constant | the indicator bench's 20 and 42 % and the plan, not fitted by the step bench. The line's values act only if the line leaves lock |
 
 The model alone has a test (tests/test_step.py) that starts it 3 % below 1 GHz at channel 2 with wide forced and checks that it hands over and locks. Its block values are the schematic's tt figures from the design document (tests/cases/model_channel2.svh). `make -C model run` runs the same case.
 

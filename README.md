@@ -38,18 +38,18 @@ The logic runs on ref_clk. After a cold start (warm low through reset) it holds 
 
 ## Results
 
-Figures below come from the clean-clone `.ci/run` rehearsal of commit 99bda09 (this tree less its documents, the bench time-outs and the reason texts of signoff/pending) on 2026-12-22 (`signoff run signoff/koulock.toml`, SIGNOFF OPEN, 54.5 minutes on 8 cores), simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). The model rows come from the loop model and the real-number model fitted at each corner to schematic runs, and the logic rows from the logic around the real-number model. No figure comes from an extracted layout. "Worst" is the worst value over the corners that the row names, with the corner where it occurs. Every figure of the loop, osc, pump, dll, indicator and dividers benches in the tables below repeated the rehearsal of 9f89437 on another machine to the digits shown, except the loop's ss_hot settling run, which read a static phase error of -11.2 ps and a drift of 1.31 ps a cycle where that rehearsal read -10.9 and 1.67 with the same loop code. The step bench's phase step errors are higher than before because its window now starts at the cycle after the step (doc/notes/step-phase-window.md). A second clean-clone rehearsal, of b262b04 (the same code with one signal of koulock_registers.sv renamed, the model and logic benches' time-outs raised), repeated every row's figure in 3146 s (52.4 minutes), with the loop bench at 1778 CPU-s at tt.
+Figures below come from the clean-clone `.ci/run` rehearsal of commit 5e1cbaa (this tree less its documents) on 2026-12-23 (`signoff run signoff/koulock.toml`, SIGNOFF OPEN, 48.2 minutes on 8 cores), simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). The model rows come from the loop model and the real-number model fitted at each corner to schematic runs, and the logic rows from the logic around the real-number model. The loop bench's settling run co-simulates the logic (below). No figure comes from an extracted layout. "Worst" is the worst value over the corners that the row names, with the corner where it occurs. Against the rehearsal of b262b04 on the same machine, the osc, pump, dll, indicator and dividers figures and the loop's transistor runs read the same to the digits shown. The settling run, now with the logic in charge, and the step run, now started at rest, read new figures.
 
 ### Rows of the specification
 
 | Row | Limit | Worst | Corner | Bench, source | Status |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners | locked | 1 | every corner | loop, schematic | met |
-| static_phase_error | at most 200 ps, at rest | 27.5 ps | tt | loop, settling run | met |
+| static_phase_error | at most 200 ps, at rest | 15.2 ps | ff_cold | loop, settling run with the logic co-simulated | met |
 | power | at most 20 mW at tt | 6.89 mW | tt | loop, transistor run | met |
 | power_stretch | at most 12 mW at tt, gates nothing | 6.89 mW | tt | loop, transistor run | met |
-| model_phase_step | at most 20 %, from the cycle after the step | 4.6 % | ss_hot | step, run against model | met |
-| model_frequency_step | at most 20 % | 2.9 % | ff_cold | step, run against model | met after three recorded attempts |
+| model_phase_step | at most 20 %, from the cycle after the step | 7.9 % | ss_hot | step, run from rest against model | met |
+| model_frequency_step | at most 20 % | 5.8 % | tt | step, run from rest against model | met after three recorded attempts |
 | narrow_bandwidth_low, _high | 1.5 to 3.1 MHz, every channel | 1.94 and 2.30 MHz | ff_cold | model | met |
 | narrow_phase_margin | at least 45 deg, every channel | 52.0 deg | ff_cold | model | met |
 | jitter | at most 15 ps, estimate | 13.8 ps | ss_hot | model noise budget | met |
@@ -64,7 +64,7 @@ Figures below come from the clean-clone `.ci/run` rehearsal of commit 99bda09 (t
 | monitor_offset_flag | a 1 % offset flagged, every channel | 1 | every corner | model, logic around the real-number model | met |
 | monitor_lock_flag | no flag in lock, every channel | 0 | every corner | model, logic around the real-number model | met |
 | logic_bench | no case fails | 0 | no corner | logic, around the model | met |
-| logic_bench_cases | at least 6 cases | 31 | no corner | logic | met |
+| logic_bench_cases | at least 6 cases | 32 | no corner | logic | met |
 | logic_reset | no output unknown after reset | 0 | no corner | logic, Icarus reset test | met |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | see the limits file | | | flow | pending: the logic's flow is not built yet |
 
@@ -92,12 +92,12 @@ Figures below come from the clean-clone `.ci/run` rehearsal of commit 99bda09 (t
 | indicator_handover_low, indicator_handover_high | 15 to 20 %, 1 % steps | 20 % | every corner | indicator | met |
 | indicator_return_low, indicator_return_high | 40 to 45 %, 1 % steps | 42 % | every corner | indicator | met |
 | indicator_dwell_low, indicator_dwell_high | 100 to 300 ns | 159.1 and 168.8 ns | ff_cold, tt | indicator | met |
-| wide_duty_narrow_lock | at most 15 % | 10.2 % | ss_hot | loop, settling run | met |
+| wide_duty_narrow_lock | at most 15 % | 10.0 % | ss_hot | loop, settling run with the logic co-simulated | met |
 | loop_pumps_off_not_corrected | pumps-off run reads not corrected | 0 | every corner | loop, transistor run | met |
 | loop_first_charge_low, loop_first_charge_high | first correction's charge 0.75 to 1.25 of Icp times dn less up | 0.948 and 1.162 | ff_cold, ss_hot | loop, transistor run | met |
-| step_static_difference_low, _high | model less run static phase error, -100 to 100 ps | 26.3 ps | ss_hot | step | met |
+| step_static_difference_low, _high | model less run static phase error, -100 to 100 ps | 19.1 ps | ss_hot | step | met |
 | step_wide_stays_low | wide stays low through both steps | 0 | every corner | step | met |
-| static_phase_channel0 | at most 200 ps at channel 0 | 16.5 ps | ff_cold | step, settling-form run | met |
+| static_phase_channel0 | at most 200 ps at channel 0 | 19.4 ps | ff_cold | step, settling-form run from rest | met |
 | logic_calibration | no calibration case fails | 0 | no corner | logic, around the model | met |
 
 ### The closed loop at channel 2, and the steps at channel 0
@@ -105,17 +105,20 @@ Figures below come from the clean-clone `.ci/run` rehearsal of commit 99bda09 (t
 | Figure (schematic) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band, pump code (calibration) | 2, 49 | 6, 85 | 0, 25 |
-| handover, us (loop, settling run) | 0.226 | 0.249 | 0.197 |
-| static phase error at rest, ps (loop, settling run) | -27.5 | -11.2 | -23.6 |
-| drift over the last eight cycles, ps a cycle (loop, settling run) | 2.26 | 1.31 | 0.86 |
-| wide PFD duty in narrow lock, % (loop, settling run) | 8.1 | 10.2 | 6.3 |
+| handover, us (loop, settling run) | 0.347 | 0.366 | 0.321 |
+| static phase error at rest, ps (loop, settling run) | -6.7 | 2.7 | -15.2 |
+| drift over the last eight cycles, ps a cycle (loop, settling run) | -0.88 | -1.30 | -0.72 |
+| wide PFD duty in narrow lock, % (loop, settling run) | 7.7 | 10.0 | 6.1 |
+| reference edges and periods from rst_n's release to force_wide (loop, settling run) | 5, 4.05 | 5, 4.06 | 5, 4.04 |
+| locked from the co-simulated logic, and wide low at the end, of 32 edges (loop, settling run) | 0, 21 | 0, 20 | 0, 22 |
 | first error, and correction less walk, ps (loop, transistor run) | -176.4, 71.0 | -170.9, 84.6 | -185.9, 69.8 |
 | walk with pumps_off, ps a cycle (loop, transistor run) | -0.78 | -1.56 | -8.36 |
 | Icp of pump_narrow at the loop's code, uA (loop) | 96.4 | 132.1 | 62.0 |
 | first correction's charge over Icp times dn less up (loop, transistor run) | 1.003 | 1.162 | 0.948 |
 | power, mW (loop, transistor run) | 6.89 | 7.16 | 7.02 |
-| phase step error, frequency step error, % (step, channel 0) | 4.4, 1.6 | 4.6, 1.5 | 3.2, 2.9 |
-| static phase error of the run at channel 0, ps (step) | 3.7 | -3.3 | 16.5 |
+| phase step error, frequency step error, % (step, channel 0) | 7.6, 5.8 | 7.9, 5.6 | 5.5, 5.8 |
+| baseline drift before the steps, ps a cycle (step, channel 0) | -0.27 | 0.27 | -0.34 |
+| static phase error of the run at channel 0, ps (step) | 8.3 | 3.9 | 19.4 |
 | narrow fc on channels 0, 1, 2, MHz (model) | 2.20, 2.05, 2.18 | 1.96, 2.03, 2.00 | 1.94, 2.30, 2.25 |
 | narrow phase margin on channels 0, 1, 2, deg (model) | 54.8, 54.7, 54.7 | 55.9, 55.6, 56.2 | 52.4, 52.3, 52.0 |
 | wide fc on channels 0, 1, 2, MHz (model) | 19.3, 16.8, 18.3 | 16.1, 16.9, 17.0 | 16.8, 19.3, 18.4 |
@@ -131,21 +134,30 @@ Both planted faults were caught in the rehearsal. pump_mirror_fingers (pump_narr
 
 ### CPU time and CI time
 
-| Bench | Runs in CI | CPU time a run, s | CPU time in all, s | Longest wall clock, minutes |
-|---|---|---|---|---|
-| loop | 3 corners | 1563 to 1994 (1691 at tt) | 5248 | 27 |
-| step | 3 corners | 1357 to 1642 | 4487 | 38 |
-| model | 3 corners, and 3 more for the fault | 779 to 954 (fault's 891 to 985) | 2548, and 2800 for the fault's three | 15 |
-| logic | once, and once more for the fault | 1608 (fault's 1635) | 3243 | 17 |
-| osc | 3 corners | 194 to 232 | 622 | 4 |
-| pump | 3 corners | 268 to 304 | 843 | 5 |
-| dll | 16 mismatch samples at each of 3 corners | 73 to 220 | 4173 | 4 |
-| indicator | 3 corners | 191 to 209 | 597 | 3 |
-| dividers | 3 corners | 130 to 144 | 409 | 2 |
+Two clean-clone rehearsals of `.ci/run` on the same machine, with up to eight benches side by side: b262b04, the tree before the logic ran in the loop and the step run started at rest, and 5e1cbaa, this tree. The loop bench's CPU time at tt is the machine's yardstick. Wall clock is each bench's longest, read from its run folder's file times.
 
-All figures are from the rehearsal of 99bda09, with up to eight benches side by side, on a machine where the loop bench took 1691 CPU-s at tt (the machine's yardstick). `.ci/run` took 3269 s (54.5 minutes): 43 for the rows, 11 for the faults' four runs, which come last, and under a minute for the set-up and pytest. On the machine of the rehearsal of 9f89437 the loop bench took 3403 to 4121 CPU-s a corner and `.ci/run` 88 minutes for the tree before the logic, so this tree could take some 105 minutes there. The model bench's parameter set (about 400 to 500 CPU-s a corner) and its logic runs (130 CPU-s) added some 465 CPU-s a run, and the logic bench and its fault some 3200 CPU-s in all. That is under the project's limit of 75 minutes here and over the specification's aim of 30 (pending row ci_time). The time-out of each bench is about three times its longest wall clock on record, scaled to the slower machine where only a faster one has run it (doc/notes/ci-bench-time-outs.md). How earlier trees passed 120 minutes, what was cut and what was tried is in doc/notes/ci-time-over-limit.md.
+| Bench | Runs in CI | CPU time a run, s, b262b04 | CPU time a run, s, 5e1cbaa | CPU time in all, s, b262b04 and 5e1cbaa | Longest wall clock, minutes, b262b04 and 5e1cbaa |
+|---|---|---|---|---|---|
+| loop | 3 corners | 1668 to 2014 (1778 at tt) | 1517 to 1755 (1601 at tt) | 5459, 4872 | 27, 25.1 |
+| step | 3 corners | 1403 to 1567 | 973 to 1150 | 4476, 3154 | 38, 28.7 |
+| step run alone, and its length | 3 corners | 1106 to 1202, 2.15 us | 610 to 656, 1.25 us | 3491, 1905 | |
+| model | 3 corners, and 3 more for the fault | 845 to 959 | 829 to 882 | 2692, 2573 | 15, 12.9 |
+| logic | once, and once more for the fault | 1547 | 1464 | 1547, 1464 | 17, 14.9 |
+| osc | 3 corners | 178 to 211 | 154 to 196 | 568, 510 | 4, 2.9 |
+| pump | 3 corners | 262 to 300 | 237 to 270 | 828, 745 | 5, 4.8 |
+| dll | 16 mismatch samples at each of 3 corners | 62 to 217 | 62 to 206 | 3721, 3576 | 4, 4.0 |
+| indicator | 3 corners | 168 to 177 | 164 to 171 | 519, 505 | 3, 2.2 |
+| dividers | 3 corners | 111 to 119 | 105 to 113 | 342, 329 | 2, 1.5 |
+| all benches, once each | | | | 20152, 17728 | |
 
-The step row above is the rehearsal's, of a run that started 3 % off lock and came to rest over 36 reference cycles, 2.15 us in all. The step run now starts at rest and lasts 1.25 us (doc/notes/step-run-start-at-rest.md). `signoff sim signoff/koulock.toml step` on the schematic of a0094ad, with other benches beside it on one machine, took 993, 980 and 1304 CPU-s at tt, ss_hot and ff_cold, with step runs of 654, 615 and 813 CPU-s, where the same command before the change took 1176 CPU-s at tt, 956 of them for the step run. Its rows read 7.6, 7.9 and 5.5 % on the phase step and 5.8, 5.6 and 5.8 % on the frequency step, with the run drifting -0.27, 0.27 and -0.34 ps a cycle before the step. This tree has not had a clean-clone rehearsal.
+| Rehearsal | Yardstick, loop bench at tt, CPU-s | `.ci/run`, s | Set-up and rows, s | Faults' four runs, s | Result |
+|---|---|---|---|---|---|
+| b262b04 | 1778 | 3146 (52.4 minutes) | 2560 | 586 | SIGNOFF OPEN, exit 0 |
+| 5e1cbaa | 1601 | 2891 (48.2 minutes) | 2262, the rows 2242 | 629 | SIGNOFF OPEN, exit 0 |
+
+The step bench's CPU time fell by 30 % at tt (1506 to 1030 CPU-s) and 27 to 31 % at the other corners, short of the 40 % that its run's length alone would give: its step run fell by 46 %, but the fit, line and block runs stay, and the start at rest adds an alignment run and a first run of about 100 CPU-s. Its wall clock fell from 38 to 28.7 minutes. The loop bench, with the logic now co-simulated in its settling run, took less CPU time than before at every corner: the settling run lasts 1.0 us as before, and the co-simulated deck ran at 461.8 CPU-s against 482.6 for the deck with sources when the two ran beside each other on one core each at tt (doc/notes/loop-settling-logic-start.md). CI's bench CPU total fell by 12 %. The yardstick itself moved by 10 % between the two rehearsals, so the CPU figures carry about that much of the machine's load. `.ci/run` stays over the specification's aim of 30 minutes and under the project's 75 (pending row ci_time). On the machine of the rehearsal of 9f89437, where the loop bench took 3403 to 4121 CPU-s a corner and `.ci/run` 88 minutes for the tree before the logic, this tree could take some 100 minutes (48.2 times 3403 over 1601).
+
+Each bench's time-out is set from the slowest rehearsal on record, that of 9f89437 and 627921d on the slower machine, at about three times the bench's longest wall clock there and at most CI's own 120 minutes (doc/notes/ci-bench-time-outs.md). The step bench keeps its 120 minutes, set from its 77 minutes in the rehearsal of 627921d, although its run is shorter now. How earlier trees passed 120 minutes, what was cut and what was tried is in doc/notes/ci-time-over-limit.md.
 
 ## Setting up and running
 

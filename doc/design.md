@@ -160,29 +160,29 @@ rst_n rises at 1.0 ns with warm high, a nanosecond before the reference's first 
 
 force_wide therefore rises after the fifth edge, 4.05 reference periods after rst_n. The stored codes take port writes in START when warm is high and the synchronised reset has let go, so the band can go in on the same edge that takes the sequencer to the warm idle (doc/notes/loop-settling-logic-start.md). Verilator starts the codes' reset synchroniser at zero, so the run begins as after a cold reset (cal_fail 0, codes 0 and 20) and then writes the channel's codes.
 
-locked can't rise in this run. wide falls at 0.375 us at tt, between reference edges 12 and 13 after rst_n rises, and the logic enters RUN when its synchroniser passes the fall on. The lock detector then needs wide low for 64 edges and a monitor count within the window, and the monitor's first count in RUN ends no sooner than 256 edges later (8.2 us), while the run ends at edge 32. The bench prints logic_locked, and logic_locked_edges when it rose.
+locked can't rise in this run. wide falls at 0.347 us at tt, between reference edges 11 and 12 after rst_n rises, and the logic enters RUN when its synchroniser passes the fall on. The lock detector then needs wide low for 64 edges and a monitor count within the window, and the monitor's first count in RUN ends no sooner than 256 edges later (8.2 us), while the run ends at edge 32. The bench prints logic_locked, and logic_locked_edges when it rose.
 
 An adc bridge turns each crossing into an edge at the first time point past it, so every edge that the logic sees lags its crossing by less than the time step across it. The logic takes its port and wide through flops on ref_clk, so that lag moves only the timing of its outputs.
 
 | Figure (loop bench, schematic, channel 2, logic co-simulated) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| reference edges from rst_n to force_wide, and periods | 6, 5.05 | 6, 5.06 | 6, 5.04 |
-| handover, us | 0.375 | 0.393 | 0.348 |
-| static phase error at rest, ps | -5.5 | 1.5 | -14.9 |
-| drift over the last eight cycles, ps a cycle | -1.03 | -1.20 | -0.80 |
-| wide PFD duty in narrow lock, % | 7.8 | 9.9 | 6.0 |
+| reference edges from rst_n to force_wide, and periods | 5, 4.05 | 5, 4.06 | 5, 4.04 |
+| handover, us | 0.347 | 0.366 | 0.321 |
+| static phase error at rest, ps | -6.7 | 2.7 | -15.2 |
+| drift over the last eight cycles, ps a cycle | -0.88 | -1.30 | -0.72 |
+| wide PFD duty in narrow lock, % | 7.7 | 10.0 | 6.1 |
 | first error, and correction less walk (transistor run), ps | -176.4, 71.0 | -170.9, 84.6 | -185.9, 69.8 |
 | first correction's charge over Icp x (dn less up) | 1.003 | 1.162 | 0.948 |
 | power, mW | 6.89 | 7.16 | 7.02 |
 | locked from the logic | 0 | 0 | 0 |
-| wide low at the end, of 32 edges after rst_n | 20 | 19 | 21 |
-| time step across ref_clk's crossings, median and largest, ps | 12.9, 17.5 | 20.2, 25.6 | 11.6, 13.9 |
-| across mon_clk's, ps | 21.1, 27.3 | 28.8, 36.4 | 16.2, 19.9 |
-| across wide's, ps | 26.5, 33.1 | 43.6, 61.9 | 19.0, 21.0 |
-| settling run, CPU-s | 648 | 593 | 661 |
-| loop bench, CPU-s | 1843 | 1680 | 1994 |
+| wide low at the end, of 32 edges after rst_n | 21 | 20 | 22 |
+| time step across ref_clk's crossings, median and largest, ps | 13.2, 17.8 | 21.6, 25.6 | 11.5, 14.2 |
+| across mon_clk's, ps | 21.0, 27.3 | 28.7, 36.2 | 16.4, 19.6 |
+| across wide's, ps | 19.0, 25.6 | 62.4, 100 | 32.0, 52.3 |
+| settling run, CPU-s | 568 | 537 | 579 |
+| loop bench, CPU-s | 1601 | 1517 | 1755 |
 
-These come from `signoff sim signoff/koulock.toml loop --corner NAME` runs, the three corners side by side on four cores. Every row of the loop bench was met at each corner. The transistor runs don't involve the logic. The CPU times ran up with the shared cores. The same tt settling deck, run again on a core of its own beside the run with the logic's outputs held by sources on another, took 461.8 CPU-s against that run's 482.6. The run lasts 1.0 us as before, 0.84 us after force_wide (doc/notes/loop-settling-logic-start.md). The start of the tt run is in doc/plots/logic_settling_tt.png, drawn by benches/plot_logic.py from the run's settling.txt and logic.txt.
+These come from the clean-clone CI rehearsal of 5e1cbaa (schematic). Every row of the loop bench was met at each corner. The transistor runs don't involve the logic. The tt settling deck of the earlier start, with force_wide after the sixth edge, run on a core of its own beside the run with the logic's outputs held by sources on another, took 461.8 CPU-s against that run's 482.6. The run lasts 1.0 us as before, 0.87 us after force_wide (doc/notes/loop-settling-logic-start.md). The start of the tt run is in doc/plots/logic_settling_tt.png, drawn by benches/plot_logic.py from the run's settling.txt and logic.txt.
 
 The library builds with the Verilator on this machine (5.046) and with Debian's 5.032, which .ci/run installs where Verilator is missing. The 5.032 library was built by hand with vlnggen and run in a deck of the logic alone with ideal sources, where its output edges fell at the same instants as the 5.046 library's.
 

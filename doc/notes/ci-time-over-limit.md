@@ -72,3 +72,7 @@ Two more things were tried. ngspice 45 takes its options when an analysis starts
 With the time-outs raised and the loop's third alignment run gone, a clean-clone `.ci/run` of commit 9f89437 ended in SIGNOFF OPEN with exit 0 after 5258 s (88 minutes): 4834 s for the rows and 406 s for the fault, which was caught. Every row's figure repeated the rehearsal of ba2b3d2 to the last digit, and ff_cold sample 5 settled with its retry. The benches took 37945 CPU-s, against about 42400 in the rehearsal of ba2b3d2. The step bench took 64 to 73 minutes of wall clock, its run alone 57 to 61 minutes for 2467 to 2778 CPU-s, the loop bench 42 to 50 minutes, the pump bench at most 17.
 
 The run still takes longer than the project's aim of 75 minutes (pending row ci_time).
+
+## The step run from rest, and the logic in the loop
+
+The step run now starts at rest (doc/notes/step-run-start-at-rest.md) and lasts 1.25 us in place of 2.15. In the clean-clone rehearsal of 5e1cbaa, on a machine where the loop bench took 1601 CPU-s at tt, `.ci/run` ended in SIGNOFF OPEN with exit 0 after 2891 s (48.2 minutes): 2242 s for the rows and 629 s for the faults' four runs, both faults caught. The rehearsal of b262b04 on the same machine, with the old step run and the logic's outputs held by sources in the loop, took 3146 s with the loop bench at 1778 CPU-s at tt. The step bench fell from 1403 to 1567 CPU-s a corner to 973 to 1150, and its longest wall clock from 38 to 28.7 minutes. The loop bench, now with the logic co-simulated, fell from 1668 to 2014 CPU-s a corner to 1517 to 1755, and the benches' CPU total from 20152 to 17728 s (README, CPU time and CI time). The run still takes longer than the specification's aim of 30 minutes (pending row ci_time).

@@ -182,7 +182,7 @@ An adc bridge turns each crossing into an edge at the first time point past it, 
 | settling run, CPU-s | 568 | 537 | 579 |
 | loop bench, CPU-s | 1601 | 1517 | 1755 |
 
-These come from the clean-clone CI rehearsal of 5e1cbaa (schematic). Every row of the loop bench was met at each corner. The transistor runs don't involve the logic. The tt settling deck of the earlier start, with force_wide after the sixth edge, run on a core of its own beside the run with the logic's outputs held by sources on another, took 461.8 CPU-s against that run's 482.6. The run lasts 1.0 us as before, 0.87 us after force_wide (doc/notes/loop-settling-logic-start.md). The start of the tt run is in doc/plots/logic_settling_tt.png, drawn by benches/plot_logic.py from the settling.txt and logic.txt of the tt run in the rehearsal of 5e1cbaa.
+These come from the clean-clone CI rehearsal of 5e1cbaa (schematic). Every row of the loop bench was met at each corner. The transistor runs don't involve the logic. The rehearsal's tt settling deck, run again on a core of its own beside the run with the logic's outputs held by sources on another, took 539.4 CPU-s against that run's 507.7, 6.2 % more. The deck of the earlier start, with force_wide after the sixth edge, had taken 461.8 against 482.6 in the same way. The run lasts 1.0 us as before, 0.87 us after force_wide (doc/notes/loop-settling-logic-start.md). The start of the tt run is in doc/plots/logic_settling_tt.png, drawn by benches/plot_logic.py from the settling.txt and logic.txt of the tt run in the rehearsal of 5e1cbaa.
 
 The library builds with the Verilator on this machine (5.046) and with Debian's 5.032, which .ci/run installs where Verilator is missing. The 5.032 library was built by hand with vlnggen and run in a deck of the logic alone with ideal sources, where its output edges fell at the same instants as the 5.046 library's.
 

@@ -36,3 +36,12 @@ The first cut of that change opened the codes in START alone, and the reset test
 |---|---|---|
 | codes open from the warm idle | 6 | 5.05 |
 | codes open from START | 5 | 4.05 |
+
+The final deck, the tt settling run of the clean-clone rehearsal of 5e1cbaa with force_wide after the fifth edge, run again beside the deck with sources on one core each with nothing else on the machine:
+
+| Settling run at tt, schematic | Length | CPU-s |
+|---|---|---|
+| logic outputs held by sources, force_wide at 1 ns | 1.0 us | 507.7 |
+| logic co-simulated, force_wide after the fifth edge | 1.0 us | 539.4 |
+
+The co-simulated run costs 6.2 % more here, within the aim of 10 %. The pair of decks of the sixth-edge start read 461.8 against 482.6 in the same way, so two runs of one deck on this machine differ by some 5 %.

@@ -154,8 +154,9 @@ Two clean-clone rehearsals of `.ci/run` on the same machine, with up to eight be
 |---|---|---|---|---|---|
 | b262b04 | 1778 | 3146 (52.4 minutes) | 2560 | 586 | SIGNOFF OPEN, exit 0 |
 | 5e1cbaa | 1601 | 2891 (48.2 minutes) | 2262, the rows 2242 | 629 | SIGNOFF OPEN, exit 0 |
+| 01ea0e3 | 1877 | 3422 (57.0 minutes) | 2723, the rows 2703 | 699 | SIGNOFF OPEN, exit 0, every figure as in 5e1cbaa |
 
-The step bench's CPU time fell by 30 % at tt (1506 to 1030 CPU-s) and 27 to 31 % at the other corners, short of the 40 % that its run's length alone would give: its step run fell by 46 %, but the fit, line and block runs stay, and the start at rest adds an alignment run and a first run of about 100 CPU-s. Its wall clock fell from 38 to 28.7 minutes. The loop bench, with the logic now co-simulated in its settling run, took less CPU time than before at every corner: the settling run lasts 1.0 us as before. The rehearsal's co-simulated tt settling deck and the same run with the logic's outputs held by sources (the bench before the change), run again beside each other on one core each with nothing else on the machine, took 539.4 and 507.7 CPU-s, 6.2 % more with the logic (doc/notes/loop-settling-logic-start.md). CI's bench CPU total fell by 12 %. The yardstick itself moved by 10 % between the two rehearsals, so the CPU figures carry about that much of the machine's load. `.ci/run` stays over the specification's aim of 30 minutes and under the project's 75 (pending row ci_time). On the machine of the rehearsal of 9f89437, where the loop bench took 3403 to 4121 CPU-s a corner and `.ci/run` 88 minutes for the tree before the logic, this tree could take some 100 minutes (48.2 times 3403 over 1601).
+The step bench's CPU time fell by 30 % at tt (1506 to 1030 CPU-s) and 27 to 31 % at the other corners, short of the 40 % that its run's length alone would give: its step run fell by 46 %, but the fit, line and block runs stay, and the start at rest adds an alignment run and a first run of about 100 CPU-s. Its wall clock fell from 38 to 28.7 minutes. The loop bench, with the logic now co-simulated in its settling run, took less CPU time than before at every corner: the settling run lasts 1.0 us as before. The rehearsal's co-simulated tt settling deck and the same run with the logic's outputs held by sources (the bench before the change), run again beside each other on one core each with nothing else on the machine, took 539.4 and 507.7 CPU-s, 6.2 % more with the logic (doc/notes/loop-settling-logic-start.md). CI's bench CPU total fell by 12 %. The yardstick itself moved by 10 % between the first two rehearsals and by 17 % between the last two, which differ in documents alone, so the CPU figures carry that much of the machine's load. The bench figures above are those of 5e1cbaa. `.ci/run` stays over the specification's aim of 30 minutes and under the project's 75 (pending row ci_time). On the machine of the rehearsal of 9f89437, where the loop bench took 3403 to 4121 CPU-s a corner and `.ci/run` 88 minutes for the tree before the logic, this tree could take some 100 minutes (48.2 times 3403 over 1601).
 
 Each bench's time-out is set from the slowest rehearsal on record, that of 9f89437 and 627921d on the slower machine, at about three times the bench's longest wall clock there and at most CI's own 120 minutes (doc/notes/ci-bench-time-outs.md). The step bench keeps its 120 minutes, set from its 77 minutes in the rehearsal of 627921d, although its run is shorter now. How earlier trees passed 120 minutes, what was cut and what was tried is in doc/notes/ci-time-over-limit.md.
 

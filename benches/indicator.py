@@ -26,6 +26,10 @@ DWELL_DUTY = 6
 # is good to about 0.15 ns.
 MAXIMUM_STEP = "400p"
 BIAS_LOADS = ["line", "indicator", "converter", "output"]
+# The model's duty shares: the indicator bench's handover and return figures, 20 and 42 % at every
+# corner, with the dwell read at DWELL_DUTY. The parameter sets and the step bench's model take them.
+MODEL_SHARES = {"INDICATOR_HANDOVER_DUTY": 0.20, "INDICATOR_RETURN_DUTY": 0.42,
+                "INDICATOR_DWELL_DUTY": DWELL_DUTY / 100}
 # The thresholds run for the model: the dwell at DWELL_DUTY, then a duty well above the return duty,
 # which charges the capacitor slowly enough that wide switches where the capacitor crosses the trip point.
 RETURN_TEST_DUTY = 50

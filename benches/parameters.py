@@ -67,9 +67,7 @@ PLAN = {
     "PFD_CLOCK_TO_OUTPUT": 100e-12,
     "PUMP_ENABLE_TIME_CONSTANT": 8e-9,
     "PRESET_RESISTANCE": 10e3,
-    "INDICATOR_HANDOVER_DUTY": 0.20,
-    "INDICATOR_RETURN_DUTY": 0.42,
-    "INDICATOR_DWELL_DUTY": indicator.DWELL_DUTY / 100,
+    **indicator.MODEL_SHARES,
 }
 
 # Every name of a set, in the order it is written. The ring table's names come after RING_POINTS.

@@ -67,11 +67,8 @@ MODEL_RUN_IN_CYCLES = 64
 MODEL_RECORD = "model_record.txt"
 PARAMETER_FILE = "koulock_parameters.svh"
 
-# Block values that the step bench does not fit: the indicator bench's duty shares, the same at every
-# corner, and the plan's line. The indicator's dwell and trip points come from its own run
-# (indicator.model_values). The line's bounds and gain act only if the line leaves lock.
-INDICATOR_SHARES = {"INDICATOR_HANDOVER_DUTY": 0.20, "INDICATOR_RETURN_DUTY": 0.42,
-                    "INDICATOR_DWELL_DUTY": indicator.DWELL_DUTY / 100}
+# Block values that the step bench does not fit: the plan's line, whose bounds and gain act only if
+# the line leaves lock. The indicator takes indicator.MODEL_SHARES and its own run's dwell and trip points.
 LINE = {"LINE_MINIMUM_DELAY": 14.2e-9, "LINE_MAXIMUM_DELAY": 61.1e-9, "LINE_GAIN": 0.3}
 PUMP_ENABLE_TIME_CONSTANT = 8e-9
 PRESET_RESISTANCE = 10e3
@@ -344,7 +341,7 @@ def model_parameters(fit, vdd, blocks, line, stop):
         "PRESET_RESISTANCE": PRESET_RESISTANCE,
         "VDD": vdd,
         "START_VCTL": fit.lock_vctl,
-        **INDICATOR_SHARES,
+        **indicator.MODEL_SHARES,
         "INDICATOR_DWELL": blocks["INDICATOR_DWELL"],
         "INDICATOR_THRESHOLD_LOW": blocks["INDICATOR_THRESHOLD_LOW"],
         "INDICATOR_THRESHOLD_HIGH": blocks["INDICATOR_THRESHOLD_HIGH"],

@@ -180,8 +180,9 @@ corners, and the band_search fault fails its row logic_calibration.
 | channel_three | logic_tt | A write of channel 3 sets channel_error and leaves the run alone |
 | reset_in_acquisition | logic_tt | Reset half way through a cycle in acquisition, outputs at their reset values, lock after release |
 
-In the run of `signoff sim signoff/koulock.toml logic` on this tree, all 31 cases passed (1461
-CPU-s, 8.6 minutes on three cores), and the reset test read 0 unknown and 0 wrong over 67 checks.
+In the clean-clone CI rehearsal of 5e1cbaa (bench logic, around the real-number model), all 32
+cases passed (1464 CPU-s, 14.9 minutes among eight benches), and the reset test read 0 unknown and
+0 wrong over 67 checks.
 In prescaler_slip wide rises 4 reference cycles after the slip on every set and falls 0.32 to 0.38 us
 after it. On the sets with the plan's indicator thresholds (0.7 and 1.1 V) the case failed on
 logic_tt and logic_ss_hot, where the model's indicator peaked at 0.90 and 1.01 V. The schematic's

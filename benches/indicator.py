@@ -25,7 +25,7 @@ DWELL_DUTY = 6
 # read 168.76, since ngspice parses the two forms to slightly different times. So dwell_ns
 # is good to about 0.15 ns.
 MAXIMUM_STEP = "400p"
-BIAS_LOADS = ["line", "indicator", "converter", "output"]
+BIAS_LOADS = ["line", "indicator", "converter", "output", "ring"]
 # The model's duty shares: the indicator bench's handover and return figures, 20 and 42 % at every
 # corner, with the dwell read at DWELL_DUTY. The parameter sets and the step bench's model take them.
 MODEL_SHARES = {"INDICATOR_HANDOVER_DUTY": 0.20, "INDICATOR_RETURN_DUTY": 0.42,
@@ -48,7 +48,7 @@ def indicator_deck(vdd, pulsed, duty, duty_start, stop):
                 duty_start=duty_start, pulses=round((stop - duty_start) / PERIOD), preset=PRESET)
     return body + control(f"20p {stop:.6e} 0 {MAXIMUM_STEP}",
                           ["v(wide)", "v(force_wide)", "v(up)", "v(dn)", "i(vline)", "i(vindicator)",
-                           "i(vconverter)", "i(voutput)"])
+                           "i(vconverter)", "i(voutput)", "i(vring)"])
 
 
 def thresholds_deck(vdd):

@@ -26,8 +26,8 @@ CURVE_POINTS = 5
 
 # 8 ps keeps about 50 steps a cycle up to 2.5 GHz
 STEP_S = 8e-12
-SETTLE_S = 4e-9
-STOP_S = 16e-9
+SETTLE_S = 8e-9
+STOP_S = 32e-9
 
 # control step at the lock point, through the loop filter's R and C2
 CONTROL_STEP_V = 0.02

@@ -136,8 +136,9 @@ def fit(bench, channel):
     lock = vctl_for(vctl, frequency, target)
     time_constant, fast_share, response_cpu = osc.control_response(bench, choice.band, lock, psel)
     cpu += response_cpu
-    # A fast share above 1 is an overshoot that the lag takes back, which the model carries as it is.
-    if not (np.isfinite(time_constant) and time_constant > 0 and np.isfinite(fast_share) and fast_share >= 0):
+    # A fast share above 1 is an overshoot that the lag takes back, and a negative one a first move the
+    # other way (the slices move at once, the tail follows through the replica). The model carries both.
+    if not (np.isfinite(time_constant) and time_constant > 0 and np.isfinite(fast_share) and -1 <= fast_share <= 3):
         raise SimulationError(f"control response of {time_constant!r} s with fast share {fast_share!r}")
     log(f"channel {channel}: band {choice.band}, code {choice.code}, lock at {lock:.4f} V, control lag "
         f"{time_constant * 1e9:.1f} ns with {fast_share:.2f} at once, "

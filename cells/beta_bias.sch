@@ -5,13 +5,14 @@ V {}
 S {}
 E {}
 T {beta_bias} 0 -700 0 0 0.5 0.5 {}
-T {Beta multiplier of res_high_po with start-up. Four 20 uA sinks.} 0 -640 0 0 0.3 0.3 {}
+T {Beta multiplier of res_high_po with start-up. Five 20 uA sinks.} 0 -640 0 0 0.3 0.3 {}
 C {opin.sym} -300 -500 0 0 {name=p1 lab=bias_line}
 C {opin.sym} -300 -460 0 0 {name=p2 lab=bias_indicator}
 C {opin.sym} -300 -420 0 0 {name=p3 lab=bias_converter}
 C {opin.sym} -300 -380 0 0 {name=p4 lab=bias_output}
-C {iopin.sym} -300 -340 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -300 -300 0 0 {name=p6 lab=vss}
+C {opin.sym} -300 -340 0 0 {name=p7 lab=bias_ring}
+C {iopin.sym} -300 -300 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -300 -260 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=M3
 W=20
 L=1
@@ -223,4 +224,23 @@ C {lab_pin.sym} 1000 380 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1150 350 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1150 320 0 0 {name=l68 sig_type=std_logic lab=bias_output}
 C {lab_pin.sym} 1150 380 0 0 {name=l69 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=M12
+W=16
+L=2
+nf=1
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 70 0 0 {name=l70 sig_type=std_logic lab=bias_ring}
+C {lab_pin.sym} 1280 100 0 0 {name=l71 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1320 130 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 100 0 0 {name=l73 sig_type=std_logic lab=vss}
+T {1:1 copy of M1, ring reference} 1340 80 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 350 0 0 {name=Cw9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1300 320 0 0 {name=l74 sig_type=std_logic lab=bias_ring}
+C {lab_pin.sym} 1300 380 0 0 {name=l75 sig_type=std_logic lab=vss}
 T {Estimated wire loads} 100 280 0 0 0.2 0.2 {}

@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -130 -20 130 -20 {}
-L 4 -130 260 130 260 {}
-L 4 -130 -20 -130 260 {}
-L 4 130 -20 130 260 {}
+L 4 -130 240 130 240 {}
+L 4 -130 -20 -130 240 {}
+L 4 130 -20 130 240 {}
 B 5 -152.5 -2.5 -147.5 2.5 {name=inp dir=in}
 L 4 -150 0 -130 0 {}
 T {inp} -125 -4 0 0 0.2 0.2 {}
@@ -30,23 +30,20 @@ T {vbn} -125 76 0 0 0.2 0.2 {}
 B 5 -152.5 97.5 -147.5 102.5 {name=vbpb dir=in}
 L 4 -150 100 -130 100 {}
 T {vbpb} -125 96 0 0 0.2 0.2 {}
-B 5 -152.5 117.5 -147.5 122.5 {name=vctl dir=in}
+B 5 -152.5 117.5 -147.5 122.5 {name=sel0 dir=in}
 L 4 -150 120 -130 120 {}
-T {vctl} -125 116 0 0 0.2 0.2 {}
-B 5 -152.5 137.5 -147.5 142.5 {name=sel0 dir=in}
+T {sel0} -125 116 0 0 0.2 0.2 {}
+B 5 -152.5 137.5 -147.5 142.5 {name=sel1 dir=in}
 L 4 -150 140 -130 140 {}
-T {sel0} -125 136 0 0 0.2 0.2 {}
-B 5 -152.5 157.5 -147.5 162.5 {name=sel1 dir=in}
+T {sel1} -125 136 0 0 0.2 0.2 {}
+B 5 -152.5 157.5 -147.5 162.5 {name=sel2 dir=in}
 L 4 -150 160 -130 160 {}
-T {sel1} -125 156 0 0 0.2 0.2 {}
-B 5 -152.5 177.5 -147.5 182.5 {name=sel2 dir=in}
+T {sel2} -125 156 0 0 0.2 0.2 {}
+B 5 -152.5 177.5 -147.5 182.5 {name=vdd dir=inout}
 L 4 -150 180 -130 180 {}
-T {sel2} -125 176 0 0 0.2 0.2 {}
-B 5 -152.5 197.5 -147.5 202.5 {name=vdd dir=inout}
+T {vdd} -125 176 0 0 0.2 0.2 {}
+B 5 -152.5 197.5 -147.5 202.5 {name=vss dir=inout}
 L 4 -150 200 -130 200 {}
-T {vdd} -125 196 0 0 0.2 0.2 {}
-B 5 -152.5 217.5 -147.5 222.5 {name=vss dir=inout}
-L 4 -150 220 -130 220 {}
-T {vss} -125 216 0 0 0.2 0.2 {}
-T {@symname} -60 266 0 0 0.25 0.25 {}
-T {@name} 135 266 0 0 0.2 0.2 {}
+T {vss} -125 196 0 0 0.2 0.2 {}
+T {@symname} -60 246 0 0 0.25 0.25 {}
+T {@name} 135 246 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@
 + align dll_hold force_wide pumps_off preset0 preset1 clk_out ref_clk mon_clk wide vdd vss
 
 * bias
-xbias bias_line bias_indicator bias_converter bias_output vdd vss beta_bias
+xbias bias_line bias_indicator bias_converter bias_output bias_ring vdd vss beta_bias
 xpump_reference pump_bias vdd vss pump_reference
 
 * reference, delay line and combined clock
@@ -31,7 +31,7 @@ xpump_wide up_wide dn_wide wide pumps_off code0 code1 code2 code3 code4 code5 co
 xfilter vctl wide preset0 preset1 vdd vss loop_filter
 
 * oscillator
-xring vctl band0 band1 band2 ring_p ring_n vdd vss ring_oscillator
+xring vctl band0 band1 band2 bias_ring ring_p ring_n vdd vss ring_oscillator
 xconverter ring_p ring_n bias_converter ring_clk vdd vss ring_to_cmos
 xoutput ring_p ring_n bias_output clk_out vdd vss output_buffer
 

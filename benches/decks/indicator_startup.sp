@@ -8,7 +8,7 @@ vsupply vdd 0 {supply}
 vramp ramp 0 pwl(0 0 200n {supply})
 
 * copy powered up from 0 V
-xzero zero_line zero_indicator zero_converter zero_output ramp 0 beta_bias
+xzero zero_line zero_indicator zero_converter zero_output zero_ring ramp 0 beta_bias
 vzero_line zero_line zero_line_load 0
 xzero_line_load zero_line_load zero_line_load ramp ramp sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1
@@ -21,9 +21,12 @@ xzero_converter_load zero_converter_load zero_converter_load ramp ramp sky130_fd
 vzero_output zero_output zero_output_load 0
 xzero_output_load zero_output_load zero_output_load ramp ramp sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1
+vzero_ring zero_ring zero_ring_load 0
+xzero_ring_load zero_ring_load zero_ring_load ramp ramp sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1
 
 * copy starting with every node at supply
-xhigh high_line high_indicator high_converter high_output vdd 0 beta_bias
+xhigh high_line high_indicator high_converter high_output high_ring vdd 0 beta_bias
 vhigh_line high_line high_line_load 0
 xhigh_line_load high_line_load high_line_load vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1
@@ -36,8 +39,12 @@ xhigh_converter_load high_converter_load high_converter_load vdd vdd sky130_fd_p
 vhigh_output high_output high_output_load 0
 xhigh_output_load high_output_load high_output_load vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1
+vhigh_ring high_ring high_ring_load 0
+xhigh_ring_load high_ring_load high_ring_load vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1
 
 * every node of the high copy at supply
 .ic v(high_line)={supply} v(high_line_load)={supply} v(high_indicator)={supply} v(high_indicator_load)={supply}
 + v(high_converter)={supply} v(high_converter_load)={supply} v(high_output)={supply} v(high_output_load)={supply}
++ v(high_ring)={supply} v(high_ring_load)={supply}
 + v(xhigh.vbn)={supply} v(xhigh.vbp)={supply} v(xhigh.vr)={supply} v(xhigh.start)={supply}

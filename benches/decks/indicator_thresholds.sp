@@ -15,12 +15,14 @@
 vsupply vdd 0 {supply}
 
 * beta_bias with a kit pfet diode on each output but the indicator's
-xbias line_bias indicator_bias converter_bias output_bias vdd 0 beta_bias
+xbias line_bias indicator_bias converter_bias output_bias ring_bias vdd 0 beta_bias
 xline_load line_bias line_bias vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1
 xconverter_load converter_bias converter_bias vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1
 xoutput_load output_bias output_bias vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1
+xring_load ring_bias ring_bias vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1
 
 * low duty on dn from preset

@@ -14,7 +14,7 @@
 vsupply vdd 0 {supply}
 
 * beta_bias with a kit pfet diode on each output but the indicator's, which feeds lock_indicator
-xbias line_bias indicator_bias converter_bias output_bias vdd 0 beta_bias
+xbias line_bias indicator_bias converter_bias output_bias ring_bias vdd 0 beta_bias
 vline line_bias line_load 0
 xline_load line_load line_load vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1
@@ -24,6 +24,9 @@ xconverter_load converter_load converter_load vdd vdd sky130_fd_pr__pfet_01v8 W=
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1
 voutput output_bias output_load 0
 xoutput_load output_load output_load vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1
+vring ring_bias ring_load 0
+xring_load ring_load ring_load vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1
 
 * up pulses through 300 Ohm and a kit inverter pair, about 50 ps edges

@@ -44,10 +44,11 @@ xfilter filter_vctl low low low vdd 0 loop_filter
 lhold_filter filter_vctl control 10k
 
 * beta_bias into the converter's bias input, the other outputs held near their loads' level
-xbeta bias_line bias_indicator bias_converter bias_output vdd 0 beta_bias
+xbeta bias_line bias_indicator bias_converter bias_output bias_ring vdd 0 beta_bias
 vhold_line bias_line 0 1.0
 vhold_indicator bias_indicator 0 1.0
 vhold_output bias_output 0 1.0
+vhold_ring bias_ring 0 1.0
 vprobe_converter bias_converter converter_bias 0
 hprobe_converter probe_converter 0 vprobe_converter 1
 vcommon common 0 {supply-0.35}

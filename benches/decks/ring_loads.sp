@@ -31,17 +31,19 @@ vband2 band2 0 {supply*band_bit2}
 vpsel0 psel0 0 {supply*psel_bit0}
 vpsel1 psel1 0 {supply*psel_bit1}
 
-* 20 uA sinks for the converters' ibias, a kit mirror
+* 20 uA sinks for the ring's and the converters' ibias, a kit mirror
 ireference vdd bias_reference 20u
 xreference bias_reference bias_reference 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
+xsink_ring ibias_ring bias_reference 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
++ ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
 xsink_converter ibias_converter bias_reference 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
 + ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
 xsink_output ibias_output bias_reference 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
 + ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
 
 * ring, converters and prescaler
-xring vctl band0 band1 band2 ring_p ring_n ring_vdd 0 ring_oscillator
+xring vctl band0 band1 band2 ibias_ring ring_p ring_n ring_vdd 0 ring_oscillator
 xconverter ring_p ring_n ibias_converter ring_clk vdd 0 ring_to_cmos
 xoutput ring_p ring_n ibias_output clk_out vdd 0 output_buffer
 xprescaler ring_clk psel0 psel1 prescaled vdd 0 tspc_prescaler

@@ -3,10 +3,11 @@ closed around the real-number model.
 
 Every figure here comes from the model, fitted to this corner's runs of the schematic. The loop
 figures (narrow_bw_mhz, narrow_pm_deg, wide_bw_mhz and wide_pm_deg on each channel) come from the
-linear loop on each channel's fits, and jitter_ps from the noise budget. The relock and monitor
-figures come from koulock_logic closed around the real-number model (benches/relock.py) on this
-corner's parameter set (benches/parameters.py), started warm with each channel's band and pump code
-from the calibration of its fit:
+linear loop on each channel's fits, and jitter_ps from the noise budget. The narrow loop's Icp is
+pump_narrow's as the loop sees it, from its net charge a reference cycle with the feedback 200 ps late
+and 200 ps early (pump_gain). The relock and monitor figures come from koulock_logic closed around the
+real-number model (benches/relock.py) on this corner's parameter set (benches/parameters.py), started
+warm with each channel's band and pump code from the calibration of its fit:
 - relock_us, the worst of the six channel changes, and relock_us_A_B of each change from A to B
 - monitor_count, each count read in lock on every channel
 - monitor_lock_flag, on every channel: the monitor's flag in lock
@@ -18,7 +19,7 @@ import importlib
 from concurrent.futures import ThreadPoolExecutor
 import math
 import sys
-from dataclasses import replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -52,6 +53,26 @@ FIT_RESIDUAL = 0.05
 PFD_CYCLES = 3
 PFD_EDGE_S = 60e-12
 PFD_STEP_S = 20e-12
+
+
+@dataclass(frozen=True)
+class ChargeForm:
+    """Reference cycles before the window and in it, and the step limit, of a pump charge run."""
+    settle_cycles: int
+    cycles: int
+    step_s: float
+
+
+# Pump charge runs. The narrow pump's halves as the loop sees them come from the net charge with the
+# feedback this much late and early. A pulse's current outlasts the PFD's pulse, so these differ from
+# the DC halves.
+CHARGE_OFFSET_S = 200e-12
+CHARGE_EDGE_S = 60e-12
+# the step bench and the parameter sets
+CHARGE_FULL = ChargeForm(settle_cycles=2, cycles=3, step_s=10e-12)
+# The linear loop's. Its halves lie within 0.5 % of the full form's at tt on every channel, each run at
+# a fifth of the CPU time. A 25 ps limit already read dn 2.2 % high.
+CHARGE_LOOP = ChargeForm(settle_cycles=1, cycles=1, step_s=20e-12)
 
 
 def log(text):
@@ -128,6 +149,52 @@ def pump_current(up_a, dn_a):
     if not (up_a > 0 and dn_a > 0):
         raise MeasurementError(f"a pump half is off or reversed: up {up_a:.4g} A, dn {dn_a:.4g} A")
     return 0.5 * (up_a + dn_a)
+
+
+def window_mean(t, current, start, length):
+    """Mean of current over start to start + length: the net charge there over length."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.ndim != 1 or t.shape != current.shape:
+        raise MeasurementError(f"time and current must be one record, got {t.shape} and {current.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))) or np.any(np.diff(t) <= 0):
+        raise MeasurementError("current record must be finite with rising times")
+    if not length > 0 or t.size == 0 or start < t[0] or start + length > t[-1]:
+        raise MeasurementError(f"window of {length:.4g} s from {start:.4g} s leaves the record")
+    inside = (t > start) & (t < start + length)
+    times = np.concatenate(([start], t[inside], [start + length]))
+    values = np.interp(times, t, current)
+    return float(np.trapezoid(values, times) / length)
+
+
+def effective_halves(zero, late, early, offset, period=1 / REFERENCE_HZ):
+    """Up and dn currents of the narrow pump from its mean currents with the feedback on time, late and early.
+
+    A late feedback lengthens up, which sinks from vctl, so the mean current falls by the up half
+    times offset / period. An early feedback lengthens dn, which sources into vctl.
+    """
+    values = np.array([zero, late, early, offset, period], dtype=float)
+    if not np.all(np.isfinite(values)) or not offset > 0 or not period > 0:
+        raise MeasurementError(f"pump charge figures must be finite with a positive offset: {values}")
+    up = (zero - late) * period / offset
+    dn = (early - zero) * period / offset
+    if not (up > 0 and dn > 0):
+        raise MeasurementError(f"the narrow pump's halves read {up:.4g} and {dn:.4g} A: a half is off or reversed")
+    return {"narrow_up": float(up), "narrow_dn": float(dn)}
+
+
+def effective_current(late, early, offset, period=1 / REFERENCE_HZ):
+    """Icp of the narrow pump as the loop sees it, the mean of effective_halves.
+
+    The on-time run drops out of the mean: (up + dn) / 2 = (early - late) period / (2 offset).
+    """
+    values = np.array([late, early, offset, period], dtype=float)
+    if not np.all(np.isfinite(values)) or not offset > 0 or not period > 0:
+        raise MeasurementError(f"pump charge figures must be finite with a positive offset: {values}")
+    icp = (early - late) * period / (2 * offset)
+    if not icp > 0:
+        raise MeasurementError(f"the narrow pump reads {icp:.4g} A between late and early: off or reversed")
+    return float(icp)
 
 
 def reset_width(t, up, dn, level):
@@ -218,6 +285,54 @@ def pump_currents(bench, channel, code, vctl):
             pump_current(halves["wide_up"], halves["wide_dn"]))
 
 
+def pump_charge(bench, code, vctl, narrow_offset=0.0, wide_offset=0.0, tag="pump_charge", form=CHARGE_FULL):
+    """PFD reset width and the pumps' mean current into vctl, each PFD's feedback late by its offset.
+
+    The mean is the net charge of form.cycles reference cycles over their time, after
+    form.settle_cycles. With no offsets it is the switching charge of both pumps and their leakage,
+    which the loop cancels with a static phase error.
+    """
+    period = 1 / REFERENCE_HZ
+    if form.settle_cycles < 1 or form.cycles < 1 or not form.step_s > 0:
+        raise SimulationError(f"pump charge run needs a settling cycle, a measured cycle and a step: {form}")
+    body = deck("model_pump_charge", supply=bench.corner.vdd, control=round(vctl, 4), period=period,
+                edge=CHARGE_EDGE_S, narrow_offset=narrow_offset, wide_offset=wide_offset, **code_bits(code))
+    # The reference rises a quarter period into each cycle, so the window runs from midway between two
+    # rises to midway between two others.
+    start = (form.settle_cycles - 0.25) * period
+    length = form.cycles * period
+    body += f"""
+.control
+set wr_singlescale
+set wr_vecnames
+tran {form.step_s / 2:g} {start + length + form.step_s:g} 0 {form.step_s:g}
+wrdata charge.txt v(up_narrow) v(dn_narrow) i(vprobe)
+.endc
+"""
+    run = bench.run(tag, body)
+    wave = run.wave("charge.txt")
+    missing = [name for name in ("time", "v(up_narrow)", "v(dn_narrow)", "i(vprobe)") if name not in wave]
+    if missing:
+        raise SimulationError(f"{run.folder}: pump charge run wrote no {', '.join(missing)}")
+    t = wave["time"]
+    try:
+        current = window_mean(t, wave["i(vprobe)"], start, length)
+        late = t >= start
+        reset = reset_width(t[late], wave["v(up_narrow)"][late], wave["v(dn_narrow)"][late], bench.corner.vdd / 2)
+    except MeasurementError as err:
+        raise SimulationError(f"{run.folder}: {err}") from err
+    return {"offset_current": current, "reset_width": reset}, run.cpu_s
+
+
+def pump_gain(bench, channel, code, vctl, form=CHARGE_LOOP):
+    """Icp of pump_narrow as the loop sees it, from charge runs with the feedback late and early, and their CPU seconds."""
+    runs = {side: pump_charge(bench, code, vctl, narrow_offset=offset, tag=f"channel{channel}_charge_{side}",
+                              form=form)
+            for side, offset in (("late", CHARGE_OFFSET_S), ("early", -CHARGE_OFFSET_S))}
+    icp = effective_current(runs["late"][0]["offset_current"], runs["early"][0]["offset_current"], CHARGE_OFFSET_S)
+    return icp, sum(cpu for _, cpu in runs.values())
+
+
 def filter_values(bench, channel, vctl):
     """R, Rs, C1 and C2 of loop_filter from its impedance at vctl, narrow and wide."""
     body = deck("model_filter", supply=bench.corner.vdd, control=round(vctl, 4))
@@ -296,13 +411,18 @@ def jitter(bench, params, choice, lock_vctl):
 # Bench
 
 def fit_channel(bench, channel, reset_s):
-    """Band, code, lock point, pump currents, filter and control pole of one channel."""
+    """Band, code, lock point, pump currents, filter and control pole of one channel.
+
+    The narrow loop takes Icp as the loop sees it (pump_gain), the wide loop the DC mean of its halves.
+    The narrow pump's DC mean is kept beside the filter's values for the figures.
+    """
     n = CHANNELS[channel]
     psel = n // 8 - 2
     target = n * REFERENCE_HZ
     choice = calibration.calibrate(bench, target, psel=psel)
     vctl, kvco = lock_slope(bench, channel, choice, target, psel)
-    icp, icp_wide = pump_currents(bench, channel, choice.code, vctl)
+    icp_dc, icp_wide = pump_currents(bench, channel, choice.code, vctl)
+    icp, _ = pump_gain(bench, channel, choice.code, vctl)
     passives = filter_values(bench, channel, vctl)
     tau, share = control_path(bench, choice.band, vctl, psel)
     narrow = linear.Params(icp_a=icp, r_ohm=passives["r_ohm"], c1_f=passives["c1_f"], c2_f=passives["c2_f"],
@@ -312,11 +432,12 @@ def fit_channel(bench, channel, reset_s):
     wide = replace(linear.wide_params(narrow, passives["rs_ohm"], icp_wide),
                    c1_f=passives["wide_c1_f"], c2_f=passives["wide_c2_f"])
     log(f"channel {channel}: band {choice.band}, code {choice.code}, lock {vctl:.3f} V, "
-        f"|Kvco|/f {kvco / target:.3f} /V (secant {choice.gain_per_v:.3f}), Icp {icp * 1e6:.1f} uA, "
+        f"|Kvco|/f {kvco / target:.3f} /V (secant {choice.gain_per_v:.3f}), Icp {icp * 1e6:.1f} uA "
+        f"(DC {icp_dc * 1e6:.1f}), "
         f"wide {icp_wide * 1e6:.0f} uA, R {passives['r_ohm']:.0f}, Rs {passives['rs_ohm']:.0f} Ohm, "
         f"C1 {passives['c1_f'] * 1e12:.2f}, C2 {passives['c2_f'] * 1e12:.3f} pF, tau {tau * 1e9:.2f} ns, "
         f"immediate share {share:.2f}")
-    return choice, vctl, narrow, wide, passives
+    return choice, vctl, narrow, wide, {**passives, "icp_dc_a": icp_dc}
 
 
 def parameter_set(corner_name):
@@ -392,7 +513,7 @@ def main(corner_name="tt"):
         for side in relock.SIDES:
             print_figures({"monitor_offset_flag": monitor.offset_flags[side]})
     figures = relock.relock_figures(relocks)
-    for channel, (choice, vctl, narrow, wide, passives) in enumerate(fits):
+    for channel, (choice, vctl, narrow, wide, blocks) in enumerate(fits):
         prefix = f"channel{channel}"
         figures.update({
             f"{prefix}_band": choice.band,
@@ -401,15 +522,16 @@ def main(corner_name="tt"):
             f"{prefix}_kvco_per_v": narrow.kvco_hz_per_v / narrow.output_hz,
             f"{prefix}_secant_gain_per_v": choice.gain_per_v,
             f"{prefix}_icp_ua": narrow.icp_a * 1e6,
+            f"{prefix}_icp_dc_ua": blocks["icp_dc_a"] * 1e6,
             f"{prefix}_icp_wide_ua": wide.icp_a * 1e6,
             f"{prefix}_tau_ns": narrow.tau_s * 1e9,
             f"{prefix}_fast_share": narrow.fast_share,
             f"{prefix}_filter_r_ohm": narrow.r_ohm,
-            f"{prefix}_filter_rs_ohm": passives["rs_ohm"],
+            f"{prefix}_filter_rs_ohm": blocks["rs_ohm"],
             f"{prefix}_filter_c1_pf": narrow.c1_f * 1e12,
             f"{prefix}_filter_c2_pf": narrow.c2_f * 1e12,
             f"{prefix}_filter_wide_c2_pf": wide.c2_f * 1e12,
-            f"{prefix}_filter_misfit_pct": passives["misfit"] * 100,
+            f"{prefix}_filter_misfit_pct": blocks["misfit"] * 100,
             f"{prefix}_monitor_offset_count_high": monitors[channel].offset_counts["high"],
             f"{prefix}_monitor_offset_count_low": monitors[channel].offset_counts["low"],
         })

@@ -8,7 +8,7 @@ Runs of a set, side by side on the bench's jobs:
   from which benches/calibration.py's band choice and pump code give each channel's band, code and lock
 - the control step at channel 2's band and lock (osc.control_response)
 - the pumps at channel 2's code and lock: the DC halves (step.pump_halves) and the narrow pump's
-  net charge on time, 200 ps late and 200 ps early (step.pump_charge, step.effective_halves)
+  net charge on time, 200 ps late and 200 ps early (model.pump_charge, model.effective_halves)
 - the loop filter's impedance at channel 2's lock (model.filter_values)
 - the narrow PFD's reset pulse at the window centre (model.reset_pulse)
 - the lock indicator's dwell and trip points (indicator.model_values)
@@ -291,10 +291,10 @@ def corner_values(bench):
     with ThreadPoolExecutor(jobs) as pool:
         control = pool.submit(osc.control_response, bench, choice.band, round(lock, 4), psel)
         halves = pool.submit(step.pump_halves, bench, code, lock)
-        charges = {name: pool.submit(step.pump_charge, bench, code, lock, narrow_offset=offset,
+        charges = {name: pool.submit(model.pump_charge, bench, code, lock, narrow_offset=offset,
                                      tag=f"pump_charge_{name}")
-                   for name, offset in (("zero", 0.0), ("late", step.CHARGE_OFFSET),
-                                        ("early", -step.CHARGE_OFFSET))}
+                   for name, offset in (("zero", 0.0), ("late", model.CHARGE_OFFSET_S),
+                                        ("early", -model.CHARGE_OFFSET_S))}
         passives = pool.submit(model.filter_values, bench, SET_CHANNEL, lock)
         reset = pool.submit(model.reset_pulse, bench, calibration.window_centre(vdd))
         trips = pool.submit(indicator.model_values, bench)
@@ -304,8 +304,8 @@ def corner_values(bench):
         passives = passives.result()
         reset_width = reset.result()
         trips = trips.result()
-    effective = step.effective_halves(charge["zero"]["offset_current"], charge["late"]["offset_current"],
-                                      charge["early"]["offset_current"], step.CHARGE_OFFSET)
+    effective = model.effective_halves(charge["zero"]["offset_current"], charge["late"]["offset_current"],
+                                       charge["early"]["offset_current"], model.CHARGE_OFFSET_S)
 
     values = {"RING_STEP": RING_STEP, "RING_CONTROL_TIME_CONSTANT": float(time_constant),
               "RING_CONTROL_FAST_SHARE": float(fast_share)}
@@ -342,7 +342,7 @@ def corner_header(corner_name, values):
     vdd = values["VDD"]
     vctl, rows = table_of(values)
     lines = [f"Written by {GENERATOR} at corner {corner_name} from block runs of the schematic: "
-             "calibration.ring_frequency, osc.control_response, step.pump_halves, step.pump_charge, "
+             "calibration.ring_frequency, osc.control_response, step.pump_halves, model.pump_charge, "
              "model.filter_values, model.reset_pulse, indicator.model_values.",
              f"Ring table: every band at {', '.join(f'{v:.4g}' for v in vctl)} V, held at both ends.",
              f"Pumps, filter and control path at channel {SET_CHANNEL}'s code and lock, the narrow pump's halves "

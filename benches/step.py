@@ -22,7 +22,7 @@ import numpy as np
 from benches import indicator, loop, measure, model, settling, sim
 from benches.measure import MeasurementError
 from benches.settling import REFERENCE_PERIOD
-from benches.sim import ROOT, Bench, SimulationError, deck, run_counted
+from benches.sim import ROOT, Bench, SimulationError, run_counted
 
 CHANNEL = 0
 PHASE_STEP = 0.5e-9
@@ -50,15 +50,6 @@ PFD_IDLE = {"u_clkb": 1, "u_m1": 1, "u_m2": 0, "u_m3": 1, "uma_x": 0, "u_s1": 1,
 NARROW_PFD = "xchip.xpfd_narrow."
 # the first run stops this long after divider8's first edge
 FIRST_EDGE_MARGIN = 1.5e-9
-
-# pump charge run
-CHARGE_EDGE = 60e-12
-CHARGE_STEP = 10e-12
-CHARGE_SETTLE_CYCLES = 2
-CHARGE_CYCLES = 3
-# The narrow pump's halves as the loop sees them: the net charge with the feedback this much late and
-# early, against none. A pulse's current outlasts the PFD's pulse, so these differ from the DC halves.
-CHARGE_OFFSET = 200e-12
 
 # model
 MODEL_FOLDER = ROOT / "model"
@@ -385,53 +376,6 @@ def pump_halves(bench, code, vctl):
     return currents, cpu
 
 
-def pump_charge(bench, code, vctl, narrow_offset=0.0, wide_offset=0.0, tag="pump_charge"):
-    """PFD reset width and the pumps' mean current into vctl, each PFD's feedback late by its offset.
-
-    The mean is the net charge of a reference cycle over the period. With no offsets it is the
-    switching charge of both pumps and their leakage, which the loop cancels with a static phase error.
-    """
-    body = deck("step_pump_charge", supply=bench.corner.vdd, control=round(vctl, 4), period=REFERENCE_PERIOD,
-                edge=CHARGE_EDGE, narrow_offset=narrow_offset, wide_offset=wide_offset, **model.code_bits(code))
-    stop = (CHARGE_SETTLE_CYCLES + CHARGE_CYCLES + 0.25) * REFERENCE_PERIOD
-    body += f"""
-.control
-set wr_singlescale
-set wr_vecnames
-tran {CHARGE_STEP / 2:g} {stop:g} 0 {CHARGE_STEP:g}
-wrdata charge.txt v(up_narrow) v(dn_narrow) i(vprobe)
-.endc
-"""
-    run = bench.run(tag, body)
-    wave = run.wave("charge.txt")
-    t = wave["time"]
-    start = (CHARGE_SETTLE_CYCLES + 0.25) * REFERENCE_PERIOD - REFERENCE_PERIOD / 2
-    window = (t >= start) & (t <= start + CHARGE_CYCLES * REFERENCE_PERIOD)
-    if np.count_nonzero(window) < 2:
-        raise SimulationError("pump charge run keeps no samples in its window")
-    current = float(np.trapezoid(wave["i(vprobe)"][window], t[window]) / (t[window][-1] - t[window][0]))
-    late = t >= start
-    reset = model.reset_width(t[late], wave["v(up_narrow)"][late], wave["v(dn_narrow)"][late],
-                              bench.corner.vdd / 2)
-    return {"offset_current": current, "reset_width": reset}, run.cpu_s
-
-
-def effective_halves(zero, late, early, offset, period=REFERENCE_PERIOD):
-    """Up and dn currents of the narrow pump from its mean currents with the feedback on time, late and early.
-
-    A late feedback lengthens up, which sinks from vctl, so the mean current falls by the up half
-    times offset / period. An early feedback lengthens dn, which sources into vctl.
-    """
-    values = np.array([zero, late, early, offset, period], dtype=float)
-    if not np.all(np.isfinite(values)) or not offset > 0 or not period > 0:
-        raise MeasurementError(f"pump charge figures must be finite with a positive offset: {values}")
-    up = (zero - late) * period / offset
-    dn = (early - zero) * period / offset
-    if not (up > 0 and dn > 0):
-        raise MeasurementError(f"the narrow pump's halves read {up:.4g} and {dn:.4g} A: a half is off or reversed")
-    return {"narrow_up": float(up), "narrow_dn": float(dn)}
-
-
 def line_parameters(wave, vdd):
     """Delays of ref_buffer, edge_combiner and ref_retimer, and the combined clock's edge errors,
     over the line run's last reference period."""
@@ -684,13 +628,15 @@ def main(corner_name):
         align_job = pool.submit(divider_state, bench, fit, line_control)
         currents, _ = pump_halves(bench, fit.code, fit.lock_vctl)
         passives = model.filter_values(bench, CHANNEL, fit.lock_vctl)
-        charge, _ = pump_charge(bench, fit.code, fit.lock_vctl)
-        late, _ = pump_charge(bench, fit.code, fit.lock_vctl, narrow_offset=CHARGE_OFFSET, tag="pump_charge_late")
-        early, _ = pump_charge(bench, fit.code, fit.lock_vctl, narrow_offset=-CHARGE_OFFSET, tag="pump_charge_early")
+        charge, _ = model.pump_charge(bench, fit.code, fit.lock_vctl)
+        late, _ = model.pump_charge(bench, fit.code, fit.lock_vctl, narrow_offset=model.CHARGE_OFFSET_S,
+                                    tag="pump_charge_late")
+        early, _ = model.pump_charge(bench, fit.code, fit.lock_vctl, narrow_offset=-model.CHARGE_OFFSET_S,
+                                     tag="pump_charge_early")
         trips = indicator.model_values(bench)
         aligned = align_job.result()
-    effective = effective_halves(charge["offset_current"], late["offset_current"], early["offset_current"],
-                                 CHARGE_OFFSET)
+    effective = model.effective_halves(charge["offset_current"], late["offset_current"], early["offset_current"],
+                                       model.CHARGE_OFFSET_S)
     log(f"narrow pump halves as the loop sees them {effective['narrow_up'] * 1e6:.2f} and "
         f"{effective['narrow_dn'] * 1e6:.2f} uA")
     blocks = {**currents, **passives, **charge, **effective, **trips}

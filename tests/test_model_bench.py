@@ -221,3 +221,170 @@ def test_pump_currents_missing_or_reversed_fail():
     figures["wide_dn_a"] = -708e-6
     with pytest.raises(MeasurementError):
         model.pump_currents(PumpBench(figures), 2, 44, 0.8)
+
+
+# Pump charge runs
+
+def test_effective_halves_known_answer():
+    # 40 uA up and 44 uA dn, 200 ps of 32 ns: the mean moves by 250 and 275 nA
+    halves = model.effective_halves(5e-9, 5e-9 - 250e-9, 5e-9 + 275e-9, 200e-12, 32e-9)
+    assert halves["narrow_up"] == pytest.approx(40e-6, rel=1e-6)
+    assert halves["narrow_dn"] == pytest.approx(44e-6, rel=1e-6)
+    # late and early swapped reads both halves reversed, which fails
+    with pytest.raises(MeasurementError):
+        model.effective_halves(5e-9, 5e-9 + 275e-9, 5e-9 - 250e-9, 200e-12, 32e-9)
+    # a twice wider offset for the same currents reads half the halves
+    halves = model.effective_halves(0.0, -250e-9, 275e-9, 400e-12, 32e-9)
+    assert halves["narrow_up"] == pytest.approx(20e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("values", [(float("nan"), -250e-9, 275e-9, 200e-12), (0.0, -250e-9, 275e-9, 0.0),
+                                    (0.0, 0.0, 275e-9, 200e-12)])
+def test_effective_halves_refuse_garbled_or_dead_input(values):
+    with pytest.raises(MeasurementError):
+        model.effective_halves(*values)
+
+
+def test_effective_current_is_the_mean_of_the_halves():
+    # the halves above, 40 and 44 uA, whatever the on-time run read
+    assert model.effective_current(5e-9 - 250e-9, 5e-9 + 275e-9, 200e-12, 32e-9) == pytest.approx(42e-6, rel=1e-6)
+    halves = model.effective_halves(-3e-9, -3e-9 - 250e-9, -3e-9 + 275e-9, 200e-12, 32e-9)
+    assert model.effective_current(-3e-9 - 250e-9, -3e-9 + 275e-9, 200e-12, 32e-9) == \
+        pytest.approx(0.5 * (halves["narrow_up"] + halves["narrow_dn"]), rel=1e-9)
+    # twice the offset for the same charge is half the current
+    assert model.effective_current(-250e-9, 275e-9, 400e-12, 32e-9) == pytest.approx(21e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("values", [(275e-9, -250e-9, 200e-12), (0.0, 0.0, 200e-12), (-250e-9, 275e-9, -200e-12),
+                                    (-250e-9, float("nan"), 200e-12), (-250e-9, 275e-9, 0.0)])
+def test_effective_current_refuses_swapped_dead_or_garbled_input(values):
+    # the first is late and early swapped
+    with pytest.raises(MeasurementError):
+        model.effective_current(*values)
+
+
+def ramped(phase, start, stop, edge=10e-12):
+    """1 from start to stop at half height, with straight edges, else 0."""
+    return np.clip((phase - start) / edge + 0.5, 0, 1) * np.clip((stop - phase) / edge + 0.5, 0, 1)
+
+
+def test_window_mean_known_answer():
+    # 10 nA with a 50 uA pulse of 200 ps in each 32 ns cycle
+    t = np.linspace(0, 96e-9, 96001)
+    current = 50e-6 * ramped(np.mod(t - 4e-9, 32e-9), 4e-9, 4.2e-9) + 10e-9
+    assert model.window_mean(t, current, 24e-9, 64e-9) == pytest.approx(10e-9 + 50e-6 * 200e-12 / 32e-9, rel=1e-3)
+    # a window between the pulses holds the leakage alone
+    assert model.window_mean(t, current, 10e-9, 20e-9) == pytest.approx(10e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, length", [(-1e-9, 32e-9), (80e-9, 32e-9), (0.0, 0.0)])
+def test_window_mean_must_lie_in_the_record(start, length):
+    t = np.linspace(0, 96e-9, 961)
+    with pytest.raises(MeasurementError):
+        model.window_mean(t, np.zeros_like(t), start, length)
+
+
+def test_window_mean_refuses_garbled_records():
+    t = np.linspace(0, 96e-9, 961)
+    with pytest.raises(MeasurementError):
+        model.window_mean(t, np.zeros(960), 0.0, 32e-9)
+    current = np.zeros_like(t)
+    current[5] = np.nan
+    with pytest.raises(MeasurementError):
+        model.window_mean(t, current, 0.0, 32e-9)
+    with pytest.raises(MeasurementError):
+        model.window_mean(t[::-1], np.zeros_like(t), 0.0, 32e-9)
+
+
+class ChargeRun:
+    def __init__(self, wave):
+        self.folder = "run"
+        self.cpu_s = 2.0
+        self._wave = wave
+
+    def wave(self, name):
+        assert name == "charge.txt"
+        return self._wave
+
+
+class ChargeBench:
+    """Stands in for the charge deck: up sinks UP and dn sources DN for the offset, after the PFD's shared reset.
+
+    The first cycle starts with a large current, which a window that took it in would read.
+    """
+    corner = Corner()
+    UP = 54e-6
+    DN = 52e-6
+    LEAK = 18e-9
+    RESET = 270e-12
+
+    def __init__(self, swapped=False, drop=None):
+        self.swapped = swapped
+        self.drop = drop
+        self.bodies = []
+
+    def run(self, tag, body):
+        self.bodies.append(body)
+        params = dict(line.split()[1].split("=") for line in body.splitlines() if line.startswith(".param"))
+        offset = float(params["narrow_offset"])
+        if self.swapped:
+            offset = -offset
+        stop = float(next(line.split()[2] for line in body.splitlines() if line.startswith("tran")))
+        period = float(params["period"])
+        t = np.linspace(0, stop, int(round(stop / 1e-12)) + 1)
+        # each cycle's pulses from a quarter period in, clear of the cycle's start
+        phase = np.mod(t - period / 8, period)
+        rise = period / 8
+        # both pulses last the reset, the late side's longer by the offset
+        up_width = self.RESET + max(offset, 0.0)
+        dn_width = self.RESET + max(-offset, 0.0)
+        up = 1.8 * ramped(phase, rise, rise + up_width)
+        dn = 1.8 * ramped(phase, rise, rise + dn_width)
+        # the shared reset's charges cancel, and the longer pulse's half acts alone beyond it
+        current = np.full_like(t, self.LEAK)
+        if offset > 0:
+            current -= self.UP * ramped(phase, rise + self.RESET, rise + up_width)
+        elif offset < 0:
+            current += self.DN * ramped(phase, rise + self.RESET, rise + dn_width)
+        current = current + 1e-3 * ramped(t, 1e-9, 5e-9)
+        wave = {"time": t, "v(up_narrow)": up, "v(dn_narrow)": dn, "i(vprobe)": current}
+        if self.drop:
+            wave.pop(self.drop)
+        return ChargeRun(wave)
+
+
+@pytest.mark.parametrize("form", [model.CHARGE_FULL, model.CHARGE_LOOP])
+def test_pump_charge_known_answer(form):
+    bench = ChargeBench()
+    charge, cpu_s = model.pump_charge(bench, 24, 0.97, form=form)
+    assert charge["offset_current"] == pytest.approx(18e-9, rel=1e-3)
+    assert charge["reset_width"] == pytest.approx(270e-12, abs=2e-12)
+    assert cpu_s == 2.0
+    late, _ = model.pump_charge(bench, 24, 0.97, narrow_offset=200e-12, form=form)
+    assert late["offset_current"] == pytest.approx(18e-9 - 54e-6 * 200e-12 / 32e-9, rel=1e-3)
+    assert ".param code_bit3=1" in bench.bodies[0] and ".param control=0.97" in bench.bodies[0]
+
+
+def test_pump_gain_known_answer():
+    bench = ChargeBench()
+    icp, cpu_s = model.pump_gain(bench, 0, 24, 0.97)
+    assert icp == pytest.approx(53e-6, rel=1e-3)
+    assert cpu_s == 4.0
+    assert len(bench.bodies) == 2
+
+
+def test_pump_gain_with_late_and_early_swapped_fails():
+    with pytest.raises(MeasurementError):
+        model.pump_gain(ChargeBench(swapped=True), 0, 24, 0.97)
+
+
+@pytest.mark.parametrize("drop", ["i(vprobe)", "v(up_narrow)", "time"])
+def test_pump_charge_with_a_missing_column_fails(drop):
+    with pytest.raises(SimulationError):
+        model.pump_charge(ChargeBench(drop=drop), 24, 0.97)
+
+
+def test_pump_charge_needs_a_settling_and_a_measured_cycle():
+    for form in (model.ChargeForm(0, 1, 20e-12), model.ChargeForm(1, 0, 20e-12), model.ChargeForm(1, 1, 0.0)):
+        with pytest.raises(SimulationError):
+            model.pump_charge(ChargeBench(), 24, 0.97, form=form)

@@ -351,26 +351,6 @@ def test_model_locks_at_channel_2_from_3_pct_off(tmp_path):
     assert record["vctl"][-1, 1] == pytest.approx(0.806, abs=0.01)
 
 
-def test_effective_halves_known_answer():
-    # 40 uA up and 44 uA dn, 200 ps of 32 ns: the mean moves by 250 and 275 nA
-    halves = step.effective_halves(5e-9, 5e-9 - 250e-9, 5e-9 + 275e-9, 200e-12, 32e-9)
-    assert halves["narrow_up"] == pytest.approx(40e-6, rel=1e-6)
-    assert halves["narrow_dn"] == pytest.approx(44e-6, rel=1e-6)
-    # late and early swapped reads both halves reversed, which fails
-    with pytest.raises(MeasurementError):
-        step.effective_halves(5e-9, 5e-9 + 275e-9, 5e-9 - 250e-9, 200e-12, 32e-9)
-    # a twice wider offset for the same currents reads half the halves
-    halves = step.effective_halves(0.0, -250e-9, 275e-9, 400e-12, 32e-9)
-    assert halves["narrow_up"] == pytest.approx(20e-6, rel=1e-6)
-
-
-@pytest.mark.parametrize("values", [(float("nan"), -250e-9, 275e-9, 200e-12), (0.0, -250e-9, 275e-9, 0.0),
-                                    (0.0, 0.0, 275e-9, 200e-12)])
-def test_effective_halves_refuse_garbled_or_dead_input(values):
-    with pytest.raises(MeasurementError):
-        step.effective_halves(*values)
-
-
 # Start at rest
 
 def test_rest_phase_known_answer_on_each_half():

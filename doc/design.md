@@ -219,38 +219,45 @@ The open-loop gain of each loop is
 
     G(s) = Icp / (2 pi) * Z(s) * Kvco / (s N) * exp(-s Td) * (1 + s a tau) / (1 + s tau)
 
-with Z(s) the impedance of R in series with C1, in parallel with C2, Td the pump's sampling delay of half a comparison period, and tau and a the ring's control doublet. fc is where |G| = 1, found numerically, and the phase margin is the angle of -G at fc. The narrow loop compares at 31.25 MHz (Td = 16 ns) with R, C1 and C2 and pump_narrow's current. The wide loop compares at 250 MHz (Td = 2 ns) with R in parallel with Rs, pump_wide's current, the filter's capacitors as measured with Rs's gate on, and N/8 at its PFD.
+with Z(s) the impedance of R in series with C1, in parallel with C2, Td the pump's sampling delay of half a comparison period, and tau and a the ring's control doublet. fc is where |G| = 1, found numerically, and the phase margin is the angle of -G at fc. The narrow loop compares at 31.25 MHz (Td = 16 ns) with R, C1 and C2 and pump_narrow's current as the loop sees it. The wide loop compares at 250 MHz (Td = 2 ns) with R in parallel with Rs, pump_wide's DC current, the filter's capacitors as measured with Rs's gate on, and N/8 at its PFD.
+
+A pulse's current outlasts the PFD's pulse, so pump_narrow delivers 9 to 12 % more charge per unit of phase error at tt than its DC halves give. The narrow loop's Icp therefore comes from two charge runs at each channel's code and lock voltage (benches/model.py, pump_gain). Each drives the narrow PFD at 31.25 MHz with its feedback 200 ps late or 200 ps early, and the wide PFD at 250 MHz on time, into pump_narrow (enabled) and pump_wide (disabled) at the code, with vctl held at the lock voltage by a zero-volt probe (deck model_pump_charge). Over a reference cycle the mean current into vctl falls by the up half times 200 ps / 32 ns with the late feedback and rises by the dn half with the early one, so
+
+    Icp = (up + dn) / 2 = (I_early - I_late) x 32 ns / (2 x 200 ps)
+
+and the on-time run that the step bench also makes drops out of the mean. Each run settles for one reference cycle and measures one at a 20 ps step limit. At tt that reads each half within 0.5 % of the step bench's form (two settling and three measured cycles at 10 ps) on every channel, at about a fifth of its CPU time a run, 40 CPU-s for the bench's six runs against 269 for the full form's nine (doc/notes/model-pump-gain.md).
 
 | Fit at each corner | Run |
 |---|---|
 | band and code for each channel | calibration, ring with its loads |
 | |Kvco| at the lock point | two ring runs either side of the lock voltage, moved until they straddle the target |
-| Icp of both pumps at the code | DC run of pump_narrow and pump_wide with pump_reference, vctl held at the lock voltage, each half through its own probe |
+| Icp of pump_narrow as the loop sees it | two charge runs at the code and lock voltage, the narrow feedback 200 ps late and 200 ps early (above) |
+| Icp of pump_wide, and pump_narrow's DC Icp for comparison | DC run of pump_narrow and pump_wide with pump_reference, vctl held at the lock voltage, each half through its own probe |
 | R, Rs, C1, C2 | AC impedance of loop_filter at vctl from 10 kHz to 100 MHz, narrow and wide, fitted by least squares (worst misfit 1.6 %) |
 | PFD reset pulse | narrow PFD with equal 31.25 MHz inputs, loaded by pump_narrow |
 | control doublet | the osc bench's control step at the channel's lock point |
 
-| Corner, channel | band | code | lock V | |Kvco|/f, local (secant), 1/V | Icp, uA | Icp wide, uA | R, Ohm | Rs, Ohm | C1, pF | C2 (wide), pF | tau, ns | a |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 0 | 0 | 24 | 0.970 | 1.911 (1.865) | 47.4 | 378 | 4999 | 770 | 58.23 | 2.462 (2.740) | 5.93 | 1.15 |
-| tt 1 | 0 | 24 | 0.756 | 1.779 (1.869) | 47.3 | 377 | 4999 | 740 | 58.23 | 2.459 (2.709) | 18.80 | 1.01 |
-| tt 2 | 2 | 49 | 0.807 | 0.933 (0.900) | 96.4 | 767 | 4999 | 744 | 58.23 | 2.460 (2.729) | 4.23 | 1.16 |
-| ss_hot 0 | 0 | 23 | 0.824 | 1.896 (1.884) | 36.1 | 288 | 5969 | 897 | 65.34 | 2.770 (3.052) | no lag | |
-| ss_hot 1 | 2 | 44 | 0.780 | 1.038 (1.003) | 68.8 | 548 | 5972 | 898 | 65.34 | 2.769 (3.051) | 16.68 | 1.01 |
-| ss_hot 2 | 6 | 85 | 0.855 | 0.531 (0.515) | 132.2 | 1051 | 5968 | 897 | 65.34 | 2.770 (3.053) | 13.00 | 1.06 |
-| ff_cold 0 | 0 | 25 | 1.190 | 1.468 (1.781) | 62.2 | 493 | 4182 | 662 | 51.50 | 2.178 (2.457) | 3.86 | 1.20 |
-| ff_cold 1 | 0 | 25 | 0.958 | 1.774 (1.775) | 62.3 | 493 | 4182 | 628 | 51.50 | 2.176 (2.471) | 3.79 | 1.17 |
-| ff_cold 2 | 0 | 25 | 0.801 | 1.742 (1.784) | 62.0 | 492 | 4182 | 620 | 51.50 | 2.174 (2.448) | 5.11 | 1.04 |
+| Corner, channel | band | code | lock V | |Kvco|/f, local (secant), 1/V | Icp as the loop sees it, uA | Icp DC, uA | Icp wide, uA | R, Ohm | Rs, Ohm | C1, pF | C2 (wide), pF | tau, ns | a |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 0 | 0 | 24 | 0.970 | 1.911 (1.865) | 53.3 | 47.4 | 378 | 4999 | 770 | 58.23 | 2.462 (2.740) | 5.93 | 1.15 |
+| tt 1 | 0 | 24 | 0.756 | 1.779 (1.869) | 51.8 | 47.3 | 377 | 4999 | 740 | 58.23 | 2.459 (2.709) | 18.80 | 1.01 |
+| tt 2 | 2 | 49 | 0.807 | 0.933 (0.900) | 106.3 | 96.4 | 767 | 4999 | 744 | 58.23 | 2.460 (2.729) | 4.23 | 1.16 |
+| ss_hot 0 | 0 | 23 | 0.824 | 1.896 (1.884) | not run | 36.1 | 288 | 5969 | 897 | 65.34 | 2.770 (3.052) | no lag | |
+| ss_hot 1 | 2 | 44 | 0.780 | 1.038 (1.003) | not run | 68.8 | 548 | 5972 | 898 | 65.34 | 2.769 (3.051) | 16.68 | 1.01 |
+| ss_hot 2 | 6 | 85 | 0.855 | 0.531 (0.515) | not run | 132.2 | 1051 | 5968 | 897 | 65.34 | 2.770 (3.053) | 13.00 | 1.06 |
+| ff_cold 0 | 0 | 25 | 1.190 | 1.468 (1.781) | not run | 62.2 | 493 | 4182 | 662 | 51.50 | 2.178 (2.457) | 3.86 | 1.20 |
+| ff_cold 1 | 0 | 25 | 0.958 | 1.774 (1.775) | not run | 62.3 | 493 | 4182 | 628 | 51.50 | 2.176 (2.471) | 3.79 | 1.17 |
+| ff_cold 2 | 0 | 25 | 0.801 | 1.742 (1.784) | not run | 62.0 | 492 | 4182 | 620 | 51.50 | 2.174 (2.448) | 5.11 | 1.04 |
 
-| Loop (model bench, fits on the schematic) | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| narrow fc, channels 0, 1, 2, MHz | 2.20, 2.05, 2.18 | 1.96, 2.04, 2.00 | 1.94, 2.30, 2.25 |
-| narrow phase margin, channels 0, 1, 2, deg | 54.8, 54.7, 54.7 | 55.9, 55.6, 56.2 | 52.4, 52.3, 52.0 |
-| wide fc, channels 0, 1, 2, MHz | 19.3, 16.8, 18.3 | 16.1, 16.9, 17.0 | 16.8, 19.3, 18.4 |
-| wide phase margin, channels 0, 1, 2, deg | 56.1, 53.9, 56.4 | 54.5, 54.2, 55.2 | 55.9, 54.5, 52.1 |
-| PFD reset pulse, ps | 269 | 346 | 206 |
+| Loop (model bench, fits on the schematic) | tt | tt, DC Icp | ss_hot, DC Icp | ff_cold, DC Icp |
+|---|---|---|---|---|
+| narrow fc, channels 0, 1, 2, MHz | 2.45, 2.23, 2.39 | 2.20, 2.05, 2.18 | 1.96, 2.04, 2.00 | 1.94, 2.30, 2.25 |
+| narrow phase margin, channels 0, 1, 2, deg | 53.8, 54.1, 53.9 | 54.8, 54.7, 54.7 | 55.9, 55.6, 56.2 | 52.4, 52.3, 52.0 |
+| wide fc, channels 0, 1, 2, MHz | 19.3, 16.8, 18.3 | 19.3, 16.8, 18.3 | 16.1, 16.9, 17.0 | 16.8, 19.3, 18.4 |
+| wide phase margin, channels 0, 1, 2, deg | 56.0, 53.9, 56.4 | 56.1, 53.9, 56.4 | 54.5, 54.2, 55.2 | 55.9, 54.5, 52.1 |
+| PFD reset pulse, ps | 269 | 269 | 346 | 206 |
 
-The fit table and the loop figures come from the model bench in the CI run of the README's results. At ss_hot, channel 0, the control step's best fit lies on the fit's 0.5 ns floor, so no lag is resolved there and the model takes that channel's control path as immediate. At ff_cold the local gain at channel 0's lock lies 18 % below the secant gain that sets its code, so that channel has the lowest bandwidth. The planted fault that doubles pump_narrow's output mirror doubled the fitted Icp and took the narrow bandwidth to 3.9 to 4.2 MHz in a model bench run at tt on a patched copy.
+The tt rows of the fit table and the first tt column come from `signoff sim signoff/koulock.toml model --corner tt` on the schematic at commit cc3e9fd. Its ring is being redesigned, so these figures will be made again at every corner. Its runs took 813 CPU-s, and it read jitter_ps 13.08 at tt, where the noise budget below, on the DC Icp, reads 13.52. The columns marked DC Icp and the ss_hot and ff_cold rows come from the model bench in the CI run of the README's results, which took the narrow loop's Icp from pump_narrow's DC halves. Every band, code, lock voltage, gain, filter value and control doublet at tt reads the same in both runs to the table's precision. At ss_hot, channel 0, the control step's best fit lies on the fit's 0.5 ns floor, so no lag is resolved there and the model takes that channel's control path as immediate. At ff_cold the local gain at channel 0's lock lies 18 % below the secant gain that sets its code, so that channel has the lowest bandwidth. The planted fault that doubles pump_narrow's output mirror doubled the fitted Icp and took the narrow bandwidth to 3.9 to 4.2 MHz in a model bench run at tt on a patched copy.
 
 ### Real-number model
 

@@ -89,6 +89,6 @@ frequency_step_error_pct first missed its 20 % at tt and ff_cold. Three changes 
 
 Attempt 1 is the CI run of the earlier landing. Attempt 2 comes from `signoff sim signoff/koulock.toml step --corner NAME` with the follower (tt 3698 and ff_cold 4000 CPU-s for the step run at cycle 52, under load). Attempt 3 reran the model alone against the records of the cycle-52 runs, with the narrow halves from the bench's own pump charge function at 200 ps late and early (a script outside the project that calls the bench's functions on each run's netlist). The same model against the cycle-36 run at tt read 2.5 and 1.7 %. The bench in CI now makes those charge runs itself, and its figures are in the README.
 
-With the divider dummy node the run came to rest from the handover more slowly than the model, because its static error of -172 ps at tt set a larger overshoot that crept back over the filter zero's time constant (1.8 ps a cycle at cycle 36). The follower took the static error to 8 ps at tt and the creep with it. What remained was the pump's gain. The model took each half's current from an operating point, but a pulse's current outlasts the PFD's pulse, so the pump delivers more charge per unit of phase error than its DC current: 53.8 and 52.3 uA against 47.9 and 47.0 uA at tt, 40.9 and 43.2 against 36.0 and 36.2 at ss_hot, 69.7 and 65.0 against 62.2 (the mean) at ff_cold. The run's loop was that much faster than the model's, most visibly at ss_hot, where its error after the frequency step peaked at 145 ps against the model's 165 ps. The linear loop of the model bench still takes the DC halves (pending row model_pump_gain).
+With the divider dummy node the run came to rest from the handover more slowly than the model, because its static error of -172 ps at tt set a larger overshoot that crept back over the filter zero's time constant (1.8 ps a cycle at cycle 36). The follower took the static error to 8 ps at tt and the creep with it. What remained was the pump's gain. The model took each half's current from an operating point, but a pulse's current outlasts the PFD's pulse, so the pump delivers more charge per unit of phase error than its DC current: 53.8 and 52.3 uA against 47.9 and 47.0 uA at tt, 40.9 and 43.2 against 36.0 and 36.2 at ss_hot, 69.7 and 65.0 against 62.2 (the mean) at ff_cold. The run's loop was that much faster than the model's, most visibly at ss_hot, where its error after the frequency step peaked at 145 ps against the model's 165 ps. The linear loop of the model bench now takes the mean of the halves as the loop sees them as well (doc/notes/model-pump-gain.md).
 
 To save CPU time in CI the bench takes the phase step at cycle 36 again (doc/notes/ci-time-over-limit.md). With the follower and the charge-run halves it read 2.5 and 1.6 % at tt, 2.9 and 1.5 % at ss_hot and 1.9 and 2.9 % at ff_cold (phase and frequency step, clean-clone rehearsal of ba2b3d2), with the run drifting by 0.43 to 0.96 ps a cycle before the phase step.

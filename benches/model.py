@@ -317,8 +317,9 @@ wrdata charge.txt v(up_narrow) v(dn_narrow) i(vprobe)
     t = wave["time"]
     try:
         current = window_mean(t, wave["i(vprobe)"], start, length)
-        late = t >= start
-        reset = reset_width(t[late], wave["v(up_narrow)"][late], wave["v(dn_narrow)"][late], bench.corner.vdd / 2)
+        settled = t >= start
+        reset = reset_width(t[settled], wave["v(up_narrow)"][settled], wave["v(dn_narrow)"][settled],
+                            bench.corner.vdd / 2)
     except MeasurementError as err:
         raise SimulationError(f"{run.folder}: {err}") from err
     return {"offset_current": current, "reset_width": reset}, run.cpu_s

@@ -10,7 +10,7 @@ The narrow loop on every channel now takes Icp as the loop sees it, from two cha
 
 with T the reference period of 32 ns. The on-time run, which the step bench needs for the halves apart and for the net charge at zero phase error, drops out of the mean, so the model bench does not run it. The wide loop keeps the DC halves of pump_wide.
 
-pump_charge and effective_halves moved from the step bench to benches/model.py, and the step bench and the parameter sets call them there on the full form.
+pump_charge and effective_halves moved from the step bench to benches/model.py, and the step bench and the parameter sets call them there on the full form. After the move `signoff sim signoff/koulock.toml step --corner tt` (schematic, commit cc3e9fd, 891 CPU-s) read the halves 53.83 and 52.32 uA, 18.1 nA at zero phase error, and phase and frequency step errors of 7.59 and 5.83 %, static phase error 8.33 ps and model less run -5.11 ps, the same as the design's step table.
 
 ## The cheaper form
 

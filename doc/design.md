@@ -36,32 +36,50 @@ The control logic (below) drives these inputs. In the loop and step benches they
 
 ## Oscillator
 
-The ring is three differential delay_cell stages with nfet_01v8_lvt pairs and pfet_01v8_lvt symmetric loads (W 4 um, L 1 um). vctl biases the tuned load devices, so the frequency falls as vctl rises. replica_bias holds the replica stage's low level at vctl with a pfet-input amplifier, which works down to vctl = 0 V. The bands are binary-weighted slices of 1, 2 and 4 pfet_01v8_lvt devices beside the loads, plus one slice that is always on. Each slice's gate is switched between a 20 uA reference bias (vbpb) and vdd, never in series with the signal (see doc/notes/ring-triode-band-slices.md).
+The ring is three differential delay_cell stages with nfet_01v8_lvt pairs (W 76 um, L 0.3 um) and pfet_01v8_lvt loads. Each side's load is a small diode (W 1.2 um), a fixed slice of 2.8 units and band slices of 1, 2 and 4 units (a unit is W 2.35 um, L 0.5 um), switched at their gates between vbpb and vdd and never in series with the signal. replica_bias makes vbpb from a diode that carries two currents: 120 uA from a filtered 20 uA reference of beta_bias, and a tuned part from a pfet at vctl with a 0.9 kOhm source resistor, which falls as vctl rises. So vctl scales every slice of every band by the same share, and every band spans the same ratio over the window. A quarter-size replica of one side and an amplifier set the tails so that the replica's low level sits at 0.45 vdd whatever vctl is. The reference passes 200 kOhm and 3.4 pF (a pole near 230 kHz), so the bias's noise above that does not reach the ring. Each ring output carries 15 fF of estimated wire load, from the planned row of three cells (40 um to the next pair, 80 um on the crossed return, about 0.12 fF/um). doc/notes/ring-narrow-bands.md has the design and the failures on the way.
 
 ring_to_cmos is an lvt nfet pair with triode loads (320 uA tail), inverters with a high trip point and a cross-coupled pair. output_buffer has its own converter and an inverter chain into 100 fF.
 
 | Figure (osc bench, schematic) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lowest frequency, MHz | 358.7 | 309.3 | 463.4 |
-| highest frequency, MHz | 1787.6 | 1311.7 | 2434.6 |
-| smallest band overlap, % | 30.1 | 30.2 | 30.5 |
-| smallest step between consecutive bands at the window's centre, % | 5.39 | 5.12 | 5.34 |
-| |Kvco|/f over every band, 1/V | 0.323 to 2.00 | 0.402 to 2.38 | 0.279 to 1.70 |
+| lowest frequency (band 0, window top), MHz | 319.9 | 294.0 | 343.6 |
+| highest frequency (band 7, window bottom), MHz | 1490.1 | 1163.5 | 1905.5 |
+| band 7 at vctl 0 V, MHz | 1733.8 | 1322.4 | 2235.4 |
+| smallest band overlap, % | 23.1 | 7.0 | 46.4 |
+| smallest step between consecutive bands at the window's centre, % | 9.20 | 9.09 | 9.28 |
+| |Kvco|/f over every band, 1/V | 0.503 to 0.823 | 0.429 to 0.616 | 0.540 to 1.078 |
 | channels with a band inside the window | 3 | 3 | 3 |
-| channel 2 band and pump code (calibration) | 2, 49 | 6, 85 | 0, 25 |
-| channel 2 predicted lock voltage, V | 0.813 | 0.867 | 0.803 |
-| channel 2 secant |Kvco|/f between the low and high taps, 1/V | 0.900 | 0.515 | 1.784 |
-| ring current at the channel 2 lock point, mA | 0.535 | 0.593 | 0.592 |
-| control path time constant, ns | 4.23 | 13.19 | 5.45 |
-| control path immediate share | 1.17 | 1.06 | 1.04 |
-| prescaler divides at the ring's top frequency | yes | yes | no (3.00 GHz) |
-| every band divides at vctl = 0 V | yes | yes | from 0.2 V |
+| channel 2 band and pump code (calibration) | 5, 70 | 7, 89 | 3, 54 |
+| channel 2 predicted lock voltage, V | 0.838 | 0.784 | 0.794 |
+| channel 2 secant |Kvco|/f between the low and high taps, 1/V | 0.632 | 0.494 | 0.819 |
+| ring current at the channel 2 lock point, mA | 1.91 | 2.04 | 1.96 |
+| control path time constant, ns | 1.35 | 1.95 | 0.76 |
+| control path immediate share | -0.40 | -0.40 | -0.49 |
+| converter duty over every window point, % | 47.8 to 50.3 | 46.4 to 49.4 | 52.0 to 52.8 |
+| prescaler divides at the ring's top frequency | yes | yes | yes |
+| every band divides at vctl = 0 V | yes | yes | yes |
+| osc bench CPU time, s | 206 | 193 | 216 |
 
-These come from `python3 -m benches osc --corner NAME` runs on the final netlists. Each band spans about 3.3 to 1 over the window while adjacent bands lie 5 to 7 % apart, so the gain range is wider than the plan's 0.5 to 1.5 per volt (doc/notes/ring-band-span-hides-swapped-bits.md). The tuning curves at tt are in doc/plots/tuning_tt.png.
+These come from `signoff sim signoff/koulock.toml osc --corner NAME` on the schematic. The sweep now reads each point from 8 to 32 ns after the kick (4 to 16 ns before), because band 0 at vctl 0 V runs at 542 MHz at ss_hot and its prescaler output needs three edges in the record. The tuning curves at tt are in doc/plots/tuning_tt.png.
+
+Each band spans 1.49 to 1.64 to 1 over the window at tt, as the plan asks, but the bands step 9 to 31 % apart at the window's centre (linear slices, a step of one unit on 2.8 to 9.8 units) where the plan asked about 12 %, so the eight bands cover 4.7 to 1 at each corner. The wider cover is needed: at the same band and vctl the ring runs about 1.7 times faster at ff_cold than at ss_hot, because its nodes swing about 0.5 V and the slices work in triode, so the delay follows the devices' mobility. The margins left for the drawn ring's slowdown are the highest frequency at ss_hot (16 % above 1000 MHz), the lowest at ff_cold (31 % below 500 MHz) and band 7 at vctl 0 V at ff_cold (11 % below the prescaler's 2.5 GHz in the dividers bench).
+
+Against the first ring (the osc bench's figures in the rehearsal of 5e1cbaa):
+
+| Figure (osc bench, schematic) | first ring, tt / ss_hot / ff_cold | this ring, tt / ss_hot / ff_cold |
+|---|---|---|
+| span of one band over the window | 3.3 (band 0) to 1.35 (band 7) at tt | 1.64 (band 0) to 1.49 (band 7) at tt |
+| |Kvco|/f, 1/V | 0.323 to 2.00 / 0.402 to 2.38 / 0.279 to 1.70 | 0.503 to 0.823 / 0.429 to 0.616 / 0.540 to 1.078 |
+| band 7 at vctl 0 V, MHz | 1788 / 1312 / 3000 | 1734 / 1322 / 2235 |
+| ring current at 1 GHz, mA | 0.535 / 0.593 / 0.592 | 1.91 / 2.04 / 1.96 |
+| smallest step between codes, % | 5.39 / 5.12 / 5.34 | 9.20 / 9.09 / 9.28 |
+| control path, ns and immediate share | 4.23, 1.17 / 13.19, 1.06 / 5.45, 1.04 | 1.35, -0.40 / 1.95, -0.40 / 0.76, -0.49 |
 
 Every bench that needs a band and a pump code takes them from benches/calibration.py, which does what the sequencer will do. A binary search over the band code runs with vctl at the middle tap (0.50 vdd). The two bands either side of the target are then measured at the low and high taps (0.42 and 0.58 vdd), and the one whose straight-line lock voltage lies nearest the window's centre is kept. The pump code sets Icp R |Kvco|/f to 0.44 V with the secant gain between the two taps.
 
-vctl moves the tuned loads at once, while the tail current follows through the replica amplifier. The osc bench steps vctl by 20 mV through the filter's own R and C2 at the channel 2 lock point and fits the ring frequency with an immediate part and a first-order lag. The response is a fast doublet, (1 + s a tau) / (1 + s tau) with a slightly above one, so it adds a few degrees of lead at the wide loop's crossover rather than lag (doc/notes/osc-control-path-response.md). The settling run's behavioural oscillator and the model both carry it.
+The band order is a row of its own, osc_band_order: the smallest step between consecutive band codes at the window's centre must exceed 2 %, more than one count of the band search at 500 MHz (1.6 %). The planted fault band_bits swaps band bits 0 and 1 where the band code enters the ring (the ring's instance in the top and in the osc bench's deck), so codes 1 and 2 and codes 5 and 6 trade places. On a patched copy the osc bench at tt read -18.7 % (and an overlap of -0.85 %), against 9.2 % on the clean ring, a margin of 7.2 points over the limit.
+
+vctl moves the slice bias at once, while the tail current follows through the replica amplifier. The osc bench steps vctl by 20 mV through the filter's own R and C2 at the channel 2 lock point and fits the ring frequency with an immediate part and a first-order lag. The response is (1 + s a tau) / (1 + s tau) with a near -0.4: the slices move first and the frequency steps a little the other way until the tail follows within about a nanosecond and a half. At the wide loop's 19 MHz that costs about 13 degrees at tt (arithmetic from the fitted figures, doc/notes/osc-control-path-response.md). The settling run's behavioural oscillator and the model both carry it.
 
 ## Dividers
 

@@ -33,3 +33,16 @@ The 40 ns of settling after the start-up kick is not a slower pole. In a 300 ns 
 ## What follows
 
 The d_osc of the settling run and the loop model carry the doublet as measured, through `control_response` in the osc bench. A later ring whose bands are set mostly by the band slices will move the split between loads and tail, so the figures are to be taken again then.
+
+## The ring with narrow bands
+
+The redesigned ring (doc/notes/ring-narrow-bands.md) takes vctl into the slice bias vbpb, and its tails follow through the replica. Its first cut, with slices at L 1 um and a 200 fF capacitor on vbpb, read 5.8 ns and an immediate share of -0.19 at tt: vbpb carried about 2.7 pF of slice gates. With slices at L 0.5 um, no capacitor on vbpb and twice the bias current, the osc bench reads:
+
+| Figure (osc bench, schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| channel 2 band, pump code | 5, 70 | 7, 89 | 3, 54 |
+| time constant, ns | 1.35 | 1.95 | 0.76 |
+| immediate share | -0.40 | -0.40 | -0.49 |
+| settled |Kvco|/f from the step, 1/V | 0.674 | 0.522 | 0.812 |
+
+The share is negative now: the slices move at once and the frequency steps slightly the other way until the tail follows. In Laplace terms the zero of (1 + s share tau) / (1 + s tau) lies in the right half plane, near 300 MHz at tt. At 19 MHz the path adds about 13, 18 and 8 degrees of lag at tt, ss_hot and ff_cold (arithmetic from the fitted figures, not a loop run), where the first ring added a few degrees of lead. The model bench's wide loop and the settling run carry it as measured.

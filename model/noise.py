@@ -192,15 +192,16 @@ def split_white_flicker(f, current_density, white_from_hz, white_to_hz):
 
 # Impulse sensitivity function
 
-def isf_from_kicks(edges, kick_times, kick_charge_c, fit_edges=4, settle_edges=4):
+def isf_from_kicks(edges, kick_times, kick_charge_c, fit_edges=4, settle_edges=4, kick_width_s=0.0):
     """Gamma / q_max at each kick's phase, from the rising edges of a run with small charge kicks.
 
-    edges are the ring's rising crossings over the whole run and kick_times the kick instants. For
-    each kick a line with one period and a step at the kick is fitted through the fit_edges edges
-    before it and the fit_edges edges that follow settle_edges edges after it. The step is the
+    edges are the ring's rising crossings over the whole run and kick_times the kick instants, the
+    centres of kicks that last kick_width_s. For each kick a line with one period and a step at the
+    kick is fitted through the fit_edges edges before the kick starts and the fit_edges edges that
+    follow settle_edges edges after it ends. An edge during a kick is in neither. The step is the
     edges' time shift dt, and the phase shift is -2 pi dt / T, since edges that come earlier are a
-    phase advance. Returns the kick phases in radians (0 at the rising edge before the kick) and
-    Gamma / q_max in rad per coulomb.
+    phase advance. Returns the kick phases in radians (0 at the rising edge before the
+    kick's centre) and Gamma / q_max in rad per coulomb.
     """
     edges = np.asarray(edges, dtype=float)
     kicks = np.asarray(kick_times, dtype=float)
@@ -212,19 +213,22 @@ def isf_from_kicks(edges, kick_times, kick_charge_c, fit_edges=4, settle_edges=4
         raise NoiseError(f"need at least {MINIMUM_KICKS} finite kicks, got {kicks.size}")
     if not kick_charge_c != 0 or not math.isfinite(kick_charge_c):
         raise NoiseError("kick charge must be finite and not zero")
+    if not 0 <= kick_width_s < np.min(np.diff(edges)):
+        raise NoiseError(f"kick width {kick_width_s} s must lie between 0 and a period")
+    half = 0.5 * kick_width_s
     phases, sensitivities = [], []
     for k, kick in enumerate(kicks):
-        before = np.nonzero(edges < kick)[0]
+        before = np.nonzero(edges < kick - half)[0]
         if before.size < fit_edges:
             raise NoiseError(f"kick {k} at {kick:.4g} s has fewer than {fit_edges} edges before it")
-        first_after = before[-1] + 1 + settle_edges
+        first_after = np.searchsorted(edges, kick + half, side="right") + settle_edges
         window_before = before[-fit_edges:]
         window_after = np.arange(first_after, first_after + fit_edges)
         if window_after[-1] >= edges.size:
             raise NoiseError(f"kick {k} at {kick:.4g} s has too few edges after it")
-        if k + 1 < kicks.size and edges[window_after[-1]] >= kicks[k + 1]:
+        if k + 1 < kicks.size and edges[window_after[-1]] >= kicks[k + 1] - half:
             raise NoiseError(f"kick {k + 1} comes before the edges after kick {k} settle")
-        if k > 0 and edges[window_before[0]] <= kicks[k - 1]:
+        if k > 0 and edges[window_before[0]] <= kicks[k - 1] + half:
             raise NoiseError(f"kick {k} comes before the edges after kick {k - 1} settle")
         index = np.concatenate((window_before, window_after))
         after = np.concatenate((np.zeros(fit_edges), np.ones(fit_edges)))
@@ -232,7 +236,7 @@ def isf_from_kicks(edges, kick_times, kick_charge_c, fit_edges=4, settle_edges=4
         (_, period, shift), *_ = np.linalg.lstsq(design, edges[index], rcond=None)
         if not period > 0:
             raise NoiseError(f"kick {k}: the fitted period is not positive")
-        phase = 2 * math.pi * (kick - edges[before[-1]]) / period
+        phase = 2 * math.pi * (kick - edges[edges < kick][-1]) / period
         phases.append(phase % (2 * math.pi))
         sensitivities.append(-2 * math.pi * shift / period / kick_charge_c)
     return np.array(phases), np.array(sensitivities)
@@ -272,6 +276,28 @@ def isf_moments(phases, values):
     mean = np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)) / (2 * math.pi)
     square = np.sum((y[1:] ** 2 + y[1:] * y[:-1] + y[:-1] ** 2) / 3 * np.diff(x)) / (2 * math.pi)
     return float(mean), float(math.sqrt(square))
+
+
+def isf_match(phases_a, values_a, phases_b, values_b, points=360):
+    """Shift that lays b on a, and the rms of what differs after it as a share of a's rms.
+
+    The shift s is the one of `points` steps round the cycle that brings b(x + s) nearest a(x) in
+    the rms, both taken straight between their samples. Two like nodes of a ring, one a time
+    shift of the other, give that shift and a small difference.
+    """
+    _cycle(phases_a, values_a)
+    _cycle(phases_b, values_b)
+    if points < 8:
+        raise NoiseError(f"{points} points are too few to lay one ISF on another")
+    grid = 2 * math.pi * np.arange(points) / points
+    a = periodic_interpolate(grid, phases_a, values_a)
+    scale = math.sqrt(np.mean(a ** 2))
+    if not scale > 0:
+        raise NoiseError("the ISF to match against is zero")
+    shifted = periodic_interpolate(np.add.outer(grid, grid).ravel(), phases_b, values_b).reshape(points, points)
+    misfit = np.sqrt(np.mean((shifted - a[None, :]) ** 2, axis=1))
+    best = int(np.argmin(misfit))
+    return float(grid[best]), float(misfit[best] / scale)
 
 
 # The loop

@@ -89,6 +89,49 @@ def test_isf_of_known_kicks():
     assert rms == pytest.approx(math.sqrt(0.665) * 1e14, rel=0.01)
 
 
+def test_isf_of_kicks_at_the_bench_spacing():
+    # the bench's kicks, taking turns on the node types, come this many cycles apart
+    isf = lambda x: (0.2 + np.cos(x)) * 1e14
+    edges, kicks, charge = kicked_edges(isf, spacing=bench_noise_spacing())
+    phases, values = noise.isf_from_kicks(edges, kicks, charge)
+    assert values == pytest.approx(isf(phases), rel=1e-6, abs=1e8)
+
+
+def straddled_edges(value=2e14, kicks=24, period=1e-9, spacing=9, charge=1e-16, after_edge=2e-12):
+    """Edges of kicks centred after_edge past an edge, which moves by half the step, the later ones by all of it."""
+    edges = np.arange(kicks * spacing + 14) * period
+    kick_times = []
+    for k in range(kicks):
+        edge = 5 + k * spacing
+        kick_times.append(edges[edge] + after_edge)
+        step = value * charge * period / (2 * math.pi)
+        edges[edge] -= 0.5 * step
+        edges[edge + 1:] -= step
+    return edges, np.array(kick_times), charge
+
+
+def test_isf_of_a_kick_across_an_edge():
+    # 20 ps kicks centred 2 ps after an edge: the width leaves that edge out of the fit
+    edges, kicks, charge = straddled_edges()
+    _, values = noise.isf_from_kicks(edges, kicks, charge, kick_width_s=20e-12)
+    assert values == pytest.approx(np.full(kicks.size, 2e14), rel=1e-6)
+    # without it the half-moved edge falls in the fit before the kick
+    _, values = noise.isf_from_kicks(edges, kicks, charge)
+    assert np.all(np.abs(values / 2e14 - 1) > 0.05)
+
+
+def test_kick_width_of_a_period_or_negative_fails():
+    edges, kicks, charge = straddled_edges()
+    for width in (-1e-12, 1e-9):
+        with pytest.raises(NoiseError):
+            noise.isf_from_kicks(edges, kicks, charge, kick_width_s=width)
+
+
+def bench_noise_spacing():
+    from benches import noise as bench_noise
+    return bench_noise.KICK_SPACING_CYCLES
+
+
 def test_isf_sign_follows_the_edge_shift():
     # a kick that makes the edges earlier advances the phase
     edges, kicks, charge = kicked_edges(lambda x: np.full_like(np.asarray(x, float), 3e14))
@@ -267,6 +310,38 @@ def test_edge_slew_of_known_edges():
     assert bench_noise.edge_slew(t, v, 0.9) == pytest.approx(1.8 / 20e-12, rel=1e-6)
 
 
+def test_edge_slew_of_one_direction():
+    # rise of 1.8 V in 40 ps, fall in 20 ps: each direction gives its own, swapped they differ by 2
+    t, v = trapezoid(rise=40e-12, fall=20e-12)
+    assert bench_noise.edge_slew(t, v, 0.9, "rise") == pytest.approx(1.8 / 40e-12, rel=1e-6)
+    assert bench_noise.edge_slew(t, v, 0.9, "fall") == pytest.approx(1.8 / 20e-12, rel=1e-6)
+    t, v = trapezoid(rise=20e-12, fall=40e-12)
+    assert bench_noise.edge_slew(t, v, 0.9, "rise") == pytest.approx(1.8 / 20e-12, rel=1e-6)
+    assert bench_noise.edge_slew(t, v, 0.9, "fall") == pytest.approx(1.8 / 40e-12, rel=1e-6)
+
+
+def test_edge_slew_of_both_directions_is_the_slower_edge():
+    # rise in 40 ps and fall in 20 ps, then the other way round: the 40 ps edge either way
+    t, v = trapezoid(rise=40e-12, fall=20e-12)
+    assert bench_noise.edge_slew(t, v, 0.9) == pytest.approx(1.8 / 40e-12, rel=1e-6)
+    t, v = trapezoid(rise=20e-12, fall=40e-12)
+    assert bench_noise.edge_slew(t, v, 0.9) == pytest.approx(1.8 / 40e-12, rel=1e-6)
+    # one more edge of one kind leaves it there
+    t, v = trapezoid(rise=20e-12, fall=40e-12, cycles=10)
+    keep = t < 9.3e-9
+    assert bench_noise.edge_slew(t[keep], v[keep], 0.9) == pytest.approx(1.8 / 40e-12, rel=1e-6)
+
+
+def test_edge_slew_of_an_unknown_direction_or_one_edge_fails():
+    t, v = trapezoid(rise=40e-12, fall=20e-12)
+    with pytest.raises(MeasurementError):
+        bench_noise.edge_slew(t, v, 0.9, "up")
+    # one rising edge alone
+    t, v = trapezoid(cycles=1)
+    with pytest.raises(MeasurementError):
+        bench_noise.edge_slew(t, v, 0.9, "rise")
+
+
 def test_edge_slew_without_edges_fails():
     t = np.linspace(0, 1e-9, 100)
     with pytest.raises(MeasurementError):
@@ -307,13 +382,26 @@ def test_step_without_edges_after_it_fails():
         bench_noise.frequency_step(ring, 29.5e-9, 1e-9)
 
 
-def test_kick_schedule_keeps_kicks_apart_and_covers_the_cycle():
-    kicks, steps, stop = bench_noise.kick_schedule(1e-9)
-    assert kicks.size == bench_noise.KICKS
-    assert np.all(np.diff(kicks) > bench_noise.KICK_SPACING_CYCLES * 1e-9)
-    phases = np.sort(np.mod(kicks - bench_noise.KICK_SETTLE_S - 0.5e-9, 1e-9) / 1e-9)
-    assert np.max(np.diff(np.concatenate((phases, [phases[0] + 1])))) < noise.LARGEST_PHASE_GAP
+def test_kick_schedule_keeps_kicks_apart_and_covers_the_cycle_for_each_type():
+    kicks, kind, steps, stop = bench_noise.kick_schedule(1e-9, types=2, steps=3)
+    assert kicks.size == 2 * bench_noise.KICKS
+    assert np.all(np.diff(kicks) > (bench_noise.KICK_SPACING_CYCLES - 1e-6) * 1e-9)
+    # the types take turns
+    assert list(kind[:4]) == [0, 1, 0, 1]
+    for k in range(2):
+        phases = np.sort(np.mod(kicks[kind == k] - bench_noise.KICK_SETTLE_S - 0.5e-9, 1e-9) / 1e-9)
+        assert phases.size == bench_noise.KICKS
+        assert np.max(np.diff(np.concatenate((phases, [phases[0] + 1])))) < noise.LARGEST_PHASE_GAP
+    assert steps.size == 3
     assert kicks[-1] < steps[0] < steps[1] < steps[2] < stop
+
+
+def test_kick_schedule_without_steps_ends_after_the_last_kick_settles():
+    kicks, _, steps, stop = bench_noise.kick_schedule(1e-9, types=2, steps=0)
+    assert steps.size == 0
+    edges_after = (stop - kicks[-1]) / 1e-9
+    settle_and_fit = bench_noise.SETTLE_EDGES + bench_noise.FIT_EDGES
+    assert settle_and_fit < edges_after < settle_and_fit + 3
 
 
 class FakeRun:
@@ -368,3 +456,211 @@ def test_a_loop_off_1ghz_is_refused():
                       divide=24, compare_hz=31.25e6)
     with pytest.raises(SimulationError):
         bench_noise.jitter_at_1ghz(None, p)
+
+
+# Ring nodes
+
+def test_every_ring_node_counts_once_in_one_type():
+    nodes = sorted(node for kind in bench_noise.RING_NODE_TYPES.values() for node in kind.like)
+    assert nodes == sorted({node for stage in bench_noise.RING_STAGES for node in stage})
+    assert len(nodes) == 6
+    for name, kind in bench_noise.RING_NODE_TYPES.items():
+        assert kind.kicked in kind.like and kind.load in bench_noise.RING_LOADS
+        assert bench_noise.SYMMETRY_NODES[name] in kind.like and bench_noise.SYMMETRY_NODES[name] != kind.kicked
+        # one stage's outputs make a type
+        assert bench_noise.driver(kind.like[0])[0] == bench_noise.driver(kind.like[1])[0]
+
+
+def test_driver_of_each_node_type():
+    # outp is the third stage's n output (the stage is crossed), stage1p the first stage's p output
+    assert bench_noise.driver("outp") == (("stage2p", "stage2n", "outn", "outp"), "n")
+    assert bench_noise.driver("outn") == (("stage2p", "stage2n", "outn", "outp"), "p")
+    assert bench_noise.driver("stage1p") == (("outp", "outn", "stage1p", "stage1n"), "p")
+    assert bench_noise.driver("stage2n") == (("stage1p", "stage1n", "stage2p", "stage2n"), "n")
+    with pytest.raises(SimulationError):
+        bench_noise.driver("vbn")
+
+
+def test_ring_nets_in_the_decks():
+    assert bench_noise.ring_net("outp") == "ring_p"
+    assert bench_noise.ring_net("outn") == "ring_n"
+    assert bench_noise.ring_net("stage1p") == "xring.stage1p"
+
+
+def flat_cycle(f, white_by_kind):
+    return {"f": f, "density": {kind: np.full((bench_noise.CYCLE_POINTS, f.size), white)
+                                for kind, white in white_by_kind.items()}}
+
+
+def flat_kicks(isf_by_kind, points=24):
+    phases = 2 * math.pi * (np.arange(points) + 0.5) / points
+    return {"isf": {kind: (phases, np.full(points, value)) for kind, value in isf_by_kind.items()},
+            "cycle_phases": 2 * math.pi * np.arange(bench_noise.CYCLE_POINTS) / bench_noise.CYCLE_POINTS}
+
+
+def test_ring_parts_count_each_type_with_its_own_isf_and_noise():
+    # two nodes a type: 1e14 rad/C and 1e-24 A^2/Hz, 2e14 and 3e-24, 1e14 and 5e-24
+    f = np.logspace(3, 9, 61)
+    parts = bench_noise.ring_parts(f, flat_cycle(f, {"output": 1e-24, "first": 3e-24, "second": 5e-24}),
+                                   flat_kicks({"output": 1e14, "first": 2e14, "second": 1e14}))
+    at_1mhz = np.argmin(np.abs(f - 1e6))
+    each = 1e-24 * 1e28 / (8 * math.pi ** 2 * f[at_1mhz] ** 2)
+    assert parts["output"][at_1mhz] / 2 == pytest.approx(2 * each, rel=1e-9)
+    assert parts["first"][at_1mhz] / 2 == pytest.approx(2 * 3 * 4 * each, rel=1e-9)
+    assert parts["second"][at_1mhz] / 2 == pytest.approx(2 * 5 * each, rel=1e-9)
+    # the ISF of one type and the noise of another give other figures
+    swapped = bench_noise.ring_parts(f, flat_cycle(f, {"output": 3e-24, "first": 1e-24, "second": 5e-24}),
+                                     flat_kicks({"output": 1e14, "first": 2e14, "second": 1e14}))
+    assert swapped["output"][at_1mhz] == pytest.approx(3 * parts["output"][at_1mhz], rel=1e-9)
+    assert swapped["first"][at_1mhz] == pytest.approx(parts["first"][at_1mhz] / 3, rel=1e-9)
+
+
+def test_ring_parts_take_the_noise_at_the_kicks_phases():
+    # noise only in the first half cycle, ISF only in the second: nothing
+    f = np.logspace(3, 9, 61)
+    points = bench_noise.CYCLE_POINTS
+    cycle_phases = 2 * math.pi * np.arange(points) / points
+    quiet = np.where(cycle_phases < math.pi, 1e-24, 0.0)
+    cycle = {"f": f, "density": {kind: np.repeat(quiet[:, None], f.size, axis=1)
+                                 for kind in bench_noise.RING_NODE_TYPES}}
+    phases = 2 * math.pi * (np.arange(48) + 0.5) / 48
+    isf = np.where((phases > 1.2 * math.pi) & (phases < 1.8 * math.pi), 1e14, 0.0)
+    kicks = {"isf": {kind: (phases, isf) for kind in bench_noise.RING_NODE_TYPES}, "cycle_phases": cycle_phases}
+    parts = bench_noise.ring_parts(f, cycle, kicks)
+    assert all(np.all(part == 0) for part in parts.values())
+
+
+def test_ring_parts_of_a_missing_type_fail():
+    f = np.logspace(3, 9, 61)
+    with pytest.raises(KeyError):
+        bench_noise.ring_parts(f, flat_cycle(f, {"output": 1e-24}), flat_kicks({"output": 1e14, "first": 1e14}))
+
+
+# Stages on an edge's path
+
+def flat_stage(f, density, slew_node):
+    return {"f": f, "density": np.full(f.shape, density), "slew_from": slew_node}
+
+
+def test_stage_timing_counts_each_stage_on_the_path():
+    # 1e-16 V^2/Hz over 1e10 V/s, with the folded variance: each stage once, or three times
+    f = np.logspace(3, 10, 71)
+    stages = {"a": flat_stage(f, 1e-16, "node_a"), "b": flat_stage(f, 4e-16, "node_b")}
+    slews = {"node_a": 1e10, "node_b": 2e10}
+    one_a = noise.edge_timing_density(np.full(f.shape, 1e-16), 1e-16 * (f[-1] - f[0]), 1e10, 31.25e6)
+    one_b = noise.edge_timing_density(np.full(f.shape, 4e-16), 4e-16 * (f[-1] - f[0]), 2e10, 31.25e6)
+    once = bench_noise.stage_timing(f, stages, slews, 31.25e6)
+    assert once == pytest.approx(one_a + one_b, rel=1e-6)
+    counted = bench_noise.stage_timing(f, stages, slews, 31.25e6, {"a": 3, "b": 0})
+    assert counted == pytest.approx(3 * one_a, rel=1e-6)
+
+
+def test_stage_timing_with_a_bad_count_or_missing_slew_fails():
+    f = np.logspace(3, 10, 71)
+    stages = {"a": flat_stage(f, 1e-16, "node_a")}
+    for counts in ({"a": -1}, {"a": 1.5}, {"a": "2"}):
+        with pytest.raises(NoiseError):
+            bench_noise.stage_timing(f, stages, {"node_a": 1e10}, 31.25e6, counts)
+    with pytest.raises(NoiseError):
+        bench_noise.stage_timing(f, stages, {"node_b": 1e10}, 31.25e6)
+
+
+def test_captured_pulse_of_known_edges():
+    # taps 0, 2, .., 14 rise 4 ns apart; the combined edge 0.3 ns after tap 8 clocks the retimed edge
+    taps = [np.array([0.0, 32.0]) * 1e-9 + 4e-9 * k for k in range(8)]
+    combined = np.sort(np.concatenate([tap + 0.3e-9 for tap in taps]))
+    assert bench_noise.captured_pulse([48.6e-9], combined, taps, 32e-9) == 4
+    assert bench_noise.captured_pulse([32.6e-9], combined, taps, 32e-9) == 0
+    # the last retimed edge after the start counts, whichever order the taps come in
+    assert bench_noise.captured_pulse([0.6e-9, 44.6e-9], combined, taps[::-1], 32e-9) == 4
+    assert bench_noise.captured_pulse([0.6e-9, 44.6e-9], combined, taps, 32e-9) == 3
+
+
+def test_captured_pulse_without_edges_fails():
+    taps = [np.array([4e-9 * k]) for k in range(8)]
+    with pytest.raises(MeasurementError):
+        bench_noise.captured_pulse([], [1e-9], taps, 0.0)
+    with pytest.raises(MeasurementError):
+        bench_noise.captured_pulse([5e-9], [6e-9], taps, 0.0)
+    with pytest.raises(MeasurementError):
+        bench_noise.captured_pulse([5e-9], [1e-9], [np.array([2e-9])] * 8, 0.0)
+
+
+def test_path_nodes_of_the_line_and_the_combiner():
+    # the slew stage's middle and out are taps, its inner nodes sit in its instance
+    assert bench_noise.path_node("{middle}", 0) == f"tap{2 * bench_noise.LINE_SLEW_STAGE + 1}"
+    assert bench_noise.path_node("{out}", 0) == f"tap{2 * bench_noise.LINE_SLEW_STAGE + 2}"
+    assert bench_noise.path_node("{stage}.slow1", 0) == f"xline.xstage{bench_noise.LINE_SLEW_STAGE}.slow1"
+    assert bench_noise.path_node("xcombiner.pair{pair}", 5) == "xcombiner.pair2"
+    assert bench_noise.path_node("xcombiner.half{half}_b", 3) == "xcombiner.half0_b"
+    nodes = bench_noise.line_nodes()
+    assert len(nodes) == len(set(nodes))
+    assert "xcombiner.pulse7_b" in nodes and "xline.nbias" in nodes
+
+
+# ISF of like nodes
+
+def test_isf_match_finds_the_shift_of_a_like_node():
+    # b(x) = a(x - 2 pi / 3) sampled at other phases: shift 120 degrees, little left over
+    a = lambda x: np.cos(x) + 0.3 * np.sin(2 * x) + 0.1
+    phases_a = 2 * math.pi * (np.arange(24) + 0.37) / 24
+    phases_b = 2 * math.pi * (np.arange(24) + 0.81) / 24
+    shift, difference = noise.isf_match(phases_a, a(phases_a), phases_b, a(phases_b - 2 * math.pi / 3))
+    assert math.degrees(shift) == pytest.approx(120, abs=2)
+    assert difference < 0.02
+    # the other way round
+    shift, _ = noise.isf_match(phases_b, a(phases_b - 2 * math.pi / 3), phases_a, a(phases_a))
+    assert math.degrees(shift) == pytest.approx(240, abs=2)
+
+
+def test_isf_match_shows_a_doubled_or_negated_node():
+    a = lambda x: np.cos(x) + 0.3 * np.sin(2 * x) + 0.1
+    phases = 2 * math.pi * (np.arange(24) + 0.5) / 24
+    _, doubled = noise.isf_match(phases, a(phases), phases, 2 * a(phases))
+    assert doubled == pytest.approx(1.0, abs=0.02)
+    _, negated = noise.isf_match(phases, a(phases), phases, -a(phases))
+    assert negated > 0.3
+
+
+def test_isf_match_of_garbled_samples_fails():
+    phases = 2 * math.pi * (np.arange(24) + 0.5) / 24
+    values = np.cos(phases)
+    with pytest.raises(NoiseError):
+        noise.isf_match(phases, values, phases[:10], values[:10])
+    garbled = values.copy()
+    garbled[3] = np.nan
+    with pytest.raises(NoiseError):
+        noise.isf_match(phases, values, phases, garbled)
+    with pytest.raises(NoiseError):
+        noise.isf_match(phases, np.zeros(24), phases, values)
+
+
+# Names that the decks and the bench share
+
+def deck_text(name):
+    return (bench_noise.sim.DECKS / f"{name}.sp").read_text()
+
+
+def test_every_reference_stage_has_its_loop_in_the_deck():
+    text = deck_text("noise_reference")
+    for stage in bench_noise.REFERENCE_STAGES:
+        assert f"\nvfix_reference_{stage.name} " in text
+        assert f"\n{stage.source} " in text
+        assert stage.repeat in ("once", "line")
+        assert stage.direction in ("rise", "fall")
+
+
+def test_every_held_ring_bias_node_and_load_has_its_source_in_the_decks():
+    cell = deck_text("noise_ring_cell")
+    for node in bench_noise.RING_HELD_NODES:
+        assert f"\nvhold_{node} " in cell
+    load = deck_text("noise_ring_load")
+    for name in bench_noise.RING_LOADS:
+        assert f"\nvdrive_{name} " in load
+
+
+def test_the_plot_draws_every_source_of_the_budget():
+    from benches import plot_noise
+    budget_sources = {"ring", "reference", "pump", "pump_reference", "beta_bias_delay", "filter", "replica_bias",
+                      "beta_bias_load"} | set(bench_noise.TIMING_DECKS)
+    assert set(plot_noise.SOURCES) == budget_sources

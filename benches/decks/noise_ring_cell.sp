@@ -43,13 +43,6 @@ hprobe_p probe_p 0 vprobe_p 1
 hprobe_n probe_n 0 vprobe_n 1
 xnext outp outn next_p next_n vbn_held vbpb_held vctl sel0_held sel1_held sel2_held vdd 0 delay_cell
 
-* the same cell and load for the node's capacitance, driven by a 1 V ac holder
-xcell_ac level level acp acn vbn_held vbpb_held vctl sel0_held sel1_held sel2_held vdd 0 delay_cell
-vdrive_p acp level_ac 0 ac 1
-vhold_ac level_ac level 0
-vdrive_n acn level 0
-xnext_ac acp acn ac_next_p ac_next_n vbn_held vbpb_held vctl sel0_held sel1_held sel2_held vdd 0 delay_cell
-
 * input of the noise analyses, apart from the circuit, since only the output densities are used
 vnoise_input noise_input 0 dc 0 ac 1
 rnoise_input noise_input 0 1k

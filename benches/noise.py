@@ -54,7 +54,7 @@ class RingNodes(NamedTuple):
 
 # Each stage's outputs are one type: outp and outn of a stage are one node half a cycle apart. The
 # stages differ: the ring's outputs carry ring_to_cmos and output_buffer as well as the next stage,
-# and the first stage takes the slower edges of those loaded nodes.
+# and the first stage is driven by those loaded nodes.
 RING_NODE_TYPES = {"output": RingNodes("outp", ("outp", "outn"), "output"),
                    "first": RingNodes("stage1p", ("stage1p", "stage1n"), "inner"),
                    "second": RingNodes("stage2p", ("stage2p", "stage2n"), "inner")}

@@ -128,7 +128,7 @@ Figures below come from the clean-clone `.ci/run` rehearsal of commit 5e1cbaa (t
 | monitor count in lock, and at 1 % high and low, every channel (model) | 512, 517, 507 | 512, 517, 507 | 512, 517, 507 |
 | bands and pump codes of channels 0, 1, 2 stored by the logic on the fitted set (logic, cold_start) | 0/24, 0/24, 2/49 | 0/24, 2/46, 5/78 | 0/24, 0/24, 0/23 |
 
-The lock transient of the tt settling run is in doc/plots/lock_tt.png, the tuning curves at tt in doc/plots/tuning_tt.png, the phase noise by source at tt in doc/plots/phase_noise_tt.png, and the step responses at tt, run against model, in doc/plots/step_tt.png. The plots come from runs at tt on the schematic netlists: benches.plot_tuning (tuning curves) and benches.plot_noise (model noise budget, estimate) from bench runs before the dummy follower, the lock transient from the settling run of the clean-clone run of commit 969a59f, and the step responses from the step bench's run at cycle 52 with the follower against the model with the charge-run halves (attempt 3 in doc/notes/step-model.md). They were not redrawn from the rehearsal.
+The lock transient of the tt settling run is in doc/plots/lock_tt.png, the tuning curves at tt in doc/plots/tuning_tt.png, the phase noise by source at tt in doc/plots/phase_noise_tt.png, and the step responses at tt, run against model, in doc/plots/step_tt.png. The plots come from runs at tt on the schematic netlists: benches.plot_tuning (tuning curves) from bench runs before the dummy follower, benches.plot_noise (noise budget, estimate, each ring node with its own ISF and the reference side counted) from its run on commit 72132e2, the lock transient from the settling run of the clean-clone run of commit 969a59f, and the step responses from the step bench's run at cycle 52 with the follower against the model with the charge-run halves (attempt 3 in doc/notes/step-model.md). They were not redrawn from the rehearsal.
 
 Both planted faults were caught in the rehearsal. pump_mirror_fingers (pump_narrow's output mirror with twice its fingers): the model bench read a narrow bandwidth of 3.64 to 4.34 MHz on every channel at every corner, against 3.1. band_search (the band choice's distance comparison inverted in logic/koulock_calibration.sv): 11 calibration cases failed, cold start at every corner among them (row logic_calibration). logic_bench itself fails without the fault, so the fault names the calibration cases' row.
 

@@ -283,29 +283,62 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 | Source | Method |
 |---|---|
-| ring | 24 charge kicks of 0.5 fC on ring_p in one transient give the impulse sensitivity function. The node's noise current comes from .noise at 16 points of the cycle with the last stage held at the ring's own voltages, weighted by the ISF, and gives the free-running phase noise |
+| ring | Each of the six ring nodes counts with its own impulse sensitivity function (ISF) and its own noise current. One transient of the ring with its top loads takes 24 charge kicks of 0.5 fC on each of ring_p (outp), stage1p and stage2p in turn, nine cycles apart, and gives each node's ISF. Each node's noise current comes from .noise at 16 points of the cycle with its driving stage held at the ring's own voltages. outn, stage1n and stage2n count as the node of their stage half a cycle on |
+| reference side and delay line | each inverting stage on the reference's rising edge from ref_in to the combined clock, forced to its threshold, output noise over its slew in a line run near lock |
 | pump_narrow, pump_reference | .noise at the code and lock voltage, scaled by the share of time the pump is on in lock |
 | dividers, retimer, converter, PFD | each inverting stage on the edge's path forced to its threshold, output noise over its slew from a running transient |
-| replica_bias, beta_bias | through the ring's measured sensitivity to its bias voltages and load bias |
-| loop filter | .noise of the filter at vctl |
+| replica_bias, beta_bias | through the ring's measured sensitivity to each of its bias nodes and to its loads' bias |
+| loop filter | .noise of the filter at vctl, its resistors' noise |
 
 Each source goes through its own transfer to the output phase in the closed narrow loop of model/linear.py: reference-side sources low-pass with N G / (1 + G), the ring high-pass with 1 / (1 + G), and vctl sources through Kvco/s and 1 / (1 + G). The output phase noise is integrated from 100 kHz to 15 MHz.
 
-| Jitter estimate by source, ps rms (model bench, schematic) | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| ring | 12.57 | 12.82 | 10.75 |
-| beta_bias through the ring's loads | 3.37 | 1.51 | 2.58 |
-| replica_bias | 2.70 | 3.92 | 1.08 |
-| pump_narrow | 1.72 | 1.97 | 1.52 |
-| loop filter | 1.30 | 0.96 | 1.97 |
-| pump_reference | 0.95 | 1.32 | 0.66 |
-| pfd | 0.56 | 0.42 | 0.59 |
-| ring_to_cmos | 0.44 | 0.62 | 0.40 |
-| ref_retimer, divider8, tspc_prescaler | 0.25, 0.24, 0.20 | 0.37, 0.36, 0.33 | 0.18, 0.18, 0.16 |
-| total | 13.52 | 13.77 | 11.43 |
-| free-running ring at 1 MHz, dBc/Hz | -85.4 | -85.6 | -86.7 |
+outp and outn of a stage are one node half a cycle apart, so the budget kicks one node of each stage. A second kick run on outn, stage1n and stage2n (`python3 -m benches.noise --corner tt --symmetry`) shows it, in a run of its own of 76 to 79 CPU-s that the model bench does not make: after a shift of 180 degrees, each ISF differs from its stage's other node by 3.3, 2.2 and 2.8 % of its rms (output, first and second stage), and the rms differ by 0.2 % at most. The three stages are not alike: the ring's outputs carry ring_to_cmos and output_buffer (52.7 fF a node against 42.8 fF inside), and the first stage, driven by those loaded nodes, swings 0.573 V against the second's 0.602 V. So each stage is kicked.
 
-The ring sets the jitter, at about 12.6 ps where the plan allowed it 5 ps (doc/notes/noise-ring-phase-noise.md), and beta_bias reaches the ring through its loads, a path the plan did not carry (doc/notes/noise-beta-bias-loads-the-ring.md). The total meets the specification's 15 ps at every corner and misses the 11 ps stretch goal. Not counted: ref_buffer, the delay line and edge_combiner on the reference edge's path, output_buffer, pump_wide in narrow lock, and the converter's keeper pair, which regenerates. Each of the six ring nodes is counted with ring_p's ISF and noise. The phase noise by source at tt is in doc/plots/phase_noise_tt.png.
+The reference edge that reaches the narrow PFD is clocked by edge_combiner's pulse 0, which ref_clk starts (the line run finds the pulse: the last combined edge before ref_retimer's rising edge follows tap 0). So the path runs through ref_buffer's two inverters and the combiner's four gates, and none of the line's stages. The budget counts each line stage's six inverting stages once for each line stage before the pulse's tap, and that count is 0 at tt. The line runs with its control forced at 0.38 and 0.42 V, then at the control where tap16 spans one reference period, which stands for lock (0.408 V at tt, 32.04 ns). Its bias sits at that run's values on noiseless sources in the threshold deck.
+
+| Jitter estimate by source, ps rms (noise bench, schematic, tt) | Each ring node its own | Every ring node as ring_p |
+|---|---|---|
+| ring | 12.41 | 12.57 |
+| of which the ring's outputs, stage 1 and stage 2 | 7.26, 7.35, 6.88 | |
+| beta_bias through the ring's loads | 3.37 | 3.37 |
+| replica_bias | 2.69 | 2.70 |
+| pump_narrow | 1.72 | 1.72 |
+| loop filter | 1.30 | 1.30 |
+| pump_reference | 0.95 | 0.95 |
+| ring_to_cmos | 0.59 | 0.44 |
+| pfd | 0.56 | 0.55 |
+| reference side and delay line | 0.50 | not counted |
+| ref_retimer, divider8, tspc_prescaler | 0.27, 0.27, 0.27 | 0.25, 0.24, 0.20 |
+| beta_bias through the converter's delay | 0.05 | 0.05 |
+| total | 13.39 | 13.52 |
+| free-running ring at 1 MHz, dBc/Hz | -85.5 | -85.4 |
+| CPU time of the budget's runs, s | 150 to 174 | 75 |
+
+The first column comes from `python3 -m benches.noise --corner tt --symmetry` and from `python3 -m benches.plot_noise`, which gave the same figures, on the schematic of commit 72132e2. The second comes from `python3 -m benches.noise --corner tt` on the schematic of commit 9dd0bd5, which counted every ring node with ring_p's ISF and noise. The stages on the dividers', retimer's, PFD's and converter's paths now take the slower of their rising and falling edges' slews, which moved those rows (doc/notes/noise-edge-slew-both-edges.md). An ISF sample whose kick came during an edge is no longer taken from that edge (doc/notes/noise-kick-across-an-edge.md). The budget's CPU time doubled: the kick run has 72 kicks instead of 24 (85 to 91 s against 36 s), and the line runs take 18 to 29 s. The CPU times come from runs with other work on the machine, and the same run took up to 70 % more CPU time in one bench run than in another. ss_hot and ff_cold were not run with this method. The former method gave 13.77 and 11.43 ps there, with the ring at 12.82 and 10.75 ps.
+
+These figures are of today's ring. Its delay cell and replica bias are being redesigned, so they will be made again on the new ring. The ring bias nodes that the budget steps and the ring nodes that it kicks are named once, at the top of benches/noise.py.
+
+| ISF of each ring node type (noise bench, schematic, tt) | ring outputs | stage 1 | stage 2 |
+|---|---|---|---|
+| node capacitance, fF | 52.7 | 42.8 | 42.8 |
+| swing, V peak to peak | 0.481 | 0.573 | 0.602 |
+| q_max, fC | 25.3 | 24.5 | 25.8 |
+| ISF rms and mean, normalised to q_max | 0.868, 0.139 | 0.865, 0.115 | 0.844, 0.109 |
+| ISF rms weighted by the node's noise over the cycle | 0.920 | 0.903 | 0.888 |
+| jitter from the stage's two nodes, ps | 7.26 | 7.35 | 6.88 |
+
+The ring sets the jitter, at about 12.4 ps where the plan allowed it 5 ps (doc/notes/noise-ring-phase-noise.md), and beta_bias reaches the ring through its loads, a path the plan did not carry (doc/notes/noise-beta-bias-loads-the-ring.md). The total meets the specification's 15 ps at tt and misses the 11 ps stretch goal. The phase noise of each source at the output, beside their sum, is in doc/plots/phase_noise_tt.png.
+
+Not counted:
+
+| Source | Why |
+|---|---|
+| ref_in's own phase noise | outside the IP |
+| the line's stages and their bias (dll_pump's nbias and pbias) | off the reference edge's path at tt. Where a capture moved to pulse k, the line's stages would count k times, and the threshold form would overstate their current-starved nodes: one line stage gives 2.1e-28 s^2/Hz against 5.1e-32 s^2/Hz for the whole path at tt |
+| output_buffer | drives clk_out outside the loop, so its noise adds to the output unfiltered |
+| pump_wide | disabled in narrow lock |
+| the converter's keeper pair | it regenerates |
+| the correlation of vbn and vbpb | replica_bias drives both, and the budget adds their shares in power |
 
 ## Step response against the model
 

@@ -18,10 +18,12 @@ vband1 band1 0 {supply*band_bit1}
 vband2 band2 0 {supply*band_bit2}
 
 * replica bias as in the ring, free, for its own noise at vbn and vbpb
-xbias vctl band0 band1 band2 vbn vbpb sel0 sel1 sel2 vdd 0 replica_bias
+* Its 20 uA reference comes from a noiseless bench sink in place of beta_bias.
+xbias vctl band0 band1 band2 ring_reference vbn vbpb sel0 sel1 sel2 vdd 0 replica_bias
+isink_ring ring_reference 0 20u
 
 * self-biased cell: inputs tied to outputs give the level where a ring node crosses
-xcrossing crossing crossing crossing crossing vbn vbpb vctl sel0 sel1 sel2 vdd 0 delay_cell
+xcrossing crossing crossing crossing crossing vbn vbpb sel0 sel1 sel2 vdd 0 delay_cell
 
 * bias copies, altered to the replica's operating point
 vhold_vbn vbn_held 0 0
@@ -36,12 +38,12 @@ vhold_out_p out_p 0 0
 vhold_out_n out_n 0 0
 
 * cell under test, loaded by the next stage's inputs
-xcell in_p in_n outp outn vbn_held vbpb_held vctl sel0_held sel1_held sel2_held vdd 0 delay_cell
+xcell in_p in_n outp outn vbn_held vbpb_held sel0_held sel1_held sel2_held vdd 0 delay_cell
 vprobe_p outp out_p 0
 vprobe_n outn out_n 0
 hprobe_p probe_p 0 vprobe_p 1
 hprobe_n probe_n 0 vprobe_n 1
-xnext outp outn next_p next_n vbn_held vbpb_held vctl sel0_held sel1_held sel2_held vdd 0 delay_cell
+xnext outp outn next_p next_n vbn_held vbpb_held sel0_held sel1_held sel2_held vdd 0 delay_cell
 
 * input of the noise analyses, apart from the circuit, since only the output densities are used
 vnoise_input noise_input 0 dc 0 ac 1

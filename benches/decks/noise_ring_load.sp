@@ -4,19 +4,19 @@
 * next stage's inputs, and an output node carries ring_to_cmos and output_buffer as well.
 
 * inner node: the cell and the next stage's inputs
-xcell_ac level level acp acn vbn_held vbpb_held vctl sel0_held sel1_held sel2_held vdd 0 delay_cell
+xcell_ac level level acp acn vbn_held vbpb_held sel0_held sel1_held sel2_held vdd 0 delay_cell
 vdrive_inner acp level_ac 0 ac 1
 vhold_ac level_ac level 0
 vdrive_n acn level 0
-xnext_ac acp acn ac_next_p ac_next_n vbn_held vbpb_held vctl sel0_held sel1_held sel2_held vdd 0 delay_cell
+xnext_ac acp acn ac_next_p ac_next_n vbn_held vbpb_held sel0_held sel1_held sel2_held vdd 0 delay_cell
 
 * output node: the top's loads of the ring's ports as well
 * The loads' bias inputs take the 20 uA that beta_bias gives them, from bench sinks.
-xcell_output_ac level level outputp outputn vbn_held vbpb_held vctl sel0_held sel1_held sel2_held vdd 0 delay_cell
+xcell_output_ac level level outputp outputn vbn_held vbpb_held sel0_held sel1_held sel2_held vdd 0 delay_cell
 vdrive_output outputp level_output 0 ac 1
 vhold_output_ac level_output level 0
 vdrive_output_n outputn level 0
-xnext_output_ac outputp outputn output_next_p output_next_n vbn_held vbpb_held vctl sel0_held sel1_held sel2_held
+xnext_output_ac outputp outputn output_next_p output_next_n vbn_held vbpb_held sel0_held sel1_held sel2_held
 + vdd 0 delay_cell
 xconverter_ac outputp outputn converter_bias_ac converter_ac_out vdd 0 ring_to_cmos
 xoutput_ac outputp outputn output_bias_ac output_ac_out vdd 0 output_buffer

@@ -26,8 +26,10 @@ CURVE_POINTS = 5
 
 # 8 ps keeps about 50 steps a cycle up to 2.5 GHz
 STEP_S = 8e-12
+# Band 0 at vctl 0 V runs near 430 MHz at ss_hot, so its prescaler output at P = 4 needs 36 ns after
+# the settling for three rising edges.
 SETTLE_S = 8e-9
-STOP_S = 32e-9
+STOP_S = 44e-9
 
 # control step at the lock point, through the loop filter's R and C2
 CONTROL_STEP_V = 0.02

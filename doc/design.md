@@ -36,7 +36,7 @@ The control logic (below) drives these inputs. In the loop and step benches they
 
 ## Oscillator
 
-The ring is three differential delay_cell stages with nfet_01v8_lvt pairs (W 76 um, L 0.3 um) and pfet_01v8_lvt loads. Each side's load is a small diode (W 1.2 um), a fixed slice of 2.8 units and band slices of 1, 2 and 4 units (a unit is W 2.35 um, L 0.5 um), switched at their gates between vbpb and vdd and never in series with the signal. replica_bias makes vbpb from a diode that carries two currents: 120 uA from a filtered 20 uA reference of beta_bias, and a tuned part from a pfet at vctl with a 0.9 kOhm source resistor, which falls as vctl rises. So vctl scales every slice of every band by the same share, and every band spans the same ratio over the window. A quarter-size replica of one side and an amplifier set the tails so that the replica's low level sits at 0.45 vdd whatever vctl is. The reference passes 200 kOhm and 3.4 pF (a pole near 230 kHz), so the bias's noise above that does not reach the ring. Each ring output carries 15 fF of estimated wire load, from the planned row of three cells (40 um to the next pair, 80 um on the crossed return, about 0.12 fF/um). doc/notes/ring-narrow-bands.md has the design and the failures on the way.
+The ring is three differential delay_cell stages with nfet_01v8_lvt pairs (W 76 um, L 0.3 um) and pfet_01v8_lvt loads. Each side's load is a small diode (W 1.2 um), a fixed slice of 2.8 units and band slices of 1, 2 and 4 units (a unit is W 2.35 um, L 0.5 um), switched at their gates between vbpb and vdd and never in series with the signal. replica_bias makes vbpb from a diode that carries two currents: 240 uA from a filtered 20 uA reference of beta_bias, and a tuned part from a pfet at vctl with a source resistor of about 0.5 kOhm, which falls as vctl rises. So vctl scales every slice of every band by the same share, and every band spans the same ratio over the window. A quarter-size replica of one side and an amplifier set the tails so that the replica's low level sits at 0.45 vdd whatever vctl is. The reference passes 200 kOhm and 3.4 pF (a pole near 230 kHz), and its copy the same again at the gate of the fixed part's mirror, whose devices are degenerated, as are the tuned part's, so neither the bias's noise nor the copies' own reaches the ring above a few hundred kHz. The noise at vbpb sets the bias's share of the jitter, since the ring moves 3.3 GHz per volt of vbpb (doc/notes/ring-narrow-bands.md). Each ring output carries 15 fF of estimated wire load, from the planned row of three cells (40 um to the next pair, 80 um on the crossed return, about 0.12 fF/um). doc/notes/ring-narrow-bands.md has the design and the failures on the way.
 
 ring_to_cmos is an lvt nfet pair with triode loads (320 uA tail), inverters with a high trip point and a cross-coupled pair. output_buffer has its own converter and an inverter chain into 100 fF.
 

@@ -95,7 +95,7 @@ def test_sink_current_is_positive_for_a_sinking_output():
     wave = {"time": t}
     for i, load in enumerate(indicator.BIAS_LOADS):
         wave[f"i(v{load})"] = np.full_like(t, -(19 + i) * 1e-6)
-    assert indicator.sink_currents(wave, "", 0.5e-6, 1e-6) == pytest.approx([19, 20, 21, 22])
+    assert indicator.sink_currents(wave, "", 0.5e-6, 1e-6) == pytest.approx([19, 20, 21, 22, 23])
 
 
 def test_window_mean_fails_outside_the_record_or_on_garbled_input():

@@ -121,8 +121,8 @@ The landed loop, every leaf cell on first-cut transistors and locked at the thre
    * - T4
      - Each ring band spans 3.3 to 1 over the vctl window, so |Kvco|/f runs from 0.27 to 2.39 per volt, the top band reaches 2.99 GHz at ff_cold where the prescaler fails, and two swapped band bits still leave 11.8 % overlap.
      - serious
-     - Bands set mostly by the band slices, each spanning about 1.5 to 1, sized from the extracted ring.
-     - Not built yet: the drawn ring. Rows ``osc_gain_low``, ``osc_gain_high``, ``osc_prescaler_top`` and ``osc_divides_at_ground`` stay pending with their figures. ``osc.band_step_min_pct`` is printed for the swapped-bits fault to come.
+     - Bands set by the band slices, biased by vbpb, which carries vctl's share through a source-degenerated tuning current, so every band spans the same ratio (1.49 to 1.64 to 1 at tt). The replica holds a fixed low level, and the ring is sized 8 % slow so that band 7 at vctl 0 V stays below the prescaler's limit at ff_cold (doc/notes/ring-narrow-bands.md). The bands step 9 to 31 % apart where the plan asked about 12 %, because the ring runs 1.7 times faster at ff_cold than at ss_hot and the bands must cover 4.7 to 1.
+     - Rows ``osc_gain_low``, ``osc_gain_high``, ``osc_prescaler_top``, ``osc_divides_at_ground`` and the new ``osc_band_order`` (smallest step between consecutive codes at the window's centre, at least 2 %), osc bench on the schematic: |Kvco|/f 0.393 to 1.045 per volt over every corner, band 7 at vctl 0 V 1215 to 2085 MHz, every band dividing at vctl 0 V, steps of at least 9.16 %. The fault ``band_bits`` (bits 0 and 1 swapped at the ring's instances) read -18.7 % at tt on a patched copy. The drawn ring follows.
    * - T5
      - CI took 99 minutes, with the loop queued behind 48 delay-line samples of 380 CPU-s each.
      - serious
@@ -244,3 +244,24 @@ The clean-clone CI rehearsals were read for the chain that sets CI's time.
      - serious
      - The run starts at rest: vctl, the filter's zero node and the oscillator's control lag at the fitted lock voltage, wide low, the reference side from the line run, divider8 and monitor_divider from a settling-form alignment run with the pumps off, the narrow PFD idle, and divider8's first edge the rest phase error after the first retimed edge, placed by a first run of 4.5 ns. Eight baseline cycles, then the two steps, 1.25 us in all (doc/notes/step-run-start-at-rest.md).
      - ``step.run_baseline_drift_ps`` (the bench fails over 3 ps a cycle), ``step.step_run_us`` and ``step.step_run_cpu_s``, and every row of the step bench. ``signoff sim signoff/koulock.toml step`` on the schematic of a0094ad, on one machine: drift -0.27, 0.27 and -0.34 ps a cycle and step runs of 1.25 us in 654, 615 and 813 CPU-s at tt, ss_hot and ff_cold, against 0.91 ps a cycle and 956 CPU-s for the 2.15 us run at tt before the change, and benches of 993, 980 and 1304 CPU-s against 1176. Every step row held at every corner.
+
+Review of the ring's noise
+--------------------------
+
+The noise budget of the first loop was read against the plan's jitter budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - The ring gave 12.6 of the budget's 13.5 ps at tt against the plan's 5 ps, on 0.54 mA at 1 GHz with a node charge swing of 20.6 fC, so the stretch row's 11 ps was out of reach at every corner.
+     - serious
+     - The redesigned ring runs on about 2.2 mA at 1 GHz with pairs of W 76 um, so its nodes swing about 121 fC. Each ring node counts with its own ISF and noise. The bias that now tunes the ring was the next source (22 ps at tt on its first cut): its reference is filtered twice and its mirrors degenerated (doc/notes/ring-narrow-bands.md).
+     - Rows ``jitter`` and ``jitter_stretch`` (model noise budget) and ``power_stretch`` (loop bench). ``python3 -m benches.noise --corner tt`` on the schematic: ring 4.64 ps, replica_bias 5.95 ps, 7.92 ps in all, free-running ring -94.0 dBc/Hz at 1 MHz against -85.4 before.
+

@@ -61,8 +61,10 @@ module logic_bench;
   localparam integer SETTLE_WINDOW = 1;
   localparam integer SETTLED_WINDOWS = 64;
 
-  // prescaler top frequencies of the stall cases
-  localparam real STALL_TOP = 1.4e9;
+  // prescaler top frequencies of the stall cases. The ring of the set's table runs at most a few
+  // percent faster at vctl 0 V than at the window's low end, so the stall's top is taken from the
+  // channel's band on the set's own table, just below the ring at the stall's start.
+  localparam real STALL_TOP_SHARE = 0.97;
   localparam real STALL_TOP_NEVER = 0.8e9;
   localparam real STALL_START_VCTL = 0.05;
 
@@ -456,6 +458,16 @@ module logic_bench;
     after_reset = 1'b1;
   endtask
 
+  // A prescaler top just below the ring at the stall's start in the channel's band, and above the channel.
+  task automatic set_stall_top(input integer channel);
+    integer best;
+    integer alternate;
+    expected_band(channel, best, alternate);
+    prescaler_top = STALL_TOP_SHARE * ring_at(best, STALL_START_VCTL);
+    if (prescaler_top <= 1.02 * channel_frequency(channel))
+      fail($sformatf("stall top %.0f MHz lies at or below channel %0d", prescaler_top / 1e6, channel));
+  endtask
+
   task automatic write_warm_codes(input integer channel);
     integer best;
     integer alternate;
@@ -785,7 +797,8 @@ module logic_bench;
     model.filter.zero = STALL_START_VCTL;
     model.ring.lag = STALL_START_VCTL;
     rails_clamped = 1'b1;
-    prescaler_top = never ? STALL_TOP_NEVER : STALL_TOP;
+    if (never) prescaler_top = STALL_TOP_NEVER;
+    else set_stall_top(2);
     force_wide_pulses = 0;
     preset_middle_cycles = 0;
     align_fell = 1'b0;
@@ -988,7 +1001,7 @@ module logic_bench;
     model.filter.zero = STALL_START_VCTL;
     model.ring.lag = STALL_START_VCTL;
     rails_clamped = 1'b1;
-    prescaler_top = STALL_TOP;
+    set_stall_top(2);
     acquisition = cycles;
     `WAIT_UNTIL(locked === 1'b0, SLIP_WIDE_BOUND, "locked falling with vctl at ground")
     `WAIT_UNTIL(force_wide === 1'b1, RECOVERY_BOUND, "a new acquisition with vctl at ground")

@@ -171,9 +171,9 @@ corners, and the band_search fault fails its row logic_calibration.
 | channel_changes | logic_ss_hot, logic_tt, logic_ff_cold | All six channel changes relock within 0.1 %, lock_lost reads 0 after each |
 | stopped_mon_clk | logic_tt | mon_clk stopped in lock: time-out, count 0, then counts of a whole gate at most once it returns |
 | prescaler_slip | logic_ss_hot, logic_tt, logic_ff_cold | One prescaler cycle dropped in lock: wide rises, lock_lost set, the loop relocks without the logic |
-| acquisition_stall | logic_ss_hot, logic_tt, logic_ff_cold | vctl near ground at the start: lock after a retry from the middle tap |
+| acquisition_stall | logic_ss_hot, logic_tt, logic_ff_cold | vctl near ground at the start with the prescaler's top 3 % below the ring there (from the set's table): lock after a retry from the middle tap |
 | acquisition_stall_never | logic_tt | A prescaler that can't reach 1 GHz: acquire_fail after three tries |
-| latch_recovery | logic_ss_hot, logic_tt, logic_ff_cold | vctl pulled to ground in lock: the logic acquires again from the middle tap and locks |
+| latch_recovery | logic_ss_hot, logic_tt, logic_ff_cold | vctl pulled to ground in lock, the prescaler's top as in acquisition_stall: the logic acquires again from the middle tap and locks |
 | wide_in_lock | logic_tt | wide high for 32 cycles in lock: lock_lost set, locked falls, no new acquisition, relock |
 | warm_start | logic_tt | Warm start with written codes, lock on channel 2 |
 | warm_start_quick | logic_tt | Warm start with the codes and control written on consecutive edges from the first the logic takes: force_wide within 5 edges of rst_n's release, on the written band and code |

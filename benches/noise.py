@@ -88,6 +88,8 @@ KICK_CHARGE_C = KICK_CURRENT_A * (KICK_FLAT_S + KICK_RISE_S)
 # An edge that comes during a kick is moved by part of its charge, so the fit leaves it out.
 KICK_WIDTH_S = 2 * KICK_RISE_S + KICK_FLAT_S
 KICK_SETTLE_S = 20e-9
+# drift of the kicks' phases over the schedule, in cycles, past which the run goes again
+SCHEDULE_DRIFT_CYCLES = 0.25 / KICKS
 # 100 points a cycle at 1 GHz
 KICK_STEP_S = 10e-12
 
@@ -236,6 +238,19 @@ def mean_period(edges, start, stop):
     if inside.size < 4:
         raise MeasurementError(f"only {inside.size} edges between {start:.4g} and {stop:.4g} s")
     return float(np.polyfit(np.arange(inside.size), inside, 1)[0])
+
+
+def schedule_drift(edges, kicks, period):
+    """Cycles by which the kicks' phases drift over the schedule, from the run's own period.
+
+    The schedule spaces the kicks by whole cycles of the period it was given, so a ring that runs a
+    little off that period moves every later kick's phase, and the phases can bunch in part of the cycle.
+    """
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.ndim != 1 or kicks.size < 2 or not period > 0:
+        raise MeasurementError(f"need two kicks and a positive period, got {kicks.size} and {period}")
+    measured = mean_period(edges, kicks[0], kicks[-1])
+    return float((kicks[-1] - kicks[0]) / period * (period / measured - 1)), measured
 
 
 def frequency_step(edges, step_time, period):
@@ -744,8 +759,16 @@ def run_budget(bench, params, choice=None, lock_vctl=None):
     timing = {name: timing_stages(bench, name, stages, **({"common": round(cell["crossing_v"], 4)}
                                                            if name == "converter" else {}))
               for name, stages in TIMING_DECKS.items()}
-    kicks = kick_run(bench, choice.band, vctl, 1 / hz, cell["bias_v"],
-                     {kind: nodes.kicked for kind, nodes in RING_NODE_TYPES.items()})
+    kicked = {kind: nodes.kicked for kind, nodes in RING_NODE_TYPES.items()}
+    kicks = kick_run(bench, choice.band, vctl, 1 / hz, cell["bias_v"], kicked)
+    # The ring_period run's 12 ns record can miss the kick run's period by a few in ten thousand, which
+    # over the schedule's 648 cycles bunches the kicks' phases. A run that drifted goes again on its own period.
+    drift, measured = schedule_drift(kicks["edges"], kicks["kicks"], 1 / hz)
+    if abs(drift) > SCHEDULE_DRIFT_CYCLES:
+        log(f"kick phases drifted {drift:.3f} cycles, run again at {1 / measured / 1e6:.3f} MHz")
+        first_cpu = kicks["cpu_s"]
+        kicks = kick_run(bench, choice.band, vctl, measured, cell["bias_v"], kicked, tag="kicks_again")
+        kicks["cpu_s"] += first_cpu
     kicks["slews"].update(edge_slews(bench))
     cycle = ring_cycle(bench, choice.band, vctl, kicks["cycle_points"])
     line = reference_path(bench)

@@ -204,10 +204,29 @@ def fit_control_response(t, vctl, edges, step_time, fit_from, cycles=4):
     if time_constant > (t[-1] - step_time) / 3 or log_tau >= high - 1e-3:
         raise MeasurementError(f"time constant {time_constant:.3g} s is too long for the record after the step")
     fast_share = float(a / total)
-    # Near the range's floor the lag and the immediate part look alike, and their shares run apart.
-    if not -1 <= fast_share <= 3:
-        raise MeasurementError(f"immediate share {fast_share:.3g} is out of reason, the fit is ill-conditioned")
-    return time_constant, fast_share, float(abs(total) / f0), residual
+    if -1 <= fast_share <= 3:
+        return time_constant, fast_share, float(abs(total) / f0), residual
+    # Near the range's floor the lag and the immediate part look alike, and their shares run apart. For an
+    # input as slow as the filter's RC the record then fixes only the product tau (1 - share), which a
+    # single lag with no immediate part carries, so the fit goes again with the share held at zero.
+
+    def solve_lag(log_tau):
+        basis = np.column_stack([np.ones_like(freq), window_means(lag(u, np.exp(log_tau), dt))])
+        coefficients, *_ = np.linalg.lstsq(basis, freq, rcond=None)
+        return coefficients, float(np.sqrt(np.mean((basis @ coefficients - freq) ** 2)))
+
+    residuals = [solve_lag(x)[1] for x in trial]
+    best = int(np.argmin(residuals))
+    if best in (0, trial.size - 1):
+        raise MeasurementError(f"immediate share {fast_share:.3g} is out of reason, and a single lag fits "
+                               f"best at the end of the time constant's range")
+    bracket = (trial[best - 1], trial[best + 1])
+    refined = minimize_scalar(lambda x: solve_lag(x)[1], bounds=bracket, method="bounded", options={"xatol": 1e-4})
+    log_tau = float(refined.x) if refined.fun <= residuals[best] else float(trial[best])
+    (f0, b), residual = solve_lag(log_tau)
+    if not (f0 > 0 and np.isfinite(b)) or abs(b) * abs(np.mean(settled)) < 10 * residual:
+        raise MeasurementError(f"immediate share {fast_share:.3g} is out of reason, and a single lag does not fit")
+    return float(np.exp(log_tau)), 0.0, float(abs(b) / f0), residual
 
 
 # Decks

@@ -664,3 +664,24 @@ def test_the_plot_draws_every_source_of_the_budget():
     budget_sources = {"ring", "reference", "pump", "pump_reference", "beta_bias_delay", "filter", "replica_bias",
                       "beta_bias_load"} | set(bench_noise.TIMING_DECKS)
     assert set(plot_noise.SOURCES) == budget_sources
+
+
+def test_schedule_drift_reads_the_phase_drift_of_a_ring_off_its_period():
+    kicks, _, _, _ = bench_noise.kick_schedule(1e-9, types=3, steps=0)
+    span = (kicks[-1] - kicks[0]) / 1e-9
+    for error in (1e-3, -2e-3):
+        edges = np.arange(0.0, kicks[-1] + 10e-9, 1e-9 * (1 + error))
+        drift, measured = bench_noise.schedule_drift(edges, kicks, 1e-9)
+        assert measured == pytest.approx(1e-9 * (1 + error), rel=1e-9)
+        # a slower ring puts later kicks at earlier phases of its own cycle
+        assert drift == pytest.approx(span * (1 / (1 + error) - 1), rel=1e-6)
+    edges = np.arange(0.0, kicks[-1] + 10e-9, 1e-9)
+    assert bench_noise.schedule_drift(edges, kicks, 1e-9)[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_schedule_drift_needs_edges_and_kicks():
+    kicks, _, _, _ = bench_noise.kick_schedule(1e-9, types=3, steps=0)
+    with pytest.raises(MeasurementError):
+        bench_noise.schedule_drift(np.array([1e-9, 2e-9]), kicks, 1e-9)
+    with pytest.raises(MeasurementError):
+        bench_noise.schedule_drift(np.arange(0.0, 1e-6, 1e-9), kicks[:1], 1e-9)

@@ -211,3 +211,21 @@ def test_control_fit_reads_an_immediate_response_as_no_lag():
     assert share == 1.0
     assert time_constant == osc.TIME_CONSTANT_RANGE_S[0]
     assert gain == pytest.approx(0.9, rel=0.02)
+
+
+def test_control_fit_finds_a_doublet_that_first_moves_the_other_way():
+    # the slices move at once against the tail, which follows in 1.5 ns
+    t, vctl, edges = step_record(1.5e-9, -0.4)
+    time_constant, share, gain, _ = osc.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
+    assert time_constant == pytest.approx(1.5e-9, rel=0.05)
+    assert share == pytest.approx(-0.4, abs=0.05)
+    assert gain == pytest.approx(0.9, rel=0.02)
+
+
+def test_control_fit_holds_the_share_at_zero_past_its_range():
+    # share -1.5 lies outside the fit's range, so a single lag takes the same tau (1 - share) of 3.75 ns
+    t, vctl, edges = step_record(1.5e-9, -1.5)
+    time_constant, share, gain, _ = osc.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
+    assert share == 0.0
+    assert time_constant == pytest.approx(3.75e-9, rel=0.15)
+    assert gain == pytest.approx(0.9, rel=0.03)

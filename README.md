@@ -17,7 +17,7 @@ ring_oscillator ◄──────────── vctl ◄─────�
    │                                                  ├─► divider8 ─► pfd (narrow)
    │                                                  └─► monitor_divider (/4) ─► mon_clk
    └► output_buffer ─► clk_out
-beta_bias biases the delay line, indicator and converters. pump_reference sets the pump unit current.
+beta_bias biases the delay line, indicator, converters and the ring's slice bias. pump_reference sets the pump unit current.
 ```
 
 Every analog block is a first-cut transistor schematic in xschem. The loop model (block fits, linear loop, noise budget and a real-number SystemVerilog model of every block, with parameter sets fitted at each corner) is built. The control logic (logic/, SystemVerilog) calibrates, acquires, watches lock and counts the output, and is judged around the model by its own bench and a reset test. The loop bench's settling run co-simulates it with the transistor loop through d_cosim and Verilator, so the logic releases itself from reset, takes its channel's codes through the register port and acquires. Its flow and the layout are not built yet. The design is described in [doc/design.md](doc/design.md), and the reviews of the plan, of the first loop and of the logic's first cut in [doc/design_review.rst](doc/design_review.rst).

@@ -136,7 +136,7 @@ The PFD's reset pulse leaves the planned 200 to 300 ps at ss_hot, because a plai
 
 ## Lock indicator and bias
 
-beta_bias is a beta multiplier with K = 4 and a res_high_po of W 1 um and L 9.2 um, with a start-up that kicks its pfet gate. Each of its four outputs copies the diode device 1 to 1. lock_indicator charges a 0.45 pF MIM capacitor with 20 uA while up or dn is high. The discharge flows all the time, Ic/5 while wide and 2 Ic/5 while narrow, switched by the indicator's own output, which gives the 20 % and 40 % balance points (doc/notes/indicator-balance-moved-with-capacitor-voltage.md). A Schmitt trigger with low thresholds senses the capacitor. The indicator bench sweeps the duty in 5 % steps and then in 1 % steps between the last two, from `python3 -m benches indicator --corner NAME`.
+beta_bias is a beta multiplier with K = 4 and a res_high_po of W 1 um and L 9.2 um, with a start-up that kicks its pfet gate. Each of its five outputs (the line, the indicator, the two converters and the ring's slice bias) copies the diode device 1 to 1. lock_indicator charges a 0.45 pF MIM capacitor with 20 uA while up or dn is high. The discharge flows all the time, Ic/5 while wide and 2 Ic/5 while narrow, switched by the indicator's own output, which gives the 20 % and 40 % balance points (doc/notes/indicator-balance-moved-with-capacitor-voltage.md). A Schmitt trigger with low thresholds senses the capacitor. The indicator bench sweeps the duty in 5 % steps and then in 1 % steps between the last two, from `python3 -m benches indicator --corner NAME`.
 
 | Figure (indicator bench, schematic) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -448,7 +448,7 @@ A warm start (warm high through reset) keeps the stored codes and cal_fail, idle
 
 Addresses 12 to 15 read zero and ignore writes.
 
-A control write during start-up or calibration is held, the last one winning, and carried out when calibration ends, because a host that selects its channel soon after reset expects the channel it wrote. A pump code above 127 saturates. That is a band whose |Kvco|/f lies under 0.346 /V, and the narrow bandwidth then falls in proportion. At the lowest gains the osc bench found inside the window (0.279 /V at ff_cold, 0.323 /V at tt, osc_gain_low in signoff/pending), code 127 gives a narrow fc of 1.88 MHz at ff_cold and 1.98 MHz at tt with a phase margin of 52 and 55 deg. Those two figures come from model/linear.py with the fits of the README's rehearsal at channel 2 and the gain scaled to the band's end, computed outside the model bench.
+A control write during start-up or calibration is held, the last one winning, and carried out when calibration ends, because a host that selects its channel soon after reset expects the channel it wrote. A pump code above 127 saturates. That is a band whose |Kvco|/f lies under 0.346 /V, and the narrow bandwidth then falls in proportion. The lowest gain that the osc bench finds inside the window is 0.393 /V at ss_hot (row osc_gain_low, schematic), which asks for code 112, so no band of the schematic ring needs the clamp.
 
 ### Logic bench
 

@@ -42,38 +42,54 @@ ring_to_cmos is an lvt nfet pair with triode loads (320 uA tail), inverters with
 
 | Figure (osc bench, schematic) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lowest frequency (band 0, window top), MHz | 319.9 | 294.0 | 343.6 |
-| highest frequency (band 7, window bottom), MHz | 1490.1 | 1163.5 | 1905.5 |
-| band 7 at vctl 0 V, MHz | 1733.8 | 1322.4 | 2235.4 |
-| smallest band overlap, % | 23.1 | 7.0 | 46.4 |
-| smallest step between consecutive bands at the window's centre, % | 9.20 | 9.09 | 9.28 |
-| |Kvco|/f over every band, 1/V | 0.503 to 0.823 | 0.429 to 0.616 | 0.540 to 1.078 |
+| lowest frequency (band 0, window top), MHz | 321.0 | 281.0 | 353.5 |
+| highest frequency (band 7, window bottom), MHz | 1475.5 | 1116.9 | 1896.9 |
+| band 7 at vctl 0 V, MHz | 1626.5 | 1215.1 | 2084.9 |
+| smallest band overlap, % | 21.3 | 6.5 | 41.5 |
+| smallest step between consecutive bands at the window's centre, % | 9.20 | 9.16 | 9.26 |
+| |Kvco|/f over every band, 1/V | 0.475 to 0.820 | 0.393 to 0.663 | 0.504 to 1.046 |
 | channels with a band inside the window | 3 | 3 | 3 |
-| channel 2 band and pump code (calibration) | 5, 70 | 7, 89 | 3, 54 |
-| channel 2 predicted lock voltage, V | 0.838 | 0.784 | 0.794 |
-| channel 2 secant |Kvco|/f between the low and high taps, 1/V | 0.632 | 0.494 | 0.819 |
-| ring current at the channel 2 lock point, mA | 1.91 | 2.04 | 1.96 |
-| control path time constant, ns | 1.35 | 1.95 | 0.76 |
-| control path immediate share | -0.40 | -0.40 | -0.49 |
-| converter duty over every window point, % | 47.8 to 50.3 | 46.4 to 49.4 | 52.0 to 52.8 |
+| channel 2 band and pump code (calibration) | 5, 71 | 7, 89 | 3, 56 |
+| channel 2 predicted lock voltage, V | 0.836 | 0.711 | 0.808 |
+| channel 2 secant |Kvco|/f between the low and high taps, 1/V | 0.619 | 0.496 | 0.792 |
+| ring current at the channel 2 lock point, mA | 2.16 | 2.29 | 2.27 |
+| control path time constant, ns | 1.51 | 1.74 | 1.23 |
+| control path immediate share | -0.48 | -0.69 | -0.19 |
+| converter duty over every window point, % | 47.8 to 50.3 | 46.6 to 49.4 | 52.0 to 52.8 |
 | prescaler divides at the ring's top frequency | yes | yes | yes |
 | every band divides at vctl = 0 V | yes | yes | yes |
-| osc bench CPU time, s | 206 | 193 | 216 |
+| osc bench CPU time, s | 212 | 243 | 228 |
 
-These come from `signoff sim signoff/koulock.toml osc --corner NAME` on the schematic. The sweep now reads each point from 8 to 32 ns after the kick (4 to 16 ns before), because band 0 at vctl 0 V runs at 542 MHz at ss_hot and its prescaler output needs three edges in the record. The tuning curves at tt are in doc/plots/tuning_tt.png.
+These come from `signoff sim signoff/koulock.toml osc --corner NAME` on the schematic of commit 1bc533f (at ss_hot with the record of 44 ns, at tt and ff_cold with 32 ns). The first five rows and the gains read the same in the clean-clone rehearsal of 3af86d5, whose osc bench ran 8 to 44 ns at every corner. The sweep reads each point from 8 to 44 ns after the kick (4 to 16 ns before), because band 0 at vctl 0 V runs near 430 MHz at ss_hot and its prescaler output needs three edges in the record. The tuning curves at tt are in doc/plots/tuning_tt.png.
 
-Each band spans 1.49 to 1.64 to 1 over the window at tt, as the plan asks, but the bands step 9 to 31 % apart at the window's centre (linear slices, a step of one unit on 2.8 to 9.8 units) where the plan asked about 12 %, so the eight bands cover 4.7 to 1 at each corner. The wider cover is needed: at the same band and vctl the ring runs about 1.7 times faster at ff_cold than at ss_hot, because its nodes swing about 0.5 V and the slices work in triode, so the delay follows the devices' mobility. The margins left for the drawn ring's slowdown are the highest frequency at ss_hot (16 % above 1000 MHz), the lowest at ff_cold (31 % below 500 MHz) and band 7 at vctl 0 V at ff_cold (11 % below the prescaler's 2.5 GHz in the dividers bench).
+Each band spans 1.49 to 1.64 to 1 over the window at tt, as the plan asks, but the bands step 9 to 31 % apart at the window's centre (linear slices, a step of one unit on 2.8 to 9.8 units) where the plan asked about 12 %, so the eight bands cover 4.7 to 1 at each corner. The wider cover is needed: at the same band and vctl the ring runs about 1.7 times faster at ff_cold than at ss_hot, because its nodes swing about 0.5 V and the slices work in triode, so the delay follows the devices' mobility. The margins left for the drawn ring's slowdown are the highest frequency at ss_hot (12 % above 1000 MHz), the lowest at ff_cold (29 % below 500 MHz) and band 7 at vctl 0 V at ff_cold (17 % below the prescaler's 2.5 GHz in the dividers bench).
 
 Against the first ring (the osc bench's figures in the rehearsal of 5e1cbaa):
 
 | Figure (osc bench, schematic) | first ring, tt / ss_hot / ff_cold | this ring, tt / ss_hot / ff_cold |
 |---|---|---|
 | span of one band over the window | 3.3 (band 0) to 1.35 (band 7) at tt | 1.64 (band 0) to 1.49 (band 7) at tt |
-| |Kvco|/f, 1/V | 0.323 to 2.00 / 0.402 to 2.38 / 0.279 to 1.70 | 0.503 to 0.823 / 0.429 to 0.616 / 0.540 to 1.078 |
-| band 7 at vctl 0 V, MHz | 1788 / 1312 / 3000 | 1734 / 1322 / 2235 |
-| ring current at 1 GHz, mA | 0.535 / 0.593 / 0.592 | 1.91 / 2.04 / 1.96 |
-| smallest step between codes, % | 5.39 / 5.12 / 5.34 | 9.20 / 9.09 / 9.28 |
-| control path, ns and immediate share | 4.23, 1.17 / 13.19, 1.06 / 5.45, 1.04 | 1.35, -0.40 / 1.95, -0.40 / 0.76, -0.49 |
+| |Kvco|/f, 1/V | 0.323 to 2.00 / 0.402 to 2.38 / 0.279 to 1.70 | 0.475 to 0.820 / 0.393 to 0.663 / 0.504 to 1.046 |
+| band 7 at vctl 0 V, MHz | 1788 / 1312 / 3000 | 1627 / 1215 / 2085 |
+| ring current at 1 GHz, mA | 0.535 / 0.593 / 0.592 | 2.16 / 2.29 / 2.27 |
+| smallest step between codes, % | 5.39 / 5.12 / 5.34 | 9.20 / 9.16 / 9.26 |
+| control path, ns and immediate share | 4.23, 1.17 / 13.19, 1.06 / 5.45, 1.04 | 1.51, -0.48 / 1.74, -0.69 / 1.23, -0.19 |
+| free-running ring at 1 MHz, dBc/Hz (noise budget, estimate) | -85.4 / -85.6 / -86.7 | -94.0 at tt, the other corners not run |
+| jitter at 1 GHz in all, and from the ring, the replica bias and beta_bias through the loads, ps (noise budget, estimate) | 13.52, 12.57, 2.70, 3.37 at tt / 13.77 at ss_hot / 11.43 at ff_cold | 7.92, 4.64, 5.95, 0.69 at tt, the other corners not run |
+| loop power at 1 GHz, mW (loop bench, transistor run) | 6.89 / 7.16 / 7.02 | 10.50 / 10.12 / 11.50 |
+
+The ring's current rose about four times and its node charge swing six times (121 fC against 20.6), which took its own share of the jitter from 12.6 to 4.6 ps at tt. The bias that now tunes the ring became the largest source, since the ring moves 3.3 GHz per volt of vbpb. The loop's power rose by about 3.6 mW, inside the stretch row's 12 mW. The first ring's figures come from the rehearsal of 5e1cbaa, this ring's jitter from `python3 -m benches.noise --corner tt` on 1bc533f, and its power from the clean-clone rehearsal of 3af86d5.
+
+| Band ends over the window, MHz (parameter sets of `make parameters`, schematic) | first ring, tt | this ring, tt | this ring, ss_hot | this ring, ff_cold |
+|---|---|---|---|---|
+| band 0 | 1195 to 357 | 518 to 321 | 393 to 280 | 669 to 353 |
+| band 1 | 1288 to 569 | 674 to 427 | 509 to 369 | 871 to 474 |
+| band 2 | 1381 to 745 | 822 to 531 | 622 to 454 | 1061 to 591 |
+| band 3 | 1471 to 892 | 964 to 632 | 728 to 537 | 1243 to 708 |
+| band 4 | 1555 to 1021 | 1099 to 728 | 830 to 616 | 1414 to 819 |
+| band 5 | 1634 to 1131 | 1228 to 821 | 929 to 693 | 1578 to 929 |
+| band 6 | 1705 to 1229 | 1352 to 912 | 1024 to 768 | 1735 to 1035 |
+| band 7 | 1771 to 1315 | 1471 to 1000 | 1115 to 841 | 1886 to 1137 |
 
 Every bench that needs a band and a pump code takes them from benches/calibration.py, which does what the sequencer will do. A binary search over the band code runs with vctl at the middle tap (0.50 vdd). The two bands either side of the target are then measured at the low and high taps (0.42 and 0.58 vdd), and the one whose straight-line lock voltage lies nearest the window's centre is kept. The pump code sets Icp R |Kvco|/f to 0.44 V with the secant gain between the two taps.
 

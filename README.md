@@ -40,18 +40,21 @@ The logic runs on ref_clk. After a cold start (warm low through reset) it holds 
 
 Figures below come from the clean-clone `.ci/run` rehearsal of commit 5e1cbaa (this tree less its documents) on 2026-12-23 (`signoff run signoff/koulock.toml`, SIGNOFF OPEN, 48.2 minutes on 8 cores), simulated on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). The model rows come from the loop model and the real-number model fitted at each corner to schematic runs, and the logic rows from the logic around the real-number model. The loop bench's settling run co-simulates the logic (below). No figure comes from an extracted layout. "Worst" is the worst value over the corners that the row names, with the corner where it occurs. Against the rehearsal of b262b04 on the same machine, the osc, pump, dll, indicator and dividers figures and the loop's transistor runs read the same to the digits shown. The settling run, now with the logic in charge, and the step run, now started at rest, read new figures.
 
-### The ring with narrow bands: rehearsal of 3af86d5
+### The ring with narrow bands: rehearsal of 04bdf17
 
-The ring was redesigned after the rehearsal above (doc/notes/ring-narrow-bands.md, design document, Oscillator). The clean-clone `.ci/run` rehearsal of 3af86d5 on 2026-12-23 (47.0 minutes on 8 cores, loop bench 1422 CPU-s at tt) ran every bench on the new ring, on the schematic. It ended in SIGNOFF FAIL, because the model bench stopped at ss_hot (the control fit read an immediate share of -1.08 at channel 0, outside its range) and at ff_cold (the noise budget's kick phases bunched, a gap of 0.77 of the cycle). Both are mended in 04bdf17: the control fit holds the share at zero and fits a single lag when the share leaves its range, and a kick run whose phases drifted goes again on its own period. A rehearsal of 04bdf17 was started and its result is not recorded here. The tables further below still hold the first ring's figures from 5e1cbaa wherever this table gives none.
+The ring was redesigned after the rehearsal of 5e1cbaa (doc/notes/ring-narrow-bands.md, design document, Oscillator). The clean-clone `.ci/run` rehearsal of 04bdf17 on 2026-12-23 ran every bench on the new ring, on the schematic, and ended in SIGNOFF OPEN (exit 0, 58 of 63 spec items, the five flow rows open on signoff/pending, faults 3 of 3 caught) in 4004 s (66.7 minutes) on 8 cores, with the loop bench at 1865 CPU-s at tt. The rehearsal before it, of 3af86d5 (47.0 minutes, loop bench 1422 CPU-s at tt), read the same figures for every bench but the model, which stopped there at ss_hot and ff_cold (doc/notes/ring-redesign-bench-failures.md). The tables further below still hold the first ring's figures from 5e1cbaa wherever this table gives none.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners | locked | 1 | 1 | 1 | loop, schematic |
 | static_phase_error | at most 200 ps | 11.5 ps | 30.2 ps | 12.6 ps | loop, settling run with the logic |
 | power, power_stretch | at most 20 and 12 mW at tt | 10.50 mW | 10.12 mW | 11.50 mW | loop, transistor run |
-| model_phase_step, model_frequency_step | at most 20 % | 10.5, 5.8 % | 11.8, 3.7 % | 10.9, 6.0 % | step |
-| narrow_bandwidth_low, _high, narrow_phase_margin | 1.5 to 3.1 MHz, 45 deg | 2.34 to 2.48 MHz, 51.2 deg | not read | not read | model, charge-run Icp |
-| jitter, jitter_stretch | at most 15 and 11 ps | 7.92 ps | not read | not read | model noise budget, estimate |
+| model_phase_step, model_frequency_step | at most 20 % | 10.5, 5.8 % | 11.8, 3.7 % | 10.9, 6.0 % | step, run against model |
+| narrow_bandwidth_low, _high | 1.5 to 3.1 MHz, every channel | 2.34 to 2.48 MHz | 2.04 to 2.42 MHz | 2.31 to 2.58 MHz | model, charge-run Icp |
+| narrow_phase_margin | at least 45 deg | 51.2 deg | 50.8 deg | 49.6 deg | model |
+| jitter, jitter_stretch | at most 15 and 11 ps | 7.92 ps | 7.05 ps | 8.12 ps | model noise budget, estimate |
+| jitter from the ring and from replica_bias | | 4.64, 5.95 ps | 5.01, 4.08 ps | 4.35, 6.56 ps | model noise budget, estimate |
+| relock_time | at most 3 us | 0.128 us | 0.160 us | 0.096 us | model, logic around the real-number model |
 | osc_low_end, osc_high_end | at most 500, at least 1000 MHz | 321.0, 1475.5 | 281.0, 1116.9 | 353.5, 1896.9 | osc |
 | osc_band_overlap | at least 5 % | 21.3 % | 6.5 % | 41.5 % | osc |
 | osc_band_order | at least 2 % | 9.20 % | 9.16 % | 9.26 % | osc |
@@ -61,7 +64,18 @@ The ring was redesigned after the rehearsal above (doc/notes/ring-narrow-bands.m
 | wide_duty_narrow_lock | at most 15 % | 7.8 % | 10.6 % | 6.0 % | loop, settling run |
 | logic_bench, logic_calibration, logic_reset | no failure | 0 of 32, 0, 0 | | | logic, new parameter sets |
 
-The faults band_bits (band bits 0 and 1 swapped at the ring's instances, row osc_band_order) and band_search were caught in that rehearsal. pump_mirror_fingers could not be judged there, since its row had no clean value at ss_hot and ff_cold.
+All three faults were caught: band_bits (band bits 0 and 1 swapped at the ring's instances, row osc_band_order), band_search and pump_mirror_fingers. The faults' runs took 1219 s, against 629 s in the rehearsal of 5e1cbaa, since the model bench now runs its charge runs and a second kick run and takes 1012 to 1287 CPU-s a corner.
+
+| Bench CPU time a run, s, rehearsal of 04bdf17 | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop | 1865 | 1680 | 2200 |
+| step | 1313 | 1167 | 1485 |
+| model | 1068 | 1012 | 1287 |
+| osc | 341 | 327 | 392 |
+| pump | 305 | 291 | 347 |
+| indicator | 198 | 189 | 201 |
+| dividers | 124 | 120 | 132 |
+| logic (no corner) | 1827 | | |
 
 ### Rows of the specification
 

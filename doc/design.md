@@ -74,8 +74,8 @@ Against the first ring (the osc bench's figures in the rehearsal of 5e1cbaa):
 | ring current at 1 GHz, mA | 0.535 / 0.593 / 0.592 | 2.16 / 2.29 / 2.27 |
 | smallest step between codes, % | 5.39 / 5.12 / 5.34 | 9.20 / 9.16 / 9.26 |
 | control path, ns and immediate share | 4.23, 1.17 / 13.19, 1.06 / 5.45, 1.04 | 1.51, -0.48 / 1.74, -0.69 / 1.23, -0.19 |
-| free-running ring at 1 MHz, dBc/Hz (noise budget, estimate) | -85.4 / -85.6 / -86.7 | -94.0 at tt, the other corners not run |
-| jitter at 1 GHz in all, and from the ring, the replica bias and beta_bias through the loads, ps (noise budget, estimate) | 13.52, 12.57, 2.70, 3.37 at tt / 13.77 at ss_hot / 11.43 at ff_cold | 7.92, 4.64, 5.95, 0.69 at tt, the other corners not run |
+| free-running ring at 1 MHz, dBc/Hz (noise budget, estimate) | -85.4 / -85.6 / -86.7 | -94.0 at tt, the other corners not read |
+| jitter at 1 GHz in all, and from the ring, the replica bias and beta_bias through the loads, ps (noise budget, estimate) | 13.52, 12.57, 2.70, 3.37 at tt / 13.77 at ss_hot / 11.43 at ff_cold | 7.92, 4.64, 5.95, 0.69 at tt / 7.05, 5.01, 4.08 at ss_hot / 8.12, 4.35, 6.56 at ff_cold (rehearsal of 04bdf17) |
 | loop power at 1 GHz, mW (loop bench, transistor run) | 6.89 / 7.16 / 7.02 | 10.50 / 10.12 / 11.50 |
 
 The ring's current rose about four times and its node charge swing six times (121 fC against 20.6), which took its own share of the jitter from 12.6 to 4.6 ps at tt. The bias that now tunes the ring became the largest source, since the ring moves 3.3 GHz per volt of vbpb. The loop's power rose by about 3.6 mW, inside the stretch row's 12 mW. The first ring's figures come from the rehearsal of 5e1cbaa, this ring's jitter from `python3 -m benches.noise --corner tt` on 1bc533f, and its power from the clean-clone rehearsal of 3af86d5.
@@ -291,7 +291,7 @@ and the on-time run that the step bench also makes drops out of the mean. Each r
 | wide phase margin, channels 0, 1, 2, deg | 56.0, 53.9, 56.4 | 56.1, 53.9, 56.4 | 54.5, 54.2, 55.2 | 55.9, 54.5, 52.1 |
 | PFD reset pulse, ps | 269 | 269 | 346 | 206 |
 
-The tt rows of the fit table and the first tt column come from `signoff sim signoff/koulock.toml model --corner tt` on the schematic at commit cc3e9fd, the first ring. The ring has since been redesigned (Oscillator above), and the model bench on the new ring at tt (1bc533f) read a narrow fc of 2.34 to 2.48 MHz with 51.2 to 51.6 deg, a wide fc of 17.2 to 18.4 MHz with 39.7 to 40.8 deg, and jitter_ps 7.92. The other corners on the new ring are not recorded here yet. Its runs took 813 CPU-s, and it read jitter_ps 13.08 at tt, where the noise budget below, on the DC Icp, reads 13.52. The columns marked DC Icp and the ss_hot and ff_cold rows come from the model bench in the CI run of the README's results, which took the narrow loop's Icp from pump_narrow's DC halves. Every band, code, lock voltage, gain, filter value and control doublet at tt reads the same in both runs to the table's precision. At ss_hot, channel 0, the control step's best fit lies on the fit's 0.5 ns floor, so no lag is resolved there and the model takes that channel's control path as immediate. At ff_cold the local gain at channel 0's lock lies 18 % below the secant gain that sets its code, so that channel has the lowest bandwidth. The planted fault that doubles pump_narrow's output mirror doubled the fitted Icp and took the narrow bandwidth to 3.9 to 4.2 MHz in a model bench run at tt on a patched copy.
+The tt rows of the fit table and the first tt column come from `signoff sim signoff/koulock.toml model --corner tt` on the schematic at commit cc3e9fd, the first ring. The ring has since been redesigned (Oscillator above), and the model bench on the new ring at tt (1bc533f) read a narrow fc of 2.34 to 2.48 MHz with 51.2 to 51.6 deg, a wide fc of 17.2 to 18.4 MHz with 39.7 to 40.8 deg, and jitter_ps 7.92. In the clean-clone rehearsal of 04bdf17 the model bench on the new ring read a narrow fc of 2.04 to 2.42 MHz with 50.8 to 53.5 deg at ss_hot and 2.31 to 2.58 MHz with 49.6 to 50.5 deg at ff_cold (README, rehearsal of 04bdf17). Its runs took 813 CPU-s, and it read jitter_ps 13.08 at tt, where the noise budget below, on the DC Icp, reads 13.52. The columns marked DC Icp and the ss_hot and ff_cold rows come from the model bench in the CI run of the README's results, which took the narrow loop's Icp from pump_narrow's DC halves. Every band, code, lock voltage, gain, filter value and control doublet at tt reads the same in both runs to the table's precision. At ss_hot, channel 0, the control step's best fit lies on the fit's 0.5 ns floor, so no lag is resolved there and the model takes that channel's control path as immediate. At ff_cold the local gain at channel 0's lock lies 18 % below the secant gain that sets its code, so that channel has the lowest bandwidth. The planted fault that doubles pump_narrow's output mirror doubled the fitted Icp and took the narrow bandwidth to 3.9 to 4.2 MHz in a model bench run at tt on a patched copy.
 
 ### Real-number model
 
@@ -357,7 +357,7 @@ The reference edge that reaches the narrow PFD is clocked by edge_combiner's pul
 
 The first column comes from `python3 -m benches.noise --corner tt --symmetry` and from `python3 -m benches.plot_noise`, which gave the same figures, on the schematic of commit 72132e2. The second comes from `python3 -m benches.noise --corner tt` on the schematic of commit 9dd0bd5, which counted every ring node with ring_p's ISF and noise. The stages on the dividers', retimer's, PFD's and converter's paths now take the slower of their rising and falling edges' slews, which moved those rows (doc/notes/noise-edge-slew-both-edges.md). An ISF sample whose kick came during an edge is no longer taken from that edge (doc/notes/noise-kick-across-an-edge.md). The budget's CPU time doubled: the kick run has 72 kicks instead of 24 (85 to 91 s against 36 s), and the line runs take 18 to 29 s. The CPU times come from runs with other work on the machine, and the same run took up to 70 % more CPU time in one bench run than in another. ss_hot and ff_cold were not run with this method. The former method gave 13.77 and 11.43 ps there, with the ring at 12.82 and 10.75 ps.
 
-These figures are of the first ring. On the redesigned ring `python3 -m benches.noise --corner tt` (1bc533f, schematic, estimate) reads 7.92 ps in all: ring 4.64 ps (its three node types 2.63, 2.73 and 2.68), replica_bias 5.95, pump_narrow 1.58, pump_reference 0.93, loop filter 0.88, beta_bias through the loads 0.69, converter 0.62, PFD 0.59, reference side 0.53, prescaler, divider and retimer 0.29 each, with the free-running ring at -94.0 dBc/Hz at 1 MHz and a node charge swing of 121 fC. The replica_bias term is the noise of vbpb, which now tunes the ring. The other corners on the new ring are not recorded here yet. The ring bias nodes that the budget steps and the ring nodes that it kicks are named once, at the top of benches/noise.py.
+These figures are of the first ring. On the redesigned ring `python3 -m benches.noise --corner tt` (1bc533f, schematic, estimate) reads 7.92 ps in all: ring 4.64 ps (its three node types 2.63, 2.73 and 2.68), replica_bias 5.95, pump_narrow 1.58, pump_reference 0.93, loop filter 0.88, beta_bias through the loads 0.69, converter 0.62, PFD 0.59, reference side 0.53, prescaler, divider and retimer 0.29 each, with the free-running ring at -94.0 dBc/Hz at 1 MHz and a node charge swing of 121 fC. The replica_bias term is the noise of vbpb, which now tunes the ring. In the clean-clone rehearsal of 04bdf17 the model bench read 7.05 ps at ss_hot (ring 5.01, replica_bias 4.08) and 8.12 ps at ff_cold (ring 4.35, replica_bias 6.56). The ring bias nodes that the budget steps and the ring nodes that it kicks are named once, at the top of benches/noise.py.
 
 | ISF of each ring node type (noise bench, schematic, tt) | ring outputs | stage 1 | stage 2 |
 |---|---|---|---|

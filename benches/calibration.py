@@ -1,14 +1,35 @@
-"""Band choice and pump code for every transistor bench, standing for the logic's calibration.
+"""Band choice and pump code for every transistor bench, by the rule of the logic's calibration.
 
-A binary search over the band code with vctl at the loop filter's middle tap finds the two bands
-either side of the target. Each is measured at the low and high taps, and the band whose
-predicted lock voltage lies nearest the window's centre is kept. The secant gain between the
-two taps sets the pump code. The logic (logic/koulock_calibration.sv) walks on below the middle tap's
-bands and needs no vdd, so on some tables it keeps a lower band (signoff/pending, calibration_supply).
+choose_band follows logic/koulock_calibration.sv, with the ring's frequencies in place of the
+monitor's counts. A binary search over the band code at the middle tap finds the slowest band at or
+above the target, or band 7 if none reaches it. From that band the choice walks down a band at a
+time, measuring each band at the low and high taps, and keeps the band whose predicted lock position
+lies nearest the centre. The walk stops once a band's position lies at or below the centre or band 0
+is measured. The kept band must lie inside the calibration window, and its two tap frequencies give
+the pump code.
+
+Positions count in tap spans (0.16 vdd) above the low tap. The taps scale with vdd and so does Icp R,
+so the choice and the code need no supply.
+  lock position       (f_low - target) / (f_low - f_high)
+  centre              39/256, 0.80 V at 1.8 V
+  calibration window  -272/256 to 350/256, 0.45 to 1.15 V at 1.8 V
+  pump code           6.336 (f_low + f_high) / (f_low - f_high), a half rounded up, clamped to 20..127
+A band whose frequency does not fall from the low tap to the high tap is no candidate. A tie keeps
+the lower band. The factor 6.336 sets Icp R |Kvco|/f to 0.44 V with Icp R = code x 2 uA x 5 kOhm at
+1.8 V, the secant gain taken over the tap span (0.288 V at 1.8 V) and divided by the taps' mean
+frequency. The rule's arithmetic is exact on the measured frequencies, as the logic's is on counts.
+
+window(vdd) is another thing: the vctl headroom window, 0.45 V to vdd - 0.65 V, at whose ends the osc
+bench measures every band and the parameter sets hold the ring table. window_centre(vdd) is its
+centre, where the benches measure the PFD's reset pulse. The two windows agree at 1.8 V only.
+
 ring_frequency is the one deck builder for the ring with its loads.
 """
 
+import math
+import numbers
 from dataclasses import dataclass, field
+from fractions import Fraction
 
 from benches import measure
 from benches.measure import MeasurementError
@@ -16,14 +37,19 @@ from benches.sim import deck
 
 # loop filter preset taps, fractions of vdd
 TAPS = (0.42, 0.50, 0.58)
-WINDOW_LOW = 0.45
-WINDOW_HEADROOM = 0.65
 BANDS = range(8)
 
-# pump code
-LOOP_BANDWIDTH_PRODUCT = 0.44
-PUMP_UNIT_A = 2e-6
-FILTER_OHM = 5e3
+# vctl headroom window of the osc bench, in V
+WINDOW_LOW = 0.45
+WINDOW_HEADROOM = 0.65
+
+# The logic's centre and calibration window, in 1/256 of the tap span above the low tap
+CENTRE = Fraction(39, 256)
+CALIBRATION_LOW = Fraction(-272, 256)
+CALIBRATION_HIGH = Fraction(350, 256)
+
+# pump code = round(6.336 (f_low + f_high) / (f_low - f_high)), the logic's factors 1584 / 250
+PUMP_FACTOR = Fraction(1584, 250)
 CODE_MIN = 20
 CODE_MAX = 127
 
@@ -33,10 +59,10 @@ SETTLE_S = 40e-9
 STOP_S = 52e-9
 
 
-# Window and taps
+# Headroom window and taps
 
 def window(vdd):
-    """Both ends of the vctl window at this supply."""
+    """Both ends of the vctl headroom window at this supply, which the osc bench's rows use."""
     high = vdd - WINDOW_HEADROOM
     if not high > WINDOW_LOW:
         raise MeasurementError(f"empty vctl window at vdd = {vdd}")
@@ -44,6 +70,7 @@ def window(vdd):
 
 
 def window_centre(vdd):
+    """Centre of the headroom window."""
     low, high = window(vdd)
     return 0.5 * (low + high)
 
@@ -55,29 +82,63 @@ def tap_voltages(vdd):
     return tuple(fraction * vdd for fraction in TAPS)
 
 
-# Gain and code
-
-def secant_gain(f_low_tap, f_high_tap, vdd):
-    """|Kvco|/f per volt from the frequencies at the low and high taps.
-
-    The logic counts both taps and divides the difference by their mean, so f is the mean of the two.
-    """
-    if not (f_low_tap > 0 and f_high_tap > 0):
-        raise MeasurementError(f"tap frequencies must be positive, got {f_low_tap} and {f_high_tap}")
+def tap_span(vdd):
     low, _, high = tap_voltages(vdd)
-    mean = 0.5 * (f_low_tap + f_high_tap)
-    return abs(f_low_tap - f_high_tap) / (mean * (high - low))
+    return high - low
 
 
-def pump_code(gain_per_v):
-    """Code that sets Icp R |Kvco|/f to 0.44 V with Icp = code x 2 uA and R = 5 kOhm, clamped to 20..127."""
-    if not gain_per_v > 0 or gain_per_v == float("inf"):
-        raise MeasurementError(f"gain must be positive and finite, got {gain_per_v}")
-    code = int(round(LOOP_BANDWIDTH_PRODUCT / (gain_per_v * PUMP_UNIT_A * FILTER_OHM)))
+# The logic's rule
+
+def checked(hz, where):
+    """A measured frequency as an exact fraction. A stopped ring reads 0 Hz, as its count reads 0."""
+    if isinstance(hz, Fraction) and hz >= 0:
+        return hz
+    if isinstance(hz, bool) or not isinstance(hz, numbers.Real) or not (math.isfinite(hz) and hz >= 0):
+        raise MeasurementError(f"{where} gave {hz!r} Hz")
+    return Fraction(float(hz))
+
+
+def falls(f_low_tap, f_high_tap):
+    """A band is a candidate when its frequency falls from the low tap to the high tap."""
+    return f_low_tap > f_high_tap
+
+
+def position(f_low_tap, f_high_tap, target_hz):
+    """Predicted lock position in tap spans above the low tap, exact."""
+    f_low, f_high = checked(f_low_tap, "the low tap"), checked(f_high_tap, "the high tap")
+    target = checked(target_hz, "the target")
+    if not falls(f_low, f_high):
+        raise MeasurementError(f"frequency must fall with vctl, got {float(f_low):.6g} Hz at the low tap "
+                               f"and {float(f_high):.6g} Hz at the high tap")
+    return (f_low - target) / (f_low - f_high)
+
+
+def in_calibration_window(place):
+    return CALIBRATION_LOW <= place <= CALIBRATION_HIGH
+
+
+def pump_code(f_low_tap, f_high_tap):
+    """round(6.336 (f_low + f_high) / (f_low - f_high)), a half rounded up, clamped to 20..127."""
+    f_low, f_high = checked(f_low_tap, "the low tap"), checked(f_high_tap, "the high tap")
+    if not f_low > f_high:
+        raise MeasurementError(f"no pump code from {float(f_low):.6g} Hz at the low tap "
+                               f"and {float(f_high):.6g} Hz at the high tap")
+    code = math.floor(PUMP_FACTOR * (f_low + f_high) / (f_low - f_high) + Fraction(1, 2))
     return min(CODE_MAX, max(CODE_MIN, code))
 
 
-# Band choice
+def secant_gain(f_low_tap, f_high_tap, vdd):
+    """|Kvco|/f per volt from the frequencies at the low and high taps, f the mean of the two."""
+    if not (f_low_tap > 0 and f_high_tap > 0):
+        raise MeasurementError(f"tap frequencies must be positive, got {f_low_tap} and {f_high_tap}")
+    mean = 0.5 * (f_low_tap + f_high_tap)
+    return abs(f_low_tap - f_high_tap) / (mean * tap_span(vdd))
+
+
+def lock_between_taps(f_low_tap, f_high_tap, target_hz, vdd):
+    """Lock voltage on the straight line through the two taps' frequencies."""
+    return tap_voltages(vdd)[0] + float(position(f_low_tap, f_high_tap, target_hz)) * tap_span(vdd)
+
 
 @dataclass
 class Choice:
@@ -89,64 +150,65 @@ class Choice:
     code: int
     # band to ring frequency at the middle tap, in search order
     searched: dict
-    # band to (f at low tap, f at high tap, predicted lock vctl) for both bands compared
+    # band to (f at low tap, f at high tap, predicted lock vctl or None) for every band walked
     candidates: dict = field(default_factory=dict)
     cpu_s: float = 0.0
-
-
-def lock_between_taps(f_low_tap, f_high_tap, target_hz, vdd):
-    """Lock voltage on the straight line through the two taps' frequencies."""
-    if not f_low_tap > f_high_tap > 0:
-        raise MeasurementError(f"frequency must fall with vctl, got {f_low_tap:.6g} Hz at the low tap "
-                               f"and {f_high_tap:.6g} Hz at the high tap")
-    low, _, high = tap_voltages(vdd)
-    return low + (f_low_tap - target_hz) / (f_low_tap - f_high_tap) * (high - low)
+    # predicted lock position of the kept band, in tap spans above the low tap
+    position: float = 0.0
 
 
 def search_bands(measure_at, target_hz, vdd):
-    """Binary search at the middle tap; the bands just below and above the target, and what it measured."""
+    """Binary search at the middle tap: the band the walk starts from, and what the search measured."""
     middle = tap_voltages(vdd)[1]
-    low, high, searched = BANDS[0], BANDS[-1], {}
-    while low <= high:
+    target = Fraction(float(target_hz))
+    low, high, searched = 0, len(BANDS), {}
+    while low < high:
         band = (low + high) // 2
-        searched[band] = float(measure_at(band, middle))
-        if not searched[band] > 0:
-            raise MeasurementError(f"band {band} gave {searched[band]} Hz at the middle tap")
-        if searched[band] < target_hz:
+        hz = checked(measure_at(band, middle), f"band {band} at the middle tap")
+        searched[band] = float(hz)
+        if hz < target:
             low = band + 1
         else:
-            high = band - 1
-    # high is the fastest band below the target, low the slowest at or above it
-    return [band for band in (high, low) if band in BANDS], searched
+            high = band
+    # low is the slowest band at or above the target, or 8 when none reaches it
+    return min(low, BANDS[-1]), searched
 
 
 def choose_band(measure_at, target_hz, vdd):
-    """The benches' band choice: search at the middle tap, then the nearer of the two bands to the window centre.
-
-    It stands for the logic's, which walks on below the middle tap's bands (signoff/pending, calibration_supply).
+    """The logic's band choice and pump code on ring frequencies.
 
     measure_at(band, vctl) returns the ring frequency in Hz. The frequency rises with band code and
-    falls with vctl.
+    falls with vctl. vdd sets only the tap voltages and the volts of the lock that the Choice reports.
     """
-    if not target_hz > 0:
+    if not (math.isfinite(target_hz) and target_hz > 0):
         raise MeasurementError(f"target must be positive, got {target_hz}")
-    centre = window_centre(vdd)
-    window_low, window_high = window(vdd)
     tap_low, _, tap_high = tap_voltages(vdd)
-    neighbours, searched = search_bands(measure_at, target_hz, vdd)
-    candidates = {}
-    for band in neighbours:
-        f_low = float(measure_at(band, tap_low))
-        f_high = float(measure_at(band, tap_high))
-        candidates[band] = (f_low, f_high, lock_between_taps(f_low, f_high, target_hz, vdd))
-    # a tie keeps the lower band
-    band = min(candidates, key=lambda b: (abs(candidates[b][2] - centre), b))
-    f_low, f_high, lock = candidates[band]
-    if not window_low <= lock <= window_high:
-        raise MeasurementError(f"no band reaches {target_hz / 1e6:g} MHz inside the window: band {band} "
-                               f"would lock at {lock:.3f} V")
-    gain = secant_gain(f_low, f_high, vdd)
-    return Choice(band, f_low, f_high, lock, gain, pump_code(gain), searched, candidates)
+    start, searched = search_bands(measure_at, target_hz, vdd)
+    candidates, best = {}, None
+    for band in range(start, -1, -1):
+        f_low = checked(measure_at(band, tap_low), f"band {band} at the low tap")
+        f_high = checked(measure_at(band, tap_high), f"band {band} at the high tap")
+        if not falls(f_low, f_high):
+            candidates[band] = (float(f_low), float(f_high), None)
+            continue
+        place = position(f_low, f_high, target_hz)
+        candidates[band] = (float(f_low), float(f_high), tap_low + float(place) * (tap_high - tap_low))
+        # the walk goes down, so a tie keeps the lower band
+        if best is None or abs(place - CENTRE) <= abs(best[3] - CENTRE):
+            best = (band, f_low, f_high, place)
+        if place <= CENTRE:
+            break
+    if best is None:
+        raise MeasurementError(f"no band falls with vctl between the taps for {target_hz / 1e6:g} MHz")
+    band, f_low, f_high, place = best
+    lock = tap_low + float(place) * (tap_high - tap_low)
+    if not in_calibration_window(place):
+        raise MeasurementError(f"no band reaches {target_hz / 1e6:g} MHz inside the calibration window: "
+                               f"band {band} would lock at {lock:.3f} V, {float(place):.3f} tap spans "
+                               f"above the low tap")
+    gain = secant_gain(float(f_low), float(f_high), vdd)
+    return Choice(band, float(f_low), float(f_high), lock, gain, pump_code(f_low, f_high), searched,
+                  candidates, position=float(place))
 
 
 # Ring with its loads

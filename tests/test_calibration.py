@@ -1,11 +1,16 @@
 import math
+import re
+from fractions import Fraction
 
 import pytest
 
 from benches import calibration
 from benches.measure import MeasurementError
+from benches.sim import ROOT
 
 VDD = 1.8
+REFERENCE_HZ = 31.25e6
+CHANNELS = (16, 24, 32)
 
 
 def ring(band, vctl):
@@ -23,13 +28,61 @@ class Counter:
         return self.curve(band, vctl)
 
 
+class Table:
+    """A ring given by each band's lock position in 1/256 of the tap span, 1 GHz the target.
+
+    A band's low tap sits at 1 GHz + position x 1 MHz, its high tap 256 MHz lower and its middle tap
+    half way, so every position is exact. A band at None rises from 0.9 to 1.1 GHz over the taps.
+    """
+
+    TARGET = 1e9
+
+    def __init__(self, positions, vdd=VDD):
+        self.positions = positions
+        self.taps = calibration.tap_voltages(vdd)
+        self.calls = []
+
+    def __call__(self, band, vctl):
+        tap = min(range(3), key=lambda k: abs(self.taps[k] - vctl))
+        assert vctl == pytest.approx(self.taps[tap])
+        self.calls.append((band, tap))
+        if self.positions[band] is None:
+            return 0.9e9 + 0.1e9 * tap
+        low = self.TARGET + self.positions[band] * 1e6
+        return low - 128e6 * tap
+
+
+def spaced(upper, step=40, band=5):
+    """Positions rising by step a band, band at upper above the centre."""
+    return [39 + upper + step * (b - band) for b in range(8)]
+
+
+def walked(table):
+    return [band for band, tap in table.calls if tap == 0]
+
+
+# Headroom window and taps
+
 def test_window_and_taps_follow_the_supply():
     assert calibration.window(1.8) == pytest.approx((0.45, 1.15))
     assert calibration.window_centre(1.71) == pytest.approx(0.755)
     assert calibration.tap_voltages(1.8) == pytest.approx((0.756, 0.9, 1.044))
+    assert calibration.tap_span(1.89) == pytest.approx(0.3024)
     with pytest.raises(MeasurementError):
         calibration.window(1.0)
 
+
+def test_calibration_window_matches_the_headroom_window_at_1v8_only():
+    low, _, _ = calibration.tap_voltages(1.8)
+    span = calibration.tap_span(1.8)
+    assert low + float(calibration.CALIBRATION_LOW) * span == pytest.approx(0.45)
+    assert low + float(calibration.CALIBRATION_HIGH) * span == pytest.approx(1.15, abs=1e-3)
+    assert low + float(calibration.CENTRE) * span == pytest.approx(0.8, abs=1e-3)
+    low, _, _ = calibration.tap_voltages(1.71)
+    assert low + float(calibration.CALIBRATION_HIGH) * calibration.tap_span(1.71) == pytest.approx(1.0923, abs=1e-4)
+
+
+# Gain, position and code
 
 def test_secant_gain_known_answer():
     # 0.2 GHz over a mean of 1 GHz across 0.16 x 1.8 V
@@ -49,15 +102,41 @@ def test_secant_gain_rejects_missing_frequencies():
         calibration.secant_gain(1.1e9, 0.9e9, 0.0)
 
 
-def test_pump_code_known_answers_and_clamps():
-    # 0.44 / (0.94 x 2 uA x 5 kOhm) = 46.8
-    assert calibration.pump_code(0.94) == 47
-    assert calibration.pump_code(0.47) == 94
-    assert calibration.pump_code(5.0) == 20
-    assert calibration.pump_code(0.1) == 127
-    for bad in (0.0, -0.5, float("nan"), float("inf")):
+def test_position_known_answers():
+    assert calibration.position(1.25e9, 0.75e9, 1e9) == Fraction(1, 2)
+    assert calibration.position(1.25e9, 0.75e9, 1.25e9) == 0
+    assert calibration.position(1.25e9, 0.75e9, 1.5e9) == Fraction(-1, 2)
+    for low, high in ((0.75e9, 1.25e9), (1e9, 1e9)):
         with pytest.raises(MeasurementError):
-            calibration.pump_code(bad)
+            calibration.position(low, high, 1e9)
+
+
+def test_pump_code_known_answers_and_clamps():
+    # 6.336 x 2.0 / 0.2 = 63.36
+    assert calibration.pump_code(1.1e9, 0.9e9) == 63
+    # 6.336 x 1.6 / 0.4 = 25.34, and the code is the same at any scale of the counts
+    assert calibration.pump_code(1.0e9, 0.6e9) == 25
+    assert calibration.pump_code(1000, 600) == 25
+    # 10.56 and 633.6 clamp to the ends
+    assert calibration.pump_code(2e9, 0.5e9) == 20
+    assert calibration.pump_code(1.01e9, 0.99e9) == 127
+
+
+def test_pump_code_rounds_a_half_up():
+    # 1584 x 3125 / (250 x 316.8) = 62.5 exactly, which round() would take to 62
+    assert calibration.pump_code(1720.9e6, 1404.1e6) == 63
+    assert round(62.5) == 62
+    # a hair either side of the half
+    assert calibration.pump_code(1720.9e6, 1404.1e6 - 1) == 62
+    assert calibration.pump_code(1720.9e6, 1404.1e6 + 1) == 63
+    # 6.336 x 15875 / 1584 = 63.5
+    assert calibration.pump_code(8729.5, 7145.5) == 64
+
+
+def test_pump_code_rejects_a_rising_or_garbled_band():
+    for low, high in ((0.9e9, 1.1e9), (1e9, 1e9), (1e9, float("nan")), (float("inf"), 1e9), (1e9, -1e8)):
+        with pytest.raises(MeasurementError):
+            calibration.pump_code(low, high)
 
 
 def test_lock_between_taps_is_a_straight_line():
@@ -68,49 +147,131 @@ def test_lock_between_taps_is_a_straight_line():
         calibration.lock_between_taps(0.9e9, 1.1e9, 1.0e9, VDD)
 
 
-def test_search_ends_between_the_two_bands_around_the_target():
+# Search
+
+def test_search_finds_the_slowest_band_at_the_target():
     counter = Counter(ring)
-    # at the middle tap (0.9 V) band k runs at 452.4 MHz x 1.2^k, so 1 GHz lies between bands 4 and 5
-    neighbours, searched = calibration.search_bands(counter, 1e9, VDD)
-    assert neighbours == [4, 5]
-    assert list(searched) == [3, 5, 4]
+    # at the middle tap (0.9 V) band k runs at 452.4 MHz x 1.2^k, so band 5 is the slowest at 1 GHz
+    start, searched = calibration.search_bands(counter, 1e9, VDD)
+    assert start == 5
+    assert list(searched) == [4, 6, 5]
     assert all(v == pytest.approx(0.9) for _, v in counter.calls)
 
 
-def test_choice_measures_both_neighbours_at_the_outer_taps():
+def test_search_starts_at_band_7_when_none_reaches_the_target():
+    start, searched = calibration.search_bands(Counter(ring), 3e9, VDD)
+    assert start == 7
+    assert list(searched) == [4, 6, 7]
+    start, searched = calibration.search_bands(Counter(ring), 100e6, VDD)
+    assert start == 0
+    assert list(searched) == [4, 2, 1, 0]
+
+
+# Walk
+
+def test_walk_stops_at_the_first_band_at_or_below_the_centre():
     counter = Counter(ring)
     choice = calibration.choose_band(counter, 1e9, VDD)
-    # band 4 locks at 0.845 V and band 5 at 1.022 V on their tap lines, centre 0.8 V
-    assert set(choice.candidates) == {4, 5}
-    assert choice.candidates[4][2] == pytest.approx(0.8446, abs=1e-3)
+    # band 5 lies at 1.022 V, band 4 at 0.845 V and band 3 at 0.632 V, the centre at 0.8 V
+    assert list(choice.candidates) == [5, 4, 3]
     assert choice.candidates[5][2] == pytest.approx(1.0217, abs=1e-3)
+    assert choice.candidates[4][2] == pytest.approx(0.8446, abs=1e-3)
+    assert choice.candidates[3][2] == pytest.approx(0.6322, abs=1e-3)
     assert choice.band == 4
     assert choice.lock_vctl == pytest.approx(choice.candidates[4][2])
+    assert choice.position == pytest.approx((0.8446 - 0.756) / 0.288, abs=1e-3)
     assert choice.f_low_tap == pytest.approx(ring(4, 0.756))
     assert choice.f_high_tap == pytest.approx(ring(4, 1.044))
-    assert sorted(set(counter.calls) - {(b, 0.9) for b in range(8)}) == [(4, 0.756), (4, 1.044), (5, 0.756),
-                                                                          (5, 1.044)]
-    # e^-x over 0.288 V gives a secant gain of 0.993 per volt, code 0.44 / (0.993 x 0.01)
+    assert sorted(set(counter.calls) - {(b, 0.9) for b in range(8)}) == [
+        (3, 0.756), (3, 1.044), (4, 0.756), (4, 1.044), (5, 0.756), (5, 1.044)]
+    # e^-x over 0.288 V gives a secant gain of 0.993 per volt, code 6.336 x 6.993
     assert choice.gain_per_v == pytest.approx(0.9931, rel=1e-3)
     assert choice.code == 44
 
 
-def wide_ring(band, vctl):
-    """Bands 50 % apart, so the two neighbours lock far apart."""
-    return 400e6 * 1.5 ** band * math.exp(-(vctl - 0.8))
+def test_walk_stops_on_a_band_at_the_centre_itself():
+    table = Table(spaced(0, band=4))
+    choice = calibration.choose_band(table, Table.TARGET, VDD)
+    assert walked(table) == [7, 6, 5, 4]
+    assert choice.band == 4 and choice.position == 39 / 256
 
 
-def test_choice_takes_the_nearer_neighbour_in_either_order():
-    # 1.0 GHz: band 2 locks at 0.683 V and band 3 at 1.091 V, so the lower band wins
-    lower = calibration.choose_band(wide_ring, 1.0e9, VDD)
-    assert set(lower.candidates) == {2, 3}
-    assert lower.band == 2
-    assert lower.lock_vctl == pytest.approx(0.6832, abs=1e-3)
-    # 1.1 GHz: band 2 locks at 0.561 V and band 3 at 1.010 V, so the upper band wins
-    upper = calibration.choose_band(wide_ring, 1.1e9, VDD)
-    assert set(upper.candidates) == {2, 3}
-    assert upper.band == 3
-    assert upper.lock_vctl == pytest.approx(1.0095, abs=1e-3)
+def test_walk_goes_down_to_band_0():
+    # bands 3 % apart: every band lies above the centre, band 0 at 0.30 of the span
+    narrow = lambda band, vctl: 540.5e6 * 1.03 ** band * math.exp(-(vctl - 0.756))
+    counter = Counter(narrow)
+    choice = calibration.choose_band(counter, 500e6, VDD)
+    assert list(choice.searched) == [4, 2, 3]
+    assert list(choice.candidates) == [3, 2, 1, 0]
+    assert choice.band == 0
+    assert choice.position == pytest.approx(0.2994, abs=1e-4)
+    assert choice.code == 44
+
+
+def test_walk_passes_a_band_that_does_not_fall():
+    # band 5 would be the nearest, but its frequency rises with vctl
+    positions = spaced(10)
+    positions[5] = None
+    table = Table(positions)
+    choice = calibration.choose_band(table, Table.TARGET, VDD)
+    assert choice.candidates[5][2] is None
+    assert walked(table) == [7, 6, 5, 4]
+    assert choice.band == 4
+    assert choice.position == 9 / 256
+
+
+@pytest.mark.parametrize("upper, kept", [(19, 5), (21, 4)])
+def test_walk_keeps_the_nearer_of_the_last_two_in_either_order(upper, kept):
+    # band 5 lies upper/256 above the centre, band 4 (40 - upper)/256 below it
+    table = Table(spaced(upper))
+    choice = calibration.choose_band(table, Table.TARGET, VDD)
+    assert walked(table) == [7, 6, 5, 4]
+    assert choice.band == kept
+
+
+def test_a_tie_keeps_the_lower_band():
+    table = Table(spaced(20))
+    choice = calibration.choose_band(table, Table.TARGET, VDD)
+    assert walked(table) == [7, 6, 5, 4]
+    assert choice.band == 4
+    assert choice.position == 19 / 256
+
+
+def test_the_choice_needs_no_supply():
+    # a ring given in fractions of vdd, as the taps are
+    choices = []
+    for vdd in (1.71, 1.8, 1.89):
+        scaled = lambda band, vctl, vdd=vdd: ring(band, 0.8 + (vctl / vdd - 0.8 / 1.8) * 1.8)
+        choices.append(calibration.choose_band(scaled, 1e9, vdd))
+    assert {(c.band, c.code) for c in choices} == {(4, 44)}
+    assert [c.position for c in choices] == pytest.approx([choices[1].position] * 3)
+    assert [c.lock_vctl for c in choices] == pytest.approx([0.8446 * v / 1.8 for v in (1.71, 1.8, 1.89)], abs=1e-3)
+
+
+# Calibration window
+
+@pytest.mark.parametrize("upper, passes", [(350, True), (351, False)])
+def test_window_high_end(upper, passes):
+    # every band reaches the target at the middle tap, so the walk counts band 0 alone
+    table = Table([upper + 100 * b for b in range(8)])
+    if passes:
+        assert calibration.choose_band(table, Table.TARGET, VDD).band == 0
+    else:
+        with pytest.raises(MeasurementError):
+            calibration.choose_band(table, Table.TARGET, VDD)
+    assert walked(table) == [0]
+
+
+@pytest.mark.parametrize("lowest, passes", [(-272, True), (-273, False)])
+def test_window_low_end(lowest, passes):
+    # no band reaches the target, so the walk counts band 7 alone
+    table = Table([lowest - 100 * (7 - b) for b in range(8)])
+    if passes:
+        assert calibration.choose_band(table, Table.TARGET, VDD).band == 7
+    else:
+        with pytest.raises(MeasurementError):
+            calibration.choose_band(table, Table.TARGET, VDD)
+    assert walked(table) == [7]
 
 
 def test_choice_fails_outside_every_band():
@@ -128,6 +289,14 @@ def test_choice_fails_on_a_rising_band_or_a_dead_ring():
     with pytest.raises(MeasurementError):
         calibration.choose_band(Counter(ring), -1e9, VDD)
 
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), -1e9, None, "1e9"])
+def test_choice_fails_on_a_garbled_frequency(bad):
+    with pytest.raises(MeasurementError):
+        calibration.choose_band(lambda band, vctl: bad if band == 4 else ring(band, vctl), 1e9, VDD)
+
+
+# Ring deck
 
 def test_ring_body_sets_every_parameter():
     body = calibration.ring_body(VDD, 5, 0.8, psel=1, control_step=0.02, step_time=50e-9)

@@ -6,12 +6,12 @@
 // Converter, divider and reference-side delays and the line's values are the plan's, with no short run
 // to measure them.
 // Channels on this table, as benches/calibration.py chooses them:
-//   channel 0, 500 MHz: band 0, code 49, lock 0.858 V
-//   channel 1, 750 MHz: band 2, code 53, lock 0.961 V
-//   channel 2, 1000 MHz: band 3, code 56, lock 0.808 V
+//   channel 0, 500 MHz: band 0, code 47, lock 0.858 V
+//   channel 1, 750 MHz: band 2, code 51, lock 0.961 V
+//   channel 2, 1000 MHz: band 3, code 53, lock 0.808 V
 localparam real RING_STEP = 2e-11;
-localparam real RING_CONTROL_TIME_CONSTANT = 1.23520922733e-09;
-localparam real RING_CONTROL_FAST_SHARE = -0.183070484386;
+localparam real RING_CONTROL_TIME_CONSTANT = 1.23520922705e-09;
+localparam real RING_CONTROL_FAST_SHARE = -0.183070484639;
 localparam real RING_CONVERTER_DELAY = 1.5e-10;
 localparam integer RING_POINTS = 7;
 localparam real RING_VCTL_0 = 0.05;
@@ -107,14 +107,14 @@ localparam real EDGE_ERROR_7 = 0;
 localparam real RETIMER_CLOCK_TO_OUTPUT = 2.08e-10;
 localparam real PFD_CLOCK_TO_OUTPUT = 1e-10;
 localparam real PFD_RESET_WIDTH = 2.0604452285e-10;
-localparam real NARROW_UP_UNIT_CURRENT = 2.64709700336e-06;
-localparam real NARROW_DOWN_UNIT_CURRENT = 2.63716981059e-06;
-localparam real NARROW_OFFSET_CURRENT = -6.24488010166e-08;
-localparam real WIDE_UP_UNIT_CURRENT = 1.96909497446e-05;
-localparam real WIDE_DOWN_UNIT_CURRENT = 1.95111477929e-05;
+localparam real NARROW_UP_UNIT_CURRENT = 2.65042377734e-06;
+localparam real NARROW_DOWN_UNIT_CURRENT = 2.63920719989e-06;
+localparam real NARROW_OFFSET_CURRENT = -6.36981327288e-08;
+localparam real WIDE_UP_UNIT_CURRENT = 1.97017219113e-05;
+localparam real WIDE_DOWN_UNIT_CURRENT = 1.95148114528e-05;
 localparam real PUMP_ENABLE_TIME_CONSTANT = 8e-09;
 localparam real FILTER_R = 4182.22070683;
-localparam real FILTER_RS = 619.739949461;
+localparam real FILTER_RS = 619.73994946;
 localparam real FILTER_C1 = 5.14974922486e-11;
 localparam real FILTER_C2 = 2.17418520889e-12;
 localparam real PRESET_RESISTANCE = 10000;

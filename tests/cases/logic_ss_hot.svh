@@ -6,12 +6,12 @@
 // Converter, divider and reference-side delays and the line's values are the plan's, with no short run
 // to measure them.
 // Channels on this table, as benches/calibration.py chooses them:
-//   channel 0, 500 MHz: band 2, code 79, lock 0.889 V
-//   channel 1, 750 MHz: band 4, code 84, lock 0.684 V
-//   channel 2, 1000 MHz: band 7, code 89, lock 0.710 V
+//   channel 0, 500 MHz: band 2, code 83, lock 0.889 V
+//   channel 1, 750 MHz: band 4, code 88, lock 0.684 V
+//   channel 2, 1000 MHz: band 7, code 93, lock 0.710 V
 localparam real RING_STEP = 2e-11;
-localparam real RING_CONTROL_TIME_CONSTANT = 1.90380791905e-09;
-localparam real RING_CONTROL_FAST_SHARE = -0.537733930286;
+localparam real RING_CONTROL_TIME_CONSTANT = 1.90380791917e-09;
+localparam real RING_CONTROL_FAST_SHARE = -0.537733930193;
 localparam real RING_CONVERTER_DELAY = 1.5e-10;
 localparam integer RING_POINTS = 7;
 localparam real RING_VCTL_0 = 0.05;
@@ -107,14 +107,14 @@ localparam real EDGE_ERROR_7 = 0;
 localparam real RETIMER_CLOCK_TO_OUTPUT = 2.08e-10;
 localparam real PFD_CLOCK_TO_OUTPUT = 1e-10;
 localparam real PFD_RESET_WIDTH = 3.46733211989e-10;
-localparam real NARROW_UP_UNIT_CURRENT = 1.70180624736e-06;
-localparam real NARROW_DOWN_UNIT_CURRENT = 1.78480394496e-06;
-localparam real NARROW_OFFSET_CURRENT = -5.04185901879e-08;
-localparam real WIDE_UP_UNIT_CURRENT = 1.22919390247e-05;
-localparam real WIDE_DOWN_UNIT_CURRENT = 1.23933291685e-05;
+localparam real NARROW_UP_UNIT_CURRENT = 1.70180002231e-06;
+localparam real NARROW_DOWN_UNIT_CURRENT = 1.78052632854e-06;
+localparam real NARROW_OFFSET_CURRENT = -5.38581137545e-08;
+localparam real WIDE_UP_UNIT_CURRENT = 1.22842296183e-05;
+localparam real WIDE_DOWN_UNIT_CURRENT = 1.23889323097e-05;
 localparam real PUMP_ENABLE_TIME_CONSTANT = 8e-09;
 localparam real FILTER_R = 5973.68703212;
-localparam real FILTER_RS = 899.323978472;
+localparam real FILTER_RS = 899.323978473;
 localparam real FILTER_C1 = 6.53411065656e-11;
 localparam real FILTER_C2 = 2.76918029667e-12;
 localparam real PRESET_RESISTANCE = 10000;

@@ -18,10 +18,13 @@ A band whose frequency does not fall from the low tap to the high tap is no cand
 the lower band. The factor 6.336 sets Icp R |Kvco|/f to 0.44 V with Icp R = code x 2 uA x 5 kOhm at
 1.8 V, the secant gain taken over the tap span (0.288 V at 1.8 V) and divided by the taps' mean
 frequency. The rule's arithmetic is exact on the measured frequencies, as the logic's is on counts.
+The logic's counts resolve the tap frequencies to a count in some 500 to 1100, so on the same ring
+it may store a code one away from this one.
 
 window(vdd) is another thing: the vctl headroom window, 0.45 V to vdd - 0.65 V, at whose ends the osc
 bench measures every band and the parameter sets hold the ring table. window_centre(vdd) is its
-centre, where the benches measure the PFD's reset pulse. The two windows agree at 1.8 V only.
+centre, where the benches measure the PFD's reset pulse. The two windows meet at 1.8 V only, there
+within 0.3 mV of each other.
 
 ring_frequency is the one deck builder for the ring with its loads.
 """

@@ -296,6 +296,134 @@ def test_choice_fails_on_a_garbled_frequency(bad):
         calibration.choose_band(lambda band, vctl: bad if band == 4 else ring(band, vctl), 1e9, VDD)
 
 
+# The committed parameter sets
+
+SET_LINE = re.compile(r"localparam (real|integer) (\w+) = (\S+);")
+
+
+def parameter_set(path):
+    """Values of a committed set, name to number. A missing file, an unparsed line or a value that is
+    not a finite number raises."""
+    if not path.is_file():
+        raise MeasurementError(f"missing parameter set {path}")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("//"):
+            continue
+        match = SET_LINE.fullmatch(line.strip())
+        if not match:
+            raise MeasurementError(f"{path.name} line {number} unparsed: {line!r}")
+        kind, name, text = match.groups()
+        try:
+            value = int(text) if kind == "integer" else float(text)
+        except ValueError as err:
+            raise MeasurementError(f"{path.name} line {number}: {text!r} is not a number") from err
+        if not math.isfinite(value) or name in values:
+            raise MeasurementError(f"{path.name} line {number}: {name} = {text} is not finite or given twice")
+        values[name] = value
+    return values
+
+
+def ring_table(values):
+    """The ring table's voltages and each band's row over its RING_POINTS points."""
+    try:
+        points = values["RING_POINTS"]
+        if not 2 <= points <= 8:
+            raise MeasurementError(f"RING_POINTS = {points}")
+        vctl = [values[f"RING_VCTL_{k}"] for k in range(points)]
+        rows = [[values[f"RING_FREQUENCY_{b}_{k}"] for k in range(points)] for b in range(8)]
+    except KeyError as err:
+        raise MeasurementError(f"a set without {err}") from err
+    if any(b <= a for a, b in zip(vctl, vctl[1:])) or not all(f > 0 for row in rows for f in row):
+        raise MeasurementError("table voltages do not rise or a frequency is not positive")
+    return vctl, rows
+
+
+def band_frequency(vctl, row, v):
+    """model/ring_model.sv's band_frequency: linear between points, held at both ends."""
+    if v <= vctl[0]:
+        return row[0]
+    if v >= vctl[-1]:
+        return row[-1]
+    segment = 0
+    for k in range(1, len(vctl) - 1):
+        if v > vctl[k]:
+            segment = k
+    return row[segment] + (v - vctl[segment]) * (row[segment + 1] - row[segment]) / (vctl[segment + 1] - vctl[segment])
+
+
+def choices_on(name):
+    """(band, code) of channels 0 to 2 by choose_band on the ring model of a committed set."""
+    values = parameter_set(ROOT / "tests" / "cases" / f"{name}.svh")
+    vctl, rows = ring_table(values)
+    measure_at = lambda band, v: band_frequency(vctl, rows[band], v)
+    out = []
+    for divide in CHANNELS:
+        choice = calibration.choose_band(measure_at, divide * REFERENCE_HZ, values["VDD"])
+        out.append((choice.band, choice.code))
+    return out
+
+
+# Band and pump code that the logic stores for channels 0 to 2, typed in from the register reads
+# that the logic bench's cold_start case prints ('channel N: band B ..., pump_code C'). Run on the
+# sets of commit 370b17f: logic/bench/logic_bench.sv with model/*.sv and logic/*.sv compiled by
+# Icarus as benches/logic.py compiles it, vvp +case=cold_start, one run a set (170.7 CPU-s on
+# logic_tt, 168.1 on logic_ss_hot, 188.2 on logic_ff_cold, every run a pass).
+LOGIC_STORES = {
+    "logic_tt": [(1, 62), (3, 67), (5, 71)],
+    "logic_ss_hot": [(2, 83), (4, 89), (7, 94)],
+    "logic_ff_cold": [(0, 47), (2, 51), (3, 53)],
+}
+# The rule on the table's frequencies gives 88.17 and 93.31 for channels 1 and 2, codes 88 and 93.
+COUNT_MISS = ("on logic_ss_hot the logic stores pump codes 89 and 94 for channels 1 and 2 where the rule on "
+              "the table's frequencies gives 88 and 93: the logic divides the monitor's counts, whose "
+              "difference between the taps is near 100 and 130 counts, so one count moves the code by about 0.8")
+
+
+@pytest.mark.parametrize("name", [
+    "logic_tt",
+    pytest.param("logic_ss_hot", marks=pytest.mark.xfail(strict=True, reason=COUNT_MISS)),
+    "logic_ff_cold",
+])
+def test_choice_on_each_committed_set_matches_the_logic(name):
+    assert choices_on(name) == LOGIC_STORES[name]
+
+
+def test_choice_on_each_committed_set_matches_its_header():
+    for name in LOGIC_STORES:
+        text = (ROOT / "tests" / "cases" / f"{name}.svh").read_text()
+        header = [tuple(map(int, m)) for m in re.findall(r"channel \d, \d+ MHz: band (\d), code (\d+),", text)]
+        assert header == choices_on(name)
+
+
+def test_band_frequency_interpolates_and_holds_its_ends():
+    vctl, row = [0.05, 0.45, 1.15], [2e9, 1.6e9, 0.5e9]
+    assert band_frequency(vctl, row, 0.0) == 2e9
+    assert band_frequency(vctl, row, 0.25) == pytest.approx(1.8e9)
+    assert band_frequency(vctl, row, 0.45) == pytest.approx(1.6e9)
+    assert band_frequency(vctl, row, 0.8) == pytest.approx(1.05e9)
+    assert band_frequency(vctl, row, 1.3) == 0.5e9
+
+
+def test_a_missing_or_garbled_set_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        parameter_set(tmp_path / "logic_nothing.svh")
+    good = (ROOT / "tests" / "cases" / "logic_tt.svh").read_text()
+    for old, new in (("localparam real RING_FREQUENCY_3_2 = ", "localparam real RING_FREQUENCY_3_2 = 5k"),
+                     ("localparam integer RING_POINTS = 7;", "localparam integer RING_POINTS = 7.5;"),
+                     ("localparam real VDD = 1.8;", "localparam real VDD = nan;"),
+                     ("localparam real VDD = 1.8;", "localparam real VDD 1.8")):
+        assert old in good
+        path = tmp_path / "logic_garbled.svh"
+        path.write_text(good.replace(old, new, 1))
+        with pytest.raises(MeasurementError):
+            parameter_set(path)
+    lost = "\n".join(line for line in good.splitlines() if not line.startswith("localparam real RING_VCTL_4 "))
+    path.write_text(lost)
+    with pytest.raises(MeasurementError):
+        ring_table(parameter_set(path))
+
+
 # Ring deck
 
 def test_ring_body_sets_every_parameter():

@@ -1,0 +1,25 @@
+# Calibration: the benches' band choice and pump code against the logic's rule
+
+## Failure
+
+benches/calibration.py gives the band and pump code of every transistor bench (osc, pump, loop, step, model, noise) and of the parameter sets. It stood for the logic's calibration with a rule of its own. It kept the nearer of the two bands either side of the target at the middle tap, took its window and centre in volts from the corner's vdd, and set the pump code from the secant gain with Icp R as 2 uA times 5 kOhm a code. logic/koulock_calibration.sv walks down from the slowest band that reaches the target at the middle tap, works in tap spans, and needs no vdd, since Icp R and the taps both scale with vdd. Python's round() also takes a half to the even code, where the logic rounds it up.
+
+## Cause
+
+The benches' rule was written before the logic's walk and before the code was put in tap spans. At 1.8 V the two rules give the same code, and away from 1.8 V the benches' code moves with 1.8 V / vdd: about 5 % low at ss_hot (1.71 V) and 5 % high at ff_cold (1.89 V). On the three sets the bands agree, because the nearest band was one of the two around the middle tap each time.
+
+## Fix
+
+choose_band now follows the logic's rule on the ring's frequencies: the binary search at the middle tap (the slowest band at or above the target, band 7 if none), the walk down from that band until a band's position lies at or below the centre (39/256 of the tap span above the low tap) or band 0 is measured, the nearest band to the centre with a tie to the lower band, the calibration window from -272/256 to 350/256 of the span, and the code round(6.336 (f_low + f_high) / (f_low - f_high)) with a half rounded up, clamped to 20..127. The arithmetic is exact on the measured frequencies. The osc bench's vctl headroom window (0.45 V to vdd - 0.65 V) stays as it was, apart from the calibration window. `make parameters` wrote the four sets again (301 to 353 CPU-s a corner, three corners side by side). Their ring tables came out the same to the digits printed. The pump values at channel 2's code moved at ss_hot (code 89 to 93) and ff_cold (56 to 53), the narrow pump's offset from -50.4 to -53.9 nA at ss_hot and from -62.4 to -63.7 nA at ff_cold, and the control path's fit and Rs moved in their tenth digit at every corner.
+
+## Codes before and after
+
+Band and pump code of channels 0, 1 and 2 from choose_band on each corner's set (the ring table at the three taps is the same ring_frequency deck that the transistor benches calibrate on), and the codes that the logic stores on the same set (logic bench, cold_start case, around the real-number model).
+
+| Corner | Benches before (a87cd96) | Benches after | Logic stores before (a87cd96's set) | Logic stores after (370b17f's set) |
+|---|---|---|---|---|
+| tt | 1/62, 3/67, 5/71 | 1/62, 3/67, 5/71 | not run | 1/62, 3/67, 5/71 |
+| ss_hot | 2/79, 4/84, 7/89 | 2/83, 4/88, 7/93 | 2/83, 4/89, 7/94 | 2/83, 4/89, 7/94 |
+| ff_cold | 0/49, 2/53, 3/56 | 0/47, 2/51, 3/53 | not run | 0/47, 2/51, 3/53 |
+
+On ss_hot the logic stores one code more than the rule on the table's frequencies for channels 1 and 2 (88.17 and 93.31 before rounding). The logic divides the monitor's counts, 32 f / 31.25 MHz over its 512-cycle gate, whose difference between the taps is near 100 and 130 counts there, so a count moves the code by about 0.8. Whole counts next to the ideal ones (756 and 655, 1020 and 891) give 88.52 and 93.86, which round to the stored codes. The counts themselves were not read from the run. tests/test_calibration.py keeps the ss_hot comparison as a strict expected failure.

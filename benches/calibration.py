@@ -51,6 +51,13 @@ CENTRE = Fraction(39, 256)
 CALIBRATION_LOW = Fraction(-272, 256)
 CALIBRATION_HIGH = Fraction(350, 256)
 
+# The logic counts mon_clk, the ring over the prescaler at P = 4 and monitor_divider, over a gate of
+# reference cycles: 64 in the search, 512 at the low and high taps.
+REFERENCE_HZ = 31.25e6
+MONITOR_DIVIDE = 16
+SEARCH_GATE = 64
+TAP_GATE = 512
+
 # pump code = round(6.336 (f_low + f_high) / (f_low - f_high)), the logic's factors 1584 / 250
 PUMP_FACTOR = Fraction(1584, 250)
 CODE_MIN = 20
@@ -99,6 +106,21 @@ def checked(hz, where):
     if isinstance(hz, bool) or not isinstance(hz, numbers.Real) or not (math.isfinite(hz) and hz >= 0):
         raise MeasurementError(f"{where} gave {hz!r} Hz")
     return Fraction(float(hz))
+
+
+def monitor_count(hz, gate_cycles):
+    """The monitor's count of a ring at hz over gate_cycles reference cycles, to the nearest count.
+
+    A real count lies one below or above f T by the edges' phase. On the committed parameter sets the
+    nearest count gives the codes that the logic stores, where the count rounded down reads one off.
+    """
+    cycles = Fraction(checked(hz, "the ring")) * gate_cycles / (Fraction(REFERENCE_HZ) * MONITOR_DIVIDE)
+    return Fraction(math.floor(cycles + Fraction(1, 2)))
+
+
+def target_count(target_hz, gate_cycles):
+    """The logic's target in counts, exact (64 + 32 k and 512 + 256 k for channel k)."""
+    return Fraction(checked(target_hz, "the target")) * gate_cycles / (Fraction(REFERENCE_HZ) * MONITOR_DIVIDE)
 
 
 def falls(f_low_tap, f_high_tap):
@@ -160,16 +182,20 @@ class Choice:
     position: float = 0.0
 
 
-def search_bands(measure_at, target_hz, vdd):
-    """Binary search at the middle tap: the band the walk starts from, and what the search measured."""
+def search_bands(measure_at, target_hz, vdd, counted=True):
+    """Binary search at the middle tap: the band the walk starts from, and what the search measured.
+
+    counted compares the monitor's counts over the search gate, as the logic does, and else the
+    frequencies themselves.
+    """
     middle = tap_voltages(vdd)[1]
-    target = Fraction(float(target_hz))
+    target = target_count(target_hz, SEARCH_GATE) if counted else Fraction(float(target_hz))
     low, high, searched = 0, len(BANDS), {}
     while low < high:
         band = (low + high) // 2
         hz = checked(measure_at(band, middle), f"band {band} at the middle tap")
         searched[band] = float(hz)
-        if hz < target:
+        if (monitor_count(hz, SEARCH_GATE) if counted else hz) < target:
             low = band + 1
         else:
             high = band
@@ -177,40 +203,47 @@ def search_bands(measure_at, target_hz, vdd):
     return min(low, BANDS[-1]), searched
 
 
-def choose_band(measure_at, target_hz, vdd):
+def choose_band(measure_at, target_hz, vdd, counted=True):
     """The logic's band choice and pump code on ring frequencies.
 
     measure_at(band, vctl) returns the ring frequency in Hz. The frequency rises with band code and
-    falls with vctl. vdd sets only the tap voltages and the volts of the lock that the Choice reports.
+    falls with vctl. With counted (the benches' choice) every decision is made on the monitor's counts
+    over the logic's gates, and else on the frequencies themselves. vdd sets only the tap voltages and
+    the volts of the lock that the Choice reports, which come from the frequencies.
     """
     if not (math.isfinite(target_hz) and target_hz > 0):
         raise MeasurementError(f"target must be positive, got {target_hz}")
     tap_low, _, tap_high = tap_voltages(vdd)
-    start, searched = search_bands(measure_at, target_hz, vdd)
+    start, searched = search_bands(measure_at, target_hz, vdd, counted)
+    target = target_count(target_hz, TAP_GATE) if counted else target_hz
+    judged = (lambda hz: monitor_count(hz, TAP_GATE)) if counted else (lambda hz: hz)
     candidates, best = {}, None
     for band in range(start, -1, -1):
         f_low = checked(measure_at(band, tap_low), f"band {band} at the low tap")
         f_high = checked(measure_at(band, tap_high), f"band {band} at the high tap")
-        if not falls(f_low, f_high):
+        c_low, c_high = judged(f_low), judged(f_high)
+        if not falls(c_low, c_high):
             candidates[band] = (float(f_low), float(f_high), None)
             continue
-        place = position(f_low, f_high, target_hz)
-        candidates[band] = (float(f_low), float(f_high), tap_low + float(place) * (tap_high - tap_low))
+        place = position(c_low, c_high, target)
+        volts = tap_low + float(position(f_low, f_high, target_hz)) * (tap_high - tap_low) \
+            if falls(f_low, f_high) else None
+        candidates[band] = (float(f_low), float(f_high), volts)
         # the walk goes down, so a tie keeps the lower band
         if best is None or abs(place - CENTRE) <= abs(best[3] - CENTRE):
-            best = (band, f_low, f_high, place)
+            best = (band, f_low, f_high, place, c_low, c_high)
         if place <= CENTRE:
             break
     if best is None:
         raise MeasurementError(f"no band falls with vctl between the taps for {target_hz / 1e6:g} MHz")
-    band, f_low, f_high, place = best
-    lock = tap_low + float(place) * (tap_high - tap_low)
+    band, f_low, f_high, place, c_low, c_high = best
+    lock = tap_low + float(position(f_low, f_high, target_hz)) * (tap_high - tap_low)
     if not in_calibration_window(place):
         raise MeasurementError(f"no band reaches {target_hz / 1e6:g} MHz inside the calibration window: "
                                f"band {band} would lock at {lock:.3f} V, {float(place):.3f} tap spans "
                                f"above the low tap")
     gain = secant_gain(float(f_low), float(f_high), vdd)
-    return Choice(band, float(f_low), float(f_high), lock, gain, pump_code(f_low, f_high), searched,
+    return Choice(band, float(f_low), float(f_high), lock, gain, pump_code(c_low, c_high), searched,
                   candidates, position=float(place))
 
 

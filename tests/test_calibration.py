@@ -152,17 +152,17 @@ def test_lock_between_taps_is_a_straight_line():
 def test_search_finds_the_slowest_band_at_the_target():
     counter = Counter(ring)
     # at the middle tap (0.9 V) band k runs at 452.4 MHz x 1.2^k, so band 5 is the slowest at 1 GHz
-    start, searched = calibration.search_bands(counter, 1e9, VDD)
+    start, searched = calibration.search_bands(counter, 1e9, VDD, counted=False)
     assert start == 5
     assert list(searched) == [4, 6, 5]
     assert all(v == pytest.approx(0.9) for _, v in counter.calls)
 
 
 def test_search_starts_at_band_7_when_none_reaches_the_target():
-    start, searched = calibration.search_bands(Counter(ring), 3e9, VDD)
+    start, searched = calibration.search_bands(Counter(ring), 3e9, VDD, counted=False)
     assert start == 7
     assert list(searched) == [4, 6, 7]
-    start, searched = calibration.search_bands(Counter(ring), 100e6, VDD)
+    start, searched = calibration.search_bands(Counter(ring), 100e6, VDD, counted=False)
     assert start == 0
     assert list(searched) == [4, 2, 1, 0]
 
@@ -171,7 +171,7 @@ def test_search_starts_at_band_7_when_none_reaches_the_target():
 
 def test_walk_stops_at_the_first_band_at_or_below_the_centre():
     counter = Counter(ring)
-    choice = calibration.choose_band(counter, 1e9, VDD)
+    choice = calibration.choose_band(counter, 1e9, VDD, counted=False)
     # band 5 lies at 1.022 V, band 4 at 0.845 V and band 3 at 0.632 V, the centre at 0.8 V
     assert list(choice.candidates) == [5, 4, 3]
     assert choice.candidates[5][2] == pytest.approx(1.0217, abs=1e-3)
@@ -191,7 +191,7 @@ def test_walk_stops_at_the_first_band_at_or_below_the_centre():
 
 def test_walk_stops_on_a_band_at_the_centre_itself():
     table = Table(spaced(0, band=4))
-    choice = calibration.choose_band(table, Table.TARGET, VDD)
+    choice = calibration.choose_band(table, Table.TARGET, VDD, counted=False)
     assert walked(table) == [7, 6, 5, 4]
     assert choice.band == 4 and choice.position == 39 / 256
 
@@ -200,7 +200,7 @@ def test_walk_goes_down_to_band_0():
     # bands 3 % apart: every band lies above the centre, band 0 at 0.30 of the span
     narrow = lambda band, vctl: 540.5e6 * 1.03 ** band * math.exp(-(vctl - 0.756))
     counter = Counter(narrow)
-    choice = calibration.choose_band(counter, 500e6, VDD)
+    choice = calibration.choose_band(counter, 500e6, VDD, counted=False)
     assert list(choice.searched) == [4, 2, 3]
     assert list(choice.candidates) == [3, 2, 1, 0]
     assert choice.band == 0
@@ -213,7 +213,7 @@ def test_walk_passes_a_band_that_does_not_fall():
     positions = spaced(10)
     positions[5] = None
     table = Table(positions)
-    choice = calibration.choose_band(table, Table.TARGET, VDD)
+    choice = calibration.choose_band(table, Table.TARGET, VDD, counted=False)
     assert choice.candidates[5][2] is None
     assert walked(table) == [7, 6, 5, 4]
     assert choice.band == 4
@@ -224,14 +224,14 @@ def test_walk_passes_a_band_that_does_not_fall():
 def test_walk_keeps_the_nearer_of_the_last_two_in_either_order(upper, kept):
     # band 5 lies upper/256 above the centre, band 4 (40 - upper)/256 below it
     table = Table(spaced(upper))
-    choice = calibration.choose_band(table, Table.TARGET, VDD)
+    choice = calibration.choose_band(table, Table.TARGET, VDD, counted=False)
     assert walked(table) == [7, 6, 5, 4]
     assert choice.band == kept
 
 
 def test_a_tie_keeps_the_lower_band():
     table = Table(spaced(20))
-    choice = calibration.choose_band(table, Table.TARGET, VDD)
+    choice = calibration.choose_band(table, Table.TARGET, VDD, counted=False)
     assert walked(table) == [7, 6, 5, 4]
     assert choice.band == 4
     assert choice.position == 19 / 256
@@ -242,7 +242,7 @@ def test_the_choice_needs_no_supply():
     choices = []
     for vdd in (1.71, 1.8, 1.89):
         scaled = lambda band, vctl, vdd=vdd: ring(band, 0.8 + (vctl / vdd - 0.8 / 1.8) * 1.8)
-        choices.append(calibration.choose_band(scaled, 1e9, vdd))
+        choices.append(calibration.choose_band(scaled, 1e9, vdd, counted=False))
     assert {(c.band, c.code) for c in choices} == {(4, 44)}
     assert [c.position for c in choices] == pytest.approx([choices[1].position] * 3)
     assert [c.lock_vctl for c in choices] == pytest.approx([0.8446 * v / 1.8 for v in (1.71, 1.8, 1.89)], abs=1e-3)
@@ -255,10 +255,10 @@ def test_window_high_end(upper, passes):
     # every band reaches the target at the middle tap, so the walk counts band 0 alone
     table = Table([upper + 100 * b for b in range(8)])
     if passes:
-        assert calibration.choose_band(table, Table.TARGET, VDD).band == 0
+        assert calibration.choose_band(table, Table.TARGET, VDD, counted=False).band == 0
     else:
         with pytest.raises(MeasurementError):
-            calibration.choose_band(table, Table.TARGET, VDD)
+            calibration.choose_band(table, Table.TARGET, VDD, counted=False)
     assert walked(table) == [0]
 
 
@@ -267,10 +267,10 @@ def test_window_low_end(lowest, passes):
     # no band reaches the target, so the walk counts band 7 alone
     table = Table([lowest - 100 * (7 - b) for b in range(8)])
     if passes:
-        assert calibration.choose_band(table, Table.TARGET, VDD).band == 7
+        assert calibration.choose_band(table, Table.TARGET, VDD, counted=False).band == 7
     else:
         with pytest.raises(MeasurementError):
-            calibration.choose_band(table, Table.TARGET, VDD)
+            calibration.choose_band(table, Table.TARGET, VDD, counted=False)
     assert walked(table) == [7]
 
 
@@ -294,6 +294,37 @@ def test_choice_fails_on_a_rising_band_or_a_dead_ring():
 def test_choice_fails_on_a_garbled_frequency(bad):
     with pytest.raises(MeasurementError):
         calibration.choose_band(lambda band, vctl: bad if band == 4 else ring(band, vctl), 1e9, VDD)
+
+
+# The monitor's counts
+
+def test_monitor_count_known_answers():
+    # 1 GHz over P = 4 and the divider by 4, over 512 reference cycles of 32 ns
+    assert calibration.monitor_count(1e9, calibration.TAP_GATE) == 1024
+    assert calibration.monitor_count(500e6, calibration.SEARCH_GATE) == 64
+    assert calibration.target_count(750e6, calibration.TAP_GATE) == 768
+    assert calibration.target_count(1e9, calibration.SEARCH_GATE) == 128
+    # a count is the nearest whole count, a half rounded up
+    per_count = calibration.REFERENCE_HZ * calibration.MONITOR_DIVIDE / calibration.TAP_GATE
+    assert calibration.monitor_count(100.5 * per_count, calibration.TAP_GATE) == 101
+    assert calibration.monitor_count(100.49 * per_count, calibration.TAP_GATE) == 100
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -1.0, None])
+def test_monitor_count_rejects_a_garbled_frequency(bad):
+    with pytest.raises(MeasurementError):
+        calibration.monitor_count(bad, calibration.TAP_GATE)
+
+
+def test_counts_set_the_code_where_they_round():
+    # taps at 1000.0 and 900.3 counts' worth: the frequencies give 6.336 x 1900.3 / 99.7 = 120.77, code
+    # 121, and the counts 1000 and 900 give 6.336 x 1900 / 100 = 120.38, code 120
+    per_count = calibration.REFERENCE_HZ * calibration.MONITOR_DIVIDE / calibration.TAP_GATE
+    low, high = 1000.0 * per_count, 900.3 * per_count
+    assert calibration.pump_code(low, high) == 121
+    counted = [calibration.monitor_count(hz, calibration.TAP_GATE) for hz in (low, high)]
+    assert counted == [1000, 900]
+    assert calibration.pump_code(*counted) == 120
 
 
 # The committed parameter sets
@@ -374,15 +405,11 @@ LOGIC_STORES = {
     "logic_ss_hot": [(2, 83), (4, 89), (7, 94)],
     "logic_ff_cold": [(0, 47), (2, 51), (3, 53)],
 }
-# The rule on the table's frequencies gives 88.17 and 93.31 for channels 1 and 2, codes 88 and 93.
-COUNT_MISS = ("on logic_ss_hot the logic stores pump codes 89 and 94 for channels 1 and 2 where the rule on "
-              "the table's frequencies gives 88 and 93: the logic divides the monitor's counts, whose "
-              "difference between the taps is near 100 and 130 counts, so one count moves the code by about 0.8")
-
-
+# On logic_ss_hot the frequencies alone give codes 88 and 93 for channels 1 and 2 (88.17 and 93.31),
+# and the counts 89 and 94 as the logic stores.
 @pytest.mark.parametrize("name", [
     "logic_tt",
-    pytest.param("logic_ss_hot", marks=pytest.mark.xfail(strict=True, reason=COUNT_MISS)),
+    "logic_ss_hot",
     "logic_ff_cold",
 ])
 def test_choice_on_each_committed_set_matches_the_logic(name):

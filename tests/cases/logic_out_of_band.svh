@@ -7,7 +7,7 @@
 // to measure them.
 // Channels on this table, as benches/calibration.py chooses them:
 //   channel 0, 500 MHz: no band inside the window
-//   channel 1, 750 MHz: band 0, code 60, lock 0.678 V
+//   channel 1, 750 MHz: band 0, code 59, lock 0.678 V
 //   channel 2, 1000 MHz: band 1, code 62, lock 0.649 V
 localparam real RING_STEP = 2e-11;
 localparam real RING_CONTROL_TIME_CONSTANT = 1.7019597463e-09;

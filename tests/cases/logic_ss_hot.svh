@@ -7,8 +7,8 @@
 // to measure them.
 // Channels on this table, as benches/calibration.py chooses them:
 //   channel 0, 500 MHz: band 2, code 83, lock 0.889 V
-//   channel 1, 750 MHz: band 4, code 88, lock 0.684 V
-//   channel 2, 1000 MHz: band 7, code 93, lock 0.710 V
+//   channel 1, 750 MHz: band 4, code 89, lock 0.684 V
+//   channel 2, 1000 MHz: band 7, code 94, lock 0.710 V
 localparam real RING_STEP = 2e-11;
 localparam real RING_CONTROL_TIME_CONSTANT = 1.90380791917e-09;
 localparam real RING_CONTROL_FAST_SHARE = -0.537733930193;
@@ -107,11 +107,11 @@ localparam real EDGE_ERROR_7 = 0;
 localparam real RETIMER_CLOCK_TO_OUTPUT = 2.08e-10;
 localparam real PFD_CLOCK_TO_OUTPUT = 1e-10;
 localparam real PFD_RESET_WIDTH = 3.46733211989e-10;
-localparam real NARROW_UP_UNIT_CURRENT = 1.70180002231e-06;
-localparam real NARROW_DOWN_UNIT_CURRENT = 1.78052632854e-06;
-localparam real NARROW_OFFSET_CURRENT = -5.38581137545e-08;
-localparam real WIDE_UP_UNIT_CURRENT = 1.22842296183e-05;
-localparam real WIDE_DOWN_UNIT_CURRENT = 1.23889323097e-05;
+localparam real NARROW_UP_UNIT_CURRENT = 1.70168076659e-06;
+localparam real NARROW_DOWN_UNIT_CURRENT = 1.77982128898e-06;
+localparam real NARROW_OFFSET_CURRENT = -5.45515590539e-08;
+localparam real WIDE_UP_UNIT_CURRENT = 1.22823929553e-05;
+localparam real WIDE_DOWN_UNIT_CURRENT = 1.23881215362e-05;
 localparam real PUMP_ENABLE_TIME_CONSTANT = 8e-09;
 localparam real FILTER_R = 5973.68703212;
 localparam real FILTER_RS = 899.323978473;

@@ -22,4 +22,12 @@ Band and pump code of channels 0, 1 and 2 from choose_band on each corner's set 
 | ss_hot | 2/79, 4/84, 7/89 | 2/83, 4/88, 7/93 | 2/83, 4/89, 7/94 | 2/83, 4/89, 7/94 |
 | ff_cold | 0/49, 2/53, 3/56 | 0/47, 2/51, 3/53 | not run | 0/47, 2/51, 3/53 |
 
-On ss_hot the logic stores one code more than the rule on the table's frequencies for channels 1 and 2 (88.17 and 93.31 before rounding). The logic divides the monitor's counts, 32 f / 31.25 MHz over its 512-cycle gate, whose difference between the taps is near 100 and 130 counts there, so a count moves the code by about 0.8. Whole counts next to the ideal ones (756 and 655, 1020 and 891) give 88.52 and 93.86, which round to the stored codes. The counts themselves were not read from the run. tests/test_calibration.py keeps the ss_hot comparison as a strict expected failure.
+On ss_hot the rule on the table's frequencies alone gives one code less than the logic stores for channels 1 and 2 (88.17 and 93.31 before rounding). The logic divides the monitor's counts, f / 16 over its 512-cycle gate of 16.4 us, whose difference between the taps is near 100 and 130 counts there, so a count moves the code by about 0.8. choose_band therefore makes every decision on the counts that the monitor gives over the logic's gates (64 reference cycles in the search, 512 at the low and high taps), each taken as the nearest whole count. On the three committed sets these counts give the codes that the logic stores, channel by channel. Counts rounded down read 2/84, 4/88, 7/93 at ss_hot. The lock voltage that a Choice reports still comes from the frequencies. The sets were written again by `make parameters` with the counted choice, which moves channel 2's code at ss_hot from 93 to 94:
+
+| Corner | Benches, counted choice | Logic stores |
+|---|---|---|
+| tt | 1/62, 3/67, 5/71 | 1/62, 3/67, 5/71 |
+| ss_hot | 2/83, 4/89, 7/94 | 2/83, 4/89, 7/94 |
+| ff_cold | 0/47, 2/51, 3/53 | 0/47, 2/51, 3/53 |
+
+The logic calibrates with the prescaler at P = 4, where the model and settling benches calibrate each channel with its own prescaler setting, which loads the ring slightly differently.

@@ -7,8 +7,10 @@ channel's stored codes and a control write through its register port, and acquir
 pumps and forces wide itself. The run goes through acquisition, handover and narrow settling until
 the loop is at rest.
 The transistor run takes ten reference cycles on transistors alone, started where the top's own
-ring runs at 1 GHz with a 200 ps reference phase offset. Its first correction must have the right sign
-and exceed the ring's own walk, and its charge is printed against the charge its PFD pulses ask for.
+ring runs at 1 GHz with a 200 ps reference phase offset and the narrow PFD idle. A first run of a few
+ns reads both first edges and moves divider8 so that the offset holds. Its first correction must have
+the right sign and exceed the ring's own walk, and its charge is printed against the charge its PFD
+pulses ask for.
 The same ten cycles with pumps_off high run beside it and must fail the correction judge.
 """
 
@@ -49,8 +51,15 @@ ALIGNMENT_STOP = 4 * REFERENCE_PERIOD + 8e-9
 ALIGNMENT_SETTLE = 60e-9
 # divider8's first edge in the transistor run, near this
 DIVIDER_LEAD = 3e-9
-# First correction: charge window around divider8's first edge. The narrow PFD starts from its operating
-# point with up and dn both high and releases them about 0.75 ns before that edge, so the window opens later.
+# the first run stops this long after divider8's first edge
+FIRST_EDGE_MARGIN = 1.5e-9
+# The narrow PFD after its reset with both inputs low, as fractions of vdd: masters loaded with one,
+# slaves cleared, reset released. From its operating point it starts with up and dn both high.
+PFD_IDLE = {"u_clkb": 1, "u_m1": 1, "u_m2": 0, "u_m3": 1, "uma_x": 0, "u_s1": 1, "u_s3": 1, "u_q": 0, "u_qb": 1,
+            "d_clkb": 1, "d_m1": 1, "d_m2": 0, "d_m3": 1, "dma_x": 0, "d_s1": 1, "d_s3": 1, "d_q": 0, "d_qb": 1,
+            "r0": 1, "rst": 0, "rstb": 1}
+NARROW_PFD = "xchip.xpfd_narrow."
+# First correction: charge window around divider8's first edge
 CHARGE_BEFORE = 0.2e-9
 CHARGE_AFTER = 6e-9
 # The correction must exceed the ring's walk and this, a tenth of the offset.
@@ -197,7 +206,11 @@ def logic_run_figures(wave, vdd, fit, release):
 
 # Alignment run
 
-def transistor_body(bench, fit, reference_text, values, stop, pumps_off, record, keep_from=0.0):
+def transistor_body(bench, fit, reference_text, values, stop, pumps_off, record, keep_from=0.0, guess=None):
+    """The whole top on transistors from values, with guess as its operating point's first guess.
+
+    The run writes its operating point to op.txt for the runs after it.
+    """
     vdd = bench.corner.vdd
     return f"""
 {settling.top_body(vdd, fit.band, fit.code, fit.prescale, pumps_off=pumps_off)}
@@ -205,11 +218,13 @@ def transistor_body(bench, fit, reference_text, values, stop, pumps_off, record,
 {reference_text.strip()}
 .include {settling.TOP}
 {settling.initial_conditions(values)}
+{settling.nodesets(guess) if guess else ""}
 .control
 set wr_singlescale
 set wr_vecnames
 tran {STEP:g} {stop:g} {keep_from:g} {STEP:g}
 wrdata {record}
+{settling.OPERATING_POINT_WRITES}
 .endc
 """
 
@@ -256,6 +271,25 @@ def state_writes(names, chunk=STATE_CHUNK):
                       for index, start in enumerate(range(0, len(names), chunk)))
 
 
+def node_name(name):
+    """A wrdata column's node under the name that .ic takes."""
+    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+
+
+def state_at(run, names, instant, chunk=STATE_CHUNK):
+    """Every node of names at instant, from the files that state_writes had the run write."""
+    state = {}
+    for index in range((len(names) + chunk - 1) // chunk):
+        wave = run.wave(f"state{index}.txt")
+        for name, column in wave.items():
+            if name != "time":
+                state[node_name(name)] = float(np.interp(instant, wave["time"], column))
+    missing = [name for name in names if node_name(name) not in state]
+    if missing:
+        raise SimulationError(f"alignment run wrote no {', '.join(missing[:5])}")
+    return state
+
+
 def alignment(bench, fit, line_control):
     """vctl where the top's own ring runs at the target, and the ring's and dividers' state there.
 
@@ -280,41 +314,104 @@ def alignment(bench, fit, line_control):
     vctl = guess + (fit.target_hz - guess_hz) / fit.slope(guess)
 
     values.update({settling.VCTL: vctl, settling.FILTER_C1: vctl, "xchip.ring_n": vctl})
+    guess = settling.operating_point(first.folder / "op.txt", values)
     second = bench.run("align_start", transistor_body(bench, fit, source, values, ALIGNMENT_STOP, True,
-                                                      f"{record}\n{state_writes(names)}"))
+                                                      f"{record}\n{state_writes(names)}", guess=guess))
     hz, edge = ring_counting(second.wave("align.txt"), vdd)
     instant = edge - DIVIDER_LEAD
     log(f"alignment: top's ring at {guess_hz / 1e6:.3f} MHz at {guess:.4f} V "
         f"({(guess_hz / fit.target_hz - 1) * 1e6:.0f} ppm), at {hz / 1e6:.3f} MHz at {vctl:.4f} V "
         f"({(hz / fit.target_hz - 1) * 1e6:.0f} ppm), state kept at {instant * 1e9:.3f} ns")
 
-    state = {}
-    for index in range((len(names) + STATE_CHUNK - 1) // STATE_CHUNK):
-        wave = second.wave(f"state{index}.txt")
-        for name, column in wave.items():
-            if name != "time":
-                state[name] = float(np.interp(instant, wave["time"], column))
-    missing = [name for name in names if name not in state]
-    if missing:
-        raise SimulationError(f"alignment run wrote no {', '.join(missing[:5])}")
     cpu = first.cpu_s + second.cpu_s
-    return {"vctl": vctl, "ring_hz": hz, "state": state, "lead": float(edge - instant), "cpu_s": cpu}
+    return {"vctl": vctl, "ring_hz": hz, "edge": edge, "run": second, "names": names,
+            "lead": float(edge - instant), "cpu_s": cpu}
 
 
 # Transistor runs
 
-def transistor_run(bench, fit, aligned, line_wave, pumps_off):
-    """Ten reference cycles on transistors from the alignment state, the reference PHASE_OFFSET late."""
-    vdd = bench.corner.vdd
-    lead = aligned["lead"]
-    line, rise = line_state(line_wave, vdd, lead + PHASE_OFFSET)
+def pfd_idle(vdd):
+    """.ic values of the narrow PFD at rest between its pulses."""
+    nodes = {NARROW_PFD + name: level * vdd for name, level in PFD_IDLE.items()}
+    nodes.update({"xchip.up_narrow": 0.0, "xchip.dn_narrow": 0.0})
+    return nodes
+
+
+def first_edges(wave, vdd):
+    """The first retimed and divider8 rising edges of a record."""
+    t = wave["time"]
+    edges = []
+    for name in ("v(xchip.ref_retimed)", "v(xchip.divided)"):
+        rising = measure.crossings(t, wave[name], vdd / 2, "rise")
+        if rising.size == 0:
+            raise MeasurementError(f"no rising edge of {name} in the first run")
+        edges.append(float(rising[0]))
+    return edges[0], edges[1]
+
+
+def lead_shift(retimed, divided, offset=PHASE_OFFSET):
+    """How much later divider8 must start for the first retimed edge to come offset after its first edge."""
+    values = np.array([retimed, divided, offset], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"first edges must be finite: {values}")
+    moved = float(retimed - divided - offset)
+    # the ring and dividers are taken from the alignment run, DIVIDER_LEAD before an edge
+    if not abs(moved) < DIVIDER_LEAD / 2:
+        raise MeasurementError(f"the retimed edge comes {(retimed - divided) * 1e12:.0f} ps after divider8's, "
+                               f"too far from {offset * 1e12:.0f} ps to move divider8")
+    return moved
+
+
+def transistor_start(aligned, line, vdd, lead):
+    """.ic values of the transistor run: the ring and dividers lead before a divider8 edge, the PFD idle."""
     values = {settling.VCTL: aligned["vctl"], settling.FILTER_C1: aligned["vctl"], settling.INDICATOR_CAP: 0.0}
     values.update(line)
-    values.update(aligned["state"])
+    values.update(state_at(aligned["run"], aligned["names"], aligned["edge"] - lead))
+    for net in ("xchip.ref_retimed", "xchip.divided"):
+        if not values[net] < vdd / 2:
+            raise SimulationError(f"{net} starts high at {values[net]:.3f} V, where the idle PFD needs it low")
+    values.update(pfd_idle(vdd))
+    return values
+
+
+def placed_lead(bench, fit, aligned, line, rise):
+    """divider8's lead that puts the first retimed edge PHASE_OFFSET after divider8's first edge.
+
+    The line run keeps its record at up to 100 ps steps, so the retimed edge lands some tens of ps off
+    the line run's own reading. A first run of a few ns from the start reads both first edges, and the
+    ring and dividers are taken that much earlier or later in the alignment run.
+    """
+    vdd = bench.corner.vdd
+    lead = aligned["lead"]
+    stop = lead + FIRST_EDGE_MARGIN
+    signals = "v(xchip.ref_retimed) v(xchip.divided) v(xchip.up_narrow) v(xchip.dn_narrow)"
+    values = transistor_start(aligned, line, vdd, lead)
+    guess = settling.operating_point(aligned["run"].folder / "op.txt", values)
+    run = bench.run("first_edges", transistor_body(bench, fit, settling.reference_pwl(vdd, rise, stop), values, stop,
+                                                   False, f"first.txt {signals}", guess=guess))
+    wave = run.wave("first.txt")
+    for name in ("v(xchip.up_narrow)", "v(xchip.dn_narrow)"):
+        if not wave[name][0] < vdd / 2:
+            raise SimulationError(f"{name} starts high: the narrow PFD did not start idle")
+    retimed, divided = first_edges(wave, vdd)
+    moved = lead_shift(retimed, divided)
+    log(f"first run: retimed edge at {retimed * 1e9:.4f} ns, divider8 at {divided * 1e9:.4f} ns, divider8 moved "
+        f"by {moved * 1e12:.1f} ps, {run.cpu_s:.0f} CPU s")
+    return lead + moved, moved, run
+
+
+def transistor_run(bench, fit, aligned, line, rise, lead, pumps_off, first):
+    """Ten reference cycles on transistors from the alignment state, the reference PHASE_OFFSET late.
+
+    The operating point starts from the first run's.
+    """
+    vdd = bench.corner.vdd
+    values = transistor_start(aligned, line, vdd, lead)
+    guess = settling.operating_point(first.folder / "op.txt", values)
     stop = lead + MEASURED_CYCLES * REFERENCE_PERIOD + 2e-9
     tag = "pumps_off" if pumps_off else "transistor"
     run = bench.run(tag, transistor_body(bench, fit, settling.reference_pwl(vdd, rise, stop), values, stop,
-                                         pumps_off, f"{tag}.txt {' '.join(TRANSISTOR_SIGNALS)}"))
+                                         pumps_off, f"{tag}.txt {' '.join(TRANSISTOR_SIGNALS)}", guess=guess))
     log(f"{tag} run: {len(values)} nodes set, {run.cpu_s:.0f} CPU s")
     return run, run.wave(f"{tag}.txt")
 
@@ -417,9 +514,12 @@ def main(corner_name):
     # The transistor chain needs no result of the settling run, so the two run side by side.
     def transistor_chain():
         aligned = alignment(bench, fit, line_control)
+        line, rise = line_state(line_wave, vdd, aligned["lead"] + PHASE_OFFSET)
+        lead, moved, first = placed_lead(bench, fit, aligned, line, rise)
+        aligned.update({"moved": moved, "first_cpu_s": first.cpu_s})
         with ThreadPoolExecutor(2) as pool:
-            pumped = pool.submit(transistor_run, bench, fit, aligned, line_wave, False)
-            idle = pool.submit(transistor_run, bench, fit, aligned, line_wave, True)
+            pumped = pool.submit(transistor_run, bench, fit, aligned, line, rise, lead, False, first)
+            idle = pool.submit(transistor_run, bench, fit, aligned, line, rise, lead, True, first)
             # Icp of pump_narrow at the code and the start's vctl, for the charge that the pulses ask
             icp, _ = model.pump_currents(bench, CHANNEL, fit.code, aligned["vctl"])
             return aligned, icp, pumped.result(), idle.result()
@@ -464,6 +564,8 @@ def main(corner_name):
         **{f"logic_{name}_step_{kind}_ps": logic[f"{name}_step_{kind}_ps"]
            for name in ("ref_clk", "mon_clk", "wide") for kind in ("max", "median")},
         "alignment_cpu_s": aligned["cpu_s"],
+        "first_run_cpu_s": aligned["first_cpu_s"],
+        "divider_moved_ps": aligned["moved"] * 1e12,
         "transistor_cpu_s": pumped_run.cpu_s,
         "pumps_off_cpu_s": idle_run.cpu_s,
     }

@@ -207,6 +207,41 @@ def initial_conditions(values):
     return "\n".join(".ic " + " ".join(items[i:i + 10]) for i in range(0, len(items), 10))
 
 
+def nodesets(values):
+    """.nodeset lines, ten nodes a line: a first guess for the operating point, which holds none of them."""
+    items = [f"v({name})={value:.6g}" for name, value in values.items()]
+    return "\n".join(".nodeset " + " ".join(items[i:i + 10]) for i in range(0, len(items), 10))
+
+
+# Control lines that write every vector at t = 0, the run's operating point. cutout keeps a point at its
+# start only when the window opens before it.
+OPERATING_POINT_WRITES = """setplot tran1
+let cut-tstart = -1e-12
+let cut-tstop = 1e-12
+cutout
+wrdata op.txt all
+setplot tran1"""
+
+
+def operating_point(path, held):
+    """The nodes of a run's operating point, the first row of a record of every vector, less those in held.
+
+    A later run of the same circuit takes them as its first guess: from a guess this close the
+    operating point takes a few Newton steps, where from nothing it takes hundreds with gmin stepping.
+    """
+    wave = read_wrdata(path)
+    if abs(wave["time"][0]) > 1e-15:
+        raise SimulationError(f"{path} starts at {wave['time'][0]:.3g} s, not at the operating point")
+    guess = {}
+    for name, column in wave.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if name != "time" and "#" not in name and continued(node) and node not in held:
+            guess[node] = float(column[0])
+    if not guess:
+        raise SimulationError(f"{path} holds no node to guess")
+    return guess
+
+
 @dataclass
 class StartState:
     """Node voltages under the top's names, and the behavioural oscillator's phase at t = 0."""
@@ -225,13 +260,15 @@ def lock_start(vctl, line_control, indicator_cap=0.0, reference_rise=2e-9):
 
 
 def settling_body(bench, fit, start_state, reference_text, stop, signals, pumps_wide_enabled_at=None,
-                  record="settling.txt", pins=None, logic_signals=()):
+                  record="settling.txt", pins=None, logic_signals=(), guess=None, write_operating_point=False):
     """The whole settling deck body with its .control block.
 
     reference_text drives ref_in. force_wide rises at pumps_wide_enabled_at for 5 ns, or never when
     it is None. The run writes signals to record and every node over its last nanosecond to end.txt,
     from which a continuation starts. pins, when given, replaces the top's pins and held logic outputs
     (benches/settling_logic.py gives the logic co-simulated), and logic_signals go to logic.txt.
+    guess, when given, is the operating point's first guess (operating_point), and write_operating_point
+    has the run write its own to op.txt.
     """
     vdd = bench.corner.vdd
     folder = bench.folder / "settling_top"
@@ -250,12 +287,14 @@ def settling_body(bench, fit, start_state, reference_text, stop, signals, pumps_
 .include {top}
 {oscillator_body(fit, vdd, start_state.phase_deg)}
 {initial_conditions(start_state.nodes)}
+{nodesets(guess) if guess else ""}
 .control
 set wr_singlescale
 set wr_vecnames
 tran {STEP:g} {stop:g} 0 {MAX_STEP:g}
 wrdata {record} {saved}
 {logic_record}
+{OPERATING_POINT_WRITES if write_operating_point else ""}
 let cut-tstart = {stop - 1e-9:g}
 let cut-tstop = {stop + 1e-9:g}
 cutout

@@ -42,14 +42,6 @@ ALIGNMENT_STOP = 4 * REFERENCE_PERIOD + 8e-9
 NAMES_STOP = 60e-12
 DIVIDER_PREFIXES = ("xchip.xdivider.", "xchip.xmonitor.")
 DIVIDER_NETS = ("xchip.prescaled", "xchip.divided", "mon_clk")
-# The narrow PFD after its reset with both inputs low, as fractions of vdd: masters loaded with one,
-# slaves cleared, reset released. From its operating point it starts with up and dn both high.
-PFD_IDLE = {"u_clkb": 1, "u_m1": 1, "u_m2": 0, "u_m3": 1, "uma_x": 0, "u_s1": 1, "u_s3": 1, "u_q": 0, "u_qb": 1,
-            "d_clkb": 1, "d_m1": 1, "d_m2": 0, "d_m3": 1, "dma_x": 0, "d_s1": 1, "d_s3": 1, "d_q": 0, "d_qb": 1,
-            "r0": 1, "rst": 0, "rstb": 1}
-NARROW_PFD = "xchip.xpfd_narrow."
-# the first run stops this long after divider8's first edge
-FIRST_EDGE_MARGIN = 1.5e-9
 
 # model
 MODEL_FOLDER = ROOT / "model"
@@ -435,8 +427,11 @@ def divider_names(header):
     return names
 
 
-def alignment_body(bench, fit, nodes, stop, control):
-    """Settling form with the pumps off and force_wide low, a periodic reference, control's writes."""
+def alignment_body(bench, fit, nodes, stop, control, guess=None):
+    """Settling form with the pumps off and force_wide low, a periodic reference, control's writes.
+
+    guess, when given, is the operating point's first guess.
+    """
     vdd = bench.corner.vdd
     top = settling.settling_top(bench.folder / "settling_top")
     return f"""
@@ -446,6 +441,7 @@ def alignment_body(bench, fit, nodes, stop, control):
 .include {top}
 {settling.oscillator_body(fit, vdd)}
 {settling.initial_conditions(nodes)}
+{settling.nodesets(guess) if guess else ""}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -468,8 +464,11 @@ def divider_state(bench, fit, line_control):
     first = bench.run("align_names", alignment_body(bench, fit, nodes, NAMES_STOP, "wrdata names.txt all"))
     names = divider_names(first.wave("names.txt"))
     record = "wrdata align.txt v(xchip.divided) v(xchip.prescaled)"
+    # the names run is the same circuit from the same state, so its first row is this run's operating point
+    guess = settling.operating_point(first.folder / "names.txt", nodes)
     second = bench.run("align", alignment_body(bench, fit, nodes, ALIGNMENT_STOP,
-                                               f"{record}\n{loop.state_writes(names)}"))
+                                               f"{record}\n{loop.state_writes(names)}\n"
+                                               f"{settling.OPERATING_POINT_WRITES}", guess))
     wave = second.wave("align.txt")
     t = wave["time"]
     divided = measure.crossings(t, wave["v(xchip.divided)"], vdd / 2, "rise")
@@ -477,18 +476,10 @@ def divider_state(bench, fit, line_control):
     edge = loop.steady_edge(divided, prescaled)
     instant = edge - loop.DIVIDER_LEAD
     phase = settling.oscillator_phase(prescaled[prescaled <= instant][-3:], instant)
-    state = {}
-    for index in range((len(names) + loop.STATE_CHUNK - 1) // loop.STATE_CHUNK):
-        chunk = second.wave(f"state{index}.txt")
-        for name, column in chunk.items():
-            if name != "time":
-                state[name[2:-1] if name.startswith("v(") else name] = float(np.interp(instant, chunk["time"], column))
-    missing = [name for name in names if (name[2:-1] if name.startswith("v(") else name) not in state]
-    if missing:
-        raise SimulationError(f"alignment run wrote no {', '.join(missing[:5])}")
+    state = loop.state_at(second, names, instant)
     log(f"alignment: divider8 edge at {edge * 1e9:.3f} ns, {len(state)} nodes kept at {instant * 1e9:.3f} ns, "
         f"oscillator phase {phase:.1f} deg, {first.cpu_s + second.cpu_s:.0f} CPU s")
-    return {"state": state, "phase_deg": phase, "lead": float(edge - instant),
+    return {"state": state, "phase_deg": phase, "lead": float(edge - instant), "folder": second.folder,
             "cpu_s": first.cpu_s + second.cpu_s}
 
 
@@ -498,13 +489,6 @@ def baseline_rise(retimed_edge, rise, period=REFERENCE_PERIOD):
     if not (np.isfinite(retimed_edge) and np.isfinite(rise)):
         raise MeasurementError("edge and rise must be finite")
     return float(rise + np.floor((retimed_edge - rise) / period) * period)
-
-
-def pfd_idle(vdd):
-    """.ic values of the narrow PFD at rest between its pulses."""
-    nodes = {NARROW_PFD + name: level * vdd for name, level in PFD_IDLE.items()}
-    nodes.update({"xchip.up_narrow": 0.0, "xchip.dn_narrow": 0.0})
-    return nodes
 
 
 def rest_start(fit, aligned, line_wave, vdd, phase):
@@ -524,21 +508,9 @@ def rest_start(fit, aligned, line_wave, vdd, phase):
     for net in ("xchip.ref_retimed", "xchip.divided"):
         if not nodes[net] < vdd / 2:
             raise SimulationError(f"{net} starts high at {nodes[net]:.3f} V, where the idle PFD needs it low")
-    nodes.update(pfd_idle(vdd))
+    nodes.update(loop.pfd_idle(vdd))
     first = baseline_rise(retimed_edge, rise)
     return settling.StartState(nodes, aligned["phase_deg"], reference_rise=first), first + BASELINE_CYCLES * REFERENCE_PERIOD
-
-
-def first_edges(wave, vdd):
-    """The first retimed and divider8 rising edges of a record."""
-    t = wave["time"]
-    edges = []
-    for name in ("v(xchip.ref_retimed)", "v(xchip.divided)"):
-        rising = measure.crossings(t, wave[name], vdd / 2, "rise")
-        if rising.size == 0:
-            raise MeasurementError(f"no rising edge of {name} in the first run")
-        edges.append(float(rising[0]))
-    return edges[0], edges[1]
 
 
 def shifted_phase(phase_deg, delay, period):
@@ -551,29 +523,31 @@ def shifted_phase(phase_deg, delay, period):
     return float(np.mod(phase_deg - 360.0 * delay / period, 360.0))
 
 
-def placed_start(bench, fit, start, first_rise, lead, phase):
+def placed_start(bench, fit, start, first_rise, aligned, phase):
     """The start with divider8's first edge phase after the retimed edge, from a first run of a few ns.
 
     The line run keeps its record at up to 100 ps steps, so the retimed edge lands some tens of ps off
     the line run's own reading. The first run from the start reads both first edges, and the
-    oscillator's phase moves divider8's edges by the difference.
+    oscillator's phase moves divider8's edges by the difference. Its operating point starts from the
+    alignment run's, and it writes its own for the step run.
     """
     vdd = bench.corner.vdd
-    stop = lead + FIRST_EDGE_MARGIN
+    stop = aligned["lead"] + loop.FIRST_EDGE_MARGIN
+    guess = settling.operating_point(aligned["folder"] / "op.txt", start.nodes)
     body = settling.settling_body(bench, fit, start, stepped_reference_pwl(vdd, first_rise, stop), stop,
-                                  settling.SIGNALS, None, "first.txt")
+                                  settling.SIGNALS, None, "first.txt", guess=guess, write_operating_point=True)
     run = bench.run("first_edges", body)
     wave = run.wave("first.txt")
     for name in ("v(xchip.up_narrow)", "v(xchip.dn_narrow)"):
         if not wave[name][0] < vdd / 2:
             raise SimulationError(f"{name} starts high: the narrow PFD did not start idle")
-    retimed, divided = first_edges(wave, vdd)
+    retimed, divided = loop.first_edges(wave, vdd)
     delay = retimed + phase - divided
     placed = settling.StartState(dict(start.nodes), shifted_phase(start.phase_deg, delay, fit.prescale / fit.target_hz),
                                  start.reference_rise, start.elapsed)
     log(f"first run: retimed edge at {retimed * 1e9:.4f} ns, divider8 at {divided * 1e9:.4f} ns, divider8 moved "
         f"by {delay * 1e12:.1f} ps, {run.cpu_s:.0f} CPU s")
-    return placed, delay, run.cpu_s
+    return placed, delay, run
 
 
 # Run
@@ -648,12 +622,15 @@ def main(corner_name):
     # the run from rest, the model beside it
     phase = rest_phase(charge["offset_current"], effective["narrow_up"], effective["narrow_dn"])
     start, first_rise = rest_start(fit, aligned, line_wave, vdd, phase)
-    start, delay, first_cpu = placed_start(bench, fit, start, first_rise, aligned["lead"], phase)
+    start, delay, first = placed_start(bench, fit, start, first_rise, aligned, phase)
+    first_cpu = first.cpu_s
     stop = float(reference_rise(2 * STEP_CYCLES - 1, first_rise) + STEP_MARGIN)
     log(f"run from rest: phase error {phase * 1e12:.1f} ps at the start, phase step at {first_rise * 1e9:.1f} ns, "
         f"{stop * 1e6:.3f} us in all")
+    # the first run is the same circuit from the same state, so its operating point is this run's
     body = settling.settling_body(bench, fit, start, stepped_reference_pwl(vdd, first_rise, stop), stop,
-                                  settling.SIGNALS, None, "step.txt")
+                                  settling.SIGNALS, None, "step.txt",
+                                  guess=settling.operating_point(first.folder / "op.txt", start.nodes))
     model_first_rise = FIRST_RISE
     model_stop = float(reference_rise(2 * STEP_CYCLES - 1, model_first_rise) + STEP_MARGIN)
     values = model_parameters(fit, vdd, blocks, line, model_stop)

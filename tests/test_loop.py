@@ -4,7 +4,7 @@ import pytest
 from benches import loop, settling
 from benches.measure import MeasurementError
 from benches.settling import REFERENCE_PERIOD
-from benches.sim import SimulationError, read_wrdata
+from benches.sim import Run, SimulationError, read_wrdata
 
 VDD = 1.8
 STEP = 10e-12
@@ -465,3 +465,110 @@ def test_state_writes_split_the_names_and_keep_them_all():
     assert [line.split()[1] for line in lines] == ["state0.txt", "state1.txt", "state2.txt"]
     assert [len(line.split()) - 2 for line in lines] == [40, 40, 5]
     assert sum((line.split()[2:] for line in lines), []) == names
+
+
+def write_state(folder, names, t, rows, chunk=2):
+    """state0.txt, state1.txt and so on, chunk names a file, as state_writes has ngspice write them."""
+    for index, start in enumerate(range(0, len(names), chunk)):
+        chunk_names = names[start:start + chunk]
+        table = np.column_stack([t] + [rows[name] for name in chunk_names])
+        np.savetxt(folder / f"state{index}.txt", table, header=" ".join(["time", *chunk_names]), comments=" ")
+
+
+def test_state_at_interpolates_every_chunk_and_strips_vector_names(tmp_path):
+    t = np.array([0.0, 1e-9, 2e-9])
+    names = ["xchip.divided", "mon_clk", "v(xchip.xdivider.count1_slave)"]
+    rows = {"xchip.divided": np.array([0.0, 1.0, 1.8]), "mon_clk": np.array([1.8, 0.8, 0.0]),
+            "v(xchip.xdivider.count1_slave)": np.array([0.2, 0.4, 1.6])}
+    write_state(tmp_path, names, t, rows)
+    run = Run("align", tmp_path, "", {}, 0.0, 0.0)
+    state = loop.state_at(run, names, 1.5e-9, chunk=2)
+    assert state == pytest.approx({"xchip.divided": 1.4, "mon_clk": 0.4, "xchip.xdivider.count1_slave": 1.0})
+    assert loop.state_at(run, names, 0.25e-9, chunk=2)["mon_clk"] == pytest.approx(1.55)
+
+
+def test_state_at_fails_on_a_missing_node_or_file(tmp_path):
+    t = np.array([0.0, 1e-9, 2e-9])
+    names = ["xchip.divided", "mon_clk", "xchip.prescaled"]
+    rows = {name: np.zeros(3) for name in names}
+    write_state(tmp_path, names, t, rows)
+    run = Run("align", tmp_path, "", {}, 0.0, 0.0)
+    with pytest.raises(SimulationError):
+        loop.state_at(run, names + ["xchip.xdivider.out_slave"], 1e-9, chunk=2)
+    (tmp_path / "state1.txt").unlink()
+    with pytest.raises(SimulationError):
+        loop.state_at(run, names, 1e-9, chunk=2)
+
+
+def test_lead_shift_moves_divider8_by_the_miss():
+    # retimed 170 ps after divider8: divider8 starts 30 ps earlier
+    assert loop.lead_shift(3.17e-9, 3.0e-9) == pytest.approx(-30e-12, abs=1e-16)
+    assert loop.lead_shift(3.26e-9, 3.0e-9) == pytest.approx(60e-12, abs=1e-16)
+    # the edges swapped read a divider8 far off
+    assert loop.lead_shift(3.0e-9, 3.17e-9) == pytest.approx(-370e-12, abs=1e-16)
+    with pytest.raises(MeasurementError):
+        loop.lead_shift(3.0e-9, 4.8e-9)
+    with pytest.raises(MeasurementError):
+        loop.lead_shift(float("nan"), 3.0e-9)
+
+
+def aligned_state(folder):
+    t = np.arange(0, 20e-9, 1e-9)
+    names = list(loop.RING_NETS)
+    rows = {name: np.full_like(t, 0.1) for name in names}
+    # divider8 rises at 15 ns
+    rows["xchip.divided"] = np.where(t < 15e-9, 0.0, VDD)
+    rows["xchip.ring_p"] = t * 1e8
+    write_state(folder, names, t, rows, chunk=loop.STATE_CHUNK)
+    return {"vctl": 0.85, "edge": 15e-9, "names": names, "run": Run("align_start", folder, "", {}, 0.0, 0.0)}
+
+
+def test_transistor_start_takes_the_ring_lead_before_the_edge_and_the_pfd_idle(tmp_path):
+    aligned = aligned_state(tmp_path)
+    line = {"xchip.ref_retimed": 0.0, "xchip.tap1": 1.8}
+    values = loop.transistor_start(aligned, line, VDD, 3e-9)
+    assert values["xchip.ring_p"] == pytest.approx(1.2)
+    assert loop.transistor_start(aligned, line, VDD, 2.5e-9)["xchip.ring_p"] == pytest.approx(1.25)
+    assert values[settling.VCTL] == 0.85 and values[settling.FILTER_C1] == 0.85
+    assert values["xchip.tap1"] == 1.8 and values["xchip.up_narrow"] == 0 and values["xchip.dn_narrow"] == 0
+    assert values["xchip.xpfd_narrow.rstb"] == pytest.approx(VDD)
+
+
+def test_transistor_start_needs_both_pfd_inputs_low(tmp_path):
+    aligned = aligned_state(tmp_path)
+    with pytest.raises(SimulationError):
+        loop.transistor_start(aligned, {"xchip.ref_retimed": VDD}, VDD, 3e-9)
+    # taken after divider8's edge
+    with pytest.raises(SimulationError):
+        loop.transistor_start(aligned, {"xchip.ref_retimed": 0.0}, VDD, -1e-9)
+
+
+def test_operating_point_takes_the_first_row_less_held_and_source_nodes(tmp_path):
+    names = ["time", "xchip.vctl", "xchip.xbias.tail", "v(xchip.xpump.out)", "vdd", "band0", "wide",
+             "vsupply_chip#branch", "xchip.xoscillator.control"]
+    table = np.array([[0.0, 0.85, 0.61, 0.9, 1.8, 1.8, 0.0, -1e-3, 0.85],
+                      [1e-12, 0.86, 0.62, 1.0, 1.8, 1.8, 0.1, -2e-3, 0.86]])
+    np.savetxt(tmp_path / "op.txt", table, header=" ".join(names), comments=" ")
+    guess = settling.operating_point(tmp_path / "op.txt", {"xchip.vctl": 0.85})
+    assert guess == pytest.approx({"xchip.xbias.tail": 0.61, "xchip.xpump.out": 0.9, "wide": 0.0})
+
+
+def test_operating_point_fails_off_the_start_or_without_its_file(tmp_path):
+    table = np.array([[2e-13, 0.85, 0.61], [4e-13, 0.86, 0.62]])
+    np.savetxt(tmp_path / "op.txt", table, header="time xchip.vctl xchip.xbias.tail", comments=" ")
+    with pytest.raises(SimulationError):
+        settling.operating_point(tmp_path / "op.txt", {})
+    with pytest.raises(SimulationError):
+        settling.operating_point(tmp_path / "missing.txt", {})
+    table[:, 0] = [0.0, 1e-12]
+    np.savetxt(tmp_path / "op.txt", table, header="time xchip.vctl xchip.xbias.tail", comments=" ")
+    with pytest.raises(SimulationError):
+        settling.operating_point(tmp_path / "op.txt", {"xchip.vctl": 0.8, "xchip.xbias.tail": 0.6})
+
+
+def test_nodesets_carry_every_value_ten_a_line():
+    values = {f"xchip.n{k}": 0.1 * k for k in range(12)}
+    lines = settling.nodesets(values).splitlines()
+    assert [line.split()[0] for line in lines] == [".nodeset", ".nodeset"]
+    assert [len(line.split()) - 1 for line in lines] == [10, 2]
+    assert "v(xchip.n3)=0.3" in lines[0] and lines[1].endswith("v(xchip.n11)=1.1")

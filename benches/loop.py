@@ -314,9 +314,9 @@ def alignment(bench, fit, line_control):
     vctl = guess + (fit.target_hz - guess_hz) / fit.slope(guess)
 
     values.update({settling.VCTL: vctl, settling.FILTER_C1: vctl, "xchip.ring_n": vctl})
-    guess = settling.operating_point(first.folder / "op.txt", values)
+    operating = settling.operating_point(first.folder / "op.txt", values)
     second = bench.run("align_start", transistor_body(bench, fit, source, values, ALIGNMENT_STOP, True,
-                                                      f"{record}\n{state_writes(names)}", guess=guess))
+                                                      f"{record}\n{state_writes(names)}", guess=operating))
     hz, edge = ring_counting(second.wave("align.txt"), vdd)
     instant = edge - DIVIDER_LEAD
     log(f"alignment: top's ring at {guess_hz / 1e6:.3f} MHz at {guess:.4f} V "

@@ -117,7 +117,26 @@ Step bench, tt:
 
 The model's figures, the block fits and the rest phase error are the same to every digit printed.
 
-FF_COLD_SECTION
+Loop bench, ff_cold, after alone (tree 9db9cec, no run of the tree before at this corner):
+
+| Figure | Limit | after |
+|---|---|---|
+| locked, count right, correction right | 1 | 1, 1, 1 |
+| static phase error, ps | at most 200 | 13.40 |
+| wide duty, % | at most 15 | 6.01 |
+| power, mW | at most 12 | 11.504 |
+| divider8 moved by the first run, ps | | -15.1 |
+| first phase error, ps | | -198.6 |
+| first correction less walk, ps | | 82.7 |
+| walk, ps a cycle | | -5.35 |
+| charge ratio | 0.75 to 1.25 | 0.940 |
+| pumps_off corrected | 0 | 0 |
+| fit, line, settling CPU-s | | 102.4, 184.5, 613.9 |
+| alignment, first run CPU-s | | 242.5, 68.2 |
+| transistor, pumps_off CPU-s | | 282.8, 291.2 |
+| bench CPU-s | | 1788.3 |
+
+At ff_cold the first run's operating point did not converge from the second alignment run's guess and fell back to gmin stepping, so the first run took 68.2 CPU-s. The transistor and pumps_off runs converged from the first run's guess without it. The first phase error lies 1.4 ps short of 200 ps after the move, because divider8's new instant in the alignment record is not quite the same start as the one that the first run read.
 
 ## The shared state reader
 

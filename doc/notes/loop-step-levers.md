@@ -27,7 +27,7 @@ The settling run and the step run are the longest. The loop's two chains (settli
 
 ## Operating point from an earlier run
 
-Every run with `.ic` starts with an operating point. In the whole top on transistors it took about 500 Newton iterations with dynamic gmin stepping and some 20 CPU-s, as much as 45 ns of the transient after it, because every device is evaluated at each of those iterations where the transient bypasses the quiet ones. A run that follows another run of the same circuit now takes the earlier run's operating point as `.nodeset` for every node that its own `.ic` does not hold (benches/settling.py, `operating_point` and `nodesets`). Each earlier run writes its operating point to op.txt. The operating point then takes 7 to 65 iterations.
+Every run with `.ic` starts with an operating point. In the whole top on transistors it took about 500 Newton iterations with dynamic gmin stepping and some 20 CPU-s, as much as 45 ns of the transient after it. In `rusage all` of the transistor deck stopped at 4.5 ns, an iteration of the operating point cost 35 ms and one of the transient 2.3 ms. A run that follows another run of the same circuit now takes the earlier run's operating point as `.nodeset` for every node that its own `.ic` does not hold (benches/settling.py, `operating_point` and `nodesets`). Each earlier run writes its operating point to op.txt. The operating point then takes 7 to 65 iterations.
 
 | Run | Guess from | Operating point, CPU-s, without | with |
 |---|---|---|---|
@@ -136,7 +136,7 @@ Loop bench, ff_cold, after alone (tree 9db9cec, no run of the tree before at thi
 | transistor, pumps_off CPU-s | | 282.8, 291.2 |
 | bench CPU-s | | 1788.3 |
 
-At ff_cold the first run's operating point did not converge from the second alignment run's guess and fell back to gmin stepping, so the first run took 68.2 CPU-s. The transistor and pumps_off runs converged from the first run's guess without it. The first phase error lies 1.4 ps short of 200 ps after the move, because divider8's new instant in the alignment record is not quite the same start as the one that the first run read.
+At ff_cold the first run's operating point did not converge from the second alignment run's guess and fell back to gmin stepping, so the first run took 68.2 CPU-s. The transistor and pumps_off runs converged from the first run's guess without it. The first phase error lies 1.4 ps short of 200 ps after the move. The first run read divider8 at 2.9998 ns and the retimed edge at 3.1847 ns, and what makes up the other 1.4 ps was not run down.
 
 ## The shared state reader
 

@@ -7,7 +7,8 @@ linear loop on each channel's fits, and jitter_ps from the noise budget. The nar
 pump_narrow's as the loop sees it, from its net charge a reference cycle with the feedback 200 ps late
 and 200 ps early (pump_gain). The relock and monitor figures come from koulock_logic closed around the
 real-number model (benches/relock.py) on this corner's parameter set (benches/parameters.py), started
-warm with each channel's band and pump code from the calibration of its fit:
+warm with each channel's band and pump code from the calibration of its fit. The set takes the bench's
+own reset pulse and channel 2's calibration runs, which are the same decks as its own, and runs the rest:
 - relock_us, the worst of the six channel changes, and relock_us_A_B of each change from A to B
 - monitor_count, each count read in lock on every channel
 - monitor_lock_flag, on every channel: the monitor's flag in lock
@@ -16,7 +17,7 @@ Figures printed once a channel, a count or a side share one name, so that every 
 """
 
 import importlib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 import math
 import sys
 from dataclasses import dataclass, replace
@@ -411,16 +412,30 @@ def jitter(bench, params, choice, lock_vctl):
 
 # Bench
 
-def fit_channel(bench, channel, reset_s):
+def calibration_rings(choice, vdd):
+    """Ring frequencies that a calibration measured, by (band, vctl): the middle tap of each band it
+    searched, and both outer taps of the two bands it compared."""
+    tap_low, middle, tap_high = calibration.tap_voltages(vdd)
+    rings = {(band, middle): float(hz) for band, hz in choice.searched.items()}
+    for band, (f_low, f_high, _) in choice.candidates.items():
+        rings[(band, tap_low)] = float(f_low)
+        rings[(band, tap_high)] = float(f_high)
+    return rings
+
+
+def fit_channel(bench, channel, reset_s, calibrated=None):
     """Band, code, lock point, pump currents, filter and control pole of one channel.
 
     The narrow loop takes Icp as the loop sees it (pump_gain), the wide loop the DC mean of its halves.
-    The narrow pump's DC mean is kept beside the filter's values for the figures.
+    The narrow pump's DC mean is kept beside the filter's values for the figures. calibrated, where
+    given, takes the channel's calibration as soon as it is made.
     """
     n = CHANNELS[channel]
     psel = n // 8 - 2
     target = n * REFERENCE_HZ
     choice = calibration.calibrate(bench, target, psel=psel)
+    if calibrated is not None:
+        calibrated(choice)
     vctl, kvco = lock_slope(bench, channel, choice, target, psel)
     icp_dc, icp_wide = pump_currents(bench, channel, choice.code, vctl)
     icp, _ = pump_gain(bench, channel, choice.code, vctl)
@@ -441,14 +456,25 @@ def fit_channel(bench, channel, reset_s):
     return choice, vctl, narrow, wide, {**passives, "icp_dc_a": icp_dc}
 
 
-def parameter_set(corner_name):
-    """This corner's parameter set of the real-number model, from runs of its own, and their CPU seconds."""
+def parameter_set(corner_name, given=None):
+    """This corner's parameter set of the real-number model, from runs of its own and the bench's given
+    ones (parameters.Given), and the CPU seconds of its own runs."""
     # benches.parameters imports this module
     from benches import parameters
     set_bench = parameters.CountedBench("model", cells=CELLS, levels=LEVELS, corner_name=corner_name,
                                         jobs=PARAMETER_JOBS)
-    values = parameters.corner_values(set_bench)
+    values = parameters.corner_values(set_bench, given)
     return values, set_bench.counted[0]
+
+
+def given_runs(reset_s, calibrated, vdd):
+    """The bench's runs that the parameter set makes as well: the reset pulse at the window centre, and
+    the ring runs of the calibration of the set's channel, once calibrated holds it."""
+    from benches import parameters
+    channel = parameters.SET_CHANNEL
+    if CHANNELS[channel] // 8 - 2 != parameters.TABLE_PSEL:
+        raise SimulationError(f"channel {channel} calibrates at another prescaler select than the set's table")
+    return parameters.Given(reset_width=reset_s, rings=lambda: calibration_rings(calibrated[channel].result(), vdd))
 
 
 def logic_runs(bench, values, fits):
@@ -457,7 +483,9 @@ def logic_runs(bench, values, fits):
     codes = [(choice.band, choice.code) for choice, *_ in fits]
     header = parameters.corner_header(bench.corner.name, values) + [
         "The model bench's runs of the logic take each channel's band and code from the calibration of its "
-        "fit: " + ", ".join(f"channel {c} band {band} code {code}" for c, (band, code) in enumerate(codes)) + "."]
+        "fit: " + ", ".join(f"channel {c} band {band} code {code}" for c, (band, code) in enumerate(codes)) + ".",
+        f"The reset pulse and the table points that channel {parameters.SET_CHANNEL}'s calibration measured are "
+        "the model bench's own runs of the same decks."]
     folder = bench.folder / "logic"
     parameters.write_set(folder / relock.PARAMETER_FILE, values, header)
     log(f"parameter set written to {folder / relock.PARAMETER_FILE}")
@@ -470,12 +498,22 @@ def main(corner_name="tt"):
         reset_s = reset_pulse(bench, calibration.window_centre(bench.corner.vdd))
         # The channels share no run, so they are fitted side by side, and the parameter set beside
         # them. In a fault's reruns, which come last in signoff's queue, this cuts the bench's time on
-        # otherwise idle cores.
+        # otherwise idle cores. The set takes the reset pulse and channel 2's calibration runs from here.
+        calibrated = [Future() for _ in CHANNELS]
+
+        def fit(channel):
+            try:
+                return fit_channel(bench, channel, reset_s, calibrated[channel].set_result)
+            except BaseException as err:
+                if not calibrated[channel].done():
+                    calibrated[channel].set_exception(err)
+                raise
+
         set_pool = ThreadPoolExecutor(1)
-        values = set_pool.submit(parameter_set, corner_name)
+        values = set_pool.submit(parameter_set, corner_name, given_runs(reset_s, calibrated, bench.corner.vdd))
         set_pool.shutdown(wait=False)
         with ThreadPoolExecutor(len(CHANNELS)) as pool:
-            fits = list(pool.map(lambda channel: fit_channel(bench, channel, reset_s), range(len(CHANNELS))))
+            fits = list(pool.map(fit, range(len(CHANNELS))))
         loops = []
         for choice, vctl, narrow, wide, passives in fits:
             loops.append({"narrow_bw_mhz": linear.unity_gain_frequency(narrow) / 1e6,

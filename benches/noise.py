@@ -92,6 +92,12 @@ KICK_SETTLE_S = 20e-9
 SCHEDULE_DRIFT_CYCLES = 0.25 / KICKS
 # 100 points a cycle at 1 GHz
 KICK_STEP_S = 10e-12
+# The schedule's period: the kick run's deck with the kicks' mean current on each kicked node, over
+# 30 cycles once the ring has left its start. The ring_loads run's period at its own step and with the
+# replica bias free missed the kick run's by 0.15 to 0.3 %, and the kicks themselves shorten the
+# period by about 3 in 100,000 at tt, more than the drift check allows over the schedule.
+PERIOD_FROM_S = 10e-9
+PERIOD_TO_S = 40e-9
 
 # Bias steps after the kicks, one for each ring bias node and one for the converter's bias, each with
 # 8 cycles before and 12 measured after 8 to settle
@@ -238,6 +244,18 @@ def mean_period(edges, start, stop):
     if inside.size < 4:
         raise MeasurementError(f"only {inside.size} edges between {start:.4g} and {stop:.4g} s")
     return float(np.polyfit(np.arange(inside.size), inside, 1)[0])
+
+
+def settled_period(t, ring, start, stop):
+    """Straight-line period of the rising zero crossings of the ring's differential output between start and stop."""
+    return mean_period(measure.crossings(t, ring, 0.0, "rise"), start, stop)
+
+
+def mean_kick_current(types, period):
+    """Mean current of the kicks on one node: one kick every types x KICK_SPACING_CYCLES cycles of period."""
+    if isinstance(types, bool) or not isinstance(types, int) or types < 1 or not period > 0:
+        raise MeasurementError(f"need one node type or more and a positive period, got {types} and {period}")
+    return KICK_CHARGE_C / (types * KICK_SPACING_CYCLES * period)
 
 
 def schedule_drift(edges, kicks, period):
@@ -519,6 +537,39 @@ def pwl_step(value, step_time, size):
     return f"pwl(0 {value:.6g} {step_time:.6e} {value:.6g} {step_time + STEP_RAMP_S:.6e} {value + size:.6g})"
 
 
+def held_bias(bias_v, step_times=None):
+    """Lines that hold the replica bias outputs at their operating values, stepped at step_times where given."""
+    lines = ["* replica bias outputs held at their operating values" + (", then stepped" if step_times is not None
+                                                                       else ""),
+             "* Held, they can't follow a kick through their own coupling, which the bias caps keep small anyway."]
+    for k, node in enumerate(RING_BIAS_NODES):
+        value = f"{bias_v[node]:.6g}" if step_times is None else pwl_step(bias_v[node], step_times[k], BIAS_STEP_V)
+        lines.append(f"vforce_{node} {RING_INSTANCE}.{node} 0 {value}")
+    return lines
+
+
+def kick_period(bench, band, vctl, bias_v, kicked, tag="kick_period"):
+    """The ring's period in the kick run's deck, with the kicks' mean current on each kicked node, and its CPU seconds.
+
+    Kicks spread evenly over the cycle move the ring's phase by the mean of its ISF, as a steady current
+    of the same charge a cycle does. The current is taken at the loop's 1 GHz.
+    """
+    current = mean_kick_current(len(kicked), 1 / TARGET_HZ)
+    body = calibration.ring_body(bench.corner.vdd, band, round(vctl, 4), PSEL)
+    lines = ["* the kicks' mean current on each kicked node"]
+    lines += [f"ikick_{kind} 0 {ring_net(node)} dc {current:.6g}" for kind, node in kicked.items()]
+    lines += held_bias(bias_v)
+    lines += [*control_header(), f"tran {KICK_STEP_S / 10:g} {PERIOD_TO_S:g} {PERIOD_FROM_S:g} {KICK_STEP_S:g}",
+              f"wrdata period.txt v({ring_net('outp')}) v({ring_net('outn')})", ".endc", ""]
+    run = bench.run(tag, body + "\n".join(lines))
+    wave = run.wave("period.txt")
+    missing = [name for name in ("time", f"v({ring_net('outp')})", f"v({ring_net('outn')})") if name not in wave]
+    if missing:
+        raise SimulationError(f"{run.folder}: the period run wrote no {', '.join(missing)}")
+    ring = wave[f"v({ring_net('outp')})"] - wave[f"v({ring_net('outn')})"]
+    return settled_period(wave["time"], ring, PERIOD_FROM_S, PERIOD_TO_S), run.cpu_s
+
+
 def kick_run(bench, band, vctl, period, bias_v, kicked, steps=True, tag="kicks"):
     """The ring with its loads and charge kicks on one node of each type, then steps of its bias.
 
@@ -531,11 +582,7 @@ def kick_run(bench, band, vctl, period, bias_v, kicked, steps=True, tag="kicks")
     lines = ["* charge kicks, the node types taking turns"]
     for k, kind in enumerate(kinds):
         lines.append(f"ikick_{kind} 0 {ring_net(kicked[kind])} {pwl_kicks(kicks[kind_of == k])}")
-    lines += ["* replica bias outputs held at their operating values, then stepped",
-              "* Held, they can't follow a kick through their own coupling, which the bias caps keep small anyway."]
-    for k, node in enumerate(RING_BIAS_NODES):
-        value = pwl_step(bias_v[node], step_times[k], BIAS_STEP_V) if steps else f"{bias_v[node]:.6g}"
-        lines.append(f"vforce_{node} {RING_INSTANCE}.{node} 0 {value}")
+    lines += held_bias(bias_v, step_times if steps else None)
     if steps:
         lines += ["* converter bias stepped beside the reference",
                   f"istep_converter vdd bias_reference {pwl_step(0.0, step_times[-1], CONVERTER_STEP_A)}"]
@@ -753,31 +800,37 @@ def run_budget(bench, params, choice=None, lock_vctl=None):
     if choice is None:
         choice = calibration.calibrate(bench, TARGET_HZ, psel=PSEL)
     vctl = choice.lock_vctl if lock_vctl is None else lock_vctl
-    hz, _ = calibration.ring_frequency(bench, choice.band, round(vctl, 4), "ring_period", PSEL)
     cell = ring_cell(bench, choice.band, vctl)
     pumps = sources(bench, choice.code, vctl)
     timing = {name: timing_stages(bench, name, stages, **({"common": round(cell["crossing_v"], 4)}
                                                            if name == "converter" else {}))
               for name, stages in TIMING_DECKS.items()}
     kicked = {kind: nodes.kicked for kind, nodes in RING_NODE_TYPES.items()}
-    kicks = kick_run(bench, choice.band, vctl, 1 / hz, cell["bias_v"], kicked)
-    # The ring_period run's 12 ns record can miss the kick run's period by a few in ten thousand, which
-    # over the schedule's 648 cycles bunches the kicks' phases. A run that drifted goes again on its own period.
-    drift, measured = schedule_drift(kicks["edges"], kicks["kicks"], 1 / hz)
+    period, period_cpu = kick_period(bench, choice.band, vctl, cell["bias_v"], kicked)
+    hz = 1 / period
+    kicks = kick_run(bench, choice.band, vctl, period, cell["bias_v"], kicked)
+    # A period off by 2 in 100,000 bunches the kicks' phases over the schedule's 648 cycles. A run that
+    # drifted more than the check allows goes again on its own period.
+    drift, measured = schedule_drift(kicks["edges"], kicks["kicks"], period)
     if abs(drift) > SCHEDULE_DRIFT_CYCLES:
-        log(f"kick phases drifted {drift:.3f} cycles, run again at {1 / measured / 1e6:.3f} MHz")
+        log(f"kick phases drifted {drift:.4f} cycles on {hz / 1e6:.3f} MHz, run again at {1 / measured / 1e6:.3f} MHz")
         first_cpu = kicks["cpu_s"]
         kicks = kick_run(bench, choice.band, vctl, measured, cell["bias_v"], kicked, tag="kicks_again")
         kicks["cpu_s"] += first_cpu
+        log(f"kick phases drifted {schedule_drift(kicks['edges'], kicks['kicks'], measured)[0]:.4f} cycles "
+            "in the run again")
+    else:
+        log(f"kick phases drifted {drift:.4f} cycles on {hz / 1e6:.3f} MHz, the ring ran at {1 / measured / 1e6:.3f} MHz")
     kicks["slews"].update(edge_slews(bench))
     cycle = ring_cycle(bench, choice.band, vctl, kicks["cycle_points"])
     line = reference_path(bench)
     timing["reference"] = timing_stages(bench, "reference", REFERENCE_STAGES,
                                         **{node: round(value, 5) for node, value in line["bias_v"].items()})
-    runs = {"ring_cell": cell, "ring_cycle": cycle, "sources": pumps, "kicks": kicks, "line": line,
+    runs = {"ring_cell": cell, "kick_period": {"cpu_s": period_cpu}, "ring_cycle": cycle, "sources": pumps,
+            "kicks": kicks, "line": line,
             **{f"timing_{name}": result for name, result in timing.items()}}
     log("CPU s of each run: " + ", ".join(f"{name} {run['cpu_s']:.1f}" for name, run in runs.items())
-        + f", band search, ring_period and edges {sim.CPU_SECONDS[0] - cpu - sum(run['cpu_s'] for run in runs.values()):.1f}")
+        + f", band search and edges {sim.CPU_SECONDS[0] - cpu - sum(run['cpu_s'] for run in runs.values()):.1f}")
     result = budget(params, cell, cycle, pumps, timing, kicks, line)
     result.update(band=choice.band, code=choice.code, vctl=vctl, ring_hz=hz, kicks=kicks, line=line, cell=cell,
                   cpu_s=sim.CPU_SECONDS[0] - cpu)

@@ -16,6 +16,10 @@ The delays of the dividers, the reference side and the converter, the line's val
 indicator's duty shares have no short run and keep the plan's values (PLAN below). The shares are
 the indicator bench's figures at every corner (20 and 42 %).
 
+The model bench hands its own results of the same decks at the same corner to the set (Given): the
+reset pulse, and the ring runs of channel 2's calibration, which are table points at the taps. The set
+runs only the rest. Standing alone, the set makes every run itself.
+
 python3 -m benches parameters --corner NAME writes build/parameters/logic_NAME.svh.
 python3 -m benches.parameters writes the committed sets of tests/cases (make parameters).
 """
@@ -26,7 +30,9 @@ import math
 import pathlib
 import sys
 import threading
+from collections.abc import Callable
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -48,6 +54,9 @@ LOW_POINTS = (0.05, 0.25)
 
 # The logic bench's ring step.
 RING_STEP = 20e-12
+
+# the ring table's prescaler select, channel 2's
+TABLE_PSEL = 2
 
 # Values with no short run: the plan's, and the indicator bench's duty shares, the same at every corner.
 PLAN = {
@@ -257,24 +266,73 @@ def choice_of(vctl, rows, target_hz, vdd):
     return choice, lock
 
 
-def corner_values(bench):
-    """Every value of a parameter set at the bench's corner, from the bench's own runs.
+@dataclass(frozen=True)
+class Given:
+    """Results of a caller's own runs at this corner, of the same decks as the set's runs they replace.
 
-    The runs go in a folder of their own inside the bench's, apart from the bench's other runs of the same blocks.
+    reset_width is model.reset_pulse at the window centre. rings, called once the set's runs away from
+    the taps are under way, waits for and returns ring frequencies by (band, vctl), each from
+    calibration.ring_frequency at TABLE_PSEL. Table points that it does not hold are run by the set.
+    """
+    reset_width: float | None = None
+    rings: Callable[[], dict] | None = None
+
+
+def given_rings(given):
+    """The caller's ring frequencies by (band, vctl), each a positive finite number."""
+    if given.rings is None:
+        return {}
+    rings = dict(given.rings())
+    for (band, v), hz in rings.items():
+        if isinstance(hz, (bool, np.bool_)) or not isinstance(hz, (int, float, np.floating)) \
+                or not math.isfinite(hz) or not hz > 0:
+            raise MeasurementError(f"given ring run of band {band} at {v:.4f} V reads {hz!r} Hz")
+    return rings
+
+
+def given_reset(given):
+    """The caller's reset pulse in s, or None where it has none."""
+    width = given.reset_width
+    if width is None:
+        return None
+    if isinstance(width, (bool, np.bool_)) or not isinstance(width, (int, float, np.floating)) \
+            or not math.isfinite(width) or not width > 0:
+        raise MeasurementError(f"given reset pulse reads {width!r} s")
+    return float(width)
+
+
+def corner_values(bench, given=None):
+    """Every value of a parameter set at the bench's corner, from the bench's own runs and those given.
+
+    The runs go in a folder of their own inside the bench's, apart from the bench's other runs of the
+    same blocks. given (Given) holds results of the caller's runs of the same decks, which the set takes
+    instead of running them again.
     """
     bench = copy.copy(bench)
     bench.folder = bench.folder / "parameters"
     vdd = bench.corner.vdd
     points = table_points(vdd)
     jobs = max(1, bench.jobs)
+    given = given or Given()
 
     def ring(band, v):
         tag = f"table_band{band}_v{int(round(v * 10000)):05d}"
-        return calibration.ring_frequency(bench, band, v, tag)
+        return calibration.ring_frequency(bench, band, v, tag, TABLE_PSEL)
 
+    keys = [(b, v) for b in range(BANDS) for v in points]
+    taps = set(calibration.tap_voltages(vdd))
     with ThreadPoolExecutor(jobs) as pool:
-        futures = {(b, v): pool.submit(ring, b, v) for b in range(BANDS) for v in points}
-        measured = {key: future.result()[0] for key, future in futures.items()}
+        # Away from the taps first, so that the caller's calibration ends meanwhile.
+        futures = {key: pool.submit(ring, *key) for key in keys if given.rings and key[1] not in taps}
+        try:
+            known = given_rings(given)
+        except BaseException:
+            pool.shutdown(wait=False, cancel_futures=True)
+            raise
+        futures.update({key: pool.submit(ring, *key) for key in keys if key not in futures and key not in known})
+        measured = {key: float(known[key]) if key in known else futures[key].result()[0] for key in keys}
+    if known:
+        log(f"{bench.corner.name}: {len(keys) - len(futures)} of {len(keys)} table points from the caller's runs")
     rows = table_rows(measured, points)
     for b, row in enumerate(rows):
         if any(f2 >= f1 for f1, f2 in zip(row, row[1:])):
@@ -296,13 +354,16 @@ def corner_values(bench):
                    for name, offset in (("zero", 0.0), ("late", model.CHARGE_OFFSET_S),
                                         ("early", -model.CHARGE_OFFSET_S))}
         passives = pool.submit(model.filter_values, bench, SET_CHANNEL, lock)
-        reset = pool.submit(model.reset_pulse, bench, calibration.window_centre(vdd))
+        reset_width = given_reset(given)
+        reset = None if reset_width is not None else \
+            pool.submit(model.reset_pulse, bench, calibration.window_centre(vdd))
         trips = pool.submit(indicator.model_values, bench)
         time_constant, fast_share, _ = control.result()
         currents, _ = halves.result()
         charge = {name: job.result()[0] for name, job in charges.items()}
         passives = passives.result()
-        reset_width = reset.result()
+        if reset is not None:
+            reset_width = reset.result()
         trips = trips.result()
     effective = model.effective_halves(charge["zero"]["offset_current"], charge["late"]["offset_current"],
                                        charge["early"]["offset_current"], model.CHARGE_OFFSET_S)

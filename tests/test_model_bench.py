@@ -388,3 +388,41 @@ def test_pump_charge_needs_a_settling_and_a_measured_cycle():
     for form in (model.ChargeForm(0, 1, 20e-12), model.ChargeForm(1, 0, 20e-12), model.ChargeForm(1, 1, 0.0)):
         with pytest.raises(SimulationError):
             model.pump_charge(ChargeBench(), 24, 0.97, form=form)
+
+
+# The calibration's runs that the parameter set takes
+
+def test_calibration_rings_are_every_run_of_the_calibration():
+    from benches import calibration
+    made = {}
+
+    def measure_at(band, vctl):
+        made[(band, vctl)] = 1.2e9 * 1.08 ** band * (1 - 0.45 * vctl)
+        return made[(band, vctl)]
+
+    choice = calibration.choose_band(measure_at, 1e9, 1.8)
+    rings = model.calibration_rings(choice, 1.8)
+    assert rings == made
+    assert len(rings) == len(choice.searched) + 2 * len(choice.candidates) == 7
+    # the taps' own voltages, as the set's table holds them
+    assert {v for _, v in rings} == set(calibration.tap_voltages(1.8))
+
+
+def test_given_runs_wait_for_the_set_channels_calibration():
+    from concurrent.futures import Future
+    from benches import calibration, parameters
+
+    def measure_at(band, vctl):
+        return 1.2e9 * 1.08 ** band * (1 - 0.45 * vctl)
+
+    calibrated = [Future() for _ in model.CHANNELS]
+    given = model.given_runs(270e-12, calibrated, 1.8)
+    assert given.reset_width == 270e-12
+    choice = calibration.choose_band(measure_at, 1e9, 1.8)
+    calibrated[parameters.SET_CHANNEL].set_result(choice)
+    assert given.rings() == model.calibration_rings(choice, 1.8)
+    # a calibration that failed fails the set
+    calibrated = [Future() for _ in model.CHANNELS]
+    calibrated[parameters.SET_CHANNEL].set_exception(MeasurementError("no band"))
+    with pytest.raises(MeasurementError):
+        model.given_runs(270e-12, calibrated, 1.8).rings()

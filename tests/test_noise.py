@@ -685,3 +685,105 @@ def test_schedule_drift_needs_edges_and_kicks():
         bench_noise.schedule_drift(np.array([1e-9, 2e-9]), kicks, 1e-9)
     with pytest.raises(MeasurementError):
         bench_noise.schedule_drift(np.arange(0.0, 1e-6, 1e-9), kicks[:1], 1e-9)
+
+
+# The schedule's period
+
+def ring_wave(period, start_period=None, change_at=0.0, stop=45e-9, step=2e-12):
+    """Differential sine of the ring, with start_period before change_at where given."""
+    t = np.arange(0.0, stop, step)
+    if start_period is None:
+        phase = t / period
+    else:
+        phase = np.where(t < change_at, t / start_period, change_at / start_period + (t - change_at) / period)
+    return t, 0.6 * np.sin(2 * math.pi * phase)
+
+
+def test_settled_period_of_a_known_ring():
+    for period in (0.999e-9, 1.0013e-9):
+        t, ring = ring_wave(period)
+        assert bench_noise.settled_period(t, ring, 10e-9, 40e-9) == pytest.approx(period, rel=1e-6)
+
+
+def test_settled_period_leaves_out_the_start():
+    # 10 % slow before 8 ns, as a ring leaving its start
+    t, ring = ring_wave(1e-9, start_period=1.1e-9, change_at=8e-9)
+    assert bench_noise.settled_period(t, ring, 10e-9, 40e-9) == pytest.approx(1e-9, rel=1e-6)
+    assert bench_noise.settled_period(t, ring, 0.0, 40e-9) > 1.005e-9
+
+
+def test_settled_period_without_edges_or_of_a_garbled_record_fails():
+    t, ring = ring_wave(1e-9)
+    with pytest.raises(MeasurementError):
+        bench_noise.settled_period(t, ring, 40e-9, 42e-9)
+    with pytest.raises(MeasurementError):
+        bench_noise.settled_period(t, np.zeros_like(t) - 0.1, 10e-9, 40e-9)
+    ring[100] = np.nan
+    with pytest.raises(MeasurementError):
+        bench_noise.settled_period(t, ring, 10e-9, 40e-9)
+
+
+def test_mean_kick_current_is_the_schedule_charge_over_its_time():
+    assert bench_noise.mean_kick_current(3, 1e-9) == pytest.approx(bench_noise.KICK_CHARGE_C / 27e-9, rel=1e-12)
+    # the schedule's kicks on one node, charge over the time between the first and the one after the last
+    kicks, kind, _, _ = bench_noise.kick_schedule(1e-9, types=3, steps=0)
+    own = kicks[kind == 1]
+    spacing = (own[-1] - own[0]) / (own.size - 1)
+    assert bench_noise.mean_kick_current(3, 1e-9) == pytest.approx(bench_noise.KICK_CHARGE_C / spacing, rel=1e-2)
+    assert bench_noise.mean_kick_current(1, 1e-9) == pytest.approx(3 * bench_noise.mean_kick_current(3, 1e-9))
+
+
+@pytest.mark.parametrize("types, period", [(0, 1e-9), (3, 0.0), (3, -1e-9), (True, 1e-9), (2.0, 1e-9)])
+def test_mean_kick_current_refuses_bad_input(types, period):
+    with pytest.raises(MeasurementError):
+        bench_noise.mean_kick_current(types, period)
+
+
+class PeriodBench:
+    """Writes a ring of 0.9994 ns for the period run and keeps its deck."""
+
+    class corner:
+        vdd = 1.8
+
+    def __init__(self, tmp_path, columns=("time", "v(ring_p)", "v(ring_n)")):
+        self.tmp_path = tmp_path
+        self.columns = columns
+        self.bodies = []
+
+    def run(self, tag, body):
+        self.bodies.append(body)
+        t, ring = ring_wave(0.9994e-9, start_period=1.05e-9, change_at=5e-9, stop=bench_noise.PERIOD_TO_S)
+        keep = t >= bench_noise.PERIOD_FROM_S
+        data = {"time": t[keep], "v(ring_p)": 0.9 + ring[keep] / 2, "v(ring_n)": 0.9 - ring[keep] / 2}
+        folder = self.tmp_path / tag
+        folder.mkdir()
+        lines = [" ".join(self.columns)] + [" ".join(f"{data[name][k]:.9e}" for name in self.columns)
+                                            for k in range(keep.sum())]
+        (folder / "period.txt").write_text("\n".join(lines) + "\n")
+        run = FakeRun(folder)
+        run.cpu_s = 2.5
+        return run
+
+
+def test_kick_period_runs_the_kick_deck_with_the_mean_current(tmp_path):
+    bench = PeriodBench(tmp_path)
+    kicked = {kind: nodes.kicked for kind, nodes in bench_noise.RING_NODE_TYPES.items()}
+    period, cpu = bench_noise.kick_period(bench, 5, 0.83378, {"vbn": 0.559, "vbpb": 0.7657}, kicked)
+    assert period == pytest.approx(0.9994e-9, rel=1e-6)
+    assert cpu == 2.5
+    body, = bench.bodies
+    current = bench_noise.mean_kick_current(3, 1e-9)
+    for node in ("ring_p", "xring.stage1p", "xring.stage2p"):
+        assert f" 0 {node} dc {current:.6g}" in body
+    assert "pwl" not in body
+    assert "vforce_vbn xring.vbn 0 0.559" in body and "vforce_vbpb xring.vbpb 0 0.7657" in body
+    assert ".param control=0.8338" in body
+    assert f"tran {bench_noise.KICK_STEP_S / 10:g} {bench_noise.PERIOD_TO_S:g} {bench_noise.PERIOD_FROM_S:g} " \
+           f"{bench_noise.KICK_STEP_S:g}" in body
+
+
+def test_kick_period_without_its_record_fails(tmp_path):
+    kicked = {kind: nodes.kicked for kind, nodes in bench_noise.RING_NODE_TYPES.items()}
+    bench = PeriodBench(tmp_path, columns=("time", "v(ring_p)"))
+    with pytest.raises(SimulationError):
+        bench_noise.kick_period(bench, 5, 0.83378, {"vbn": 0.559, "vbpb": 0.7657}, kicked)

@@ -158,3 +158,104 @@ def test_step_table_scales_the_fitted_band_both_ways():
     assert values["RING_FREQUENCY_4_0"] == pytest.approx(750e6 * 1.12)
     assert values["RING_FREQUENCY_0_2"] == pytest.approx(430e6 / 1.12 ** 3)
     assert values["RING_FREQUENCY_7_3"] == 0.0
+
+
+# A set from runs given by the model bench
+
+class SetCorner:
+    name = "tt"
+    vdd = 1.8
+
+
+class SetBench:
+    corner = SetCorner()
+    jobs = 2
+
+    def __init__(self, tmp_path):
+        import pathlib
+        self.folder = pathlib.Path(tmp_path)
+
+
+def fake_blocks(monkeypatch):
+    """Every run of a set, each a function of its inputs, and the list of the runs made."""
+    import threading
+    from benches import indicator, model, osc, step
+    made = []
+    lock = threading.Lock()
+
+    def note(*key):
+        with lock:
+            made.append(key)
+
+    def ring_frequency(bench, band, vctl, tag, psel=2):
+        assert psel == parameters.TABLE_PSEL
+        note("ring", band, vctl)
+        return 1.2e9 * 1.08 ** band * (1 - 0.45 * vctl), 1.0
+
+    def control_response(bench, band, vctl, psel=2):
+        note("control", band, vctl)
+        return 1.5e-9 + vctl * 1e-10, -0.3, 1.0
+
+    def pump_halves(bench, code, vctl):
+        note("halves", code, vctl)
+        return {"narrow_up": 2e-6 * code, "narrow_dn": 1.9e-6 * code, "wide_up": 15e-6 * code,
+                "wide_dn": 14e-6 * code}, 1.0
+
+    def pump_charge(bench, code, vctl, narrow_offset=0.0, tag=""):
+        note("charge", code, vctl, narrow_offset)
+        return {"offset_current": -2e-8 - narrow_offset * 2.2e-6 * code * parameters.REFERENCE_HZ,
+                "reset_width": 2.7e-10}, 1.0
+
+    def filter_values(bench, channel, vctl):
+        note("filter", channel, vctl)
+        return {"r_ohm": 5e3, "rs_ohm": 750.0, "c1_f": 58e-12, "c2_f": 2.46e-12}
+
+    def reset_pulse(bench, vctl):
+        note("reset", vctl)
+        return 2.69e-10
+
+    def model_values(bench):
+        note("indicator")
+        return {"INDICATOR_DWELL": 1.66e-7, "INDICATOR_THRESHOLD_LOW": 0.518, "INDICATOR_THRESHOLD_HIGH": 0.864}
+
+    monkeypatch.setattr(calibration, "ring_frequency", ring_frequency)
+    monkeypatch.setattr(osc, "control_response", control_response)
+    monkeypatch.setattr(step, "pump_halves", pump_halves)
+    monkeypatch.setattr(model, "pump_charge", pump_charge)
+    monkeypatch.setattr(model, "filter_values", filter_values)
+    monkeypatch.setattr(model, "reset_pulse", reset_pulse)
+    monkeypatch.setattr(indicator, "model_values", model_values)
+    return made
+
+
+def test_a_set_from_given_runs_holds_the_same_values(monkeypatch, tmp_path):
+    made = fake_blocks(monkeypatch)
+    alone = parameters.corner_values(SetBench(tmp_path))
+    runs_alone = list(made)
+    made.clear()
+    taps = calibration.tap_voltages(1.8)
+    given_rings = {(band, v): 1.2e9 * 1.08 ** band * (1 - 0.45 * v) for band in (4, 5) for v in taps}
+    given = parameters.Given(reset_width=2.69e-10, rings=lambda: given_rings)
+    shared = parameters.corner_values(SetBench(tmp_path), given)
+    assert shared == alone
+    # the set ran all but the given runs
+    assert sorted(made, key=repr) == sorted([run for run in runs_alone if run[0] != "reset"
+                                             and (run[0] != "ring" or run[1:] not in given_rings)], key=repr)
+    assert len(runs_alone) - len(made) == len(given_rings) + 1
+
+
+def test_a_set_with_garbled_or_failed_given_runs_fails(monkeypatch, tmp_path):
+    fake_blocks(monkeypatch)
+    taps = calibration.tap_voltages(1.8)
+    for rings in ({(5, taps[1]): float("nan")}, {(5, taps[1]): -1e9}, {(5, taps[1]): True}):
+        with pytest.raises(MeasurementError):
+            parameters.corner_values(SetBench(tmp_path), parameters.Given(rings=lambda: rings))
+    for width in (float("nan"), 0.0, -2.7e-10):
+        with pytest.raises(MeasurementError):
+            parameters.corner_values(SetBench(tmp_path), parameters.Given(reset_width=width))
+
+    def failed():
+        raise MeasurementError("no band reaches 1000 MHz")
+
+    with pytest.raises(MeasurementError):
+        parameters.corner_values(SetBench(tmp_path), parameters.Given(rings=failed))

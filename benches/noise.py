@@ -93,9 +93,9 @@ SCHEDULE_DRIFT_CYCLES = 0.25 / KICKS
 # 100 points a cycle at 1 GHz
 KICK_STEP_S = 10e-12
 # The schedule's period: the kick run's deck with the kicks' mean current on each kicked node, over
-# 30 cycles once the ring has left its start. The ring_loads run's period at its own step and with the
-# replica bias free missed the kick run's by 0.15 to 0.3 %, and the kicks themselves shorten the
-# period by about 3 in 100,000 at tt, more than the drift check allows over the schedule.
+# 30 cycles once the ring has left its start. The ring_loads run's period, at its own step and with
+# the replica bias free, missed the kick run's by 0.16 % at tt and 0.31 % at ss_hot. The kicks
+# themselves shorten the period by 2 in 100,000, more than the drift check allows over the schedule.
 PERIOD_FROM_S = 10e-9
 PERIOD_TO_S = 40e-9
 
@@ -809,8 +809,8 @@ def run_budget(bench, params, choice=None, lock_vctl=None):
     period, period_cpu = kick_period(bench, choice.band, vctl, cell["bias_v"], kicked)
     hz = 1 / period
     kicks = kick_run(bench, choice.band, vctl, period, cell["bias_v"], kicked)
-    # A period off by 2 in 100,000 bunches the kicks' phases over the schedule's 648 cycles. A run that
-    # drifted more than the check allows goes again on its own period.
+    # A period off by 2 in 100,000 moves the last kicks' phases by more than a quarter of their spacing
+    # over the schedule's 648 cycles. A run that drifted more than that goes again on its own period.
     drift, measured = schedule_drift(kicks["edges"], kicks["kicks"], period)
     if abs(drift) > SCHEDULE_DRIFT_CYCLES:
         log(f"kick phases drifted {drift:.4f} cycles on {hz / 1e6:.3f} MHz, run again at {1 / measured / 1e6:.3f} MHz")

@@ -7,13 +7,15 @@ linear loop on each channel's fits, and jitter_ps from the noise budget. The nar
 pump_narrow's as the loop sees it, from its net charge a reference cycle with the feedback 200 ps late
 and 200 ps early (pump_gain). The relock and monitor figures come from koulock_logic closed around the
 real-number model (benches/relock.py) on this corner's parameter set (benches/parameters.py), started
-warm with each channel's band and pump code from the calibration of its fit. The set takes the bench's
-own reset pulse and channel 2's calibration runs, which are the same decks as its own, and runs the rest:
+warm with each channel's band and pump code from the calibration of its fit:
 - relock_us, the worst of the six channel changes, and relock_us_A_B of each change from A to B
 - monitor_count, each count read in lock on every channel
 - monitor_lock_flag, on every channel: the monitor's flag in lock
 - monitor_offset_flag, on every channel, with the ring 1 % high and 1 % low
 Figures printed once a channel, a count or a side share one name, so that every one is judged.
+
+The parameter set takes the bench's own reset pulse and channel 2's calibration runs, which are the
+same decks as its own, and runs the rest.
 """
 
 import importlib

@@ -314,6 +314,7 @@ def corner_values(bench, given=None):
     points = table_points(vdd)
     jobs = max(1, bench.jobs)
     given = given or Given()
+    reset_width = given_reset(given)
 
     def ring(band, v):
         tag = f"table_band{band}_v{int(round(v * 10000)):05d}"
@@ -354,7 +355,6 @@ def corner_values(bench, given=None):
                    for name, offset in (("zero", 0.0), ("late", model.CHARGE_OFFSET_S),
                                         ("early", -model.CHARGE_OFFSET_S))}
         passives = pool.submit(model.filter_values, bench, SET_CHANNEL, lock)
-        reset_width = given_reset(given)
         reset = None if reset_width is not None else \
             pool.submit(model.reset_pulse, bench, calibration.window_centre(vdd))
         trips = pool.submit(indicator.model_values, bench)

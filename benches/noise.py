@@ -94,8 +94,8 @@ SCHEDULE_DRIFT_CYCLES = 0.25 / KICKS
 KICK_STEP_S = 10e-12
 # The schedule's period: the kick run's deck with the kicks' mean current on each kicked node, over
 # 30 cycles once the ring has left its start. The ring_loads run's period, at its own step and with
-# the replica bias free, missed the kick run's by 0.16 % at tt and 0.31 % at ss_hot. The kicks
-# themselves shorten the period by 2 in 100,000, more than the drift check allows over the schedule.
+# the replica bias free, missed the kick run's by 0.16 to 0.31 % at tt, ss_hot and ff_cold. The kicks
+# themselves shorten the period by 1.5 to 3 in 100,000, more than the drift check allows.
 PERIOD_FROM_S = 10e-9
 PERIOD_TO_S = 40e-9
 

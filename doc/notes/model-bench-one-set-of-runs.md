@@ -13,7 +13,7 @@ The set now takes the bench's own result wherever the bench makes the same run, 
 
 The set starts its table points away from the taps first. It waits for channel 2's calibration only for the tap points, and runs any tap point that the calibration did not measure. A calibration that failed fails the set. Standing alone (`make parameters`, `python3 -m benches parameters`) the set makes every run itself, as before. The set that the bench writes for its logic runs says in its header which runs were the bench's.
 
-Same run means the same deck file less its title line. That was read by comparing every deck of the set's folder with the bench's folder in the before runs below: 7 ring runs and the PFD run at tt, 6 and the PFD run at ss_hot. Those are the only ones. The others differ:
+Same run means the same deck file less its title line. That was read by comparing every deck of the set's folder with the bench's folder in the before runs below: 7 ring runs and the PFD run at tt and ff_cold, 6 and the PFD run at ss_hot. Those are the only ones. The others differ:
 
 | Set run | Bench run | Difference |
 |---|---|---|
@@ -21,28 +21,29 @@ Same run means the same deck file less its title line. That was read by comparin
 | pump halves, filter, control step at channel 2 | the same blocks in channel 2's fit | the set's lock voltage is the table's own (0.8342 V at tt), the bench's that of its straddling ring runs (0.8338 V) |
 | charge runs on time, late and early | channel 2's late and early charge runs | the set's full form (2 settling cycles, 3 measured, 10 ps step) against the loop's (1, 1, 20 ps) |
 
-The repeated runs cost 28.2 CPU-s at ss_hot (read from the before run's own records, 3.2 to 5.3 CPU-s a run). So the set saves about 30 CPU-s a corner.
+The repeated runs cost 28.2 CPU-s at ss_hot and 33.7 at ff_cold (read from the before runs' own records, 3.2 to 5.8 CPU-s a run). So the set saves about 30 CPU-s a corner.
 
 ## The kick run's period
 
 The kick run places 72 kicks in whole cycles of a period given before it starts, over 648 cycles. A period off by more than 16 in a million moves the last kicks by more than a quarter of their phase spacing. The drift check (schedule_drift) then sends the run again on the least-squares period of its own edges.
 
-The period came from the ring_period run: ring_loads at a 20 ps step, recorded 40 to 52 ns, with the replica bias free. The kick run steps at 10 ps with the replica bias held at its operating values, and there the ring ran 0.16 % faster at tt and 0.31 % faster at ss_hot. The kicks themselves shorten the ring's period too. The ring's mean ISF is positive, so kicks spread over the cycle advance its phase. At tt the kick run's ring ran 999.156 ps before its first kick and 999.134 ps from the first kick to the last (first to last edge).
+The period came from the ring_period run: ring_loads at a 20 ps step, recorded 40 to 52 ns, with the replica bias free. The kick run steps at 10 ps with the replica bias held at its operating values, and there the ring ran 0.16 % faster at tt, 0.31 % faster at ss_hot and 0.19 % slower at ff_cold. The kicks themselves shorten the ring's period too. The ring's mean ISF is positive, so kicks spread over the cycle advance its phase. The kick run's ring ran 999.156, 997.447 and 1002.643 ps before its first kick and 999.134, 997.432 and 1002.613 ps from the first kick to the last (first to last edge) at tt, ss_hot and ff_cold, 1.5 to 3 in 100,000 faster.
 
-The schedule now takes its period from a run of its own (noise.kick_period). It is the kick run's deck with the same step, start and held bias, without the kicks. Each kicked node carries the kicks' mean current instead, 0.5 fC every 27 cycles of 1 GHz (18.5 nA). The period is the straight-line fit of the ring's rising zero crossings from 10 to 40 ns. The run costs 5.0 to 7.3 CPU-s and replaces the ring_period run (4.7 CPU-s at ss_hot).
+The schedule now takes its period from a run of its own (noise.kick_period). It is the kick run's deck with the same step, start and held bias, without the kicks. Each kicked node carries the kicks' mean current instead, 0.5 fC every 27 cycles of 1 GHz (18.5 nA). The period is the straight-line fit of the ring's rising zero crossings from 10 to 40 ns. The run costs 5.0 to 9.1 CPU-s and replaces the ring_period run (4.7 CPU-s at ss_hot, 4.2 at ff_cold).
 
 | Corner | Schedule period of the first run before, ps, from its deck | kick_period run, ps | Kick run's own mean period, first to last edge, ps | Drift before, cycles | Drift after, cycles |
 |---|---|---|---|---|---|
 | tt | 1000.70 | 999.135 | 999.134 | 1.008, run again | 0.0098 |
 | ss_hot | 1000.53 | 997.435 | 997.432 | 1.987, run again | 0.0059 |
+| ff_cold | 1000.69 | 1002.615 | 1002.613 | -1.226, run again | 0.0063 |
 
-The drift check reads the least-squares period of the edges. The kicks' phase steps bend the edges by up to 4.6 ps at tt and 5.8 ps at ss_hot about that line, so the check reads a period 14 and 7 in a million short of the first-to-last mean. That, with the kick_period run's 1 to 3 in a million, is the drift after, against 0.0104 cycles allowed. At tt the margin is thin. A run that drifts more still goes again, with a log line, and the drift of every first run is logged.
+The drift check reads the least-squares period of the edges. The kicks' phase steps bend the edges by up to 4.6, 5.8 and 6.1 ps about that line at tt, ss_hot and ff_cold, so the check reads a period 14, 7 and 8 in a million short of the first-to-last mean. That, with the kick_period run's 1 to 2 in a million, is the drift after, against 0.0104 cycles allowed. At tt the margin is thin. A run that drifts more still goes again, with a log line, and the drift of every first run is logged.
 
 ## Figures before and after
 
-Runs: `python3 -m benches model --corner NAME`, outside signoff on the header that the benches write, on the schematic. Before is commit a87cd96, after is commit a86f125. Each ran with at most two ngspice or vvp runs at once, through a wrapper outside the tree that queues the bench's runs and changes no deck. Every figure is from the model, fitted to schematic runs at the corner.
+Runs: `python3 -m benches model --corner NAME`, outside signoff on the header that the benches write, on the schematic. Before is commit a87cd96 at every corner. After is commit a86f125 at tt and ss_hot and commit 94dc1fc at ff_cold, which differs from a86f125 in a docstring and in checking a given reset pulse before any run, with no deck or run changed. The bench at tt on 94dc1fc read every figure of its run on a86f125 to the digits printed but its CPU times (cpu_s 1116.7 with the machine busier), and wrote the same parameter set. Each ran with at most two ngspice or vvp runs at once, through a wrapper outside the tree that queues the bench's runs and changes no deck. Every figure is from the model, fitted to schematic runs at the corner.
 
-Every linear loop figure and every fit figure read the same to the digits printed at tt and ss_hot: narrow_bw_mhz, narrow_pm_deg, wide_bw_mhz and wide_pm_deg on each channel, each channel's band, code, lock, gains, pump currents, filter values and control path, pfd_reset_ps, the relock and monitor figures. The parameter set written for the logic runs (logic/koulock_parameters.svh in the bench's folder) holds the same 117 values at both corners, compared value by value.
+Every linear loop figure and every fit figure read the same to the digits printed at tt, ss_hot and ff_cold: narrow_bw_mhz, narrow_pm_deg, wide_bw_mhz and wide_pm_deg on each channel, each channel's band, code, lock, gains, pump currents, filter values and control path, pfd_reset_ps, the relock and monitor figures. The parameter set written for the logic runs (logic/koulock_parameters.svh in the bench's folder) holds the same 117 values at all three corners, compared value by value.
 
 | Figure | tt before | tt after | Change, % | ss_hot before | ss_hot after | Change, % |
 |---|---|---|---|---|---|---|
@@ -68,9 +69,29 @@ Every linear loop figure and every fit figure read the same to the digits printe
 | isf_mean_first | 0.296947 | 0.296541 | -0.14 | 0.183424 | 0.182186 | -0.68 |
 | isf_mean_second | 0.306224 | 0.302943 | -1.07 | 0.192064 | 0.191635 | -0.22 |
 
+At ff_cold (before and after):
+
+| Figure | Before | After | Change, % |
+|---|---|---|---|
+| jitter_ps | 8.11589 | 8.13008 | +0.17 |
+| jitter_ring_ps | 4.35187 | 4.37891 | +0.62 |
+| jitter_ring_output_ps | 2.46266 | 2.47619 | +0.55 |
+| jitter_ring_first_ps | 2.54545 | 2.5718 | +1.04 |
+| jitter_ring_second_ps | 2.52878 | 2.53559 | +0.27 |
+| jitter_replica_bias_ps | 6.562 | 6.56159 | -0.01 |
+| jitter_beta_bias_load_ps | 0.300311 | 0.301555 | +0.41 |
+| jitter_beta_bias_delay_ps | 0.0272648 | 0.0272769 | +0.04 |
+| jitter_converter_ps | 0.565471 | 0.564649 | -0.15 |
+| jitter_prescaler_ps | 0.205113 | 0.204804 | -0.15 |
+| ring_free_1mhz_dbc | -94.4953 | -94.4423 | +0.053 dB |
+| output_1mhz_dbc | -94.8545 | -94.8424 | +0.012 dB |
+| isf_rms_output, first, second | 0.920221, 0.947782, 0.971455 | 0.924908, 0.952407, 0.974226 | +0.51, +0.49, +0.29 |
+| isf_effective_rms_output, first, second | 0.882037, 0.915411, 0.924982 | 0.886867, 0.925079, 0.927461 | +0.55, +1.06, +0.27 |
+| isf_mean_output, first, second | 0.403012, 0.434125, 0.451885 | 0.405369, 0.4325, 0.451977 | +0.58, -0.37, +0.02 |
+
 The jitter figures of the pump, pump reference, filter, PFD, divider, retimer and reference side, the q_max figures, line_control_v, reference_pulse and pump_on_duty_pct read the same.
 
-The noise figures are estimates from the kicks, and they moved because the kicks moved. Before, they came from the run again, on a schedule of 999.1297 ps at tt and 997.4317 ps at ss_hot. After, they come from the first run, on 999.135 and 997.435 ps. Each kick sits up to 0.003 cycles (tt) and 0.002 cycles (ss_hot) from where it sat. Between the two records each type's ISF samples changed by 5.4 to 7.0 % of the type's rms at tt (16 % at most) and by 1.6 to 3.2 % at ss_hot (8.5 % at most). That is the scatter of each kick's edge fit at the 10 ps step, and it moves each node type's jitter by up to 1.7 %. The ring's jitter moved by 0.27 % at most and the total by 0.13 %. isf_mean_output moved 3.9 % at ss_hot, beyond 2 %. The mean is about a quarter of the rms there, so the samples' scatter weighs four times as much in it: the change is 1.0 % of the rms. jitter_beta_bias_load_ps goes with the frequency step of the converter's bias step in the same record, so that step read 1.9 % apart at ss_hot. It was not analysed further.
+The noise figures are estimates from the kicks, and they moved because the kicks moved. Before, they came from the run again, on a schedule of 999.1297, 997.4317 and 1002.6083 ps at tt, ss_hot and ff_cold. After, they come from the first run, on 999.135, 997.435 and 1002.615 ps. Each kick sits up to 0.003, 0.002 and 0.004 cycles from where it sat. Between the two records each type's ISF samples changed by 5.4 to 7.0 % of the type's rms at tt (16 % at most), by 1.6 to 3.2 % at ss_hot (8.5 % at most) and by 3.6 to 4.6 % at ff_cold (9.7 % at most). That is the scatter of each kick's edge fit at the 10 ps step, and it moves each node type's jitter by up to 1.7 %. The ring's jitter moved by 0.62 % at most and the total by 0.17 %. isf_mean_output moved 3.9 % at ss_hot, beyond 2 %. The mean is about a quarter of the rms there, so the samples' scatter weighs four times as much in it: the change is 1.0 % of the rms. jitter_beta_bias_load_ps goes with the frequency step of the converter's bias step in the same record, so that step read 1.9 % apart at ss_hot. It was not analysed further.
 
 ## CPU time
 
@@ -78,8 +99,15 @@ The noise figures are estimates from the kicks, and they moved because the kicks
 |---|---|---|---|---|---|---|---|---|
 | tt | 861.9 | 721.0 | 320.8 | 267.1 | 208.7 | 137.3 | 137.4 | 138.0 |
 | ss_hot | 914.4 | 957.4 | 312.5 | 360.1 | 295.5 | 218.2 | 124.1 | 189.1 |
+| ff_cold | 1013.2 | 1225.9 | 347.9 | 440.3 | 318.7 | 336.0 | 146.9 | 176.6 |
 
-Other benches ran on the machine at the same time. At ss_hot the 113 ngspice runs that both runs made with the same deck took 628.1 CPU-s before and 761.1 after, 21 % more, and the logic runs 52 % more. So the totals at ss_hot do not show the saving. The runs that are gone took, in the before run's own records at ss_hot, 129.3 CPU-s (kicks_again), 28.2 (the set's 7 repeated runs) and 4.7 (ring_period), 162.2 CPU-s in all, against 7.3 for the new kick_period run. The tt runs have no record of each run. There the drop of 141 CPU-s is the run again (about 70 to 80 CPU-s), the repeated runs and the machine's load.
+Other benches ran on the machine at the same time, more of them during the after runs. The 113 ngspice runs that both runs of a corner made with the same deck took 628.1 CPU-s before and 761.1 after at ss_hot (21 % more), and 741.2 and 1040.2 at ff_cold (40 % more), so the totals there do not show the saving. The runs that are gone, in the before runs' own records:
+
+| Corner | kicks_again | the set's repeated runs | ring_period | In all | kick_period, added |
+|---|---|---|---|---|---|
+| ss_hot | 129.3 | 28.2 (7 runs) | 4.7 | 162.2 | 7.3 |
+| ff_cold | 87.2 | 33.7 (8 runs) | 4.2 | 125.1 | 9.1 |
+ The tt runs have no record of each run. There the drop of 141 CPU-s is the run again (about 70 to 80 CPU-s), the repeated runs and the machine's load.
 
 ## The planted fault
 
@@ -87,4 +115,4 @@ tests/faults/pump_mirror_fingers.patch was applied to a copy of commit a86f125, 
 
 ## Not run
 
-ff_cold was not run before or after in this state. `make parameters` and `python3 -m benches parameters` were not run. Their path through corner_values is the one without given runs, and tests/test_parameters.py checks that a set with given runs holds the same values as one without, on stand-in block runs. `python3 -m benches.noise --symmetry` was not run. Its kick run keeps the budget's period, now the kick_period run's.
+`make parameters` and `python3 -m benches parameters` were not run. Their path through corner_values is the one without given runs, and tests/test_parameters.py checks that a set with given runs holds the same values as one without, on stand-in block runs. `python3 -m benches.noise --symmetry` was not run. Its kick run keeps the budget's period, now the kick_period run's. The planted fault ran at tt alone.

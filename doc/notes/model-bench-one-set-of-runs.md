@@ -1,6 +1,6 @@
 # The model bench: one set of block runs, and a kick run that holds its phases
 
-The model bench fits each channel's blocks for the linear loop and, beside the fits, builds the real-number model's parameter set (benches/parameters.py, corner_values) on a bench of its own. The set made some of the bench's runs a second time. The noise budget's kick run went again at tt and ss_hot, because the period that placed its kicks was that of another deck.
+The model bench fits each channel's blocks for the linear loop and, beside the fits, builds the real-number model's parameter set (benches/parameters.py, corner_values) on a bench of its own. The set made some of the bench's runs a second time. The noise budget's kick run went again at tt, ss_hot and ff_cold, because the period that placed its kicks was that of another deck.
 
 ## One set of runs
 
@@ -107,12 +107,17 @@ Other benches ran on the machine at the same time, more of them during the after
 |---|---|---|---|---|---|
 | ss_hot | 129.3 | 28.2 (7 runs) | 4.7 | 162.2 | 7.3 |
 | ff_cold | 87.2 | 33.7 (8 runs) | 4.2 | 125.1 | 9.1 |
- The tt runs have no record of each run. There the drop of 141 CPU-s is the run again (about 70 to 80 CPU-s), the repeated runs and the machine's load.
+
+The tt runs have no record of each run. There the drop of 141 CPU-s is the run again (about 70 to 80 CPU-s), the repeated runs and the machine's load.
 
 ## The planted fault
 
 tests/faults/pump_mirror_fingers.patch was applied to a copy of commit a86f125, then `make netlist`, then `python3 -m benches model --corner tt` (977.8 CPU-s, the same wrapper). narrow_bw_mhz read 4.618, 4.466 and 4.379 MHz on channels 0, 1 and 2, above the specification's 3.1 MHz on every channel. The set took 7 table points and the reset pulse from the bench there too, and the kick run drifted 0.0098 cycles and did not go again.
 
+## The set standing alone
+
+`python3 -m benches parameters --corner tt` on commit 94dc1fc (the same wrapper, 456.7 CPU-s with the machine busy) made all 64 of the set's runs itself and wrote build/parameters/logic_tt.svh. Its 117 values are those of the model bench's set at tt before, value by value. Against the committed tests/cases/logic_tt.svh two values differ in their eleventh and twelfth digits, the control step's fit (RING_CONTROL_FAST_SHARE -0.312753700886 against -0.312753700937, RING_CONTROL_TIME_CONSTANT 1.7019597463e-09 against 1.70195974623e-09), and the set of commit a87cd96 reads the same as this one there. The committed files were not written again.
+
 ## Not run
 
-`make parameters` and `python3 -m benches parameters` were not run. Their path through corner_values is the one without given runs, and tests/test_parameters.py checks that a set with given runs holds the same values as one without, on stand-in block runs. `python3 -m benches.noise --symmetry` was not run. Its kick run keeps the budget's period, now the kick_period run's. The planted fault ran at tt alone.
+`make parameters` (three corners side by side) was not run. `python3 -m benches.noise --symmetry` was not run. Its kick run keeps the budget's period, now the kick_period run's. The planted fault ran at tt alone.

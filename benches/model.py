@@ -416,7 +416,7 @@ def jitter(bench, params, choice, lock_vctl):
 
 def calibration_rings(choice, vdd):
     """Ring frequencies that a calibration measured, by (band, vctl): the middle tap of each band it
-    searched, and both outer taps of the two bands it compared."""
+    searched, and both outer taps of each band it walked."""
     tap_low, middle, tap_high = calibration.tap_voltages(vdd)
     rings = {(band, middle): float(hz) for band, hz in choice.searched.items()}
     for band, (f_low, f_high, _) in choice.candidates.items():

@@ -403,7 +403,8 @@ def test_calibration_rings_are_every_run_of_the_calibration():
     choice = calibration.choose_band(measure_at, 1e9, 1.8)
     rings = model.calibration_rings(choice, 1.8)
     assert rings == made
-    assert len(rings) == len(choice.searched) + 2 * len(choice.candidates) == 7
+    # search at bands 4, 6 and 5, then the walk down from band 5 to band 3
+    assert len(rings) == len(choice.searched) + 2 * len(choice.candidates) == 9
     # the taps' own voltages, as the set's table holds them
     assert {v for _, v in rings} == set(calibration.tap_voltages(1.8))
 

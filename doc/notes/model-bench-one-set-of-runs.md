@@ -9,7 +9,7 @@ The set now takes the bench's own result wherever the bench makes the same run, 
 | Run | Deck | Taken from |
 |---|---|---|
 | narrow PFD reset pulse at the window centre | model_pfd | the bench's first run (model.reset_pulse) |
-| ring table points at the three taps | ring_loads at psel 2 | channel 2's calibration: the middle tap of each band it searched, both outer taps of the two bands it compared (model.calibration_rings) |
+| ring table points at the three taps | ring_loads at psel 2 | channel 2's calibration: the middle tap of each band it searched, both outer taps of each band it walked (model.calibration_rings) |
 
 The set starts its table points away from the taps first. It waits for channel 2's calibration only for the tap points, and runs any tap point that the calibration did not measure. A calibration that failed fails the set. Standing alone (`make parameters`, `python3 -m benches parameters`) the set makes every run itself, as before. The set that the bench writes for its logic runs says in its header which runs were the bench's.
 

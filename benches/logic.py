@@ -1,10 +1,11 @@
 """Logic bench: koulock_logic closed around the real-number model (logic/bench/logic_bench.sv), one
-Icarus run a case, and the logic's reset test (logic/bench/reset_test.sv).
+Verilator run a case, and the logic's reset test (logic/bench/reset_test.sv) in Icarus.
 
-Each parameter set of tests/cases is compiled once with the model, the logic and the bench. Each case
-runs on one set in a folder of its own and prints one verdict line, `case NAME pass` or
-`case NAME fail: reason`. A case may run on several sets. A case that crashes or prints no verdict
-counts as failed.
+Each parameter set of tests/cases is compiled once by Verilator with the model, the logic and the
+bench. Each case runs on one set in a folder of its own and prints one verdict line, `case NAME pass`
+or `case NAME fail: reason`. A case may run on several sets. A case that crashes or prints no verdict
+counts as failed, and a set that does not compile fails the bench. The reset test checks unknown
+values, which a two-state simulator has none of, so it stays in Icarus.
 """
 
 import re
@@ -23,8 +24,21 @@ RESET_TOP = "reset_test"
 CASES_FOLDER = ROOT / "tests" / "cases"
 BENCH_TOP = "logic_bench"
 PARAMETER_FILE = "koulock_parameters.svh"
-# three cores at most
-WORKERS = 3
+BINARY = "logic_bench"
+# two cores at most: two compiles or two cases side by side
+WORKERS = 2
+# Each compile runs one job.
+COMPILE_JOBS = 1
+VERILATOR_FLAGS = [
+    "--binary", "--timing", "-j", str(COMPILE_JOBS),
+    # No delay of the model or the bench is zero, and one that is stops the run.
+    "--no-sched-zero-delay",
+    # Verilator 5.046 splits and reorders an always block around its delayed assignments without
+    # seeing what they read: the delay line's pulses then took the last period's tap delay.
+    "-fno-split", "-fno-reorder",
+    # -O1 compiles in two thirds of the time of the default -Os and runs a case faster.
+    "-MAKEFLAGS", "OPT_FAST=-O1",
+]
 
 # (case, parameter set), the longest first
 CASES = [
@@ -154,26 +168,36 @@ def compile_set(folder, parameter_set):
         raise SimulationError(f"missing {BENCH_SOURCE}")
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(parameters, folder / PARAMETER_FILE)
-    (folder / "logic.vvp").unlink(missing_ok=True)
-    code, cpu_s = run_counted(["iverilog", "-g2012", "-I", str(folder), "-s", BENCH_TOP, "-o", "logic.vvp"]
-                              + models + logic_sources() + [str(BENCH_SOURCE)], folder, "iverilog.log")
-    if code != 0 or not (folder / "logic.vvp").is_file():
-        raise SimulationError(f"iverilog failed in {folder}:\n{(folder / 'iverilog.log').read_text()[-2000:]}")
+    shutil.rmtree(folder / "obj", ignore_errors=True)
+    code, cpu_s = run_counted(["verilator"] + VERILATOR_FLAGS + ["--Mdir", "obj", "-o", BINARY, "-I" + str(folder),
+                                                                "--top-module", BENCH_TOP]
+                              + models + logic_sources() + [str(BENCH_SOURCE)], folder, "verilator.log")
+    if code != 0 or not (folder / "obj" / BINARY).is_file():
+        raise SimulationError(f"verilator failed on {parameter_set} in {folder}:\n"
+                              f"{(folder / 'verilator.log').read_text(errors='replace')[-2000:]}")
+    log(f"compiled {parameter_set} ({cpu_s:.1f} CPU-s)")
     return cpu_s
+
+
+def case_result(text, code, name):
+    """(passed, reason) of case name from its run's output and exit code. A run that exits non-zero
+    fails whatever it printed."""
+    passed, reason = verdict(text, name)
+    if code != 0:
+        return False, f"exit {code}" + (f", {reason}" if reason else "")
+    return passed, reason
 
 
 def run_case(folder, name, parameter_set):
     """One case on one set in its own folder: (label, passed, reason, cpu_s)."""
     case_folder = folder / "cases" / parameter_set / name
     case_folder.mkdir(parents=True, exist_ok=True)
-    code, cpu_s = run_counted(["vvp", "-n", str(folder / parameter_set / "logic.vvp"), f"+case={name}"],
-                              case_folder, "vvp.log")
+    code, cpu_s = run_counted([str(folder / parameter_set / "obj" / BINARY), f"+case={name}"], case_folder,
+                              "run.log")
     with sim.CPU_LOCK:
         sim.CPU_SECONDS[0] += cpu_s
-    text = (case_folder / "vvp.log").read_text(errors="replace")
-    passed, reason = verdict(text, name)
-    if code != 0:
-        passed, reason = False, f"vvp exit {code}" + (f", {reason}" if reason else "")
+    text = (case_folder / "run.log").read_text(errors="replace")
+    passed, reason = case_result(text, code, name)
     word = "pass" if passed else f"fail: {reason}"
     log(f"case {label(name, parameter_set)} {word} ({cpu_s:.1f} CPU-s)")
     return label(name, parameter_set), passed, reason, cpu_s
@@ -202,14 +226,14 @@ def main(corner_name):
     # The logic bench simulates no transistor corner: corner_name is not used.
     folder = ROOT / "build" / "bench" / "logic"
     sets = sorted({parameter_set for _, parameter_set in CASES})
-    for parameter_set in sets:
-        cpu_s = compile_set(folder / parameter_set, parameter_set)
-        with sim.CPU_LOCK:
-            sim.CPU_SECONDS[0] += cpu_s
     with ThreadPoolExecutor(WORKERS) as pool:
+        compiles = list(pool.map(lambda parameter_set: compile_set(folder / parameter_set, parameter_set), sets))
+        with sim.CPU_LOCK:
+            sim.CPU_SECONDS[0] += sum(compiles)
         results = list(pool.map(lambda case: run_case(folder, *case), CASES))
     rows = [(name, passed, reason) for name, passed, reason, _ in results]
     missed = [name for name, passed, _ in rows if not passed]
+    log(f"{len(sets)} sets compiled, {sum(compiles):.0f} CPU-s")
     log(f"{len(rows) - len(missed)} of {len(rows)} cases pass, {sum(r[3] for r in results):.0f} CPU-s"
         + (f", missed: {', '.join(missed)}" if missed else ""))
     reset = reset_test(folder / "reset")

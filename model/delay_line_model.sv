@@ -44,15 +44,16 @@ module delay_line_model #(
     tap15 = 1'b1;
   end
 
-  // detector and pump: each tap16 edge against the next reference edge
+  // detector and pump: each tap16 edge against the next reference edge. A product with $realtime
+  // as a factor truncates it to an integer in Verilator 5.046, and the sum with zero keeps it real.
   always @(posedge ref_clk) begin
     if (dll_hold)
       line_delay = MINIMUM_DELAY;
     else if (started)
-      line_delay = line_delay + LINE_GAIN * ($realtime * PS - last_rise - line_delay);
+      line_delay = line_delay + LINE_GAIN * (($realtime + 0.0) * PS - last_rise - line_delay);
     if (line_delay < MINIMUM_DELAY) line_delay = MINIMUM_DELAY;
     if (line_delay > MAXIMUM_DELAY) line_delay = MAXIMUM_DELAY;
-    last_rise = $realtime * PS;
+    last_rise = ($realtime + 0.0) * PS;
     started = 1'b1;
 
     // combined pulses of this period
@@ -63,6 +64,8 @@ module delay_line_model #(
     end
   end
 
-  // tap 15 is inverted, as every odd tap
-  always @(ref_clk) tap15 <= #(15.0 * line_delay / TAPS / PS) !ref_clk;
+  // Tap 15 is inverted, as every odd tap. Verilator 5.046 keeps one value for each delayed assignment,
+  // so the 30 ns delay, longer than half a period, takes one assignment for each edge.
+  always @(posedge ref_clk) tap15 <= #(15.0 * line_delay / TAPS / PS) 1'b0;
+  always @(negedge ref_clk) tap15 <= #(15.0 * line_delay / TAPS / PS) 1'b1;
 endmodule

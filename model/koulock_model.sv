@@ -5,9 +5,11 @@
 // reference passes ref_buffer into the delay line, whose combined clock feeds the wide PFD and,
 // through ref_retimer, the narrow one. Both pumps drive one loop filter, and the lock indicator
 // on the wide PFD picks which pump is enabled. Every block value comes from koulock_parameters.svh,
-// which this module and ring_model include, so a bench instantiates the model with its ports alone
-// and picks a parameter set by the folder it compiles in.
-module koulock_model (
+// which this module and ring_model include, so a bench picks a parameter set by the folder it
+// compiles in. The filter's publish step is the one value a bench may set on the instance.
+module koulock_model #(
+  parameter real FILTER_PUBLISH_STEP = 10e-12
+) (
   input  logic       ref_in,
   input  logic [2:0] band,
   input  logic [1:0] psel,
@@ -92,6 +94,6 @@ module koulock_model (
 
   loop_filter_model #(
     .R(FILTER_R), .RS(FILTER_RS), .C1(FILTER_C1), .C2(FILTER_C2), .PRESET_RESISTANCE(PRESET_RESISTANCE),
-    .VDD(VDD), .START_VCTL(START_VCTL)
+    .VDD(VDD), .START_VCTL(START_VCTL), .PUBLISH_STEP(FILTER_PUBLISH_STEP)
   ) filter (.current(pump_current), .wide(wide), .preset(preset), .vctl(vctl));
 endmodule

@@ -33,9 +33,10 @@ module koulock_stimulus;
     .clk_out(clk_out), .ref_clk(ref_clk), .mon_clk(mon_clk), .wide(wide)
   );
 
-  // bench time of the model's present instant
+  // bench time of the model's present instant. A product with $realtime as a factor truncates it
+  // to an integer in Verilator 5.046, and the sum with zero keeps it real.
   function automatic real bench_time();
-    bench_time = $realtime * PS - RUN_IN;
+    bench_time = ($realtime + 0.0) * PS - RUN_IN;
   endfunction
 
   // rising edge of reference cycle k on the bench's clock
@@ -75,8 +76,8 @@ module koulock_stimulus;
     forever begin
       rise = reference_rise(k) + RUN_IN + REFERENCE_EDGE / 2.0;
       fall = 0.5 * (reference_rise(k) + reference_rise(k + 1)) + RUN_IN + REFERENCE_EDGE / 2.0;
-      #((rise - $realtime * PS) / PS) ref_in = 1'b1;
-      #((fall - $realtime * PS) / PS) ref_in = 1'b0;
+      #((rise - ($realtime + 0.0) * PS) / PS) ref_in = 1'b1;
+      #((fall - ($realtime + 0.0) * PS) / PS) ref_in = 1'b0;
       k = k + 1;
     end
   end

@@ -28,10 +28,12 @@ module lock_indicator_model #(
   real last;
   logic charging;
 
+  // A product with $realtime as a factor truncates it to an integer in Verilator 5.046, and the sum
+  // with zero keeps it real.
   task automatic advance;
     real now;
     real rate;
-    now = $realtime * PS;
+    now = ($realtime + 0.0) * PS;
     rate = CHARGE_RATE * ((charging ? 1.0 : 0.0) - (wide ? HANDOVER_DUTY : RETURN_DUTY));
     voltage = voltage + rate * (now - last);
     if (voltage < 0.0) voltage = 0.0;

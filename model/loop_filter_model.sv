@@ -80,9 +80,11 @@ module loop_filter_model #(
                           + ((a22 - lambda2) * e1 - (a22 - lambda1) * e2) * x2) / (lambda1 - lambda2);
   endtask
 
+  // A product with $realtime as a factor truncates it to an integer in Verilator 5.046, and the sum
+  // with zero keeps it real.
   task automatic advance;
     real now;
-    now = $realtime * PS;
+    now = ($realtime + 0.0) * PS;
     if (now > last) begin
       if (preset_conductance > 0.0) advance_preset(now - last);
       else advance_free(now - last);

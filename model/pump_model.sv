@@ -34,16 +34,17 @@ module pump_model #(
     pumped = on * (code * (DOWN_UNIT_CURRENT * dn - UP_UNIT_CURRENT * up) + OFFSET_CURRENT);
   endfunction
 
-  // enable transient
+  // enable transient. A product with $realtime as a factor truncates it to an
+  // integer in Verilator 5.046, and the sum with zero keeps it real.
   always @(enable) begin
     level = 0.0;
-    enabled_at = $realtime * PS;
+    enabled_at = ($realtime + 0.0) * PS;
   end
 
   always begin
     #(ENABLE_STEP / PS);
     if (enable && level < 1.0) begin
-      level = 1.0 - $exp(-($realtime * PS - enabled_at) / ENABLE_TIME_CONSTANT);
+      level = 1.0 - $exp(-(($realtime + 0.0) * PS - enabled_at) / ENABLE_TIME_CONSTANT);
       if (level > SETTLED) level = 1.0;
     end
   end

@@ -105,3 +105,43 @@ def test_garbled_case_label_raises():
         logic.calibration_failures([("cold_start", False, "band")])
     with pytest.raises(SimulationError):
         logic.calibration_failures([(" on logic_tt", False, "band")])
+
+
+# Runs and compiles
+
+def test_exit_code_overrides_a_pass():
+    text = "note warm_start: locked\ncase warm_start pass\n- logic_bench.sv:1070: Verilog $finish\n"
+    assert logic.case_result(text, 0, "warm_start") == (True, "")
+    passed, reason = logic.case_result(text, 1, "warm_start")
+    assert not passed and reason.startswith("exit 1")
+    passed, reason = logic.case_result("%Error: logic_bench.sv:50: Assertion failed\n", 134, "warm_start")
+    assert not passed and "exit 134" in reason and "no verdict" in reason
+    assert logic.case_result("note warm_start: locked\n", 0, "warm_start") == (False, "no verdict")
+
+
+def test_compile_failure_raises(tmp_path, monkeypatch):
+    broken = tmp_path / "logic_bench.sv"
+    broken.write_text("module logic_bench;\n  initial begin\n    $display(\"case x pass\")\nendmodule\n")
+    monkeypatch.setattr(logic, "BENCH_SOURCE", broken)
+    with pytest.raises(SimulationError, match="verilator failed"):
+        logic.compile_set(tmp_path / "logic_tt", "logic_tt")
+
+
+def test_missing_compiler_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError, match="missing tool"):
+        logic.compile_set(tmp_path / "logic_tt", "logic_tt")
+
+
+def test_missing_parameter_set_raises(tmp_path):
+    with pytest.raises(SimulationError, match="missing parameter set"):
+        logic.compile_set(tmp_path / "nokit", "nokit")
+
+
+def test_compile_flags():
+    flags = " ".join(logic.VERILATOR_FLAGS)
+    assert "--binary" in flags and "--timing" in flags
+    assert "-march=native" not in flags
+    jobs = logic.VERILATOR_FLAGS[logic.VERILATOR_FLAGS.index("-j") + 1]
+    assert 1 <= int(jobs) <= 2
+    assert logic.WORKERS * int(jobs) <= 2

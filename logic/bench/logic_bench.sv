@@ -1,5 +1,10 @@
 `timescale 1ps/1fs
 
+// Register addresses and codes widen and narrow in the bench's sums as the language defines, and
+// the width lint of Verilator reports each one.
+// verilator lint_off WIDTHEXPAND
+// verilator lint_off WIDTHTRUNC
+
 // Self-checking bench of koulock_logic closed around the real-number model of koulock. +case=NAME
 // runs one case, which prints "case NAME pass" or "case NAME fail: reason". Every wait is bounded
 // by a count of reference cycles, and a bound that runs out fails the case.
@@ -99,15 +104,13 @@ module logic_bench;
   assign wide_to_logic = wide_held ? 1'b1 : wide;
   assign mon_to_logic = mon_stopped ? 1'b0 : mon_clk;
 
-  koulock_model model (
+  // The filter publishes vctl every 100 ps instead of 10 ps, which halves the run time. It still
+  // solves the network exactly at every pump event, and its fastest time constant is 1.5 ns.
+  koulock_model #(.FILTER_PUBLISH_STEP(100e-12)) model (
     .ref_in(ref_in), .band(band), .psel(psel), .code(pump_code), .align(align), .dll_hold(dll_hold),
     .force_wide(force_wide), .pumps_off(pumps_off), .preset(preset),
     .clk_out(clk_out), .ref_clk(ref_clk), .mon_clk(mon_clk), .wide(wide)
   );
-
-  // The filter publishes vctl every 100 ps instead of 10 ps, which halves the run time. It still
-  // solves the network exactly at every pump event, and its fastest time constant is 1.5 ns.
-  defparam model.filter.PUBLISH_STEP = 100e-12;
 
   koulock_logic control_logic (
     .ref_clk(ref_clk), .rst_n(rst_n), .warm(warm), .mon_clk(mon_to_logic), .wide(wide_to_logic),
@@ -117,9 +120,10 @@ module logic_bench;
     .locked(locked), .lock_lost(lock_lost), .cal_fail(cal_fail)
   );
 
-  // rst_n falls 1 ps in, a reset edge that no process can miss at time zero
+  // rst_n falls 1 ps in, a reset edge that no process can miss at time zero. It starts high, since
+  // a two-state simulator reads an unknown start as low and sees no edge.
   initial begin
-    rst_n = 1'bx;
+    rst_n = 1'b1;
     #1;
     rst_n = 1'b0;
   end

@@ -11,6 +11,7 @@ values, which a two-state simulator has none of, so it stays in Icarus.
 import re
 import shutil
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 from benches import sim
@@ -36,7 +37,7 @@ VERILATOR_FLAGS = [
     # Verilator 5.046 splits and reorders an always block around its delayed assignments without
     # seeing what they read: the delay line's pulses then took the last period's tap delay.
     "-fno-split", "-fno-reorder",
-    # -O1 compiles in two thirds of the time of the default -Os and runs a case faster.
+    # -O1 takes three fifths of the compile time of the default -Os, and a case runs a fifth faster.
     "-MAKEFLAGS", "OPT_FAST=-O1",
 ]
 
@@ -169,13 +170,14 @@ def compile_set(folder, parameter_set):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(parameters, folder / PARAMETER_FILE)
     shutil.rmtree(folder / "obj", ignore_errors=True)
+    start = time.monotonic()
     code, cpu_s = run_counted(["verilator"] + VERILATOR_FLAGS + ["--Mdir", "obj", "-o", BINARY, "-I" + str(folder),
                                                                 "--top-module", BENCH_TOP]
                               + models + logic_sources() + [str(BENCH_SOURCE)], folder, "verilator.log")
     if code != 0 or not (folder / "obj" / BINARY).is_file():
         raise SimulationError(f"verilator failed on {parameter_set} in {folder}:\n"
                               f"{(folder / 'verilator.log').read_text(errors='replace')[-2000:]}")
-    log(f"compiled {parameter_set} ({cpu_s:.1f} CPU-s)")
+    log(f"compiled {parameter_set} ({cpu_s:.1f} CPU-s, {time.monotonic() - start:.1f} s)")
     return cpu_s
 
 

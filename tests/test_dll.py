@@ -183,3 +183,91 @@ def test_line_delays_fail_on_missing_or_garbled_edges():
         dll.line_delays(ref, ref[:3] - 1e-9)
     with pytest.raises(MeasurementError):
         dll.line_delays(ref[:1], ref[:1] + 70e-9)
+
+
+def test_charge_zero_finds_the_control_of_no_charge_in_either_order():
+    # 2 fC a period for each mV above 0.390 V
+    def charge(control):
+        return 2e-15 * (control - 0.390) / 1e-3
+    for first, second in ((0.402, 0.391), (0.391, 0.402), (0.385, 0.388)):
+        assert dll.charge_zero((first, charge(first)), (second, charge(second))) == pytest.approx(0.390, abs=1e-9)
+
+
+def test_charge_zero_keeps_the_sign_of_the_charge():
+    # Charge that falls with control has its zero on the other side of the points
+    assert dll.charge_zero((0.40, 4e-15), (0.39, 2e-15)) == pytest.approx(0.38)
+    assert dll.charge_zero((0.40, -4e-15), (0.39, -2e-15)) == pytest.approx(0.38)
+    assert dll.charge_zero((0.40, 4e-15), (0.39, 6e-15)) == pytest.approx(0.42)
+
+
+def test_charge_zero_fails_without_a_secant():
+    with pytest.raises(MeasurementError):
+        dll.charge_zero((0.40, 4e-15), (0.40, 2e-15))
+    with pytest.raises(MeasurementError):
+        dll.charge_zero((0.40, 4e-15), (0.39, 4e-15))
+    with pytest.raises(MeasurementError):
+        dll.charge_zero((0.40, float("nan")), (0.39, 2e-15))
+
+
+def hold_figures(start=0.402, slope=70e-9, late=0.85e-9, zero=0.3895):
+    """Printed values of a settle run whose checks moved the control as the bench means."""
+    held = start - late / slope
+    figures = {"reference_3": 2 * PERIOD + 0.16e-9, "line_3": 3 * PERIOD + 0.16e-9 + late,
+               "reference_7": 6 * PERIOD + 0.16e-9, "line_7": 7 * PERIOD + 0.2e-9,
+               "charge_3": 2e-15 * (start - zero) / 1e-3, "charge_7": 2e-15 * (held - zero) / 1e-3}
+    figures["hold_3"] = held
+    figures["hold_7"] = zero
+    return figures
+
+
+def test_hold_steps_recompute_the_run_s_controls():
+    held, released = dll.hold_steps(hold_figures(), 0.402, 70e-9)
+    assert held == pytest.approx(0.402 - 0.85e-9 / 70e-9, abs=1e-9)
+    assert released == pytest.approx(0.3895, abs=1e-9)
+    # An early line is held higher than its start
+    held, _ = dll.hold_steps(hold_figures(late=-0.5e-9), 0.402, 70e-9)
+    assert held > 0.402
+
+
+def test_hold_steps_fail_on_a_missing_or_disagreeing_value():
+    figures = hold_figures()
+    del figures["charge_7"]
+    with pytest.raises(MeasurementError):
+        dll.hold_steps(figures, 0.402, 70e-9)
+    figures = hold_figures()
+    figures["hold_7"] += 2e-6
+    with pytest.raises(MeasurementError):
+        dll.hold_steps(figures, 0.402, 70e-9)
+    # A late line held higher, the sign swapped in the deck
+    figures = hold_figures()
+    figures["hold_3"] = 0.402 + 0.85e-9 / 70e-9
+    with pytest.raises(MeasurementError):
+        dll.hold_steps(figures, 0.402, 70e-9)
+    # The line edge of the wrong period
+    figures = hold_figures()
+    figures["line_3"] = figures["reference_3"] - 1e-9
+    with pytest.raises(MeasurementError):
+        dll.hold_steps(figures, 0.402, 70e-9)
+
+
+def test_hold_analysis_times_each_check_on_its_own_period():
+    lines = dll.hold_analysis(450e-9, 0.9, 0.402, 70e-9)
+    text = "\n".join(lines)
+    assert lines[0] == f"stop when time = {3.25 * PERIOD:g}"
+    assert lines[1] == f"stop when time = {7.25 * PERIOD:g}"
+    assert lines[2].startswith("tran 20p 4.5e-07 0 ")
+    assert "meas tran line_3 when v(tap16)=0.9 rise=3" in text
+    assert "meas tran reference_7 when v(ref_clk)=0.9 rise=7" in text
+    assert f"integ i(vforce) from={2.25 * PERIOD:g} to={3.25 * PERIOD:g}" in text
+    assert f"integ i(vforce) from={6.25 * PERIOD:g} to={7.25 * PERIOD:g}" in text
+    assert text.count("alter vforce dc = $&hold_") == 2
+    assert text.count("resume") == 2
+
+
+def test_hold_lines_release_the_control_once():
+    lines = dll.hold_lines(1.8, 0.402, 7.5 * PERIOD)
+    assert lines[0] == "vforce control_force 0 0.402"
+    assert lines[1].startswith("sforce xline.control control_force control_release 0 ")
+    assert "vt=0.9" in lines[2]
+    assert lines[3] == f"vrelease control_release 0 pwl(0 1.8 {7.5 * PERIOD:g} 1.8 {7.5 * PERIOD + 100e-12:g} 0)"
+    assert lines[4].startswith(".ic v(xline.xdetector.armed)=1.8 ")

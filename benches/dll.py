@@ -4,11 +4,10 @@ The reference side is the top's (benches/reference.py). The nominal run at each 
 releases the line from minimum delay, measures its lock and the edge spacing, and takes the
 delay range with the control forced to each rail. A mismatch sample (signoff sets
 SIGNOFF_SEED) measures the edge spacing alone, from a start near its own lock: two short
-runs with the control forced find the control at which the line spans one period. The settle
-run holds the control there while the line's bias settles, moves it twice to the control at
-which the pump's charge a period is zero, releases it, settles and measures. In a sample the
-top's load cells, which sit still in this bench, are capacitors that draw the charge an edge
-that the cells draw in a run of their own at the sample's corner and seed.
+runs with the control forced find the control at which the line spans one period, and a
+free run from that control settles and measures. In a sample the top's load cells, which sit
+still in this bench, are capacitors that draw the charge an edge that the cells draw in a run
+of their own at the sample's corner and seed.
 """
 
 import math
@@ -41,22 +40,12 @@ CONTROL_SETTLED = 0.5e-3
 ESTIMATE_CONTROLS = (0.38, 0.42)
 ESTIMATE_STOP = 1.5 * PERIOD
 # From the operating point the line's bias takes some five periods to settle once the reference
-# runs, and the line slows by about 0.9 ns at tt meanwhile. A loop free from the start follows it,
-# and its control creeps by tenths of a millivolt a period until about the sixteenth. At ff_cold
-# the control of some samples wanders by 0.5 to 0.9 mV over four periods even then. A sample whose
-# control still moves after its held start runs once more, free, settling this many periods.
+# runs, and the line slows by about 0.9 ns at tt meanwhile. The loop follows it, and its control
+# creeps by tenths of a millivolt a period until about the sixteenth (sample 1 at ss_hot).
+SETTLE_PERIODS = 16
+# At ff_cold the control of some samples still wanders by 0.5 to 0.9 mV over four periods after the
+# sixteenth. Such a sample runs once more from its start, settling this many periods.
 LONGER_SETTLE_PERIODS = 32
-
-# Held start of a mismatch sample. The control is forced while the bias settles, and is moved at
-# two checks, each a quarter period after the reference edge that closes the period it measures,
-# clear of the pump's pulses and of the reference's breakpoints. The first puts the line's delay
-# at one period. The bias follows a step of the control over some four periods, so the second
-# comes four periods later and puts the pump's charge a period at zero, by the secant through
-# both checks. The release comes a period after the second.
-HOLD_CHECKS = (3, 7)
-CHECK_PHASE = 0.25
-HOLD_SETTLE_PERIODS = 11
-FORCE_NODE = "control_force"
 
 WAVE_SIGNALS = "v(ref_clk) v(tap16) v(combined) v(xline.control)"
 
@@ -65,21 +54,20 @@ WAVE_SIGNALS = "v(ref_clk) v(tap16) v(combined) v(xline.control)"
 TIGHT_TRUNCATION = ".options trtol=1"
 
 
-def line_run_body(vdd, hold_release, stop, first_edge, extra=(), truncation=TIGHT_TRUNCATION, loads=None,
-                  analysis=None):
+def line_run_body(vdd, hold_release, stop, first_edge, extra=(), truncation=TIGHT_TRUNCATION, loads=None):
     """Reference side driven by the 31.25 MHz reference, with the bench's lines and the .control block.
 
-    loads holds the load capacitances, or is None for the load cells. analysis replaces the plain
-    tran line of the .control block.
+    loads holds the load capacitances, or is None for the load cells.
     """
     count = int((stop - first_edge) / PERIOD) + 2
     lines = [reference.reference_side(vdd, hold_release, reference.reference_pulse(vdd, first_edge, count), loads)]
     lines += list(extra)
     if truncation:
         lines.append(truncation)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    lines += list(analysis) if analysis else [f"tran 20p {stop:g} 0 {MAXIMUM_STEP}"]
-    lines += [f"wrdata wave.txt {WAVE_SIGNALS}", ".endc"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 20p {stop:g} 0 {MAXIMUM_STEP}",
+              f"wrdata wave.txt {WAVE_SIGNALS}",
+              ".endc"]
     return "\n".join(lines)
 
 
@@ -207,85 +195,6 @@ def control_for(control, delay, slope, target):
     return control + (target - delay) / slope
 
 
-def charge_zero(first, second):
-    """Control at which the pump's charge a period is zero, by the secant through two (control, charge) points."""
-    (control_a, charge_a), (control_b, charge_b) = first, second
-    values = (control_a, charge_a, control_b, charge_b)
-    if not all(np.isfinite(value) for value in values):
-        raise MeasurementError(f"hold check values {values} are not all finite")
-    if control_a == control_b or charge_a == charge_b:
-        raise MeasurementError(f"hold checks at {control_a:g} and {control_b:g} V with charges "
-                               f"{charge_a:g} and {charge_b:g} C give no secant")
-    return control_b - charge_b * (control_b - control_a) / (charge_b - charge_a)
-
-
-def detector_start(vdd):
-    """Detector preset as if tap16 had just come, so it pairs the reference edge at t = 0 with that."""
-    detector = "xline.xdetector"
-    return (f"v({detector}.armed)={vdd:g} v({detector}.reference_seen)=0 "
-            f"v({detector}.feedback_seen)={vdd:g}")
-
-
-def hold_lines(vdd, start, release):
-    """Forced control through a switch that opens at release, and the detector preset."""
-    return [f"vforce {FORCE_NODE} 0 {start:.6g}",
-            f"sforce xline.control {FORCE_NODE} control_release 0 release_switch",
-            f".model release_switch sw vt={vdd / 2:g} vh=0 ron=1 roff=1e15",
-            f"vrelease control_release 0 pwl(0 {vdd:g} {release:g} {vdd:g} {release + 100e-12:g} 0)",
-            f".ic {detector_start(vdd)}"]
-
-
-def hold_analysis(stop, level, start, slope, checks=HOLD_CHECKS):
-    """Transient with the two hold checks, each of which measures the last period and moves the control.
-
-    At each check k, line_k and reference_k time the k-th rising edges of tap16 and ref_clk, the
-    line edge being the one launched a period before, and charge_k is the charge into the forced
-    control over the period about the k-th reference edge after t = 0.
-    """
-    first, second = checks
-    lines = [f"stop when time = {(check + CHECK_PHASE) * PERIOD:g}" for check in checks]
-    lines.append(f"tran 20p {stop:g} 0 {MAXIMUM_STEP}")
-    for check in checks:
-        lines += [f"meas tran reference_{check} when v(ref_clk)={level:g} rise={check}",
-                  f"meas tran line_{check} when v(tap16)={level:g} rise={check}",
-                  f"meas tran charge_{check} integ i(vforce) from={(check + CHECK_PHASE - 1) * PERIOD:g} "
-                  f"to={(check + CHECK_PHASE) * PERIOD:g}"]
-        if check == first:
-            lines.append(f"let hold_{check} = {start:.9g} - (line_{check} - reference_{check} - "
-                         f"{PERIOD:g}) / {slope:.9g}")
-        else:
-            lines.append(f"let hold_{check} = hold_{first} - charge_{check} * (hold_{first} - {start:.9g}) / "
-                         f"(charge_{check} - charge_{first})")
-        # meas prints seven digits, print the ten of numdgt, and the bench reads the last
-        lines += [f"print reference_{check} line_{check} charge_{check} hold_{check}",
-                  f"alter vforce dc = $&hold_{check}", "resume"]
-    return lines
-
-
-def hold_steps(figures, start, slope, checks=HOLD_CHECKS):
-    """The held controls that the settle run's checks chose, recomputed from its measurements.
-
-    The run's own arithmetic must agree, so a check that timed the wrong edges or a wrong sign
-    in the deck fails here.
-    """
-    first, second = checks
-    names = [f"{kind}_{check}" for check in checks for kind in ("reference", "line", "charge", "hold")]
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise MeasurementError(f"settle run printed no {', '.join(missing)}")
-    for check in checks:
-        delay = figures[f"line_{check}"] - figures[f"reference_{check}"]
-        if not 0 < delay < 2 * PERIOD:
-            raise MeasurementError(f"line delay {delay:g} s at hold check {check} lies outside 0 to two periods")
-    held = control_for(start, figures[f"line_{first}"] - figures[f"reference_{first}"], slope, PERIOD)
-    released = charge_zero((start, figures[f"charge_{first}"]), (held, figures[f"charge_{second}"]))
-    for check, value in ((first, held), (second, released)):
-        if not abs(figures[f"hold_{check}"] - value) < 1e-6:
-            raise MeasurementError(f"settle run held {figures[f'hold_{check}']:.6g} V at check {check}, "
-                                   f"the checks give {value:.6g} V")
-    return held, released
-
-
 def edges_of(wave, name, level):
     if name not in wave:
         raise SimulationError(f"waveform has no {name}")
@@ -341,52 +250,22 @@ def load_capacitances(bench):
 
 
 def forced_delay(bench, tag, control, level, loads=None):
-    """Delay of the first reference edge to tap16 with the control forced, from the operating point.
-
-    The detector starts preset, as in the settle run. Left to arm on the first tap16 edge, it ran
-    a pump pulse of a whole period when that edge came just before a reference edge.
-    """
+    """Delay of the first reference edge to tap16 with the control forced, from the operating point."""
     vdd = bench.corner.vdd
     # An estimate only: the default truncation tolerance serves at about 60 % of the CPU time.
-    run = bench.run(tag, line_run_body(vdd, 0, ESTIMATE_STOP, 0,
-                                       [f"vforce xline.control 0 {control:.6g}", f".ic {detector_start(vdd)}"],
+    run = bench.run(tag, line_run_body(vdd, 0, ESTIMATE_STOP, 0, [f"vforce xline.control 0 {control:.6g}"],
                                        truncation=None, loads=loads))
     wave = run.wave()
     return line_delays(edges_of(wave, "v(ref_clk)", level), edges_of(wave, "v(tap16)", level))[0], run
-
-
-def held_settle(bench, level, start, slope, loads):
-    """Settle run from a held control: the bias settles, the checks move the control, the line runs free."""
-    vdd = bench.corner.vdd
-    release = (HOLD_CHECKS[-1] + 1 + CHECK_PHASE) * PERIOD
-    stop = (HOLD_SETTLE_PERIODS + SPACING_PERIODS) * PERIOD + SPACING / 4
-    run = bench.run("settle", line_run_body(vdd, 0, stop, 0, hold_lines(vdd, start, release), loads=loads,
-                                            analysis=hold_analysis(stop, level, start, slope)))
-    held = hold_steps(run.figures, start, slope)
-    for value in held:
-        if not 0 < value < vdd:
-            raise MeasurementError(f"held control {value:.3f} V lies outside the supply")
-    return run, held, release
-
-
-def free_settle(bench, start, loads, settle_periods):
-    """Settle run free from the start control, with the detector preset."""
-    vdd = bench.corner.vdd
-    periods = settle_periods + SPACING_PERIODS
-    start_state = f".ic v(xline.control)={start:.6g} {detector_start(vdd)}"
-    return bench.run("settle_longer", line_run_body(vdd, 0, periods * PERIOD + SPACING / 4, 0, [start_state],
-                                                    loads=loads))
 
 
 def sample(bench, level):
     """Edge spacing of one mismatch sample, from a start near its own lock.
 
     Two runs with the control forced give the line's delay at two controls from the operating
-    point, and so the control at which it spans one period. The settle run holds the control
-    there, moves it at two checks and then releases the line, with the detector ready from the
-    start, and measures. A sample whose control still moves runs free from that start for longer.
-    Every run of a sample has the same transistors in the same order, so a seeded header gives all
-    of them the same mismatch.
+    point, and so the control at which it spans one period. The free run starts there with the
+    detector ready, settles and measures. Every run of a sample has the same transistors in the
+    same order, so a seeded header gives all of them the same mismatch.
     """
     vdd = bench.corner.vdd
     loads, loads_run = load_capacitances(bench)
@@ -395,25 +274,29 @@ def sample(bench, level):
         delay, run = forced_delay(bench, f"estimate_{index}", control, level, loads)
         points.append((control, delay))
         runs.append(run)
-    slope = delay_slope(*points)
-    start = control_for(*points[-1], slope, PERIOD)
+    start = control_for(*points[-1], delay_slope(*points), PERIOD)
     if not 0 < start < vdd:
         raise MeasurementError(f"start control {start:.3f} V lies outside the supply")
-    settle, held, release = held_settle(bench, level, start, slope, loads)
-    runs.append(settle)
-    settle_periods, free_start = HOLD_SETTLE_PERIODS, release
-    wave = settle.wave()
-    try:
-        edge_error, drift, combined = spacing_figures(wave, level, SPACING_PERIODS)
-    except NotSettled as err:
-        print(f"dll {bench.corner.name}: {err} after {HOLD_SETTLE_PERIODS} periods from the held start, "
-              f"settling {LONGER_SETTLE_PERIODS} free", file=sys.stderr)
-        settle_periods, free_start = LONGER_SETTLE_PERIODS, 0
-        settle = free_settle(bench, start, loads, LONGER_SETTLE_PERIODS)
+    # The detector starts as if tap16 had just come, so it pairs the reference edge at t = 0 with
+    # that, and every later tap16 edge with the next reference edge whichever comes first.
+    detector = "xline.xdetector"
+    start_state = (f".ic v(xline.control)={start:.6g} v({detector}.armed)={vdd:g} "
+                   f"v({detector}.reference_seen)=0 v({detector}.feedback_seen)={vdd:g}")
+    for settle_periods, tag in ((SETTLE_PERIODS, "settle"), (LONGER_SETTLE_PERIODS, "settle_longer")):
+        periods = settle_periods + SPACING_PERIODS
+        settle = bench.run(tag, line_run_body(vdd, 0, periods * PERIOD + SPACING / 4, 0, [start_state],
+                                              loads=loads))
         runs.append(settle)
         wave = settle.wave()
-        edge_error, drift, combined = spacing_figures(wave, level, SPACING_PERIODS)
-    if combined[0] < settle_periods * PERIOD - SPACING or combined[0] < free_start:
+        try:
+            edge_error, drift, combined = spacing_figures(wave, level, SPACING_PERIODS)
+            break
+        except NotSettled as err:
+            if settle_periods == LONGER_SETTLE_PERIODS:
+                raise
+            print(f"dll {bench.corner.name}: {err} after {settle_periods} periods, settling "
+                  f"{LONGER_SETTLE_PERIODS}", file=sys.stderr)
+    if combined[0] < settle_periods * PERIOD - SPACING:
         raise MeasurementError(f"measured periods start at {combined[0]:g} s, inside the settling periods")
     reference_edges = edges_of(wave, "v(ref_clk)", level)
     line_edges = edges_of(wave, "v(tap16)", level)
@@ -422,8 +305,6 @@ def sample(bench, level):
                "static_error_ps": float(np.mean(errors)) * 1e12,
                "control_drift_mv": drift * 1e3,
                "start_control_v": start,
-               "held_control_v": held[0],
-               "release_control_v": held[1],
                "start_error_ps": float(line_delays(reference_edges, line_edges)[0] - PERIOD) * 1e12,
                "lock_control_v": float(np.mean(wave["v(xline.control)"][wave["time"] > combined[0]])),
                "settle_periods": settle_periods,

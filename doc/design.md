@@ -91,7 +91,7 @@ The ring's current rose about four times and its node charge swing six times (12
 | band 6 | 1705 to 1229 | 1352 to 912 | 1024 to 768 | 1735 to 1035 |
 | band 7 | 1771 to 1315 | 1471 to 1000 | 1115 to 841 | 1886 to 1137 |
 
-Every bench that needs a band and a pump code takes them from benches/calibration.py, which does what the sequencer will do. A binary search over the band code runs with vctl at the middle tap (0.50 vdd). The two bands either side of the target are then measured at the low and high taps (0.42 and 0.58 vdd), and the one whose straight-line lock voltage lies nearest the window's centre is kept. The pump code sets Icp R |Kvco|/f to 0.44 V with the secant gain between the two taps.
+Every bench that needs a band and a pump code takes them from benches/calibration.py, which follows the logic's calibration rule (logic/koulock_calibration.sv) on the monitor's counts. A binary search over the band code runs with vctl at the middle tap (0.50 vdd) over a gate of 64 reference cycles and finds the slowest band that reaches the target. From that band the choice walks down, each band counted over 512 cycles at the low and high taps (0.42 and 0.58 vdd), until a band's predicted lock lies at or below the centre (39/256 of the tap span above the low tap) or band 0 is counted. The band nearest the centre is kept if it lies inside the calibration window (-272/256 to 350/256 of the span). Its pump code is round(6.336 (low + high) / (low - high)) on the two counts, a half rounded up, so it needs no supply: the taps and Icp R both scale with vdd. A count is taken as the nearest whole count of f / 16 over the gate. On the committed parameter sets this gives the band and code that the logic stores on every channel at tt, ss_hot and ff_cold, which tests/test_calibration.py checks against the logic bench's cold_start runs (doc/notes/calibration-logic-rule.md). The transistor benches now run channel 2 at band 5 code 71 (tt), band 7 code 94 (ss_hot) and band 3 code 53 (ff_cold).
 
 The band order is a row of its own, osc_band_order: the smallest step between consecutive band codes at the window's centre must exceed 2 %, more than one count of the band search at 500 MHz (1.6 %). The planted fault band_bits swaps band bits 0 and 1 where the band code enters the ring (the ring's instance in the top and in the osc bench's deck), so codes 1 and 2 and codes 5 and 6 trade places. On a patched copy the osc bench at tt read -18.7 % (and an overlap of -0.85 %), against 9.2 % on the clean ring, a margin of 7.2 points over the limit.
 
@@ -169,7 +169,7 @@ The loop bench (`python3 -m benches loop`, bench loop in signoff) works at chann
 2. Line run. The reference side of the top (benches/decks/reference_side.sp) locks from minimum delay on its own for 0.9 us, beside step 1. Its control voltage is carried into the settling run, and every node over its last period is kept for step 4.
 3. Settling run. Every block is on transistors except the ring, converters and prescaler, which become a controlled oscillator (XSPICE d_osc) at f/P with 60 ps edges, fitted in step 1. Its control input carries the measured doublet. The control logic runs in it, co-simulated (below). The run starts with vctl and C1 at the voltage that puts the ring 3 % below 1 GHz, the indicator narrow and the logic in reset with the pumps off. The logic is released warm, takes the channel's codes and a control write through its register port, and raises align, enables the pumps and pulses force_wide after the fifth reference edge, at 130.5 ns. So the run shows both pumps' enable, acquisition, handover and narrow settling. It lasts 1.0 us, 0.87 us after force_wide. At its end the narrow loop must be at rest: narrow over the last eight reference cycles and its phase error drifting less than 3 ps a cycle. A run not at rest goes on from its end state in chunks of 12 periods, up to 24 more. A continuation can't carry the logic's state, so it holds the logic's outputs by sources (benches/decks/loop_top.sp) at the band, code, align high, pumps on and force_wide low that the logic drives in its state RUN, and the bench checks those outputs at the end of the co-simulated run.
 4. Alignment. Two runs of the whole top with the pumps off. The first, at the oscillator table's lock voltage, measures the top's ring and moves vctl to the target. The second, at that start vctl, finds a divider8 edge in steady counting and writes the ring's and the dividers' nodes throughout, and their state 3 ns before the edge is kept. The ring frequency of the top itself at that vctl is measured there, so the transistor run starts where the top's own ring runs at 1 GHz.
-5. Transistor runs. Every block is on transistors and starts running. The reference side takes every node from the line run at the instant that puts the retimed reference edge 200 ps after divider8's edge, so the feedback leads and the loop must correct it. Ten reference cycles follow, and the same ten cycles with pumps_off high run beside them. The pumps_off run gives the ring's own walk a cycle.
+5. Transistor runs. Every block is on transistors and starts running. The reference side takes every node from the line run at the instant that its record puts the retimed reference edge 200 ps after divider8's edge, so the feedback leads and the loop must correct it. The line run's record is kept at steps of up to 100 ps, so a first run of 4.5 ns reads both first edges, and the ring and dividers are then taken from the alignment record that much earlier or later. The narrow PFD starts idle, and the bench fails if up, dn, the retimed edge or divider8 starts high. Ten reference cycles follow, and the same ten cycles with pumps_off high run beside them. The pumps_off run gives the ring's own walk a cycle. Each run that follows another run of the same circuit takes that run's operating point as its .nodeset, which cuts the operating point of the whole top from about 20 CPU-s to under one (doc/notes/loop-step-levers.md).
 
 ### Control logic in the settling run
 
@@ -295,7 +295,7 @@ The tt rows of the fit table and the first tt column come from `signoff sim sign
 
 ### Real-number model
 
-model/ also holds a real-number SystemVerilog module for each block, wired in koulock_model.sv as spice/koulock.spice wires the transistors. It runs in Icarus, a few microseconds of loop time in a few seconds. The ring is a phase accumulator advanced every 10 or 20 ps on a table of every band at up to eight vctl points, linear between the points and held at the end points, with the same control doublet as the settling run's oscillator. A `scale` variable multiplies every band, for the logic bench's sweeps. The loop filter is solved in closed form between events, since the pump current is constant over each interval. doc/notes/step-model.md lists the modules and where each parameter comes from.
+model/ also holds a real-number SystemVerilog module for each block, wired in koulock_model.sv as spice/koulock.spice wires the transistors. It runs in Icarus (the model and step benches) and in Verilator (the logic bench), a few microseconds of loop time in a few seconds. The ring is a phase accumulator advanced every 10 or 20 ps on a table of every band at up to eight vctl points, linear between the points and held at the end points, with the same control doublet as the settling run's oscillator. A `scale` variable multiplies every band, for the logic bench's sweeps. The loop filter is solved in closed form between events, since the pump current is constant over each interval. doc/notes/step-model.md lists the modules and where each parameter comes from.
 
 Icarus takes no array parameters, so koulock_model and ring_model include koulock_parameters.svh themselves, and a bench picks its set by the folder it compiles in. The sets the logic bench uses are written by `make parameters` (benches/parameters.py) from block runs of the schematic at each corner: the ring with its loads in all eight bands at 0.05 and 0.25 V, the window's ends and the three taps, and the pumps, filter, control path and PFD reset at channel 2's code and lock. The narrow pump's halves are taken as the loop sees them, from its net charge over a reference cycle with the feedback 200 ps late and early. The lock indicator's dwell and trip points come from a run of the schematic that presets it, hands it over at 6 % duty and returns it at 50 % (benches/indicator.py, model_values), and its duty shares are the indicator bench's 20 and 42 %. The converter, divider and reference-side delays and the line's values are the plan's, since no short run measures them. The model bench builds the same set at its own corner in CI (below). The out-of-band set is the tt set with every ring frequency times 1.662, which puts 500 MHz outside every band inside the window. doc/notes/model-ring-table.md has the sets' figures. `make model` runs the model alone at channel 2 from tests/cases/model_channel2.svh.
 
@@ -468,5 +468,5 @@ A control write during start-up or calibration is held, the last one winning, an
 
 ### Logic bench
 
-The logic bench (`python3 -m benches logic`, bench logic in signoff, no corners) closes the logic around the real-number model with the parameter sets fitted at tt, ss_hot and ff_cold, one Icarus run a case. Each case checks its own outcome and prints pass or fail. Cases that calibrate a channel compare the stored band and code with the bench's own choice from the set's ring table. The bench prints logic.failures, logic.cases, logic.calibration_failures (the failures among the calibration cases, row logic_calibration) and the reset test's logic.reset_unknowns.
+The logic bench (`python3 -m benches logic`, bench logic in signoff, no corners) closes the logic around the real-number model with the parameter sets fitted at tt, ss_hot and ff_cold. Verilator compiles each set once with the model, the logic and the bench (--binary --timing), and each case runs on its set by plusarg. The reset test runs in Icarus, since Verilator is two-state and can't show an unknown output (doc/notes/logic-bench-verilator.md). Each case checks its own outcome and prints pass or fail. Cases that calibrate a channel compare the stored band and code with the bench's own choice from the set's ring table. The bench prints logic.failures, logic.cases, logic.calibration_failures (the failures among the calibration cases, row logic_calibration) and the reset test's logic.reset_unknowns.
 

@@ -151,8 +151,10 @@ power-up the codes and cal_fail are never reset and hold whatever the flops came
 ## Bench
 
 `python3 -m benches logic` from the project's root compiles logic_bench.sv with the model and each
-parameter set of tests/cases once, runs each case on its set in its own Icarus run (three at a
-time), and runs the reset test. Each case prints `case NAME pass` or `case NAME fail: reason`, the
+parameter set of tests/cases once in Verilator (--binary --timing, two sets at a time), runs each
+case on its set in its own run, and runs the reset test in Icarus. A run of the bench on the committed
+sets took 199 CPU-s, some 160 of them compiling, where the Icarus bench took 1704 CPU-s on the sets
+before them (doc/notes/logic-bench-verilator.md). Each case prints `case NAME pass` or `case NAME fail: reason`, the
 runner names it with its set, and the bench prints logic.failures, logic.cases,
 logic.calibration_failures (the failures among the cases that calibrate a channel: cold_start,
 wide_held_high, warm_reset_codes, out_of_band, warm_reset_failed, control_in_calibration and the band

@@ -75,3 +75,7 @@ A copy of dll_stage's netlist gave each starving fet a twin: a minimum inverter 
 ## What a shorter sample needs
 
 A free run period at trtol = 1 took 15.6 CPU-s at tt alone and 19 to 23 CPU-s with three runs side by side, and the two estimates about 37 s. A sample of 150 CPU-s therefore leaves about two periods to settle before the four measured. That needs a start within some 30 ps of the settled line, no displacement of the bias in the first half period, and no kick from the detector's preset. Only the ideal buffers came near it. The dll_pump cell and the bench are unchanged. The candidates are a buffer for nbias and pbias with an output impedance well under 1 kOhm over the first 16 ns (four times the diode current gives 700 Ohm), and a stage whose starving fets do not fall into triode once an output reaches its rail, which removes the kicks at their source.
+
+## The estimate runs' detector
+
+In the two forced estimate runs the detector is not preset and starts from the state that ngspice finds for its latches. With the load cells now capacitors the disturbance on bias_line is about 0.4 mV, not 12 mV. A preset moves the first-edge delay by up to 179 ps and the start control by -1.37 to +4.54 mV, and 19 of the 48 samples by 2 ps or more, so it is not in the bench (pending row dll_estimate_pulse, doc/notes/dll-sample-settling.md).

@@ -46,3 +46,5 @@ The charge is the bench's figure loop.charge_ratio, held within 25 % of one by i
 ## The judge takes the pump's own current
 
 The runs above asked for code x 2 uA times dn less up. The loop bench now takes Icp from an operating point of pump_narrow at the loop's code, with vctl at the transistor run's start (the mean of both halves, the bench's run channel2_pump, printed as icp_narrow_ua), as the judge was meant to. Judged so, the three runs above read 1.014, 1.216 and 0.946, with Icp of 96.4, 132.1 and 62.0 uA from the bench's own pump operating point run on each run's netlist and start vctl. The CI run's figures are in the README.
+
+With the narrow PFD started idle and the first edges placed by a first run (doc/notes/loop-step-levers.md), the charge ratio at tt reads 1.010 where it read 1.054 on the same tree before (`signoff sim`, schematic).

@@ -19,3 +19,7 @@ The instant taken from the line run is the one at which the next retimed referen
 Two more faults showed once the line was filled. divider8 can leave the operating point in a state that gives one short cycle (five prescaler cycles at tt), so the alignment run now keeps the state before an edge that ends two cycles of eight. The ring curve of the oscillator fit was taken 3 to 12 ns after the ring's kick, while its replica bias was still settling, and read 0.37 % fast against the same ring in the top after 90 ns, so the fit now measures from 40 to 52 ns.
 
 In the CI run on the fixed bench, the transistor runs held 32 ring cycles and 2 monitor cycles in every divider8 cycle at every corner, and the first cycle's pumping raised vctl and moved the phase error from -184, -171 and -186 ps to -49, -41 and -8 ps at tt, ss_hot and ff_cold. The transistor ring in the top still runs about 0.1 % slower than the fitted oscillator at the same vctl, so the phase error then drifts to between +139 and +220 ps before the loop turns it.
+
+## The start placed by a first run
+
+The first retimed edge still came 170.9 to 185.9 ps after divider8's first edge in later rehearsals, against the intended 200 ps, because the line run's record is kept at steps of up to 100 ps, and the narrow PFD started from its operating point with up and dn high. The bench now reads both first edges in a first run of 4.5 ns, takes the ring and dividers from the alignment record that much earlier or later, and starts the narrow PFD idle. At tt the first error reads -200.3 ps and at ff_cold -198.6 ps (`signoff sim` on the schematic, doc/notes/loop-step-levers.md).

@@ -265,3 +265,63 @@ The noise budget of the first loop was read against the plan's jitter budget.
      - The redesigned ring runs on about 2.2 mA at 1 GHz with pairs of W 76 um, so its nodes swing about 121 fC. Each ring node counts with its own ISF and noise. The bias that now tunes the ring was the next source (22 ps at tt on its first cut): its reference is filtered twice and its mirrors degenerated (doc/notes/ring-narrow-bands.md).
      - Rows ``jitter`` and ``jitter_stretch`` (model noise budget) and ``power_stretch`` (loop bench). ``python3 -m benches.noise --corner tt`` on the schematic: ring 4.64 ps, replica_bias 5.95 ps, 7.92 ps in all, free-running ring -94.0 dBc/Hz at 1 MHz against -85.4 before.
 
+
+Review of the redesigned ring, before it is drawn
+--------------------------------------------------
+
+The redesigned ring, its bias, the noise budget, the model's pump gain and the osc bench were read against the plan, with small decks on the kit's models (the bias over vctl at the three corners and three crossings, the replica loop's gain by series injection, the ring in the calibration form with and without its wire loads and with its reference from beta_bias, and one .noise run of the bias). A clean-clone CI run of a87cd96 and the waveforms of its settling runs were read, and the logic's stored codes on each corner's set were compared with the codes that the transistor benches use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Band 7 at the window's bottom reads 1116.9 MHz at ss_hot with the 15 fF wire loads and 1157.5 MHz without them, so channel 2 survives only if extraction costs under 13.6 %, where an extracted ring runs at 0.45 to 0.8 of its bare schematic.
+     - serious
+     - One delay cell drawn and extracted first, the ring sized from its ratio of extracted to schematic frequency at the three corners.
+     - Not built yet: the ring's layout (signoff/pending, ring_layout).
+   * - D2
+     - Every ring bench feeds the ring an ideal 20 uA where the top feeds it from beta_bias, whose current spans 13.9 to 31.7 uA over the crossings. At ss, 1.71 V, 125 C, low R, bands 0 and 1 overlap by 0.8 % against 5 %.
+     - serious
+     - The ring benches take the reference from beta_bias, and the bands get overlap for the reference's spread.
+     - Not built yet: osc_band_overlap with beta_bias in place, and the crossings (signoff/pending, crossings).
+   * - D3
+     - The replica loop has 28 to 45 deg of phase margin, and each vctl step or band switch rings at 130 to 190 MHz.
+     - minor
+     - Compensation to at least 50 deg at every corner and band, the margin printed by the osc bench.
+     - Not built yet.
+   * - D4
+     - Labels and design text disagree with the operating points: MNFIX in triode at ss_hot, MLIM at 347 uA against its label's 880, MCF in depletion at 1.39 pF against 3.5.
+     - minor
+     - Labels and text from the operating points, headroom for MNFIX, MCF a MIM capacitor or removed.
+     - Not built yet.
+   * - N2
+     - beta_bias through the ring's own reference and the band select lines' noise are not counted, about 1.5 and 1 ps in quadrature at tt.
+     - minor
+     - Noise decks fed from beta_bias, the select lines counted as bias nodes, vbpb stepped with the replica free.
+     - Not built yet.
+   * - M1
+     - The control path's doublet reads 1.51 ns and -0.48 in the osc bench and 1.70 ns and -0.31 in the parameter set at tt.
+     - minor
+     - One fit of the control path for the osc bench and the parameter set.
+     - Not built yet.
+   * - M2
+     - benches/calibration.py, which picks the band and pump code for every transistor bench, took the corner's vdd for the code and the window and kept the nearer band at the middle tap. On the ss_hot set the logic stores codes 83, 89 and 94 for channels 0 to 2 where the benches ran 79, 84 and 89, and on ff_cold 47, 51 and 53 where they ran 49, 53 and 56.
+     - serious
+     - The benches follow the logic's rule: the search at the middle tap, the walk down to the band nearest the window centre, the window in tap spans, no vdd, a half rounded up, and every decision on the monitor's whole counts over the logic's gates (doc/notes/calibration-logic-rule.md).
+     - tests/test_calibration.py runs the benches' rule on each committed parameter set and finds the logic's stores (logic bench, cold_start): 1/62, 3/67, 5/71 at tt, 2/83, 4/89, 7/94 at ss_hot, 0/47, 2/51, 3/53 at ff_cold.
+   * - C2
+     - The tt jitter figures named a rehearsal that did not make them, and a pending entry quoted the first ring's codes.
+     - minor
+     - Each figure names the run that made it. The pending entries quote the redesigned ring.
+     - The README's and the design document's jitter figures, read from the model bench of REHEARSAL_RUN.
+   * - C3
+     - CI's work grew to about 22,600 CPU-s, 741 yardsticks, and 56.4 minutes of wall clock on 8 cores (run of a87cd96), so a machine 2.4 times slower passes CI's 120 minutes before the drawn ring and the flow are added.
+     - serious
+     - CI's whole work held to a budget in yardsticks of user CPU and wall clock. The logic bench runs in Verilator, the faults rerun one corner, the model bench makes one set of block runs, the loop and step runs start from an earlier run's operating point.
+     - REHEARSAL_FIGURES

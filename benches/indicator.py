@@ -6,75 +6,35 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import measure
+from benches import blocks, measure
 from benches.measure import MeasurementError
 from benches.sim import Bench, SimulationError, deck
 
-PERIOD = 4e-9
-EDGE = 50e-12
 WINDOW = 2e-6
-PRESET = 20e-9
 SETTLE = 400e-9
 DUTIES = [5, 10, 15, 20, 25, 30, 35, 40, 45, 50]
 # Each threshold is then found to 1 % between the last two coarse duties
 FINE_STEP = 1
-DWELL_DUTY = 6
-# The pulse edges already force about 40 points a cycle. On the schematic at tt, dwell_ns
-# read 168.93 with a 200 ps limit and 168.89 with 400 ps, and the other figures matched.
-# The same deck with its source times written to 16 digits, as .param values reach ngspice,
-# read 168.76, since ngspice parses the two forms to slightly different times. So dwell_ns
-# is good to about 0.15 ns.
-MAXIMUM_STEP = "400p"
 BIAS_LOADS = ["line", "indicator", "converter", "output", "ring"]
-# The model's duty shares: the indicator bench's handover and return figures, 20 and 42 % at every
-# corner, with the dwell read at DWELL_DUTY. The parameter sets and the step bench's model take them.
-MODEL_SHARES = {"INDICATOR_HANDOVER_DUTY": 0.20, "INDICATOR_RETURN_DUTY": 0.42,
-                "INDICATOR_DWELL_DUTY": DWELL_DUTY / 100}
-# The thresholds run for the model: the dwell at DWELL_DUTY, then a duty well above the return duty,
-# which charges the capacitor slowly enough that wide switches where the capacitor crosses the trip point.
-RETURN_TEST_DUTY = 50
-THRESHOLD_HIGH_START = 420e-9
-THRESHOLD_STOP = 1e-6
-
-
-def control(tran, vectors):
-    return "\n".join([".control", "set wr_singlescale", "set wr_vecnames", f"tran {tran}",
-                      f"wrdata wave.txt {' '.join(vectors)}", ".endc"])
 
 
 def indicator_deck(vdd, pulsed, duty, duty_start, stop):
-    """Bias and indicator, duty % pulses on pulsed (up or dn) from duty_start, force_wide high for PRESET."""
-    body = deck(f"indicator_{pulsed}_pulses", supply=vdd, period=PERIOD, edge=EDGE, duty=duty,
-                duty_start=duty_start, pulses=round((stop - duty_start) / PERIOD), preset=PRESET)
-    return body + control(f"20p {stop:.6e} 0 {MAXIMUM_STEP}",
-                          ["v(wide)", "v(force_wide)", "v(up)", "v(dn)", "i(vline)", "i(vindicator)",
-                           "i(vconverter)", "i(voutput)", "i(vring)"])
-
-
-def thresholds_deck(vdd):
-    """Preset wide, DWELL_DUTY on dn until THRESHOLD_HIGH_START, then RETURN_TEST_DUTY on up to THRESHOLD_STOP."""
-    body = deck("indicator_thresholds", supply=vdd, period=PERIOD, edge=EDGE, low_duty=DWELL_DUTY,
-                low_pulses=round((THRESHOLD_HIGH_START - PRESET) / PERIOD), high_duty=RETURN_TEST_DUTY,
-                high_start=THRESHOLD_HIGH_START, high_pulses=round((THRESHOLD_STOP - THRESHOLD_HIGH_START) / PERIOD),
-                preset=PRESET)
-    return body + control(f"20p {THRESHOLD_STOP:.6e} 0 {MAXIMUM_STEP}",
-                          ["v(wide)", "v(force_wide)", "v(xindicator.cap)"])
+    """Bias and indicator, duty % pulses on pulsed (up or dn) from duty_start, force_wide high for its preset."""
+    body = deck(f"indicator_{pulsed}_pulses", supply=vdd, period=blocks.INDICATOR_PERIOD, edge=blocks.INDICATOR_EDGE,
+                duty=duty, duty_start=duty_start, pulses=round((stop - duty_start) / blocks.INDICATOR_PERIOD),
+                preset=blocks.INDICATOR_PRESET)
+    return body + blocks.indicator_control(f"20p {stop:.6e} 0 {blocks.INDICATOR_MAXIMUM_STEP}",
+                                           ["v(wide)", "v(force_wide)", "v(up)", "v(dn)", "i(vline)", "i(vindicator)",
+                                            "i(vconverter)", "i(voutput)", "i(vring)"])
 
 
 def startup_deck(vdd):
     """Two copies of beta_bias: one powered up from 0 V, one with every node starting at vdd."""
     vectors = [f"i(v{copy}_{load})" for copy in ("zero", "high") for load in BIAS_LOADS]
-    return deck("indicator_startup", supply=vdd) + control("1n 2u 0 10n uic", vectors)
+    return deck("indicator_startup", supply=vdd) + blocks.indicator_control("1n 2u 0 10n uic", vectors)
 
 
 # measurements
-
-def event_time(t, v, level, edge, start, stop):
-    """First crossing of level on edge in (start, stop], or None."""
-    times = measure.crossings(t, v, level, edge)
-    times = times[(times > start) & (times <= stop)]
-    return float(times[0]) if times.size else None
-
 
 def highest_duty_with_event(results):
     """Highest duty whose window showed the event. results maps duty to a time or None."""
@@ -89,40 +49,6 @@ def lowest_duty_with_event(results):
     if not hits:
         raise MeasurementError(f"no swept duty showed the event: {sorted(results)}")
     return min(hits)
-
-
-def dwell_time(t, force, wide, level):
-    """Time from force_wide falling to wide falling. wide must be high when force_wide falls."""
-    release = measure.crossings(t, force, level, "fall")
-    if release.size == 0:
-        raise MeasurementError("force_wide never falls")
-    release = float(release[0])
-    if np.interp(release, t, wide) <= level:
-        raise MeasurementError("wide is low when force_wide falls, so the preset failed")
-    fall = event_time(t, wide, level, "fall", release, t[-1])
-    if fall is None:
-        raise MeasurementError("wide never falls after force_wide")
-    return fall - release
-
-
-def trip_points(t, force, wide, cap, level, high_start):
-    """Dwell and the capacitor's voltage where wide falls after force_wide and where it rises after high_start.
-
-    Returns (dwell, low, high). wide must fall before high_start and rise after it, and low must lie below high.
-    """
-    dwell = dwell_time(t, force, wide, level)
-    release = float(measure.crossings(t, force, level, "fall")[0])
-    fall = release + dwell
-    if fall >= high_start:
-        raise MeasurementError(f"wide falls at {fall * 1e9:.1f} ns, after the high duty starts at {high_start * 1e9:.1f}")
-    rise = event_time(t, wide, level, "rise", high_start, t[-1])
-    if rise is None:
-        raise MeasurementError("wide never rises at the high duty")
-    low = float(np.interp(fall, t, cap))
-    high = float(np.interp(rise, t, cap))
-    if not 0 < low < high:
-        raise MeasurementError(f"trip points {low:.3f} V falling and {high:.3f} V rising are not in order")
-    return dwell, low, high
 
 
 def window_mean(t, v, start, stop):
@@ -165,15 +91,15 @@ def log(text):
 
 def handover_window(bench, duty):
     """Starting wide, time from force_wide falling to wide falling at duty, or None within WINDOW."""
-    stop = PRESET + WINDOW + 5e-9
-    run = bench.run(f"handover_{duty:02d}", indicator_deck(bench.corner.vdd, "up", duty, PRESET, stop))
+    stop = blocks.INDICATOR_PRESET + WINDOW + 5e-9
+    run = bench.run(f"handover_{duty:02d}", indicator_deck(bench.corner.vdd, "up", duty, blocks.INDICATOR_PRESET, stop))
     wave = run.wave()
     level = bench.corner.vdd / 2
     t = wave["time"]
     release = measure.crossings(t, wave["v(force_wide)"], level, "fall")
     if release.size == 0 or np.interp(release[0], t, wave["v(wide)"]) <= level:
         raise MeasurementError(f"handover at {duty} %: force_wide did not preset wide")
-    fall = event_time(t, wave["v(wide)"], level, "fall", release[0], release[0] + WINDOW)
+    fall = blocks.event_time(t, wave["v(wide)"], level, "fall", release[0], release[0] + WINDOW)
     log(f"handover {duty} %: fall {'none' if fall is None else f'{(fall - release[0]) * 1e9:.0f} ns'}")
     return None if fall is None else fall - release[0]
 
@@ -187,7 +113,7 @@ def return_window(bench, duty):
     t = wave["time"]
     if np.interp(SETTLE, t, wave["v(wide)"]) >= level:
         raise MeasurementError(f"return at {duty} %: wide still high after {SETTLE * 1e9:.0f} ns at 0 %")
-    rise = event_time(t, wave["v(wide)"], level, "rise", SETTLE, SETTLE + WINDOW)
+    rise = blocks.event_time(t, wave["v(wide)"], level, "rise", SETTLE, SETTLE + WINDOW)
     log(f"return {duty} %: rise {'none' if rise is None else f'{(rise - SETTLE) * 1e9:.0f} ns'}")
     return None if rise is None else rise - SETTLE
 
@@ -232,29 +158,16 @@ def return_sweep(bench):
 
 
 def dwell_run(bench, pulsed):
-    """Dwell and bias currents with DWELL_DUTY pulses on pulsed (up or dn)."""
+    """Dwell and bias currents with blocks.DWELL_DUTY pulses on pulsed (up or dn)."""
     stop = 1e-6
     tag = f"dwell_{pulsed}"
-    run = bench.run(tag, indicator_deck(bench.corner.vdd, pulsed, DWELL_DUTY, PRESET, stop))
+    run = bench.run(tag, indicator_deck(bench.corner.vdd, pulsed, blocks.DWELL_DUTY, blocks.INDICATOR_PRESET, stop))
     wave = run.wave()
     level = bench.corner.vdd / 2
-    dwell = dwell_time(wave["time"], wave["v(force_wide)"], wave["v(wide)"], level)
+    dwell = blocks.dwell_time(wave["time"], wave["v(force_wide)"], wave["v(wide)"], level)
     currents = sink_currents(wave, "", stop - 200e-9, stop)
     log(f"{tag}: dwell {dwell * 1e9:.1f} ns, bias {', '.join(f'{value:.2f}' for value in currents)} uA")
     return dwell, currents
-
-
-def model_values(bench, tag="indicator_thresholds"):
-    """The lock indicator's values for the model's parameter sets: dwell and trip points at the bench's corner."""
-    run = bench.run(tag, thresholds_deck(bench.corner.vdd))
-    wave = run.wave()
-    for name in ("time", "v(wide)", "v(force_wide)", "v(xindicator.cap)"):
-        if name not in wave:
-            raise MeasurementError(f"{tag}: waveform lacks {name}")
-    dwell, low, high = trip_points(wave["time"], wave["v(force_wide)"], wave["v(wide)"], wave["v(xindicator.cap)"],
-                                   bench.corner.vdd / 2, THRESHOLD_HIGH_START)
-    log(f"{tag}: dwell {dwell * 1e9:.1f} ns, trip points {low:.3f} V falling and {high:.3f} V rising")
-    return {"INDICATOR_DWELL": dwell, "INDICATOR_THRESHOLD_LOW": low, "INDICATOR_THRESHOLD_HIGH": high}
 
 
 def main(corner_name):

@@ -19,7 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import measure, model, reference, settling, settling_logic
+from benches import blocks, measure, reference, settling, settling_logic
 from benches.measure import MeasurementError
 from benches.settling import REFERENCE_PERIOD
 from benches.sim import Bench, SimulationError
@@ -521,7 +521,7 @@ def main(corner_name):
             pumped = pool.submit(transistor_run, bench, fit, aligned, line, rise, lead, False, first)
             idle = pool.submit(transistor_run, bench, fit, aligned, line, rise, lead, True, first)
             # Icp of pump_narrow at the code and the start's vctl, for the charge that the pulses ask
-            icp, _ = model.pump_currents(bench, CHANNEL, fit.code, aligned["vctl"])
+            icp, _ = blocks.pump_currents(bench, CHANNEL, fit.code, aligned["vctl"])
             return aligned, icp, pumped.result(), idle.result()
 
     with ThreadPoolExecutor(2) as pool:

@@ -17,7 +17,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from benches import calibration, dll, measure, reference
+from benches import blocks, calibration, dll, measure, reference
 from benches import sim
 from benches.measure import MeasurementError
 from benches.sim import Bench, SimulationError, deck, print_figures
@@ -898,8 +898,8 @@ def symmetry(bench, result):
 def fitted_loop(bench):
     """The narrow loop at channel 2 from the model bench's own block fits at this corner."""
     from benches import model
-    reset_s = model.reset_pulse(bench, calibration.window_centre(bench.corner.vdd))
-    choice, vctl, narrow, _, _ = model.fit_channel(bench, CHANNEL, reset_s)
+    reset_s = blocks.reset_pulse(bench, calibration.window_centre(bench.corner.vdd))
+    choice, vctl, narrow, _, _ = blocks.fit_channel(bench, CHANNEL, reset_s)
     return choice, vctl, narrow
 
 

@@ -8,10 +8,8 @@ import csv
 import sys
 
 import numpy as np
-from scipy.optimize import minimize_scalar
-from scipy.signal import lfilter
 
-from benches import calibration, measure
+from benches import blocks, calibration, measure
 from benches.measure import MeasurementError
 from benches.sim import Bench, SimulationError
 
@@ -30,16 +28,6 @@ STEP_S = 8e-12
 # the settling for three rising edges.
 SETTLE_S = 8e-9
 STOP_S = 44e-9
-
-# control step at the lock point, through the loop filter's R and C2
-CONTROL_STEP_V = 0.02
-CONTROL_STEP_AT_S = 60e-9
-# The replica bias settles from the kick within 40 ns, so the fit starts there.
-CONTROL_FIT_FROM_S = 40e-9
-CONTROL_RECORD_FROM_S = 38e-9
-CONTROL_STOP_S = 260e-9
-CONTROL_TIME_STEP_S = 20e-12
-TIME_CONSTANT_RANGE_S = (0.5e-9, 2e-6)
 
 DIVISION_TOLERANCE = 0.005
 SWING_MARGIN = 0.1
@@ -118,115 +106,6 @@ def band_step_min_pct(centre_hz):
     if not np.all(np.isfinite(freq)) or np.any(freq <= 0):
         raise MeasurementError("a band frequency is missing or not positive")
     return float(np.min(100 * (freq[1:] / freq[:-1] - 1)))
-
-
-def windowed_frequency(edges, cycles):
-    """Mean frequency over every run of cycles consecutive periods, with each window's start and stop.
-
-    A window of one prescaler cycle hides the prescaler's load pattern, which moves single periods by 1 %.
-    """
-    edges = np.asarray(edges, dtype=float)
-    if cycles < 1 or edges.ndim != 1 or edges.size < cycles + 2:
-        raise MeasurementError(f"need more than {cycles + 1} edges, got {edges.size}")
-    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
-        raise MeasurementError("edges must be finite and rising")
-    start, stop = edges[:-cycles], edges[cycles:]
-    return start, stop, cycles / (stop - start)
-
-
-def lag(u, time_constant, dt):
-    """First-order lag of u on a uniform grid, starting at rest."""
-    decay = np.exp(-dt / time_constant)
-    middle = np.concatenate(([u[0]], 0.5 * (u[1:] + u[:-1])))
-    return lfilter([1 - decay], [1, -decay], middle)
-
-
-def fit_control_response(t, vctl, edges, step_time, fit_from, cycles=4):
-    """Single pole plus an immediate part from the ring's edges after a vctl step.
-
-    The model is f = f0 + a u + b lag(u, tau), with u the measured vctl less its value before the step,
-    compared with the measured frequency as a mean over each window of cycles periods.
-    Returns the time constant, the immediate share a / (a + b), |a + b| / f0 per volt and the rms residual in Hz.
-    """
-    t = np.asarray(t, dtype=float)
-    vctl = np.asarray(vctl, dtype=float)
-    if t.ndim != 1 or t.shape != vctl.shape or t.size < 10:
-        raise MeasurementError(f"time and vctl must be equal records, got {t.shape} and {vctl.shape}")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(vctl))) or np.any(np.diff(t) <= 0):
-        raise MeasurementError("vctl record is not finite or its time does not rise")
-    if not t[0] <= fit_from < step_time < t[-1]:
-        raise MeasurementError(f"step at {step_time:g} s and fit from {fit_from:g} s lie outside the record")
-    start, stop, freq = windowed_frequency(edges, cycles)
-    inside = (start >= fit_from) & (stop <= t[-1])
-    start, stop, freq = start[inside], stop[inside], freq[inside]
-    before = stop <= step_time
-    after = start >= step_time
-    if before.sum() < 3 or after.sum() < 10:
-        raise MeasurementError(f"{before.sum()} windows before the step and {after.sum()} after it are too few")
-
-    dt = float(np.median(np.diff(t)))
-    grid = np.arange(fit_from, t[-1], dt)
-    level = np.interp(grid, t, vctl)
-    u = level - np.mean(level[grid <= step_time])
-    settled = u[grid >= grid[-1] - 0.1 * (grid[-1] - step_time)]
-    if abs(np.mean(settled)) < 1e-3:
-        raise MeasurementError(f"vctl moved by {np.mean(settled) * 1e3:.3g} mV, no step to fit")
-
-    def window_means(x):
-        integral = np.concatenate(([0.0], np.cumsum(0.5 * (x[1:] + x[:-1]) * dt)))
-        return (np.interp(stop, grid, integral) - np.interp(start, grid, integral)) / (stop - start)
-
-    immediate = window_means(u)
-
-    def solve(log_tau):
-        basis = np.column_stack([np.ones_like(freq), immediate, window_means(lag(u, np.exp(log_tau), dt))])
-        coefficients, *_ = np.linalg.lstsq(basis, freq, rcond=None)
-        return coefficients, float(np.sqrt(np.mean((basis @ coefficients - freq) ** 2)))
-
-    low, high = np.log(TIME_CONSTANT_RANGE_S[0]), np.log(TIME_CONSTANT_RANGE_S[1])
-    trial = np.linspace(low, high, 49)
-    residuals = [solve(x)[1] for x in trial]
-    best = int(np.argmin(residuals))
-    bracket = (trial[max(best - 1, 0)], trial[min(best + 1, trial.size - 1)])
-    refined = minimize_scalar(lambda x: solve(x)[1], bounds=bracket, method="bounded",
-                              options={"xatol": 1e-4})
-    log_tau = float(refined.x) if refined.fun <= residuals[best] else float(trial[best])
-    (f0, a, b), residual = solve(log_tau)
-    total = a + b
-    if not (np.isfinite(total) and f0 > 0) or abs(total) * abs(np.mean(settled)) < 10 * residual:
-        raise MeasurementError(f"the frequency step ({total * np.mean(settled):.4g} Hz) is lost in the fit's "
-                               f"residual ({residual:.4g} Hz)")
-    time_constant = float(np.exp(log_tau))
-    # A best fit on the range's floor resolves no lag: the whole step is immediate, and a share of
-    # one makes the doublet (1 + s share tau) / (1 + s tau) exactly one.
-    if log_tau <= low + 1e-3:
-        return TIME_CONSTANT_RANGE_S[0], 1.0, float(abs(total) / f0), residual
-    if time_constant > (t[-1] - step_time) / 3 or log_tau >= high - 1e-3:
-        raise MeasurementError(f"time constant {time_constant:.3g} s is too long for the record after the step")
-    fast_share = float(a / total)
-    if -1 <= fast_share <= 3:
-        return time_constant, fast_share, float(abs(total) / f0), residual
-    # Near the range's floor the lag and the immediate part look alike, and their shares run apart. For an
-    # input as slow as the filter's RC the record then fixes only the product tau (1 - share), which a
-    # single lag with no immediate part carries, so the fit goes again with the share held at zero.
-
-    def solve_lag(log_tau):
-        basis = np.column_stack([np.ones_like(freq), window_means(lag(u, np.exp(log_tau), dt))])
-        coefficients, *_ = np.linalg.lstsq(basis, freq, rcond=None)
-        return coefficients, float(np.sqrt(np.mean((basis @ coefficients - freq) ** 2)))
-
-    residuals = [solve_lag(x)[1] for x in trial]
-    best = int(np.argmin(residuals))
-    if best in (0, trial.size - 1):
-        raise MeasurementError(f"immediate share {fast_share:.3g} is out of reason, and a single lag fits "
-                               f"best at the end of the time constant's range")
-    bracket = (trial[best - 1], trial[best + 1])
-    refined = minimize_scalar(lambda x: solve_lag(x)[1], bounds=bracket, method="bounded", options={"xatol": 1e-4})
-    log_tau = float(refined.x) if refined.fun <= residuals[best] else float(trial[best])
-    (f0, b), residual = solve_lag(log_tau)
-    if not (f0 > 0 and np.isfinite(b)) or abs(b) * abs(np.mean(settled)) < 10 * residual:
-        raise MeasurementError(f"immediate share {fast_share:.3g} is out of reason, and a single lag does not fit")
-    return float(np.exp(log_tau)), 0.0, float(abs(b) / f0), residual
 
 
 # Decks
@@ -316,40 +195,6 @@ def tuning_curves(corner_name="tt"):
     return path
 
 
-# Control path
-
-def control_run(bench, band, vctl, psel=2):
-    """A 20 mV vctl step at the lock point: the ring's response, its current and the run's CPU time."""
-    vdd = bench.corner.vdd
-    ratio = psel + 2
-    body = calibration.ring_body(vdd, band, vctl, psel, control_step=CONTROL_STEP_V,
-                                 step_time=CONTROL_STEP_AT_S) + f"""
-.control
-set wr_singlescale
-set wr_vecnames
-tran {CONTROL_TIME_STEP_S:g} {CONTROL_STOP_S:g} {CONTROL_RECORD_FROM_S:g} {CONTROL_TIME_STEP_S:g}
-wrdata control.txt v(ring_clk) v(vctl) i(vring)
-.endc
-"""
-    run = bench.run(f"control_band{band}_v{int(round(vctl * 1000)):04d}_p{ratio}", body)
-    wave = run.wave("control.txt")
-    t = wave["time"]
-    edges = measure.crossings(t, wave["v(ring_clk)"], vdd / 2, "rise")
-    time_constant, fast_share, gain, residual = fit_control_response(
-        t, wave["v(vctl)"], edges, CONTROL_STEP_AT_S, CONTROL_FIT_FROM_S, cycles=ratio)
-    before = t <= CONTROL_STEP_AT_S
-    return {"time_constant_s": time_constant, "fast_share": fast_share, "gain_per_v": gain,
-            "residual_hz": residual, "current_a": -float(np.mean(wave["i(vring)"][before])),
-            "ring_hz": float(np.mean(windowed_frequency(edges[edges <= CONTROL_STEP_AT_S], ratio)[2])),
-            "cpu_s": run.cpu_s}
-
-
-def control_response(bench, band, vctl, psel=2):
-    """Time constant and immediate share of the ring frequency's response to a small vctl step."""
-    result = control_run(bench, band, vctl, psel)
-    return result["time_constant_s"], result["fast_share"], result["cpu_s"]
-
-
 # Bench
 
 def ground_check(sweep, vctl, bands):
@@ -406,7 +251,7 @@ def main(corner_name):
     # channel 2 as the benches calibrate it, and its control path at the lock point
     try:
         choice = calibration.calibrate(bench, TARGET_HZ)
-        control = control_run(bench, choice.band, choice.lock_vctl)
+        control = blocks.control_run(bench, choice.band, choice.lock_vctl)
     except MeasurementError as err:
         raise SimulationError(f"channel 2: {err}") from err
     log(f"channel 2: band {choice.band}, predicted lock {choice.lock_vctl:.4f} V, secant |Kvco|/f "

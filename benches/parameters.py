@@ -6,12 +6,12 @@ and write_set(path, values, header) writes it as the koulock_parameters.svh that
 Runs of a set, side by side on the bench's jobs:
 - the ring with its loads in every band at each point of TABLE_POINTS (calibration.ring_frequency),
   from which benches/calibration.py's band choice and pump code give each channel's band, code and lock
-- the control step at channel 2's band and lock (osc.control_response)
-- the pumps at channel 2's code and lock: the DC halves (step.pump_halves) and the narrow pump's
-  net charge on time, 200 ps late and 200 ps early (model.pump_charge, model.effective_halves)
-- the loop filter's impedance at channel 2's lock (model.filter_values)
-- the narrow PFD's reset pulse at the window centre (model.reset_pulse)
-- the lock indicator's dwell and trip points (indicator.model_values)
+- the control step at channel 2's band and lock (blocks.control_response)
+- the pumps at channel 2's code and lock: the DC halves (blocks.pump_halves) and the narrow pump's
+  net charge on time, 200 ps late and 200 ps early (blocks.pump_charge, blocks.effective_halves)
+- the loop filter's impedance at channel 2's lock (blocks.filter_values)
+- the narrow PFD's reset pulse at the window centre (blocks.reset_pulse)
+- the lock indicator's dwell and trip points (blocks.model_values)
 The delays of the dividers, the reference side and the converter, the line's values and the
 indicator's duty shares have no short run and keep the plan's values (PLAN below). The shares are
 the indicator bench's figures at every corner (20 and 42 %).
@@ -36,7 +36,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from benches import calibration, indicator, model, osc, settling, step
+from benches import blocks, calibration, model, settling
 from benches.measure import MeasurementError
 from benches.sim import ROOT, Bench, SimulationError
 
@@ -76,7 +76,7 @@ PLAN = {
     "PFD_CLOCK_TO_OUTPUT": 100e-12,
     "PUMP_ENABLE_TIME_CONSTANT": 8e-9,
     "PRESET_RESISTANCE": 10e3,
-    **indicator.MODEL_SHARES,
+    **blocks.MODEL_SHARES,
 }
 
 # Every name of a set, in the order it is written. The ring table's names come after RING_POINTS.
@@ -270,7 +270,7 @@ def choice_of(vctl, rows, target_hz, vdd):
 class Given:
     """Results of a caller's own runs at this corner, of the same decks as the set's runs they replace.
 
-    reset_width is model.reset_pulse at the window centre. rings, called once the set's runs away from
+    reset_width is blocks.reset_pulse at the window centre. rings, called once the set's runs away from
     the taps are under way, waits for and returns ring frequencies by (band, vctl), each from
     calibration.ring_frequency at TABLE_PSEL. Table points that it does not hold are run by the set.
     """
@@ -348,16 +348,16 @@ def corner_values(bench, given=None):
         raise SimulationError(f"channel {SET_CHANNEL} on the table: {err}") from err
     code = choice.code
     with ThreadPoolExecutor(jobs) as pool:
-        control = pool.submit(osc.control_response, bench, choice.band, round(lock, 4), psel)
-        halves = pool.submit(step.pump_halves, bench, code, lock)
-        charges = {name: pool.submit(model.pump_charge, bench, code, lock, narrow_offset=offset,
+        control = pool.submit(blocks.control_response, bench, choice.band, round(lock, 4), psel)
+        halves = pool.submit(blocks.pump_halves, bench, code, lock)
+        charges = {name: pool.submit(blocks.pump_charge, bench, code, lock, narrow_offset=offset,
                                      tag=f"pump_charge_{name}")
-                   for name, offset in (("zero", 0.0), ("late", model.CHARGE_OFFSET_S),
-                                        ("early", -model.CHARGE_OFFSET_S))}
-        passives = pool.submit(model.filter_values, bench, SET_CHANNEL, lock)
+                   for name, offset in (("zero", 0.0), ("late", blocks.CHARGE_OFFSET_S),
+                                        ("early", -blocks.CHARGE_OFFSET_S))}
+        passives = pool.submit(blocks.filter_values, bench, SET_CHANNEL, lock)
         reset = None if reset_width is not None else \
-            pool.submit(model.reset_pulse, bench, calibration.window_centre(vdd))
-        trips = pool.submit(indicator.model_values, bench)
+            pool.submit(blocks.reset_pulse, bench, calibration.window_centre(vdd))
+        trips = pool.submit(blocks.model_values, bench)
         time_constant, fast_share, _ = control.result()
         currents, _ = halves.result()
         charge = {name: job.result()[0] for name, job in charges.items()}
@@ -365,8 +365,8 @@ def corner_values(bench, given=None):
         if reset is not None:
             reset_width = reset.result()
         trips = trips.result()
-    effective = model.effective_halves(charge["zero"]["offset_current"], charge["late"]["offset_current"],
-                                       charge["early"]["offset_current"], model.CHARGE_OFFSET_S)
+    effective = blocks.effective_halves(charge["zero"]["offset_current"], charge["late"]["offset_current"],
+                                       charge["early"]["offset_current"], blocks.CHARGE_OFFSET_S)
 
     values = {"RING_STEP": RING_STEP, "RING_CONTROL_TIME_CONSTANT": float(time_constant),
               "RING_CONTROL_FAST_SHARE": float(fast_share)}
@@ -403,8 +403,8 @@ def corner_header(corner_name, values):
     vdd = values["VDD"]
     vctl, rows = table_of(values)
     lines = [f"Written by {GENERATOR} at corner {corner_name} from block runs of the schematic: "
-             "calibration.ring_frequency, osc.control_response, step.pump_halves, model.pump_charge, "
-             "model.filter_values, model.reset_pulse, indicator.model_values.",
+             "calibration.ring_frequency, blocks.control_response, blocks.pump_halves, blocks.pump_charge, "
+             "blocks.filter_values, blocks.reset_pulse, blocks.model_values.",
              f"Ring table: every band at {', '.join(f'{v:.4g}' for v in vctl)} V, held at both ends.",
              f"Pumps, filter and control path at channel {SET_CHANNEL}'s code and lock, the narrow pump's halves "
              "from its net charge with the feedback 200 ps late and early.",

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from benches import calibration, measure, osc
+from benches import blocks, calibration, measure
 from benches.measure import MeasurementError
 from benches.sim import ROOT, SimulationError, deck, read_wrdata
 
@@ -134,7 +134,7 @@ def fit(bench, channel):
         raise SimulationError(f"ring curve of band {choice.band} does not fall with vctl: "
                               + ", ".join(f"{v:.3f} V {f / 1e6:.2f} MHz" for v, f in zip(vctl, frequency)))
     lock = vctl_for(vctl, frequency, target)
-    time_constant, fast_share, response_cpu = osc.control_response(bench, choice.band, lock, psel)
+    time_constant, fast_share, response_cpu = blocks.control_response(bench, choice.band, lock, psel)
     cpu += response_cpu
     # A fast share above 1 is an overshoot that the lag takes back, and a negative one a first move the
     # other way (the slices move at once, the tail follows through the replica). The model carries both.

@@ -19,7 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import indicator, loop, measure, model, settling, sim
+from benches import blocks, loop, measure, settling, sim
 from benches.measure import MeasurementError
 from benches.settling import REFERENCE_PERIOD
 from benches.sim import ROOT, Bench, SimulationError, run_counted
@@ -51,7 +51,7 @@ MODEL_RECORD = "model_record.txt"
 PARAMETER_FILE = "koulock_parameters.svh"
 
 # Block values that the step bench does not fit: the plan's line, whose bounds and gain act only if
-# the line leaves lock. The indicator takes indicator.MODEL_SHARES and its own run's dwell and trip points.
+# the line leaves lock. The indicator takes blocks.MODEL_SHARES and its own run's dwell and trip points.
 LINE = {"LINE_MINIMUM_DELAY": 14.2e-9, "LINE_MAXIMUM_DELAY": 61.1e-9, "LINE_GAIN": 0.3}
 PUMP_ENABLE_TIME_CONSTANT = 8e-9
 PRESET_RESISTANCE = 10e3
@@ -292,7 +292,7 @@ def ring_table(fit):
         raise SimulationError(f"oscillator table: {err}") from err
 
 
-def model_parameters(fit, vdd, blocks, line, stop):
+def model_parameters(fit, vdd, fitted, line, stop):
     """Every parameter of koulock_stimulus and koulock_model for this corner's fits."""
     values = {"RING_STEP": RING_STEP, "RING_CONTROL_TIME_CONSTANT": fit.time_constant_s,
               "RING_CONTROL_FAST_SHARE": fit.fast_share, "RING_CONVERTER_DELAY": settling.OUTPUT_CROSSING_DELAY}
@@ -310,24 +310,24 @@ def model_parameters(fit, vdd, blocks, line, stop):
         **{f"EDGE_ERROR_{k}": line["edge_errors"][k] for k in range(8)},
         "RETIMER_CLOCK_TO_OUTPUT": line["retimer_clock_to_output"],
         "PFD_CLOCK_TO_OUTPUT": 100e-12,
-        "PFD_RESET_WIDTH": blocks["reset_width"],
-        "NARROW_UP_UNIT_CURRENT": blocks["narrow_up"] / fit.code,
-        "NARROW_DOWN_UNIT_CURRENT": blocks["narrow_dn"] / fit.code,
-        "WIDE_UP_UNIT_CURRENT": blocks["wide_up"] / fit.code,
-        "WIDE_DOWN_UNIT_CURRENT": blocks["wide_dn"] / fit.code,
-        "NARROW_OFFSET_CURRENT": blocks["offset_current"],
+        "PFD_RESET_WIDTH": fitted["reset_width"],
+        "NARROW_UP_UNIT_CURRENT": fitted["narrow_up"] / fit.code,
+        "NARROW_DOWN_UNIT_CURRENT": fitted["narrow_dn"] / fit.code,
+        "WIDE_UP_UNIT_CURRENT": fitted["wide_up"] / fit.code,
+        "WIDE_DOWN_UNIT_CURRENT": fitted["wide_dn"] / fit.code,
+        "NARROW_OFFSET_CURRENT": fitted["offset_current"],
         "PUMP_ENABLE_TIME_CONSTANT": PUMP_ENABLE_TIME_CONSTANT,
-        "FILTER_R": blocks["r_ohm"],
-        "FILTER_RS": blocks["rs_ohm"],
-        "FILTER_C1": blocks["c1_f"],
-        "FILTER_C2": blocks["c2_f"],
+        "FILTER_R": fitted["r_ohm"],
+        "FILTER_RS": fitted["rs_ohm"],
+        "FILTER_C1": fitted["c1_f"],
+        "FILTER_C2": fitted["c2_f"],
         "PRESET_RESISTANCE": PRESET_RESISTANCE,
         "VDD": vdd,
         "START_VCTL": fit.lock_vctl,
-        **indicator.MODEL_SHARES,
-        "INDICATOR_DWELL": blocks["INDICATOR_DWELL"],
-        "INDICATOR_THRESHOLD_LOW": blocks["INDICATOR_THRESHOLD_LOW"],
-        "INDICATOR_THRESHOLD_HIGH": blocks["INDICATOR_THRESHOLD_HIGH"],
+        **blocks.MODEL_SHARES,
+        "INDICATOR_DWELL": fitted["INDICATOR_DWELL"],
+        "INDICATOR_THRESHOLD_LOW": fitted["INDICATOR_THRESHOLD_LOW"],
+        "INDICATOR_THRESHOLD_HIGH": fitted["INDICATOR_THRESHOLD_HIGH"],
         # stimulus
         "BAND": int(fit.band),
         "PSEL": int(fit.prescale - 2),
@@ -358,15 +358,6 @@ def model_trace(record, first_rise):
 
 
 # Block fits
-
-def pump_halves(bench, code, vctl):
-    """Both halves of pump_narrow and pump_wide at the code, each of them on."""
-    currents, cpu = model.pump_halves(bench, code, vctl, "pump")
-    for name, value in currents.items():
-        if not value > 0:
-            raise SimulationError(f"pump half {name} is off or reversed: {value:.4g} A")
-    return currents, cpu
-
 
 def line_parameters(wave, vdd):
     """Delays of ref_buffer, edge_combiner and ref_retimer, and the combined clock's edge errors,
@@ -600,20 +591,20 @@ def main(corner_name):
     # block runs beside the alignment run
     with ThreadPoolExecutor(2) as pool:
         align_job = pool.submit(divider_state, bench, fit, line_control)
-        currents, _ = pump_halves(bench, fit.code, fit.lock_vctl)
-        passives = model.filter_values(bench, CHANNEL, fit.lock_vctl)
-        charge, _ = model.pump_charge(bench, fit.code, fit.lock_vctl)
-        late, _ = model.pump_charge(bench, fit.code, fit.lock_vctl, narrow_offset=model.CHARGE_OFFSET_S,
+        currents, _ = blocks.pump_halves(bench, fit.code, fit.lock_vctl)
+        passives = blocks.filter_values(bench, CHANNEL, fit.lock_vctl)
+        charge, _ = blocks.pump_charge(bench, fit.code, fit.lock_vctl)
+        late, _ = blocks.pump_charge(bench, fit.code, fit.lock_vctl, narrow_offset=blocks.CHARGE_OFFSET_S,
                                     tag="pump_charge_late")
-        early, _ = model.pump_charge(bench, fit.code, fit.lock_vctl, narrow_offset=-model.CHARGE_OFFSET_S,
+        early, _ = blocks.pump_charge(bench, fit.code, fit.lock_vctl, narrow_offset=-blocks.CHARGE_OFFSET_S,
                                      tag="pump_charge_early")
-        trips = indicator.model_values(bench)
+        trips = blocks.model_values(bench)
         aligned = align_job.result()
-    effective = model.effective_halves(charge["offset_current"], late["offset_current"], early["offset_current"],
-                                       model.CHARGE_OFFSET_S)
+    effective = blocks.effective_halves(charge["offset_current"], late["offset_current"], early["offset_current"],
+                                       blocks.CHARGE_OFFSET_S)
     log(f"narrow pump halves as the loop sees them {effective['narrow_up'] * 1e6:.2f} and "
         f"{effective['narrow_dn'] * 1e6:.2f} uA")
-    blocks = {**currents, **passives, **charge, **effective, **trips}
+    fitted = {**currents, **passives, **charge, **effective, **trips}
     log(f"pump halves narrow {currents['narrow_up'] * 1e6:.2f} and {currents['narrow_dn'] * 1e6:.2f} uA, wide "
         f"{currents['wide_up'] * 1e6:.1f} and {currents['wide_dn'] * 1e6:.1f} uA, net {charge['offset_current'] * 1e9:.1f} "
         f"nA at zero phase error, R {passives['r_ohm']:.0f}, Rs {passives['rs_ohm']:.0f} Ohm, C1 "
@@ -633,7 +624,7 @@ def main(corner_name):
                                   guess=settling.operating_point(first.folder / "op.txt", start.nodes))
     model_first_rise = FIRST_RISE
     model_stop = float(reference_rise(2 * STEP_CYCLES - 1, model_first_rise) + STEP_MARGIN)
-    values = model_parameters(fit, vdd, blocks, line, model_stop)
+    values = model_parameters(fit, vdd, fitted, line, model_stop)
     with ThreadPoolExecutor(1) as pool:
         step_job = pool.submit(bench.run, "steps", body)
         model_record, model_cpu = run_model(bench.folder / "model", values)

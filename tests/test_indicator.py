@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import indicator
+from benches import blocks, indicator
 from benches.measure import MeasurementError
 
 
@@ -18,35 +18,35 @@ def step(times, levels, stop, points=20001):
 def test_dwell_counts_from_force_wide_falling_to_wide_falling():
     t, force = step([0, 20e-9], [1.8, 0.0], 1e-6)
     _, wide = step([0, 190e-9], [1.8, 0.0], 1e-6)
-    assert indicator.dwell_time(t, force, wide, 0.9) == pytest.approx(170e-9, abs=1e-9)
+    assert blocks.dwell_time(t, force, wide, 0.9) == pytest.approx(170e-9, abs=1e-9)
 
 
 def test_dwell_ignores_rising_edges():
     t, force = step([0, 10e-9, 30e-9, 50e-9], [0.0, 1.8, 1.8, 0.0], 1e-6)
     _, wide = step([0, 5e-9, 120e-9, 400e-9, 600e-9], [0.0, 1.8, 1.8, 0.0, 1.8], 1e-6)
-    assert indicator.dwell_time(t, force, wide, 0.9) == pytest.approx(350e-9, abs=1e-9)
+    assert blocks.dwell_time(t, force, wide, 0.9) == pytest.approx(350e-9, abs=1e-9)
 
 
 def test_dwell_fails_when_wide_was_never_preset():
     t, force = step([0, 20e-9], [1.8, 0.0], 1e-6)
     _, wide = step([0, 100e-9], [0.0, 1.8], 1e-6)
     with pytest.raises(MeasurementError):
-        indicator.dwell_time(t, force, wide, 0.9)
+        blocks.dwell_time(t, force, wide, 0.9)
 
 
 def test_dwell_fails_when_wide_never_falls():
     t, force = step([0, 20e-9], [1.8, 0.0], 1e-6)
     wide = np.full_like(t, 1.8)
     with pytest.raises(MeasurementError):
-        indicator.dwell_time(t, force, wide, 0.9)
+        blocks.dwell_time(t, force, wide, 0.9)
 
 
 def test_event_time_keeps_to_its_window_and_edge():
     t, v = step([0, 100e-9, 300e-9, 700e-9], [0.0, 1.8, 0.0, 1.8], 1e-6)
-    assert indicator.event_time(t, v, 0.9, "rise", 0, 1e-6) == pytest.approx(100e-9, abs=1e-9)
-    assert indicator.event_time(t, v, 0.9, "fall", 0, 1e-6) == pytest.approx(300e-9, abs=1e-9)
-    assert indicator.event_time(t, v, 0.9, "rise", 200e-9, 1e-6) == pytest.approx(700e-9, abs=1e-9)
-    assert indicator.event_time(t, v, 0.9, "fall", 400e-9, 1e-6) is None
+    assert blocks.event_time(t, v, 0.9, "rise", 0, 1e-6) == pytest.approx(100e-9, abs=1e-9)
+    assert blocks.event_time(t, v, 0.9, "fall", 0, 1e-6) == pytest.approx(300e-9, abs=1e-9)
+    assert blocks.event_time(t, v, 0.9, "rise", 200e-9, 1e-6) == pytest.approx(700e-9, abs=1e-9)
+    assert blocks.event_time(t, v, 0.9, "fall", 400e-9, 1e-6) is None
 
 
 def test_highest_and_lowest_duty_in_either_order():
@@ -146,7 +146,7 @@ def trip_record():
 
 def test_trip_points_read_the_capacitor_at_each_edge_of_wide():
     t, force, wide, cap = trip_record()
-    dwell, low, high = indicator.trip_points(t, force, wide, cap, 0.9, 420e-9)
+    dwell, low, high = blocks.trip_points(t, force, wide, cap, 0.9, 420e-9)
     assert dwell == pytest.approx(170e-9, abs=0.2e-9)
     assert low == pytest.approx(0.190, abs=0.001)
     assert high == pytest.approx(0.700, abs=0.001)
@@ -155,9 +155,9 @@ def test_trip_points_read_the_capacitor_at_each_edge_of_wide():
 def test_trip_points_fail_out_of_order_or_without_a_rise():
     t, force, wide, cap = trip_record()
     with pytest.raises(MeasurementError):
-        indicator.trip_points(t, force, wide, 1.0 - cap, 0.9, 420e-9)
+        blocks.trip_points(t, force, wide, 1.0 - cap, 0.9, 420e-9)
     _, flat = step([0, 190e-9], [1.8, 0.0], 1e-6)
     with pytest.raises(MeasurementError):
-        indicator.trip_points(t, force, flat, cap, 0.9, 420e-9)
+        blocks.trip_points(t, force, flat, cap, 0.9, 420e-9)
     with pytest.raises(MeasurementError):
-        indicator.trip_points(t, force, wide, cap, 0.9, 100e-9)
+        blocks.trip_points(t, force, wide, cap, 0.9, 100e-9)

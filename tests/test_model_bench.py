@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import model
+from benches import blocks, model
 from benches.measure import MeasurementError
 from benches.sim import SimulationError
 
@@ -22,35 +22,35 @@ def pulses(widths, period=32e-9, edge=20e-12, points=200001, level=1.8, start=8e
 
 def test_lock_point_on_a_straight_line():
     # 1040 MHz at 0.77 V and 980 MHz at 0.83 V put 1 GHz at 0.81 V with 1 GHz/V
-    vctl, slope = model.lock_point(0.77, 1040e6, 0.83, 980e6, 1e9)
+    vctl, slope = blocks.lock_point(0.77, 1040e6, 0.83, 980e6, 1e9)
     assert vctl == pytest.approx(0.81)
     assert slope == pytest.approx(1e9)
 
 
 def test_lock_point_needs_a_falling_straddling_pair():
     with pytest.raises(MeasurementError):
-        model.lock_point(0.77, 980e6, 0.83, 1040e6, 1e9)
+        blocks.lock_point(0.77, 980e6, 0.83, 1040e6, 1e9)
     with pytest.raises(MeasurementError):
-        model.lock_point(0.77, 1040e6, 0.83, 1010e6, 1e9)
+        blocks.lock_point(0.77, 1040e6, 0.83, 1010e6, 1e9)
     with pytest.raises(MeasurementError):
-        model.lock_point(0.83, 1040e6, 0.77, 980e6, 1e9)
+        blocks.lock_point(0.83, 1040e6, 0.77, 980e6, 1e9)
     with pytest.raises(MeasurementError):
-        model.lock_point(0.77, float("nan"), 0.83, 980e6, 1e9)
+        blocks.lock_point(0.77, float("nan"), 0.83, 980e6, 1e9)
     with pytest.raises(MeasurementError):
-        model.lock_point(0.77, None, 0.83, 980e6, 1e9)
+        blocks.lock_point(0.77, None, 0.83, 980e6, 1e9)
 
 
 # Filter fit
 
 def impedance(f, r, c1, c2):
-    return 1 / model.filter_admittance(f, r, c1, c2)
+    return 1 / blocks.filter_admittance(f, r, c1, c2)
 
 
 FREQUENCIES = np.logspace(4, 8, 41)
 
 
 def test_filter_fit_recovers_the_plan_values():
-    r, c1, c2, misfit = model.fit_filter(FREQUENCIES, impedance(FREQUENCIES, 5e3, 58e-12, 2.4e-12))
+    r, c1, c2, misfit = blocks.fit_filter(FREQUENCIES, impedance(FREQUENCIES, 5e3, 58e-12, 2.4e-12))
     assert r == pytest.approx(5e3, rel=1e-4)
     assert c1 == pytest.approx(58e-12, rel=1e-4)
     assert c2 == pytest.approx(2.4e-12, rel=1e-4)
@@ -59,75 +59,75 @@ def test_filter_fit_recovers_the_plan_values():
 
 def test_filter_fit_tells_c1_from_c2():
     # the same total with the capacitors swapped moves the zero and the pole
-    r, c1, c2, _ = model.fit_filter(FREQUENCIES, impedance(FREQUENCIES, 5e3, 2.4e-12, 58e-12))
+    r, c1, c2, _ = blocks.fit_filter(FREQUENCIES, impedance(FREQUENCIES, 5e3, 2.4e-12, 58e-12))
     assert c1 == pytest.approx(2.4e-12, rel=1e-3)
     assert c2 == pytest.approx(58e-12, rel=1e-3)
 
 
 def test_filter_fit_of_the_wide_resistance():
     parallel = 5e3 * 744 / 5744
-    r, _, _, _ = model.fit_filter(FREQUENCIES, impedance(FREQUENCIES, parallel, 58e-12, 2.4e-12))
+    r, _, _, _ = blocks.fit_filter(FREQUENCIES, impedance(FREQUENCIES, parallel, 58e-12, 2.4e-12))
     assert r == pytest.approx(parallel, rel=1e-4)
-    assert model.parallel_partner(5e3, r) == pytest.approx(744, rel=1e-3)
+    assert blocks.parallel_partner(5e3, r) == pytest.approx(744, rel=1e-3)
     with pytest.raises(MeasurementError):
-        model.parallel_partner(5e3, 5e3)
+        blocks.parallel_partner(5e3, 5e3)
 
 
 def test_filter_fit_rejects_garbled_sweeps():
     z = impedance(FREQUENCIES, 5e3, 58e-12, 2.4e-12)
     with pytest.raises(MeasurementError):
-        model.fit_filter(FREQUENCIES[:5], z[:5])
+        blocks.fit_filter(FREQUENCIES[:5], z[:5])
     with pytest.raises(MeasurementError):
-        model.fit_filter(FREQUENCIES, z[:-1])
+        blocks.fit_filter(FREQUENCIES, z[:-1])
     broken = z.copy()
     broken[7] = np.nan
     with pytest.raises(MeasurementError):
-        model.fit_filter(FREQUENCIES, broken)
+        blocks.fit_filter(FREQUENCIES, broken)
     with pytest.raises(MeasurementError):
-        model.fit_filter(FREQUENCIES[::-1], z[::-1])
+        blocks.fit_filter(FREQUENCIES[::-1], z[::-1])
     # a plain resistor is not R and C1 shunted by C2
     with pytest.raises(MeasurementError):
-        model.fit_filter(FREQUENCIES, np.full(FREQUENCIES.size, 5e3 + 0j))
+        blocks.fit_filter(FREQUENCIES, np.full(FREQUENCIES.size, 5e3 + 0j))
     # an extra pole that the network can't hold leaves a misfit
     with pytest.raises(MeasurementError):
-        model.fit_filter(FREQUENCIES, z / (1 + 1j * FREQUENCIES / 3e6))
+        blocks.fit_filter(FREQUENCIES, z / (1 + 1j * FREQUENCIES / 3e6))
 
 
 # Pump and PFD
 
 def test_pump_current_is_the_mean_of_both_halves():
-    assert model.pump_current(90e-6, 86e-6) == pytest.approx(88e-6)
-    assert model.pump_current(86e-6, 90e-6) == pytest.approx(88e-6)
+    assert blocks.pump_current(90e-6, 86e-6) == pytest.approx(88e-6)
+    assert blocks.pump_current(86e-6, 90e-6) == pytest.approx(88e-6)
     with pytest.raises(MeasurementError):
-        model.pump_current(88e-6, -88e-6)
+        blocks.pump_current(88e-6, -88e-6)
     with pytest.raises(MeasurementError):
-        model.pump_current(0.0, 88e-6)
+        blocks.pump_current(0.0, 88e-6)
     with pytest.raises(MeasurementError):
-        model.pump_current(float("nan"), 88e-6)
+        blocks.pump_current(float("nan"), 88e-6)
 
 
 def test_reset_width_of_equal_pulses():
     t, up = pulses([270e-12] * 3)
     _, dn = pulses([260e-12] * 3)
-    assert model.reset_width(t, up, dn, 0.9) == pytest.approx(265e-12, abs=2e-12)
-    assert model.reset_width(t, dn, up, 0.9) == pytest.approx(265e-12, abs=2e-12)
+    assert blocks.reset_width(t, up, dn, 0.9) == pytest.approx(265e-12, abs=2e-12)
+    assert blocks.reset_width(t, dn, up, 0.9) == pytest.approx(265e-12, abs=2e-12)
 
 
 def test_reset_width_needs_pulses():
     t = np.linspace(0, 100e-9, 1001)
     flat = np.zeros_like(t)
     with pytest.raises(MeasurementError):
-        model.reset_width(t, flat, flat, 0.9)
+        blocks.reset_width(t, flat, flat, 0.9)
     _, up = pulses([270e-12] * 3)
     with pytest.raises(MeasurementError):
-        model.reset_width(t, up[:1001] * np.nan, flat, 0.9)
+        blocks.reset_width(t, up[:1001] * np.nan, flat, 0.9)
 
 
 def test_code_bits():
-    assert model.code_bits(44) == {"code_bit0": 0, "code_bit1": 0, "code_bit2": 1, "code_bit3": 1,
+    assert blocks.code_bits(44) == {"code_bit0": 0, "code_bit1": 0, "code_bit2": 1, "code_bit3": 1,
                                    "code_bit4": 0, "code_bit5": 1, "code_bit6": 0}
     with pytest.raises(SimulationError):
-        model.code_bits(128)
+        blocks.code_bits(128)
 
 
 # Worst channel
@@ -166,14 +166,14 @@ def linear_ring(monkeypatch, lock=0.85, slope=1e9):
         calls.append(round(vctl, 4))
         return 1e9 - slope * (vctl - lock)
 
-    monkeypatch.setattr(model, "ring_at", ring_at)
+    monkeypatch.setattr(blocks, "ring_at", ring_at)
     return calls
 
 
 @pytest.mark.parametrize("predicted, runs", [(0.85, 2), (0.70, 4), (1.00, 4)])
 def test_lock_slope_moves_its_pair_to_the_lock(monkeypatch, predicted, runs):
     calls = linear_ring(monkeypatch)
-    vctl, slope = model.lock_slope(None, 2, Prediction(predicted), 1e9, 2)
+    vctl, slope = blocks.lock_slope(None, 2, Prediction(predicted), 1e9, 2)
     assert vctl == pytest.approx(0.85)
     assert slope == pytest.approx(1e9)
     assert len(calls) == runs
@@ -182,7 +182,7 @@ def test_lock_slope_moves_its_pair_to_the_lock(monkeypatch, predicted, runs):
 def test_lock_slope_fails_when_the_lock_is_out_of_reach(monkeypatch):
     linear_ring(monkeypatch, lock=1.5)
     with pytest.raises(MeasurementError):
-        model.lock_slope(None, 2, Prediction(0.85), 1e9, 2)
+        blocks.lock_slope(None, 2, Prediction(0.85), 1e9, 2)
 
 
 class Corner:
@@ -209,7 +209,7 @@ class PumpBench:
 
 def test_pump_currents_from_the_run():
     figures = {"narrow_up_a": 90e-6, "narrow_dn_a": 86e-6, "wide_up_a": 700e-6, "wide_dn_a": 708e-6}
-    narrow, wide = model.pump_currents(PumpBench(figures), 2, 44, 0.8)
+    narrow, wide = blocks.pump_currents(PumpBench(figures), 2, 44, 0.8)
     assert narrow == pytest.approx(88e-6)
     assert wide == pytest.approx(704e-6)
 
@@ -217,24 +217,24 @@ def test_pump_currents_from_the_run():
 def test_pump_currents_missing_or_reversed_fail():
     figures = {"narrow_up_a": 90e-6, "narrow_dn_a": 86e-6, "wide_up_a": 700e-6}
     with pytest.raises(SimulationError):
-        model.pump_currents(PumpBench(figures), 2, 44, 0.8)
+        blocks.pump_currents(PumpBench(figures), 2, 44, 0.8)
     figures["wide_dn_a"] = -708e-6
     with pytest.raises(MeasurementError):
-        model.pump_currents(PumpBench(figures), 2, 44, 0.8)
+        blocks.pump_currents(PumpBench(figures), 2, 44, 0.8)
 
 
 # Pump charge runs
 
 def test_effective_halves_known_answer():
     # 40 uA up and 44 uA dn, 200 ps of 32 ns: the mean moves by 250 and 275 nA
-    halves = model.effective_halves(5e-9, 5e-9 - 250e-9, 5e-9 + 275e-9, 200e-12, 32e-9)
+    halves = blocks.effective_halves(5e-9, 5e-9 - 250e-9, 5e-9 + 275e-9, 200e-12, 32e-9)
     assert halves["narrow_up"] == pytest.approx(40e-6, rel=1e-6)
     assert halves["narrow_dn"] == pytest.approx(44e-6, rel=1e-6)
     # late and early swapped reads both halves reversed, which fails
     with pytest.raises(MeasurementError):
-        model.effective_halves(5e-9, 5e-9 + 275e-9, 5e-9 - 250e-9, 200e-12, 32e-9)
+        blocks.effective_halves(5e-9, 5e-9 + 275e-9, 5e-9 - 250e-9, 200e-12, 32e-9)
     # a twice wider offset for the same currents reads half the halves
-    halves = model.effective_halves(0.0, -250e-9, 275e-9, 400e-12, 32e-9)
+    halves = blocks.effective_halves(0.0, -250e-9, 275e-9, 400e-12, 32e-9)
     assert halves["narrow_up"] == pytest.approx(20e-6, rel=1e-6)
 
 
@@ -242,17 +242,17 @@ def test_effective_halves_known_answer():
                                     (0.0, 0.0, 275e-9, 200e-12)])
 def test_effective_halves_refuse_garbled_or_dead_input(values):
     with pytest.raises(MeasurementError):
-        model.effective_halves(*values)
+        blocks.effective_halves(*values)
 
 
 def test_effective_current_is_the_mean_of_the_halves():
     # the halves above, 40 and 44 uA, whatever the on-time run read
-    assert model.effective_current(5e-9 - 250e-9, 5e-9 + 275e-9, 200e-12, 32e-9) == pytest.approx(42e-6, rel=1e-6)
-    halves = model.effective_halves(-3e-9, -3e-9 - 250e-9, -3e-9 + 275e-9, 200e-12, 32e-9)
-    assert model.effective_current(-3e-9 - 250e-9, -3e-9 + 275e-9, 200e-12, 32e-9) == \
+    assert blocks.effective_current(5e-9 - 250e-9, 5e-9 + 275e-9, 200e-12, 32e-9) == pytest.approx(42e-6, rel=1e-6)
+    halves = blocks.effective_halves(-3e-9, -3e-9 - 250e-9, -3e-9 + 275e-9, 200e-12, 32e-9)
+    assert blocks.effective_current(-3e-9 - 250e-9, -3e-9 + 275e-9, 200e-12, 32e-9) == \
         pytest.approx(0.5 * (halves["narrow_up"] + halves["narrow_dn"]), rel=1e-9)
     # twice the offset for the same charge is half the current
-    assert model.effective_current(-250e-9, 275e-9, 400e-12, 32e-9) == pytest.approx(21e-6, rel=1e-6)
+    assert blocks.effective_current(-250e-9, 275e-9, 400e-12, 32e-9) == pytest.approx(21e-6, rel=1e-6)
 
 
 @pytest.mark.parametrize("values", [(275e-9, -250e-9, 200e-12), (0.0, 0.0, 200e-12), (-250e-9, 275e-9, -200e-12),
@@ -260,7 +260,7 @@ def test_effective_current_is_the_mean_of_the_halves():
 def test_effective_current_refuses_swapped_dead_or_garbled_input(values):
     # the first is late and early swapped
     with pytest.raises(MeasurementError):
-        model.effective_current(*values)
+        blocks.effective_current(*values)
 
 
 def ramped(phase, start, stop, edge=10e-12):
@@ -272,28 +272,28 @@ def test_window_mean_known_answer():
     # 10 nA with a 50 uA pulse of 200 ps in each 32 ns cycle
     t = np.linspace(0, 96e-9, 96001)
     current = 50e-6 * ramped(np.mod(t - 4e-9, 32e-9), 4e-9, 4.2e-9) + 10e-9
-    assert model.window_mean(t, current, 24e-9, 64e-9) == pytest.approx(10e-9 + 50e-6 * 200e-12 / 32e-9, rel=1e-3)
+    assert blocks.window_mean(t, current, 24e-9, 64e-9) == pytest.approx(10e-9 + 50e-6 * 200e-12 / 32e-9, rel=1e-3)
     # a window between the pulses holds the leakage alone
-    assert model.window_mean(t, current, 10e-9, 20e-9) == pytest.approx(10e-9, rel=1e-9)
+    assert blocks.window_mean(t, current, 10e-9, 20e-9) == pytest.approx(10e-9, rel=1e-9)
 
 
 @pytest.mark.parametrize("start, length", [(-1e-9, 32e-9), (80e-9, 32e-9), (0.0, 0.0)])
 def test_window_mean_must_lie_in_the_record(start, length):
     t = np.linspace(0, 96e-9, 961)
     with pytest.raises(MeasurementError):
-        model.window_mean(t, np.zeros_like(t), start, length)
+        blocks.window_mean(t, np.zeros_like(t), start, length)
 
 
 def test_window_mean_refuses_garbled_records():
     t = np.linspace(0, 96e-9, 961)
     with pytest.raises(MeasurementError):
-        model.window_mean(t, np.zeros(960), 0.0, 32e-9)
+        blocks.window_mean(t, np.zeros(960), 0.0, 32e-9)
     current = np.zeros_like(t)
     current[5] = np.nan
     with pytest.raises(MeasurementError):
-        model.window_mean(t, current, 0.0, 32e-9)
+        blocks.window_mean(t, current, 0.0, 32e-9)
     with pytest.raises(MeasurementError):
-        model.window_mean(t[::-1], np.zeros_like(t), 0.0, 32e-9)
+        blocks.window_mean(t[::-1], np.zeros_like(t), 0.0, 32e-9)
 
 
 class ChargeRun:
@@ -353,21 +353,21 @@ class ChargeBench:
         return ChargeRun(wave)
 
 
-@pytest.mark.parametrize("form", [model.CHARGE_FULL, model.CHARGE_LOOP])
+@pytest.mark.parametrize("form", [blocks.CHARGE_FULL, blocks.CHARGE_LOOP])
 def test_pump_charge_known_answer(form):
     bench = ChargeBench()
-    charge, cpu_s = model.pump_charge(bench, 24, 0.97, form=form)
+    charge, cpu_s = blocks.pump_charge(bench, 24, 0.97, form=form)
     assert charge["offset_current"] == pytest.approx(18e-9, rel=1e-3)
     assert charge["reset_width"] == pytest.approx(270e-12, abs=2e-12)
     assert cpu_s == 2.0
-    late, _ = model.pump_charge(bench, 24, 0.97, narrow_offset=200e-12, form=form)
+    late, _ = blocks.pump_charge(bench, 24, 0.97, narrow_offset=200e-12, form=form)
     assert late["offset_current"] == pytest.approx(18e-9 - 54e-6 * 200e-12 / 32e-9, rel=1e-3)
     assert ".param code_bit3=1" in bench.bodies[0] and ".param control=0.97" in bench.bodies[0]
 
 
 def test_pump_gain_known_answer():
     bench = ChargeBench()
-    icp, cpu_s = model.pump_gain(bench, 0, 24, 0.97)
+    icp, cpu_s = blocks.pump_gain(bench, 0, 24, 0.97)
     assert icp == pytest.approx(53e-6, rel=1e-3)
     assert cpu_s == 4.0
     assert len(bench.bodies) == 2
@@ -375,19 +375,19 @@ def test_pump_gain_known_answer():
 
 def test_pump_gain_with_late_and_early_swapped_fails():
     with pytest.raises(MeasurementError):
-        model.pump_gain(ChargeBench(swapped=True), 0, 24, 0.97)
+        blocks.pump_gain(ChargeBench(swapped=True), 0, 24, 0.97)
 
 
 @pytest.mark.parametrize("drop", ["i(vprobe)", "v(up_narrow)", "time"])
 def test_pump_charge_with_a_missing_column_fails(drop):
     with pytest.raises(SimulationError):
-        model.pump_charge(ChargeBench(drop=drop), 24, 0.97)
+        blocks.pump_charge(ChargeBench(drop=drop), 24, 0.97)
 
 
 def test_pump_charge_needs_a_settling_and_a_measured_cycle():
-    for form in (model.ChargeForm(0, 1, 20e-12), model.ChargeForm(1, 0, 20e-12), model.ChargeForm(1, 1, 0.0)):
+    for form in (blocks.ChargeForm(0, 1, 20e-12), blocks.ChargeForm(1, 0, 20e-12), blocks.ChargeForm(1, 1, 0.0)):
         with pytest.raises(SimulationError):
-            model.pump_charge(ChargeBench(), 24, 0.97, form=form)
+            blocks.pump_charge(ChargeBench(), 24, 0.97, form=form)
 
 
 # The calibration's runs that the parameter set takes
@@ -416,14 +416,14 @@ def test_given_runs_wait_for_the_set_channels_calibration():
     def measure_at(band, vctl):
         return 1.2e9 * 1.08 ** band * (1 - 0.45 * vctl)
 
-    calibrated = [Future() for _ in model.CHANNELS]
+    calibrated = [Future() for _ in blocks.CHANNELS]
     given = model.given_runs(270e-12, calibrated, 1.8)
     assert given.reset_width == 270e-12
     choice = calibration.choose_band(measure_at, 1e9, 1.8)
     calibrated[parameters.SET_CHANNEL].set_result(choice)
     assert given.rings() == model.calibration_rings(choice, 1.8)
     # a calibration that failed fails the set
-    calibrated = [Future() for _ in model.CHANNELS]
+    calibrated = [Future() for _ in blocks.CHANNELS]
     calibrated[parameters.SET_CHANNEL].set_exception(MeasurementError("no band"))
     with pytest.raises(MeasurementError):
         model.given_runs(270e-12, calibrated, 1.8).rings()

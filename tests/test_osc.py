@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import osc
+from benches import blocks, osc
 from benches.measure import MeasurementError
 
 
@@ -106,21 +106,21 @@ def test_band_step_rejects_missing_bands():
 def test_windowed_frequency_hides_a_four_cycle_pattern():
     pattern = np.array([1.0, -1.0, 1.5, -1.5]) * 1e-12
     edges = np.arange(41) * 1e-9 + np.concatenate(([0.0], np.cumsum(np.resize(pattern, 40))))
-    start, stop, freq = osc.windowed_frequency(edges, 4)
+    start, stop, freq = blocks.windowed_frequency(edges, 4)
     assert freq == pytest.approx(np.full(37, 1e9), rel=1e-9)
     assert start[0] == 0.0 and stop[0] == pytest.approx(4e-9)
     with pytest.raises(MeasurementError):
-        osc.windowed_frequency(edges[:5], 4)
+        blocks.windowed_frequency(edges[:5], 4)
     with pytest.raises(MeasurementError):
-        osc.windowed_frequency(edges[::-1], 4)
+        blocks.windowed_frequency(edges[::-1], 4)
     with pytest.raises(MeasurementError):
-        osc.windowed_frequency(np.where(np.arange(41) == 7, np.nan, edges), 4)
+        blocks.windowed_frequency(np.where(np.arange(41) == 7, np.nan, edges), 4)
 
 
 def test_lag_of_a_step_reaches_63_percent_after_one_time_constant():
     dt = 10e-12
     u = np.ones(3001)
-    y = osc.lag(u, 10e-9, dt)
+    y = blocks.lag(u, 10e-9, dt)
     assert y[1000] == pytest.approx(1 - np.exp(-1), rel=2e-3)
     assert y[3000] == pytest.approx(1 - np.exp(-3), rel=2e-3)
 
@@ -139,7 +139,7 @@ def step_record(time_constant, fast_share, step_v=0.02, gain=0.9, f0=1e9, rc=12e
     t = np.arange(FIT_FROM, STOP, DT)
     vctl = 0.8 + step_v * np.where(t >= STEP_AT, 1 - np.exp(-(t - STEP_AT) / rc), 0.0)
     u = vctl - 0.8
-    f = f0 * (1 - gain * (fast_share * u + (1 - fast_share) * osc.lag(u, time_constant, DT)))
+    f = f0 * (1 - gain * (fast_share * u + (1 - fast_share) * blocks.lag(u, time_constant, DT)))
     phase = np.concatenate(([0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * DT)))
     edges = np.interp(np.arange(1, int(phase[-1])), phase, t)
     edges = edges + np.resize([1e-12, 0.0, 1.5e-12, -0.5e-12], edges.size)
@@ -148,7 +148,7 @@ def step_record(time_constant, fast_share, step_v=0.02, gain=0.9, f0=1e9, rc=12e
 
 def test_control_fit_finds_a_slow_pole():
     t, vctl, edges = step_record(30e-9, 0.6)
-    time_constant, share, gain, residual = osc.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
+    time_constant, share, gain, residual = blocks.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
     assert time_constant == pytest.approx(30e-9, rel=0.05)
     assert share == pytest.approx(0.6, abs=0.02)
     assert gain == pytest.approx(0.9, rel=0.02)
@@ -157,14 +157,14 @@ def test_control_fit_finds_a_slow_pole():
 def test_control_fit_finds_a_fast_doublet():
     # the immediate part overshoots and a 4 ns pole takes 15 % back
     t, vctl, edges = step_record(4e-9, 1.15)
-    time_constant, share, gain, _ = osc.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
+    time_constant, share, gain, _ = blocks.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
     assert time_constant == pytest.approx(4e-9, rel=0.1)
     assert share == pytest.approx(1.15, abs=0.02)
 
 
 def test_control_fit_is_the_same_for_a_step_down():
     t, vctl, edges = step_record(30e-9, 0.6, step_v=-0.02)
-    time_constant, share, gain, _ = osc.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
+    time_constant, share, gain, _ = blocks.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
     assert time_constant == pytest.approx(30e-9, rel=0.05)
     assert share == pytest.approx(0.6, abs=0.02)
     assert gain == pytest.approx(0.9, rel=0.02)
@@ -172,8 +172,8 @@ def test_control_fit_is_the_same_for_a_step_down():
 
 def test_control_fit_tells_the_pole_from_the_source_rc():
     # a pole at the RC's own 12 ns and one at 24 ns read apart
-    slow = osc.fit_control_response(*step_record(24e-9, 0.5), STEP_AT, FIT_FROM)[0]
-    fast = osc.fit_control_response(*step_record(12e-9, 0.5), STEP_AT, FIT_FROM)[0]
+    slow = blocks.fit_control_response(*step_record(24e-9, 0.5), STEP_AT, FIT_FROM)[0]
+    fast = blocks.fit_control_response(*step_record(12e-9, 0.5), STEP_AT, FIT_FROM)[0]
     assert slow == pytest.approx(24e-9, rel=0.05)
     assert fast == pytest.approx(12e-9, rel=0.05)
 
@@ -181,42 +181,42 @@ def test_control_fit_tells_the_pole_from_the_source_rc():
 def test_control_fit_rejects_garbled_records():
     t, vctl, edges = step_record(30e-9, 0.6)
     with pytest.raises(MeasurementError):
-        osc.fit_control_response(t, vctl[:-1], edges, STEP_AT, FIT_FROM)
+        blocks.fit_control_response(t, vctl[:-1], edges, STEP_AT, FIT_FROM)
     with pytest.raises(MeasurementError):
-        osc.fit_control_response(t, np.where(t > 100e-9, np.nan, vctl), edges, STEP_AT, FIT_FROM)
+        blocks.fit_control_response(t, np.where(t > 100e-9, np.nan, vctl), edges, STEP_AT, FIT_FROM)
     with pytest.raises(MeasurementError):
-        osc.fit_control_response(t, vctl, edges[::-1], STEP_AT, FIT_FROM)
+        blocks.fit_control_response(t, vctl, edges[::-1], STEP_AT, FIT_FROM)
     with pytest.raises(MeasurementError):
-        osc.fit_control_response(t, vctl, edges[edges < 62e-9], STEP_AT, FIT_FROM)
+        blocks.fit_control_response(t, vctl, edges[edges < 62e-9], STEP_AT, FIT_FROM)
     with pytest.raises(MeasurementError):
-        osc.fit_control_response(t, vctl, edges, 300e-9, FIT_FROM)
+        blocks.fit_control_response(t, vctl, edges, 300e-9, FIT_FROM)
 
 
 def test_control_fit_needs_a_step():
     t, vctl, edges = step_record(30e-9, 0.6, step_v=0.0)
     with pytest.raises(MeasurementError):
-        osc.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
+        blocks.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
 
 
 def test_control_fit_refuses_a_pole_longer_than_the_record():
     t, vctl, edges = step_record(1e-6, 0.3)
     with pytest.raises(MeasurementError):
-        osc.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
+        blocks.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
 
 
 def test_control_fit_reads_an_immediate_response_as_no_lag():
     # a 0.1 ns pole lies below what four-cycle windows resolve, so the step is all immediate
     t, vctl, edges = step_record(0.1e-9, 0.0)
-    time_constant, share, gain, _ = osc.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
+    time_constant, share, gain, _ = blocks.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
     assert share == 1.0
-    assert time_constant == osc.TIME_CONSTANT_RANGE_S[0]
+    assert time_constant == blocks.TIME_CONSTANT_RANGE_S[0]
     assert gain == pytest.approx(0.9, rel=0.02)
 
 
 def test_control_fit_finds_a_doublet_that_first_moves_the_other_way():
     # the slices move at once against the tail, which follows in 1.5 ns
     t, vctl, edges = step_record(1.5e-9, -0.4)
-    time_constant, share, gain, _ = osc.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
+    time_constant, share, gain, _ = blocks.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
     assert time_constant == pytest.approx(1.5e-9, rel=0.05)
     assert share == pytest.approx(-0.4, abs=0.05)
     assert gain == pytest.approx(0.9, rel=0.02)
@@ -225,7 +225,7 @@ def test_control_fit_finds_a_doublet_that_first_moves_the_other_way():
 def test_control_fit_holds_the_share_at_zero_past_its_range():
     # share -1.5 lies outside the fit's range, so a single lag takes the same tau (1 - share) of 3.75 ns
     t, vctl, edges = step_record(1.5e-9, -1.5)
-    time_constant, share, gain, _ = osc.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
+    time_constant, share, gain, _ = blocks.fit_control_response(t, vctl, edges, STEP_AT, FIT_FROM)
     assert share == 0.0
     assert time_constant == pytest.approx(3.75e-9, rel=0.15)
     assert gain == pytest.approx(0.9, rel=0.03)

@@ -179,7 +179,7 @@ class SetBench:
 def fake_blocks(monkeypatch):
     """Every run of a set, each a function of its inputs, and the list of the runs made."""
     import threading
-    from benches import indicator, model, osc, step
+    from benches import blocks
     made = []
     lock = threading.Lock()
 
@@ -219,12 +219,12 @@ def fake_blocks(monkeypatch):
         return {"INDICATOR_DWELL": 1.66e-7, "INDICATOR_THRESHOLD_LOW": 0.518, "INDICATOR_THRESHOLD_HIGH": 0.864}
 
     monkeypatch.setattr(calibration, "ring_frequency", ring_frequency)
-    monkeypatch.setattr(osc, "control_response", control_response)
-    monkeypatch.setattr(step, "pump_halves", pump_halves)
-    monkeypatch.setattr(model, "pump_charge", pump_charge)
-    monkeypatch.setattr(model, "filter_values", filter_values)
-    monkeypatch.setattr(model, "reset_pulse", reset_pulse)
-    monkeypatch.setattr(indicator, "model_values", model_values)
+    monkeypatch.setattr(blocks, "control_response", control_response)
+    monkeypatch.setattr(blocks, "pump_halves", pump_halves)
+    monkeypatch.setattr(blocks, "pump_charge", pump_charge)
+    monkeypatch.setattr(blocks, "filter_values", filter_values)
+    monkeypatch.setattr(blocks, "reset_pulse", reset_pulse)
+    monkeypatch.setattr(blocks, "model_values", model_values)
     return made
 
 

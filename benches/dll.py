@@ -161,50 +161,10 @@ def stage_delay(reference_edges, line_edges, stages):
     return delay / stages
 
 
-def line_delays(reference_edges, line_edges):
-    """Delay of each reference edge to tap16, pairing the k-th edges of a line that starts empty."""
-    reference_edges = np.asarray(reference_edges, dtype=float)
-    line_edges = np.asarray(line_edges, dtype=float)
-    count = min(reference_edges.size, line_edges.size)
-    if count == 0:
-        raise MeasurementError("no edge at one end of the line")
-    delays = line_edges[:count] - reference_edges[:count]
-    if np.any(delays <= 0) or np.any(delays >= 2 * PERIOD):
-        raise MeasurementError(f"line delays {delays * 1e9} ns lie outside 0 to two periods")
-    return delays
-
-
-def delay_slope(first, second):
-    """Line delay per volt of control between two (control, delay) points.
-
-    The delay must rise with control, or the line is out of its range there.
-    """
-    (control_a, delay_a), (control_b, delay_b) = first, second
-    if control_a == control_b:
-        raise MeasurementError(f"both estimates at {control_a:g} V")
-    slope = (delay_b - delay_a) / (control_b - control_a)
-    if not slope > 0:
-        raise MeasurementError(f"line delay does not rise with control between {control_a:g} and {control_b:g} V")
-    return slope
-
-
-def control_for(control, delay, slope, target):
-    """Control at which the line delay reaches target, from one point and the slope."""
-    if not slope > 0:
-        raise MeasurementError(f"slope {slope:g} s/V is not positive")
-    return control + (target - delay) / slope
-
-
-def edges_of(wave, name, level):
-    if name not in wave:
-        raise SimulationError(f"waveform has no {name}")
-    return measure.crossings(wave["time"], wave[name], level, "rise")
-
-
 def spacing_figures(wave, level, periods):
     """Edge error of the combined clock over the last periods, and the control's drift over them."""
-    reference_edges = edges_of(wave, "v(ref_clk)", level)
-    combined = last_periods(edges_of(wave, "v(combined)", level), reference_edges, periods, PERIOD)
+    reference_edges = reference.edges_of(wave, "v(ref_clk)", level)
+    combined = last_periods(reference.edges_of(wave, "v(combined)", level), reference_edges, periods, PERIOD)
     # One period apart, half a spacing before each reference edge of the window
     instants = combined[::8] - SPACING / 2
     drift = control_drift(wave["time"], wave["v(xline.control)"], instants)
@@ -218,8 +178,8 @@ def nominal(bench, level):
     stop = HOLD + LOCK_WINDOW * PERIOD
     lock = bench.run("lock", line_run_body(vdd, HOLD, stop, FIRST_EDGE))
     wave = lock.wave()
-    reference_edges = edges_of(wave, "v(ref_clk)", level)
-    times, errors = tracking_error(reference_edges, edges_of(wave, "v(tap16)", level), HOLD)
+    reference_edges = reference.edges_of(wave, "v(ref_clk)", level)
+    times, errors = tracking_error(reference_edges, reference.edges_of(wave, "v(tap16)", level), HOLD)
     # Lock is judged against the error the loop settles to: under mismatch the static error alone
     # can reach 100 ps while the line holds still.
     final = float(np.median(errors[-SETTLED_EDGES:]))
@@ -237,7 +197,8 @@ def nominal(bench, level):
                                                           [f"vforce xline.control 0 {control:g}"]))
         runs.append(run)
         wave = run.wave()
-        delay = stage_delay(edges_of(wave, "v(ref_clk)", level), edges_of(wave, "v(tap16)", level), 8)
+        delay = stage_delay(reference.edges_of(wave, "v(ref_clk)", level),
+                            reference.edges_of(wave, "v(tap16)", level), 8)
         figures[name] = delay * 1e9
     return figures, runs
 
@@ -256,7 +217,9 @@ def forced_delay(bench, tag, control, level, loads=None):
     run = bench.run(tag, line_run_body(vdd, 0, ESTIMATE_STOP, 0, [f"vforce xline.control 0 {control:.6g}"],
                                        truncation=None, loads=loads))
     wave = run.wave()
-    return line_delays(edges_of(wave, "v(ref_clk)", level), edges_of(wave, "v(tap16)", level))[0], run
+    delays = reference.line_delays(reference.edges_of(wave, "v(ref_clk)", level),
+                                   reference.edges_of(wave, "v(tap16)", level))
+    return delays[0], run
 
 
 def sample(bench, level):
@@ -274,7 +237,7 @@ def sample(bench, level):
         delay, run = forced_delay(bench, f"estimate_{index}", control, level, loads)
         points.append((control, delay))
         runs.append(run)
-    start = control_for(*points[-1], delay_slope(*points), PERIOD)
+    start = reference.control_for(*points[-1], reference.delay_slope(*points), PERIOD)
     if not 0 < start < vdd:
         raise MeasurementError(f"start control {start:.3f} V lies outside the supply")
     # The detector starts as if tap16 had just come, so it pairs the reference edge at t = 0 with
@@ -298,14 +261,14 @@ def sample(bench, level):
                   f"{LONGER_SETTLE_PERIODS}", file=sys.stderr)
     if combined[0] < settle_periods * PERIOD - SPACING:
         raise MeasurementError(f"measured periods start at {combined[0]:g} s, inside the settling periods")
-    reference_edges = edges_of(wave, "v(ref_clk)", level)
-    line_edges = edges_of(wave, "v(tap16)", level)
+    reference_edges = reference.edges_of(wave, "v(ref_clk)", level)
+    line_edges = reference.edges_of(wave, "v(tap16)", level)
     _, errors = tracking_error(reference_edges, line_edges, combined[0])
     figures = {"edge_error_ps": edge_error * 1e12,
                "static_error_ps": float(np.mean(errors)) * 1e12,
                "control_drift_mv": drift * 1e3,
                "start_control_v": start,
-               "start_error_ps": float(line_delays(reference_edges, line_edges)[0] - PERIOD) * 1e12,
+               "start_error_ps": float(reference.line_delays(reference_edges, line_edges)[0] - PERIOD) * 1e12,
                "lock_control_v": float(np.mean(wave["v(xline.control)"][wave["time"] > combined[0]])),
                "settle_periods": settle_periods,
                **{f"load_{name}_ff": loads[net] * 1e15 for net, name in reference.LOAD_NETS.items()}}

@@ -18,13 +18,12 @@ The parameter set takes the bench's own reset pulse and channel 2's calibration 
 same decks as its own, and runs the rest.
 """
 
-import importlib
 from concurrent.futures import Future, ThreadPoolExecutor
 import sys
 
 import numpy as np
 
-from benches import blocks, calibration, relock
+from benches import blocks, calibration, noise_budget, relock
 from benches.measure import MeasurementError
 from benches.sim import Bench, SimulationError, print_figures
 from model import linear
@@ -59,19 +58,9 @@ def worst(values, side):
 # Runs
 
 def jitter(bench, params, choice, lock_vctl):
-    """The noise budget's figures at 1 GHz, jitter_ps among them, or None while it is not built."""
+    """The noise budget's figures at 1 GHz, jitter_ps among them."""
     try:
-        noise = importlib.import_module("benches.noise")
-    except ModuleNotFoundError as err:
-        if err.name != "benches.noise":
-            raise
-        log("benches.noise is not built yet, so jitter_ps is not printed")
-        return None
-    if not hasattr(noise, "jitter_at_1ghz"):
-        log("benches.noise has no jitter_at_1ghz yet, so jitter_ps is not printed")
-        return None
-    try:
-        figures = noise.jitter_at_1ghz(bench, params, choice=choice, lock_vctl=lock_vctl)
+        figures = noise_budget.jitter_at_1ghz(bench, params, choice=choice, lock_vctl=lock_vctl)
     except ValueError as err:
         raise SimulationError(f"noise budget: {err}") from err
     if not isinstance(figures, dict) or "jitter_ps" not in figures:
@@ -213,6 +202,5 @@ def main(corner_name="tt"):
     figures["pfd_reset_ps"] = reset_s * 1e12
     figures["parameter_set_cpu_s"] = set_cpu
     figures["logic_cpu_s"] = logic_cpu
-    if noise_figures is not None:
-        figures.update(noise_figures)
+    figures.update(noise_figures)
     return figures

@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from PIL import Image
 
-from benches import noise
+from benches import noise, noise_budget
 from benches.measure import MeasurementError
 from benches import sim
 from benches.sim import ROOT, SimulationError, print_figures
@@ -66,7 +66,7 @@ def draw(figures, result):
                       linestyle=style, linewidth=1.0, label=f"{label}, {jitter:.2f} ps")
     axes.semilogx(f[shown], budget.dbc_from_ssb(result["ring_ssb"][shown]), color="tab:red", linestyle=":",
                   linewidth=0.8, label="ring, free running")
-    axes.axvspan(noise.JITTER_LOW_HZ, noise.JITTER_HIGH_HZ, color="tab:blue", alpha=0.06,
+    axes.axvspan(noise_budget.JITTER_LOW_HZ, noise_budget.JITTER_HIGH_HZ, color="tab:blue", alpha=0.06,
                  label="integration band")
     axes.set_xlim(*SHOWN_HZ)
     axes.set_ylim(*SHOWN_DBC)

@@ -11,6 +11,7 @@ import re
 import numpy as np
 
 from benches import measure, sim
+from benches.measure import MeasurementError
 from benches.sim import SimulationError
 
 REFERENCE_HZ = 31.25e6
@@ -110,3 +111,46 @@ def reference_pulse(vdd, first_rise_s, count=None):
     return (f"vreference reference_source 0 pulse(0 {vdd:g} {first_rise_s:g} {EDGE:g} {EDGE:g} "
             f"{half - EDGE:g} {REFERENCE_PERIOD:g}{pulses})\n"
             f"rreference reference_source ref_in {SOURCE_OHMS}")
+
+
+# Line measurements
+
+def line_delays(reference_edges, line_edges):
+    """Delay of each reference edge to tap16, pairing the k-th edges of a line that starts empty."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    line_edges = np.asarray(line_edges, dtype=float)
+    count = min(reference_edges.size, line_edges.size)
+    if count == 0:
+        raise MeasurementError("no edge at one end of the line")
+    delays = line_edges[:count] - reference_edges[:count]
+    if np.any(delays <= 0) or np.any(delays >= 2 * REFERENCE_PERIOD):
+        raise MeasurementError(f"line delays {delays * 1e9} ns lie outside 0 to two periods")
+    return delays
+
+
+def delay_slope(first, second):
+    """Line delay per volt of control between two (control, delay) points.
+
+    The delay must rise with control, or the line is out of its range there.
+    """
+    (control_a, delay_a), (control_b, delay_b) = first, second
+    if control_a == control_b:
+        raise MeasurementError(f"both estimates at {control_a:g} V")
+    slope = (delay_b - delay_a) / (control_b - control_a)
+    if not slope > 0:
+        raise MeasurementError(f"line delay does not rise with control between {control_a:g} and {control_b:g} V")
+    return slope
+
+
+def control_for(control, delay, slope, target):
+    """Control at which the line delay reaches target, from one point and the slope."""
+    if not slope > 0:
+        raise MeasurementError(f"slope {slope:g} s/V is not positive")
+    return control + (target - delay) / slope
+
+
+def edges_of(wave, name, level):
+    """Rising crossings of level by the record name in wave."""
+    if name not in wave:
+        raise SimulationError(f"waveform has no {name}")
+    return measure.crossings(wave["time"], wave[name], level, "rise")

@@ -3,6 +3,7 @@ import pytest
 
 from benches import dll
 from benches.measure import MeasurementError
+from benches.reference import control_for, delay_slope, line_delays
 
 PERIOD = 32e-9
 
@@ -147,29 +148,29 @@ def test_delay_slope_and_control_for_meet_the_target_on_a_straight_line():
     def delay(control):
         return 32e-9 + 70e-9 * (control - 0.42)
     for first, second in ((0.40, 0.45), (0.45, 0.40)):
-        slope = dll.delay_slope((first, delay(first)), (second, delay(second)))
+        slope = delay_slope((first, delay(first)), (second, delay(second)))
         assert slope == pytest.approx(70e-9)
-        assert dll.control_for(second, delay(second), slope, 32e-9) == pytest.approx(0.42, abs=1e-9)
+        assert control_for(second, delay(second), slope, 32e-9) == pytest.approx(0.42, abs=1e-9)
 
 
 def test_control_for_moves_a_late_line_down_and_an_early_line_up():
-    assert dll.control_for(0.40, 32.7e-9, 70e-9, 32e-9) == pytest.approx(0.39)
-    assert dll.control_for(0.40, 31.3e-9, 70e-9, 32e-9) == pytest.approx(0.41)
+    assert control_for(0.40, 32.7e-9, 70e-9, 32e-9) == pytest.approx(0.39)
+    assert control_for(0.40, 31.3e-9, 70e-9, 32e-9) == pytest.approx(0.41)
 
 
 def test_delay_slope_fails_where_the_delay_does_not_rise():
     with pytest.raises(MeasurementError):
-        dll.delay_slope((0.4, 33e-9), (0.5, 31e-9))
+        delay_slope((0.4, 33e-9), (0.5, 31e-9))
     with pytest.raises(MeasurementError):
-        dll.delay_slope((0.4, 33e-9), (0.4, 33e-9))
+        delay_slope((0.4, 33e-9), (0.4, 33e-9))
     with pytest.raises(MeasurementError):
-        dll.control_for(0.4, 33e-9, 0.0, 32e-9)
+        control_for(0.4, 33e-9, 0.0, 32e-9)
 
 
 def test_line_delays_pair_the_kth_edges():
     ref = reference(5, start=0.2e-9)
     line = ref[:4] + np.array([31.5e-9, 32.2e-9, 32.6e-9, 32.7e-9])
-    delays = dll.line_delays(ref, line)
+    delays = line_delays(ref, line)
     assert delays.size == 4
     assert delays[0] == pytest.approx(31.5e-9)
     assert delays[-1] == pytest.approx(32.7e-9)
@@ -178,8 +179,8 @@ def test_line_delays_pair_the_kth_edges():
 def test_line_delays_fail_on_missing_or_garbled_edges():
     ref = reference(5, start=0.2e-9)
     with pytest.raises(MeasurementError):
-        dll.line_delays(ref, [])
+        line_delays(ref, [])
     with pytest.raises(MeasurementError):
-        dll.line_delays(ref, ref[:3] - 1e-9)
+        line_delays(ref, ref[:3] - 1e-9)
     with pytest.raises(MeasurementError):
-        dll.line_delays(ref[:1], ref[:1] + 70e-9)
+        line_delays(ref[:1], ref[:1] + 70e-9)

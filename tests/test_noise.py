@@ -128,8 +128,8 @@ def test_kick_width_of_a_period_or_negative_fails():
 
 
 def bench_noise_spacing():
-    from benches import noise as bench_noise
-    return bench_noise.KICK_SPACING_CYCLES
+    from benches import noise_budget
+    return noise_budget.KICK_SPACING_CYCLES
 
 
 def test_isf_sign_follows_the_edge_shift():
@@ -288,6 +288,7 @@ def test_a_source_given_twice_fails():
 # Bench measurements
 
 from benches import noise as bench_noise  # noqa: E402
+from benches import noise_budget  # noqa: E402
 from benches.measure import MeasurementError  # noqa: E402
 from benches.sim import SimulationError  # noqa: E402
 
@@ -305,55 +306,55 @@ def trapezoid(period=1e-9, rise=40e-12, fall=20e-12, cycles=10, step=1e-12):
 def test_edge_slew_of_known_edges():
     # equal rise and fall of 1.8 V in 40 ps, then in 20 ps
     t, v = trapezoid(rise=40e-12, fall=40e-12)
-    assert bench_noise.edge_slew(t, v, 0.9) == pytest.approx(1.8 / 40e-12, rel=1e-6)
+    assert noise_budget.edge_slew(t, v, 0.9) == pytest.approx(1.8 / 40e-12, rel=1e-6)
     t, v = trapezoid(rise=20e-12, fall=20e-12)
-    assert bench_noise.edge_slew(t, v, 0.9) == pytest.approx(1.8 / 20e-12, rel=1e-6)
+    assert noise_budget.edge_slew(t, v, 0.9) == pytest.approx(1.8 / 20e-12, rel=1e-6)
 
 
 def test_edge_slew_of_one_direction():
     # rise of 1.8 V in 40 ps, fall in 20 ps: each direction gives its own, swapped they differ by 2
     t, v = trapezoid(rise=40e-12, fall=20e-12)
-    assert bench_noise.edge_slew(t, v, 0.9, "rise") == pytest.approx(1.8 / 40e-12, rel=1e-6)
-    assert bench_noise.edge_slew(t, v, 0.9, "fall") == pytest.approx(1.8 / 20e-12, rel=1e-6)
+    assert noise_budget.edge_slew(t, v, 0.9, "rise") == pytest.approx(1.8 / 40e-12, rel=1e-6)
+    assert noise_budget.edge_slew(t, v, 0.9, "fall") == pytest.approx(1.8 / 20e-12, rel=1e-6)
     t, v = trapezoid(rise=20e-12, fall=40e-12)
-    assert bench_noise.edge_slew(t, v, 0.9, "rise") == pytest.approx(1.8 / 20e-12, rel=1e-6)
-    assert bench_noise.edge_slew(t, v, 0.9, "fall") == pytest.approx(1.8 / 40e-12, rel=1e-6)
+    assert noise_budget.edge_slew(t, v, 0.9, "rise") == pytest.approx(1.8 / 20e-12, rel=1e-6)
+    assert noise_budget.edge_slew(t, v, 0.9, "fall") == pytest.approx(1.8 / 40e-12, rel=1e-6)
 
 
 def test_edge_slew_of_both_directions_is_the_slower_edge():
     # rise in 40 ps and fall in 20 ps, then the other way round: the 40 ps edge either way
     t, v = trapezoid(rise=40e-12, fall=20e-12)
-    assert bench_noise.edge_slew(t, v, 0.9) == pytest.approx(1.8 / 40e-12, rel=1e-6)
+    assert noise_budget.edge_slew(t, v, 0.9) == pytest.approx(1.8 / 40e-12, rel=1e-6)
     t, v = trapezoid(rise=20e-12, fall=40e-12)
-    assert bench_noise.edge_slew(t, v, 0.9) == pytest.approx(1.8 / 40e-12, rel=1e-6)
+    assert noise_budget.edge_slew(t, v, 0.9) == pytest.approx(1.8 / 40e-12, rel=1e-6)
     # one more edge of one kind leaves it there
     t, v = trapezoid(rise=20e-12, fall=40e-12, cycles=10)
     keep = t < 9.3e-9
-    assert bench_noise.edge_slew(t[keep], v[keep], 0.9) == pytest.approx(1.8 / 40e-12, rel=1e-6)
+    assert noise_budget.edge_slew(t[keep], v[keep], 0.9) == pytest.approx(1.8 / 40e-12, rel=1e-6)
 
 
 def test_edge_slew_of_an_unknown_direction_or_one_edge_fails():
     t, v = trapezoid(rise=40e-12, fall=20e-12)
     with pytest.raises(MeasurementError):
-        bench_noise.edge_slew(t, v, 0.9, "up")
+        noise_budget.edge_slew(t, v, 0.9, "up")
     # one rising edge alone
     t, v = trapezoid(cycles=1)
     with pytest.raises(MeasurementError):
-        bench_noise.edge_slew(t, v, 0.9, "rise")
+        noise_budget.edge_slew(t, v, 0.9, "rise")
 
 
 def test_edge_slew_without_edges_fails():
     t = np.linspace(0, 1e-9, 100)
     with pytest.raises(MeasurementError):
-        bench_noise.edge_slew(t, np.full(t.shape, 1.8), 0.9)
+        noise_budget.edge_slew(t, np.full(t.shape, 1.8), 0.9)
     with pytest.raises(MeasurementError):
-        bench_noise.edge_slew(t, np.full(t.shape[0] - 1, 1.8), 0.9)
+        noise_budget.edge_slew(t, np.full(t.shape[0] - 1, 1.8), 0.9)
 
 
 def test_mid_level_of_a_swing():
-    assert bench_noise.mid_level([1.2, 1.8, 1.5]) == pytest.approx(1.5)
+    assert noise_budget.mid_level([1.2, 1.8, 1.5]) == pytest.approx(1.5)
     with pytest.raises(MeasurementError):
-        bench_noise.mid_level([1.0, 1.0, 1.0])
+        noise_budget.mid_level([1.0, 1.0, 1.0])
 
 
 def test_frequency_step_of_known_edges():
@@ -361,46 +362,46 @@ def test_frequency_step_of_known_edges():
     before = np.arange(50) * 1e-9
     after = before[-1] + np.arange(1, 50) / 1.01e9
     edges = np.concatenate((before, after))
-    assert bench_noise.frequency_step(edges, 49.5e-9, 1e-9) == pytest.approx(10e6, rel=1e-6)
+    assert noise_budget.frequency_step(edges, 49.5e-9, 1e-9) == pytest.approx(10e6, rel=1e-6)
     before = np.arange(50) / 1.01e9
     after = before[-1] + np.arange(1, 50) * 1e-9
     edges = np.concatenate((before, after))
-    assert bench_noise.frequency_step(edges, before[-1] + 0.5e-9, 1e-9) == pytest.approx(-10e6, rel=1e-3)
+    assert noise_budget.frequency_step(edges, before[-1] + 0.5e-9, 1e-9) == pytest.approx(-10e6, rel=1e-3)
 
 
 def test_delay_step_of_known_edges():
     ring = np.arange(60) * 1e-9
     clk = ring + np.where(ring < 30e-9, 100e-12, 103e-12)
-    assert bench_noise.delay_step(ring, clk, 29.5e-9, 1e-9) == pytest.approx(3e-12, rel=1e-6)
+    assert noise_budget.delay_step(ring, clk, 29.5e-9, 1e-9) == pytest.approx(3e-12, rel=1e-6)
     clk = ring + np.where(ring < 30e-9, 103e-12, 100e-12)
-    assert bench_noise.delay_step(ring, clk, 29.5e-9, 1e-9) == pytest.approx(-3e-12, rel=1e-6)
+    assert noise_budget.delay_step(ring, clk, 29.5e-9, 1e-9) == pytest.approx(-3e-12, rel=1e-6)
 
 
 def test_step_without_edges_after_it_fails():
     ring = np.arange(30) * 1e-9
     with pytest.raises(MeasurementError):
-        bench_noise.frequency_step(ring, 29.5e-9, 1e-9)
+        noise_budget.frequency_step(ring, 29.5e-9, 1e-9)
 
 
 def test_kick_schedule_keeps_kicks_apart_and_covers_the_cycle_for_each_type():
-    kicks, kind, steps, stop = bench_noise.kick_schedule(1e-9, types=2, steps=3)
-    assert kicks.size == 2 * bench_noise.KICKS
-    assert np.all(np.diff(kicks) > (bench_noise.KICK_SPACING_CYCLES - 1e-6) * 1e-9)
+    kicks, kind, steps, stop = noise_budget.kick_schedule(1e-9, types=2, steps=3)
+    assert kicks.size == 2 * noise_budget.KICKS
+    assert np.all(np.diff(kicks) > (noise_budget.KICK_SPACING_CYCLES - 1e-6) * 1e-9)
     # the types take turns
     assert list(kind[:4]) == [0, 1, 0, 1]
     for k in range(2):
-        phases = np.sort(np.mod(kicks[kind == k] - bench_noise.KICK_SETTLE_S - 0.5e-9, 1e-9) / 1e-9)
-        assert phases.size == bench_noise.KICKS
+        phases = np.sort(np.mod(kicks[kind == k] - noise_budget.KICK_SETTLE_S - 0.5e-9, 1e-9) / 1e-9)
+        assert phases.size == noise_budget.KICKS
         assert np.max(np.diff(np.concatenate((phases, [phases[0] + 1])))) < noise.LARGEST_PHASE_GAP
     assert steps.size == 3
     assert kicks[-1] < steps[0] < steps[1] < steps[2] < stop
 
 
 def test_kick_schedule_without_steps_ends_after_the_last_kick_settles():
-    kicks, _, steps, stop = bench_noise.kick_schedule(1e-9, types=2, steps=0)
+    kicks, _, steps, stop = noise_budget.kick_schedule(1e-9, types=2, steps=0)
     assert steps.size == 0
     edges_after = (stop - kicks[-1]) / 1e-9
-    settle_and_fit = bench_noise.SETTLE_EDGES + bench_noise.FIT_EDGES
+    settle_and_fit = noise_budget.SETTLE_EDGES + noise_budget.FIT_EDGES
     assert settle_and_fit < edges_after < settle_and_fit + 3
 
 
@@ -415,7 +416,7 @@ class FakeRun:
 
 def test_noise_spectrum_is_squared_from_its_file(tmp_path):
     (tmp_path / "node.txt").write_text("frequency onoise_spectrum\n1e3 2e-9\n1e4 1e-9\n")
-    f, density = bench_noise.read_density(FakeRun(tmp_path), "node")
+    f, density = noise_budget.read_density(FakeRun(tmp_path), "node")
     assert density == pytest.approx([4e-18, 1e-18])
 
 
@@ -424,13 +425,13 @@ def test_garbled_or_missing_noise_file_fails(tmp_path, text):
     if text:
         (tmp_path / "node.txt").write_text(text)
     with pytest.raises((SimulationError, ValueError)):
-        bench_noise.read_density(FakeRun(tmp_path), "node")
+        noise_budget.read_density(FakeRun(tmp_path), "node")
 
 
 def test_pump_duty_needs_the_reset_pulse():
     p = plan_loop()
     with pytest.raises(NoiseError):
-        bench_noise.on_time_duty(p)
+        noise_budget.on_time_duty(p)
 
 
 def test_cycle_points_of_a_known_wave():
@@ -439,8 +440,8 @@ def test_cycle_points_of_a_known_wave():
     t = np.linspace(0, 20e-9, 20001)
     v = np.sin(2 * math.pi * t / period)
     edges = np.arange(20) * period
-    phases, points = bench_noise.cycle_points(t, {"node": v, "inverse": -v}, edges, period, 10e-9)
-    assert phases.size == bench_noise.CYCLE_POINTS
+    phases, points = noise_budget.cycle_points(t, {"node": v, "inverse": -v}, edges, period, 10e-9)
+    assert phases.size == noise_budget.CYCLE_POINTS
     assert points["node"] == pytest.approx(np.sin(phases), abs=1e-4)
     assert points["inverse"] == pytest.approx(-np.sin(phases), abs=1e-4)
 
@@ -448,60 +449,60 @@ def test_cycle_points_of_a_known_wave():
 def test_cycle_points_without_whole_cycles_fail():
     t = np.linspace(0, 2e-9, 2001)
     with pytest.raises(MeasurementError):
-        bench_noise.cycle_points(t, {"node": np.sin(t)}, np.array([0.5e-9]), 1e-9, 1.2e-9)
+        noise_budget.cycle_points(t, {"node": np.sin(t)}, np.array([0.5e-9]), 1e-9, 1.2e-9)
 
 
 def test_a_loop_off_1ghz_is_refused():
     p = linear.Params(icp_a=88e-6, r_ohm=5e3, c1_f=58e-12, c2_f=2.4e-12, kvco_hz_per_v=1e9,
                       divide=24, compare_hz=31.25e6)
     with pytest.raises(SimulationError):
-        bench_noise.jitter_at_1ghz(None, p)
+        noise_budget.jitter_at_1ghz(None, p)
 
 
 # Ring nodes
 
 def test_every_ring_node_counts_once_in_one_type():
-    nodes = sorted(node for kind in bench_noise.RING_NODE_TYPES.values() for node in kind.like)
-    assert nodes == sorted({node for stage in bench_noise.RING_STAGES for node in stage})
+    nodes = sorted(node for kind in noise_budget.RING_NODE_TYPES.values() for node in kind.like)
+    assert nodes == sorted({node for stage in noise_budget.RING_STAGES for node in stage})
     assert len(nodes) == 6
-    for name, kind in bench_noise.RING_NODE_TYPES.items():
-        assert kind.kicked in kind.like and kind.load in bench_noise.RING_LOADS
+    for name, kind in noise_budget.RING_NODE_TYPES.items():
+        assert kind.kicked in kind.like and kind.load in noise_budget.RING_LOADS
         assert bench_noise.SYMMETRY_NODES[name] in kind.like and bench_noise.SYMMETRY_NODES[name] != kind.kicked
         # one stage's outputs make a type
-        assert bench_noise.driver(kind.like[0])[0] == bench_noise.driver(kind.like[1])[0]
+        assert noise_budget.driver(kind.like[0])[0] == noise_budget.driver(kind.like[1])[0]
 
 
 def test_driver_of_each_node_type():
     # outp is the third stage's n output (the stage is crossed), stage1p the first stage's p output
-    assert bench_noise.driver("outp") == (("stage2p", "stage2n", "outn", "outp"), "n")
-    assert bench_noise.driver("outn") == (("stage2p", "stage2n", "outn", "outp"), "p")
-    assert bench_noise.driver("stage1p") == (("outp", "outn", "stage1p", "stage1n"), "p")
-    assert bench_noise.driver("stage2n") == (("stage1p", "stage1n", "stage2p", "stage2n"), "n")
+    assert noise_budget.driver("outp") == (("stage2p", "stage2n", "outn", "outp"), "n")
+    assert noise_budget.driver("outn") == (("stage2p", "stage2n", "outn", "outp"), "p")
+    assert noise_budget.driver("stage1p") == (("outp", "outn", "stage1p", "stage1n"), "p")
+    assert noise_budget.driver("stage2n") == (("stage1p", "stage1n", "stage2p", "stage2n"), "n")
     with pytest.raises(SimulationError):
-        bench_noise.driver("vbn")
+        noise_budget.driver("vbn")
 
 
 def test_ring_nets_in_the_decks():
-    assert bench_noise.ring_net("outp") == "ring_p"
-    assert bench_noise.ring_net("outn") == "ring_n"
-    assert bench_noise.ring_net("stage1p") == "xring.stage1p"
+    assert noise_budget.ring_net("outp") == "ring_p"
+    assert noise_budget.ring_net("outn") == "ring_n"
+    assert noise_budget.ring_net("stage1p") == "xring.stage1p"
 
 
 def flat_cycle(f, white_by_kind):
-    return {"f": f, "density": {kind: np.full((bench_noise.CYCLE_POINTS, f.size), white)
+    return {"f": f, "density": {kind: np.full((noise_budget.CYCLE_POINTS, f.size), white)
                                 for kind, white in white_by_kind.items()}}
 
 
 def flat_kicks(isf_by_kind, points=24):
     phases = 2 * math.pi * (np.arange(points) + 0.5) / points
     return {"isf": {kind: (phases, np.full(points, value)) for kind, value in isf_by_kind.items()},
-            "cycle_phases": 2 * math.pi * np.arange(bench_noise.CYCLE_POINTS) / bench_noise.CYCLE_POINTS}
+            "cycle_phases": 2 * math.pi * np.arange(noise_budget.CYCLE_POINTS) / noise_budget.CYCLE_POINTS}
 
 
 def test_ring_parts_count_each_type_with_its_own_isf_and_noise():
     # two nodes a type: 1e14 rad/C and 1e-24 A^2/Hz, 2e14 and 3e-24, 1e14 and 5e-24
     f = np.logspace(3, 9, 61)
-    parts = bench_noise.ring_parts(f, flat_cycle(f, {"output": 1e-24, "first": 3e-24, "second": 5e-24}),
+    parts = noise_budget.ring_parts(f, flat_cycle(f, {"output": 1e-24, "first": 3e-24, "second": 5e-24}),
                                    flat_kicks({"output": 1e14, "first": 2e14, "second": 1e14}))
     at_1mhz = np.argmin(np.abs(f - 1e6))
     each = 1e-24 * 1e28 / (8 * math.pi ** 2 * f[at_1mhz] ** 2)
@@ -509,7 +510,7 @@ def test_ring_parts_count_each_type_with_its_own_isf_and_noise():
     assert parts["first"][at_1mhz] / 2 == pytest.approx(2 * 3 * 4 * each, rel=1e-9)
     assert parts["second"][at_1mhz] / 2 == pytest.approx(2 * 5 * each, rel=1e-9)
     # the ISF of one type and the noise of another give other figures
-    swapped = bench_noise.ring_parts(f, flat_cycle(f, {"output": 3e-24, "first": 1e-24, "second": 5e-24}),
+    swapped = noise_budget.ring_parts(f, flat_cycle(f, {"output": 3e-24, "first": 1e-24, "second": 5e-24}),
                                      flat_kicks({"output": 1e14, "first": 2e14, "second": 1e14}))
     assert swapped["output"][at_1mhz] == pytest.approx(3 * parts["output"][at_1mhz], rel=1e-9)
     assert swapped["first"][at_1mhz] == pytest.approx(parts["first"][at_1mhz] / 3, rel=1e-9)
@@ -518,22 +519,22 @@ def test_ring_parts_count_each_type_with_its_own_isf_and_noise():
 def test_ring_parts_take_the_noise_at_the_kicks_phases():
     # noise only in the first half cycle, ISF only in the second: nothing
     f = np.logspace(3, 9, 61)
-    points = bench_noise.CYCLE_POINTS
+    points = noise_budget.CYCLE_POINTS
     cycle_phases = 2 * math.pi * np.arange(points) / points
     quiet = np.where(cycle_phases < math.pi, 1e-24, 0.0)
     cycle = {"f": f, "density": {kind: np.repeat(quiet[:, None], f.size, axis=1)
-                                 for kind in bench_noise.RING_NODE_TYPES}}
+                                 for kind in noise_budget.RING_NODE_TYPES}}
     phases = 2 * math.pi * (np.arange(48) + 0.5) / 48
     isf = np.where((phases > 1.2 * math.pi) & (phases < 1.8 * math.pi), 1e14, 0.0)
-    kicks = {"isf": {kind: (phases, isf) for kind in bench_noise.RING_NODE_TYPES}, "cycle_phases": cycle_phases}
-    parts = bench_noise.ring_parts(f, cycle, kicks)
+    kicks = {"isf": {kind: (phases, isf) for kind in noise_budget.RING_NODE_TYPES}, "cycle_phases": cycle_phases}
+    parts = noise_budget.ring_parts(f, cycle, kicks)
     assert all(np.all(part == 0) for part in parts.values())
 
 
 def test_ring_parts_of_a_missing_type_fail():
     f = np.logspace(3, 9, 61)
     with pytest.raises(KeyError):
-        bench_noise.ring_parts(f, flat_cycle(f, {"output": 1e-24}), flat_kicks({"output": 1e14, "first": 1e14}))
+        noise_budget.ring_parts(f, flat_cycle(f, {"output": 1e-24}), flat_kicks({"output": 1e14, "first": 1e14}))
 
 
 # Stages on an edge's path
@@ -549,9 +550,9 @@ def test_stage_timing_counts_each_stage_on_the_path():
     slews = {"node_a": 1e10, "node_b": 2e10}
     one_a = noise.edge_timing_density(np.full(f.shape, 1e-16), 1e-16 * (f[-1] - f[0]), 1e10, 31.25e6)
     one_b = noise.edge_timing_density(np.full(f.shape, 4e-16), 4e-16 * (f[-1] - f[0]), 2e10, 31.25e6)
-    once = bench_noise.stage_timing(f, stages, slews, 31.25e6)
+    once = noise_budget.stage_timing(f, stages, slews, 31.25e6)
     assert once == pytest.approx(one_a + one_b, rel=1e-6)
-    counted = bench_noise.stage_timing(f, stages, slews, 31.25e6, {"a": 3, "b": 0})
+    counted = noise_budget.stage_timing(f, stages, slews, 31.25e6, {"a": 3, "b": 0})
     assert counted == pytest.approx(3 * one_a, rel=1e-6)
 
 
@@ -560,40 +561,40 @@ def test_stage_timing_with_a_bad_count_or_missing_slew_fails():
     stages = {"a": flat_stage(f, 1e-16, "node_a")}
     for counts in ({"a": -1}, {"a": 1.5}, {"a": "2"}):
         with pytest.raises(NoiseError):
-            bench_noise.stage_timing(f, stages, {"node_a": 1e10}, 31.25e6, counts)
+            noise_budget.stage_timing(f, stages, {"node_a": 1e10}, 31.25e6, counts)
     with pytest.raises(NoiseError):
-        bench_noise.stage_timing(f, stages, {"node_b": 1e10}, 31.25e6)
+        noise_budget.stage_timing(f, stages, {"node_b": 1e10}, 31.25e6)
 
 
 def test_captured_pulse_of_known_edges():
     # taps 0, 2, .., 14 rise 4 ns apart; the combined edge 0.3 ns after tap 8 clocks the retimed edge
     taps = [np.array([0.0, 32.0]) * 1e-9 + 4e-9 * k for k in range(8)]
     combined = np.sort(np.concatenate([tap + 0.3e-9 for tap in taps]))
-    assert bench_noise.captured_pulse([48.6e-9], combined, taps, 32e-9) == 4
-    assert bench_noise.captured_pulse([32.6e-9], combined, taps, 32e-9) == 0
+    assert noise_budget.captured_pulse([48.6e-9], combined, taps, 32e-9) == 4
+    assert noise_budget.captured_pulse([32.6e-9], combined, taps, 32e-9) == 0
     # the last retimed edge after the start counts, whichever order the taps come in
-    assert bench_noise.captured_pulse([0.6e-9, 44.6e-9], combined, taps[::-1], 32e-9) == 4
-    assert bench_noise.captured_pulse([0.6e-9, 44.6e-9], combined, taps, 32e-9) == 3
+    assert noise_budget.captured_pulse([0.6e-9, 44.6e-9], combined, taps[::-1], 32e-9) == 4
+    assert noise_budget.captured_pulse([0.6e-9, 44.6e-9], combined, taps, 32e-9) == 3
 
 
 def test_captured_pulse_without_edges_fails():
     taps = [np.array([4e-9 * k]) for k in range(8)]
     with pytest.raises(MeasurementError):
-        bench_noise.captured_pulse([], [1e-9], taps, 0.0)
+        noise_budget.captured_pulse([], [1e-9], taps, 0.0)
     with pytest.raises(MeasurementError):
-        bench_noise.captured_pulse([5e-9], [6e-9], taps, 0.0)
+        noise_budget.captured_pulse([5e-9], [6e-9], taps, 0.0)
     with pytest.raises(MeasurementError):
-        bench_noise.captured_pulse([5e-9], [1e-9], [np.array([2e-9])] * 8, 0.0)
+        noise_budget.captured_pulse([5e-9], [1e-9], [np.array([2e-9])] * 8, 0.0)
 
 
 def test_path_nodes_of_the_line_and_the_combiner():
     # the slew stage's middle and out are taps, its inner nodes sit in its instance
-    assert bench_noise.path_node("{middle}", 0) == f"tap{2 * bench_noise.LINE_SLEW_STAGE + 1}"
-    assert bench_noise.path_node("{out}", 0) == f"tap{2 * bench_noise.LINE_SLEW_STAGE + 2}"
-    assert bench_noise.path_node("{stage}.slow1", 0) == f"xline.xstage{bench_noise.LINE_SLEW_STAGE}.slow1"
-    assert bench_noise.path_node("xcombiner.pair{pair}", 5) == "xcombiner.pair2"
-    assert bench_noise.path_node("xcombiner.half{half}_b", 3) == "xcombiner.half0_b"
-    nodes = bench_noise.line_nodes()
+    assert noise_budget.path_node("{middle}", 0) == f"tap{2 * noise_budget.LINE_SLEW_STAGE + 1}"
+    assert noise_budget.path_node("{out}", 0) == f"tap{2 * noise_budget.LINE_SLEW_STAGE + 2}"
+    assert noise_budget.path_node("{stage}.slow1", 0) == f"xline.xstage{noise_budget.LINE_SLEW_STAGE}.slow1"
+    assert noise_budget.path_node("xcombiner.pair{pair}", 5) == "xcombiner.pair2"
+    assert noise_budget.path_node("xcombiner.half{half}_b", 3) == "xcombiner.half0_b"
+    nodes = noise_budget.line_nodes()
     assert len(nodes) == len(set(nodes))
     assert "xcombiner.pulse7_b" in nodes and "xline.nbias" in nodes
 
@@ -638,12 +639,12 @@ def test_isf_match_of_garbled_samples_fails():
 # Names that the decks and the bench share
 
 def deck_text(name):
-    return (bench_noise.sim.DECKS / f"{name}.sp").read_text()
+    return (noise_budget.sim.DECKS / f"{name}.sp").read_text()
 
 
 def test_every_reference_stage_has_its_loop_in_the_deck():
     text = deck_text("noise_reference")
-    for stage in bench_noise.REFERENCE_STAGES:
+    for stage in noise_budget.REFERENCE_STAGES:
         assert f"\nvfix_reference_{stage.name} " in text
         assert f"\n{stage.source} " in text
         assert stage.repeat in ("once", "line")
@@ -652,39 +653,39 @@ def test_every_reference_stage_has_its_loop_in_the_deck():
 
 def test_every_held_ring_bias_node_and_load_has_its_source_in_the_decks():
     cell = deck_text("noise_ring_cell")
-    for node in bench_noise.RING_HELD_NODES:
+    for node in noise_budget.RING_HELD_NODES:
         assert f"\nvhold_{node} " in cell
     load = deck_text("noise_ring_load")
-    for name in bench_noise.RING_LOADS:
+    for name in noise_budget.RING_LOADS:
         assert f"\nvdrive_{name} " in load
 
 
 def test_the_plot_draws_every_source_of_the_budget():
     from benches import plot_noise
     budget_sources = {"ring", "reference", "pump", "pump_reference", "beta_bias_delay", "filter", "replica_bias",
-                      "beta_bias_load"} | set(bench_noise.TIMING_DECKS)
+                      "beta_bias_load"} | set(noise_budget.TIMING_DECKS)
     assert set(plot_noise.SOURCES) == budget_sources
 
 
 def test_schedule_drift_reads_the_phase_drift_of_a_ring_off_its_period():
-    kicks, _, _, _ = bench_noise.kick_schedule(1e-9, types=3, steps=0)
+    kicks, _, _, _ = noise_budget.kick_schedule(1e-9, types=3, steps=0)
     span = (kicks[-1] - kicks[0]) / 1e-9
     for error in (1e-3, -2e-3):
         edges = np.arange(0.0, kicks[-1] + 10e-9, 1e-9 * (1 + error))
-        drift, measured = bench_noise.schedule_drift(edges, kicks, 1e-9)
+        drift, measured = noise_budget.schedule_drift(edges, kicks, 1e-9)
         assert measured == pytest.approx(1e-9 * (1 + error), rel=1e-9)
         # a slower ring puts later kicks at earlier phases of its own cycle
         assert drift == pytest.approx(span * (1 / (1 + error) - 1), rel=1e-6)
     edges = np.arange(0.0, kicks[-1] + 10e-9, 1e-9)
-    assert bench_noise.schedule_drift(edges, kicks, 1e-9)[0] == pytest.approx(0.0, abs=1e-9)
+    assert noise_budget.schedule_drift(edges, kicks, 1e-9)[0] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_schedule_drift_needs_edges_and_kicks():
-    kicks, _, _, _ = bench_noise.kick_schedule(1e-9, types=3, steps=0)
+    kicks, _, _, _ = noise_budget.kick_schedule(1e-9, types=3, steps=0)
     with pytest.raises(MeasurementError):
-        bench_noise.schedule_drift(np.array([1e-9, 2e-9]), kicks, 1e-9)
+        noise_budget.schedule_drift(np.array([1e-9, 2e-9]), kicks, 1e-9)
     with pytest.raises(MeasurementError):
-        bench_noise.schedule_drift(np.arange(0.0, 1e-6, 1e-9), kicks[:1], 1e-9)
+        noise_budget.schedule_drift(np.arange(0.0, 1e-6, 1e-9), kicks[:1], 1e-9)
 
 
 # The schedule's period
@@ -702,41 +703,41 @@ def ring_wave(period, start_period=None, change_at=0.0, stop=45e-9, step=2e-12):
 def test_settled_period_of_a_known_ring():
     for period in (0.999e-9, 1.0013e-9):
         t, ring = ring_wave(period)
-        assert bench_noise.settled_period(t, ring, 10e-9, 40e-9) == pytest.approx(period, rel=1e-6)
+        assert noise_budget.settled_period(t, ring, 10e-9, 40e-9) == pytest.approx(period, rel=1e-6)
 
 
 def test_settled_period_leaves_out_the_start():
     # 10 % slow before 8 ns, as a ring leaving its start
     t, ring = ring_wave(1e-9, start_period=1.1e-9, change_at=8e-9)
-    assert bench_noise.settled_period(t, ring, 10e-9, 40e-9) == pytest.approx(1e-9, rel=1e-6)
-    assert bench_noise.settled_period(t, ring, 0.0, 40e-9) > 1.005e-9
+    assert noise_budget.settled_period(t, ring, 10e-9, 40e-9) == pytest.approx(1e-9, rel=1e-6)
+    assert noise_budget.settled_period(t, ring, 0.0, 40e-9) > 1.005e-9
 
 
 def test_settled_period_without_edges_or_of_a_garbled_record_fails():
     t, ring = ring_wave(1e-9)
     with pytest.raises(MeasurementError):
-        bench_noise.settled_period(t, ring, 40e-9, 42e-9)
+        noise_budget.settled_period(t, ring, 40e-9, 42e-9)
     with pytest.raises(MeasurementError):
-        bench_noise.settled_period(t, np.zeros_like(t) - 0.1, 10e-9, 40e-9)
+        noise_budget.settled_period(t, np.zeros_like(t) - 0.1, 10e-9, 40e-9)
     ring[100] = np.nan
     with pytest.raises(MeasurementError):
-        bench_noise.settled_period(t, ring, 10e-9, 40e-9)
+        noise_budget.settled_period(t, ring, 10e-9, 40e-9)
 
 
 def test_mean_kick_current_is_the_schedule_charge_over_its_time():
-    assert bench_noise.mean_kick_current(3, 1e-9) == pytest.approx(bench_noise.KICK_CHARGE_C / 27e-9, rel=1e-12)
+    assert noise_budget.mean_kick_current(3, 1e-9) == pytest.approx(noise_budget.KICK_CHARGE_C / 27e-9, rel=1e-12)
     # the schedule's kicks on one node, charge over the time between the first and the one after the last
-    kicks, kind, _, _ = bench_noise.kick_schedule(1e-9, types=3, steps=0)
+    kicks, kind, _, _ = noise_budget.kick_schedule(1e-9, types=3, steps=0)
     own = kicks[kind == 1]
     spacing = (own[-1] - own[0]) / (own.size - 1)
-    assert bench_noise.mean_kick_current(3, 1e-9) == pytest.approx(bench_noise.KICK_CHARGE_C / spacing, rel=1e-2)
-    assert bench_noise.mean_kick_current(1, 1e-9) == pytest.approx(3 * bench_noise.mean_kick_current(3, 1e-9))
+    assert noise_budget.mean_kick_current(3, 1e-9) == pytest.approx(noise_budget.KICK_CHARGE_C / spacing, rel=1e-2)
+    assert noise_budget.mean_kick_current(1, 1e-9) == pytest.approx(3 * noise_budget.mean_kick_current(3, 1e-9))
 
 
 @pytest.mark.parametrize("types, period", [(0, 1e-9), (3, 0.0), (3, -1e-9), (True, 1e-9), (2.0, 1e-9)])
 def test_mean_kick_current_refuses_bad_input(types, period):
     with pytest.raises(MeasurementError):
-        bench_noise.mean_kick_current(types, period)
+        noise_budget.mean_kick_current(types, period)
 
 
 class PeriodBench:
@@ -752,8 +753,8 @@ class PeriodBench:
 
     def run(self, tag, body):
         self.bodies.append(body)
-        t, ring = ring_wave(0.9994e-9, start_period=1.05e-9, change_at=5e-9, stop=bench_noise.PERIOD_TO_S)
-        keep = t >= bench_noise.PERIOD_FROM_S
+        t, ring = ring_wave(0.9994e-9, start_period=1.05e-9, change_at=5e-9, stop=noise_budget.PERIOD_TO_S)
+        keep = t >= noise_budget.PERIOD_FROM_S
         data = {"time": t[keep], "v(ring_p)": 0.9 + ring[keep] / 2, "v(ring_n)": 0.9 - ring[keep] / 2}
         folder = self.tmp_path / tag
         folder.mkdir()
@@ -767,23 +768,23 @@ class PeriodBench:
 
 def test_kick_period_runs_the_kick_deck_with_the_mean_current(tmp_path):
     bench = PeriodBench(tmp_path)
-    kicked = {kind: nodes.kicked for kind, nodes in bench_noise.RING_NODE_TYPES.items()}
-    period, cpu = bench_noise.kick_period(bench, 5, 0.83378, {"vbn": 0.559, "vbpb": 0.7657}, kicked)
+    kicked = {kind: nodes.kicked for kind, nodes in noise_budget.RING_NODE_TYPES.items()}
+    period, cpu = noise_budget.kick_period(bench, 5, 0.83378, {"vbn": 0.559, "vbpb": 0.7657}, kicked)
     assert period == pytest.approx(0.9994e-9, rel=1e-6)
     assert cpu == 2.5
     body, = bench.bodies
-    current = bench_noise.mean_kick_current(3, 1e-9)
+    current = noise_budget.mean_kick_current(3, 1e-9)
     for node in ("ring_p", "xring.stage1p", "xring.stage2p"):
         assert f" 0 {node} dc {current:.6g}" in body
     assert "pwl" not in body
     assert "vforce_vbn xring.vbn 0 0.559" in body and "vforce_vbpb xring.vbpb 0 0.7657" in body
     assert ".param control=0.8338" in body
-    assert f"tran {bench_noise.KICK_STEP_S / 10:g} {bench_noise.PERIOD_TO_S:g} {bench_noise.PERIOD_FROM_S:g} " \
-           f"{bench_noise.KICK_STEP_S:g}" in body
+    assert f"tran {noise_budget.KICK_STEP_S / 10:g} {noise_budget.PERIOD_TO_S:g} {noise_budget.PERIOD_FROM_S:g} " \
+           f"{noise_budget.KICK_STEP_S:g}" in body
 
 
 def test_kick_period_without_its_record_fails(tmp_path):
-    kicked = {kind: nodes.kicked for kind, nodes in bench_noise.RING_NODE_TYPES.items()}
+    kicked = {kind: nodes.kicked for kind, nodes in noise_budget.RING_NODE_TYPES.items()}
     bench = PeriodBench(tmp_path, columns=("time", "v(ring_p)"))
     with pytest.raises(SimulationError):
-        bench_noise.kick_period(bench, 5, 0.83378, {"vbn": 0.559, "vbpb": 0.7657}, kicked)
+        noise_budget.kick_period(bench, 5, 0.83378, {"vbn": 0.559, "vbpb": 0.7657}, kicked)

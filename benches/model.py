@@ -3,11 +3,12 @@ closed around the real-number model.
 
 Every figure here comes from the model, fitted to this corner's runs of the schematic. The loop
 figures (narrow_bw_mhz, narrow_pm_deg, wide_bw_mhz and wide_pm_deg on each channel) come from the
-linear loop on each channel's fits, and jitter_ps from the noise budget. The narrow loop's Icp is
-pump_narrow's as the loop sees it, from its net charge a reference cycle with the feedback 200 ps late
-and 200 ps early (blocks.pump_gain). The relock and monitor figures come from koulock_logic closed around the
-real-number model (benches/relock.py) on this corner's parameter set (benches/parameters.py), started
-warm with each channel's band and pump code from the calibration of its fit:
+linear loop on each channel's fits (benches/blocks.py), and jitter_ps from the noise budget
+(benches/noise_budget.py). The narrow loop's Icp is pump_narrow's as the loop sees it, from its net
+charge a reference cycle with the feedback 200 ps late and 200 ps early (blocks.pump_gain). The
+relock and monitor figures come from koulock_logic closed around the real-number model
+(benches/relock.py) on this corner's parameter set (benches/parameter_sets.py), started warm with
+each channel's band and pump code from the calibration of its fit:
 - relock_us, the worst of the six channel changes, and relock_us_A_B of each change from A to B
 - monitor_count, each count read in lock on every channel
 - monitor_lock_flag, on every channel: the monitor's flag in lock
@@ -23,7 +24,7 @@ import sys
 
 import numpy as np
 
-from benches import blocks, calibration, noise_budget, relock
+from benches import blocks, calibration, noise_budget, parameter_sets, relock
 from benches.measure import MeasurementError
 from benches.sim import Bench, SimulationError, print_figures
 from model import linear
@@ -83,36 +84,32 @@ def calibration_rings(choice, vdd):
 
 def parameter_set(corner_name, given=None):
     """This corner's parameter set of the real-number model, from runs of its own and the bench's given
-    ones (parameters.Given), and the CPU seconds of its own runs."""
-    # benches.parameters imports this module
-    from benches import parameters
-    set_bench = parameters.CountedBench("model", cells=CELLS, levels=LEVELS, corner_name=corner_name,
+    ones (parameter_sets.Given), and the CPU seconds of its own runs."""
+    set_bench = parameter_sets.CountedBench("model", cells=CELLS, levels=LEVELS, corner_name=corner_name,
                                         jobs=PARAMETER_JOBS)
-    values = parameters.corner_values(set_bench, given)
+    values = parameter_sets.corner_values(set_bench, given)
     return values, set_bench.counted[0]
 
 
 def given_runs(reset_s, calibrated, vdd):
     """The bench's runs that the parameter set makes as well: the reset pulse at the window centre, and
     the ring runs of the calibration of the set's channel, once calibrated holds it."""
-    from benches import parameters
-    channel = parameters.SET_CHANNEL
-    if blocks.CHANNELS[channel] // 8 - 2 != parameters.TABLE_PSEL:
+    channel = parameter_sets.SET_CHANNEL
+    if blocks.CHANNELS[channel] // 8 - 2 != parameter_sets.TABLE_PSEL:
         raise SimulationError(f"channel {channel} calibrates at another prescaler select than the set's table")
-    return parameters.Given(reset_width=reset_s, rings=lambda: calibration_rings(calibrated[channel].result(), vdd))
+    return parameter_sets.Given(reset_width=reset_s, rings=lambda: calibration_rings(calibrated[channel].result(), vdd))
 
 
 def logic_runs(bench, values, fits):
     """The logic around the model on this corner's set, each channel on its fit's band and code."""
-    from benches import parameters
     codes = [(choice.band, choice.code) for choice, *_ in fits]
-    header = parameters.corner_header(bench.corner.name, values) + [
+    header = parameter_sets.corner_header(bench.corner.name, values) + [
         "The model bench's runs of the logic take each channel's band and code from the calibration of its "
         "fit: " + ", ".join(f"channel {c} band {band} code {code}" for c, (band, code) in enumerate(codes)) + ".",
-        f"The reset pulse and the table points that channel {parameters.SET_CHANNEL}'s calibration measured are "
+        f"The reset pulse and the table points that channel {parameter_sets.SET_CHANNEL}'s calibration measured are "
         "the model bench's own runs of the same decks."]
     folder = bench.folder / "logic"
-    parameters.write_set(folder / relock.PARAMETER_FILE, values, header)
+    parameter_sets.write_set(folder / relock.PARAMETER_FILE, values, header)
     log(f"parameter set written to {folder / relock.PARAMETER_FILE}")
     return relock.run(folder, codes)
 

@@ -19,7 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import blocks, loop, measure, settling, sim
+from benches import blocks, loop, measure, parameter_sets, settling, sim
 from benches.measure import MeasurementError
 from benches.settling import REFERENCE_PERIOD
 from benches.sim import ROOT, Bench, SimulationError, run_counted
@@ -249,9 +249,7 @@ def read_model_record(path):
 
 def parameter_text(values):
     """koulock_parameters.svh: one localparam a value, integers for the integer parameters."""
-    # benches.parameters imports this module
-    from benches import parameters
-    return parameters.set_text(values, ["Written by benches/step.py for one model run."])
+    return parameter_sets.set_text(values, ["Written by benches/step.py for one model run."])
 
 
 def simulate(folder):
@@ -284,10 +282,9 @@ def run_model(folder, values):
 def ring_table(fit):
     """The oscillator table as model parameters: the fitted band at the fit's points, and every other
     band the fitted one times BAND_RATIO per band code. The run never leaves the fitted band."""
-    from benches import parameters
-    rows = [[f * BAND_RATIO ** (band - fit.band) for f in fit.frequency] for band in range(parameters.BANDS)]
+    rows = [[f * BAND_RATIO ** (band - fit.band) for f in fit.frequency] for band in range(parameter_sets.BANDS)]
     try:
-        return parameters.table_values(fit.vctl, rows)
+        return parameter_sets.table_values(fit.vctl, rows)
     except MeasurementError as err:
         raise SimulationError(f"oscillator table: {err}") from err
 

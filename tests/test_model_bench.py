@@ -411,7 +411,7 @@ def test_calibration_rings_are_every_run_of_the_calibration():
 
 def test_given_runs_wait_for_the_set_channels_calibration():
     from concurrent.futures import Future
-    from benches import calibration, parameters
+    from benches import calibration, parameter_sets
 
     def measure_at(band, vctl):
         return 1.2e9 * 1.08 ** band * (1 - 0.45 * vctl)
@@ -420,10 +420,10 @@ def test_given_runs_wait_for_the_set_channels_calibration():
     given = model.given_runs(270e-12, calibrated, 1.8)
     assert given.reset_width == 270e-12
     choice = calibration.choose_band(measure_at, 1e9, 1.8)
-    calibrated[parameters.SET_CHANNEL].set_result(choice)
+    calibrated[parameter_sets.SET_CHANNEL].set_result(choice)
     assert given.rings() == model.calibration_rings(choice, 1.8)
     # a calibration that failed fails the set
     calibrated = [Future() for _ in blocks.CHANNELS]
-    calibrated[parameters.SET_CHANNEL].set_exception(MeasurementError("no band"))
+    calibrated[parameter_sets.SET_CHANNEL].set_exception(MeasurementError("no band"))
     with pytest.raises(MeasurementError):
         model.given_runs(270e-12, calibrated, 1.8).rings()

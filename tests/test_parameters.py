@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from benches import calibration, parameters
+from benches import calibration, parameter_sets, parameters
 from benches.measure import MeasurementError
 from benches.sim import ROOT
 
@@ -14,13 +14,13 @@ VCTL = [0.05, 0.45, 0.9, 1.15]
 def rows_of(top=1.2e9, step=1.054):
     """A ring that falls by half over the table and steps 5.4 % a band."""
     return [[top * step ** b * (1 - 0.5 * (v - VCTL[0]) / (VCTL[-1] - VCTL[0])) for v in VCTL]
-            for b in range(parameters.BANDS)]
+            for b in range(parameter_sets.BANDS)]
 
 
 # Set text
 
 def test_set_text_known_answer():
-    text = parameters.set_text({"FILTER_R": 5e3, "RING_POINTS": 2, "RING_STEP": 2e-11}, ["Written by test.", "more"])
+    text = parameter_sets.set_text({"FILTER_R": 5e3, "RING_POINTS": 2, "RING_STEP": 2e-11}, ["Written by test.", "more"])
     assert text == ("// Written by test.\n// more\nlocalparam real RING_STEP = 2e-11;\n"
                     "localparam integer RING_POINTS = 2;\nlocalparam real FILTER_R = 5000;\n")
 
@@ -28,18 +28,18 @@ def test_set_text_known_answer():
 @pytest.mark.parametrize("value", [float("nan"), float("inf"), "5k", True, None])
 def test_set_text_refuses_garbled_values(value):
     with pytest.raises(MeasurementError):
-        parameters.set_text({"FILTER_R": value}, ["header"])
+        parameter_sets.set_text({"FILTER_R": value}, ["header"])
 
 
 def test_set_text_needs_a_header_and_integer_points():
     with pytest.raises(MeasurementError):
-        parameters.set_text({"FILTER_R": 5e3}, [])
+        parameter_sets.set_text({"FILTER_R": 5e3}, [])
     with pytest.raises(MeasurementError):
-        parameters.set_text({"RING_POINTS": 2.0}, ["header"])
+        parameter_sets.set_text({"RING_POINTS": 2.0}, ["header"])
 
 
 def test_write_set_writes_the_text(tmp_path):
-    path = parameters.write_set(tmp_path / "sets" / "logic_tt.svh", {"VDD": 1.8}, "Written by test.")
+    path = parameter_sets.write_set(tmp_path / "sets" / "logic_tt.svh", {"VDD": 1.8}, "Written by test.")
     assert path.read_text() == "// Written by test.\nlocalparam real VDD = 1.8;\n"
 
 
@@ -47,35 +47,35 @@ def test_write_set_writes_the_text(tmp_path):
 
 def test_table_rows_in_band_order_and_padded():
     measured = {(b, v): 1e9 + 1e8 * b - 1e8 * v for b in range(8) for v in VCTL}
-    rows = parameters.table_rows(measured, VCTL)
+    rows = parameter_sets.table_rows(measured, VCTL)
     assert rows[3] == pytest.approx([1.3e9 - 0.05e8, 1.3e9 - 0.45e8, 1.3e9 - 0.9e8, 1.3e9 - 1.15e8])
-    values = parameters.table_values(VCTL, rows)
+    values = parameter_sets.table_values(VCTL, rows)
     assert values["RING_POINTS"] == 4
     assert values["RING_VCTL_2"] == 0.9 and values["RING_VCTL_7"] == 0.0
     assert values["RING_FREQUENCY_7_0"] == pytest.approx(1.7e9 - 0.05e8)
     assert values["RING_FREQUENCY_0_3"] == pytest.approx(1e9 - 1.15e8)
     assert values["RING_FREQUENCY_5_4"] == 0.0
     # the table reads back as it went in
-    assert parameters.table_of(values) == (VCTL, rows)
+    assert parameter_sets.table_of(values) == (VCTL, rows)
 
 
 def test_table_refuses_a_missing_point_or_bad_rows():
     measured = {(b, v): 1e9 for b in range(8) for v in VCTL}
     del measured[(6, 0.9)]
     with pytest.raises(MeasurementError):
-        parameters.table_rows(measured, VCTL)
+        parameter_sets.table_rows(measured, VCTL)
     with pytest.raises(MeasurementError):
-        parameters.table_values(VCTL[::-1], rows_of())
+        parameter_sets.table_values(VCTL[::-1], rows_of())
     with pytest.raises(MeasurementError):
-        parameters.table_values(VCTL, rows_of()[:7])
+        parameter_sets.table_values(VCTL, rows_of()[:7])
     bad = rows_of()
     bad[2][1] = float("nan")
     with pytest.raises(MeasurementError):
-        parameters.table_values(VCTL, bad)
+        parameter_sets.table_values(VCTL, bad)
 
 
 def test_table_points_hold_the_taps_and_window():
-    points = parameters.table_points(1.8)
+    points = parameter_sets.table_points(1.8)
     assert points[0] == 0.05 and points[2] == 0.45
     assert points[3:6] == pytest.approx([0.756, 0.9, 1.044])
     assert points[-1] == pytest.approx(1.15)
@@ -84,15 +84,15 @@ def test_table_points_hold_the_taps_and_window():
 # Out-of-band set
 
 def test_out_of_band_puts_500_mhz_outside_every_band():
-    values = parameters.table_values(VCTL, rows_of(top=0.9e9))
+    values = parameter_sets.table_values(VCTL, rows_of(top=0.9e9))
     derived, scale = parameters.out_of_band(values, 1.8)
     assert scale > 1
-    vctl, rows = parameters.table_of(derived)
-    assert rows[4][2] == pytest.approx(scale * parameters.table_of(values)[1][4][2])
+    vctl, rows = parameter_sets.table_of(derived)
+    assert rows[4][2] == pytest.approx(scale * parameter_sets.table_of(values)[1][4][2])
     for band in range(8):
         assert parameters.secant_lowest(derived, band, 1.8) > 500e6
     # the logic's own band choice refuses 500 MHz and keeps 750 and 1000 MHz
-    measure_at = lambda b, v: parameters.ring_at(vctl, rows[b], v)
+    measure_at = lambda b, v: parameter_sets.ring_at(vctl, rows[b], v)
     with pytest.raises(MeasurementError):
         calibration.choose_band(measure_at, 500e6, 1.8)
     for target in (750e6, 1000e6):
@@ -101,7 +101,7 @@ def test_out_of_band_puts_500_mhz_outside_every_band():
 
 def test_out_of_band_fails_when_a_channel_is_lost():
     # bands too narrow to reach 1000 MHz once 500 MHz is pushed out
-    values = parameters.table_values(VCTL, rows_of(top=0.6e9, step=1.01))
+    values = parameter_sets.table_values(VCTL, rows_of(top=0.6e9, step=1.01))
     with pytest.raises(MeasurementError):
         parameters.out_of_band(values, 1.8)
 
@@ -135,8 +135,8 @@ def test_ring_model_interpolates_and_holds_its_ends(tmp_path):
     vctl = [0.05, 0.45, 1.15]
     rows = [[2e9 * 1.054 ** b, 1.6e9 * 1.054 ** b, 0.5e9 * 1.054 ** b] for b in range(8)]
     values = {"RING_STEP": 20e-12, "RING_CONTROL_TIME_CONSTANT": 4e-9, "RING_CONTROL_FAST_SHARE": 1.16,
-              "RING_CONVERTER_DELAY": 150e-12, "START_VCTL": 0.5, **parameters.table_values(vctl, rows)}
-    parameters.write_set(tmp_path / "koulock_parameters.svh", values, ["ring table test"])
+              "RING_CONVERTER_DELAY": 150e-12, "START_VCTL": 0.5, **parameter_sets.table_values(vctl, rows)}
+    parameter_sets.write_set(tmp_path / "koulock_parameters.svh", values, ["ring table test"])
     (tmp_path / "ring_top.sv").write_text(RING_TOP)
     subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-s", "ring_top", "-o", "ring.vvp", "ring_top.sv",
                     str(ROOT / "model" / "ring_model.sv")], cwd=tmp_path, check=True)
@@ -188,7 +188,7 @@ def fake_blocks(monkeypatch):
             made.append(key)
 
     def ring_frequency(bench, band, vctl, tag, psel=2):
-        assert psel == parameters.TABLE_PSEL
+        assert psel == parameter_sets.TABLE_PSEL
         note("ring", band, vctl)
         return 1.2e9 * 1.08 ** band * (1 - 0.45 * vctl), 1.0
 
@@ -203,7 +203,7 @@ def fake_blocks(monkeypatch):
 
     def pump_charge(bench, code, vctl, narrow_offset=0.0, tag=""):
         note("charge", code, vctl, narrow_offset)
-        return {"offset_current": -2e-8 - narrow_offset * 2.2e-6 * code * parameters.REFERENCE_HZ,
+        return {"offset_current": -2e-8 - narrow_offset * 2.2e-6 * code * parameter_sets.REFERENCE_HZ,
                 "reset_width": 2.7e-10}, 1.0
 
     def filter_values(bench, channel, vctl):
@@ -230,13 +230,13 @@ def fake_blocks(monkeypatch):
 
 def test_a_set_from_given_runs_holds_the_same_values(monkeypatch, tmp_path):
     made = fake_blocks(monkeypatch)
-    alone = parameters.corner_values(SetBench(tmp_path))
+    alone = parameter_sets.corner_values(SetBench(tmp_path))
     runs_alone = list(made)
     made.clear()
     taps = calibration.tap_voltages(1.8)
     given_rings = {(band, v): 1.2e9 * 1.08 ** band * (1 - 0.45 * v) for band in (4, 5) for v in taps}
-    given = parameters.Given(reset_width=2.69e-10, rings=lambda: given_rings)
-    shared = parameters.corner_values(SetBench(tmp_path), given)
+    given = parameter_sets.Given(reset_width=2.69e-10, rings=lambda: given_rings)
+    shared = parameter_sets.corner_values(SetBench(tmp_path), given)
     assert shared == alone
     # the set ran all but the given runs
     assert sorted(made, key=repr) == sorted([run for run in runs_alone if run[0] != "reset"
@@ -249,13 +249,13 @@ def test_a_set_with_garbled_or_failed_given_runs_fails(monkeypatch, tmp_path):
     taps = calibration.tap_voltages(1.8)
     for rings in ({(5, taps[1]): float("nan")}, {(5, taps[1]): -1e9}, {(5, taps[1]): True}):
         with pytest.raises(MeasurementError):
-            parameters.corner_values(SetBench(tmp_path), parameters.Given(rings=lambda: rings))
+            parameter_sets.corner_values(SetBench(tmp_path), parameter_sets.Given(rings=lambda: rings))
     for width in (float("nan"), 0.0, -2.7e-10):
         with pytest.raises(MeasurementError):
-            parameters.corner_values(SetBench(tmp_path), parameters.Given(reset_width=width))
+            parameter_sets.corner_values(SetBench(tmp_path), parameter_sets.Given(reset_width=width))
 
     def failed():
         raise MeasurementError("no band reaches 1000 MHz")
 
     with pytest.raises(MeasurementError):
-        parameters.corner_values(SetBench(tmp_path), parameters.Given(rings=failed))
+        parameter_sets.corner_values(SetBench(tmp_path), parameter_sets.Given(rings=failed))

@@ -38,6 +38,10 @@ from benches import measure
 from benches.measure import MeasurementError
 from benches.sim import deck
 
+# A ring bench's cells and level: the ring with its loads, converters and prescaler.
+RING_CELLS = ["delay_cell", "replica_bias", "ring_to_cmos", "output_buffer", "tspc_prescaler"]
+RING_LEVELS = ["ring_oscillator"]
+
 # loop filter preset taps, fractions of vdd
 TAPS = (0.42, 0.50, 0.58)
 BANDS = range(8)

@@ -19,15 +19,13 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import blocks, measure, reference, settling, settling_logic
+from benches import blocks, measure, settling, settling_logic
+from benches.alignment import (ALIGNMENT_STOP, DIVIDER_LEAD, FIRST_EDGE_MARGIN, LINE_FIRST_RISE, first_edges,
+                               line_lock, line_state, pfd_idle, state_at, state_writes, steady_edge)
 from benches.measure import MeasurementError
 from benches.settling import REFERENCE_PERIOD
 from benches.sim import Bench, SimulationError
 
-CELLS = ["delay_cell", "replica_bias", "ring_to_cmos", "output_buffer", "tspc_prescaler", "divider8",
-         "monitor_divider", "ref_buffer", "ref_retimer", "pfd", "pump_reference", "pump_narrow", "pump_wide",
-         "loop_filter", "dll_stage", "dll_detector", "dll_pump", "edge_combiner", "lock_indicator", "beta_bias"]
-LEVELS = ["ring_oscillator", "delay_line"]
 CHANNEL = 2
 
 # settling run
@@ -45,42 +43,20 @@ PHASE_OFFSET = 200e-12
 MEASURED_CYCLES = 10
 # The ring's period moves by percents with a coarse step: the ring fit and the transistor runs share this one.
 STEP = 20e-12
-DIVIDE = 8
 # alignment run: the replica bias settles over 40 ns from the ring's kick
-ALIGNMENT_STOP = 4 * REFERENCE_PERIOD + 8e-9
 ALIGNMENT_SETTLE = 60e-9
-# divider8's first edge in the transistor run, near this
-DIVIDER_LEAD = 3e-9
-# the first run stops this long after divider8's first edge
-FIRST_EDGE_MARGIN = 1.5e-9
-# The narrow PFD after its reset with both inputs low, as fractions of vdd: masters loaded with one,
-# slaves cleared, reset released. From its operating point it starts with up and dn both high.
-PFD_IDLE = {"u_clkb": 1, "u_m1": 1, "u_m2": 0, "u_m3": 1, "uma_x": 0, "u_s1": 1, "u_s3": 1, "u_q": 0, "u_qb": 1,
-            "d_clkb": 1, "d_m1": 1, "d_m2": 0, "d_m3": 1, "dma_x": 0, "d_s1": 1, "d_s3": 1, "d_q": 0, "d_qb": 1,
-            "r0": 1, "rst": 0, "rstb": 1}
-NARROW_PFD = "xchip.xpfd_narrow."
 # First correction: charge window around divider8's first edge
 CHARGE_BEFORE = 0.2e-9
 CHARGE_AFTER = 6e-9
 # The correction must exceed the ring's walk and this, a tenth of the offset.
 CORRECTION_FLOOR_PS = 20.0
 
-# line run
-LINE_TIME = 0.9e-6
-LINE_FIRST_RISE = 2e-9
-LINE_HOLD_RELEASE = 50e-9
-LINE_KEPT = 1.25 * REFERENCE_PERIOD
-LINE_PREFIXES = ("xref_buffer.", "xline.", "xcombiner.", "xretimer.")
-LINE_NETS = {"ref_in": "ref_in", "ref_clk": "ref_clk", "combined": "xchip.combined",
-             "ref_retimed": "xchip.ref_retimed", **{f"tap{k}": f"xchip.tap{k}" for k in range(1, 17)}}
 
 # ring and dividers, taken from the alignment run
 RING_PREFIXES = ("xchip.xring.", "xchip.xconverter.", "xchip.xoutput.", "xchip.xprescaler.", "xchip.xdivider.",
                  "xchip.xmonitor.")
 RING_NETS = ("xchip.ring_p", "xchip.ring_n", "xchip.ring_clk", "clk_out", "xchip.prescaled", "xchip.divided",
              "mon_clk")
-# nodes a wrdata line
-STATE_CHUNK = 40
 
 TRANSISTOR_SIGNALS = ["v(xchip.vctl)", "v(wide)", "v(clk_out)", "v(xchip.ring_clk)", "v(mon_clk)",
                       "v(xchip.ref_retimed)", "v(xchip.divided)", "v(xchip.up_narrow)", "v(xchip.dn_narrow)",
@@ -92,52 +68,6 @@ def log(text):
 
 
 # Line run
-
-def line_lock(bench):
-    """The reference side locked from minimum delay, every node kept over the run's last period."""
-    vdd = bench.corner.vdd
-    body = reference.reference_side(vdd, LINE_HOLD_RELEASE, reference.reference_pulse(vdd, LINE_FIRST_RISE))
-    body += f"""
-.control
-set wr_singlescale
-set wr_vecnames
-tran 20p {LINE_TIME:g} {LINE_TIME - LINE_KEPT:g} 100p
-wrdata line.txt all
-.endc
-"""
-    run = bench.run("line_lock", body)
-    wave = run.wave("line.txt")
-    control = wave["xline.control"]
-    if np.ptp(control) > 0.01:
-        raise SimulationError(f"line control still moves by {np.ptp(control):.3g} V at the end of the lock run")
-    log(f"line control at lock {np.mean(control):.4f} V, {run.cpu_s:.0f} CPU s")
-    return float(np.mean(control)), wave, run.cpu_s
-
-
-def line_state(wave, vdd, start_to_edge):
-    """The reference side's state at the instant the next retimed edge is start_to_edge away.
-
-    Returns the state as .ic values under the top's names, and the rise of the reference that
-    continues it from t = 0.
-    """
-    t = wave["time"]
-    retimed = measure.crossings(t, wave["ref_retimed"], vdd / 2, "rise")
-    retimed = retimed[retimed - start_to_edge >= t[0]]
-    if retimed.size == 0:
-        raise SimulationError("no retimed reference edge in the kept part of the line run")
-    instant = retimed[-1] - start_to_edge
-    state = {}
-    for name, values in wave.items():
-        if name == "time" or "#" in name:
-            continue
-        if name in LINE_NETS:
-            state[LINE_NETS[name]] = float(np.interp(instant, t, values))
-        elif name.startswith(LINE_PREFIXES):
-            state["xchip." + name] = float(np.interp(instant, t, values))
-    missing = [net for net in LINE_NETS.values() if net not in state]
-    if missing:
-        raise SimulationError(f"line run has no {', '.join(missing)}")
-    return state, LINE_FIRST_RISE - instant
 
 
 # Settling run
@@ -229,20 +159,6 @@ wrdata {record}
 """
 
 
-def steady_edge(divided, prescaled):
-    """The edge that ends the first two divider8 cycles running of eight prescaler cycles each.
-
-    divider8 can take a cycle or two to leave the state that the operating point gives it.
-    """
-    divided = np.asarray(divided, dtype=float)
-    counts = np.histogram(prescaled, bins=divided)[0] if divided.size > 1 else np.array([], dtype=int)
-    for index in range(1, counts.size):
-        if counts[index - 1] == DIVIDE and counts[index] == DIVIDE and divided[index + 1] > DIVIDER_LEAD:
-            return float(divided[index + 1])
-    raise SimulationError(f"divider8 never gave two cycles of {DIVIDE} prescaler cycles running "
-                          f"(cycles of {counts.tolist()})")
-
-
 def ring_counting(wave, vdd):
     """The ring's frequency after its replica bias has settled, and a divider8 edge in steady counting."""
     t = wave["time"]
@@ -263,31 +179,6 @@ def ring_state_names(header):
     if missing:
         raise SimulationError(f"alignment run has no {', '.join(missing)}")
     return names
-
-
-def state_writes(names, chunk=STATE_CHUNK):
-    """wrdata lines that write names over the whole run, a file for each chunk of them."""
-    return "\n".join(f"wrdata state{index}.txt {' '.join(names[start:start + chunk])}"
-                      for index, start in enumerate(range(0, len(names), chunk)))
-
-
-def node_name(name):
-    """A wrdata column's node under the name that .ic takes."""
-    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-
-
-def state_at(run, names, instant, chunk=STATE_CHUNK):
-    """Every node of names at instant, from the files that state_writes had the run write."""
-    state = {}
-    for index in range((len(names) + chunk - 1) // chunk):
-        wave = run.wave(f"state{index}.txt")
-        for name, column in wave.items():
-            if name != "time":
-                state[node_name(name)] = float(np.interp(instant, wave["time"], column))
-    missing = [name for name in names if node_name(name) not in state]
-    if missing:
-        raise SimulationError(f"alignment run wrote no {', '.join(missing[:5])}")
-    return state
 
 
 def alignment(bench, fit, line_control):
@@ -329,24 +220,6 @@ def alignment(bench, fit, line_control):
 
 
 # Transistor runs
-
-def pfd_idle(vdd):
-    """.ic values of the narrow PFD at rest between its pulses."""
-    nodes = {NARROW_PFD + name: level * vdd for name, level in PFD_IDLE.items()}
-    nodes.update({"xchip.up_narrow": 0.0, "xchip.dn_narrow": 0.0})
-    return nodes
-
-
-def first_edges(wave, vdd):
-    """The first retimed and divider8 rising edges of a record."""
-    t = wave["time"]
-    edges = []
-    for name in ("v(xchip.ref_retimed)", "v(xchip.divided)"):
-        rising = measure.crossings(t, wave[name], vdd / 2, "rise")
-        if rising.size == 0:
-            raise MeasurementError(f"no rising edge of {name} in the first run")
-        edges.append(float(rising[0]))
-    return edges[0], edges[1]
 
 
 def lead_shift(retimed, divided, offset=PHASE_OFFSET):
@@ -502,7 +375,7 @@ def charge_ratio(charge_fc, asked_fc):
 
 
 def main(corner_name):
-    bench = Bench("loop", CELLS, LEVELS, corner_name, jobs=1)
+    bench = Bench("loop", settling.TOP_CELLS, settling.TOP_LEVELS, corner_name, jobs=1)
     vdd = bench.corner.vdd
     divide = settling.DIVIDES[CHANNEL]
     with ThreadPoolExecutor(2) as pool:

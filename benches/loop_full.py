@@ -1,6 +1,7 @@
 """The whole acquisition at channel 2 on transistors alone, outside CI (make loop-full)."""
 
 from benches import loop, reference, settling
+from benches.alignment import line_lock
 from benches.sim import Bench
 
 FULL_TIME = 3.0e-6
@@ -32,10 +33,10 @@ wrdata settling.txt {signals} v(clk_out)
 
 
 def main(corner_name):
-    bench = Bench("loop_full", loop.CELLS, loop.LEVELS, corner_name, jobs=1)
+    bench = Bench("loop_full", settling.TOP_CELLS, settling.TOP_LEVELS, corner_name, jobs=1)
     vdd = bench.corner.vdd
     fit = settling.fit(bench, loop.CHANNEL)
-    line_control, _, _ = loop.line_lock(bench)
+    line_control, _, _ = line_lock(bench)
     run = bench.run("full", full_body(vdd, fit, line_control))
     wave = run.wave("settling.txt")
     figures = loop.settling_figures(wave, vdd)

@@ -24,7 +24,7 @@ import sys
 
 import numpy as np
 
-from benches import blocks, calibration, noise_budget, parameter_sets, relock
+from benches import blocks, calibration, noise_budget, parameter_sets, relock, settling
 from benches.measure import MeasurementError
 from benches.sim import Bench, SimulationError, print_figures
 from model import linear
@@ -32,10 +32,6 @@ from model import linear
 JITTER_CHANNEL = 2
 # runs of the parameter set side by side, beside the channel fits
 PARAMETER_JOBS = 2
-
-CELLS = ["delay_cell", "replica_bias", "ring_to_cmos", "output_buffer", "tspc_prescaler", "divider8",
-         "monitor_divider", "ref_buffer", "ref_retimer", "pfd", "pump_reference", "pump_narrow", "pump_wide",
-         "loop_filter", "dll_stage", "dll_detector", "dll_pump", "edge_combiner", "lock_indicator", "beta_bias"]
 LEVELS = ["ring_oscillator"]
 
 
@@ -85,8 +81,8 @@ def calibration_rings(choice, vdd):
 def parameter_set(corner_name, given=None):
     """This corner's parameter set of the real-number model, from runs of its own and the bench's given
     ones (parameter_sets.Given), and the CPU seconds of its own runs."""
-    set_bench = parameter_sets.CountedBench("model", cells=CELLS, levels=LEVELS, corner_name=corner_name,
-                                        jobs=PARAMETER_JOBS)
+    set_bench = parameter_sets.CountedBench("model", cells=settling.TOP_CELLS, levels=LEVELS, corner_name=corner_name,
+                                            jobs=PARAMETER_JOBS)
     values = parameter_sets.corner_values(set_bench, given)
     return values, set_bench.counted[0]
 
@@ -115,7 +111,7 @@ def logic_runs(bench, values, fits):
 
 
 def main(corner_name="tt"):
-    bench = Bench("model", cells=CELLS, levels=LEVELS, corner_name=corner_name)
+    bench = Bench("model", cells=settling.TOP_CELLS, levels=LEVELS, corner_name=corner_name)
     try:
         reset_s = blocks.reset_pulse(bench, calibration.window_centre(bench.corner.vdd))
         # The channels share no run, so they are fitted side by side, and the parameter set beside

@@ -12,7 +12,7 @@ import argparse
 import math
 import sys
 
-from benches import blocks, calibration, noise_budget
+from benches import blocks, calibration, noise_budget, settling
 from benches import sim
 from benches.measure import MeasurementError
 from benches.sim import Bench, SimulationError, print_figures
@@ -57,8 +57,7 @@ def fitted_loop(bench):
 
 
 def main(corner_name="tt", like_nodes=False):
-    from benches import model
-    bench = Bench("noise", cells=model.CELLS, levels=LEVELS, corner_name=corner_name)
+    bench = Bench("noise", cells=settling.TOP_CELLS, levels=LEVELS, corner_name=corner_name)
     choice, vctl, params = fitted_loop(bench)
     result = noise_budget.run_budget(bench, params, choice, vctl)
     figures = noise_budget.figures_of(result)

@@ -13,8 +13,6 @@ from benches import blocks, calibration, measure
 from benches.measure import MeasurementError
 from benches.sim import Bench, SimulationError
 
-CELLS = ["delay_cell", "replica_bias", "ring_to_cmos", "output_buffer", "tspc_prescaler"]
-LEVELS = ["ring_oscillator"]
 BANDS = range(8)
 CHANNELS_HZ = (500e6, 750e6, 1000e6)
 TARGET_HZ = 1e9
@@ -181,7 +179,7 @@ class Sweep:
 
 def tuning_curves(corner_name="tt"):
     """Five points a band across the window, written as tuning.csv in the bench folder."""
-    bench = Bench("osc", CELLS, LEVELS, corner_name, jobs=2)
+    bench = Bench("osc", calibration.RING_CELLS, calibration.RING_LEVELS, corner_name, jobs=2)
     sweep = Sweep(bench)
     low, high = window(sweep.vdd)
     points = [(b, round(v, 4), 4) for b in BANDS for v in np.linspace(low, high, CURVE_POINTS)]
@@ -204,7 +202,7 @@ def ground_check(sweep, vctl, bands):
 
 
 def main(corner_name):
-    bench = Bench("osc", CELLS, LEVELS, corner_name, jobs=2)
+    bench = Bench("osc", calibration.RING_CELLS, calibration.RING_LEVELS, corner_name, jobs=2)
     sweep = Sweep(bench)
     low, high = window(sweep.vdd)
     middle = 0.5 * (low + high)

@@ -13,7 +13,7 @@ import pathlib
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from benches import calibration, model
+from benches import calibration, settling
 from benches.measure import MeasurementError
 from benches.parameter_sets import (BANDS, CHANNELS, GENERATOR, REFERENCE_HZ, SET_CHANNEL, CountedBench,
                                     corner_header, corner_values, ring_at, table_of, table_values, write_set)
@@ -23,7 +23,6 @@ from benches.sim import ROOT, SimulationError
 # lies this far above 500 MHz.
 OUT_OF_BAND_MARGIN = 1.05
 
-CELLS = model.CELLS
 LEVELS = ["ring_oscillator"]
 JOBS = 2
 
@@ -102,7 +101,7 @@ def figures_of(values, corner_cpu_s):
 
 def measure_corner(corner_name, jobs=JOBS):
     """A corner's set and the CPU seconds of its runs."""
-    bench = CountedBench("parameters", CELLS, LEVELS, corner_name, jobs=jobs)
+    bench = CountedBench("parameters", settling.TOP_CELLS, LEVELS, corner_name, jobs=jobs)
     values = corner_values(bench)
     return values, bench.counted[0]
 

@@ -19,7 +19,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import blocks, loop, measure, parameter_sets, settling, sim
+from benches import blocks, measure, parameter_sets, settling, sim
+from benches.alignment import (ALIGNMENT_STOP, DIVIDER_LEAD, FIRST_EDGE_MARGIN, LINE_FIRST_RISE, first_edges,
+                               line_lock, line_state, pfd_idle, state_at, state_writes, steady_edge)
 from benches.measure import MeasurementError
 from benches.settling import REFERENCE_PERIOD
 from benches.sim import ROOT, Bench, SimulationError, run_counted
@@ -36,8 +38,6 @@ FIRST_RISE = 2e-9
 STEP_MARGIN = 3e-9
 
 # run started at rest
-# alignment run: pumps off at the lock voltage, long enough for two steady divider8 cycles and an edge
-ALIGNMENT_STOP = 4 * REFERENCE_PERIOD + 8e-9
 # the names run lists the nodes from a few time steps
 NAMES_STOP = 60e-12
 DIVIDER_PREFIXES = ("xchip.xdivider.", "xchip.xmonitor.")
@@ -425,7 +425,7 @@ def alignment_body(bench, fit, nodes, stop, control, guess=None):
     return f"""
 {settling.top_body(vdd, fit.band, fit.code, fit.prescale, pumps_off=True)}
 * reference
-{settling.reference_pwl(vdd, loop.LINE_FIRST_RISE, stop)}
+{settling.reference_pwl(vdd, LINE_FIRST_RISE, stop)}
 .include {top}
 {settling.oscillator_body(fit, vdd)}
 {settling.initial_conditions(nodes)}
@@ -444,7 +444,7 @@ def divider_state(bench, fit, line_control):
 
     Two settling-form runs with the pumps off at the fitted lock voltage, as the loop bench's
     alignment. The first lists the nodes. The second writes them throughout and finds an edge that
-    ends two divider8 cycles of eight prescaler cycles, and the state loop.DIVIDER_LEAD before it
+    ends two divider8 cycles of eight prescaler cycles, and the state DIVIDER_LEAD before it
     is kept with the oscillator's phase there.
     """
     vdd = bench.corner.vdd
@@ -455,16 +455,16 @@ def divider_state(bench, fit, line_control):
     # the names run is the same circuit from the same state, so its first row is this run's operating point
     guess = settling.operating_point(first.folder / "names.txt", nodes)
     second = bench.run("align", alignment_body(bench, fit, nodes, ALIGNMENT_STOP,
-                                               f"{record}\n{loop.state_writes(names)}\n"
+                                               f"{record}\n{state_writes(names)}\n"
                                                f"{settling.OPERATING_POINT_WRITES}", guess))
     wave = second.wave("align.txt")
     t = wave["time"]
     divided = measure.crossings(t, wave["v(xchip.divided)"], vdd / 2, "rise")
     prescaled = measure.crossings(t, wave["v(xchip.prescaled)"], vdd / 2, "rise")
-    edge = loop.steady_edge(divided, prescaled)
-    instant = edge - loop.DIVIDER_LEAD
+    edge = steady_edge(divided, prescaled)
+    instant = edge - DIVIDER_LEAD
     phase = settling.oscillator_phase(prescaled[prescaled <= instant][-3:], instant)
-    state = loop.state_at(second, names, instant)
+    state = state_at(second, names, instant)
     log(f"alignment: divider8 edge at {edge * 1e9:.3f} ns, {len(state)} nodes kept at {instant * 1e9:.3f} ns, "
         f"oscillator phase {phase:.1f} deg, {first.cpu_s + second.cpu_s:.0f} CPU s")
     return {"state": state, "phase_deg": phase, "lead": float(edge - instant), "folder": second.folder,
@@ -489,14 +489,14 @@ def rest_start(fit, aligned, line_wave, vdd, phase):
     divider8's first edge. The narrow PFD starts idle. That edge's cycle is the first baseline cycle.
     """
     retimed_edge = aligned["lead"] - phase
-    line, rise = loop.line_state(line_wave, vdd, retimed_edge)
+    line, rise = line_state(line_wave, vdd, retimed_edge)
     nodes = settling.lock_start(fit.lock_vctl, line[settling.LINE_CONTROL]).nodes
     nodes.update(line)
     nodes.update(aligned["state"])
     for net in ("xchip.ref_retimed", "xchip.divided"):
         if not nodes[net] < vdd / 2:
             raise SimulationError(f"{net} starts high at {nodes[net]:.3f} V, where the idle PFD needs it low")
-    nodes.update(loop.pfd_idle(vdd))
+    nodes.update(pfd_idle(vdd))
     first = baseline_rise(retimed_edge, rise)
     return settling.StartState(nodes, aligned["phase_deg"], reference_rise=first), first + BASELINE_CYCLES * REFERENCE_PERIOD
 
@@ -520,7 +520,7 @@ def placed_start(bench, fit, start, first_rise, aligned, phase):
     alignment run's, and it writes its own for the step run.
     """
     vdd = bench.corner.vdd
-    stop = aligned["lead"] + loop.FIRST_EDGE_MARGIN
+    stop = aligned["lead"] + FIRST_EDGE_MARGIN
     guess = settling.operating_point(aligned["folder"] / "op.txt", start.nodes)
     body = settling.settling_body(bench, fit, start, stepped_reference_pwl(vdd, first_rise, stop), stop,
                                   settling.SIGNALS, None, "first.txt", guess=guess, write_operating_point=True)
@@ -529,7 +529,7 @@ def placed_start(bench, fit, start, first_rise, aligned, phase):
     for name in ("v(xchip.up_narrow)", "v(xchip.dn_narrow)"):
         if not wave[name][0] < vdd / 2:
             raise SimulationError(f"{name} starts high: the narrow PFD did not start idle")
-    retimed, divided = loop.first_edges(wave, vdd)
+    retimed, divided = first_edges(wave, vdd)
     delay = retimed + phase - divided
     placed = settling.StartState(dict(start.nodes), shifted_phase(start.phase_deg, delay, fit.prescale / fit.target_hz),
                                  start.reference_rise, start.elapsed)
@@ -569,12 +569,12 @@ def write_traces(path, run_rises, run_errors, model_errors):
 
 
 def main(corner_name):
-    bench = Bench("step", loop.CELLS, loop.LEVELS, corner_name, jobs=1)
+    bench = Bench("step", settling.TOP_CELLS, settling.TOP_LEVELS, corner_name, jobs=1)
     vdd = bench.corner.vdd
 
     # line run and oscillator fit side by side
     with ThreadPoolExecutor(2) as pool:
-        line_job = pool.submit(loop.line_lock, bench)
+        line_job = pool.submit(line_lock, bench)
         fit_job = pool.submit(settling.fit, bench, CHANNEL)
         line_control, line_wave, line_cpu = line_job.result()
         fit = fit_job.result()

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import loop, settling
+from benches import alignment, loop, settling
 from benches.measure import MeasurementError
 from benches.settling import REFERENCE_PERIOD
 from benches.sim import Run, SimulationError, read_wrdata
@@ -387,10 +387,10 @@ def line_wave(first_retimed=5e-9):
 
 def test_line_state_is_taken_before_the_last_retimed_edge():
     # Retimed edges at 5 and 37 ns: 3.2 ns before the one at 37 ns is 33.8 ns.
-    state, rise = loop.line_state(line_wave(), VDD, 3.2e-9)
+    state, rise = alignment.line_state(line_wave(), VDD, 3.2e-9)
     instant = 37e-9 + 25e-12 - 3.2e-9
     assert state["xchip.xline.xstage0.slow1"] == pytest.approx(instant * 1e7, abs=2e-3)
-    assert rise == pytest.approx(loop.LINE_FIRST_RISE - instant, abs=2e-12)
+    assert rise == pytest.approx(alignment.LINE_FIRST_RISE - instant, abs=2e-12)
     assert state["xchip.xline.control"] == pytest.approx(0.4)
     assert state["ref_clk"] == pytest.approx(0.9) and state["xchip.tap16"] == pytest.approx(0.9)
     assert "xchip.xload_wide.up" not in state and not any("#" in name for name in state)
@@ -400,24 +400,24 @@ def test_line_state_needs_every_reference_net():
     wave = line_wave()
     del wave["tap7"]
     with pytest.raises(SimulationError):
-        loop.line_state(wave, VDD, 3.2e-9)
+        alignment.line_state(wave, VDD, 3.2e-9)
     wave = line_wave()
     wave["ref_retimed"] = np.zeros_like(wave["time"])
     with pytest.raises(SimulationError):
-        loop.line_state(wave, VDD, 3.2e-9)
+        alignment.line_state(wave, VDD, 3.2e-9)
 
 
 def test_steady_edge_skips_the_start_up_cycles():
     prescaled = np.arange(1, 200) * 4e-9
     # A short start-up cycle of five, then cycles of eight
     divided = np.array([10.5e-9, 30.5e-9, 62.5e-9, 94.5e-9, 126.5e-9])
-    assert loop.steady_edge(divided, prescaled) == pytest.approx(94.5e-9)
+    assert alignment.steady_edge(divided, prescaled) == pytest.approx(94.5e-9)
     divided = np.array([6.5e-9, 38.5e-9, 70.5e-9, 102.5e-9])
-    assert loop.steady_edge(divided, prescaled) == pytest.approx(70.5e-9)
+    assert alignment.steady_edge(divided, prescaled) == pytest.approx(70.5e-9)
     with pytest.raises(SimulationError):
-        loop.steady_edge(np.array([10.5e-9, 30.5e-9, 62.5e-9]), prescaled)
+        alignment.steady_edge(np.array([10.5e-9, 30.5e-9, 62.5e-9]), prescaled)
     with pytest.raises(SimulationError):
-        loop.steady_edge(np.array([]), prescaled)
+        alignment.steady_edge(np.array([]), prescaled)
 
 
 def test_continuation_leaves_source_driven_nodes():
@@ -461,7 +461,7 @@ def test_ring_state_names_keeps_the_ring_and_dividers_alone():
 
 def test_state_writes_split_the_names_and_keep_them_all():
     names = [f"xchip.xring.n{k}" for k in range(85)]
-    lines = loop.state_writes(names, chunk=40).splitlines()
+    lines = alignment.state_writes(names, chunk=40).splitlines()
     assert [line.split()[1] for line in lines] == ["state0.txt", "state1.txt", "state2.txt"]
     assert [len(line.split()) - 2 for line in lines] == [40, 40, 5]
     assert sum((line.split()[2:] for line in lines), []) == names
@@ -482,9 +482,9 @@ def test_state_at_interpolates_every_chunk_and_strips_vector_names(tmp_path):
             "v(xchip.xdivider.count1_slave)": np.array([0.2, 0.4, 1.6])}
     write_state(tmp_path, names, t, rows)
     run = Run("align", tmp_path, "", {}, 0.0, 0.0)
-    state = loop.state_at(run, names, 1.5e-9, chunk=2)
+    state = alignment.state_at(run, names, 1.5e-9, chunk=2)
     assert state == pytest.approx({"xchip.divided": 1.4, "mon_clk": 0.4, "xchip.xdivider.count1_slave": 1.0})
-    assert loop.state_at(run, names, 0.25e-9, chunk=2)["mon_clk"] == pytest.approx(1.55)
+    assert alignment.state_at(run, names, 0.25e-9, chunk=2)["mon_clk"] == pytest.approx(1.55)
 
 
 def test_state_at_fails_on_a_missing_node_or_file(tmp_path):
@@ -494,10 +494,10 @@ def test_state_at_fails_on_a_missing_node_or_file(tmp_path):
     write_state(tmp_path, names, t, rows)
     run = Run("align", tmp_path, "", {}, 0.0, 0.0)
     with pytest.raises(SimulationError):
-        loop.state_at(run, names + ["xchip.xdivider.out_slave"], 1e-9, chunk=2)
+        alignment.state_at(run, names + ["xchip.xdivider.out_slave"], 1e-9, chunk=2)
     (tmp_path / "state1.txt").unlink()
     with pytest.raises(SimulationError):
-        loop.state_at(run, names, 1e-9, chunk=2)
+        alignment.state_at(run, names, 1e-9, chunk=2)
 
 
 def test_lead_shift_moves_divider8_by_the_miss():
@@ -519,7 +519,7 @@ def aligned_state(folder):
     # divider8 rises at 15 ns
     rows["xchip.divided"] = np.where(t < 15e-9, 0.0, VDD)
     rows["xchip.ring_p"] = t * 1e8
-    write_state(folder, names, t, rows, chunk=loop.STATE_CHUNK)
+    write_state(folder, names, t, rows, chunk=alignment.STATE_CHUNK)
     return {"vctl": 0.85, "edge": 15e-9, "names": names, "run": Run("align_start", folder, "", {}, 0.0, 0.0)}
 
 

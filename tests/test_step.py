@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy.linalg import expm
 
-from benches import loop, step
+from benches import alignment, step
 from benches.measure import MeasurementError
 from benches.sim import ROOT, SimulationError
 from model import linear
@@ -398,7 +398,7 @@ def test_baseline_rise_is_the_last_rise_before_the_edge():
 
 
 def test_pfd_idle_holds_both_outputs_low_and_the_reset_released():
-    nodes = loop.pfd_idle(1.8)
+    nodes = alignment.pfd_idle(1.8)
     assert nodes["xchip.up_narrow"] == 0 and nodes["xchip.dn_narrow"] == 0
     assert nodes["xchip.xpfd_narrow.u_q"] == 0 and nodes["xchip.xpfd_narrow.d_q"] == 0
     assert nodes["xchip.xpfd_narrow.rst"] == 0 and nodes["xchip.xpfd_narrow.rstb"] == pytest.approx(1.8)
@@ -408,15 +408,15 @@ def test_pfd_idle_holds_both_outputs_low_and_the_reset_released():
 def test_first_edges_read_each_net_in_its_own_order():
     t = np.arange(0, 6e-9, 5e-12)
     wave = {"time": t, "v(xchip.ref_retimed)": square(t, 2.95e-9, 2e-9), "v(xchip.divided)": square(t, 3.0e-9, 2e-9)}
-    retimed, divided = loop.first_edges(wave, 1.8)
+    retimed, divided = alignment.first_edges(wave, 1.8)
     assert retimed == pytest.approx(2.96e-9, abs=1e-13) and divided == pytest.approx(3.01e-9, abs=1e-13)
     swapped = {"time": t, "v(xchip.ref_retimed)": wave["v(xchip.divided)"], "v(xchip.divided)": wave["v(xchip.ref_retimed)"]}
-    assert loop.first_edges(swapped, 1.8) == pytest.approx((divided, retimed), abs=1e-13)
+    assert alignment.first_edges(swapped, 1.8) == pytest.approx((divided, retimed), abs=1e-13)
     wave["v(xchip.divided)"] = np.zeros_like(t)
     with pytest.raises(MeasurementError):
-        loop.first_edges(wave, 1.8)
+        alignment.first_edges(wave, 1.8)
     with pytest.raises(KeyError):
-        loop.first_edges({"time": t}, 1.8)
+        alignment.first_edges({"time": t}, 1.8)
 
 
 def test_shifted_phase_delays_the_edges():

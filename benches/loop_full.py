@@ -7,6 +7,8 @@ from benches.sim import Bench
 FULL_TIME = 3.0e-6
 # 10 ps steps: 20 ps moves a 1 GHz ring's period by several percent.
 FULL_STEP = 10e-12
+# force_wide rises this far into the run
+FORCE_AT = 1e-9
 
 
 def full_body(vdd, fit, line_control):
@@ -18,7 +20,7 @@ def full_body(vdd, fit, line_control):
     nodes.update({"xchip.ring_p": vdd, "xchip.ring_n": start_vctl})
     signals = " ".join(f"v({name})" for name in settling.SIGNALS)
     return f"""
-{settling.top_body(vdd, fit.band, fit.code, fit.prescale, force_start=loop.FORCE_AT)}
+{settling.top_body(vdd, fit.band, fit.code, fit.prescale, force_start=FORCE_AT)}
 * reference
 {reference.reference_pulse(vdd, 2e-9)}
 .include {settling.TOP}

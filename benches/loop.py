@@ -35,8 +35,6 @@ START_OFFSET = 0.03
 # (benches/settling_logic.py), and the loop comes to rest within the 0.87 us left at every corner.
 EXTRA_PERIODS = 24
 CHUNK_PERIODS = 12
-FREQUENCY_WINDOW = 250e-9
-DUTY_WINDOW = 200e-9
 
 # transistor run
 PHASE_OFFSET = 200e-12
@@ -67,31 +65,7 @@ def log(text):
     print(f"loop: {text}", file=sys.stderr, flush=True)
 
 
-# Line run
-
-
 # Settling run
-
-def settling_figures(wave, vdd):
-    """Handover, frequency and wide PFD duty at the end of the settling record."""
-    t = wave["time"]
-    half = vdd / 2
-    stop = t[-1]
-    falls = measure.crossings(t, wave["v(wide)"], half, "fall")
-    if falls.size == 0:
-        raise SimulationError("wide never fell in the settling run")
-    prescaled = measure.crossings(t, wave["v(xchip.prescaled)"], half, "rise")
-    prescaled = prescaled[prescaled > stop - FREQUENCY_WINDOW]
-    if prescaled.size < 20:
-        raise SimulationError(f"only {prescaled.size} prescaler edges in the last 250 ns")
-    frequency = settling.DIVIDES[CHANNEL] // 8 * (prescaled.size - 1) / (prescaled[-1] - prescaled[0])
-    duty = measure.pulse_duty(t, wave["v(xchip.up_wide)"], wave["v(xchip.dn_wide)"], half, stop - DUTY_WINDOW, stop)
-    return {
-        "handover_us": falls[-1] * 1e6,
-        "frequency_error_ppm": (frequency / (settling.DIVIDES[CHANNEL] * settling.REFERENCE_HZ) - 1) * 1e6,
-        "wide_duty_pct": duty * 100,
-    }
-
 
 def settling_chain(bench, fit, line_control):
     """The settling run from 3 % below the target with the line near lock and the logic in reset.
@@ -403,7 +377,7 @@ def main(corner_name):
         record, judged, settling_cpu, extra, logic = settling_job.result()
         aligned, icp, (pumped_run, pumped_wave), (idle_run, idle_wave) = transistor_job.result()
 
-    settle = settling_figures(record, vdd)
+    settle = settling.settling_figures(record, vdd, CHANNEL)
     log(f"settling run: handover at {settle['handover_us']:.3f} us, frequency error "
         f"{settle['frequency_error_ppm']:.0f} ppm, phase error over the last {settling.REST_CYCLES} cycles "
         f"{np.round(judged.errors_ps, 1)} ps, drift {judged.drift_ps:.2f} ps a cycle, wide duty "

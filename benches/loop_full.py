@@ -1,8 +1,12 @@
 """The whole acquisition at channel 2 on transistors alone, outside CI (make loop-full)."""
 
-from benches import loop, reference, settling
+from benches import reference, settling
 from benches.alignment import line_lock
 from benches.sim import Bench
+
+# as the loop bench's settling run: channel 2, from 3 % below the target
+CHANNEL = 2
+START_OFFSET = 0.03
 
 FULL_TIME = 3.0e-6
 # 10 ps steps: 20 ps moves a 1 GHz ring's period by several percent.
@@ -13,7 +17,7 @@ FORCE_AT = 1e-9
 
 def full_body(vdd, fit, line_control):
     """The settling run's start on the transistor top: 3 % below the target, narrow, forced wide at 1 ns."""
-    start_vctl = fit.vctl_for(fit.target_hz * (1 - loop.START_OFFSET))
+    start_vctl = fit.vctl_for(fit.target_hz * (1 - START_OFFSET))
     nodes = dict(settling.lock_start(start_vctl, line_control).nodes)
     # no behavioural oscillator here, so no lag node
     nodes.pop(settling.OSCILLATOR_LAG)
@@ -37,11 +41,11 @@ wrdata settling.txt {signals} v(clk_out)
 def main(corner_name):
     bench = Bench("loop_full", settling.TOP_CELLS, settling.TOP_LEVELS, corner_name, jobs=1)
     vdd = bench.corner.vdd
-    fit = settling.fit(bench, loop.CHANNEL)
+    fit = settling.fit(bench, CHANNEL)
     line_control, _, _ = line_lock(bench)
     run = bench.run("full", full_body(vdd, fit, line_control))
     wave = run.wave("settling.txt")
-    figures = loop.settling_figures(wave, vdd)
+    figures = settling.settling_figures(wave, vdd, CHANNEL)
     judged = settling.rest(wave, vdd)
     return {
         "locked": int(judged.at_rest),

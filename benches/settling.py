@@ -36,6 +36,9 @@ REST_CYCLES = 8
 REST_DRIFT_PS = 3.0
 # A lagging feedback edge of the last judged cycle must fit in the record.
 REST_MARGIN = 2e-9
+# frequency and wide PFD duty at the record's end
+FREQUENCY_WINDOW = 250e-9
+DUTY_WINDOW = 200e-9
 
 # oscillator table, volts either side of the predicted lock
 TABLE_OFFSETS = (-0.12, -0.04, 0.04, 0.12)
@@ -380,6 +383,29 @@ def rest(wave, vdd, cycles=REST_CYCLES, limit_ps=REST_DRIFT_PS):
     narrow = bool(np.all(wave["v(wide)"][window] < half))
     drift = drift_per_cycle(errors)
     return Rest(errors, drift, float(np.mean(errors)), narrow, narrow and abs(drift) < limit_ps, reference)
+
+
+# Figures
+
+def settling_figures(wave, vdd, channel):
+    """Handover, frequency and wide PFD duty at the end of a channel's settling record."""
+    t = wave["time"]
+    half = vdd / 2
+    stop = t[-1]
+    falls = measure.crossings(t, wave["v(wide)"], half, "fall")
+    if falls.size == 0:
+        raise SimulationError("wide never fell in the settling run")
+    prescaled = measure.crossings(t, wave["v(xchip.prescaled)"], half, "rise")
+    prescaled = prescaled[prescaled > stop - FREQUENCY_WINDOW]
+    if prescaled.size < 20:
+        raise SimulationError(f"only {prescaled.size} prescaler edges in the last 250 ns")
+    frequency = DIVIDES[channel] // 8 * (prescaled.size - 1) / (prescaled[-1] - prescaled[0])
+    duty = measure.pulse_duty(t, wave["v(xchip.up_wide)"], wave["v(xchip.dn_wide)"], half, stop - DUTY_WINDOW, stop)
+    return {
+        "handover_us": falls[-1] * 1e6,
+        "frequency_error_ppm": (frequency / (DIVIDES[channel] * REFERENCE_HZ) - 1) * 1e6,
+        "wide_duty_pct": duty * 100,
+    }
 
 
 # Continuation

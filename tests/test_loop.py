@@ -221,11 +221,11 @@ def settling_wave(frequency_error=0.0, handover=1.0e-6, wide_duty=0.08, stop=2.0
 
 
 def test_settling_figures_of_a_known_lock():
-    figures = loop.settling_figures(settling_wave(frequency_error=2e-4), VDD)
+    figures = settling.settling_figures(settling_wave(frequency_error=2e-4), VDD, loop.CHANNEL)
     assert figures["handover_us"] == pytest.approx(1.0, abs=0.001)
     assert figures["frequency_error_ppm"] == pytest.approx(200, abs=20)
     assert figures["wide_duty_pct"] == pytest.approx(8, abs=0.5)
-    figures = loop.settling_figures(settling_wave(frequency_error=-3e-3), VDD)
+    figures = settling.settling_figures(settling_wave(frequency_error=-3e-3), VDD, loop.CHANNEL)
     assert figures["frequency_error_ppm"] == pytest.approx(-3000, abs=30)
 
 
@@ -233,11 +233,11 @@ def test_settling_without_handover_fails():
     wave = settling_wave()
     wave["v(wide)"] = np.full_like(wave["time"], VDD)
     with pytest.raises(SimulationError):
-        loop.settling_figures(wave, VDD)
+        settling.settling_figures(wave, VDD, loop.CHANNEL)
     wave = settling_wave()
     del wave["v(xchip.prescaled)"]
     with pytest.raises(KeyError):
-        loop.settling_figures(wave, VDD)
+        settling.settling_figures(wave, VDD, loop.CHANNEL)
 
 
 # Transistor run

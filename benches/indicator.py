@@ -1,4 +1,8 @@
-"""Lock indicator bench: duty thresholds, dwell and the bias that feeds it."""
+"""Lock indicator bench: duty thresholds, dwell and the bias that feeds it.
+
+The pulse period, edge, preset and time step, and the dwell, are those of the thresholds run for the
+model (benches/blocks.py, model_values), which the step bench and the parameter sets take.
+"""
 
 import resource
 import sys

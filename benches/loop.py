@@ -5,7 +5,8 @@ converters and the prescaler, and co-simulates the control logic (benches/settli
 starts with vctl 3 % off frequency and the logic in reset. The logic is released warm, takes the
 channel's stored codes and a control write through its register port, and acquires: it enables the
 pumps and forces wide itself. The run goes through acquisition, handover and narrow settling until
-the loop is at rest.
+the loop is at rest. The line run, which carries the reference side's control into it and its state
+into the transistor run, and the alignment runs are benches/alignment.py.
 The transistor run takes ten reference cycles on transistors alone, started where the top's own
 ring runs at 1 GHz with a 200 ps reference phase offset and the narrow PFD idle. A first run of a few
 ns reads both first edges and moves divider8 so that the offset holds. Its first correction must have

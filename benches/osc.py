@@ -1,7 +1,8 @@
 """Oscillator bench: every band of the transistor ring at the window ends, with its converters and prescaler.
 
 The band and pump code for 1 GHz come from the shared calibration. At that lock point a small vctl
-step through the loop filter's R and C2 gives the time constant of the ring's control path.
+step through the loop filter's R and C2 gives the time constant of the ring's control path
+(benches/blocks.py, which the settling fit, the model bench and the parameter sets take too).
 """
 
 import csv

@@ -4,6 +4,8 @@ The deck is benches/decks/reference_side.sp. Its nets and instance names are the
 (ref_in, ref_clk, dll_hold, bias_line, tap1 to tap16, combined, ref_retimed, xline.control),
 so a run's state carries over into a run of the whole top. Its loads are the top's PFDs and
 divider8 (benches/decks/reference_loads.sp), or capacitors that draw the same charge an edge.
+The line's delays, their slope over the control and the control for a delay, which the dll bench
+and the noise budget both read, come last.
 """
 
 import re

@@ -1,8 +1,11 @@
 """The settling run: koulock's top on transistors with a behavioural ring, converters and prescaler.
 
 The loop and step benches share it. fit() measures the transistor ring with its loads at the bench's
-corner and the channel's band and code, settling_body() builds the run, and rest() judges whether
-the narrow loop has come to rest. A run that has not come to rest is continued from its end state.
+corner and the channel's band and code, with the control lag of benches/blocks.py, settling_body()
+builds the run, and rest() judges whether the narrow loop has come to rest. A run that has not come to
+rest is continued from its end state. settling_figures() reads the handover, frequency and wide duty
+at a record's end, for the loop bench and loop_full. TOP_CELLS and TOP_LEVELS are the top's cells and
+levels, which every bench of the whole top or of its blocks takes.
 """
 
 import sys

@@ -4,13 +4,14 @@ against the real-number model of model/*.sv fitted from the same blocks.
 The run is the settling form (benches/settling.py): every block on transistors except the ring,
 its converters and the prescaler. It starts at rest: vctl and the filter's zero node at the fitted
 lock voltage, wide low, the reference side from the line run, divider8 and monitor_divider from an
-alignment run, the narrow PFD idle, and the narrow PFD's edges apart by the static phase error that
-the pump charge runs predict, placed by a first run of a few ns. After eight baseline cycles the
-reference takes a 0.5 ns phase step and, 16 reference cycles later, a 0.2 % frequency step, and
-runs 16 cycles more.
+alignment run (benches/alignment.py), the narrow PFD idle, and the narrow PFD's edges apart by the
+static phase error that the pump charge runs predict, placed by a first run of a few ns. After eight
+baseline cycles the reference takes a 0.5 ns phase step and, 16 reference cycles later, a 0.2 %
+frequency step, and runs 16 cycles more.
 The model gets the same band, code, oscillator table and control lag, the pump currents, filter,
-PFD reset and the pumps' net charge at zero phase error from short transistor runs, and the
-reference side's delays from the line run. It takes the same steps after a run-in of its own to rest.
+PFD reset and the pumps' net charge at zero phase error from short transistor runs (benches/blocks.py),
+and the reference side's delays from the line run. Its parameter file is written as the parameter sets
+are (benches/parameter_sets.py). It takes the same steps after a run-in of its own to rest.
 """
 
 import csv

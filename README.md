@@ -214,7 +214,7 @@ Other targets: `make bench-NAME CORNER=ss_hot` runs one bench outside signoff, `
 |---|---|
 | cells | leaf cells, one xschem schematic and symbol each |
 | spice | the levels above the leaf cells: ring_oscillator, delay_line and the koulock top |
-| benches | the bench script (`python3 -m benches NAME`), its measurement code, the shared calibration and settling-run form, the bench-side behavioural oscillator, the parameter-set generator, and in benches/model_logic the model bench's relock and monitor testbench |
+| benches | the bench script (`python3 -m benches NAME`) with one module a bench, the plots drawn from a bench's runs, and the modules that the benches share and that import no bench: the ngspice runs (sim), the measurement code (measure), the calibration, the settling-run form with the bench-side behavioural oscillator and the co-simulated logic (settling, settling_logic), the reference side and its line delays (reference), the block runs and fits (blocks), the line and alignment runs (alignment), the noise budget (noise_budget), the parameter sets (parameter_sets), and the logic around the model (relock) with its relock and monitor testbench in benches/model_logic |
 | benches/decks | the benches' ngspice deck bodies, with .param for what varies |
 | model | the linear loop and noise budget (Python), and a real-number SystemVerilog module for every block |
 | logic | the control logic, its bench around the model and its reset test (logic/bench), its wrapper for co-simulation in ngspice (logic/cosim), its README |

@@ -255,7 +255,7 @@ The open-loop gain of each loop is
 
 with Z(s) the impedance of R in series with C1, in parallel with C2, Td the pump's sampling delay of half a comparison period, and tau and a the ring's control doublet. fc is where |G| = 1, found numerically, and the phase margin is the angle of -G at fc. The narrow loop compares at 31.25 MHz (Td = 16 ns) with R, C1 and C2 and pump_narrow's current as the loop sees it. The wide loop compares at 250 MHz (Td = 2 ns) with R in parallel with Rs, pump_wide's DC current, the filter's capacitors as measured with Rs's gate on, and N/8 at its PFD.
 
-A pulse's current outlasts the PFD's pulse, so pump_narrow delivers 9 to 12 % more charge per unit of phase error at tt than its DC halves give. The narrow loop's Icp therefore comes from two charge runs at each channel's code and lock voltage (benches/model.py, pump_gain). Each drives the narrow PFD at 31.25 MHz with its feedback 200 ps late or 200 ps early, and the wide PFD at 250 MHz on time, into pump_narrow (enabled) and pump_wide (disabled) at the code, with vctl held at the lock voltage by a zero-volt probe (deck model_pump_charge). Over a reference cycle the mean current into vctl falls by the up half times 200 ps / 32 ns with the late feedback and rises by the dn half with the early one, so
+A pulse's current outlasts the PFD's pulse, so pump_narrow delivers 9 to 12 % more charge per unit of phase error at tt than its DC halves give. The narrow loop's Icp therefore comes from two charge runs at each channel's code and lock voltage (benches/blocks.py, pump_gain). Each drives the narrow PFD at 31.25 MHz with its feedback 200 ps late or 200 ps early, and the wide PFD at 250 MHz on time, into pump_narrow (enabled) and pump_wide (disabled) at the code, with vctl held at the lock voltage by a zero-volt probe (deck model_pump_charge). Over a reference cycle the mean current into vctl falls by the up half times 200 ps / 32 ns with the late feedback and rises by the dn half with the early one, so
 
     Icp = (up + dn) / 2 = (I_early - I_late) x 32 ns / (2 x 200 ps)
 
@@ -297,7 +297,7 @@ The tt rows of the fit table and the first tt column come from `signoff sim sign
 
 model/ also holds a real-number SystemVerilog module for each block, wired in koulock_model.sv as spice/koulock.spice wires the transistors. It runs in Icarus (the model and step benches) and in Verilator (the logic bench), a few microseconds of loop time in a few seconds. The ring is a phase accumulator advanced every 10 or 20 ps on a table of every band at up to eight vctl points, linear between the points and held at the end points, with the same control doublet as the settling run's oscillator. A `scale` variable multiplies every band, for the logic bench's sweeps. The loop filter is solved in closed form between events, since the pump current is constant over each interval. doc/notes/step-model.md lists the modules and where each parameter comes from.
 
-Icarus takes no array parameters, so koulock_model and ring_model include koulock_parameters.svh themselves, and a bench picks its set by the folder it compiles in. The sets the logic bench uses are written by `make parameters` (benches/parameters.py) from block runs of the schematic at each corner: the ring with its loads in all eight bands at 0.05 and 0.25 V, the window's ends and the three taps, and the pumps, filter, control path and PFD reset at channel 2's code and lock. The narrow pump's halves are taken as the loop sees them, from its net charge over a reference cycle with the feedback 200 ps late and early. The lock indicator's dwell and trip points come from a run of the schematic that presets it, hands it over at 6 % duty and returns it at 50 % (benches/indicator.py, model_values), and its duty shares are the indicator bench's 20 and 42 %. The converter, divider and reference-side delays and the line's values are the plan's, since no short run measures them. The model bench builds the same set at its own corner in CI (below). The out-of-band set is the tt set with every ring frequency times 1.662, which puts 500 MHz outside every band inside the window. doc/notes/model-ring-table.md has the sets' figures. `make model` runs the model alone at channel 2 from tests/cases/model_channel2.svh.
+Icarus takes no array parameters, so koulock_model and ring_model include koulock_parameters.svh themselves, and a bench picks its set by the folder it compiles in. The sets the logic bench uses are written by `make parameters` (benches/parameters.py) from block runs of the schematic at each corner: the ring with its loads in all eight bands at 0.05 and 0.25 V, the window's ends and the three taps, and the pumps, filter, control path and PFD reset at channel 2's code and lock. The narrow pump's halves are taken as the loop sees them, from its net charge over a reference cycle with the feedback 200 ps late and early. The lock indicator's dwell and trip points come from a run of the schematic that presets it, hands it over at 6 % duty and returns it at 50 % (benches/blocks.py, model_values), and its duty shares are the indicator bench's 20 and 42 %. The converter, divider and reference-side delays and the line's values are the plan's, since no short run measures them. The model bench builds the same set at its own corner in CI (below). The out-of-band set is the tt set with every ring frequency times 1.662, which puts 500 MHz outside every band inside the window. doc/notes/model-ring-table.md has the sets' figures. `make model` runs the model alone at channel 2 from tests/cases/model_channel2.svh.
 
 ### Relock and the frequency monitor
 
@@ -320,7 +320,7 @@ These come from the clean-clone rehearsal of 99bda09. The wide loop brings the f
 
 ## Noise budget
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from simulated sensitivities and device noise, never from a transient run. The model bench computes it at 1 GHz, channel 2 (model/noise.py, benches/noise.py).
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from simulated sensitivities and device noise, never from a transient run. The model bench computes it at 1 GHz, channel 2 (model/noise.py, benches/noise_budget.py).
 
 | Source | Method |
 |---|---|
@@ -357,7 +357,7 @@ The reference edge that reaches the narrow PFD is clocked by edge_combiner's pul
 
 The first column comes from `python3 -m benches.noise --corner tt --symmetry` and from `python3 -m benches.plot_noise`, which gave the same figures, on the schematic of commit 72132e2. The second comes from `python3 -m benches.noise --corner tt` on the schematic of commit 9dd0bd5, which counted every ring node with ring_p's ISF and noise. The stages on the dividers', retimer's, PFD's and converter's paths now take the slower of their rising and falling edges' slews, which moved those rows (doc/notes/noise-edge-slew-both-edges.md). An ISF sample whose kick came during an edge is no longer taken from that edge (doc/notes/noise-kick-across-an-edge.md). The budget's CPU time doubled: the kick run has 72 kicks instead of 24 (85 to 91 s against 36 s), and the line runs take 18 to 29 s. The CPU times come from runs with other work on the machine, and the same run took up to 70 % more CPU time in one bench run than in another. ss_hot and ff_cold were not run with this method. The former method gave 13.77 and 11.43 ps there, with the ring at 12.82 and 10.75 ps.
 
-These figures are of the first ring. On the redesigned ring `python3 -m benches.noise --corner tt` (1bc533f, schematic, estimate) reads 7.92 ps in all: ring 4.64 ps (its three node types 2.63, 2.73 and 2.68), replica_bias 5.95, pump_narrow 1.58, pump_reference 0.93, loop filter 0.88, beta_bias through the loads 0.69, converter 0.62, PFD 0.59, reference side 0.53, prescaler, divider and retimer 0.29 each, with the free-running ring at -94.0 dBc/Hz at 1 MHz and a node charge swing of 121 fC. The replica_bias term is the noise of vbpb, which now tunes the ring. In the clean-clone rehearsal of 04bdf17 the model bench read 7.05 ps at ss_hot (ring 5.01, replica_bias 4.08) and 8.12 ps at ff_cold (ring 4.35, replica_bias 6.56). The ring bias nodes that the budget steps and the ring nodes that it kicks are named once, at the top of benches/noise.py.
+These figures are of the first ring. On the redesigned ring `python3 -m benches.noise --corner tt` (1bc533f, schematic, estimate) reads 7.92 ps in all: ring 4.64 ps (its three node types 2.63, 2.73 and 2.68), replica_bias 5.95, pump_narrow 1.58, pump_reference 0.93, loop filter 0.88, beta_bias through the loads 0.69, converter 0.62, PFD 0.59, reference side 0.53, prescaler, divider and retimer 0.29 each, with the free-running ring at -94.0 dBc/Hz at 1 MHz and a node charge swing of 121 fC. The replica_bias term is the noise of vbpb, which now tunes the ring. In the clean-clone rehearsal of 04bdf17 the model bench read 7.05 ps at ss_hot (ring 5.01, replica_bias 4.08) and 8.12 ps at ff_cold (ring 4.35, replica_bias 6.56). The ring bias nodes that the budget steps and the ring nodes that it kicks are named once, at the top of benches/noise_budget.py.
 
 | ISF of each ring node type (noise bench, schematic, tt) | ring outputs | stage 1 | stage 2 |
 |---|---|---|---|

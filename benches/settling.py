@@ -1,8 +1,11 @@
 """The settling run: koulock's top on transistors with a behavioural ring, converters and prescaler.
 
 The loop and step benches share it. fit() measures the transistor ring with its loads at the bench's
-corner and the channel's band and code, settling_body() builds the run, and rest() judges whether
-the narrow loop has come to rest. A run that has not come to rest is continued from its end state.
+corner and the channel's band and code, with the control lag of benches/blocks.py, settling_body()
+builds the run, and rest() judges whether the narrow loop has come to rest. A run that has not come to
+rest is continued from its end state. settling_figures() reads the handover, frequency and wide duty
+at a record's end, for the loop bench and loop_full. TOP_CELLS and TOP_LEVELS are the top's cells and
+levels, which every bench of the whole top or of its blocks takes.
 """
 
 import sys
@@ -10,7 +13,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from benches import calibration, measure, osc
+from benches import blocks, calibration, measure
 from benches.measure import MeasurementError
 from benches.sim import ROOT, SimulationError, deck, read_wrdata
 
@@ -21,6 +24,11 @@ SOURCE_OHMS = 200
 # channel to N
 DIVIDES = (16, 24, 32)
 TOP = ROOT / "spice" / "koulock.spice"
+# the top's cells, and the levels of its ring and delay line
+TOP_CELLS = ["delay_cell", "replica_bias", "ring_to_cmos", "output_buffer", "tspc_prescaler", "divider8",
+             "monitor_divider", "ref_buffer", "ref_retimer", "pfd", "pump_reference", "pump_narrow", "pump_wide",
+             "loop_filter", "dll_stage", "dll_detector", "dll_pump", "edge_combiner", "lock_indicator", "beta_bias"]
+TOP_LEVELS = ["ring_oscillator", "delay_line"]
 
 # settling run step
 STEP = 20e-12
@@ -31,6 +39,9 @@ REST_CYCLES = 8
 REST_DRIFT_PS = 3.0
 # A lagging feedback edge of the last judged cycle must fit in the record.
 REST_MARGIN = 2e-9
+# frequency and wide PFD duty at the record's end
+FREQUENCY_WINDOW = 250e-9
+DUTY_WINDOW = 200e-9
 
 # oscillator table, volts either side of the predicted lock
 TABLE_OFFSETS = (-0.12, -0.04, 0.04, 0.12)
@@ -134,7 +145,7 @@ def fit(bench, channel):
         raise SimulationError(f"ring curve of band {choice.band} does not fall with vctl: "
                               + ", ".join(f"{v:.3f} V {f / 1e6:.2f} MHz" for v, f in zip(vctl, frequency)))
     lock = vctl_for(vctl, frequency, target)
-    time_constant, fast_share, response_cpu = osc.control_response(bench, choice.band, lock, psel)
+    time_constant, fast_share, response_cpu = blocks.control_response(bench, choice.band, lock, psel)
     cpu += response_cpu
     # A fast share above 1 is an overshoot that the lag takes back, and a negative one a first move the
     # other way (the slices move at once, the tail follows through the replica). The model carries both.
@@ -375,6 +386,29 @@ def rest(wave, vdd, cycles=REST_CYCLES, limit_ps=REST_DRIFT_PS):
     narrow = bool(np.all(wave["v(wide)"][window] < half))
     drift = drift_per_cycle(errors)
     return Rest(errors, drift, float(np.mean(errors)), narrow, narrow and abs(drift) < limit_ps, reference)
+
+
+# Figures
+
+def settling_figures(wave, vdd, channel):
+    """Handover, frequency and wide PFD duty at the end of a channel's settling record."""
+    t = wave["time"]
+    half = vdd / 2
+    stop = t[-1]
+    falls = measure.crossings(t, wave["v(wide)"], half, "fall")
+    if falls.size == 0:
+        raise SimulationError("wide never fell in the settling run")
+    prescaled = measure.crossings(t, wave["v(xchip.prescaled)"], half, "rise")
+    prescaled = prescaled[prescaled > stop - FREQUENCY_WINDOW]
+    if prescaled.size < 20:
+        raise SimulationError(f"only {prescaled.size} prescaler edges in the last 250 ns")
+    frequency = DIVIDES[channel] // 8 * (prescaled.size - 1) / (prescaled[-1] - prescaled[0])
+    duty = measure.pulse_duty(t, wave["v(xchip.up_wide)"], wave["v(xchip.dn_wide)"], half, stop - DUTY_WINDOW, stop)
+    return {
+        "handover_us": falls[-1] * 1e6,
+        "frequency_error_ppm": (frequency / (DIVIDES[channel] * REFERENCE_HZ) - 1) * 1e6,
+        "wide_duty_pct": duty * 100,
+    }
 
 
 # Continuation

@@ -4,13 +4,14 @@ against the real-number model of model/*.sv fitted from the same blocks.
 The run is the settling form (benches/settling.py): every block on transistors except the ring,
 its converters and the prescaler. It starts at rest: vctl and the filter's zero node at the fitted
 lock voltage, wide low, the reference side from the line run, divider8 and monitor_divider from an
-alignment run, the narrow PFD idle, and the narrow PFD's edges apart by the static phase error that
-the pump charge runs predict, placed by a first run of a few ns. After eight baseline cycles the
-reference takes a 0.5 ns phase step and, 16 reference cycles later, a 0.2 % frequency step, and
-runs 16 cycles more.
+alignment run (benches/alignment.py), the narrow PFD idle, and the narrow PFD's edges apart by the
+static phase error that the pump charge runs predict, placed by a first run of a few ns. After eight
+baseline cycles the reference takes a 0.5 ns phase step and, 16 reference cycles later, a 0.2 %
+frequency step, and runs 16 cycles more.
 The model gets the same band, code, oscillator table and control lag, the pump currents, filter,
-PFD reset and the pumps' net charge at zero phase error from short transistor runs, and the
-reference side's delays from the line run. It takes the same steps after a run-in of its own to rest.
+PFD reset and the pumps' net charge at zero phase error from short transistor runs (benches/blocks.py),
+and the reference side's delays from the line run. Its parameter file is written as the parameter sets
+are (benches/parameter_sets.py). It takes the same steps after a run-in of its own to rest.
 """
 
 import csv
@@ -19,7 +20,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import indicator, loop, measure, model, settling, sim
+from benches import blocks, measure, parameter_sets, settling, sim
+from benches.alignment import (ALIGNMENT_STOP, DIVIDER_LEAD, FIRST_EDGE_MARGIN, LINE_FIRST_RISE, first_edges,
+                               line_lock, line_state, pfd_idle, state_at, state_writes, steady_edge)
 from benches.measure import MeasurementError
 from benches.settling import REFERENCE_PERIOD
 from benches.sim import ROOT, Bench, SimulationError, run_counted
@@ -36,8 +39,6 @@ FIRST_RISE = 2e-9
 STEP_MARGIN = 3e-9
 
 # run started at rest
-# alignment run: pumps off at the lock voltage, long enough for two steady divider8 cycles and an edge
-ALIGNMENT_STOP = 4 * REFERENCE_PERIOD + 8e-9
 # the names run lists the nodes from a few time steps
 NAMES_STOP = 60e-12
 DIVIDER_PREFIXES = ("xchip.xdivider.", "xchip.xmonitor.")
@@ -51,7 +52,7 @@ MODEL_RECORD = "model_record.txt"
 PARAMETER_FILE = "koulock_parameters.svh"
 
 # Block values that the step bench does not fit: the plan's line, whose bounds and gain act only if
-# the line leaves lock. The indicator takes indicator.MODEL_SHARES and its own run's dwell and trip points.
+# the line leaves lock. The indicator takes blocks.MODEL_SHARES and its own run's dwell and trip points.
 LINE = {"LINE_MINIMUM_DELAY": 14.2e-9, "LINE_MAXIMUM_DELAY": 61.1e-9, "LINE_GAIN": 0.3}
 PUMP_ENABLE_TIME_CONSTANT = 8e-9
 PRESET_RESISTANCE = 10e3
@@ -249,9 +250,7 @@ def read_model_record(path):
 
 def parameter_text(values):
     """koulock_parameters.svh: one localparam a value, integers for the integer parameters."""
-    # benches.parameters imports this module
-    from benches import parameters
-    return parameters.set_text(values, ["Written by benches/step.py for one model run."])
+    return parameter_sets.set_text(values, ["Written by benches/step.py for one model run."])
 
 
 def simulate(folder):
@@ -284,15 +283,14 @@ def run_model(folder, values):
 def ring_table(fit):
     """The oscillator table as model parameters: the fitted band at the fit's points, and every other
     band the fitted one times BAND_RATIO per band code. The run never leaves the fitted band."""
-    from benches import parameters
-    rows = [[f * BAND_RATIO ** (band - fit.band) for f in fit.frequency] for band in range(parameters.BANDS)]
+    rows = [[f * BAND_RATIO ** (band - fit.band) for f in fit.frequency] for band in range(parameter_sets.BANDS)]
     try:
-        return parameters.table_values(fit.vctl, rows)
+        return parameter_sets.table_values(fit.vctl, rows)
     except MeasurementError as err:
         raise SimulationError(f"oscillator table: {err}") from err
 
 
-def model_parameters(fit, vdd, blocks, line, stop):
+def model_parameters(fit, vdd, fitted, line, stop):
     """Every parameter of koulock_stimulus and koulock_model for this corner's fits."""
     values = {"RING_STEP": RING_STEP, "RING_CONTROL_TIME_CONSTANT": fit.time_constant_s,
               "RING_CONTROL_FAST_SHARE": fit.fast_share, "RING_CONVERTER_DELAY": settling.OUTPUT_CROSSING_DELAY}
@@ -310,24 +308,24 @@ def model_parameters(fit, vdd, blocks, line, stop):
         **{f"EDGE_ERROR_{k}": line["edge_errors"][k] for k in range(8)},
         "RETIMER_CLOCK_TO_OUTPUT": line["retimer_clock_to_output"],
         "PFD_CLOCK_TO_OUTPUT": 100e-12,
-        "PFD_RESET_WIDTH": blocks["reset_width"],
-        "NARROW_UP_UNIT_CURRENT": blocks["narrow_up"] / fit.code,
-        "NARROW_DOWN_UNIT_CURRENT": blocks["narrow_dn"] / fit.code,
-        "WIDE_UP_UNIT_CURRENT": blocks["wide_up"] / fit.code,
-        "WIDE_DOWN_UNIT_CURRENT": blocks["wide_dn"] / fit.code,
-        "NARROW_OFFSET_CURRENT": blocks["offset_current"],
+        "PFD_RESET_WIDTH": fitted["reset_width"],
+        "NARROW_UP_UNIT_CURRENT": fitted["narrow_up"] / fit.code,
+        "NARROW_DOWN_UNIT_CURRENT": fitted["narrow_dn"] / fit.code,
+        "WIDE_UP_UNIT_CURRENT": fitted["wide_up"] / fit.code,
+        "WIDE_DOWN_UNIT_CURRENT": fitted["wide_dn"] / fit.code,
+        "NARROW_OFFSET_CURRENT": fitted["offset_current"],
         "PUMP_ENABLE_TIME_CONSTANT": PUMP_ENABLE_TIME_CONSTANT,
-        "FILTER_R": blocks["r_ohm"],
-        "FILTER_RS": blocks["rs_ohm"],
-        "FILTER_C1": blocks["c1_f"],
-        "FILTER_C2": blocks["c2_f"],
+        "FILTER_R": fitted["r_ohm"],
+        "FILTER_RS": fitted["rs_ohm"],
+        "FILTER_C1": fitted["c1_f"],
+        "FILTER_C2": fitted["c2_f"],
         "PRESET_RESISTANCE": PRESET_RESISTANCE,
         "VDD": vdd,
         "START_VCTL": fit.lock_vctl,
-        **indicator.MODEL_SHARES,
-        "INDICATOR_DWELL": blocks["INDICATOR_DWELL"],
-        "INDICATOR_THRESHOLD_LOW": blocks["INDICATOR_THRESHOLD_LOW"],
-        "INDICATOR_THRESHOLD_HIGH": blocks["INDICATOR_THRESHOLD_HIGH"],
+        **blocks.MODEL_SHARES,
+        "INDICATOR_DWELL": fitted["INDICATOR_DWELL"],
+        "INDICATOR_THRESHOLD_LOW": fitted["INDICATOR_THRESHOLD_LOW"],
+        "INDICATOR_THRESHOLD_HIGH": fitted["INDICATOR_THRESHOLD_HIGH"],
         # stimulus
         "BAND": int(fit.band),
         "PSEL": int(fit.prescale - 2),
@@ -358,15 +356,6 @@ def model_trace(record, first_rise):
 
 
 # Block fits
-
-def pump_halves(bench, code, vctl):
-    """Both halves of pump_narrow and pump_wide at the code, each of them on."""
-    currents, cpu = model.pump_halves(bench, code, vctl, "pump")
-    for name, value in currents.items():
-        if not value > 0:
-            raise SimulationError(f"pump half {name} is off or reversed: {value:.4g} A")
-    return currents, cpu
-
 
 def line_parameters(wave, vdd):
     """Delays of ref_buffer, edge_combiner and ref_retimer, and the combined clock's edge errors,
@@ -437,7 +426,7 @@ def alignment_body(bench, fit, nodes, stop, control, guess=None):
     return f"""
 {settling.top_body(vdd, fit.band, fit.code, fit.prescale, pumps_off=True)}
 * reference
-{settling.reference_pwl(vdd, loop.LINE_FIRST_RISE, stop)}
+{settling.reference_pwl(vdd, LINE_FIRST_RISE, stop)}
 .include {top}
 {settling.oscillator_body(fit, vdd)}
 {settling.initial_conditions(nodes)}
@@ -456,7 +445,7 @@ def divider_state(bench, fit, line_control):
 
     Two settling-form runs with the pumps off at the fitted lock voltage, as the loop bench's
     alignment. The first lists the nodes. The second writes them throughout and finds an edge that
-    ends two divider8 cycles of eight prescaler cycles, and the state loop.DIVIDER_LEAD before it
+    ends two divider8 cycles of eight prescaler cycles, and the state DIVIDER_LEAD before it
     is kept with the oscillator's phase there.
     """
     vdd = bench.corner.vdd
@@ -467,16 +456,16 @@ def divider_state(bench, fit, line_control):
     # the names run is the same circuit from the same state, so its first row is this run's operating point
     guess = settling.operating_point(first.folder / "names.txt", nodes)
     second = bench.run("align", alignment_body(bench, fit, nodes, ALIGNMENT_STOP,
-                                               f"{record}\n{loop.state_writes(names)}\n"
+                                               f"{record}\n{state_writes(names)}\n"
                                                f"{settling.OPERATING_POINT_WRITES}", guess))
     wave = second.wave("align.txt")
     t = wave["time"]
     divided = measure.crossings(t, wave["v(xchip.divided)"], vdd / 2, "rise")
     prescaled = measure.crossings(t, wave["v(xchip.prescaled)"], vdd / 2, "rise")
-    edge = loop.steady_edge(divided, prescaled)
-    instant = edge - loop.DIVIDER_LEAD
+    edge = steady_edge(divided, prescaled)
+    instant = edge - DIVIDER_LEAD
     phase = settling.oscillator_phase(prescaled[prescaled <= instant][-3:], instant)
-    state = loop.state_at(second, names, instant)
+    state = state_at(second, names, instant)
     log(f"alignment: divider8 edge at {edge * 1e9:.3f} ns, {len(state)} nodes kept at {instant * 1e9:.3f} ns, "
         f"oscillator phase {phase:.1f} deg, {first.cpu_s + second.cpu_s:.0f} CPU s")
     return {"state": state, "phase_deg": phase, "lead": float(edge - instant), "folder": second.folder,
@@ -501,14 +490,14 @@ def rest_start(fit, aligned, line_wave, vdd, phase):
     divider8's first edge. The narrow PFD starts idle. That edge's cycle is the first baseline cycle.
     """
     retimed_edge = aligned["lead"] - phase
-    line, rise = loop.line_state(line_wave, vdd, retimed_edge)
+    line, rise = line_state(line_wave, vdd, retimed_edge)
     nodes = settling.lock_start(fit.lock_vctl, line[settling.LINE_CONTROL]).nodes
     nodes.update(line)
     nodes.update(aligned["state"])
     for net in ("xchip.ref_retimed", "xchip.divided"):
         if not nodes[net] < vdd / 2:
             raise SimulationError(f"{net} starts high at {nodes[net]:.3f} V, where the idle PFD needs it low")
-    nodes.update(loop.pfd_idle(vdd))
+    nodes.update(pfd_idle(vdd))
     first = baseline_rise(retimed_edge, rise)
     return settling.StartState(nodes, aligned["phase_deg"], reference_rise=first), first + BASELINE_CYCLES * REFERENCE_PERIOD
 
@@ -532,7 +521,7 @@ def placed_start(bench, fit, start, first_rise, aligned, phase):
     alignment run's, and it writes its own for the step run.
     """
     vdd = bench.corner.vdd
-    stop = aligned["lead"] + loop.FIRST_EDGE_MARGIN
+    stop = aligned["lead"] + FIRST_EDGE_MARGIN
     guess = settling.operating_point(aligned["folder"] / "op.txt", start.nodes)
     body = settling.settling_body(bench, fit, start, stepped_reference_pwl(vdd, first_rise, stop), stop,
                                   settling.SIGNALS, None, "first.txt", guess=guess, write_operating_point=True)
@@ -541,7 +530,7 @@ def placed_start(bench, fit, start, first_rise, aligned, phase):
     for name in ("v(xchip.up_narrow)", "v(xchip.dn_narrow)"):
         if not wave[name][0] < vdd / 2:
             raise SimulationError(f"{name} starts high: the narrow PFD did not start idle")
-    retimed, divided = loop.first_edges(wave, vdd)
+    retimed, divided = first_edges(wave, vdd)
     delay = retimed + phase - divided
     placed = settling.StartState(dict(start.nodes), shifted_phase(start.phase_deg, delay, fit.prescale / fit.target_hz),
                                  start.reference_rise, start.elapsed)
@@ -581,12 +570,12 @@ def write_traces(path, run_rises, run_errors, model_errors):
 
 
 def main(corner_name):
-    bench = Bench("step", loop.CELLS, loop.LEVELS, corner_name, jobs=1)
+    bench = Bench("step", settling.TOP_CELLS, settling.TOP_LEVELS, corner_name, jobs=1)
     vdd = bench.corner.vdd
 
     # line run and oscillator fit side by side
     with ThreadPoolExecutor(2) as pool:
-        line_job = pool.submit(loop.line_lock, bench)
+        line_job = pool.submit(line_lock, bench)
         fit_job = pool.submit(settling.fit, bench, CHANNEL)
         line_control, line_wave, line_cpu = line_job.result()
         fit = fit_job.result()
@@ -600,20 +589,20 @@ def main(corner_name):
     # block runs beside the alignment run
     with ThreadPoolExecutor(2) as pool:
         align_job = pool.submit(divider_state, bench, fit, line_control)
-        currents, _ = pump_halves(bench, fit.code, fit.lock_vctl)
-        passives = model.filter_values(bench, CHANNEL, fit.lock_vctl)
-        charge, _ = model.pump_charge(bench, fit.code, fit.lock_vctl)
-        late, _ = model.pump_charge(bench, fit.code, fit.lock_vctl, narrow_offset=model.CHARGE_OFFSET_S,
+        currents, _ = blocks.pump_halves(bench, fit.code, fit.lock_vctl)
+        passives = blocks.filter_values(bench, CHANNEL, fit.lock_vctl)
+        charge, _ = blocks.pump_charge(bench, fit.code, fit.lock_vctl)
+        late, _ = blocks.pump_charge(bench, fit.code, fit.lock_vctl, narrow_offset=blocks.CHARGE_OFFSET_S,
                                     tag="pump_charge_late")
-        early, _ = model.pump_charge(bench, fit.code, fit.lock_vctl, narrow_offset=-model.CHARGE_OFFSET_S,
+        early, _ = blocks.pump_charge(bench, fit.code, fit.lock_vctl, narrow_offset=-blocks.CHARGE_OFFSET_S,
                                      tag="pump_charge_early")
-        trips = indicator.model_values(bench)
+        trips = blocks.model_values(bench)
         aligned = align_job.result()
-    effective = model.effective_halves(charge["offset_current"], late["offset_current"], early["offset_current"],
-                                       model.CHARGE_OFFSET_S)
+    effective = blocks.effective_halves(charge["offset_current"], late["offset_current"], early["offset_current"],
+                                       blocks.CHARGE_OFFSET_S)
     log(f"narrow pump halves as the loop sees them {effective['narrow_up'] * 1e6:.2f} and "
         f"{effective['narrow_dn'] * 1e6:.2f} uA")
-    blocks = {**currents, **passives, **charge, **effective, **trips}
+    fitted = {**currents, **passives, **charge, **effective, **trips}
     log(f"pump halves narrow {currents['narrow_up'] * 1e6:.2f} and {currents['narrow_dn'] * 1e6:.2f} uA, wide "
         f"{currents['wide_up'] * 1e6:.1f} and {currents['wide_dn'] * 1e6:.1f} uA, net {charge['offset_current'] * 1e9:.1f} "
         f"nA at zero phase error, R {passives['r_ohm']:.0f}, Rs {passives['rs_ohm']:.0f} Ohm, C1 "
@@ -633,7 +622,7 @@ def main(corner_name):
                                   guess=settling.operating_point(first.folder / "op.txt", start.nodes))
     model_first_rise = FIRST_RISE
     model_stop = float(reference_rise(2 * STEP_CYCLES - 1, model_first_rise) + STEP_MARGIN)
-    values = model_parameters(fit, vdd, blocks, line, model_stop)
+    values = model_parameters(fit, vdd, fitted, line, model_stop)
     with ThreadPoolExecutor(1) as pool:
         step_job = pool.submit(bench.run, "steps", body)
         model_record, model_cpu = run_model(bench.folder / "model", values)

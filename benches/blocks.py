@@ -507,22 +507,22 @@ def ring_at(bench, channel, band, vctl, psel):
     return hz
 
 
-def lock_slope(bench, channel, choice, target_hz, psel):
+def lock_slope(bench, channel, band, predicted, target_hz, psel):
     """Lock voltage and |Kvco| from ring runs either side of the predicted lock, moved until they straddle it."""
-    low = choice.lock_vctl - SLOPE_HALF_SPAN_V
-    high = choice.lock_vctl + SLOPE_HALF_SPAN_V
-    f_low = ring_at(bench, channel, choice.band, low, psel)
-    f_high = ring_at(bench, channel, choice.band, high, psel)
+    low = predicted - SLOPE_HALF_SPAN_V
+    high = predicted + SLOPE_HALF_SPAN_V
+    f_low = ring_at(bench, channel, band, low, psel)
+    f_high = ring_at(bench, channel, band, high, psel)
     for _ in range(SLOPE_MOVES):
         if f_high <= target_hz <= f_low:
             break
         step = 2 * SLOPE_HALF_SPAN_V
         if target_hz > f_low:
             low, high, f_high = low - step, low, f_low
-            f_low = ring_at(bench, channel, choice.band, low, psel)
+            f_low = ring_at(bench, channel, band, low, psel)
         else:
             low, high, f_low = high, high + step, f_high
-            f_high = ring_at(bench, channel, choice.band, high, psel)
+            f_high = ring_at(bench, channel, band, high, psel)
     return lock_point(low, f_low, high, f_high, target_hz)
 
 
@@ -545,10 +545,11 @@ def fit_channel(bench, channel, reset_s, calibrated=None):
     n = CHANNELS[channel]
     psel = n // 8 - 2
     target = n * REFERENCE_HZ
-    choice = calibration.calibrate(bench, target, psel=psel)
+    choice = calibration.calibrate(bench, target)
     if calibrated is not None:
         calibrated(choice)
-    vctl, kvco = lock_slope(bench, channel, choice, target, psel)
+    # The lock predicted at the logic's select starts the pair of runs at the channel's own.
+    vctl, kvco = lock_slope(bench, channel, choice.band, choice.lock_vctl, target, psel)
     icp_dc, icp_wide = pump_currents(bench, channel, choice.code, vctl)
     icp, _ = pump_gain(bench, channel, choice.code, vctl)
     passives = filter_values(bench, channel, vctl)

@@ -56,7 +56,9 @@ CALIBRATION_LOW = Fraction(-272, 256)
 CALIBRATION_HIGH = Fraction(350, 256)
 
 # The logic counts mon_clk, the ring over the prescaler at P = 4 and monitor_divider, over a gate of
-# reference cycles: 64 in the search, 512 at the low and high taps.
+# reference cycles: 64 in the search, 512 at the low and high taps. It calibrates every channel at
+# P = 4 (koulock_sequencer.sv, PSEL_FOUR), whatever the channel's own prescaler select.
+LOGIC_PSEL = 2
 REFERENCE_HZ = 31.25e6
 MONITOR_DIVIDE = 16
 SEARCH_GATE = 64
@@ -257,7 +259,7 @@ def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
 
-def ring_body(vdd, band, vctl, psel=2, control_step=0.0, step_time=1.0):
+def ring_body(vdd, band, vctl, psel=LOGIC_PSEL, control_step=0.0, step_time=1.0):
     """The ring_loads deck with its parameters and a differential kick at the operating point."""
     if band not in BANDS or psel not in range(3):
         raise MeasurementError(f"band {band} or psel {psel} out of range")
@@ -268,7 +270,7 @@ def ring_body(vdd, band, vctl, psel=2, control_step=0.0, step_time=1.0):
     return body + f"* kick\n.ic v(ring_p)={vdd:g} v(ring_n)={vctl:.4g}\n"
 
 
-def ring_frequency(bench, band, vctl, tag, psel=2):
+def ring_frequency(bench, band, vctl, tag, psel=LOGIC_PSEL):
     """Ring frequency with its top loads, from ring_clk after the replica bias has settled."""
     vdd = bench.corner.vdd
     body = ring_body(vdd, band, vctl, psel) + f"""
@@ -284,17 +286,38 @@ wrdata ring.txt v(ring_clk)
     return measure.frequency(wave["time"], wave["v(ring_clk)"], vdd / 2), run.cpu_s
 
 
-def calibrate(bench, target_hz, psel=2):
-    """choose_band on ring_frequency runs at this bench's corner."""
+def calibrate(bench, target_hz):
+    """choose_band on ring_frequency runs at this bench's corner, at the logic's prescaler select."""
     vdd = bench.corner.vdd
     cpu = [0.0]
 
     def measure_at(band, vctl):
-        tag = f"calibration_{target_hz / 1e6:.0f}mhz_p{psel}_band{band}_v{int(round(vctl * 1000)):04d}"
-        hz, cpu_s = ring_frequency(bench, band, vctl, tag, psel)
+        tag = f"calibration_{target_hz / 1e6:.0f}mhz_p{LOGIC_PSEL}_band{band}_v{int(round(vctl * 1000)):04d}"
+        hz, cpu_s = ring_frequency(bench, band, vctl, tag, LOGIC_PSEL)
         cpu[0] += cpu_s
         return hz
 
     choice = choose_band(measure_at, target_hz, vdd)
     choice.cpu_s = cpu[0]
     return choice
+
+
+def channel_taps(bench, choice, target_hz, psel, tag):
+    """The kept band at the low and high taps with the channel's own prescaler select, and the lock
+    that they predict, with the CPU seconds of any run.
+
+    The calibration runs at the logic's select, which loads the ring slightly differently from the
+    channel's own. At the logic's select its tap runs are taken as they are.
+    """
+    if psel == LOGIC_PSEL:
+        return choice.f_low_tap, choice.f_high_tap, choice.lock_vctl, 0.0
+    tap_low, _, tap_high = tap_voltages(bench.corner.vdd)
+    f_low, cpu_low = ring_frequency(bench, choice.band, tap_low, f"{tag}_tap_low", psel)
+    f_high, cpu_high = ring_frequency(bench, choice.band, tap_high, f"{tag}_tap_high", psel)
+    f_low = checked(f_low, f"band {choice.band} at the low tap, prescaler select {psel}")
+    f_high = checked(f_high, f"band {choice.band} at the high tap, prescaler select {psel}")
+    if not falls(f_low, f_high):
+        raise MeasurementError(f"band {choice.band} does not fall with vctl between the taps at prescaler "
+                               f"select {psel}: {f_low / 1e6:.2f} and {f_high / 1e6:.2f} MHz")
+    lock = tap_low + float(position(f_low, f_high, target_hz)) * (tap_high - tap_low)
+    return float(f_low), float(f_high), lock, cpu_low + cpu_high

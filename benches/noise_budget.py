@@ -791,7 +791,7 @@ def run_budget(bench, params, choice=None, lock_vctl=None):
     """Every run of the budget at this bench's corner. choice and lock_vctl skip the band search."""
     cpu = sim.CPU_SECONDS[0]
     if choice is None:
-        choice = calibration.calibrate(bench, TARGET_HZ, psel=PSEL)
+        choice = calibration.calibrate(bench, TARGET_HZ)
     vctl = choice.lock_vctl if lock_vctl is None else lock_vctl
     cell = ring_cell(bench, choice.band, vctl)
     pumps = sources(bench, choice.code, vctl)

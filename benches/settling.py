@@ -130,12 +130,14 @@ def fit(bench, channel):
     divide = DIVIDES[channel]
     psel = divide // 8 - 2
     target = divide * REFERENCE_HZ
-    choice = calibration.calibrate(bench, target, psel)
+    choice = calibration.calibrate(bench, target)
+    f_low, f_high, predicted, taps_cpu = calibration.channel_taps(bench, choice, target, psel,
+                                                                  f"fit_channel{channel}")
     tap_low, _, tap_high = calibration.tap_voltages(vdd)
-    points = {tap_low: choice.f_low_tap, tap_high: choice.f_high_tap}
-    cpu = choice.cpu_s
+    points = {tap_low: f_low, tap_high: f_high}
+    cpu = choice.cpu_s + taps_cpu
     for index, offset in enumerate(TABLE_OFFSETS):
-        vctl = round(choice.lock_vctl + offset, 4)
+        vctl = round(predicted + offset, 4)
         hz, cpu_s = calibration.ring_frequency(bench, choice.band, vctl, f"fit_channel{channel}_{index}", psel)
         points[vctl] = hz
         cpu += cpu_s

@@ -464,3 +464,96 @@ def test_ring_body_sets_every_parameter():
         calibration.ring_body(VDD, 8, 0.8)
     with pytest.raises(MeasurementError):
         calibration.ring_body(VDD, 2, 0.8, psel=3)
+
+
+# Calibration at the logic's prescaler select
+
+class RingBench:
+    """A bench whose ring runs read ring() at P = 4 and 1 % slower at any other select."""
+
+    class corner:
+        vdd = VDD
+
+    def __init__(self):
+        self.runs = []
+
+
+def fake_ring_frequency(bench, band, vctl, tag, psel=calibration.LOGIC_PSEL):
+    bench.runs.append((band, round(vctl, 4), psel, tag))
+    hz = ring(band, vctl) * (1.0 if psel == calibration.LOGIC_PSEL else 0.99)
+    return hz, 1.0
+
+
+def test_calibration_runs_at_the_logics_select_for_every_channel(monkeypatch):
+    monkeypatch.setattr(calibration, "ring_frequency", fake_ring_frequency)
+    for divide in CHANNELS:
+        bench = RingBench()
+        choice = calibration.calibrate(bench, divide * REFERENCE_HZ)
+        assert {psel for _, _, psel, _ in bench.runs} == {calibration.LOGIC_PSEL}
+        expected = calibration.choose_band(ring, divide * REFERENCE_HZ, VDD)
+        assert (choice.band, choice.code) == (expected.band, expected.code)
+    assert calibration.LOGIC_PSEL == 2
+
+
+def test_channel_taps_at_the_logics_select_take_the_calibration(monkeypatch):
+    monkeypatch.setattr(calibration, "ring_frequency", fake_ring_frequency)
+    bench = RingBench()
+    choice = calibration.calibrate(bench, 1e9)
+    count = len(bench.runs)
+    taps = calibration.channel_taps(bench, choice, 1e9, calibration.LOGIC_PSEL, "fit")
+    assert taps == (choice.f_low_tap, choice.f_high_tap, choice.lock_vctl, 0.0)
+    assert len(bench.runs) == count
+
+
+def test_channel_taps_at_another_select_run_both_taps(monkeypatch):
+    monkeypatch.setattr(calibration, "ring_frequency", fake_ring_frequency)
+    bench = RingBench()
+    choice = calibration.calibrate(bench, 500e6)
+    bench.runs.clear()
+    f_low, f_high, lock, cpu = calibration.channel_taps(bench, choice, 500e6, 0, "fit_channel0")
+    tap_low, _, tap_high = calibration.tap_voltages(VDD)
+    assert [(band, vctl, psel) for band, vctl, psel, _ in bench.runs] == [
+        (choice.band, round(tap_low, 4), 0), (choice.band, round(tap_high, 4), 0)]
+    assert (f_low, f_high) == (ring(choice.band, tap_low) * 0.99, ring(choice.band, tap_high) * 0.99)
+    # a 1 % slower ring locks 10 mV lower on a curve falling by e^-1 a volt
+    assert lock == pytest.approx(choice.lock_vctl - math.log(1 / 0.99), abs=2e-3)
+    assert lock < choice.lock_vctl
+    assert cpu == 2.0
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -1.0, None])
+def test_channel_taps_fail_on_a_garbled_run(monkeypatch, bad):
+    monkeypatch.setattr(calibration, "ring_frequency", fake_ring_frequency)
+    bench = RingBench()
+    choice = calibration.calibrate(bench, 500e6)
+    monkeypatch.setattr(calibration, "ring_frequency", lambda *args, **kwargs: (bad, 1.0))
+    with pytest.raises(MeasurementError):
+        calibration.channel_taps(bench, choice, 500e6, 0, "fit_channel0")
+
+
+def test_channel_taps_fail_on_a_rising_band(monkeypatch):
+    monkeypatch.setattr(calibration, "ring_frequency", fake_ring_frequency)
+    bench = RingBench()
+    choice = calibration.calibrate(bench, 500e6)
+    monkeypatch.setattr(calibration, "ring_frequency",
+                        lambda bench, band, vctl, tag, psel: (ring(band, -vctl), 1.0))
+    with pytest.raises(MeasurementError):
+        calibration.channel_taps(bench, choice, 500e6, 0, "fit_channel0")
+
+
+def test_settling_fit_calibrates_at_four_and_tables_at_the_channels_select(monkeypatch):
+    from benches import blocks, settling
+    monkeypatch.setattr(calibration, "ring_frequency", fake_ring_frequency)
+    monkeypatch.setattr(blocks, "control_response", lambda bench, band, lock, psel: (1.5e-9, 0.5, 1.0))
+    bench = RingBench()
+    fit = settling.fit(bench, 0)
+    calibrating = [run for run in bench.runs if run[3].startswith("calibration_")]
+    tabling = [run for run in bench.runs if run[3].startswith("fit_channel0")]
+    assert calibrating and {psel for _, _, psel, _ in calibrating} == {calibration.LOGIC_PSEL}
+    assert tabling and {psel for _, _, psel, _ in tabling} == {0}
+    expected = calibration.choose_band(ring, 500e6, VDD)
+    assert (fit.band, fit.code) == (expected.band, expected.code)
+    tap_low, _, tap_high = calibration.tap_voltages(VDD)
+    table = dict(zip(fit.vctl, fit.frequency))
+    assert table[tap_low] == ring(fit.band, tap_low) * 0.99
+    assert table[tap_high] == ring(fit.band, tap_high) * 0.99

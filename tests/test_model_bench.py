@@ -152,13 +152,6 @@ def test_worst_channel_of_missing_or_garbled_values():
 
 # Lock point search on a ring that falls 1 GHz/V through 1 GHz at 0.85 V
 
-class Prediction:
-    band = 2
-
-    def __init__(self, lock_vctl):
-        self.lock_vctl = lock_vctl
-
-
 def linear_ring(monkeypatch, lock=0.85, slope=1e9):
     calls = []
 
@@ -173,7 +166,7 @@ def linear_ring(monkeypatch, lock=0.85, slope=1e9):
 @pytest.mark.parametrize("predicted, runs", [(0.85, 2), (0.70, 4), (1.00, 4)])
 def test_lock_slope_moves_its_pair_to_the_lock(monkeypatch, predicted, runs):
     calls = linear_ring(monkeypatch)
-    vctl, slope = blocks.lock_slope(None, 2, Prediction(predicted), 1e9, 2)
+    vctl, slope = blocks.lock_slope(None, 2, 5, predicted, 1e9, 2)
     assert vctl == pytest.approx(0.85)
     assert slope == pytest.approx(1e9)
     assert len(calls) == runs
@@ -182,7 +175,7 @@ def test_lock_slope_moves_its_pair_to_the_lock(monkeypatch, predicted, runs):
 def test_lock_slope_fails_when_the_lock_is_out_of_reach(monkeypatch):
     linear_ring(monkeypatch, lock=1.5)
     with pytest.raises(MeasurementError):
-        blocks.lock_slope(None, 2, Prediction(0.85), 1e9, 2)
+        blocks.lock_slope(None, 2, 5, 0.85, 1e9, 2)
 
 
 class Corner:

@@ -15,8 +15,9 @@ each channel's band and pump code from the calibration of its fit:
 - monitor_offset_flag, on every channel, with the ring 1 % high and 1 % low
 Figures printed once a channel, a count or a side share one name, so that every one is judged.
 
-The parameter set takes the bench's own reset pulse and channel 2's calibration runs, which are the
-same decks as its own, and runs the rest.
+The parameter set takes the bench's own reset pulse and the three channels' calibration runs, which
+are the same decks as its own, since every channel calibrates at the logic's prescaler select, P = 4.
+It runs the rest.
 """
 
 from concurrent.futures import Future, ThreadPoolExecutor
@@ -89,11 +90,23 @@ def parameter_set(corner_name, given=None):
 
 def given_runs(reset_s, calibrated, vdd):
     """The bench's runs that the parameter set makes as well: the reset pulse at the window centre, and
-    the ring runs of the calibration of the set's channel, once calibrated holds it."""
-    channel = parameter_sets.SET_CHANNEL
-    if blocks.CHANNELS[channel] // 8 - 2 != parameter_sets.TABLE_PSEL:
-        raise SimulationError(f"channel {channel} calibrates at another prescaler select than the set's table")
-    return parameter_sets.Given(reset_width=reset_s, rings=lambda: calibration_rings(calibrated[channel].result(), vdd))
+    the ring runs of every channel's calibration, once calibrated holds them all.
+
+    Every channel calibrates at the logic's prescaler select, the select of the set's table. Where two
+    calibrations ran the same band and vctl, the set's channel's run is taken, then the lower channel's.
+    """
+    if calibration.LOGIC_PSEL != parameter_sets.TABLE_PSEL:
+        raise SimulationError("the calibration runs at another prescaler select than the set's table")
+    order = [parameter_sets.SET_CHANNEL] + [c for c in range(len(calibrated)) if c != parameter_sets.SET_CHANNEL]
+
+    def rings():
+        merged = {}
+        for channel in order:
+            for key, hz in calibration_rings(calibrated[channel].result(), vdd).items():
+                merged.setdefault(key, hz)
+        return merged
+
+    return parameter_sets.Given(reset_width=reset_s, rings=rings)
 
 
 def logic_runs(bench, values, fits):
@@ -102,7 +115,7 @@ def logic_runs(bench, values, fits):
     header = parameter_sets.corner_header(bench.corner.name, values) + [
         "The model bench's runs of the logic take each channel's band and code from the calibration of its "
         "fit: " + ", ".join(f"channel {c} band {band} code {code}" for c, (band, code) in enumerate(codes)) + ".",
-        f"The reset pulse and the table points that channel {parameter_sets.SET_CHANNEL}'s calibration measured are "
+        "The reset pulse and the table points that the channels' calibrations measured are "
         "the model bench's own runs of the same decks."]
     folder = bench.folder / "logic"
     parameter_sets.write_set(folder / relock.PARAMETER_FILE, values, header)
@@ -116,7 +129,7 @@ def main(corner_name="tt"):
         reset_s = blocks.reset_pulse(bench, calibration.window_centre(bench.corner.vdd))
         # The channels share no run, so they are fitted side by side, and the parameter set beside
         # them. In a fault's reruns, which come last in signoff's queue, this cuts the bench's time on
-        # otherwise idle cores. The set takes the reset pulse and channel 2's calibration runs from here.
+        # otherwise idle cores. The set takes the reset pulse and the channels' calibration runs from here.
         calibrated = [Future() for _ in blocks.CHANNELS]
 
         def fit(channel):

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -402,21 +404,49 @@ def test_calibration_rings_are_every_run_of_the_calibration():
     assert {v for _, v in rings} == set(calibration.tap_voltages(1.8))
 
 
-def test_given_runs_wait_for_the_set_channels_calibration():
+def test_given_runs_wait_for_every_channels_calibration():
     from concurrent.futures import Future
     from benches import calibration, parameter_sets
 
     def measure_at(band, vctl):
-        return 1.2e9 * 1.08 ** band * (1 - 0.45 * vctl)
+        return 500e6 * 1.2 ** band * math.exp(-(vctl - 0.8))
+
+    def slower(band, vctl):
+        return 0.99 * measure_at(band, vctl)
 
     calibrated = [Future() for _ in blocks.CHANNELS]
     given = model.given_runs(270e-12, calibrated, 1.8)
     assert given.reset_width == 270e-12
-    choice = calibration.choose_band(measure_at, 1e9, 1.8)
-    calibrated[parameter_sets.SET_CHANNEL].set_result(choice)
-    assert given.rings() == model.calibration_rings(choice, 1.8)
-    # a calibration that failed fails the set
-    calibrated = [Future() for _ in blocks.CHANNELS]
-    calibrated[parameter_sets.SET_CHANNEL].set_exception(MeasurementError("no band"))
-    with pytest.raises(MeasurementError):
-        model.given_runs(270e-12, calibrated, 1.8).rings()
+    choices = [calibration.choose_band(measure_at, target, 1.8) for target in (500e6, 750e6, 1e9)]
+    for channel in (0, 1):
+        calibrated[channel].set_result(choices[channel])
+    # the set's channel last: the rings wait for it
+    pending = given.rings
+    calibrated[parameter_sets.SET_CHANNEL].set_result(choices[parameter_sets.SET_CHANNEL])
+    merged = {}
+    for choice in choices:
+        merged.update(model.calibration_rings(choice, 1.8))
+    assert pending() == merged
+    assert len(merged) > len(model.calibration_rings(choices[2], 1.8))
+    # where two calibrations ran the same band and vctl, the set's channel's run is taken, in either order
+    for first, second in ((measure_at, slower), (slower, measure_at)):
+        calibrated = [Future() for _ in blocks.CHANNELS]
+        calibrated[0].set_result(calibration.choose_band(first, 1e9, 1.8))
+        calibrated[1].set_result(calibration.choose_band(first, 750e6, 1.8))
+        calibrated[2].set_result(calibration.choose_band(second, 1e9, 1.8))
+        rings = model.given_runs(270e-12, calibrated, 1.8).rings()
+        own = [model.calibration_rings(calibrated[c].result(), 1.8) for c in range(3)]
+        assert set(rings) == set(own[0]) | set(own[1]) | set(own[2])
+        assert set(own[0]) & set(own[2])
+        for key, hz in rings.items():
+            source = 2 if key in own[2] else 0 if key in own[0] else 1
+            assert hz == own[source][key]
+    # a calibration that failed fails the set, whichever channel it was
+    for channel in range(len(blocks.CHANNELS)):
+        calibrated = [Future() for _ in blocks.CHANNELS]
+        for other in range(len(blocks.CHANNELS)):
+            if other != channel:
+                calibrated[other].set_result(choices[other])
+        calibrated[channel].set_exception(MeasurementError("no band"))
+        with pytest.raises(MeasurementError):
+            model.given_runs(270e-12, calibrated, 1.8).rings()

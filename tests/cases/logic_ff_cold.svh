@@ -1,4 +1,4 @@
-// Written by benches/parameters.py at corner ff_cold from block runs of the schematic: calibration.ring_frequency, osc.control_response, step.pump_halves, model.pump_charge, model.filter_values, model.reset_pulse, indicator.model_values.
+// Written by benches/parameters.py at corner ff_cold from block runs of the schematic: calibration.ring_frequency, blocks.control_response, blocks.pump_halves, blocks.pump_charge, blocks.filter_values, blocks.reset_pulse, blocks.model_values.
 // Ring table: every band at 0.05, 0.25, 0.45, 0.7938, 0.945, 1.096, 1.24 V, held at both ends.
 // Pumps, filter and control path at channel 2's code and lock, the narrow pump's halves from its net
 // charge with the feedback 200 ps late and early.
@@ -10,8 +10,8 @@
 //   channel 1, 750 MHz: band 2, code 51, lock 0.961 V
 //   channel 2, 1000 MHz: band 3, code 53, lock 0.808 V
 localparam real RING_STEP = 2e-11;
-localparam real RING_CONTROL_TIME_CONSTANT = 1.23520922705e-09;
-localparam real RING_CONTROL_FAST_SHARE = -0.183070484639;
+localparam real RING_CONTROL_TIME_CONSTANT = 1.23520922733e-09;
+localparam real RING_CONTROL_FAST_SHARE = -0.183070484386;
 localparam real RING_CONVERTER_DELAY = 1.5e-10;
 localparam integer RING_POINTS = 7;
 localparam real RING_VCTL_0 = 0.05;
@@ -114,7 +114,7 @@ localparam real WIDE_UP_UNIT_CURRENT = 1.97017219113e-05;
 localparam real WIDE_DOWN_UNIT_CURRENT = 1.95148114528e-05;
 localparam real PUMP_ENABLE_TIME_CONSTANT = 8e-09;
 localparam real FILTER_R = 4182.22070683;
-localparam real FILTER_RS = 619.73994946;
+localparam real FILTER_RS = 619.739949461;
 localparam real FILTER_C1 = 5.14974922486e-11;
 localparam real FILTER_C2 = 2.17418520889e-12;
 localparam real PRESET_RESISTANCE = 10000;

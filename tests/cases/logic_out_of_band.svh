@@ -10,8 +10,8 @@
 //   channel 1, 750 MHz: band 0, code 59, lock 0.678 V
 //   channel 2, 1000 MHz: band 1, code 62, lock 0.649 V
 localparam real RING_STEP = 2e-11;
-localparam real RING_CONTROL_TIME_CONSTANT = 1.7019597463e-09;
-localparam real RING_CONTROL_FAST_SHARE = -0.312753700886;
+localparam real RING_CONTROL_TIME_CONSTANT = 1.70195974623e-09;
+localparam real RING_CONTROL_FAST_SHARE = -0.312753700937;
 localparam real RING_CONVERTER_DELAY = 1.5e-10;
 localparam integer RING_POINTS = 7;
 localparam real RING_VCTL_0 = 0.05;

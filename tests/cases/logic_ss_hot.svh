@@ -1,4 +1,4 @@
-// Written by benches/parameters.py at corner ss_hot from block runs of the schematic: calibration.ring_frequency, osc.control_response, step.pump_halves, model.pump_charge, model.filter_values, model.reset_pulse, indicator.model_values.
+// Written by benches/parameters.py at corner ss_hot from block runs of the schematic: calibration.ring_frequency, blocks.control_response, blocks.pump_halves, blocks.pump_charge, blocks.filter_values, blocks.reset_pulse, blocks.model_values.
 // Ring table: every band at 0.05, 0.25, 0.45, 0.7182, 0.855, 0.9918, 1.06 V, held at both ends.
 // Pumps, filter and control path at channel 2's code and lock, the narrow pump's halves from its net
 // charge with the feedback 200 ps late and early.
@@ -10,8 +10,8 @@
 //   channel 1, 750 MHz: band 4, code 89, lock 0.684 V
 //   channel 2, 1000 MHz: band 7, code 94, lock 0.710 V
 localparam real RING_STEP = 2e-11;
-localparam real RING_CONTROL_TIME_CONSTANT = 1.90380791917e-09;
-localparam real RING_CONTROL_FAST_SHARE = -0.537733930193;
+localparam real RING_CONTROL_TIME_CONSTANT = 1.90380791905e-09;
+localparam real RING_CONTROL_FAST_SHARE = -0.537733930286;
 localparam real RING_CONVERTER_DELAY = 1.5e-10;
 localparam integer RING_POINTS = 7;
 localparam real RING_VCTL_0 = 0.05;
@@ -114,7 +114,7 @@ localparam real WIDE_UP_UNIT_CURRENT = 1.22823929553e-05;
 localparam real WIDE_DOWN_UNIT_CURRENT = 1.23881215362e-05;
 localparam real PUMP_ENABLE_TIME_CONSTANT = 8e-09;
 localparam real FILTER_R = 5973.68703212;
-localparam real FILTER_RS = 899.323978473;
+localparam real FILTER_RS = 899.323978472;
 localparam real FILTER_C1 = 6.53411065656e-11;
 localparam real FILTER_C2 = 2.76918029667e-12;
 localparam real PRESET_RESISTANCE = 10000;

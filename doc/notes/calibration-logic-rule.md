@@ -30,4 +30,24 @@ On ss_hot the rule on the table's frequencies alone gives one code less than the
 | ss_hot | 2/83, 4/89, 7/94 | 2/83, 4/89, 7/94 |
 | ff_cold | 0/47, 2/51, 3/53 | 0/47, 2/51, 3/53 |
 
-The logic calibrates with the prescaler at P = 4, where the model and settling benches calibrate each channel with its own prescaler setting, which loads the ring slightly differently.
+## The prescaler select
+
+The logic calibrates every channel with the prescaler at P = 4 (koulock_sequencer.sv, PSEL_FOUR). The model bench's fits and the settling fit of the loop and step benches calibrated each channel with its own select, P = 2 for channel 0 and P = 3 for channel 1, which loads the ring slightly differently. At ss_hot that gave channel 0 code 85 and channel 1 code 87 in the rehearsal of f3a93c3 (model and step benches), where the logic stores 83 and 89. Channel 2 runs at P = 4 and agreed.
+
+calibration.calibrate now runs every channel at the logic's select (calibration.LOGIC_PSEL). What the channel itself runs stays at its own select: the settling fit measures the kept band at both taps again at the channel's select (calibration.channel_taps, two ring runs for channels 0 and 1) and places its table around the lock that they predict, and the model's pair of lock runs starts from the lock predicted at P = 4 and moves until it straddles the target, as before.
+
+Runs: `signoff sim signoff/koulock.toml step model --corner ss_hot` and `signoff sim signoff/koulock.toml loop model --corner tt` on the schematic of the tree with the change, against the rehearsal of f3a93c3.
+
+| Figure | Corner | f3a93c3 | After |
+|---|---|---|---|
+| channel 0 band, code (step and model benches) | ss_hot | 2, 85 | 2, 83 |
+| channel 1 band, code (model bench) | ss_hot | 4, 87 | 4, 89 |
+| phase step error, frequency step error, % (step) | ss_hot | 11.85, 3.46 | 12.05, 3.33 |
+| static phase error of the run at channel 0, ps (step) | ss_hot | 5.03 | 5.17 |
+| baseline drift, ps a cycle (step) | ss_hot | 0.415 | 0.232 |
+| narrow fc, MHz, and margin, deg, channel 0 (model) | ss_hot | 2.556, 49.68 | 2.505, 50.04 |
+| narrow fc, MHz, and margin, deg, channel 1 (model) | ss_hot | 2.125, 52.91 | 2.170, 52.58 |
+| control lag, ns, and immediate share, channel 0 (model) | ss_hot | 2.43, 0.00 | 1.43, -0.75 |
+| narrow fc on channels 0 and 1, MHz (model) | tt | 2.4830, 2.3961 | 2.4831, 2.3948 |
+
+At tt and ff_cold the codes at P = 4 are those at the channel's select, and the step bench at tt read every figure as before. The model's channels 0 and 1 at tt moved in the fourth digit, since their lock runs start 0.02 mV away. Channel 0's control lag at ss_hot moved from 2.43 to 1.43 ns for a lock 0.08 mV higher: its fit lies where the immediate share leaves -1 to 3 and the fit goes again as a single lag (benches/blocks.py, fit_control_response), and both fits give the same product of lag and one less the share, 2.43 and 2.51 ns. Every row held at both corners.

@@ -121,3 +121,7 @@ tests/faults/pump_mirror_fingers.patch was applied to a copy of commit a86f125, 
 ## Not run
 
 `make parameters` (three corners side by side) was not run. `python3 -m benches.noise --symmetry` was not run. Its kick run keeps the budget's period, now the kick_period run's. The planted fault ran at tt alone.
+
+## Every channel's calibration runs
+
+Once every channel calibrates at the logic's select, P = 4 (doc/notes/calibration-logic-rule.md, The prescaler select), the runs of channels 0 and 1's calibrations are the set's table decks as well. The set now takes the ring runs of all three calibrations (model.given_runs), channel 2's first where two calibrations ran the same band and vctl. `signoff sim signoff/koulock.toml loop model --corner tt` on the schematic took 21 of the set's 56 table points from the calibrations, against 7 before, and the set's own runs took 295 CPU-s against 401 in the rehearsal of f3a93c3 (the machine lighter loaded in the after run). The model bench took 869 CPU-s against 1013. Every figure of the model bench at tt read as before but those of channels 0 and 1, whose lock runs now start from the lock predicted at P = 4 (fourth digit, same note).

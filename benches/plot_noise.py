@@ -9,6 +9,7 @@ import io
 import sys
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
@@ -51,6 +52,23 @@ def main():
     return 0
 
 
+def drawn_dbc(ssb):
+    """L(f) in dBc/Hz of a source's curve, with its points of exactly zero left out.
+
+    pump_reference's curve reads exactly zero at 400 to 800 MHz from the carrier at tt, far below the
+    axis. A negative or unknown point still fails.
+    """
+    ssb = np.asarray(ssb, dtype=float)
+    if not np.all(np.isfinite(ssb)) or np.any(ssb < 0):
+        raise NoiseError("a source's L(f) is negative or not finite")
+    positive = ssb > 0
+    if not positive.any():
+        raise NoiseError("a source's L(f) is zero at every offset")
+    dbc = np.full(ssb.shape, np.nan)
+    dbc[positive] = budget.dbc_from_ssb(ssb[positive])
+    return dbc
+
+
 def draw(figures, result):
     f = result["f"]
     shown = (f >= SHOWN_HZ[0]) & (f <= SHOWN_HZ[1])
@@ -62,7 +80,7 @@ def draw(figures, result):
                   label=f"sum, {figures['jitter_ps']:.2f} ps rms")
     for name, (label, color, style) in SOURCES.items():
         jitter = figures[f"jitter_{name}_ps"]
-        axes.semilogx(f[shown], budget.dbc_from_ssb(result["source_ssb"][name][shown]), color=color,
+        axes.semilogx(f[shown], drawn_dbc(result["source_ssb"][name][shown]), color=color,
                       linestyle=style, linewidth=1.0, label=f"{label}, {jitter:.2f} ps")
     axes.semilogx(f[shown], budget.dbc_from_ssb(result["ring_ssb"][shown]), color="tab:red", linestyle=":",
                   linewidth=0.8, label="ring, free running")

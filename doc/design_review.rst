@@ -119,10 +119,10 @@ The landed loop, every leaf cell on first-cut transistors and locked at the thre
      - The run starts where the top's own ring runs at 1 GHz, demands a correction larger than the walk, and judges the pump by the charge of its first correction through a zero-volt source at the pump output. The same ten cycles with pumps_off high run beside it.
      - ``loop.correction_right`` within ``loop.locked``, ``loop.pumps_off_corrected`` (row ``loop_pumps_off_not_corrected``, 0 at every corner) and ``loop.charge_ratio`` (rows ``loop_first_charge_low`` and ``_high``). With pump_narrow's divider dummy node the charge missed at every corner (1.35, 0.72 and 2.54 at tt, ss_hot and ff_cold). With its dummy node following vctl and the charge asked at the pump's own Icp, loop bench runs on the schematic read 1.01, 1.22 and 0.95 (doc/notes/loop-first-correction-charge.md).
    * - T4
-     - Each ring band spans 3.3 to 1 over the vctl window, so |Kvco|/f runs from 0.27 to 2.39 per volt, the top band reaches 2.99 GHz at ff_cold where the prescaler fails, and two swapped band bits still leave 11.8 % overlap.
+     - Each ring band spans 3.3 to 1 over the vctl window, so \|Kvco\|/f runs from 0.27 to 2.39 per volt, the top band reaches 2.99 GHz at ff_cold where the prescaler fails, and two swapped band bits still leave 11.8 % overlap.
      - serious
      - Bands set by the band slices, biased by vbpb, which carries vctl's share through a source-degenerated tuning current, so every band spans the same ratio (1.49 to 1.64 to 1 at tt). The replica holds a fixed low level, and the ring is sized 8 % slow so that band 7 at vctl 0 V stays below the prescaler's limit at ff_cold (doc/notes/ring-narrow-bands.md). The bands step 9 to 31 % apart where the plan asked about 12 %, because the ring runs 1.7 times faster at ff_cold than at ss_hot and the bands must cover 4.7 to 1.
-     - Rows ``osc_gain_low``, ``osc_gain_high``, ``osc_prescaler_top``, ``osc_divides_at_ground`` and the new ``osc_band_order`` (smallest step between consecutive codes at the window's centre, at least 2 %), osc bench on the schematic: |Kvco|/f 0.393 to 1.045 per volt over every corner, band 7 at vctl 0 V 1215 to 2085 MHz, every band dividing at vctl 0 V, steps of at least 9.16 %. The fault ``band_bits`` (bits 0 and 1 swapped at the ring's instances) read -18.7 % at tt on a patched copy. The drawn ring follows.
+     - Rows ``osc_gain_low``, ``osc_gain_high``, ``osc_prescaler_top``, ``osc_divides_at_ground`` and the new ``osc_band_order`` (smallest step between consecutive codes at the window's centre, at least 2 %), osc bench on the schematic: \|Kvco\|/f 0.393 to 1.045 per volt over every corner, band 7 at vctl 0 V 1215 to 2085 MHz, every band dividing at vctl 0 V, steps of at least 9.16 %. The fault ``band_bits`` (bits 0 and 1 swapped at the ring's instances) read -18.7 % at tt on a patched copy. The drawn ring follows.
    * - T5
      - CI took 99 minutes, with the loop queued behind 48 delay-line samples of 380 CPU-s each.
      - serious
@@ -319,9 +319,9 @@ The redesigned ring, its bias, the noise budget, the model's pump gain and the o
      - The tt jitter figures named a rehearsal that did not make them, and a pending entry quoted the first ring's codes.
      - minor
      - Each figure names the run that made it. The pending entries quote the redesigned ring.
-     - The README's and the design document's jitter figures, read from the model bench of REHEARSAL_RUN.
+     - The README's and the design document's jitter figures at every corner, from the model bench in the clean-clone rehearsal of e80e079: 7.93, 6.97 and 8.31 ps at tt, ss_hot and ff_cold. signoff/pending's plan_pump_power quotes pump_wide's current at the redesigned ring's code.
    * - C3
      - CI's work grew to about 22,600 CPU-s, 741 yardsticks, and 56.4 minutes of wall clock on 8 cores (run of a87cd96), so a machine 2.4 times slower passes CI's 120 minutes before the drawn ring and the flow are added.
      - serious
-     - CI's whole work held to a budget in yardsticks of user CPU and wall clock. The logic bench runs in Verilator, the faults rerun one corner, the model bench makes one set of block runs, the loop and step runs start from an earlier run's operating point.
-     - REHEARSAL_FIGURES
+     - CI's whole work held to a budget in yardsticks of user CPU and wall clock, 400 and 80 as the first step. The logic bench runs in Verilator, each fault reruns one corner of a short bench, the model bench makes one set of block runs with every channel's calibration runs, the loop and step runs start from an earlier run's operating point (doc/notes/ci-work-budget.md).
+     - The README's CPU table. Clean-clone rehearsal of e80e079 (yardstick 31.44 s): 17,191 s of user CPU, 547 yardsticks, and 2389 s of wall clock, 76.0 yardsticks, on 8 cores, with the loop bench at 1477 CPU-s at tt, every row met before still met and all three faults caught. The wall clock meets the first step. The user CPU does not (signoff/pending, ci_time).

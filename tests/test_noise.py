@@ -788,3 +788,14 @@ def test_kick_period_without_its_record_fails(tmp_path):
     bench = PeriodBench(tmp_path, columns=("time", "v(ring_p)"))
     with pytest.raises(SimulationError):
         noise_budget.kick_period(bench, 5, 0.83378, {"vbn": 0.559, "vbpb": 0.7657}, kicked)
+
+
+def test_plot_leaves_out_a_curves_zero_points_only():
+    from benches import plot_noise
+    drawn = plot_noise.drawn_dbc([1e-10, 0.0, 1e-13])
+    assert drawn[0] == pytest.approx(-100.0)
+    assert np.isnan(drawn[1])
+    assert drawn[2] == pytest.approx(-130.0)
+    for bad in ([1e-10, -1e-20], [1e-10, float("nan")], [0.0, 0.0]):
+        with pytest.raises(NoiseError):
+            plot_noise.drawn_dbc(bad)

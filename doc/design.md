@@ -49,7 +49,7 @@ ring_to_cmos is an lvt nfet pair with triode loads (320 uA tail), inverters with
 | smallest step between consecutive bands at the window's centre, % | 9.20 | 9.16 | 9.26 |
 | |Kvco|/f over every band, 1/V | 0.475 to 0.820 | 0.393 to 0.663 | 0.504 to 1.046 |
 | channels with a band inside the window | 3 | 3 | 3 |
-| channel 2 band and pump code (calibration) | 5, 71 | 7, 89 | 3, 56 |
+| channel 2 band and pump code (calibration) | 5, 71 | 7, 94 | 3, 53 |
 | channel 2 predicted lock voltage, V | 0.836 | 0.711 | 0.808 |
 | channel 2 secant |Kvco|/f between the low and high taps, 1/V | 0.619 | 0.496 | 0.792 |
 | ring current at the channel 2 lock point, mA | 2.16 | 2.29 | 2.27 |
@@ -58,9 +58,9 @@ ring_to_cmos is an lvt nfet pair with triode loads (320 uA tail), inverters with
 | converter duty over every window point, % | 47.8 to 50.3 | 46.6 to 49.4 | 52.0 to 52.8 |
 | prescaler divides at the ring's top frequency | yes | yes | yes |
 | every band divides at vctl = 0 V | yes | yes | yes |
-| osc bench CPU time, s | 212 | 243 | 228 |
+| osc bench CPU time, s | 291 | 259 | 290 |
 
-These come from `signoff sim signoff/koulock.toml osc --corner NAME` on the schematic of commit 1bc533f (at ss_hot with the record of 44 ns, at tt and ff_cold with 32 ns). The first five rows and the gains read the same in the clean-clone rehearsal of 3af86d5, whose osc bench ran 8 to 44 ns at every corner. The sweep reads each point from 8 to 44 ns after the kick (4 to 16 ns before), because band 0 at vctl 0 V runs near 430 MHz at ss_hot and its prescaler output needs three edges in the record. The tuning curves at tt are in doc/plots/tuning_tt.png.
+These come from the osc bench in the clean-clone rehearsal of e80e079 (schematic, README Results). The band and pump code follow the logic's calibration rule on the monitor's counts (below), and the CPU times carry the load of eight benches at once. The other rows read as in `signoff sim signoff/koulock.toml osc --corner NAME` on the schematic of commit 1bc533f (at ss_hot with the record of 44 ns, at tt and ff_cold with 32 ns) and in the clean-clone rehearsal of 3af86d5, whose osc bench ran 8 to 44 ns at every corner. The sweep reads each point from 8 to 44 ns after the kick (4 to 16 ns before), because band 0 at vctl 0 V runs near 430 MHz at ss_hot and its prescaler output needs three edges in the record. The tuning curves at tt are in doc/plots/tuning_tt.png.
 
 Each band spans 1.49 to 1.64 to 1 over the window at tt, as the plan asks, but the bands step 9 to 31 % apart at the window's centre (linear slices, a step of one unit on 2.8 to 9.8 units) where the plan asked about 12 %, so the eight bands cover 4.7 to 1 at each corner. The wider cover is needed: at the same band and vctl the ring runs about 1.7 times faster at ff_cold than at ss_hot, because its nodes swing about 0.5 V and the slices work in triode, so the delay follows the devices' mobility. The margins left for the drawn ring's slowdown are the highest frequency at ss_hot (12 % above 1000 MHz), the lowest at ff_cold (29 % below 500 MHz) and band 7 at vctl 0 V at ff_cold (17 % below the prescaler's 2.5 GHz in the dividers bench).
 
@@ -74,11 +74,11 @@ Against the first ring (the osc bench's figures in the rehearsal of 5e1cbaa):
 | ring current at 1 GHz, mA | 0.535 / 0.593 / 0.592 | 2.16 / 2.29 / 2.27 |
 | smallest step between codes, % | 5.39 / 5.12 / 5.34 | 9.20 / 9.16 / 9.26 |
 | control path, ns and immediate share | 4.23, 1.17 / 13.19, 1.06 / 5.45, 1.04 | 1.51, -0.48 / 1.74, -0.69 / 1.23, -0.19 |
-| free-running ring at 1 MHz, dBc/Hz (noise budget, estimate) | -85.4 / -85.6 / -86.7 | -94.0 at tt, the other corners not read |
-| jitter at 1 GHz in all, and from the ring, the replica bias and beta_bias through the loads, ps (noise budget, estimate) | 13.52, 12.57, 2.70, 3.37 at tt / 13.77 at ss_hot / 11.43 at ff_cold | 7.92, 4.64, 5.95, 0.69 at tt / 7.05, 5.01, 4.08 at ss_hot / 8.12, 4.35, 6.56 at ff_cold (rehearsal of 04bdf17) |
-| loop power at 1 GHz, mW (loop bench, transistor run) | 6.89 / 7.16 / 7.02 | 10.50 / 10.12 / 11.50 |
+| free-running ring at 1 MHz, dBc/Hz (noise budget, estimate) | -85.4 / -85.6 / -86.7 | -94.0 / -93.8 / -94.4 |
+| jitter at 1 GHz in all, and from the ring, the replica bias and beta_bias through the loads, ps (noise budget, estimate) | 13.52, 12.57, 2.70, 3.37 at tt / 13.77 at ss_hot / 11.43 at ff_cold | 7.93, 4.65, 5.95, 0.69 at tt / 6.97, 4.92, 4.00, 0.38 at ss_hot / 8.31, 4.46, 6.73, 0.31 at ff_cold |
+| loop power at 1 GHz, mW (loop bench, transistor run) | 6.89 / 7.16 / 7.02 | 10.50 / 10.23 / 11.38 |
 
-The ring's current rose about four times and its node charge swing six times (121 fC against 20.6), which took its own share of the jitter from 12.6 to 4.6 ps at tt. The bias that now tunes the ring became the largest source, since the ring moves 3.3 GHz per volt of vbpb. The loop's power rose by about 3.6 mW, inside the stretch row's 12 mW. The first ring's figures come from the rehearsal of 5e1cbaa, this ring's jitter from `python3 -m benches.noise --corner tt` on 1bc533f, and its power from the clean-clone rehearsal of 3af86d5.
+The ring's current rose about four times and its node charge swing six times (121 fC against 20.6), which took its own share of the jitter from 12.6 to 4.6 ps at tt. The bias that now tunes the ring became the largest source, since the ring moves 3.3 GHz per volt of vbpb. The loop's power rose by about 3.6 mW, inside the stretch row's 12 mW. The first ring's figures come from the rehearsal of 5e1cbaa. This ring's free-running phase noise, jitter and power come from the model and loop benches in the clean-clone rehearsal of e80e079 (README, Results), and its other figures from the osc bench in the same run, which read them as in the rehearsal of 04bdf17.
 
 | Band ends over the window, MHz (parameter sets of `make parameters`, schematic) | first ring, tt | this ring, tt | this ring, ss_hot | this ring, ff_cold |
 |---|---|---|---|---|
@@ -357,7 +357,7 @@ The reference edge that reaches the narrow PFD is clocked by edge_combiner's pul
 
 The first column comes from `python3 -m benches.noise --corner tt --symmetry` and from `python3 -m benches.plot_noise`, which gave the same figures, on the schematic of commit 72132e2. The second comes from `python3 -m benches.noise --corner tt` on the schematic of commit 9dd0bd5, which counted every ring node with ring_p's ISF and noise. The stages on the dividers', retimer's, PFD's and converter's paths now take the slower of their rising and falling edges' slews, which moved those rows (doc/notes/noise-edge-slew-both-edges.md). An ISF sample whose kick came during an edge is no longer taken from that edge (doc/notes/noise-kick-across-an-edge.md). The budget's CPU time doubled: the kick run has 72 kicks instead of 24 (85 to 91 s against 36 s), and the line runs take 18 to 29 s. The CPU times come from runs with other work on the machine, and the same run took up to 70 % more CPU time in one bench run than in another. ss_hot and ff_cold were not run with this method. The former method gave 13.77 and 11.43 ps there, with the ring at 12.82 and 10.75 ps.
 
-These figures are of the first ring. On the redesigned ring `python3 -m benches.noise --corner tt` (1bc533f, schematic, estimate) reads 7.92 ps in all: ring 4.64 ps (its three node types 2.63, 2.73 and 2.68), replica_bias 5.95, pump_narrow 1.58, pump_reference 0.93, loop filter 0.88, beta_bias through the loads 0.69, converter 0.62, PFD 0.59, reference side 0.53, prescaler, divider and retimer 0.29 each, with the free-running ring at -94.0 dBc/Hz at 1 MHz and a node charge swing of 121 fC. The replica_bias term is the noise of vbpb, which now tunes the ring. In the clean-clone rehearsal of 04bdf17 the model bench read 7.05 ps at ss_hot (ring 5.01, replica_bias 4.08) and 8.12 ps at ff_cold (ring 4.35, replica_bias 6.56). The ring bias nodes that the budget steps and the ring nodes that it kicks are named once, at the top of benches/noise_budget.py.
+These figures are of the first ring. On the redesigned ring `python3 -m benches.noise --corner tt` (1bc533f, schematic, estimate) reads 7.92 ps in all: ring 4.64 ps (its three node types 2.63, 2.73 and 2.68), replica_bias 5.95, pump_narrow 1.58, pump_reference 0.93, loop filter 0.88, beta_bias through the loads 0.69, converter 0.62, PFD 0.59, reference side 0.53, prescaler, divider and retimer 0.29 each, with the free-running ring at -94.0 dBc/Hz at 1 MHz and a node charge swing of 121 fC. The replica_bias term is the noise of vbpb, which now tunes the ring. In the clean-clone rehearsal of e80e079 the model bench read 7.93 ps at tt (ring 4.65, replica_bias 5.95), 6.97 ps at ss_hot (ring 4.92, replica_bias 4.00) and 8.31 ps at ff_cold (ring 4.46, replica_bias 6.73), on the bands and codes that the logic stores. The ring bias nodes that the budget steps and the ring nodes that it kicks are named once, at the top of benches/noise_budget.py.
 
 | ISF of each ring node type (noise bench, schematic, tt) | ring outputs | stage 1 | stage 2 |
 |---|---|---|---|

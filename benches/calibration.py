@@ -232,8 +232,7 @@ def choose_band(measure_at, target_hz, vdd, counted=True):
             candidates[band] = (float(f_low), float(f_high), None)
             continue
         place = position(c_low, c_high, target)
-        volts = tap_low + float(position(f_low, f_high, target_hz)) * (tap_high - tap_low) \
-            if falls(f_low, f_high) else None
+        volts = lock_between_taps(f_low, f_high, target_hz, vdd) if falls(f_low, f_high) else None
         candidates[band] = (float(f_low), float(f_high), volts)
         # the walk goes down, so a tie keeps the lower band
         if best is None or abs(place - CENTRE) <= abs(best[3] - CENTRE):
@@ -243,7 +242,7 @@ def choose_band(measure_at, target_hz, vdd, counted=True):
     if best is None:
         raise MeasurementError(f"no band falls with vctl between the taps for {target_hz / 1e6:g} MHz")
     band, f_low, f_high, place, c_low, c_high = best
-    lock = tap_low + float(position(f_low, f_high, target_hz)) * (tap_high - tap_low)
+    lock = lock_between_taps(f_low, f_high, target_hz, vdd)
     if not in_calibration_window(place):
         raise MeasurementError(f"no band reaches {target_hz / 1e6:g} MHz inside the calibration window: "
                                f"band {band} would lock at {lock:.3f} V, {float(place):.3f} tap spans "
@@ -319,5 +318,5 @@ def channel_taps(bench, choice, target_hz, psel, tag):
     if not falls(f_low, f_high):
         raise MeasurementError(f"band {choice.band} does not fall with vctl between the taps at prescaler "
                                f"select {psel}: {f_low / 1e6:.2f} and {f_high / 1e6:.2f} MHz")
-    lock = tap_low + float(position(f_low, f_high, target_hz)) * (tap_high - tap_low)
-    return float(f_low), float(f_high), lock, cpu_low + cpu_high
+    return float(f_low), float(f_high), lock_between_taps(f_low, f_high, target_hz, bench.corner.vdd), \
+        cpu_low + cpu_high

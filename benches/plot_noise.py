@@ -55,8 +55,9 @@ def main():
 def drawn_dbc(ssb):
     """L(f) in dBc/Hz of a source's curve, with its points of exactly zero left out.
 
-    pump_reference's curve reads exactly zero at 400 to 800 MHz from the carrier at tt, far below the
-    axis. A negative or unknown point still fails.
+    The budget takes pump_reference's noise as the pump's noise less the pump's with a quiet reference,
+    held at zero where that difference falls below zero (400 to 800 MHz from the carrier at tt, far
+    below the axis). A negative or unknown point still fails.
     """
     ssb = np.asarray(ssb, dtype=float)
     if not np.all(np.isfinite(ssb)) or np.any(ssb < 0):

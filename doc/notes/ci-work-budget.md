@@ -34,8 +34,9 @@ The fault doubles every slice of pump_narrow's output mirror. The model bench at
 | a87cd96 | 30.5 | 22,600 | 741 | 3381 | 111 | 2251 | 1102 | 1454 |
 | f3a93c3 | 32.03 | 20,142 | 629 | 2925 | 91.3 | 2428 | 466 | 1717 |
 | e80e079 | 31.44 | 17,191 | 547 | 2389 | 76.0 | 2105 | 266 | 1477 |
+| 46c6eb2 | 34.95 before, 32.08 after | 16,496 | 472 or 514 | 2281 | 65.3 or 71.1 | 2008 | 250 | 1400 |
 
-f3a93c3 holds the logic bench in Verilator, the faults aimed at one corner with pump_mirror_fingers still on the model bench, the model bench's set taking channel 2's calibration runs, and the operating point guesses. e80e079 adds pump_mirror_fingers on the pump bench, every channel calibrated at the logic's prescaler select and the set taking every channel's calibration runs. The yardstick read 32.03 s before the first and 31.44 s before the second, and 31.80 s after the second. The bench figures of both rehearsals agree to every digit printed but at ss_hot's channels 0 and 1 and the model's channels 0 and 1, whose codes or lock runs the prescaler select moved (calibration-logic-rule.md). Each bench's CPU time, three corners summed, is in the README (CPU time and CI time).
+f3a93c3 holds the logic bench in Verilator, the faults aimed at one corner with pump_mirror_fingers still on the model bench, the model bench's set taking channel 2's calibration runs, and the operating point guesses. e80e079 adds pump_mirror_fingers on the pump bench, every channel calibrated at the logic's prescaler select and the set taking every channel's calibration runs. The yardstick read 32.03 s before the first and 31.44 s before the second, and 31.80 s after the second. 46c6eb2 differs from e80e079 in documents, the plot script and one function that the calibration now shares, and read every bench figure of e80e079 to the digit. Its yardstick read 34.95 s before and 32.08 s after, on the same quiet machine, so a single reading carries some 10 % of its own. The bench figures of both rehearsals agree to every digit printed but at ss_hot's channels 0 and 1 and the model's channels 0 and 1, whose codes or lock runs the prescaler select moved (calibration-logic-rule.md). Each bench's CPU time, three corners summed, is in the README (CPU time and CI time).
 
 ## What the load does
 

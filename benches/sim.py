@@ -5,6 +5,7 @@ SIGNOFF_* variables. Outside it (make bench-NAME) the same decks run on a header
 written here for the chosen corner and on the netlists in build/netlist.
 """
 
+import dataclasses
 import os
 import pathlib
 import re
@@ -91,6 +92,20 @@ def under_signoff() -> bool:
     return "SIGNOFF_HEADER" in os.environ
 
 
+def program_slots(signoff: bool, cores: int | None) -> int:
+    """How many programs a bench runs at once.
+
+    signoff already runs a bench or a sample on every core. Programs of a bench side by side on top of
+    that overload the machine, and every run's CPU time grows with the load (doc/notes/ci-work-budget.md).
+    So under signoff a bench runs one program at a time, and alone on the machine one a core.
+    """
+    return 1 if signoff else max(1, cores or 1)
+
+
+# Programs running at once in this process, shared by every bench's threads
+PROGRAM_SLOTS = threading.BoundedSemaphore(program_slots(under_signoff(), os.cpu_count()))
+
+
 def current_corner(name: str | None = None) -> Corner:
     if under_signoff():
         env = os.environ
@@ -150,6 +165,13 @@ class Run:
 
 
 @dataclass
+class DeckRun:
+    """A deck's one run in a bench, and the lock that a second caller of the same deck waits on."""
+    run: Run | None = None
+    lock: threading.Lock = field(default_factory=threading.Lock)
+
+
+@dataclass
 class Bench:
     """One bench's runs at one corner: cells, levels above them, and a run folder."""
     name: str
@@ -159,6 +181,8 @@ class Bench:
     jobs: int = 1
 
     def __post_init__(self):
+        self.decks = {}
+        self.decks_lock = threading.Lock()
         self.corner = current_corner(self.corner_name)
         if under_signoff():
             self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -185,6 +209,21 @@ class Bench:
         return "\n".join(lines)
 
     def run(self, tag: str, body: str, title: str | None = None, klu: bool = True) -> Run:
+        """One ngspice run of body in the folder tag.
+
+        A deck that this bench has run already, under any tag, is not run again: the earlier run comes
+        back, with no CPU time of its own.
+        """
+        deck = self.deck_text("", body, klu)
+        with self.decks_lock:
+            once = self.decks.setdefault(deck, DeckRun())
+        with once.lock:
+            if once.run is not None:
+                return dataclasses.replace(once.run, cpu_s=0.0, wall_s=0.0)
+            once.run = self.simulate(tag, body, title, klu)
+            return once.run
+
+    def simulate(self, tag: str, body: str, title: str | None, klu: bool) -> Run:
         folder = self.folder / tag
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
@@ -220,9 +259,10 @@ def run_counted(argv, folder, log_name="ngspice.log"):
     """Runs argv in folder with its output in log_name; returns its exit code and its own CPU time.
 
     The CPU time comes from wait4 on this child alone, so runs side by side don't mix. A run has no
-    clock of its own: signoff's bench minutes end a run that hangs.
+    clock of its own: signoff's bench minutes end a run that hangs. The run waits for one of the
+    process's program slots.
     """
-    with open(folder / log_name, "wb") as log:
+    with PROGRAM_SLOTS, open(folder / log_name, "wb") as log:
         try:
             process = subprocess.Popen(argv, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                        stdin=subprocess.DEVNULL)

@@ -152,24 +152,25 @@ CI's work is held to a budget in yardsticks (design review, C3): user CPU and wa
 | a87cd96 | 30.5 | 22,600 | 741 | 3381 | 111 | 2251 | 1102 | 1454 |
 | f3a93c3 | 32.03 | 20,142 | 629 | 2925 | 91.3 | 2428 | 466 | 1717 |
 | e80e079 | 31.44 | 17,191 | 547 | 2389 | 76.0 | 2105 | 266 | 1477 |
-| 46c6eb2, this tree | 34.95 before, 32.08 after | 16,496 | 472, or 514 on the later reading | 2281 | 65.3, or 71.1 | 2008 | 250 | 1400 |
+| 46c6eb2 | 34.95 before, 32.08 after | 16,496 | 472, or 514 on the later reading | 2281 | 65.3, or 71.1 | 2008 | 250 | 1400 |
+| 9394463, this tree's benches | 30.52 before, 30.81 after | 15,561 | 510, or 505 | 2290 | 75.0, or 74.3 | 1960 | 311 | 1174 |
 
-| Bench, CPU-s, three corners summed | Runs in CI | a87cd96 | f3a93c3 | e80e079 | e80e079 at tt, ss_hot, ff_cold | 46c6eb2 |
-|---|---|---|---|---|---|---|
-| loop | 3 corners | 4460 | 5173 | 4455 | 1477, 1370, 1608 | 4223 |
-| dll | 16 mismatch samples at each of 3 corners | 3460 | 4098 | 3729 | 63 to 209 a sample | 3564 |
-| step | 3 corners | 2930 | 3505 | 3015 | 977, 911, 1126 | 2885 |
-| model | 3 corners | 2890 | 3047 | 2610 | 846, 792, 972 | 2531 |
-| osc | 3 corners | 820 | 953 | 840 | 291, 259, 290 | 845 |
-| pump | 3 corners | 750 | 880 | 794 | 263, 238, 292 | 784 |
-| indicator | 3 corners | 520 | 555 | 539 | 182, 173, 184 | 545 |
-| dividers | 3 corners | 320 | 334 | 335 | 111, 104, 120 | 332 |
-| logic | once | 1540 | 257 | 249 | | 218 |
-| faults' reruns | band_bits, band_search, pump_mirror_fingers | about 5000 | 1536 | 796 | osc 313, logic 220, pump 263 | 735 |
+| Bench, CPU-s, three corners summed | Runs in CI | a87cd96 | f3a93c3 | e80e079 | e80e079 at tt, ss_hot, ff_cold | 46c6eb2 | 9394463 |
+|---|---|---|---|---|---|---|---|
+| loop | 3 corners | 4460 | 5173 | 4455 | 1477, 1370, 1608 | 4223 | 3484 |
+| dll | 16 mismatch samples at each of 3 corners | 3460 | 4098 | 3729 | 63 to 209 a sample | 3564 | 3900 |
+| step | 3 corners | 2930 | 3505 | 3015 | 977, 911, 1126 | 2885 | 2429 |
+| model | 3 corners | 2890 | 3047 | 2610 | 846, 792, 972 | 2531 | 2357 |
+| osc | 3 corners | 820 | 953 | 840 | 291, 259, 290 | 845 | 853 |
+| pump | 3 corners | 750 | 880 | 794 | 263, 238, 292 | 784 | 810 |
+| indicator | 3 corners | 520 | 555 | 539 | 182, 173, 184 | 545 | 547 |
+| dividers | 3 corners | 320 | 334 | 335 | 111, 104, 120 | 332 | 331 |
+| logic | once | 1540 | 257 | 249 | | 218 | 207 |
+| faults' reruns | band_bits, band_search, pump_mirror_fingers | about 5000 | 1536 | 796 | osc 313, logic 220, pump 263 | 735 | 787 |
 
-The clean-clone `.ci/run` of 46c6eb2, this tree, ended in SIGNOFF OPEN with exit 0, the same 60 of 65 items and 3 of 3 faults, and read every bench figure of e80e079 to the digit. The yardstick read 34.95 s on the quiet machine before it and 32.08 s after it, so its wall clock of 2281 s is 65.3 or 71.1 yardsticks, inside the budget's 80, and its user CPU of 16,496 s is 472 or 514 yardsticks, over the budget's 400 and over the later 450. That step of the budget is not met (signoff/pending, ci_time). A machine 2.4 times slower would take about 91 minutes, inside CI's 120. The a87cd96 figures come from that tree's CI run as the design review gives them, with the first ring, whose transistor benches ran faster: the redesigned ring took the loop bench at tt to 1865 CPU-s in the rehearsal of 04bdf17. Every core is busy through the rows, so their wall clock is about their CPU time over eight (16,572 s of bench wall clock over eight cores is 2072 s, against the rows' 2105 s), and the faults follow them one corner each. The load moves the CPU figures: the loop bench ran the same decks in f3a93c3 and in e80e079, and took 1717 and 1477 CPU-s at tt.
+The clean-clone `.ci/run` of 9394463, whose benches this tree runs, ended in SIGNOFF OPEN with exit 0, the same 60 of 65 items and 3 of 3 faults, and read all 1253 bench figures of 46c6eb2 to the digit. Its benches run one program at a time under signoff, since signoff already fills every core, and run a deck once. The yardstick read 30.52 s on the quiet machine before it and 30.81 s after it (37.45 s at a first reading as the machine came quiet), so its user CPU of 15,561 s is 510 or 505 yardsticks, over the budget's 400 and over the later 450, and its wall clock of 2290 s is 75.0 or 74.3 yardsticks, inside 80. That step of the budget is not met (signoff/pending, ci_time). A machine 2.4 times slower would take about 92 minutes, inside CI's 120. The a87cd96 figures come from that tree's CI run as the design review gives them, with the first ring, whose transistor benches ran faster: the redesigned ring took the loop bench at tt to 1865 CPU-s in the rehearsal of 04bdf17. Every core is busy through the rows, so their wall clock is about their CPU time over eight, and the faults follow them one corner each. The load moves the CPU figures: the loop bench ran the same decks in f3a93c3, e80e079 and 46c6eb2, and took 1717, 1477 and 1400 CPU-s at tt, and 1174 in 9394463 with its programs one at a time.
 
-Each bench's time-out is set from the slowest rehearsal on record, that of 9f89437 and 627921d on the slower machine, at about three times the bench's longest wall clock there and at most CI's own 120 minutes (doc/notes/ci-bench-time-outs.md). In the rehearsals of e80e079 and 46c6eb2 the longest wall clock of any bench was 26 and 25 minutes (step bench at ff_cold, 1565 and 1481 s), against a time-out of 120. How earlier trees passed 120 minutes, what was cut and what was tried is in doc/notes/ci-time-over-limit.md.
+Each bench's time-out is set from the slowest rehearsal on record, that of 9f89437 and 627921d on the slower machine, at about three times the bench's longest wall clock there and at most CI's own 120 minutes (doc/notes/ci-bench-time-outs.md). In the rehearsals of e80e079 and 46c6eb2 the longest wall clock of any bench was 26 and 25 minutes (step bench at ff_cold, 1565 and 1481 s), against a time-out of 120. In that of 9394463, with each bench's programs one at a time, it was 22 minutes (loop bench at ff_cold, 1298 s), against 120. How earlier trees passed 120 minutes, what was cut and what was tried is in doc/notes/ci-time-over-limit.md.
 
 ## Setting up and running
 

@@ -18,6 +18,8 @@ Every core is busy through the rows, so the rows' wall clock is their CPU time o
 | each fault aimed at a typical-corner copy of its row: band_bits at osc_band_order_typical, pump_mirror_fingers at pump_icp_r_typical | this note, below | two corners of osc and all three of model, then the model bench for the pump bench |
 | the model bench's parameter set takes the bench's reset pulse and every channel's calibration runs, and the kick schedule's period comes from its own run, so no second kick run | model-bench-one-set-of-runs.md | 7, then 21 of 56 table points, 401 to 295 CPU-s of the set's runs at tt |
 | loop and step runs start their operating point from an earlier run's | loop-step-levers.md | about 42 CPU-s on the loop bench and 30 on the step bench at tt |
+| a bench under signoff runs one program at a time | this note, below | 15,926 to 14,919 CPU-s of the benches, loop 4223 to 3484, step 2885 to 2429 |
+| a deck that a bench has run already is not run again | this note, below | 4 to 5 ring runs a corner in the model bench, where two channels' calibrations measure the same band and vctl |
 
 ## Levers tried and not kept
 
@@ -35,6 +37,7 @@ The fault doubles every slice of pump_narrow's output mirror. The model bench at
 | f3a93c3 | 32.03 | 20,142 | 629 | 2925 | 91.3 | 2428 | 466 | 1717 |
 | e80e079 | 31.44 | 17,191 | 547 | 2389 | 76.0 | 2105 | 266 | 1477 |
 | 46c6eb2 | 34.95 before, 32.08 after | 16,496 | 472 or 514 | 2281 | 65.3 or 71.1 | 2008 | 250 | 1400 |
+| 9394463 | 30.52 before, 30.86 and 30.81 after | 15,561 | 510 or 505 | 2290 | 75.0 or 74.3 | 1960 | 311 | 1174 |
 
 f3a93c3 holds the logic bench in Verilator, the faults aimed at one corner with pump_mirror_fingers still on the model bench, the model bench's set taking channel 2's calibration runs, and the operating point guesses. e80e079 adds pump_mirror_fingers on the pump bench, every channel calibrated at the logic's prescaler select and the set taking every channel's calibration runs. The yardstick read 32.03 s before the first and 31.44 s before the second, and 31.80 s after the second. 46c6eb2 differs from e80e079 in documents, the plot script and one function that the calibration now shares, and read every bench figure of e80e079 to the digit. Its yardstick read 34.95 s before and 32.08 s after, on the same quiet machine, so a single reading carries some 10 % of its own. The bench figures of both rehearsals agree to every digit printed but at ss_hot's channels 0 and 1 and the model's channels 0 and 1, whose codes or lock runs the prescaler select moved (calibration-logic-rule.md). Each bench's CPU time, three corners summed, is in the README (CPU time and CI time).
 
@@ -42,9 +45,56 @@ f3a93c3 holds the logic bench in Verilator, the faults aimed at one corner with 
 
 The loop bench ran the same decks at tt in both rehearsals and took 1717 and 1477 CPU-s, and 1244 CPU-s beside the model bench alone on the machine (`signoff sim`, c3f5c36). Eight benches at once, some of them with runs side by side inside, slow every run, so a CPU figure carries some 15 % of the machine's load between rehearsals and some 40 % between a loaded machine and a light one. The rows' wall clock follows their CPU time over eight: the benches' wall clocks summed to 16,572 s in e80e079, 2072 s over eight cores, against the rows' 2105 s.
 
+## One program at a time under signoff
+
+signoff runs a bench or a mismatch sample on each of the 8 cores. Several benches then ran programs of their own side by side: the loop bench its settling run beside its transistor chain, and its two transistor runs beside each other, the step bench its line and fit runs, the model bench its three channels' fits and its parameter set, and the osc, dividers and indicator benches two runs at a time. The machine then held more programs than cores.
+
+Copies of one deck were run at once on the quiet machine to see what that costs: the loop bench's transistor run at tt (rehearsal of 46c6eb2) cut to 30 ns, one ngspice thread each, user CPU by /usr/bin/time.
+
+| Copies at once | User CPU of each copy, s |
+|---|---|
+| 1 | 16.26 |
+| 8 | 17.24 to 19.11 |
+| 16 | 23.22 to 28.53 |
+
+Eight copies on eight cores cost some 14 % more than one alone, and sixteen some 46 % more than eight. So a bench that runs under signoff (benches/sim.py, program_slots) now starts one program at a time, and its threads wait for the slot. Outside signoff a bench runs one program a core, as before. No deck changed.
+
+A bench also no longer runs a deck twice. Two channels of the model bench calibrate at the same prescaler select, so where both measure the same band at the same vctl, the second now takes the first one's run (Bench.run). At tt that is four ring runs of 26, at ss_hot two and at ff_cold five, some 5 CPU-s each.
+
+The clean-clone rehearsal of 9394463 (yardstick 30.52 s before it, 37.45, 30.86 and 30.81 s after it, the first of those read as the machine came quiet) read all 1253 bench figures of 46c6eb2 to the digit, with the same 60 of 65 items and 3 of 3 faults.
+
+| Bench, CPU-s, three corners summed | 46c6eb2 | 9394463 | 9394463 at tt, ss_hot, ff_cold |
+|---|---|---|---|
+| loop | 4223 | 3484 | 1174, 1017, 1293 |
+| dll, 48 samples | 3564 | 3900 | 67 to 210 a sample |
+| step | 2885 | 2429 | 786, 728, 915 |
+| model | 2531 | 2357 | 753, 705, 899 |
+| osc | 845 | 853 | 290, 259, 304 |
+| pump | 784 | 810 | 264, 250, 296 |
+| indicator | 545 | 547 | 182, 177, 188 |
+| dividers | 332 | 331 | 109, 104, 119 |
+| logic | 218 | 207 | |
+| faults' reruns | 735 | 787 | osc 308, logic 215, pump 264 |
+
+The benches that had run programs side by side took 6 to 18 % less CPU time, and the delay line's samples, which always ran one program each, took 9 % more. CI's user CPU fell by 6 %, from 16,496 to 15,561 s. The wall clock stayed (2290 s): the rows took 1960 s, 48 less, and the faults, which now run their benches' programs one at a time on an emptier machine, 311 s, 61 more.
+
+## The first runs at ff_cold
+
+The loop bench's first run at ff_cold took 79 CPU-s where its transistor runs, of the same circuit and nearly the same start, take 7 Newton steps for their operating point. Each Newton step of the operating point cost about 80 ms against 1.5 ms for a step of the transient: ngspice's load of a step of the operating point grows with the nodes that carry an .ic or a .nodeset (395 and 189 here). The first run's guess comes from the alignment run, which has the pumps off, and from it the operating point fell back to dynamic gmin stepping, 889 Newton steps. Runs of the first run's deck from the rehearsal of 46c6eb2, outside the bench, showed where the guess fails.
+
+| Guess of the first run at ff_cold | Newton steps of the operating point | User CPU, s |
+|---|---|---|
+| as in the bench, from the alignment run | 889 | 79.1 |
+| no .nodeset | 522 | 70.9 |
+| every node from the transistor run's operating point | 8 | 5.7 |
+| the wide PFD's 8 latch nodes from the transistor run's operating point, the rest as in the bench | 31 | 10.8 |
+| the pumps' 8 nodes that differ from the transistor run's, the rest as in the bench | 889 | 86.4 |
+
+The wide PFD's latches are the whole cause. The transistor runs leave the wide PFD wherever the operating point puts it: with dn high at tt, with up high at ss_hot and with both low at ff_cold (operating points of the transistor runs of 46c6eb2). The wide pump is off in those runs, so the state moves no charge into vctl, and it reaches the lock indicator for at most one 4 ns cycle of the wide PFD. A guess for those latches changes which state the operating point finds, and so the runs' start at tt and ss_hot, and a defined start (the wide PFD idle, like the narrow one) would need its latches set for the levels of combined and prescaled at the start instant. It saves some 70 CPU-s in each of the loop and step benches at ff_cold, and is not made here (signoff/pending, transistor_start_wide_pfd).
+
 ## What stands between the tree and 400 yardsticks
 
-About 4600 CPU-s of 17,191, at 31.44 s. The parts below were read for a further cut, and none was made:
+About 3200 CPU-s of 15,561, at 30.8 s, and about 1700 to 450 yardsticks. The table below was read on e80e079, before the program slots. The parts below were read for a further cut, and none was made:
 
 | Part | CPU-s in e80e079 | What would shorten it |
 |---|---|---|
@@ -54,3 +104,6 @@ About 4600 CPU-s of 17,191, at 31.44 s. The parts below were read for a further 
 | model, three corners | 2610 | the parameter set's table points that no calibration measured (35 of 56 at tt) and the noise budget's kick run |
 | first runs at ff_cold | 84 in the loop bench, 72 in the step bench | an operating point guess that converges at ff_cold, where tt takes 12 and 8 |
 | osc, pump, indicator, dividers | 2508 | nothing found |
+
+Two further levers were read and not made. The specification lets the settling run take behavioural dividers as well as a behavioural oscillator, fitted to their benches at the corner. divider8 and monitor_divider are 196 of the settling run's some 1000 transistors, and the loop bench's settling run (470 to 515 CPU-s a corner) and the step bench's step run (546 to 585) hold them on transistors. A behavioural divider moves the retimed and divided edges by its fitted delay's error, and so the static phase figures, which must stay within 1 ps. The delay line's samples could settle with ngspice's default truncation until their measured periods, at some 60 % of the CPU time, but that changes each sample's path into lock, which moves its edge error by the 10 to 20 ps it wanders by within one run.
+

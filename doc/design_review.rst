@@ -323,5 +323,5 @@ The redesigned ring, its bias, the noise budget, the model's pump gain and the o
    * - C3
      - CI's work grew to about 22,600 CPU-s, 741 yardsticks, and 56.4 minutes of wall clock on 8 cores (run of a87cd96), so a machine 2.4 times slower passes CI's 120 minutes before the drawn ring and the flow are added.
      - serious
-     - CI's whole work held to a budget in yardsticks of user CPU and wall clock, 400 and 80 as the first step. The logic bench runs in Verilator, each fault reruns one corner of a short bench, the model bench makes one set of block runs with every channel's calibration runs, the loop and step runs start from an earlier run's operating point (doc/notes/ci-work-budget.md).
-     - The README's CPU table. Clean-clone rehearsal of e80e079 (yardstick 31.44 s): 17,191 s of user CPU, 547 yardsticks, and 2389 s of wall clock, 76.0 yardsticks, on 8 cores, with the loop bench at 1477 CPU-s at tt, every row met before still met and all three faults caught. Clean-clone `.ci/run` of 46c6eb2 (yardstick 34.95 s before, 32.08 s after): 16,496 s of user CPU, 472 or 514 yardsticks, and 2281 s, 65.3 or 71.1 yardsticks, loop bench 1400 CPU-s at tt, the same figures. The wall clock meets the first step. The user CPU does not (signoff/pending, ci_time).
+     - CI's whole work held to a budget in yardsticks of user CPU and wall clock, 400 and 80 as the first step. The logic bench runs in Verilator, each fault reruns one corner of a short bench, the model bench makes one set of block runs with every channel's calibration runs, the loop and step runs start from an earlier run's operating point, and under signoff a bench runs one program at a time and each deck once (doc/notes/ci-work-budget.md).
+     - The README's CPU table. Clean-clone rehearsal of e80e079 (yardstick 31.44 s): 17,191 s of user CPU, 547 yardsticks, and 2389 s of wall clock, 76.0 yardsticks, on 8 cores, with the loop bench at 1477 CPU-s at tt, every row met before still met and all three faults caught. Clean-clone `.ci/run` of 46c6eb2 (yardstick 34.95 s before, 32.08 s after): 16,496 s of user CPU, 472 or 514 yardsticks, and 2281 s, 65.3 or 71.1 yardsticks, loop bench 1400 CPU-s at tt, the same figures. Clean-clone `.ci/run` of 9394463 (yardstick 30.52 s before, 30.81 s after): 15,561 s of user CPU, 510 or 505 yardsticks, and 2290 s, 75.0 or 74.3 yardsticks, loop bench 1174 CPU-s at tt, all 1253 bench figures of 46c6eb2 to the digit. The wall clock meets the first step. The user CPU meets neither 400 nor 450 (signoff/pending, ci_time).

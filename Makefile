@@ -6,12 +6,13 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 PYTHON ?= python3
-TOOLS := ngspice xschem signoff iverilog verilator
+TOOLS := ngspice xschem signoff iverilog verilator magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LOGIC_SOURCES := $(sort $(wildcard logic/*.sv)) logic/cosim/koulock_cosim.sv
 
-.PHONY: all setup netlist cosim model parameters lock loop-full test plots clean
+.PHONY: all setup netlist cosim model parameters lock loop-full test plots layout layout-check extract drawn-cell clean
 
-all: netlist model cosim
+all: netlist model cosim layout
 
 # Python packages from PyPI. ngspice, xschem and signoff come with the machine, Icarus from .ci/run
 setup: build/setup.done
@@ -41,6 +42,40 @@ build/cosim/koulock_cosim.so: $(LOGIC_SOURCES)
 	    $(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) > vlnggen.log 2>&1
 	@test -s build/cosim/.so || { tail -20 build/cosim/vlnggen.log >&2; exit 1; }
 	mv build/cosim/.so $@
+
+# The drawn ring so far: the delay cell, at the schematic's sizes. Magic ends with status 0 after an
+# error in its script, so its log and the outputs are the test.
+layout: build/layout/delay_cell.gds
+
+build/layout/delay_cell.gds: layout/ring_oscillator.tcl build/netlist/delay_cell.spice
+	@command -v magic >/dev/null || { echo "missing tool: magic" >&2; exit 1; }
+	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag $(@D)/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/magic.log 2>&1 || { tail -20 $(@D)/magic.log >&2; exit 1; }
+	@! grep -q "Error parsing" $(@D)/magic.log || { grep -A3 "Error parsing" $(@D)/magic.log >&2; exit 1; }
+	@test -s $@ && test -s $(@D)/delay_cell.mag
+
+# The drawn cell's working configuration, outside signoff/, since the benches still run its schematic
+build/layout/delay_cell.toml: Makefile
+	@mkdir -p $(@D)
+	printf '%s\n' '# Working configuration of the drawn delay cell, written by make (Makefile)' \
+	    'kind = "analog"' 'kit = "sky130"' '' '[library]' 'cells = ["delay_cell"]' \
+	    'layout = "build/layout/{cell}.gds"' 'schematic = "build/netlist/{cell}.spice"' > $@
+
+# DRC, LVS and extraction of the drawn cell
+layout-check: build/layout/delay_cell.gds build/layout/delay_cell.toml
+	signoff run build/layout/delay_cell.toml --only drc,lvs,pex
+
+# Capacitance only; signoff matches the layout first
+extract: build/extracted/delay_cell.spice
+
+build/extracted/delay_cell.spice: build/layout/delay_cell.gds build/layout/delay_cell.toml build/netlist/delay_cell.spice
+	signoff extract build/layout/delay_cell.toml delay_cell
+	@test -s $@
+
+# Three extracted cells in the ring against three schematic cells, at tt, ss_hot and ff_cold
+drawn-cell: setup netlist layout-check build/extracted/delay_cell.spice
+	$(PYTHON) -m benches.drawn_cell | tee build/drawn-cell.txt
 
 # Real-number model alone at channel 2, from its committed test parameters
 model:

@@ -95,18 +95,5 @@ C {lab_pin.sym} 1500 210 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 240 0 0 {name=l51 sig_type=std_logic lab=sel2}
 C {lab_pin.sym} 1500 240 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {band bit 2, four units} 1440 285 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 240 0 0 {name=Cw_outp m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 210 0 1 {name=l53 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1800 270 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {wire estimate, see below} 1760 285 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2120 240 0 0 {name=Cw_outn m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2120 210 0 1 {name=l55 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2120 270 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {wire estimate, see below} 2080 285 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2440 240 0 0 {name=Cw_tail m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2440 210 0 1 {name=l57 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2440 270 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {wire estimate} 2400 285 0 0 0.2 0.2 {}
 T {Slices at L 0.5 keep the gate load on vbpb small, so the tuning reaches them in about a nanosecond.} 0 480 0 0 0.2 0.2 {}
-T {Wire loads of the planned row of three cells: about 40 um of metal 1 and 2 from each output to the next pair,} 0 520 0 0 0.2 0.2 {}
-T {80 um on the crossed return from stage 3, at about 0.12 fF/um with the fringe to neighbours, and the cell's own drain wiring.} 0 550 0 0 0.2 0.2 {}
+T {The wiring between cells is estimated at the ring's level (ring_oscillator.spice), and the cell's own wiring comes from its extracted layout.} 0 520 0 0 0.2 0.2 {}

@@ -24,6 +24,9 @@ isink_ring ring_reference 0 20u
 
 * self-biased cell: inputs tied to outputs give the level where a ring node crosses
 xcrossing crossing crossing crossing crossing vbn vbpb sel0 sel1 sel2 vdd 0 delay_cell
+* the ring's wiring estimate on every cell output (ring_oscillator.spice)
+cwire_crossing_p crossing 0 15f
+cwire_crossing_n crossing 0 15f
 
 * bias copies, altered to the replica's operating point
 vhold_vbn vbn_held 0 0
@@ -44,6 +47,10 @@ vprobe_n outn out_n 0
 hprobe_p probe_p 0 vprobe_p 1
 hprobe_n probe_n 0 vprobe_n 1
 xnext outp outn next_p next_n vbn_held vbpb_held sel0_held sel1_held sel2_held vdd 0 delay_cell
+cwire_outp outp 0 15f
+cwire_outn outn 0 15f
+cwire_next_p next_p 0 15f
+cwire_next_n next_n 0 15f
 
 * input of the noise analyses, apart from the circuit, since only the output densities are used
 vnoise_input noise_input 0 dc 0 ac 1

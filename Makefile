@@ -10,7 +10,8 @@ TOOLS := ngspice xschem signoff iverilog verilator magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LOGIC_SOURCES := $(sort $(wildcard logic/*.sv)) logic/cosim/koulock_cosim.sv
 
-.PHONY: all setup netlist cosim model parameters lock loop-full test plots layout layout-check extract drawn-cell clean
+.PHONY: all setup netlist cosim model parameters lock loop-full test plots layout layout-check extract drawn-cell \
+	drawn-cell-study clean
 
 all: netlist model cosim layout
 
@@ -75,7 +76,14 @@ build/extracted/delay_cell.spice: build/layout/delay_cell.gds build/layout/delay
 
 # Three extracted cells in the ring against three schematic cells, at tt, ss_hot and ff_cold
 drawn-cell: setup netlist layout-check build/extracted/delay_cell.spice
-	$(PYTHON) -m benches.drawn_cell | tee build/drawn-cell.txt
+	$(PYTHON) -m benches.drawn_cell > build/drawn-cell.txt; status=$$?; cat build/drawn-cell.txt; exit $$status
+
+# Sizing study: loads and tail LOADS times as wide in copies of the netlists, drawn, extracted and run
+# as drawn-cell; the schematics stay as they are
+LOADS ?= 1.1
+drawn-cell-study: setup netlist build/extracted/delay_cell.spice
+	$(PYTHON) -m benches.drawn_cell --loads $(LOADS) > build/drawn-cell-study.txt; status=$$?; \
+	    cat build/drawn-cell-study.txt; exit $$status
 
 # Real-number model alone at channel 2, from its committed test parameters
 model:

@@ -15,6 +15,9 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set netlist [file join $root build netlist delay_cell.spice]
 set out [file join $root build layout]
+# a sizing study draws another netlist into its own folder
+if {[info exists ::env(DELAY_CELL_NETLIST)]} { set netlist [file normalize $::env(DELAY_CELL_NETLIST)] }
+if {[info exists ::env(LAYOUT_FOLDER)]} { set out [file normalize $::env(LAYOUT_FOLDER)] }
 file mkdir $out
 cd $out
 snap internal

@@ -71,3 +71,30 @@ def test_points_reach_both_window_ends_and_ground_at_ff_cold():
     assert (7, low) in points and (7, round(high, 4)) in points
     assert (7, 0.0) in points
     assert (7, 0.0) not in drawn_cell.corner_points("tt", 1.8)
+
+
+NETLIST = """.subckt delay_cell outp outn vdd
+XMDP outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1.2 nf=1 ad='W*0.29' as='W*0.29'
++ nrs='0.29/W' mult=1 m=1
+XMFP outp vbpb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5
++ W=6.58 nf=1 ad='W*0.29'
+XMINP outn inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=76 nf=1
+.ends
+"""
+
+
+def test_scaled_netlist_widens_only_the_named_devices():
+    text = drawn_cell.scaled_netlist(NETLIST, ("MDP", "MFP"), 1.1)
+    assert "L=0.5 W=1.32 nf=1 ad='W*0.29'" in text
+    # a width on a continued line belongs to the device above it
+    assert "+ W=7.238 nf=1" in text
+    assert "L=0.3 W=76 nf=1" in text
+    assert drawn_cell.scaled_netlist(NETLIST, ("MINP",), 0.5).count("W=38 ") == 1
+
+
+def test_scaled_netlist_refuses_a_missing_device_or_a_bad_scale():
+    with pytest.raises(MeasurementError):
+        drawn_cell.scaled_netlist(NETLIST, ("MDP", "MS0P"), 1.1)
+    for scale in (0, -1.0, float("nan")):
+        with pytest.raises(MeasurementError):
+            drawn_cell.scaled_netlist(NETLIST, ("MDP",), scale)

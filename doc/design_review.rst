@@ -284,7 +284,7 @@ The redesigned ring, its bias, the noise budget, the model's pump gain and the o
      - Band 7 at the window's bottom reads 1116.9 MHz at ss_hot with the 15 fF wire loads and 1157.5 MHz without them, so channel 2 survives only if extraction costs under 13.6 %, where an extracted ring runs at 0.45 to 0.8 of its bare schematic.
      - serious
      - One delay cell drawn and extracted first, the ring sized from its ratio of extracted to schematic frequency at the three corners.
-     - Not built yet: the ring's layout (signoff/pending, ring_layout).
+     - The delay cell is drawn and extracted (make drawn-cell): band 7 at the window's bottom at ss_hot reads 1052.1 MHz on the extracted layout, 0.942 of the schematic, 5.2 % over 1000 MHz. Loads and tail 10 % wider, drawn and extracted in make drawn-cell-study, read 1120.4 MHz (design document, Delay cell layout). The schematic is not resized yet, and the whole ring's layout is not built (signoff/pending, ring_layout).
    * - D2
      - Every ring bench feeds the ring an ideal 20 uA where the top feeds it from beta_bias, whose current spans 13.9 to 31.7 uA over the crossings. At ss, 1.71 V, 125 C, low R, bands 0 and 1 overlap by 0.8 % against 5 %.
      - serious

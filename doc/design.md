@@ -2,7 +2,7 @@
 
 koulock multiplies a 31.25 MHz reference by N = 16, 24 or 32 to give 500, 750 or 1000 MHz on SKY130 at 1.8 V. Two loops share one ring oscillator and one filter. A wide loop of about 20 MHz compares the prescaler output with a 250 MHz clock that a delay-locked loop builds from the reference, so acquisition after a channel change takes about a microsecond. Once the wide loop is close, the lock indicator hands the oscillator to a narrow loop of about 2 MHz at the reference, which sets the jitter. Both loops compare edges that passed through copies of the same flop, so they null at the same oscillator phase and the handover does not disturb the phase.
 
-This document follows the blocks as they are built. Every figure names the run that made it and says whether it comes from the model, the schematic or an extracted layout. At this stage the circuit figures come from the schematic (xschem netlists with junction areas and estimated wire loads), the bandwidth, margin and jitter from the loop model fitted to schematic runs, and there is no layout yet.
+This document follows the blocks as they are built. Every figure names the run that made it and says whether it comes from the model, the schematic or an extracted layout. At this stage the circuit figures come from the schematic (xschem netlists with junction areas and estimated wire loads), and the bandwidth, margin and jitter from the loop model fitted to schematic runs. The one block drawn so far, the delay cell, is measured as an extracted layout against its schematic in its own section.
 
 ## Hierarchy
 
@@ -36,7 +36,7 @@ The control logic (below) drives these inputs. In the loop and step benches they
 
 ## Oscillator
 
-The ring is three differential delay_cell stages with nfet_01v8_lvt pairs (W 76 um, L 0.3 um) and pfet_01v8_lvt loads. Each side's load is a small diode (W 1.2 um), a fixed slice of 2.8 units and band slices of 1, 2 and 4 units (a unit is W 2.35 um, L 0.5 um), switched at their gates between vbpb and vdd and never in series with the signal. replica_bias makes vbpb from a diode that carries two currents: 240 uA from a filtered 20 uA reference of beta_bias, and a tuned part from a pfet at vctl with a source resistor of about 0.5 kOhm, which falls as vctl rises. So vctl scales every slice of every band by the same share, and every band spans the same ratio over the window. A quarter-size replica of one side and an amplifier set the tails so that the replica's low level sits at 0.45 vdd whatever vctl is. The reference passes 200 kOhm and 3.4 pF (a pole near 230 kHz), and its copy the same again at the gate of the fixed part's mirror, whose devices are degenerated, as are the tuned part's, so neither the bias's noise nor the copies' own reaches the ring above a few hundred kHz. The noise at vbpb sets the bias's share of the jitter, since the ring moves 3.3 GHz per volt of vbpb (doc/notes/ring-narrow-bands.md). Each ring output carries 15 fF of estimated wire load, from the planned row of three cells (40 um to the next pair, 80 um on the crossed return, about 0.12 fF/um). doc/notes/ring-narrow-bands.md has the design and the failures on the way.
+The ring is three differential delay_cell stages with nfet_01v8_lvt pairs (W 76 um, L 0.3 um) and pfet_01v8_lvt loads. Each side's load is a small diode (W 1.2 um), a fixed slice of 2.8 units and band slices of 1, 2 and 4 units (a unit is W 2.35 um, L 0.5 um), switched at their gates between vbpb and vdd and never in series with the signal. replica_bias makes vbpb from a diode that carries two currents: 240 uA from a filtered 20 uA reference of beta_bias, and a tuned part from a pfet at vctl with a source resistor of about 0.5 kOhm, which falls as vctl rises. So vctl scales every slice of every band by the same share, and every band spans the same ratio over the window. A quarter-size replica of one side and an amplifier set the tails so that the replica's low level sits at 0.45 vdd whatever vctl is. The reference passes 200 kOhm and 3.4 pF (a pole near 230 kHz), and its copy the same again at the gate of the fixed part's mirror, whose devices are degenerated, as are the tuned part's, so neither the bias's noise nor the copies' own reaches the ring above a few hundred kHz. The noise at vbpb sets the bias's share of the jitter, since the ring moves 3.3 GHz per volt of vbpb (doc/notes/ring-narrow-bands.md). Each stage output net of the ring carries 15 fF of estimated wire load at the ring's level, from the planned row of three cells (40 um to the next pair, 80 um on the crossed return, about 0.12 fF/um), and the cell's own wiring comes from its layout (Delay cell layout, below). The osc figures below were made while the estimate still sat in the cell, with 3 fF more on each tail. doc/notes/ring-narrow-bands.md has the design and the failures on the way.
 
 ring_to_cmos is an lvt nfet pair with triode loads (320 uA tail), inverters with a high trip point and a cross-coupled pair. output_buffer has its own converter and an inverter chain into 100 fF.
 
@@ -96,6 +96,126 @@ Every bench that needs a band and a pump code takes them from benches/calibratio
 The band order is a row of its own, osc_band_order: the smallest step between consecutive band codes at the window's centre must exceed 2 %, more than one count of the band search at 500 MHz (1.6 %). The planted fault band_bits swaps band bits 0 and 1 where the band code enters the ring (the ring's instance in the top and in the osc bench's deck), so codes 1 and 2 and codes 5 and 6 trade places. On a patched copy the osc bench at tt read -18.7 % (and an overlap of -0.85 %), against 9.2 % on the clean ring, a margin of 7.2 points over the limit.
 
 vctl moves the slice bias at once, while the tail current follows through the replica amplifier. The osc bench steps vctl by 20 mV through the filter's own R and C2 at the channel 2 lock point and fits the ring frequency with an immediate part and a first-order lag. The response is (1 + s a tau) / (1 + s tau) with a near -0.4: the slices move first and the frequency steps a little the other way until the tail follows within about a nanosecond and a half. At the wide loop's 19 MHz that costs about 13 degrees at tt (arithmetic from the fitted figures, doc/notes/osc-control-path-response.md). The settling run's behavioural oscillator and the model both carry it.
+
+## Delay cell layout
+
+The delay cell is the first block drawn, so that the ring is sized from what its layout costs before the whole ring is drawn. layout/ring_oscillator.tcl draws it in Magic with the kit's device generators (sky130A tech), and it will draw the rest of the ring. The script reads every device's W, L and m from the schematic's netlist (build/netlist/delay_cell.spice) and splits each device into fingers, so a resized device is drawn at its new size on the next `make layout`. Nothing in the script holds a device size. It fails when a device is missing or has another model, or when MINP and MINN differ.
+
+From top to bottom the cell holds the loads in one n-well inside an n-tap ring, the gate tracks of the loads and of the pair, and, inside one p-tap ring, the pair above the tail. Each side's loads run from the four MS2 units at the cell's edge to the diode at its centre, and the outn side is the mirror image of the outp side. The pair is eight units of two fingers in the order ABBAABBA, with a dummy unit at each end, so MINP and MINN share one centroid. Every source and drain is a vertical metal 1 stripe of the generator, every net's track is horizontal metal 2 (two nets whose spans do not overlap share a level), and each gate row joins on a metal 1 bar with a strap to its track. The four nets that have tracks in more than one group (outp, outn, tail and vss) meet on metal 3 columns outside the rings, outp on the left and the others on the right. The vss track of the tail row and the vdd track of the loads tap their rings where they cross them. The dummies have every terminal on vss, so LVS drops them as shorted devices.
+
+| Device | Schematic W, L (um), m | Drawn |
+|---|---|---|
+| MINP, MINN | 76, 0.3, 1 | four units of two 9.5 um fingers each, interleaved ABBAABBA, a dummy unit at each end |
+| MTAIL | 280, 0.3, 1 | one device of 28 fingers of 10 um |
+| MDP, MDN | 1.2, 0.5, 1 | one finger, at the centre |
+| MFP, MFN | 6.58, 0.5, 1 | two fingers of 3.29 um |
+| MS0P, MS0N | 2.35, 0.5, 1 | one unit |
+| MS1P, MS1N | 2.35, 0.5, 2 | two units |
+| MS2P, MS2N | 2.35, 0.5, 4 | four units |
+
+A device wider than 10 um (nfet) or 4 um (pfet) is split into fingers of equal width on a 10 nm grid, and each of m copies is a unit of its own.
+
+| Port | Layer | Place |
+|---|---|---|
+| inp, inn | metal 2 | pair gate tracks, above the p-tap ring |
+| outp, outn | metal 2 | pair row tracks, joined to metal 3 columns (outp left, outn right) |
+| vbn | metal 2 | track between the pair and the tail |
+| vbpb, sel0, sel1, sel2 | metal 2 | load gate tracks, below the n-well |
+| vdd | metal 2 | load row track, tapping the n-well ring |
+| vss | metal 2 | tail row track, tapping the p-tap ring |
+
+Every port is labelled on metal in the top cell, in the schematic's order. The cell measures 1413.2 um2. `make layout-check` (DRC, LVS and extraction through build/layout/delay_cell.toml, a working configuration that make writes) passes on commit ffd7133: zero DRC errors in Magic's full rules and the kit's KLayout deck, and a match of every device within 1 %. The first drawing failed both, and doc/notes/delay-cell-layout-drc.md, doc/notes/delay-cell-layout-dummy-lvs.md and doc/notes/delay-cell-layout-finger-width.md give the causes and fixes.
+
+### Wire estimate at the ring's level
+
+LVS refuses ideal elements, so the cell's wire estimate left delay_cell. The 15 fF on each output now sits on each stage output net of spice/ring_oscillator.spice, where it stands for the routing between cells until the ring is drawn whole. The 3 fF on the tail went, since the drawn cell carries its own wiring. The noise decks that hold single cells (noise_ring_cell.sp and noise_ring_load.sp) carry 15 fF on every cell output, as before. The osc bench at tt (`signoff sim signoff/koulock.toml osc --corner tt`, schematic) moved by less than 0.4 % in frequency:
+
+| Figure (osc bench, tt, schematic) | estimate in the cell | estimate on the ring's nets |
+|---|---|---|
+| lowest frequency, MHz | 321.03 | 322.27 |
+| highest frequency, MHz | 1475.5 | 1479.0 |
+| band 7 at vctl 0 V, MHz | 1626.5 | 1630.1 |
+| smallest band overlap, % | 21.25 | 21.23 |
+| |Kvco|/f, 1/V | 0.475 to 0.820 | 0.474 to 0.821 |
+| smallest step between band codes, % | 9.20 | 9.19 |
+| channel 2 band, code and predicted lock, V | 5, 71, 0.836 | 5, 71, 0.841 |
+| ring current at the channel 2 lock point, mA | 2.158 | 2.150 |
+| control path time constant, ns, and immediate share | 1.51, -0.48 | 1.67, -0.34 |
+| bench CPU time, s | 325 | 305 |
+
+The left column is the tree of 842da0a and the right one this tree, each bench with one ngspice run at a time. The frequencies rose by 0.2 to 0.4 %, which we put down to the 3 fF that left each tail. The control path's fit moved more than the frequencies, with the lock point 5 mV higher, and the model's parameter sets still hold the earlier fit.
+
+### Extracted cell against schematic
+
+`make drawn-cell` runs three extracted cells (build/extracted/delay_cell.spice, capacitance only) in the ring with the schematic's replica_bias, and the same ring of schematic cells, in the osc bench's calibration form: the ring_loads deck with its converters, prescaler and 20 uA reference, a kick, and the frequency of ring_clk from 40 to 52 ns at a 20 ps step. Both rings carry the 15 fF estimates between cells. The runs below come from `make drawn-cell` on commit ffd7133 (benches/drawn_cell.py, 162 CPU-s of ngspice on two cores).
+
+| Corner | Band | vctl, V | Schematic, MHz | Extracted layout, MHz | Extracted / schematic | Ring current, schematic / extracted, mA |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0.45 | 519.8 | 466.1 | 0.897 | 1.661 / 1.650 |
+| tt | 0 | 1.15 | 322.2 | 292.2 | 0.907 | 0.933 / 0.927 |
+| tt | 7 | 0.45 | 1474.2 | 1382.0 | 0.937 | 3.367 / 3.347 |
+| tt | 7 | 1.15 | 1002.7 | 939.0 | 0.936 | 1.967 / 1.952 |
+| ss_hot | 0 | 0.45 | 394.0 | 357.1 | 0.906 | 1.363 / 1.346 |
+| ss_hot | 0 | 1.06 | 281.0 | 257.5 | 0.917 | 0.867 / 0.855 |
+| ss_hot | 7 | 0.45 | 1116.9 | 1052.1 | 0.942 | 2.701 / 2.658 |
+| ss_hot | 7 | 1.06 | 843.0 | 791.9 | 0.939 | 1.774 / 1.743 |
+| ff_cold | 0 | 0.45 | 672.1 | 588.8 | 0.876 | 2.058 / 2.061 |
+| ff_cold | 0 | 1.24 | 354.4 | 316.5 | 0.893 | 1.037 / 1.040 |
+| ff_cold | 7 | 0.45 | 1889.6 | 1757.2 | 0.930 | 4.193 / 4.219 |
+| ff_cold | 7 | 1.24 | 1142.2 | 1050.4 | 0.920 | 2.210 / 2.223 |
+| ff_cold | 7 | 0 | 2074.6 | 1937.9 | 0.934 | 4.805 / 4.838 |
+
+The drawn cell runs at 0.88 to 0.94 of its schematic, near the top of the range that the tool notes give for an extracted ring (0.45 to 0.8 of a bare schematic), because this schematic already carries junction areas and the 15 fF between cells. Band 7 loses 6 to 8 % and band 0 8 to 12 %. The ring draws the same current within 2 %.
+
+| Net | Wiring capacitance, fF (extracted layout) |
+|---|---|
+| inp | 9.10 |
+| inn | 7.66 |
+| outp | 27.51 |
+| outn | 28.06 |
+| vbn | 19.93 |
+| vbpb | 4.51 |
+| sel0 | 3.69 |
+| sel1 | 6.09 |
+| sel2 | 9.99 |
+| vdd | 50.62 |
+| vss | 102.43 |
+| tail | 79.31 |
+
+Each figure is the sum of every extracted capacitor on that net, to any other net (same run). The device junctions are in the devices' own areas and perimeters, which the extraction takes from the drawing: the pair's drains are shared by two fingers, so each output carries about half the pair drain area that the schematic gives it (8 x 1.38 um2 against 22.0 um2). Of the 27.5 fF on outp, 10.7 fF goes to the tail (the pair's drain and source stripes side by side, and the crossing tracks), 8.1 fF to vdd, 3.3 fF to vss, 2.0 fF to inn and 1.9 fF to the band selects. The tail carries 79 fF where the schematic had 3 fF, most of it (46 fF) to vss through the tail's 29 interleaved source and drain stripes.
+
+### Sizing the ring from the ratio
+
+The drawn ring must keep 8 % of margin on the osc rows that the slowdown moves: band 7 at the window's bottom at ss_hot at least 1080 MHz (osc_high_end), band 0 at the window's top at ff_cold at most 463 MHz (osc_low_end), and band 7 at vctl 0 V at ff_cold below the 2.5 GHz at which the dividers bench shows the prescaler dividing at ff_cold. The routing between cells is still the 15 fF estimate, and we allow it to come out twice as large when the ring is drawn whole. The design review measured that 15 fF costs 3.5 % at band 7's top at ss_hot (1157.5 MHz without it, 1116.9 MHz with it), so the extracted ring must reach about 1119 MHz at ss_hot with today's estimate (1080 MHz over 0.965).
+
+As drawn, at today's sizes, the extracted ring reaches 1052.1 MHz there, 5.2 % over 1000 MHz, so it misses the 8 % margin. The other two hold with room to spare: 316.5 MHz at ff_cold's band 0 (36.7 % below 500 MHz) and 1937.9 MHz at ff_cold's band 7 at 0 V (22.5 % below 2.5 GHz).
+
+We propose to widen every load and the tail by 10 %, with their copies in replica_bias, and to keep the pair as it is. The loads set the ring's conductance, while much of the output node's charge sits in the next stage's pair gates and the pair drains, which stay, so the frequency rises by most of the widening (6.5 % at ss_hot's band 7 in the study below). The tail carries the 10 % more current at the same saturation voltage, and the replica keeps the quarter-size ratio, so the low level stays at 0.45 vdd.
+
+| Device | Today, W um | Proposed, W um |
+|---|---|---|
+| delay_cell MDP, MDN | 1.2 | 1.32 |
+| delay_cell MFP, MFN | 6.58 | 7.24 |
+| delay_cell slice unit (MS0, MS1, MS2) | 2.35 | 2.585 |
+| delay_cell MTAIL | 280 | 308 |
+| delay_cell MINP, MINN | 76 | 76 |
+| replica_bias MDR | 0.42 | 0.462 |
+| replica_bias MFR | 1.645 | 1.81 |
+| replica_bias slice unit (MS0R, MS1R, MS2R) | 0.5875 | 0.646 |
+| replica_bias MRTAIL | 70 | 77 |
+
+Lengths and counts stay. `make drawn-cell-study LOADS=1.1` writes these sizes into copies of the two netlists under build/drawn-cell, draws and extracts the cell from them with the same script (zero DRC errors and an LVS match, 1411.7 um2) and runs the same points. The committed schematics are not resized. On commit ffd7133 (163 CPU-s on two cores) the study read:
+
+| Figure (extracted layout at the proposed sizes, calibration form) | Today | Proposed | Limit with 8 % margin |
+|---|---|---|---|
+| band 7, window bottom, ss_hot, MHz | 1052.1 | 1120.4 | at least 1080, or about 1119 with twice the routing estimate |
+| band 0, window top, ff_cold, MHz | 316.5 | 335.8 | at most 463 |
+| band 7, vctl 0 V, ff_cold, MHz | 1937.9 | 2048.9 | below 2500 (the prescaler at ff_cold) |
+| ring current per MHz, band 7 at the window top, tt, uA | 2.079 | 2.105 | |
+
+With twice the routing estimate the proposed ring would read about 1081 MHz at ss_hot, 8.1 % over the limit (scaled by the review's 3.5 %). The schematic ring at the proposed sizes reads 1184.7 MHz there, and the extracted ring 0.946 of it.
+
+Power and jitter hold. At one frequency the proposed ring draws 1.3 % more current than today's (the last row), about 0.03 mA of the ring's 2.15 mA at 1 GHz, or 0.05 mW on the loop's 10.50 mW at tt (loop bench, transistor run, rehearsal of e80e079), inside both power rows. A uniform widening of the slices leaves the ring's relative gain to vbpb as it was, so the bias's share of the jitter stays, and the ring's own share falls slightly, since its nodes carry the layout's extra charge at the same swing and current. These two statements are estimates from the runs above and were not made by the noise budget. The study did not run the osc bench's other rows (band overlap, band order and gain), which move little when every slice widens by the same factor, and the whole ring's layout must show them again.
 
 ## Dividers
 

@@ -165,7 +165,7 @@ The left column is the tree of 842da0a and the right one this tree, each bench w
 | ff_cold | 7 | 1.24 | 1142.2 | 1050.4 | 0.920 | 2.210 / 2.223 |
 | ff_cold | 7 | 0 | 2074.6 | 1937.9 | 0.934 | 4.805 / 4.838 |
 
-The drawn cell runs at 0.88 to 0.94 of its schematic, near the top of the range that the tool notes give for an extracted ring (0.45 to 0.8 of a bare schematic), because this schematic already carries junction areas and the 15 fF between cells. Band 7 loses 6 to 8 % and band 0 8 to 12 %. The ring draws the same current within 2 %.
+The schematic column reads within 0.4 % of the osc bench on this tree (1479.0 against 1474.2 MHz at tt's band 7), whose step is 8 ps against 20 ps here, so each ratio compares runs of one form. The drawn cell runs at 0.88 to 0.94 of its schematic, near the top of the range that the tool notes give for an extracted ring (0.45 to 0.8 of a bare schematic), because this schematic already carries junction areas and the 15 fF between cells. Band 7 loses 6 to 8 % and band 0 8 to 12 %. The ring draws the same current within 2 %.
 
 | Net | Wiring capacitance, fF (extracted layout) |
 |---|---|
@@ -204,7 +204,7 @@ We propose to widen every load and the tail by 10 %, with their copies in replic
 | replica_bias slice unit (MS0R, MS1R, MS2R) | 0.5875 | 0.646 |
 | replica_bias MRTAIL | 70 | 77 |
 
-Lengths and counts stay. `make drawn-cell-study LOADS=1.1` writes these sizes into copies of the two netlists under build/drawn-cell, draws and extracts the cell from them with the same script (zero DRC errors and an LVS match, 1411.7 um2) and runs the same points. The committed schematics are not resized. On commit ffd7133 (163 CPU-s on two cores) the study read:
+Lengths and counts stay. The script drew a cell with other sizes just as cleanly: with loads twice as wide, the pair 1.3 times as wide and MS2 at m=3 (a run outside make on this tree) it passed DRC and LVS at 1788.1 um2. `make drawn-cell-study LOADS=1.1` writes these sizes into copies of the two netlists under build/drawn-cell, draws and extracts the cell from them with the same script (zero DRC errors and an LVS match, 1411.7 um2) and runs the same points. The committed schematics are not resized. On commit ffd7133 (163 CPU-s on two cores) the study read:
 
 | Figure (extracted layout at the proposed sizes, calibration form) | Today | Proposed | Limit with 8 % margin |
 |---|---|---|---|

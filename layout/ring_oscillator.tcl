@@ -1,16 +1,4 @@
-# koulock ring oscillator layout, Magic Tcl (sky130A). So far: the delay cell.
-#
-# Run from the project root by `make layout`:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring_oscillator.tcl
-# Every device's W, L and count come from build/netlist/delay_cell.spice, so the drawing follows the
-# schematic's sizes. Writes build/layout/delay_cell.mag, its device cells and delay_cell.gds.
-#
-# Floorplan, top to bottom: the loads in one n-well with its n-tap ring (band slices outermost,
-# diodes at the centre, the outn side a mirror of the outp side), the load gate tracks, the pair's
-# gate tracks, then inside one p-tap ring the pair (common centroid ABBA units of two fingers with a
-# dummy unit at each end) and the fingered tail. Every source and drain is a vertical metal 1 stripe of
-# the kit's generator, every track is horizontal metal 2, and nets that span several track groups
-# meet on a metal 3 column beside the cell.
+# koulock ring oscillator in Magic (sky130A), so far the delay cell: make layout
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set netlist [file join $root build netlist delay_cell.spice]
@@ -31,7 +19,7 @@ proc fail {message} {
 }
 
 # Schematic devices
-
+# Sizes come from the netlist and never from this script, so a resized device is drawn at its new size.
 proc read_devices {path} {
     if {![file readable $path]} { fail "missing netlist $path; run make netlist" }
     set handle [open $path]
@@ -319,7 +307,6 @@ set load_y [expr {$nwell_ring_bottom + [u 1.6] + $load_height / 2}]
 set load_units [row $load_list $load_y]
 
 # Tracks: each net's connection points in each group, then levels packed without overlap
-set tracks {}
 proc track_group {group points base step direction} {
     # points: {net x} pairs; returns {net level x0 x1} with nets of disjoint spans sharing a level
     set spans [dict create]
@@ -577,10 +564,5 @@ save delay_cell
 writeall force
 gds write delay_cell
 file delete scratch.mag
-if {[info exists ::env(LAYOUT_DEBUG)]} {
-    puts "rows: tail $tail_y pair $pair_y load $load_y vbn $vbn_y"
-    foreach track $drawn_tracks { puts "track $track" }
-    foreach unit $units { puts "unit [dict get $unit bar] [dict get $unit diffusion] [dict get $unit gate]" }
-}
 puts "delay_cell: [llength $units] units, tracks [llength $drawn_tracks], columns [dict size $columns]"
 quit -noprompt

@@ -102,8 +102,10 @@ lock: setup netlist cosim
 	signoff sim signoff/koulock.toml loop --corner tt
 
 # Measurement tests, then every configuration in signoff/, then the open items
-test: setup netlist cosim
+# The drawn delay cell's DRC, LVS and extraction run through the working configuration under build/
+test: setup netlist cosim layout
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) layout-check
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || status=1; \

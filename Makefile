@@ -9,7 +9,7 @@ PYTHON ?= python3
 TOOLS := ngspice xschem signoff iverilog verilator
 LOGIC_SOURCES := $(sort $(wildcard logic/*.sv)) logic/cosim/koulock_cosim.sv
 
-.PHONY: all setup netlist cosim model parameters lock loop-full test plots clean
+.PHONY: all setup netlist cosim model parameters lock loop-full osc-crossings test plots clean
 
 all: netlist model cosim
 
@@ -53,6 +53,19 @@ parameters: setup netlist
 # One bench at one corner, outside signoff: make bench-osc CORNER=ss_hot
 bench-%: setup netlist cosim
 	$(PYTHON) -m benches $* --corner $(CORNER)
+
+# The osc bench at the crossings of the specification's ranges, outside signoff, one after another.
+# slow_cold and fast_hot are also rows of signoff/koulock.toml, the passives' crossings only here.
+CROSSINGS := slow_cold fast_hot slow_hot_low_passives fast_cold_high_passives
+
+osc-crossings: setup netlist
+	@mkdir -p build/crossings
+	@status=0; for crossing in $(CROSSINGS); do \
+	    echo "osc at $$crossing"; \
+	    $(PYTHON) -m benches osc --corner $$crossing > build/crossings/osc_$$crossing.txt \
+	        2> build/crossings/osc_$$crossing.log || { status=1; tail -5 build/crossings/osc_$$crossing.log; }; \
+	    cat build/crossings/osc_$$crossing.txt; \
+	done; exit $$status
 
 # The closed loop at tt, through signoff
 lock: setup netlist cosim

@@ -38,8 +38,8 @@ from benches import measure
 from benches.measure import MeasurementError
 from benches.sim import deck
 
-# A ring bench's cells and level: the ring with its loads, converters and prescaler.
-RING_CELLS = ["delay_cell", "replica_bias", "ring_to_cmos", "output_buffer", "tspc_prescaler"]
+# A ring bench's cells and level: the ring with its loads, converters, prescaler and beta_bias.
+RING_CELLS = ["delay_cell", "replica_bias", "ring_to_cmos", "output_buffer", "tspc_prescaler", "beta_bias"]
 RING_LEVELS = ["ring_oscillator"]
 
 # loop filter preset taps, fractions of vdd

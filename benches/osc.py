@@ -3,6 +3,8 @@
 The band and pump code for 1 GHz come from the shared calibration. At that lock point a small vctl
 step through the loop filter's R and C2 gives the time constant of the ring's control path
 (benches/blocks.py, which the settling fit, the model bench and the parameter sets take too).
+The replica loop's phase margin comes from AC runs at both window ends of every band, on the
+bench's own copy of replica_bias with the loop broken at the replica tail's gate.
 """
 
 import csv
@@ -27,6 +29,12 @@ STEP_S = 8e-12
 # the settling for three rising edges.
 SETTLE_S = 8e-9
 STOP_S = 44e-9
+
+# Replica loop: AC sweep of the loop gain, broken where the amplifier drives the tail gates
+LOOP_START_HZ = 1e4
+LOOP_STOP_HZ = 1e10
+LOOP_POINTS_PER_DECADE = 40
+PROBE_FILE = "replica_loop_probe.spice"
 
 DIVISION_TOLERANCE = 0.005
 SWING_MARGIN = 0.1
@@ -107,6 +115,93 @@ def band_step_min_pct(centre_hz):
     return float(np.min(100 * (freq[1:] / freq[:-1] - 1)))
 
 
+def loop_margin(freq_hz, gain):
+    """Crossover frequency, phase margin in degrees and DC gain in dB of a complex loop gain.
+
+    gain is the loop gain T (negative feedback reads T > 0 at the lowest frequency). The crossover
+    is the first fall of |T| through 1, interpolated in log frequency. The margin is 180 degrees plus
+    the phase of T there, the phase unwrapped from the lowest frequency.
+    """
+    freq = np.asarray(freq_hz, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if freq.ndim != 1 or freq.shape != gain.shape or freq.size < 3:
+        raise MeasurementError(f"need equal lists of at least three points, got {freq.shape} and {gain.shape}")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))) or np.any(np.diff(freq) <= 0):
+        raise MeasurementError("loop gain has a missing point or frequencies that don't rise")
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if magnitude[0] <= 1:
+        raise MeasurementError(f"loop gain {magnitude[0]:.3g} at {freq[0]:.3g} Hz has no crossover to find")
+    if abs(phase[0]) > 30:
+        raise MeasurementError(f"loop gain phase {phase[0]:.1f} deg at {freq[0]:.3g} Hz: not negative feedback")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise MeasurementError(f"loop gain stays above 1 up to {freq[-1]:.3g} Hz")
+    k = below[0]
+    db = 20 * np.log10(magnitude[k - 1:k + 1])
+    share = db[0] / (db[0] - db[1])
+    logf = np.log10(freq[k - 1:k + 1])
+    crossover = 10 ** (logf[0] + share * (logf[1] - logf[0]))
+    margin = 180 + phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return {"crossover_hz": float(crossover), "margin_deg": float(margin),
+            "dc_gain_db": float(20 * np.log10(magnitude[0]))}
+
+
+def worst_margin(margins):
+    """The entry with the smallest phase margin among (key, loop_margin result) pairs."""
+    entries = list(margins)
+    if not entries:
+        raise MeasurementError("no replica loop margin to judge")
+    return min(entries, key=lambda entry: entry[1]["margin_deg"])
+
+
+def probed_replica(netlist_text):
+    """replica_bias as replica_bias_probe, its loop broken by vloop_probe at the replica tail's gate.
+
+    The replica tail XMRTAIL takes its gate from loop_forward in the copy, and vloop_probe (AC 1)
+    joins the net that drove it to loop_forward. That net carries the amplifier's output and the large
+    capacitance of the ring's tail gates, so it is the low-impedance side of the break and the loop
+    gain is -v(return) / v(loop_forward). iloop_probe injects current at the same break for the second
+    sweep, which removes what is left of the impedance ratio. The copy lives in the bench's own netlist only: the
+    schematic carries no source. Returns the copy's text and the return net's name inside the cell.
+    """
+    lines = netlist_text.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "replica_bias"]]
+    if len(starts) != 1:
+        raise MeasurementError(f"netlist has {len(starts)} replica_bias subcircuits, needs one")
+    start = starts[0]
+    ends = [i for i in range(start + 1, len(lines)) if lines[i].lower().startswith(".ends")]
+    if not ends:
+        raise MeasurementError("replica_bias has no .ends")
+    body = lines[start:ends[0] + 1]
+    # join continuation lines so that a device's nodes are on one line
+    joined = []
+    for line in body:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    tails = [i for i, line in enumerate(joined) if line.split() and line.split()[0].upper() == "XMRTAIL"]
+    if len(tails) != 1 or len(joined[tails[0]].split()) < 6:
+        raise MeasurementError(f"replica_bias has {len(tails)} replica tails XMRTAIL, needs one")
+    words = joined[tails[0]].split()
+    returned = words[2]
+    words[2] = "loop_forward"
+    joined[tails[0]] = " ".join(words)
+    joined[0] = joined[0].replace("replica_bias", "replica_bias_probe", 1)
+    joined.insert(-1, f"vloop_probe loop_forward {returned} dc 0 ac 1")
+    joined.insert(-1, "iloop_probe 0 loop_forward dc 0 ac 0")
+    return "\n".join(joined) + "\n", returned
+
+
+def probed_ring(level_text):
+    """The ring level as ring_oscillator_probe, on replica_bias_probe."""
+    if level_text.count("replica_bias") != 1 or ".subckt ring_oscillator " not in level_text:
+        raise MeasurementError("ring level must hold one ring_oscillator with one replica_bias")
+    return level_text.replace(".subckt ring_oscillator ", ".subckt ring_oscillator_probe ").replace(
+        ".ends ring_oscillator", ".ends ring_oscillator_probe").replace("replica_bias", "replica_bias_probe")
+
+
 # Decks
 
 def body(vdd, band, vctl, ratio=4):
@@ -119,6 +214,99 @@ tran {STEP_S:g} {STOP_S:g} 0 {STEP_S:g}
 wrdata wave.txt v(ring_p) v(ring_n) v(ring_clk) v(prescaled) v(clk_out) i(vring)
 .endc
 """
+
+
+def write_probe(bench):
+    """The bench's own copy of replica_bias and the ring level with the loop probe, as one file."""
+    sources = [path.read_text() for path in bench.netlists]
+    holders = [text for text in sources if "replica_bias " in text and ".subckt replica_bias" in text.lower()]
+    if len(holders) != 1:
+        raise SimulationError(f"{len(holders)} netlists hold replica_bias, need one")
+    levels = [path for path in bench.level_files if path.stem == "ring_oscillator"]
+    if len(levels) != 1:
+        raise SimulationError("the bench has no ring_oscillator level")
+    path = bench.folder / PROBE_FILE
+    bench.folder.mkdir(parents=True, exist_ok=True)
+    replica, returned = probed_replica(holders[0])
+    path.write_text("* replica loop probe, the bench's own copy\n" + replica + probed_ring(levels[0].read_text()))
+    return path, returned
+
+
+def loop_body(vdd, band, vctl, probe_path, returned):
+    """The ring_loads deck on the probed ring, its replica loop gain over frequency."""
+    body = calibration.ring_body(vdd, band, vctl, psel=calibration.LOGIC_PSEL)
+    ring_lines = [line for line in body.splitlines() if line.startswith("xring ")]
+    if len(ring_lines) != 1 or not ring_lines[0].endswith(" ring_oscillator"):
+        raise SimulationError("ring_loads must hold one xring of ring_oscillator")
+    body = body.replace(ring_lines[0], ring_lines[0] + "_probe")
+
+    def net(name):
+        # a port of the cell is a net of the ring level
+        return f"xring.{name}" if name in ("vbn", "vbpb") else f"xring.xbias.{name}"
+    ret, forward = net(returned), "xring.xbias.loop_forward"
+    sweep = f"ac dec {LOOP_POINTS_PER_DECADE} {LOOP_START_HZ:g} {LOOP_STOP_HZ:g}"
+    return f""".include {probe_path}
+{body}
+.control
+op
+{sweep}
+set wr_singlescale
+set wr_vecnames
+wrdata loop_voltage.txt real(v({ret})) imag(v({ret})) real(v({forward})) imag(v({forward}))
+alter @v.xring.xbias.vloop_probe[acmag]=0
+alter @i.xring.xbias.iloop_probe[acmag]=1
+{sweep}
+wrdata loop_current.txt real(i(v.xring.xbias.vloop_probe)) imag(i(v.xring.xbias.vloop_probe))
+.endc
+"""
+
+
+def combined_loop_gain(voltage_gain, current_gain):
+    """Loop gain from the voltage and the current injection at one break (Middlebrook).
+
+    Each alone carries the ratio of the impedances on the two sides of the break. Their combination
+    (Tv Ti - 1) / (Tv + Ti + 2) does not.
+    """
+    tv = np.asarray(voltage_gain, dtype=complex)
+    ti = np.asarray(current_gain, dtype=complex)
+    if tv.shape != ti.shape or tv.size == 0:
+        raise MeasurementError(f"injections of unequal length, {tv.shape} and {ti.shape}")
+    denominator = tv + ti + 2
+    if np.any(denominator == 0) or not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ti))):
+        raise MeasurementError("injection gains are missing or cancel")
+    return (tv * ti - 1) / denominator
+
+
+def replica_margins(bench, levels):
+    """Replica loop margin at both window ends of every band: ((band, vctl), loop_margin) pairs."""
+    probe, returned = write_probe(bench)
+    keys = [(b, v) for b in BANDS for v in (levels[0], levels[-1])]
+    jobs = [(f"loop_band{b}_v{int(round(v * 1000)):04d}", loop_body(bench.corner.vdd, b, v, probe, returned))
+            for b, v in keys]
+    runs = bench.run_many(jobs)
+    out, cpu_s = [], 0.0
+    for key, run in zip(keys, runs):
+        voltage = run.wave("loop_voltage.txt")
+        current = run.wave("loop_current.txt")
+        names, current_names = list(voltage), list(current)
+        if len(names) != 5 or len(current_names) != 3:
+            raise SimulationError(f"{run.tag}: loop records have columns {names} and {current_names}")
+        if not np.array_equal(voltage[names[0]], current[current_names[0]]):
+            raise SimulationError(f"{run.tag}: the two injections have different frequencies")
+        ret = voltage[names[1]] + 1j * voltage[names[2]]
+        forward = voltage[names[3]] + 1j * voltage[names[4]]
+        # current from the break into the return side, and the rest of the injected 1 A into the forward side
+        into_return = current[current_names[1]] + 1j * current[current_names[2]]
+        into_forward = 1 - into_return
+        if np.any(np.abs(forward) == 0) or np.any(np.abs(into_forward) == 0):
+            raise SimulationError(f"{run.tag}: the probe's forward side reads zero")
+        try:
+            gain = combined_loop_gain(-ret / forward, -into_return / into_forward)
+            out.append((key, loop_margin(voltage[names[0]], gain)))
+        except MeasurementError as err:
+            raise SimulationError(f"{run.tag}: {err}") from err
+        cpu_s += run.cpu_s
+    return out, cpu_s
 
 
 def tag(band, vctl, ratio=4):
@@ -221,6 +409,13 @@ def main(corner_name):
             raise SimulationError(f"band {b} does not fall with vctl: {top[b]:.4g} Hz at {low} V, "
                                   f"{bottom[b]:.4g} Hz at {high} V")
 
+    # replica loop at both window ends of every band
+    margins, loop_cpu_s = replica_margins(bench, levels)
+    for (b, v), m in margins:
+        log(f"replica loop band {b} vctl {v} V: crossover {m['crossover_hz'] / 1e6:.1f} MHz, margin "
+            f"{m['margin_deg']:.1f} deg, DC gain {m['dc_gain_db']:.1f} dB")
+    (worst_band, worst_vctl), worst = worst_margin(margins)
+
     # converter at the window points
     window_points = [result[p] for p in points]
     duties = [r["clk_duty"] for r in window_points]
@@ -289,6 +484,12 @@ def main(corner_name):
         "calibration_cpu_s": choice.cpu_s,
         "control_cpu_s": control["cpu_s"],
         "sweep_cpu_s": sweep.cpu_s,
+        "replica_margin_deg": worst["margin_deg"],
+        "replica_margin_band": worst_band,
+        "replica_margin_vctl_v": worst_vctl,
+        "replica_crossover_max_mhz": max(m["crossover_hz"] for _, m in margins) / 1e6,
+        "replica_crossover_min_mhz": min(m["crossover_hz"] for _, m in margins) / 1e6,
+        "replica_loop_cpu_s": loop_cpu_s,
     }
     if fastest_ring is not None:
         figures["ring_fastest_mhz"] = fastest_ring["ring_hz"] / 1e6

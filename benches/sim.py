@@ -79,6 +79,17 @@ class Corner:
     seed: int | None = None
 
 
+# Crossings of the specification's ranges, run outside signoff (make osc-crossings). The first two
+# are ss_hot at -40 C and ff_cold at 125 C and 1.71 V. The passives' crossings take each process
+# corner with the other's resistors and capacitors.
+CROSSINGS = {
+    "slow_cold": Corner("slow_cold", "ss", 1.71, -40.0, "high", "high"),
+    "fast_hot": Corner("fast_hot", "ff", 1.71, 125.0, "low", "low"),
+    "slow_hot_low_passives": Corner("slow_hot_low_passives", "ss", 1.71, 125.0, "low", "low"),
+    "fast_cold_high_passives": Corner("fast_cold_high_passives", "ff", 1.89, -40.0, "high", "high"),
+}
+
+
 def corners_of_limits() -> dict[str, Corner]:
     data = tomllib.loads(LIMITS.read_text())
     out = {}
@@ -113,9 +124,9 @@ def current_corner(name: str | None = None) -> Corner:
         return Corner(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], float(env["SIGNOFF_VDD"]),
                       float(env["SIGNOFF_TEMP"]), env.get("SIGNOFF_RES", "typ"), env.get("SIGNOFF_CAP", "typ"),
                       int(seed) if seed else None)
-    corners = corners_of_limits()
+    corners = corners_of_limits() | CROSSINGS
     if name not in corners:
-        raise SimulationError(f"unknown corner {name!r}; the limits file has {sorted(corners)}")
+        raise SimulationError(f"unknown corner {name!r}; the limits file and the crossings have {sorted(corners)}")
     return corners[name]
 
 

@@ -34,19 +34,17 @@ C {lab_pin.sym} 520 -30 0 1 {name=l5 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 520 30 0 1 {name=l6 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 500 0 0 0 {name=l7 sig_type=std_logic lab=vss}
 T {about 200 kOhm} 480 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MCF L=20 W=20 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 30 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=vbf}
-C {lab_pin.sym} 860 0 0 1 {name=l11 sig_type=std_logic lab=vdd}
-T {about 3.5 pF, pole near 230 kHz} 800 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=CF model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 -30 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 840 30 0 1 {name=l9 sig_type=std_logic lab=vbf}
+T {MIM, 3.4 pF, pole near 230 kHz} 800 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 0 0 0 {name=MPF L=2 W=4 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 30 0 1 {name=l12 sig_type=std_logic lab=vnb}
 C {lab_pin.sym} 1180 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1140 0 0 0 {name=l14 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 1180 0 0 1 {name=l15 sig_type=std_logic lab=vdd}
 T {1:1 copy, 20 uA} 1120 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 0 0 0 {name=MND L=2 W=4 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 0 0 0 {name=MND L=2 W=8 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 1 {name=l16 sig_type=std_logic lab=vnb}
 C {lab_pin.sym} 1500 30 0 1 {name=l17 sig_type=std_logic lab=snd}
 C {lab_pin.sym} 1460 0 0 0 {name=l18 sig_type=std_logic lab=vnb}
@@ -54,7 +52,7 @@ C {lab_pin.sym} 1500 0 0 1 {name=l19 sig_type=std_logic lab=vss}
 T {sink reference} 1440 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=RND
 W=0.35
-L=16.4
+L=12.3
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -78,22 +76,22 @@ C {lab_pin.sym} 2460 30 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 0 0 0 {name=l28 sig_type=std_logic lab=vnbf}
 C {lab_pin.sym} 2460 0 0 1 {name=l29 sig_type=std_logic lab=vss}
 T {about 3.4 pF, filters the copy} 2400 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=MNFIX L=2 W=4 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=12 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=MNFIX L=2 W=8 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 210 0 1 {name=l30 sig_type=std_logic lab=vbpb}
 C {lab_pin.sym} 220 270 0 1 {name=l31 sig_type=std_logic lab=snf}
 C {lab_pin.sym} 180 240 0 0 {name=l32 sig_type=std_logic lab=vnbf}
 C {lab_pin.sym} 220 240 0 1 {name=l33 sig_type=std_logic lab=vss}
 T {fixed part, 240 uA} 160 285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 240 0 0 {name=RNF
-W=4.2
-L=16.4
+W=2.8
+L=12.3
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 520 210 0 1 {name=l34 sig_type=std_logic lab=snf}
 C {lab_pin.sym} 520 270 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 240 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {RND at 12 times the width, quiets MNFIX} 480 285 0 0 0.2 0.2 {}
+T {RND at 8 times the width, quiets MNFIX} 480 285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 240 0 0 {name=MLIM L=2 W=4 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=88 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 270 0 1 {name=l37 sig_type=std_logic lab=tlim}
 C {lab_pin.sym} 860 210 0 1 {name=l38 sig_type=std_logic lab=vdd}
@@ -101,7 +99,7 @@ C {lab_pin.sym} 820 240 0 0 {name=l39 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 860 240 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {caps the tuned part, 880 uA} 800 285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1160 240 0 0 {name=RDEG
-W=0.69
+W=1.41
 L=1
 model=res_high_po
 spiceprefix=X
@@ -301,7 +299,7 @@ T {quarter copy of the on side} 800 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 1200 0 0 {name=MRTAIL L=0.3 W=70.0 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 1170 0 1 {name=l150 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 1180 1230 0 1 {name=l151 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1140 1200 0 0 {name=l152 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1140 1200 0 0 {name=l152 sig_type=std_logic lab=vbn_drive}
 C {lab_pin.sym} 1180 1200 0 1 {name=l153 sig_type=std_logic lab=vss}
 T {quarter copy of the tail} 1120 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 1200 0 0 {name=MDR L=0.7 W=0.42 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -347,7 +345,7 @@ C {lab_pin.sym} 820 1440 0 0 {name=l180 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 860 1440 0 1 {name=l181 sig_type=std_logic lab=vdd}
 T {wide input, fast replica loop} 800 1485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 1440 0 0 {name=MA2 L=0.5 W=8 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1180 1470 0 1 {name=l182 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1180 1470 0 1 {name=l182 sig_type=std_logic lab=vbn_drive}
 C {lab_pin.sym} 1180 1410 0 1 {name=l183 sig_type=std_logic lab=atail}
 C {lab_pin.sym} 1140 1440 0 0 {name=l184 sig_type=std_logic lab=vlow}
 C {lab_pin.sym} 1180 1440 0 1 {name=l185 sig_type=std_logic lab=vdd}
@@ -359,7 +357,7 @@ C {lab_pin.sym} 1460 1440 0 0 {name=l188 sig_type=std_logic lab=amirror}
 C {lab_pin.sym} 1500 1440 0 1 {name=l189 sig_type=std_logic lab=vss}
 T {mirror load} 1440 1485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1440 0 0 {name=MAM2 L=1 W=4 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1410 0 1 {name=l190 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1820 1410 0 1 {name=l190 sig_type=std_logic lab=vbn_drive}
 C {lab_pin.sym} 1820 1470 0 1 {name=l191 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 1440 0 0 {name=l192 sig_type=std_logic lab=amirror}
 C {lab_pin.sym} 1820 1440 0 1 {name=l193 sig_type=std_logic lab=vss}
@@ -388,5 +386,15 @@ C {devices/capa.sym} 1160 1680 0 0 {name=Cw_tn m=1 value=2f footprint=1206 devic
 C {lab_pin.sym} 1160 1650 0 1 {name=l204 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1160 1710 0 1 {name=l205 sig_type=std_logic lab=vss}
 T {wire estimate} 1120 1725 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1480 1680 0 0 {name=RZERO
+W=1.41
+L=0.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1480 1650 0 1 {name=l206 sig_type=std_logic lab=vbn_drive}
+C {lab_pin.sym} 1480 1710 0 1 {name=l207 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1460 1680 0 0 {name=l208 sig_type=std_logic lab=vss}
+T {about 0.4 kOhm, zero of the replica loop} 1440 1725 0 0 0.2 0.2 {}
 T {vctl sets a share of the slice bias current: RDEG makes that share linear in vctl, and MLIM caps it below the window.} 0 1820 0 0 0.2 0.2 {}
 T {The 20 uA reference is filtered at about 230 kHz, so beta_bias's noise above it does not move the ring.} 0 1850 0 0 0.2 0.2 {}

@@ -229,3 +229,128 @@ def test_control_fit_holds_the_share_at_zero_past_its_range():
     assert share == 0.0
     assert time_constant == pytest.approx(3.75e-9, rel=0.15)
     assert gain == pytest.approx(0.9, rel=0.03)
+
+
+def two_pole_loop(freq, dc_gain, first_hz, second_hz):
+    s = 1j * np.asarray(freq) / first_hz
+    return dc_gain / ((1 + s) * (1 + 1j * np.asarray(freq) / second_hz))
+
+
+def test_loop_margin_of_a_two_pole_loop():
+    freq = np.logspace(3, 11, 801)
+    # 60 dB, poles at 100 kHz and 200 MHz: crossover near 91 MHz, margin near 65.5 deg
+    result = osc.loop_margin(freq, two_pole_loop(freq, 1000, 1e5, 2e8))
+    # exact: |T| = 1 where (f / 1e5) * sqrt(1 + (f / 2e8)^2) = 1000 (the first pole's 1 dropped)
+    crossover = 2e8 * np.sqrt((np.sqrt(1 + 4 * (1e8 / 2e8) ** 2) - 1) / 2)
+    assert result["crossover_hz"] == pytest.approx(crossover, rel=0.01)
+    expected = 180 - np.degrees(np.arctan(crossover / 1e5)) - np.degrees(np.arctan(crossover / 2e8))
+    assert result["margin_deg"] == pytest.approx(expected, abs=0.3)
+    assert 64 < result["margin_deg"] < 67
+    assert result["dc_gain_db"] == pytest.approx(60, abs=0.01)
+
+
+def test_loop_margin_falls_with_a_closer_second_pole():
+    freq = np.logspace(3, 11, 801)
+    near = osc.loop_margin(freq, two_pole_loop(freq, 1000, 1e5, 5e7))
+    far = osc.loop_margin(freq, two_pole_loop(freq, 1000, 1e5, 5e8))
+    assert near["margin_deg"] < 45 < far["margin_deg"]
+
+
+def test_loop_margin_rejects_positive_feedback_and_bad_records():
+    freq = np.logspace(3, 11, 801)
+    loop = two_pole_loop(freq, 1000, 1e5, 2e8)
+    with pytest.raises(MeasurementError):
+        osc.loop_margin(freq, -loop)
+    with pytest.raises(MeasurementError):
+        osc.loop_margin(freq, loop * 1e-4)
+    with pytest.raises(MeasurementError):
+        osc.loop_margin(freq, np.full(freq.shape, 10.0))
+    with pytest.raises(MeasurementError):
+        osc.loop_margin(freq[::-1], loop)
+    broken = loop.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasurementError):
+        osc.loop_margin(freq, broken)
+    with pytest.raises(MeasurementError):
+        osc.loop_margin(freq[:2], loop[:2])
+
+
+def test_worst_margin_in_either_order():
+    a = ((0, 0.45), {"margin_deg": 62.0})
+    b = ((7, 1.06), {"margin_deg": 51.5})
+    assert osc.worst_margin([a, b])[0] == (7, 1.06)
+    assert osc.worst_margin([b, a])[0] == (7, 1.06)
+    with pytest.raises(MeasurementError):
+        osc.worst_margin([])
+
+
+REPLICA = """** sch_path: cells/replica_bias.sch
+.subckt replica_bias vctl band0 band1 band2 ibias vbn vbpb sel0 sel1 sel2 vdd vss
+XMA2 vbn vlow atail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1
++ sa=0 sb=0 sd=0 mult=1 m=1
+XMAM2 vbn amirror vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 mult=1 m=1
+XMRTAIL rtail vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=70.0 nf=1 mult=1 m=1
+XCC vbn vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+.ends
+.subckt other a vbn
+XM1 vbn a 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1
+.ends
+"""
+
+
+def test_probed_replica_breaks_the_replica_tail_gate_alone():
+    text, returned = osc.probed_replica(REPLICA)
+    assert returned == "vbn"
+    assert text.startswith(".subckt replica_bias_probe ")
+    assert "XMA2 vbn vlow atail vdd" in text
+    assert "XMAM2 vbn amirror vss vss" in text
+    assert "XMRTAIL rtail loop_forward vss vss" in text
+    assert "XCC vbn vss" in text
+    assert "vloop_probe loop_forward vbn dc 0 ac 1" in text
+    assert "subckt other" not in text and text.rstrip().endswith(".ends")
+
+
+def test_probed_replica_follows_the_tail_gate_net():
+    text, returned = osc.probed_replica(REPLICA.replace("XMRTAIL rtail vbn", "XMRTAIL rtail vbn_drive"))
+    assert returned == "vbn_drive"
+    assert "vloop_probe loop_forward vbn_drive dc 0 ac 1" in text
+
+
+def test_probed_replica_rejects_a_missing_cell_or_tail():
+    with pytest.raises(MeasurementError):
+        osc.probed_replica(REPLICA.replace("replica_bias", "nokit_bias"))
+    with pytest.raises(MeasurementError):
+        osc.probed_replica(REPLICA.replace("XMRTAIL", "XMTAIL"))
+    with pytest.raises(MeasurementError):
+        osc.probed_replica(REPLICA.replace(".ends", "* no end"))
+
+
+def test_probed_ring_takes_the_probed_bias():
+    level = ".subckt ring_oscillator vctl ibias\nxbias vctl ibias vbn replica_bias\n.ends ring_oscillator\n"
+    text = osc.probed_ring(level)
+    assert ".subckt ring_oscillator_probe " in text and "replica_bias_probe" in text
+    assert ".ends ring_oscillator_probe" in text
+    with pytest.raises(MeasurementError):
+        osc.probed_ring(level.replace("xbias vctl ibias vbn replica_bias", ""))
+
+
+def test_combined_injections_remove_the_impedance_ratio():
+    freq = np.logspace(4, 10, 241)
+    loop = two_pole_loop(freq, 500, 3e5, 4e8)
+    # source side a resistor, load side a capacitor: their ratio grows with frequency
+    ratio = 400 * 2j * np.pi * freq * 150e-15
+    voltage = loop * (1 + ratio) + ratio
+    current = loop * (1 + 1 / ratio) + 1 / ratio
+    assert np.allclose(osc.combined_loop_gain(voltage, current), loop, rtol=1e-9)
+    # the voltage injection alone reads a higher margin than the loop has
+    assert osc.loop_margin(freq, voltage)["margin_deg"] != pytest.approx(osc.loop_margin(freq, loop)["margin_deg"], abs=1)
+    assert np.allclose(osc.combined_loop_gain(current, voltage), loop, rtol=1e-9)
+
+
+def test_combined_injections_reject_bad_records():
+    with pytest.raises(MeasurementError):
+        osc.combined_loop_gain([1.0, 2.0], [1.0])
+    with pytest.raises(MeasurementError):
+        osc.combined_loop_gain([1.0, np.nan], [1.0, 2.0])
+    with pytest.raises(MeasurementError):
+        osc.combined_loop_gain([-1.0], [-1.0])

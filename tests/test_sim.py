@@ -1,5 +1,6 @@
 import pytest
 
+from benches import sim
 from benches.sim import SimulationError, program_slots, run_counted
 
 
@@ -59,3 +60,16 @@ def test_different_decks_are_each_simulated(tmp_path, monkeypatch):
     bench.run("b", "v1 a 0 2")
     bench.run("c", "v1 a 0 1", klu=False)
     assert made == ["a", "b", "c"]
+
+
+def test_crossings_are_corners_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    slow = sim.current_corner("slow_cold")
+    assert (slow.process, slow.vdd, slow.temp, slow.res) == ("ss", 1.71, -40.0, "high")
+    fast = sim.current_corner("fast_hot")
+    assert (fast.process, fast.vdd, fast.temp, fast.res) == ("ff", 1.71, 125.0, "low")
+    assert sim.current_corner("slow_hot_low_passives").res == "low"
+    assert sim.current_corner("fast_cold_high_passives").cap == "high"
+    assert sim.current_corner("ss_hot").res == "high"
+    with pytest.raises(sim.SimulationError):
+        sim.current_corner("nokit_corner")

@@ -1,5 +1,5 @@
 * Ring oscillator with the loads it has in the top
-* ring_to_cmos, output_buffer into 100 fF and tspc_prescaler with its load.
+* ring_to_cmos, output_buffer into 100 fF and tspc_prescaler with its load, all biased by beta_bias.
 * vctl comes through the loop filter's R and C2, so a step on it is shaped as in the loop.
 
 .param supply=1.8
@@ -31,16 +31,11 @@ vband2 band2 0 {supply*band_bit2}
 vpsel0 psel0 0 {supply*psel_bit0}
 vpsel1 psel1 0 {supply*psel_bit1}
 
-* 20 uA sinks for the ring's and the converters' ibias, a kit mirror
-ireference vdd bias_reference 20u
-xreference bias_reference bias_reference 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
-xsink_ring ibias_ring bias_reference 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
-+ ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
-xsink_converter ibias_converter bias_reference 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
-+ ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
-xsink_output ibias_output bias_reference 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
-+ ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
+* beta_bias as in the top, feeding the ring and both converters
+* The line's and the indicator's sinks go to vdd: their drains don't reach the other outputs.
+xbias bias_line bias_indicator ibias_converter ibias_output ibias_ring vdd 0 beta_bias
+vline_load vdd bias_line 0
+vindicator_load vdd bias_indicator 0
 
 * ring, converters and prescaler
 xring vctl band0 band1 band2 ibias_ring ring_p ring_n ring_vdd 0 ring_oscillator

@@ -23,7 +23,7 @@ C {lab_pin.sym} 220 30 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 220 -30 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 0 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {takes 20 uA from beta_bias} 160 45 0 0 0.2 0.2 {}
+T {takes 20.4 uA from beta_bias at tt} 160 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 520 0 0 0 {name=RF
 W=0.35
 L=35
@@ -37,7 +37,7 @@ T {about 200 kOhm} 480 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=CF model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 -30 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 840 30 0 1 {name=l9 sig_type=std_logic lab=vbf}
-T {MIM, 3.4 pF, pole near 230 kHz} 800 45 0 0 0.2 0.2 {}
+T {MIM, 3.39 pF, pole near 230 kHz} 800 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 0 0 0 {name=MPF L=2 W=4 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 30 0 1 {name=l12 sig_type=std_logic lab=vnb}
 C {lab_pin.sym} 1180 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
@@ -59,7 +59,7 @@ mult=1}
 C {lab_pin.sym} 1800 -30 0 1 {name=l20 sig_type=std_logic lab=snd}
 C {lab_pin.sym} 1800 30 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {about 15 kOhm, 0.3 V} 1760 45 0 0 0.2 0.2 {}
+T {about 13 kOhm, 0.27 V} 1760 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 2120 0 0 0 {name=RFN
 W=0.35
 L=35
@@ -81,7 +81,7 @@ C {lab_pin.sym} 220 210 0 1 {name=l30 sig_type=std_logic lab=vbpb}
 C {lab_pin.sym} 220 270 0 1 {name=l31 sig_type=std_logic lab=snf}
 C {lab_pin.sym} 180 240 0 0 {name=l32 sig_type=std_logic lab=vnbf}
 C {lab_pin.sym} 220 240 0 1 {name=l33 sig_type=std_logic lab=vss}
-T {fixed part, 240 uA} 160 285 0 0 0.2 0.2 {}
+T {fixed part, 167 uA at tt} 160 285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 240 0 0 {name=RNF
 W=2.8
 L=12.3
@@ -97,7 +97,7 @@ C {lab_pin.sym} 860 270 0 1 {name=l37 sig_type=std_logic lab=tlim}
 C {lab_pin.sym} 860 210 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 240 0 0 {name=l39 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 860 240 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {caps the tuned part, 880 uA} 800 285 0 0 0.2 0.2 {}
+T {caps the tuned part, 424 uA at vctl 0 V, tt} 800 285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1160 240 0 0 {name=RDEG
 W=1.41
 L=1
@@ -107,7 +107,7 @@ mult=1}
 C {lab_pin.sym} 1160 210 0 1 {name=l41 sig_type=std_logic lab=tlim}
 C {lab_pin.sym} 1160 270 0 1 {name=l42 sig_type=std_logic lab=tsrc}
 C {lab_pin.sym} 1140 240 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {about 0.46 kOhm, linear tuning} 1120 285 0 0 0.2 0.2 {}
+T {about 0.5 kOhm, linear tuning} 1120 285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 240 0 0 {name=MTUNE L=0.5 W=16 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 1 {name=l44 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1500 210 0 1 {name=l45 sig_type=std_logic lab=tsrc}

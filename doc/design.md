@@ -36,33 +36,76 @@ The control logic (below) drives these inputs. In the loop and step benches they
 
 ## Oscillator
 
-The ring is three differential delay_cell stages with nfet_01v8_lvt pairs (W 76 um, L 0.3 um) and pfet_01v8_lvt loads. Each side's load is a small diode (W 1.2 um), a fixed slice of 2.8 units and band slices of 1, 2 and 4 units (a unit is W 2.35 um, L 0.5 um), switched at their gates between vbpb and vdd and never in series with the signal. replica_bias makes vbpb from a diode that carries two currents: 240 uA from a filtered 20 uA reference of beta_bias, and a tuned part from a pfet at vctl with a source resistor of about 0.5 kOhm, which falls as vctl rises. So vctl scales every slice of every band by the same share, and every band spans the same ratio over the window. A quarter-size replica of one side and an amplifier set the tails so that the replica's low level sits at 0.45 vdd whatever vctl is. The reference passes 200 kOhm and 3.4 pF (a pole near 230 kHz), and its copy the same again at the gate of the fixed part's mirror, whose devices are degenerated, as are the tuned part's, so neither the bias's noise nor the copies' own reaches the ring above a few hundred kHz. The noise at vbpb sets the bias's share of the jitter, since the ring moves 3.3 GHz per volt of vbpb (doc/notes/ring-narrow-bands.md). Each ring output carries 15 fF of estimated wire load, from the planned row of three cells (40 um to the next pair, 80 um on the crossed return, about 0.12 fF/um). doc/notes/ring-narrow-bands.md has the design and the failures on the way.
+The ring is three differential delay_cell stages with nfet_01v8_lvt pairs (W 76 um, L 0.3 um) and pfet_01v8_lvt loads. Each side's load is a small diode (W 1.2 um), a fixed slice of 2.8 units and band slices of 1, 2 and 4 units (a unit is W 2.35 um, L 0.5 um), switched at their gates between vbpb and vdd and never in series with the signal. replica_bias makes vbpb from a diode that carries two currents: a fixed part of eight times a filtered 20 uA reference of beta_bias (167 uA at tt), and a tuned part from a pfet at vctl with a source resistor (RDEG, W 1.41 um, L 1 um), which falls as vctl rises. So vctl scales every slice of every band by the same share, and every band spans the same ratio over the window. A quarter-size replica of one side and an amplifier set the tails so that the replica's low level sits at 0.45 vdd whatever vctl is. The amplifier drives the replica's tail directly and the delay cells' tails through RZERO (about 0.4 kOhm), which gives the replica loop a zero with the tails' gate capacitance (doc/notes/replica-loop-phase-margin.md). The reference passes 200 kOhm and a 3.4 pF MIM capacitor (a pole near 230 kHz), and its copy the same again at the gate of the fixed part's mirror, whose devices are degenerated, as are the tuned part's, so neither the bias's noise nor the copies' own reaches the ring above a few hundred kHz. The noise at vbpb sets the bias's share of the jitter, since the ring moves 3.3 GHz per volt of vbpb (doc/notes/ring-narrow-bands.md). Each ring output carries 15 fF of estimated wire load, from the planned row of three cells (40 um to the next pair, 80 um on the crossed return, about 0.12 fF/um). doc/notes/ring-narrow-bands.md has the design and the failures on the way.
 
 ring_to_cmos is an lvt nfet pair with triode loads (320 uA tail), inverters with a high trip point and a cross-coupled pair. output_buffer has its own converter and an inverter chain into 100 fF.
 
 | Figure (osc bench, schematic) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lowest frequency (band 0, window top), MHz | 321.0 | 281.0 | 353.5 |
-| highest frequency (band 7, window bottom), MHz | 1475.5 | 1116.9 | 1896.9 |
-| band 7 at vctl 0 V, MHz | 1626.5 | 1215.1 | 2084.9 |
-| smallest band overlap, % | 21.3 | 6.5 | 41.5 |
-| smallest step between consecutive bands at the window's centre, % | 9.20 | 9.16 | 9.26 |
-| |Kvco|/f over every band, 1/V | 0.475 to 0.820 | 0.393 to 0.663 | 0.504 to 1.046 |
+| lowest frequency (band 0, window top), MHz | 248.5 | 242.6 | 269.3 |
+| highest frequency (band 7, window bottom), MHz | 1466.8 | 1124.5 | 1927.3 |
+| band 7 at vctl 0 V, MHz | 1625.4 | 1234.0 | 2111.3 |
+| smallest band overlap, % | 54.4 | 23.6 | 89.5 |
+| smallest step between consecutive bands at the window's centre, % | 9.36 | 9.23 | 9.39 |
+| \|Kvco\|/f over every band, 1/V | 0.607 to 1.496 | 0.513 to 1.085 | 0.603 to 1.885 |
 | channels with a band inside the window | 3 | 3 | 3 |
-| channel 2 band and pump code (calibration) | 5, 71 | 7, 94 | 3, 53 |
-| channel 2 predicted lock voltage, V | 0.836 | 0.711 | 0.808 |
-| channel 2 secant |Kvco|/f between the low and high taps, 1/V | 0.619 | 0.496 | 0.792 |
-| ring current at the channel 2 lock point, mA | 2.16 | 2.29 | 2.27 |
-| control path time constant, ns | 1.51 | 1.74 | 1.23 |
-| control path immediate share | -0.48 | -0.69 | -0.19 |
-| converter duty over every window point, % | 47.8 to 50.3 | 46.6 to 49.4 | 52.0 to 52.8 |
+| channel 2 band and pump code (calibration) | 6, 45 | 7, 62 | 4, 35 |
+| channel 2 predicted lock voltage, V | 0.852 | 0.665 | 0.893 |
+| channel 2 secant \|Kvco\|/f between the low and high taps, 1/V | 0.969 | 0.751 | 1.195 |
+| ring current at the channel 2 lock point, mA | 2.12 | 2.35 | 2.21 |
+| ring power at the channel 2 lock point, mW | 3.82 | 4.01 | 4.17 |
+| control path time constant, ns | 1.14 | 1.35 | 0.80 |
+| control path immediate share | -0.86 | -0.95 | -0.90 |
+| replica loop phase margin, smallest over every band end, deg | 74.2 | 63.3 | 87.0 |
+| replica loop crossover over every band end, MHz | 108 to 275 | 80 to 185 | 157 to 413 |
+| converter duty over every window point, % | 47.5 to 50.3 | 45.9 to 49.4 | 51.0 to 52.4 |
 | prescaler divides at the ring's top frequency | yes | yes | yes |
 | every band divides at vctl = 0 V | yes | yes | yes |
-| osc bench CPU time, s | 291 | 259 | 290 |
+| osc bench CPU time, s | 346 | 317 | 387 |
 
-These come from the osc bench in the clean-clone rehearsal of e80e079 (schematic, README Results). The band and pump code follow the logic's calibration rule on the monitor's counts (below), and the CPU times carry the load of eight benches at once. The other rows read as in `signoff sim signoff/koulock.toml osc --corner NAME` on the schematic of commit 1bc533f (at ss_hot with the record of 44 ns, at tt and ff_cold with 32 ns) and in the clean-clone rehearsal of 3af86d5, whose osc bench ran 8 to 44 ns at every corner. The sweep reads each point from 8 to 44 ns after the kick (4 to 16 ns before), because band 0 at vctl 0 V runs near 430 MHz at ss_hot and its prescaler output needs three edges in the record. The tuning curves at tt are in doc/plots/tuning_tt.png.
+These come from `signoff sim signoff/koulock.toml osc --corner NAME` on the schematic of the ring with its reference from beta_bias, the fixed part at eight times the reference and RZERO (the rows of that configuration without its crossing rows, run two at a time). The ring power is the ring's supply current at the lock point times vdd. The band and pump code follow the logic's calibration rule on the monitor's counts (below). The sweep reads each point from 8 to 44 ns after the kick (4 to 16 ns before), because band 0 at vctl 0 V runs near 430 MHz at ss_hot and its prescaler output needs three edges in the record. The tuning curves at tt in doc/plots/tuning_tt.png are from the ring before this change.
 
-Each band spans 1.49 to 1.64 to 1 over the window at tt, as the plan asks, but the bands step 9 to 31 % apart at the window's centre (linear slices, a step of one unit on 2.8 to 9.8 units) where the plan asked about 12 %, so the eight bands cover 4.7 to 1 at each corner. The wider cover is needed: at the same band and vctl the ring runs about 1.7 times faster at ff_cold than at ss_hot, because its nodes swing about 0.5 V and the slices work in triode, so the delay follows the devices' mobility. The margins left for the drawn ring's slowdown are the highest frequency at ss_hot (12 % above 1000 MHz), the lowest at ff_cold (29 % below 500 MHz) and band 7 at vctl 0 V at ff_cold (17 % below the prescaler's 2.5 GHz in the dividers bench).
+The ring's reference comes from a beta_bias instance in every ring bench (the ring_loads deck), as in the top, and so do the converters' references. The line's and the indicator's outputs of that instance go to vdd, since their drains reach no other output. Before this change the benches fed an ideal 20 uA through a kit mirror, where beta_bias gives 20.4, 21.5 and 20.8 uA at the three corners and 13.9 to 31.7 uA at the crossings. With beta_bias the fixed part at twelve times the reference left bands 0 and 1 0.57 % of overlap at ss, 1.71 V, 125 C with low passives (doc/notes/ring-bands-overlap-with-beta-bias.md). At eight times, the tuned part is a larger share of the slice bias, every band spans more, and RDEG at twice its width (about 0.5 kOhm) keeps the ring's top at ss_hot. MNFIX and its reference MND are twice as wide and their resistors a quarter shorter, so MNFIX stays in saturation over the window at ss_hot (doc/notes/replica-fixed-part-headroom.md). The slices of delay_cell are unchanged.
+
+Before and after this change, same bench and command:
+
+| Figure (osc bench, schematic) | before, tt / ss_hot / ff_cold | after, tt / ss_hot / ff_cold |
+|---|---|---|
+| lowest frequency, MHz | 321.0 / 281.0 / 353.5 | 248.5 / 242.6 / 269.3 |
+| highest frequency, MHz | 1475.5 / 1116.9 / 1896.9 | 1466.8 / 1124.5 / 1927.3 |
+| band 7 at vctl 0 V, MHz | 1626.5 / 1215.1 / 2084.9 | 1625.4 / 1234.0 / 2111.3 |
+| smallest band overlap, % | 21.3 / 6.5 / 41.5 | 54.4 / 23.6 / 89.5 |
+| \|Kvco\|/f, 1/V | 0.475 to 0.820 / 0.393 to 0.663 / 0.504 to 1.046 | 0.607 to 1.496 / 0.513 to 1.085 / 0.603 to 1.885 |
+| channel 2 band, code, lock voltage | 5, 71, 0.836 V / 7, 94, 0.711 V / 3, 53, 0.808 V | 6, 45, 0.852 V / 7, 62, 0.665 V / 4, 35, 0.893 V |
+| channel 2 secant \|Kvco\|/f, 1/V | 0.619 / 0.496 / 0.792 | 0.969 / 0.751 / 1.195 |
+| ring power at the lock point, mW | 3.88 / 3.92 / 4.28 | 3.82 / 4.01 / 4.17 |
+| control path, ns and immediate share | 1.51, -0.48 / 1.74, -0.69 / 1.23, -0.19 | 1.14, -0.86 / 1.35, -0.95 / 0.80, -0.90 |
+| replica loop phase margin, deg | 33.3 / 30.8 / 35.6 | 74.2 / 63.3 / 87.0 |
+| osc bench CPU time, s | 315 / 281 / 312 | 346 / 317 / 387 |
+
+The before column is commit 842da0a with the ideal reference. Its replica margins come from the osc bench's loop probe run on that commit's cells with the ring_loads deck of this change (combined injection, every band end), since the bench did not measure them then. The control path's doublet costs about the same phase at the wide loop's 19 MHz as before: 14.4, 17.9 and 10.4 degrees at tt, ss_hot and ff_cold against 15.1, 19.9 and 10.0 (arithmetic from the fitted figures). The lock point moves to another band or voltage at every corner and the secant gain rises by about half, which the pump code takes up, so the parameter sets, the logic's stored codes and the band ends below must be made again from this ring.
+
+### Replica loop
+
+The amplifier of replica_bias holds the replica's low level by driving vbn. Its loop gain is measured in the osc bench on the bench's own copy of replica_bias, broken at the replica tail's gate, with a voltage and a current injection combined (Middlebrook), from 10 kHz to 10 GHz at both window ends of every band. The schematic carries no probe. The loop had 30.8 to 48.3 degrees with a crossover of 77 to 262 MHz over the three corners, because the replica node's pole (about 80 MHz) lies below the crossover. RZERO between the amplifier's output and the delay cells' tail gates makes a zero with their gate capacitance while the replica's own tail stays on the amplifier's output. osc_replica_margin holds the smallest margin at 50 degrees or more at every corner (doc/notes/replica-loop-phase-margin.md).
+
+### Crossings
+
+`make osc-crossings` runs the osc bench outside signoff at the crossings of the specification's ranges, one after another, into build/crossings/. slow_cold (ss, 1.71 V, -40 C, high passives) and fast_hot (ff, 1.71 V, 125 C, low passives) are ss_hot at -40 C and ff_cold at 125 C and 1.71 V, so signoff/koulock.toml also holds the overlap and the replica margin there as rows with `at`. The passives' crossings take each process with the other's resistors and capacitors, which a row's `at` can't set.
+
+CROSSINGS_TABLE
+Each band spans 1.80 to 2.07 to 1 over the window at tt (1.51 to 1.63 at ss_hot, 2.15 to 2.54 at ff_cold), wider than the 1.5 to 1.6 that the plan asks, since the tuned part is now a larger share of the slice bias. The bands step 9 to 31 % apart at the window's centre (linear slices, a step of one unit on 2.8 to 9.8 units). At the same band and vctl the ring runs about 1.7 times faster at ff_cold than at ss_hot, because its nodes swing about 0.5 V and the slices work in triode, so the delay follows the devices' mobility. The margins left for the drawn ring's slowdown are the highest frequency at ss_hot (12.4 % above 1000 MHz), the lowest at ff_cold (46 % below 500 MHz) and band 7 at vctl 0 V at ff_cold (16 % below the prescaler's 2.5 GHz in the dividers bench).
+
+| Band ends over the window, MHz (osc bench sweep of the runs above, schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band 0 | 515 to 249 | 396 to 243 | 683 to 269 |
+| band 1 | 670 to 333 | 514 to 321 | 888 to 361 |
+| band 2 | 818 to 418 | 626 to 397 | 1083 to 452 |
+| band 3 | 959 to 501 | 734 to 471 | 1267 to 543 |
+| band 4 | 1094 to 582 | 838 to 542 | 1443 to 634 |
+| band 5 | 1223 to 661 | 937 to 612 | 1612 to 723 |
+| band 6 | 1348 to 738 | 1032 to 680 | 1773 to 811 |
+| band 7 | 1467 to 814 | 1124 to 745 | 1927 to 896 |
 
 Against the first ring (the osc bench's figures in the rehearsal of 5e1cbaa):
 
@@ -80,7 +123,9 @@ Against the first ring (the osc bench's figures in the rehearsal of 5e1cbaa):
 
 The ring's current rose about four times and its node charge swing six times (121 fC against 20.6), which took its own share of the jitter from 12.6 to 4.6 ps at tt. The bias that now tunes the ring became the largest source, since the ring moves 3.3 GHz per volt of vbpb. The loop's power rose by about 3.6 mW, inside the stretch row's 12 mW. The first ring's figures come from the rehearsal of 5e1cbaa. This ring's free-running phase noise, jitter and power come from the model and loop benches in the clean-clone rehearsal of e80e079 (README, Results), and its other figures from the osc bench in the same run, which read them as in the rehearsal of 04bdf17.
 
-| Band ends over the window, MHz (parameter sets of `make parameters`, schematic) | first ring, tt | this ring, tt | this ring, ss_hot | this ring, ff_cold |
+The parameter sets below were made from the ring before the fixed part's change and are made again with the parameter sets.
+
+| Band ends over the window, MHz (parameter sets of `make parameters`, schematic) | first ring, tt | ring before the fixed part's change, tt | the same, ss_hot | the same, ff_cold |
 |---|---|---|---|---|
 | band 0 | 1195 to 357 | 518 to 321 | 393 to 280 | 669 to 353 |
 | band 1 | 1288 to 569 | 674 to 427 | 509 to 369 | 871 to 474 |
@@ -91,7 +136,7 @@ The ring's current rose about four times and its node charge swing six times (12
 | band 6 | 1705 to 1229 | 1352 to 912 | 1024 to 768 | 1735 to 1035 |
 | band 7 | 1771 to 1315 | 1471 to 1000 | 1115 to 841 | 1886 to 1137 |
 
-Every bench that needs a band and a pump code takes them from benches/calibration.py, which follows the logic's calibration rule (logic/koulock_calibration.sv) on the monitor's counts. A binary search over the band code runs with vctl at the middle tap (0.50 vdd) over a gate of 64 reference cycles and finds the slowest band that reaches the target. From that band the choice walks down, each band counted over 512 cycles at the low and high taps (0.42 and 0.58 vdd), until a band's predicted lock lies at or below the centre (39/256 of the tap span above the low tap) or band 0 is counted. The band nearest the centre is kept if it lies inside the calibration window (-272/256 to 350/256 of the span). Its pump code is round(6.336 (low + high) / (low - high)) on the two counts, a half rounded up, so it needs no supply: the taps and Icp R both scale with vdd. A count is taken as the nearest whole count of f / 16 over the gate. On the committed parameter sets this gives the band and code that the logic stores on every channel at tt, ss_hot and ff_cold, which tests/test_calibration.py checks against the logic bench's cold_start runs (doc/notes/calibration-logic-rule.md). The transistor benches now run channel 2 at band 5 code 71 (tt), band 7 code 94 (ss_hot) and band 3 code 53 (ff_cold).
+Every bench that needs a band and a pump code takes them from benches/calibration.py, which follows the logic's calibration rule (logic/koulock_calibration.sv) on the monitor's counts. A binary search over the band code runs with vctl at the middle tap (0.50 vdd) over a gate of 64 reference cycles and finds the slowest band that reaches the target. From that band the choice walks down, each band counted over 512 cycles at the low and high taps (0.42 and 0.58 vdd), until a band's predicted lock lies at or below the centre (39/256 of the tap span above the low tap) or band 0 is counted. The band nearest the centre is kept if it lies inside the calibration window (-272/256 to 350/256 of the span). Its pump code is round(6.336 (low + high) / (low - high)) on the two counts, a half rounded up, so it needs no supply: the taps and Icp R both scale with vdd. A count is taken as the nearest whole count of f / 16 over the gate. On the committed parameter sets this gives the band and code that the logic stores on every channel at tt, ss_hot and ff_cold, which tests/test_calibration.py checks against the logic bench's cold_start runs (doc/notes/calibration-logic-rule.md). On the ring before the fixed part's change the transistor benches ran channel 2 at band 5 code 71 (tt), band 7 code 94 (ss_hot) and band 3 code 53 (ff_cold). The osc bench's calibration on this ring gives band 6 code 45, band 7 code 62 and band 4 code 35, and the parameter sets that the logic's cases take are still those of the ring before.
 
 The band order is a row of its own, osc_band_order: the smallest step between consecutive band codes at the window's centre must exceed 2 %, more than one count of the band search at 500 MHz (1.6 %). The planted fault band_bits swaps band bits 0 and 1 where the band code enters the ring (the ring's instance in the top and in the osc bench's deck), so codes 1 and 2 and codes 5 and 6 trade places. On a patched copy the osc bench at tt read -18.7 % (and an overlap of -0.85 %), against 9.2 % on the clean ring, a margin of 7.2 points over the limit.
 

@@ -181,7 +181,7 @@ The project needs these tools on the machine: ngspice 45, xschem with the SKY130
 | `make lock` | the main job: netlists every cell and runs the closed loop at tt through `signoff sim`, about 10 minutes (the loop bench at tt took 604 s of wall clock beside the model bench, commit c3f5c36) |
 | `make test` | the tests: pytest on the measurement code, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-Other targets: `make bench-NAME CORNER=ss_hot` runs one bench outside signoff, `make model` runs the real-number model alone at channel 2, `make parameters` writes the model's parameter sets in tests/cases from block runs at tt, ss_hot and ff_cold (about 7 minutes on three cores), `make -C logic lint reset synth` lints, reset-tests and synthesises the logic, `make cosim` builds the logic's library for the loop bench's settling run (`make`, `make test` and the bench targets call it), `make loop-full` runs the whole acquisition on transistors at tt (hours of CPU, not run yet), and `make plots` draws the tuning curves, the lock transient, the co-simulated logic's start, the phase noise by source and the step responses into doc/plots. CI runs `.ci/run`, which calls `make setup`, `make netlist`, `make model` and `make test`.
+Other targets: `make bench-NAME CORNER=ss_hot` runs one bench outside signoff, `make model` runs the real-number model alone at channel 2, `make parameters` writes the model's parameter sets in tests/cases from block runs at tt, ss_hot and ff_cold (about 7 minutes on three cores), `make -C logic lint reset synth` lints, reset-tests and synthesises the logic, `make cosim` builds the logic's library for the loop bench's settling run (`make`, `make test` and the bench targets call it), `make loop-full` runs the whole acquisition on transistors at tt (hours of CPU, not run yet), `make osc-crossings` runs the osc bench at four crossings of the specification's ranges into build/crossings (about 330 to 390 CPU-s each), and `make plots` draws the tuning curves, the lock transient, the co-simulated logic's start, the phase noise by source and the step responses into doc/plots. CI runs `.ci/run`, which calls `make setup`, `make netlist`, `make model` and `make test`.
 
 ## Layout of the tree
 

@@ -93,7 +93,25 @@ The amplifier of replica_bias holds the replica's low level by driving vbn. Its 
 
 `make osc-crossings` runs the osc bench outside signoff at the crossings of the specification's ranges, one after another, into build/crossings/. slow_cold (ss, 1.71 V, -40 C, high passives) and fast_hot (ff, 1.71 V, 125 C, low passives) are ss_hot at -40 C and ff_cold at 125 C and 1.71 V, so signoff/koulock.toml also holds the overlap and the replica margin there as rows with `at`. The passives' crossings take each process with the other's resistors and capacitors, which a row's `at` can't set.
 
-CROSSINGS_TABLE
+| Figure (osc bench, schematic, `make osc-crossings` of commit 0478e38's ring) | slow_cold | fast_hot | ss, 1.71 V, 125 C, low passives | ff, 1.89 V, -40 C, high passives |
+|---|---|---|---|---|
+| lowest frequency (band 0, window top), MHz | 135.7 | 386.8 | 303.2 | 206.8 |
+| highest frequency (band 7, window bottom), MHz | 1221.4 | 1445.6 | 1267.6 | 1659.7 |
+| smallest band overlap, % | 100.3 | 9.32 | 14.8 | 106.8 |
+| smallest step between consecutive bands at the window's centre, % | 10.17 | 8.53 | 8.97 | 9.82 |
+| \|Kvco\|/f over every band, 1/V | 1.158 to 1.974 | 0.319 to 0.812 | 0.454 to 0.859 | 0.610 to 2.263 |
+| replica loop phase margin, smallest, deg | 65.1 | 75.9 | 58.7 | 92.1 |
+| replica loop crossover, MHz | 77 to 206 | 104 to 223 | 86 to 185 | 161 to 421 |
+| band 7 at vctl 0 V, MHz | 1510.0 | 1549.2 | not converted | not converted |
+| prescaler divides at the ring's top frequency | yes | yes | no | no |
+| every band divides at vctl = 0 V | yes | yes | no: band 7 up to 0.45 V | no: bands 4 to 7 up to 0.45 V |
+| channel 2 band, code and predicted lock, V | 7, 32, 0.611 | 4, 78, 0.687 | not reached | not reached |
+| ring current and power at the channel 2 lock point | 1.64 mA, 2.81 mW | 2.82 mA, 4.81 mW | not reached | not reached |
+| control path, ns and immediate share | 1.14, -0.84 | 1.90, 0.00 | not reached | not reached |
+| converter duty over every window point, % | 47.4 to 50.6 | 45.3 to 49.0 | not reached | not reached |
+| osc bench CPU time, s | 329 | 356 | 735 for both, with their replica loops | |
+
+The runs at the passives' crossings stopped where ring_to_cmos, biased by beta_bias, lost its swing at the top bands (doc/notes/ring-converter-at-high-reference.md). Their frequencies, overlap, steps and gains come from the sweep at the window's ends and middle that they ran before that step, and their margins from their replica loop runs. Against the rows' limits: the overlap holds at every crossing, the replica margin at every crossing, |Kvco|/f falls below 0.35 per volt at fast_hot (0.319) and rises above 2.2 at ff, -40 C with high passives (2.263), and the converter fails the prescaler and ground checks at both passives' crossings.
 Each band spans 1.80 to 2.07 to 1 over the window at tt (1.51 to 1.63 at ss_hot, 2.15 to 2.54 at ff_cold), wider than the 1.5 to 1.6 that the plan asks, since the tuned part is now a larger share of the slice bias. The bands step 9 to 31 % apart at the window's centre (linear slices, a step of one unit on 2.8 to 9.8 units). At the same band and vctl the ring runs about 1.7 times faster at ff_cold than at ss_hot, because its nodes swing about 0.5 V and the slices work in triode, so the delay follows the devices' mobility. The margins left for the drawn ring's slowdown are the highest frequency at ss_hot (12.4 % above 1000 MHz), the lowest at ff_cold (46 % below 500 MHz) and band 7 at vctl 0 V at ff_cold (16 % below the prescaler's 2.5 GHz in the dividers bench).
 
 | Band ends over the window, MHz (osc bench sweep of the runs above, schematic) | tt | ss_hot | ff_cold |

@@ -63,7 +63,7 @@ ring_to_cmos is an lvt nfet pair with triode loads (320 uA tail), inverters with
 | every band divides at vctl = 0 V | yes | yes | yes |
 | osc bench CPU time, s | 346 | 317 | 387 |
 
-These come from `signoff sim signoff/koulock.toml osc --corner NAME` on the schematic of the ring with its reference from beta_bias, the fixed part at eight times the reference and RZERO (the rows of that configuration without its crossing rows, run two at a time). The ring power is the ring's supply current at the lock point times vdd. The band and pump code follow the logic's calibration rule on the monitor's counts (below). The sweep reads each point from 8 to 44 ns after the kick (4 to 16 ns before), because band 0 at vctl 0 V runs near 430 MHz at ss_hot and its prescaler output needs three edges in the record. The tuning curves at tt in doc/plots/tuning_tt.png are from the ring before this change.
+These come from `signoff sim signoff/koulock.toml osc --corner NAME` on the schematic of commit 93b35d8: the ring with its reference from beta_bias, the fixed part at eight times the reference and RZERO (the rows of that configuration without its crossing rows, run two at a time). The ring power is the ring's supply current at the lock point times vdd. The band and pump code follow the logic's calibration rule on the monitor's counts (below). The sweep reads each point from 8 to 44 ns after the kick (4 to 16 ns before), because band 0 at vctl 0 V runs near 430 MHz at ss_hot and its prescaler output needs three edges in the record. The tuning curves at tt in doc/plots/tuning_tt.png are from the ring before this change.
 
 The ring's reference comes from a beta_bias instance in every ring bench (the ring_loads deck), as in the top, and so do the converters' references. The line's and the indicator's outputs of that instance go to vdd, since their drains reach no other output. Before this change the benches fed an ideal 20 uA through a kit mirror, where beta_bias gives 20.4, 21.5 and 20.8 uA at the three corners and 13.9 to 31.7 uA at the crossings. With beta_bias the fixed part at twelve times the reference left bands 0 and 1 0.57 % of overlap at ss, 1.71 V, 125 C with low passives (doc/notes/ring-bands-overlap-with-beta-bias.md). At eight times, the tuned part is a larger share of the slice bias, every band spans more, and RDEG at twice its width (about 0.5 kOhm) keeps the ring's top at ss_hot. MNFIX and its reference MND are twice as wide and their resistors a quarter shorter, so MNFIX stays in saturation over the window at ss_hot (doc/notes/replica-fixed-part-headroom.md). The slices of delay_cell are unchanged.
 
@@ -110,6 +110,8 @@ The amplifier of replica_bias holds the replica's low level by driving vbn. Its 
 | control path, ns and immediate share | 1.14, -0.84 | 1.90, 0.00 | not reached | not reached |
 | converter duty over every window point, % | 47.4 to 50.6 | 45.3 to 49.0 | not reached | not reached |
 | osc bench CPU time, s | 329 | 356 | 735 for both, with their replica loops | |
+
+The four crossing rows of signoff/koulock.toml, run by `signoff sim` from a configuration of those rows alone on the same schematic, read the same overlap and margins at slow_cold and fast_hot to the last digit (100.309 and 9.317 %, 65.13 and 75.89 deg).
 
 The runs at the passives' crossings stopped where ring_to_cmos, biased by beta_bias, lost its swing at the top bands (doc/notes/ring-converter-at-high-reference.md). Their frequencies, overlap, steps and gains come from the sweep at the window's ends and middle that they ran before that step, and their margins from their replica loop runs. Against the rows' limits: the overlap holds at every crossing, the replica margin at every crossing, |Kvco|/f falls below 0.35 per volt at fast_hot (0.319) and rises above 2.2 at ff, -40 C with high passives (2.263), and the converter fails the prescaler and ground checks at both passives' crossings.
 Each band spans 1.80 to 2.07 to 1 over the window at tt (1.51 to 1.63 at ss_hot, 2.15 to 2.54 at ff_cold), wider than the 1.5 to 1.6 that the plan asks, since the tuned part is now a larger share of the slice bias. The bands step 9 to 31 % apart at the window's centre (linear slices, a step of one unit on 2.8 to 9.8 units). At the same band and vctl the ring runs about 1.7 times faster at ff_cold than at ss_hot, because its nodes swing about 0.5 V and the slices work in triode, so the delay follows the devices' mobility. The margins left for the drawn ring's slowdown are the highest frequency at ss_hot (12.4 % above 1000 MHz), the lowest at ff_cold (46 % below 500 MHz) and band 7 at vctl 0 V at ff_cold (16 % below the prescaler's 2.5 GHz in the dividers bench).

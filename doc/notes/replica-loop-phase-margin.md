@@ -1,4 +1,4 @@
-# The replica loop had 28 to 46 degrees of phase margin
+# The replica loop had 31 to 48 degrees of phase margin
 
 replica_bias holds the replica's low level with an amplifier that drives vbn, the tail gates of the replica and of the three delay cells. Its loop runs from vbn through the replica tail MRTAIL, the replica node rep and the amplifier back to vbn.
 
@@ -10,6 +10,8 @@ Loop gain broken at the replica tail's gate, the osc bench's probe in its own co
 |---|---|---|---|
 | voltage alone | 85 to 178 | 28.7 to 42.5 | 50.3 to 55.4 |
 | voltage and current, combined | 87 to 184 | 33.5 to 45.8 | 50.3 to 55.4 |
+
+The same probe, combined injection, on the cells of commit 842da0a at every band end gave 33.3 to 40.6 deg at tt (crossover 98 to 195 MHz), 30.8 to 36.1 at ss_hot (77 to 144 MHz) and 35.6 to 48.3 at ff_cold (125 to 262 MHz). With RZERO the osc bench reads 74.2 to 98.7, 63.3 to 87.4 and 87.0 to 110.0 deg (`signoff sim signoff/koulock.toml osc --corner NAME`, schematic of commit 93b35d8).
 
 A first probe that put its source between the amplifier's drains and vbn read a flat 430 up to 10 GHz. There the source sat between a small node (the amplifier's drains) and a large one (three tail gates), so the voltage injection measured the ratio of their capacitances and not the loop. The probe now breaks at MRTAIL's gate, whose driving side carries the tail gates' capacitance, and combines a voltage and a current injection at the same break, so no impedance ratio remains.
 

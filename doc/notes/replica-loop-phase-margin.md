@@ -4,7 +4,7 @@ replica_bias holds the replica's low level with an amplifier that drives vbn, th
 
 ## Failing case
 
-Loop gain broken at the replica tail's gate, the osc bench's probe in its own copy of replica_bias, at both window ends of every band. At tt on the ring before this change (probe runs outside signoff, schematic):
+Loop gain broken at the replica tail's gate, the osc bench's probe in its own copy of replica_bias, at both window ends of every band. At tt on the ring with the fixed part at eight times the reference and without RZERO (probe runs outside signoff, schematic):
 
 | Injection | crossover, MHz | phase margin, deg | DC gain, dB |
 |---|---|---|---|

@@ -296,37 +296,37 @@ C {lab_pin.sym} 860 1230 0 1 {name=l147 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 820 1200 0 0 {name=l148 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 1200 0 1 {name=l149 sig_type=std_logic lab=vss}
 T {quarter copy of the on side} 800 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 1200 0 0 {name=MRTAIL L=0.3 W=70.0 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 1200 0 0 {name=MRTAIL L=0.3 W=77.0 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 1170 0 1 {name=l150 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 1180 1230 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1140 1200 0 0 {name=l152 sig_type=std_logic lab=vbn_drive}
 C {lab_pin.sym} 1180 1200 0 1 {name=l153 sig_type=std_logic lab=vss}
 T {quarter copy of the tail} 1120 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 1200 0 0 {name=MDR L=0.7 W=0.42 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 1200 0 0 {name=MDR L=0.7 W=0.46 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1500 1230 0 1 {name=l154 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1500 1170 0 1 {name=l155 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1460 1200 0 0 {name=l156 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1500 1200 0 1 {name=l157 sig_type=std_logic lab=vdd}
 T {quarter diode} 1440 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1200 0 0 {name=MFR L=0.5 W=1.645 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1200 0 0 {name=MFR L=0.5 W=1.81 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 1230 0 1 {name=l158 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1820 1170 0 1 {name=l159 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 1200 0 0 {name=l160 sig_type=std_logic lab=vbpb}
 C {lab_pin.sym} 1820 1200 0 1 {name=l161 sig_type=std_logic lab=vdd}
 T {quarter fixed slice} 1760 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 1200 0 0 {name=MS0R L=0.5 W=0.5875 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 1200 0 0 {name=MS0R L=0.5 W=0.645 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2140 1230 0 1 {name=l162 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 2140 1170 0 1 {name=l163 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 1200 0 0 {name=l164 sig_type=std_logic lab=sel0}
 C {lab_pin.sym} 2140 1200 0 1 {name=l165 sig_type=std_logic lab=vdd}
 T {quarter band bit 0} 2080 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 1200 0 0 {name=MS1R L=0.5 W=0.5875 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 1200 0 0 {name=MS1R L=0.5 W=0.645 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2460 1230 0 1 {name=l166 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 2460 1170 0 1 {name=l167 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 1200 0 0 {name=l168 sig_type=std_logic lab=sel1}
 C {lab_pin.sym} 2460 1200 0 1 {name=l169 sig_type=std_logic lab=vdd}
 T {quarter band bit 1} 2400 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1440 0 0 {name=MS2R L=0.5 W=0.5875 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1440 0 0 {name=MS2R L=0.5 W=0.645 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1470 0 1 {name=l170 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 220 1410 0 1 {name=l171 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 1440 0 0 {name=l172 sig_type=std_logic lab=sel2}

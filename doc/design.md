@@ -255,23 +255,23 @@ The drawn ring must keep 8 % of margin on the osc rows that the slowdown moves: 
 
 As drawn, at today's sizes, the extracted ring reaches 1052.1 MHz there, 5.2 % over 1000 MHz, so it misses the 8 % margin. The other two hold with room to spare: 316.5 MHz at ff_cold's band 0 (36.7 % below 500 MHz) and 1937.9 MHz at ff_cold's band 7 at 0 V (22.5 % below 2.5 GHz).
 
-We propose to widen every load and the tail by 10 %, with their copies in replica_bias, and to keep the pair as it is. The loads set the ring's conductance, while much of the output node's charge sits in the next stage's pair gates and the pair drains, which stay, so the frequency rises by most of the widening (6.5 % at ss_hot's band 7 in the study below). The tail carries the 10 % more current at the same saturation voltage, and the replica keeps the quarter-size ratio, so the low level stays at 0.45 vdd.
+So every load and the tail are widened by 10 %, with their copies in replica_bias, and the pair stays as it is (the replica's copies rounded to the 5 nm grid). The loads set the ring's conductance, while much of the output node's charge sits in the next stage's pair gates and the pair drains, which stay, so the frequency rises by most of the widening (6.5 % at ss_hot's band 7 in the study below). The tail carries the 10 % more current at the same saturation voltage, and the replica keeps the quarter-size ratio, so the low level stays at 0.45 vdd.
 
-| Device | Today, W um | Proposed, W um |
+| Device | Before, W um | Now, W um |
 |---|---|---|
 | delay_cell MDP, MDN | 1.2 | 1.32 |
 | delay_cell MFP, MFN | 6.58 | 7.24 |
 | delay_cell slice unit (MS0, MS1, MS2) | 2.35 | 2.585 |
 | delay_cell MTAIL | 280 | 308 |
 | delay_cell MINP, MINN | 76 | 76 |
-| replica_bias MDR | 0.42 | 0.462 |
+| replica_bias MDR | 0.42 | 0.46 |
 | replica_bias MFR | 1.645 | 1.81 |
-| replica_bias slice unit (MS0R, MS1R, MS2R) | 0.5875 | 0.646 |
+| replica_bias slice unit (MS0R, MS1R, MS2R) | 0.5875 | 0.645 |
 | replica_bias MRTAIL | 70 | 77 |
 
-Lengths and counts stay. The script drew a cell with other sizes just as cleanly: with loads twice as wide, the pair 1.3 times as wide and MS2 at m=3 (a run outside make on this tree) it passed DRC and LVS at 1788.1 um2. `make drawn-cell-study LOADS=1.1` writes these sizes into copies of the two netlists under build/drawn-cell, draws and extracts the cell from them with the same script (zero DRC errors and an LVS match, 1411.7 um2) and runs the same points. The committed schematics are not resized. On commit ffd7133 (163 CPU-s on two cores) the study read:
+Lengths and counts stay. The script drew a cell with other sizes just as cleanly: with loads twice as wide, the pair 1.3 times as wide and MS2 at m=3 (a run outside make on this tree) it passed DRC and LVS at 1788.1 um2. `make drawn-cell-study LOADS=1.1` writes these sizes into copies of the two netlists under build/drawn-cell, draws and extracts the cell from them with the same script (zero DRC errors and an LVS match, 1411.7 um2) and runs the same points. On commit ffd7133, before the schematics were resized, (163 CPU-s on two cores) the study read:
 
-| Figure (extracted layout at the proposed sizes, calibration form) | Today | Proposed | Limit with 8 % margin |
+| Figure (extracted layout, calibration form) | Before | Study at 1.1 | Limit with 8 % margin |
 |---|---|---|---|
 | band 7, window bottom, ss_hot, MHz | 1052.1 | 1120.4 | at least 1080, or about 1119 with twice the routing estimate |
 | band 0, window top, ff_cold, MHz | 316.5 | 335.8 | at most 463 |
@@ -281,6 +281,19 @@ Lengths and counts stay. The script drew a cell with other sizes just as cleanly
 With twice the routing estimate the proposed ring would read about 1081 MHz at ss_hot, 8.1 % over the limit (scaled by the review's 3.5 %). The schematic ring at the proposed sizes reads 1184.7 MHz there, and the extracted ring 0.946 of it.
 
 Power and jitter hold. At one frequency the proposed ring draws 1.3 % more current than today's (the last row), about 0.03 mA of the ring's 2.15 mA at 1 GHz, or 0.05 mW on the loop's 10.50 mW at tt (loop bench, transistor run, rehearsal of e80e079), inside both power rows. A uniform widening of the slices leaves the ring's relative gain to vbpb as it was, so the bias's share of the jitter stays, and the ring's own share falls slightly, since its nodes carry the layout's extra charge at the same swing and current. These two statements are estimates from the runs above and were not made by the noise budget. The study did not run the osc bench's other rows (band overlap, band order and gain), which move little when every slice widens by the same factor, and the whole ring's layout must show them again.
+
+The schematics now carry these sizes, with the ring's bias from beta_bias and the replica loop's zero (Oscillator, above). `make drawn-cell` on the resized cell (commit after 529a2c8, 174 CPU-s, extracted layout against schematic, calibration form) read:
+
+| Corner | Band | vctl, V | Schematic, MHz | Extracted, MHz | Ratio |
+|---|---|---|---|---|---|
+| tt | 0 | 1.15 | 267.9 | 243.4 | 0.909 |
+| tt | 7 | 0.45 | 1553.1 | 1458.7 | 0.939 |
+| ss_hot | 0 | 1.06 | 260.9 | 239.7 | 0.919 |
+| ss_hot | 7 | 0.45 | 1192.8 | 1127.5 | 0.945 |
+| ff_cold | 0 | 1.24 | 290.4 | 259.7 | 0.894 |
+| ff_cold | 7 | 0.00 | 2219.6 | 2076.7 | 0.936 |
+
+Band 7 at the window's bottom at ss_hot reaches 1127.5 MHz extracted, 12.8 % over 1000 MHz, and about 1088 MHz, 8.8 %, with twice the routing estimate. Band 0 at ff_cold's window top reads 259.7 MHz, and band 7 at 0 V at ff_cold 2219.6 MHz on the schematic, 11 % below the prescaler's 2.5 GHz.
 
 ## Dividers
 

@@ -1,7 +1,7 @@
 """Block runs and fits that several benches share.
 
-- the ring's control path: a 20 mV vctl step at the lock point and the lag fitted to it (osc bench,
-  settling fit, model bench, parameter sets)
+- the ring's control path: a 20 mV vctl step at the channel's control point and the second-order lag
+  fitted to it (osc bench, settling fit, model bench, parameter sets)
 - pump_narrow and pump_wide: their DC halves, their net charge with the feedback on time, late and
   early, and Icp as the loop sees it (model, step and loop benches, parameter sets)
 - the narrow PFD's reset pulse, and loop_filter's R, Rs, C1 and C2 from its impedance (model and step
@@ -17,8 +17,8 @@ import sys
 from dataclasses import dataclass, replace
 
 import numpy as np
-from scipy.optimize import least_squares, minimize_scalar
-from scipy.signal import lfilter
+from scipy.optimize import least_squares, minimize, minimize_scalar
+from scipy.signal import cont2discrete, lfilter
 
 from benches import calibration, measure
 from benches.measure import MeasurementError
@@ -37,13 +37,11 @@ def log(bench, text):
 
 # Ring control path
 
-# control step at the lock point, through the loop filter's R and C2
+# control step at the lock point
 CONTROL_STEP_V = 0.02
-CONTROL_STEP_AT_S = 60e-9
 # The replica bias settles from the kick within 40 ns, so the fit starts there.
 CONTROL_FIT_FROM_S = 40e-9
 CONTROL_RECORD_FROM_S = 38e-9
-CONTROL_STOP_S = 260e-9
 CONTROL_TIME_STEP_S = 20e-12
 TIME_CONSTANT_RANGE_S = (0.5e-9, 2e-6)
 
@@ -157,36 +155,176 @@ def fit_control_response(t, vctl, edges, step_time, fit_from, cycles=4):
     return float(np.exp(log_tau)), 0.0, float(abs(b) / f0), residual
 
 
-def control_run(bench, band, vctl, psel=2):
-    """A 20 mV vctl step at the lock point: the ring's response, its current and the run's CPU time."""
+# The control path's one fit, for every bench and the parameter sets. An ideal source steps vctl itself,
+# so the step is far sharper than the replica loop's ringing, and each period of the ring's differential
+# output gives one frequency: the ring's own periods carry no prescaler pattern. Through the filter's R
+# and C2 the step rose with a 12 ns time constant, and a lag and an immediate part of the same
+# tau (1 - share) could not be told apart (doc/notes/osc-control-path-one-fit.md).
+CONTROL_FIT_STEP_AT_S = 60e-9
+CONTROL_FIT_STOP_S = 160e-9
+CONTROL_FIT_RAMP_S = 50e-12
+CONTROL_FIT_CYCLES = 1
+RINGING_TIME_CONSTANT_RANGE_S = (0.1e-9, 30e-9)
+# At the damping's ceiling the second pole lies 256 times above the first: a single lag.
+DAMPING_RANGE = (0.1, 8.0)
+SHARE_RANGE = (-1.0, 3.0)
+# a fit held at the share's bound may end this far past it
+SHARE_TOLERANCE = 0.01
+
+
+def ringing_lag(u, time_constant, damping, dt):
+    """u on a uniform grid through 1 / (1 + s tau + (s tau / (2 damping))^2), starting at rest.
+
+    tau is the lag's mean delay, as a single pole's time constant, and damping the poles' damping
+    ratio: below 1 they ring, and at a large damping the lag is a single pole of tau.
+    """
+    if not (time_constant > 0 and damping > 0 and dt > 0):
+        raise MeasurementError(f"lag needs a positive time constant, damping and step, got "
+                               f"{time_constant}, {damping} and {dt}")
+    second = (time_constant / (2 * damping)) ** 2
+    numerator, denominator, _ = cont2discrete(([1.0], [second, time_constant, 1.0]), dt, method="foh")
+    return lfilter(np.ravel(numerator), denominator, u)
+
+
+def ringing_hz(time_constant, damping):
+    """Frequency at which the lag rings, 0 for damping 1 and above."""
+    if damping >= 1:
+        return 0.0
+    natural = 2 * damping / time_constant
+    return float(natural * math.sqrt(1 - damping ** 2) / (2 * math.pi))
+
+
+def fit_control_ringing(t, vctl, edges, step_time, fit_from, cycles=CONTROL_FIT_CYCLES):
+    """Second-order lag plus an immediate part from the ring's edges after a vctl step.
+
+    The model is f = f0 + a u + b ringing_lag(u, tau, damping), with u the measured vctl less its value
+    before the step, compared with the measured frequency as a mean over each window of cycles periods.
+    Returns a dict: time_constant_s, damping, fast_share a / (a + b), gain_per_v |a + b| / f0 and
+    residual_hz, the rms residual.
+    """
+    t = np.asarray(t, dtype=float)
+    vctl = np.asarray(vctl, dtype=float)
+    if t.ndim != 1 or t.shape != vctl.shape or t.size < 10:
+        raise MeasurementError(f"time and vctl must be equal records, got {t.shape} and {vctl.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(vctl))) or np.any(np.diff(t) <= 0):
+        raise MeasurementError("vctl record is not finite or its time does not rise")
+    if not t[0] <= fit_from < step_time < t[-1]:
+        raise MeasurementError(f"step at {step_time:g} s and fit from {fit_from:g} s lie outside the record")
+    start, stop, freq = windowed_frequency(edges, cycles)
+    inside = (start >= fit_from) & (stop <= t[-1])
+    start, stop, freq = start[inside], stop[inside], freq[inside]
+    if (stop <= step_time).sum() < 3 or (start >= step_time).sum() < 10:
+        raise MeasurementError(f"{(stop <= step_time).sum()} windows before the step and "
+                               f"{(start >= step_time).sum()} after it are too few")
+    dt = float(np.median(np.diff(t)))
+    grid = np.arange(fit_from, t[-1], dt)
+    u = np.interp(grid, t, vctl)
+    u = u - np.mean(u[grid <= step_time])
+    settled = float(np.mean(u[grid >= grid[-1] - 0.1 * (grid[-1] - step_time)]))
+    if abs(settled) < 1e-3:
+        raise MeasurementError(f"vctl moved by {settled * 1e3:.3g} mV, no step to fit")
+
+    def window_means(x):
+        integral = np.concatenate(([0.0], np.cumsum(0.5 * (x[1:] + x[:-1]) * dt)))
+        return (np.interp(stop, grid, integral) - np.interp(start, grid, integral)) / (stop - start)
+
+    immediate = window_means(u)
+    low = np.log([RINGING_TIME_CONSTANT_RANGE_S[0], DAMPING_RANGE[0]])
+    high = np.log([RINGING_TIME_CONSTANT_RANGE_S[1], DAMPING_RANGE[1]])
+
+    def solve(point):
+        log_tau, log_damping = np.clip(point, low, high)
+        lagged = window_means(ringing_lag(u, np.exp(log_tau), np.exp(log_damping), dt))
+        basis = np.column_stack([np.ones_like(freq), immediate, lagged])
+        coefficients, *_ = np.linalg.lstsq(basis, freq, rcond=None)
+        return coefficients, float(np.sqrt(np.mean((basis @ coefficients - freq) ** 2)))
+
+    # A lag faster than a window, or than its own ringing, can pair with an immediate part of the other
+    # sign and several times the step. Such a pair fits the windows and nothing between them, so a
+    # share outside SHARE_RANGE costs ten times the frequency's whole span a unit.
+    span = float(np.ptp(freq))
+
+    def cost(point):
+        (_, a, b), residual = solve(point)
+        share = a / (a + b) if a + b else np.inf
+        outside = max(SHARE_RANGE[0] - share, share - SHARE_RANGE[1], 0.0)
+        return residual + 10 * span * min(outside, 1e3)
+
+    trials = [(x, y) for x in np.linspace(low[0], high[0], 41) for y in np.linspace(low[1], high[1], 15)]
+    costs = [cost(point) for point in trials]
+    best = np.array(trials[int(np.argmin(costs))])
+    refined = minimize(cost, best, method="Nelder-Mead",
+                       options={"xatol": 1e-4, "fatol": 1e-9 * float(np.ptp(freq) + 1), "maxiter": 400})
+    point = np.clip(refined.x, low, high) if refined.fun <= min(costs) else best
+    (f0, a, b), residual = solve(point)
+    total = a + b
+    if not (np.isfinite(total) and f0 > 0) or abs(total) * abs(settled) < 10 * residual:
+        raise MeasurementError(f"the frequency step ({total * settled:.4g} Hz) is lost in the fit's "
+                               f"residual ({residual:.4g} Hz)")
+    time_constant, damping = (float(x) for x in np.exp(point))
+    # A lag on the range's floor is resolved from no immediate part: the whole step acts at once.
+    if point[0] <= low[0] + 1e-3:
+        return {"time_constant_s": RINGING_TIME_CONSTANT_RANGE_S[0], "damping": DAMPING_RANGE[1],
+                "fast_share": 1.0, "gain_per_v": float(abs(total) / f0), "residual_hz": residual}
+    if point[0] >= high[0] - 1e-3 or time_constant > (t[-1] - step_time) / 3:
+        raise MeasurementError(f"time constant {time_constant:.3g} s is too long for the record after the step")
+    fast_share = float(a / total)
+    if not SHARE_RANGE[0] - SHARE_TOLERANCE <= fast_share <= SHARE_RANGE[1] + SHARE_TOLERANCE:
+        raise MeasurementError(f"immediate share {fast_share:.3g} is out of reason")
+    return {"time_constant_s": time_constant, "damping": damping, "fast_share": fast_share,
+            "gain_per_v": float(abs(total) / f0), "residual_hz": residual}
+
+
+def control_point(choice):
+    """The control path's fit point: the channel's calibrated band at the lock voltage that the
+    calibration predicts from its two tap counts, to the millivolt, at the logic's prescaler select."""
+    vctl = round(float(choice.lock_vctl), 3)
+    if not (choice.band in calibration.BANDS and math.isfinite(vctl) and vctl > 0):
+        raise MeasurementError(f"no control point at band {choice.band}, {vctl} V")
+    return choice.band, vctl, calibration.LOGIC_PSEL
+
+
+def control_fit(bench, choice):
+    """The ring's control path at control_point(choice): a 20 mV step of vctl, the second-order fit, the
+    single-pole fit of the same record beside it, the ring's current and the run's CPU time."""
+    band, vctl, psel = control_point(choice)
     vdd = bench.corner.vdd
-    ratio = psel + 2
-    body = calibration.ring_body(vdd, band, vctl, psel, control_step=CONTROL_STEP_V,
-                                 step_time=CONTROL_STEP_AT_S) + f"""
+    step_at, ramp = CONTROL_FIT_STEP_AT_S, CONTROL_FIT_RAMP_S
+    body = calibration.ring_body(vdd, band, vctl, psel) + f"""
+* vctl stepped at the node itself, past the filter's R and C2
+vstep_control vctl 0 pwl(0 {vctl:.6g} {step_at:.6e} {vctl:.6g} {step_at + ramp:.6e} {vctl + CONTROL_STEP_V:.6g})
 .control
 set wr_singlescale
 set wr_vecnames
-tran {CONTROL_TIME_STEP_S:g} {CONTROL_STOP_S:g} {CONTROL_RECORD_FROM_S:g} {CONTROL_TIME_STEP_S:g}
-wrdata control.txt v(ring_clk) v(vctl) i(vring)
+tran {CONTROL_TIME_STEP_S:g} {CONTROL_FIT_STOP_S:g} {CONTROL_RECORD_FROM_S:g} {CONTROL_TIME_STEP_S:g}
+wrdata control.txt v(ring_p) v(ring_n) v(vctl) i(vring)
 .endc
 """
-    run = bench.run(f"control_band{band}_v{int(round(vctl * 1000)):04d}_p{ratio}", body)
+    run = bench.run(f"control_fit_band{band}_v{int(round(vctl * 1000)):04d}_p{psel + 2}", body)
     wave = run.wave("control.txt")
     t = wave["time"]
-    edges = measure.crossings(t, wave["v(ring_clk)"], vdd / 2, "rise")
-    time_constant, fast_share, gain, residual = fit_control_response(
-        t, wave["v(vctl)"], edges, CONTROL_STEP_AT_S, CONTROL_FIT_FROM_S, cycles=ratio)
-    before = t <= CONTROL_STEP_AT_S
-    return {"time_constant_s": time_constant, "fast_share": fast_share, "gain_per_v": gain,
-            "residual_hz": residual, "current_a": -float(np.mean(wave["i(vring)"][before])),
-            "ring_hz": float(np.mean(windowed_frequency(edges[edges <= CONTROL_STEP_AT_S], ratio)[2])),
-            "cpu_s": run.cpu_s}
+    edges = measure.crossings(t, wave["v(ring_p)"] - wave["v(ring_n)"], 0.0, "rise")
+    result = fit_control_ringing(t, wave["v(vctl)"], edges, step_at, CONTROL_FIT_FROM_S)
+    single = fit_control_response(t, wave["v(vctl)"], edges, step_at, CONTROL_FIT_FROM_S,
+                                  cycles=CONTROL_FIT_CYCLES)
+    before = t <= step_at
+    result.update(band=band, vctl=vctl, psel=psel, ringing_hz=ringing_hz(result["time_constant_s"], result["damping"]),
+                  single_time_constant_s=single[0], single_fast_share=single[1], single_residual_hz=single[3],
+                  current_a=-float(np.mean(wave["i(vring)"][before])),
+                  ring_hz=float(np.mean(windowed_frequency(edges[edges <= step_at], CONTROL_FIT_CYCLES)[2])),
+                  cpu_s=run.cpu_s)
+    return result
 
 
-def control_response(bench, band, vctl, psel=2):
-    """Time constant and immediate share of the ring frequency's response to a small vctl step."""
-    result = control_run(bench, band, vctl, psel)
-    return result["time_constant_s"], result["fast_share"], result["cpu_s"]
+def checked_control(result):
+    """Time constant, damping and immediate share of a control_fit result, each a finite number."""
+    values = tuple(result.get(name) for name in ("time_constant_s", "damping", "fast_share"))
+    for name, value in zip(("time constant", "damping", "immediate share"), values):
+        if isinstance(value, bool) or not (isinstance(value, (int, float, np.floating)) and math.isfinite(value)):
+            raise SimulationError(f"control fit gave a {name} of {value!r}")
+    if not (values[0] > 0 and values[1] > 0):
+        raise SimulationError(f"control fit gave a time constant of {values[0]!r} s and damping {values[1]!r}")
+    return tuple(float(x) for x in values)
 
 
 # Pumps and PFD
@@ -526,15 +664,6 @@ def lock_slope(bench, channel, band, predicted, target_hz, psel):
     return lock_point(low, f_low, high, f_high, target_hz)
 
 
-def control_path(bench, band, vctl, psel):
-    """Time constant of the ring's control path and the share of a vctl step that acts at once."""
-    tau, share, _ = control_response(bench, band, round(vctl, 4), psel)
-    for name, value in (("time constant", tau), ("immediate share", share)):
-        if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value)):
-            raise SimulationError(f"control_response gave a {name} of {value!r}")
-    return float(tau), float(share)
-
-
 def fit_channel(bench, channel, reset_s, calibrated=None):
     """Band, code, lock point, pump currents, filter and control pole of one channel.
 
@@ -553,10 +682,10 @@ def fit_channel(bench, channel, reset_s, calibrated=None):
     icp_dc, icp_wide = pump_currents(bench, channel, choice.code, vctl)
     icp, _ = pump_gain(bench, channel, choice.code, vctl)
     passives = filter_values(bench, channel, vctl)
-    tau, share = control_path(bench, choice.band, vctl, psel)
+    tau, damping, share = checked_control(control_fit(bench, choice))
     narrow = linear.Params(icp_a=icp, r_ohm=passives["r_ohm"], c1_f=passives["c1_f"], c2_f=passives["c2_f"],
                            kvco_hz_per_v=kvco, divide=n, compare_hz=REFERENCE_HZ, tau_s=tau,
-                           fast_share=share, reset_s=reset_s)
+                           fast_share=share, damping=damping, reset_s=reset_s)
     # Rs's transmission gate loads vctl in wide mode, so the wide loop takes its capacitors from the wide fit.
     wide = replace(linear.wide_params(narrow, passives["rs_ohm"], icp_wide),
                    c1_f=passives["wide_c1_f"], c2_f=passives["wide_c2_f"])
@@ -565,7 +694,7 @@ def fit_channel(bench, channel, reset_s, calibrated=None):
         f"(DC {icp_dc * 1e6:.1f}), "
         f"wide {icp_wide * 1e6:.0f} uA, R {passives['r_ohm']:.0f}, Rs {passives['rs_ohm']:.0f} Ohm, "
         f"C1 {passives['c1_f'] * 1e12:.2f}, C2 {passives['c2_f'] * 1e12:.3f} pF, tau {tau * 1e9:.2f} ns, "
-        f"immediate share {share:.2f}")
+        f"damping {damping:.3f}, immediate share {share:.2f}")
     return choice, vctl, narrow, wide, {**passives, "icp_dc_a": icp_dc}
 
 

@@ -196,6 +196,7 @@ def main(corner_name="tt"):
             f"{prefix}_icp_wide_ua": wide.icp_a * 1e6,
             f"{prefix}_tau_ns": narrow.tau_s * 1e9,
             f"{prefix}_fast_share": narrow.fast_share,
+            f"{prefix}_damping": narrow.damping,
             f"{prefix}_filter_r_ohm": narrow.r_ohm,
             f"{prefix}_filter_rs_ohm": passives["rs_ohm"],
             f"{prefix}_filter_c1_pf": narrow.c1_f * 1e12,

@@ -250,7 +250,7 @@ def main(corner_name):
     # channel 2 as the benches calibrate it, and its control path at the lock point
     try:
         choice = calibration.calibrate(bench, TARGET_HZ)
-        control = blocks.control_run(bench, choice.band, choice.lock_vctl)
+        control = blocks.control_fit(bench, choice)
     except MeasurementError as err:
         raise SimulationError(f"channel 2: {err}") from err
     log(f"channel 2: band {choice.band}, predicted lock {choice.lock_vctl:.4f} V, secant |Kvco|/f "

@@ -8,7 +8,7 @@ own fits, and the step bench writes its model's values with set_text and table_v
 Runs of a set, side by side on the bench's jobs:
 - the ring with its loads in every band at each point of table_points (calibration.ring_frequency),
   from which benches/calibration.py's band choice and pump code give each channel's band, code and lock
-- the control step at channel 2's band and lock (blocks.control_response)
+- the control step at channel 2's control point (blocks.control_fit), the osc bench's own run
 - the pumps at channel 2's code and lock: the DC halves (blocks.pump_halves) and the narrow pump's
   net charge on time, 200 ps late and 200 ps early (blocks.pump_charge, blocks.effective_halves)
 - the loop filter's impedance at channel 2's lock (blocks.filter_values)
@@ -78,7 +78,8 @@ PLAN = {
 }
 
 # Every name of a set, in the order it is written. The ring table's names come after RING_POINTS.
-ORDER = ["RING_STEP", "RING_CONTROL_TIME_CONSTANT", "RING_CONTROL_FAST_SHARE", "RING_CONVERTER_DELAY",
+ORDER = ["RING_STEP", "RING_CONTROL_TIME_CONSTANT", "RING_CONTROL_DAMPING", "RING_CONTROL_FAST_SHARE",
+         "RING_CONVERTER_DELAY",
          "RING_POINTS", *[f"RING_VCTL_{k}" for k in range(MOST_POINTS)],
          *[f"RING_FREQUENCY_{b}_{k}" for b in range(BANDS) for k in range(MOST_POINTS)],
          "OUTPUT_BUFFER_DELAY", "PRESCALER_CLOCK_TO_OUTPUT", "DIVIDER_CLOCK_TO_OUTPUT", "MONITOR_CLOCK_TO_OUTPUT",
@@ -311,7 +312,7 @@ def corner_values(bench, given=None):
         raise SimulationError(f"channel {SET_CHANNEL} on the table: {err}") from err
     code = choice.code
     with ThreadPoolExecutor(jobs) as pool:
-        control = pool.submit(blocks.control_response, bench, choice.band, round(lock, 4), psel)
+        control = pool.submit(blocks.control_fit, bench, choice)
         halves = pool.submit(blocks.pump_halves, bench, code, lock)
         charges = {name: pool.submit(blocks.pump_charge, bench, code, lock, narrow_offset=offset,
                                      tag=f"pump_charge_{name}")
@@ -321,7 +322,7 @@ def corner_values(bench, given=None):
         reset = None if reset_width is not None else \
             pool.submit(blocks.reset_pulse, bench, calibration.window_centre(vdd))
         trips = pool.submit(blocks.model_values, bench)
-        time_constant, fast_share, _ = control.result()
+        time_constant, damping, fast_share = blocks.checked_control(control.result())
         currents, _ = halves.result()
         charge = {name: job.result()[0] for name, job in charges.items()}
         passives = passives.result()
@@ -331,8 +332,8 @@ def corner_values(bench, given=None):
     effective = blocks.effective_halves(charge["zero"]["offset_current"], charge["late"]["offset_current"],
                                        charge["early"]["offset_current"], blocks.CHARGE_OFFSET_S)
 
-    values = {"RING_STEP": RING_STEP, "RING_CONTROL_TIME_CONSTANT": float(time_constant),
-              "RING_CONTROL_FAST_SHARE": float(fast_share)}
+    values = {"RING_STEP": RING_STEP, "RING_CONTROL_TIME_CONSTANT": time_constant, "RING_CONTROL_DAMPING": damping,
+              "RING_CONTROL_FAST_SHARE": fast_share}
     values.update(table_values(points, rows))
     values.update(PLAN)
     values.update(trips)
@@ -351,7 +352,7 @@ def corner_values(bench, given=None):
         "START_VCTL": float(lock),
     })
     log(f"{bench.corner.name}: channel {SET_CHANNEL} band {choice.band}, code {code}, lock {lock:.4f} V, control "
-        f"lag {time_constant * 1e9:.2f} ns with {fast_share:.3f} at once, narrow unit "
+        f"lag {time_constant * 1e9:.2f} ns, damping {damping:.3f}, {fast_share:.3f} at once, narrow unit "
         f"{values['NARROW_UP_UNIT_CURRENT'] * 1e6:.3f} and {values['NARROW_DOWN_UNIT_CURRENT'] * 1e6:.3f} uA, wide "
         f"{values['WIDE_UP_UNIT_CURRENT'] * 1e6:.2f} and {values['WIDE_DOWN_UNIT_CURRENT'] * 1e6:.2f} uA, offset "
         f"{values['NARROW_OFFSET_CURRENT'] * 1e9:.1f} nA, R {passives['r_ohm']:.0f}, Rs {passives['rs_ohm']:.0f} "
@@ -366,11 +367,12 @@ def corner_header(corner_name, values):
     vdd = values["VDD"]
     vctl, rows = table_of(values)
     lines = [f"Written by {GENERATOR} at corner {corner_name} from block runs of the schematic: "
-             "calibration.ring_frequency, blocks.control_response, blocks.pump_halves, blocks.pump_charge, "
+             "calibration.ring_frequency, blocks.control_fit, blocks.pump_halves, blocks.pump_charge, "
              "blocks.filter_values, blocks.reset_pulse, blocks.model_values.",
              f"Ring table: every band at {', '.join(f'{v:.4g}' for v in vctl)} V, held at both ends.",
-             f"Pumps, filter and control path at channel {SET_CHANNEL}'s code and lock, the narrow pump's halves "
-             "from its net charge with the feedback 200 ps late and early.",
+             f"Pumps and filter at channel {SET_CHANNEL}'s code and lock, the narrow pump's halves "
+             "from its net charge with the feedback 200 ps late and early. Control path at channel "
+             f"{SET_CHANNEL}'s control point (blocks.control_point), a second-order lag and an immediate part.",
              "Lock indicator: dwell and trip points from its own run, duty shares the indicator bench's.",
              "Converter, divider and reference-side delays and the line's values are the plan's, with no "
              "short run to measure them.",

@@ -85,6 +85,7 @@ def figures_of(values, corner_cpu_s):
         "band7_high_end_mhz": ends[7][1] / 1e6,
         "control_time_constant_ns": values["RING_CONTROL_TIME_CONSTANT"] * 1e9,
         "control_fast_share": values["RING_CONTROL_FAST_SHARE"],
+        "control_damping": values["RING_CONTROL_DAMPING"],
         "narrow_up_unit_ua": values["NARROW_UP_UNIT_CURRENT"] * 1e6,
         "narrow_down_unit_ua": values["NARROW_DOWN_UNIT_CURRENT"] * 1e6,
         "wide_up_unit_ua": values["WIDE_UP_UNIT_CURRENT"] * 1e6,

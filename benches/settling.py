@@ -82,6 +82,8 @@ class Fit:
     frequency: tuple
     time_constant_s: float
     fast_share: float
+    # the lag's damping ratio: at the fit's ceiling a single pole
+    damping: float = blocks.DAMPING_RANGE[1]
     cpu_s: float = 0.0
 
     @property
@@ -147,17 +149,18 @@ def fit(bench, channel):
         raise SimulationError(f"ring curve of band {choice.band} does not fall with vctl: "
                               + ", ".join(f"{v:.3f} V {f / 1e6:.2f} MHz" for v, f in zip(vctl, frequency)))
     lock = vctl_for(vctl, frequency, target)
-    time_constant, fast_share, response_cpu = blocks.control_response(bench, choice.band, lock, psel)
-    cpu += response_cpu
+    control = blocks.control_fit(bench, choice)
+    time_constant, damping, fast_share = blocks.checked_control(control)
+    cpu += control["cpu_s"]
     # A fast share above 1 is an overshoot that the lag takes back, and a negative one a first move the
     # other way (the slices move at once, the tail follows through the replica). The model carries both.
     if not (np.isfinite(time_constant) and time_constant > 0 and np.isfinite(fast_share) and -1 <= fast_share <= 3):
         raise SimulationError(f"control response of {time_constant!r} s with fast share {fast_share!r}")
     log(f"channel {channel}: band {choice.band}, code {choice.code}, lock at {lock:.4f} V, control lag "
-        f"{time_constant * 1e9:.1f} ns with {fast_share:.2f} at once, "
+        f"{time_constant * 1e9:.2f} ns, damping {damping:.3f}, with {fast_share:.2f} at once, "
         + ", ".join(f"{v:.3f} V {f / 1e6:.2f} MHz" for v, f in zip(vctl, frequency)) + f", {cpu:.0f} CPU s")
-    return Fit(channel, choice.band, choice.code, choice.gain_per_v, vctl, frequency, float(time_constant),
-               float(fast_share), cpu)
+    return Fit(channel, choice.band, choice.code, choice.gain_per_v, vctl, frequency, time_constant, fast_share,
+               damping, cpu)
 
 
 # Decks
@@ -208,7 +211,7 @@ def oscillator_body(fit, vdd, phase_deg=0.0):
     control = " ".join(f"{v:.5g}" for v in fit.vctl)
     frequency = " ".join(f"{f / fit.prescale:.8g}" for f in fit.frequency)
     return (deck("settling_oscillator", oscillator_time_constant=fit.time_constant_s,
-                 oscillator_fast_share=fit.fast_share)
+                 oscillator_damping=fit.damping, oscillator_fast_share=fit.fast_share)
             + f".model oscillator_table d_osc(cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5\n"
             + f"+ init_phase={phase_deg:.6g} rise_delay=1e-12 fall_delay=1e-12)\n"
             + f".model oscillator_output dac_bridge(out_low=0 out_high={vdd:g} t_rise=60p t_fall=60p)\n")

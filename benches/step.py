@@ -293,7 +293,8 @@ def ring_table(fit):
 def model_parameters(fit, vdd, fitted, line, stop):
     """Every parameter of koulock_stimulus and koulock_model for this corner's fits."""
     values = {"RING_STEP": RING_STEP, "RING_CONTROL_TIME_CONSTANT": fit.time_constant_s,
-              "RING_CONTROL_FAST_SHARE": fit.fast_share, "RING_CONVERTER_DELAY": settling.OUTPUT_CROSSING_DELAY}
+              "RING_CONTROL_DAMPING": fit.damping, "RING_CONTROL_FAST_SHARE": fit.fast_share,
+              "RING_CONVERTER_DELAY": settling.OUTPUT_CROSSING_DELAY}
     values.update(ring_table(fit))
     values.update({
         "OUTPUT_BUFFER_DELAY": 0.0,
@@ -581,7 +582,7 @@ def main(corner_name):
         fit = fit_job.result()
     line = line_parameters(line_wave, vdd)
     log(f"band {fit.band}, code {fit.code}, lock at {fit.lock_vctl:.4f} V, control lag "
-        f"{fit.time_constant_s * 1e9:.2f} ns ({fit.fast_share:.2f} at once), reference path "
+        f"{fit.time_constant_s * 1e9:.2f} ns, damping {fit.damping:.3f} ({fit.fast_share:.2f} at once), reference path "
         f"{line['buffer_delay'] * 1e12:.0f} + {line['combiner_delay'] * 1e12:.0f} + "
         f"{line['retimer_clock_to_output'] * 1e12:.0f} ps, edge errors "
         + " ".join(f"{e * 1e12:.0f}" for e in line["edge_errors"]) + " ps")
@@ -660,6 +661,7 @@ def main(corner_name):
         "lock_vctl_v": fit.lock_vctl,
         "control_time_constant_ns": fit.time_constant_s * 1e9,
         "control_fast_share": fit.fast_share,
+        "control_damping": fit.damping,
         "icp_narrow_ua": 0.5 * (currents["narrow_up"] + currents["narrow_dn"]) * 1e6,
         "narrow_effective_up_ua": effective["narrow_up"] * 1e6,
         "narrow_effective_dn_ua": effective["narrow_dn"] * 1e6,

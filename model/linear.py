@@ -1,13 +1,15 @@
 """Linear model of the type-2 charge-pump loop, narrow and wide.
 
-    G(s) = Icp / (2 pi) * Z(s) * Kvco / s / N * exp(-s Td) * (1 + s a tau) / (1 + s tau)
+    G(s) = Icp / (2 pi) * Z(s) * Kvco / s / N * exp(-s Td) * (a + (1 - a) L(s))
+    L(s) = 1 / (1 + s tau + (s tau / (2 zeta))^2)
     Z(s) = (R + 1 / (s C1)) || 1 / (s C2)
 
 Kvco is in rad/s per volt here, 2 pi times the Hz per volt that Params holds,
 and Td is half a comparison period (the pump's sampling delay). tau is the ring's
-control pole, and a the share of a vctl step that moves the ring at once, through
-the tuned loads, before the replica bias follows. With a = 0 the control path is
-the single pole 1 / (1 + s tau). Phases are in radians and frequencies in Hz.
+control lag, zeta its damping, and a the share of a vctl step that moves the ring at
+once, through the tuned loads, before the replica bias follows. With an infinite zeta
+the lag is the single pole 1 / (1 + s tau), and the control path the doublet
+(1 + s a tau) / (1 + s tau). Phases are in radians and frequencies in Hz.
 """
 
 import math
@@ -36,6 +38,8 @@ class Params:
     compare_hz: float
     tau_s: float = 0.0
     fast_share: float = 0.0
+    # the control lag's damping ratio, infinite for a single pole
+    damping: float = math.inf
     # PFD reset pulse, the pumps' on-time in lock, for the noise budget alone
     reset_s: float = 0.0
 
@@ -44,8 +48,10 @@ class Params:
             value = getattr(self, item.name)
             if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
                 raise ModelError(f"{item.name} must be a number, got {value!r}")
-            if not math.isfinite(value):
+            if not math.isfinite(value) and not (item.name == "damping" and value == math.inf):
                 raise ModelError(f"{item.name} is not finite")
+        if not self.damping > 0:
+            raise ModelError(f"damping must be positive, got {self.damping}")
         for name in ("tau_s", "reset_s"):
             if getattr(self, name) < 0:
                 raise ModelError(f"{name} must not be negative, got {getattr(self, name)}")
@@ -76,6 +82,7 @@ def wide_params(narrow, rs_ohm, icp_wide_a):
                   compare_hz=narrow.compare_hz * WIDE_COMPARE_PER_REFERENCE,
                   tau_s=narrow.tau_s,
                   fast_share=narrow.fast_share,
+                  damping=narrow.damping,
                   reset_s=narrow.reset_s)
 
 
@@ -97,10 +104,11 @@ def filter_impedance(f, p):
 
 
 def oscillator_gain(f, p):
-    """Kvco / s * (1 + s a tau) / (1 + s tau): output phase in rad per volt on vctl."""
+    """Kvco / s * (a + (1 - a) L(s)): output phase in rad per volt on vctl."""
     s = _laplace(f)
     kvco = 2 * np.pi * p.kvco_hz_per_v
-    return kvco / s * (1 + s * p.fast_share * p.tau_s) / (1 + s * p.tau_s)
+    lag = 1 / (1 + s * p.tau_s + (s * p.tau_s / (2 * p.damping)) ** 2)
+    return kvco / s * (p.fast_share + (1 - p.fast_share) * lag)
 
 
 def open_loop_gain(f, p):

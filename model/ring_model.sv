@@ -4,7 +4,8 @@
 // at the exact instant its phase crosses a half cycle. The frequency comes from a table by band
 // code and vctl: linear in vctl between the table's points and held at its end points outside
 // them. A share RING_CONTROL_FAST_SHARE of the control follows vctl at once through the tuned
-// loads, and the rest lags it through the replica bias with RING_CONTROL_TIME_CONSTANT. scale
+// loads, and the rest lags it through the replica bias: 1 / (1 + s tau + (s tau / (2 zeta))^2), with
+// tau RING_CONTROL_TIME_CONSTANT and zeta RING_CONTROL_DAMPING, which rings below 1. scale
 // multiplies every band's frequency, for a bench's sweeps.
 //
 // The table and the ring's values come from koulock_parameters.svh, which this module includes
@@ -27,6 +28,10 @@ module ring_model (
 
   real scale;
   real lag;
+  real lag_rate;
+  real lag_acceleration;
+  real lag_step;
+  integer lag_substeps;
   real control_voltage;
   real phase;
   real next_phase;
@@ -99,6 +104,16 @@ module ring_model (
 
     scale = 1.0;
     lag = START_VCTL;
+    lag_rate = 0.0;
+    // Substeps of the lag keep its fastest pole's product with the step at 0.1 or less.
+    if (!(RING_CONTROL_TIME_CONSTANT > 0.0 && RING_CONTROL_DAMPING > 0.0))
+      $fatal(1, "ring_model: control time constant %g s and damping %g", RING_CONTROL_TIME_CONSTANT,
+             RING_CONTROL_DAMPING);
+    lag_substeps = $rtoi($ceil(10.0 * RING_STEP * 4.0 * RING_CONTROL_DAMPING * RING_CONTROL_DAMPING
+                               / RING_CONTROL_TIME_CONSTANT)) + 1;
+    if (lag_substeps > 10000)
+      $fatal(1, "ring_model: the control lag needs %0d substeps", lag_substeps);
+    lag_step = RING_STEP / lag_substeps;
     control_voltage = START_VCTL;
     phase = 0.0;
     ring_clk = 1'b0;
@@ -108,7 +123,13 @@ module ring_model (
   // phase step
   always begin
     #(RING_STEP / PS);
-    lag = vctl + (lag - vctl) * $exp(-RING_STEP / RING_CONTROL_TIME_CONSTANT);
+    // second-order lag, semi-implicit Euler: tau^2 / (4 zeta^2) x'' + tau x' + x = vctl
+    for (integer k = 0; k < lag_substeps; k = k + 1) begin
+      lag_acceleration = (vctl - lag - RING_CONTROL_TIME_CONSTANT * lag_rate) * 4.0 * RING_CONTROL_DAMPING
+                         * RING_CONTROL_DAMPING / (RING_CONTROL_TIME_CONSTANT * RING_CONTROL_TIME_CONSTANT);
+      lag_rate = lag_rate + lag_acceleration * lag_step;
+      lag = lag + lag_rate * lag_step;
+    end
     control_voltage = RING_CONTROL_FAST_SHARE * vctl + (1.0 - RING_CONTROL_FAST_SHARE) * lag;
     frequency = band_frequency(32'(band), control_voltage);
     if (!(frequency > 0.0)) $fatal(1, "ring_model: frequency %g Hz at scale %g", frequency, scale);

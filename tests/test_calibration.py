@@ -544,7 +544,8 @@ def test_channel_taps_fail_on_a_rising_band(monkeypatch):
 def test_settling_fit_calibrates_at_four_and_tables_at_the_channels_select(monkeypatch):
     from benches import blocks, settling
     monkeypatch.setattr(calibration, "ring_frequency", fake_ring_frequency)
-    monkeypatch.setattr(blocks, "control_response", lambda bench, band, lock, psel: (1.5e-9, 0.5, 1.0))
+    monkeypatch.setattr(blocks, "control_fit", lambda bench, choice: {"time_constant_s": 1.5e-9, "damping": 0.6,
+                                                                        "fast_share": 0.5, "cpu_s": 1.0})
     bench = RingBench()
     fit = settling.fit(bench, 0)
     calibrating = [run for run in bench.runs if run[3].startswith("calibration_")]

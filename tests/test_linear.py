@@ -123,3 +123,31 @@ def test_a_loop_that_never_crosses_fails():
     tiny = plan_narrow(icp_a=1e-18)
     with pytest.raises(linear.ModelError):
         linear.unity_gain_frequency(tiny)
+
+
+def test_control_lag_of_infinite_damping_is_the_single_pole_doublet():
+    f = np.array([1e6, 19e6, 150e6])
+    single = plan_narrow(tau_s=1.5e-9, fast_share=-0.4)
+    s = 2j * np.pi * f
+    doublet = 2 * np.pi * single.kvco_hz_per_v / s * (1 - 0.4 * 1.5e-9 * s) / (1 + 1.5e-9 * s)
+    assert linear.oscillator_gain(f, single) == pytest.approx(doublet, rel=1e-12)
+
+
+def test_control_lag_of_finite_damping_follows_the_second_order_form():
+    f = np.array([19e6, 150e6])
+    ringing = plan_narrow(tau_s=1.5e-9, fast_share=-0.4, damping=0.3)
+    s = 2j * np.pi * f
+    lag = 1 / (1 + 1.5e-9 * s + (1.5e-9 * s / 0.6) ** 2)
+    expected = 2 * np.pi * ringing.kvco_hz_per_v / s * (-0.4 + 1.4 * lag)
+    assert linear.oscillator_gain(f, ringing) == pytest.approx(expected, rel=1e-12)
+    # near the lag's natural frequency, 0.4 rad/ns or 64 MHz, a low damping lifts the gain
+    single = dataclasses.replace(ringing, damping=math.inf)
+    near = np.array([64e6])
+    assert abs(linear.oscillator_gain(near, ringing)[0]) > 1.5 * abs(linear.oscillator_gain(near, single)[0])
+
+
+def test_control_lag_needs_a_positive_damping():
+    for damping in (0.0, -0.5, float("nan"), -math.inf):
+        with pytest.raises(linear.ModelError):
+            plan_narrow(tau_s=1.5e-9, damping=damping)
+    assert linear.wide_params(plan_narrow(damping=0.4), 800.0, 400e-6).damping == 0.4

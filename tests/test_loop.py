@@ -1,3 +1,7 @@
+import math
+import re
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -447,6 +451,24 @@ def test_oscillator_body_carries_the_table_and_the_lag():
     assert "cntl_array=[0.6 0.8 1]" in text and "init_phase=90" in text
     # brace expressions enter a B source as bare text, so each stands in parentheses
     assert "v=({oscillator_fast_share})*v(vctl)+({1-oscillator_fast_share})*v(lag)" in text
+    assert f".param oscillator_damping={settling.blocks.DAMPING_RANGE[1]:.10g}" in text
+
+
+@pytest.mark.parametrize("damping", [0.3, 8.0])
+def test_oscillator_lag_is_the_second_order_lag(tmp_path, damping):
+    """The lag network's gain at 1 / tau and at the natural frequency, from ngspice's ac run."""
+    fit = settling.Fit(2, 3, 47, 0.9, (0.6, 0.8, 1.0), (1.2e9, 1.0e9, 0.8e9), 2e-9, -0.3, damping)
+    natural = 2 * damping / 2e-9 / (2 * math.pi)
+    deck = (settling.oscillator_body(fit, VDD) + "vvctl vctl 0 dc 0.8 ac 1\nxoscillator vctl prescaled oscillator_model\n"
+            + ".control\n" + "".join(f"ac lin 1 {f:.6g} {f:.6g}\nprint mag(v(xoscillator.lag))\n"
+                                      for f in (natural, 2 * natural)) + ".endc\n.end\n")
+    (tmp_path / "lag.sp").write_text("* lag test\n" + deck)
+    out = subprocess.run(["ngspice", "-b", "lag.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    read = [float(value) for value in re.findall(r"mag\(v\(xoscillator\.lag\)\) = (\S+)", out.stdout)]
+    assert len(read) == 2, out.stdout + out.stderr
+    s = 2j * math.pi * np.array([natural, 2 * natural])
+    expected = np.abs(1 / (1 + s * 2e-9 + (s * 2e-9 / (2 * damping)) ** 2))
+    assert read == pytest.approx(expected, rel=1e-3)
 
 
 def test_ring_state_names_keeps_the_ring_and_dividers_alone():

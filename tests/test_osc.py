@@ -1,8 +1,11 @@
+import math
+
 import numpy as np
 import pytest
 
-from benches import blocks, osc
+from benches import blocks, calibration, osc
 from benches.measure import MeasurementError
+from benches.sim import SimulationError
 
 
 def test_gain_of_an_exponential_curve():
@@ -229,3 +232,113 @@ def test_control_fit_holds_the_share_at_zero_past_its_range():
     assert share == 0.0
     assert time_constant == pytest.approx(3.75e-9, rel=0.15)
     assert gain == pytest.approx(0.9, rel=0.03)
+
+
+# The control path's one fit: a second-order lag and an immediate part
+
+RINGING_STEP_AT = 60e-9
+RINGING_FROM = 40e-9
+
+
+def ringing_record(time_constant, damping, share, step_v=0.02, gain=0.6, f0=1e9, stop=160e-9):
+    """vctl stepped in 50 ps at the node and the ring's rising edges under the second-order model."""
+    t = np.arange(38e-9, stop, DT)
+    vctl = 0.8 + step_v * np.clip((t - RINGING_STEP_AT) / 50e-12, 0.0, 1.0)
+    u = vctl - 0.8
+    f = f0 * (1 - gain * (share * u + (1 - share) * blocks.ringing_lag(u, time_constant, damping, DT)))
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * DT)))
+    return t, vctl, np.interp(np.arange(1, int(phase[-1])), phase, t)
+
+
+def test_ringing_lag_overshoots_by_the_damping():
+    # a step through a lag of damping 0.3 overshoots by exp(-pi 0.3 / sqrt(1 - 0.09)), 37.2 %
+    u = np.ones(200000)
+    lagged = blocks.ringing_lag(u, 2e-9, 0.3, 1e-12)
+    assert lagged.max() == pytest.approx(1.372, abs=0.003)
+    assert lagged[-1] == pytest.approx(1.0, abs=0.01)
+    # at a high damping the lag is a single pole of tau: 63.2 % at tau
+    single = blocks.ringing_lag(u, 2e-9, 8.0, 1e-12)
+    assert single[2000] == pytest.approx(1 - math.exp(-1), abs=0.01)
+    assert single.max() <= 1.0 + 1e-9
+
+
+def test_ringing_hz_reads_the_damped_frequency():
+    # tau 2 ns at damping 0.5: natural 0.5 rad/ns, damped sqrt(0.75) of it
+    assert blocks.ringing_hz(2e-9, 0.5) == pytest.approx(0.5e9 * math.sqrt(0.75) / (2 * math.pi), rel=1e-9)
+    assert blocks.ringing_hz(2e-9, 1.0) == 0.0
+    with pytest.raises(MeasurementError):
+        blocks.ringing_lag(np.ones(10), 0.0, 0.5, 1e-12)
+
+
+@pytest.mark.parametrize("tau, damping, share", [(1.5e-9, 0.4, -0.2), (1.2e-9, 0.6, 0.3), (3e-9, 1.5, 0.6)])
+def test_control_ringing_fit_finds_the_lag_and_the_share(tau, damping, share):
+    result = blocks.fit_control_ringing(*ringing_record(tau, damping, share), RINGING_STEP_AT, RINGING_FROM)
+    assert result["time_constant_s"] == pytest.approx(tau, rel=0.03)
+    assert result["damping"] == pytest.approx(damping, rel=0.05)
+    assert result["fast_share"] == pytest.approx(share, abs=0.03)
+    assert result["gain_per_v"] == pytest.approx(0.6, rel=0.01)
+
+
+def test_control_ringing_fit_is_the_same_for_a_step_down():
+    result = blocks.fit_control_ringing(*ringing_record(1.5e-9, 0.4, -0.2, step_v=-0.02), RINGING_STEP_AT,
+                                        RINGING_FROM)
+    assert result["time_constant_s"] == pytest.approx(1.5e-9, rel=0.03)
+    assert result["damping"] == pytest.approx(0.4, rel=0.05)
+    assert result["fast_share"] == pytest.approx(-0.2, abs=0.03)
+
+
+def test_control_ringing_fit_reads_a_single_pole_at_the_damping_ceiling():
+    result = blocks.fit_control_ringing(*ringing_record(2e-9, 50.0, 0.3), RINGING_STEP_AT, RINGING_FROM)
+    assert result["damping"] > 4
+    assert result["time_constant_s"] == pytest.approx(2e-9, rel=0.05)
+    assert result["fast_share"] == pytest.approx(0.3, abs=0.03)
+
+
+def test_control_ringing_fit_reads_an_immediate_response_as_no_lag():
+    result = blocks.fit_control_ringing(*ringing_record(0.01e-9, 1.0, 0.0), RINGING_STEP_AT, RINGING_FROM)
+    assert result["fast_share"] == 1.0
+    assert result["time_constant_s"] == blocks.RINGING_TIME_CONSTANT_RANGE_S[0]
+
+
+def test_control_ringing_fit_keeps_its_share_in_reason():
+    # a fast lag whose best pair has a share far outside the range fits inside it instead
+    result = blocks.fit_control_ringing(*ringing_record(0.5e-9, 0.5, -1.6), RINGING_STEP_AT, RINGING_FROM)
+    assert result["fast_share"] == pytest.approx(blocks.SHARE_RANGE[0], abs=blocks.SHARE_TOLERANCE)
+
+
+def test_control_ringing_fit_rejects_garbled_records():
+    t, vctl, edges = ringing_record(1.5e-9, 0.4, -0.2)
+    with pytest.raises(MeasurementError):
+        blocks.fit_control_ringing(t, vctl[:-1], edges, RINGING_STEP_AT, RINGING_FROM)
+    with pytest.raises(MeasurementError):
+        blocks.fit_control_ringing(t, np.where(t > 100e-9, np.nan, vctl), edges, RINGING_STEP_AT, RINGING_FROM)
+    with pytest.raises(MeasurementError):
+        blocks.fit_control_ringing(t, vctl, edges[::-1], RINGING_STEP_AT, RINGING_FROM)
+    with pytest.raises(MeasurementError):
+        blocks.fit_control_ringing(t, vctl, edges[edges < 62e-9], RINGING_STEP_AT, RINGING_FROM)
+    with pytest.raises(MeasurementError):
+        blocks.fit_control_ringing(t, vctl, edges, 300e-9, RINGING_FROM)
+    flat = ringing_record(1.5e-9, 0.4, -0.2, step_v=0.0)
+    with pytest.raises(MeasurementError):
+        blocks.fit_control_ringing(*flat, RINGING_STEP_AT, RINGING_FROM)
+
+
+def test_control_point_is_the_predicted_lock_to_the_millivolt_at_the_logics_select():
+    from types import SimpleNamespace
+    assert blocks.control_point(SimpleNamespace(band=5, lock_vctl=0.83641)) == (5, 0.836, calibration.LOGIC_PSEL)
+    assert blocks.control_point(SimpleNamespace(band=5, lock_vctl=0.8342)) == (5, 0.834, calibration.LOGIC_PSEL)
+    with pytest.raises(MeasurementError):
+        blocks.control_point(SimpleNamespace(band=8, lock_vctl=0.8))
+    with pytest.raises(MeasurementError):
+        blocks.control_point(SimpleNamespace(band=5, lock_vctl=float("nan")))
+
+
+def test_checked_control_takes_finite_values_only():
+    good = {"time_constant_s": 1.5e-9, "damping": 0.6, "fast_share": -0.2}
+    assert blocks.checked_control(good) == (1.5e-9, 0.6, -0.2)
+    for name, value in (("time_constant_s", float("nan")), ("damping", 0.0), ("fast_share", None),
+                        ("damping", True)):
+        with pytest.raises(SimulationError):
+            blocks.checked_control({**good, name: value})
+    with pytest.raises(SimulationError):
+        blocks.checked_control({"time_constant_s": 1.5e-9, "fast_share": -0.2})

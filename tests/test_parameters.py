@@ -2,7 +2,9 @@ import math
 import re
 import subprocess
 
+import numpy as np
 import pytest
+from scipy.signal import step as step_response
 
 from benches import calibration, parameter_sets, parameters
 from benches.measure import MeasurementError
@@ -134,7 +136,8 @@ endmodule
 def test_ring_model_interpolates_and_holds_its_ends(tmp_path):
     vctl = [0.05, 0.45, 1.15]
     rows = [[2e9 * 1.054 ** b, 1.6e9 * 1.054 ** b, 0.5e9 * 1.054 ** b] for b in range(8)]
-    values = {"RING_STEP": 20e-12, "RING_CONTROL_TIME_CONSTANT": 4e-9, "RING_CONTROL_FAST_SHARE": 1.16,
+    values = {"RING_STEP": 20e-12, "RING_CONTROL_TIME_CONSTANT": 4e-9, "RING_CONTROL_DAMPING": 8.0,
+              "RING_CONTROL_FAST_SHARE": 1.16,
               "RING_CONVERTER_DELAY": 150e-12, "START_VCTL": 0.5, **parameter_sets.table_values(vctl, rows)}
     parameter_sets.write_set(tmp_path / "koulock_parameters.svh", values, ["ring table test"])
     (tmp_path / "ring_top.sv").write_text(RING_TOP)
@@ -192,9 +195,10 @@ def fake_blocks(monkeypatch):
         note("ring", band, vctl)
         return 1.2e9 * 1.08 ** band * (1 - 0.45 * vctl), 1.0
 
-    def control_response(bench, band, vctl, psel=2):
+    def control_fit(bench, choice):
+        band, vctl, _ = blocks.control_point(choice)
         note("control", band, vctl)
-        return 1.5e-9 + vctl * 1e-10, -0.3, 1.0
+        return {"time_constant_s": 1.5e-9 + vctl * 1e-10, "damping": 0.6, "fast_share": -0.3, "cpu_s": 1.0}
 
     def pump_halves(bench, code, vctl):
         note("halves", code, vctl)
@@ -219,7 +223,7 @@ def fake_blocks(monkeypatch):
         return {"INDICATOR_DWELL": 1.66e-7, "INDICATOR_THRESHOLD_LOW": 0.518, "INDICATOR_THRESHOLD_HIGH": 0.864}
 
     monkeypatch.setattr(calibration, "ring_frequency", ring_frequency)
-    monkeypatch.setattr(blocks, "control_response", control_response)
+    monkeypatch.setattr(blocks, "control_fit", control_fit)
     monkeypatch.setattr(blocks, "pump_halves", pump_halves)
     monkeypatch.setattr(blocks, "pump_charge", pump_charge)
     monkeypatch.setattr(blocks, "filter_values", filter_values)
@@ -259,3 +263,65 @@ def test_a_set_with_garbled_or_failed_given_runs_fails(monkeypatch, tmp_path):
 
     with pytest.raises(MeasurementError):
         parameter_sets.corner_values(SetBench(tmp_path), parameter_sets.Given(rings=failed))
+
+
+# The ring model's control lag
+
+RING_STEP_TOP = """`timescale 1ps/1fs
+module ring_top;
+  real vctl;
+  logic [2:0] band;
+  logic ring_clk;
+  real frequency;
+  ring_model ring (.vctl(vctl), .band(band), .ring_clk(ring_clk), .frequency(frequency));
+  initial begin
+    band = 3'd0;
+    vctl = 0.5;
+    #10000;
+    vctl = 0.6;
+    repeat (40) begin
+      #500;
+      $display("%.9e", frequency);
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+def ring_step_response(tmp_path, time_constant, damping, share):
+    """The model ring's frequency every 0.5 ns after vctl steps from 0.5 to 0.6 V, on a straight table."""
+    values = {"RING_STEP": 20e-12, "RING_CONTROL_TIME_CONSTANT": time_constant, "RING_CONTROL_DAMPING": damping,
+              "RING_CONTROL_FAST_SHARE": share, "RING_CONVERTER_DELAY": 150e-12, "START_VCTL": 0.5,
+              **parameter_sets.table_values([0.0, 1.8], [[1.5e9, 1.2e9] for _ in range(8)])}
+    parameter_sets.write_set(tmp_path / "koulock_parameters.svh", values, ["ring step test"])
+    (tmp_path / "ring_top.sv").write_text(RING_STEP_TOP)
+    subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-s", "ring_top", "-o", "ring.vvp", "ring_top.sv",
+                    str(ROOT / "model" / "ring_model.sv")], cwd=tmp_path, check=True)
+    out = subprocess.run(["vvp", "-n", "ring.vvp"], cwd=tmp_path, capture_output=True, text=True)
+    read = [float(line) for line in out.stdout.splitlines() if re.fullmatch(r"-?\d\.\d+e[+-]\d+", line.strip())]
+    return out, np.array(read)
+
+
+@pytest.mark.parametrize("damping", [0.3, 8.0])
+def test_ring_model_lag_follows_the_second_order_step(tmp_path, damping):
+    out, read = ring_step_response(tmp_path, 2e-9, damping, -0.3)
+    assert out.returncode == 0, out.stdout + out.stderr
+    # scipy's step starts at the first time it is given
+    _, lagged = step_response(([1.0], [(2e-9 / (2 * damping)) ** 2, 2e-9, 1.0]), T=0.5e-9 * np.arange(41))
+    lagged = lagged[1:]
+    slope = (1.2e9 - 1.5e9) / 1.8
+    expected = 1.5e9 + slope * (0.5 + 0.1 * (-0.3 + 1.3 * lagged))
+    # within 2 % of the 16.7 MHz step
+    assert read == pytest.approx(expected, abs=abs(slope) * 0.1 * 0.02)
+    settled = 1.5e9 + slope * 0.6
+    if damping < 1:
+        # rings past the settled value, which a single pole never does
+        assert read.min() < settled - abs(slope) * 0.1 * 0.2
+    else:
+        assert read.min() > settled - abs(slope) * 0.1 * 0.01
+
+
+def test_ring_model_refuses_a_lag_without_damping(tmp_path):
+    out, _ = ring_step_response(tmp_path, 2e-9, 0.0, -0.3)
+    assert out.returncode != 0 or "fatal" in (out.stdout + out.stderr).lower()

@@ -10,8 +10,9 @@
 //   channel 1, 750 MHz: band 0, code 59, lock 0.678 V
 //   channel 2, 1000 MHz: band 1, code 62, lock 0.649 V
 localparam real RING_STEP = 2e-11;
-localparam real RING_CONTROL_TIME_CONSTANT = 1.70195974623e-09;
-localparam real RING_CONTROL_FAST_SHARE = -0.312753700937;
+localparam real RING_CONTROL_TIME_CONSTANT = 1.59924920816e-09;
+localparam real RING_CONTROL_DAMPING = 0.967211633306;
+localparam real RING_CONTROL_FAST_SHARE = -0.134617185849;
 localparam real RING_CONVERTER_DELAY = 1.5e-10;
 localparam integer RING_POINTS = 7;
 localparam real RING_VCTL_0 = 0.05;

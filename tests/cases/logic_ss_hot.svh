@@ -1,7 +1,8 @@
-// Written by benches/parameters.py at corner ss_hot from block runs of the schematic: calibration.ring_frequency, blocks.control_response, blocks.pump_halves, blocks.pump_charge, blocks.filter_values, blocks.reset_pulse, blocks.model_values.
+// Written by benches/parameters.py at corner ss_hot from block runs of the schematic: calibration.ring_frequency, blocks.control_fit, blocks.pump_halves, blocks.pump_charge, blocks.filter_values, blocks.reset_pulse, blocks.model_values.
 // Ring table: every band at 0.05, 0.25, 0.45, 0.7182, 0.855, 0.9918, 1.06 V, held at both ends.
-// Pumps, filter and control path at channel 2's code and lock, the narrow pump's halves from its net
-// charge with the feedback 200 ps late and early.
+// Pumps and filter at channel 2's code and lock, the narrow pump's halves from its net charge with the
+// feedback 200 ps late and early. Control path at channel 2's control point (blocks.control_point), a
+// second-order lag and an immediate part.
 // Lock indicator: dwell and trip points from its own run, duty shares the indicator bench's.
 // Converter, divider and reference-side delays and the line's values are the plan's, with no short run
 // to measure them.
@@ -10,8 +11,9 @@
 //   channel 1, 750 MHz: band 4, code 89, lock 0.684 V
 //   channel 2, 1000 MHz: band 7, code 94, lock 0.710 V
 localparam real RING_STEP = 2e-11;
-localparam real RING_CONTROL_TIME_CONSTANT = 1.90380791905e-09;
-localparam real RING_CONTROL_FAST_SHARE = -0.537733930286;
+localparam real RING_CONTROL_TIME_CONSTANT = 2.24327863391e-09;
+localparam real RING_CONTROL_DAMPING = 0.945036678276;
+localparam real RING_CONTROL_FAST_SHARE = -0.0910092404051;
 localparam real RING_CONVERTER_DELAY = 1.5e-10;
 localparam integer RING_POINTS = 7;
 localparam real RING_VCTL_0 = 0.05;

@@ -4,6 +4,7 @@
 // and every other band is band 2 times 1.12 per band code.
 localparam real RING_STEP = 10e-12;
 localparam real RING_CONTROL_TIME_CONSTANT = 1e-9;
+localparam real RING_CONTROL_DAMPING = 8;
 localparam real RING_CONTROL_FAST_SHARE = 0.5;
 localparam real RING_CONVERTER_DELAY = 150e-12;
 localparam integer RING_POINTS = 2;

@@ -54,10 +54,18 @@ RING_NODE_TYPES = {"output": RingNodes("outp", ("outp", "outn"), "output"),
                    "second": RingNodes("stage2p", ("stage2p", "stage2n"), "inner")}
 # node loads of noise_ring_load.sp, each driven by its holder vdrive_NAME
 RING_LOADS = ["inner", "output"]
-# replica_bias outputs: those whose noise and steps count, and every one held at its operating value.
-# noise_ring_cell.sp has a holder vhold_NAME for each.
-RING_BIAS_NODES = ["vbn", "vbpb"]
-RING_HELD_NODES = RING_BIAS_NODES + ["sel0", "sel1", "sel2"]
+# replica_bias outputs, each a bias node of the ring whose noise and steps count, held at its operating
+# value in the held cell. noise_ring_cell.sp has a holder vhold_NAME for each. The band select lines
+# carry vbpb or vdd, by band bit, to the band slices' gates.
+RING_REPLICA_NODES = ["vbn", "vbpb"]
+RING_SELECT_NODES = ["sel0", "sel1", "sel2"]
+RING_BIAS_NODES = RING_REPLICA_NODES + RING_SELECT_NODES
+RING_HELD_NODES = RING_BIAS_NODES
+# Weighted sums of noise_ring_bias.sp: vbn and vbpb alone, and every bias node, each on the replica fed
+# by beta_bias and on the one with a noiseless reference (prefix quiet_)
+BIAS_SUMS = {"core": RING_REPLICA_NODES, "all": RING_BIAS_NODES}
+# the quiet replica's reference must carry beta_bias's current and give the same bias to this
+REFERENCE_MATCH_V = 1e-4
 
 # .noise sweep of every deck
 NOISE_SWEEP = "dec 10 1e3 1e10"
@@ -366,12 +374,10 @@ def ring_cell(bench, band, vctl):
         lines.append(f"alter vhold_{node} dc = level")
     lines += ["op", "let crossing_v = v(crossing)",
               "let held_error_v = abs(v(next_p) - v(crossing)) + abs(v(next_n) - v(crossing))",
-              "print crossing_v held_error_v"]
+              "let reference_a = i(vprobe_reference)", "print crossing_v held_error_v reference_a"]
     for node in RING_BIAS_NODES:
         lines += [f"let bias_{node}_v = v({node})", f"print bias_{node}_v"]
     lines += noise_lines("probe_p", "node_p") + noise_lines("probe_n", "node_n")
-    for node in RING_BIAS_NODES:
-        lines += noise_lines(node, f"bias_{node}")
     lines.append("ac lin 1 1e9 1e9")
     for load in RING_LOADS:
         lines += [f"let {load}_capacitance_f = -imag(i(vdrive_{load})) / (2 * pi * 1e9)",
@@ -382,13 +388,11 @@ def ring_cell(bench, band, vctl):
         raise SimulationError(f"{run.folder}: the held cell's outputs leave the crossing level")
     f, node_p = read_density(run, "node_p")
     _, node_n = read_density(run, "node_n")
+    if not figure(run, "reference_a") > 0:
+        raise SimulationError(f"{run.folder}: beta_bias gives the ring's reference no current")
     out = {"f": f, "node": 0.5 * (node_p + node_n), "crossing_v": figure(run, "crossing_v"),
-           "bias": {}, "bias_v": {}, "capacitance_f": {}, "cpu_s": run.cpu_s}
+           "reference_a": figure(run, "reference_a"), "bias_v": {}, "capacitance_f": {}, "cpu_s": run.cpu_s}
     for node in RING_BIAS_NODES:
-        g, density = read_density(run, f"bias_{node}")
-        if not np.array_equal(g, f):
-            raise SimulationError(f"{run.folder}: the noise of {node} has other frequencies")
-        out["bias"][node] = density
         out["bias_v"][node] = figure(run, f"bias_{node}_v")
     for load in RING_LOADS:
         capacitance = figure(run, f"{load}_capacitance_f")
@@ -437,6 +441,49 @@ def ring_cycle(bench, band, vctl, points):
         if any(not np.array_equal(g, out["f"]) for g, _ in spectra):
             raise SimulationError(f"{run.folder}: the cycle's noise runs have other frequencies")
         out["density"][kind] = np.array([density for _, density in spectra])
+    return out
+
+
+def bias_noise(bench, band, vctl, hz_per_v):
+    """Noise of the ring's frequency from its bias nodes, in Hz^2/Hz: each sum of BIAS_SUMS weighted by
+    the ring's sensitivity to each node, on the replica fed by beta_bias and on the quiet one, and each
+    replica node of the quiet replica alone."""
+    missing = [node for node in RING_BIAS_NODES if node not in hz_per_v]
+    if missing:
+        raise SimulationError(f"no sensitivity of the ring to {', '.join(missing)}")
+    bits = calibration.bits(band, 3)
+    body = deck("noise_ring_cell", supply=bench.corner.vdd, control=round(vctl, 4),
+                band_bit0=bits[0], band_bit1=bits[1], band_bit2=bits[2])
+    body += deck("noise_ring_bias", **{f"weight_{node}": float(hz_per_v[node]) / 1e9 for node in RING_BIAS_NODES})
+    # each op makes a plot of its own, so the reference's current is printed before the second
+    lines = control_header() + ["op", "let reference_a = i(vprobe_reference)", "print reference_a",
+                                "alter isink_quiet dc = reference_a",
+                                "op", "let match_v = " + " + ".join(f"abs(v(quiet_{node}) - v({node}))"
+                                                                    for node in RING_BIAS_NODES),
+                                "print match_v"]
+    names = {}
+    for total in BIAS_SUMS:
+        for prefix in ("", "quiet_"):
+            names[f"{prefix}{total}"] = f"{prefix}bias_{total}"
+    for node in RING_REPLICA_NODES:
+        names[f"quiet_{node}"] = f"quiet_{node}"
+    for name, output in names.items():
+        lines += noise_lines(output, f"sum_{name}")
+    lines.append(".endc")
+    run = bench.run("bias_noise", body + "\n".join(lines) + "\n", klu=False)
+    if not figure(run, "reference_a") > 0:
+        raise SimulationError(f"{run.folder}: beta_bias gives the ring's reference no current")
+    if figure(run, "match_v") > REFERENCE_MATCH_V:
+        raise SimulationError(f"{run.folder}: the quiet replica's bias misses the other's by "
+                              f"{figure(run, 'match_v') * 1e3:.3f} mV")
+    out = {"cpu_s": run.cpu_s, "reference_a": figure(run, "reference_a")}
+    for name in names:
+        f, density = read_density(run, f"sum_{name}")
+        out.setdefault("f", f)
+        if not np.array_equal(f, out["f"]):
+            raise SimulationError(f"{run.folder}: the noise of {name} has other frequencies")
+        # the sums are in GHz
+        out[name] = density * (1e18 if name.split("_")[-1] in BIAS_SUMS else 1.0)
     return out
 
 
@@ -733,10 +780,35 @@ def ring_parts(f, cycle, kicks):
     return parts
 
 
-def budget(params, cell, cycle, pumps, timing, kicks, line):
+def bias_parts(bias, hz_per_v, kvco):
+    """The ring's bias noise as vctl noise in V^2/Hz, the bias nodes' correlation counted.
+
+    replica_bias is vbn and vbpb on the noiseless reference, band_select what the select lines add to
+    them (their own noise and their correlation with vbn and vbpb), beta_bias_reference what beta_bias
+    adds through the ring's reference. Each difference is held at zero where it falls below zero.
+    Beside them, replica_in_power adds vbn's and vbpb's shares in power, for comparison alone.
+    """
+    names = ["quiet_core", "quiet_all", "all"] + [f"quiet_{node}" for node in RING_REPLICA_NODES]
+    missing = [name for name in names if name not in bias] + [node for node in RING_REPLICA_NODES
+                                                               if node not in hz_per_v]
+    if missing:
+        raise NoiseError(f"the bias noise has no {', '.join(missing)}")
+    if not kvco > 0:
+        raise NoiseError(f"Kvco must be positive, got {kvco}")
+    values = {name: np.asarray(bias[name], dtype=float) for name in names}
+    if any(not np.all(np.isfinite(v)) or np.any(v < 0) for v in values.values()):
+        raise NoiseError("a bias noise density is negative or not finite")
+    return {"replica_bias": values["quiet_core"] / kvco ** 2,
+            "band_select": np.maximum(values["quiet_all"] - values["quiet_core"], 0.0) / kvco ** 2,
+            "beta_bias_reference": np.maximum(values["all"] - values["quiet_all"], 0.0) / kvco ** 2,
+            "replica_in_power": sum(values[f"quiet_{node}"] * hz_per_v[node] ** 2
+                                    for node in RING_REPLICA_NODES) / kvco ** 2}
+
+
+def budget(params, cell, cycle, pumps, timing, kicks, line, bias):
     """Jitter of each source and in all, with the output L(f) of each, from the runs' results."""
     f = cell["f"]
-    if not (np.array_equal(pumps["f"], f) and np.array_equal(cycle["f"], f)):
+    if not (np.array_equal(pumps["f"], f) and np.array_equal(cycle["f"], f) and np.array_equal(bias["f"], f)):
         raise NoiseError("the sources were swept on other frequencies than the ring cell")
 
     # ring: each node type's own ISF and noise over the cycle
@@ -754,9 +826,9 @@ def budget(params, cell, cycle, pumps, timing, kicks, line):
         isf_figures[kind] = {"q_max_c": q_max, "rms": rms * q_max, "mean": mean * q_max,
                              "effective_rms": effective * q_max}
 
-    # replica bias noise as vctl noise, through the ring's sensitivity to each bias node
+    # the ring's bias noise as vctl noise
     kvco = params.kvco_hz_per_v
-    replica = sum(cell["bias"][node] * kicks["bias_hz_per_v"][node] ** 2 for node in RING_BIAS_NODES) / kvco ** 2
+    biases = bias_parts(bias, kicks["bias_hz_per_v"], kvco)
 
     # beta_bias moves the ring's frequency through its loads' input capacitance, and the converter's delay.
     # The step moved both loads' bias at once, so the noise of the converter's output counts for both.
@@ -776,15 +848,20 @@ def budget(params, cell, cycle, pumps, timing, kicks, line):
         counts = line["counts"] if name == "reference" else None
         timing_parts[name] = EDGE_PATHS.get(name, 1) * stage_timing(f, result["stages"], slews, sample, counts)
     sources_by_group = {"timing": timing_parts,
-                        "control": {"filter": pumps["filter"], "replica_bias": replica, "beta_bias_load": beta_load},
+                        "control": {"filter": pumps["filter"], "replica_bias": biases["replica_bias"],
+                                    "band_select": biases["band_select"],
+                                    "beta_bias_reference": biases["beta_bias_reference"],
+                                    "beta_bias_load": beta_load},
                         "ring": {"ring": ring}}
     parts, total, ssb = noise.jitter_by_source(f, params, JITTER_LOW_HZ, JITTER_HIGH_HZ, **sources_by_group)
     source_ssb = {name: 0.5 * density
                   for name, density in noise.output_phase_density(f, params, **sources_by_group).items()}
     ring_jitter, _, _ = noise.jitter_by_source(f, params, JITTER_LOW_HZ, JITTER_HIGH_HZ, ring=ring_by_kind)
+    in_power, _, _ = noise.jitter_by_source(f, params, JITTER_LOW_HZ, JITTER_HIGH_HZ,
+                                            control={"replica_in_power": biases["replica_in_power"]})
     return {"f": f, "ssb": ssb, "source_ssb": source_ssb, "ring_ssb": 0.5 * ring, "jitter_s": parts,
             "total_s": total, "ring_jitter_s": ring_jitter, "isf": isf_figures, "duty": duty,
-            "crossing_white_a2_per_hz": crossing_white}
+            "crossing_white_a2_per_hz": crossing_white, "replica_in_power_s": in_power["replica_in_power"]}
 
 
 def run_budget(bench, params, choice=None, lock_vctl=None):
@@ -815,16 +892,19 @@ def run_budget(bench, params, choice=None, lock_vctl=None):
     else:
         log(f"kick phases drifted {drift:.4f} cycles on {hz / 1e6:.3f} MHz, the ring ran at {1 / measured / 1e6:.3f} MHz")
     kicks["slews"].update(edge_slews(bench))
+    bias = bias_noise(bench, choice.band, vctl, kicks["bias_hz_per_v"])
+    log(f"ring's reference {bias['reference_a'] * 1e6:.2f} uA from beta_bias, ring "
+        + ", ".join(f"{node} {kicks['bias_hz_per_v'][node] / 1e9:.4g}" for node in RING_BIAS_NODES) + " GHz/V")
     cycle = ring_cycle(bench, choice.band, vctl, kicks["cycle_points"])
     line = reference_path(bench)
     timing["reference"] = timing_stages(bench, "reference", REFERENCE_STAGES,
                                         **{node: round(value, 5) for node, value in line["bias_v"].items()})
     runs = {"ring_cell": cell, "kick_period": {"cpu_s": period_cpu}, "ring_cycle": cycle, "sources": pumps,
-            "kicks": kicks, "line": line,
+            "kicks": kicks, "bias_noise": bias, "line": line,
             **{f"timing_{name}": result for name, result in timing.items()}}
     log("CPU s of each run: " + ", ".join(f"{name} {run['cpu_s']:.1f}" for name, run in runs.items())
         + f", band search and edges {sim.CPU_SECONDS[0] - cpu - sum(run['cpu_s'] for run in runs.values()):.1f}")
-    result = budget(params, cell, cycle, pumps, timing, kicks, line)
+    result = budget(params, cell, cycle, pumps, timing, kicks, line, bias)
     result.update(band=choice.band, code=choice.code, vctl=vctl, ring_hz=hz, kicks=kicks, line=line, cell=cell,
                   cpu_s=sim.CPU_SECONDS[0] - cpu)
     return result
@@ -837,6 +917,11 @@ def figures_of(result):
         out[f"jitter_{name}_ps"] = value * 1e12
     for kind, value in result["ring_jitter_s"].items():
         out[f"jitter_ring_{kind}_ps"] = value * 1e12
+    # vbn's and vbpb's shares added in power, not in the total
+    out["jitter_replica_bias_in_power_ps"] = result["replica_in_power_s"] * 1e12
+    for node, value in result["kicks"]["bias_hz_per_v"].items():
+        out[f"ring_gain_{node}_ghz_per_v"] = value / 1e9
+    out["ring_reference_ua"] = result["cell"]["reference_a"] * 1e6
     one_mhz = np.array([1e6])
     out["ring_free_1mhz_dbc"] = float(noise.dbc_from_ssb(noise.log_interpolate(one_mhz, result["f"],
                                                                                result["ring_ssb"]))[0])

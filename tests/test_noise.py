@@ -663,7 +663,7 @@ def test_every_held_ring_bias_node_and_load_has_its_source_in_the_decks():
 def test_the_plot_draws_every_source_of_the_budget():
     from benches import plot_noise
     budget_sources = {"ring", "reference", "pump", "pump_reference", "beta_bias_delay", "filter", "replica_bias",
-                      "beta_bias_load"} | set(noise_budget.TIMING_DECKS)
+                      "band_select", "beta_bias_reference", "beta_bias_load"} | set(noise_budget.TIMING_DECKS)
     assert set(plot_noise.SOURCES) == budget_sources
 
 
@@ -766,10 +766,14 @@ class PeriodBench:
         return run
 
 
+# operating values of the ring's bias nodes at band 5
+BIAS_V = {"vbn": 0.559, "vbpb": 0.7657, "sel0": 0.7657, "sel1": 1.8, "sel2": 0.7657}
+
+
 def test_kick_period_runs_the_kick_deck_with_the_mean_current(tmp_path):
     bench = PeriodBench(tmp_path)
     kicked = {kind: nodes.kicked for kind, nodes in noise_budget.RING_NODE_TYPES.items()}
-    period, cpu = noise_budget.kick_period(bench, 5, 0.83378, {"vbn": 0.559, "vbpb": 0.7657}, kicked)
+    period, cpu = noise_budget.kick_period(bench, 5, 0.83378, BIAS_V, kicked)
     assert period == pytest.approx(0.9994e-9, rel=1e-6)
     assert cpu == 2.5
     body, = bench.bodies
@@ -778,6 +782,8 @@ def test_kick_period_runs_the_kick_deck_with_the_mean_current(tmp_path):
         assert f" 0 {node} dc {current:.6g}" in body
     assert "pwl" not in body
     assert "vforce_vbn xring.vbn 0 0.559" in body and "vforce_vbpb xring.vbpb 0 0.7657" in body
+    # band 5 puts sel0 and sel2 at vbpb and sel1 at vdd, and every select line is held
+    assert "vforce_sel0 xring.sel0 0 0.7657" in body and "vforce_sel1 xring.sel1 0 1.8" in body
     assert ".param control=0.8338" in body
     assert f"tran {noise_budget.KICK_STEP_S / 10:g} {noise_budget.PERIOD_TO_S:g} {noise_budget.PERIOD_FROM_S:g} " \
            f"{noise_budget.KICK_STEP_S:g}" in body
@@ -787,7 +793,7 @@ def test_kick_period_without_its_record_fails(tmp_path):
     kicked = {kind: nodes.kicked for kind, nodes in noise_budget.RING_NODE_TYPES.items()}
     bench = PeriodBench(tmp_path, columns=("time", "v(ring_p)"))
     with pytest.raises(SimulationError):
-        noise_budget.kick_period(bench, 5, 0.83378, {"vbn": 0.559, "vbpb": 0.7657}, kicked)
+        noise_budget.kick_period(bench, 5, 0.83378, BIAS_V, kicked)
 
 
 def test_plot_leaves_out_a_curves_zero_points_only():
@@ -799,3 +805,66 @@ def test_plot_leaves_out_a_curves_zero_points_only():
     for bad in ([1e-10, -1e-20], [1e-10, float("nan")], [0.0, 0.0]):
         with pytest.raises(NoiseError):
             plot_noise.drawn_dbc(bad)
+
+
+# The ring's bias noise, its nodes' correlation counted
+
+def bias_densities(quiet_core, quiet_all, beta_all, quiet_vbn=1e-12, quiet_vbpb=4e-12, f=np.logspace(3, 10, 8)):
+    return {"f": f, "quiet_core": np.full(f.shape, quiet_core), "quiet_all": np.full(f.shape, quiet_all),
+            "all": np.full(f.shape, beta_all), "quiet_vbn": np.full(f.shape, quiet_vbn),
+            "quiet_vbpb": np.full(f.shape, quiet_vbpb)}
+
+
+def test_bias_parts_split_the_sums_into_their_sources():
+    # Hz^2/Hz of the ring's frequency, over Kvco 1 GHz/V squared
+    parts = noise_budget.bias_parts(bias_densities(4e6, 9e6, 25e6), {"vbn": -2e9, "vbpb": 3e9}, 1e9)
+    assert parts["replica_bias"] == pytest.approx(np.full(8, 4e-12))
+    assert parts["band_select"] == pytest.approx(np.full(8, 5e-12))
+    assert parts["beta_bias_reference"] == pytest.approx(np.full(8, 16e-12))
+    # in power: 1e-12 x 4 + 4e-12 x 9, each node's own density times its gain squared
+    assert parts["replica_in_power"] == pytest.approx(np.full(8, 40e-12))
+    # a doubled Kvco quarters every part
+    halved = noise_budget.bias_parts(bias_densities(4e6, 9e6, 25e6), {"vbn": -2e9, "vbpb": 3e9}, 2e9)
+    assert halved["beta_bias_reference"] == pytest.approx(np.full(8, 4e-12))
+
+
+def test_bias_parts_hold_a_difference_below_zero_at_zero():
+    # lines that cancel part of vbpb's noise, and a beta_bias that adds nothing
+    parts = noise_budget.bias_parts(bias_densities(9e6, 4e6, 4e6), {"vbn": 1e9, "vbpb": 1e9}, 1e9)
+    assert np.all(parts["band_select"] == 0.0) and np.all(parts["beta_bias_reference"] == 0.0)
+    assert parts["replica_bias"] == pytest.approx(np.full(8, 9e-12))
+
+
+def test_bias_parts_fail_on_missing_or_garbled_densities():
+    gains = {"vbn": 1e9, "vbpb": 1e9}
+    for name in ("quiet_core", "quiet_all", "all", "quiet_vbn"):
+        bias = bias_densities(4e6, 9e6, 25e6)
+        del bias[name]
+        with pytest.raises(NoiseError):
+            noise_budget.bias_parts(bias, gains, 1e9)
+    bias = bias_densities(4e6, 9e6, 25e6)
+    bias["all"][2] = np.nan
+    with pytest.raises(NoiseError):
+        noise_budget.bias_parts(bias, gains, 1e9)
+    bias = bias_densities(4e6, -9e6, 25e6)
+    with pytest.raises(NoiseError):
+        noise_budget.bias_parts(bias, gains, 1e9)
+    with pytest.raises(NoiseError):
+        noise_budget.bias_parts(bias_densities(4e6, 9e6, 25e6), {"vbn": 1e9}, 1e9)
+    with pytest.raises(NoiseError):
+        noise_budget.bias_parts(bias_densities(4e6, 9e6, 25e6), gains, 0.0)
+
+
+def test_every_ring_bias_node_has_its_weight_in_both_sums():
+    text = deck_text("noise_ring_bias")
+    for node in noise_budget.RING_BIAS_NODES:
+        assert f"\n.param weight_{node}=" in text
+        assert f"\neweight_{node} " in text and f" {node} 0 {{weight_{node}}}" in text
+        assert f"\nequiet_{node} " in text and f" quiet_{node} 0 {{weight_{node}}}" in text
+    for total in noise_budget.BIAS_SUMS:
+        assert f" bias_{total} " in text and f" quiet_bias_{total} " in text
+    cell = deck_text("noise_ring_cell")
+    # the ring's reference from beta_bias, as in the top, and the quiet copy's sink
+    assert "\nxbias vctl band0 band1 band2 ring_reference " in cell and "\nvprobe_reference ring_reference " in cell
+    assert " beta_ring vdd 0 beta_bias" in cell and "\nisink_quiet quiet_reference 0 " in cell
+    assert "isink_ring" not in cell

@@ -1,4 +1,4 @@
-* One delay cell at a point of the ring's cycle, and the replica bias that feeds the ring
+* One delay cell at a point of the ring's cycle, and the replica bias that feeds the ring, from beta_bias
 * The cell under test has its inputs and outputs held at the voltages that the ring's nodes have
 * at one phase of the cycle, so the current into each output holder is the short-circuit noise
 * current that the ring node receives there. The holders, bias copies and probes belong to the
@@ -17,10 +17,23 @@ vband0 band0 0 {supply*band_bit0}
 vband1 band1 0 {supply*band_bit1}
 vband2 band2 0 {supply*band_bit2}
 
-* replica bias as in the ring, free, for its own noise at vbn and vbpb
-* Its 20 uA reference comes from a noiseless bench sink in place of beta_bias.
+* replica bias as in the ring, free, for its own noise at its outputs
+* Its reference comes from beta_bias's ring output through a probe, as in the top. beta_bias's other
+* outputs are held near their loads' level.
 xbias vctl band0 band1 band2 ring_reference vbn vbpb sel0 sel1 sel2 vdd 0 replica_bias
-isink_ring ring_reference 0 20u
+vprobe_reference ring_reference beta_ring 0
+xbeta beta_line beta_indicator beta_converter beta_output beta_ring vdd 0 beta_bias
+vbeta_line beta_line 0 1.0
+vbeta_indicator beta_indicator 0 1.0
+vbeta_converter beta_converter 0 1.0
+vbeta_output beta_output 0 1.0
+
+* the same replica on a noiseless sink, which the bench alters to beta_bias's current, for its own share
+xbias_quiet vctl band0 band1 band2 quiet_reference quiet_vbn quiet_vbpb quiet_sel0 quiet_sel1 quiet_sel2 vdd 0
++ replica_bias
+isink_quiet quiet_reference 0 20u
+xcrossing_quiet quiet_crossing quiet_crossing quiet_crossing quiet_crossing quiet_vbn quiet_vbpb quiet_sel0
++ quiet_sel1 quiet_sel2 vdd 0 delay_cell
 
 * self-biased cell: inputs tied to outputs give the level where a ring node crosses
 xcrossing crossing crossing crossing crossing vbn vbpb sel0 sel1 sel2 vdd 0 delay_cell

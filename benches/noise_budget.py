@@ -61,9 +61,10 @@ RING_REPLICA_NODES = ["vbn", "vbpb"]
 RING_SELECT_NODES = ["sel0", "sel1", "sel2"]
 RING_BIAS_NODES = RING_REPLICA_NODES + RING_SELECT_NODES
 RING_HELD_NODES = RING_BIAS_NODES
-# Weighted sums of noise_ring_bias.sp: vbn and vbpb alone, and every bias node, each on the replica fed
-# by beta_bias and on the one with a noiseless reference (prefix quiet_)
-BIAS_SUMS = {"core": RING_REPLICA_NODES, "all": RING_BIAS_NODES}
+# Weighted sums of noise_ring_bias.sp, each on the replica fed by beta_bias and on the one with a
+# noiseless reference (prefix quiet_): vbn and vbpb with the select lines of the band's set bits
+# following vbpb exactly, and every bias node
+BIAS_SUMS = {"follow": RING_REPLICA_NODES, "all": RING_BIAS_NODES}
 # the quiet replica's reference must carry beta_bias's current and give the same bias to this
 REFERENCE_MATCH_V = 1e-4
 
@@ -444,6 +445,13 @@ def ring_cycle(bench, band, vctl, points):
     return out
 
 
+def follow_weight(band, hz_per_v):
+    """vbpb's weight in GHz per volt with the select lines of the band's set bits following it exactly."""
+    bits = calibration.bits(band, 3)
+    return (float(hz_per_v["vbpb"]) + sum(float(hz_per_v[node]) for node, bit in zip(RING_SELECT_NODES, bits)
+                                          if bit)) / 1e9
+
+
 def bias_noise(bench, band, vctl, hz_per_v):
     """Noise of the ring's frequency from its bias nodes, in Hz^2/Hz: each sum of BIAS_SUMS weighted by
     the ring's sensitivity to each node, on the replica fed by beta_bias and on the quiet one, and each
@@ -454,7 +462,8 @@ def bias_noise(bench, band, vctl, hz_per_v):
     bits = calibration.bits(band, 3)
     body = deck("noise_ring_cell", supply=bench.corner.vdd, control=round(vctl, 4),
                 band_bit0=bits[0], band_bit1=bits[1], band_bit2=bits[2])
-    body += deck("noise_ring_bias", **{f"weight_{node}": float(hz_per_v[node]) / 1e9 for node in RING_BIAS_NODES})
+    body += deck("noise_ring_bias", weight_follow_vbpb=follow_weight(band, hz_per_v),
+                 **{f"weight_{node}": float(hz_per_v[node]) / 1e9 for node in RING_BIAS_NODES})
     # each op makes a plot of its own, so the reference's current is printed before the second
     lines = control_header() + ["op", "let reference_a = i(vprobe_reference)", "print reference_a",
                                 "alter isink_quiet dc = reference_a",
@@ -476,7 +485,7 @@ def bias_noise(bench, band, vctl, hz_per_v):
     if figure(run, "match_v") > REFERENCE_MATCH_V:
         raise SimulationError(f"{run.folder}: the quiet replica's bias misses the other's by "
                               f"{figure(run, 'match_v') * 1e3:.3f} mV")
-    out = {"cpu_s": run.cpu_s, "reference_a": figure(run, "reference_a")}
+    out = {"cpu_s": run.cpu_s, "reference_a": figure(run, "reference_a"), "band": band}
     for name in names:
         f, density = read_density(run, f"sum_{name}")
         out.setdefault("f", f)
@@ -780,29 +789,34 @@ def ring_parts(f, cycle, kicks):
     return parts
 
 
-def bias_parts(bias, hz_per_v, kvco):
+def bias_parts(bias, hz_per_v, kvco, follow_hz_per_v):
     """The ring's bias noise as vctl noise in V^2/Hz, the bias nodes' correlation counted.
 
-    replica_bias is vbn and vbpb on the noiseless reference, band_select what the select lines add to
-    them (their own noise and their correlation with vbn and vbpb), beta_bias_reference what beta_bias
-    adds through the ring's reference. Each difference is held at zero where it falls below zero.
-    Beside them, replica_in_power adds vbn's and vbpb's shares in power, for comparison alone.
+    replica_bias is vbn and vbpb on the noiseless reference, with the select lines of the band's set bits
+    following vbpb exactly. band_select is what the select lines add to that, their own noise through
+    their switches and capacitors and its correlation with vbn and vbpb. beta_bias_reference is what
+    beta_bias adds through the ring's reference. Each difference is held at zero where it falls below
+    zero. Beside them, replica_in_power adds vbn's and vbpb's shares in power, the select lines
+    following vbpb, for comparison alone.
     """
-    names = ["quiet_core", "quiet_all", "all"] + [f"quiet_{node}" for node in RING_REPLICA_NODES]
+    names = ["quiet_follow", "quiet_all", "all"] + [f"quiet_{node}" for node in RING_REPLICA_NODES]
     missing = [name for name in names if name not in bias] + [node for node in RING_REPLICA_NODES
                                                                if node not in hz_per_v]
     if missing:
         raise NoiseError(f"the bias noise has no {', '.join(missing)}")
+    if isinstance(follow_hz_per_v, bool) or not isinstance(follow_hz_per_v, (int, float)) \
+            or not math.isfinite(follow_hz_per_v):
+        raise NoiseError(f"vbpb's sensitivity with the select lines is {follow_hz_per_v!r}")
     if not kvco > 0:
         raise NoiseError(f"Kvco must be positive, got {kvco}")
     values = {name: np.asarray(bias[name], dtype=float) for name in names}
     if any(not np.all(np.isfinite(v)) or np.any(v < 0) for v in values.values()):
         raise NoiseError("a bias noise density is negative or not finite")
-    return {"replica_bias": values["quiet_core"] / kvco ** 2,
-            "band_select": np.maximum(values["quiet_all"] - values["quiet_core"], 0.0) / kvco ** 2,
+    return {"replica_bias": values["quiet_follow"] / kvco ** 2,
+            "band_select": np.maximum(values["quiet_all"] - values["quiet_follow"], 0.0) / kvco ** 2,
             "beta_bias_reference": np.maximum(values["all"] - values["quiet_all"], 0.0) / kvco ** 2,
-            "replica_in_power": sum(values[f"quiet_{node}"] * hz_per_v[node] ** 2
-                                    for node in RING_REPLICA_NODES) / kvco ** 2}
+            "replica_in_power": (values["quiet_vbn"] * hz_per_v["vbn"] ** 2
+                                 + values["quiet_vbpb"] * follow_hz_per_v ** 2) / kvco ** 2}
 
 
 def budget(params, cell, cycle, pumps, timing, kicks, line, bias):
@@ -828,7 +842,7 @@ def budget(params, cell, cycle, pumps, timing, kicks, line, bias):
 
     # the ring's bias noise as vctl noise
     kvco = params.kvco_hz_per_v
-    biases = bias_parts(bias, kicks["bias_hz_per_v"], kvco)
+    biases = bias_parts(bias, kicks["bias_hz_per_v"], kvco, 1e9 * follow_weight(bias["band"], kicks["bias_hz_per_v"]))
 
     # beta_bias moves the ring's frequency through its loads' input capacitance, and the converter's delay.
     # The step moved both loads' bias at once, so the noise of the converter's output counts for both.

@@ -809,50 +809,61 @@ def test_plot_leaves_out_a_curves_zero_points_only():
 
 # The ring's bias noise, its nodes' correlation counted
 
-def bias_densities(quiet_core, quiet_all, beta_all, quiet_vbn=1e-12, quiet_vbpb=4e-12, f=np.logspace(3, 10, 8)):
-    return {"f": f, "quiet_core": np.full(f.shape, quiet_core), "quiet_all": np.full(f.shape, quiet_all),
+def bias_densities(quiet_follow, quiet_all, beta_all, quiet_vbn=1e-12, quiet_vbpb=4e-12, f=np.logspace(3, 10, 8)):
+    return {"f": f, "quiet_follow": np.full(f.shape, quiet_follow), "quiet_all": np.full(f.shape, quiet_all),
             "all": np.full(f.shape, beta_all), "quiet_vbn": np.full(f.shape, quiet_vbn),
             "quiet_vbpb": np.full(f.shape, quiet_vbpb)}
 
 
+GAINS = {"vbn": -2e9, "vbpb": 1e9, "sel0": 0.5e9, "sel1": 0.0, "sel2": 1.5e9}
+
+
+def test_follow_weight_adds_the_select_lines_of_the_bands_set_bits():
+    # band 5 sets bits 0 and 2
+    assert noise_budget.follow_weight(5, GAINS) == pytest.approx(3.0)
+    assert noise_budget.follow_weight(2, GAINS) == pytest.approx(1.0)
+    assert noise_budget.follow_weight(0, GAINS) == pytest.approx(1.0)
+    assert noise_budget.follow_weight(7, GAINS) == pytest.approx(3.0)
+
+
 def test_bias_parts_split_the_sums_into_their_sources():
     # Hz^2/Hz of the ring's frequency, over Kvco 1 GHz/V squared
-    parts = noise_budget.bias_parts(bias_densities(4e6, 9e6, 25e6), {"vbn": -2e9, "vbpb": 3e9}, 1e9)
+    parts = noise_budget.bias_parts(bias_densities(4e6, 9e6, 25e6), GAINS, 1e9, 3e9)
     assert parts["replica_bias"] == pytest.approx(np.full(8, 4e-12))
     assert parts["band_select"] == pytest.approx(np.full(8, 5e-12))
     assert parts["beta_bias_reference"] == pytest.approx(np.full(8, 16e-12))
     # in power: 1e-12 x 4 + 4e-12 x 9, each node's own density times its gain squared
     assert parts["replica_in_power"] == pytest.approx(np.full(8, 40e-12))
     # a doubled Kvco quarters every part
-    halved = noise_budget.bias_parts(bias_densities(4e6, 9e6, 25e6), {"vbn": -2e9, "vbpb": 3e9}, 2e9)
+    halved = noise_budget.bias_parts(bias_densities(4e6, 9e6, 25e6), GAINS, 2e9, 3e9)
     assert halved["beta_bias_reference"] == pytest.approx(np.full(8, 4e-12))
 
 
 def test_bias_parts_hold_a_difference_below_zero_at_zero():
     # lines that cancel part of vbpb's noise, and a beta_bias that adds nothing
-    parts = noise_budget.bias_parts(bias_densities(9e6, 4e6, 4e6), {"vbn": 1e9, "vbpb": 1e9}, 1e9)
+    parts = noise_budget.bias_parts(bias_densities(9e6, 4e6, 4e6), GAINS, 1e9, 3e9)
     assert np.all(parts["band_select"] == 0.0) and np.all(parts["beta_bias_reference"] == 0.0)
     assert parts["replica_bias"] == pytest.approx(np.full(8, 9e-12))
 
 
 def test_bias_parts_fail_on_missing_or_garbled_densities():
-    gains = {"vbn": 1e9, "vbpb": 1e9}
-    for name in ("quiet_core", "quiet_all", "all", "quiet_vbn"):
+    for name in ("quiet_follow", "quiet_all", "all", "quiet_vbn"):
         bias = bias_densities(4e6, 9e6, 25e6)
         del bias[name]
         with pytest.raises(NoiseError):
-            noise_budget.bias_parts(bias, gains, 1e9)
+            noise_budget.bias_parts(bias, GAINS, 1e9, 3e9)
     bias = bias_densities(4e6, 9e6, 25e6)
     bias["all"][2] = np.nan
     with pytest.raises(NoiseError):
-        noise_budget.bias_parts(bias, gains, 1e9)
-    bias = bias_densities(4e6, -9e6, 25e6)
+        noise_budget.bias_parts(bias, GAINS, 1e9, 3e9)
     with pytest.raises(NoiseError):
-        noise_budget.bias_parts(bias, gains, 1e9)
+        noise_budget.bias_parts(bias_densities(4e6, -9e6, 25e6), GAINS, 1e9, 3e9)
     with pytest.raises(NoiseError):
-        noise_budget.bias_parts(bias_densities(4e6, 9e6, 25e6), {"vbn": 1e9}, 1e9)
+        noise_budget.bias_parts(bias_densities(4e6, 9e6, 25e6), {"vbn": 1e9}, 1e9, 3e9)
     with pytest.raises(NoiseError):
-        noise_budget.bias_parts(bias_densities(4e6, 9e6, 25e6), gains, 0.0)
+        noise_budget.bias_parts(bias_densities(4e6, 9e6, 25e6), GAINS, 0.0, 3e9)
+    with pytest.raises(NoiseError):
+        noise_budget.bias_parts(bias_densities(4e6, 9e6, 25e6), GAINS, 1e9, float("nan"))
 
 
 def test_every_ring_bias_node_has_its_weight_in_both_sums():
@@ -861,6 +872,8 @@ def test_every_ring_bias_node_has_its_weight_in_both_sums():
         assert f"\n.param weight_{node}=" in text
         assert f"\neweight_{node} " in text and f" {node} 0 {{weight_{node}}}" in text
         assert f"\nequiet_{node} " in text and f" quiet_{node} 0 {{weight_{node}}}" in text
+    assert "\n.param weight_follow_vbpb=" in text
+    assert " vbpb 0 {weight_follow_vbpb}" in text and " quiet_vbpb 0 {weight_follow_vbpb}" in text
     for total in noise_budget.BIAS_SUMS:
         assert f" bias_{total} " in text and f" quiet_bias_{total} " in text
     cell = deck_text("noise_ring_cell")

@@ -7,15 +7,23 @@
 .param weight_sel0=0
 .param weight_sel1=0
 .param weight_sel2=0
+* vbpb's weight with the select lines of the band's set bits, as though they followed vbpb exactly
+.param weight_follow_vbpb=0
 
-* vbn and vbpb, then the band select lines as well, on the replica fed from beta_bias
+* vbn and vbpb, then the band select lines as well, on the replica fed from beta_bias (bias_all)
 eweight_vbn core_vbn 0 vbn 0 {weight_vbn}
 eweight_vbpb bias_core core_vbn vbpb 0 {weight_vbpb}
 eweight_sel0 all_sel0 bias_core sel0 0 {weight_sel0}
 eweight_sel1 all_sel1 all_sel0 sel1 0 {weight_sel1}
 eweight_sel2 bias_all all_sel1 sel2 0 {weight_sel2}
 
-* the same on the replica with the noiseless reference
+* vbn and vbpb with the select lines following vbpb, on the replica fed from beta_bias
+efollow_vbn follow_vbn 0 vbn 0 {weight_vbn}
+efollow_vbpb bias_follow follow_vbn vbpb 0 {weight_follow_vbpb}
+
+* the same two sums on the replica with the noiseless reference
+equiet_follow_vbn quiet_follow_vbn 0 quiet_vbn 0 {weight_vbn}
+equiet_follow_vbpb quiet_bias_follow quiet_follow_vbn quiet_vbpb 0 {weight_follow_vbpb}
 equiet_vbn quiet_core_vbn 0 quiet_vbn 0 {weight_vbn}
 equiet_vbpb quiet_bias_core quiet_core_vbn quiet_vbpb 0 {weight_vbpb}
 equiet_sel0 quiet_all_sel0 quiet_bias_core quiet_sel0 0 {weight_sel0}

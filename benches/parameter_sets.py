@@ -8,7 +8,7 @@ own fits, and the step bench writes its model's values with set_text and table_v
 Runs of a set, side by side on the bench's jobs:
 - the ring with its loads in every band at each point of table_points (calibration.ring_frequency),
   from which benches/calibration.py's band choice and pump code give each channel's band, code and lock
-- the control step at channel 2's control point (blocks.control_fit), the osc bench's own run
+- the control step at channel 2's control point (blocks.control_fit), the same deck as the osc bench's
 - the pumps at channel 2's code and lock: the DC halves (blocks.pump_halves) and the narrow pump's
   net charge on time, 200 ps late and 200 ps early (blocks.pump_charge, blocks.effective_halves)
 - the loop filter's impedance at channel 2's lock (blocks.filter_values)
@@ -305,7 +305,6 @@ def corner_values(bench, given=None):
                                   + ", ".join(f"{v:.3f} V {f / 1e6:.1f} MHz" for v, f in zip(points, row)))
 
     divide = CHANNELS[SET_CHANNEL]
-    psel = divide // 8 - 2
     try:
         choice, lock = choice_of(points, rows, divide * REFERENCE_HZ, vdd)
     except MeasurementError as err:

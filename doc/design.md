@@ -95,7 +95,16 @@ Every bench that needs a band and a pump code takes them from benches/calibratio
 
 The band order is a row of its own, osc_band_order: the smallest step between consecutive band codes at the window's centre must exceed 2 %, more than one count of the band search at 500 MHz (1.6 %). The planted fault band_bits swaps band bits 0 and 1 where the band code enters the ring (the ring's instance in the top and in the osc bench's deck), so codes 1 and 2 and codes 5 and 6 trade places. On a patched copy the osc bench at tt read -18.7 % (and an overlap of -0.85 %), against 9.2 % on the clean ring, a margin of 7.2 points over the limit.
 
-vctl moves the slice bias at once, while the tail current follows through the replica amplifier. The osc bench steps vctl by 20 mV through the filter's own R and C2 at the channel 2 lock point and fits the ring frequency with an immediate part and a first-order lag. The response is (1 + s a tau) / (1 + s tau) with a near -0.4: the slices move first and the frequency steps a little the other way until the tail follows within about a nanosecond and a half. At the wide loop's 19 MHz that costs about 13 degrees at tt (arithmetic from the fitted figures, doc/notes/osc-control-path-response.md). The settling run's behavioural oscillator and the model both carry it.
+vctl moves the slice bias at once, while the tail current follows through the replica amplifier. One fit of this control path serves every bench and the parameter sets (blocks.control_fit, doc/notes/osc-control-path-one-fit.md). It runs at the channel's control point: the calibrated band, at the lock voltage that the calibration predicts from its two tap counts, to the millivolt, at the logic's prescaler select. An ideal source steps vctl by 20 mV in 50 ps at the node itself, and each period of the ring's differential output gives a frequency. The fit is an immediate share a and a second-order lag, a + (1 - a) / (1 + s tau + (s tau / (2 zeta))^2), which rings where the replica loop's damping zeta lies below 1 and is a single pole of tau at the fit's ceiling of 8. The osc bench and the parameter set take channel 2's point, and the settling fit and the model bench's channel fits each channel's own. The settling run's behavioural oscillator (an R, L and C lag), the real-number ring and the linear loop carry the same form.
+
+| Control fit at channel 2's point (parameter sets of `make parameters` at this tree, schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, control point, V | 5, 0.836 | 7, 0.711 | 3, 0.808 |
+| tau, ns | 1.60 | 2.24 | 0.90 |
+| damping | 0.967 | 0.945 | 0.761 |
+| immediate share | -0.135 | -0.091 | -0.175 |
+
+Through the filter's R and C2 the step rose with a 12 ns time constant, and the single-lag fit then fixed only tau (1 - a): the osc bench's 1.51 ns and -0.48 and the parameter set's 1.70 ns and -0.31 at tt are one lag, 2.23 ns of excess delay, read 2 mV apart. The rows of the osc table above still come from that fit, since the osc bench was not run again here.
 
 ## Dividers
 
@@ -251,9 +260,9 @@ The model bench (`python3 -m benches model`, bench model in signoff) fits every 
 
 The open-loop gain of each loop is
 
-    G(s) = Icp / (2 pi) * Z(s) * Kvco / (s N) * exp(-s Td) * (1 + s a tau) / (1 + s tau)
+    G(s) = Icp / (2 pi) * Z(s) * Kvco / (s N) * exp(-s Td) * (a + (1 - a) / (1 + s tau + (s tau / (2 zeta))^2))
 
-with Z(s) the impedance of R in series with C1, in parallel with C2, Td the pump's sampling delay of half a comparison period, and tau and a the ring's control doublet. fc is where |G| = 1, found numerically, and the phase margin is the angle of -G at fc. The narrow loop compares at 31.25 MHz (Td = 16 ns) with R, C1 and C2 and pump_narrow's current as the loop sees it. The wide loop compares at 250 MHz (Td = 2 ns) with R in parallel with Rs, pump_wide's DC current, the filter's capacitors as measured with Rs's gate on, and N/8 at its PFD.
+with Z(s) the impedance of R in series with C1, in parallel with C2, Td the pump's sampling delay of half a comparison period, and tau, zeta and a the ring's control lag, its damping and its immediate share. fc is where |G| = 1, found numerically, and the phase margin is the angle of -G at fc. The narrow loop compares at 31.25 MHz (Td = 16 ns) with R, C1 and C2 and pump_narrow's current as the loop sees it. The wide loop compares at 250 MHz (Td = 2 ns) with R in parallel with Rs, pump_wide's DC current, the filter's capacitors as measured with Rs's gate on, and N/8 at its PFD.
 
 A pulse's current outlasts the PFD's pulse, so pump_narrow delivers 9 to 12 % more charge per unit of phase error at tt than its DC halves give. The narrow loop's Icp therefore comes from two charge runs at each channel's code and lock voltage (benches/blocks.py, pump_gain). Each drives the narrow PFD at 31.25 MHz with its feedback 200 ps late or 200 ps early, and the wide PFD at 250 MHz on time, into pump_narrow (enabled) and pump_wide (disabled) at the code, with vctl held at the lock voltage by a zero-volt probe (deck model_pump_charge). Over a reference cycle the mean current into vctl falls by the up half times 200 ps / 32 ns with the late feedback and rises by the dn half with the early one, so
 
@@ -269,7 +278,7 @@ and the on-time run that the step bench also makes drops out of the mean. Each r
 | Icp of pump_wide, and pump_narrow's DC Icp for comparison | DC run of pump_narrow and pump_wide with pump_reference, vctl held at the lock voltage, each half through its own probe |
 | R, Rs, C1, C2 | AC impedance of loop_filter at vctl from 10 kHz to 100 MHz, narrow and wide, fitted by least squares (worst misfit 1.6 %) |
 | PFD reset pulse | narrow PFD with equal 31.25 MHz inputs, loaded by pump_narrow |
-| control doublet | the osc bench's control step at the channel's lock point |
+| control lag, damping and immediate share | blocks.control_fit at the channel's control point (Oscillator above) |
 
 | Corner, channel | band | code | lock V | |Kvco|/f, local (secant), 1/V | Icp as the loop sees it, uA | Icp DC, uA | Icp wide, uA | R, Ohm | Rs, Ohm | C1, pF | C2 (wide), pF | tau, ns | a |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -292,6 +301,8 @@ and the on-time run that the step bench also makes drops out of the mean. Each r
 | PFD reset pulse, ps | 269 | 269 | 346 | 206 |
 
 The tt rows of the fit table and the first tt column come from `signoff sim signoff/koulock.toml model --corner tt` on the schematic at commit cc3e9fd, the first ring. The ring has since been redesigned (Oscillator above), and the model bench on the new ring at tt (1bc533f) read a narrow fc of 2.34 to 2.48 MHz with 51.2 to 51.6 deg, a wide fc of 17.2 to 18.4 MHz with 39.7 to 40.8 deg, and jitter_ps 7.92. In the clean-clone rehearsal of 04bdf17 the model bench on the new ring read a narrow fc of 2.04 to 2.42 MHz with 50.8 to 53.5 deg at ss_hot and 2.31 to 2.58 MHz with 49.6 to 50.5 deg at ff_cold (README, rehearsal of 04bdf17). Its runs took 813 CPU-s, and it read jitter_ps 13.08 at tt, where the noise budget below, on the DC Icp, reads 13.52. The columns marked DC Icp and the ss_hot and ff_cold rows come from the model bench in the CI run of the README's results, which took the narrow loop's Icp from pump_narrow's DC halves. Every band, code, lock voltage, gain, filter value and control doublet at tt reads the same in both runs to the table's precision. At ss_hot, channel 0, the control step's best fit lies on the fit's 0.5 ns floor, so no lag is resolved there and the model takes that channel's control path as immediate. At ff_cold the local gain at channel 0's lock lies 18 % below the secant gain that sets its code, so that channel has the lowest bandwidth. The planted fault that doubles pump_narrow's output mirror doubled the fitted Icp and took the narrow bandwidth to 3.9 to 4.2 MHz in a model bench run at tt on a patched copy.
+
+With the one fit of the control path, `signoff sim signoff/koulock.toml model --corner tt` (8096e96, schematic) reads a narrow fc of 2.34 to 2.48 MHz with 51.6 to 52.0 deg and a wide fc of 17.3 to 18.6 MHz with 42.1 to 43.6 deg, against 2.34 to 2.48 MHz with 51.2 to 51.6 deg and 17.2 to 18.4 MHz with 39.6 to 40.8 deg on 842da0a. At low frequency the path's excess delay is tau (1 - a): the single lag read 2.23 ns at channel 2, the second-order fit on the sharp step 1.82 ns, which gives the wide loop about 3 deg back at 18 MHz. Its channel fits read tau 1.14, 1.28 and 1.60 ns, damping 0.615, 0.744 and 0.967 and immediate share -0.176, -0.172 and -0.135 on channels 0, 1 and 2.
 
 ### Real-number model
 
@@ -328,7 +339,8 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | reference side and delay line | each inverting stage on the reference's rising edge from ref_in to the combined clock, forced to its threshold, output noise over its slew in a line run near lock |
 | pump_narrow, pump_reference | .noise at the code and lock voltage, scaled by the share of time the pump is on in lock |
 | dividers, retimer, converter, PFD | each inverting stage on the edge's path forced to its threshold, output noise over its slew from a running transient |
-| replica_bias, beta_bias | through the ring's measured sensitivity to each of its bias nodes and to its loads' bias |
+| replica_bias, its band select lines, beta_bias through the ring's reference | the replica fed by beta_bias as in the top, beside a copy on a noiseless sink of the same current. The kick run steps vbn, vbpb and the select lines sel0 to sel2 in turn, the others held, for the ring's sensitivity to each. .noise of the sum of the bias nodes, each weighted by its sensitivity, counts their correlation: replica_bias is vbn and vbpb on the noiseless sink, band_select what the select lines add, beta_bias_reference what beta_bias adds through the reference |
+| beta_bias through the loads | through the ring's measured sensitivity to its loads' bias |
 | loop filter | .noise of the filter at vctl, its resistors' noise |
 
 Each source goes through its own transfer to the output phase in the closed narrow loop of model/linear.py: reference-side sources low-pass with N G / (1 + G), the ring high-pass with 1 / (1 + G), and vctl sources through Kvco/s and 1 / (1 + G). The output phase noise is integrated from 100 kHz to 15 MHz.
@@ -359,6 +371,21 @@ The first column comes from `python3 -m benches.noise --corner tt --symmetry` an
 
 These figures are of the first ring. On the redesigned ring `python3 -m benches.noise --corner tt` (1bc533f, schematic, estimate) reads 7.92 ps in all: ring 4.64 ps (its three node types 2.63, 2.73 and 2.68), replica_bias 5.95, pump_narrow 1.58, pump_reference 0.93, loop filter 0.88, beta_bias through the loads 0.69, converter 0.62, PFD 0.59, reference side 0.53, prescaler, divider and retimer 0.29 each, with the free-running ring at -94.0 dBc/Hz at 1 MHz and a node charge swing of 121 fC. The replica_bias term is the noise of vbpb, which now tunes the ring. In the clean-clone rehearsal of e80e079 the model bench read 7.93 ps at tt (ring 4.65, replica_bias 5.95), 6.97 ps at ss_hot (ring 4.92, replica_bias 4.00) and 8.31 ps at ff_cold (ring 4.46, replica_bias 6.73), on the bands and codes that the logic stores. The ring bias nodes that the budget steps and the ring nodes that it kicks are named once, at the top of benches/noise_budget.py.
 
+The ring's bias now counts as three entries (doc/notes/noise-ring-bias-from-beta-bias.md). The replica takes its reference from beta_bias as in the top, the kick run steps each of vbn, vbpb and the band select lines with the others held, and .noise of the bias nodes' sum, each weighted by the ring's sensitivity to it, counts their correlation.
+
+| Jitter estimate by source at tt, ps (model bench, schematic) | before (842da0a) | after |
+|---|---|---|
+| in all | 7.93 | 7.45 |
+| ring | 4.65 | 4.62 |
+| replica_bias: vbn and vbpb, the select lines following vbpb | 5.95, in power | 4.95, correlated |
+| band_select: what the select lines add | not counted | 1.46 |
+| beta_bias_reference: beta_bias through the ring's reference | not counted | 1.23 |
+| pump_narrow, pump_reference, loop filter | 1.58, 0.93, 0.88 | 1.57, 0.93, 0.88 |
+| beta_bias through the loads | 0.69 | 0.69 |
+| CPU time of the model bench, of the budget's runs, s | 794, 157 | 877, 184 |
+
+Both columns come from `signoff sim signoff/koulock.toml model --corner tt` on the schematic, the first on 842da0a, the second on 8096e96. The same sum in power reads 5.86 ps, so the correlation of vbn and vbpb takes 0.9 ps off the replica's share. ss_hot and ff_cold were not run with these entries.
+
 | ISF of each ring node type (noise bench, schematic, tt) | ring outputs | stage 1 | stage 2 |
 |---|---|---|---|
 | node capacitance, fF | 52.7 | 42.8 | 42.8 |
@@ -379,7 +406,6 @@ Not counted:
 | output_buffer | drives clk_out outside the loop, so its noise adds to the output unfiltered |
 | pump_wide | disabled in narrow lock |
 | the converter's keeper pair | it regenerates |
-| the correlation of vbn and vbpb | replica_bias drives both, and the budget adds their shares in power |
 
 ## Step response against the model
 
@@ -402,6 +428,18 @@ The real-number model takes the same steps from the same fits, after a run-in of
 | CPU time of the step bench, s | | 993 | 980 | 1304 |
 
 The figures come from `signoff sim signoff/koulock.toml step --corner NAME` on the schematic of commit a0094ad, with other benches beside them on one machine. The same command on the parent commit, whose run started 3 % off lock, was forced wide and came to rest over 36 reference cycles before the phase step, took 1176 CPU-s at tt on that machine, 956 of them for a run of 2.149 us, and read 4.4 and 1.6 % with a drift of 0.91 ps a cycle over a baseline still climbing towards rest. After the phase step the two tt runs' phase errors agree within 3.4 ps, and the step errors read higher now because the baseline means differ by 4.6 ps. The clean-clone rehearsal of 99bda09 had the old run at 1357 to 1642 CPU-s a bench on another machine. The three attempts on the frequency step, made with the phase step at cycle 36 and 52, are in doc/notes/step-model.md.
+
+With the one fit of the control path (doc/notes/osc-control-path-one-fit.md), `signoff sim signoff/koulock.toml step --corner NAME` on the schematic of 8096e96 read:
+
+| Figure (step bench, schematic run against the model) | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| control lag at channel 0, ns, damping, immediate share | | 1.14, 0.615, -0.176 | 1.70, 0.657, -0.108 | FF_CONTROL |
+| phase step error, % | at most 20 | 10.65 | 10.13 | FF_PHASE |
+| frequency step error, % | at most 20 | 5.62 | 3.44 | FF_FREQUENCY |
+| model less run, static, ps | -100 to 100 | -7.8 | 9.1 | FF_STATIC |
+| CPU time of the step bench, s | | 862 | 837 | FF_CPU |
+
+against 10.9, 12.0 and 10.5 % and 5.3, 3.3 and 6.0 % with the single lag (README, rehearsal of 9394463). The control path is not what the phase step error is made of: the run and the model both carry the fit, and the model run again against the tt run's record with no lag at all, or with a lag twice as long, read 11.3 and 10.1 %. 87 % of the error's square lies in the three cycles after the phase step, where the model corrects about 10 % more per cycle than the run: the transistor pump at code 62 gives less charge per picosecond of error at 500 ps than at the charge runs' 200 ps (doc/notes/step-error-first-cycles-after-the-phase-step.md).
 
 With the divider dummy node, pump_narrow's switching put -204 nA (tt) and -637 nA (ff_cold) into vctl at channel 0 with no phase error, and the loop cancelled it with a static error of -172 and -529 ps. The follower took those currents to 18 and 48 nA (doc/notes/step-static-phase-channel-0.md). The responses at tt, from attempt 3's run at cycle 52, are in doc/plots/step_tt.png.
 

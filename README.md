@@ -131,7 +131,7 @@ Figures below come from the clean-clone `.ci/run` rehearsal of commit e80e079 (t
 
 The bands and codes of the model bench are those that the logic stores on the same corner's parameter set (logic bench, cold_start). At ss_hot the loop's alignment runs leave the transistor ring 1082 ppm off 1 GHz (0.7454 V), so the pumps_off run walks by -37.7 ps a cycle, and the lock judge takes the correction less that walk.
 
-The lock transient of the tt settling run is in doc/plots/lock_tt.png, the co-simulated logic's start in doc/plots/logic_settling_tt.png, the tuning curves at tt in doc/plots/tuning_tt.png, the phase noise by source at tt in doc/plots/phase_noise_tt.png, and the step responses at tt, run against model, in doc/plots/step_tt.png. The lock transient, the logic's start and the step responses were drawn by benches.plot_lock, benches.plot_logic and benches.plot_step from the rehearsal's own tt runs of the loop and step benches. The tuning curves come from a run of benches.plot_tuning at tt on the schematic of e80e079 after the rehearsal. The phase noise by source (noise budget, estimate, each ring node with its own ISF) was drawn by benches.plot_noise from a run of the noise bench at tt on the same schematic, which read 7.93 ps as the rehearsal's model bench did. Its points where a source's curve reads exactly zero are left out of the drawing, a change to the plot script made after the rehearsal: the budget holds pump_reference's curve at zero at 400 to 800 MHz from the carrier, where its difference of two noise runs falls below zero (doc/notes/phase-noise-plot-zero-points.md).
+The lock transient of the tt settling run is in doc/plots/lock_tt.png, the co-simulated logic's start in doc/plots/logic_settling_tt.png, the tuning curves at tt in doc/plots/tuning_tt.png, the phase noise by source at tt in doc/plots/phase_noise_tt.png, and the step responses at tt, run against model, in doc/plots/step_tt.png. The lock transient, the logic's start and the step responses were drawn by benches.plot_lock, benches.plot_logic and benches.plot_step from the rehearsal's own tt runs of the loop and step benches. The tuning curves come from a run of benches.plot_tuning at tt on the schematic of e80e079 after the rehearsal. The phase noise by source (noise budget, estimate, each ring node with its own ISF) was drawn by benches.plot_noise from a run of the noise bench at tt on the schematic of 8096e96 (263 CPU-s), which read 7.45 ps as the model bench did on the same tree, with the ring's bias in three entries (doc/notes/noise-ring-bias-from-beta-bias.md). Its points where a source's curve reads exactly zero are left out of the drawing, a change to the plot script made after the rehearsal: the budget holds pump_reference's curve at zero at 400 to 800 MHz from the carrier, where its difference of two noise runs falls below zero (doc/notes/phase-noise-plot-zero-points.md).
 
 ### Planted faults
 

@@ -104,7 +104,7 @@ vctl moves the slice bias at once, while the tail current follows through the re
 | damping | 0.967 | 0.945 | 0.761 |
 | immediate share | -0.135 | -0.091 | -0.175 |
 
-Through the filter's R and C2 the step rose with a 12 ns time constant, and the single-lag fit then fixed only tau (1 - a): the osc bench's 1.51 ns and -0.48 and the parameter set's 1.70 ns and -0.31 at tt are one lag, 2.23 ns of excess delay, read 2 mV apart. The rows of the osc table above still come from that fit, since the osc bench was not run again here.
+Through the filter's R and C2 the step rose with a 12 ns time constant, and the single-lag fit then fixed only tau (1 - a): the osc bench's 1.51 ns and -0.48 and the parameter set's 1.70 ns and -0.31 at tt are one lag, 2.23 ns of excess delay, read 2 mV apart. The control rows of the osc table above come from that fit. On 8096e96 `signoff sim signoff/koulock.toml osc --corner tt` (schematic, 292 CPU-s) read 1.60 ns and -0.135, the tt parameter set's figures to six digits, with every osc row met. The osc bench was not run again at ss_hot and ff_cold, and it prints no damping figure.
 
 ## Dividers
 
@@ -429,7 +429,7 @@ The real-number model takes the same steps from the same fits, after a run-in of
 
 The figures come from `signoff sim signoff/koulock.toml step --corner NAME` on the schematic of commit a0094ad, with other benches beside them on one machine. The same command on the parent commit, whose run started 3 % off lock, was forced wide and came to rest over 36 reference cycles before the phase step, took 1176 CPU-s at tt on that machine, 956 of them for a run of 2.149 us, and read 4.4 and 1.6 % with a drift of 0.91 ps a cycle over a baseline still climbing towards rest. After the phase step the two tt runs' phase errors agree within 3.4 ps, and the step errors read higher now because the baseline means differ by 4.6 ps. The clean-clone rehearsal of 99bda09 had the old run at 1357 to 1642 CPU-s a bench on another machine. The three attempts on the frequency step, made with the phase step at cycle 36 and 52, are in doc/notes/step-model.md.
 
-With the one fit of the control path (doc/notes/osc-control-path-one-fit.md), `signoff sim signoff/koulock.toml step --corner NAME` on the schematic of 8096e96 read:
+With the one fit of the control path (doc/notes/osc-control-path-one-fit.md), `signoff sim signoff/koulock.toml step --corner NAME` on the schematic read (tt on e6f53e6, ss_hot and ff_cold on 8096e96, whose step benches are the same):
 
 | Figure (step bench, schematic run against the model) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|

@@ -4,7 +4,7 @@ The step bench's phase step error rose from 5.5 to 7.9 % on the first ring to 10
 
 ## What the runs show
 
-The step bench's run and its model both carry the fitted control path: the run's behavioural oscillator through its R, L and C lag, the model's ring through RING_CONTROL_*. A change of fit moves both. With the one fit (tau 1.14 ns, damping 0.615, immediate share -0.176 at channel 0), `signoff sim signoff/koulock.toml step --corner tt` read a phase step error of 10.65 % and a frequency step error of 5.62 % (schematic run against the model, 862 CPU-s), against 10.9 and 5.3 % in the rehearsal of 9394463 with the single lag.
+The step bench's run and its model both carry the fitted control path: the run's behavioural oscillator through its R, L and C lag, the model's ring through RING_CONTROL_*. A change of fit moves both. With the one fit (tau 1.14 ns, damping 0.615, immediate share -0.176 at channel 0), `signoff sim signoff/koulock.toml step --corner tt` on e6f53e6 read a phase step error of 10.65 % and a frequency step error of 5.62 % (schematic run against the model, 862 CPU-s), against 10.9 and 5.3 % in the rehearsal of 9394463 with the single lag.
 
 The model was then run again against that run's record, with only its control path changed (Icarus, 4 to 12 CPU-s a run):
 

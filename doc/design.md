@@ -433,11 +433,11 @@ With the one fit of the control path (doc/notes/osc-control-path-one-fit.md), `s
 
 | Figure (step bench, schematic run against the model) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| control lag at channel 0, ns, damping, immediate share | | 1.14, 0.615, -0.176 | 1.70, 0.657, -0.108 | FF_CONTROL |
-| phase step error, % | at most 20 | 10.65 | 10.13 | FF_PHASE |
-| frequency step error, % | at most 20 | 5.62 | 3.44 | FF_FREQUENCY |
-| model less run, static, ps | -100 to 100 | -7.8 | 9.1 | FF_STATIC |
-| CPU time of the step bench, s | | 862 | 837 | FF_CPU |
+| control lag at channel 0, ns, damping, immediate share | | 1.14, 0.615, -0.176 | 1.70, 0.657, -0.108 | 0.83, 0.614, -0.133 |
+| phase step error, % | at most 20 | 10.65 | 10.13 | 11.20 |
+| frequency step error, % | at most 20 | 5.62 | 3.44 | 5.35 |
+| model less run, static, ps | -100 to 100 | -7.8 | 9.1 | -3.6 |
+| CPU time of the step bench, s | | 862 | 837 | 993 |
 
 against 10.9, 12.0 and 10.5 % and 5.3, 3.3 and 6.0 % with the single lag (README, rehearsal of 9394463). The control path is not what the phase step error is made of: the run and the model both carry the fit, and the model run again against the tt run's record with no lag at all, or with a lag twice as long, read 11.3 and 10.1 %. 87 % of the error's square lies in the three cycles after the phase step, where the model corrects about 10 % more per cycle than the run: the transistor pump at code 62 gives less charge per picosecond of error at 500 ps than at the charge runs' 200 ps (doc/notes/step-error-first-cycles-after-the-phase-step.md).
 

@@ -18,7 +18,7 @@ The model was then run again against that run's record, with only its control pa
 
 So the control path moves the error by about a point at most. A lag of one or two nanoseconds is over long before the next reference edge, 32 ns on.
 
-The model less the run, after the phase step, reads 21.8, 25.6, 12.5, 5.5, 2.8 ps and then 2 to 5 ps a cycle. The first three cycles, with phase errors of 500 to 120 ps, hold 87 % of the phase window's squared error. There the model corrects about 10 % more per cycle than the run: 237 ps against 216 ps in the first cycle. The same model with the narrow pump's halves scaled by 0.95 read 7.8 % and 11.3 %, and by 0.9 read 11.3 % and 17.9 %: no single pump current fits both steps.
+The model less the run, after the phase step, reads 21.8, 25.6, 12.5, 5.5, 2.8 ps and then 2 to 5 ps a cycle. The first three cycles, with phase errors of 500 to 120 ps, hold 87 % of the phase window's squared error. There the model corrects about 10 % more per cycle than the run: 237 ps against 216 ps in the first cycle. The step bench at ss_hot and ff_cold on 8096e96 (837 and 993 CPU-s) read 10.13 and 11.20 % for the phase step and 3.44 and 5.35 % for the frequency step, with the same pattern: 225 against 204 ps and 238 against 216 ps in the first cycle. The same model with the narrow pump's halves scaled by 0.95 read 7.8 % and 11.3 %, and by 0.9 read 11.3 % and 17.9 %: no single pump current fits both steps.
 
 ## Cause
 

@@ -6,7 +6,7 @@ The ring's frequency follows vctl partly at once, through the band slices that v
 
 At tt the osc bench read a time constant of 1.51 ns with an immediate share of -0.48, and the parameter set 1.70 ns with -0.31 (clean-clone rehearsal of e80e079, schematic). Both ran band 5 at the logic's prescaler select (P = 4). The osc bench stepped vctl from the lock voltage that the calibration predicts from its two tap counts (0.83641 V), the set from its table's own lock voltage (0.83419 V).
 
-Runs of blocks.control_run here at both voltages (tt, schematic, 18 and 24 CPU-s) gave the same two pairs to four digits: 1.506 ns and -0.479 at 0.83641 V, and 1.702 ns and -0.313 at 0.83419 V. The two pairs are one lag: tau (1 - share) reads 2.227 and 2.234 ns.
+Runs of the former blocks.control_run at both voltages (tt, schematic, 18 and 24 CPU-s, the set's at 0.8342 V as it rounded its lock) gave the same two pairs to four digits: 1.506 ns and -0.479 at 0.83641 V, and 1.702 ns and -0.313 at 0.8342 V. The two pairs are one lag: tau (1 - share) reads 2.227 and 2.234 ns.
 
 ## Cause
 

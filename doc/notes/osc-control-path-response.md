@@ -46,3 +46,5 @@ The redesigned ring (doc/notes/ring-narrow-bands.md) takes vctl into the slice b
 | settled |Kvco|/f from the step, 1/V | 0.674 | 0.522 | 0.812 |
 
 The share is negative now: the slices move at once and the frequency steps slightly the other way until the tail follows. In Laplace terms the zero of (1 + s share tau) / (1 + s tau) lies in the right half plane, near 300 MHz at tt. At 19 MHz the path adds about 13, 18 and 8 degrees of lag at tt, ss_hot and ff_cold (arithmetic from the fitted figures, not a loop run), where the first ring added a few degrees of lead. The model bench's wide loop and the settling run carry it as measured.
+
+These fits stepped vctl through the filter's R and C2. The benches now take one fit with a sharp step and a second-order lag (doc/notes/osc-control-path-one-fit.md).

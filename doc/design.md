@@ -384,7 +384,20 @@ The ring's bias now counts as three entries (doc/notes/noise-ring-bias-from-beta
 | beta_bias through the loads | 0.69 | 0.69 |
 | CPU time of the model bench, of the budget's runs, s | 794, 157 | 877, 184 |
 
-Both columns come from `signoff sim signoff/koulock.toml model --corner tt` on the schematic, the first on 842da0a, the second on 8096e96. The same sum in power reads 5.86 ps, so the correlation of vbn and vbpb takes 0.9 ps off the replica's share. ss_hot and ff_cold were not run with these entries.
+Both columns come from `signoff sim signoff/koulock.toml model --corner tt` on the schematic, the first on 842da0a, the second on 8096e96. The same sum in power reads 5.86 ps, so the correlation of vbn and vbpb takes 0.9 ps off the replica's share.
+
+| Jitter estimate by source, ps (model bench on 8096e96, schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| in all | 7.45 | 6.75 | 7.70 |
+| ring | 4.62 | 4.88 | 4.51 |
+| replica_bias, correlated (in power) | 4.95 (5.86) | 3.36 (3.80) | 5.68 (6.63) |
+| band_select | 1.46 | 1.40 | 0.82 |
+| beta_bias_reference | 1.23 | 0.50 | 1.49 |
+| ring's reference from beta_bias, uA | 20.44 | 21.54 | 20.78 |
+| the budget's ring at the calibrated lock voltage, MHz | 1010.1 | 1018.5 | 1014.9 |
+| CPU time of the model bench, s | 877 | 821 | 969 |
+
+In the clean-clone rehearsal of e80e079 the model bench read 7.93, 6.97 and 8.31 ps in all with replica_bias 5.95, 4.00 and 6.73 ps in power. The budget's ring holds its bias at the replica fed by beta_bias, while the calibration's lock voltage comes from the ring_loads deck's ideal 20 uA, so the ring runs 1.0 to 1.8 % above 1 GHz in the budget until the ring benches take their reference from beta_bias (design review, D2).
 
 | ISF of each ring node type (noise bench, schematic, tt) | ring outputs | stage 1 | stage 2 |
 |---|---|---|---|

@@ -49,4 +49,12 @@ Model bench at tt, `signoff sim signoff/koulock.toml model --corner tt` (schemat
 
 Band 5 sets bits 0 and 2, so vbpb with its two live lines moves the ring by -3.33 GHz/V, the former 3.3. vbn and vbpb move the ring the same way, and the replica's devices move them against each other, so the correlation takes the replica's share from 5.86 ps in power to 4.95 ps. The select lines add 1.46 ps and beta_bias through the reference 1.23 ps, near the design review's 1 and 1.5 ps. Every other source reads as before to 0.01 ps, except the ring (4.65 to 4.62) and the converter and beta_bias's delay, which move with the ring's operating point.
 
-The reference from beta_bias reads 20.44 uA at tt. The budget's ring holds its bias at that replica's values, and at the calibration's lock voltage, taken with the ideal 20 uA of the ring_loads deck, it runs at 1010.1 MHz, 1 % above the loop's 1 GHz (1000.9 MHz before). The ring benches take their reference from beta_bias in another work item (design review, D2), which moves the lock voltage to match.
+The reference from beta_bias reads 20.44 uA at tt. The budget's ring holds its bias at that replica's values, and at the calibration's lock voltage, taken with the ideal 20 uA of the ring_loads deck, it runs at 1010.1 MHz, 1 % above the loop's 1 GHz (1000.9 MHz before). At ss_hot and ff_cold (model bench on 8096e96, 821 and 969 CPU-s) the reference reads 21.54 and 20.78 uA and the budget's ring 1018.5 and 1014.9 MHz. The ring benches take their reference from beta_bias in another work item (design review, D2), which moves the lock voltage to match.
+
+| Jitter at 1 GHz, ps (model bench on 8096e96, schematic, estimate) | ss_hot | ff_cold |
+|---|---|---|
+| in all | 6.75 | 7.70 |
+| ring | 4.88 | 4.51 |
+| replica_bias, correlated (in power) | 3.36 (3.80) | 5.68 (6.63) |
+| band_select | 1.40 | 0.82 |
+| beta_bias_reference | 0.50 | 1.49 |

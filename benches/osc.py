@@ -451,7 +451,7 @@ def main(corner_name):
     log(f"channel 2: band {choice.band}, predicted lock {choice.lock_vctl:.4f} V, secant |Kvco|/f "
         f"{choice.gain_per_v:.3f} /V, code {choice.code}, {choice.cpu_s:.0f} s CPU")
     log(f"control step at the lock point: {control['ring_hz'] / 1e6:.2f} MHz before it, time constant "
-        f"{control['time_constant_s'] * 1e9:.2f} ns, immediate share {control['fast_share']:.3f}, "
+        f"{control['time_constant_s'] * 1e9:.2f} ns, damping {control['damping']:.3f}, immediate share {control['fast_share']:.3f}, "
         f"|Kvco|/f {control['gain_per_v']:.3f} /V, residual {control['residual_hz'] / 1e3:.1f} kHz, "
         f"{control['cpu_s']:.0f} s CPU")
 
@@ -480,6 +480,7 @@ def main(corner_name):
         "channel2_pump_code": choice.code,
         "control_time_constant_ns": control["time_constant_s"] * 1e9,
         "control_fast_share": control["fast_share"],
+        "control_damping": control["damping"],
         "control_gain_per_v": control["gain_per_v"],
         "calibration_cpu_s": choice.cpu_s,
         "control_cpu_s": control["cpu_s"],

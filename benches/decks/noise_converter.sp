@@ -13,7 +13,8 @@ vhigh high 0 {supply}
 vlow low 0 0
 vhalf half 0 {supply/2}
 
-* converter bias, a kit mirror as in the ring's loads
+* converter bias through a kit mirror
+* beta_bias feeds it in the top, and its noise through the converter is the budget's beta_bias_delay entry.
 ireference vdd bias_reference 20u
 xreference bias_reference bias_reference 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1

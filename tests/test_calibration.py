@@ -397,16 +397,13 @@ def choices_on(name):
 
 # Band and pump code that the logic stores for channels 0 to 2, typed in from the register reads
 # that the logic bench's cold_start case prints ('channel N: band B ..., pump_code C'). Run on the
-# sets of commit 370b17f: logic/bench/logic_bench.sv with model/*.sv and logic/*.sv compiled by
-# Icarus as benches/logic.py compiles it, vvp +case=cold_start, one run a set (170.7 CPU-s on
-# logic_tt, 168.1 on logic_ss_hot, 188.2 on logic_ff_cold, every run a pass).
+# sets of commit 3849bf7: python3 -m benches logic --corner tt, the cases in Verilator as
+# benches/logic.py compiles them, every case a pass (270 CPU-s for the whole bench).
 LOGIC_STORES = {
-    "logic_tt": [(1, 62), (3, 67), (5, 71)],
-    "logic_ss_hot": [(2, 83), (4, 89), (7, 94)],
-    "logic_ff_cold": [(0, 47), (2, 51), (3, 53)],
+    "logic_tt": [(1, 39), (3, 42), (5, 44)],
+    "logic_ss_hot": [(2, 55), (4, 58), (7, 62)],
+    "logic_ff_cold": [(0, 31), (2, 33), (3, 34)],
 }
-# On logic_ss_hot the frequencies alone give codes 88 and 93 for channels 1 and 2 (88.17 and 93.31),
-# and the counts 89 and 94 as the logic stores.
 @pytest.mark.parametrize("name", [
     "logic_tt",
     "logic_ss_hot",

@@ -284,32 +284,32 @@ The redesigned ring, its bias, the noise budget, the model's pump gain and the o
      - Band 7 at the window's bottom reads 1116.9 MHz at ss_hot with the 15 fF wire loads and 1157.5 MHz without them, so channel 2 survives only if extraction costs under 13.6 %, where an extracted ring runs at 0.45 to 0.8 of its bare schematic.
      - serious
      - One delay cell drawn and extracted first, the ring sized from its ratio of extracted to schematic frequency at the three corners.
-     - The delay cell is drawn and extracted (make drawn-cell): band 7 at the window's bottom at ss_hot reads 1052.1 MHz on the extracted layout, 0.942 of the schematic, 5.2 % over 1000 MHz. Loads and tail 10 % wider, drawn and extracted in make drawn-cell-study, read 1120.4 MHz (design document, Delay cell layout). The schematic is not resized yet, and the whole ring's layout is not built (signoff/pending, ring_layout).
+     - The delay cell is drawn by layout/ring_oscillator.tcl from the schematic's sizes, and make test runs its DRC, LVS and extraction. make drawn-cell on the cell as first drawn read band 7 at the window's bottom at ss_hot at 1052.1 MHz extracted, 0.942 of the schematic, 5.2 % over 1000 MHz. Loads and tail are now 10 % wider in delay_cell and replica_bias, and make drawn-cell on the resized cell (773e818, 174 CPU-s) reads 1127.5 MHz there, 12.8 % over 1000 MHz, with 0.87 to 0.95 of the schematic over 13 points (design document, Delay cell layout). The whole ring's layout is not built (signoff/pending, ring_layout).
    * - D2
      - Every ring bench feeds the ring an ideal 20 uA where the top feeds it from beta_bias, whose current spans 13.9 to 31.7 uA over the crossings. At ss, 1.71 V, 125 C, low R, bands 0 and 1 overlap by 0.8 % against 5 %.
      - serious
      - The ring benches take the reference from beta_bias, and the bands get overlap for the reference's spread.
-     - Not built yet: osc_band_overlap with beta_bias in place, and the crossings (signoff/pending, crossings).
+     - benches/decks/ring_loads.sp feeds the ring and the converters from beta_bias as the top does, and the fixed part of vbpb is eight times the reference in place of twelve (doc/notes/ring-bands-overlap-with-beta-bias.md). osc_band_overlap at tt, ss_hot and ff_cold, and the rows osc_band_overlap_slow_cold and osc_band_overlap_fast_hot at two crossings (README, the project's own rows). make osc-crossings on the ring before its resize read 100.3, 9.32, 14.8 and 106.8 % at its four crossings, where ring_to_cmos stops the bench at both passives' crossings (signoff/pending, ring_converter_crossings).
    * - D3
      - The replica loop has 28 to 45 deg of phase margin, and each vctl step or band switch rings at 130 to 190 MHz.
      - minor
      - Compensation to at least 50 deg at every corner and band, the margin printed by the osc bench.
-     - Not built yet.
+     - RZERO (about 0.4 kOhm) between the amplifier and the delay cells' tails gives the replica loop a zero (doc/notes/replica-loop-phase-margin.md). The osc bench measures the loop on its own copy of replica_bias, broken at MRTAIL's gate, at both ends of every band, and the rows osc_replica_margin (three corners) and osc_replica_margin_slow_cold and _fast_hot hold it at 50 deg (README, the project's own rows).
    * - D4
      - Labels and design text disagree with the operating points: MNFIX in triode at ss_hot, MLIM at 347 uA against its label's 880, MCF in depletion at 1.39 pF against 3.5.
      - minor
      - Labels and text from the operating points, headroom for MNFIX, MCF a MIM capacitor or removed.
-     - Not built yet.
+     - MCF is a 41 by 41 um MIM capacitor (3.39 pF in an AC run), and the labels come from operating points (MLIM 424 uA at vctl 0 V at tt). MNFIX at eight times the reference is saturated over the window at ss_hot, but only 40 mV clear at vctl 0.45 V (signoff/pending, replica_fixed_headroom).
    * - N2
      - beta_bias through the ring's own reference and the band select lines' noise are not counted, about 1.5 and 1 ps in quadrature at tt.
      - minor
      - Noise decks fed from beta_bias, the select lines counted as bias nodes, vbpb stepped with the replica free.
-     - Not built yet.
+     - The noise decks feed the replica from beta_bias, the kick run steps vbn, vbpb and the select lines in turn, and noise_ring_bias.sp sums the bias nodes weighted by what each moves the ring, so .noise counts their correlation. The budget's entries replica_bias, band_select and beta_bias_reference are curves of their own on the phase-noise plot (doc/notes/noise-ring-bias-from-beta-bias.md). Model bench at tt before the resize (8096e96, schematic, estimate): 7.45 ps in all, replica_bias 4.95, band_select 1.46, beta_bias_reference 1.23 ps.
    * - M1
      - The control path's doublet reads 1.51 ns and -0.48 in the osc bench and 1.70 ns and -0.31 in the parameter set at tt.
      - minor
      - One fit of the control path for the osc bench and the parameter set.
-     - Not built yet.
+     - blocks.control_fit at one point (the channel's calibrated band at its predicted lock, at the logic's prescaler select), with vctl stepped at its node and an immediate share plus a second-order lag, serves the osc bench, the parameter sets, the linear loop and the settling run's oscillator. The two readings had been one lag read 2 mV apart through the filter's R and C2 (doc/notes/osc-control-path-one-fit.md). The model's phase step error stays at 10.1 to 11.2 %: it sits in the first cycles after the step, where the narrow pump gives less charge a ps for 500 ps than its 200 ps charge runs (signoff/pending, step_pump_large_error).
    * - M2
      - benches/calibration.py, which picks the band and pump code for every transistor bench, took the corner's vdd for the code and the window and kept the nearer band at the middle tap. On the ss_hot set the logic stores codes 83, 89 and 94 for channels 0 to 2 where the benches ran 79, 84 and 89, and on ff_cold 47, 51 and 53 where they ran 49, 53 and 56.
      - serious

@@ -291,7 +291,7 @@ With twice the routing estimate the proposed ring would read about 1081 MHz at s
 
 Power and jitter hold. At one frequency the proposed ring draws 1.3 % more current than today's (the last row), about 0.03 mA of the ring's 2.15 mA at 1 GHz, or 0.05 mW on the loop's 10.50 mW at tt (loop bench, transistor run, rehearsal of e80e079), inside both power rows. A uniform widening of the slices leaves the ring's relative gain to vbpb as it was, so the bias's share of the jitter stays, and the ring's own share falls slightly, since its nodes carry the layout's extra charge at the same swing and current. These two statements are estimates from the runs above and were not made by the noise budget. The study did not run the osc bench's other rows (band overlap, band order and gain), which move little when every slice widens by the same factor, and the whole ring's layout must show them again.
 
-The schematics now carry these sizes, with the ring's bias from beta_bias and the replica loop's zero (Oscillator, above). `make drawn-cell` on the resized cell (commit after 529a2c8, 174 CPU-s, extracted layout against schematic, calibration form) read:
+The schematics now carry these sizes, with the ring's bias from beta_bias and the replica loop's zero (Oscillator, above). `make drawn-cell` on the resized cell (commit 773e818, 174 CPU-s, extracted layout against schematic, calibration form) read:
 
 | Corner | Band | vctl, V | Schematic, MHz | Extracted, MHz | Ratio |
 |---|---|---|---|---|---|

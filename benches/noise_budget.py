@@ -632,8 +632,9 @@ def kick_run(bench, band, vctl, period, bias_v, kicked, steps=True, tag="kicks")
         lines.append(f"ikick_{kind} 0 {ring_net(kicked[kind])} {pwl_kicks(kicks[kind_of == k])}")
     lines += held_bias(bias_v, step_times if steps else None)
     if steps:
-        lines += ["* converter bias stepped beside the reference",
-                  f"istep_converter vdd bias_reference {pwl_step(0.0, step_times[-1], CONVERTER_STEP_A)}"]
+        # A source into beta_bias's own nodes would move the ring's reference too.
+        lines += ["* converter bias stepped beside beta_bias's sink",
+                  f"istep_converter ibias_converter 0 {pwl_step(0.0, step_times[-1], CONVERTER_STEP_A)}"]
     ring_nodes = sorted({node for stage in RING_STAGES for node in stage})
     recorded = ["ring_clk", "xconverter.dn", "prescaled", "xprescaler.q1", "xprescaler.out_n"]
     recorded += [ring_net(node) for node in ring_nodes if ring_net(node) not in recorded]

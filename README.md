@@ -40,6 +40,8 @@ The logic runs on ref_clk. After a cold start (warm low through reset) it holds 
 
 Figures below come from the clean-clone `.ci/run` rehearsal of commit e80e079 (this tree less its documents, its plots and the phase-noise plot's handling of zero points) on 2026-12-23: `signoff run signoff/koulock.toml` ended in SIGNOFF OPEN with exit 0, 60 of 65 spec items met and the five flow rows open on signoff/pending, and 3 of 3 planted faults caught, in 2389 s on 8 cores. Every bench ran on the schematic netlists at tt, ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). The model rows come from the loop model and the real-number model fitted at each corner to schematic runs, and the logic rows from the logic around the real-number model. The loop bench's settling run co-simulates the logic. No figure comes from an extracted layout. "Worst" is the worst value over the corners that the row names, with the corner where it occurs. Every transistor bench runs the band and pump code that the logic stores on the same ring: its calibration follows the logic's rule on the monitor's counts, at the logic's prescaler select (doc/notes/calibration-logic-rule.md).
 
+The ring has changed since that rehearsal: it takes its reference from beta_bias as the top does, its replica loop has a zero, and its loads and tail are 10 % wider, sized from the drawn and extracted delay cell. The clean-clone rehearsal of beb80ec met every row below on the new ring but the model bench's, which stopped in its noise budget (doc/notes/noise-kick-converter-step-floating.md), and the model bench's rows were then run alone on 6a85056 (`signoff sim signoff/koulock.toml model --corner tt,ss_hot,ff_cold`). The design document compares the ring before and after, figure by figure (Oscillator, the ring before and after), and the tables below are still those of e80e079.
+
 ### Rows of the specification
 
 | Row | Limit | Worst | Corner | Bench, source | Status |

@@ -38,6 +38,7 @@ The fault doubles every slice of pump_narrow's output mirror. The model bench at
 | e80e079 | 31.44 | 17,191 | 547 | 2389 | 76.0 | 2105 | 266 | 1477 |
 | 46c6eb2 | 34.95 before, 32.08 after | 16,496 | 472 or 514 | 2281 | 65.3 or 71.1 | 2008 | 250 | 1400 |
 | 9394463 | 30.52 before, 30.86 and 30.81 after | 15,561 | 510 or 505 | 2290 | 75.0 or 74.3 | 1960 | 311 | 1174 |
+| beb80ec, model bench stopped | 35.94 and 38.90 before | 21,186 | 589 or 545 | 3311 | 92.1 or 85.1 | 2777 | 482 | 1642 |
 
 f3a93c3 holds the logic bench in Verilator, the faults aimed at one corner with pump_mirror_fingers still on the model bench, the model bench's set taking channel 2's calibration runs, and the operating point guesses. e80e079 adds pump_mirror_fingers on the pump bench, every channel calibrated at the logic's prescaler select and the set taking every channel's calibration runs. The yardstick read 32.03 s before the first and 31.44 s before the second, and 31.80 s after the second. 46c6eb2 differs from e80e079 in documents, the plot script and one function that the calibration now shares, and read every bench figure of e80e079 to the digit. Its yardstick read 34.95 s before and 32.08 s after, on the same quiet machine, so a single reading carries some 10 % of its own. The bench figures of both rehearsals agree to every digit printed but at ss_hot's channels 0 and 1 and the model's channels 0 and 1, whose codes or lock runs the prescaler select moved (calibration-logic-rule.md). Each bench's CPU time, three corners summed, is in the README (CPU time and CI time).
 
@@ -107,3 +108,7 @@ About 3200 CPU-s of 15,561, at 30.8 s, and about 1700 to 450 yardsticks. The tab
 
 Two further levers were read and not made. The specification lets the settling run take behavioural dividers as well as a behavioural oscillator, fitted to their benches at the corner. divider8 and monitor_divider are 196 of the settling run's some 1000 transistors, and the loop bench's settling run (470 to 515 CPU-s a corner) and the step bench's step run (546 to 585) hold them on transistors. A behavioural divider moves the retimed and divided edges by its fitted delay's error, and so the static phase figures, which must stay within 1 ps. The delay line's samples could settle with ngspice's default truncation until their measured periods, at some 60 % of the CPU time, but that changes each sample's path into lock, which moves its edge error by the 10 to 20 ps it wanders by within one run.
 
+
+## The rehearsal of beb80ec
+
+The rehearsal of beb80ec ran the ring fed from beta_bias, with the replica loop's zero, 10 % wider loads and tail, the two osc rows at crossings, the drawn cell's checks and the noise budget's new entries. It ended in SIGNOFF FAIL, since the model bench stopped at every corner in its noise budget (doc/notes/noise-kick-converter-step-floating.md), and all three faults were caught. Its CPU time can't be set against the budget. The machine ran slower that hour: the yardstick read 34.55, 32.33, 35.94 and 38.90 s on the quiet machine before it, and the dividers and indicator benches, whose decks did not change, took 475 and 804 CPU-s against 331 and 547 in the rehearsal of 9394463, 43 and 47 % more. The model bench's 2357 CPU-s of 9394463 are missing from it, since it stopped early. Scaled by the dividers' and indicator's 1.46, the loop, step and osc benches at the three corners took what they took in 9394463 (3550, 2420 and 790 CPU-s), and the two osc runs at crossings added 865 CPU-s, about 590 at that machine's speed, some 19 yardsticks.

@@ -172,6 +172,8 @@ CI's work is held to a budget in yardsticks (design review, C3): user CPU and wa
 
 The clean-clone `.ci/run` of 9394463, whose benches this tree runs, ended in SIGNOFF OPEN with exit 0, the same 60 of 65 items and 3 of 3 faults, and read all 1253 bench figures of 46c6eb2 to the digit. Its benches run one program at a time under signoff, since signoff already fills every core, and run a deck once. The yardstick read 30.52 s on the quiet machine before it and 30.81 s after it (37.45 s at a first reading as the machine came quiet), so its user CPU of 15,561 s is 510 or 505 yardsticks, over the budget's 400 and over the later 450, and its wall clock of 2290 s is 75.0 or 74.3 yardsticks, inside 80. That step of the budget is not met (signoff/pending, ci_time). A machine 2.4 times slower would take about 92 minutes, inside CI's 120. The a87cd96 figures come from that tree's CI run as the design review gives them, with the first ring, whose transistor benches ran faster: the redesigned ring took the loop bench at tt to 1865 CPU-s in the rehearsal of 04bdf17. Every core is busy through the rows, so their wall clock is about their CPU time over eight, and the faults follow them one corner each. The load moves the CPU figures: the loop bench ran the same decks in f3a93c3, e80e079 and 46c6eb2, and took 1717, 1477 and 1400 CPU-s at tt, and 1174 in 9394463 with its programs one at a time.
 
+The ring's bias change and resize add two osc runs at crossings, 865 CPU-s in the clean-clone rehearsal of beb80ec, about 590 CPU-s or 19 yardsticks at the speed of the rehearsal of 9394463, and the drawn delay cell's DRC, LVS and extraction in make test, a few seconds. That rehearsal took 21,186 s of user CPU and 3311 s of wall clock, on a machine that ran the unchanged dividers and indicator benches 46 % slower than before and with the model bench stopped early in its noise budget, so its totals are not set against the budget (doc/notes/ci-work-budget.md).
+
 Each bench's time-out is set from the slowest rehearsal on record, that of 9f89437 and 627921d on the slower machine, at about three times the bench's longest wall clock there and at most CI's own 120 minutes (doc/notes/ci-bench-time-outs.md). In the rehearsals of e80e079 and 46c6eb2 the longest wall clock of any bench was 26 and 25 minutes (step bench at ff_cold, 1565 and 1481 s), against a time-out of 120. In that of 9394463, with each bench's programs one at a time, it was 22 minutes (loop bench at ff_cold, 1298 s), against 120. How earlier trees passed 120 minutes, what was cut and what was tried is in doc/notes/ci-time-over-limit.md.
 
 ## Setting up and running

@@ -173,7 +173,7 @@ Through the filter's R and C2 the step rose with a 12 ns time constant, and the 
 
 ### The ring before and after
 
-The ring took its reference from beta_bias, its fixed part at eight times that reference, the replica loop's zero and loads and tail 10 % wider in one change. Before is the clean-clone rehearsal of 9394463 (the ring of 46c6eb2, its reference an ideal 20 uA); after is the clean-clone rehearsal of beb80ec, both on the schematic. The replica margin was not printed before, and the design review read 28 to 45 deg there with its own probe.
+The ring took its reference from beta_bias, its fixed part at eight times that reference, the replica loop's zero and loads and tail 10 % wider in one change. Before is the clean-clone rehearsal of 9394463 (the ring of 46c6eb2, its reference an ideal 20 uA). After is the clean-clone rehearsal of beb80ec for the osc and loop benches, and the model bench alone on 6a85056 (`signoff sim signoff/koulock.toml model --corner tt,ss_hot,ff_cold`) for the phase noise, the jitter and the narrow loop, all on the schematic. The jitter figures are the noise budget's estimates. The ring's own and the replica's entries of before count the bias in power and leave out the select lines and beta_bias, as the budget then did. The replica margin was not printed before, and the design review read 28 to 45 deg there with its own probe.
 
 | Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
 |---|---|---|---|---|---|---|
@@ -191,8 +191,18 @@ The ring took its reference from beta_bias, its fixed part at eight times that r
 | control path immediate share | -0.479 | -0.07009 | -0.6914 | -0.05937 | -0.188 | -0.04844 |
 | loop power, mW | 10.5 | 9.723 | 10.23 | 9.521 | 11.38 | 10.66 |
 | static phase error, ps | 11.54 | 15.37 | 27.5 | 24.73 | 15.55 | 13.13 |
+| free ring's phase noise at 1 MHz, dBc/Hz | -94.03 | -93.96 | -93.81 | -93.65 | -94.44 | -94.34 |
+| output phase noise at 1 MHz, dBc/Hz | -95.26 | -94.23 | -96.54 | -95.87 | -94.3 | -93.51 |
+| jitter in all, ps | 7.93 | 8.615 | 6.968 | 7.546 | 8.306 | 8.934 |
+| jitter from the ring, ps | 4.649 | 4.779 | 4.923 | 5.002 | 4.462 | 4.599 |
+| jitter from replica_bias, ps | 5.947 | 6.429 | 3.998 | 4.453 | 6.728 | 7.218 |
+| jitter from the band select lines, ps | not printed | 1.664 | not printed | 1.619 | not printed | 0.8976 |
+| jitter from beta_bias through the reference, ps | not printed | 0.945 | not printed | 0.6907 | not printed | 1.05 |
+| jitter from the pumps, ps | 1.579 | 1.587 | 1.839 | 1.83 | 1.343 | 1.36 |
+| narrow bandwidth, channel 0, MHz | 2.483 | 2.361 | 2.505 | 2.485 | 2.404 | 2.266 |
+| narrow phase margin, channel 0, deg | 51.21 | 52.45 | 50.04 | 50.83 | 50.4 | 51.09 |
 
-The bands now overlap by a quarter or more at every corner, and |Kvco|/f rises by half at the top of the window, so the logic stores lower pump codes for the same loop gain (channel 2 at code 44 in place of 71 at tt). The loop draws 0.7 to 0.8 mW less at each corner. At the two crossings that the rows hold, the same rehearsal read 103.8 % of overlap and 69.2 deg at slow_cold, and 9.44 % and 80.2 deg at fast_hot, where |Kvco|/f falls to 0.315 /V (signoff/pending, osc_gain_crossings).
+The bands now overlap by a quarter or more at every corner, and |Kvco|/f rises by half at the top of the window, so the logic stores lower pump codes for the same loop gain (channel 2 at code 44 in place of 71 at tt). The loop draws 0.7 to 0.8 mW less at each corner. The jitter rises by about 0.6 ps at each corner, from the replica's larger tuned share and the two entries now counted, and stays inside 11 ps. At the two crossings that the rows hold, the same rehearsal read 103.8 % of overlap and 69.2 deg at slow_cold, and 9.44 % and 80.2 deg at fast_hot, where |Kvco|/f falls to 0.315 /V (signoff/pending, osc_gain_crossings).
 
 ## Delay cell layout
 

@@ -289,12 +289,12 @@ The redesigned ring, its bias, the noise budget, the model's pump gain and the o
      - Every ring bench feeds the ring an ideal 20 uA where the top feeds it from beta_bias, whose current spans 13.9 to 31.7 uA over the crossings. At ss, 1.71 V, 125 C, low R, bands 0 and 1 overlap by 0.8 % against 5 %.
      - serious
      - The ring benches take the reference from beta_bias, and the bands get overlap for the reference's spread.
-     - benches/decks/ring_loads.sp feeds the ring and the converters from beta_bias as the top does, and the fixed part of vbpb is eight times the reference in place of twelve (doc/notes/ring-bands-overlap-with-beta-bias.md). osc_band_overlap at tt, ss_hot and ff_cold, and the rows osc_band_overlap_slow_cold and osc_band_overlap_fast_hot at two crossings (README, the project's own rows). make osc-crossings on the ring before its resize read 100.3, 9.32, 14.8 and 106.8 % at its four crossings, where ring_to_cmos stops the bench at both passives' crossings (signoff/pending, ring_converter_crossings).
+     - benches/decks/ring_loads.sp feeds the ring and the converters from beta_bias as the top does, and the fixed part of vbpb is eight times the reference in place of twelve (doc/notes/ring-bands-overlap-with-beta-bias.md). osc_band_overlap reads 54.8, 23.9 and 89.8 % at tt, ss_hot and ff_cold, and the rows osc_band_overlap_slow_cold and osc_band_overlap_fast_hot read 103.8 and 9.44 % (clean-clone rehearsal of beb80ec, schematic; design document, the ring before and after). make osc-crossings on the ring before its resize read 100.3, 9.32, 14.8 and 106.8 % at its four crossings, where ring_to_cmos stops the bench at both passives' crossings (signoff/pending, ring_converter_crossings).
    * - D3
      - The replica loop has 28 to 45 deg of phase margin, and each vctl step or band switch rings at 130 to 190 MHz.
      - minor
      - Compensation to at least 50 deg at every corner and band, the margin printed by the osc bench.
-     - RZERO (about 0.4 kOhm) between the amplifier and the delay cells' tails gives the replica loop a zero (doc/notes/replica-loop-phase-margin.md). The osc bench measures the loop on its own copy of replica_bias, broken at MRTAIL's gate, at both ends of every band, and the rows osc_replica_margin (three corners) and osc_replica_margin_slow_cold and _fast_hot hold it at 50 deg (README, the project's own rows).
+     - RZERO (about 0.4 kOhm) between the amplifier and the delay cells' tails gives the replica loop a zero (doc/notes/replica-loop-phase-margin.md). The osc bench measures the loop on its own copy of replica_bias, broken at MRTAIL's gate, at both ends of every band, and the rows osc_replica_margin (three corners) and osc_replica_margin_slow_cold and _fast_hot hold it at 50 deg: 78.0, 67.3 and 90.8 deg at the three corners, 69.2 and 80.2 deg at slow_cold and fast_hot (clean-clone rehearsal of beb80ec, schematic).
    * - D4
      - Labels and design text disagree with the operating points: MNFIX in triode at ss_hot, MLIM at 347 uA against its label's 880, MCF in depletion at 1.39 pF against 3.5.
      - minor
@@ -304,7 +304,7 @@ The redesigned ring, its bias, the noise budget, the model's pump gain and the o
      - beta_bias through the ring's own reference and the band select lines' noise are not counted, about 1.5 and 1 ps in quadrature at tt.
      - minor
      - Noise decks fed from beta_bias, the select lines counted as bias nodes, vbpb stepped with the replica free.
-     - The noise decks feed the replica from beta_bias, the kick run steps vbn, vbpb and the select lines in turn, and noise_ring_bias.sp sums the bias nodes weighted by what each moves the ring, so .noise counts their correlation. The budget's entries replica_bias, band_select and beta_bias_reference are curves of their own on the phase-noise plot (doc/notes/noise-ring-bias-from-beta-bias.md). Model bench at tt before the resize (8096e96, schematic, estimate): 7.45 ps in all, replica_bias 4.95, band_select 1.46, beta_bias_reference 1.23 ps.
+     - The noise decks feed the replica from beta_bias, the kick run steps vbn, vbpb and the select lines in turn, and noise_ring_bias.sp sums the bias nodes weighted by what each moves the ring, so .noise counts their correlation. The budget's entries replica_bias, band_select and beta_bias_reference are curves of their own on the phase-noise plot (doc/notes/noise-ring-bias-from-beta-bias.md). Model bench alone on 6a85056 (schematic, estimate): 8.62, 7.55 and 8.93 ps in all at tt, ss_hot and ff_cold, replica_bias 6.43 ps, band_select 1.66 ps and beta_bias_reference 0.95 ps at tt.
    * - M1
      - The control path's doublet reads 1.51 ns and -0.48 in the osc bench and 1.70 ns and -0.31 in the parameter set at tt.
      - minor

@@ -67,7 +67,7 @@ build/layout/delay_cell.toml: Makefile
 layout-check: build/layout/delay_cell.gds build/layout/delay_cell.toml
 	signoff run build/layout/delay_cell.toml --only drc,lvs,pex
 
-# Capacitance only; signoff matches the layout first
+# Capacitance only, after signoff matches the layout
 extract: build/extracted/delay_cell.spice
 
 build/extracted/delay_cell.spice: build/layout/delay_cell.gds build/layout/delay_cell.toml build/netlist/delay_cell.spice
@@ -79,7 +79,7 @@ drawn-cell: setup netlist layout-check build/extracted/delay_cell.spice
 	$(PYTHON) -m benches.drawn_cell > build/drawn-cell.txt; status=$$?; cat build/drawn-cell.txt; exit $$status
 
 # Sizing study: loads and tail LOADS times as wide in copies of the netlists, drawn, extracted and run
-# as drawn-cell; the schematics stay as they are
+# as drawn-cell, with the schematics left as they are
 LOADS ?= 1.1
 drawn-cell-study: setup netlist build/extracted/delay_cell.spice
 	$(PYTHON) -m benches.drawn_cell --loads $(LOADS) > build/drawn-cell-study.txt; status=$$?; \

@@ -269,20 +269,25 @@ def ring_body(vdd, band, vctl, psel=LOGIC_PSEL, control_step=0.0, step_time=1.0)
     return body + f"* kick\n.ic v(ring_p)={vdd:g} v(ring_n)={vctl:.4g}\n"
 
 
-def ring_frequency(bench, band, vctl, tag, psel=LOGIC_PSEL):
-    """Ring frequency with its top loads, from ring_clk after the replica bias has settled."""
-    vdd = bench.corner.vdd
-    body = ring_body(vdd, band, vctl, psel) + f"""
+def ring_record(bench, band, vctl, tag, psel=LOGIC_PSEL):
+    """A ring run with its top loads, ring_clk and the ring's supply current recorded after the replica
+    bias has settled."""
+    body = ring_body(bench.corner.vdd, band, vctl, psel) + f"""
 .control
 set wr_singlescale
 set wr_vecnames
 tran {STEP_S:g} {STOP_S:g} {SETTLE_S:g} {STEP_S:g}
-wrdata ring.txt v(ring_clk)
+wrdata ring.txt v(ring_clk) i(vring)
 .endc
 """
     run = bench.run(tag, body)
-    wave = run.wave("ring.txt")
-    return measure.frequency(wave["time"], wave["v(ring_clk)"], vdd / 2), run.cpu_s
+    return run, run.wave("ring.txt")
+
+
+def ring_frequency(bench, band, vctl, tag, psel=LOGIC_PSEL):
+    """Ring frequency with its top loads, from ring_clk after the replica bias has settled."""
+    run, wave = ring_record(bench, band, vctl, tag, psel)
+    return measure.frequency(wave["time"], wave["v(ring_clk)"], bench.corner.vdd / 2), run.cpu_s
 
 
 def calibrate(bench, target_hz):

@@ -203,18 +203,8 @@ def study(scale):
 
 def ring_point(bench, band, vctl):
     """Frequency and ring supply current of one calibration-form run."""
-    vdd = bench.corner.vdd
-    body = calibration.ring_body(vdd, band, vctl) + f"""
-.control
-set wr_singlescale
-set wr_vecnames
-tran {calibration.STEP_S:g} {calibration.STOP_S:g} {calibration.SETTLE_S:g} {calibration.STEP_S:g}
-wrdata ring.txt v(ring_clk) i(vring)
-.endc
-"""
-    run = bench.run(f"band{band}_v{int(round(vctl * 1000)):04d}", body)
-    wave = run.wave("ring.txt")
-    hz = measure.frequency(wave["time"], wave["v(ring_clk)"], vdd / 2)
+    run, wave = calibration.ring_record(bench, band, vctl, f"band{band}_v{int(round(vctl * 1000)):04d}")
+    hz = measure.frequency(wave["time"], wave["v(ring_clk)"], bench.corner.vdd / 2)
     current = -float(np.mean(wave["i(vring)"]))
     return {"hz": hz, "current_a": current, "cpu_s": run.cpu_s}
 

@@ -8,6 +8,7 @@ of model/linear.py. The noise bench (benches/noise.py) and the model bench run i
 
 import dataclasses
 import math
+import re
 import sys
 from typing import NamedTuple
 
@@ -104,6 +105,8 @@ PERIOD_TO_S = 40e-9
 # 8 cycles before and 12 measured after 8 to settle
 BIAS_STEP_V = 5e-3
 CONVERTER_STEP_A = 1e-6
+# the converter's bias pin in the ring's deck, which the step sinks from
+CONVERTER_BIAS = "ibias_converter"
 STEP_RAMP_S = 100e-12
 STEP_BEFORE_CYCLES = 8
 STEP_SETTLE_CYCLES = 8
@@ -627,6 +630,9 @@ def kick_run(bench, band, vctl, period, bias_v, kicked, steps=True, tag="kicks")
     kinds = list(kicked)
     kicks, kind_of, step_times, stop = kick_schedule(period, len(kinds), len(RING_BIAS_NODES) + 1 if steps else 0)
     body = calibration.ring_body(bench.corner.vdd, band, round(vctl, 4), PSEL)
+    # ngspice takes a source on a node that nothing else touches, and that node's neighbours then read zero.
+    if steps and not re.search(r"^\S+ .*\b{}\b".format(CONVERTER_BIAS), body, re.MULTILINE):
+        raise SimulationError(f"the ring's deck has no node {CONVERTER_BIAS} for the converter's bias step")
     lines = ["* charge kicks, the node types taking turns"]
     for k, kind in enumerate(kinds):
         lines.append(f"ikick_{kind} 0 {ring_net(kicked[kind])} {pwl_kicks(kicks[kind_of == k])}")
@@ -634,7 +640,7 @@ def kick_run(bench, band, vctl, period, bias_v, kicked, steps=True, tag="kicks")
     if steps:
         # A source into beta_bias's own nodes would move the ring's reference too.
         lines += ["* converter bias stepped beside beta_bias's sink",
-                  f"istep_converter ibias_converter 0 {pwl_step(0.0, step_times[-1], CONVERTER_STEP_A)}"]
+                  f"istep_converter {CONVERTER_BIAS} 0 {pwl_step(0.0, step_times[-1], CONVERTER_STEP_A)}"]
     ring_nodes = sorted({node for stage in RING_STAGES for node in stage})
     recorded = ["ring_clk", "xconverter.dn", "prescaled", "xprescaler.q1", "xprescaler.out_n"]
     recorded += [ring_net(node) for node in ring_nodes if ring_net(node) not in recorded]

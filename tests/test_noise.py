@@ -881,3 +881,17 @@ def test_every_ring_bias_node_has_its_weight_in_both_sums():
     assert "\nxbias vctl band0 band1 band2 ring_reference " in cell and "\nvprobe_reference ring_reference " in cell
     assert " beta_ring vdd 0 beta_bias" in cell and "\nisink_quiet quiet_reference 0 " in cell
     assert "isink_ring" not in cell
+
+
+def test_kick_run_refuses_a_deck_without_the_converters_bias_pin(monkeypatch):
+    class FakeBench:
+        corner = type("Corner", (), {"vdd": 1.8})()
+
+        def run(self, tag, body):
+            raise AssertionError("the deck must be refused before it runs")
+
+    monkeypatch.setattr(noise_budget.calibration, "ring_body",
+                        lambda *args, **kwargs: "ireference vdd bias_reference 20u\n")
+    kicked = {kind: noise_budget.RING_NODE_TYPES[kind].kicked for kind in noise_budget.RING_NODE_TYPES}
+    with pytest.raises(SimulationError):
+        noise_budget.kick_run(FakeBench(), 5, 0.8, 1e-9, {}, kicked)

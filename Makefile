@@ -56,6 +56,18 @@ build/layout/delay_cell.gds: layout/ring_oscillator.tcl build/netlist/delay_cell
 	@! grep -q "Error parsing" $(@D)/magic.log || { grep -A3 "Error parsing" $(@D)/magic.log >&2; exit 1; }
 	@test -s $@ && test -s $(@D)/delay_cell.mag
 
+# The ring's schematic for LVS: its level and both cells in one file, without the wire estimates
+# (cwire_ in the level, Cw_ in replica_bias), since LVS refuses ideal elements. The benches keep them
+# until they run the extracted ring.
+build/netlist/ring_oscillator.spice: spice/ring_oscillator.spice build/netlist/delay_cell.spice build/netlist/replica_bias.spice
+	@mkdir -p $(@D)
+	printf '%s\n' '* koulock ring oscillator for LVS, written by make (Makefile) without wire estimates' > $@.tmp
+	grep -v '^Cw_' build/netlist/replica_bias.spice >> $@.tmp
+	cat build/netlist/delay_cell.spice >> $@.tmp
+	grep -v '^cwire_' spice/ring_oscillator.spice >> $@.tmp
+	@! grep -qi '^c' $@.tmp || { echo "ideal capacitor left in $@" >&2; exit 1; }
+	mv $@.tmp $@
+
 # The drawn cell's working configuration, outside signoff/, since the benches still run its schematic
 build/layout/delay_cell.toml: Makefile
 	@mkdir -p $(@D)

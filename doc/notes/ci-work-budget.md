@@ -112,3 +112,25 @@ Two further levers were read and not made. The specification lets the settling r
 ## The rehearsal of beb80ec
 
 The rehearsal of beb80ec ran the ring fed from beta_bias, with the replica loop's zero, 10 % wider loads and tail, the two osc rows at crossings, the drawn cell's checks and the noise budget's new entries. It ended in SIGNOFF FAIL, since the model bench stopped at every corner in its noise budget (doc/notes/noise-kick-converter-step-floating.md), and all three faults were caught. Its CPU time can't be set against the budget. The machine ran slower that hour: the yardstick read 34.55, 32.33, 35.94 and 38.90 s on the quiet machine before it, and the dividers and indicator benches, whose decks did not change, took 475 and 804 CPU-s against 331 and 547 in the rehearsal of 9394463, 43 and 47 % more. The model bench's 2357 CPU-s of 9394463 are missing from it, since it stopped early. Scaled by the dividers' and indicator's 1.46, the loop, step and osc benches at the three corners took what they took in 9394463 (3550, 2420 and 790 CPU-s), and the two osc runs at crossings added 865 CPU-s, about 590 at that machine's speed, some 19 yardsticks.
+
+## The rehearsal of c8de39c
+
+The clean-clone `.ci/run` of c8de39c ran the ring as it now stands, with every row of the model bench. It ended in SIGNOFF OPEN with exit 0, 65 of 70 spec items met (the five flow rows open on signoff/pending) and 3 of 3 faults caught. It took 20,599 s of user CPU and 3111 s of wall clock (rows 2682 s, faults 375 s), with the loop bench at 1744 CPU-s at tt.
+
+| Yardstick reading | s | User CPU, yardsticks | Wall clock, yardsticks |
+|---|---|---|---|
+| before the run, first | 37.80 | 545 | 82.3 |
+| before the run, second | 34.51 | 597 | 90.1 |
+| quiet machine, two hours after | 33.21 | 620 | 93.7 |
+| quiet machine, three hours after | 31.64 | 651 | 98.3 |
+
+On any reading it misses 450 yardsticks of user CPU, and on the quiet readings it misses 90 of wall clock.
+
+The machine's speed moved within the run. The delay line's lock run (the loop bench's line run), whose deck did not change, took 97 CPU-s at tt against 69 in the rehearsal of 9394463, 40 % more, while the dividers and indicator benches took 12 and 11 % more. The loop bench's settling run took 739 CPU-s at tt against 416. To tell the ring's cost from the machine's, the two rehearsals' own settling decks at tt were run again side by side on the quiet machine, with ngspice alone under /usr/bin/time:
+
+| Deck | CPU-s in its rehearsal | CPU-s run again, both at once |
+|---|---|---|
+| settling run of 9394463, the earlier ring's fit, code 71 | 416 | 464 |
+| settling run of c8de39c, the new ring's fit with the second-order lag, code 44 | 739 | 470 |
+
+The new ring's fit, its second-order lag and its code cost the settling run about 1 %. A settling run of the present tree with the lag's damping at the fit's ceiling (a single pole) took 660 CPU-s against 637 with the fitted damping, through the bench's own code at tt with two runs at once, so the second-order lag is no lever either. The rise from 505 to 597 or more yardsticks is mostly the machine's, which the yardstick follows only in part, and the rest is the two osc runs at crossings (679 CPU-s in this run) and the ring benches' heavier decks, which this comparison does not separate bench by bench.

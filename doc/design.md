@@ -63,7 +63,7 @@ ring_to_cmos is an lvt nfet pair with triode loads (320 uA tail), inverters with
 | every band divides at vctl = 0 V | yes | yes | yes |
 | osc bench CPU time, s | 346 | 317 | 387 |
 
-These come from `signoff sim signoff/koulock.toml osc --corner NAME` on the schematic of commit 93b35d8: the ring with its reference from beta_bias, the fixed part at eight times the reference and RZERO (the rows of that configuration without its crossing rows, run two at a time). The ring power is the ring's supply current at the lock point times vdd. The band and pump code follow the logic's calibration rule on the monitor's counts (below). The sweep reads each point from 8 to 44 ns after the kick (4 to 16 ns before), because band 0 at vctl 0 V runs near 430 MHz at ss_hot and its prescaler output needs three edges in the record. The tuning curves at tt in doc/plots/tuning_tt.png are from the ring before this change.
+These come from `signoff sim signoff/koulock.toml osc --corner NAME` on the schematic of commit 93b35d8: the ring with its reference from beta_bias, the fixed part at eight times the reference and RZERO (the rows of that configuration without its crossing rows, run two at a time). The ring power is the ring's supply current at the lock point times vdd. The band and pump code follow the logic's calibration rule on the monitor's counts (below). The sweep reads each point from 8 to 44 ns after the kick (4 to 16 ns before), because band 0 at vctl 0 V runs near 430 MHz at ss_hot and its prescaler output needs three edges in the record. The tuning curves at tt in doc/plots/tuning_tt.png are from a run of benches.plot_tuning on the schematic of c898665, after the 10 % resize.
 
 The ring's reference comes from a beta_bias instance in every ring bench (the ring_loads deck), as in the top, and so do the converters' references. The line's and the indicator's outputs of that instance go to vdd, since their drains reach no other output. Before this change the benches fed an ideal 20 uA through a kit mirror, where beta_bias gives 20.4, 21.5 and 20.8 uA at the three corners and 13.9 to 31.7 uA at the crossings. With beta_bias the fixed part at twelve times the reference left bands 0 and 1 0.57 % of overlap at ss, 1.71 V, 125 C with low passives (doc/notes/ring-bands-overlap-with-beta-bias.md). At eight times, the tuned part is a larger share of the slice bias, every band spans more, and RDEG at twice its width (about 0.5 kOhm) keeps the ring's top at ss_hot. MNFIX and its reference MND are twice as wide and their resistors a quarter shorter, so MNFIX stays in saturation over the window at ss_hot (doc/notes/replica-fixed-part-headroom.md). The slices of delay_cell are unchanged.
 

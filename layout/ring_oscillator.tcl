@@ -1,7 +1,8 @@
-# koulock ring oscillator in Magic (sky130A), so far the delay cell: make layout
+# koulock ring oscillator in Magic (sky130A): the delay cell, the replica bias and the ring. make layout
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set netlist [file join $root build netlist delay_cell.spice]
+set bias_netlist [file join $root build netlist replica_bias.spice]
 set out [file join $root build layout]
 # a sizing study draws another netlist into its own folder
 if {[info exists ::env(DELAY_CELL_NETLIST)]} { set netlist [file normalize $::env(DELAY_CELL_NETLIST)] }
@@ -565,4 +566,543 @@ writeall force
 gds write delay_cell
 file delete scratch.mag
 puts "delay_cell: [llength $units] units, tracks [llength $drawn_tracks], columns [dict size $columns]"
+
+# REPLICA
+
+# Replica bias: devices in rows by kind, each row's terminals on metal 2 stubs down into the channel
+# below it, where every net has a metal 3 track. Nets in more than one channel, and every port, meet on
+# metal 2 columns beside the rows.
+
+# Every element of a netlist, with its nets, model and sizes
+proc read_elements {path} {
+    if {![file readable $path]} { fail "missing netlist $path; run make netlist" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+    set elements [dict create]
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] in {* .}} { continue }
+        set tokens [regexp -all -inline {\S+} $line]
+        set name [string toupper [lindex $tokens 0]]
+        # wire estimates, not devices
+        if {[string match CW_* $name]} { continue }
+        if {[string index $name 0] ne "X"} { fail "element $name of $path is no kit device" }
+        set index [lsearch -regexp $tokens {^sky130_fd_pr__}]
+        if {$index < 3} { fail "element $name has no kit model" }
+        set params [dict create]
+        foreach token [lrange $tokens [expr {$index + 1}] end] {
+            if {[regexp {^([A-Za-z]+)=([0-9.eE+-]+)$} $token -> key value]} { dict set params $key $value }
+        }
+        foreach key {W L m} {
+            if {![dict exists $params $key]} { fail "element $name has no $key" }
+        }
+        dict set elements [string range $name 1 end] [dict create nets [lrange $tokens 1 [expr {$index - 1}]] \
+            model [string range [lindex $tokens $index] 14 end] w [dict get $params W] l [dict get $params L] \
+            m [dict get $params m]]
+    }
+    return $elements
+}
+
+set bias [read_elements $bias_netlist]
+set bias_ports {vctl band0 band1 band2 ibias vbn vbpb sel0 sel1 sel2 vdd vss}
+
+# Rows from the bottom, each kind wrapped at the row width.
+# nmos: quarter cell's tail and pair beside the amplifier's mirror, the tuned mirrors as a pair, band switches last
+# pmos: quarter cell's loads beside the amplifier pair, the limiter with its filter, band switches last
+# res: the extra-high ones together, apart from the high ones (separate implants)
+# cap: the filters' MIM plates, then the band switches' decoupling
+set bias_plan {
+    nmos {MRTAIL MREP MAM1 MAM2 MTM1 MTM2 MND MNFIX MCFN MINV0N MTN0 MINV1N MTN1 MINV2N MTN2}
+    pmos {MDR MFR MS0R MS1R MS2R MA1 MA2 MAT MTUNE MBIAS MRD MPF MLIM MINV0P MTP0 MOFF0 MINV1P MTP1 MOFF1
+          MINV2P MTP2 MOFF2}
+    res {RF RFN RL1 RL2 RND RNF RDEG RTM1 RTM2 RZERO}
+    cap {CF CVLOW CSEL0 CSEL1 CSEL2}
+}
+set bias_width [u 100]
+
+set kinds [dict create nfet_01v8 nmos nfet_01v8_lvt nmos pfet_01v8 pmos pfet_01v8_lvt pmos \
+    res_high_po res res_xhigh_po res cap_mim_m3_1 cap]
+set planned {}
+dict for {kind names} $bias_plan {
+    foreach name $names {
+        if {![dict exists $bias $name]} { fail "replica_bias has no $name" }
+        set model [dict get $bias $name model]
+        if {![dict exists $kinds $model] || [dict get $kinds $model] ne $kind} { fail "$name is a $model, not $kind" }
+        lappend planned $name
+    }
+}
+foreach name [dict keys $bias] {
+    if {$name ni $planned} { fail "replica_bias device $name has no place in the plan" }
+}
+
+load scratch -force
+box values 0 0 0 0
+
+# MOS units: fingers of at most 10 um (nfet) or 4 um (pfet), at most 12 fingers a unit
+proc mos_units {name} {
+    global bias
+    set device [dict get $bias $name]
+    set w [dict get $device w]
+    set m [dict get $device m]
+    set widest [expr {[string match n* [dict get $device model]] ? 10.0 : 4.0}]
+    set per_copy [fingers $w $widest]
+    set width [finger_width $w $per_copy]
+    set total [expr {$per_copy * $m}]
+    # the 10 nm finger grid draws a 0.645 um finger at 0.65 um, inside the match's 1 %
+    if {abs($width * $total - $w * $m) > 0.008 * $w * $m} { fail "$name can't be drawn within 0.8 % of its width" }
+    set count [expr {int(ceil($total / 12.0))}]
+    set units {}
+    for {set k 0} {$k < $count} {incr k} {
+        set nf [expr {$total / $count + ($k < $total % $count ? 1 : 0)}]
+        set cell [generate "bias_[dict get $device model]_${width}_[dict get $device l]_$nf" \
+            sky130_fd_pr__[dict get $device model] $width [dict get $device l] $nf 0 1]
+        lappend units $cell
+    }
+    return $units
+}
+
+# Poly resistors at the kit's widths, in straight segments of at most 12.5 um joined on metal 1.
+# An even count of segments puts both ends at the bottom.
+set kit_widths {0.35 0.69 1.41 2.85 5.73}
+proc resistor_segments {name} {
+    global bias kit_widths
+    set device [dict get $bias $name]
+    set w [dict get $device w]
+    # a width between the kit's is drawn as parallel copies of one kit width, the fewest that hit it
+    set kit 0
+    foreach width $kit_widths {
+        set copies [expr {max(1, int(round($w / $width)))}]
+        if {abs($copies * $width - $w) <= 0.001 * $w && ($kit == 0 || $copies < $parallel)} {
+            set kit $width
+            set parallel $copies
+        }
+    }
+    if {$kit == 0} { fail "$name is $w um wide, no kit width or whole multiple of one" }
+    if {$parallel > 1} { puts "replica_bias: $name drawn as $parallel parallel copies $kit um wide" }
+    set l [dict get $device l]
+    set count [expr {int(ceil($l / 12.5 - 1e-9))}]
+    if {$count > 1 && $count % 2} { incr count }
+    # double: the netlist's whole numbers divide as integers in Tcl
+    set length [expr {round(double($l) / $count * 100.0) / 100.0}]
+    set variant [string map {. p} [format %.2f $kit]]
+    set key "bias_[dict get $device model]_${variant}_$length"
+    if {![dict exists $::generated $key]} {
+        # one cell for equal parameters, since the generator won't place a second copy
+        set instance "generate_[dict size $::generated]"
+        magic::gencell sky130::sky130_fd_pr__[dict get $device model]_$variant $instance w $kit l $length m 1 nx 1 \
+            guard 0 full_metal 1
+        dict set ::generated $key [instance list celldef $instance]
+    }
+    return [lrepeat $parallel [list [dict get $::generated $key] $count]]
+}
+
+# MIM capacitors as an array of equal units, at most 30 um a side
+proc capacitor_cell {name} {
+    global bias
+    set device [dict get $bias $name]
+    set w [dict get $device w]
+    set l [dict get $device l]
+    set count [expr {max(int(ceil($w / 30.0 - 1e-9)), int(ceil($l / 30.0 - 1e-9)))}]
+    set key "bias_cap_[expr {double($w) / $count}]_[expr {double($l) / $count}]_$count"
+    if {![dict exists $::generated $key]} {
+        set instance "generate_[dict size $::generated]"
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $instance w [expr {double($w) / $count}] l [expr {double($l) / $count}] \
+            nx $count ny $count
+        dict set ::generated $key [instance list celldef $instance]
+    }
+    return [dict get $::generated $key]
+}
+
+set bias_cells [dict create]
+foreach name $planned {
+    switch [dict get $kinds [dict get $bias $name model]] {
+        nmos - pmos { dict set bias_cells $name [mos_units $name] }
+        res { dict set bias_cells $name [resistor_segments $name] }
+        cap { dict set bias_cells $name [capacitor_cell $name] }
+    }
+}
+writeall force
+
+# Layers of a generated cell as {layer {rects}}
+proc read_layers {definition} {
+    set handle [open "$definition.mag"]
+    set text [read $handle]
+    close $handle
+    set layer ""
+    set shapes [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
+            dict lappend shapes $layer [list $x0 $y0 $x1 $y1]
+        }
+    }
+    return $shapes
+}
+
+proc outline_of {shapes} {
+    set rects {}
+    dict for {layer list} $shapes {
+        if {$layer in {checkpaint nwell}} { continue }
+        set rects [concat $rects $list]
+    }
+    return [bounds $rects]
+}
+
+# Units of a row in x from 0: each a dict of its cell, origin, points {net x y} relative to the row's
+# inner bottom, and the metal to draw with it
+set unit_gap [u 1.0]
+
+proc plan_mos {name cell x} {
+    global bias geometry unit_gap
+    if {![dict exists $geometry $cell]} { dict set geometry $cell [read_cell $cell] }
+    set shape [dict get $geometry $cell]
+    lassign [dict get $shape outline] ox0 oy0 ox1 oy1
+    lassign [dict get $shape gates] gx0 gy0 gx1 gy1
+    set device [dict get $bias $name]
+    lassign [dict get $device nets] drain gate source
+    set origin_x [expr {$x - $ox0}]
+    set bar_y [expr {($gy0 + $gy1) / 2}]
+    set bottom [expr {min($oy0, $bar_y - 32)}]
+    set origin_y [expr {-$bottom}]
+    lassign [dict get $shape diffusion] dx0 dy0 dx1 dy1
+    set points {}
+    set index 0
+    foreach centre [dict get $shape stripes] {
+        lappend points [list [expr {$index % 2 ? $drain : $source}] [expr {$origin_x + $centre}] \
+            [expr {$origin_y + $dy0 + 32}]]
+        incr index
+    }
+    set gate_x [expr {$origin_x + [lindex [dict get $shape stripes] end] + [u 0.6]}]
+    lappend points [list $gate [expr {$gate_x}] [expr {$origin_y + $bar_y}]]
+    set metal [list [list metal1 [expr {$origin_x + $gx0 - 12}] [expr {$origin_y + $gy0 - 6}] [expr {$gate_x + 26}] \
+        [expr {$origin_y + $gy1 + 6}]]]
+    return [dict create cell $cell x $origin_x y $origin_y points $points metal $metal \
+        top [expr {$origin_y + $oy1}] right [expr {$gate_x + 26}] diffusion [list [expr {$origin_x + $ox0}] \
+        [expr {$origin_y + $oy0}] [expr {$origin_x + $ox1}] [expr {$origin_y + $oy1}]]]
+}
+
+proc plan_resistor {name cell count x} {
+    global bias
+    set shapes [read_layers $cell]
+    lassign [outline_of $shapes] ox0 oy0 ox1 oy1
+    set contacts [lsort -index 1 -integer [dict get $shapes xpolycontact]]
+    set bottom_y [expr {([lindex $contacts 0 1] + [lindex $contacts 0 3]) / 2}]
+    set top_y [expr {([lindex $contacts end 1] + [lindex $contacts end 3]) / 2}]
+    lassign [dict get $bias $name nets] first second
+    set origin_y [expr {-$oy0}]
+    set metal {}
+    set points {}
+    if {$count == 1} {
+        # top end on a metal 1 jog to the left, so both stubs run down side by side
+        set jog_x [expr {$x + 26}]
+        set origin_x [expr {$jog_x + [u 0.5] - $ox0}]
+        lappend metal [list metal1 [expr {$jog_x - 26}] [expr {$origin_y + $top_y - 32}] [expr {$origin_x + 25}] \
+            [expr {$origin_y + $top_y + 32}]]
+        lappend points [list $first $origin_x [expr {$origin_y + $bottom_y}]] \
+            [list $second $jog_x [expr {$origin_y + $top_y}]]
+        set instances [list $origin_x]
+        set right [expr {$origin_x + $ox1}]
+    } else {
+        set pitch [expr {$ox1 - $ox0 + [u 1.0]}]
+        set instances {}
+        for {set k 0} {$k < $count} {incr k} { lappend instances [expr {$x - $ox0 + $k * $pitch}] }
+        # joints: top, bottom, top ... so the two ends lie at the bottom
+        for {set k 0} {$k < $count - 1} {incr k} {
+            set y [expr {$origin_y + ($k % 2 ? $bottom_y : $top_y)}]
+            lappend metal [list metal1 [expr {[lindex $instances $k] - 25}] [expr {$y - 40}] \
+                [expr {[lindex $instances [expr {$k + 1}]] + 25}] [expr {$y + 40}]]
+        }
+        lappend points [list $first [lindex $instances 0] [expr {$origin_y + $bottom_y}]] \
+            [list $second [lindex $instances end] [expr {$origin_y + $bottom_y}]]
+        set right [expr {[lindex $instances end] + $ox1}]
+    }
+    return [dict create cell $cell instances $instances y $origin_y points $points metal $metal \
+        top [expr {$origin_y + $oy1}] right $right]
+}
+
+# A capacitor's plates reach down on metal 4 strips: the top plate's from its lowest contact, the
+# bottom plate's from its lowest via 3, both past the cell's bottom edge
+proc plan_capacitor {name cell x} {
+    global bias
+    set shapes [read_layers $cell]
+    lassign [outline_of $shapes] ox0 oy0 ox1 oy1
+    # every unit of the lowest row, since the generator joins an array's units only by columns
+    set strips {}
+    set lowest [lindex [bounds [dict get $shapes mimcapcontact]] 1]
+    foreach contact [dict get $shapes mimcapcontact] {
+        if {[lindex $contact 1] != $lowest} { continue }
+        set centre [expr {([lindex $contact 0] + [lindex $contact 2]) / 2}]
+        lappend strips top [list [expr {$centre - 52}] [lindex $contact 1] [expr {$centre + 52}]]
+    }
+    set lowest [lindex [bounds [dict get $shapes via3]] 1]
+    foreach via [dict get $shapes via3] {
+        if {[lindex $via 1] != $lowest} { continue }
+        lappend strips bottom [list [expr {[lindex $via 0] - 16}] [lindex $via 1] [expr {[lindex $via 2] + 16}]]
+    }
+    set floor $oy0
+    set nets [dict create top [lindex [dict get $bias $name nets] 0] bottom [lindex [dict get $bias $name nets] 1]]
+    set stack_y [u 0.6]
+    # capm.11: 1.34 um from the bottom plate to other metal 3
+    set origin_y [expr {$stack_y + [u 2.0] - $floor}]
+    set origin_x [expr {$x - $ox0}]
+    set points {}
+    set metal {}
+    foreach {plate strip} $strips {
+        set net [dict get $nets $plate]
+        set sx [expr {$origin_x + ([lindex $strip 0] + [lindex $strip 2]) / 2}]
+        lappend points [list $net $sx $stack_y stack]
+        lappend metal [list metal4 [expr {$origin_x + [lindex $strip 0]}] [expr {$stack_y - 34}] \
+            [expr {$origin_x + [lindex $strip 2]}] [expr {$origin_y + [lindex $strip 1] + 16}]]
+    }
+    return [dict create cell $cell x $origin_x y $origin_y points $points metal $metal \
+        top [expr {$origin_y + $oy1}] right [expr {$origin_x + $ox1}]]
+}
+
+# Rows: units planned in x, wrapped at the row width
+set bias_rows {}
+dict for {kind names} $bias_plan {
+    set row {}
+    set x 0
+    foreach name $names {
+        set entries {}
+        switch $kind {
+            nmos - pmos { foreach cell [dict get $bias_cells $name] { lappend entries [list mos $cell] } }
+            res { foreach copy [dict get $bias_cells $name] { lappend entries [concat resistor $copy] } }
+            cap { lappend entries [list capacitor [dict get $bias_cells $name]] }
+        }
+        foreach entry $entries {
+            set attempt 0
+            while {1} {
+                switch [lindex $entry 0] {
+                    mos { set unit [plan_mos $name [lindex $entry 1] $x] }
+                    resistor { set unit [plan_resistor $name [lindex $entry 1] [lindex $entry 2] $x] }
+                    capacitor { set unit [plan_capacitor $name [lindex $entry 1] $x] }
+                }
+                if {[dict get $unit right] <= $bias_width || ![llength $row] || $attempt} { break }
+                lappend bias_rows [list $kind $row]
+                set row {}
+                set x 0
+                incr attempt
+            }
+            dict set unit name $name
+            dict set unit kind [lindex $entry 0]
+            lappend row $unit
+            # capm.11: 1.34 um from a MIM to other metal 3
+            set x [expr {[dict get $unit right] + ($kind eq "cap" ? [u 2.0] : $unit_gap)}]
+        }
+    }
+    lappend bias_rows [list $kind $row]
+}
+
+# Extents: rows span x from 0 to the widest row; rings 1.2 um around each transistor row's units
+set bias_right 0
+foreach row $bias_rows {
+    foreach unit [lindex $row 1] { set bias_right [expr {max($bias_right, [dict get $unit right])}] }
+}
+set ring_margin [u 1.2]
+set ring_x0 [expr {-$ring_margin}]
+set ring_x1 [expr {$bias_right + $ring_margin}]
+
+# Points of each row: its units' terminals and, on a transistor row, two taps on the ring's bottom side
+set ground [lindex $bias_ports end]
+set supply [lindex $bias_ports end-1]
+set row_points {}
+foreach row $bias_rows {
+    lassign $row kind unit_list
+    set list {}
+    foreach unit $unit_list {
+        foreach point [dict get $unit points] { lappend list [lrange $point 0 1] }
+    }
+    if {$kind in {nmos pmos}} {
+        set net [expr {$kind eq "nmos" ? $ground : $supply}]
+        lappend list [list $net [expr {$ring_x0 + [u 0.5]}]] [list $net [expr {$ring_x1 - [u 0.5]}]]
+    }
+    lappend row_points $list
+}
+
+# Columns: the ports, and nets with points in more than one channel
+set channels_of [dict create]
+set mean_x [dict create]
+set index 0
+foreach list $row_points {
+    foreach point $list {
+        lassign $point net x
+        dict lappend channels_of $net $index
+        dict lappend mean_x $net $x
+    }
+    incr index
+}
+foreach port $bias_ports {
+    if {![dict exists $channels_of $port]} { fail "replica_bias port $port reaches no device" }
+}
+dict for {net list} $channels_of {
+    if {[llength $list] < 2 && $net ni $bias_ports} { fail "replica_bias net $net has one terminal" }
+}
+# Ports for the delay cells face them on the right, the others on the left
+set right_ports {vbn vbpb sel0 sel1 sel2 vdd vss}
+set bias_columns [dict create]
+set left_next [expr {$ring_x0 - [u 1.5]}]
+set right_next [expr {$ring_x1 + [u 1.5]}]
+foreach net [lsort [dict keys $channels_of]] {
+    set port [expr {$net in $bias_ports}]
+    if {!$port && [llength [lsort -unique [dict get $channels_of $net]]] < 2} { continue }
+    set xs [dict get $mean_x $net]
+    set centre [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+    if {$net in $right_ports || (!$port && $centre > $bias_right / 2)} {
+        dict set bias_columns $net $right_next
+        incr right_next [u 1.0]
+    } else {
+        dict set bias_columns $net $left_next
+        incr left_next [expr {-[u 1.0]}]
+    }
+}
+
+# Channels and rows from the bottom up
+set track_pitch [u 0.7]
+set y 0
+set bias_tracks {}
+set row_bottoms {}
+set row_rings {}
+set index 0
+foreach row $bias_rows list $row_points {
+    lassign $row kind unit_list
+    set spans $list
+    foreach net [lsort -unique [lmap point $list {lindex $point 0}]] {
+        if {[dict exists $bias_columns $net]} { lappend spans [list $net [dict get $bias_columns $net]] }
+    }
+    set levels 0
+    foreach track [track_group channel$index $spans 0 1 1] { set levels [expr {max($levels, [lindex $track 2] + 1)}] }
+    set base [expr {$y + [u 0.5]}]
+    set bias_tracks [concat $bias_tracks [track_group channel$index $spans $base $track_pitch 1]]
+    set floor [expr {$base + ($levels - 1) * $track_pitch + [u 0.8]}]
+    set top 0
+    foreach unit $unit_list { set top [expr {max($top, [dict get $unit top])}] }
+    if {$kind in {nmos pmos}} {
+        set ring_y0 [expr {$floor + [u 0.7]}]
+        set bottom [expr {$ring_y0 + $ring_margin}]
+        set ring_y1 [expr {$bottom + $top + $ring_margin}]
+        lappend row_rings [list $kind $ring_x0 $ring_y0 $ring_x1 $ring_y1]
+        set y [expr {$ring_y1 + [u 1.0]}]
+    } else {
+        set bottom [expr {$floor + [u 0.2]}]
+        lappend row_rings {}
+        set y [expr {$bottom + $top + [u 0.8]}]
+    }
+    lappend row_bottoms $bottom
+    puts "replica_bias row $index: $kind, [llength $unit_list] units, levels $levels, from [expr {$floor / 200.0}] to [expr {$y / 200.0}] um"
+    incr index
+}
+set bias_top $y
+
+proc bias_track {group net x} {
+    foreach track $::bias_tracks {
+        lassign $track tgroup tnet y x0 x1
+        if {$tgroup eq $group && $tnet eq $net && $x >= $x0 && $x <= $x1} { return $y }
+    }
+    fail "replica_bias: no $net track in $group at $x"
+}
+
+# Drawing
+
+load replica_bias -force
+
+proc stub {x from to} {
+    rect metal2 [expr {$x - 26}] [expr {min($from, $to) - 38}] [expr {$x + 26}] [expr {max($from, $to) + 32}]
+}
+
+set index 0
+foreach row $bias_rows bottom $row_bottoms ring $row_rings {
+    lassign $row kind unit_list
+    foreach unit $unit_list {
+        set uy [expr {$bottom + [dict get $unit y]}]
+        if {[dict get $unit kind] eq "resistor"} {
+            foreach ux [dict get $unit instances] {
+                box values $ux $uy $ux $uy
+                getcell [dict get $unit cell] child 0 0 parent $ux $uy
+            }
+        } else {
+            set ux [dict get $unit x]
+            box values $ux $uy $ux $uy
+            getcell [dict get $unit cell] child 0 0 parent $ux $uy
+        }
+        foreach shape [dict get $unit metal] {
+            lassign $shape layer x0 y0 x1 y1
+            rect $layer $x0 [expr {$bottom + $y0}] $x1 [expr {$bottom + $y1}]
+        }
+        foreach point [dict get $unit points] {
+            lassign $point net x py stack
+            set py [expr {$bottom + $py}]
+            set ty [bias_track channel$index $net $x]
+            if {$stack eq "stack"} {
+                # metal 4 to metal 2, the MIM's plate strip above
+                rect via3 [expr {$x - 32}] [expr {$py - 32}] [expr {$x + 32}] [expr {$py + 32}]
+                # met3.6: 0.24 um2 at least
+                rect metal3 [expr {$x - 38}] [expr {$py - 66}] [expr {$x + 38}] [expr {$py + 66}]
+                via2 $x $py
+            } else {
+                via1 $x $py
+            }
+            stub $x $ty $py
+            via2 $x $ty
+        }
+    }
+    if {[llength $ring]} {
+        lassign $ring kind x0 y0 x1 y1
+        box values $x0 $y0 $x1 $y1
+        if {$kind eq "nmos"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
+        set net [expr {$kind eq "nmos" ? $ground : $supply}]
+        foreach x [list [expr {$x0 + [u 0.5]}] [expr {$x1 - [u 0.5]}]] {
+            # tap: mcon on the ring's li, via 1 below the ring
+            set vy [expr {$y0 - [u 0.5]}]
+            rect mcon [expr {$x - 17}] [expr {$y0 - 17}] [expr {$x + 17}] [expr {$y0 + 17}]
+            rect metal1 [expr {$x - 26}] [expr {$vy - 32}] [expr {$x + 26}] [expr {$y0 + 29}]
+            via1 $x $vy
+            set ty [bias_track channel$index $net $x]
+            stub $x $ty $vy
+            via2 $x $ty
+        }
+    }
+    incr index
+}
+
+# Tracks, then the columns with a via at each of their net's tracks
+foreach track $bias_tracks {
+    lassign $track group net y x0 x1
+    rect metal3 [expr {$x0 - [u 0.3]}] [expr {$y - 33}] [expr {$x1 + [u 0.3]}] [expr {$y + 33}]
+}
+dict for {net x} $bias_columns {
+    set ys {}
+    foreach track $bias_tracks {
+        lassign $track group tnet y x0 x1
+        if {$tnet eq $net && $x >= $x0 && $x <= $x1} { lappend ys $y; via2 $x $y }
+    }
+    set ys [lsort -integer $ys]
+    # ports run the full height, for the ring level to join anywhere
+    if {$net in $bias_ports} { set ys [concat 0 $ys $bias_top] }
+    rect metal2 [expr {$x - 30}] [expr {[lindex $ys 0] - 40}] [expr {$x + 30}] [expr {[lindex $ys end] + 40}]
+}
+
+# Ports on their columns' top ends, in the schematic's order
+set index 1
+foreach port $bias_ports {
+    set x [dict get $bias_columns $port]
+    box values [expr {$x - 30}] [expr {$bias_top}] [expr {$x + 30}] [expr {$bias_top + 40}]
+    label $port c metal2
+    port make $index
+    incr index
+}
+
+select top cell
+cellname delete scratch
+save replica_bias
+writeall force
+gds write replica_bias
+file delete scratch.mag
+set unit_count 0
+foreach row $bias_rows { incr unit_count [llength [lindex $row 1]] }
+puts "replica_bias: [llength $bias_rows] rows, $unit_count units, tracks [llength $bias_tracks],\
+ columns [dict size $bias_columns], [expr {($right_next - $left_next) / 200.0}] x [expr {$bias_top / 200.0}] um"
+
 quit -noprompt

@@ -991,7 +991,6 @@ foreach row $bias_rows list $row_points {
         set y [expr {$bottom + $top + [u 0.8]}]
     }
     lappend row_bottoms $bottom
-    puts "replica_bias row $index: $kind, [llength $unit_list] units, levels $levels, from [expr {$floor / 200.0}] to [expr {$y / 200.0}] um"
     incr index
 }
 set bias_top $y
@@ -1105,4 +1104,274 @@ foreach row $bias_rows { incr unit_count [llength [lindex $row 1]] }
 puts "replica_bias: [llength $bias_rows] rows, $unit_count units, tracks [llength $bias_tracks],\
  columns [dict size $bias_columns], [expr {($right_next - $left_next) / 200.0}] x [expr {$bias_top / 200.0}] um"
 
+# RING
+# Ring level: three delay cells in a row right of the replica bias, joined on metal 4 lines with
+# metal 3 legs down to the cells' metal 2 tracks. Every cell has its legs at the same places.
+
+proc bbox_of {cell} {
+    load $cell
+    select top cell
+    set b [box values]
+    select clear
+    return $b
+}
+set delay_box [bbox_of delay_cell]
+set bias_box [bbox_of replica_bias]
+
+# Slots for legs on a 0.8 um grid inside both rings of the cell
+set slot_pitch [u 0.8]
+set slot_x0 [expr {max([lindex $nmos_ring 0], [lindex $nwell_ring 0]) + [u 1.0]}]
+set slot_x1 [expr {min([lindex $nmos_ring 2], [lindex $nwell_ring 2]) - [u 1.0]}]
+set slots {}
+for {set x $slot_x0} {$x <= $slot_x1} {incr x $slot_pitch} { lappend slots $x }
+
+proc cell_track {group net} {
+    foreach track $::drawn_tracks {
+        lassign $track tgroup tnet y x0 x1
+        if {$tgroup eq $group && $tnet eq $net} { return [list $y $x0 $x1] }
+    }
+    fail "delay cell has no $net track in $group"
+}
+
+# A free slot on a net's track, or two side by side on two nets' tracks
+set taken {}
+# (every slot on every track of the list when both is set)
+proc free_slots {pairs {both 0}} {
+    global slots taken
+    for {set k 0} {$k + [llength $pairs] <= [llength $slots]} {incr k} {
+        set fit 1
+        set picked {}
+        foreach pair $pairs {
+            set x [lindex $slots [expr {$k + [llength $picked]}]]
+            foreach other [expr {$both ? $pairs : [list $pair]}] {
+                lassign [cell_track {*}$other] y x0 x1
+                if {$x in $taken || $x < $x0 || $x > $x1} { set fit 0 }
+            }
+            lappend picked $x
+        }
+        if {$fit} {
+            set taken [concat $taken $picked]
+            return $picked
+        }
+    }
+    fail "no slot for $pairs"
+}
+
+# Pins of the cell and their groups
+set leg_groups [dict create inp pair_gate inn pair_gate outp pair_row outn pair_row vbn tail_gate \
+    vbpb load_gate sel0 load_gate sel1 load_gate sel2 load_gate vdd load_row vss tail_row]
+# the pins of each side side by side, so both sides' lines are equally long
+lassign [free_slots {{pair_gate inp} {pair_gate inn}}] slot_inp slot_inn
+# stage 3 swaps its outputs' slots, so each output track must hold both
+lassign [free_slots {{pair_row outp} {pair_row outn}} 1] slot_outp slot_outn
+set leg_slots [dict create inp $slot_inp inn $slot_inn outp $slot_outp outn $slot_outn]
+foreach pin {vbn vbpb sel0 sel1 sel2 vdd vss} {
+    dict set leg_slots $pin [free_slots [list [list [dict get $leg_groups $pin] $pin]]]
+}
+
+# Placement: the replica bias at the origin, its delay-cell ports facing the row
+set cell_gap [u 3.0]
+set delay_width [expr {[lindex $delay_box 2] - [lindex $delay_box 0]}]
+set first_x [expr {[lindex $bias_box 2] + $cell_gap - [lindex $delay_box 0]}]
+set delay_y [expr {[lindex $bias_box 1] - [lindex $delay_box 1]}]
+set stage_x {}
+for {set k 0} {$k < 3} {incr k} { lappend stage_x [expr {$first_x + $k * ($delay_width + $cell_gap)}] }
+
+# Connections of each stage's pins at the ring level, from spice/ring_oscillator.spice
+set stage_pins {
+    {outp outn stage1p stage1n}
+    {stage1p stage1n stage2p stage2n}
+    {stage2p stage2n outn outp}
+}
+# stage 3 taps its outputs on each other's slot, so the crossed return runs as straight as the forward nets
+set legs {}
+foreach x $stage_x nets $stage_pins index {0 1 2} {
+    foreach pin {inp inn outp outn} net $nets {
+        set slot [dict get $leg_slots $pin]
+        if {$index == 2 && $pin eq "outp"} { set slot $slot_outn }
+        if {$index == 2 && $pin eq "outn"} { set slot $slot_outp }
+        lassign [cell_track [dict get $leg_groups $pin] $pin] y
+        lappend legs [list $net [expr {$x + $slot}] [expr {$delay_y + $y}]]
+    }
+    foreach pin {vbn vbpb sel0 sel1 sel2 vdd vss} {
+        lassign [cell_track [dict get $leg_groups $pin] $pin] y
+        lappend legs [list $pin [expr {$x + [dict get $leg_slots $pin]}] [expr {$delay_y + $y}]]
+    }
+}
+
+
+# Bias lines in the band of the replica's first transistor row, where its columns carry no metal 3
+set band [lindex $row_rings 0]
+set bias_nets {vss vbn vbpb sel0 sel1 sel2 vdd}
+set half_widths [dict create vss 100 vdd 100]
+set line_y [dict create]
+set y [expr {[lindex $band 2] + [u 0.6]}]
+foreach net $bias_nets {
+    set half [expr {[dict exists $half_widths $net] ? [dict get $half_widths $net] : 40}]
+    incr y $half
+    dict set line_y $net $y
+    incr y [expr {$half + [u 0.4]}]
+}
+if {$y > [lindex $band 4] - [u 0.6]} { fail "bias lines don't fit the replica's first row" }
+set signal_base [expr {$y + [u 0.6]}]
+
+# Signal nets: each line from its first leg to its last, then lengthened to the longest net
+set signal_nets {stage1p stage1n stage2p stage2n outp outn}
+set spans [dict create]
+set lengths [dict create]
+foreach net $signal_nets {
+    set xs {}
+    foreach leg $legs { if {[lindex $leg 0] eq $net} { lappend xs [lindex $leg 1] } }
+    dict set spans $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+# Levels: lines whose spans are disjoint share a level
+proc pack {spans} {
+    set placed {}
+    foreach net [dict keys $spans] {
+        lassign [dict get $spans $net] x0 x1
+        set level 0
+        while {1} {
+            set clash 0
+            foreach other $placed {
+                lassign $other onet olevel ox0 ox1
+                if {$olevel == $level && !($x1 + 200 < $ox0 || $ox1 + 200 < $x0)} { set clash 1 }
+            }
+            if {!$clash} { break }
+            incr level
+        }
+        lappend placed [list $net $level $x0 $x1]
+    }
+    return $placed
+}
+proc net_length {net y x0 x1} {
+    set total [expr {$x1 - $x0}]
+    foreach leg $::legs {
+        if {[lindex $leg 0] eq $net} { incr total [expr {abs($y - [lindex $leg 2])}] }
+    }
+    return $total
+}
+# Twice: levels from the bare spans, the lengthening, then levels again with it
+for {set pass 0} {$pass < 2} {incr pass} {
+    set levels [pack $spans]
+    set longest 0
+    foreach entry $levels {
+        lassign $entry net level x0 x1
+        set y [expr {$signal_base + $level * [u 0.8]}]
+        dict set line_y $net $y
+    }
+    foreach net $signal_nets {
+        set xs {}
+        foreach leg $legs { if {[lindex $leg 0] eq $net} { lappend xs [lindex $leg 1] } }
+        set bare [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        dict set lengths $net [net_length $net [dict get $line_y $net] {*}$bare]
+        set longest [expr {max($longest, [dict get $lengths $net])}]
+    }
+    foreach net $signal_nets {
+        set xs {}
+        foreach leg $legs { if {[lindex $leg 0] eq $net} { lappend xs [lindex $leg 1] } }
+        set x0 [tcl::mathfunc::min {*}$xs]
+        set x1 [tcl::mathfunc::max {*}$xs]
+        # the shortfall as a stub past the last leg
+        dict set spans $net [list $x0 [expr {$x1 + $longest - [dict get $lengths $net]}]]
+    }
+}
+set signal_top [expr {$signal_base + [llength [lsort -unique [lmap entry $levels {lindex $entry 1}]]] * [u 0.8]}]
+
+load ring_oscillator -force
+box values 0 0 0 0
+getcell replica_bias child 0 0 parent 0 0
+foreach x $stage_x {
+    box values $x $delay_y $x $delay_y
+    getcell delay_cell child 0 0 parent $x $delay_y
+}
+
+# Legs: via 2 on the cell's track, metal 3 up or down to the line, via 3
+foreach leg $legs {
+    lassign $leg net x y
+    set ly [dict get $line_y $net]
+    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    # the pad stays inside the track's height, beside its neighbours
+    rect metal2 [expr {$x - 38}] [expr {$y - 32}] [expr {$x + 38}] [expr {$y + 32}]
+    # met3.6: a leg whose line lies level with its track still holds 0.24 um2
+    rect metal3 [expr {$x - 38}] [expr {min($y, $ly) - 66}] [expr {$x + 38}] [expr {max($y, $ly) + 66}]
+    rect via3 [expr {$x - 32}] [expr {$ly - 32}] [expr {$x + 32}] [expr {$ly + 32}]
+}
+
+# Lines
+set line_spans [dict create]
+foreach net $bias_nets {
+    set xs [list [dict get $bias_columns $net]]
+    foreach leg $legs { if {[lindex $leg 0] eq $net} { lappend xs [lindex $leg 1] } }
+    dict set line_spans $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+foreach net $signal_nets { dict set line_spans $net [dict get $spans $net] }
+dict for {net span} $line_spans {
+    lassign $span x0 x1
+    set y [dict get $line_y $net]
+    set half [expr {[dict exists $half_widths $net] ? [dict get $half_widths $net] : 40}]
+    rect metal4 [expr {$x0 - 40}] [expr {$y - $half}] [expr {$x1 + 40}] [expr {$y + $half}]
+}
+
+# Bias lines onto the replica's columns: via 3 and via 2 in one stack
+foreach net $bias_nets {
+    set x [dict get $bias_columns $net]
+    set y [dict get $line_y $net]
+    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    # met3.6: 0.24 um2 at least
+    rect metal3 [expr {$x - 38}] [expr {$y - 66}] [expr {$x + 38}] [expr {$y + 66}]
+    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    rect metal2 [expr {$x - 30}] [expr {$y - 38}] [expr {$x + 30}] [expr {$y + 38}]
+}
+
+# Guard ring round the block, tied to vss at its right side on the vss line
+set outer_x0 [expr {[lindex $bias_box 0] - [u 2.0]}]
+set outer_y0 [expr {min([lindex $bias_box 1], $delay_y + [lindex $delay_box 1]) - [u 2.0]}]
+set outer_x1 [expr {[lindex $stage_x end] + [lindex $delay_box 2] + [u 2.0]}]
+set outer_y1 [expr {max([lindex $bias_box 3], $delay_y + [lindex $delay_box 3], $signal_top) + [u 2.0]}]
+box values $outer_x0 $outer_y0 $outer_x1 $outer_y1
+sky130::subconn_guard_draw
+set y [dict get $line_y vss]
+set x $outer_x1
+rect metal4 [lindex [dict get $line_spans vss] 1] [expr {$y - 100}] [expr {$x + 40}] [expr {$y + 100}]
+rect mcon [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+rect metal1 [expr {$x - 29}] [expr {$y - 32}] [expr {$x + 29}] [expr {$y + 32}]
+rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+rect metal2 [expr {$x - 38}] [expr {$y - 38}] [expr {$x + 38}] [expr {$y + 38}]
+rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+rect metal3 [expr {$x - 38}] [expr {$y - 66}] [expr {$x + 38}] [expr {$y + 66}]
+rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+
+# Ports: the replica's outer ones on metal 2 over its columns' top ends, the rest on their lines
+set ring_ports {vctl band0 band1 band2 ibias outp outn vdd vss}
+set index 1
+foreach port $ring_ports {
+    if {[dict exists $line_spans $port]} {
+        set x [lindex [dict get $line_spans $port] 0]
+        set y [dict get $line_y $port]
+        box values [expr {$x - 40}] [expr {$y - 20}] [expr {$x}] [expr {$y + 20}]
+        label $port c metal4
+    } else {
+        set x [dict get $bias_columns $port]
+        rect metal2 [expr {$x - 30}] [expr {[lindex $bias_box 3] - 80}] [expr {$x + 30}] [lindex $bias_box 3]
+        box values [expr {$x - 30}] [expr {[lindex $bias_box 3] - 40}] [expr {$x + 30}] [lindex $bias_box 3]
+        label $port c metal2
+    }
+    port make $index
+    incr index
+}
+
+save ring_oscillator
+writeall force
+# Magic drops the poly resistors' implants (rpm, urpm) from cells that a second GDS of one run holds
+# again, so the ring's GDS comes from a run of its own
+set script [open write_ring.tcl w]
+puts $script "load ring_oscillator\ngds write ring_oscillator\nquit -noprompt"
+close $script
+exec magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] write_ring.tcl \
+    > write_ring.log 2>@1
+file delete write_ring.tcl
+set report {}
+foreach net $signal_nets { lappend report "$net [expr {$longest / 200.0}]" }
+puts "ring_oscillator: [expr {($outer_x1 - $outer_x0) / 200.0}] x [expr {($outer_y1 - $outer_y0) / 200.0}] um,\
+ stage nets [expr {$longest / 200.0}] um of line and legs each"
 quit -noprompt

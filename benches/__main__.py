@@ -9,7 +9,7 @@ from benches import sim
 from benches.sim import SimulationError, print_figures
 
 BENCHES = ["osc", "dll", "pump", "dividers", "indicator", "loop", "loop_full", "model", "step", "logic",
-           "parameters"]
+           "parameters", "ring"]
 
 
 def main() -> int:

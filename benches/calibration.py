@@ -26,7 +26,9 @@ bench measures every band and the parameter sets hold the ring table. window_cen
 centre, where the benches measure the PFD's reset pulse. The two windows meet at 1.8 V only, there
 within 0.3 mV of each other.
 
-ring_frequency is the one deck builder for the ring with its loads.
+ring_frequency is the one deck builder for the ring with its loads in the calibration form. The
+sweep form (sweep_body, sweep_point) is the osc bench's reading of one band at one vctl, which the ring
+bench takes too.
 """
 
 import math
@@ -36,7 +38,9 @@ from fractions import Fraction
 
 from benches import measure
 from benches.measure import MeasurementError
-from benches.sim import deck
+import numpy as np
+
+from benches.sim import SimulationError, deck
 
 # A ring bench's cells and level: the ring with its loads, converters, prescaler and beta_bias.
 RING_CELLS = ["delay_cell", "replica_bias", "ring_to_cmos", "output_buffer", "tspc_prescaler", "beta_bias"]
@@ -73,6 +77,14 @@ CODE_MAX = 127
 STEP_S = 20e-12
 SETTLE_S = 40e-9
 STOP_S = 52e-9
+
+# Sweep form: 8 ps keeps about 50 steps a cycle up to 2.5 GHz. Band 0 at vctl 0 V runs near 430 MHz
+# at ss_hot, so its prescaler output at P = 4 needs 36 ns after the settling for three rising edges.
+SWEEP_STEP_S = 8e-12
+SWEEP_SETTLE_S = 8e-9
+SWEEP_STOP_S = 44e-9
+DIVISION_TOLERANCE = 0.005
+SWING_MARGIN = 0.1
 
 
 # Headroom window and taps
@@ -325,3 +337,66 @@ def channel_taps(bench, choice, target_hz, psel, tag):
                                f"select {psel}: {f_low / 1e6:.2f} and {f_high / 1e6:.2f} MHz")
     return float(f_low), float(f_high), lock_between_taps(f_low, f_high, target_hz, bench.corner.vdd), \
         cpu_low + cpu_high
+
+
+# Sweep form
+
+def divides_by(ring_hz, divided_hz, ratio, tolerance=DIVISION_TOLERANCE):
+    """True when divided_hz is ring_hz / ratio within the relative tolerance."""
+    if ring_hz <= 0 or ratio < 1:
+        raise MeasurementError(f"ring frequency {ring_hz} or ratio {ratio} out of range")
+    return bool(abs(divided_hz * ratio / ring_hz - 1) <= tolerance)
+
+
+def full_swing(v, vdd, margin=SWING_MARGIN):
+    """True when v reaches within margin x vdd of both rails."""
+    v = np.asarray(v, dtype=float)
+    if v.size < 2 or not np.all(np.isfinite(v)):
+        raise MeasurementError("no samples to judge the swing")
+    return bool(v.min() <= margin * vdd and v.max() >= (1 - margin) * vdd)
+
+
+def sweep_body(vdd, band, vctl, ratio=4):
+    """The ring with its loads from the shared deck, recorded for the sweep's checks."""
+    return ring_body(vdd, band, vctl, psel=ratio - 2) + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+tran {SWEEP_STEP_S:g} {SWEEP_STOP_S:g} 0 {SWEEP_STEP_S:g}
+wrdata wave.txt v(ring_p) v(ring_n) v(ring_clk) v(prescaled) v(clk_out) i(vring)
+.endc
+"""
+
+
+def sweep_tag(band, vctl, ratio=4):
+    return f"band{band}_v{int(round(vctl * 1000)):04d}_p{ratio}"
+
+
+def sweep_point(run, vdd, ratio=4):
+    """Frequencies, duty, swings and ring current of one run, after settling."""
+    wave = run.wave()
+    t = wave["time"]
+    late = t >= SWEEP_SETTLE_S
+    if late.sum() < 10:
+        raise SimulationError(f"{run.tag}: record ends before the settling time")
+    t = t[late]
+    ring = wave["v(ring_p)"][late] - wave["v(ring_n)"][late]
+    clk = wave["v(ring_clk)"][late]
+    result = {"ring_hz": measure.frequency(t, ring, 0.0),
+              "current_a": -float(np.mean(wave["i(vring)"][late]))}
+    try:
+        result["clk_hz"] = measure.frequency(t, clk, 0.5 * vdd)
+        result["clk_duty"] = measure.duty(t, clk, 0.5 * vdd)
+        result["clk_full"] = full_swing(clk, vdd)
+    except MeasurementError:
+        result.update(clk_hz=0.0, clk_duty=0.0, clk_full=False)
+    try:
+        result["out_duty"] = measure.duty(t, wave["v(clk_out)"][late], 0.5 * vdd)
+    except MeasurementError:
+        result["out_duty"] = 0.0
+    try:
+        result["divided_hz"] = measure.frequency(t, wave["v(prescaled)"][late], 0.5 * vdd)
+    except MeasurementError:
+        result["divided_hz"] = 0.0
+    result["divides"] = result["clk_full"] and divides_by(result["ring_hz"], result["divided_hz"], ratio)
+    return result

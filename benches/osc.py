@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from benches import blocks, calibration, measure
+from benches import blocks, calibration
 from benches.measure import MeasurementError
 from benches.sim import Bench, SimulationError
 
@@ -23,21 +23,12 @@ TARGET_HZ = 1e9
 WINDOW_LOW = calibration.WINDOW_LOW
 CURVE_POINTS = 5
 
-# 8 ps keeps about 50 steps a cycle up to 2.5 GHz
-STEP_S = 8e-12
-# Band 0 at vctl 0 V runs near 430 MHz at ss_hot, so its prescaler output at P = 4 needs 36 ns after
-# the settling for three rising edges.
-SETTLE_S = 8e-9
-STOP_S = 44e-9
-
 # Replica loop: AC sweep of the loop gain, broken where the amplifier drives the tail gates
 LOOP_START_HZ = 1e4
 LOOP_STOP_HZ = 1e10
 LOOP_POINTS_PER_DECADE = 40
 PROBE_FILE = "replica_loop_probe.spice"
 
-DIVISION_TOLERANCE = 0.005
-SWING_MARGIN = 0.1
 GROUND_STEPS = (0.0, 0.1, 0.2, 0.3, WINDOW_LOW)
 
 
@@ -85,21 +76,6 @@ def channels_reached(band_top_hz, band_bottom_hz, channels_hz=CHANNELS_HZ):
     if top.size == 0 or top.shape != bottom.shape:
         raise MeasurementError("band ends are missing or unequal")
     return sum(1 for f in channels_hz if np.any((bottom <= f) & (f <= top)))
-
-
-def divides_by(ring_hz, divided_hz, ratio, tolerance=DIVISION_TOLERANCE):
-    """True when divided_hz is ring_hz / ratio within the relative tolerance."""
-    if ring_hz <= 0 or ratio < 1:
-        raise MeasurementError(f"ring frequency {ring_hz} or ratio {ratio} out of range")
-    return bool(abs(divided_hz * ratio / ring_hz - 1) <= tolerance)
-
-
-def full_swing(v, vdd, margin=SWING_MARGIN):
-    """True when v reaches within margin x vdd of both rails."""
-    v = np.asarray(v, dtype=float)
-    if v.size < 2 or not np.all(np.isfinite(v)):
-        raise MeasurementError("no samples to judge the swing")
-    return bool(v.min() <= margin * vdd and v.max() >= (1 - margin) * vdd)
 
 
 def band_step_min_pct(centre_hz):
@@ -204,18 +180,6 @@ def probed_ring(level_text):
 
 # Decks
 
-def body(vdd, band, vctl, ratio=4):
-    """The ring with its loads from the shared deck, recorded for the sweep's checks."""
-    return calibration.ring_body(vdd, band, vctl, psel=ratio - 2) + f"""
-.control
-set wr_singlescale
-set wr_vecnames
-tran {STEP_S:g} {STOP_S:g} 0 {STEP_S:g}
-wrdata wave.txt v(ring_p) v(ring_n) v(ring_clk) v(prescaled) v(clk_out) i(vring)
-.endc
-"""
-
-
 def write_probe(bench):
     """The bench's own copy of replica_bias and the ring level with the loop probe, as one file."""
     sources = [path.read_text() for path in bench.netlists]
@@ -309,40 +273,6 @@ def replica_margins(bench, levels):
     return out, cpu_s
 
 
-def tag(band, vctl, ratio=4):
-    return f"band{band}_v{int(round(vctl * 1000)):04d}_p{ratio}"
-
-
-def point(run, vdd, ratio=4):
-    """Frequencies, duty, swings and ring current of one run, after settling."""
-    wave = run.wave()
-    t = wave["time"]
-    late = t >= SETTLE_S
-    if late.sum() < 10:
-        raise SimulationError(f"{run.tag}: record ends before the settling time")
-    t = t[late]
-    ring = wave["v(ring_p)"][late] - wave["v(ring_n)"][late]
-    clk = wave["v(ring_clk)"][late]
-    result = {"ring_hz": measure.frequency(t, ring, 0.0),
-              "current_a": -float(np.mean(wave["i(vring)"][late]))}
-    try:
-        result["clk_hz"] = measure.frequency(t, clk, 0.5 * vdd)
-        result["clk_duty"] = measure.duty(t, clk, 0.5 * vdd)
-        result["clk_full"] = full_swing(clk, vdd)
-    except MeasurementError:
-        result.update(clk_hz=0.0, clk_duty=0.0, clk_full=False)
-    try:
-        result["out_duty"] = measure.duty(t, wave["v(clk_out)"][late], 0.5 * vdd)
-    except MeasurementError:
-        result["out_duty"] = 0.0
-    try:
-        result["divided_hz"] = measure.frequency(t, wave["v(prescaled)"][late], 0.5 * vdd)
-    except MeasurementError:
-        result["divided_hz"] = 0.0
-    result["divides"] = result["clk_full"] and divides_by(result["ring_hz"], result["divided_hz"], ratio)
-    return result
-
-
 class Sweep:
     """Runs (band, vctl, P) points once each and keeps their results."""
 
@@ -354,10 +284,11 @@ class Sweep:
 
     def measure(self, points, strict=True):
         wanted = [p for p in dict.fromkeys(points) if p not in self.results]
-        runs = self.bench.run_many([(tag(*p), body(self.vdd, *p)) for p in wanted])
+        runs = self.bench.run_many([(calibration.sweep_tag(*p), calibration.sweep_body(self.vdd, *p))
+                                    for p in wanted])
         for p, run in zip(wanted, runs):
             try:
-                self.results[p] = point(run, self.vdd, p[2])
+                self.results[p] = calibration.sweep_point(run, self.vdd, p[2])
             except MeasurementError as err:
                 if strict:
                     raise SimulationError(f"{run.tag}: {err}") from err

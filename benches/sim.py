@@ -184,12 +184,17 @@ class DeckRun:
 
 @dataclass
 class Bench:
-    """One bench's runs at one corner: cells, levels above them, and a run folder."""
+    """One bench's runs at one corner: cells, levels above them, and a run folder.
+
+    cells come from $SIGNOFF_NETLIST under signoff, and schematic_cells from their schematic netlists
+    in build/netlist always: the loads around a drawn block that its own configuration does not list.
+    """
     name: str
     cells: list
     levels: list = field(default_factory=list)
     corner_name: str | None = "tt"
     jobs: int = 1
+    schematic_cells: list = field(default_factory=list)
 
     def __post_init__(self):
         self.decks = {}
@@ -203,6 +208,7 @@ class Bench:
             self.folder = ROOT / "build" / "bench" / self.name / self.corner.name
             self.header = dev_header(self.corner, self.folder)
             self.netlists = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in self.cells]
+        self.netlists += [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in self.schematic_cells]
         for path in self.netlists:
             if not path.is_file():
                 raise SimulationError(f"missing netlist {path}; run make netlist")

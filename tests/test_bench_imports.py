@@ -8,7 +8,7 @@ import pytest
 FOLDER = pathlib.Path(__file__).resolve().parent.parent / "benches"
 
 # the benches of signoff/koulock.toml, the noise budget's, the parameter sets', make loop-full's and make drawn-cell's
-BENCHES = {"osc", "pump", "dll", "indicator", "dividers", "loop", "step", "model", "logic", "noise", "parameters",
+BENCHES = {"osc", "pump", "dll", "indicator", "dividers", "loop", "step", "model", "logic", "noise", "parameters", "ring",
            "loop_full", "drawn_cell"}
 SHARED = {"sim", "measure", "calibration", "settling", "settling_logic", "reference", "relock", "blocks",
           "alignment", "noise_budget", "parameter_sets"}

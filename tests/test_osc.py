@@ -62,20 +62,20 @@ def test_channels_reached():
 
 
 def test_division_within_half_a_percent():
-    assert osc.divides_by(2e9, 500e6, 4)
-    assert osc.divides_by(2e9, 1e9 * 1.004, 2)
-    assert not osc.divides_by(2e9, 1e9, 4)
-    assert not osc.divides_by(2e9, 500e6 * 1.006, 4)
+    assert calibration.divides_by(2e9, 500e6, 4)
+    assert calibration.divides_by(2e9, 1e9 * 1.004, 2)
+    assert not calibration.divides_by(2e9, 1e9, 4)
+    assert not calibration.divides_by(2e9, 500e6 * 1.006, 4)
     with pytest.raises(MeasurementError):
-        osc.divides_by(0.0, 500e6, 4)
+        calibration.divides_by(0.0, 500e6, 4)
 
 
 def test_full_swing_needs_both_rails():
-    assert osc.full_swing([0.1, 1.7], 1.8)
-    assert not osc.full_swing([0.3, 1.7], 1.8)
-    assert not osc.full_swing([0.1, 1.5], 1.8)
+    assert calibration.full_swing([0.1, 1.7], 1.8)
+    assert not calibration.full_swing([0.3, 1.7], 1.8)
+    assert not calibration.full_swing([0.1, 1.5], 1.8)
     with pytest.raises(MeasurementError):
-        osc.full_swing([], 1.8)
+        calibration.full_swing([], 1.8)
 
 
 def test_window_follows_the_supply():

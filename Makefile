@@ -23,7 +23,7 @@ build/setup.done: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p $(@D) && touch $@
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/ring_oscillator.spice
 
 # xschem needs its user folder, and memory undo when several start at once
 build/netlist/%.spice: cells/%.sch cells/%.sym
@@ -44,47 +44,58 @@ build/cosim/koulock_cosim.so: $(LOGIC_SOURCES)
 	@test -s build/cosim/.so || { tail -20 build/cosim/vlnggen.log >&2; exit 1; }
 	mv build/cosim/.so $@
 
-# The drawn ring so far: the delay cell, at the schematic's sizes. Magic ends with status 0 after an
-# error in its script, so its log and the outputs are the test.
-layout: build/layout/delay_cell.gds
+# The drawn ring: the delay cell and replica_bias as cells of their own, then the ring level from them.
+# Magic ends with status 0 after an error in its script, so its logs and the outputs are the test. The
+# script writes the ring's GDS in a second Magic run (write_ring.log).
+LAYOUT_CELLS := delay_cell replica_bias ring_oscillator
 
-build/layout/delay_cell.gds: layout/ring_oscillator.tcl build/netlist/delay_cell.spice
+layout: build/layout/ring_oscillator.gds
+
+build/layout/ring_oscillator.gds: layout/ring_oscillator.tcl build/netlist/delay_cell.spice build/netlist/replica_bias.spice
 	@command -v magic >/dev/null || { echo "missing tool: magic" >&2; exit 1; }
 	@mkdir -p $(@D)
 	rm -f $(@D)/*.mag $(@D)/*.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/magic.log 2>&1 || { tail -20 $(@D)/magic.log >&2; exit 1; }
-	@! grep -q "Error parsing" $(@D)/magic.log || { grep -A3 "Error parsing" $(@D)/magic.log >&2; exit 1; }
-	@test -s $@ && test -s $(@D)/delay_cell.mag
+	@! grep -q "Error parsing\|ring_oscillator.tcl:" $(@D)/magic.log || { grep -A3 "Error parsing\|ring_oscillator.tcl:" $(@D)/magic.log >&2; exit 1; }
+	@! grep -qi "error" $(@D)/write_ring.log || { grep -i "error" $(@D)/write_ring.log >&2; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do test -s $(@D)/$$cell.gds && test -s $(@D)/$$cell.mag || \
+	    { echo "layout: $$cell not written" >&2; exit 1; }; done
 
-# The ring's schematic for LVS: its level and both cells in one file, without the wire estimates
-# (cwire_ in the level, Cw_ in replica_bias), since LVS refuses ideal elements. The benches keep them
-# until they run the extracted ring.
+# The ring's schematic: its level and both cells in one file, for LVS and the extraction's ports. LVS
+# refuses ideal elements, so the drawn ring carries no wire estimate.
 build/netlist/ring_oscillator.spice: spice/ring_oscillator.spice build/netlist/delay_cell.spice build/netlist/replica_bias.spice
 	@mkdir -p $(@D)
-	printf '%s\n' '* koulock ring oscillator for LVS, written by make (Makefile) without wire estimates' > $@.tmp
-	grep -v '^Cw_' build/netlist/replica_bias.spice >> $@.tmp
-	cat build/netlist/delay_cell.spice >> $@.tmp
-	grep -v '^cwire_' spice/ring_oscillator.spice >> $@.tmp
+	printf '%s\n' '* koulock ring oscillator for LVS, written by make (Makefile)' > $@.tmp
+	cat build/netlist/replica_bias.spice build/netlist/delay_cell.spice spice/ring_oscillator.spice >> $@.tmp
 	@! grep -qi '^c' $@.tmp || { echo "ideal capacitor left in $@" >&2; exit 1; }
 	mv $@.tmp $@
 
-# The drawn cell's working configuration, outside signoff/, since the benches still run its schematic
-build/layout/delay_cell.toml: Makefile
+# The ring's two cells alone, in a working configuration outside signoff/: signoff/ring_oscillator.toml
+# checks the ring whole, and drawn-cell runs the extracted delay cell
+build/layout/cells.toml: Makefile
 	@mkdir -p $(@D)
-	printf '%s\n' '# Working configuration of the drawn delay cell, written by make (Makefile)' \
-	    'kind = "analog"' 'kit = "sky130"' '' '[library]' 'cells = ["delay_cell"]' \
+	printf '%s\n' '# Working configuration of the two drawn cells of the ring, written by make (Makefile)' \
+	    'kind = "analog"' 'kit = "sky130"' '' '[library]' 'cells = ["delay_cell", "replica_bias"]' \
 	    'layout = "build/layout/{cell}.gds"' 'schematic = "build/netlist/{cell}.spice"' > $@
 
-# DRC, LVS and extraction of the drawn cell
-layout-check: build/layout/delay_cell.gds build/layout/delay_cell.toml
-	signoff run build/layout/delay_cell.toml --only drc,lvs,pex
+# DRC, LVS and extraction of the ring's cells
+layout-check: build/layout/ring_oscillator.gds build/layout/cells.toml
+	signoff run build/layout/cells.toml --only drc,lvs,pex
 
-# Capacitance only, after signoff matches the layout
-extract: build/extracted/delay_cell.spice
+# Capacitance only, after signoff matches the layout. The benches run the ring's extraction with its
+# parallel fingers merged (benches/extraction.py), which signoff/koulock.toml names.
+extract: build/extracted/delay_cell.spice build/extracted/ring_oscillator.merged.spice
 
-build/extracted/delay_cell.spice: build/layout/delay_cell.gds build/layout/delay_cell.toml build/netlist/delay_cell.spice
-	signoff extract build/layout/delay_cell.toml delay_cell
+build/extracted/delay_cell.spice: build/layout/ring_oscillator.gds build/layout/cells.toml build/netlist/delay_cell.spice
+	signoff extract build/layout/cells.toml delay_cell
 	@test -s $@
+
+build/extracted/ring_oscillator.spice: build/layout/ring_oscillator.gds build/netlist/ring_oscillator.spice signoff/ring_oscillator.toml
+	signoff extract signoff/ring_oscillator.toml ring_oscillator
+	@test -s $@
+
+build/extracted/ring_oscillator.merged.spice: build/extracted/ring_oscillator.spice benches/extraction.py
+	$(PYTHON) -m benches.extraction $< $@
 
 # Three extracted cells in the ring against three schematic cells, at tt, ss_hot and ff_cold
 drawn-cell: setup netlist layout-check build/extracted/delay_cell.spice
@@ -102,18 +113,18 @@ model:
 	$(MAKE) -C model run
 
 # The model's parameter sets in tests/cases from block runs at tt, ss_hot and ff_cold, side by side
-parameters: setup netlist
+parameters: setup netlist extract
 	$(PYTHON) -m benches.parameters
 
 # One bench at one corner, outside signoff: make bench-osc CORNER=ss_hot
-bench-%: setup netlist cosim
+bench-%: setup netlist cosim extract
 	$(PYTHON) -m benches $* --corner $(CORNER)
 
 # The osc bench at the crossings of the specification's ranges, outside signoff, one after another.
 # slow_cold and fast_hot are also rows of signoff/koulock.toml, the passives' crossings only here.
 CROSSINGS := slow_cold fast_hot slow_hot_low_passives fast_cold_high_passives
 
-osc-crossings: setup netlist
+osc-crossings: setup netlist extract
 	@mkdir -p build/crossings
 	@status=0; for crossing in $(CROSSINGS); do \
 	    echo "osc at $$crossing"; \
@@ -123,12 +134,12 @@ osc-crossings: setup netlist
 	done; exit $$status
 
 # The closed loop at tt, through signoff
-lock: setup netlist cosim
+lock: setup netlist cosim extract
 	signoff sim signoff/koulock.toml loop --corner tt
 
 # Measurement tests, then every configuration in signoff/, then the open items
-# The drawn delay cell's DRC, LVS and extraction run through the working configuration under build/
-test: setup netlist cosim layout
+# The ring's cells' DRC, LVS and extraction run through the working configuration under build/
+test: setup netlist cosim layout extract
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) layout-check
 	@status=0; for config in signoff/*.toml; do \
@@ -138,15 +149,16 @@ test: setup netlist cosim layout
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # Whole acquisition on transistors at tt, hours of CPU
-loop-full: setup netlist
+loop-full: setup netlist extract
 	$(PYTHON) -m benches loop_full --corner tt | tee build/loop-full.txt
 
-plots: setup netlist cosim
+plots: setup netlist cosim extract
 	$(PYTHON) -m benches.plot_tuning
 	$(PYTHON) -m benches.plot_lock
 	$(PYTHON) -m benches.plot_logic
 	$(PYTHON) -m benches.plot_noise
 	$(PYTHON) -m benches.plot_step
+	$(PYTHON) -m benches.plot_layout
 
 clean:
 	rm -rf build

@@ -42,9 +42,8 @@ import numpy as np
 
 from benches.sim import SimulationError, deck
 
-# A ring bench's cells and level: the ring with its loads, converters, prescaler and beta_bias.
-RING_CELLS = ["delay_cell", "replica_bias", "ring_to_cmos", "output_buffer", "tspc_prescaler", "beta_bias"]
-RING_LEVELS = ["ring_oscillator"]
+# A ring bench's cells: the drawn ring with its loads, converters, prescaler and beta_bias
+RING_CELLS = ["ring_oscillator", "ring_to_cmos", "output_buffer", "tspc_prescaler", "beta_bias"]
 
 # loop filter preset taps, fractions of vdd
 TAPS = (0.42, 0.50, 0.58)
@@ -74,8 +73,10 @@ CODE_MIN = 20
 CODE_MAX = 127
 
 # The loop's own step, and a record that starts once the replica bias has settled from the kick.
+# 16 ns holds three rising edges down to 187.5 MHz: band 0 at the window's top reads 222.9 MHz at tt on
+# the drawn ring (doc/notes/ring-record-on-the-drawn-ring.md).
 STEP_S = 20e-12
-SETTLE_S = 40e-9
+SETTLE_S = 36e-9
 STOP_S = 52e-9
 
 # Sweep form: 8 ps keeps about 50 steps a cycle up to 2.5 GHz. Band 0 at vctl 0 V runs near 430 MHz

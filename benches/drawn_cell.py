@@ -2,8 +2,8 @@
 
 Three cells of build/extracted/delay_cell.spice (make extract) run in the ring with the schematic's
 replica_bias, and then three schematic cells, each in the osc bench's calibration form (the ring_loads
-deck, its kick and its settled record). Both rings carry the ring level's wiring estimate between
-cells. Bands 0 and 7 run at both ends of the vctl window, and band 7 at vctl 0 V at ff_cold as well,
+deck, its kick and its settled record). Both rings are the level spice/ring_oscillator.spice, which
+carries no wire estimate between cells since the ring is drawn whole. Bands 0 and 7 run at both ends of the vctl window, and band 7 at vctl 0 V at ff_cold as well,
 where the prescaler must still divide.
 
 With --loads S the same runs take a sizing study: the loads and the tail of the cell, and their
@@ -35,6 +35,9 @@ RESULTS = ROOT / "build" / "drawn-cell"
 # the cell's internal node, beside its ports
 INNER_NETS = ("tail",)
 JOBS = 2
+# the ring level on its two cells' netlists, with the osc bench's loads
+CELLS = ["delay_cell", "replica_bias"] + [cell for cell in calibration.RING_CELLS if cell != "ring_oscillator"]
+LEVELS = ["ring_oscillator"]
 
 # The sizing study's devices: every load and the tail, and their replica copies
 STUDY_DEVICES = {"delay_cell": ("MDP", "MFP", "MS0P", "MS1P", "MS2P", "MDN", "MFN", "MS0N", "MS1N", "MS2N", "MTAIL"),
@@ -148,7 +151,7 @@ def scaled_netlist(text, devices, scale):
 
 def ring_bench(name, corner_name, replaced):
     """A ring bench with some cells' netlists replaced, {cell: path}."""
-    bench = Bench(name, calibration.RING_CELLS, calibration.RING_LEVELS, corner_name)
+    bench = Bench(name, CELLS, LEVELS, corner_name)
     for cell, path in replaced.items():
         if not path.is_file():
             raise SimulationError(f"missing netlist {path}")

@@ -33,7 +33,8 @@ from model import linear
 JITTER_CHANNEL = 2
 # runs of the parameter set side by side, beside the channel fits
 PARAMETER_JOBS = 2
-LEVELS = ["ring_oscillator"]
+# the top, and the noise decks' cells from their schematics
+CELLS = settling.TOP_CELLS + noise_budget.NOISE_CELLS
 
 
 def log(text):
@@ -82,7 +83,7 @@ def calibration_rings(choice, vdd):
 def parameter_set(corner_name, given=None):
     """This corner's parameter set of the real-number model, from runs of its own and the bench's given
     ones (parameter_sets.Given), and the CPU seconds of its own runs."""
-    set_bench = parameter_sets.CountedBench("model", cells=settling.TOP_CELLS, levels=LEVELS, corner_name=corner_name,
+    set_bench = parameter_sets.CountedBench("model", cells=CELLS, corner_name=corner_name,
                                             jobs=PARAMETER_JOBS)
     values = parameter_sets.corner_values(set_bench, given)
     return values, set_bench.counted[0]
@@ -124,7 +125,7 @@ def logic_runs(bench, values, fits):
 
 
 def main(corner_name="tt"):
-    bench = Bench("model", cells=settling.TOP_CELLS, levels=LEVELS, corner_name=corner_name)
+    bench = Bench("model", cells=CELLS, corner_name=corner_name)
     try:
         reset_s = blocks.reset_pulse(bench, calibration.window_centre(bench.corner.vdd))
         # The channels share no run, so they are fitted side by side, and the parameter set beside

@@ -20,7 +20,8 @@ from model import linear
 from model import noise
 from model.noise import NoiseError
 
-LEVELS = ["ring_oscillator"]
+# the top, and the noise decks' cells from their schematics
+CELLS = settling.TOP_CELLS + noise_budget.NOISE_CELLS
 # the other node of each type, which the symmetry run kicks instead
 SYMMETRY_NODES = {"output": "outn", "first": "stage1n", "second": "stage2n"}
 
@@ -57,7 +58,7 @@ def fitted_loop(bench):
 
 
 def main(corner_name="tt", like_nodes=False):
-    bench = Bench("noise", cells=settling.TOP_CELLS, levels=LEVELS, corner_name=corner_name)
+    bench = Bench("noise", cells=CELLS, corner_name=corner_name)
     choice, vctl, params = fitted_loop(bench)
     result = noise_budget.run_budget(bench, params, choice, vctl)
     figures = noise_budget.figures_of(result)

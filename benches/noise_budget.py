@@ -29,6 +29,9 @@ JITTER_HIGH_HZ = 15e6
 
 # the reference side's runs need the delay line as well
 LINE_LEVEL = "delay_line"
+# The held-cell and bias decks take one delay cell and one replica bias at a time, from their schematics.
+# The drawn ring's flat extraction holds neither as a cell.
+NOISE_CELLS = ["delay_cell", "replica_bias"]
 
 # Ring nodes, in the names of spice/ring_oscillator.spice: each stage's inputs, then its outputs, p before n
 RING_INSTANCE = "xring"

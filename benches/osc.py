@@ -4,7 +4,7 @@ The band and pump code for 1 GHz come from the shared calibration. At that lock 
 step through the loop filter's R and C2 gives the time constant of the ring's control path
 (benches/blocks.py, which the settling fit, the model bench and the parameter sets take too).
 The replica loop's phase margin comes from AC runs at both window ends of every band, on the
-bench's own copy of replica_bias with the loop broken at the replica tail's gate.
+bench's own copy of the drawn ring with the loop broken at the replica tail's gate.
 """
 
 import csv
@@ -131,6 +131,61 @@ def worst_margin(margins):
     return min(entries, key=lambda entry: entry[1]["margin_deg"])
 
 
+# The replica tail's drain in the drawn ring's flat extraction: replica_bias's rtail under xbias
+REPLICA_TAIL_NET = "xbias_rtail"
+SUPPLIES = ("vdd", "vss")
+
+
+def probed_ring(netlist_text):
+    """The drawn ring as ring_oscillator_probe, its replica loop broken by vloop_probe at the replica
+    tail's gate.
+
+    The flat extraction splits the replica tail into fingers under names of its own, so the tail is
+    every nfet with its drain or source on REPLICA_TAIL_NET and its gate off the supplies (the replica
+    pair's gates are at vdd). They take their gate from loop_forward in the copy, and vloop_probe (AC 1)
+    joins the net that drove them to loop_forward. That net carries the amplifier's output and, through
+    RZERO, the large capacitance of the ring's tail gates, so it is the low-impedance side of the break
+    and the loop gain is -v(return) / v(loop_forward). iloop_probe injects current at the same break for
+    the second sweep, which removes what is left of the impedance ratio. The copy lives in the bench's
+    own netlist only: the schematic carries no source. Returns the copy's text and the return net.
+    """
+    lines = netlist_text.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "ring_oscillator"]]
+    if len(starts) != 1:
+        raise MeasurementError(f"netlist has {len(starts)} ring_oscillator subcircuits, needs one")
+    start = starts[0]
+    ends = [i for i in range(start + 1, len(lines)) if lines[i].lower().startswith(".ends")]
+    if not ends:
+        raise MeasurementError("ring_oscillator has no .ends")
+    joined = []
+    for line in lines[start:ends[0] + 1]:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    tails = []
+    for index, line in enumerate(joined):
+        words = line.split()
+        if (len(words) >= 6 and words[0][0].upper() == "X" and "nfet" in words[5]
+                and REPLICA_TAIL_NET in (words[1], words[3]) and words[2] not in SUPPLIES):
+            tails.append(index)
+    gates = {joined[index].split()[2] for index in tails}
+    if len(gates) != 1:
+        raise MeasurementError(f"the replica tail on {REPLICA_TAIL_NET} has gates {sorted(gates)}, needs one")
+    returned = gates.pop()
+    for index in tails:
+        words = joined[index].split()
+        words[2] = "loop_forward"
+        joined[index] = " ".join(words)
+    joined[0] = joined[0].replace("ring_oscillator", "ring_oscillator_probe", 1)
+    joined[-1] = ".ends ring_oscillator_probe"
+    joined.insert(-1, f"vloop_probe loop_forward {returned} dc 0 ac 1")
+    joined.insert(-1, "iloop_probe 0 loop_forward dc 0 ac 0")
+    return "\n".join(joined) + "\n", returned
+
+
+# The schematic ring (signoff sim --schematic): its level on the cells' subcircuits
+
 def probed_replica(netlist_text):
     """replica_bias as replica_bias_probe, its loop broken by vloop_probe at the replica tail's gate.
 
@@ -170,8 +225,8 @@ def probed_replica(netlist_text):
     return "\n".join(joined) + "\n", returned
 
 
-def probed_ring(level_text):
-    """The ring level as ring_oscillator_probe, on replica_bias_probe."""
+def probed_level(level_text):
+    """The schematic ring level as ring_oscillator_probe, on replica_bias_probe."""
     if level_text.count("replica_bias") != 1 or ".subckt ring_oscillator " not in level_text:
         raise MeasurementError("ring level must hold one ring_oscillator with one replica_bias")
     return level_text.replace(".subckt ring_oscillator ", ".subckt ring_oscillator_probe ").replace(
@@ -180,23 +235,43 @@ def probed_ring(level_text):
 
 # Decks
 
+def subcircuit(text, name):
+    """One .subckt block of a netlist's text, continuation lines kept, or None."""
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
+    if len(starts) != 1:
+        return None
+    ends = [i for i in range(starts[0] + 1, len(lines)) if lines[i].lower().startswith(".ends")]
+    return "\n".join(lines[starts[0]:ends[0] + 1]) + "\n" if ends else None
+
+
 def write_probe(bench):
-    """The bench's own copy of replica_bias and the ring level with the loop probe, as one file."""
-    sources = [path.read_text() for path in bench.netlists]
-    holders = [text for text in sources if "replica_bias " in text and ".subckt replica_bias" in text.lower()]
+    """The bench's own copy of the ring with the loop probe: the drawn ring's flat extraction, or under
+    --schematic the ring level on replica_bias. Returns the copy's path, the probe's instance and the
+    return net, each as the deck names it."""
+    texts = [path.read_text() for path in bench.netlists]
+    holders = [text for text in texts if ".subckt ring_oscillator " in text.lower()]
     if len(holders) != 1:
-        raise SimulationError(f"{len(holders)} netlists hold replica_bias, need one")
-    levels = [path for path in bench.level_files if path.stem == "ring_oscillator"]
-    if len(levels) != 1:
-        raise SimulationError("the bench has no ring_oscillator level")
+        raise SimulationError(f"{len(holders)} netlists hold ring_oscillator, need one")
     path = bench.folder / PROBE_FILE
     bench.folder.mkdir(parents=True, exist_ok=True)
-    replica, returned = probed_replica(holders[0])
-    path.write_text("* replica loop probe, the bench's own copy\n" + replica + probed_ring(levels[0].read_text()))
-    return path, returned
+    level = subcircuit(holders[0], "ring_oscillator")
+    if level is not None and " replica_bias" in level:
+        replicas = [text for text in texts if ".subckt replica_bias " in text.lower()]
+        if len(replicas) != 1:
+            raise SimulationError(f"{len(replicas)} netlists hold replica_bias, need one")
+        replica, returned = probed_replica(replicas[0])
+        path.write_text("* replica loop probe, the bench's own copy of the schematic ring\n" + replica
+                        + probed_level(level))
+        # a port of the cell is a net of the ring level
+        net = f"xring.{returned}" if returned in ("vbn", "vbpb") else f"xring.xbias.{returned}"
+        return path, "xring.xbias", net
+    ring, returned = probed_ring(holders[0])
+    path.write_text("* replica loop probe, the bench's own copy of the drawn ring\n" + ring)
+    return path, "xring", f"xring.{returned}"
 
 
-def loop_body(vdd, band, vctl, probe_path, returned):
+def loop_body(vdd, band, vctl, probe_path, probe_at, ret):
     """The ring_loads deck on the probed ring, its replica loop gain over frequency."""
     body = calibration.ring_body(vdd, band, vctl, psel=calibration.LOGIC_PSEL)
     ring_lines = [line for line in body.splitlines() if line.startswith("xring ")]
@@ -204,10 +279,7 @@ def loop_body(vdd, band, vctl, probe_path, returned):
         raise SimulationError("ring_loads must hold one xring of ring_oscillator")
     body = body.replace(ring_lines[0], ring_lines[0] + "_probe")
 
-    def net(name):
-        # a port of the cell is a net of the ring level
-        return f"xring.{name}" if name in ("vbn", "vbpb") else f"xring.xbias.{name}"
-    ret, forward = net(returned), "xring.xbias.loop_forward"
+    forward = f"{probe_at}.loop_forward"
     sweep = f"ac dec {LOOP_POINTS_PER_DECADE} {LOOP_START_HZ:g} {LOOP_STOP_HZ:g}"
     return f""".include {probe_path}
 {body}
@@ -217,10 +289,10 @@ op
 set wr_singlescale
 set wr_vecnames
 wrdata loop_voltage.txt real(v({ret})) imag(v({ret})) real(v({forward})) imag(v({forward}))
-alter @v.xring.xbias.vloop_probe[acmag]=0
-alter @i.xring.xbias.iloop_probe[acmag]=1
+alter @v.{probe_at}.vloop_probe[acmag]=0
+alter @i.{probe_at}.iloop_probe[acmag]=1
 {sweep}
-wrdata loop_current.txt real(i(v.xring.xbias.vloop_probe)) imag(i(v.xring.xbias.vloop_probe))
+wrdata loop_current.txt real(i(v.{probe_at}.vloop_probe)) imag(i(v.{probe_at}.vloop_probe))
 .endc
 """
 
@@ -243,9 +315,9 @@ def combined_loop_gain(voltage_gain, current_gain):
 
 def replica_margins(bench, levels):
     """Replica loop margin at both window ends of every band: ((band, vctl), loop_margin) pairs."""
-    probe, returned = write_probe(bench)
+    probe, probe_at, ret = write_probe(bench)
     keys = [(b, v) for b in BANDS for v in (levels[0], levels[-1])]
-    jobs = [(f"loop_band{b}_v{int(round(v * 1000)):04d}", loop_body(bench.corner.vdd, b, v, probe, returned))
+    jobs = [(f"loop_band{b}_v{int(round(v * 1000)):04d}", loop_body(bench.corner.vdd, b, v, probe, probe_at, ret))
             for b, v in keys]
     runs = bench.run_many(jobs)
     out, cpu_s = [], 0.0
@@ -299,7 +371,7 @@ class Sweep:
 
 def tuning_curves(corner_name="tt"):
     """Five points a band across the window, written as tuning.csv in the bench folder."""
-    bench = Bench("osc", calibration.RING_CELLS, calibration.RING_LEVELS, corner_name, jobs=2)
+    bench = Bench("osc", calibration.RING_CELLS, corner_name=corner_name, jobs=2)
     sweep = Sweep(bench)
     low, high = window(sweep.vdd)
     points = [(b, round(v, 4), 4) for b in BANDS for v in np.linspace(low, high, CURVE_POINTS)]
@@ -322,7 +394,7 @@ def ground_check(sweep, vctl, bands):
 
 
 def main(corner_name):
-    bench = Bench("osc", calibration.RING_CELLS, calibration.RING_LEVELS, corner_name, jobs=2)
+    bench = Bench("osc", calibration.RING_CELLS, corner_name=corner_name, jobs=2)
     sweep = Sweep(bench)
     low, high = window(sweep.vdd)
     middle = 0.5 * (low + high)

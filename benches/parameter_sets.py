@@ -365,7 +365,8 @@ def corner_header(corner_name, values):
     """Header paragraphs of a set: the generator, the corner and the runs, then the set's channels."""
     vdd = values["VDD"]
     vctl, rows = table_of(values)
-    lines = [f"Written by {GENERATOR} at corner {corner_name} from block runs of the schematic: "
+    lines = [f"Written by {GENERATOR} at corner {corner_name} from block runs of the drawn ring's "
+             "extraction and the other blocks' schematics: "
              "calibration.ring_frequency, blocks.control_fit, blocks.pump_halves, blocks.pump_charge, "
              "blocks.filter_values, blocks.reset_pulse, blocks.model_values.",
              f"Ring table: every band at {', '.join(f'{v:.4g}' for v in vctl)} V, held at both ends.",

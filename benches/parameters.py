@@ -23,7 +23,6 @@ from benches.sim import ROOT, SimulationError
 # lies this far above 500 MHz.
 OUT_OF_BAND_MARGIN = 1.05
 
-LEVELS = ["ring_oscillator"]
 JOBS = 2
 
 
@@ -102,7 +101,7 @@ def figures_of(values, corner_cpu_s):
 
 def measure_corner(corner_name, jobs=JOBS):
     """A corner's set and the CPU seconds of its runs."""
-    bench = CountedBench("parameters", settling.TOP_CELLS, LEVELS, corner_name, jobs=jobs)
+    bench = CountedBench("parameters", settling.TOP_CELLS, corner_name=corner_name, jobs=jobs)
     values = corner_values(bench)
     return values, bench.counted[0]
 

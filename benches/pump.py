@@ -404,7 +404,7 @@ def pump_figures(bench):
 
 def loop_choice(corner_name):
     """The loop's band and code at channel 2 from the shared calibration, and |Kvco| at the lock voltage."""
-    ring = Bench("pump", cells=calibration.RING_CELLS, levels=calibration.RING_LEVELS, corner_name=corner_name)
+    ring = Bench("pump", cells=calibration.RING_CELLS, corner_name=corner_name)
     choice = calibration.calibrate(ring, CHANNEL_HZ)
     below, below_cpu = calibration.ring_frequency(ring, choice.band, choice.lock_vctl - GAIN_STEP_V, "gain_below")
     above, above_cpu = calibration.ring_frequency(ring, choice.band, choice.lock_vctl + GAIN_STEP_V, "gain_above")

@@ -1,8 +1,8 @@
 """Ring bench: the drawn ring in its top band at the low end of the vctl window, with its real load.
 
-Under signoff the ring is $SIGNOFF_NETLIST, the flat extraction of the drawn ring_oscillator with the
-schematic's port order. Outside signoff it is build/netlist/ring_oscillator.spice, the ring's LVS
-schematic without wire estimates. The ring's configuration lists the ring alone, so its load and
+The ring is the flat extraction of the drawn ring_oscillator with the schematic's port order:
+$SIGNOFF_NETLIST under signoff, and build/extracted/ring_oscillator.spice (make extract) outside it.
+The ring's configuration lists the ring alone, so its load and
 reference come from their schematic netlists in build/netlist: ring_to_cmos and output_buffer, the
 prescaler behind the first and 100 fF behind the second, and beta_bias, as the osc bench loads the ring.
 The run is the osc bench's sweep form at band 7 and P = 4, so fmax_mhz reads as the osc bench's.
@@ -17,9 +17,8 @@ from benches.measure import MeasurementError
 from benches.sim import Bench, SimulationError, under_signoff
 
 RING = ["ring_oscillator"]
-# the osc bench's ring cells less the two drawn inside the ring
-DRAWN = ("delay_cell", "replica_bias")
-LOADS = [cell for cell in calibration.RING_CELLS if cell not in DRAWN]
+# the osc bench's cells less the ring
+LOADS = [cell for cell in calibration.RING_CELLS if cell not in RING]
 TOP_BAND = 7
 RATIO = 4
 
@@ -47,8 +46,8 @@ def main(corner_name):
     if under_signoff():
         log(f"ring: {bench.netlists[0]} from signoff, loads and beta_bias from their schematics in build/netlist")
     else:
-        log("ring: outside signoff, on the schematic build/netlist/ring_oscillator.spice without wire estimates, "
-            "loads and beta_bias from their schematics in build/netlist")
+        log(f"ring: outside signoff, on {bench.netlists[0]}, loads and beta_bias from their schematics in "
+            "build/netlist")
 
     vdd = bench.corner.vdd
     low, _ = calibration.window(vdd)

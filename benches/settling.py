@@ -24,11 +24,11 @@ SOURCE_OHMS = 200
 # channel to N
 DIVIDES = (16, 24, 32)
 TOP = ROOT / "spice" / "koulock.spice"
-# the top's cells, and the levels of its ring and delay line
-TOP_CELLS = ["delay_cell", "replica_bias", "ring_to_cmos", "output_buffer", "tspc_prescaler", "divider8",
+# the top's cells with the drawn ring, and the level of its delay line
+TOP_CELLS = ["ring_oscillator", "ring_to_cmos", "output_buffer", "tspc_prescaler", "divider8",
              "monitor_divider", "ref_buffer", "ref_retimer", "pfd", "pump_reference", "pump_narrow", "pump_wide",
              "loop_filter", "dll_stage", "dll_detector", "dll_pump", "edge_combiner", "lock_indicator", "beta_bias"]
-TOP_LEVELS = ["ring_oscillator", "delay_line"]
+TOP_LEVELS = ["delay_line"]
 
 # settling run step
 STEP = 20e-12

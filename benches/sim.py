@@ -2,7 +2,8 @@
 
 Under signoff the header, the cell netlist and the run folder come from its
 SIGNOFF_* variables. Outside it (make bench-NAME) the same decks run on a header
-written here for the chosen corner and on the netlists in build/netlist.
+written here for the chosen corner, on the netlists in build/netlist, and on the
+drawn cells' extractions in build/extracted (make extract), as signoff has them.
 """
 
 import dataclasses
@@ -23,6 +24,8 @@ LIMITS = ROOT / "signoff" / "koulock.limits.toml"
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
 DECKS = ROOT / "benches" / "decks"
+# cells with a layout key in signoff/koulock.toml, simulated from their extraction with merged fingers
+DRAWN_CELLS = ("ring_oscillator",)
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
@@ -182,6 +185,13 @@ class DeckRun:
     lock: threading.Lock = field(default_factory=threading.Lock)
 
 
+def cell_netlist(cell: str) -> pathlib.Path:
+    """A cell's netlist outside signoff: its extraction if drawn, else its schematic."""
+    if cell in DRAWN_CELLS:
+        return ROOT / "build" / "extracted" / f"{cell}.merged.spice"
+    return ROOT / "build" / "netlist" / f"{cell}.spice"
+
+
 @dataclass
 class Bench:
     """One bench's runs at one corner: cells, levels above them, and a run folder.
@@ -207,11 +217,11 @@ class Bench:
         else:
             self.folder = ROOT / "build" / "bench" / self.name / self.corner.name
             self.header = dev_header(self.corner, self.folder)
-            self.netlists = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in self.cells]
+            self.netlists = [cell_netlist(cell) for cell in self.cells]
         self.netlists += [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in self.schematic_cells]
         for path in self.netlists:
             if not path.is_file():
-                raise SimulationError(f"missing netlist {path}; run make netlist")
+                raise SimulationError(f"missing netlist {path}; run make netlist extract")
         self.level_files = [ROOT / "spice" / f"{level}.spice" for level in self.levels]
         for path in self.level_files:
             if not path.is_file():

@@ -210,10 +210,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 840 720 0 0 {name=CSEL0 model=cap_mim_m3_1 W=4
 C {lab_pin.sym} 840 690 0 1 {name=l94 sig_type=std_logic lab=sel0}
 C {lab_pin.sym} 840 750 0 1 {name=l95 sig_type=std_logic lab=vdd}
 T {sel line decoupling} 800 765 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1160 720 0 0 {name=Cw_bandb0 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1160 690 0 1 {name=l96 sig_type=std_logic lab=bandb0}
-C {lab_pin.sym} 1160 750 0 1 {name=l97 sig_type=std_logic lab=vss}
-T {wire estimate} 1120 765 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 720 0 0 {name=MINV1P L=0.15 W=1 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 750 0 1 {name=l98 sig_type=std_logic lab=bandb1}
 C {lab_pin.sym} 1500 690 0 1 {name=l99 sig_type=std_logic lab=vdd}
@@ -248,10 +244,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 520 960 0 0 {name=CSEL1 model=cap_mim_m3_1 W=4
 C {lab_pin.sym} 520 930 0 1 {name=l118 sig_type=std_logic lab=sel1}
 C {lab_pin.sym} 520 990 0 1 {name=l119 sig_type=std_logic lab=vdd}
 T {sel line decoupling} 480 1005 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 960 0 0 {name=Cw_bandb1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 840 930 0 1 {name=l120 sig_type=std_logic lab=bandb1}
-C {lab_pin.sym} 840 990 0 1 {name=l121 sig_type=std_logic lab=vss}
-T {wire estimate} 800 1005 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 960 0 0 {name=MINV2P L=0.15 W=1 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 990 0 1 {name=l122 sig_type=std_logic lab=bandb2}
 C {lab_pin.sym} 1180 930 0 1 {name=l123 sig_type=std_logic lab=vdd}
@@ -286,10 +278,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1200 0 0 {name=CSEL2 model=cap_mim_m3_1 W=
 C {lab_pin.sym} 200 1170 0 1 {name=l142 sig_type=std_logic lab=sel2}
 C {lab_pin.sym} 200 1230 0 1 {name=l143 sig_type=std_logic lab=vdd}
 T {sel line decoupling} 160 1245 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 1200 0 0 {name=Cw_bandb2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 520 1170 0 1 {name=l144 sig_type=std_logic lab=bandb2}
-C {lab_pin.sym} 520 1230 0 1 {name=l145 sig_type=std_logic lab=vss}
-T {wire estimate} 480 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1200 0 0 {name=MREP L=0.3 W=19.0 nf=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 1170 0 1 {name=l146 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 860 1230 0 1 {name=l147 sig_type=std_logic lab=rtail}
@@ -362,33 +350,9 @@ C {lab_pin.sym} 1820 1470 0 1 {name=l191 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 1440 0 0 {name=l192 sig_type=std_logic lab=amirror}
 C {lab_pin.sym} 1820 1440 0 1 {name=l193 sig_type=std_logic lab=vss}
 T {mirror load} 1760 1485 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2120 1440 0 0 {name=Cw_rep m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2120 1410 0 1 {name=l194 sig_type=std_logic lab=rep}
-C {lab_pin.sym} 2120 1470 0 1 {name=l195 sig_type=std_logic lab=vss}
-T {wire estimate} 2080 1485 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2440 1440 0 0 {name=Cw_rtail m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2440 1410 0 1 {name=l196 sig_type=std_logic lab=rtail}
-C {lab_pin.sym} 2440 1470 0 1 {name=l197 sig_type=std_logic lab=vss}
-T {wire estimate} 2400 1485 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1680 0 0 {name=Cw_atail m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 1650 0 1 {name=l198 sig_type=std_logic lab=atail}
-C {lab_pin.sym} 200 1710 0 1 {name=l199 sig_type=std_logic lab=vss}
-T {wire estimate} 160 1725 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 1680 0 0 {name=Cw_amirror m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 520 1650 0 1 {name=l200 sig_type=std_logic lab=amirror}
-C {lab_pin.sym} 520 1710 0 1 {name=l201 sig_type=std_logic lab=vss}
-T {wire estimate} 480 1725 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 1680 0 0 {name=Cw_vbf m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 840 1650 0 1 {name=l202 sig_type=std_logic lab=vbf}
-C {lab_pin.sym} 840 1710 0 1 {name=l203 sig_type=std_logic lab=vss}
-T {wire estimate} 800 1725 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1160 1680 0 0 {name=Cw_tn m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1160 1650 0 1 {name=l204 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 1160 1710 0 1 {name=l205 sig_type=std_logic lab=vss}
-T {wire estimate} 1120 1725 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1480 1680 0 0 {name=RZERO
 W=1.41
-L=0.5
+L=0.52
 model=res_high_po
 spiceprefix=X
 mult=1}

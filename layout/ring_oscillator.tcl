@@ -608,7 +608,8 @@ proc read_elements {path} {
 set bias [read_elements $bias_netlist]
 set bias_ports {vctl band0 band1 band2 ibias vbn vbpb sel0 sel1 sel2 vdd vss}
 
-# Rows from the bottom, each kind wrapped at the row width.
+# Rows from the bottom, each kind wrapped at the row width. One kind a row keeps one well and one
+# implant under each ring, and devices that must match stand side by side.
 # nmos: quarter cell's tail and pair beside the amplifier's mirror, the tuned mirrors as a pair, band switches last
 # pmos: quarter cell's loads beside the amplifier pair, the limiter with its filter, band switches last
 # res: the extra-high ones together, apart from the high ones (separate implants)
@@ -1106,7 +1107,9 @@ puts "replica_bias: [llength $bias_rows] rows, $unit_count units, tracks [llengt
 
 # RING
 # Ring level: three delay cells in a row right of the replica bias, joined on metal 4 lines with
-# metal 3 legs down to the cells' metal 2 tracks. Every cell has its legs at the same places.
+# metal 3 legs down to the cells' metal 2 tracks. Every cell has its legs at the same places, so the
+# three stages see the same wiring. The row sits beside the replica's delay-cell ports, so the bias
+# lines run straight along it.
 
 proc bbox_of {cell} {
     load $cell
@@ -1215,7 +1218,8 @@ foreach net $bias_nets {
 if {$y > [lindex $band 4] - [u 0.6]} { fail "bias lines don't fit the replica's first row" }
 set signal_base [expr {$y + [u 0.6]}]
 
-# Signal nets: each line from its first leg to its last, then lengthened to the longest net
+# Signal nets: each line from its first leg to its last, then lengthened to the longest net, so that
+# every stage output carries the same wire load and the ring's duty and phases stay even
 set signal_nets {stage1p stage1n stage2p stage2n outp outn}
 set spans [dict create]
 set lengths [dict create]

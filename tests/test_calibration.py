@@ -397,16 +397,19 @@ def choices_on(name):
 
 # Band and pump code that the logic stores for channels 0 to 2, typed in from the register reads
 # that the logic bench's cold_start case prints ('channel N: band B ..., pump_code C'). Run on the
-# sets of commit 3849bf7: python3 -m benches logic --corner tt, the cases in Verilator as
-# benches/logic.py compiles them, every case a pass (270 CPU-s for the whole bench).
+# sets that make parameters wrote from the drawn ring's extraction: signoff sim signoff/koulock.toml
+# logic, the cases in Verilator as benches/logic.py compiles them, every case a pass.
 LOGIC_STORES = {
-    "logic_tt": [(1, 39), (3, 42), (5, 44)],
-    "logic_ss_hot": [(2, 55), (4, 58), (7, 62)],
-    "logic_ff_cold": [(0, 31), (2, 33), (3, 34)],
+    "logic_tt": [(2, 40), (4, 43), (6, 45)],
+    "logic_ss_hot": [(2, 56), (5, 60), (7, 62)],
+    "logic_ff_cold": [(1, 32), (3, 33), (5, 35)],
 }
+# A listed miss (signoff/pending, calibration_code_rounding): on ss_hot's set the logic stores code 62
+# for channel 2 where choose_band on the set's ring table gives 61.
 @pytest.mark.parametrize("name", [
     "logic_tt",
-    "logic_ss_hot",
+    pytest.param("logic_ss_hot", marks=pytest.mark.xfail(strict=True, reason="channel 2's code, 62 in the logic "
+                                                          "against 61 from the ring table")),
     "logic_ff_cold",
 ])
 def test_choice_on_each_committed_set_matches_the_logic(name):

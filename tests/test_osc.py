@@ -1,4 +1,5 @@
 import math
+import types
 
 import numpy as np
 import pytest
@@ -287,6 +288,52 @@ def test_worst_margin_in_either_order():
         osc.worst_margin([])
 
 
+# a drawn ring's flat extraction, cut down: two tail fingers with drain and source swapped, the
+# replica pair with its gate at vdd, and a stage tail on vbn
+RING = """* ring_oscillator, extracted by Magic
+.subckt ring_oscillator vctl band0 band1 band2 ibias outp outn vdd vss
+X0 vss vbn xstage3_tail vss sky130_fd_pr__nfet_01v8_lvt ad=1.4 pd=9.9 as=1.4 ps=9.9 w=9.63 l=0.3
+X17 vss xbias_vbn_drive xbias_rtail vss sky130_fd_pr__nfet_01v8_lvt ad=1.4 pd=9.9 as=1.4 ps=9.9 w=9.63 l=0.3
+X150 xbias_rtail vdd xbias_rep vss sky130_fd_pr__nfet_01v8_lvt ad=2.8 pd=19.6 as=1.4 ps=9.8 w=9.5 l=0.3
+X237 xbias_rtail xbias_vbn_drive vss vss sky130_fd_pr__nfet_01v8_lvt ad=1.4 pd=9.9 as=1.4
++ ps=9.9 w=9.63 l=0.3
+X300 xbias_vbn_drive vbn vss sky130_fd_pr__res_high_po_1p41 l=0.52
+C5 xbias_vbn_drive vss 4.2f
+.ends
+.subckt other a xbias_rtail
+X1 xbias_rtail a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+"""
+
+
+def test_probed_ring_breaks_the_replica_tail_gate_alone():
+    text, returned = osc.probed_ring(RING)
+    assert returned == "xbias_vbn_drive"
+    assert text.startswith(".subckt ring_oscillator_probe ")
+    assert "X17 vss loop_forward xbias_rtail vss" in text
+    assert "X237 xbias_rtail loop_forward vss vss" in text and "ps=9.9 w=9.63 l=0.3" in text
+    assert "X150 xbias_rtail vdd xbias_rep vss" in text
+    assert "X0 vss vbn xstage3_tail vss" in text
+    assert "X300 xbias_vbn_drive vbn vss" in text and "C5 xbias_vbn_drive vss 4.2f" in text
+    assert "vloop_probe loop_forward xbias_vbn_drive dc 0 ac 1" in text
+    assert "iloop_probe 0 loop_forward dc 0 ac 0" in text
+    assert "subckt other" not in text and text.rstrip().endswith(".ends ring_oscillator_probe")
+
+
+def test_probed_ring_rejects_a_missing_ring_tail_or_end():
+    with pytest.raises(MeasurementError):
+        osc.probed_ring(RING.replace("ring_oscillator", "nokit_ring"))
+    with pytest.raises(MeasurementError):
+        osc.probed_ring(RING.replace("xbias_rtail", "xbias_tail"))
+    with pytest.raises(MeasurementError):
+        osc.probed_ring(RING.replace(".ends", "* no end"))
+
+
+def test_probed_ring_rejects_tail_fingers_on_two_gates():
+    with pytest.raises(MeasurementError):
+        osc.probed_ring(RING.replace("X237 xbias_rtail xbias_vbn_drive", "X237 xbias_rtail vbn"))
+
+
 REPLICA = """** sch_path: cells/replica_bias.sch
 .subckt replica_bias vctl band0 band1 band2 ibias vbn vbpb sel0 sel1 sel2 vdd vss
 XMA2 vbn vlow atail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1
@@ -328,13 +375,42 @@ def test_probed_replica_rejects_a_missing_cell_or_tail():
         osc.probed_replica(REPLICA.replace(".ends", "* no end"))
 
 
-def test_probed_ring_takes_the_probed_bias():
+def test_probed_level_takes_the_probed_bias():
     level = ".subckt ring_oscillator vctl ibias\nxbias vctl ibias vbn replica_bias\n.ends ring_oscillator\n"
-    text = osc.probed_ring(level)
+    text = osc.probed_level(level)
     assert ".subckt ring_oscillator_probe " in text and "replica_bias_probe" in text
     assert ".ends ring_oscillator_probe" in text
     with pytest.raises(MeasurementError):
-        osc.probed_ring(level.replace("xbias vctl ibias vbn replica_bias", ""))
+        osc.probed_level(level.replace("xbias vctl ibias vbn replica_bias", ""))
+
+
+def test_subcircuit_takes_one_block():
+    text = osc.subcircuit(RING + ".subckt ring_oscillator_probe a\n.ends\n", "ring_oscillator")
+    assert text.startswith(".subckt ring_oscillator vctl") and text.rstrip().endswith(".ends")
+    assert "+ ps=9.9 w=9.63 l=0.3" in text and "subckt other" not in text
+    assert osc.subcircuit(RING, "replica_bias") is None
+    assert osc.subcircuit(RING.replace(".ends", "* no end"), "ring_oscillator") is None
+
+
+def test_write_probe_on_the_drawn_and_the_schematic_ring(tmp_path):
+    flat = tmp_path / "ring_oscillator.spice"
+    flat.write_text(RING)
+    bench = types.SimpleNamespace(netlists=[flat], folder=tmp_path / "drawn")
+    path, probe_at, ret = osc.write_probe(bench)
+    assert (probe_at, ret) == ("xring", "xring.xbias_vbn_drive")
+    assert "X17 vss loop_forward xbias_rtail vss" in path.read_text()
+
+    level = ".subckt ring_oscillator vctl ibias\nxbias vctl ibias vbn replica_bias\n.ends ring_oscillator\n"
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(REPLICA.replace("XMRTAIL rtail vbn", "XMRTAIL rtail vbn_drive") + level)
+    bench = types.SimpleNamespace(netlists=[schematic], folder=tmp_path / "schematic")
+    path, probe_at, ret = osc.write_probe(bench)
+    assert (probe_at, ret) == ("xring.xbias", "xring.xbias.vbn_drive")
+    assert "replica_bias_probe" in path.read_text() and "ring_oscillator_probe" in path.read_text()
+
+    bench = types.SimpleNamespace(netlists=[flat, schematic], folder=tmp_path / "both")
+    with pytest.raises(SimulationError):
+        osc.write_probe(bench)
 
 
 def test_combined_injections_remove_the_impedance_ratio():

@@ -80,3 +80,16 @@ def test_a_missing_load_netlist_fails(tmp_path, monkeypatch):
     (tmp_path / "build" / "netlist").mkdir(parents=True)
     with pytest.raises(SimulationError):
         sim.Bench("ring", ring.RING, corner_name=None, schematic_cells=ring.LOADS)
+
+
+def test_outside_signoff_the_drawn_ring_is_its_merged_extraction(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "under_signoff", lambda: False)
+    monkeypatch.setattr(sim, "ROOT", tmp_path)
+    assert sim.cell_netlist("ring_oscillator") == tmp_path / "build" / "extracted" / "ring_oscillator.merged.spice"
+    assert sim.cell_netlist("delay_cell") == tmp_path / "build" / "netlist" / "delay_cell.spice"
+    (tmp_path / "build" / "netlist").mkdir(parents=True)
+    for cell in ring.LOADS:
+        (tmp_path / "build" / "netlist" / f"{cell}.spice").write_text(f"* {cell}\n")
+    # the ring's extraction is missing until make extract
+    with pytest.raises(SimulationError):
+        sim.Bench("ring", ring.RING, corner_name="tt", schematic_cells=ring.LOADS)

@@ -20,7 +20,7 @@ ring_oscillator ◄──────────── vctl ◄─────�
 beta_bias biases the delay line, indicator, converters and the ring's slice bias. pump_reference sets the pump unit current.
 ```
 
-Every analog block is a first-cut transistor schematic in xschem. The loop model (block fits, linear loop, noise budget and a real-number SystemVerilog model of every block, with parameter sets fitted at each corner) is built. The control logic (logic/, SystemVerilog) calibrates, acquires, watches lock and counts the output, and is judged around the model by its own bench and a reset test. The loop bench's settling run co-simulates it with the transistor loop through d_cosim and Verilator, so the logic releases itself from reset, takes its channel's codes through the register port and acquires. Its flow is not built yet. Of the layout only the delay cell is drawn, extracted and measured in the ring against its schematic, and the benches still run the schematic. The design is described in [doc/design.md](doc/design.md), and the reviews of the plan, of the first loop, of the logic's first cut, of CI time, of the ring's noise and of the redesigned ring in [doc/design_review.rst](doc/design_review.rst).
+Every analog block is a first-cut transistor schematic in xschem. The loop model (block fits, linear loop, noise budget and a real-number SystemVerilog model of every block, with parameter sets fitted at each corner) is built. The control logic (logic/, SystemVerilog) calibrates, acquires, watches lock and counts the output, and is judged around the model by its own bench and a reset test. The loop bench's settling run co-simulates it with the transistor loop through d_cosim and Verilator, so the logic releases itself from reset, takes its channel's codes through the register port and acquires. Its flow is not built yet. The ring oscillator core with its replica bias is the one drawn block: layout/ring_oscillator.tcl draws it in Magic, signoff/ring_oscillator.toml checks its DRC, LVS and extraction and holds ring_high_end on it, and every bench that holds the ring simulates its extraction. The other blocks run as schematics. The design is described in [doc/design.md](doc/design.md), and the reviews of the plan, of the first loop, of the logic's first cut, of CI time, of the ring's noise and of the redesigned ring in [doc/design_review.rst](doc/design_review.rst).
 
 ## Control logic
 
@@ -184,14 +184,14 @@ Each bench's time-out is set from the slowest rehearsal on record, that of 9f894
 
 ## Setting up and running
 
-The project needs these tools on the machine: ngspice 45, xschem with the SKY130 kit under $PDK_ROOT, GNU make, Python 3.11, Icarus Verilog (the real-number model in the model and step benches, and the logic's reset test), Verilator (the logic's lint, the logic bench's cases, and the logic's co-simulation in the loop bench, built by `make cosim` through ngspice's vlnggen), Yosys (its synthesis check), Magic with the kit's sky130A tech (the layout), and signoff, the project's sign-off tool. .ci/run installs Icarus and Verilator from Debian where they are missing. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that are all listed in [signoff/pending](signoff/pending). The Python packages come from PyPI through `make setup`, which both commands below call.
+The project needs these tools on the machine: ngspice 45, xschem with the SKY130 kit under $PDK_ROOT, GNU make, Python 3.11, Icarus Verilog (the real-number model in the model and step benches, and the logic's reset test), Verilator (the logic's lint, the logic bench's cases, and the logic's co-simulation in the loop bench, built by `make cosim` through ngspice's vlnggen), Yosys (its synthesis check), Magic with the kit's sky130A tech (the layout), and signoff, the project's sign-off tool, which runs the drawn ring's DRC, LVS and extraction with the kit's KLayout deck, Magic and Netgen. .ci/run installs Icarus, Verilator and Magic from Debian where they are missing. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that are all listed in [signoff/pending](signoff/pending). The Python packages come from PyPI through `make setup`, which both commands below call.
 
 | Command | What it does |
 |---|---|
-| `make lock` | the main job: netlists every cell and runs the closed loop at tt through `signoff sim`, about 10 minutes (the loop bench at tt took 604 s of wall clock beside the model bench, commit c3f5c36) |
+| `make lock` | the main job: netlists every cell, draws and extracts the ring, and runs the closed loop at tt through `signoff sim`, about 10 minutes (the loop bench at tt took 604 s of wall clock beside the model bench, commit c3f5c36) |
 | `make test` | the tests: pytest on the measurement code, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-Other targets: `make bench-NAME CORNER=ss_hot` runs one bench outside signoff, `make model` runs the real-number model alone at channel 2, `make parameters` writes the model's parameter sets in tests/cases from block runs at tt, ss_hot and ff_cold (about 7 minutes on three cores), `make -C logic lint reset synth` lints, reset-tests and synthesises the logic, `make cosim` builds the logic's library for the loop bench's settling run (`make`, `make test` and the bench targets call it), `make loop-full` runs the whole acquisition on transistors at tt (hours of CPU, not run yet), `make osc-crossings` runs the osc bench at four crossings of the specification's ranges into build/crossings (about 330 to 390 CPU-s each), `make plots` draws the tuning curves, the lock transient, the co-simulated logic's start, the phase noise by source and the step responses into doc/plots, `make layout` draws the delay cell in Magic (needs magic), `make layout-check` runs its DRC, LVS and extraction, `make extract` writes its extracted netlist, `make drawn-cell` runs three extracted cells in the ring against three schematic cells at tt, ss_hot and ff_cold (about 3 minutes on two cores), and `make drawn-cell-study LOADS=1.1` does the same for the cell with loads and tail 1.1 times as wide, drawn from copies of the netlists (doc/design.md, Delay cell layout). CI runs `.ci/run`, which calls `make setup`, `make netlist`, `make model`, `make layout` and `make test`.
+Other targets: `make bench-NAME CORNER=ss_hot` runs one bench outside signoff, `make model` runs the real-number model alone at channel 2, `make parameters` writes the model's parameter sets in tests/cases from block runs at tt, ss_hot and ff_cold (about 7 minutes on three cores), `make -C logic lint reset synth` lints, reset-tests and synthesises the logic, `make cosim` builds the logic's library for the loop bench's settling run (`make`, `make test` and the bench targets call it), `make loop-full` runs the whole acquisition on transistors at tt (hours of CPU, not run yet), `make osc-crossings` runs the osc bench at four crossings of the specification's ranges into build/crossings (about 330 to 390 CPU-s each), `make plots` draws the tuning curves, the lock transient, the co-simulated logic's start, the phase noise by source the step responses and the ring's layout into doc/plots (the layout plot needs the klayout module in python3), `make layout` draws the ring oscillator in Magic (needs magic), `make layout-check` runs the DRC, LVS and extraction of its two cells alone, `make extract` writes the delay cell's extracted netlist and the ring's, with the ring's parallel fingers merged (benches/extraction.py) as the benches run it, `make drawn-cell` runs three extracted cells in the ring against three schematic cells at tt, ss_hot and ff_cold (about 3 minutes on two cores), and `make drawn-cell-study LOADS=1.1` does the same for the cell with loads and tail 1.1 times as wide, drawn from copies of the netlists (doc/design.md, Delay cell layout). CI runs `.ci/run`, which calls `make setup`, `make netlist`, `make model`, `make layout` and `make test`, whose `make extract` gives the benches outside signoff the ring's extraction.
 
 ## Layout of the tree
 
@@ -199,6 +199,7 @@ Other targets: `make bench-NAME CORNER=ss_hot` runs one bench outside signoff, `
 |---|---|
 | cells | leaf cells, one xschem schematic and symbol each |
 | spice | the levels above the leaf cells: ring_oscillator, delay_line and the koulock top |
+| layout | the Magic script that draws the ring oscillator: the delay cell, replica_bias and the ring level (`make layout`) |
 | benches | the bench script (`python3 -m benches NAME`) with one module a bench, the plots drawn from a bench's runs, and the modules that the benches share and that import no bench: the ngspice runs (sim), the measurement code (measure), the calibration, the settling-run form with the bench-side behavioural oscillator and the co-simulated logic (settling, settling_logic), the reference side and its line delays (reference), the block runs and fits (blocks), the line and alignment runs (alignment), the noise budget (noise_budget), the parameter sets (parameter_sets), and the logic around the model (relock) with its relock and monitor testbench in benches/model_logic |
 | benches/decks | the benches' ngspice deck bodies, with .param for what varies |
 | model | the linear loop and noise budget (Python), and a real-number SystemVerilog module for every block |

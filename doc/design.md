@@ -2,14 +2,14 @@
 
 koulock multiplies a 31.25 MHz reference by N = 16, 24 or 32 to give 500, 750 or 1000 MHz on SKY130 at 1.8 V. Two loops share one ring oscillator and one filter. A wide loop of about 20 MHz compares the prescaler output with a 250 MHz clock that a delay-locked loop builds from the reference, so acquisition after a channel change takes about a microsecond. Once the wide loop is close, the lock indicator hands the oscillator to a narrow loop of about 2 MHz at the reference, which sets the jitter. Both loops compare edges that passed through copies of the same flop, so they null at the same oscillator phase and the handover does not disturb the phase.
 
-This document follows the blocks as they are built. Every figure names the run that made it and says whether it comes from the model, the schematic or an extracted layout. At this stage the circuit figures come from the schematic (xschem netlists with junction areas and estimated wire loads), and the bandwidth, margin and jitter from the loop model fitted to schematic runs. The one block drawn so far, the delay cell, is measured as an extracted layout against its schematic in its own section.
+This document follows the blocks as they are built. Every figure names the run that made it and says whether it comes from the model, the schematic or an extracted layout. The ring oscillator core with its replica bias is drawn (Ring layout, below), and every bench that holds it simulates its extraction. The other blocks are schematics (xschem netlists with junction areas and estimated wire loads). The bandwidth, margin and jitter come from the loop model fitted to runs of that mix. Sections written before the ring was drawn keep their schematic figures, each with its run.
 
 ## Hierarchy
 
 | Level | File | Contents |
 |---|---|---|
 | koulock | spice/koulock.spice | every block below, wired as in the block diagram of the README |
-| ring_oscillator | spice/ring_oscillator.spice | three delay_cell and replica_bias |
+| ring_oscillator | spice/ring_oscillator.spice, drawn by layout/ring_oscillator.tcl | three delay_cell and replica_bias |
 | delay_line | spice/delay_line.spice | eight dll_stage, dll_detector and dll_pump |
 | leaf cells | cells/NAME.sch and NAME.sym | one xschem schematic per block, netlisted by make into build/netlist |
 
@@ -36,7 +36,7 @@ The control logic (below) drives these inputs. In the loop and step benches they
 
 ## Oscillator
 
-The ring is three differential delay_cell stages with nfet_01v8_lvt pairs (W 76 um, L 0.3 um) and pfet_01v8_lvt loads. Each side's load is a small diode (W 1.2 um), a fixed slice of 2.8 units and band slices of 1, 2 and 4 units (a unit is W 2.35 um, L 0.5 um), switched at their gates between vbpb and vdd and never in series with the signal. replica_bias makes vbpb from a diode that carries two currents: a fixed part of eight times a filtered 20 uA reference of beta_bias (167 uA at tt), and a tuned part from a pfet at vctl with a source resistor (RDEG, W 1.41 um, L 1 um), which falls as vctl rises. So vctl scales every slice of every band by the same share, and every band spans the same ratio over the window. A quarter-size replica of one side and an amplifier set the tails so that the replica's low level sits at 0.45 vdd whatever vctl is. The amplifier drives the replica's tail directly and the delay cells' tails through RZERO (about 0.4 kOhm), which gives the replica loop a zero with the tails' gate capacitance (doc/notes/replica-loop-phase-margin.md). The reference passes 200 kOhm and a 3.4 pF MIM capacitor (a pole near 230 kHz), and its copy the same again at the gate of the fixed part's mirror, whose devices are degenerated, as are the tuned part's, so neither the bias's noise nor the copies' own reaches the ring above a few hundred kHz. The noise at vbpb sets the bias's share of the jitter, since the ring moves 3.3 GHz per volt of vbpb (doc/notes/ring-narrow-bands.md). Each stage output net of the ring carries 15 fF of estimated wire load at the ring's level, from the planned row of three cells (40 um to the next pair, 80 um on the crossed return, about 0.12 fF/um), and the cell's own wiring comes from its layout (Delay cell layout, below). doc/notes/ring-narrow-bands.md has the design and the failures on the way.
+The ring is three differential delay_cell stages with nfet_01v8_lvt pairs (W 76 um, L 0.3 um) and pfet_01v8_lvt loads. Each side's load is a small diode (W 1.2 um), a fixed slice of 2.8 units and band slices of 1, 2 and 4 units (a unit is W 2.35 um, L 0.5 um), switched at their gates between vbpb and vdd and never in series with the signal. replica_bias makes vbpb from a diode that carries two currents: a fixed part of eight times a filtered 20 uA reference of beta_bias (167 uA at tt), and a tuned part from a pfet at vctl with a source resistor (RDEG, W 1.41 um, L 1 um), which falls as vctl rises. So vctl scales every slice of every band by the same share, and every band spans the same ratio over the window. A quarter-size replica of one side and an amplifier set the tails so that the replica's low level sits at 0.45 vdd whatever vctl is. The amplifier drives the replica's tail directly and the delay cells' tails through RZERO (about 0.4 kOhm), which gives the replica loop a zero with the tails' gate capacitance (doc/notes/replica-loop-phase-margin.md). The reference passes 200 kOhm and a 3.4 pF MIM capacitor (a pole near 230 kHz), and its copy the same again at the gate of the fixed part's mirror, whose devices are degenerated, as are the tuned part's, so neither the bias's noise nor the copies' own reaches the ring above a few hundred kHz. The noise at vbpb sets the bias's share of the jitter, since the ring moves 3.3 GHz per volt of vbpb (doc/notes/ring-narrow-bands.md). The ring's wiring comes from its extraction (Ring layout, below), and the schematics carry no wire estimate, which LVS would refuse. doc/notes/ring-narrow-bands.md has the design and the failures on the way.
 
 ring_to_cmos is an lvt nfet pair with triode loads (320 uA tail), inverters with a high trip point and a cross-coupled pair. output_buffer has its own converter and an inverter chain into 100 fF.
 
@@ -235,7 +235,7 @@ Every port is labelled on metal in the top cell, in the schematic's order. The c
 
 ### Wire estimate at the ring's level
 
-LVS refuses ideal elements, so the cell's wire estimate left delay_cell. The 15 fF on each output now sits on each stage output net of spice/ring_oscillator.spice, where it stands for the routing between cells until the ring is drawn whole. The 3 fF on the tail went, since the drawn cell carries its own wiring. The noise decks that hold single cells (noise_ring_cell.sp and noise_ring_load.sp) carry 15 fF on every cell output, as before. The osc bench at tt (`signoff sim signoff/koulock.toml osc --corner tt`, schematic) moved by less than 0.4 % in frequency:
+LVS refuses ideal elements, so the cell's wire estimate left delay_cell. The 15 fF on each output sat on each stage output net of spice/ring_oscillator.spice, where it stood for the routing between cells until the ring was drawn whole, and left with the drawing. The 3 fF on the tail went, since the drawn cell carries its own wiring. The noise decks that hold single cells (noise_ring_cell.sp and noise_ring_load.sp) carry 15 fF on every cell output, as before. The osc bench at tt (`signoff sim signoff/koulock.toml osc --corner tt`, schematic) moved by less than 0.4 % in frequency:
 
 | Figure (osc bench, tt, schematic) | estimate in the cell | estimate on the ring's nets |
 |---|---|---|
@@ -336,6 +336,45 @@ The schematics now carry these sizes, with the ring's bias from beta_bias and th
 | ff_cold | 7 | 0.00 | 2219.6 | 2076.7 | 0.936 |
 
 Band 7 at the window's bottom at ss_hot reaches 1127.5 MHz extracted, 12.8 % over 1000 MHz, and about 1088 MHz, 8.8 %, with twice the routing estimate. Band 0 at ff_cold's window top reads 259.7 MHz, and band 7 at 0 V at ff_cold 2219.6 MHz on the schematic, 11 % below the prescaler's 2.5 GHz.
+
+## Ring layout
+
+layout/ring_oscillator.tcl draws the ring oscillator core with its replica bias in three steps: the delay cell (above), replica_bias as a cell of its own, and the ring level from three delay cells and the replica. Every size comes from the schematics' netlists. The replica bias stands at the left, and the three delay cells sit in a row to its right, 3 um apart, with their bottoms level with the replica's. Metal 4 lines run along the row, and metal 3 legs join them to the cells' metal 2 tracks at the same places in every cell. Each stage's output line is lengthened to the longest one, 90.59 um of line and legs, so every stage carries the same wire load. Stage 3 taps its outputs on each other's slots, so the crossed return runs as straight as the forward nets. The bias lines (vbn, vbpb, sel0 to sel2, vdd and vss) run in the band of the replica's first transistor row, straight from its delay-cell ports along the row. A guard ring round the block is tied to vss. doc/plots/ring_layout.png shows the drawn block (benches.plot_layout, from build/layout/ring_oscillator.gds).
+
+replica_bias is drawn in rows by kind from the bottom: nmos, pmos, the poly resistors and the MIM capacitors, each transistor row in its own guard ring. The quarter cell's tail and pair stand beside the amplifier's mirror, and the tuned mirrors as a pair. Each row's terminals reach down on metal 2 stubs into a channel below it, where every net has a metal 3 track, and nets in more than one channel, and every port, meet on metal 2 columns beside the rows. RNF (W 2.8 um in the schematic, no kit width) is drawn as eight parallel 0.35 um resistors (signoff/pending, replica_rnf_width). doc/notes/ring-layout-first-draw.md gives the failures of the first draw and their fixes.
+
+| Port | Layer | Place |
+|---|---|---|
+| vctl, band0, band1, band2, ibias | metal 2 | top ends of the replica's columns |
+| outp, outn | metal 4 | left ends of their lines |
+| vdd, vss | metal 4 | left ends of their lines |
+
+| Figure (signoff run of signoff/ring_oscillator.toml, this tree, extracted layout) | Value |
+|---|---|
+| ring_oscillator.area_um2 | 49,537 (264.89 x 187.01 um) |
+| replica_bias.area_um2, delay_cell.area_um2 (make layout-check) | 23,072 and 1411.7 |
+| ring_oscillator.wiring_fF, every extracted capacitor | 2459.6 |
+| DRC: the kit's KLayout deck and Magic's full rules | zero errors |
+| LVS | match |
+| ring.fmax_mhz (band 7, window bottom, P = 4) at tt, ss_hot, ff_cold | 1360.2, 1062.7, 1753.6 MHz |
+
+ring_high_end holds the drawn ring alone in signoff/ring_oscillator.toml: the ring bench runs its flat extraction with the top's loads and beta_bias from their schematics, in the osc bench's sweep form (25 to 28 CPU-s a corner). fault_ring_contact leaves out the via 2 under stage 1's outp leg, and signoff's lvs of that configuration catches it.
+
+| Net (extracted layout, this tree) | Wiring capacitance, fF |
+|---|---|
+| stage outputs (outp, outn, stage1p to stage2n) | 52.7 to 57.0 each |
+| vbn | 118.0 |
+| vbpb | 157.5 |
+| sel0, sel1, sel2 | 107.5, 119.9, 124.1 |
+| replica's vbn_drive | 53.1 |
+| stage 1's tail | 86.7 |
+| vdd, vss | 981.4, 1151.6 |
+
+Each figure sums every extracted capacitor on the net, to any other net. A stage output carries 56 fF where the single cell's own outp carried 27.5 fF and the estimate added 15, so the routing between cells came out at about 28 fF a net, nearly twice the estimate.
+
+### The ring in the benches
+
+ring_oscillator is listed whole in signoff/koulock.toml with its layout key, and the osc, pump, loop, step and model benches simulate its flat extraction. The model bench's noise decks hold one delay cell and one replica bias at a time and take them from their schematics (doc/notes/ring-partition.md). The flat extraction gives every finger its own line, 388 transistors where the schematic has 60, and the osc bench took 1081 CPU-s at tt on it against 392 on the schematic (rehearsal of c8de39c). benches/extraction.py merges the fingers that share their four nets, model, W and L into one device with m copies and the fingers' mean junction areas, and `make extract` writes that netlist, which signoff/koulock.toml names with `extracted`. On band 7's sweep point at tt the merged ring ran 1360.229399 MHz and 3.645150 mA, the same as the full extraction to those digits, in 16.7 CPU-s against 44.2 (one run each, side by side on the loaded machine).
 
 ## Dividers
 

@@ -349,18 +349,18 @@ replica_bias is drawn in rows by kind from the bottom: nmos, pmos, the poly resi
 | outp, outn | metal 4 | left ends of their lines |
 | vdd, vss | metal 4 | left ends of their lines |
 
-| Figure (signoff run of signoff/ring_oscillator.toml, this tree, extracted layout) | Value |
+| Figure (signoff run of signoff/ring_oscillator.toml in the rehearsal of 6134f43, extracted layout) | Value |
 |---|---|
 | ring_oscillator.area_um2 | 49,537 (264.89 x 187.01 um) |
 | replica_bias.area_um2, delay_cell.area_um2 (make layout-check) | 23,072 and 1411.7 |
 | ring_oscillator.wiring_fF, every extracted capacitor | 2459.6 |
 | DRC: the kit's KLayout deck and Magic's full rules | zero errors |
 | LVS | match |
-| ring.fmax_mhz (band 7, window bottom, P = 4) at tt, ss_hot, ff_cold | 1360.2, 1062.7, 1753.6 MHz |
+| ring.fmax_mhz (band 7, window bottom, P = 4) at tt, ss_hot, ff_cold | 1360.2, 1062.8, 1753.6 MHz |
 
-ring_high_end holds the drawn ring alone in signoff/ring_oscillator.toml: the ring bench runs its flat extraction with the top's loads and beta_bias from their schematics, in the osc bench's sweep form (25 to 28 CPU-s a corner). fault_ring_contact leaves out the via 2 under stage 1's outp leg, and signoff's lvs of that configuration catches it.
+ring_high_end holds the drawn ring alone in signoff/ring_oscillator.toml: the ring bench runs its flat extraction with the top's loads and beta_bias from their schematics, in the osc bench's sweep form (25 to 33 CPU-s a corner in the rehearsal of 6134f43). fault_ring_contact leaves out the via 2 under stage 1's outp leg, and signoff's lvs of that configuration catches it.
 
-| Net (extracted layout, this tree) | Wiring capacitance, fF |
+| Net (extracted layout, make extract on 6134f43's tree) | Wiring capacitance, fF |
 |---|---|
 | stage outputs (outp, outn, stage1p to stage2n) | 52.7 to 57.0 each |
 | vbn | 118.0 |
@@ -374,7 +374,39 @@ Each figure sums every extracted capacitor on the net, to any other net. A stage
 
 ### The ring in the benches
 
-ring_oscillator is listed whole in signoff/koulock.toml with its layout key, and the osc, pump, loop, step and model benches simulate its flat extraction. The model bench's noise decks hold one delay cell and one replica bias at a time and take them from their schematics (doc/notes/ring-partition.md). The flat extraction gives every finger its own line, 388 transistors where the schematic has 60, and the osc bench took 1081 CPU-s at tt on it against 392 on the schematic (rehearsal of c8de39c). benches/extraction.py merges the fingers that share their four nets, model, W and L into one device with m copies and the fingers' mean junction areas, and `make extract` writes that netlist, which signoff/koulock.toml names with `extracted`. On band 7's sweep point at tt the merged ring ran 1360.229399 MHz and 3.645150 mA, the same as the full extraction to those digits, in 16.7 CPU-s against 44.2 (one run each, side by side on the loaded machine).
+ring_oscillator is listed whole in signoff/koulock.toml with its layout key, and the osc, pump, loop, step and model benches simulate its flat extraction. The model bench's noise decks hold one delay cell and one replica bias at a time and take them from their schematics (doc/notes/ring-partition.md). The flat extraction gives every finger its own line, 388 transistors where the schematic has 60, and the osc bench took 1081 CPU-s at tt on it (signoff sim at tt, this tree) against 392 on the schematic ring (rehearsal of c8de39c) and 513 with the fingers merged (rehearsal of 6134f43). benches/extraction.py merges the fingers that share their four nets, model, W and L into one device with m copies and the fingers' mean junction areas, and `make extract` writes that netlist, which signoff/koulock.toml names with `extracted`. On band 7's sweep point at tt the merged ring ran 1360.229399 MHz and 3.645150 mA, the same as the full extraction to those digits, in 16.7 CPU-s against 44.2 (one run each, side by side on the loaded machine).
+
+### The drawn ring against its schematic
+
+The extracted column comes from the clean-clone rehearsal of 6134f43 (osc and model benches, drawn ring's extraction with merged fingers). The schematic column comes from `signoff sim --schematic signoff/koulock.toml osc` and `... model` at each corner on the same tree before its commit, where the ring is its schematic level on the two cells with no wire estimate. That tt osc run read the ring record from 40 ns, which moves none of the figures below.
+
+| Figure (osc bench) | tt, schematic / extracted | ss_hot, schematic / extracted | ff_cold, schematic / extracted |
+|---|---|---|---|
+| band 0 at the window's top, MHz | 279.4 / 222.9 | 271.4 / 223.4 | 304.9 / 235.5 |
+| band 7 at the window's bottom, MHz | 1615.6 / 1360.2 | 1241.1 / 1062.8 | 2121.9 / 1753.6 |
+| band 7 at vctl 0 V, MHz | 1789.9 / 1518.1 | 1361.6 / 1172.2 | 2323.8 / 1939.3 |
+| extracted over schematic, band 0 top and band 7 bottom | 0.798, 0.842 | 0.823, 0.856 | 0.772, 0.826 |
+| smallest band overlap, % | 54.0 / 51.2 | 23.9 / 21.3 | 87.5 / 85.3 |
+| \|Kvco\|/f over every band, 1/V | 0.606 to 1.449 / 0.617 to 1.424 | 0.512 to 1.069 / 0.508 to 1.056 | 0.602 to 1.822 / 0.629 to 1.842 |
+| channel 2 band and lock voltage, V | 5, 0.846 / 6, 0.759 | 7, 0.808 / 7, 0.579 | 3, 0.856 / 5, 0.894 |
+| ring current at channel 2's lock point, mA | 2.104 / 2.534 | 2.187 / 2.735 | 2.221 / 2.561 |
+| replica loop margin, smallest, deg | 79.2 / 74.3 | 68.5 / 64.2 | 92.3 / 86.6 |
+| replica loop crossover, MHz | 108 to 285 / 88 to 230 | 80 to 192 / 67 to 157 | 157 to 425 / 125 to 342 |
+
+| Figure (model bench, noise budget, estimate) | tt, schematic / extracted | ss_hot, schematic / extracted | ff_cold, schematic / extracted |
+|---|---|---|---|
+| free ring's phase noise at 1 MHz, dBc/Hz | -93.85 / -94.07 | -93.61 / -93.82 | -94.41 / -94.38 |
+| output phase noise at 1 MHz, dBc/Hz | -94.54 / -94.50 | -95.95 / -94.42 | -94.31 / -93.86 |
+| jitter in all, ps | 8.59 / 8.20 | 7.70 / 7.35 | 8.43 / 9.42 |
+| from the ring | 4.77 / 4.78 | 4.97 / 5.37 | 4.48 / 4.45 |
+| from replica_bias | 6.39 / 5.85 | 4.69 / 3.87 | 6.67 / 7.76 |
+| from the band select lines | 1.68 / 1.68 | 1.70 / 1.47 | 0.92 / 1.59 |
+| from beta_bias through the ring's reference | 0.90 / 0.98 | 0.69 / 0.81 | 0.99 / 1.08 |
+| from the pumps, from the filter | 1.59, 1.37 / 1.59, 1.30 | 1.83, 1.31 / 1.80, 1.12 | 1.36, 1.32 / 1.37, 1.33 |
+
+The drawn ring runs at 0.77 to 0.86 of its bare schematic. Every band loses about the same share, so the overlap, the band order and |Kvco|/f barely move, while channel 2 locks one or two bands higher, or at ss_hot, where band 7 is the top, at a lower vctl, and the ring draws 15 to 25 % more current at channel 2's lock point. The replica loop crosses lower, with 4 to 6 degrees less margin, since the extraction adds capacitance at the tails and at vbn. The jitter moves with the lock point more than with the layout: the ring's own share is the same within 0.4 ps, and replica_bias's share follows the lock voltage: lower at tt and ss_hot, where the drawn ring locks at a lower vctl, and higher at ff_cold, where it locks higher.
+
+The single cell's study predicted less. Three extracted cells in a ring with the schematic replica bias and the 15 fF estimates ran at 0.939 and 0.945 of the same ring of schematic cells at tt's and ss_hot's band 7 (make drawn-cell on 773e818, above), and about 0.91 of a bare schematic, since the estimate alone cost 3.5 %. The whole ring loses 6 % more than that: each stage net carries about 28 fF of routing where the estimate gave 15, and the replica and its bias lines carry their own wiring. Band 7 at ss_hot's window bottom reads 1062.8 MHz, 6.3 % over osc_high_end's 1000 MHz, so the row holds, short of the 8 % that the sizing aimed at. Band 0 at ff_cold's window top reads 235.5 MHz against at most 500, and band 7 at 0 V at ff_cold 1939.3 MHz, below the prescaler's 2.5 GHz there.
 
 ## Dividers
 

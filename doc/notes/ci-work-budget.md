@@ -134,3 +134,18 @@ The machine's speed moved within the run. The delay line's lock run (the loop be
 | settling run of c8de39c, the new ring's fit with the second-order lag, code 44 | 739 | 470 |
 
 The new ring's fit, its second-order lag and its code cost the settling run about 1 %. A settling run of the present tree with the lag's damping at the fit's ceiling (a single pole) took 660 CPU-s against 637 with the fitted damping, through the bench's own code at tt with two runs at once, so the second-order lag is no lever either. The rise from 505 to 597 or more yardsticks is mostly the machine's, which the yardstick follows only in part, and the rest is the two osc runs at crossings (679 CPU-s in this run) and the ring benches' heavier decks, which this comparison does not separate bench by bench.
+
+## The rehearsal of 6134f43
+
+The clean-clone `.ci/run` of 6134f43 is the first with the drawn ring: the benches that hold the ring run its extraction with merged fingers, and make test adds the ring's layout, its two cells' checks and signoff/ring_oscillator.toml. It ended with exit 0 in 3615 s of wall clock and 22,486 s of user CPU, rows 2983 s and faults 532 s, with the loop bench at 1686 CPU-s at tt.
+
+| Yardstick reading | s | User CPU, yardsticks | Wall clock, yardsticks |
+|---|---|---|---|
+| before | 37.15 | 605 | 97.3 |
+| before, again | 35.22 | 638 | 102.6 |
+| after | 41.02 | 548 | 88.1 |
+| after, again | 39.92 | 563 | 90.6 |
+
+No reading came near the quiet machine's 30.5 s. The delay line's 48 samples, whose decks did not change, took 4531 CPU-s against 3767 in the rehearsal of c8de39c, 20 % more. The benches that hold the ring took 15,499 CPU-s against 14,800, 5 % more.
+
+The flat extraction alone would have cost far more. It gives each finger a device of its own, 388 transistors against the schematic's 60, and the osc bench took 1081 CPU-s at tt on it (signoff sim, same tree). benches/extraction.py merges the fingers that share their four nets, model, W and L into one device with m copies, which gave the same frequency and current to nine digits on band 7's sweep point in 0.38 of the CPU time, and the osc bench took 513 CPU-s at tt in this rehearsal. signoff/ring_oscillator.toml's checks report 63 s in all (DRC 10, LVS 4, extraction 4, the ring bench 37, the fault 8), and the two cells' checks 10 s. The time of make layout and make extract was not measured apart.

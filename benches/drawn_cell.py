@@ -3,7 +3,8 @@
 Three cells of build/extracted/delay_cell.spice (make extract) run in the ring with the schematic's
 replica_bias, and then three schematic cells, each in the osc bench's calibration form (the ring_loads
 deck, its kick and its settled record). Both rings are the level spice/ring_oscillator.spice, which
-carries no wire estimate between cells since the ring is drawn whole. Bands 0 and 7 run at both ends of the vctl window, and band 7 at vctl 0 V at ff_cold as well,
+carries no wire estimate between cells since the ring is drawn whole. Bands 0 and 7 run at both ends
+of the vctl window, and band 7 at vctl 0 V at ff_cold as well,
 where the prescaler must still divide.
 
 With --loads S the same runs take a sizing study: the loads and the tail of the cell, and their

@@ -8,7 +8,7 @@ ring_oscillator is listed whole in signoff/koulock.toml with its layout key. Eve
 |---|---|
 | osc, pump, loop and step benches, the model bench's block runs and parameter set, `make parameters`, `make loop-full` | the drawn ring's flat extraction |
 | ring bench (signoff/ring_oscillator.toml) | the drawn ring's flat extraction |
-| the model bench's noise decks (noise_ring_cell.sp, noise_ring_load.sp, noise_ring_bias.sp) and `make noise` | one delay_cell and one replica_bias at a time, from their schematics, with 15 fF on every cell output in the decks themselves |
+| the model bench's noise decks (noise_ring_cell.sp, noise_ring_load.sp, noise_ring_bias.sp), `make bench-noise` and the phase-noise plot | one delay_cell and one replica_bias at a time, from their schematics, with 15 fF on every cell output in the decks themselves |
 | `make drawn-cell` | the ring level spice/ring_oscillator.spice on three extracted delay cells against three schematic ones |
 
 Outside signoff, benches/sim.py takes a drawn cell from build/extracted (`make extract`) as signoff takes it from its own extraction. The noise budget's ring node names (stage1p, vbn, sel0 and the rest) are nets of the ring level, which keep their names in the flat extraction.

@@ -133,9 +133,9 @@ osc-crossings: setup netlist extract
 	    cat build/crossings/osc_$$crossing.txt; \
 	done; exit $$status
 
-# The closed loop at tt, through signoff
+# The closed loop at tt, through signoff, with its stages as they run and its verdict
 lock: setup netlist cosim extract
-	signoff sim signoff/koulock.toml loop --corner tt
+	$(PYTHON) -m benches.lock
 
 # Measurement tests, then every configuration in signoff/, then the open items
 # The ring's cells' DRC, LVS and extraction run through the working configuration under build/

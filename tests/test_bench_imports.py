@@ -12,8 +12,8 @@ BENCHES = {"osc", "pump", "dll", "indicator", "dividers", "loop", "step", "model
            "loop_full", "drawn_cell"}
 SHARED = {"sim", "measure", "calibration", "settling", "settling_logic", "reference", "relock", "blocks",
           "alignment", "noise_budget", "parameter_sets"}
-# the command line, the plots, which run a bench, and make's merge of the drawn ring's fingers
-SCRIPTS = {"__init__", "__main__", "extraction", "plot_layout", "plot_lock", "plot_logic", "plot_noise", "plot_step", "plot_tuning"}
+# the command line, the plots, which run a bench, make's merge of the drawn ring's fingers, and make lock
+SCRIPTS = {"__init__", "__main__", "extraction", "lock", "plot_layout", "plot_lock", "plot_logic", "plot_noise", "plot_step", "plot_tuning"}
 
 
 def imported(name):

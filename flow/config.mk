@@ -14,9 +14,8 @@ export SDC_FILE = $(KOULOCK_FLOW)/koulock_logic.sdc
 # Packed arrays and typedefs need the slang frontend, as in make -C logic synth.
 export SYNTH_HDL_FRONTEND = slang
 
-# Yosys's generic ABC pass (synth, step fine) ran past 13 minutes on the
-# calibration's two multipliers without an end. The flow's own ABC maps with
-# the Liberty after it, so the generic pass is left out.
+# Yosys's generic ABC pass (synth, step fine) ran past 13 minutes here and
+# was stopped. The flow's own ABC maps to the cells after it.
 export SYNTH_ARGS = -noabc
 
 # The flow would read the SDC's 10 as picoseconds. mon_clk is the faster clock.

@@ -20,7 +20,7 @@ ring_oscillator ◄──────────── vctl ◄─────�
 beta_bias biases the delay line, indicator, converters and the ring's slice bias. pump_reference sets the pump unit current.
 ```
 
-Every analog block is a first-cut transistor schematic in xschem. The loop model (block fits, linear loop, noise budget and a real-number SystemVerilog model of every block, with parameter sets fitted at each corner) is built. The control logic (logic/, SystemVerilog) calibrates, acquires, watches lock and counts the output, and is judged around the model by its own bench and a reset test. The loop bench's settling run co-simulates it with the transistor loop through d_cosim and Verilator, so the logic releases itself from reset, takes its channel's codes through the register port and acquires. Its flow is not built yet. The ring oscillator core with its replica bias is the one drawn block: layout/ring_oscillator.tcl draws it in Magic, signoff/ring_oscillator.toml checks its DRC, LVS and extraction and holds ring_high_end on it, and every bench that holds the ring simulates its extraction. The other blocks run as schematics. The design is described in [doc/design.md](doc/design.md), and the reviews of the plan, of the first loop, of the logic's first cut, of CI time, of the ring's noise and of the redesigned ring in [doc/design_review.rst](doc/design_review.rst).
+Every analog block is a first-cut transistor schematic in xschem. The loop model (block fits, linear loop, noise budget and a real-number SystemVerilog model of every block, with parameter sets fitted at each corner) is built. The control logic (logic/, SystemVerilog) calibrates, acquires, watches lock and counts the output, and is judged around the model by its own bench and a reset test. The loop bench's settling run co-simulates it with the transistor loop through d_cosim and Verilator, so the logic releases itself from reset, takes its channel's codes through the register port and acquires. Its flow runs by flow/run outside CI (flow/README.md), and the bench that hands its figures to signoff's flow rows is not built yet. The ring oscillator core with its replica bias is the one drawn block: layout/ring_oscillator.tcl draws it in Magic, signoff/ring_oscillator.toml checks its DRC, LVS and extraction and holds ring_high_end on it, and every bench that holds the ring simulates its extraction. The other blocks run as schematics. The design is described in [doc/design.md](doc/design.md), and the reviews of the plan, of the first loop, of the logic's first cut, of CI time, of the ring's noise and of the redesigned ring in [doc/design_review.rst](doc/design_review.rst).
 
 ## Control logic
 
@@ -211,6 +211,7 @@ Other targets: `make bench-NAME CORNER=ss_hot` runs one bench outside signoff, `
 |---|---|
 | cells | leaf cells, one xschem schematic and symbol each |
 | spice | the levels above the leaf cells: ring_oscillator, delay_line and the koulock top |
+| flow | the logic's stock OpenROAD flow: its configuration, constraints and the script that starts it |
 | layout | the Magic script that draws the ring oscillator: the delay cell, replica_bias and the ring level (`make layout`) |
 | benches | the bench script (`python3 -m benches NAME`) with one module a bench, the plots drawn from a bench's runs, and the modules that the benches share and that import no bench: the ngspice runs (sim), the measurement code (measure), the calibration, the settling-run form with the bench-side behavioural oscillator and the co-simulated logic (settling, settling_logic), the reference side and its line delays (reference), the block runs and fits (blocks), the line and alignment runs (alignment), the noise budget (noise_budget), the parameter sets (parameter_sets), and the logic around the model (relock) with its relock and monitor testbench in benches/model_logic |
 | benches/decks | the benches' ngspice deck bodies, with .param for what varies |

@@ -131,6 +131,24 @@ def worst_margin(margins):
     return min(entries, key=lambda entry: entry[1]["margin_deg"])
 
 
+def subcircuit_lines(text, name):
+    """The one .subckt block of name in a netlist's text, a device to a line (continuations joined)."""
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
+    if len(starts) != 1:
+        raise MeasurementError(f"netlist has {len(starts)} {name} subcircuits, needs one")
+    ends = [i for i in range(starts[0] + 1, len(lines)) if lines[i].lower().startswith(".ends")]
+    if not ends:
+        raise MeasurementError(f"{name} has no .ends")
+    joined = []
+    for line in lines[starts[0]:ends[0] + 1]:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
 # The replica tail's drain in the drawn ring's flat extraction: replica_bias's rtail under xbias
 REPLICA_TAIL_NET = "xbias_rtail"
 SUPPLIES = ("vdd", "vss")
@@ -149,20 +167,7 @@ def probed_ring(netlist_text):
     the second sweep, which removes what is left of the impedance ratio. The copy lives in the bench's
     own netlist only: the schematic carries no source. Returns the copy's text and the return net.
     """
-    lines = netlist_text.splitlines()
-    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "ring_oscillator"]]
-    if len(starts) != 1:
-        raise MeasurementError(f"netlist has {len(starts)} ring_oscillator subcircuits, needs one")
-    start = starts[0]
-    ends = [i for i in range(start + 1, len(lines)) if lines[i].lower().startswith(".ends")]
-    if not ends:
-        raise MeasurementError("ring_oscillator has no .ends")
-    joined = []
-    for line in lines[start:ends[0] + 1]:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
+    joined = subcircuit_lines(netlist_text, "ring_oscillator")
     tails = []
     for index, line in enumerate(joined):
         words = line.split()
@@ -196,22 +201,7 @@ def probed_replica(netlist_text):
     sweep, which removes what is left of the impedance ratio. The copy lives in the bench's own netlist only: the
     schematic carries no source. Returns the copy's text and the return net's name inside the cell.
     """
-    lines = netlist_text.splitlines()
-    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "replica_bias"]]
-    if len(starts) != 1:
-        raise MeasurementError(f"netlist has {len(starts)} replica_bias subcircuits, needs one")
-    start = starts[0]
-    ends = [i for i in range(start + 1, len(lines)) if lines[i].lower().startswith(".ends")]
-    if not ends:
-        raise MeasurementError("replica_bias has no .ends")
-    body = lines[start:ends[0] + 1]
-    # join continuation lines so that a device's nodes are on one line
-    joined = []
-    for line in body:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
+    joined = subcircuit_lines(netlist_text, "replica_bias")
     tails = [i for i, line in enumerate(joined) if line.split() and line.split()[0].upper() == "XMRTAIL"]
     if len(tails) != 1 or len(joined[tails[0]].split()) < 6:
         raise MeasurementError(f"replica_bias has {len(tails)} replica tails XMRTAIL, needs one")
@@ -235,16 +225,6 @@ def probed_level(level_text):
 
 # Decks
 
-def subcircuit(text, name):
-    """One .subckt block of a netlist's text, continuation lines kept, or None."""
-    lines = text.splitlines()
-    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
-    if len(starts) != 1:
-        return None
-    ends = [i for i in range(starts[0] + 1, len(lines)) if lines[i].lower().startswith(".ends")]
-    return "\n".join(lines[starts[0]:ends[0] + 1]) + "\n" if ends else None
-
-
 def write_probe(bench):
     """The bench's own copy of the ring with the loop probe: the drawn ring's flat extraction, or under
     --schematic the ring level on replica_bias. Returns the copy's path, the probe's instance and the
@@ -255,14 +235,17 @@ def write_probe(bench):
         raise SimulationError(f"{len(holders)} netlists hold ring_oscillator, need one")
     path = bench.folder / PROBE_FILE
     bench.folder.mkdir(parents=True, exist_ok=True)
-    level = subcircuit(holders[0], "ring_oscillator")
-    if level is not None and " replica_bias" in level:
+    try:
+        level = subcircuit_lines(holders[0], "ring_oscillator")
+    except MeasurementError as err:
+        raise SimulationError(str(err)) from err
+    if any(line.split()[-1:] == ["replica_bias"] for line in level[1:]):
         replicas = [text for text in texts if ".subckt replica_bias " in text.lower()]
         if len(replicas) != 1:
             raise SimulationError(f"{len(replicas)} netlists hold replica_bias, need one")
         replica, returned = probed_replica(replicas[0])
         path.write_text("* replica loop probe, the bench's own copy of the schematic ring\n" + replica
-                        + probed_level(level))
+                        + probed_level("\n".join(level) + "\n"))
         # a port of the cell is a net of the ring level
         net = f"xring.{returned}" if returned in ("vbn", "vbpb") else f"xring.xbias.{returned}"
         return path, "xring.xbias", net

@@ -384,12 +384,17 @@ def test_probed_level_takes_the_probed_bias():
         osc.probed_level(level.replace("xbias vctl ibias vbn replica_bias", ""))
 
 
-def test_subcircuit_takes_one_block():
-    text = osc.subcircuit(RING + ".subckt ring_oscillator_probe a\n.ends\n", "ring_oscillator")
-    assert text.startswith(".subckt ring_oscillator vctl") and text.rstrip().endswith(".ends")
-    assert "+ ps=9.9 w=9.63 l=0.3" in text and "subckt other" not in text
-    assert osc.subcircuit(RING, "replica_bias") is None
-    assert osc.subcircuit(RING.replace(".ends", "* no end"), "ring_oscillator") is None
+def test_subcircuit_lines_take_one_block_a_device_to_a_line():
+    lines = osc.subcircuit_lines(RING + ".subckt ring_oscillator_probe a\n.ends\n", "ring_oscillator")
+    assert lines[0].startswith(".subckt ring_oscillator vctl") and lines[-1] == ".ends"
+    assert any(line.startswith("X237 ") and line.endswith("ps=9.9 w=9.63 l=0.3") for line in lines)
+    assert not any(line.startswith("+") or "subckt other" in line for line in lines)
+    with pytest.raises(MeasurementError):
+        osc.subcircuit_lines(RING, "replica_bias")
+    with pytest.raises(MeasurementError):
+        osc.subcircuit_lines(RING.replace(".ends", "* no end"), "ring_oscillator")
+    with pytest.raises(MeasurementError):
+        osc.subcircuit_lines(RING + RING, "ring_oscillator")
 
 
 def test_write_probe_on_the_drawn_and_the_schematic_ring(tmp_path):

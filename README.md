@@ -200,7 +200,7 @@ The project needs these tools on the machine: ngspice 45, xschem with the SKY130
 
 | Command | What it does |
 |---|---|
-| `make lock` | the main job: netlists every cell, draws and extracts the ring, and runs the closed loop at tt through `signoff sim`. It prints each stage of the loop bench as it ends, with the minutes since the start, and a line every two minutes while a run is quiet, then the loop's figures and signoff's verdict on each loop row, and exits 0 only when every loop row is met. About 30 minutes: 28.2 minutes of wall clock and 28.1 of user CPU on 2026-12-24, beside two other threads, before the two-minute line was added |
+| `make lock` | the main job: netlists every cell, draws and extracts the ring, and runs the closed loop at tt through `signoff sim`. It prints each stage of the loop bench as it ends, with the minutes since the start, and a line every two minutes while a run is quiet, then the loop's figures and signoff's verdict on each loop row, and exits 0 only when every loop row is met. About 30 minutes: 28.2 minutes of wall clock and 28.1 of user CPU in a run of make lock at 556be1b, the extracted ring, beside two other threads, before the two-minute line was added |
 | `make test` | the tests: pytest on the measurement code, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
 Other targets: `make bench-NAME CORNER=ss_hot` runs one bench outside signoff, `make model` runs the real-number model alone at channel 2, `make parameters` writes the model's parameter sets in tests/cases from block runs at tt, ss_hot and ff_cold (about 7 minutes on three cores), `make -C logic lint reset synth` lints, reset-tests and synthesises the logic, `make cosim` builds the logic's library for the loop bench's settling run (`make`, `make test` and the bench targets call it), `make loop-full` runs the whole acquisition on transistors at tt (hours of CPU, not run yet), `make osc-crossings` runs the osc bench at four crossings of the specification's ranges into build/crossings (about 330 to 390 CPU-s each), `make plots` draws the tuning curves, the lock transient, the co-simulated logic's start, the phase noise by source the step responses and the ring's layout into doc/plots (the layout plot needs the klayout module in python3), `make layout` draws the ring oscillator in Magic (needs magic), `make layout-check` runs the DRC, LVS and extraction of its two cells alone, `make extract` writes the delay cell's extracted netlist and the ring's, with the ring's parallel fingers merged (benches/extraction.py) as the benches run it, `make drawn-cell` runs three extracted cells in the ring against three schematic cells at tt, ss_hot and ff_cold (about 3 minutes on two cores), and `make drawn-cell-study LOADS=1.1` does the same for the cell with loads and tail 1.1 times as wide, drawn from copies of the netlists (doc/design.md, Delay cell layout). CI runs `.ci/run`, which calls `make setup`, `make netlist`, `make model`, `make layout` and `make test`, whose `make extract` gives the benches outside signoff the ring's extraction.

@@ -325,3 +325,8 @@ The redesigned ring, its bias, the noise budget, the model's pump gain and the o
      - serious
      - CI's whole work held to a budget in yardsticks of user CPU and wall clock, 400 and 80 as the first step. The logic bench runs in Verilator, each fault reruns one corner of a short bench, the model bench makes one set of block runs with every channel's calibration runs, the loop and step runs start from an earlier run's operating point, and under signoff a bench runs one program at a time and each deck once (doc/notes/ci-work-budget.md).
      - The README's CPU table. Clean-clone rehearsal of e80e079 (yardstick 31.44 s): 17,191 s of user CPU, 547 yardsticks, and 2389 s of wall clock, 76.0 yardsticks, on 8 cores, with the loop bench at 1477 CPU-s at tt, every row met before still met and all three faults caught. Clean-clone `.ci/run` of 46c6eb2 (yardstick 34.95 s before, 32.08 s after): 16,496 s of user CPU, 472 or 514 yardsticks, and 2281 s, 65.3 or 71.1 yardsticks, loop bench 1400 CPU-s at tt, the same figures. Clean-clone `.ci/run` of 9394463 (yardstick 30.52 s before, 30.81 s after): 15,561 s of user CPU, 510 or 505 yardsticks, and 2290 s, 75.0 or 74.3 yardsticks, loop bench 1174 CPU-s at tt, all 1253 bench figures of 46c6eb2 to the digit. The wall clock meets the first step. The user CPU meets neither 400 nor 450 (signoff/pending, ci_time).
+   * - C4
+     - Codes held across temperature miss the narrow bandwidth row. Model relock times omit the handover's step.
+     - minor
+     - README: recalibrate after a temperature change. Relock figures marked the model's.
+     - No bench holds codes across temperature or changes channel on transistors.

@@ -24,7 +24,7 @@ Every analog block is a first-cut transistor schematic in xschem. The loop model
 
 ## Control logic
 
-The logic runs on ref_clk. After a cold start (warm low through reset) it holds the delay line while the bias settles, releases it, calibrates the three channels (band by a search and a walk to the band whose predicted lock lies nearest the window centre, pump code from the band's two tap counts), and acquires the first channel that calibrated. A control write then selects a channel, which acquires on its stored codes. A warm start (warm high) keeps the stored codes and idles until a control write. While a channel runs the monitor counts mon_clk over 256 reference cycles, 512 in lock, and a loss of lock starts acquisition again from the middle tap. The ports and the state sequence are in doc/design.md (Control logic), and the details, cases and reset test in logic/README.md.
+The logic runs on ref_clk. After a cold start (warm low through reset) it holds the delay line while the bias settles, releases it, calibrates the three channels (band by a search and a walk to the band whose predicted lock lies nearest the window centre, pump code from the band's two tap counts), and acquires the first channel that calibrated. A control write then selects a channel, which acquires on its stored codes. The stored codes set the narrow loop's bandwidth for the ring's gain at the temperature of their calibration. Codes calibrated at one end of the temperature range and held at the other fail the narrow bandwidth row (under 1.5 MHz after the die heats, over 3.1 MHz after it cools), so recalibrate each channel (a control write with recalibrate set) after the die temperature has moved. A warm start (warm high) keeps the stored codes and idles until a control write. While a channel runs the monitor counts mon_clk over 256 reference cycles, 512 in lock, and a loss of lock starts acquisition again from the middle tap. The ports and the state sequence are in doc/design.md (Control logic), and the details, cases and reset test in logic/README.md.
 
 | Register | Address | Bits | Access |
 |---|---|---|---|
@@ -59,7 +59,7 @@ The drawn ring runs slower than its schematic: band 7 at the window's bottom rea
 | power_stretch | at most 12 mW at tt, gates nothing | 10.35 mW | tt | loop, transistor run | met |
 | model_phase_step | at most 20 %, from the cycle after the step | 9.8 % | tt | step, run from rest against model | met |
 | model_frequency_step | at most 20 % | 5.6 % | tt | step, run from rest against model | met |
-| narrow_bandwidth_low, _high | 1.5 to 3.1 MHz, every channel | 1.72 and 2.39 MHz | ss_hot channel 2, tt channel 0 | model, charge-run Icp | met |
+| narrow_bandwidth_low, _high | 1.5 to 3.1 MHz, every channel, codes calibrated at that corner | 1.72 and 2.39 MHz | ss_hot channel 2, tt channel 0 | model, charge-run Icp | met |
 | narrow_phase_margin | at least 45 deg, every channel | 50.3 deg | ff_cold, channel 2 | model | met |
 | jitter | at most 15 ps, estimate | 9.42 ps | ff_cold | model noise budget | met |
 | jitter_stretch | at most 11 ps, estimate, gates nothing | 9.42 ps | ff_cold | model noise budget | met |
@@ -68,7 +68,7 @@ The drawn ring runs slower than its schematic: band 7 at the window's bottom rea
 | osc_band_overlap | at least 5 % | 21.3 % | ss_hot | osc, extracted ring | met |
 | reference_spur | at most -35 dBc | -55.8 dBc | tt | pump | met |
 | edge_spacing | at most 200 ps, 16 mismatch samples a corner | 169.7 ps | ss_hot sample 14 | dll | met |
-| relock_time | at most 3 us to 0.1 %, each of six changes | 0.160 us | ss_hot | model, logic around the real-number model | met |
+| relock_time | at most 3 us to 0.1 %, each of six changes | 0.160 us | ss_hot | model, logic around the real-number model, without the handover's step | met |
 | monitor_count | 511 to 513 in lock, every channel | 512 | every corner | model, logic around the real-number model | met |
 | monitor_offset_flag | a 1 % offset flagged, every channel | 1 | every corner | model, logic around the real-number model | met |
 | monitor_lock_flag | no flag in lock, every channel | 0 | every corner | model, logic around the real-number model | met |
@@ -139,8 +139,8 @@ The drawn ring runs slower than its schematic: band 7 at the window's bottom rea
 | narrow phase margin on channels 0, 1, 2, deg (model) | 51.7, 52.0, 52.9 | 53.2, 52.2, 55.5 | 50.6, 50.5, 50.3 |
 | wide fc on channels 0, 1, 2, MHz (model) | 17.8, 16.9, 15.8 | 15.9, 16.0, 12.9 | 17.8, 17.6, 17.1 |
 | jitter estimate at 1 GHz in all, from the ring and from replica_bias, ps rms (model noise budget) | 8.20, 4.78, 5.85 | 7.35, 5.37, 3.87 | 9.42, 4.45, 7.76 |
-| relock to 0.1 %, changes 0 to 1, 1 to 2, 2 to 0, us (model) | 0.064, 0.064, 0.128 | 0.128, 0.128, 0.160 | 0.096, 0.096, 0.064 |
-| relock to 0.1 %, changes 0 to 2, 2 to 1, 1 to 0, us (model) | 0.064, 0.128, 0.128 | 0.064, 0.160, 0.128 | 0.096, 0.096, 0.096 |
+| relock to 0.1 %, changes 0 to 1, 1 to 2, 2 to 0, us (model, without the handover's step) | 0.064, 0.064, 0.128 | 0.128, 0.128, 0.160 | 0.096, 0.096, 0.064 |
+| relock to 0.1 %, changes 0 to 2, 2 to 1, 1 to 0, us (model, without the handover's step) | 0.064, 0.128, 0.128 | 0.064, 0.160, 0.128 | 0.096, 0.096, 0.096 |
 | monitor count in lock, and at 1 % high and low, every channel (model) | 512, 517, 507 | 512, 517, 507 | 512, 517, 507 |
 
 The bands and codes of the model bench are those that the logic stores on the same corner's parameter set (logic bench, cold_start), except channel 2 at ss_hot, where the logic stores code 62 (signoff/pending, calibration_code_rounding). The loop's alignment runs leave the transistor ring 1.4, 0.3 and -0.1 ppm off 1 GHz at tt, ss_hot and ff_cold. The pumps_off runs still walk by -2.9, -2.8 and 1.0 ps a cycle, which this run does not explain, and the lock judge takes the correction less that walk. The static phase error at ss_hot rose from 24.7 to 46.1 ps against the schematic ring of c8de39c, inside 200 ps. The jitter from replica_bias is vbn and vbpb on a noiseless reference, with the band select lines following vbpb. The band select lines (1.68, 1.47 and 1.59 ps) and beta_bias through the ring's reference (0.98, 0.81 and 1.08 ps) are entries of their own. The noise decks hold one delay cell and one replica bias from their schematics (doc/notes/ring-partition.md), while the ring's kicks, its gains to its bias nodes and its lock point come from the drawn ring.

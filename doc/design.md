@@ -629,7 +629,7 @@ The model bench also runs the logic around the real-number model at its own corn
 | count with the ring 1 % high and low | 517, 507 | 517, 507 | 517, 507 |
 | CPU time of the set's runs and of the logic runs, s | 418, 128 | 394, 128 | 498, 136 |
 
-These are the model's times, from the clean-clone rehearsal of 99bda09. On transistors the frequency leaves 0.1 % again at the handover, which the model does not show, so a change settles to 0.1 % only after its handover. locked takes a whole monitor gate of 8.19 us after wide falls, so it rises some 8.7 us after each change. The lock times come from the model bench's log, the rest from its printed figures.
+These come from the model bench in the clean-clone rehearsal of 99bda09, and the relock times are the model's. On transistors the frequency leaves 0.1 % again at the handover, which the model does not show, so a change settles to 0.1 % only after its handover. locked takes a whole monitor gate of 8.19 us after wide falls, so it rises some 8.7 us after each change. The lock times come from the model bench's log, the rest from its printed figures.
 
 ## Noise budget
 
